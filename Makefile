@@ -1,0 +1,3 @@
+# aramdll build
+.PHONY: all
+all:
