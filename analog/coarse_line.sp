@@ -1,0 +1,73 @@
+* NAND lattice coarse line
+
+* Lattice NAND2, a is the fast input next to the output
+.subckt coarse_line_nand2 a b y vdd vss
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum length, the loaded gate sets a coarse step of four gate delays
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ same as xmpa
+xmna y a mid vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ two in series against one pmos, balances tpHL with tpLH
+xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ same as xmna
+.ends coarse_line_nand2
+
+* Folded return NAND3, a is the fast input
+.subckt coarse_line_nand3 a b c y vdd vss
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ standard Vt at minimum length, lighter than a low-Vt pmos at 0.35 um
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmpa
+xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmpa
+xmna y a mid1 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ low Vt, three in series against one pmos
+xmnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmna
+xmnc mid2 c vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmna
+.ends coarse_line_nand3
+
+* One element with its dummy loads
+.subckt coarse_line_element a next x r rnext s t vdd vss
+
+* Forward, turn and return gates
+xforward a t next vdd vss coarse_line_nand2
+xturn a s x vdd vss coarse_line_nand2
+xreturn rnext x r vdd vss coarse_line_nand2
+
+* Dummy gates, so x and r drive two inputs like next
+xdummy_x x vdd dummy_x vdd vss coarse_line_nand2
+xdummy_r r vdd dummy_r vdd vss coarse_line_nand2
+
+* Wire loads
+ccw_next next vss {6*0.2f*sw_fox_cap}  $ 6 um of metal 1 to the next element
+ccw_x x vss {3*0.2f*sw_fox_cap}  $ 3 um of metal 1
+ccw_r r vss {6*0.2f*sw_fox_cap}  $ 6 um of metal 1 to the previous element
+.ends coarse_line_element
+
+.subckt coarse_line in out tap gate s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss
+
+* Element 0 without its return gate
+xforward0 in t0 a1 vdd vss coarse_line_nand2
+xturn0 in s0 x0 vdd vss coarse_line_nand2
+ccw_a1 a1 vss {6*0.2f*sw_fox_cap}  $ 6 um of metal 1 to element 1
+
+* Fold the multiplexer gate into the last return
+xreturn0 r1 x0 gate out vdd vss coarse_line_nand3
+xtap r1 x0 vdd tap vdd vss coarse_line_nand3
+ccw_x0 x0 vss {5*0.2f*sw_fox_cap}  $ 5 um of metal 1 to both NAND3
+ccw_r1 r1 vss {8*0.2f*sw_fox_cap}  $ 8 um of metal 1 to both NAND3
+
+* Elements 1 to 15
+xelement1 a1 a2 x1 r1 r2 s1 t1 vdd vss coarse_line_element
+xelement2 a2 a3 x2 r2 r3 s2 t2 vdd vss coarse_line_element
+xelement3 a3 a4 x3 r3 r4 s3 t3 vdd vss coarse_line_element
+xelement4 a4 a5 x4 r4 r5 s4 t4 vdd vss coarse_line_element
+xelement5 a5 a6 x5 r5 r6 s5 t5 vdd vss coarse_line_element
+xelement6 a6 a7 x6 r6 r7 s6 t6 vdd vss coarse_line_element
+xelement7 a7 a8 x7 r7 r8 s7 t7 vdd vss coarse_line_element
+xelement8 a8 a9 x8 r8 r9 s8 t8 vdd vss coarse_line_element
+xelement9 a9 a10 x9 r9 r10 s9 t9 vdd vss coarse_line_element
+xelement10 a10 a11 x10 r10 r11 s10 t10 vdd vss coarse_line_element
+xelement11 a11 a12 x11 r11 r12 s11 t11 vdd vss coarse_line_element
+xelement12 a12 a13 x12 r12 r13 s12 t12 vdd vss coarse_line_element
+xelement13 a13 a14 x13 r13 r14 s13 t13 vdd vss coarse_line_element
+xelement14 a14 a15 x14 r14 r15 s14 t14 vdd vss coarse_line_element
+xelement15 a15 a16 x15 r15 vdd s15 t15 vdd vss coarse_line_element
+
+* Load the last forward output like the others
+xdummy_end0 a16 vdd dummy_end0 vdd vss coarse_line_nand2
+xdummy_end1 a16 vdd dummy_end1 vdd vss coarse_line_nand2
+.ends coarse_line

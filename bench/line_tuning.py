@@ -1,0 +1,352 @@
+#!/usr/bin/env python3
+"""Open ring frequency over the delay code space."""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+CELL_LIBRARY = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+MODEL_LIBRARY = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
+RING_FILES = ["analog/coarse_line.sp", "analog/fine_stage.sp", "analog/dcdl.sp",
+              "analog/inj_mux.sp", "analog/ringbuf.sp"]
+
+COARSE_CODES = 16
+FINE_MAX = 255
+BAND_MHZ = (600.0, 800.0)
+TARGET_MHZ = 800.0
+RUN_DELAY = 100e-12
+
+# Generous period guess for the run length, slower than ss_hot at every code
+GUESS_BASE = 1.6e-9
+GUESS_PER_CODE = 0.5e-9
+GUESS_FINE = 0.9e-9
+SETTLE_PERIODS = 1.5
+RUN_PERIODS = 5.5
+STEPS_PER_PERIOD = 120
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def control_bits(coarse, fine):
+    """Return the s, t and f bit lists of a (coarse, fine) code."""
+    if not 0 <= coarse < COARSE_CODES or not 0 <= fine <= FINE_MAX:
+        raise ValueError(f"code ({coarse}, {fine}) is out of range")
+    s, t = [], []
+    for element in range(COARSE_CODES):
+        if element < coarse:
+            state = (0, 1)
+        elif element == coarse + 1:
+            state = (1, 1)
+        else:
+            state = (1, 0)
+        s.append(state[0])
+        t.append(state[1])
+    segments, units = divmod(fine, 16)
+    f = [int(units > i) for i in range(15)] + [int(segments > i) for i in range(15)]
+    return s, t, f
+
+
+def edge_times(time_s, volts, threshold, rising=True):
+    """Return the interpolated times where the wave crosses threshold."""
+    time_s = np.asarray(time_s, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time_s.ndim != 1 or time_s.shape != volts.shape or time_s.size < 2:
+        raise MeasurementError("wave must be two equal one-dimensional arrays")
+    if not np.all(np.isfinite(time_s)) or not np.all(np.isfinite(volts)):
+        raise MeasurementError("wave holds a value that is not a number")
+    if np.any(np.diff(time_s) < 0):
+        raise MeasurementError("wave time is not increasing")
+    above = volts > threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time_s[index], time_s[index + 1]
+    v0, v1 = volts[index], volts[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def period_guess(coarse, fine):
+    """Return an upper guess of the ring period, used to size each run."""
+    return GUESS_BASE + GUESS_PER_CODE * coarse + GUESS_FINE * fine / FINE_MAX
+
+
+def ring_period(time_s, volts, vdd, settle, min_periods=3):
+    """Return (period in s, duty in %) of a ring wave after the settling time."""
+    threshold = vdd / 2
+    rises = edge_times(time_s, volts, threshold, rising=True)
+    falls = edge_times(time_s, volts, threshold, rising=False)
+    rises = rises[rises >= settle]
+    if rises.size < min_periods + 1:
+        raise MeasurementError(f"only {rises.size} rising edges after {settle * 1e9:g} ns")
+    periods = np.diff(rises)
+    period = (rises[-1] - rises[0]) / (rises.size - 1)
+    if np.max(np.abs(periods - period)) > 0.02 * period:
+        raise MeasurementError("ring period is not steady after settling")
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if falls.size != rises.size - 1:
+        raise MeasurementError("ring edges do not alternate")
+    high = falls - rises[:-1]
+    duty = 100.0 * float(np.mean(high)) / period
+    return period, duty
+
+
+def line_figures(periods):
+    """Return the range and overlap figures of a line.
+
+    periods maps coarse code to (period at fine 0, period at fine 255) in seconds.
+    """
+    codes = sorted(periods)
+    if codes != list(range(len(codes))) or len(codes) < 2:
+        raise MeasurementError(f"coarse codes must run from 0 without a gap, got {codes}")
+    for code in codes:
+        fast, slow = periods[code]
+        if not (math.isfinite(fast) and math.isfinite(slow)) or fast <= 0 or slow <= fast:
+            raise MeasurementError(f"coarse code {code} has a bad fine range {fast}, {slow}")
+
+    all_periods = [p for code in codes for p in periods[code]]
+    figures = {"f_min_mhz": 1e-6 / max(all_periods), "f_max_mhz": 1e-6 / min(all_periods)}
+
+    # Pick the pairs that touch the band
+    low_period, high_period = 1e-6 / BAND_MHZ[1], 1e-6 / BAND_MHZ[0]
+
+    def reaches(code):
+        fast, slow = periods[code]
+        return slow >= low_period and fast <= high_period
+
+    overlaps = []
+    for code in codes[:-1]:
+        if not (reaches(code) or reaches(code + 1)):
+            continue
+        fine_range = max(periods[code][1] - periods[code][0],
+                         periods[code + 1][1] - periods[code + 1][0])
+        overlap = periods[code][1] - periods[code + 1][0]
+        overlaps.append(100.0 * overlap / fine_range)
+    if not overlaps:
+        raise MeasurementError("no coarse code reaches the band")
+    figures["overlap_min_pct"] = min(overlaps)
+    return figures
+
+
+def target_code(periods, target_mhz=TARGET_MHZ):
+    """Return (coarse, fine) for the target frequency, fine interpolated in period."""
+    target = 1e-6 / target_mhz
+    for code in sorted(periods):
+        fast, slow = periods[code]
+        if fast <= target <= slow:
+            fine = round(FINE_MAX * (target - fast) / (slow - fast))
+            return code, fine
+    raise MeasurementError(f"no code gives {target_mhz:g} MHz")
+
+
+def read_wave(path):
+    """Return the time and voltage columns of an ngspice wrdata file."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if data.shape[1] < 2 or data.shape[0] < 10:
+        raise MeasurementError(f"{path} holds no wave")
+    return data[:, 0], data[:, 1]
+
+
+def deck_text(points, vdd, wave_names):
+    """Return an ngspice deck that runs the open ring at every point."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    lines = ["* Line tuning, open ring"]
+    if header and netlist:
+        lines += [f".include {header}", f".include {netlist}"]
+    else:
+        lines += [f".lib {MODEL_LIBRARY} tt", f".param vdd={vdd}"]
+        lines += [f".include {ROOT / name}" for name in RING_FILES]
+    lines += [f".include {CELL_LIBRARY}", ".option method=trap", ""]
+
+    s_nodes = " ".join(f"s{i}" for i in range(16))
+    t_nodes = " ".join(f"t{i}" for i in range(16))
+    f_nodes = " ".join(f"f{i}" for i in range(30))
+    lines += [
+        "* Supplies",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "",
+        "* Ring",
+        f"xline osc ring tap gate {s_nodes}",
+        f"+ {t_nodes}",
+        f"+ {f_nodes} vdd vss dcdl",
+        "xmux ring tap ref sel run osc gate injected vdd vss inj_mux",
+        "xbuf osc clk vdd vss ringbuf",
+        "",
+        "* Ring buffer load, estimated as 28 fF of div8, st_retime and outbuf inputs",
+        "cload_clk clk vss 28f",
+        "ccw_clk clk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the three blocks",
+        "",
+        "* Tap load, estimated as the detector input",
+        "cload_tap tap vss 4f",
+        "ccw_tap tap vss {20*0.2f*sw_fox_cap}  $ 20 um of metal 1 to the detector",
+        "",
+        "* Reference held low through 100 ohm",
+        "vref ref_source 0 0",
+        "rref ref_source ref 100",
+        "",
+        "* Window request held low",
+        "vsel sel_n 0 {vdd}",
+        "xsel sel_n vss vss vdd vdd sel sky130_fd_sc_hd__inv_1",
+        "",
+        "* Start the ring with run",
+        f"vrun run_n 0 pulse({{vdd}} 0 {RUN_DELAY:g} 80p 80p 1 2)",
+        "xrun run_n vss vss vdd vdd run sky130_fd_sc_hd__inv_1",
+        "",
+        "* Control bits through kit inverters",
+    ]
+    first_bits = _bit_map(*points[0])
+    for name, bit in first_bits.items():
+        lines.append(f"v{name} {name}_n 0 {vdd * (1 - bit):g}")
+        lines.append(f"x{name} {name}_n vss vss vdd vdd {name} sky130_fd_sc_hd__inv_1")
+
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "save v(osc)"]
+    previous = None
+    for point, wave in zip(points, wave_names):
+        bits = _bit_map(*point)
+        for name, bit in bits.items():
+            if previous is None or previous[name] != bit:
+                lines.append(f"alter v{name} dc = {vdd * (1 - bit):g}")
+        guess = period_guess(*point)
+        lines.append(f"tran 2p {RUN_PERIODS * guess:.4g} 0 {guess / STEPS_PER_PERIOD:.4g}")
+        lines.append(f"wrdata {wave} v(osc)")
+        lines.append("destroy all")
+        previous = bits
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _bit_map(coarse, fine):
+    s, t, f = control_bits(coarse, fine)
+    bits = {f"s{i}": b for i, b in enumerate(s)}
+    bits.update({f"t{i}": b for i, b in enumerate(t)})
+    bits.update({f"f{i}": b for i, b in enumerate(f)})
+    return bits
+
+
+def simulate(points, vdd, work, tag):
+    """Run every point in one ngspice process, return {point: (period, duty)}."""
+    waves = [f"{tag}_{c}_{f}.txt" for c, f in points]
+    for wave in waves:
+        (work / wave).unlink(missing_ok=True)
+    deck = work / f"{tag}.sp"
+    deck.write_text(deck_text(points, vdd, waves))
+    log = work / f"{tag}.log"
+    print(f"line_tuning: {len(points)} points in {deck}", flush=True)
+    start = time.time()
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    print(f"line_tuning: ngspice took {time.time() - start:.0f} s", flush=True)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith("error") or "timestep too small" in line.lower()]
+    if result.returncode != 0 or bad:
+        raise MeasurementError(f"ngspice failed (exit {result.returncode}): "
+                               + "; ".join(bad[:3]) + f", see {log}")
+    measured = {}
+    for point, wave in zip(points, waves):
+        time_s, volts = read_wave(work / wave)
+        guess = period_guess(*point)
+        if time_s[-1] < 0.99 * RUN_PERIODS * guess:
+            raise MeasurementError(f"run {wave} stopped at {time_s[-1]:g} s")
+        try:
+            measured[point] = ring_period(time_s, volts, vdd, SETTLE_PERIODS * guess)
+        except MeasurementError as error:
+            raise MeasurementError(f"code {point}: {error}") from error
+    return measured
+
+
+def plot(measured_fine, path, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=120)
+    for coarse in sorted({c for c, _ in measured_fine}):
+        fines = sorted(f for c, f in measured_fine if c == coarse)
+        freqs = [1e-6 / measured_fine[(coarse, f)][0] for f in fines]
+        axes.plot(fines, freqs, marker=".", label=f"coarse {coarse}")
+    axes.axhline(TARGET_MHZ, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("fine code")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title(f"Open ring, line_tuning at {corner}, schematic")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    print(f"line_tuning: wrote {path}", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", type=Path, help="also sweep fine codes near the target and plot")
+    parser.add_argument("--dir", type=Path, default=ROOT / "build" / "line_tuning",
+                        help="work folder when not run by signoff")
+    args = parser.parse_args()
+
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    work = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else args.dir
+    work.mkdir(parents=True, exist_ok=True)
+    print(f"line_tuning: corner {corner}, vdd {vdd:g} V, work in {work}", flush=True)
+
+    try:
+        # Sweep every coarse code at both fine ends
+        points = [(c, f) for c in range(COARSE_CODES) for f in (0, FINE_MAX)]
+        measured = simulate(points, vdd, work, "ends")
+        periods = {c: (measured[(c, 0)][0], measured[(c, FINE_MAX)][0])
+                   for c in range(COARSE_CODES)}
+        for c in range(COARSE_CODES):
+            print(f"line_tuning: coarse {c:2d}  {1e-6 / periods[c][0]:7.1f} to "
+                  f"{1e-6 / periods[c][1]:7.1f} MHz", flush=True)
+        figures = line_figures(periods)
+
+        # Derive the figures at the target code
+        coarse, fine = target_code(periods)
+        upper = min(coarse + 1, COARSE_CODES - 1)
+        lower = upper - 1
+        coarse_step = periods[upper][0] - periods[lower][0]
+        figures["code_800_coarse"] = coarse
+        figures["code_800_fine"] = fine
+        figures["coarse_step_ps"] = coarse_step * 1e12
+        # One code adds two lattice gates to each half period
+        figures["nand_delay_ps"] = coarse_step * 1e12 / 4
+        figures["fine_lsb_ps"] = (periods[coarse][1] - periods[coarse][0]) * 1e12 / FINE_MAX
+        figures["fine_range_steps"] = (periods[coarse][1] - periods[coarse][0]) / coarse_step
+        band_duty = [measured[(c, f)][1] for c in range(COARSE_CODES) for f in (0, FINE_MAX)
+                     if BAND_MHZ[0] <= 1e-6 / measured[(c, f)][0] <= BAND_MHZ[1]]
+        if band_duty:
+            figures["duty_band_min_pct"] = min(band_duty)
+            figures["duty_band_max_pct"] = max(band_duty)
+
+        if args.plot:
+            near = [c for c in (coarse - 1, coarse, coarse + 1) if 0 <= c < COARSE_CODES]
+            fine_points = [(c, f) for c in near for f in range(0, 256, 16)] + \
+                          [(c, FINE_MAX) for c in near]
+            plot(simulate(fine_points, vdd, work, "fine"), args.plot, corner)
+    except MeasurementError as error:
+        print(f"line_tuning: FAILED: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

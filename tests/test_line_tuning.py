@@ -1,0 +1,167 @@
+"""Frequency and overlap figures of the line_tuning bench."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import line_tuning  # noqa: E402
+from line_tuning import MeasurementError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "line_tuning"
+PS = 1e-12
+
+
+def ladder(fast_ps, range_ps):
+    return {code: (fast * PS, (fast + width) * PS)
+            for code, (fast, width) in enumerate(zip(fast_ps, range_ps))}
+
+
+# Ring period and duty
+
+def test_period_of_known_wave():
+    time_s, volts = line_tuning.read_wave(CASES / "trapezoid_1ghz_duty40.txt")
+    period, duty = line_tuning.ring_period(time_s, volts, 1.8, settle=1e-9)
+    assert period == pytest.approx(1e-9, rel=1e-6)
+    assert duty == pytest.approx(40.0, abs=0.01)
+
+
+def test_period_of_inverted_wave_swaps_duty():
+    time_s, volts = line_tuning.read_wave(CASES / "trapezoid_1ghz_duty40.txt")
+    period, duty = line_tuning.ring_period(time_s, 1.8 - volts, 1.8, settle=1e-9)
+    assert period == pytest.approx(1e-9, rel=1e-6)
+    assert duty == pytest.approx(60.0, abs=0.01)
+
+
+def test_edge_times_interpolate():
+    rises = line_tuning.edge_times([0.0, 1.0, 2.0], [0.0, 0.0, 1.8], 0.9)
+    falls = line_tuning.edge_times([0.0, 1.0, 2.0], [0.0, 0.0, 1.8], 0.9, rising=False)
+    assert rises.tolist() == [1.5]
+    assert falls.size == 0
+
+
+def test_stopped_ring_fails():
+    time_s, volts = line_tuning.read_wave(CASES / "stopped_ring.txt")
+    with pytest.raises(MeasurementError):
+        line_tuning.ring_period(time_s, volts, 1.8, settle=1e-9)
+
+
+def test_drifting_ring_fails():
+    time_s = np.linspace(0, 20e-9, 20001)
+    phase = 2 * math.pi * (1e9 * time_s + 0.5e18 * time_s ** 2)
+    volts = 0.9 + 0.9 * np.sin(phase)
+    with pytest.raises(MeasurementError):
+        line_tuning.ring_period(time_s, volts, 1.8, settle=2e-9)
+
+
+def test_garbled_wave_fails():
+    with pytest.raises(MeasurementError):
+        line_tuning.read_wave(CASES / "garbled.txt")
+
+
+def test_missing_wave_fails():
+    with pytest.raises(MeasurementError):
+        line_tuning.read_wave(CASES / "no_such_wave.txt")
+
+
+def test_wave_with_nan_fails():
+    with pytest.raises(MeasurementError):
+        line_tuning.edge_times([0.0, 1.0, 2.0], [0.0, float("nan"), 1.8], 0.9)
+
+
+# Range and overlap
+
+def test_range_and_overlap_known_answer():
+    # Every code spans 600 ps and the codes are 400 ps apart, so adjacent
+    # ranges overlap by 200 ps, a third of a fine range.
+    periods = ladder([1000, 1400, 1800, 2200], [600, 600, 600, 600])
+    figures = line_tuning.line_figures(periods)
+    assert figures["f_max_mhz"] == pytest.approx(1000.0)
+    assert figures["f_min_mhz"] == pytest.approx(1e6 / 2800)
+    assert figures["overlap_min_pct"] == pytest.approx(100 / 3)
+
+
+@pytest.mark.parametrize("order", ["narrow_first", "narrow_last"])
+def test_overlap_takes_the_worst_pair_in_both_orders(order):
+    # One pair overlaps by 100 ps and the other by 200 ps, over 600 ps ranges.
+    if order == "narrow_first":
+        periods = ladder([1000, 1500, 1800], [600, 600, 600])
+    else:
+        periods = ladder([1000, 1400, 1900], [600, 600, 600])
+    figures = line_tuning.line_figures(periods)
+    assert figures["overlap_min_pct"] == pytest.approx(100 / 6)
+
+
+def test_overlap_uses_the_wider_range():
+    periods = ladder([1000, 1400], [600, 900])
+    assert line_tuning.line_figures(periods)["overlap_min_pct"] == pytest.approx(200 / 9)
+
+
+def test_gap_between_codes_is_negative():
+    periods = ladder([1000, 1700], [600, 600])
+    assert line_tuning.line_figures(periods)["overlap_min_pct"] == pytest.approx(-100 / 6)
+
+
+def test_pairs_outside_the_band_are_ignored():
+    # Codes 0 and 1 sit above 800 MHz with a gap between them, and every pair
+    # that touches the band overlaps by a fifth.
+    periods = ladder([300, 700, 1100, 1500, 1900], [100, 500, 500, 500, 500])
+    figures = line_tuning.line_figures(periods)
+    assert figures["overlap_min_pct"] == pytest.approx(20.0)
+
+
+def test_no_code_in_band_fails():
+    with pytest.raises(MeasurementError):
+        line_tuning.line_figures(ladder([300, 500], [200, 200]))
+
+
+def test_missing_code_fails():
+    periods = ladder([1000, 1400, 1800], [600, 600, 600])
+    del periods[1]
+    with pytest.raises(MeasurementError):
+        line_tuning.line_figures(periods)
+
+
+@pytest.mark.parametrize("bad", [(1600 * PS, 1000 * PS), (float("nan"), 1600 * PS), (0.0, 1e-9)])
+def test_bad_fine_range_fails(bad):
+    periods = ladder([1000, 1400], [600, 600])
+    periods[1] = bad
+    with pytest.raises(MeasurementError):
+        line_tuning.line_figures(periods)
+
+
+# Target code and control bits
+
+def test_target_code_known_answer():
+    periods = ladder([1000, 1150, 1300], [255, 255, 255])
+    assert line_tuning.target_code(periods, 800.0) == (0, 250)
+    periods = ladder([1100, 1300], [255, 255])
+    assert line_tuning.target_code(periods, 800.0) == (0, 150)
+
+
+def test_target_code_out_of_reach_fails():
+    with pytest.raises(MeasurementError):
+        line_tuning.target_code(ladder([2000, 2400], [300, 300]), 800.0)
+
+
+def test_control_bits_follow_the_encoding():
+    s, t, f = line_tuning.control_bits(3, 0x5A)
+    states = list(zip(s, t))
+    assert states[:3] == [(0, 1)] * 3
+    assert states[3] == (1, 0)
+    assert states[4] == (1, 1)
+    assert states[5:] == [(1, 0)] * 11
+    assert f[:15] == [1] * 10 + [0] * 5
+    assert f[15:] == [1] * 5 + [0] * 10
+
+
+def test_control_bits_out_of_range_fail():
+    with pytest.raises(ValueError):
+        line_tuning.control_bits(16, 0)
+    with pytest.raises(ValueError):
+        line_tuning.control_bits(0, 256)
