@@ -10,7 +10,7 @@ all: rtl
 -include rtl/rtl.mk
 
 # Run every test, then sign-off, then print the open items
-test: all test-python test-rtl
+test: setup all test-python test-rtl
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -27,7 +27,8 @@ pending:
 	@grep -v '^[[:space:]]*#' signoff/pending | grep -v '^[[:space:]]*$$'
 
 # Run the transistor loop at tt and plot its lock transient
-loop-tt: all
+loop-tt: setup all
+	@mkdir -p build/loop-tt
 	$(PYTHON) bench/loop.py --keep build/loop-tt --plot build/loop-tt/lock_tt.png
 
 setup:

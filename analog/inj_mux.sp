@@ -24,17 +24,41 @@ xmnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 p
 xmnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmna
 .ends inj_mux_nand3
 
-* Window set and reset, y = not((s1 or s2) and r and en)
-.subckt inj_mux_oai s1 s2 r en y vdd vss
-xmps1 y s1 p1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ two-high stack, wider than the logic pmos
-xmps2 p1 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmps1
-xmpr y r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ single pull-up, logic size
-xmpen y en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ single pull-up, logic size
-xmns1 y s1 n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ three-high stack
-xmns2 y s2 n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmns1
-xmnr n1 r n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmns1
-xmnen n2 en vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmns1
-.ends inj_mux_oai
+* Logic NAND4 for the injected flag, a next to the output
+.subckt inj_mux_nand4 a b c d y vdd vss
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, the flag has a whole frame
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same as xmpa
+xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same as xmpa
+xmpd y d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same as xmpa
+xmna y a mid1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ four-high stack, doubled
+xmnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ same as xmna
+xmnc mid2 c mid3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ same as xmna
+xmnd mid3 d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ same as xmna
+.ends inj_mux_nand4
+
+* Gate driver, y = not(stop or (window and (ref_n or tap)))
+.subckt inj_mux_gate window ref_n tap stop y vdd vss
+xmpstop p1 stop vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ three-high stack on the reopening path, tripled
+xmpwin y window p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ holds gate high once the latch is reset, not timed
+xmpref p2 ref_n p1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ three-high stack, as xmpstop
+xmptap y tap p2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ three-high stack, as xmpstop
+xmnstop y stop vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ stop only, not timed
+xmnwin y window n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ the fall closes the ring path, two-high stack
+xmnref n1 ref_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ as xmnwin
+xmntap n1 tap vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ as xmnwin
+.ends inj_mux_gate
+
+* Window set, y = not(armed and (tap or (stop and free)))
+.subckt inj_mux_set tap armed stop free y vdd vss
+xmparm y armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, the rise is not timed
+xmptap y tap p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, keeps the tap load low
+xmpstop p1 stop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, the rise is not timed
+xmpfree p1 free vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, the rise is not timed
+xmntap y tap n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tap next to the output, it starts the window
+xmnstop y stop n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, restart branch is not timed
+xmnfree n2 free n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, restart branch is not timed
+xmnarm n1 armed vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two-high stack, as xmntap
+.ends inj_mux_set
 
 * Reference NAND3, a copy of the folded lattice return
 .subckt inj_mux_ref_nand3 a b c y vdd vss
@@ -60,24 +84,38 @@ xmna2 mid2 a vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.48
 
 * Sense the ring edge at the ungated tap
 xtap_inv tap tap_b vdd vss inj_mux_inv
+xrun_inv run run_b vdd vss inj_mux_inv
 
-* Window latch, cleared while run is low
-* The reset waits for injected so that the flag is always set before the window closes.
+* Reset the window once ref is high, the ring edge is in and the flag is set
+* The reset waits for injected so that the flag is always set before the window closes. Gate does not wait for it.
 xreset ref tap_b injected reset_b vdd vss inj_mux_nand3
-xwindow sel window reset_b run window_b vdd vss inj_mux_oai
-xwindow_inv window_b window vdd vss inj_mux_inv
 
-* Injected flag, set by a reference-closed window
-xset ref tap_b window set_b vdd vss inj_mux_nand3
-xflag set_b flag_b injected vdd vss inj_mux_nand2
-xflag_b injected run flag_b vdd vss inj_mux_nand2
+* Arm while sel is high and the tap is low
+* The tap rise that follows sets the window, so the window opens on the first tap rise after sel and never in the cycle that raised sel.
+xarm_set sel tap_b arm_set_b vdd vss inj_mux_nand2
+xarm arm_set_b arm_hold_b armed vdd vss inj_mux_nand2
+xarm_hold armed hold_b arm_hold_b vdd vss inj_mux_nand2
+
+* Window latch, set on the tap rise while armed
+* While run is low the tap is low, so an armed latch alone sets the window and a restart waits for the reference edge.
+xset tap armed run_b reset_b set_b vdd vss inj_mux_set
+xwindow set_b hold_b window vdd vss inj_mux_nand2
+xhold window reset_b hold_b vdd vss inj_mux_nand2
+
+* Injected flag, set when the reference closes the window and cleared when the next one opens
+xflag_set ref tap_b window run flag_set_b vdd vss inj_mux_nand4
+xflag flag_set_b flag_b injected vdd vss inj_mux_nand2
+xflag_b injected hold_b run flag_b vdd vss inj_mux_nand3
 
 * Lattice gate, low in the window or while stopped
-xgate window_b run gate_b vdd vss inj_mux_nand2
-xgate_inv gate_b gate vdd vss inj_mux_inv
+* Gate rises straight from ref and tap, ahead of the latch reset, so the ring path takes over before the injected edge reaches the lattice.
+xref_inv ref ref_n vdd vss inj_mux_inv
+xgate window ref_n tap run_b gate vdd vss inj_mux_gate
 
-* Reference path
-xref ref window run ref_b vdd vss inj_mux_ref_nand3
+* Reference path, enabled from gate
+* The enable follows gate through one inverter, so the ring path is back before the reference path shuts and osc stays high.
+xref_en gate ref_en vdd vss inj_mux_inv
+xref ref ref_en run ref_b vdd vss inj_mux_ref_nand3
 
 * Second-level NAND
 xout ring ref_b out vdd vss inj_mux_out_nand2

@@ -165,7 +165,8 @@ while nf lt length(freqs)
       if ldh ne (c eq 4)
         let ldsel_ok = 0
       end
-      if selh ne (c eq 7)
+      * sel in the second half of count 6 only
+      if selh ne (c eq 6)
         let ldsel_ok = 0
       end
       if selhigh

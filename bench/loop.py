@@ -41,9 +41,10 @@ PRESETS = {
     # Closed loop on analog/behav/ at its default parameters
     "behavioural": {"coarse": 4, "fine": 82, "mid_period_ps": 2123, "first_frame_ps": 14294,
                     "run_delay_ps": 249, "refbuf_delay_ps": 85},
-    # Transistor rows: lock code from the line_tuning bench (code_800), start
-    # timing from a loop run of analog/ at the same corner
-    "tt": {"coarse": 0, "fine": 228, "mid_period_ps": 3566, "first_frame_ps": 22127,
+    # Transistor rows: lock code from the line_tuning bench, taking the highest
+    # coarse code that reaches 800 MHz, because heavy fine load at code 0 cuts
+    # the osc swing. Start timing from a loop run of analog/ at the same corner.
+    "tt": {"coarse": 1, "fine": 64, "mid_period_ps": 3566, "first_frame_ps": 22127,
            "run_delay_ps": 650, "refbuf_delay_ps": 134},
 }
 
@@ -66,7 +67,7 @@ def parse_arguments():
     parser.add_argument("--illegal-start", action="store_true",
                         help="start st_retime with element 0 past-turn and report ring_runs")
     parser.add_argument("--preset", help="lock code as COARSE,FINE instead of the table")
-    parser.add_argument("--max-step", type=float, default=5.0, help="maximum time step in ps")
+    parser.add_argument("--max-step", type=float, default=10.0, help="maximum time step in ps")
     parser.add_argument("--vvp", default=str(LOGIC_VVP), help="compiled loop logic")
     arguments = parser.parse_args()
     if arguments.cycles is None:
@@ -210,7 +211,7 @@ def write_deck(path, arguments, files, settings):
     names += [f"coarse{i}" for i in range(4)] + [f"fine{i}" for i in range(8)]
     lets = ["let osc = v(xcore.osc)", "let tap = v(xcore.tap)", "let run = v(xcore.run)",
             "let ip = i(vip)"]
-    lines += [".option method=trap",
+    lines += [".option method=trap klu",
               ".control",
               "set num_threads=1",
               f"tran 2p {stop} 0 {arguments.max_step}p",
@@ -266,6 +267,7 @@ def measure(waves, vdd, settings):
     print(f"loop: ring's own first eighth edge {own[0] * 1e12:+.0f} ps from the reference edge")
     coarse, fine = code_at(waves, vdd, ref + 1e-9)
     print("loop: fine code by reference cycle: " + " ".join(str(value) for value in fine))
+    print(f"loop: coarse code {coarse[-1]} at the end")
 
     # Find lock held to the end
     t_lock = waveform.held_from(time, waves["lock"], half, t_end, name="lock")
@@ -278,7 +280,9 @@ def measure(waves, vdd, settings):
         cycles = int(np.sum(ref_active <= t_lock))
         print(f"loop: lock set {cycles} reference cycles after the first injected edge "
               f"and held for {after.size}")
-        injected = sample(time, waves["injected"], after - 50e-12) > half
+        # Sample injected mid-frame, after the window has closed and before the next one opens
+        middle = after + t_ref / 2
+        injected = sample(time, waves["injected"], middle[middle < t_end]) > half
         try:
             errors = waveform.phase_errors(osc_rise, after)
             spread = float(errors.max() - errors.min())
@@ -429,11 +433,9 @@ def main():
 
     # Plot
     if arguments.plot:
-        plotter = ROOT / "scripts" / "plot_lock.py"
-        if plotter.exists():
-            subprocess.run([sys.executable, str(plotter), str(waves_path), arguments.plot], check=False)
-        else:
-            print("loop: scripts/plot_lock.py does not exist, no plot")
+        subprocess.run([sys.executable, str(ROOT / "scripts" / "plot_lock.py"), str(waves_path), arguments.plot,
+                        "--ref", "v(ref_buf)", "--title", f"Loop lock at {corner} (loop bench, schematic)"],
+                       check=True)
 
 
 if __name__ == "__main__":

@@ -85,8 +85,8 @@ The plan of aramdll was reviewed before design work by reviewers who had only th
    * - S4
      - If S, T and F may switch only while the whole line is empty, the window is one multiplexer delay, shorter than the flop and clock path at ss_hot.
      - short pulse on a coarse step
-     - See ``doc/notes/ring-switching-window.md`` for the window that the lattice allows and how st_retime is clocked to hit it.
-     - Row min_pulse with the line_steps bench: ``aramdll:spec:min_pulse``.
+     - The window is wider than the plan assumed, because only the elements around the turn point change. A scan of coarse steps across the period found runts only on upward steps, and only outside 0.25 T to 0.75 T after the osc edge whose polarity follows the parity of the lower code (``doc/notes/ring-glitch-window.md``). Fine steps were clean at every position. st_retime loads on one fixed ring edge, so coarse steps of one parity fall outside the window. A per-parity load edge or a make-before-break bit driver is needed.
+     - Still open: ``case-s4-switching-window``, and row min_pulse with the line_steps bench, ``aramdll:spec:min_pulse``.
    * - S5
      - A handover in lock returns to whole-LSB steps with steps in flight, so the eighth-edge error swings by 2.5 LSB, about 46 ps at ss_hot, and the loop bench never makes a handover.
      - breaks det_jitter in service

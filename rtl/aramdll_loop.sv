@@ -22,6 +22,7 @@ module aramdll_loop #(
     logic [3:0]  preset_coarse;
     logic [7:0]  preset_fine;
     logic [1:0]  frac_bits;
+    logic        injected_mid;
 
     // Refuse presets out of range
     if (PRESET_COARSE < 0 || PRESET_COARSE > 15) begin : coarse_range
@@ -92,12 +93,22 @@ module aramdll_loop #(
         .valid       (req)
     );
 
+    // Sample injected mid-frame on the falling reference edge, because the
+    // flag is cleared when the next window opens, shortly before the next
+    // rising edge.
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            injected_mid <= 1'b0;
+        else
+            injected_mid <= injected;
+    end
+
     lock_detect detector (
         .clk      (ref_clk),
         .rst_n    (rst_n),
         .enable   (req),
         .early    (early),
-        .injected (injected),
+        .injected (injected_mid),
         .fine     (fine),
         .lock     (lock)
     );

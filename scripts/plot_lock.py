@@ -33,6 +33,8 @@ def parse_arguments():
     parser.add_argument("wavefile", help="wrdata file of the loop run")
     parser.add_argument("output", help="PNG file to write")
     parser.add_argument("--title", default=None, help="plot title (default: the file name)")
+    parser.add_argument("--ref", default="v(ref)", metavar="VECTOR",
+                        help="reference clock vector (default: v(ref))")
     parser.add_argument("--ring", default=None, metavar="VECTOR",
                         help="ring clock vector, for example 'v(osc)'")
     parser.add_argument("--edge", choices=("rise", "fall"), default=None,
@@ -67,12 +69,17 @@ def measure(arguments):
     waves = read_wrdata(arguments.wavefile)
     time = waves["time"]
 
+    # Accept bare node names as written by wrdata for nodes
+    for name in list(waves):
+        if name != "time" and "(" not in name:
+            waves.setdefault(f"v({name})", waves[name])
+
     # Find the reference edges
-    ref = waves["v(ref)"]
+    ref = waves[arguments.ref]
     threshold = (ref.min() + ref.max()) / 2
     ref_edges = crossings(time, ref, threshold, "rise")
     if ref_edges.size < 2:
-        raise WaveformError(f"v(ref) in {waves.path}: {ref_edges.size} rising edges, at least 2 are needed")
+        raise WaveformError(f"{arguments.ref} in {waves.path}: {ref_edges.size} rising edges, at least 2 are needed")
 
     # Find the ring edges
     ring_name, ring_edge = pick_ring(waves, arguments.ring, arguments.edge)

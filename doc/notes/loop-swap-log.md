@@ -18,7 +18,9 @@ Reset is released at 12 ns, and the logic loads its preset on the first referenc
 | 40 cycles | fine jumped from 84 to 64 in two decisions | the detector's adc_bridge had a band between its thresholds, so a tap edge at the clock edge gave an unknown early that corrupted the integrator | one threshold in every bridge |
 | 40 cycles | locked = 1, lock 14 cycles after the first injected edge and held 23 cycles, dj_pp_ps = 58.4, power_mw = 3.24 | | |
 
-The behavioural retiming flops first loaded on the falling clock edge. They now load on the rising edge that ends count 4, as the transistor block does, and the loop locks the same way (loop bench, behavioural, tt).
+The behavioural retiming flops first loaded on the falling clock edge. They now load on the rising edge that ends count 4, as the transistor block does. With the final files the behavioural loop gives locked = 1, with lock 19 reference cycles after the first injected edge and held for 18, dj_pp_ps = 58.4 and power_mw = 3.24 (loop bench, behavioural, tt, 5 ps step; the default is now 10 ps). The dj_pp_ps figure comes from the multiplexer skew of the behavioural blocks (loop-behavioural-models.md).
+
+With `--illegal-start` (transistors, tt, 10 ps step) the ring runs within four reference cycles of the run request (ring_runs = 1). The reset preset overrides the `.ic` state in this run, so the case shows its value only with the preset removed.
 
 ## Transistor loop
 
@@ -27,6 +29,9 @@ Time did not allow swapping the blocks in one at a time, because a transistor ru
 | Run | What happened | Cause | Fix |
 |---|---|---|---|
 | 6 cycles, 5 ps step | the first frame ended 2.2 ns late and the window never closed on the reference | the mid-scale period at tt is 3.57 ns, and the transistor retiming flops load half a period later than the behavioural ones did | start row for tt taken from this run |
-| 40 cycles, 10 ps step | lock set 9 cycles after the first injected edge and held, but the ring drifted 185 ps a frame against the reference, so locked = 0 | open (see below) | |
+| 40 cycles, 10 ps step | lock set 9 cycles after the first injected edge and held, but the ring drifted 185 ps a frame against the reference, so locked = 0 | the window closes after the ring's own edge has left the lattice (loop-window-latency.md) | open |
+| 40 cycles, 10 ps step, behavioural div8 | the same drift of about 190 ps a frame, locked = 0 | not found yet: the behavioural div8 raises sel about 50 ps after its clock falls (by its parameters), so the div8 path alone does not explain it | open |
 
-In the 40-cycle transistor run, the ring's own eighth edge came 407 ps after the reference edge. The window opens at the falling edge of count 7, which then came after the reference edge, so the ring was never injected and kept its free-running period of 1273 ps (fine 232). The detector output then toggled with the beat, which gave the sign changes that the lock detector needs, and the logic set lock although no reference edge was injected. The bench reports this case as locked = 0 because no ring edge follows each reference edge at a fixed delay.
+In both 40-cycle transistor runs the ring kept its free-running period of about 1273 ps (fine 232 to 234), so its edges drifted through the reference frame by frame. The detector output then toggled with the beat, which gave the sign changes that the lock detector needs, and the logic set lock although no frame was injected. The bench reports this case as locked = 0 because no ring edge follows each reference edge at a fixed delay. Note also that osc swings only from 0.47 to 1.11 V at (0, 232), so a divider that counts osc can gain or lose an edge in a frame, and this has not been ruled out.
+
+The next runs should swap in the transistor blocks one at a time around the behavioural loop, starting with inj_mux and dcdl, which decide whether a window holds the ring, and should move the lock code to coarse 1 so that osc swings to the rails.

@@ -9,3 +9,5 @@ At the lock point the half period is 625 ps, and it contains the lattice and the
 ## Fix
 
 None is in place yet. The sel path in div8 and the window path in inj_mux must together take less than the lattice delay at the lock code, with margin for ss_hot. A window requested from the rising edge of count 7 instead of its falling edge gives half a period more. The loop bench does not take the logic's lock for a pass: it also requires a ring edge at a fixed delay after every reference edge after lock, so this case reports locked = 0.
+
+At (0, 232) osc also does not reach the rails: after 50 ns it swings only from 0.47 to 1.11 V, because the multiplexer output NAND drives the whole fine load at nearly the top of the fine range within one 636 ps half period. A lock code at coarse 1 with a lower fine code would give osc its full swing and add about one coarse step (167 ps) to the lattice delay, which alone still leaves the window about 100 ps late.
