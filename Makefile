@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test test-python signoff pending loop-tt setup clean
+.PHONY: all test test-python test-r6 pending loop-tt setup clean
 
 all: rtl
 
@@ -12,12 +12,22 @@ all: rtl
 # Run every test, then sign-off, then print the open items
 test: setup all test-python test-rtl
 	@status=0; \
+	$(MAKE) --no-print-directory test-r6 > build/test-r6.log 2>&1 & r6=$$!; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
+	wait $$r6 || status=1; \
+	cat build/test-r6.log; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+# Start the transistor loop with an illegal retiming state, which the reset preset must clear
+test-r6: all
+	@echo "== test-r6: loop at tt from an illegal st_retime state"
+	$(PYTHON) bench/loop.py --illegal-start --keep build/test-r6 | tee build/test-r6.out
+	@grep -qx 'ring_runs = 1' build/test-r6.out || { echo "test-r6: FAIL, the ring did not run after reset"; exit 1; }
+	@echo "test-r6: PASS"
 
 test-python:
 	$(PYTHON) -m pytest -q tests

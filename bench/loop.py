@@ -30,7 +30,9 @@ REF_DELAY = 5e-9
 # the logic's outputs when an input changes before that.
 RESET_RELEASE = 12e-9
 START_OFFSET = 150e-12
-START_STEPS = 4
+# Start four fine steps below the lock code, because the first decision, made
+# while the ring is still stopped, is always early and steps the code up.
+START_STEPS = -4
 
 # Lock codes and start timing per corner. Each row gives the lock code
 # (coarse, fine), the ring period at the reset code (coarse 8, fine 128), the
@@ -44,7 +46,7 @@ PRESETS = {
     # Transistor rows: lock code from the line_tuning bench, taking the highest
     # coarse code that reaches 800 MHz, because heavy fine load at code 0 cuts
     # the osc swing. Start timing from a loop run of analog/ at the same corner.
-    "tt": {"coarse": 1, "fine": 64, "mid_period_ps": 3566, "first_frame_ps": 22127,
+    "tt": {"coarse": 1, "fine": 40, "mid_period_ps": 3566, "first_frame_ps": 22127,
            "run_delay_ps": 650, "refbuf_delay_ps": 134},
 }
 
@@ -61,7 +63,7 @@ def parse_arguments():
     parser.add_argument("--behavioural-except", default="",
                         help="comma-separated blocks that stay transistors, all others behavioural")
     parser.add_argument("--cycles", type=int,
-                        help="reference cycles to simulate (40, or 7 with --illegal-start)")
+                        help="reference cycles to simulate (48, or 7 with --illegal-start)")
     parser.add_argument("--keep", help="write the deck and waveforms in this folder")
     parser.add_argument("--plot", help="plot the lock to this PNG file")
     parser.add_argument("--illegal-start", action="store_true",
@@ -71,7 +73,7 @@ def parse_arguments():
     parser.add_argument("--vvp", default=str(LOGIC_VVP), help="compiled loop logic")
     arguments = parser.parse_args()
     if arguments.cycles is None:
-        arguments.cycles = 7 if arguments.illegal_start else 40
+        arguments.cycles = 7 if arguments.illegal_start else 48
     return arguments
 
 

@@ -41,7 +41,7 @@ The plan of aramdll was reviewed before design work by reviewers who had only th
      - st_retime had no reset. A power-up state with element 0 past-turn stops the lattice, so the ring never runs and no code ever loads.
      - breaks the loop at power-up
      - Every st_retime flop presets to the legal code (8, 128) from reset while the ring is stopped. div8 resets to a known count.
-     - ``bench/loop.py --illegal-start`` at tt. The fault entry that removes the preset: ``fault-st-retime-preset``.
+     - ``make test-r6``, the transistor loop at tt started with element 0 past-turn by .ic, which must show the ring running within four reference cycles of the run request. The fault entry that removes the preset: ``fault-st-retime-preset``.
    * - R7
      - K estimated from 16-cycle counts is only 25% accurate, so a handover puts each eighth edge 78 ps off and loss of lock latches.
      - breaks det_jitter and lol in service
