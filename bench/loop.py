@@ -354,7 +354,7 @@ def main():
     else:
         corner = "tt"
         vdd = 1.8
-        folder = Path(arguments.keep) if arguments.keep else Path("/tmp") / f"aramdll-loop-{os.getpid()}"
+        folder = (Path(arguments.keep) if arguments.keep else Path("/tmp") / f"aramdll-loop-{os.getpid()}").resolve()
         header = netlist = None
         transistor = choose_blocks(arguments)
         files = block_files(transistor)
