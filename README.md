@@ -27,10 +27,10 @@ Every figure below comes from the schematic (no layout exists yet) and names the
 | range_high | at least 800 MHz | 1346 / 971 / 1861 MHz | line_tuning at tt / ss_hot / ff_cold, schematic | met |
 | range_low | at most 600 MHz | 155 / 115 / 209 MHz | line_tuning at tt / ss_hot / ff_cold, schematic | met |
 | coarse_overlap | at least 25% | 29.7 / 28.8 / 43.4% | line_tuning at tt / ss_hot / ff_cold, schematic | met |
-| lock_typical | locked = 1 | pending run | loop at tt, schematic | see below |
+| lock_typical | locked = 1 | 1 (lock set 31 cycles after the first injected edge, held 13) | loop at tt, 48 reference cycles, schematic (CI run of 2026-12-21 on a clean clone) | met |
 | lock | locked = 1 at every corner | not run at ss_hot and ff_cold | loop | unmet, pending |
-| det_jitter | at most 50 ps | pending run | loop at tt, schematic | see below |
-| power | at most 10 mW | pending run | loop at tt, schematic (the logic's share is not included) | see below |
+| det_jitter | at most 50 ps | 40.6 ps at tt; not run at ss_hot and ff_cold | loop at tt, 48 reference cycles, schematic (CI run of 2026-12-21 on a clean clone) | unmet, pending (two corners not run) |
+| power | at most 10 mW | 3.29 mW | loop at tt, 48 reference cycles, schematic (CI run of 2026-12-21 on a clean clone); the logic's share is not included | met |
 | min_pulse, duty, cold_lock, track_bandwidth, relock, standby_codes, model_agreement, random_jitter, logic and flow rows | | not measured | benches not built | unmet, pending |
 
 The tuning curves of the open ring near 800 MHz at tt are in `doc/line_tuning.png` (line_tuning at tt, schematic), and the lock transient of the transistor loop is in `doc/lock_tt.png` (loop bench at tt, 40 reference cycles, schematic). The transistor loop holds 1,617 kit devices.
@@ -48,7 +48,7 @@ make loop-tt    # runs the transistor loop at tt and writes build/loop-tt/lock_t
 make test       # runs every test, then signoff run, then prints signoff/pending
 ```
 
-Both install the Python packages first. The loop at tt takes about 25 minutes on one core, and `make test` takes about 40 minutes on 8 cores.
+Both install the Python packages first. The loop at tt takes about 20 minutes on one core (1,059 s of ngspice for 48 reference cycles in the CI run of 2026-12-21), and `.ci/run`, which runs `make test`, took 18 minutes on 8 cores in that run.
 
 ## Layout of the project
 

@@ -24,7 +24,7 @@ With `--illegal-start` (transistors, tt, 10 ps step) the ring runs within four r
 
 ## Transistor loop
 
-Time did not allow swapping the blocks in one at a time, because a transistor run of 40 reference cycles takes about 24 minutes. The whole transistor loop was run at once.
+The whole transistor loop was run at once first, because a transistor run of 40 reference cycles took about 24 minutes. The one-at-a-time swap came after it (next section).
 
 | Run | What happened | Cause | Fix |
 |---|---|---|---|
@@ -34,4 +34,26 @@ Time did not allow swapping the blocks in one at a time, because a transistor ru
 
 In both 40-cycle transistor runs the ring kept its free-running period of about 1273 ps (fine 232 to 234), so its edges drifted through the reference frame by frame. The detector output then toggled with the beat, which gave the sign changes that the lock detector needs, and the logic set lock although no frame was injected. The bench reports this case as locked = 0 because no ring edge follows each reference edge at a fixed delay. Note also that osc swings only from 0.47 to 1.11 V at (0, 232), so a divider that counts osc can gain or lose an edge in a frame, and this has not been ruled out.
 
-The next runs should swap in the transistor blocks one at a time around the behavioural loop, starting with inj_mux and dcdl, which decide whether a window holds the ring, and should move the lock code to coarse 1 so that osc swings to the rails.
+The lock code then moved to coarse 1 (loop-lock-code.md), and the whole transistor loop locked at tt: locked = 1, lock set 31 reference cycles after the first injected edge and held 13, dj_pp_ps = 40.6 and power_mw = 3.29 (loop bench through signoff, tt, 48 cycles, CI run of 2026-12-21 on a clean clone).
+
+## One block at a time
+
+Each run below is the loop bench at tt, 40 reference cycles, 10 ps step, with the named block from analog/ and every other block from analog/behav/ (`--behavioural-except`), run on 2026-12-21 with the final files, three runs at a time beside a CI run. The behavioural row's lock code (4, 82) and start timing serve every run whose ring blocks are all behavioural.
+
+| Transistor block | locked | Lock set after the first injected edge, held | dj_pp_ps | power_mw | ngspice |
+|---|---|---|---|---|---|
+| none | 1 | 32, 5 | 58.0 | 3.24 | 177 s |
+| refbuf | 1 | 32, 5 | 59.9 | 3.21 | 179 s |
+| bbpd | 1 | 32, 5 | 58.3 | 3.26 | 179 s |
+| div8 | 1 | 27, 10 | 49.1 | 3.48 | 277 s |
+| st_retime | 1 | 32, 5 | 58.0 | 3.49 | 668 s |
+| outbuf | 1 | 29, 8 | 57.0 | 3.71 | 194 s |
+| ringbuf | 1 | 33, 4 | 60.8 | 3.10 | 175 s |
+| inj_mux | 0 | not set | no lock | 2.71 | 200 s |
+| coarse_line and fine_stage (dcdl) | 0 | set 10 and held 27, but the ring made about five periods a reference cycle | no lock | 1.48 | 203 s |
+| dcdl, preset (1, 40) | 0 | not set, fine walked up one step a cycle from 35 to 73 | no lock | 2.53 | 204 s |
+| inj_mux and dcdl (the ring) | 1 | 21, 15 | 60.1 | 2.51 | 235 s |
+
+Every block but the two halves of the ring locks in place of its behavioural version. The dj_pp_ps of these mixed runs comes mostly from the behavioural blocks (loop-behavioural-models.md) and is not a figure of the product.
+
+The two halves of the ring do not lock alone, and the cause is the bench's start row, not a block. With the transistor multiplexer and the behavioural line, the ring runs at 1,372 ps at (4, 82) against 1,240 ps with both behavioural, so the lock code lies far outside the four fine steps that the start assumes, and the first frame ends 2.3 ns late. With the transistor line and the behavioural multiplexer, the ring runs at 2,072 ps at (4, 82), about 480 MHz, and at the transistor lock code (1, 40) the faster behavioural multiplexer leaves the ring early, so the fine code walks up without a sign change for the whole run. Each half would need a lock code and start timing of its own. The two were swapped in together instead, which uses the tt row, and that ring locks around the behavioural divider, detector, buffers and retiming flops.
