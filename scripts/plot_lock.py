@@ -19,11 +19,11 @@ wr_vecnames set). The top panel is the phase error of the ring edge nearest
 each rising reference edge, in ps. The bottom panel is the fine code and lock
 sampled in the middle of each reference cycle.
 
-Needed vectors: v(ref) and one ring clock. The ring clock is --ring if given,
+Needed vectors: the reference clock (--ref, v(ref) unless given) and one ring clock. The ring clock is --ring if given,
 else the falling edge of v(tap) (the ring's own edge, as the detector sees it),
 else the rising edge of the first of v(osc), v(ring) and v(clk_out).
 Optional vectors: v(lock) and the fine code bits v(fine0) (LSB) to v(fine7).
-Digital vectors are read against half the swing of v(ref).
+Digital vectors are read against half the swing of the reference clock.
 """
 
 
@@ -128,6 +128,7 @@ def measure(arguments):
     return {
         "name": Path(arguments.wavefile).name,
         "ring": f"{ring_name} {ring_edge}",
+        "ref": arguments.ref,
         "cycles": np.arange(ref_edges.size),
         "running": running,
         "offsets": offsets,
@@ -149,10 +150,10 @@ def plot(result, output, title):
     cycles = result["cycles"]
     running = result["running"]
     upper.plot(cycles[running], result["offsets"][running] * 1e12, "o-", markersize=3,
-               color="tab:blue", label=f"{result['ring']} minus v(ref) rise")
+               color="tab:blue", label=f"{result['ring']} minus {result['ref']} rise")
     upper.axhline(0, color="0.6", linewidth=0.8)
     upper.set_ylabel("phase error (ps)")
-    upper.legend(loc="upper right", fontsize=8)
+    upper.legend(loc="best", fontsize=8)
     upper.grid(alpha=0.3)
 
     # Draw the fine code and lock

@@ -24,16 +24,16 @@ Every figure below comes from the schematic (no layout exists yet) and names the
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| range_high | at least 800 MHz | 1346 / 971 / 1861 MHz | line_tuning at tt / ss_hot / ff_cold, schematic | met |
-| range_low | at most 600 MHz | 155 / 115 / 209 MHz | line_tuning at tt / ss_hot / ff_cold, schematic | met |
-| coarse_overlap | at least 25% | 29.7 / 28.8 / 43.4% | line_tuning at tt / ss_hot / ff_cold, schematic | met |
+| range_high | at least 800 MHz | 1346 / 971 / 1861 MHz | line_tuning at tt / ss_hot / ff_cold, schematic (CI run of 2026-12-21 on a clean clone) | met |
+| range_low | at most 600 MHz | 155 / 115 / 209 MHz | line_tuning at tt / ss_hot / ff_cold, schematic (CI run of 2026-12-21 on a clean clone) | met |
+| coarse_overlap | at least 25% | 29.7 / 28.8 / 43.4% | line_tuning at tt / ss_hot / ff_cold, schematic (CI run of 2026-12-21 on a clean clone) | met |
 | lock_typical | locked = 1 | 1 (lock set 31 cycles after the first injected edge, held 13) | loop at tt, 48 reference cycles, schematic (CI run of 2026-12-21 on a clean clone) | met |
 | lock | locked = 1 at every corner | not run at ss_hot and ff_cold | loop | unmet, pending |
 | det_jitter | at most 50 ps | 40.6 ps at tt; not run at ss_hot and ff_cold | loop at tt, 48 reference cycles, schematic (CI run of 2026-12-21 on a clean clone) | unmet, pending (two corners not run) |
 | power | at most 10 mW | 3.29 mW | loop at tt, 48 reference cycles, schematic (CI run of 2026-12-21 on a clean clone); the logic's share is not included | met |
 | min_pulse, duty, cold_lock, track_bandwidth, relock, standby_codes, model_agreement, random_jitter, logic and flow rows | | not measured | benches not built | unmet, pending |
 
-The tuning curves of the open ring near 800 MHz at tt are in `doc/line_tuning.png` (line_tuning at tt, schematic), and the lock transient of the transistor loop is in `doc/lock_tt.png` (loop bench at tt, 40 reference cycles, schematic). The transistor loop holds 1,617 kit devices.
+The tuning curves of the open ring near 800 MHz at tt are in `doc/line_tuning.png` (line_tuning at tt, schematic), and the lock transient of the transistor loop is in `doc/lock_tt.png`, drawn by `scripts/plot_lock.py` from the waveforms of the loop run at tt in the CI run of 2026-12-21 (48 reference cycles, schematic). The transistor loop holds 1,617 kit devices.
 
 ## Sign-off
 
