@@ -34,4 +34,4 @@ The loop deck uses KLU as its linear solver. On a 60 ns run of the same deck at 
 
 ## Two-run form
 
-After the window change the loop bench ran 40 reference cycles at tt in 1,149 s (19 minutes) with KLU and a 10 ps step, and CI runs 48 cycles there: in the CI run of 2026-12-21 on a clean clone, ngspice took 1,059 s (18 minutes) for the 48 cycles, while the line_tuning corners and the R6 run shared the machine, and the whole of `.ci/run` took 17 minutes 53 seconds. The tt corner therefore runs as a whole transistor loop. The other corners are estimated above 25 minutes, with no margin for ss_hot's slower ring or for a longer settling, so they need the specification's two-run form: the settling run with behavioural oscillator and dividers fitted at each corner, and ten reference cycles on transistors alone, started in lock. The behavioural blocks in analog/behav/ run a 40-cycle settling run in about 5 to 6 minutes.
+After the window change the loop bench ran 40 reference cycles at tt in 1,149 s (19 minutes) with KLU and a 10 ps step, and CI runs 48 cycles there: in the CI run of 2026-12-21 on a clean clone, ngspice took 1,059 s (18 minutes) for the 48 cycles, while the line_tuning corners and the R6 run shared the machine, and the whole of `.ci/run` took 17 minutes 53 seconds. The tt corner therefore runs as a whole transistor loop. The other corners are estimated above 25 minutes from the two-cycle timing, with no margin for ss_hot's slower ring or for a longer settling. That timing overestimated tt (29 minutes for 40 cycles against 18 minutes measured for 48), so one whole run at ss_hot and at ff_cold must be timed before the choice is final. Where a corner does take over 30 minutes, it needs the specification's two-run form: the settling run with behavioural oscillator and dividers fitted at each corner, and ten reference cycles on transistors alone, started in lock. The behavioural blocks in analog/behav/ run a 40-cycle settling run in about 5 to 6 minutes.
