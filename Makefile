@@ -8,6 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: rtl
 
 -include rtl/rtl.mk
+-include mk/*.mk
 
 # Run every test, then sign-off, then print the open items
 test: setup all test-python test-rtl

@@ -22,6 +22,8 @@ COARSE_CODES = 16
 FINE_MAX = 255
 BAND_MHZ = (600.0, 800.0)
 TARGET_MHZ = 800.0
+BAND_COARSE = range(5)
+BAND_FINE_STRIDE = 64
 RUN_DELAY = 100e-12
 
 # Generous period guess for the run length, slower than ss_hot at every code
@@ -136,6 +138,22 @@ def line_figures(periods):
         raise MeasurementError("no coarse code reaches the band")
     figures["overlap_min_pct"] = min(overlaps)
     return figures
+
+
+def band_duty(measured, coarse_codes=BAND_COARSE):
+    """Return the lowest and highest ring duty of the measured codes inside the band.
+
+    measured maps (coarse, fine) to (period in s, duty in %).
+    """
+    duties = []
+    for (coarse, fine), (period, duty) in measured.items():
+        if coarse in coarse_codes and BAND_MHZ[0] <= 1e-6 / period <= BAND_MHZ[1]:
+            if not math.isfinite(duty) or not 0 < duty < 100:
+                raise MeasurementError(f"code ({coarse}, {fine}) has a bad duty {duty}")
+            duties.append(duty)
+    if not duties:
+        raise MeasurementError("no measured band code lies in the band")
+    return {"ring_duty_min_pct": min(duties), "ring_duty_max_pct": max(duties)}
 
 
 def target_code(periods, target_mhz=TARGET_MHZ):
@@ -307,9 +325,11 @@ def main():
     print(f"line_tuning: corner {corner}, vdd {vdd:g} V, work in {work}", flush=True)
 
     try:
-        # Sweep every coarse code at both fine ends
+        # Sweep every coarse code at both fine ends, and the band codes in fine steps
         points = [(c, f) for c in range(COARSE_CODES) for f in (0, FINE_MAX)]
-        measured = simulate(points, vdd, work, "ends")
+        points += [(c, f) for c in BAND_COARSE
+                   for f in range(BAND_FINE_STRIDE, FINE_MAX, BAND_FINE_STRIDE)]
+        measured = simulate(points, vdd, work, "codes")
         periods = {c: (measured[(c, 0)][0], measured[(c, FINE_MAX)][0])
                    for c in range(COARSE_CODES)}
         for c in range(COARSE_CODES):
@@ -329,11 +349,7 @@ def main():
         figures["nand_delay_ps"] = coarse_step * 1e12 / 4
         figures["fine_lsb_ps"] = (periods[coarse][1] - periods[coarse][0]) * 1e12 / FINE_MAX
         figures["fine_range_steps"] = (periods[coarse][1] - periods[coarse][0]) / coarse_step
-        band_duty = [measured[(c, f)][1] for c in range(COARSE_CODES) for f in (0, FINE_MAX)
-                     if BAND_MHZ[0] <= 1e-6 / measured[(c, f)][0] <= BAND_MHZ[1]]
-        if band_duty:
-            figures["duty_band_min_pct"] = min(band_duty)
-            figures["duty_band_max_pct"] = max(band_duty)
+        figures.update(band_duty(measured))
 
         if args.plot:
             near = [c for c in (coarse - 1, coarse, coarse + 1) if 0 <= c < COARSE_CODES]

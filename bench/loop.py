@@ -12,43 +12,55 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "bench"))
 
 import waveform  # noqa: E402
 from waveform import WaveformError  # noqa: E402
 
 BLOCKS = ["refbuf", "inj_mux", "coarse_line", "fine_stage", "dcdl",
           "ringbuf", "div8", "bbpd", "st_retime", "outbuf"]
-RING_BLOCKS = ["coarse_line", "fine_stage", "inj_mux"]
 
 PDK_LIB = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 STD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-LOGIC_VVP = ROOT / "build" / "rtl" / "aramdll_loop.vvp"
+LOGIC_VVP = ROOT / "build" / "rtl" / "aramdll_logic.vvp"
 
 T_REF = 10e-9
 REF_DELAY = 5e-9
+EDGE = 300e-12
+PHASE_STEP = 150e-12
+START_STEPS = -4
+HELD_CYCLES = 16
+RELOCK_LIMIT = 24
+
 # Release reset after the first reference edge, because the Icarus shim loses
 # the logic's outputs when an input changes before that.
 RESET_RELEASE = 12e-9
-START_OFFSET = 150e-12
-# Start four fine steps below the lock code, because the first decision, made
-# while the ring is still stopped, is always early and steps the code up.
-START_STEPS = -4
 
-# Lock codes and start timing per corner. Each row gives the lock code
-# (coarse, fine), the ring period at the reset code (coarse 8, fine 128), the
-# time from the first osc edge to the ring's own eighth edge (tap fall) when
-# started four steps off lock, the delay from the run_req driver to the first
-# osc edge and the delay of the reference buffer, all in ps.
-PRESETS = {
-    # Closed loop on analog/behav/ at its default parameters
-    "behavioural": {"coarse": 4, "fine": 82, "mid_period_ps": 2123, "first_frame_ps": 14294,
-                    "run_delay_ps": 249, "refbuf_delay_ps": 85},
-    # Transistor rows: lock code from the line_tuning bench, taking the highest
-    # coarse code that reaches 800 MHz, because heavy fine load at code 0 cuts
-    # the osc swing. Start timing from a loop run of analog/ at the same corner.
-    "tt": {"coarse": 1, "fine": 40, "mid_period_ps": 3566, "first_frame_ps": 22127,
-           "run_delay_ps": 650, "refbuf_delay_ps": 134},
-}
+# Register map
+CTRL, STATUS, COARSE, FINE, K_REG, LOCKCFG = range(6)
+CTRL_RUN, CTRL_MANUAL, CTRL_HOLD = 0x01, 0x02, 0x04
+F_BITS = 2
+
+# Sequence in reference cycles. The ring runs held at the stored codes,
+# stops for standby, and wakes into the relock that the bench measures.
+WRITE_CYCLE = 3
+STBY_CYCLE = 14
+RELEASE_CYCLE = 16
+WAKE_CYCLE = 18
+# Reference edges from the first one after stby falls to the edge that
+# restarts the ring: two synchroniser flops, the second on the falling edge,
+# and run_req on the falling edge after INJECT.
+WAKE_LATENCY = 2
+# Cycles simulated after lock is set, and the last cycle without lock
+HELD_MARGIN = 1.3
+LAST_CYCLE = WAKE_CYCLE + WAKE_LATENCY + RELOCK_LIMIT + HELD_CYCLES + 1
+
+# Nodes
+OWN_EDGE = ("tap", "fall")
+REF_EDGE = ("ref_buf", "rise")
+LOGIC_INPUT_NODES = ["ref_buf", "early", "injected", "xcore.rclk", "div_clk", "q3", "q2", "q1", "q0"]
+CODE_NODES = ([f"s{i}" for i in range(16)] + [f"t{i}" for i in range(16)]
+              + [f"f{i}" for i in range(30)])
 
 
 def fail(message):
@@ -62,19 +74,17 @@ def parse_arguments():
                         help="use analog/behav/ for every block")
     parser.add_argument("--behavioural-except", default="",
                         help="comma-separated blocks that stay transistors, all others behavioural")
-    parser.add_argument("--cycles", type=int,
-                        help="reference cycles to simulate (48, or 7 with --illegal-start)")
     parser.add_argument("--keep", help="write the deck and waveforms in this folder")
     parser.add_argument("--plot", help="plot the lock to this PNG file")
     parser.add_argument("--illegal-start", action="store_true",
                         help="start st_retime with element 0 past-turn and report ring_runs")
-    parser.add_argument("--preset", help="lock code as COARSE,FINE instead of the table")
+    parser.add_argument("--preset", help="lock code as COARSE,FINE,K instead of the fit")
+    parser.add_argument("--no-model", action="store_true",
+                        help="skip the model and its comparison (needs --preset)")
+    parser.add_argument("--cycles", type=int, help="stop after this many reference cycles, with no figures")
     parser.add_argument("--max-step", type=float, default=10.0, help="maximum time step in ps")
-    parser.add_argument("--vvp", default=str(LOGIC_VVP), help="compiled loop logic")
-    arguments = parser.parse_args()
-    if arguments.cycles is None:
-        arguments.cycles = 7 if arguments.illegal_start else 48
-    return arguments
+    parser.add_argument("--vvp", default=str(LOGIC_VVP), help="compiled logic")
+    return parser.parse_args()
 
 
 # Block selection
@@ -98,9 +108,8 @@ def block_files(transistor):
     files = []
     for name in BLOCKS:
         if name == "dcdl":
-            # Take the transistor wiring when it exists, because it is the same as the model's
             path = ROOT / "analog" / "dcdl.sp"
-            if not path.exists() or not {"coarse_line", "fine_stage"} & transistor:
+            if not {"coarse_line", "fine_stage"} & transistor:
                 path = ROOT / "analog" / "behav" / "dcdl.sp"
         elif name in transistor:
             path = ROOT / "analog" / f"{name}.sp"
@@ -112,25 +121,54 @@ def block_files(transistor):
     return files
 
 
-# Deck
+# Stimulus
 
-def first_logic_edge():
-    """Start of the first reference edge after reset release."""
-    return REF_DELAY + np.ceil((RESET_RELEASE - REF_DELAY) / T_REF) * T_REF
-
-
-def start_timing(row):
-    """Time of the run_req edge that puts the ring's own first eighth edge START_OFFSET after a reference edge."""
-    delay = (row["first_frame_ps"] + row["run_delay_ps"]) * 1e-12
-    target = first_logic_edge() + (row["refbuf_delay_ps"] * 1e-12) + START_OFFSET
-
-    # Take the first frame that starts after reset
-    while target - delay < RESET_RELEASE + 1e-9:
-        target += T_REF
-    return target - delay, target
+def ref_edge_time(cycle):
+    """Start of the nominal rising edge of reference cycle n at the source."""
+    return REF_DELAY + cycle * T_REF
 
 
-def write_deck(path, arguments, files, settings):
+def reference_pwl(cycles, step_cycle, vdd):
+    """Reference source as PWL points, every edge from step_cycle on PHASE_STEP late."""
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles + 1):
+        start = ref_edge_time(cycle) + (PHASE_STEP if cycle >= step_cycle else 0.0)
+        points += [(start, 0.0), (start + EDGE, vdd),
+                   (start + T_REF / 2 - EDGE, vdd), (start + T_REF / 2, 0.0)]
+    return points
+
+
+def register_writes(lock_code, k_value):
+    """Write cycles and (address, data) of the start from stored codes.
+
+    The loop runs held at the stored codes, so that st_retime holds them
+    through standby, and hold is released while the ring is stopped.
+    """
+    coarse, fine = lock_code
+    start_fine = fine + START_STEPS
+    if not 0 <= start_fine <= 255:
+        fail(f"start code fine {start_fine} is outside 0..255")
+    ctrl = CTRL_RUN | CTRL_MANUAL | (F_BITS << 3)
+    writes = [(COARSE, coarse), (FINE, start_fine), (K_REG, k_value), (CTRL, ctrl | CTRL_HOLD)]
+    sequence = [(WRITE_CYCLE + index, address, data) for index, (address, data) in enumerate(writes)]
+    return sequence + [(RELEASE_CYCLE, CTRL, ctrl)]
+
+
+def bit_pwl(levels, vdd):
+    """PWL for the kit inverter that drives a logic input: (time, level) in, inverted out."""
+    merged = {}
+    for moment, level in levels:
+        merged[moment] = level
+    points = []
+    for moment, level in sorted(merged.items()):
+        value = 0.0 if level else vdd
+        if points:
+            points.append((moment, points[-1][1]))
+        points.append((moment + 100e-12, value))
+    return " ".join(f"{moment:.12g} {value:.6g}" for moment, value in points)
+
+
+def write_deck(path, files, settings):
     vdd = settings["vdd"]
     lines = ["* aramdll closed loop", ""]
 
@@ -151,55 +189,74 @@ def write_deck(path, arguments, files, settings):
     # Supplies, the IP apart from the bench
     lines += ["* Supplies",
               "vip vdd_ip 0 {vdd}",
-              "vtb vdd_tb 0 {vdd}", ""]
+              "vtb vdd_tb 0 {vdd}",
+              "vlg vdd_lg 0 {vdd}", ""]
 
     # Reference through 100 ohm
-    period = T_REF
-    lines += ["* Reference",
-              f"vref ref_src 0 pulse(0 1.8 {REF_DELAY} 300p 300p {period / 2 - 300e-12} {period})",
-              "rref ref_src ref_in 100", ""]
+    points = " ".join(f"{moment:.12g} {value:.6g}" for moment, value in settings["reference"])
+    lines += ["* Reference", f"vref ref_src 0 pwl({points})", "rref ref_src ref_in 100", ""]
 
-    # Controls through kit inverters
-    run_edge = settings["run_edge"]
-    inject_edge = settings["inject_edge"]
-    stop = settings["stop"]
-    lines += ["* Controls, inverted by the kit drivers",
-              f"vrst rst_drive 0 pwl(0 {{vdd}} {RESET_RELEASE} {{vdd}} {RESET_RELEASE + 100e-12} 0)",
-              f"vrun run_drive 0 pwl(0 {{vdd}} {run_edge} {{vdd}} {run_edge + 100e-12} 0)",
-              f"vinj inj_drive 0 pwl(0 {{vdd}} {inject_edge} {{vdd}} {inject_edge + 100e-12} 0)",
-              "xirst rst_drive 0 0 vdd_tb vdd_tb rst_n sky130_fd_sc_hd__inv_1",
-              "xirun run_drive 0 0 vdd_tb vdd_tb run_req sky130_fd_sc_hd__inv_1",
-              "xiinj inj_drive 0 0 vdd_tb vdd_tb inj_en sky130_fd_sc_hd__inv_1", ""]
+    # Logic inputs through kit inverters
+    lines.append("* Bench controls, inverted by the kit drivers")
+    for name, levels in settings["controls"].items():
+        lines.append(f"v{name} {name}_drive 0 pwl({bit_pwl(levels, vdd)})")
+        lines.append(f"xi{name} {name}_drive 0 0 vdd_tb vdd_tb {name} sky130_fd_sc_hd__inv_1")
+    lines.append("")
 
     # Core and load
     d_nodes = " ".join(f"d{i}" for i in range(62))
     lines += ["* Core",
-              f"xcore ref_in clk_out ref_buf early injected div_clk ld rst_n run_req inj_en req {d_nodes} "
+              f"xcore ref_in clk_out ref_buf early injected div_clk ld core_rst_n run_req inj_en req {d_nodes} "
               "q0 q1 q2 q3 vdd_ip 0 mdll_core",
               "cload clk_out 0 0.5p", ""]
 
-    # Logic through d_cosim
-    sim_args = [settings["vvp"], f"+coarse={settings['coarse']}", f"+fine={settings['fine']}", "+frac=2"]
-    quoted = " ".join(f'"{argument}"' for argument in sim_args)
-    # Each vector maps top bit first, and the code leaves as s, t and f
-    # because the Icarus shim hangs on a port wider than 32 bits.
-    logic_out = " ".join(f"ld{i}" for group in ((0, 16), (16, 32), (32, 62))
-                         for i in reversed(range(*group)))
-    coarse_out = " ".join(f"lc{i}" for i in reversed(range(4)))
-    fine_out = " ".join(f"lf{i}" for i in reversed(range(8)))
+    # Logic pins as kit cells: input buffers load the nets as the logic will,
+    # and output buffers drive the core as the logic's cells will.
+    lines.append("* Logic input cells")
+    bridged = []
+    for node in LOGIC_INPUT_NODES:
+        inner = "li_" + node.replace(".", "_")
+        lines.append(f"xb{inner} {node} 0 0 vdd_lg vdd_lg {inner} sky130_fd_sc_hd__buf_1")
+        bridged.append(inner)
+    lines.append("")
+    # The code lines change at most once a frame, so they leave the bridge
+    # directly to keep the device count down.
+    out_names = ["core_rst_n", "run_req", "inj_en", "req"]
+    lines.append("* Logic output cells")
+    for name in out_names:
+        lines.append(f"xo{name} lo_{name} 0 0 vdd_lg vdd_lg {name} sky130_fd_sc_hd__buf_1")
+    lines.append("")
+
+    # Logic through d_cosim, vectors top bit first
     half = vdd / 2
-    # Give the input bridge one threshold, because an unknown early reaches the
-    # integrator and corrupts its code.
-    lines += ["* Loop logic",
+    inputs = (["li_ref_buf", "rst_n", "stby", "reg_we"]
+              + [f"reg_addr{i}" for i in reversed(range(4))]
+              + [f"reg_wdata{i}" for i in reversed(range(8))]
+              + ["li_early", "li_injected", "li_xcore_rclk", "li_div_clk",
+                 "li_q3", "li_q2", "li_q1", "li_q0"])
+    outputs = ([f"rd{i}" for i in reversed(range(8))]
+               + ["lo_core_rst_n", "lo_run_req", "lo_inj_en", "lo_req"]
+               + [f"d{i}" for i in reversed(range(16))]
+               + [f"d{i}" for i in reversed(range(16, 32))]
+               + [f"d{i}" for i in reversed(range(32, 62))]
+               + ["llock", "llol", "lcal"]
+               + [f"lc{i}" for i in reversed(range(4))]
+               + [f"lf{i}" for i in reversed(range(8))])
+    digital_in = [f"g_{name}" for name in inputs]
+    digital_out = [f"g_{name}" for name in outputs]
+    observed = {"llock": "lock", "llol": "lol", "lcal": "cal_fail"}
+    observed.update({f"lc{i}": f"coarse{i}" for i in range(4)})
+    observed.update({f"lf{i}": f"fine{i}" for i in range(8)})
+    lines += ["* Logic",
               f".model logic_in adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)",
               f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={half} input_load=1e-15 "
               "t_rise=100p t_fall=100p)",
-              f".model logic d_cosim simulation=\"ivlng\" sim_args=[{quoted}] delay=10p",
-              "ain [ref_buf rst_n early injected] [lref lrst learly linj] logic_in",
-              f"alogic [lref lrst learly linj] [{logic_out} lreq llock {coarse_out} {fine_out}] logic",
-              f"acode [{' '.join(f'ld{i}' for i in range(62))} lreq] [{d_nodes} req] logic_out",
-              f"aobs [llock {' '.join(f'lc{i}' for i in range(4))} {' '.join(f'lf{i}' for i in range(8))}] "
-              f"[lock {' '.join(f'coarse{i}' for i in range(4))} {' '.join(f'fine{i}' for i in range(8))}] logic_out",
+              f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{settings['vvp']}\"] delay=10p",
+              f"ain [{' '.join(inputs)}] [{' '.join(digital_in)}] logic_in",
+              f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] logic",
+              f"aout [{' '.join('g_' + name for name in outputs if name.startswith(('lo_', 'd')))}] "
+              f"[{' '.join(name for name in outputs if name.startswith(('lo_', 'd')))}] logic_out",
+              f"aobs [{' '.join('g_' + name for name in observed)}] [{' '.join(observed.values())}] logic_out",
               ""]
 
     # Start the retiming flops with element 0 past-turn (S0 = T0 = 1) by their
@@ -208,16 +265,24 @@ def write_deck(path, arguments, files, settings):
         lines += ["* Illegal start of the retiming flops",
                   ".ic v(xcore.xst.xbit0.s)=0 v(xcore.xst.xbit16.s)=0", ""]
 
-    # Analysis
-    names = ["ref_buf", "clk_out", "osc", "tap", "early", "injected", "lock", "req", "ip", "run"]
+    # Codes of the line before standby and after wake
+    measures = []
+    checks = (("before", settings["check_before"]), ("after", settings["check_after"]))
+    for label, moment in checks if settings["check_after"] < settings["stop"] and not settings["short"] else ():
+        for node in CODE_NODES:
+            measures.append(f"meas tran code_{label}_{node} find v(xcore.{node}) at={moment:.12g}")
+
+    names = ["ref_buf", "clk_out", "osc", "tap", "early", "injected", "lock", "lol", "cal_fail", "req",
+             "run_req", "inj_en", "core_rst_n", "stby", "ip", "run"]
     names += [f"coarse{i}" for i in range(4)] + [f"fine{i}" for i in range(8)]
     lets = ["let osc = v(xcore.osc)", "let tap = v(xcore.tap)", "let run = v(xcore.run)",
             "let ip = i(vip)"]
     lines += [".option method=trap klu",
               ".control",
               "set num_threads=1",
-              f"tran 2p {stop} 0 {arguments.max_step}p",
+              *run_lines(settings),
               *lets,
+              *measures,
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=15",
@@ -227,108 +292,180 @@ def write_deck(path, arguments, files, settings):
     path.write_text("\n".join(lines) + "\n")
 
 
+def run_lines(settings):
+    """Transient that ends HELD_CYCLES and a bit after lock is first set, or at the stop time."""
+    tran = f"tran 2p {settings['stop']:.12g} 0 {settings['max_step']}p"
+    if settings["short"] or settings["illegal"]:
+        return [tran]
+    held = (HELD_CYCLES + HELD_MARGIN) * T_REF
+    return [f"stop when v(lock) > {settings['vdd'] / 2}",
+            tran,
+            "let t_set = time[length(time) - 1]",
+            f"if t_set < {settings['stop'] - 1e-12:.12g}",
+            f"  let t_held = t_set + {held:.12g}",
+            "  delete all",
+            "  stop when time > $&t_held",
+            "  resume",
+            "end"]
+
+
 # Measurement
 
 def sample(time, values, at):
     return np.interp(at, time, values)
 
 
-def code_at(waves, vdd, at):
-    fine = np.zeros(len(at), dtype=int)
-    coarse = np.zeros(len(at), dtype=int)
-    for bit in range(8):
-        fine += (sample(waves["time"], waves[f"fine{bit}"], at) > vdd / 2).astype(int) << bit
-    for bit in range(4):
-        coarse += (sample(waves["time"], waves[f"coarse{bit}"], at) > vdd / 2).astype(int) << bit
-    return coarse, fine
+def read_codes(log_text, vdd):
+    """Line code levels before standby and after wake from the deck's measures."""
+    values = {}
+    for line in log_text.splitlines():
+        parts = line.split()
+        if len(parts) >= 3 and parts[0].startswith("code_") and parts[1] == "=":
+            try:
+                values[parts[0]] = float(parts[2])
+            except ValueError:
+                raise WaveformError(f"unreadable measure line: {line.strip()}")
+    codes = {}
+    for label in ("before", "after"):
+        bits = []
+        for node in CODE_NODES:
+            key = f"code_{label}_{node}"
+            if key not in values:
+                raise WaveformError(f"measure {key} is missing from the log")
+            bits.append(int(values[key] > vdd / 2))
+        codes[label] = bits
+    return codes
 
 
-def measure(waves, vdd, settings):
+def relock_cycles(ref_edges, t_wake, t_lock):
+    """Reference cycles from the first edge after t_wake to the edge that set lock."""
+    ref = np.asarray(ref_edges, dtype=float)
+    after = ref[ref > t_wake]
+    if after.size == 0:
+        raise WaveformError("no reference edge after the wake")
+    if t_lock < after[0]:
+        raise WaveformError("lock was set before the first reference edge after the wake")
+    return int(np.sum(after < t_lock))
+
+
+def measure(waves, log_text, vdd, settings):
     time = waves["time"]
-    t_end = time[-1]
     half = vdd / 2
     figures = {}
 
+    # Check that the logic ran
+    if not sample(time, waves["core_rst_n"], settings["t_stby"]) > half:
+        raise WaveformError("the logic never released core_rst_n: the start did not run")
+
     ref = waveform.crossings(time, waves["ref_buf"], half, "rise", name="ref_buf")
-    ref = ref[ref < t_end - 1e-12]
-    first_injection = settings["first_injection"]
-    ref_active = ref[ref > first_injection - T_REF / 4]
-    if ref_active.size < 2:
-        raise WaveformError("the run ends before the second injected reference edge; give more --cycles")
-    t_ref = float(np.median(np.diff(ref)))
+    t_wake, t_end = settings["t_wake"], float(time[-1])
+    awake = ref[(ref > t_wake) & (ref < t_end)]
+    if awake.size < 4:
+        raise WaveformError("fewer than four reference edges after the wake")
 
-    # Check that the logic runs, because vvp can stop and leave every output low
-    req = sample(time, waves["req"], first_logic_edge() + 1e-9)
-    if req < half:
-        raise WaveformError("the logic did not start: req is low one reference edge after reset release")
-
-    # Report the start from the ring's own edge at the tap
+    # Check that the ring restarted on the edge before the phase step
     osc_rise = waveform.crossings(time, waves["osc"], half, "rise", name="osc")
-    tap_fall = waveform.crossings(time, waves["tap"], half, "fall", name="tap")
-    own = waveform.nearest_offsets(tap_fall, ref_active)
-    print(f"loop: ring's own first eighth edge {own[0] * 1e12:+.0f} ps from the reference edge")
-    coarse, fine = code_at(waves, vdd, ref + 1e-9)
-    print("loop: fine code by reference cycle: " + " ".join(str(value) for value in fine))
-    print(f"loop: coarse code {coarse[-1]} at the end")
+    restarts = osc_rise[osc_rise > t_wake]
+    if restarts.size == 0:
+        raise WaveformError("the ring did not restart after the wake")
+    restart_cycle = int(np.floor((restarts[0] - REF_DELAY) / T_REF))
+    if restart_cycle != settings["wake_edge"]:
+        raise WaveformError(f"the ring restarted on reference cycle {restart_cycle}, not on cycle "
+                            f"{settings['wake_edge']} before the phase step")
+    awake = awake[awake > restarts[0] + T_REF / 2]
 
-    # Find lock held to the end
+    # Own eighth edge against the reference edge, frame by frame
+    own = waveform.crossings(time, waves[OWN_EDGE[0]], half, OWN_EDGE[1], name=OWN_EDGE[0])
+    offsets = waveform.nearest_offsets(own, awake)
+    print("loop: own eighth edge minus reference edge by cycle after wake (ps): "
+          + " ".join(f"{value * 1e12:.0f}" for value in offsets))
+    fine = np.zeros(awake.size, dtype=int)
+    for bit in range(8):
+        fine += (sample(time, waves[f"fine{bit}"], awake + 1e-9) > half).astype(int) << bit
+    coarse = np.zeros(awake.size, dtype=int)
+    for bit in range(4):
+        coarse += (sample(time, waves[f"coarse{bit}"], awake + 1e-9) > half).astype(int) << bit
+    print("loop: code by cycle after wake: " + " ".join(f"{c}/{f}" for c, f in zip(coarse, fine)))
+
+    # Lock held to the end of the run
     t_lock = waveform.held_from(time, waves["lock"], half, t_end, name="lock")
     locked = 0
-    after = None
-    if t_lock is None:
-        print("loop: lock is not set at the end of the run")
+    window = None
+    if t_lock is None or t_lock < t_wake:
+        print("loop: lock is not held to the end of the run")
     else:
-        after = ref_active[ref_active > t_lock]
-        cycles = int(np.sum(ref_active <= t_lock))
-        print(f"loop: lock set {cycles} reference cycles after the first injected edge "
-              f"and held for {after.size}")
-        # Sample injected mid-frame, after the window has closed and before the next one opens
-        middle = after + t_ref / 2
-        injected = sample(time, waves["injected"], middle[middle < t_end]) > half
-        try:
-            errors = waveform.phase_errors(osc_rise, after)
-            spread = float(errors.max() - errors.min())
-        except WaveformError as error:
-            print(f"loop: {error}")
-            spread = float("inf")
-        print(f"loop: ring edge after the reference edge spreads {spread * 1e12:.1f} ps after lock")
-        if after.size >= 2 and injected.all() and spread < 0.1 * t_ref / 8:
-            locked = 1
+        held = awake[awake > t_lock]
+        cycles = relock_cycles(ref, t_wake, t_lock)
+        figures["relock_cycles"] = cycles
+        print(f"loop: lock set {cycles} reference cycles after the wake and held for {held.size}")
+
+        # Every window closed by the reference, sampled mid-frame
+        injected = sample(time, waves["injected"], held + T_REF / 2) > half
+        frame_offsets = offsets[awake > t_lock]
+        spread = float(frame_offsets.max() - frame_offsets.min()) if frame_offsets.size else float("inf")
+        print(f"loop: own eighth edge spreads {spread * 1e12:.1f} ps over the locked frames")
+        if held.size < HELD_CYCLES:
+            print(f"loop: lock held {held.size} cycles, fewer than {HELD_CYCLES}")
         elif not injected.all():
             print(f"loop: {int(np.sum(~injected))} windows after lock were not closed by the reference")
+        elif spread > 0.1 * T_REF / 8:
+            print("loop: the own eighth edge is not bounded in the locked frames")
+        else:
+            locked = 1
+        window = (held[0], held[-1])
+        figures["inj_offset_ps"] = float(np.mean(frame_offsets)) * 1e12
     figures["locked"] = locked
 
-    # Take whole reference cycles after lock, or the last 16 without it
-    if after is not None and after.size >= 2:
-        window = after
-    else:
-        window = ref[-17:]
-    t_start, t_stop = window[0], window[-1]
-
-    # Jitter of clk_out against an ideal eighth of the reference
+    # Jitter and power over the locked frames, or the last 16
+    if window is None:
+        window = (awake[max(0, awake.size - 17)], awake[-1])
+    t_start, t_stop = window
     try:
         out_rise = waveform.crossings(time, waves["clk_out"], half, "rise", name="clk_out")
         out_rise = out_rise[(out_rise >= t_start) & (out_rise < t_stop)]
-        figures["dj_pp_ps"] = waveform.tie_pp(out_rise, t_ref / 8) * 1e12
+        figures["dj_pp_ps"] = waveform.tie_pp(out_rise, T_REF / 8) * 1e12
     except WaveformError as error:
         print(f"loop: no jitter figure ({error})")
-
-    # Power of the IP supply
     figures["power_mw"] = waveform.average_power(time, waves["ip"], vdd, t_start, t_stop) * 1e3
+
+    # Codes across standby
+    codes = read_codes(log_text, vdd)
+    changed = [node for node, a, b in zip(CODE_NODES, codes["before"], codes["after"]) if a != b]
+    if changed:
+        print(f"loop: codes changed across standby: {', '.join(changed)}")
+    figures["codes_kept"] = int(not changed)
+    figures["_offsets"] = offsets
+    figures["_t_lock"] = t_lock
     return figures
 
 
-def ring_runs(waves, vdd, run_edge):
+def ring_runs(waves, vdd):
     """1 when osc makes eight rising edges within four reference cycles of the run request."""
     time = waves["time"]
+    half = vdd / 2
+    try:
+        request = waveform.crossings(time, waves["run_req"], half, "rise", name="run_req")
+    except WaveformError:
+        raise WaveformError("the logic never raised run_req")
+    run_edge = request[0]
     if time[-1] < run_edge + 4 * T_REF:
         raise WaveformError("the run ends before four reference cycles after the run request")
     try:
-        edges = waveform.crossings(time, waves["osc"], vdd / 2, "rise", name="osc")
+        edges = waveform.crossings(time, waves["osc"], half, "rise", name="osc")
     except WaveformError:
         return 0
     inside = (edges > run_edge) & (edges < run_edge + 4 * T_REF)
     return int(np.sum(inside) >= 8)
+
+
+# Model
+
+def fit_model(folder, header, netlist, vdd):
+    import model
+    try:
+        return model, model.measure_and_fit(folder, header, netlist, vdd)
+    except model.ModelError as error:
+        fail(f"model fit failed: {error}")
 
 
 # Run
@@ -362,44 +499,77 @@ def main():
     if arguments.illegal_start and "st_retime" not in transistor:
         fail("--illegal-start needs the transistor st_retime, whose state an .ic can set")
     if not Path(arguments.vvp).is_file():
-        fail(f"missing loop logic {arguments.vvp} (build it with make -f rtl/rtl.mk)")
-
-    # Pick the start code
-    ring_kind = corner if set(RING_BLOCKS) <= transistor else "behavioural"
-    if ring_kind not in PRESETS:
-        if not arguments.preset:
-            fail(f"no preset codes for corner {corner}; give --preset COARSE,FINE")
-        print(f"loop: no row for corner {corner}, start timing from the tt row")
-        ring_kind = "tt"
-    row = PRESETS[ring_kind]
-    lock_coarse, lock_fine = row["coarse"], row["fine"]
-    if arguments.preset:
-        try:
-            lock_coarse, lock_fine = (int(value) for value in arguments.preset.split(","))
-        except ValueError:
-            fail(f"--preset takes COARSE,FINE, not {arguments.preset!r}")
-    start_fine = lock_fine + START_STEPS
-
-    # The ring is stopped at the first reference edge after reset, so the
-    # logic's first decision is early and adds one step.
-    preset_fine = start_fine - 1
+        fail(f"missing logic {arguments.vvp} (build it with make rtl)")
+    if arguments.no_model and not arguments.preset and not arguments.illegal_start:
+        fail("--no-model needs --preset COARSE,FINE,K")
     print(f"loop: corner {corner}, transistors: {', '.join(b for b in BLOCKS if b in transistor) or 'none'}")
-    print(f"loop: lock code ({lock_coarse}, {lock_fine}) from the {ring_kind} row, "
-          f"start at fine {start_fine}")
 
-    run_edge, target = start_timing(row)
+    # Fit the model at this corner for the lock code and the comparison
+    model = fitted = None
+    if not arguments.no_model and not arguments.illegal_start:
+        begin = clock.time()
+        model, fitted = fit_model(folder / "model", header, netlist, vdd)
+        print(f"loop: model fitted in {clock.time() - begin:.0f} s")
+    if arguments.illegal_start:
+        lock_coarse, lock_fine, k_value = 8, 128, 64
+    elif arguments.preset:
+        try:
+            lock_coarse, lock_fine, k_value = (int(value) for value in arguments.preset.split(","))
+        except ValueError:
+            fail(f"--preset takes COARSE,FINE,K, not {arguments.preset!r}")
+    else:
+        lock_coarse, lock_fine = fitted.lock_code(1 / T_REF)
+        k_value = fitted.coarse_step_lsb(lock_coarse)
+    print(f"loop: lock code ({lock_coarse}, {lock_fine}), K {k_value}, "
+          f"stored code fine {lock_fine + START_STEPS}")
+
+    # Sequence
+    writes = register_writes((lock_coarse, lock_fine), k_value)
+    if arguments.illegal_start:
+        writes = [(WRITE_CYCLE, CTRL, CTRL_RUN)]
+    t_write = {cycle: ref_edge_time(cycle) - T_REF / 2 for cycle, _, _ in writes}
+    t_stby = ref_edge_time(STBY_CYCLE) - T_REF / 2
+    t_wake = ref_edge_time(WAKE_CYCLE) - T_REF / 2
+    wake_edge = WAKE_CYCLE + WAKE_LATENCY
+    cycles = LAST_CYCLE
+    if arguments.illegal_start:
+        cycles = WRITE_CYCLE + len(writes) + 8
+    short = arguments.cycles is not None and arguments.cycles < cycles
+    if short:
+        cycles = arguments.cycles
+
+    # Bench controls as levels over time
+    controls = {"rst_n": [(0.0, 0), (RESET_RELEASE, 1)],
+                "stby": [(0.0, 0), (t_stby, 1), (t_wake, 0)],
+                "reg_we": [(0.0, 0)]}
+    for bit in range(4):
+        controls[f"reg_addr{bit}"] = [(0.0, 0)]
+    for bit in range(8):
+        controls[f"reg_wdata{bit}"] = [(0.0, 0)]
+    for cycle, address, data in writes:
+        start = t_write[cycle]
+        controls["reg_we"] += [(start, 1), (start + T_REF, 0)]
+        for bit in range(4):
+            controls[f"reg_addr{bit}"].append((start, (address >> bit) & 1))
+        for bit in range(8):
+            controls[f"reg_wdata{bit}"].append((start, (data >> bit) & 1))
+    if arguments.illegal_start:
+        controls["stby"] = [(0.0, 0)]
+
     settings = {
         "vdd": vdd, "header": header, "netlist": netlist, "vvp": str(Path(arguments.vvp).resolve()),
-        "coarse": lock_coarse, "fine": preset_fine, "illegal": arguments.illegal_start,
-        "run_edge": run_edge,
-        "inject_edge": run_edge + 2 * row["mid_period_ps"] * 1e-12,
-        "first_injection": target - START_OFFSET - row["refbuf_delay_ps"] * 1e-12,
-        "stop": REF_DELAY + arguments.cycles * T_REF,
+        "illegal": arguments.illegal_start, "controls": controls,
+        "reference": reference_pwl(cycles, wake_edge + 1, vdd),
+        "t_stby": t_stby, "t_wake": t_wake, "wake_edge": wake_edge, "short": short,
+        "check_before": t_stby - 1e-9, "check_after": ref_edge_time(wake_edge) + 8e-9,
+        "stop": ref_edge_time(cycles), "max_step": arguments.max_step,
         "waves": str(folder / "loop.dat"),
     }
+    if arguments.illegal_start:
+        settings["check_before"] = settings["check_after"] = settings["stop"] - 1e-9
     deck = folder / "loop.sp"
-    write_deck(deck, arguments, files, settings)
-    print(f"loop: deck {deck}")
+    write_deck(deck, files, settings)
+    print(f"loop: deck {deck}, {cycles} reference cycles")
 
     # Simulate
     begin = clock.time()
@@ -411,7 +581,7 @@ def main():
         result = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT,
                                 cwd=folder)
     seconds = clock.time() - begin
-    print(f"loop: ngspice took {seconds:.0f} s for {arguments.cycles} reference cycles")
+    print(f"loop: ngspice took {seconds:.0f} s for {cycles} reference cycles")
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines()
               if line.lower().startswith("error") or "timestep too small" in line.lower()]
@@ -423,15 +593,36 @@ def main():
     try:
         waves = waveform.read_wrdata(waves_path)
         if arguments.illegal_start:
-            print(f"ring_runs = {ring_runs(waves, vdd, settings['run_edge'])}")
+            print(f"ring_runs = {ring_runs(waves, vdd)}")
             return
-        figures = measure(waves, vdd, settings)
+        if short:
+            print("loop: run stopped early by --cycles, so no figures")
+            return
+        figures = measure(waves, text, vdd, settings)
     except WaveformError as error:
         fail(str(error))
-    for name in ("locked", "dj_pp_ps", "power_mw"):
+
+    for name in ("locked", "relock_cycles", "codes_kept", "dj_pp_ps", "power_mw", "inj_offset_ps"):
         if name in figures:
             value = figures[name]
-            print(f"{name} = {value}" if name == "locked" else f"{name} = {value:.3f}")
+            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+    print("loop: power_mw is the IP supply of the analog blocks; the logic's share is not included")
+
+    # Compare with the model on the same start
+    if fitted is not None:
+        try:
+            model_trace = model.model_relock(fitted, folder / "model", {
+                "coarse": lock_coarse, "fine": lock_fine + START_STEPS, "k": k_value,
+                "phase_step_ps": PHASE_STEP * 1e12})
+            transistor_trace = figures["_offsets"] * 1e12
+            print(f"loop: model relock after {model_trace.relock_cycles} cycles, phase error "
+                  + " ".join(f"{value:.0f}" for value in model_trace.errors_ps[:24]) + " ps")
+            cycles = min(24, transistor_trace.size, model_trace.errors_ps.size)
+            error_pct = model.compare_response(model_trace, transistor_trace, cycles=cycles)
+        except model.ModelError as error:
+            fail(f"model comparison failed: {error}")
+        print(f"loop: model against transistors over the first {cycles} cycles after the restart")
+        print(f"model_error_pct = {error_pct:.3f}")
 
     # Plot
     if arguments.plot:

@@ -206,10 +206,16 @@ set num_threads=1
 echo "st_retime: preset, no load, load and hold at 800 MHz"
 tran 25p 32n 0 25p
 
-* Find the loading edge (edge 13 of the ring clock)
+* Find the three loading edges around edge 13 of the ring clock
+* Even elements and rising fine bits load on the falling edge inside count 4,
+* odd elements on edge 13, and falling fine bits on the falling edge after it.
 let tedge = 4e-9 + 13*1.25e-9
+let tfrom = tedge - 0.9e-9
+meas tran t_even when v(clk)=0.9 fall=1 td=$&tfrom
 let tfrom = tedge - 0.3e-9
-meas tran t_clk when v(clk)=0.9 rise=1 td=$&tfrom
+meas tran t_odd when v(clk)=0.9 rise=1 td=$&tfrom
+let tfrom = tedge + 0.3e-9
+meas tran t_late when v(clk)=0.9 fall=1 td=$&tfrom
 
 * Check each bit after reset, before and after the load, and with req low
 compose preset values 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0
@@ -224,10 +230,21 @@ let tfall = 0
 let i = 0
 while i lt 62
   let p = preset[i]
+  let tref = t_even
+  if i lt 32
+    let element = i - 16*floor(i/16)
+    if element - 2*floor(element/2) eq 1
+      let tref = t_odd
+    end
+  else
+    if p
+      let tref = t_late
+    end
+  end
   meas tran v_reset find v(q$&i) at=3.9n
   meas tran v_frame0 find v(q$&i) at=11n
-  meas tran v_before find v(q$&i) at=$&tfrom
-  meas tran v_after find v(q$&i) at=21.5n
+  meas tran v_before find v(q$&i) at=$&t_even
+  meas tran v_after find v(q$&i) at=21.9n
   meas tran v_req_low find v(q$&i) at=31.5n
   if (v_reset gt 0.9) ne p
     let ok_preset = 0
@@ -244,8 +261,8 @@ while i lt 62
   if (v_req_low gt 0.9) eq p
     let ok_hold = 0
   end
-  meas tran t_q when v(q$&i)=0.9 cross=1 td=$&tfrom
-  let delay = t_q - t_clk
+  meas tran t_q when v(q$&i)=0.9 cross=1 td=$&tref
+  let delay = t_q - tref
   if delay gt tmax
     let tmax = delay
   end

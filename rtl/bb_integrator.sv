@@ -5,10 +5,22 @@ module bb_integrator (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       early,
-    input  logic [7:0] preset_fine,
+    input  logic       decide,
+    input  logic       load,
+    input  logic [7:0] load_fine,
     input  logic [1:0] frac_bits,
+    input  logic       carry_up_ok,
+    input  logic       carry_down_ok,
+    input  logic       carry_keep_steps,
+    input  logic [7:0] k_up,
+    input  logic [7:0] k_down,
     output logic [7:0] fine,
-    output logic       valid
+    output logic [7:0] fine_next,
+    output logic       acquire,
+    output logic       sign_change,
+    output logic       carry_up,
+    output logic       carry_down,
+    output logic       pinned
 );
 
     // The accumulator always carries three fractional bits, and a step of
@@ -20,25 +32,30 @@ module bb_integrator (
     localparam int HALF_CODE  = WHOLE_STEP / 2;
 
     logic [ACC_WIDTH-1:0]  acc;
-    logic                  acquire;
     logic                  have_last;
     logic                  last_early;
     logic [1:0]            in_flight;
 
-    logic                  sign_change;
     int                    step_size;
     int                    take_back;
     int                    target;
+    int                    k_up_scaled;
+    int                    k_down_scaled;
+    logic                  past_top;
+    logic                  past_bottom;
     logic [ACC_WIDTH-1:0]  acc_next;
     logic [FRAC_WIDTH-1:0] acc_fraction;
 
     assign fine         = acc[ACC_WIDTH-1:FRAC_WIDTH];
     assign acc_fraction = acc[FRAC_WIDTH-1:0];
+    assign fine_next    = acc_next[ACC_WIDTH-1:FRAC_WIDTH];
     assign take_back    = (int'(in_flight[0]) + int'(in_flight[1])) * WHOLE_STEP;
+    assign k_up_scaled   = int'(k_up) * WHOLE_STEP;
+    assign k_down_scaled = int'(k_down) * WHOLE_STEP;
 
     // Choose the step for this decision
     always_comb begin
-        sign_change = have_last && (early != last_early);
+        sign_change = decide && have_last && (early != last_early);
         step_size   = acquire ? WHOLE_STEP : (WHOLE_STEP >> frac_bits);
 
         // On the first sign change take back the whole steps still in flight
@@ -50,35 +67,52 @@ module bb_integrator (
         else
             target = early ? int'(acc) + step_size : int'(acc) - step_size;
 
-        // Saturate at both ends of the fine range
-        if (target < 0)
+        past_top    = target > ACC_MAX;
+        past_bottom = target < 0;
+        carry_up    = decide && past_top && carry_up_ok;
+        carry_down  = decide && past_bottom && carry_down_ok;
+        pinned      = decide && ((past_top && !carry_up_ok) || (past_bottom && !carry_down_ok));
+
+        // Hand over to the next coarse code past an end, otherwise saturate
+        if (carry_up)
+            acc_next = ACC_WIDTH'(target - k_up_scaled);
+        else if (carry_down)
+            acc_next = ACC_WIDTH'(target + k_down_scaled);
+        else if (past_bottom)
             acc_next = '0;
-        else if (target > ACC_MAX)
+        else if (past_top)
             acc_next = ACC_WIDTH'(ACC_MAX);
         else
             acc_next = ACC_WIDTH'(target);
     end
 
-    // Load the preset on the first edge, then integrate
+    // Load a start code, then integrate the decisions that count
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             acc        <= ACC_WIDTH'(128 << FRAC_WIDTH);
-            valid      <= 1'b0;
             acquire    <= 1'b1;
             have_last  <= 1'b0;
             last_early <= 1'b0;
             in_flight  <= '0;
-        end else if (!valid) begin
-            acc        <= {preset_fine, {FRAC_WIDTH{1'b0}}};
-            valid      <= 1'b1;
+        end else if (load) begin
+            acc        <= {load_fine, {FRAC_WIDTH{1'b0}}};
             acquire    <= 1'b1;
             have_last  <= 1'b0;
             in_flight  <= '0;
-        end else begin
+        end else if (decide) begin
             acc        <= acc_next;
             have_last  <= 1'b1;
             last_early <= early;
-            if (acquire && sign_change) begin
+
+            // A carry forgets the decision before it, so the first sign change
+            // comes from the new code. Outside lock it starts whole-LSB steps again.
+            if (carry_up || carry_down) begin
+                have_last <= 1'b0;
+                if (!carry_keep_steps) begin
+                    acquire   <= 1'b1;
+                    in_flight <= '0;
+                end
+            end else if (acquire && sign_change) begin
                 acquire   <= 1'b0;
                 in_flight <= '0;
             end else if (acquire) begin

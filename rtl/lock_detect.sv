@@ -4,64 +4,80 @@
 module lock_detect (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       enable,
+    input  logic       restart,
+    input  logic       decide,
     input  logic       early,
     input  logic       injected,
     input  logic [7:0] fine,
-    output logic       lock
+    input  logic [3:0] window,
+    input  logic [3:0] min_changes,
+    input  logic       pause,
+    input  logic       pinned,
+    output logic       lock,
+    output logic       lost
 );
 
-    localparam int WINDOW       = 8;
-    localparam int MIN_CHANGES  = 2;
+    localparam int DEPTH        = 15;
     localparam int MAX_SPAN     = 2;
     localparam int ONE_SIGN_MAX = 16;
 
-    logic [WINDOW-1:0] changes;
-    logic [7:0]        fine_history [WINDOW];
-    logic [3:0]        decisions;
-    logic [3:0]        injected_run;
-    logic [4:0]        one_sign_run;
-    logic              have_last;
-    logic              last_early;
+    logic [DEPTH-1:0] changes;
+    logic [7:0]       fine_history [DEPTH];
+    logic [3:0]       decisions;
+    logic [3:0]       injected_run;
+    logic [4:0]       one_sign_run;
+    logic             paused;
+    logic             have_last;
+    logic             last_early;
 
-    logic              change_now;
-    logic [WINDOW-1:0] changes_next;
-    logic [3:0]        decisions_next;
-    logic [3:0]        injected_run_next;
-    logic [4:0]        one_sign_run_next;
-    logic [7:0]        fine_max;
-    logic [7:0]        fine_min;
-    int                change_count;
-    logic              set_lock;
-    logic              clear_lock;
+    logic             change_now;
+    logic [DEPTH-1:0] changes_next;
+    logic [3:0]       decisions_next;
+    logic [3:0]       injected_run_next;
+    logic [4:0]       one_sign_run_next;
+    logic [7:0]       fine_max;
+    logic [7:0]       fine_min;
+    int               change_count;
+    logic             set_lock;
+    logic             one_sign_loss;
+    logic             clear_lock;
 
     // Compare the oldest decision with the one before the window as well,
-    // so a period-8 cycle (++++----) shows exactly 2 changes in every window.
-    assign changes_next = {changes[WINDOW-2:0], change_now};
+    // so a period-8 cycle (++++----) shows exactly 2 changes in every window of 8.
+    assign changes_next = {changes[DEPTH-2:0], change_now};
 
     // Update the histories with this decision
     always_comb begin
         change_now        = have_last && (early != last_early);
-        decisions_next    = (decisions < WINDOW) ? decisions + 4'd1 : decisions;
+        decisions_next    = (decisions < window) ? decisions + 4'd1 : decisions;
         injected_run_next = !injected ? 4'd0
-                          : (injected_run < WINDOW) ? injected_run + 4'd1 : injected_run;
-        one_sign_run_next = change_now ? 5'd1
-                          : (one_sign_run < ONE_SIGN_MAX) ? one_sign_run + 5'd1 : one_sign_run;
+                          : (injected_run < window) ? injected_run + 4'd1 : injected_run;
+
+        // A handover restarts the one-sign run, which then waits for a sign change
+        if (pause || (paused && !change_now))
+            one_sign_run_next = '0;
+        else if (change_now)
+            one_sign_run_next = 5'd1;
+        else
+            one_sign_run_next = (one_sign_run < ONE_SIGN_MAX) ? one_sign_run + 5'd1 : one_sign_run;
 
         change_count = 0;
-        for (int i = 0; i < WINDOW; i++)
-            change_count += int'(changes_next[i]);
+        for (int i = 0; i < DEPTH; i++)
+            if (i < int'(window))
+                change_count += int'(changes_next[i]);
 
         fine_max = fine;
         fine_min = fine;
-        for (int i = 0; i < WINDOW - 1; i++) begin
-            if (fine_history[i] > fine_max) fine_max = fine_history[i];
-            if (fine_history[i] < fine_min) fine_min = fine_history[i];
-        end
+        for (int i = 0; i < DEPTH - 1; i++)
+            if (i < int'(window) - 1) begin
+                if (fine_history[i] > fine_max) fine_max = fine_history[i];
+                if (fine_history[i] < fine_min) fine_min = fine_history[i];
+            end
 
-        set_lock   = decisions_next == WINDOW && injected_run_next == WINDOW
-                  && change_count >= MIN_CHANGES && (fine_max - fine_min) <= MAX_SPAN;
-        clear_lock = !injected || one_sign_run_next >= ONE_SIGN_MAX;
+        set_lock      = decisions_next == window && injected_run_next == window
+                     && change_count >= int'(min_changes) && (fine_max - fine_min) <= MAX_SPAN;
+        one_sign_loss = one_sign_run_next >= ONE_SIGN_MAX;
+        clear_lock    = !injected || one_sign_loss || pinned;
     end
 
     // Register histories and lock
@@ -71,22 +87,37 @@ module lock_detect (
             decisions    <= '0;
             injected_run <= '0;
             one_sign_run <= '0;
+            paused       <= 1'b0;
             have_last    <= 1'b0;
             last_early   <= 1'b0;
             lock         <= 1'b0;
-            for (int i = 0; i < WINDOW; i++)
+            lost         <= 1'b0;
+            for (int i = 0; i < DEPTH; i++)
                 fine_history[i] <= '0;
-        end else if (enable) begin
+        end else if (restart) begin
+            changes      <= '0;
+            decisions    <= '0;
+            injected_run <= '0;
+            one_sign_run <= '0;
+            paused       <= 1'b0;
+            have_last    <= 1'b0;
+            lock         <= 1'b0;
+            lost         <= 1'b0;
+        end else if (decide) begin
             changes      <= changes_next;
             decisions    <= decisions_next;
             injected_run <= injected_run_next;
             one_sign_run <= one_sign_run_next;
-            have_last    <= 1'b1;
+            paused       <= pause || (paused && !change_now);
+            have_last    <= !pause;
             last_early   <= early;
-            lock         <= set_lock || (lock && !clear_lock);
+            lock         <= (set_lock && !pinned) || (lock && !clear_lock);
+            lost         <= lock && (one_sign_loss || pinned);
             fine_history[0] <= fine;
-            for (int i = 1; i < WINDOW; i++)
+            for (int i = 1; i < DEPTH; i++)
                 fine_history[i] <= fine_history[i-1];
+        end else begin
+            lost         <= 1'b0;
         end
     end
 

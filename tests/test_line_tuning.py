@@ -165,3 +165,38 @@ def test_control_bits_out_of_range_fail():
         line_tuning.control_bits(16, 0)
     with pytest.raises(ValueError):
         line_tuning.control_bits(0, 256)
+
+
+# Ring duty at the band codes
+
+def test_band_duty_known_answer():
+    # 1400 ps and 1500 ps lie in the band, 1000 ps and 2000 ps do not.
+    measured = {(0, 0): (1000 * PS, 30.0), (0, 255): (1400 * PS, 46.0),
+                (1, 0): (1500 * PS, 52.0), (1, 255): (2000 * PS, 70.0)}
+    figures = line_tuning.band_duty(measured)
+    assert figures["ring_duty_min_pct"] == pytest.approx(46.0)
+    assert figures["ring_duty_max_pct"] == pytest.approx(52.0)
+
+
+@pytest.mark.parametrize("duties", [(44.0, 55.0), (55.0, 44.0)])
+def test_band_duty_in_both_orders(duties):
+    measured = {(2, 0): (1300 * PS, duties[0]), (2, 96): (1450 * PS, 50.0),
+                (2, 255): (1600 * PS, duties[1])}
+    figures = line_tuning.band_duty(measured)
+    assert figures["ring_duty_min_pct"] == pytest.approx(44.0)
+    assert figures["ring_duty_max_pct"] == pytest.approx(55.0)
+
+
+def test_band_duty_leaves_out_high_coarse_codes():
+    measured = {(0, 0): (1300 * PS, 49.0), (7, 0): (1300 * PS, 30.0)}
+    assert line_tuning.band_duty(measured)["ring_duty_min_pct"] == pytest.approx(49.0)
+
+
+def test_band_duty_without_band_code_fails():
+    with pytest.raises(MeasurementError):
+        line_tuning.band_duty({(0, 0): (1000 * PS, 50.0)})
+
+
+def test_band_duty_with_bad_duty_fails():
+    with pytest.raises(MeasurementError):
+        line_tuning.band_duty({(0, 0): (1300 * PS, float("nan"))})

@@ -24,6 +24,7 @@ cclk clk vss {st_retime_cin}
 .model st_retime_adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
 .model st_retime_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise={st_retime_tedge} t_fall={st_retime_tedge})
 .model st_retime_inv d_inverter(rise_delay={st_retime_tgate} fall_delay={st_retime_tgate} input_load=1e-15)
+.model st_retime_or d_or(rise_delay={st_retime_tgate} fall_delay={st_retime_tgate} input_load=1e-15)
 .model st_retime_and d_and(rise_delay={st_retime_tgate} fall_delay={st_retime_tgate} input_load=1e-15)
 .model st_retime_latch d_dlatch(data_delay={st_retime_tgate} enable_delay={st_retime_tgate} set_delay={st_retime_tgate}
 + reset_delay={st_retime_tgate} rise_delay=1p fall_delay=1p data_load=1e-15 enable_load=1e-15 set_load=1e-15
@@ -47,75 +48,118 @@ anrst drst nrst st_retime_inv
 async1 dreq dclk NULL nrst req1 NULL st_retime_dff
 async2 req1 dclk NULL nrst req2 NULL st_retime_dff
 
-* Gate the clock through a latch open while it is low, so that the rising edge
-* that ends count 4 loads the code, as in the transistor block
+* Gate three clocks through latches, as in the transistor block. Even elements
+* load on the falling edge inside count 4, odd elements on the rising edge that
+* ends it, and fine bits rise with the even elements but fall on the next falling edge.
 aen [dld req2] load st_retime_and
-alatch load nclk NULL NULL load_held NULL st_retime_latch
-agclk [dclk load_held] gclk st_retime_and
+alatch_even load dclk NULL NULL load_even NULL st_retime_latch
+alatch_odd load nclk NULL NULL load_odd NULL st_retime_latch
+alatch_fine load_odd dclk NULL NULL load_fine NULL st_retime_latch
+agclk_even [nclk load_even] gclk_even st_retime_and
+agclk_odd [dclk load_odd] gclk_odd st_retime_and
+agclk_fine [nclk load_fine] gclk_fine st_retime_and
 
 * Code flops, preset to coarse 8 and fine 128 by reset
-aff0 dd0 gclk NULL nrst qq0 NULL st_retime_dff
-aff1 dd1 gclk NULL nrst qq1 NULL st_retime_dff
-aff2 dd2 gclk NULL nrst qq2 NULL st_retime_dff
-aff3 dd3 gclk NULL nrst qq3 NULL st_retime_dff
-aff4 dd4 gclk NULL nrst qq4 NULL st_retime_dff
-aff5 dd5 gclk NULL nrst qq5 NULL st_retime_dff
-aff6 dd6 gclk NULL nrst qq6 NULL st_retime_dff
-aff7 dd7 gclk NULL nrst qq7 NULL st_retime_dff
-aff8 dd8 gclk nrst NULL qq8 NULL st_retime_dff
-aff9 dd9 gclk nrst NULL qq9 NULL st_retime_dff
-aff10 dd10 gclk nrst NULL qq10 NULL st_retime_dff
-aff11 dd11 gclk nrst NULL qq11 NULL st_retime_dff
-aff12 dd12 gclk nrst NULL qq12 NULL st_retime_dff
-aff13 dd13 gclk nrst NULL qq13 NULL st_retime_dff
-aff14 dd14 gclk nrst NULL qq14 NULL st_retime_dff
-aff15 dd15 gclk nrst NULL qq15 NULL st_retime_dff
-aff16 dd16 gclk nrst NULL qq16 NULL st_retime_dff
-aff17 dd17 gclk nrst NULL qq17 NULL st_retime_dff
-aff18 dd18 gclk nrst NULL qq18 NULL st_retime_dff
-aff19 dd19 gclk nrst NULL qq19 NULL st_retime_dff
-aff20 dd20 gclk nrst NULL qq20 NULL st_retime_dff
-aff21 dd21 gclk nrst NULL qq21 NULL st_retime_dff
-aff22 dd22 gclk nrst NULL qq22 NULL st_retime_dff
-aff23 dd23 gclk nrst NULL qq23 NULL st_retime_dff
-aff24 dd24 gclk NULL nrst qq24 NULL st_retime_dff
-aff25 dd25 gclk nrst NULL qq25 NULL st_retime_dff
-aff26 dd26 gclk NULL nrst qq26 NULL st_retime_dff
-aff27 dd27 gclk NULL nrst qq27 NULL st_retime_dff
-aff28 dd28 gclk NULL nrst qq28 NULL st_retime_dff
-aff29 dd29 gclk NULL nrst qq29 NULL st_retime_dff
-aff30 dd30 gclk NULL nrst qq30 NULL st_retime_dff
-aff31 dd31 gclk NULL nrst qq31 NULL st_retime_dff
-aff32 dd32 gclk NULL nrst qq32 NULL st_retime_dff
-aff33 dd33 gclk NULL nrst qq33 NULL st_retime_dff
-aff34 dd34 gclk NULL nrst qq34 NULL st_retime_dff
-aff35 dd35 gclk NULL nrst qq35 NULL st_retime_dff
-aff36 dd36 gclk NULL nrst qq36 NULL st_retime_dff
-aff37 dd37 gclk NULL nrst qq37 NULL st_retime_dff
-aff38 dd38 gclk NULL nrst qq38 NULL st_retime_dff
-aff39 dd39 gclk NULL nrst qq39 NULL st_retime_dff
-aff40 dd40 gclk NULL nrst qq40 NULL st_retime_dff
-aff41 dd41 gclk NULL nrst qq41 NULL st_retime_dff
-aff42 dd42 gclk NULL nrst qq42 NULL st_retime_dff
-aff43 dd43 gclk NULL nrst qq43 NULL st_retime_dff
-aff44 dd44 gclk NULL nrst qq44 NULL st_retime_dff
-aff45 dd45 gclk NULL nrst qq45 NULL st_retime_dff
-aff46 dd46 gclk NULL nrst qq46 NULL st_retime_dff
-aff47 dd47 gclk nrst NULL qq47 NULL st_retime_dff
-aff48 dd48 gclk nrst NULL qq48 NULL st_retime_dff
-aff49 dd49 gclk nrst NULL qq49 NULL st_retime_dff
-aff50 dd50 gclk nrst NULL qq50 NULL st_retime_dff
-aff51 dd51 gclk nrst NULL qq51 NULL st_retime_dff
-aff52 dd52 gclk nrst NULL qq52 NULL st_retime_dff
-aff53 dd53 gclk nrst NULL qq53 NULL st_retime_dff
-aff54 dd54 gclk nrst NULL qq54 NULL st_retime_dff
-aff55 dd55 gclk NULL nrst qq55 NULL st_retime_dff
-aff56 dd56 gclk NULL nrst qq56 NULL st_retime_dff
-aff57 dd57 gclk NULL nrst qq57 NULL st_retime_dff
-aff58 dd58 gclk NULL nrst qq58 NULL st_retime_dff
-aff59 dd59 gclk NULL nrst qq59 NULL st_retime_dff
-aff60 dd60 gclk NULL nrst qq60 NULL st_retime_dff
-aff61 dd61 gclk NULL nrst qq61 NULL st_retime_dff
+aff0 dd0 gclk_even NULL nrst qq0 NULL st_retime_dff
+aff1 dd1 gclk_odd NULL nrst qq1 NULL st_retime_dff
+aff2 dd2 gclk_even NULL nrst qq2 NULL st_retime_dff
+aff3 dd3 gclk_odd NULL nrst qq3 NULL st_retime_dff
+aff4 dd4 gclk_even NULL nrst qq4 NULL st_retime_dff
+aff5 dd5 gclk_odd NULL nrst qq5 NULL st_retime_dff
+aff6 dd6 gclk_even NULL nrst qq6 NULL st_retime_dff
+aff7 dd7 gclk_odd NULL nrst qq7 NULL st_retime_dff
+aff8 dd8 gclk_even nrst NULL qq8 NULL st_retime_dff
+aff9 dd9 gclk_odd nrst NULL qq9 NULL st_retime_dff
+aff10 dd10 gclk_even nrst NULL qq10 NULL st_retime_dff
+aff11 dd11 gclk_odd nrst NULL qq11 NULL st_retime_dff
+aff12 dd12 gclk_even nrst NULL qq12 NULL st_retime_dff
+aff13 dd13 gclk_odd nrst NULL qq13 NULL st_retime_dff
+aff14 dd14 gclk_even nrst NULL qq14 NULL st_retime_dff
+aff15 dd15 gclk_odd nrst NULL qq15 NULL st_retime_dff
+aff16 dd16 gclk_even nrst NULL qq16 NULL st_retime_dff
+aff17 dd17 gclk_odd nrst NULL qq17 NULL st_retime_dff
+aff18 dd18 gclk_even nrst NULL qq18 NULL st_retime_dff
+aff19 dd19 gclk_odd nrst NULL qq19 NULL st_retime_dff
+aff20 dd20 gclk_even nrst NULL qq20 NULL st_retime_dff
+aff21 dd21 gclk_odd nrst NULL qq21 NULL st_retime_dff
+aff22 dd22 gclk_even nrst NULL qq22 NULL st_retime_dff
+aff23 dd23 gclk_odd nrst NULL qq23 NULL st_retime_dff
+aff24 dd24 gclk_even NULL nrst qq24 NULL st_retime_dff
+aff25 dd25 gclk_odd nrst NULL qq25 NULL st_retime_dff
+aff26 dd26 gclk_even NULL nrst qq26 NULL st_retime_dff
+aff27 dd27 gclk_odd NULL nrst qq27 NULL st_retime_dff
+aff28 dd28 gclk_even NULL nrst qq28 NULL st_retime_dff
+aff29 dd29 gclk_odd NULL nrst qq29 NULL st_retime_dff
+aff30 dd30 gclk_even NULL nrst qq30 NULL st_retime_dff
+aff31 dd31 gclk_odd NULL nrst qq31 NULL st_retime_dff
+aset32 [gclk_even dd32] early32 st_retime_and
+aff32 dd32 gclk_fine early32 nrst qq32 NULL st_retime_dff
+aset33 [gclk_even dd33] early33 st_retime_and
+aff33 dd33 gclk_fine early33 nrst qq33 NULL st_retime_dff
+aset34 [gclk_even dd34] early34 st_retime_and
+aff34 dd34 gclk_fine early34 nrst qq34 NULL st_retime_dff
+aset35 [gclk_even dd35] early35 st_retime_and
+aff35 dd35 gclk_fine early35 nrst qq35 NULL st_retime_dff
+aset36 [gclk_even dd36] early36 st_retime_and
+aff36 dd36 gclk_fine early36 nrst qq36 NULL st_retime_dff
+aset37 [gclk_even dd37] early37 st_retime_and
+aff37 dd37 gclk_fine early37 nrst qq37 NULL st_retime_dff
+aset38 [gclk_even dd38] early38 st_retime_and
+aff38 dd38 gclk_fine early38 nrst qq38 NULL st_retime_dff
+aset39 [gclk_even dd39] early39 st_retime_and
+aff39 dd39 gclk_fine early39 nrst qq39 NULL st_retime_dff
+aset40 [gclk_even dd40] early40 st_retime_and
+aff40 dd40 gclk_fine early40 nrst qq40 NULL st_retime_dff
+aset41 [gclk_even dd41] early41 st_retime_and
+aff41 dd41 gclk_fine early41 nrst qq41 NULL st_retime_dff
+aset42 [gclk_even dd42] early42 st_retime_and
+aff42 dd42 gclk_fine early42 nrst qq42 NULL st_retime_dff
+aset43 [gclk_even dd43] early43 st_retime_and
+aff43 dd43 gclk_fine early43 nrst qq43 NULL st_retime_dff
+aset44 [gclk_even dd44] early44 st_retime_and
+aff44 dd44 gclk_fine early44 nrst qq44 NULL st_retime_dff
+aset45 [gclk_even dd45] early45 st_retime_and
+aff45 dd45 gclk_fine early45 nrst qq45 NULL st_retime_dff
+aset46 [gclk_even dd46] early46 st_retime_and
+aff46 dd46 gclk_fine early46 nrst qq46 NULL st_retime_dff
+aset47 [gclk_even dd47] early47 st_retime_and
+apre47 [nrst early47] set47 st_retime_or
+aff47 dd47 gclk_fine set47 NULL qq47 NULL st_retime_dff
+aset48 [gclk_even dd48] early48 st_retime_and
+apre48 [nrst early48] set48 st_retime_or
+aff48 dd48 gclk_fine set48 NULL qq48 NULL st_retime_dff
+aset49 [gclk_even dd49] early49 st_retime_and
+apre49 [nrst early49] set49 st_retime_or
+aff49 dd49 gclk_fine set49 NULL qq49 NULL st_retime_dff
+aset50 [gclk_even dd50] early50 st_retime_and
+apre50 [nrst early50] set50 st_retime_or
+aff50 dd50 gclk_fine set50 NULL qq50 NULL st_retime_dff
+aset51 [gclk_even dd51] early51 st_retime_and
+apre51 [nrst early51] set51 st_retime_or
+aff51 dd51 gclk_fine set51 NULL qq51 NULL st_retime_dff
+aset52 [gclk_even dd52] early52 st_retime_and
+apre52 [nrst early52] set52 st_retime_or
+aff52 dd52 gclk_fine set52 NULL qq52 NULL st_retime_dff
+aset53 [gclk_even dd53] early53 st_retime_and
+apre53 [nrst early53] set53 st_retime_or
+aff53 dd53 gclk_fine set53 NULL qq53 NULL st_retime_dff
+aset54 [gclk_even dd54] early54 st_retime_and
+apre54 [nrst early54] set54 st_retime_or
+aff54 dd54 gclk_fine set54 NULL qq54 NULL st_retime_dff
+aset55 [gclk_even dd55] early55 st_retime_and
+aff55 dd55 gclk_fine early55 nrst qq55 NULL st_retime_dff
+aset56 [gclk_even dd56] early56 st_retime_and
+aff56 dd56 gclk_fine early56 nrst qq56 NULL st_retime_dff
+aset57 [gclk_even dd57] early57 st_retime_and
+aff57 dd57 gclk_fine early57 nrst qq57 NULL st_retime_dff
+aset58 [gclk_even dd58] early58 st_retime_and
+aff58 dd58 gclk_fine early58 nrst qq58 NULL st_retime_dff
+aset59 [gclk_even dd59] early59 st_retime_and
+aff59 dd59 gclk_fine early59 nrst qq59 NULL st_retime_dff
+aset60 [gclk_even dd60] early60 st_retime_and
+aff60 dd60 gclk_fine early60 nrst qq60 NULL st_retime_dff
+aset61 [gclk_even dd61] early61 st_retime_and
+aff61 dd61 gclk_fine early61 nrst qq61 NULL st_retime_dff
 
 adac [qq0 qq1 qq2 qq3 qq4 qq5 qq6 qq7 qq8 qq9 qq10 qq11 qq12 qq13 qq14 qq15
 + qq16 qq17 qq18 qq19 qq20 qq21 qq22 qq23 qq24 qq25 qq26 qq27 qq28 qq29 qq30 qq31

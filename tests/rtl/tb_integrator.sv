@@ -36,24 +36,49 @@ module tb_integrator;
     int failed = 0;
     int stale = 0;
 
+    // Load the preset on the first edge after reset, then count every decision
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            valid <= 1'b0;
+        else
+            valid <= 1'b1;
+
     bb_integrator integrator (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .early       (early),
-        .preset_fine (preset_fine),
-        .frac_bits   (frac_bits),
-        .fine        (fine),
-        .valid       (valid)
+        .clk              (clk),
+        .rst_n            (rst_n),
+        .early            (early),
+        .decide           (valid),
+        .load             (!valid),
+        .load_fine        (preset_fine),
+        .frac_bits        (frac_bits),
+        .carry_up_ok      (1'b0),
+        .carry_down_ok    (1'b0),
+        .carry_keep_steps (1'b0),
+        .k_up             (8'd190),
+        .k_down           (8'd190),
+        .fine             (fine),
+        .fine_next        (),
+        .acquire          (),
+        .sign_change      (),
+        .carry_up         (),
+        .carry_down       (),
+        .pinned           ()
     );
 
     lock_detect detector (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .enable   (valid),
-        .early    (early),
-        .injected (injected),
-        .fine     (fine),
-        .lock     (lock)
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .restart     (1'b0),
+        .decide      (valid),
+        .early       (early),
+        .injected    (injected),
+        .fine        (fine),
+        .window      (4'd8),
+        .min_changes (4'd2),
+        .pause       (1'b0),
+        .pinned      (1'b0),
+        .lock        (lock),
+        .lost        ()
     );
 
     always #(REF_PERIOD / 2) clk = ~clk;

@@ -1,0 +1,724 @@
+// aramdll logic top
+`timescale 1ns/1ps
+
+module aramdll_logic (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        stby,
+    input  logic        reg_we,
+    input  logic [3:0]  reg_addr,
+    input  logic [7:0]  reg_wdata,
+    input  logic        early,
+    input  logic        injected,
+    input  logic        ring_clk,
+    input  logic        div_clk,
+    input  logic [3:0]  q,
+    output logic [7:0]  reg_rdata,
+    output logic        core_rst_n,
+    output logic        run_req,
+    output logic        inj_en,
+    output logic        req,
+    output logic [15:0] s,
+    output logic [15:0] t,
+    output logic [29:0] f,
+    output logic        lock,
+    output logic        lol,
+    output logic        cal_fail,
+    output logic [3:0]  coarse,
+    output logic [7:0]  fine
+);
+
+    typedef enum logic [2:0] {
+        OPEN     = 3'd0,
+        SAR      = 3'd1,
+        INJECT   = 3'd2,
+        LEARN    = 3'd3,
+        TRACK    = 3'd4,
+        STANDBY  = 3'd5,
+        REF_LOST = 3'd6
+    } state_t;
+
+    typedef enum logic [2:0] {
+        LEARN_HOME,
+        LEARN_TRY_UP,
+        LEARN_UP,
+        LEARN_BACK_UP,
+        LEARN_TRY_DOWN,
+        LEARN_DOWN,
+        LEARN_BACK_DOWN,
+        LEARN_FINISH
+    } learn_t;
+
+    localparam int COARSE_MAX     = 14;
+    localparam int K_MIN          = 16;
+    localparam int K_MAX          = 240;
+    localparam int STOP_CYCLES    = 2;
+    localparam int RETURN_CYCLES  = 8;
+    localparam int RELOAD_CYCLES  = 3;
+    localparam int LEARN_LIMIT    = 63;
+    localparam int TRIAL_MARGIN   = 8;
+
+    // Synchronised inputs
+    logic        rst_ref_n;
+    logic        stby_s;
+    logic        missing_s;
+    logic        timeout_s;
+    logic        lost_s;
+    logic        injected_mid;
+
+    // Registers
+    logic        ctrl_run;
+    logic        ctrl_manual;
+    logic        ctrl_hold;
+    logic [1:0]  frac_bits;
+    logic        clear_lol;
+    logic [3:0]  manual_coarse;
+    logic [7:0]  manual_fine;
+    logic [7:0]  manual_k;
+    logic [3:0]  lock_window;
+    logic [3:0]  lock_changes;
+
+    // Sequencer
+    state_t      state;
+    state_t      state_next;
+    learn_t      learn;
+    logic [4:0]  timer;
+    logic [1:0]  start_wait;
+    logic        preloading;
+    logic [1:0]  skip_first;
+    logic        learn_after;
+    logic        stale_restart;
+    logic        trial_failed;
+    logic        handover_failed;
+    logic        watching;
+    logic        fallback;
+    logic        learn_resume;
+    logic [3:0]  coarse_home;
+    logic        try_up;
+    logic        try_down;
+    int          relearn_k;
+    logic [1:0]  skip;
+    logic [5:0]  learn_count;
+    logic [3:0]  coarse_q;
+    logic [7:0]  k_up_use;
+    logic [7:0]  k_down_use;
+    logic [7:0]  fine_home;
+    logic [7:0]  k_up;
+    logic [7:0]  k_down;
+    logic        k_up_valid;
+    logic        k_down_valid;
+    logic [1:0]  relearn;
+    logic [7:0]  fine_from;
+    logic        calibrated;
+    logic        recalibrate;
+    logic        parked;
+    logic        restarting;
+    logic        learn_failed;
+    logic        lol_q;
+    logic        cal_fail_q;
+    logic        core_rst_n_q;
+    logic        inj_en_q;
+    logic        arm_q;
+    logic        run_level;
+
+    // Integrator and lock
+    logic        decision_edge;
+    logic        decide;
+    logic        load;
+    logic [7:0]  load_fine;
+    logic [7:0]  fine_running;
+    logic [7:0]  fine_next;
+    logic        sign_change;
+    logic        carry_up;
+    logic        carry_down;
+    logic        pinned;
+    logic        lock_q;
+    logic        lock_lost;
+
+    // Search and count
+    logic        sar_start;
+    logic        sar_busy;
+    logic        sar_done;
+    logic        sar_fail;
+    logic        sar_load_enable;
+    logic [3:0]  sar_coarse;
+    logic [7:0]  sar_fine;
+    logic        sar_k_valid;
+    logic [7:0]  sar_k;
+    logic        sar_k_down_valid;
+    logic [7:0]  sar_k_down;
+    logic        count_request;
+    logic        count_done;
+    logic [10:0] count;
+
+    // Watchdog
+    logic        wd_lost;
+    logic        wd_missing;
+    logic        wd_timeout;
+
+    // Synchronise reset, standby and the watchdog's causes
+    synchronizer reset_sync (
+        .clk   (ref_clk),
+        .rst_n (rst_n),
+        .d     (1'b1),
+        .q     (rst_ref_n)
+    );
+
+    synchronizer #(.HALF_CYCLE(1'b1)) stby_sync (
+        .clk   (ref_clk),
+        .rst_n (rst_ref_n),
+        .d     (stby),
+        .q     (stby_s)
+    );
+
+    synchronizer #(.WIDTH(2), .HALF_CYCLE(1'b1)) lost_sync (
+        .clk   (ref_clk),
+        .rst_n (rst_ref_n),
+        .d     ({wd_missing, wd_timeout}),
+        .q     ({missing_s, timeout_s})
+    );
+
+    assign lost_s = missing_s || timeout_s;
+
+    // Sample injected mid-frame on the falling reference edge, because the
+    // flag is cleared when the next window opens, shortly before the next
+    // rising edge.
+    always_ff @(negedge ref_clk or negedge rst_ref_n)
+        if (!rst_ref_n)
+            injected_mid <= 1'b0;
+        else
+            injected_mid <= injected;
+
+    registers register_block (
+        .clk           (ref_clk),
+        .rst_n         (rst_ref_n),
+        .we            (reg_we),
+        .addr          (reg_addr),
+        .wdata         (reg_wdata),
+        .rdata         (reg_rdata),
+        .lock          (lock),
+        .lol           (lol),
+        .cal_fail      (cal_fail_q),
+        .ref_lost      (state == REF_LOST || lost_s),
+        .state         (state),
+        .coarse        (coarse),
+        .fine          (fine),
+        .k             (k_up_use),
+        .run           (ctrl_run),
+        .manual        (ctrl_manual),
+        .hold          (ctrl_hold),
+        .frac_bits     (frac_bits),
+        .clear_lol     (clear_lol),
+        .manual_coarse (manual_coarse),
+        .manual_fine   (manual_fine),
+        .manual_k      (manual_k),
+        .lock_window   (lock_window),
+        .lock_changes  (lock_changes)
+    );
+
+    // Count a decision only in injected operation, after the skipped ones
+    // and from a frame that the reference closed
+    assign decision_edge = (state == LEARN || state == TRACK) && !ctrl_hold && !stby_s && !lost_s && ctrl_run;
+    assign decide        = decision_edge && skip == 0 && injected_mid;
+
+    // A trial handover of LEARN whose window times out returns to its home code.
+    // Any other restart with stored codes that times out goes back to the search.
+    assign trial_failed  = state == LEARN && learn != LEARN_HOME && lost_s && timeout_s && !missing_s;
+    assign stale_restart = (state == INJECT || state == LEARN || state == TRACK)
+                        && lost_s && timeout_s && !missing_s && restarting && !trial_failed
+                        && !handover_failed;
+
+    // A handover whose window times out searches the fine code at the new coarse code
+    assign handover_failed = state == TRACK && watching && lost_s && timeout_s && !missing_s;
+
+    // Choose the next state
+    always_comb begin
+        state_next = state;
+        if (!ctrl_run) begin
+            state_next = OPEN;
+        end else case (state)
+            OPEN:
+                if (!stby_s && !parked && ctrl_manual && !recalibrate)
+                    state_next = INJECT;
+                else if (!stby_s && !parked)
+                    state_next = SAR;
+            SAR:
+                if (stby_s)
+                    state_next = STANDBY;
+                else if (sar_fail)
+                    state_next = OPEN;
+                else if (sar_done)
+                    state_next = INJECT;
+            INJECT, LEARN, TRACK:
+                if (handover_failed)
+                    state_next = SAR;
+                else if (stale_restart)
+                    state_next = OPEN;
+                else if (lost_s)
+                    state_next = REF_LOST;
+                else if (stby_s)
+                    state_next = STANDBY;
+                else if (state == INJECT && start_wait == 0 && learn_after)
+                    state_next = LEARN;
+                else if (state == INJECT && start_wait == 0)
+                    state_next = TRACK;
+                else if (state == LEARN && learn == LEARN_FINISH)
+                    state_next = TRACK;
+            STANDBY:
+                if (!stby_s && calibrated)
+                    state_next = INJECT;
+                else if (!stby_s)
+                    state_next = OPEN;
+            REF_LOST:
+                if (stby_s)
+                    state_next = STANDBY;
+                else if (int'(timer) >= RETURN_CYCLES)
+                    state_next = INJECT;
+            default:
+                state_next = OPEN;
+        endcase
+    end
+
+    assign sar_start = state != SAR && state_next == SAR;
+
+    // Run the sequencer
+    always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            state        <= OPEN;
+            learn        <= LEARN_HOME;
+            timer        <= '0;
+            start_wait   <= '0;
+            preloading   <= 1'b0;
+            skip_first   <= 2'd2;
+            learn_after  <= 1'b0;
+            skip         <= '0;
+            learn_count  <= '0;
+            coarse_q     <= 4'd8;
+            k_up_use     <= 8'd190;
+            k_down_use   <= 8'd190;
+            watching     <= 1'b0;
+            fallback     <= 1'b0;
+            fine_home    <= '0;
+            k_up         <= '0;
+            k_down       <= '0;
+            k_up_valid   <= 1'b0;
+            k_down_valid <= 1'b0;
+            relearn      <= '0;
+            fine_from    <= '0;
+            calibrated   <= 1'b0;
+            recalibrate  <= 1'b0;
+            parked       <= 1'b0;
+            restarting   <= 1'b0;
+            learn_failed <= 1'b0;
+            learn_resume <= 1'b0;
+            coarse_home  <= 4'd8;
+            lol_q        <= 1'b0;
+            cal_fail_q   <= 1'b0;
+            core_rst_n_q <= 1'b0;
+            inj_en_q     <= 1'b0;
+            arm_q        <= 1'b0;
+        end else begin
+            state <= state_next;
+            timer <= (int'(timer) < 31) ? timer + 5'd1 : timer;
+            if (start_wait != 0 && !preloading)
+                start_wait <= start_wait - 2'd1;
+            if (state == INJECT && preloading && int'(timer) + 1 >= RELOAD_CYCLES)
+                preloading <= 1'b0;
+            if (decide)
+                learn_count <= (int'(learn_count) < LEARN_LIMIT) ? learn_count + 6'd1 : learn_count;
+            if (skip != 0 && decision_edge)
+                skip <= skip - 2'd1;
+
+            // Flag a loss of lock, and clear the flag on request
+            if (lock_lost || (lost_s && !trial_failed && (state == INJECT || state == LEARN || state == TRACK)))
+                lol_q <= 1'b1;
+            else if (clear_lol)
+                lol_q <= 1'b0;
+            if (lock_q) begin
+                restarting   <= 1'b0;
+                learn_failed <= 1'b0;
+            end
+            if (!ctrl_run)
+                parked <= 1'b0;
+
+            // Enter the next state
+            if (state_next != state) begin
+                timer      <= '0;
+                preloading <= 1'b0;
+                case (state_next)
+                    OPEN: begin
+                        calibrated <= 1'b0;
+                        if (state == SAR && sar_fail) begin
+                            cal_fail_q <= 1'b1;
+                            parked     <= 1'b1;
+                        end
+                        if (stale_restart) begin
+                            recalibrate <= 1'b1;
+                            if (state == LEARN)
+                                learn_failed <= 1'b1;
+                        end
+                    end
+                    SAR: begin
+                        cal_fail_q  <= 1'b0;
+                        recalibrate <= 1'b0;
+                        watching    <= 1'b0;
+                        if (handover_failed)
+                            fallback <= 1'b1;
+                    end
+                    // A standby in a search leaves no code worth keeping
+                    STANDBY:
+                        if (state == SAR)
+                            calibrated <= 1'b0;
+                    REF_LOST:
+                        if (trial_failed) begin
+                            // Drop the neighbour that failed and go on with the next
+                            learn_resume <= 1'b1;
+                            coarse_q     <= coarse_home;
+                            if (learn == LEARN_UP || learn == LEARN_BACK_UP || learn == LEARN_TRY_UP) begin
+                                k_up_valid <= 1'b0;
+                                learn      <= LEARN_TRY_DOWN;
+                            end else begin
+                                k_down_valid <= 1'b0;
+                                learn        <= LEARN_FINISH;
+                            end
+                        end
+                    INJECT: begin
+                        restarting  <= 1'b1;
+                        learn_after <= 1'b0;
+                        fallback    <= 1'b0;
+                        if (!fallback)
+                            relearn <= '0;
+                        if (state == OPEN) begin
+                            // Run the ring open until the stored codes have loaded,
+                            // because st_retime loads only on a running ring
+                            coarse_q   <= manual_coarse;
+                            k_up_use   <= manual_k;
+                            k_down_use <= manual_k;
+                            calibrated <= 1'b1;
+                            preloading <= 1'b1;
+                            start_wait <= 2'd3;
+                            skip_first <= 2'd2;
+                        end else if (state == SAR) begin
+                            coarse_q    <= sar_coarse;
+                            calibrated  <= 1'b1;
+                            learn_after <= !learn_failed && !fallback;
+                            if (fallback && sar_coarse != coarse_q)
+                                relearn <= '0;
+                            // Take each direction's estimate, the other one where it is missing
+                            if (!fallback) begin
+                                if (sar_k_valid)
+                                    k_up_use <= sar_k;
+                                else if (sar_k_down_valid)
+                                    k_up_use <= sar_k_down;
+                                if (sar_k_down_valid)
+                                    k_down_use <= sar_k_down;
+                                else if (sar_k_valid)
+                                    k_down_use <= sar_k;
+                            end
+                            start_wait  <= 2'd3;
+                            skip_first  <= 2'd2;
+                        end else if (learn_resume) begin
+                            // Restart at the home code after a failed trial
+                            learn_after <= 1'b1;
+                            start_wait  <= inj_en_q ? 2'd0 : 2'd2;
+                            skip_first  <= 2'd2;
+                        end else begin
+                            // Wake with the codes kept in st_retime, so the first
+                            // frame already runs whole at them
+                            start_wait <= inj_en_q ? 2'd0 : 2'd2;
+                            skip_first <= 2'd1;
+                        end
+                    end
+                    LEARN, TRACK: begin
+                        skip        <= skip_first;
+                        learn_count <= '0;
+                        if (state_next == LEARN && learn_resume)
+                            learn_resume <= 1'b0;
+                        else if (state_next == LEARN)
+                            learn <= LEARN_HOME;
+                        else
+                            learn <= LEARN_FINISH;
+                        if (state == INJECT && !learn_resume) begin
+                            k_up_valid   <= 1'b0;
+                            k_down_valid <= 1'b0;
+                        end
+                    end
+                    default: ;
+                endcase
+            end
+
+            // Learn K from trial handovers to both neighbours
+            if (state == LEARN && state_next == LEARN) begin
+                case (learn)
+                    LEARN_HOME:
+                        if (sign_change) begin
+                            fine_home   <= fine_next;
+                            coarse_home <= coarse_q;
+                            learn       <= LEARN_TRY_UP;
+                        end else if (int'(learn_count) >= LEARN_LIMIT)
+                            learn <= LEARN_FINISH;
+                    LEARN_TRY_UP: begin
+                        learn_count <= '0;
+                        if (try_up) begin
+                            coarse_q <= coarse_q + 4'd1;
+                            skip     <= 2'd2;
+                            learn    <= LEARN_UP;
+                        end else
+                            learn <= LEARN_TRY_DOWN;
+                    end
+                    LEARN_UP:
+                        if (sign_change || int'(learn_count) >= LEARN_LIMIT) begin
+                            k_up       <= fine_home - fine_next;
+                            k_up_valid <= sign_change && int'(fine_home) - int'(fine_next) >= K_MIN
+                                       && int'(fine_home) - int'(fine_next) <= K_MAX;
+                            learn      <= LEARN_BACK_UP;
+                        end
+                    LEARN_BACK_UP: begin
+                        coarse_q <= coarse_q - 4'd1;
+                        skip     <= 2'd2;
+                        learn    <= LEARN_TRY_DOWN;
+                    end
+                    LEARN_TRY_DOWN: begin
+                        learn_count <= '0;
+                        if (try_down) begin
+                            coarse_q <= coarse_q - 4'd1;
+                            skip     <= 2'd2;
+                            learn    <= LEARN_DOWN;
+                        end else
+                            learn <= LEARN_FINISH;
+                    end
+                    LEARN_DOWN:
+                        if (sign_change || int'(learn_count) >= LEARN_LIMIT) begin
+                            k_down       <= fine_next - fine_home;
+                            k_down_valid <= sign_change && int'(fine_next) - int'(fine_home) >= K_MIN
+                                         && int'(fine_next) - int'(fine_home) <= K_MAX;
+                            learn        <= LEARN_BACK_DOWN;
+                        end
+                    LEARN_BACK_DOWN: begin
+                        coarse_q <= coarse_q + 4'd1;
+                        skip     <= 2'd2;
+                        learn    <= LEARN_FINISH;
+                    end
+                    default: ;
+                endcase
+            end
+
+            // Take the K learned in each direction
+            if (state == LEARN && state_next == TRACK) begin
+                if (k_up_valid)
+                    k_up_use <= k_up;
+                if (k_down_valid)
+                    k_down_use <= k_down;
+            end
+
+            // Hand over past an end, then relearn K at the first sign change
+            if (state == TRACK && state_next == TRACK) begin
+                // K belongs to the step between two coarse codes, so the step just
+                // crossed becomes the one on the other side of the new code
+                if (carry_up || carry_down) begin
+                    coarse_q  <= carry_up ? coarse_q + 4'd1 : coarse_q - 4'd1;
+                    skip      <= 2'd2;
+                    relearn   <= carry_up ? 2'd1 : 2'd2;
+                    fine_from <= fine_running;
+                    watching  <= 1'b1;
+                    if (carry_up)
+                        k_down_use <= k_up_use;
+                    else
+                        k_up_use <= k_down_use;
+                end else if (relearn != 0 && sign_change) begin
+                    // Take the step just crossed as the best guess for the next one too
+                    if (relearn_k >= K_MIN && relearn_k <= K_MAX) begin
+                        k_up_use   <= 8'(relearn_k);
+                        k_down_use <= 8'(relearn_k);
+                    end
+                    relearn  <= '0;
+                    watching <= 1'b0;
+                end
+            end
+
+            // Drive the analog blocks from the next state
+            core_rst_n_q <= state_next != OPEN;
+            arm_q        <= (state_next == INJECT && !(state == OPEN || preloading))
+                         || state_next == LEARN || state_next == TRACK;
+            case (state_next)
+                INJECT:
+                    inj_en_q <= (state == INJECT) ? (!preloading && start_wait <= 2'd2) : inj_en_q;
+                LEARN, TRACK:
+                    inj_en_q <= 1'b1;
+                STANDBY:
+                    inj_en_q <= calibrated && state == state_next && int'(timer) + 1 >= STOP_CYCLES;
+                REF_LOST:
+                    inj_en_q <= calibrated && state == state_next
+                             && int'(timer) + 1 >= STOP_CYCLES + (learn_resume ? RELOAD_CYCLES : 0);
+                default:
+                    inj_en_q <= 1'b0;
+            endcase
+        end
+    end
+
+    // Pick the trial handovers of LEARN, skipping a neighbour that is absent
+    // or whose settled code would fall outside the fine range
+    assign try_up    = int'(coarse_q) < COARSE_MAX && int'(fine_home) >= int'(k_up_use) + TRIAL_MARGIN;
+    assign try_down  = coarse_q != 0 && int'(fine_home) + int'(k_down_use) + TRIAL_MARGIN <= 255;
+    assign relearn_k = (relearn == 2'd1) ? int'(fine_from) - int'(fine_next)
+                                         : int'(fine_next) - int'(fine_from);
+
+    // Load the integrator at each start and trial handover
+    always_comb begin
+        load      = 1'b0;
+        load_fine = fine_running;
+        if (state_next == INJECT && state != INJECT) begin
+            load = 1'b1;
+            if (state == OPEN)
+                load_fine = manual_fine;
+            else if (state == SAR)
+                load_fine = sar_fine;
+            else if (learn_resume)
+                load_fine = fine_home;
+        end else if (trial_failed && state_next == REF_LOST) begin
+            load      = 1'b1;
+            load_fine = fine_home;
+        end else if (state == LEARN && state_next == LEARN) begin
+            case (learn)
+                LEARN_TRY_UP: begin
+                    load      = try_up;
+                    load_fine = fine_home - k_up_use;
+                end
+                LEARN_BACK_UP, LEARN_BACK_DOWN: begin
+                    load      = 1'b1;
+                    load_fine = fine_home;
+                end
+                LEARN_TRY_DOWN: begin
+                    load      = try_down;
+                    load_fine = fine_home + k_down_use;
+                end
+                default: ;
+            endcase
+        end
+    end
+
+    // Raise and drop run on the falling reference edge, so a restart waits
+    // for the next rising edge with the window already armed.
+    always_comb begin
+        case (state)
+            SAR:          run_level = sar_busy && !sar_done && !sar_fail;
+            INJECT:       run_level = preloading || start_wait == 0;
+            REF_LOST:     run_level = learn_resume && int'(timer) < RELOAD_CYCLES;
+            LEARN, TRACK: run_level = 1'b1;
+            default:      run_level = 1'b0;
+        endcase
+        if (!ctrl_run || stby_s || (lost_s && state != REF_LOST && !trial_failed))
+            run_level = 1'b0;
+    end
+
+    always_ff @(negedge ref_clk or negedge rst_ref_n)
+        if (!rst_ref_n)
+            run_req <= 1'b0;
+        else
+            run_req <= run_level;
+
+    sar_search search (
+        .clk           (ref_clk),
+        .rst_n         (rst_ref_n),
+        .start         (sar_start),
+        .fine_only     (state != OPEN),
+        .start_coarse  (coarse_q),
+        .start_fine    (fine_running),
+        .abort         (state_next != SAR),
+        .busy          (sar_busy),
+        .done          (sar_done),
+        .fail          (sar_fail),
+        .load_enable   (sar_load_enable),
+        .coarse        (sar_coarse),
+        .fine          (sar_fine),
+        .k_valid       (sar_k_valid),
+        .k_estimate      (sar_k),
+        .k_down_valid    (sar_k_down_valid),
+        .k_down_estimate (sar_k_down),
+        .count_request (count_request),
+        .count_done    (count_done),
+        .count         (count)
+    );
+
+    edge_counter counter (
+        .ref_clk  (ref_clk),
+        .ring_clk (ring_clk),
+        .div_clk  (div_clk),
+        .rst_n    (rst_ref_n),
+        .q        (q),
+        .request  (count_request),
+        .done     (count_done),
+        .count    (count)
+    );
+
+    watchdog dog (
+        .ref_clk  (ref_clk),
+        .div_clk  (div_clk),
+        .rst_n    (rst_ref_n),
+        .arm      (arm_q),
+        .injected (injected),
+        .lost     (wd_lost),
+        .missing  (wd_missing),
+        .timeout  (wd_timeout)
+    );
+
+    bb_integrator integrator (
+        .clk              (ref_clk),
+        .rst_n            (rst_ref_n),
+        .early            (early),
+        .decide           (decide),
+        .load             (load),
+        .load_fine        (load_fine),
+        .frac_bits        (frac_bits),
+        .carry_up_ok      (state == TRACK && int'(coarse_q) < COARSE_MAX),
+        .carry_down_ok    (state == TRACK && coarse_q != 0),
+        .carry_keep_steps (lock_q),
+        .k_up             (k_up_use),
+        .k_down           (k_down_use),
+        .fine             (fine_running),
+        .fine_next        (fine_next),
+        .acquire          (),
+        .sign_change      (sign_change),
+        .carry_up         (carry_up),
+        .carry_down       (carry_down),
+        .pinned           (pinned)
+    );
+
+    lock_detect detector (
+        .clk         (ref_clk),
+        .rst_n       (rst_ref_n),
+        .restart     (state_next != TRACK),
+        .decide      (decide),
+        .early       (early),
+        .injected    (injected_mid),
+        .fine        (fine_running),
+        .window      (lock_window),
+        .min_changes (lock_changes),
+        .pause       (carry_up || carry_down),
+        .pinned      (pinned && state == TRACK),
+        .lock        (lock_q),
+        .lost        (lock_lost)
+    );
+
+    // Drive the codes, the search's while it runs
+    assign coarse = (state == SAR) ? sar_coarse : coarse_q;
+    assign fine   = (state == SAR) ? sar_fine : fine_running;
+    assign req    = (state == OPEN) ? 1'b0 : (state == SAR) ? sar_load_enable : 1'b1;
+
+    st_encode encoder (
+        .coarse (coarse),
+        .fine   (fine),
+        .s      (s),
+        .t      (t),
+        .f      (f)
+    );
+
+    // The watchdog acts on injection and the flags at once
+    assign core_rst_n = core_rst_n_q;
+    assign inj_en     = inj_en_q && !wd_lost;
+    assign lock       = lock_q && !wd_lost;
+    // A trial handover that times out in LEARN is not a loss of lock
+    assign lol        = lol_q || (wd_lost && state != LEARN && !learn_resume);
+    assign cal_fail   = cal_fail_q;
+
+endmodule

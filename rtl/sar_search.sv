@@ -1,0 +1,529 @@
+// Successive-approximation code search
+`timescale 1ns/1ps
+
+module sar_search (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        fine_only,
+    input  logic [3:0]  start_coarse,
+    input  logic [7:0]  start_fine,
+    input  logic        abort,
+    output logic        busy,
+    output logic        done,
+    output logic        fail,
+    output logic        load_enable,
+    output logic [3:0]  coarse,
+    output logic [7:0]  fine,
+    output logic        k_valid,
+    output logic [7:0]  k_estimate,
+    output logic        k_down_valid,
+    output logic [7:0]  k_down_estimate,
+    output logic        count_request,
+    input  logic        count_done,
+    input  logic [10:0] count
+);
+
+    localparam int COARSE_MAX    = 14;
+    localparam int SEARCH_FINE   = 16;
+    localparam int TARGET_COUNT  = 128;
+    localparam int COUNT_CYCLES  = 16;
+    localparam int LOAD_HOLD     = 3;
+    localparam int SETTLE_CYCLES = 2;
+    localparam int FIRST_SETTLE  = 6;
+    localparam int FINISH_CYCLES = 3;
+    localparam int ANSWER_LIMIT  = 32;
+    localparam int MAX_REPEATS   = 2;
+    localparam int K_MIN         = 16;
+    localparam int K_MAX         = 240;
+
+    typedef enum logic [2:0] {
+        IDLE,
+        UNLOAD,
+        SETTLE,
+        FIRST_COUNT,
+        SECOND_COUNT,
+        DECIDE,
+        FINISH
+    } phase_t;
+
+    typedef enum logic [2:0] {
+        STAGE_COARSE,
+        STAGE_END_LOW,
+        STAGE_END_HIGH,
+        STAGE_FINE,
+        STAGE_DOWN_LOW,
+        STAGE_DOWN_MID
+    } stage_t;
+
+    phase_t      phase;
+    stage_t      stage;
+    logic [5:0]  timer;
+    logic [2:0]  bit_index;
+    logic        first_step;
+    logic [1:0]  repeats;
+    logic        repeated_up;
+    logic        repeated_down;
+    logic        first_pass;
+    logic        fine_only_run;
+    logic        finishing;
+    logic [3:0]  final_coarse;
+    logic [7:0]  final_fine;
+    logic [10:0] down_count;
+    logic [2:0]  unloaded;
+
+    logic [3:0]  coarse_result;
+    logic [7:0]  fine_result;
+    logic [3:0]  trial_coarse;
+    logic [7:0]  trial_fine;
+    logic [10:0] first_count;
+    logic        first_valid;
+    logic [10:0] measured;
+    logic        fast;
+    logic [3:0]  coarse_kept;
+    logic [7:0]  fine_kept;
+
+    // Counts kept for the first estimate of K
+    logic [10:0] base_count;
+    logic [7:0]  base_fine;
+    logic [10:0] next_count;
+    logic        next_valid;
+    logic [10:0] kept_count;
+    logic [10:0] rejected_count;
+    logic        rejected_valid;
+
+    // Serial arithmetic for K
+    typedef enum logic [1:0] {
+        K_IDLE,
+        K_MULTIPLY,
+        K_DIVIDE,
+        K_FINISH
+    } k_phase_t;
+
+    logic        k_start;
+    logic        k_for_down;
+    logic [10:0] k_base_count;
+    logic [10:0] k_next_count;
+    logic [10:0] k_fine_count;
+    logic [7:0]  k_span;
+    k_phase_t    k_phase;
+    logic [4:0]  k_step;
+    logic [28:0] multiplicand_top;
+    logic [21:0] multiplicand_bottom;
+    logic [10:0] multiplier_top;
+    logic [10:0] multiplier_bottom;
+    logic [28:0] dividend;
+    logic [21:0] divisor;
+    logic [22:0] remainder;
+    logic [28:0] quotient;
+    logic [22:0] remainder_shifted;
+    int          k_value;
+
+    assign busy        = phase != IDLE;
+    assign fast        = int'(measured) >= TARGET_COUNT;
+    assign coarse_kept = fast ? trial_coarse : coarse_result;
+    assign fine_kept   = fast ? trial_fine : fine_result;
+
+    // Pick the next trial of a stage
+    function automatic logic [3:0] coarse_trial(input logic [3:0] result, input logic [2:0] index);
+        return result | (4'd1 << index);
+    endfunction
+
+    function automatic logic [7:0] fine_trial(input logic [7:0] result, input logic [2:0] index);
+        return result | (8'd1 << index);
+    endfunction
+
+    // Step through the search
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase          <= IDLE;
+            stage          <= STAGE_COARSE;
+            timer          <= '0;
+            bit_index      <= '0;
+            first_step     <= 1'b0;
+            repeats        <= '0;
+            repeated_up    <= 1'b0;
+            repeated_down  <= 1'b0;
+            first_pass     <= 1'b0;
+            fine_only_run  <= 1'b0;
+            finishing      <= 1'b0;
+            final_coarse   <= '0;
+            final_fine     <= '0;
+            down_count     <= '0;
+            unloaded       <= '0;
+            k_for_down     <= 1'b0;
+            coarse_result  <= '0;
+            fine_result    <= '0;
+            trial_coarse   <= 4'd8;
+            trial_fine     <= 8'(SEARCH_FINE);
+            coarse         <= 4'd8;
+            fine           <= 8'd128;
+            load_enable    <= 1'b0;
+            first_count    <= '0;
+            first_valid    <= 1'b0;
+            measured       <= '0;
+            base_count     <= '0;
+            base_fine      <= '0;
+            next_count     <= '0;
+            next_valid     <= 1'b0;
+            kept_count     <= '0;
+            rejected_count <= '0;
+            rejected_valid <= 1'b0;
+            count_request  <= 1'b0;
+            k_start        <= 1'b0;
+            k_base_count   <= '0;
+            k_next_count   <= '0;
+            k_fine_count   <= '0;
+            k_span         <= '0;
+            done           <= 1'b0;
+            fail           <= 1'b0;
+        end else begin
+            count_request <= 1'b0;
+            k_start       <= 1'b0;
+            done          <= 1'b0;
+            fail          <= 1'b0;
+            timer         <= timer + 6'd1;
+
+            // Count the cycles since req fell, up to LOAD_HOLD
+            if (load_enable)
+                unloaded <= '0;
+            else if (int'(unloaded) < LOAD_HOLD)
+                unloaded <= unloaded + 3'd1;
+
+            if (abort) begin
+                phase       <= IDLE;
+                load_enable <= 1'b0;
+            end else case (phase)
+                IDLE: begin
+                    if (start) begin
+                        phase          <= UNLOAD;
+                        stage          <= STAGE_COARSE;
+                        bit_index      <= 3'd3;
+                        first_step     <= 1'b1;
+                        repeats        <= '0;
+                        repeated_up    <= 1'b0;
+                        repeated_down  <= 1'b0;
+                        first_pass     <= 1'b1;
+                        coarse_result  <= '0;
+                        fine_result    <= '0;
+                        trial_coarse   <= 4'd8;
+                        trial_fine     <= 8'(SEARCH_FINE);
+                        next_valid     <= 1'b0;
+                        rejected_valid <= 1'b0;
+                        fine_only_run  <= fine_only;
+                        finishing      <= 1'b0;
+                        timer          <= '0;
+
+                        // Search only the fine code at a given coarse code. The code
+                        // in use stays on the outputs until req has been low.
+                        if (fine_only) begin
+                            coarse       <= start_coarse;
+                            fine         <= start_fine;
+                            stage        <= STAGE_FINE;
+                            bit_index    <= 3'd7;
+                            first_pass   <= 1'b0;
+                            trial_coarse <= start_coarse;
+                            trial_fine   <= 8'd128;
+                        end
+                    end
+                end
+
+                // Stop loads, change the code once st_retime has seen req low
+                UNLOAD: begin
+                    load_enable <= 1'b0;
+                    if (!load_enable && int'(unloaded) >= LOAD_HOLD) begin
+                        coarse <= trial_coarse;
+                        fine   <= trial_fine;
+                        timer  <= '0;
+                        if (finishing)
+                            phase <= FINISH;
+                        else
+                            phase <= SETTLE;
+                    end
+                end
+
+                // Let st_retime load the end code before the restart, and hand
+                // it over once K is worked out
+                FINISH: begin
+                    load_enable <= 1'b1;
+                    if (int'(timer) >= FINISH_CYCLES && !k_start && k_phase == K_IDLE) begin
+                        phase     <= IDLE;
+                        done      <= 1'b1;
+                        finishing <= 1'b0;
+                    end
+                end
+
+                // Load the code and let it run before the first snapshot
+                SETTLE: begin
+                    load_enable <= 1'b1;
+                    if (int'(timer) >= (first_step ? FIRST_SETTLE : SETTLE_CYCLES)) begin
+                        count_request <= 1'b1;
+                        first_step    <= 1'b0;
+                        first_valid   <= 1'b0;
+                        phase         <= FIRST_COUNT;
+                        timer         <= '0;
+                    end
+                end
+
+                // Take the second snapshot exactly COUNT_CYCLES after the first
+                FIRST_COUNT: begin
+                    if (count_done) begin
+                        first_count <= count;
+                        first_valid <= 1'b1;
+                    end
+                    if (int'(timer) == COUNT_CYCLES - 1) begin
+                        // Stop loads while the last snapshot is answered, which
+                        // leaves the running code alone
+                        if (count_done || first_valid) begin
+                            count_request <= 1'b1;
+                            load_enable   <= 1'b0;
+                            phase         <= SECOND_COUNT;
+                        end else begin
+                            measured <= '0;
+                            phase    <= DECIDE;
+                        end
+                        timer <= '0;
+                    end
+                end
+
+                SECOND_COUNT: begin
+                    if (count_done) begin
+                        measured <= count - first_count;
+                        phase    <= DECIDE;
+                    end else if (int'(timer) >= ANSWER_LIMIT) begin
+                        measured <= '0;
+                        phase    <= DECIDE;
+                    end
+                end
+
+                // Judge the trial and choose the next one
+                DECIDE: begin
+                    phase <= UNLOAD;
+                    timer <= '0;
+                    case (stage)
+                        STAGE_COARSE: begin
+                            coarse_result <= coarse_kept;
+                            if (fast)
+                                kept_count <= measured;
+                            else begin
+                                rejected_count <= measured;
+                                rejected_valid <= 1'b1;
+                            end
+
+                            // Skip the trial past the last code with a neighbour above
+                            if (bit_index != 0 && int'(coarse_trial(coarse_kept, bit_index - 3'd1)) <= COARSE_MAX) begin
+                                bit_index    <= bit_index - 3'd1;
+                                trial_coarse <= coarse_trial(coarse_kept, bit_index - 3'd1);
+                            end else begin
+                                // Code c + 1 is always the last trial refused
+                                next_count <= fast ? rejected_count : measured;
+                                next_valid <= fast ? rejected_valid : 1'b1;
+                                base_count <= fast ? measured : kept_count;
+                                base_fine  <= 8'(SEARCH_FINE);
+                                trial_coarse <= coarse_kept;
+                                bit_index    <= 3'd7;
+
+                                // Count the end codes once more with fine at the far end
+                                if (coarse_kept == 0) begin
+                                    stage      <= STAGE_END_LOW;
+                                    trial_fine <= 8'd0;
+                                end else if (int'(coarse_kept) == COARSE_MAX) begin
+                                    stage      <= STAGE_END_HIGH;
+                                    trial_fine <= 8'd255;
+                                    next_valid <= 1'b0;
+                                end else begin
+                                    stage      <= STAGE_FINE;
+                                    trial_fine <= 8'd128;
+                                end
+                            end
+                        end
+
+                        STAGE_END_LOW: begin
+                            if (fast) begin
+                                stage      <= STAGE_FINE;
+                                trial_fine <= 8'd128;
+                                base_count <= measured;
+                                base_fine  <= 8'd0;
+                            end else begin
+                                phase <= IDLE;
+                                fail  <= 1'b1;
+                            end
+                        end
+
+                        STAGE_END_HIGH: begin
+                            if (!fast || int'(measured) == TARGET_COUNT) begin
+                                stage      <= STAGE_FINE;
+                                trial_fine <= 8'd128;
+                            end else begin
+                                phase <= IDLE;
+                                fail  <= 1'b1;
+                            end
+                        end
+
+                        STAGE_FINE: begin
+                            fine_result <= fine_kept;
+                            if (first_pass && bit_index == 7) begin
+                                k_start      <= next_valid && base_count > measured && base_count > next_count;
+                                k_for_down   <= 1'b0;
+                                k_base_count <= base_count;
+                                k_next_count <= next_count;
+                                k_fine_count <= measured;
+                                k_span       <= 8'(128 - int'(base_fine));
+                            end
+
+                            if (bit_index > 4) begin
+                                bit_index  <= bit_index - 3'd1;
+                                trial_fine <= fine_trial(fine_kept, bit_index - 3'd1);
+                            end else if (fine_kept == 0 && trial_coarse != 0 && int'(repeats) < MAX_REPEATS
+                                         && !repeated_up) begin
+                                // Repeat the fine decisions one code faster
+                                repeats       <= repeats + 2'd1;
+                                repeated_down <= 1'b1;
+                                first_pass   <= 1'b0;
+                                bit_index    <= 3'd7;
+                                fine_result  <= '0;
+                                trial_coarse <= trial_coarse - 4'd1;
+                                trial_fine   <= 8'd128;
+                            end else if (int'(fine_kept) == 240 && int'(trial_coarse) < COARSE_MAX
+                                         && int'(repeats) < MAX_REPEATS && !repeated_down) begin
+                                // Repeat the fine decisions one code slower
+                                repeats      <= repeats + 2'd1;
+                                repeated_up  <= 1'b1;
+                                first_pass   <= 1'b0;
+                                bit_index    <= 3'd7;
+                                fine_result  <= '0;
+                                trial_coarse <= trial_coarse + 4'd1;
+                                trial_fine   <= 8'd128;
+                            end else begin
+                                // End in the middle of the last segment, after counting
+                                // the code below for the downward K
+                                final_coarse <= trial_coarse;
+                                final_fine   <= fine_kept + 8'd8;
+                                if (!fine_only_run && repeats == 0 && trial_coarse != 0 && base_fine == 8'(SEARCH_FINE)) begin
+                                    stage        <= STAGE_DOWN_LOW;
+                                    trial_coarse <= trial_coarse - 4'd1;
+                                    trial_fine   <= 8'(SEARCH_FINE);
+                                end else begin
+                                    finishing  <= 1'b1;
+                                    trial_fine <= fine_kept + 8'd8;
+                                end
+                            end
+                        end
+
+                        STAGE_DOWN_LOW: begin
+                            down_count <= measured;
+                            stage      <= STAGE_DOWN_MID;
+                            trial_fine <= 8'd128;
+                        end
+
+                        // K down is K from the code below: base c - 1, next c at fine 16
+                        STAGE_DOWN_MID: begin
+                            k_start      <= down_count > measured && down_count > base_count;
+                            k_for_down   <= 1'b1;
+                            k_base_count <= down_count;
+                            k_next_count <= base_count;
+                            k_fine_count <= measured;
+                            k_span       <= 8'(128 - SEARCH_FINE);
+                            finishing    <= 1'b1;
+                            trial_coarse <= final_coarse;
+                            trial_fine   <= final_fine;
+                        end
+
+                        default: phase <= IDLE;
+                    endcase
+                end
+
+                default: phase <= IDLE;
+            endcase
+        end
+    end
+
+    // Estimate K in period terms, because a count is the reciprocal of the
+    // period: K = span * (n_base - n_next) * n_fine / ((n_base - n_fine) * n_next)
+    assign remainder_shifted = {remainder[21:0], dividend[28]};
+    assign k_value           = (quotient > 29'd1023) ? 1024 : int'(quotient) - (int'(k_span) - 112);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            k_phase             <= K_IDLE;
+            k_step              <= '0;
+            multiplicand_top    <= '0;
+            multiplicand_bottom <= '0;
+            multiplier_top      <= '0;
+            multiplier_bottom   <= '0;
+            dividend            <= '0;
+            divisor             <= '0;
+            remainder           <= '0;
+            quotient            <= '0;
+            k_valid             <= 1'b0;
+            k_estimate          <= 8'd190;
+            k_down_valid        <= 1'b0;
+            k_down_estimate     <= 8'd190;
+        end else if (start) begin
+            k_phase      <= K_IDLE;
+            k_valid      <= 1'b0;
+            k_down_valid <= 1'b0;
+        end else case (k_phase)
+            K_IDLE:
+                if (k_start) begin
+                    k_phase             <= K_MULTIPLY;
+                    k_step              <= 5'd11;
+                    multiplicand_top    <= 29'(int'(k_span) * int'(k_base_count - k_next_count));
+                    multiplicand_bottom <= 22'(k_base_count - k_fine_count);
+                    multiplier_top      <= k_fine_count;
+                    multiplier_bottom   <= k_next_count;
+                    dividend            <= '0;
+                    divisor             <= '0;
+                end
+
+            // Multiply by shift and add
+            K_MULTIPLY: begin
+                if (multiplier_top[0])
+                    dividend <= dividend + multiplicand_top;
+                if (multiplier_bottom[0])
+                    divisor <= divisor + multiplicand_bottom;
+                multiplicand_top    <= multiplicand_top << 1;
+                multiplicand_bottom <= multiplicand_bottom << 1;
+                multiplier_top      <= multiplier_top >> 1;
+                multiplier_bottom   <= multiplier_bottom >> 1;
+                k_step              <= k_step - 5'd1;
+                if (k_step == 5'd1) begin
+                    k_phase   <= K_DIVIDE;
+                    k_step    <= 5'd29;
+                    remainder <= '0;
+                    quotient  <= '0;
+                end
+            end
+
+            // Divide by restoring subtraction
+            K_DIVIDE: begin
+                dividend <= dividend << 1;
+                if (remainder_shifted >= {1'b0, divisor}) begin
+                    remainder <= remainder_shifted - {1'b0, divisor};
+                    quotient  <= {quotient[27:0], 1'b1};
+                end else begin
+                    remainder <= remainder_shifted;
+                    quotient  <= {quotient[27:0], 1'b0};
+                end
+                k_step <= k_step - 5'd1;
+                if (k_step == 5'd1)
+                    k_phase <= K_FINISH;
+            end
+
+            // Keep an estimate in the register range, less the offset of a search at fine 0
+            K_FINISH: begin
+                k_phase <= K_IDLE;
+                if (k_value >= K_MIN && k_value <= K_MAX && k_for_down) begin
+                    k_down_valid    <= 1'b1;
+                    k_down_estimate <= 8'(k_value);
+                end else if (k_value >= K_MIN && k_value <= K_MAX) begin
+                    k_valid    <= 1'b1;
+                    k_estimate <= 8'(k_value);
+                end
+            end
+
+            default: k_phase <= K_IDLE;
+        endcase
+    end
+
+endmodule

@@ -1,0 +1,140 @@
+"""Duty and code search of the duty bench."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import duty  # noqa: E402
+from line_tuning import MeasurementError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "duty"
+PS = 1e-12
+
+
+def square(highs_ps, period_ps=1000.0, edge_ps=50.0, step_ps=5.0, vdd=1.8):
+    """Return a trapezoid wave whose cycles take the high times in turn."""
+    times, volts = [0.0], [0.0]
+    start = 100.0
+    for cycle in range(12):
+        high = highs_ps[cycle % len(highs_ps)]
+        for at, level in ((start, 0.0), (start + edge_ps, vdd), (start + high, vdd),
+                          (start + high + edge_ps, 0.0)):
+            times.append(at)
+            volts.append(level)
+        start += period_ps
+    grid = np.arange(0.0, start, step_ps)
+    return grid * PS, np.interp(grid, times, volts)
+
+
+class FakeRing:
+    """Period of a line with 400 ps coarse steps and a 600 ps fine range."""
+
+    def __init__(self, base_ps=900.0):
+        self.base_ps = base_ps
+        self.calls = []
+
+    def period(self, coarse, fine, guess=None):
+        self.calls.append((coarse, fine))
+        return (self.base_ps + 400.0 * coarse + 600.0 * fine / 255) * PS
+
+
+# Duty of each cycle
+
+def test_duty_of_known_wave():
+    time_s, (osc, clk, clk_out) = duty.read_columns(CASES / "three_signals_duty40.txt", 3)
+    period, duties = duty.cycle_duties(time_s, clk_out, 0.9, 1e-9, 6)
+    assert period == pytest.approx(1e-9, rel=1e-6)
+    assert duties == pytest.approx([40.0] * 6, abs=0.01)
+
+
+def test_inverted_wave_swaps_duty():
+    time_s, (osc, _, _) = duty.read_columns(CASES / "three_signals_duty40.txt", 3)
+    _, duties = duty.cycle_duties(time_s, 1.8 - osc, 0.9, 1e-9, 6)
+    assert duties == pytest.approx([60.0] * 6, abs=0.01)
+
+
+@pytest.mark.parametrize("highs", [(450.0, 550.0), (550.0, 450.0)])
+def test_unequal_cycles_in_both_orders(highs):
+    time_s, volts = square(highs)
+    _, duties = duty.cycle_duties(time_s, volts, 0.9, 50 * PS, 6)
+    assert min(duties) == pytest.approx(45.0, abs=0.01)
+    assert max(duties) == pytest.approx(55.0, abs=0.01)
+
+
+def test_too_few_cycles_fail():
+    time_s, volts = square((500.0,))
+    with pytest.raises(MeasurementError):
+        duty.cycle_duties(time_s, volts, 0.9, 50 * PS, 20)
+
+
+def test_stopped_wave_fails():
+    time_s = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(MeasurementError):
+        duty.cycle_duties(time_s, np.full_like(time_s, 1.8), 0.9, 0.0, 4)
+
+
+def test_uneven_period_fails():
+    time_s, volts = square((500.0,))
+    stretched = np.where(time_s > 5e-9, 5e-9 + 1.3 * (time_s - 5e-9), time_s)
+    with pytest.raises(MeasurementError):
+        duty.cycle_duties(stretched, volts, 0.9, 50 * PS, 8)
+
+
+def test_garbled_wave_fails():
+    with pytest.raises(MeasurementError):
+        duty.read_columns(CASES / "garbled.txt", 3)
+
+
+def test_wave_with_too_few_signals_fails():
+    with pytest.raises(MeasurementError):
+        duty.read_columns(CASES / "one_signal.txt", 3)
+
+
+def test_missing_wave_fails():
+    with pytest.raises(MeasurementError):
+        duty.read_columns(CASES / "no_such_wave.txt", 3)
+
+
+# Code search
+
+def test_next_fine_known_answer():
+    assert duty.next_fine((0, 1000 * PS), (255, 1600 * PS), 1250 * PS) == 106
+    assert duty.next_fine((100, 1200 * PS), (200, 1300 * PS), 1250 * PS) == 150
+
+
+def test_next_fine_refuses_swapped_points():
+    with pytest.raises(MeasurementError):
+        duty.next_fine((255, 1600 * PS), (0, 1000 * PS), 1250 * PS)
+    with pytest.raises(MeasurementError):
+        duty.next_fine((0, 1600 * PS), (255, 1000 * PS), 1250 * PS)
+
+
+def test_find_code_known_answer():
+    # Coarse 0 spans 900 to 1500 ps, so 1250 ps is fine 149 of coarse 0.
+    ring = FakeRing()
+    assert duty.find_code(ring, 1250 * PS) == (0, 149)
+    assert ring.calls[:2] == [(0, 255), (0, 0)]
+
+
+def test_find_code_takes_the_lowest_coarse_code():
+    # Coarse 1 spans 1000 to 1600 ps and coarse 2 spans 1400 to 2000 ps.
+    ring = FakeRing(base_ps=600.0)
+    assert duty.find_code(ring, 1450 * PS) == (1, 191)
+
+
+def test_find_code_without_reach_fails():
+    with pytest.raises(MeasurementError):
+        duty.find_code(FakeRing(base_ps=-7000.0), 1250 * PS)
+    with pytest.raises(MeasurementError):
+        duty.find_code(FakeRing(base_ps=1300.0), 1250 * PS)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        duty.Ring(tmp_path, 1.8)

@@ -1,0 +1,143 @@
+"""Tests of the loop bench's stimulus and measurements."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import loop  # noqa: E402
+from waveform import WaveformError  # noqa: E402
+
+
+# Reference with a phase step
+
+def rising_starts(points):
+    return [moment for (moment, value), (_, after) in zip(points, points[1:]) if value == 0 and after > 0]
+
+
+def test_reference_edges_are_late_from_the_step():
+    points = loop.reference_pwl(6, 3, 1.8)
+    starts = np.array(rising_starts(points))
+    nominal = loop.REF_DELAY + np.arange(7) * loop.T_REF
+    late = starts - nominal
+    assert np.allclose(late[:3], 0)
+    assert np.allclose(late[3:], 150e-12)
+
+
+def test_reference_time_never_goes_back():
+    points = loop.reference_pwl(10, 4, 1.71)
+    times = [moment for moment, _ in points]
+    assert all(b >= a for a, b in zip(times, times[1:]))
+    assert max(value for _, value in points) == pytest.approx(1.71)
+
+
+# Relock count
+
+def test_relock_counts_edges_from_the_wake():
+    ref = loop.REF_DELAY + np.arange(40) * loop.T_REF
+    t_wake = ref[10] - 5e-9
+    # lock set 1 ns after edge 10 + 7: edges 10 to 17 come before it
+    assert loop.relock_cycles(ref, t_wake, ref[17] + 1e-9) == 8
+
+
+def test_relock_differs_by_a_cycle_per_cycle():
+    ref = loop.REF_DELAY + np.arange(40) * loop.T_REF
+    t_wake = ref[5] - 5e-9
+    early = loop.relock_cycles(ref, t_wake, ref[12] + 1e-9)
+    late = loop.relock_cycles(ref, t_wake, ref[24] + 1e-9)
+    assert (early, late) == (8, 20)
+
+
+def test_relock_before_wake_fails():
+    ref = loop.REF_DELAY + np.arange(10) * loop.T_REF
+    with pytest.raises(WaveformError):
+        loop.relock_cycles(ref, ref[5] - 5e-9, ref[2])
+
+
+def test_relock_without_edges_fails():
+    ref = loop.REF_DELAY + np.arange(10) * loop.T_REF
+    with pytest.raises(WaveformError):
+        loop.relock_cycles(ref, ref[-1] + 1e-9, ref[-1] + 2e-9)
+
+
+# Codes across standby
+
+def code_log(before, after):
+    lines = ["Circuit: aramdll closed loop"]
+    for label, levels in (("before", before), ("after", after)):
+        for node, level in zip(loop.CODE_NODES, levels):
+            lines.append(f"code_{label}_{node}            =  {level:.6e}")
+    return "\n".join(lines)
+
+
+def test_codes_read_as_bits():
+    before = [1.8 if index % 3 == 0 else 0.0 for index in range(62)]
+    codes = loop.read_codes(code_log(before, before), 1.8)
+    assert codes["before"] == codes["after"]
+    assert codes["before"][:4] == [1, 0, 0, 1]
+
+
+def test_codes_change_is_seen_in_either_direction():
+    low = [0.0] * 62
+    high = [0.0] * 61 + [1.8]
+    first = loop.read_codes(code_log(low, high), 1.8)
+    second = loop.read_codes(code_log(high, low), 1.8)
+    assert first["before"] != first["after"]
+    assert second["before"] != second["after"]
+
+
+def test_missing_code_measure_fails():
+    text = code_log([0.0] * 62, [0.0] * 62)
+    text = "\n".join(line for line in text.splitlines() if "code_after_f29" not in line)
+    with pytest.raises(WaveformError, match="code_after_f29"):
+        loop.read_codes(text, 1.8)
+
+
+def test_garbled_code_measure_fails():
+    text = code_log([0.0] * 62, [0.0] * 62).replace("code_before_s3            =  0.000000e+00",
+                                                    "code_before_s3            =  failed")
+    with pytest.raises(WaveformError, match="unreadable"):
+        loop.read_codes(text, 1.8)
+
+
+# Register writes
+
+def test_writes_store_codes_four_steps_below_lock():
+    writes = loop.register_writes((2, 100), 70)
+    by_address = {address: data for _, address, data in writes if address != loop.CTRL}
+    assert by_address[loop.COARSE] == 2
+    assert by_address[loop.FINE] == 96
+    assert by_address[loop.K_REG] == 70
+    controls = [data for _, address, data in writes if address == loop.CTRL]
+    assert [data & 3 for data in controls] == [3, 3]
+    # The start holds the loop at the stored codes, and hold is released in standby
+    assert controls[0] & loop.CTRL_HOLD and not controls[1] & loop.CTRL_HOLD
+    first_ctrl = next(index for index, (_, address, _) in enumerate(writes) if address == loop.CTRL)
+    assert {address for _, address, _ in writes[:first_ctrl]} == {loop.COARSE, loop.FINE, loop.K_REG}
+    assert writes[-1][0] == loop.RELEASE_CYCLE
+    assert loop.STBY_CYCLE < loop.RELEASE_CYCLE < loop.WAKE_CYCLE
+    cycles = [cycle for cycle, _, _ in writes]
+    assert cycles == sorted(set(cycles))
+
+
+def test_stored_code_below_zero_stops():
+    with pytest.raises(SystemExit):
+        loop.register_writes((2, 3), 70)
+
+
+def test_control_pwl_is_inverted_for_the_kit_driver():
+    text = loop.bit_pwl([(0.0, 0), (5e-9, 1)], 1.8)
+    values = [float(value) for value in text.split()[1::2]]
+    assert values[0] == pytest.approx(1.8)
+    assert values[-1] == pytest.approx(0.0)
+
+
+def test_back_to_back_writes_keep_time_increasing():
+    text = loop.bit_pwl([(0.0, 0), (1e-8, 1), (2e-8, 0), (2e-8, 1), (3e-8, 0)], 1.8)
+    times = [float(value) for value in text.split()[0::2]]
+    assert all(b > a for a, b in zip(times, times[1:]))

@@ -27,3 +27,7 @@ A make-before-break driver, with rising S and T bits arriving at least three NAN
 ## Fine bits
 
 A fine step from 127 to 128 and back at code 0 (15 unit bits and one segment bit switched together) gave no runt at any of twelve positions at tt. The shortest pulse was 43.6% of T against 46.4% for the undisturbed ring, and the pulses were undisturbed from 0 to 0.67 T after the osc falling edge. Load the fine bits in that range.
+
+## Loading in st_retime
+
+st_retime now loads the bits of even elements on the falling ring clock edge and those of odd elements on the rising edge, so each element changes while its own input is low, whatever the parity of the step (st_retime-switching-window.md). A fine step of one unit is harmless at any position, but the fine jump of a coarse step switches about twelve segments at once, and those must not come on while osc is crossing (st_retime-fine-turn-on.md).

@@ -6,4 +6,4 @@ The first aramdll_loop had one 62-bit `code` output. Under d_cosim with Icarus (
 
 ## Fix
 
-The code leaves aramdll_loop as three ports, `s[15:0]`, `t[15:0]` and `f[29:0]`. In the d_cosim instance they are listed as d15 to d0, d31 to d16 and d61 to d32, because each vector maps with its top bit first. Keep every port of a d_cosim top at 32 bits or fewer.
+The code leaves the logic (now aramdll_logic) as three ports, `s[15:0]`, `t[15:0]` and `f[29:0]`. In the d_cosim instance they are listed as d15 to d0, d31 to d16 and d61 to d32, because each vector maps with its top bit first. Keep every port of a d_cosim top at 32 bits or fewer.

@@ -2,7 +2,7 @@
 
 ## Cause
 
-The reset test first checked all outputs of aramdll_loop with one `$isunknown` on their concatenation (80 bits). Icarus 13 returned 1 for every sample, although every bit was 0 or 1. The same call on each port alone, or on a concatenation of 64 bits or fewer, gives the right answer.
+The reset test first checked all outputs of the first loop logic (aramdll_loop) with one `$isunknown` on their concatenation (80 bits). Icarus 13 returned 1 for every sample, although every bit was 0 or 1. The same call on each port alone, or on a concatenation of 64 bits or fewer, gives the right answer.
 
 ## Fix
 

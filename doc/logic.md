@@ -1,0 +1,162 @@
+# aramdll logic
+
+The logic of aramdll is synthesisable SystemVerilog in `rtl/`, with `aramdll_logic` as its top. Most of it runs on the rising edge of the buffered reference (`ref_clk`): the sequencer, the code search, the bang-bang integrator, lock detection, the registers and the S/T encoder. The ring edge counter and the missing-reference watchdog run on the divided ring clock (`div_clk`), and the Johnson phase of the counter is captured on the ring clock (`ring_clk`). The logic starts the ring open, finds a coarse and fine code by successive approximation, learns the coarse step in fine LSBs, and then tracks the reference with the integrator, handing over to the next coarse code when the fine code passes an end.
+
+| File | Contents |
+|---|---|
+| `aramdll_logic.sv` | top, sequencer, LEARN and handover |
+| `sar_search.sv` | successive-approximation search and the first estimate of K |
+| `edge_counter.sv` | Gray count of `div_clk` edges and the count snapshot |
+| `watchdog.sv` | missing-reference and window-timeout watchdog |
+| `bb_integrator.sv` | bang-bang integrator of the fine code |
+| `lock_detect.sv` | lock and loss-of-lock rules |
+| `registers.sv` | register block |
+| `st_encode.sv` | S, T and fine thermometer encoder |
+| `synchronizer.sv` | two-flop synchroniser |
+
+## Ports
+
+The port order is fixed, because the loop deck maps the d_cosim vectors by position (inputs in order, then outputs in order, each vector top bit first). No port is wider than 32 bits.
+
+| Port | Direction | Width | Clock | Function |
+|---|---|---|---|---|
+| ref_clk | in | 1 | | buffered reference |
+| rst_n | in | 1 | async | reset, active low, release synchronised to ref_clk |
+| stby | in | 1 | async | standby, synchronised to ref_clk |
+| reg_we | in | 1 | ref | register write enable |
+| reg_addr | in | 4 | ref | register address |
+| reg_wdata | in | 8 | ref | register write data |
+| early | in | 1 | ref | bbpd decision, high when the ring is too fast |
+| injected | in | 1 | | inj_mux flag, high once the reference closed the window |
+| ring_clk | in | 1 | | ring clock, used only to capture q |
+| div_clk | in | 1 | | ring clock divided by 8 |
+| q | in | 4 | | div8 Johnson phase |
+| reg_rdata | out | 8 | ref | read data of reg_addr, combinational |
+| core_rst_n | out | 1 | ref | reset of div8 and st_retime |
+| run_req | out | 1 | ref, falling edge | ring run request |
+| inj_en | out | 1 | ref, and watchdog | injection enable |
+| req | out | 1 | ref | code load request to st_retime |
+| s, t | out | 16 each | ref | S and T bits of the 16 lattice elements |
+| f | out | 30 | ref | fine thermometer, f[14:0] units, f[29:15] segments of 16 |
+| lock | out | 1 | ref, and watchdog | lock |
+| lol | out | 1 | ref, and watchdog | loss of lock, sticky |
+| cal_fail | out | 1 | ref | calibration failed |
+| coarse | out | 4 | ref | coarse code in use |
+| fine | out | 8 | ref | fine code in use |
+
+For coarse code c, elements below c pass (S, T = 0, 1), element c turns (1, 0), element c + 1 is past-turn (1, 1) and the rest turn.
+
+## Registers
+
+Registers are 8 bits wide behind a 4-bit address. A write is taken on the rising edge of ref_clk with reg_we high. A write that is out of range, that sets a reserved bit, or that goes to STATUS or an unused address is refused: it changes nothing but STATUS.refused, which the next accepted write clears.
+
+| Address | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0 | CTRL | rw | 0x10 | bit 0 run, bit 1 manual, bit 2 hold, bits 4:3 F, bit 5 clear_lol (write 1, reads 0), bits 7:6 reserved (must be 0) |
+| 1 | STATUS | r | 0x00 | bit 0 lock, bit 1 lol, bit 2 cal_fail, bit 3 ref_lost, bit 4 refused, bits 7:5 state |
+| 2 | COARSE | rw | 8 | read: coarse code in use; write: stored coarse code, 0 to 14 |
+| 3 | FINE | rw | 128 | read: fine code in use; write: stored fine code, 0 to 255 |
+| 4 | K | rw | 190 | read: upward K in use; write: stored K for both directions, 16 to 240 |
+| 5 | LOCKCFG | rw | 0x28 | bits 3:0 lock window in decisions, 4 to 15; bits 7:4 least sign changes, 1 to 8 |
+| 6 to 15 | | | 0 | unused |
+
+The stored codes (COARSE, FINE and K as written) take effect only at a start from OPEN with CTRL.manual set. They never move the codes of a running loop, and a read returns the codes in use. Note that a write to CTRL with run clear sends the logic back to OPEN from any state.
+
+## States
+
+| Code | State | Ring | What the logic does | Leaves for |
+|---|---|---|---|---|
+| 0 | OPEN | stopped, core reset | holds core_rst_n low | SAR, or INJECT with CTRL.manual, once run is set |
+| 1 | SAR | open (inj_en low) | searches the coarse and fine code, or the fine code alone after a failed handover | INJECT when done, OPEN with cal_fail |
+| 2 | INJECT | stopped, then restarted on a reference edge | arms the window, raises run_req | LEARN after a search, TRACK otherwise |
+| 3 | LEARN | injected | trial handovers to both neighbour codes | TRACK, REF_LOST after a trial that timed out |
+| 4 | TRACK | injected | integrates the detector, hands over past an end | STANDBY, REF_LOST, OPEN, SAR after a handover that timed out |
+| 5 | STANDBY | stopped | keeps every code, arms the window | INJECT when stby falls |
+| 6 | REF_LOST | stopped | waits for 8 cycles of reference | INJECT |
+
+## Cold start
+
+After reset the logic waits in OPEN with core_rst_n low, so div8 and st_retime hold their reset state (the legal code (8, 128)) and the ring is stopped. When you set CTRL.run, the logic releases core_rst_n and starts the search with the ring running open.
+
+The search makes 4 coarse decisions with the fine code at 16 and then 4 fine decisions on the fine segments (bits 7 to 4). Each decision loads a trial code, waits 2 cycles, counts ring periods over 16 reference cycles and keeps the trial if the count is at least 128 (the ring is at least as fast as eight times the reference). A trial code changes only while req is low: req falls when the last snapshot of a count is requested, at least 3 cycles before the change, and rises with it, so st_retime never loads half of a code. The search ends at the middle of the chosen fine segment, and lets the open ring load that code for 3 cycles before it hands over, because st_retime keeps the last loaded code through the stop.
+
+At an end code the search counts once more with the fine code at its far end: coarse 0 at fine 0, coarse 14 at fine 255. It raises cal_fail only if that count misses too, and then parks in OPEN with core_rst_n low until you clear and set CTRL.run again. If the fine code ends within 16 of an end, the search moves one coarse code that way and repeats the fine decisions, at most twice and never back the way it came.
+
+The search also gives the first estimates of K, the coarse step in fine LSBs, for the step above the chosen code c and the step below it. K changes from one coarse step to the next, because the fine range and its LSB grow with the code, so the logic keeps an upward and a downward K. The upward K uses the counts at (c, 16), (c + 1, 16) and (c, 128), and works in period terms because a count is the reciprocal of the period:
+
+K = 112 × (n(c, 16) − n(c + 1, 16)) × n(c, 128) / ((n(c, 16) − n(c, 128)) × n(c + 1, 16))
+
+At coarse 0 the base count is taken at fine 0, so the span is 128 and 16 is subtracted. For the downward K the search counts two more codes, (c − 1, 16) and (c − 1, 128), and uses the same formula with c − 1 as the base and c as the next code. An estimate outside 16 to 240 is dropped, and the other direction's estimate is used for it. The counts are exact to one ring period, so an estimate is only as good as one count in the smaller count step. `tb_sar` checks both estimates to that bound on straight lines.
+
+The logic then stops the ring, arms the window (inj_en high) and raises run_req, and the ring restarts on the next reference edge with the divider at count 0. In LEARN the integrator first settles at the new code. The first sign change counts as settled, and the fine code after the take-back is the home code. The logic then hands over to coarse c + 1 at fine (home − upward K), lets the integrator settle, returns home, and does the same at coarse c − 1 with fine (home + downward K). Each K learned is the difference of the settled codes. A neighbour is skipped when it does not exist or when its start code would fall within 8 LSB of a fine end. A trial that does not settle within 63 decisions is dropped, and that K keeps its estimate. When LEARN skips both neighbours, the estimates stay until the first handover in TRACK relearns them.
+
+A trial whose window times out is dropped without setting lol. The logic restores the home code, lets the open ring run for 3 cycles so that st_retime loads it, stops the ring, and restarts through REF_LOST before it goes on with the other neighbour.
+
+With CTRL.manual set, the logic skips the search and LEARN and starts from the stored COARSE, FINE and K. It first runs the ring open for 3 reference cycles with the stored codes requested, because st_retime loads only on a running ring, then stops the ring, raises inj_en and restarts it on a reference edge as in INJECT. The watchdog is armed only after the open run.
+
+The search takes 10 counts (8 decisions and 2 for the downward K), or 11 at an end code, of about 28 cycles each. In `tb_sequence` (ring stub, open-ring period as a line of the code with 800 MHz at (6, 40)) it took 300 reference cycles, and lock was set 327 cycles after CTRL.run. In the logic bench around the real-number model, lock was set 3.56 to 3.65 µs after reset release at 100 MHz at tt and ff_cold and 2.77 µs at ss_hot, and 4.6 to 4.9 µs at 75 MHz (logic bench, model fitted to line_tuning at each corner).
+
+## Tracking and lock
+
+The integrator makes whole-LSB steps until the first sign change, which takes back the steps still in flight and lands in the middle of that code. From then on it steps 2^-F LSB a decision (F from CTRL, 2 by default). The decision taken by the detector at reference edge n is used at edge n + 1 and loads at count 4 of that frame, so it acts half at n + 2 and whole at n + 3.
+
+No decision counts until a frame closed by the reference has run whole at the loaded code. After a start with a new code, the decisions at the first two edges after the ring starts are skipped, because the code loads only at count 4 of the first frame. After a wake the codes are already in st_retime, so only the decision from the stopped ring is skipped. After a handover the two decisions in flight are skipped. A decision also counts only when the injected flag was high at the falling reference edge before it.
+
+Lock is set after LOCKCFG's window of decisions (8 by default) in which every window was closed by the reference, the sign changed at least LOCKCFG's least number of times (2 by default), and the fine code spanned at most 2 LSB. Lock is cleared and lol is set by 16 decisions of one sign, or by a decision that would pass an end of the fine range with no coarse code beyond it (both codes at an end). The watchdog also sets lol and clears lock, as described below. lol stays set until reset or a write of CTRL with clear_lol.
+
+When the integrator passes an end of the fine range, the coarse code moves one step that way and the fine code jumps by that direction's K. A handover made in lock keeps the 2^-F steps. A handover outside lock returns to whole-LSB steps. In both cases the decision before the jump is forgotten, the one-sign counter waits for the next sign change, and K is relearned from the fine code at that sign change. The step just crossed lies on the other side of the new code, so the K that was used moves to the other direction at the jump, and the relearned K is taken for both directions.
+
+If the window times out within the handover (before its first sign change), the jump missed by more than the window. The logic then searches the fine code at the new coarse code with the ring open, restarts as in INJECT and relearns K at the first sign change. lol is set, because injection was lost.
+
+CTRL.hold freezes the integrator and lock detection.
+
+## Standby and wake
+
+When stby rises, the decision at the next rising edge still counts, because stby is not yet synchronised. From the edge after it the logic counts no decision, clears lock and enters STANDBY. The codes that standby keeps are therefore those after that one decision, and they are the codes in st_retime. run_req falls on the falling reference edge, and div8 stops the ring after a whole pulse with osc low. Every code is kept in the logic and in st_retime. Two cycles later the logic raises inj_en, so the window is armed while the ring waits.
+
+When stby falls, the logic enters INJECT and raises run_req on the following falling edge, and the ring starts on the next rising reference edge. stby passes a two-flop synchroniser whose second flop takes the falling edge. The wake restarts with whole-LSB steps, and lock must be earned again. In `tb_sequence` (ring stub, detector dithering two high and two low) run_req rose 2 edges and lock was set 13 edges after stby fell.
+
+A standby during the search goes back to OPEN and a new search on wake, because the codes are not final.
+
+## Lost reference
+
+The watchdog runs on div_clk while the ring is injected (INJECT, LEARN and TRACK). It declares the reference lost when no reference edge is seen for 4 div_clk cycles, or when the injected flag is low at the falling edge of div_clk, which means that a window timed out. It then forces inj_en low, clears lock and sets lol at once, without waiting for ref_clk. The ring runs on free. In LEARN the watchdog does not set lol, because a trial that times out is not a loss of lock (see Cold start).
+
+When the reference is back, the logic enters REF_LOST, stops the ring, waits for 8 reference cycles and restarts as after standby. A restart that times out or misses its window while the reference is present (from INJECT until lock is set again) is taken as stale codes. The logic then goes back to OPEN and runs the search, even with CTRL.manual set. If that happened during LEARN, the next search goes straight to TRACK with the estimated K.
+
+During the search the watchdog is not armed, because an open ring runs at any rate.
+
+The watchdog needs div_clk. If the ring stalls, for example with the reference stuck high and a window that waits for it, no div_clk edge comes and the watchdog cannot act. The window must therefore time out whatever the reference does, as the timeout in inj_mux does.
+
+## Count snapshot
+
+The ring edge count crosses into the reference domain as one snapshot. A request from the reference domain carries a 2-bit Gray tag through two flops on ring_clk. On the next falling ring edge q[3:0] is captured, half a period after div8 moved it. On the next rising div_clk edge the 8-bit Gray count of div_clk edges is captured beside that phase. The tag then returns through two flops on ref_clk, and the reference domain reads the bank, which no longer changes. The count is 8 × count + Johnson phase, so a count is exact to one ring period at any start phase. A request that is not answered within the search's limits counts as zero, which reads as a ring that is too slow.
+
+The decode assumes that div_clk rises as div8 enters count 0 (div_clk = not q3, as in the transistor div8), with count 0 as q = 0000, count 4 as 1111 and count 7 as 1000. A div8 whose div_clk rises at another count makes some counts 8 wrong.
+
+## Timing that the analog blocks rely on
+
+| Signal | Changes on | Note |
+|---|---|---|
+| run_req | falling edge of ref_clk | so a restart waits for the next rising edge with the window armed |
+| inj_en | rising edge of ref_clk | at least one cycle before run_req rises, and forced low at once by the watchdog |
+| s, t, f, req | rising edge of ref_clk | in injected operation the code changes at count 0, four ring periods before the load at count 4 |
+| q capture | falling edge of ring_clk | q must settle within half a ring period |
+| div_clk snapshot | rising edge of div_clk | the capture flag, set on the falling ring edge, must reach it before the next div_clk edge |
+
+## Tests
+
+`make test-rtl` runs the Icarus benches in `tests/rtl/`, the d_cosim smoke deck and synthesis.
+
+| Target | Bench | What it checks |
+|---|---|---|
+| rtl-integrator | `tb_integrator.sv` | lock from +4 and −4 LSB, target fraction swept, F from 0 to 3, against `known_misses.txt`, and the lock rules |
+| rtl-reset | `tb_reset.sv` | no unknown output after reset across a run with every input driven; prints `unknown_outputs = N` |
+| rtl-registers | `tb_registers.sv` | reset values, writes in range read back, every refused write changes nothing but STATUS.refused |
+| rtl-count | `tb_count.sv` | counts over 16 reference cycles within one period at 16 start phases and six ring periods, Gray wrap included |
+| rtl-search | `tb_sar.sv` | search end codes, both end codes, a fine-only search, both calibration failures and both K estimates |
+| rtl-sequence | `tb_sequence.sv` | every state with a ring stub, standby and wake, lost reference, stale codes, calibration failure, cold start through LEARN, a handover outside and in lock, and a handover that times out |
+| rtl-cosim | `tests/cases/cosim/smoke.sp` | the logic inside ngspice through d_cosim, with a manual start and a walk |
+| rtl-synth | yosys `read_slang` | synthesis of aramdll_logic with no latch |
+
+The benches around a ring stub hold the ring at eight times the reference once injection is on, so they check the sequence and not the loop's dynamics. The logic bench closes the loop around the real-number model.
