@@ -39,8 +39,9 @@ pending:
 
 # Run the transistor loop at tt and plot its lock transient
 loop-tt: setup all
-	@mkdir -p build/loop-tt
-	$(PYTHON) bench/loop.py --keep build/loop-tt --plot build/loop-tt/lock_tt.png
+	signoff sim signoff/aramdll.toml loop --corner tt --out build/loop-tt
+	$(PYTHON) scripts/plot_lock.py build/loop-tt/spec/loop/tt/loop.dat build/loop-tt/lock_tt.png \
+	    --ref "v(ref_buf)" --title "Loop relock at tt (loop bench, schematic)"
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt

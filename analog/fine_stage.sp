@@ -1,39 +1,39 @@
 * Switched MOS capacitor fine loads
 
-* Each load is an nmos and a pmos capacitor on one node behind a transmission
-* gate. The gate passes the whole swing at every corner, so the load follows
-* osc on both edges instead of losing one edge near a switch threshold.
+* Each load has an nmos-switched nmos capacitor and a pmos-switched pmos
+* capacitor. Each half loads one edge over more of its swing than the other,
+* and together they load both edges alike, which keeps the ring duty near 50%.
 
 * One fine unit
 .subckt fine_stage_unit node f vdd vss
 
-* Invert the bit for the pmos switch
+* Invert the bit for the pmos half
 xmp_bit f_b f vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives one static gate
 xmn_bit f_b f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives one static gate
 
-* Transmission gate
-xswitch_n node f store vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum width keeps the open drain on osc small
-xswitch_p node f_b store vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, the nmos and the capacitors set the edge balance
+* Load mostly the rising edge
+xswitch_n node f low vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ low Vt passes the node up to about 1.4 V, minimum width keeps the open drain small
+xcap_n vss low vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ half of the load, inverted above about 0.5 V
 
-* Capacitor pair
-xcap_n vss store vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ long, for a fine range of 1.4 coarse steps at ss_hot
-xcap_p vdd store vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ equal to xcap_n
+* Load mostly the falling edge
+xswitch_p node f_b high vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ mirrors xswitch_n
+xcap_p vdd high vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ other half of the load, inverted below about 1.3 V
 .ends fine_stage_unit
 
 * Sixteen fine units as wide single-finger devices
 .subckt fine_stage_segment node f vdd vss
 
-* Invert the bit for the pmos switch
+* Invert the bit for the pmos half
 xmp_bit f_b f vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives one static gate
 xmn_bit f_b f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives one static gate
 
-* Transmission gate
-xswitch_n node f store vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ 16 units
-xswitch_p node f_b store vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ 16 units
+* Load mostly the rising edge
+xswitch_n node f low vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ low Vt passes the node up to about 1.4 V (16 units)
+xcap_n vss low vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.2 ad=3.898 as=3.898 pd=27.46 ps=27.46  $ half of the load (16 units), inverted above about 0.5 V
 
-* Capacitor pair
-xcap_n vss store vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.5 ad=3.898 as=3.898 pd=27.46 ps=27.46  $ 16 units
-xcap_p vdd store vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.5 ad=3.898 as=3.898 pd=27.46 ps=27.46  $ 16 units
+* Load mostly the falling edge
+xswitch_p node f_b high vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ mirrors xswitch_n (16 units)
+xcap_p vdd high vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.2 ad=3.898 as=3.898 pd=27.46 ps=27.46  $ other half of the load (16 units), inverted below about 1.3 V
 .ends fine_stage_segment
 
 .subckt fine_stage node f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 vdd vss

@@ -62,81 +62,37 @@ xmnarm n1 armed vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 
 * Reference NAND3, a copy of the folded lattice return
 .subckt inj_mux_ref_nand3 a b c y vdd vss
-xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ equal to the lattice NAND3, so ref_b and ring have the same edges
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ equal to the lattice NAND3 so both paths match
 xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmpa
 xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmpa
-xmna y a mid1 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ equal to the lattice NAND3, the detector holds a copy
+xmna y a mid1 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ equal to the lattice NAND3
 xmnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmna
 xmnc mid2 c vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmna
 .ends inj_mux_ref_nand3
 
 * Output NAND2 with both inputs on equal footing
 .subckt inj_mux_out_nand2 a b y vdd vss
-xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=50.98 ps=50.98  $ swings osc rail to rail with the whole fine load at coarse 0
-xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=50.98 ps=50.98  $ same as xmpa
-xmna1 y a mid1 vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ stack with a on top, sized with xmpa for a duty near 50%
-xmnb1 mid1 b vss vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ same as xmna1
-xmnb2 y b mid2 vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ mirrored stack with b on top, so ring and ref see the same gate
-xmna2 mid2 a vss vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ same as xmnb2
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66  $ drives osc with the full fine load
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66  $ same as xmpa
+xmna1 y a mid1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ stack with a on top
+xmnb1 mid1 b vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ same as xmna1
+xmnb2 y b mid2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ mirrored stack with b on top, so ring and ref see the same gate
+xmna2 mid2 a vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ same as xmnb2
 .ends inj_mux_out_nand2
-
-* Window reset, y = not((a and b and c) or d)
-.subckt inj_mux_reset a b c d y vdd vss
-xmpa p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ small control logic
-xmpb p1 b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ same as xmpa
-xmpc p1 c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ same as xmpa
-xmpd y d p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ in series with the other three, doubled
-xmna y a mid1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ tripled for the three-high stack
-xmnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmna
-xmnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmna
-xmnd y d vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ as xmna, the timeout closes the window through it
-.ends inj_mux_reset
-
-* Window timeout, late rises once a, b and c have been low together for about 230 ps at tt
-.subckt inj_mux_timer a b c late late_b vdd vss
-xmpa p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ three-high charging stack, its weak pull-up sets the timeout
-xmpb p2 b p1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ same as xmpa
-xmpc ramp c p2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ same as xmpa
-xmna ramp a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ empties the ramp within a gate delay, so a short window leaves nothing behind
-xmnb ramp b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ same as xmna
-xmnc ramp c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ same as xmna
-xsense ramp late_b vdd vss inj_mux_inv
-xlate late_b late vdd vss inj_mux_inv
-.ends inj_mux_timer
-
-* Tap load, the gates of the output NAND2 as seen from the ring input, less the tap logic and the detector
-* The load on the reference copy in the detector is drawn the same way, so the errors of the two copies cancel.
-.subckt inj_mux_tap_load a vdd vss
-xmp vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=0.15 ad=4.872 as=4.872 pd=34.18 ps=34.18  $ output NAND2 pull-up, plus the ring_b inverter, less the tap gates and the detector
-xmn1 vss a vss vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78  $ one of the two stack devices on the ring input
-xmn2 vss a vss vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78  $ the other
-.ends inj_mux_tap_load
-
-* Release of the reference path, y = not(b and (a1 or a2))
-.subckt inj_mux_release a1 a2 b y vdd vss
-xmpa1 p1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ two-high stack, doubled
-xmpa2 y a2 p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ same as xmpa1
-xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ small control logic
-xmna1 y a1 n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the two-high stack
-xmna2 y a2 n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ same as xmna1
-xmnb n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ same as xmna1
-.ends inj_mux_release
 
 .subckt inj_mux ring tap ref sel run out gate injected vdd vss
 
 * Sense the ring edge at the ungated tap
-* The tap carries the gate load of the output NAND2, so it falls with ring and the detector sees the ring's own edge.
 xtap_inv tap tap_b vdd vss inj_mux_inv
-xtap_load tap vdd vss inj_mux_tap_load
 xrun_inv run run_b vdd vss inj_mux_inv
 
-* Reset the window once ref is high, the ring edge is in and the flag is set, or on a timeout
+* Reset the window once ref is high, the ring edge is in and the flag is set
 * The reset waits for injected so that the flag is always set before the window closes. Gate does not wait for it.
-xreset ref tap_b injected late reset_b vdd vss inj_mux_reset
+xreset ref tap_b injected reset_b vdd vss inj_mux_nand3
 
 * Arm while sel is high and the tap is low
 * The tap rise that follows sets the window, so the window opens on the first tap rise after sel and never in the cycle that raised sel.
-xarm_set sel tap_b live arm_set_b vdd vss inj_mux_nand3
+xarm_set sel tap_b arm_set_b vdd vss inj_mux_nand2
 xarm arm_set_b arm_hold_b armed vdd vss inj_mux_nand2
 xarm_hold armed hold_b arm_hold_b vdd vss inj_mux_nand2
 
@@ -145,24 +101,6 @@ xarm_hold armed hold_b arm_hold_b vdd vss inj_mux_nand2
 xset tap armed run_b reset_b set_b vdd vss inj_mux_set
 xwindow set_b hold_b window vdd vss inj_mux_nand2
 xhold window reset_b hold_b vdd vss inj_mux_nand2
-
-* Mark a window that has seen the tap high, so a restart never times out
-* Stopping the ring clears the mark, whatever state the latches powered up in.
-* Copies of the window and the tap are taken one gate later to keep the load off the timed nets.
-xtap_delay tap_b tap_late vdd vss inj_mux_inv
-xwindow_delay hold_b window_late vdd vss inj_mux_inv
-xseen_set window_late tap_late seen_set_b vdd vss inj_mux_nand2
-xseen seen_set_b seen_hold_b seen vdd vss inj_mux_nand2
-xseen_hold seen window_late run seen_hold_b vdd vss inj_mux_nand3
-
-* Time out a window that the reference has not closed
-* The ramp runs only while ref is low, so a reference edge empties it within one gate and
-* the slower reset through the injected flag can never race it.
-xtimer tap ref seen_hold_b late late_b vdd vss inj_mux_timer
-
-* Lock out arming after a timeout until the ring is stopped
-xlost late_b live lost vdd vss inj_mux_nand2
-xlost_hold lost run live vdd vss inj_mux_nand2
 
 * Injected flag, set when the reference closes the window and cleared when the next one opens
 xflag_set ref tap_b window run flag_set_b vdd vss inj_mux_nand4
@@ -174,13 +112,9 @@ xflag_b injected hold_b run flag_b vdd vss inj_mux_nand3
 xref_inv ref ref_n vdd vss inj_mux_inv
 xgate window ref_n tap run_b gate vdd vss inj_mux_gate
 
-* Reference path, enabled while gate is low and held until ring has fallen or the tap has risen
-* The hold keeps ref_b low until the ring path is back, so osc stays high after a late reference edge.
-* At coarse 0 the line answers the injected edge before ring has fallen, and the tap rise then ends the hold.
-xref_ring_b ring ring_b vdd vss inj_mux_inv
-xref_release ring_b tap gate release_b vdd vss inj_mux_release
-xref_en gate ref_hold_b ref_en vdd vss inj_mux_nand2
-xref_hold ref_en release_b ref_hold_b vdd vss inj_mux_nand2
+* Reference path, enabled from gate
+* The enable follows gate through one inverter, so the ring path is back before the reference path shuts and osc stays high.
+xref_en gate ref_en vdd vss inj_mux_inv
 xref ref ref_en run ref_b vdd vss inj_mux_ref_nand3
 
 * Second-level NAND

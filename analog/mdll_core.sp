@@ -37,86 +37,7 @@ xst rclk ld req rst_n
 + vpwr vss st_retime
 xout rclk clk_out vpwr vss outbuf
 
-* Phase detector on the tap, clocked through its copy of the reference NAND3
+* Phase detector on the line tap
 xbbpd ref_buf tap early vpwr vss bbpd
-
-* Wire loads between blocks
-* ring, gate and the line entry carry their wires inside inj_mux, and sel, run, ld and div_clk
-* inside div8, so every bench of those blocks sees them too.
-ccw_ref_buf ref_buf vss {80*0.2f*sw_fox_cap}  $ 50 um to the logic, 30 um to the multiplexer and detector
-ccw_tap tap vss {20*0.2f*sw_fox_cap}  $ 20 um of metal 1 to the window logic and the detector
-ccw_osc osc vss {5*0.2f*sw_fox_cap}  $ 5 um of metal 1 to ringbuf
-ccw_rclk rclk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to div8, st_retime and outbuf
-ccw_early early vss {50*0.2f*sw_fox_cap}  $ 50 um of metal 2 to the logic
-ccw_injected injected vss {50*0.2f*sw_fox_cap}  $ 50 um of metal 2 to the logic
-ccw_req req vss {50*0.2f*sw_fox_cap}  $ 50 um of metal 2 from the logic
-ccw_q0 q0 vss {50*0.2f*sw_fox_cap}  $ 50 um of metal 2 to the logic
-ccw_q1 q1 vss {50*0.2f*sw_fox_cap}  $ same as q0
-ccw_q2 q2 vss {50*0.2f*sw_fox_cap}  $ same as q0
-ccw_q3 q3 vss {50*0.2f*sw_fox_cap}  $ same as q0
-
-* Code bits from st_retime to the line
-ccw_s0 s0 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_s1 s1 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_s2 s2 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_s3 s3 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_s4 s4 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_s5 s5 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_s6 s6 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_s7 s7 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_s8 s8 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_s9 s9 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_s10 s10 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_s11 s11 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_s12 s12 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_s13 s13 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_s14 s14 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_s15 s15 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_t0 t0 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_t1 t1 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_t2 t2 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_t3 t3 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_t4 t4 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_t5 t5 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_t6 t6 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_t7 t7 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_t8 t8 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_t9 t9 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_t10 t10 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_t11 t11 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_t12 t12 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_t13 t13 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_t14 t14 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_t15 t15 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f0 f0 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f1 f1 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f2 f2 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f3 f3 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f4 f4 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f5 f5 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f6 f6 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f7 f7 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f8 f8 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f9 f9 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f10 f10 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f11 f11 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f12 f12 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f13 f13 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f14 f14 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f15 f15 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f16 f16 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f17 f17 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f18 f18 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f19 f19 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f20 f20 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f21 f21 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f22 f22 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f23 f23 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f24 f24 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f25 f25 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f26 f26 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f27 f27 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f28 f28 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
-ccw_f29 f29 vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to the line
 
 .ends mdll_core

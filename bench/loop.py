@@ -511,7 +511,7 @@ def main():
         model, fitted = fit_model(folder / "model", header, netlist, vdd)
         print(f"loop: model fitted in {clock.time() - begin:.0f} s")
     if arguments.illegal_start:
-        lock_coarse, lock_fine, k_value = 8, 128, 64
+        lock_coarse, lock_fine, k_value = None, None, None
     elif arguments.preset:
         try:
             lock_coarse, lock_fine, k_value = (int(value) for value in arguments.preset.split(","))
@@ -520,13 +520,15 @@ def main():
     else:
         lock_coarse, lock_fine = fitted.lock_code(1 / T_REF)
         k_value = fitted.coarse_step_lsb(lock_coarse)
-    print(f"loop: lock code ({lock_coarse}, {lock_fine}), K {k_value}, "
-          f"stored code fine {lock_fine + START_STEPS}")
+    if arguments.illegal_start:
+        print("loop: start from an illegal st_retime state with CTRL.run alone")
+        writes = [(WRITE_CYCLE, CTRL, CTRL_RUN)]
+    else:
+        print(f"loop: lock code ({lock_coarse}, {lock_fine}), K {k_value}, "
+              f"stored code fine {lock_fine + START_STEPS}")
+        writes = register_writes((lock_coarse, lock_fine), k_value)
 
     # Sequence
-    writes = register_writes((lock_coarse, lock_fine), k_value)
-    if arguments.illegal_start:
-        writes = [(WRITE_CYCLE, CTRL, CTRL_RUN)]
     t_write = {cycle: ref_edge_time(cycle) - T_REF / 2 for cycle, _, _ in writes}
     t_stby = ref_edge_time(STBY_CYCLE) - T_REF / 2
     t_wake = ref_edge_time(WAKE_CYCLE) - T_REF / 2

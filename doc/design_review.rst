@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of aramdll was reviewed before design work by reviewers who had only the specification and the plan. Each finding below names the case that fails, its severity, the fix taken into the design, and the test or run that covers it. Where the part is not built yet, the last column gives the key of its row in ``signoff/pending``. A second review of the revised plan found the cases S1 to S5, which were worked by reading and hand calculation.
+The plan of aramdll was reviewed before design work by reviewers who had only the specification and the plan. Each finding below names the case that fails, its severity, the fix taken into the design, and the test or run that covers it. Where the part is not built or not met yet, the last column gives the key of its row in ``signoff/pending``. A second review of the revised plan found the cases S1 to S5, which were worked by reading and hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +31,12 @@ The plan of aramdll was reviewed before design work by reviewers who had only th
      - With fine at mid-scale during the coarse decisions, 38 to 40% of targets lie out of the chosen code's fine reach. The first eighth edge lands outside the window and the loop can false-lock about 6% low.
      - breaks cold lock, false lock
      - Coarse decisions with fine at 16, fine decisions repeated at the next coarse code when fine ends within 16 of an end, lock only on windows closed by the reference.
-     - Not built yet: ``sequencer``.
+     - Logic bench (Icarus, logic around the model): cold lock at 75 and 100 MHz on line speeds of tt, ss_hot and ff_cold, and injection withheld never sets lock. Model bench ``cold_lock_us`` at every corner over 8 reference phases (row cold_lock). The sweep across two coarse intervals in 1/20 steps is not built: ``model-cold-lock-sweep``.
    * - R5
      - The count crossed as Gray count and phase on two synchronisers. A reference edge just after the phase wraps reads 8 counts low and flips a decision.
      - breaks cold lock intermittently
      - One snapshot of count and phase, captured on one flop bank and then synchronised. S2 below changes how the phase is captured.
-     - Not built yet: ``sequencer``.
+     - ``tests/rtl/tb_count.sv`` (one-bank snapshot, 16 start phases and 6 ring periods, ``make test-rtl``) and the logic bench's count_start_phase (start phase swept across a frame in 50 ps steps, every count within one). The gate-level run of the routed logic with flow timing: ``rtl-gate-level``.
    * - R6
      - st_retime had no reset. A power-up state with element 0 past-turn stops the lattice, so the ring never runs and no code ever loads.
      - breaks the loop at power-up
@@ -46,49 +46,93 @@ The plan of aramdll was reviewed before design work by reviewers who had only th
      - K estimated from 16-cycle counts is only 25% accurate, so a handover puts each eighth edge 78 ps off and loss of lock latches.
      - breaks det_jitter and lol in service
      - K learned in closed loop by trial handovers and relearned at each handover, whole-LSB steps and a paused one-sign counter after a handover.
-     - Not built yet: ``sequencer``.
+     - LEARN and the relearn at a handover in ``tests/rtl/tb_sequence.sv``. The logic bench's handover_both_ways is a listed miss (``aramdll:spec:logic_bench``). Ten transistor cycles across a carry: ``case-s5-handover-jitter``.
    * - R8
      - One to three missing reference edges give a 10% runt after a timeout, or lose injection for good with the watchdog quiet.
      - breaks the loop, wrong flags
      - A timeout is a lost reference: injection off until the ring is stopped and restarted on a reference edge. lol set and lock cleared at once by the watchdog.
-     - Not built yet: ``window-timeout`` and ``sequencer``.
+     - The watchdog and REF_LOST in ``tests/rtl/tb_sequence.sv``, and the logic bench's reference_drop_1 to _3 and reference_stuck_low (model): lol high and lock low during the outage, no clk_out pulse under 40% of the period. reference_stuck_high is a listed miss (``aramdll:spec:logic_bench``). The window timeout on transistors: ``window-timeout``.
    * - R9
      - Standby entry cut the ring at an arbitrary point and gave a 28 to 36% pulse on clk_out.
      - short pulse on clk_out
      - run is retimed in div8, so the ring stops only after a whole pulse with osc low.
-     - div8 retimes run (``bench/div8.sp``). The swept standby run: ``aramdll:spec:standby_codes``.
+     - div8 retimes run (``bench/div8.sp``). The logic bench's standby_sweep (25 stby edges across a reference cycle, model) and the loop bench's ``codes_kept`` on transistors (row standby_codes).
    * - R10
      - At ss_hot the 800 MHz point lies in coarse code 0, which the search never measures, so it raises cal_fail.
      - breaks cold lock at ss_hot
      - At an end code the search counts once more with fine at its far end, and raises cal_fail only if that misses too.
-     - Not built yet: ``sequencer``.
+     - ``tests/rtl/tb_sar.sv`` (coarse 0 ends without cal_fail, both ends that miss raise it) and the logic bench's calibration_too_slow and calibration_too_fast (row logic_calibration_failure). Model bench at ss_hot (row cold_lock).
    * - R11
      - The loop as first planned had 3,000 to 4,100 devices and would take 30 to 40 minutes a corner.
      - breaks lock rows by time-out
      - 16 elements, 62 gated flops, wide fine segments, at most 2,500 devices, and the two-run form where a corner would take over 25 minutes.
-     - Timing of two reference cycles at tt and ff_cold in ``doc/notes/loop-cpu-time.md``.
+     - Timing of two reference cycles at tt and ff_cold in ``doc/notes/loop-cpu-time.md``. The loop bench of this release ran 1,592, 1,441 and 1,791 s of ngspice at tt, ss_hot and ff_cold in one run each (61 reference cycles at most, signoff sim on a loaded machine), so every corner runs the whole loop in one run; the two-run form stays listed as ``two-run-form``.
    * - S1
      - Lock at 1.71 V, wake from standby at 1.89 V. The stored codes put the eighth edge 0.64 T early, past the 0.4 T timeout, so REF_LOST restarts with the same codes for ever.
      - breaks relock after a supply change
      - A restart that times out or misses its window while the reference is present goes to OPEN and SAR instead of retrying the stored codes. The logic bench gets a wake-up case with a 10% period error.
-     - Not built yet: ``case-s1-stale-codes``.
+     - The stale-codes case of ``tests/rtl/tb_sequence.sv`` and the logic bench's wake_period_error, in which the reference is 10% slower across standby and the logic goes back to SAR and relocks (model).
    * - S2
      - The Johnson phase captured on div_clk, the counter's own output, is always the same, so the count moves in steps of 8 and SAR can settle 6% off.
      - breaks cold lock for some starting phases
      - The snapshot request is synchronised to the ring clock and q[3:0] is captured beside div8 on that ring edge. The Gray count is taken at the following div_clk edge. The logic bench sweeps the starting phase.
-     - Not built yet: ``case-s2-count-phase``.
+     - ``tests/rtl/tb_count.sv`` and the logic bench's count_start_phase (see R5).
    * - S3
      - With a fine range of 1.34 coarse steps, K is about 190 LSB, so from fine code 128 neither neighbour code can settle and LEARN never ends.
      - breaks cold lock
      - K is first estimated from open-ring counts during SAR. LEARN skips a neighbour that is absent or out of fine range and refines K once the fine code enters that overlap.
-     - Not built yet: ``case-s3-learn-range``.
+     - The cold start of ``tests/rtl/tb_sequence.sv``, in which LEARN skips a neighbour out of fine range, and the logic bench's cold-lock cases.
    * - S4
      - If S, T and F may switch only while the whole line is empty, the window is one multiplexer delay, shorter than the flop and clock path at ss_hot.
      - short pulse on a coarse step
-     - The window is wider than the plan assumed, because only the elements around the turn point change. A scan of coarse steps across the period found runts only on upward steps, and only outside 0.25 T to 0.75 T after the osc edge whose polarity follows the parity of the lower code (``doc/notes/ring-glitch-window.md``). Fine steps were clean at every position. st_retime loads on one fixed ring edge, so coarse steps of one parity fall outside the window. A per-parity load edge or a make-before-break bit driver is needed.
-     - Still open: ``case-s4-switching-window``, and row min_pulse with the line_steps bench, ``aramdll:spec:min_pulse``.
+     - The window is wider than the plan assumed, because only the elements around the turn point change. A scan of coarse steps found runts only on upward steps outside 0.25 T to 0.75 T after the osc edge whose polarity follows the parity of the lower code (``doc/notes/ring-glitch-window.md``). st_retime now loads each element on the ring clock edge after which its own input is low: even elements on the falling edge inside count 4, odd elements on the rising edge that ends it. Fine bits that rise load with the even elements and fine bits that fall on the next falling edge, so no half period is cut short (``doc/notes/st_retime-switching-window.md``).
+     - line_steps bench at every corner (row min_pulse). With the first-loop inj_mux it gives 3.7% on osc at tt at 800 MHz, where fine units switch on during an osc edge, and 38.6% at ss_hot, so the row stays open: ``aramdll:spec:min_pulse``. The margin at the top of the band: ``st-retime-load-margin``.
    * - S5
      - A handover in lock returns to whole-LSB steps with steps in flight, so the eighth-edge error swings by 2.5 LSB, about 46 ps at ss_hot, and the loop bench never makes a handover.
      - breaks det_jitter in service
      - Keep 2^-F LSB steps after a handover made in lock and budget the error in K. Include a handover in both directions in dj_pp_ps at every corner.
-     - Not built yet: ``case-s5-handover-jitter``.
+     - The handover in lock of ``tests/rtl/tb_sequence.sv`` keeps 2^-F steps, lock and lol. The logic bench's handover_both_ways is a listed miss, and no transistor run makes a handover yet: ``case-s5-handover-jitter``.
+Review of the first transistor loop
+-----------------------------------
+
+The first closed loop on transistors was reviewed by reading its netlists, benches, logic, notes and CI output, with one block bench run at three corners. Each finding below was checked against the netlists and the CI run of the first loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The detector compares the tap (output of the replica return NAND3) with ref_buf (input of the reference NAND3), so at lock the injected edge reaches osc one reference-NAND3 delay after the ring's own edge would have: 48, 71 and 33 ps at tt, ss_hot and ff_cold.
+     - breaks det_jitter at ss_hot
+     - Clock the detector from a copy of the reference NAND3 loaded like ref_b, and zero the offset there with the loop's loads. A rework of inj_mux and bbpd that does this is kept in the project history (``doc/notes/ring-rework-not-landed.md``), but it is not in the design, because the loop with it did not lock at tt.
+     - ``l1-matched-points``. The loop bench prints ``inj_offset_ps``, the mean of the own eighth edge at the tap against the ref_buf edge over the locked frames (0.5, 1.1 and -1.7 ps at tt, ss_hot and ff_cold, schematic). The sawtooth shows in dj_pp_ps at ss_hot, 96.3 ps (``aramdll:spec:det_jitter``).
+   * - L2
+     - mdll_core has no wire loads between blocks, and the bbpd offset was tuned with bench loads that differ from the loop's.
+     - det_jitter, lock
+     - Estimated wire loads on every net between blocks in mdll_core, and a bbpd bench that loads each input as the loop does. The loop deck loads every logic input with a kit buffer. The wire loads are part of the rework that is not landed.
+     - ``l2-wire-loads`` and ``bbpd-offset-retune``.
+   * - L3
+     - The lock figure accepted lock held for two reference cycles, and the CI run held it for 13, fewer than the 16 decisions that loss of lock needs.
+     - lock figures weaker than they read
+     - locked = 1 only with lock held for at least 16 reference cycles, every window closed by the reference, and the own eighth edge bounded in every locked frame. dj_pp_ps and power_mw are taken over those 16 frames. The transient ends 16 cycles after lock is set.
+     - Loop bench at every corner (rows lock_typical and lock): lock held for 17 reference cycles at tt, ss_hot and ff_cold, every window closed by the reference, own eighth edge within 29.8 ps (schematic).
+   * - L4
+     - The fine unit's nmos-switched and pmos-switched halves track differently over corners, and ring duty falls to 39.7% at ff_cold at band codes with heavy fine load.
+     - breaks duty_low
+     - Fine units that load both edges alike and an outbuf whose rise and fall match over corners. A transmission-gate fine unit was tried with the rework and is kept in the project history. It left the band duty at 44.0 to 51.8%, because the balance of the multiplexer's output NAND2 under the fine load sets it.
+     - line_tuning prints ``ring_duty_min_pct`` and ``ring_duty_max_pct`` at band codes, and the duty bench runs ten mismatch samples a corner (rows duty_low and duty_high). Open: ``aramdll:spec:duty_low``, ``ring-duty-band``.
+   * - L5
+     - The integrator counted every decision from the first reference edge, including those of a stopped ring and of a free-running ring before injection, and the bench hid the start with timing tuned at tt.
+     - breaks relock, lock at other corners
+     - No decision counts until a frame closed by the reference has run whole at the loaded code. The loop bench starts through the IP's own restart: it writes the stored codes through the register port, runs the loop held, enters standby and wakes, with no per-corner timing table.
+     - Decision gating in ``tests/rtl/tb_sequence.sv``. Loop bench at every corner (rows relock and lock): relock in 16, 16 and 21 reference cycles at tt, ss_hot and ff_cold (schematic), and the model agrees within 1.8, 9.8 and 10.2% (row model_agreement).
+   * - L6
+     - The fraction of the integrator is truncated, so in lock the code toggles between two whole LSBs from frame to frame, 27 ps at the eighth edge at tt, and the LSB varies 2.4 times across the fine range.
+     - det_jitter margin
+     - Budget skew, dither and handover per corner, and apply the fraction inside the frame where the sum passes 40 ps.
+     - ``l6-jitter-budget``.

@@ -7,7 +7,6 @@
 .param inj_mux_rlogic = 2k
 .param inj_mux_cin = 2f
 .param inj_mux_swing = 20
-.param inj_mux_ttimeout = 350p
 
 .func inj_mux_hi(x, vd) {0.5*(1 + tanh(inj_mux_swing*(x/vd - 0.5)))}
 
@@ -34,28 +33,12 @@ bw lw vss v = inj_mux_hi(v(w,vss), v(vdd,vss))
 bh lh vss v = inj_mux_hi(v(h,vss), v(vdd,vss))
 brp lrp vss v = inj_mux_hi(v(rp,vss), v(vdd,vss))
 binj linj vss v = inj_mux_hi(v(injected,vss), v(vdd,vss))
-bseen lseen vss v = inj_mux_hi(v(seen,vss), v(vdd,vss))
-blate llate vss v = inj_mux_hi(v(late,vss), v(vdd,vss))
-blost llost vss v = inj_mux_hi(v(lost,vss), v(vdd,vss))
 
-* Close the window once ref is high and the own edge has arrived, or on a timeout
-bclose_ref close_ref vss v = v(lref)*(1 - v(ltap))
-bclose close vss v = 1 - (1 - v(close_ref))*(1 - v(llate))
-
-* Mark a window that has seen the tap high, so a restart never times out
-bseent seent vss v = v(lrun)*v(lw)*(1 - (1 - v(ltap))*(1 - v(lseen)))
-xseen seent seen vdd vss inj_mux_behav_drive rout={inj_mux_rlogic} tdelay={inj_mux_tlatch}
-
-* Time out a window that the reference has not closed, counting only while ref is low
-blatet latet vss v = v(lrun)*v(lseen)*(1 - v(ltap))*(1 - v(lref))
-xlate latet late vdd vss inj_mux_behav_drive rout={inj_mux_rlogic} tdelay={inj_mux_ttimeout}
-
-* Lock out the window after a timeout until the ring is stopped
-blostt lostt vss v = v(lrun)*(1 - (1 - v(llate))*(1 - v(llost)))
-xlost lostt lost vdd vss inj_mux_behav_drive rout={inj_mux_rlogic} tdelay={inj_mux_tlatch}
+* Close the window once ref is high and the own edge has arrived
+bclose close vss v = v(lref)*(1 - v(ltap))
 
 * Window latch, reset dominant, cleared while the ring is stopped
-bwt wt vss v = v(lrun)*(1 - v(close))*(1 - (1 - v(lsel)*(1 - v(llost)))*(1 - v(lw)))
+bwt wt vss v = v(lrun)*(1 - v(close))*(1 - (1 - v(lsel))*(1 - v(lw)))
 xw wt w vdd vss inj_mux_behav_drive rout={inj_mux_rlogic} tdelay={inj_mux_tlatch}
 
 * Hold the reference path until the ring path has fallen, to avoid a glitch on osc
@@ -75,7 +58,7 @@ bot ot vss v = 1 - v(lring)*v(lrp)
 xout ot out vdd vss inj_mux_behav_drive rout={inj_mux_rout} tdelay={inj_mux_tnand}
 
 * Flag a window closed by the reference
-binjt injt vss v = v(lrun)*(1 - (1 - v(linj))*(1 - v(close_ref)*v(lh)))
+binjt injt vss v = v(lrun)*(1 - (1 - v(linj))*(1 - v(close)*v(lh)))
 xinj injt injected vdd vss inj_mux_behav_drive rout={inj_mux_rlogic} tdelay={inj_mux_tlatch}
 
 .ends inj_mux

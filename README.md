@@ -16,24 +16,37 @@ The oscillator is a ring made of a glitch-free NAND lattice delay line and a NAN
                                                bbpd (clk = ref, d = tap) +
 ```
 
-This release is the first closed loop on transistors. Every analog block is a first-cut transistor circuit, and the loop filter runs inside ngspice through d_cosim. The sequencer, the register block and the real-number model are not built yet, so the loop starts from preset codes.
+Every analog block is a first-cut transistor circuit. The logic (sequencer, code search, integrator, lock detection, watchdog and register block) is SystemVerilog in `rtl/`, and the closed-loop bench runs it inside ngspice through d_cosim. The real-number model in `model/` wraps the same logic in models of the line, detector, divider and injection, fitted at each corner to transistor block runs. How the logic starts, tracks, sleeps and recovers is described in `doc/logic.md`, and the model in `model/README.md`.
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists yet) and names the bench and corner that produced it. The limits are the specification's. Rows that are not met, or whose bench is not built, are listed in `signoff/pending` with their reasons, and `make test` prints that list.
+Every figure below comes from the schematic (no layout exists yet), from the model fitted to the schematic blocks, or from the noise estimate, and names the bench and corner that produced it. The limits are the specification's. Rows that are not met, or whose bench is not built, are listed in `signoff/pending` with their reasons, and `make test` prints that list.
 
-| Row | Limit | Figure | Run | Status |
+| Row | Limit | Figure at tt / ss_hot / ff_cold | Source and run | Status |
 |---|---|---|---|---|
-| range_high | at least 800 MHz | 1346 / 971 / 1861 MHz | line_tuning at tt / ss_hot / ff_cold, schematic (CI run of 2026-12-21 on a clean clone) | met |
-| range_low | at most 600 MHz | 155 / 115 / 209 MHz | line_tuning at tt / ss_hot / ff_cold, schematic (CI run of 2026-12-21 on a clean clone) | met |
-| coarse_overlap | at least 25% | 29.7 / 28.8 / 43.4% | line_tuning at tt / ss_hot / ff_cold, schematic (CI run of 2026-12-21 on a clean clone) | met |
-| lock_typical | locked = 1 | 1 (lock set 31 cycles after the first injected edge, held 13) | loop at tt, 48 reference cycles, schematic (CI run of 2026-12-21 on a clean clone) | met |
-| lock | locked = 1 at every corner | not run at ss_hot and ff_cold | loop | unmet, pending |
-| det_jitter | at most 50 ps | 40.6 ps at tt; not run at ss_hot and ff_cold | loop at tt, 48 reference cycles, schematic (CI run of 2026-12-21 on a clean clone) | unmet, pending (two corners not run) |
-| power | at most 10 mW | 3.29 mW | loop at tt, 48 reference cycles, schematic (CI run of 2026-12-21 on a clean clone); the logic's share is not included | met |
-| min_pulse, duty, cold_lock, track_bandwidth, relock, standby_codes, model_agreement, random_jitter, logic and flow rows | | not measured | benches not built | unmet, pending |
+| range_high | at least 800 MHz | 1346 / 971 / 1861 MHz | line_tuning, schematic | met |
+| range_low | at most 600 MHz | 155 / 115 / 209 MHz | line_tuning, schematic | met |
+| coarse_overlap | at least 25% | 29.7 / 28.8 / 43.4% | line_tuning, schematic | met |
+| min_pulse | at least 40% | 3.7 / 38.6% / no figure | line_steps, schematic (ff_cold: coarse 5 reaches the band, which the bench does not step) | unmet, pending |
+| duty_low, duty_high | 45 to 55% | 40.4 to 58.1 / 34.5 to 54.3 / 40.4 to 50.7%, one tt sample without a steady period | duty, ten mismatch samples a corner, schematic | unmet, pending |
+| cold_lock | at most 4 µs | 3.82 / 2.72 / 3.47 µs | model bench, fits of the schematic blocks | met |
+| track_bandwidth | at most 0.1 | 0.068 / 0.070 / 0.075 | model bench, fits of the schematic blocks | met |
+| lock_typical, lock | locked = 1 | 1 / 1 / 1 | loop, schematic, lock held 16 cycles with every window closed by the reference | met |
+| relock | at most 24 cycles | 16 / 16 / 21 | loop, schematic, stored codes 4 fine steps below lock, 150 ps phase step at the wake | REmet |
+| relock_stretch | at most 12 cycles | 16 / 16 / 21 | same runs | stretch row, not met |
+| standby_codes | codes kept = 1 | 1 / 1 / 1 | loop, schematic, line codes before standby against after the wake | met |
+| det_jitter | at most 50 ps | 40.6 / 96.3 / 21.1 ps | loop, schematic, clk_out over the 16 locked frames, no handover | unmet, pending |
+| power | at most 10 mW | 3.40 mW at tt | loop at tt, schematic, analog blocks over the 16 locked frames; the logic's share is not included | met |
+| model_agreement | at most 20% | 1.8 / 9.8 / 10.2% | loop, model fitted in the same run against the schematic loop, phase error over 24 cycles after the wake | met |
+| random_jitter | at most 8 ps | 1.91 ps at ss_hot | noise, estimate from .noise and impulse sensitivity of the schematic blocks | met (stretch of 6 ps also met) |
+| logic_bench | 0 failures | 18 | logic, Icarus, the logic around the model | unmet, pending |
+| logic_calibration_failure | 1 | 1 | logic, Icarus | met |
+| logic_reset | 0 unknown outputs | 0 | logic, Icarus reset test of the whole logic | met |
+| flow rows, dcdl_area | | not measured | flow and layout not built | unmet, pending |
 
-The tuning curves of the open ring near 800 MHz at tt are in `doc/line_tuning.png` (line_tuning at tt, schematic), and the lock transient of the transistor loop is in `doc/lock_tt.png`, drawn by `scripts/plot_lock.py` from the waveforms of the loop run at tt in the CI run of 2026-12-21 (48 reference cycles, schematic). The transistor loop holds 1,617 kit devices.
+All figures come from `signoff sim` runs of 2026-12-22 on this tree (each bench at its own corners, one run a bench and corner), and each is also produced by the CI run of the same day. The loop at each corner ran about 1,400 to 1,800 s of ngspice on a loaded machine.
+
+The tuning curves of the open ring near 800 MHz at tt are in `doc/line_tuning.png` (line_tuning at tt, schematic). The relock transients of the transistor loop are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of those loop runs (schematic). Each shows the held run at the stored codes, the standby, and the relock from the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the noise bench at ss_hot and redrawn by `make noise-plot`.
 
 ## Sign-off
 
@@ -48,7 +61,7 @@ make loop-tt    # runs the transistor loop at tt and writes build/loop-tt/lock_t
 make test       # runs every test, then signoff run, then prints signoff/pending
 ```
 
-Both install the Python packages first. The loop at tt takes about 20 minutes on one core (1,059 s of ngspice for 48 reference cycles in the CI run of 2026-12-21), and `.ci/run`, which runs `make test`, took 18 minutes on 8 cores in that run.
+Both install the Python packages first. `make loop-tt` runs the loop bench at tt through `signoff sim`: it fits the model at tt from short block runs, then runs the transistor loop from stored codes four fine steps off lock, through standby and a wake with a 150 ps phase step, until lock has been held for 16 reference cycles. In the runs above the loop took 254 to 374 s for the fit and 1,441 to 1,791 s of ngspice a corner on one core of a loaded machine.
 
 ## Layout of the project
 
@@ -56,23 +69,38 @@ Both install the Python packages first. The loop at tt takes about 20 minutes on
 |---|---|
 | analog/ | one hand-written SPICE subcircuit a block, and `mdll_core.sp`, which wires them |
 | analog/behav/ | behavioural versions of every block with the same ports |
-| rtl/ | the loop filter logic in SystemVerilog, built for d_cosim by `make rtl` |
-| bench/ | block testbenches and the two sign-off benches, `line_tuning.py` and `loop.py` |
+| rtl/ | the logic in SystemVerilog, with `aramdll_logic` as its top, built for d_cosim by `make rtl` |
+| model/ | the real-number model of the IP around the logic, and its user guide |
+| bench/ | block testbenches and the sign-off benches (line_tuning, line_steps, duty, noise, model, loop and logic) |
 | scripts/ | waveform measurements and the lock plot |
-| tests/ | pytest tests, Icarus benches in `tests/rtl/`, and test inputs in `tests/cases/` |
+| tests/ | pytest tests, Icarus benches in `tests/rtl/` and `tests/logic/`, test inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| mk/ | make targets of single benches (`make model-tt`, `make logic-bench`, `make noise-plot`, `make line_steps-corner`) |
 | signoff/ | the configuration, the specification's limits and the pending list |
-| doc/ | the design review table and the design notes |
+| doc/ | the logic's user guide, the design review table and the design notes |
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | ref_in | input | reference, 75 to 100 MHz, 1.8 V CMOS |
-| rst_n | input | reset, active low |
-| run_req | input | starts and stops the ring (the sequencer will drive it) |
-| inj_en | input | enables injection (the sequencer will drive it) |
+| rst_n | input | reset, active low, release synchronised to the reference |
+| stby | input | standby, synchronised to the reference; the ring stops after a whole pulse and every code is kept |
+| reg_we, reg_addr[3:0], reg_wdata[7:0] | input | register write port, sampled on the reference |
+| reg_rdata[7:0] | output | register read data |
 | clk_out | output | output clock, rated load 0.5 pF |
-| lock | output | lock flag from the loop logic |
+| lock, lol, cal_fail | output | lock, loss of lock (sticky), calibration failed |
+| coarse[3:0], fine[7:0] | output | code readback |
 | vdd, vss | supply | 1.8 V |
 
-The standby input, the register port, the loss-of-lock and calibration flags and the code readback come with the sequencer and register block.
+## Registers
+
+| Address | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0 | CTRL | rw | 0x10 | bit 0 run, bit 1 manual (start from the stored codes), bit 2 hold, bits 4:3 F, bit 5 clear_lol, bits 7:6 reserved |
+| 1 | STATUS | r | 0x00 | bit 0 lock, bit 1 lol, bit 2 cal_fail, bit 3 ref_lost, bit 4 refused, bits 7:5 state |
+| 2 | COARSE | rw | 8 | stored coarse code, 0 to 14; reads the code in use |
+| 3 | FINE | rw | 128 | stored fine code, 0 to 255; reads the code in use |
+| 4 | K | rw | 190 | coarse step in fine LSBs, 16 to 240 |
+| 5 | LOCKCFG | rw | 0x28 | bits 3:0 lock window in decisions (4 to 15), bits 7:4 least sign changes (1 to 8) |
+
+A write out of range, to a reserved bit, to STATUS or to an unused address is refused: it changes nothing but STATUS.refused. After reset, set CTRL.run and the logic searches the code with the ring open, learns K and tracks. With CTRL.manual it starts from the stored COARSE, FINE and K instead. `doc/logic.md` gives the states, the start-up and standby sequences and the flags.

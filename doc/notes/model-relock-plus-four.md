@@ -6,4 +6,4 @@ The relock case starts the ring from stored codes four fine steps off the lock c
 
 ## Fix
 
-None is in the logic yet. The first frame after a restart starts on the restarting edge and ends at the first late one, so its decision carries the whole phase step and the later ones do not. Ignoring it, or not counting a sign change between the first two decisions after a wake, would remove the case. The loop bench runs the same start on transistors, which decides whether the row is met. With the present blocks the case cannot be reached at all, because a manual start times out in its first frame (model-manual-start.md).
+None is in the logic yet. The first frame after a restart starts on the restarting edge and ends at the first late one, so its decision carries the whole phase step and the later ones do not. Ignoring it, or not counting a sign change between the first two decisions after a wake, would remove the case. The loop bench runs the start from four steps below on transistors, which is the case that decides the row.

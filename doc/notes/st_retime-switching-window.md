@@ -27,7 +27,7 @@ A fine bit that rises is set early through two series devices on its slave node,
 
 The even and fine enables are latched while the clock is high and the odd enable while it is low. The fine enable is taken from the odd one through a latch clocked by clk itself, one stage ahead of the odd latch, to avoid a race at the falling edge. st_retime now holds 954 devices (860 before).
 
-The results of line_steps with the present st_retime are in the table below. Each figure is the shorter of the shortest pulses on osc and on the ring buffer output (schematic, signoff sim runs of 2026-12-22 on the working tree of that time).
+The results of line_steps with the present st_retime and the inj_mux and fine stage of the ring rework (ring-rework-not-landed.md) are in the table below. Each figure is the shorter of the shortest pulses on osc and on the ring buffer output (schematic, signoff sim runs of 2026-12-22 on the working tree of that time). The rework is not landed, and with the first-loop inj_mux and fine stage the row is not met (see Limit).
 
 | Corner | Steps, up and back | Shortest pulse |
 |---|---|---|
@@ -37,4 +37,4 @@ The results of line_steps with the present st_retime are in the table below. Eac
 
 ## Limit
 
-The bits land about one ring buffer delay plus one flop delay after their clock edge, 530 to 550 ps after the osc edge at tt with the inj_mux of the morning of 2026-12-22. That is close to half a period at the fast end of the band. A run of the step deck at 938 MHz at tt with that inj_mux (step (0, 255) to (1, 0), above the band) switched the fine units on during the osc rising edge and gave a 3% runt. A fine load switched on while osc crosses pulls it back through the threshold (st_retime-fine-turn-on.md), so this margin must be checked again whenever the ring buffer, the multiplexer or the fine stage changes. Clocking st_retime from osc instead of the ring buffer output would take about 220 ps off the delay at tt.
+The bits land about one ring buffer delay plus one flop delay after their clock edge, 530 to 550 ps after the osc edge at tt with the inj_mux of the morning of 2026-12-22. That is close to half a period at the fast end of the band. A run of the step deck at 938 MHz at tt with that inj_mux (step (0, 255) to (1, 0), above the band) switched the fine units on during the osc rising edge and gave a 3% runt. A fine load switched on while osc crosses pulls it back through the threshold (st_retime-fine-turn-on.md), so this margin must be checked again whenever the ring buffer, the multiplexer or the fine stage changes. Clocking st_retime from osc instead of the ring buffer output would take about 220 ps off the delay at tt. With the first-loop inj_mux and fine stage, which the design keeps, the bits land late enough that the step (0, 238) to (1, 45) at 800 MHz at tt gives a 3.7% pulse on osc (line_steps at tt, schematic), so the row min_pulse stays open.
