@@ -32,7 +32,7 @@ Every figure below comes from the schematic (no layout exists yet), from the mod
 | cold_lock | at most 4 µs | 3.82 / 2.72 / 3.47 µs | model bench, fits of the schematic blocks | met |
 | track_bandwidth | at most 0.1 | 0.068 / 0.070 / 0.075 | model bench, fits of the schematic blocks | met |
 | lock_typical, lock | locked = 1 | 1 / 1 / 1 | loop, schematic, lock held 16 cycles with every window closed by the reference | met |
-| relock | at most 24 cycles | 16 / 16 / 21 | loop, schematic, stored codes 4 fine steps below lock, 150 ps phase step at the wake | REmet |
+| relock | at most 24 cycles | 16 / 16 / 21 | loop, schematic, stored codes 4 fine steps below lock, 150 ps phase step at the wake | met |
 | relock_stretch | at most 12 cycles | 16 / 16 / 21 | same runs | stretch row, not met |
 | standby_codes | codes kept = 1 | 1 / 1 / 1 | loop, schematic, line codes before standby against after the wake | met |
 | det_jitter | at most 50 ps | 40.6 / 96.3 / 21.1 ps | loop, schematic, clk_out over the 16 locked frames, no handover | unmet, pending |
@@ -44,7 +44,7 @@ Every figure below comes from the schematic (no layout exists yet), from the mod
 | logic_reset | 0 unknown outputs | 0 | logic, Icarus reset test of the whole logic | met |
 | flow rows, dcdl_area | | not measured | flow and layout not built | unmet, pending |
 
-All figures come from `signoff sim` runs of 2026-12-22 on this tree (each bench at its own corners, one run a bench and corner), and each is also produced by the CI run of the same day. The loop at each corner ran about 1,400 to 1,800 s of ngspice on a loaded machine.
+All figures come from `signoff sim` runs of 2026-12-22 on this tree, one run a bench and corner. The loop at each corner ran 1,441 to 1,791 s of ngspice on a loaded machine.
 
 The tuning curves of the open ring near 800 MHz at tt are in `doc/line_tuning.png` (line_tuning at tt, schematic). The relock transients of the transistor loop are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of those loop runs (schematic). Each shows the held run at the stored codes, the standby, and the relock from the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the noise bench at ss_hot and redrawn by `make noise-plot`.
 
