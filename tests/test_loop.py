@@ -141,3 +141,61 @@ def test_back_to_back_writes_keep_time_increasing():
     text = loop.bit_pwl([(0.0, 0), (1e-8, 1), (2e-8, 0), (2e-8, 1), (3e-8, 0)], 1.8)
     times = [float(value) for value in text.split()[0::2]]
     assert all(b > a for a, b in zip(times, times[1:]))
+
+
+# Injected minus own edge at the matched points
+
+def matched_frames(offsets, skew, takeover=True):
+    """Reference, ref_b, tap and ring falls for frames with the given offsets and ring skew, in s."""
+    ref = loop.REF_DELAY + np.arange(len(offsets) + 1) * loop.T_REF
+    slot = loop.T_REF / 8
+    injected, tap, ring = [], [], []
+    for edge, offset in zip(ref, offsets + [0.0]):
+        own = edge + 50e-12
+        injected.append(own + skew + offset)
+        tap.append(own)
+        if takeover:
+            # ring falls once gate rises after the injected edge
+            ring.append(injected[-1] + 80e-12)
+        for index in range(1, 8):
+            tap.append(own + index * slot)
+            ring.append(own + index * slot + skew)
+    return ref, np.array(injected), np.array(tap), np.array(ring)
+
+
+def test_matched_offset_has_a_known_answer():
+    ref, injected, tap, ring = matched_frames([10e-12, 10e-12, 10e-12], 12e-12)
+    offsets = loop.injected_offsets(ref, injected, tap, ring, loop.T_REF)
+    assert offsets.size == 3
+    assert np.allclose(offsets, 10e-12, atol=1e-15)
+
+
+def test_matched_offset_takes_the_ring_skew_with_its_sign():
+    ref, injected, tap, ring = matched_frames([0.0, 0.0], 12e-12)
+    # ref_b falls 12 ps after the tap; with ring 12 ps ahead of tap instead, the offset is 24 ps
+    ring_ahead = ring.copy()
+    free = np.isin(ring, tap + 12e-12)
+    ring_ahead[free] = ring[free] - 24e-12
+    assert np.allclose(loop.injected_offsets(ref, injected, tap, ring, loop.T_REF), 0.0, atol=1e-15)
+    assert np.allclose(loop.injected_offsets(ref, injected, tap, ring_ahead, loop.T_REF), 24e-12, atol=1e-15)
+
+
+def test_matched_offset_keeps_each_frame_in_order():
+    ref, injected, tap, ring = matched_frames([-6e-12, 4e-12], 3e-12)
+    assert np.allclose(loop.injected_offsets(ref, injected, tap, ring, loop.T_REF), [-6e-12, 4e-12], atol=1e-15)
+    ref, injected, tap, ring = matched_frames([4e-12, -6e-12], 3e-12)
+    assert np.allclose(loop.injected_offsets(ref, injected, tap, ring, loop.T_REF), [4e-12, -6e-12], atol=1e-15)
+
+
+def test_matched_offset_without_ring_edges_fails():
+    ref, injected, tap, ring = matched_frames([0.0, 0.0], 5e-12, takeover=False)
+    with pytest.raises(WaveformError, match="free ring edges"):
+        loop.injected_offsets(ref, injected, tap, ring[:2], loop.T_REF)
+
+
+def test_matched_offset_without_an_injected_edge_fails():
+    ref, injected, tap, ring = matched_frames([0.0, 0.0], 5e-12)
+    with pytest.raises(WaveformError, match="ref_b falls"):
+        loop.injected_offsets(ref, injected[1:], tap, ring, loop.T_REF)
+    with pytest.raises(WaveformError, match="no ref_b edge"):
+        loop.injected_offsets(ref, np.array([]), tap, ring, loop.T_REF)
