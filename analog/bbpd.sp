@@ -1,43 +1,22 @@
 * Bang-bang phase detector
 
-* Reference NAND3, a copy of the one in the multiplexer
-.subckt bbpd_nand3 a b c y vdd vss
-xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ equal to the multiplexer reference NAND3
-xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmpa
-xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmpa
-xmna y a mid1 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ equal to the multiplexer reference NAND3
-xmnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmna
-xmnc mid2 c vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmna
-.ends bbpd_nand3
-
-* Load of ref_b, the multiplexer output NAND2 as its reference input sees it
-* The devices are plain gate capacitors. Each is the NAND2 gate less what the detector inverter adds.
-.subckt bbpd_load a vdd vss
-xmp vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14  $ 5.04 um pull-up on ref_b less xmc4
-xmn1 vss a vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ the stack device with ref_b at the bottom
-xmn2 vss a vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ the stack device with ref_b on top, less xmc3
-.ends bbpd_load
-
 .subckt bbpd clk d early vdd vss
 
-* Copy the reference NAND3 with the load of ref_b
-* The copy falls as the injected edge leaves ref_b, so the tap is compared with it at matched points.
-xref_copy clk vdd vdd ref_copy vdd vss bbpd_nand3
-xref_load ref_copy vdd vss bbpd_load
-ccw_ref_copy ref_copy vss {15*0.2f*sw_fox_cap}  $ 15 um of metal 1, so the copy lags ref_b as the tap lags ring
+* Invert the tap
+xmi1 dn d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum gate, light and equal load on both tap edges
+xmi2 dn d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weaker than xmc4, so its slower rise matches the extra clock inverter
 
-* Invert the tap and the reference copy alike
-xmi1 dn d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum gate, light load on the tap
-xmi2 dn d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ equal to xmc4, since both inverters see one NAND3 edge
-xmc3 r ref_copy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of xmi1
-xmc4 r ref_copy vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ the rise of r starts the decision
+* Copy the clock for the reference side
+xmc1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06  $ light clock load, sized with xmi2 to center the offset
+xmc2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.48 l=0.15 ad=0.4292 as=0.4292 pd=3.54 ps=3.54  $ twice xmc1 for mobility
+xmc3 r clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of xmi1
+xmc4 r clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ copy of the tap inverter pull-up at full strength
 
 * Match the input pair wiring
 ccw_dn dn vss {3*0.2f*sw_fox_cap}  $ 3 um, drawn equal to the r wire
 ccw_r r vss {3*0.2f*sw_fox_cap}  $ 3 um, drawn equal to the dn wire
 
 * Sense on the rising clock
-* The tail opens on clk, a NAND3 and an inverter ahead of both inputs, so the first input to rise wins.
 xmt tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail, twice the input pair for a fast start
 xmind xd r tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ clock side, wide for a fast decision
 xminr xr dn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tap side, matches xmind

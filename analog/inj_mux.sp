@@ -1,7 +1,5 @@
 * NAND injection multiplexer
 
-
-
 * Logic inverter
 .subckt inj_mux_inv a y vdd vss
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ small control logic, twice the nmos
@@ -50,18 +48,16 @@ xmnref n1 ref_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.365
 xmntap n1 tap vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ as xmnwin
 .ends inj_mux_gate
 
-* Window set, y = not(armed and open and (tap or (stop and free)))
-.subckt inj_mux_set tap armed open stop free y vdd vss
+* Window set, y = not(armed and (tap or (stop and free)))
+.subckt inj_mux_set tap armed stop free y vdd vss
 xmparm y armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, the rise is not timed
-xmpopen y open vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, the rise is not timed
 xmptap y tap p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, keeps the tap load low
 xmpstop p1 stop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, the rise is not timed
 xmpfree p1 free vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, the rise is not timed
 xmntap y tap n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tap next to the output, it starts the window
 xmnstop y stop n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, restart branch is not timed
 xmnfree n2 free n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, restart branch is not timed
-xmnarm n1 armed n3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as before the open input, so the node under tap and the tap load stay the same
-xmnopen n3 open vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ tripled, bottom of the three-high stack, so the set is barely slower than before it
+xmnarm n1 armed vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two-high stack, as xmntap
 .ends inj_mux_set
 
 * Reference NAND3, a copy of the folded lattice return
@@ -84,102 +80,36 @@ xmnb2 y b mid2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872
 xmna2 mid2 a vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ same as xmnb2
 .ends inj_mux_out_nand2
 
-* Logic inverter of minimum size, for copies of timed nets
-.subckt inj_mux_inv_min a y vdd vss
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, light load on the timed net
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-.ends inj_mux_inv_min
-
-* Reference inverter that a timeout also pulls low, y = not(a or b)
-.subckt inj_mux_ref_nor2 a b y vdd vss
-xmpb p1 b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two-high stack, its rise on the falling ref is not timed
-xmpa y a p1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ the ref load of the former inverter
-xmna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the ref load of the former inverter
-xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ the timeout lowers ref_n as a reference edge would, doubled to shorten the timeout path
-.ends inj_mux_ref_nor2
-
-* Window reset, y = not((a and b and c) or d)
-.subckt inj_mux_reset a b c d y vdd vss
-xmpa p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ small control logic, the ref load of the former NAND3
-xmpb p1 b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ same as xmpa
-xmpc p1 c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ same as xmpa
-xmpd y d p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ in series with the other three, doubled
-xmna y a mid1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ tripled for the three-high stack
-xmnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmna
-xmnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmna
-xmnd y d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ the timeout closes the window through it, not timed
-.ends inj_mux_reset
-
-* Window timeout, late rises once a, b and c have been low together for a set time
-.subckt inj_mux_timer a b c late late_b vdd vss
-xmpa p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ three-high stack, its weak pull-up sets the timeout, late about 510 ps after the tap fall at tt
-xmpb p2 b p1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same as xmpa
-xmpc ramp c p2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same as xmpa
-xmna ramp a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ empties the ramp within a gate delay, so a short window leaves nothing behind
-xmnb ramp b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ same as xmna
-xmnc ramp c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ same as xmna
-xsense ramp late_b vdd vss inj_mux_inv
-xlate late_b late vdd vss inj_mux_inv
-.ends inj_mux_timer
-
 .subckt inj_mux ring tap ref sel run out gate injected vdd vss
 
 * Sense the ring edge at the ungated tap
 xtap_inv tap tap_b vdd vss inj_mux_inv
 xrun_inv run run_b vdd vss inj_mux_inv
 
-* Copies of the tap and the reference for the untimed logic
-* They hang on tap_b and ref_n, so the window logic adds no load on tap or ref.
-xtap_late tap_b tap_late vdd vss inj_mux_inv_min
-xref_late ref_n ref_late vdd vss inj_mux_inv_min
-
-* Reset the window once ref is high, the ring edge is in and the flag is set, or on a timeout
+* Reset the window once ref is high, the ring edge is in and the flag is set
 * The reset waits for injected so that the flag is always set before the window closes. Gate does not wait for it.
-xreset ref tap_b injected late reset_b vdd vss inj_mux_reset
+xreset ref tap_b injected reset_b vdd vss inj_mux_nand3
 
-* Arm while sel is high and the tap is low, unless injection is locked out
+* Arm while sel is high and the tap is low
 * The tap rise that follows sets the window, so the window opens on the first tap rise after sel and never in the cycle that raised sel.
-xarm_set sel tap_b live arm_set_b vdd vss inj_mux_nand3
+xarm_set sel tap_b arm_set_b vdd vss inj_mux_nand2
 xarm arm_set_b arm_hold_b armed vdd vss inj_mux_nand2
-xarm_hold armed hold_b live arm_hold_b vdd vss inj_mux_nand3
+xarm_hold armed hold_b arm_hold_b vdd vss inj_mux_nand2
 
-* Window latch, set on the tap rise while armed and ref is low
+* Window latch, set on the tap rise while armed
 * While run is low the tap is low, so an armed latch alone sets the window and a restart waits for the reference edge.
-xset tap armed ref_n run_b reset_b set_b vdd vss inj_mux_set
+xset tap armed run_b reset_b set_b vdd vss inj_mux_set
 xwindow set_b hold_b window vdd vss inj_mux_nand2
 xhold window reset_b hold_b vdd vss inj_mux_nand2
 
-* Mark a window that has seen the tap high, so a restart never times out
-xwindow_late hold_b window_late vdd vss inj_mux_inv_min
-xseen_set window_late tap_late seen_set_b vdd vss inj_mux_nand2
-xseen seen_set_b seen_hold_b seen vdd vss inj_mux_nand2
-xseen_hold seen window_late run seen_hold_b vdd vss inj_mux_nand3
-
-* Time out a window that the reference has not closed after the ring edge
-* The ramp runs only while ref is low, so a reference edge empties it and the reset through the injected flag wins.
-xtimer tap_late ref_late seen_hold_b late late_b vdd vss inj_mux_timer
-
-* Skip a window whose tap rise found ref already high
-xskip armed tap_late ref_late hold_b skip_b vdd vss inj_mux_nand4
-
-* Lock out arming after a timeout or a skip until the ring is stopped
-* Either one is a lost reference. The next window would otherwise open at a random phase of ref and cut a short osc pulse.
-xlost late_b skip_b live lost vdd vss inj_mux_nand3
-xlost_hold lost run live vdd vss inj_mux_nand2
-
-* Injected flag, set when the reference closes the window and cleared when the next one opens or is skipped
-* A skipped window never opens, so the skip clears the flag itself. The lockout that follows keeps it low.
-* The skip enters with run, off the clearing path of hold_b, so the flag clears as early as before.
-xrun_live_b run skip_b run_live_b vdd vss inj_mux_nand2
-xrun_live run_live_b run_live vdd vss inj_mux_inv_min
+* Injected flag, set when the reference closes the window and cleared when the next one opens
 xflag_set ref tap_b window run flag_set_b vdd vss inj_mux_nand4
 xflag flag_set_b flag_b injected vdd vss inj_mux_nand2
-xflag_b injected hold_b run_live flag_b vdd vss inj_mux_nand3
+xflag_b injected hold_b run flag_b vdd vss inj_mux_nand3
 
 * Lattice gate, low in the window or while stopped
 * Gate rises straight from ref and tap, ahead of the latch reset, so the ring path takes over before the injected edge reaches the lattice.
-* A timeout pulls ref_n low as a reference edge would, so gate rises without waiting for the latch.
-xref_nor ref late ref_n vdd vss inj_mux_ref_nor2
+xref_inv ref ref_n vdd vss inj_mux_inv
 xgate window ref_n tap run_b gate vdd vss inj_mux_gate
 
 * Reference path, enabled from gate

@@ -58,10 +58,6 @@ LAST_CYCLE = WAKE_CYCLE + WAKE_LATENCY + RELOCK_LIMIT + HELD_CYCLES + 1
 # Nodes
 OWN_EDGE = ("tap", "fall")
 REF_EDGE = ("ref_buf", "rise")
-# The injected edge leaves ref_b and the ring's own edge leaves ring, the two
-# inputs of the multiplexer's output NAND2, which are the matched points.
-INJECTED_EDGE = ("ref_b", "fall")
-RING_EDGE = ("ring", "fall")
 LOGIC_INPUT_NODES = ["ref_buf", "early", "injected", "xcore.rclk", "div_clk", "q3", "q2", "q1", "q0"]
 CODE_NODES = ([f"s{i}" for i in range(16)] + [f"t{i}" for i in range(16)]
               + [f"f{i}" for i in range(30)])
@@ -276,11 +272,11 @@ def write_deck(path, files, settings):
         for node in CODE_NODES:
             measures.append(f"meas tran code_{label}_{node} find v(xcore.{node}) at={moment:.12g}")
 
-    names = ["ref_buf", "clk_out", "osc", "tap", "ring", "ref_b", "early", "injected", "lock", "lol", "cal_fail",
-             "req", "run_req", "inj_en", "core_rst_n", "stby", "ip", "run"]
+    names = ["ref_buf", "clk_out", "osc", "tap", "early", "injected", "lock", "lol", "cal_fail", "req",
+             "run_req", "inj_en", "core_rst_n", "stby", "ip", "run"]
     names += [f"coarse{i}" for i in range(4)] + [f"fine{i}" for i in range(8)]
     lets = ["let osc = v(xcore.osc)", "let tap = v(xcore.tap)", "let run = v(xcore.run)",
-            "let ring = v(xcore.ring)", "let ref_b = v(xcore.xinj.ref_b)", "let ip = i(vip)"]
+            "let ip = i(vip)"]
     lines += [".option method=trap klu",
               ".control",
               "set num_threads=1",
@@ -352,48 +348,6 @@ def relock_cycles(ref_edges, t_wake, t_lock):
     return int(np.sum(after < t_lock))
 
 
-def injected_offsets(ref_edges, injected_falls, tap_falls, ring_falls, period):
-    """Injected edge minus the ring's own edge at the output NAND2 inputs, one value a frame, in s.
-
-    In a frame that the reference closes, ref_b falls and ring is held, so the own
-    edge at ring is the frame's tap fall plus ring's skew behind tap on the free
-    edges of the same frame.
-    """
-    ref = np.asarray(ref_edges, dtype=float)
-    injected = np.asarray(injected_falls, dtype=float)
-    tap = np.asarray(tap_falls, dtype=float)
-    ring = np.asarray(ring_falls, dtype=float)
-    if ref.size < 2:
-        raise WaveformError("injected offset: fewer than two reference edges")
-    for name, edges in (("ref_b", injected), ("tap", tap), ("ring", ring)):
-        if edges.size == 0:
-            raise WaveformError(f"injected offset: no {name} edge")
-    ring_period = period / 8
-    offsets = []
-    for start, stop in zip(ref[:-1], ref[1:]):
-        # Take the injected edge that follows the reference edge
-        after = injected[(injected > start) & (injected < start + ring_period / 2)]
-        if after.size != 1:
-            raise WaveformError(f"injected offset: {after.size} ref_b falls after the reference edge "
-                                f"at {start * 1e9:.3f} ns")
-        own = tap[np.argmin(np.abs(tap - after[0]))]
-        if abs(own - after[0]) > ring_period / 2:
-            raise WaveformError(f"injected offset: no tap fall near the ref_b fall at {after[0] * 1e9:.3f} ns")
-
-        # Pair each free tap fall of the frame with its ring fall
-        free = tap[(tap > start + ring_period / 2) & (tap < stop - ring_period / 2)]
-        skews = []
-        for edge in free:
-            nearest = ring[np.argmin(np.abs(ring - edge))]
-            if abs(nearest - edge) < ring_period / 10:
-                skews.append(nearest - edge)
-        if len(skews) < 4:
-            raise WaveformError(f"injected offset: {len(skews)} free ring edges in the frame at "
-                                f"{start * 1e9:.3f} ns, at least 4 needed")
-        offsets.append(after[0] - (own + float(np.mean(skews))))
-    return np.array(offsets)
-
-
 def measure(waves, log_text, vdd, settings):
     time = waves["time"]
     half = vdd / 2
@@ -459,15 +413,7 @@ def measure(waves, log_text, vdd, settings):
         else:
             locked = 1
         window = (held[0], held[-1])
-
-        # Injected minus own edge at the matched points over the locked frames
-        injected_falls = waveform.crossings(time, waves[INJECTED_EDGE[0]], half, INJECTED_EDGE[1],
-                                            name=INJECTED_EDGE[0])
-        ring_falls = waveform.crossings(time, waves[RING_EDGE[0]], half, RING_EDGE[1], name=RING_EDGE[0])
-        matched = injected_offsets(held, injected_falls, own, ring_falls, T_REF)
-        print("loop: injected minus own edge at ref_b and ring by locked frame (ps): "
-              + " ".join(f"{value * 1e12:.1f}" for value in matched))
-        figures["inj_offset_ps"] = float(np.mean(matched)) * 1e12
+        figures["inj_offset_ps"] = float(np.mean(frame_offsets)) * 1e12
     figures["locked"] = locked
 
     # Jitter and power over the locked frames, or the last 16

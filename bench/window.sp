@@ -7,10 +7,6 @@
 .param tref=100n
 .param tref1=3n
 .param thigh=4n
-.param miss=0
-.param stuck=0
-.param kdrop=3
-.param kstuck=2
 .include ../analog/coarse_line.sp
 .include ../analog/fine_stage.sp
 .include ../analog/dcdl.sp
@@ -49,11 +45,8 @@ xlq3 q3 vss vss vdd vdd lq3 sky130_fd_sc_hd__inv_1
 xlinj injected vss vss vdd vdd linj sky130_fd_sc_hd__inv_1
 
 * Reference through 100 ohm, first edge at tref1
-* vmiss cancels the pulse of edge kdrop, and vstuck fills every low phase from edge kstuck on, with matched edges.
 vref ref_src 0 pulse(0 {vdd} {tref1} 300p 300p {thigh} {tref})
-vmiss ref_miss ref_src pulse(0 {-vdd*miss} {tref1+(kdrop-1)*tref} 300p 300p {thigh} 1)
-vstuck ref_stuck ref_miss pulse(0 {vdd*stuck} {tref1+(kstuck-1)*tref+thigh+300p} 300p 300p {tref-thigh-600p} {tref})
-rref ref_stuck ref 100
+rref ref_src ref 100
 
 * Reset, then start the ring while ref is low
 vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
@@ -333,88 +326,6 @@ while nc lt length(codes)/2
     destroy all
     let no = no + 1
   end
-
-  * Missing reference edge and reference stuck high, ring early as at lock
-  let nx = 0
-  while nx lt 2
-    let period = $own_delay + 100e-12
-    alterparam tref = $&period
-    let high = period/2 - 300e-12
-    alterparam thigh = $&high
-    if nx eq 0
-      alterparam miss = 1
-      alterparam stuck = 0
-      set case = "missing"
-    else
-      alterparam miss = 0
-      alterparam stuck = 1
-      set case = "stuck"
-    end
-    reset
-    let tend = 3e-9 + (frames + 0.5)*period
-    echo "window: code ($&c, $&fcode), reference $case, reference period $&period"
-    tran 5p $&tend 0 10p
-    meas tran t_start when v(ref)=0.9 rise=1
-
-    * Injected mid-frame, where the logic samples it
-    let k = 1
-    let inj_count = 0
-    let inj_late = 0
-    while k le frames
-      let t_mid = t_start + (k - 0.5)*period
-      meas tran inj_mid find v(injected) at=$&t_mid
-      let flag = inj_mid gt th
-      echo "window: frame $&k injected $&flag"
-      let inj_count = inj_count + flag
-      if k ge 3
-        let inj_late = inj_late + flag
-      end
-      let k = k + 1
-    end
-
-    * Delay of the ring edge in the frame without a reference edge
-    if nx eq 0
-      let t_prev = t_start + period
-      meas tran t_inj when v(osc)=0.9 rise=1 td=$&t_prev
-      meas tran t_own8 when v(tap)=0.9 fall=8 td=$&t_inj
-      meas tran t_pass when v(osc)=0.9 rise=1 td=$&t_own8
-      let timeout_ps = (t_pass - t_own8)*1e12
-      let timeout_pct = 100*(t_pass - t_own8)/(period/8)
-    end
-
-    * Shortest osc pulse from the first reference edge on
-    let pmin = period
-    let n = 1
-    let nmax = 8*(frames - 1)
-    while n le nmax
-      meas tran t_r when v(osc)=0.9 rise=$&n td=$&t_start
-      meas tran t_f when v(osc)=0.9 fall=$&n td=$&t_start
-      let n1 = n + 1
-      meas tran t_r2 when v(osc)=0.9 rise=$&n1 td=$&t_start
-      if t_f - t_r lt pmin
-        let pmin = t_f - t_r
-      end
-      if t_r2 - t_f lt pmin
-        let pmin = t_r2 - t_f
-      end
-      let n = n + 1
-    end
-    let pulse_pct = 100*pmin/(period/8)
-    set name = c$&c
-    set name = {$name}_f$&fcode
-    set name = {$name}_$case
-    echo {$name}_min_pulse_pct = $&pulse_pct
-    echo {$name}_injected_frames = $&inj_count
-    echo {$name}_injected_from_frame3 = $&inj_late
-    if nx eq 0
-      echo {$name}_timeout_ps = $&timeout_ps
-      echo {$name}_timeout_pct = $&timeout_pct
-    end
-    destroy all
-    let nx = nx + 1
-  end
-  alterparam miss = 0
-  alterparam stuck = 0
   let nc = nc + 1
 end
 .endc

@@ -7,7 +7,6 @@
 .param inj_mux_rlogic = 2k
 .param inj_mux_cin = 2f
 .param inj_mux_swing = 20
-.param inj_mux_timeout = 500p
 
 .func inj_mux_hi(x, vd) {0.5*(1 + tanh(inj_mux_swing*(x/vd - 0.5)))}
 
@@ -38,24 +37,8 @@ binj linj vss v = inj_mux_hi(v(injected,vss), v(vdd,vss))
 * Close the window once ref is high and the own edge has arrived
 bclose close vss v = v(lref)*(1 - v(ltap))
 
-* Mark a window that has seen the tap high, so a restart never times out
-bseent seent vss v = v(lrun)*v(lw)*(1 - (1 - v(ltap))*(1 - v(lseen)))
-xseen seent seen vdd vss inj_mux_behav_drive rout={inj_mux_rlogic} tdelay={inj_mux_tlatch}
-bseen lseen vss v = inj_mux_hi(v(seen,vss), v(vdd,vss))
-
-* Time out a marked window once the ring edge is in and ref is still low
-btimer timert vss v = v(lseen)*(1 - v(ltap))*(1 - v(lref))
-xtimer timert timer vdd vss inj_mux_behav_drive rout={inj_mux_rlogic} tdelay={inj_mux_timeout}
-blate llate vss v = inj_mux_hi(v(timer,vss), v(vdd,vss))
-
-* Lock out the window after a timeout until the ring is stopped
-* Unlike the transistor block, a request that finds ref high still opens the window here.
-blostt lostt vss v = v(lrun)*(1 - (1 - v(llost))*(1 - v(llate)))
-xlost lostt lost vdd vss inj_mux_behav_drive rout={inj_mux_rlogic} tdelay={inj_mux_tlatch}
-blost llost vss v = inj_mux_hi(v(lost,vss), v(vdd,vss))
-
 * Window latch, reset dominant, cleared while the ring is stopped
-bwt wt vss v = v(lrun)*(1 - v(close))*(1 - v(llate))*(1 - (1 - v(lsel)*(1 - v(llost)))*(1 - v(lw)))
+bwt wt vss v = v(lrun)*(1 - v(close))*(1 - (1 - v(lsel))*(1 - v(lw)))
 xw wt w vdd vss inj_mux_behav_drive rout={inj_mux_rlogic} tdelay={inj_mux_tlatch}
 
 * Hold the reference path until the ring path has fallen, to avoid a glitch on osc
@@ -74,8 +57,8 @@ xrp rpt rp vdd vss inj_mux_behav_drive rout={inj_mux_rlogic} tdelay={inj_mux_tna
 bot ot vss v = 1 - v(lring)*v(lrp)
 xout ot out vdd vss inj_mux_behav_drive rout={inj_mux_rout} tdelay={inj_mux_tnand}
 
-* Flag a window closed by the reference, cleared when the next one opens
-binjt injt vss v = v(lrun)*(1 - (1 - v(linj))*(1 - v(close)*v(lh)))*(1 - v(lw)*(1 - v(close)))
+* Flag a window closed by the reference
+binjt injt vss v = v(lrun)*(1 - (1 - v(linj))*(1 - v(close)*v(lh)))
 xinj injt injected vdd vss inj_mux_behav_drive rout={inj_mux_rlogic} tdelay={inj_mux_tlatch}
 
 .ends inj_mux
