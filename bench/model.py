@@ -821,8 +821,12 @@ def read_trace(path):
                  injected_starts=[time for time in injected_starts if time is not None])
 
 
-def run_model(vvp, fit, folder, name, schedule, stop_ns, **plusargs):
-    """Run the model with a pin schedule, return its trace."""
+def run_model(vvp, fit, folder, name, schedule, stop_ns, check_assertions=True, **plusargs):
+    """Run the model with a pin schedule, return its trace.
+
+    With check_assertions false, assertion failures are left in the trace
+    for the caller to judge.
+    """
     folder = Path(folder).resolve()
     schedule_path = folder / f"{name}.schedule"
     schedule_path.write_text("".join(f"{at:.3f} {' '.join(str(v) for v in rest)}\n"
@@ -839,7 +843,7 @@ def run_model(vvp, fit, folder, name, schedule, stop_ns, **plusargs):
         raise ModelError(f"model run {name} failed (exit {result.returncode}): "
                          + " ".join(output.strip().splitlines()[-3:]))
     trace = read_trace(trace_path)
-    if trace.assertions:
+    if trace.assertions and check_assertions:
         errors = [line for line in output.splitlines() if "aramdll_model:" in line and "ERROR" in line.upper()]
         raise ModelError(f"model run {name}: {trace.assertions} assertion failures: " + "; ".join(errors[:3]))
     return trace

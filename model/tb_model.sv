@@ -145,6 +145,38 @@ module tb_model;
         end
     end
 
+    // Sweep events: each injected edge against the own edge, the logic's state and its carries
+    int    events = 0;
+    string events_path;
+
+    initial
+        if ($value$plusargs("sweep_events=%s", events_path)) begin
+            events = $fopen(events_path, "w");
+            if (events == 0)
+                $fatal(1, "tb_model: cannot write the sweep events %s", events_path);
+        end
+
+    // Read the ring's own variables when a window closes. The ring then waits
+    // for the injected edge, so own_ns and release_ns are still this frame's.
+    always @(dut.ring.start_ns)
+        if (events != 0 && dut.running && dut.ring.by_reference)
+            $fdisplay(events, "inject %.6f %.6f", dut.ring.own_ns, dut.ring.release_ns);
+
+    always @(dut.logic_core.state)
+        if (events != 0)
+            $fdisplay(events, "state %.6f %0d", $realtime, dut.logic_core.state);
+
+    // Sample the carries before the edge's own updates land
+    always @(posedge dut.ref_clk)
+        if (events != 0 && (dut.logic_core.carry_up || dut.logic_core.carry_down))
+            $fdisplay(events, "carry %.6f %0d", $realtime, dut.logic_core.carry_up ? 1 : -1);
+
+    final
+        if (events != 0) begin
+            $fdisplay(events, "end %.6f", $realtime);
+            $fclose(events);
+        end
+
     initial begin
         #0;
         #(stop_ns);

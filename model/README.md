@@ -68,7 +68,7 @@ Each assertion counts a failure, prints an error and is reported by the model be
 
 ## Running
 
-`make model-build` compiles the model with `model/tb_model.sv` into `build/model/aramdll_model.vvp`. The testbench drives the pins from a schedule file (`+schedule=PATH`, lines of a time in ns, then `rst_n V`, `stby V` or `write ADDR DATA`) and generates the reference from plusargs (`+ref_period_ps`, `+ref_first_ps`, `+modulation_ps`, `+modulation_ratio`, `+modulation_start`, `+step_ps`, `+step_after_ns`). `+aramdll_trace=PATH` writes every reference edge, tap fall, frame, code load and flag change.
+`make model-build` compiles the model with `model/tb_model.sv` into `build/model/aramdll_model.vvp`. The testbench drives the pins from a schedule file (`+schedule=PATH`, lines of a time in ns, then `rst_n V`, `stby V` or `write ADDR DATA`) and generates the reference from plusargs (`+ref_period_ps`, `+ref_first_ps`, `+modulation_ps`, `+modulation_ratio`, `+modulation_start`, `+step_ps`, `+step_after_ns`). `+aramdll_trace=PATH` writes every reference edge, tap fall, frame, code load and flag change. `+sweep_events=PATH` makes the testbench write each injected edge with the own edge that it replaced, every state change of the logic and every carry of the integrator, and a closing line at the end of the run.
 
 The model bench (`bench/model.py`, `make model-tt`) runs the block benches at a corner, writes the fit, and prints two figures.
 
@@ -76,5 +76,7 @@ The model bench (`bench/model.py`, `make model-tt`) runs the block benches at a 
 |---|---|
 | cold_lock_us | time from reset release to the lock that holds to the end of a 6 µs run, 100 MHz reference, CTRL.run written as soon as the reset synchroniser lets go, worst over 8 reference phases; a run with no such lock gives 6 |
 | track_bw_ratio | from a cold start, 4.5 µs after reset, the reference period is modulated by a sine of 8 fine LSB (one LSB of ring period) at 0.005 to 0.16 of the reference frequency; the tone is one LSB of ring period at the code that the cold start locked at, and the gain from reference period to the ring's own frame length, relative to its value at the slowest tone, falls 3 dB at this share of the reference frequency |
+
+`make -j3 model-sweep` fits the model at each corner and starts it cold across two coarse intervals and across the reference range, and writes `doc/model_sweep.md`, which describes the sweeps.
 
 For the relock case of the loop bench, `model_relock` writes the stored codes with CTRL.manual and CTRL.hold from reference cycle 3 (edges at 5 ns + n × 10 ns), raises stby before cycle 16, clears CTRL.hold during standby, lowers stby before cycle 20, and makes the reference edges after the restarting edge 150 ps late. It stops with an error when the ring does not wake at the stored code with injection on. `compare_response` gives the RMS difference of the model's and the transistors' own-edge phase errors over the first 24 reference cycles after the restart, as a share of the largest transistor phase error in them.
