@@ -470,11 +470,11 @@ Each point is started at 8 phases, with the first reference edge 5 ns after time
 - the first window after the search is closed by the reference, and the injected edge lies within ±T/8 of the ring's own edge at osc, where T is the target period,
 - the integrator does not carry between the end of the search and the lock that holds.
 
-A point fails when one of its starts fails. The 4 µs limit is applied at every reference frequency, although the cold_lock row of sign-off is taken at 100 MHz. Points outside 75 to 100 MHz are judged the same way.
+The first-injection offset is the injected edge at osc minus the time at which the ring's own edge would have come, as a share of T, so it is negative when the reference comes first. A point fails when one of its starts fails. The 4 µs limit is applied at every reference frequency, although the cold_lock row of sign-off is taken at 100 MHz. Points outside 75 to 100 MHz are judged the same way.
 
 ## Running the sweeps
 
-Run `make -j3 model-sweep` from the project root. It takes one core for each corner and about ten minutes. At each corner it runs the model bench through signoff into build/model-sweep/CORNER/signoff, sweeps with the fit that the bench wrote there, and saves the results in build/model-sweep/CORNER/sweep.json. It then writes this page, and exits with an error when a point fails or a run cannot be read. `make model-sweep-test` runs the tests of the sweep code. CI does not run the sweeps.
+Run `make -j3 model-sweep` from the project root, which takes one core for each corner. At each corner it runs the model bench through signoff into build/model-sweep/CORNER/signoff, sweeps with the fit that the bench wrote there, and saves the results in build/model-sweep/CORNER/sweep.json. It then writes this page, and exits with an error when a point fails or a run cannot be read. `make model-sweep-test` runs the tests of the sweep code. CI does not run the sweeps.
 
 ## What the sweeps leave out
 
