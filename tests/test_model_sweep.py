@@ -287,3 +287,23 @@ def test_state_values_match_the_logic():
     values = {name: int(value) for name, value in re.findall(r"\b([A-Z_]+)\s*=\s*3'd(\d)", text)}
     assert values["SAR"] == model_sweep.STATE_SAR
     assert values["INJECT"] == model_sweep.STATE_INJECT
+
+
+def test_events_record_a_carry_past_the_top_of_the_fine_range(tmp_path):
+    fit = model.read_fit(CASES / "line.fit")
+    vvp = model.build_model(tmp_path)
+    period = 1e6 / 70 / 1000
+
+    # Start by hand at (1, 250), where the ring is too fast for 70 MHz
+    steps = [(0.0, "rst_n", 0), (model.RESET_RELEASE_NS, "rst_n", 1)]
+    writes = [(model.ADDR_COARSE, 1), (model.ADDR_FINE, 250), (model.ADDR_K, 100),
+              (model.ADDR_CTRL, model.CTRL_RUN | model.CTRL_MANUAL | model.CTRL_F2)]
+    steps += [(model.REF_FIRST_NS + (2.5 + 2 * index) * period, "write", address, data)
+              for index, (address, data) in enumerate(writes)]
+    events_path = tmp_path / "carry.events"
+    trace = model.run_model(vvp, fit, tmp_path, "carry", steps, 200 * period, check_assertions=False,
+                            ref_period_ps=f"{period * 1000:.3f}", sweep_events=str(events_path))
+    events = model_sweep.read_events(events_path)
+    assert [direction for _, direction in events.carries][:1] == [1]
+    carry = events.carries[0][0]
+    assert [code[1] for code in trace.codes if code[0] > carry][:1] == [2]
