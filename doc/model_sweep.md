@@ -100,7 +100,7 @@ At tt 61 of the 67 points fail (lock later than 4 µs at 59, first injection out
 | range_098.0MHz | 98.000 | 1.66 | 4.122 | -0.108 | lock later than 4 µs (8 of 8) |
 | range_099.0MHz | 99.000 | 1.62 | 4.030 | -0.191 | lock later than 4 µs (8 of 8), first injection outside ±T/8 (8 of 8) |
 
-Run: `make model-sweep` on 2026-12-22 16:33 UTC at commit 401c655, corner tt, with the model fitted from the schematic blocks by the model bench at that corner in the same run (120 s of sweep).
+Run: `make model-sweep` on 2026-12-22 16:43 UTC at commit 41ccd80, corner tt, with the model fitted from the schematic blocks by the model bench at that corner in the same run (152 s of sweep).
 
 ### ss_hot
 
@@ -144,7 +144,7 @@ At ss_hot 30 of the 67 points fail (lock later than 4 µs at 21, first injection
 | range_095.0MHz | 95.000 | 0.58 | 3.031 | -0.154 | first injection outside ±T/8 (8 of 8) |
 | range_098.0MHz | 98.000 | 0.50 | 2.857 | -0.136 | first injection outside ±T/8 (8 of 8) |
 
-Run: `make model-sweep` on 2026-12-22 16:33 UTC at commit 401c655, corner ss_hot, with the model fitted from the schematic blocks by the model bench at that corner in the same run (124 s of sweep).
+Run: `make model-sweep` on 2026-12-22 16:43 UTC at commit 41ccd80, corner ss_hot, with the model fitted from the schematic blocks by the model bench at that corner in the same run (157 s of sweep).
 
 ### ff_cold
 
@@ -205,4 +205,4 @@ At ff_cold 47 of the 67 points fail (lock later than 4 µs at 42, first injectio
 | range_096.0MHz | 96.000 | 3.53 | 3.614 | -0.170 | first injection outside ±T/8 (8 of 8) |
 | range_100.0MHz | 100.000 | 3.27 | 3.469 | -0.175 | first injection outside ±T/8 (8 of 8) |
 
-Run: `make model-sweep` on 2026-12-22 16:33 UTC at commit 401c655, corner ff_cold, with the model fitted from the schematic blocks by the model bench at that corner in the same run (124 s of sweep).
+Run: `make model-sweep` on 2026-12-22 16:44 UTC at commit 41ccd80, corner ff_cold, with the model fitted from the schematic blocks by the model bench at that corner in the same run (154 s of sweep).
