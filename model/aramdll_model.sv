@@ -426,17 +426,21 @@ module aramdll_model #(
                 continue;
             end
 
-            // Window in count 7: the reference edge replaces the own edge. A
-            // window that opens with ref_clk already high injects at once. With
-            // no reference edge the window lets the own edge go window_timeout
+            // Window in count 7: the reference edge replaces the own edge. The
+            // window opens only while ref_clk is low, so with ref_clk already
+            // high the own edge passes on time and injected stays low. With no
+            // reference edge the window lets the own edge go window_timeout
             // late, and no window opens again until the ring has stopped.
             by_reference = 1'b0;
             release_ns = own_ns;
-            if (count == 7 && inj_en && !window_lost) begin
+            if (count == 7 && inj_en && !window_lost && ref_clk) begin
                 injected <= #0.03 1'b0;
-                if (ref_clk) begin
-                    by_reference = 1'b1;
-                end else if (own_ns + window_timeout_ps / 1000.0 > now_ns()) begin
+                if (trace != 0)
+                    $fdisplay(trace, "frame %.6f %.6f 0", start_ns, own_ns);
+                start_ns = release_ns;
+            end else if (count == 7 && inj_en && !window_lost) begin
+                injected <= #0.03 1'b0;
+                if (own_ns + window_timeout_ps / 1000.0 > now_ns()) begin
                     fork : window
                         begin
                             @(posedge ref_clk);

@@ -2,10 +2,10 @@
 
 ## Cause
 
-In the case reference_stuck_high the reference rises and stays high for 1 µs. The model opens the window in count 7 of each frame, finds the reference already high and injects at once, inject_delay after the window opened. The ring's low phase in count 7 is then only that delay long, 0.31 ns against a 1.25 ns period at the tt line and delays of the logic bench (25%). This repeats in 6 successive frames, until the ring stops for the rest of the outage. lol, lock and the relock are right.
-
-An earlier version of the model waited for the reference to fall before it opened the window, so the ring and div_clk stopped with the reference high and the div-domain watchdog never flagged the loss.
+In the case reference_stuck_high the reference rises and stays high for 1 µs. The model opened the window in count 7 of each frame, found the reference already high and injected at once, inject_delay after the window opened. The ring's low phase in count 7 was then only that delay long, 0.31 ns against a 1.25 ns period at the tt line (25%), and this repeated in 6 successive frames until the ring stopped. lol, lock and the relock were right.
 
 ## Fix
 
-None is in place. The architecture's timing rules let the window open only while the reference is low. With the reference high at that moment, the ring's own edge must pass and injected must stay low, which the watchdog's window timeout then catches without a short pulse. Either inj_mux and the model must follow that rule, or the model is right about inj_mux and inj_mux must be changed to it. The case is listed in tests/logic/known_misses.txt until it passes.
+The model now follows the architecture's timing rules: the window opens only while the reference is low. With the reference high at the falling edge of count 7, injected is cleared, the ring's own edge passes on time and no window opens in that frame. The watchdog then reads injected low at the next falling div_clk edge, takes it as a window timeout, and the logic stops the ring as for any lost reference. In the logic bench run of 2026-12-22 (tt line, tt delays of the model bench) the case passes all 17 checks with no clk_out pulse under 40% of the period, and it relocks 25 cycles after the reference returns.
+
+The transistor blocks do not follow the rule yet. div8 requests the window in count 6 whatever the reference does, and inj_mux sets the window on the tap rise while armed, so nothing in them keeps the window shut when the reference is already high. No transistor run with the reference stuck high has been made. It stays on the list of open items as window-reference-low.
