@@ -546,21 +546,31 @@ module aramdll_model #(
 
     // Assertion: tracking bandwidth under a tenth of the reference. In lock the
     // fine code may move at most 5 LSB in 8 decisions, the slew that tracks a
-    // one-LSB period modulation at 2 pi / 10 radians a reference cycle.
-    int recent_fine [8];
+    // one-LSB period modulation at 2 pi / 10 radians a reference cycle. The
+    // decision that hands over to another coarse code is left out, because
+    // its jump by K is not a slew.
+    int recent_step [7];
     int decisions_in_lock = 0;
+    int last_coarse;
+    int last_fine;
+    int moved;
 
     always @(posedge ref_clk) begin
         if (lock && running) begin
-            for (int i = 7; i > 0; i--)
-                recent_fine[i] = recent_fine[i-1];
-            recent_fine[0] = line_fine;
+            for (int i = 6; i > 0; i--)
+                recent_step[i] = recent_step[i-1];
+            recent_step[0] = (decisions_in_lock > 0 && line_coarse == last_coarse) ? line_fine - last_fine : 0;
+            last_coarse = line_coarse;
+            last_fine   = line_fine;
+            moved = 0;
+            foreach (recent_step[i])
+                moved += recent_step[i];
             if (decisions_in_lock < 8)
                 decisions_in_lock++;
-            else if (recent_fine[0] - recent_fine[7] > 5 || recent_fine[7] - recent_fine[0] > 5) begin
+            else if (moved > 5 || moved < -5) begin
                 assertion_failures++;
-                $error("aramdll_model: fine code moved from %0d to %0d in 8 locked decisions at %.3f ns",
-                       recent_fine[7], recent_fine[0], now_ns());
+                $error("aramdll_model: fine code moved by %0d in 8 locked decisions at %.3f ns",
+                       moved, now_ns());
             end
         end else begin
             decisions_in_lock = 0;

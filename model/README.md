@@ -64,7 +64,7 @@ Each assertion counts a failure, prints an error and is reported by the model be
 |---|---|
 | no output pulse under 40% of the period on a coarse step | the low phase before a coarse load, which runs at the old period, is judged against its fall-to-fall cycle, half at the old period and half at the new |
 | standby keeps every code | the code that the retiming flops hold when the ring stops in standby is still there when stby falls, and at the restart after it unless the logic has reset the flops for a new search |
-| tracking bandwidth under a tenth of the reference | while lock is set, the fine code moves at most 5 LSB in 8 decisions, the slew that follows a one-LSB period tone at a tenth of the reference |
+| tracking bandwidth under a tenth of the reference | while lock is set, the fine code moves at most 5 LSB in 8 decisions, the slew that follows a one-LSB period tone at a tenth of the reference; the decision that hands over to another coarse code is left out, because its jump by K is not a slew |
 
 ## Running
 
