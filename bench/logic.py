@@ -16,7 +16,6 @@ MISSES = ROOT / "tests" / "logic" / "known_misses.txt"
 LINES = ROOT / "tests" / "cases" / "logic"
 RTL_SOURCES = ROOT / "rtl" / "sources.f"
 MODEL_SOURCES = [ROOT / "model" / "aramdll_model.sv"]
-DELAYS = ROOT / "tests" / "cases" / "logic" / "delays.txt"
 RESET_TESTBENCH = ROOT / "tests" / "rtl" / "tb_reset.sv"
 RING_STUB = ROOT / "tests" / "rtl" / "ring_stub.sv"
 
@@ -123,6 +122,11 @@ def read_misses(path, names):
             raise LogicBenchError(f"{path}:{number}: no case is named {parts[0]}")
         misses[parts[0]] = parts[1]
     return misses
+
+
+def delays_file(corner):
+    """Return the block delay file of a corner."""
+    return LINES / f"delays_{corner}.txt"
 
 
 def read_delays(path):
@@ -243,7 +247,7 @@ def write_fit(case, path):
     base = [periods[coarse][0] for coarse in range(COARSE_CODES)]
     span = [periods[coarse][1] - periods[coarse][0] for coarse in range(COARSE_CODES)]
     try:
-        fit = model.Fit(case.line, base, span, [0, 255], [0.0, 1.0], read_delays(DELAYS))
+        fit = model.Fit(case.line, base, span, [0, 255], [0.0, 1.0], read_delays(delays_file(case.line)))
         return fit.write(path)
     except model.ModelError as error:
         raise LogicBenchError(f"case {case.name}: {error}") from error

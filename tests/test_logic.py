@@ -160,11 +160,37 @@ def test_case_names_are_unique():
 
 # Delay file
 
-def test_delays_read():
-    delays = logic.read_delays(logic.DELAYS)
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_delays_read_for_each_corner(corner):
+    path = logic.delays_file(corner)
+    delays = logic.read_delays(path)
     assert delays["detector_sign"] in (1, -1)
     assert isinstance(delays["detector_sign"], int)
     assert delays["window_timeout_ps"] > 0
+    assert f"model --corner {corner}," in path.read_text()
+
+
+def test_corner_delays_differ():
+    ss_hot = logic.read_delays(logic.delays_file("ss_hot"))
+    ff_cold = logic.read_delays(logic.delays_file("ff_cold"))
+    assert ss_hot["refbuf_delay_ps"] > ff_cold["refbuf_delay_ps"]
+    assert ss_hot["divider_delay_ps"] > ff_cold["divider_delay_ps"]
+
+
+def test_case_takes_the_delays_of_its_line(tmp_path):
+    fits = {}
+    for corner in ("ss_hot", "ff_cold"):
+        case = Case(f"probe_{corner}", "cold_lock", corner, 100.0)
+        fits[corner] = logic.write_fit(case, tmp_path / f"{corner}.fit").read_text()
+    for corner, text in fits.items():
+        refbuf = logic.read_delays(logic.delays_file(corner))["refbuf_delay_ps"]
+        assert f"refbuf_delay_ps {refbuf:.3f}" in text.splitlines()
+
+
+def test_line_without_delays_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "delays_file", lambda corner: CASES / "missing.txt")
+    with pytest.raises(LogicBenchError):
+        logic.write_fit(Case("probe", "cold_lock", "tt", 100.0), tmp_path / "probe.fit")
 
 
 @pytest.mark.parametrize("name", ["delays_garbled.txt", "delays_twice.txt", "missing.txt"])
