@@ -102,6 +102,14 @@ module aramdll_logic (
     logic [3:0]  coarse_q;
     logic [7:0]  k_up_use;
     logic [7:0]  k_down_use;
+    logic [7:0]  k_up_back;
+    logic [7:0]  k_down_back;
+    logic [7:0]  k_kept_up;
+    logic [7:0]  k_kept_down;
+    logic [3:0]  k_kept_step;
+    logic        k_kept_valid;
+    logic        k_kept_above;
+    logic        k_kept_below;
     logic [7:0]  fine_home;
     logic [7:0]  k_up;
     logic [7:0]  k_down;
@@ -296,6 +304,12 @@ module aramdll_logic (
             coarse_q     <= 4'd8;
             k_up_use     <= 8'd190;
             k_down_use   <= 8'd190;
+            k_up_back    <= 8'd190;
+            k_down_back  <= 8'd190;
+            k_kept_up    <= 8'd190;
+            k_kept_down  <= 8'd190;
+            k_kept_step  <= '0;
+            k_kept_valid <= 1'b0;
             watching     <= 1'b0;
             fallback     <= 1'b0;
             fine_home    <= '0;
@@ -388,12 +402,16 @@ module aramdll_logic (
                         fallback    <= 1'b0;
                         if (!fallback)
                             relearn <= '0;
+                        if (state == OPEN || state == SAR)
+                            k_kept_valid <= 1'b0;
                         if (state == OPEN) begin
                             // Run the ring open until the stored codes have loaded,
                             // because st_retime loads only on a running ring
                             coarse_q   <= manual_coarse;
-                            k_up_use   <= manual_k;
-                            k_down_use <= manual_k;
+                            k_up_use    <= manual_k;
+                            k_down_use  <= manual_k;
+                            k_up_back   <= manual_k;
+                            k_down_back <= manual_k;
                             calibrated <= 1'b1;
                             preloading <= 1'b1;
                             start_wait <= 2'd3;
@@ -406,14 +424,20 @@ module aramdll_logic (
                                 relearn <= '0;
                             // Take each direction's estimate, the other one where it is missing
                             if (!fallback) begin
-                                if (sar_k_valid)
-                                    k_up_use <= sar_k;
-                                else if (sar_k_down_valid)
-                                    k_up_use <= sar_k_down;
-                                if (sar_k_down_valid)
-                                    k_down_use <= sar_k_down;
-                                else if (sar_k_valid)
-                                    k_down_use <= sar_k;
+                                if (sar_k_valid) begin
+                                    k_up_use  <= sar_k;
+                                    k_up_back <= sar_k;
+                                end else if (sar_k_down_valid) begin
+                                    k_up_use  <= sar_k_down;
+                                    k_up_back <= sar_k_down;
+                                end
+                                if (sar_k_down_valid) begin
+                                    k_down_use  <= sar_k_down;
+                                    k_down_back <= sar_k_down;
+                                end else if (sar_k_valid) begin
+                                    k_down_use  <= sar_k;
+                                    k_down_back <= sar_k;
+                                end
                             end
                             start_wait  <= 2'd3;
                             skip_first  <= 2'd2;
@@ -503,33 +527,61 @@ module aramdll_logic (
                 endcase
             end
 
-            // Take the K learned in each direction
+            // Take the K learned in each direction, also as the first guess
+            // for the way back over the same step
             if (state == LEARN && state_next == TRACK) begin
-                if (k_up_valid)
-                    k_up_use <= k_up;
-                if (k_down_valid)
-                    k_down_use <= k_down;
+                if (k_up_valid) begin
+                    k_up_use  <= k_up;
+                    k_up_back <= k_up;
+                end
+                if (k_down_valid) begin
+                    k_down_use  <= k_down;
+                    k_down_back <= k_down;
+                end
             end
 
-            // Hand over past an end, then relearn K at the first sign change
+            // Hand over past an end, then relearn K at the first sign change.
+            // A step has one K for each direction, because the fine LSB differs
+            // between its two coarse codes, so the K of the way back over the
+            // step just crossed is kept apart from the K of the way there. The
+            // step left behind is kept too, for a return to this code.
             if (state == TRACK && state_next == TRACK) begin
-                // K belongs to the step between two coarse codes, so the step just
-                // crossed becomes the one on the other side of the new code
+                if (carry_up) begin
+                    coarse_q     <= coarse_q + 4'd1;
+                    k_down_use   <= k_up_back;
+                    k_down_back  <= k_up_use;
+                    k_up_back    <= k_kept_above ? k_kept_down : k_up_use;
+                    if (k_kept_above)
+                        k_up_use <= k_kept_up;
+                    k_kept_up    <= k_down_back;
+                    k_kept_down  <= k_down_use;
+                    k_kept_step  <= coarse_q - 4'd1;
+                    k_kept_valid <= coarse_q != 0;
+                end else if (carry_down) begin
+                    coarse_q     <= coarse_q - 4'd1;
+                    k_up_use     <= k_down_back;
+                    k_up_back    <= k_down_use;
+                    k_down_back  <= k_kept_below ? k_kept_up : k_down_use;
+                    if (k_kept_below)
+                        k_down_use <= k_kept_down;
+                    k_kept_up    <= k_up_use;
+                    k_kept_down  <= k_up_back;
+                    k_kept_step  <= coarse_q;
+                    k_kept_valid <= 1'b1;
+                end
+
                 if (carry_up || carry_down) begin
-                    coarse_q  <= carry_up ? coarse_q + 4'd1 : coarse_q - 4'd1;
                     skip      <= 2'd2;
                     relearn   <= carry_up ? 2'd1 : 2'd2;
                     fine_from <= fine_running;
                     watching  <= 1'b1;
-                    if (carry_up)
-                        k_down_use <= k_up_use;
-                    else
-                        k_up_use <= k_down_use;
                 end else if (relearn != 0 && sign_change) begin
-                    // Take the step just crossed as the best guess for the next one too
+                    // Keep the K just measured for the next crossing the same way
                     if (relearn_k >= K_MIN && relearn_k <= K_MAX) begin
-                        k_up_use   <= 8'(relearn_k);
-                        k_down_use <= 8'(relearn_k);
+                        if (relearn == 2'd1)
+                            k_down_back <= 8'(relearn_k);
+                        else
+                            k_up_back <= 8'(relearn_k);
                     end
                     relearn  <= '0;
                     watching <= 1'b0;
@@ -560,6 +612,9 @@ module aramdll_logic (
     // or whose settled code would fall outside the fine range
     assign try_up    = int'(coarse_q) < COARSE_MAX && int'(fine_home) >= int'(k_up_use) + TRIAL_MARGIN;
     assign try_down  = coarse_q != 0 && int'(fine_home) + int'(k_down_use) + TRIAL_MARGIN <= 255;
+    // A kept step lies just above or just below the new code of a carry
+    assign k_kept_above = k_kept_valid && k_kept_step == coarse_q + 4'd1;
+    assign k_kept_below = k_kept_valid && k_kept_step == coarse_q - 4'd2;
     assign relearn_k = (relearn == 2'd1) ? int'(fine_from) - int'(fine_next)
                                          : int'(fine_next) - int'(fine_from);
 

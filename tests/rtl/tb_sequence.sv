@@ -358,7 +358,8 @@ module tb_sequence;
         dither  = 1'b1;
         wait_lock(60, waited);
         check(lock, "lock sets again after the handover");
-        check(dut.k_up_use != k_start || dut.relearn == 0, $sformatf("K relearned at the handover (%0d, was %0d)", dut.k_up_use, k_start));
+        check(dut.relearn == 0 && dut.k_down_back >= 8'd16 && dut.k_down_back <= 8'd240,
+              $sformatf("K of the step crossed relearned at the handover (%0d, was %0d)", dut.k_down_back, k_start));
 
         // A handover made in lock keeps the fraction steps and the flags
         $display("RUN  handover in lock");

@@ -94,7 +94,7 @@ A trial whose window times out is dropped without setting lol. The logic restore
 
 With CTRL.manual set, the logic skips the search and LEARN and starts from the stored COARSE, FINE and K. It first runs the ring open for 3 reference cycles with the stored codes requested, because st_retime loads only on a running ring, then stops the ring, raises inj_en and restarts it on a reference edge as in INJECT. The watchdog is armed only after the open run.
 
-The search takes 10 counts (8 decisions and 2 for the downward K), or 11 at an end code, of about 28 cycles each. In `tb_sequence` (ring stub, open-ring period as a line of the code with 800 MHz at (6, 40)) it took 300 reference cycles, and lock was set 327 cycles after CTRL.run. In the logic bench around the real-number model, lock was set 3.56 to 3.65 µs after reset release at 100 MHz at tt and ff_cold and 2.77 µs at ss_hot, and 4.6 to 4.9 µs at 75 MHz (logic bench, model fitted to line_tuning at each corner).
+The search takes 10 counts (8 decisions and 2 for the downward K), or 11 at an end code, of about 28 cycles each. In `tb_sequence` (ring stub, open-ring period as a line of the code with 800 MHz at (6, 40)) it took 300 reference cycles, and lock was set 327 cycles after CTRL.run. In the logic bench around the real-number model, with the line and the block delays of each corner, lock was set 3.58, 2.74 and 3.44 µs after reset release at 100 MHz at tt, ss_hot and ff_cold, and 4.85, 4.59 and 4.56 µs at 75 MHz (logic bench run of 2026-12-22).
 
 ## Tracking and lock
 
@@ -104,7 +104,11 @@ No decision counts until a frame closed by the reference has run whole at the lo
 
 Lock is set after LOCKCFG's window of decisions (8 by default) in which every window was closed by the reference, the sign changed at least LOCKCFG's least number of times (2 by default), and the fine code spanned at most 2 LSB. Lock is cleared and lol is set by 16 decisions of one sign, or by a decision that would pass an end of the fine range with no coarse code beyond it (both codes at an end). The watchdog also sets lol and clears lock, as described below. lol stays set until reset or a write of CTRL with clear_lol.
 
-When the integrator passes an end of the fine range, the coarse code moves one step that way and the fine code jumps by that direction's K. A handover made in lock keeps the 2^-F steps. A handover outside lock returns to whole-LSB steps. In both cases the decision before the jump is forgotten, the one-sign counter waits for the next sign change, and K is relearned from the fine code at that sign change. The step just crossed lies on the other side of the new code, so the K that was used moves to the other direction at the jump, and the relearned K is taken for both directions.
+When the integrator passes an end of the fine range, the coarse code moves one step that way and the fine code jumps by that direction's K. A handover made in lock keeps the 2^-F steps. A handover outside lock returns to whole-LSB steps. In both cases the decision before the jump is forgotten, the one-sign counter waits for the next sign change, and K is relearned from the fine code at that sign change.
+
+Each coarse step has two values of K, one for the way up from the lower code and one for the way down from the upper code. They differ because a handover happens at a fine end and the fine LSB of the two codes differs, so the same step measured at the top of the lower code and at the bottom of the upper code gives different counts of LSBs (179 and 166 for the step from coarse 0 to 1 of the tt line in the logic bench). The logic holds both values for the two steps around the code in use and for the last step it left behind, so a return to a code finds its K again. After a search or LEARN both values of a step start from the one measured or estimated for it. The relearned K replaces only the value of the direction just crossed, which the next crossing the same way uses. A step that the logic has not visited takes the K of the step just crossed in the same direction as its guess.
+
+LEARN measures K at the home code, not at the fine end where the handover happens. The first crossing in each direction therefore lands off by the change of K between the two points, about r − 1 LSB for each fine code between home and the end, where r is the ratio of the LSBs of the two codes. A locked loop runs every code at the one period that the reference sets, so it cannot measure r. In the logic bench run of 2026-12-22 on the tt line, LEARN took K = 176 at home fine 61 of coarse 1, the first crossing down landed at fine 175 of coarse 0 where 166 continues the line, and the first crossing up landed at fine 80 of coarse 1 where 76 does. The case handover_both_ways is therefore a listed miss.
 
 If the window times out within the handover (before its first sign change), the jump missed by more than the window. The logic then searches the fine code at the new coarse code with the ring open, restarts as in INJECT and relearns K at the first sign change. lol is set, because injection was lost.
 
@@ -126,7 +130,7 @@ When the reference is back, the logic enters REF_LOST, stops the ring, waits for
 
 During the search the watchdog is not armed, because an open ring runs at any rate.
 
-The watchdog needs div_clk. If the ring stalls, for example with the reference stuck high and a window that waits for it, no div_clk edge comes and the watchdog cannot act. The window must therefore time out whatever the reference does, as the timeout in inj_mux does.
+The watchdog needs div_clk. If the ring stalls, for example with the reference stuck high and a window that waits for it, no div_clk edge comes and the watchdog cannot act. The window must therefore time out whatever the reference does, and it must not open while the reference is already high, so that the ring's own edge passes and injected stays low. The model follows both rules. The transistor inj_mux has no timeout yet, and neither div8 nor inj_mux keeps the window shut with the reference high.
 
 ## Count snapshot
 
