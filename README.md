@@ -39,7 +39,7 @@ Every figure below comes from the schematic (no layout exists yet), from the mod
 | power | at most 10 mW | 3.40 mW at tt | loop at tt, schematic, analog blocks over the 16 locked frames; the logic's share is not included | met |
 | model_agreement | at most 20% | 1.8 / 9.8 / 10.2% | loop, model fitted in the same run against the schematic loop, phase error over 24 cycles after the wake | met |
 | random_jitter | at most 8 ps | 1.91 ps at ss_hot | noise, estimate from .noise and impulse sensitivity of the schematic blocks | met (stretch of 6 ps also met) |
-| logic_bench | 0 failures | 18 | logic, Icarus, the logic around the model | unmet, pending |
+| logic_bench | 0 failures | 3 | logic, Icarus, the logic around the model with the line and block delays of each corner, run of 2026-12-22 (all three in the listed miss handover_both_ways) | unmet, pending |
 | logic_calibration_failure | 1 | 1 | logic, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | logic, Icarus reset test of the whole logic | met |
 | flow rows, dcdl_area | | not measured | flow and layout not built | unmet, pending |
