@@ -354,6 +354,7 @@ module aramdll_model #(
         real high_ns;
         real stretch_ns;
         bit  by_reference;
+        bit  shut;
         bit  stop;
         int  new_code;
         int  new_coarse;
@@ -433,14 +434,10 @@ module aramdll_model #(
             // late, and no window opens again until the ring has stopped.
             by_reference = 1'b0;
             release_ns = own_ns;
-            if (count == 7 && inj_en && !window_lost && ref_clk) begin
+            if (count == 7 && inj_en && !window_lost) begin
                 injected <= #0.03 1'b0;
-                if (trace != 0)
-                    $fdisplay(trace, "frame %.6f %.6f 0", start_ns, own_ns);
-                start_ns = release_ns;
-            end else if (count == 7 && inj_en && !window_lost) begin
-                injected <= #0.03 1'b0;
-                if (own_ns + window_timeout_ps / 1000.0 > now_ns()) begin
+                shut = ref_clk;
+                if (!shut && own_ns + window_timeout_ps / 1000.0 > now_ns()) begin
                     fork : window
                         begin
                             @(posedge ref_clk);
@@ -457,7 +454,7 @@ module aramdll_model #(
                     release_ns = now_ns() + inject_delay_ps / 1000.0;
                     stretch_ns = inject_stretch_ps / 1000.0;
                     injected <= #0.03 1'b1;
-                end else begin
+                end else if (!shut) begin
                     release_ns = own_ns + window_timeout_ps / 1000.0;
                     if (release_ns < now_ns())
                         release_ns = now_ns();

@@ -28,7 +28,7 @@ Every time below is in ps and comes from the fit, except where a rule of the des
 | retiming flops | req passes two flops clocked by the ring; at the rising edge that starts count 4 the code of s, t and f is loaded, so it acts on the second half of the frame; reset presets (8, 128) |
 | divider | the Johnson count advances on each rising ring edge; q and div_clk follow `ringbuf_delay_ps + divider_delay_ps` later; the ring stops at count 7 |
 | run | a start is at once with injection off, and on the next ref_clk edge with injection on; the first osc edge comes `restart_delay_ps` later, at count 0, and its high phase is `restart_stretch_ps` longer than half a period (after an injection, `inject_stretch_ps`), as the restart run measures it; a stop waits two ring edges and then ends after the falling edge, with osc low |
-| window | at the falling edge of count 7 injected is cleared and the window opens, but only while ref_clk is low; with ref_clk already high the own edge passes on time and injected stays low; an open window is closed by a ref_clk edge before the own edge plus `window_timeout_ps`, and the next frame starts `inject_delay_ps` later with injected set; with no reference edge the own edge leaves `window_timeout_ps` late and no window opens again until the ring has stopped |
+| window | at the falling edge of count 7 injected is cleared, and the window opens only while ref_clk is low. With ref_clk already high the own edge passes on time and injected stays low. An open window is closed by a ref_clk edge before the own edge plus `window_timeout_ps`, and the next frame starts `inject_delay_ps` later with injected set. With no reference edge the own edge leaves `window_timeout_ps` late, and no window opens again until the ring has stopped. |
 | detector | the tap falls `tap_lead_ps` before each own osc edge and rises half a period later; early is 1 if the tap is low at the ref_clk edge plus `detector_offset_ps`, inverted when `detector_sign` is -1, and changes `detector_delay_ps` after the edge; a stopped ring reads early |
 | buffers | ring_clk and clk_out follow osc after `ringbuf_delay_ps` and `outbuf_delay_ps` |
 
@@ -64,7 +64,7 @@ Each assertion counts a failure, prints an error and is reported by the model be
 |---|---|
 | no output pulse under 40% of the period on a coarse step | the low phase before a coarse load, which runs at the old period, is judged against its fall-to-fall cycle, half at the old period and half at the new |
 | standby keeps every code | the code that the retiming flops hold when the ring stops in standby is still there when stby falls, and at the restart after it unless the logic has reset the flops for a new search |
-| tracking bandwidth under a tenth of the reference | while lock is set, the fine code moves at most 5 LSB in 8 decisions, the slew that follows a one-LSB period tone at a tenth of the reference; the decision that hands over to another coarse code is left out, because its jump by K is not a slew |
+| tracking bandwidth under a tenth of the reference | while lock is set, the fine code moves at most 5 LSB in 8 decisions, the slew that follows a one-LSB period tone at a tenth of the reference. The decision that hands over to another coarse code is left out, because its jump by K is not a slew. |
 
 ## Running
 
