@@ -51,7 +51,7 @@ The plan of aramdll was reviewed before design work by reviewers who had only th
      - One to three missing reference edges give a 10% runt after a timeout, or lose injection for good with the watchdog quiet.
      - breaks the loop, wrong flags
      - A timeout is a lost reference: injection off until the ring is stopped and restarted on a reference edge. lol set and lock cleared at once by the watchdog.
-     - The watchdog and REF_LOST in ``tests/rtl/tb_sequence.sv``, and the logic bench's reference_drop_1 to _3 and reference_stuck_low (model): lol high and lock low during the outage, no clk_out pulse under 40% of the period. reference_stuck_high passes in the model, whose window opens only while the reference is low; the transistor window does not keep that rule yet (``window-reference-low``). The window timeout on transistors: ``window-timeout``.
+     - The watchdog and REF_LOST in ``tests/rtl/tb_sequence.sv``, and the logic bench's reference_drop_1 to _3 and reference_stuck_low (model): lol high and lock low during the outage, no clk_out pulse under 40% of the period. reference_stuck_high passes in the model, whose window opens only while the reference is low. The transistor window does not keep that rule yet (``window-reference-low``). The window timeout on transistors: ``window-timeout``.
    * - R9
      - Standby entry cut the ring at an arbitrary point and gave a 28 to 36% pulse on clk_out.
      - short pulse on clk_out
