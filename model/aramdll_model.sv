@@ -354,6 +354,7 @@ module aramdll_model #(
         real high_ns;
         real stretch_ns;
         bit  by_reference;
+        bit  shut;
         bit  stop;
         int  new_code;
         int  new_coarse;
@@ -426,17 +427,17 @@ module aramdll_model #(
                 continue;
             end
 
-            // Window in count 7: the reference edge replaces the own edge. A
-            // window that opens with ref_clk already high injects at once. With
-            // no reference edge the window lets the own edge go window_timeout
+            // Window in count 7: the reference edge replaces the own edge. The
+            // window opens only while ref_clk is low, so with ref_clk already
+            // high the own edge passes on time and injected stays low. With no
+            // reference edge the window lets the own edge go window_timeout
             // late, and no window opens again until the ring has stopped.
             by_reference = 1'b0;
             release_ns = own_ns;
             if (count == 7 && inj_en && !window_lost) begin
                 injected <= #0.03 1'b0;
-                if (ref_clk) begin
-                    by_reference = 1'b1;
-                end else if (own_ns + window_timeout_ps / 1000.0 > now_ns()) begin
+                shut = ref_clk;
+                if (!shut && own_ns + window_timeout_ps / 1000.0 > now_ns()) begin
                     fork : window
                         begin
                             @(posedge ref_clk);
@@ -453,7 +454,7 @@ module aramdll_model #(
                     release_ns = now_ns() + inject_delay_ps / 1000.0;
                     stretch_ns = inject_stretch_ps / 1000.0;
                     injected <= #0.03 1'b1;
-                end else begin
+                end else if (!shut) begin
                     release_ns = own_ns + window_timeout_ps / 1000.0;
                     if (release_ns < now_ns())
                         release_ns = now_ns();
@@ -542,21 +543,31 @@ module aramdll_model #(
 
     // Assertion: tracking bandwidth under a tenth of the reference. In lock the
     // fine code may move at most 5 LSB in 8 decisions, the slew that tracks a
-    // one-LSB period modulation at 2 pi / 10 radians a reference cycle.
-    int recent_fine [8];
+    // one-LSB period modulation at 2 pi / 10 radians a reference cycle. The
+    // decision that hands over to another coarse code is left out, because
+    // its jump by K is not a slew.
+    int recent_step [7];
     int decisions_in_lock = 0;
+    int last_coarse;
+    int last_fine;
+    int moved;
 
     always @(posedge ref_clk) begin
         if (lock && running) begin
-            for (int i = 7; i > 0; i--)
-                recent_fine[i] = recent_fine[i-1];
-            recent_fine[0] = line_fine;
+            for (int i = 6; i > 0; i--)
+                recent_step[i] = recent_step[i-1];
+            recent_step[0] = (decisions_in_lock > 0 && line_coarse == last_coarse) ? line_fine - last_fine : 0;
+            last_coarse = line_coarse;
+            last_fine   = line_fine;
+            moved = 0;
+            foreach (recent_step[i])
+                moved += recent_step[i];
             if (decisions_in_lock < 8)
                 decisions_in_lock++;
-            else if (recent_fine[0] - recent_fine[7] > 5 || recent_fine[7] - recent_fine[0] > 5) begin
+            else if (moved > 5 || moved < -5) begin
                 assertion_failures++;
-                $error("aramdll_model: fine code moved from %0d to %0d in 8 locked decisions at %.3f ns",
-                       recent_fine[7], recent_fine[0], now_ns());
+                $error("aramdll_model: fine code moved by %0d in 8 locked decisions at %.3f ns",
+                       moved, now_ns());
             end
         end else begin
             decisions_in_lock = 0;
