@@ -141,6 +141,18 @@ def step_plan(ends, target_periods):
     return plan
 
 
+def codes_to_add(ends, band_slow):
+    """Return True while the highest measured code still reaches the band.
+
+    ends maps coarse code to (period at fine 0, period at fine 255), and band_slow is
+    the longest period of the band. A code whose fine 0 period is no longer than
+    band_slow still reaches the band, so the pair above it may step in it.
+    """
+    if not ends:
+        raise StepError("no coarse code measured")
+    return ends[max(ends)][0] <= band_slow
+
+
 def bit_names():
     return ([f"s{i}" for i in range(16)] + [f"t{i}" for i in range(16)]
             + [f"f{i}" for i in range(30)])
@@ -184,11 +196,11 @@ def step_deck(first, second, vdd, period, wave):
         f"+ {' '.join(names[32:])} vpwr vss dcdl",
         "xmux ring tap ref sel run osc gate injected vpwr vss inj_mux",
         "xbuf osc rclk vpwr vss ringbuf",
-        "ccw_rclk rclk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to div8, st_retime and outbuf",
+        "ccw_rclk rclk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to div8 and outbuf",
         "",
         "* Ring buffer loads",
         "xdiv rclk rst_n inj_en run_req sel run ld div_clk q0 q1 q2 q3 vpwr vss div8",
-        "xst rclk ld req st_rst_n",
+        "xst osc ld req st_rst_n",
     ]
     lines += [f"+ {chunk}" for chunk in chunks(d_nodes)]
     lines += [f"+ {chunk}" for chunk in chunks(names)]
@@ -202,7 +214,7 @@ def step_deck(first, second, vdd, period, wave):
         "ccw_tap tap vss {20*0.2f*sw_fox_cap}  $ 20 um of metal 1 to the detector",
         "",
         "* Wire loads as in the core",
-        "ccw_osc osc vss {5*0.2f*sw_fox_cap}  $ 5 um of metal 1 to ringbuf",
+        "ccw_osc osc vss {25*0.2f*sw_fox_cap}  $ 25 um of metal 1 to ringbuf and st_retime",
         "ccw_injected injected vss {50*0.2f*sw_fox_cap}  $ 50 um of metal 2 to the logic",
     ]
     lines += [f"ccw_{name} {name} vss {{60*0.2f*sw_fox_cap}}  $ 60 um of metal 2 to the line"
@@ -352,11 +364,19 @@ def main():
     print(f"line_steps: corner {corner}, vdd {vdd:g} V, work in {work}", flush=True)
 
     try:
-        # Measure the fine ends of the low coarse codes on the open ring
+        # Measure the fine ends of the low coarse codes on the open ring, and go on
+        # upward until a code lies wholly below the band
         points = [(c, f) for c in range(SEARCH_CODES) for f in (0, FINE_MAX)]
         measured = line_tuning.simulate(points, vdd, work, "ends")
         ends = {c: (measured[(c, 0)][0], measured[(c, FINE_MAX)][0]) for c in range(SEARCH_CODES)}
-        for c in range(SEARCH_CODES):
+        band_slow = max(1e-6 / target for target in targets)
+        while codes_to_add(ends, band_slow):
+            code = max(ends) + 1
+            if code >= line_tuning.COARSE_CODES:
+                raise StepError(f"coarse {code - 1} still reaches the band and is the last code")
+            more = line_tuning.simulate([(code, 0), (code, FINE_MAX)], vdd, work, f"ends{code}")
+            ends[code] = (more[(code, 0)][0], more[(code, FINE_MAX)][0])
+        for c in sorted(ends):
             print(f"line_steps: coarse {c}  {1e-6 / ends[c][0]:7.1f} to "
                   f"{1e-6 / ends[c][1]:7.1f} MHz", flush=True)
 

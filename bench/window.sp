@@ -27,9 +27,13 @@ xmux ring tap ref sel run osc gate injected vdd vss inj_mux
 xbuf osc clk vdd vss ringbuf
 xdiv clk rst_n inj_en run_req sel run ld div_clk q0 q1 q2 q3 vdd vss div8
 
-* Ring clock load, estimated as 20 fF of st_retime and outbuf inputs
-cload_clk clk vss 20f
-ccw_clk clk vss {40*0.2f*sw_fox_cap}  $ 40 um of metal 2 to st_retime and outbuf
+* Ring clock load, estimated as 11 fF of the outbuf input
+cload_clk clk vss 11f
+ccw_clk clk vss {40*0.2f*sw_fox_cap}  $ 40 um of metal 2 to outbuf
+
+* st_retime clock on osc, estimated as 9 fF of its input inverter
+cload_osc osc vss 9f  $ st_retime clock input, clocked from osc
+ccw_osc osc vss {20*0.2f*sw_fox_cap}  $ 20 um of metal 1 to st_retime
 
 * Tap load, estimated as the detector input
 cload_tap tap vss 4f

@@ -148,6 +148,24 @@ def test_search_that_stops_inside_the_band_fails():
         line_steps.step_plan(ends([700, 1100, 1500], [600, 600, 600]), BAND)
 
 
+def test_search_goes_on_while_the_last_code_reaches_the_band():
+    # Code 2 starts at 1500 ps, inside the band, so code 3 must be measured
+    assert line_steps.codes_to_add(ends([700, 1100, 1500], [600, 600, 600]), BAND[1])
+
+
+def test_search_stops_once_the_last_code_is_below_the_band():
+    assert not line_steps.codes_to_add(ends([700, 1100, 1500, 1900], [600] * 4), BAND[1])
+
+
+def test_last_code_starting_on_the_band_edge_still_reaches_it():
+    assert line_steps.codes_to_add(ends([700, 1667], [600, 600]), BAND[1])
+
+
+def test_search_with_no_code_fails():
+    with pytest.raises(StepError):
+        line_steps.codes_to_add({}, BAND[1])
+
+
 def test_no_step_in_the_band_fails():
     with pytest.raises(StepError):
         line_steps.step_plan(ends([300, 400], [200, 200]), BAND)
