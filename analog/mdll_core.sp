@@ -25,7 +25,7 @@ xinj ring tap ref_buf sel run osc gate injected vpwr vss inj_mux
 * Ring buffer and its loads
 xringbuf osc rclk vpwr vss ringbuf
 xdiv rclk rst_n inj_en run_req sel run ld div_clk q0 q1 q2 q3 vpwr vss div8
-* st_retime is clocked from osc, a ring buffer delay ahead of rclk, so the bits land early in the half period
+* Clock st_retime from osc, a ring buffer delay ahead of rclk, so the bits land early in the half period
 xst osc ld req rst_n
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31

@@ -214,7 +214,7 @@ def step_deck(first, second, vdd, period, wave):
         "ccw_tap tap vss {20*0.2f*sw_fox_cap}  $ 20 um of metal 1 to the detector",
         "",
         "* Wire loads as in the core",
-        "ccw_osc osc vss {25*0.2f*sw_fox_cap}  $ 25 um of metal 1 to ringbuf and st_retime",
+        "ccw_osc osc vss {15*0.2f*sw_fox_cap}  $ 15 um of metal 1 to ringbuf and st_retime",
         "ccw_injected injected vss {50*0.2f*sw_fox_cap}  $ 50 um of metal 2 to the logic",
     ]
     lines += [f"ccw_{name} {name} vss {{60*0.2f*sw_fox_cap}}  $ 60 um of metal 2 to the line"

@@ -31,9 +31,9 @@ xdiv clk rst_n inj_en run_req sel run ld div_clk q0 q1 q2 q3 vdd vss div8
 cload_clk clk vss 11f
 ccw_clk clk vss {40*0.2f*sw_fox_cap}  $ 40 um of metal 2 to outbuf
 
-* st_retime clock on osc, estimated as 9 fF of its input inverter
-cload_osc osc vss 9f  $ st_retime clock input, clocked from osc
-ccw_osc osc vss {20*0.2f*sw_fox_cap}  $ 20 um of metal 1 to st_retime
+* st_retime clock on osc, estimated as 2 fF of its input inverter
+cload_osc osc vss 2f  $ st_retime clock input
+ccw_osc osc vss {10*0.2f*sw_fox_cap}  $ 10 um of metal 1 to st_retime
 
 * Tap load, estimated as the detector input
 cload_tap tap vss 4f

@@ -86,7 +86,7 @@ The plan of aramdll was reviewed before design work by reviewers who had only th
      - If S, T and F may switch only while the whole line is empty, the window is one multiplexer delay, shorter than the flop and clock path at ss_hot.
      - short pulse on a coarse step
      - The window is wider than the plan assumed, because only the elements around the turn point change. A scan of coarse steps found runts only on upward steps outside 0.25 T to 0.75 T after the osc edge whose polarity follows the parity of the lower code (``doc/notes/ring-glitch-window.md``). st_retime now loads each element on the ring clock edge after which its own input is low: even elements on the falling edge inside count 4, odd elements on the rising edge that ends it. Fine bits that rise load with the even elements and fine bits that fall on the next falling edge, so no half period is cut short (``doc/notes/st_retime-switching-window.md``).
-     - line_steps bench at every corner (row min_pulse). With the first-loop inj_mux it gives 3.7% on osc at tt at 800 MHz, where fine units switch on during an osc edge, and 38.6% at ss_hot, so the row stays open: ``aramdll:spec:min_pulse``. The margin at the top of the band: ``st-retime-load-margin``.
+     - line_steps bench at every corner (row min_pulse): 41.8, 42.5 and 43.0% at tt, ss_hot and ff_cold with st_retime clocked from osc (``doc/notes/st_retime-osc-clock.md``).
    * - S5
      - A handover in lock returns to whole-LSB steps with steps in flight, so the eighth-edge error swings by 2.5 LSB, about 46 ps at ss_hot, and the loop bench never makes a handover.
      - breaks det_jitter in service

@@ -27,7 +27,7 @@ Every figure below comes from the schematic (no layout exists yet), from the mod
 | range_high | at least 800 MHz | 1346 / 971 / 1861 MHz | line_tuning, schematic | met |
 | range_low | at most 600 MHz | 155 / 115 / 209 MHz | line_tuning, schematic | met |
 | coarse_overlap | at least 25% | 29.7 / 28.8 / 43.4% | line_tuning, schematic | met |
-| min_pulse | at least 40% | 3.7 / 38.6% / no figure | line_steps, schematic (ff_cold: coarse 5 reaches the band, which the bench does not step) | unmet, pending |
+| min_pulse | at least 40% | 41.8 / 42.5 / 43.0% | line_steps, schematic, every coarse step of the band up and back at 600 and 800 MHz | met |
 | duty_low, duty_high | 45 to 55% | 40.4 to 58.1 / 34.5 to 54.3 / 40.4 to 50.7%, one tt sample without a steady period | duty, ten mismatch samples a corner, schematic | unmet, pending |
 | cold_lock | at most 4 µs | 3.82 / 2.72 / 3.47 µs | model bench, fits of the schematic blocks | met |
 | track_bandwidth | at most 0.1 | 0.068 / 0.070 / 0.075 | model bench, fits of the schematic blocks | met |

@@ -37,4 +37,4 @@ The results of line_steps with the present st_retime and the inj_mux and fine st
 
 ## Limit
 
-The bits land about one ring buffer delay plus one flop delay after their clock edge, 530 to 550 ps after the osc edge at tt with the inj_mux of the morning of 2026-12-22. That is close to half a period at the fast end of the band. A run of the step deck at 938 MHz at tt with that inj_mux (step (0, 255) to (1, 0), above the band) switched the fine units on during the osc rising edge and gave a 3% runt. A fine load switched on while osc crosses pulls it back through the threshold (st_retime-fine-turn-on.md), so this margin must be checked again whenever the ring buffer, the multiplexer or the fine stage changes. Clocking st_retime from osc instead of the ring buffer output would take about 220 ps off the delay at tt. With the first-loop inj_mux and fine stage, which the design keeps, the bits land late enough that the step (0, 238) to (1, 45) at 800 MHz at tt gives a 3.7% pulse on osc (line_steps at tt, schematic), so the row min_pulse stays open.
+The bits land about one clock buffer delay plus one flop delay after their clock edge. With the clock taken from rclk that was 530 to 550 ps after the osc edge at tt with the inj_mux of the ring rework, and later with the first-loop inj_mux, which gave a 3.7% pulse on osc at tt at 800 MHz. A fine load switched on while osc crosses pulls it back through the threshold (st_retime-fine-turn-on.md). st_retime is now clocked from osc, a ring buffer delay earlier, and line_steps meets the row at every corner (st_retime-osc-clock.md). The margin must be checked again whenever the multiplexer, the fine stage or the clock path of st_retime changes.
