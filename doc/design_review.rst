@@ -31,7 +31,7 @@ The plan of aramdll was reviewed before design work by reviewers who had only th
      - With fine at mid-scale during the coarse decisions, 38 to 40% of targets lie out of the chosen code's fine reach. The first eighth edge lands outside the window and the loop can false-lock about 6% low.
      - breaks cold lock, false lock
      - Coarse decisions with fine at 16, fine decisions repeated at the next coarse code when fine ends within 16 of an end, lock only on windows closed by the reference.
-     - Logic bench (Icarus, logic around the model): cold lock at 75 and 100 MHz on line speeds of tt, ss_hot and ff_cold, and injection withheld never sets lock. Model bench ``cold_lock_us`` at every corner over 8 reference phases (row cold_lock). The model's sweep across two coarse intervals in 1/20 steps and across 75 to 100 MHz at each corner (``make model-sweep``, outside CI, page Model cold-lock sweeps) shows no carry at entry and no cal_fail, but the first injection passes T/8 at 10 to 14 of 67 points a corner: ``r4-first-injection``.
+     - Logic bench (Icarus, logic around the model): cold lock at 75 and 100 MHz on line speeds of tt, ss_hot and ff_cold, and injection withheld never sets lock. Model bench ``cold_lock_us`` at every corner over 8 reference phases (row cold_lock). The model's sweep across two coarse intervals in 1/20 steps and across 75 to 100 MHz at each corner (``make model-sweep``, outside CI, page Model cold-lock sweeps) shows no carry at entry and no cal_fail, but the first injection passes T/8 at 8 to 15 of 67 points a corner, and at ss_hot 5 points never lock because the first window times out: ``r4-first-injection``.
    * - R5
      - The count crossed as Gray count and phase on two synchronisers. A reference edge just after the phase wraps reads 8 counts low and flips a decision.
      - breaks cold lock intermittently

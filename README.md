@@ -24,27 +24,27 @@ Every figure below comes from the schematic (no layout exists yet), from the mod
 
 | Row | Limit | Figure at tt / ss_hot / ff_cold | Source and run | Status |
 |---|---|---|---|---|
-| range_high | at least 800 MHz | 1346 / 971 / 1861 MHz | line_tuning, schematic | met |
+| range_high | at least 800 MHz | 1332 / 961 / 1842 MHz | line_tuning, schematic | met |
 | range_low | at most 600 MHz | 155 / 115 / 209 MHz | line_tuning, schematic | met |
-| coarse_overlap | at least 25% | 29.7 / 28.8 / 43.4% | line_tuning, schematic | met |
+| coarse_overlap | at least 25% | 29.0 / 28.1 / 42.9% | line_tuning, schematic | met |
 | min_pulse | at least 40% | 41.8 / 42.5 / 43.0% | line_steps, schematic, every coarse step of the band up and back at 600 and 800 MHz | met |
-| duty_low, duty_high | 45 to 55% | 40.4 to 58.1 / 34.5 to 54.3 / 40.4 to 50.7%, one tt sample without a steady period | duty, ten mismatch samples a corner, schematic | unmet, pending |
-| cold_lock | at most 4 µs | 3.82 / 2.72 / 3.47 µs | model bench, fits of the schematic blocks | met |
-| track_bandwidth | at most 0.1 | 0.068 / 0.070 / 0.075 | model bench, fits of the schematic blocks | met |
+| duty_low, duty_high | 45 to 55% | 41.1 to 58.2 / 35.3 to 54.5 / 40.8 to 51.0%, two tt samples without a steady period | duty, ten mismatch samples a corner, schematic | unmet, pending |
+| cold_lock | at most 4 µs | 3.82 / 2.76 / 3.94 µs | model bench, fits of the schematic blocks | met |
+| track_bandwidth | at most 0.1 | 0.070 / 0.071 / 0.078 | model bench, fits of the schematic blocks | met |
 | lock_typical, lock | locked = 1 | 1 / 1 / 1 | loop, schematic, lock held 16 cycles with every window closed by the reference | met |
-| relock | at most 24 cycles | 16 / 16 / 21 | loop, schematic, stored codes 4 fine steps below lock, 150 ps phase step at the wake | met |
-| relock_stretch | at most 12 cycles | 16 / 16 / 21 | same runs | stretch row, not met |
+| relock | at most 24 cycles | 24 / 17 / 22 | loop, schematic, stored codes 4 fine steps below lock, 150 ps phase step at the wake | met |
+| relock_stretch | at most 12 cycles | 24 / 17 / 22 | same runs | stretch row, not met |
 | standby_codes | codes kept = 1 | 1 / 1 / 1 | loop, schematic, line codes before standby against after the wake | met |
-| det_jitter | at most 50 ps | 40.6 / 96.3 / 21.1 ps | loop, schematic, clk_out over the 16 locked frames, no handover | unmet, pending |
-| power | at most 10 mW | 3.40 mW at tt | loop at tt, schematic, analog blocks over the 16 locked frames; the logic's share is not included | met |
-| model_agreement | at most 20% | 1.8 / 9.8 / 10.2% | loop, model fitted in the same run against the schematic loop, phase error over 24 cycles after the wake | met |
-| random_jitter | at most 8 ps | 1.91 ps at ss_hot | noise, estimate from .noise and impulse sensitivity of the schematic blocks | met (stretch of 6 ps also met) |
+| det_jitter | at most 50 ps | 44.5 / 98.8 / 25.5 ps | loop, schematic, clk_out over the 16 locked frames, no handover | unmet at ss_hot, pending |
+| power | at most 10 mW | 3.42 mW at tt | loop at tt, schematic, analog blocks over the 16 locked frames; the logic's share is not included | met |
+| model_agreement | at most 20% | 10.5 / 9.0 / 6.3% | loop, model fitted in the same run against the schematic loop, phase error over 24 cycles after the wake | met |
+| random_jitter | at most 8 ps | 1.88 ps at ss_hot | noise, estimate from .noise and impulse sensitivity of the schematic blocks | met (stretch of 6 ps also met) |
 | logic_bench | 0 failures | 3 | logic, Icarus, the logic around the model with the line and block delays of each corner, run of 2026-12-22 (all three in the listed miss handover_both_ways) | unmet, pending |
 | logic_calibration_failure | 1 | 1 | logic, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | logic, Icarus reset test of the whole logic | met |
 | flow rows, dcdl_area | | not measured | flow and layout not built | unmet, pending |
 
-All figures come from `signoff sim` runs of 2026-12-22 on this tree, one run a bench and corner. The loop at each corner ran 1,441 to 1,791 s of ngspice on a loaded machine.
+All figures come from `signoff sim` runs of 2026-12-22, one run a bench and corner, on the tree of this release with st_retime clocked from osc. The model figures come from the model bench runs inside `make model-sweep` on that tree. The loop ran 1,457, 1,170 and 1,550 s of ngspice at tt, ss_hot and ff_cold on a loaded machine. Relock at tt takes the whole 24 cycles that the row allows: the loop has settled 11 cycles after the wake, and the lock detector then waits for its sign changes, which the code's dither between fine 39 and 40 brings only every five cycles.
 
 The tuning curves of the open ring near 800 MHz at tt are in `doc/line_tuning.png` (line_tuning at tt, schematic). The relock transients of the transistor loop are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of those loop runs (schematic). Each shows the held run at the stored codes, the standby, and the relock from the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the noise bench at ss_hot and redrawn by `make noise-plot`.
 
