@@ -86,7 +86,7 @@ The plan of aramdll was reviewed before design work by reviewers who had only th
      - If S, T and F may switch only while the whole line is empty, the window is one multiplexer delay, shorter than the flop and clock path at ss_hot.
      - short pulse on a coarse step
      - The window is wider than the plan assumed, because only the elements around the turn point change. A scan of coarse steps found runts only on upward steps outside 0.25 T to 0.75 T after the osc edge whose polarity follows the parity of the lower code (``doc/notes/ring-glitch-window.md``). st_retime now loads each element on the ring clock edge after which its own input is low: even elements on the falling edge inside count 4, odd elements on the rising edge that ends it. Fine bits that rise load with the even elements and fine bits that fall on the next falling edge, so no half period is cut short (``doc/notes/st_retime-switching-window.md``).
-     - line_steps bench at every corner (row min_pulse): 41.8, 42.5 and 43.0% at tt, ss_hot and ff_cold with st_retime clocked from osc (``doc/notes/st_retime-osc-clock.md``).
+     - line_steps bench at every corner (row min_pulse): 41.8, 42.5 and 43.0% at tt, ss_hot and ff_cold with st_retime clocked from osc (``doc/notes/st_retime-osc-clock.md``). The planted fault line-steps-st-retime-clock-phase (the st_retime clock buffer fed from the inverted input node) gives 0.8% at tt and 39.6% at ff_cold in line_steps.
    * - S5
      - A handover in lock returns to whole-LSB steps with steps in flight, so the eighth-edge error swings by 2.5 LSB, about 46 ps at ss_hot, and the loop bench never makes a handover.
      - breaks det_jitter in service
