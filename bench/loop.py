@@ -468,6 +468,21 @@ def fit_model(folder, header, netlist, vdd):
         fail(f"model fit failed: {error}")
 
 
+def search_code(model, fitted, folder):
+    """Code at which the logic's own search and tracking lock in the fitted model."""
+    try:
+        vvp = model.build_model(folder)
+        trace = model.run_model(vvp, fitted, folder, "cold_0", model.cold_schedule(), model.COLD_STOP_NS,
+                                ref_first_ps=f"{model.REF_FIRST_NS * 1000:.1f}")
+    except model.ModelError as error:
+        fail(f"model cold start failed: {error}")
+    if model.cold_lock_time(trace) is None or not trace.codes:
+        fail("the model did not lock from a cold start, so it gives no lock code")
+    coarse, fine = trace.codes[-1][1:]
+    print(f"loop: the model's cold start locks at ({coarse}, {fine})")
+    return int(coarse), int(fine)
+
+
 # Run
 
 def main():
@@ -518,7 +533,7 @@ def main():
         except ValueError:
             fail(f"--preset takes COARSE,FINE,K, not {arguments.preset!r}")
     else:
-        lock_coarse, lock_fine = fitted.lock_code(1 / T_REF)
+        lock_coarse, lock_fine = search_code(model, fitted, folder / "model")
         k_value = fitted.coarse_step_lsb(lock_coarse)
     if arguments.illegal_start:
         print("loop: start from an illegal st_retime state with CTRL.run alone")

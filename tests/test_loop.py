@@ -141,3 +141,45 @@ def test_back_to_back_writes_keep_time_increasing():
     text = loop.bit_pwl([(0.0, 0), (1e-8, 1), (2e-8, 0), (2e-8, 1), (3e-8, 0)], 1.8)
     times = [float(value) for value in text.split()[0::2]]
     assert all(b > a for a, b in zip(times, times[1:]))
+
+
+# Lock code from the model's cold start
+
+class FakeTrace:
+    def __init__(self, codes, locked):
+        self.codes = codes
+        self.locked = locked
+
+
+class FakeModel:
+    REF_FIRST_NS = 5.0
+    COLD_STOP_NS = 6000.0
+
+    class ModelError(Exception):
+        pass
+
+    def __init__(self, trace):
+        self.trace = trace
+
+    def build_model(self, folder):
+        return "model.vvp"
+
+    def cold_schedule(self):
+        return []
+
+    def run_model(self, vvp, fit, folder, name, schedule, stop_ns, **plusargs):
+        return self.trace
+
+    def cold_lock_time(self, trace):
+        return 3.5 if trace.locked else None
+
+
+def test_lock_code_is_where_the_cold_start_ends(tmp_path):
+    model = FakeModel(FakeTrace([(100.0, 2, 40), (3000.0, 1, 38)], locked=True))
+    assert loop.search_code(model, None, tmp_path) == (1, 38)
+
+
+def test_cold_start_without_lock_stops(tmp_path):
+    model = FakeModel(FakeTrace([(100.0, 1, 38)], locked=False))
+    with pytest.raises(SystemExit):
+        loop.search_code(model, None, tmp_path)

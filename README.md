@@ -32,19 +32,19 @@ Every figure below comes from the schematic (no layout exists yet), from the mod
 | cold_lock | at most 4 µs | 3.82 / 2.76 / 3.94 µs | model bench, fits of the schematic blocks | met |
 | track_bandwidth | at most 0.1 | 0.070 / 0.071 / 0.078 | model bench, fits of the schematic blocks | met |
 | lock_typical, lock | locked = 1 | 1 / 1 / 1 | loop, schematic, lock held 16 cycles with every window closed by the reference | met |
-| relock | at most 24 cycles | 24 / 17 / 22 | loop, schematic, stored codes 4 fine steps below lock, 150 ps phase step at the wake | met |
-| relock_stretch | at most 12 cycles | 24 / 17 / 22 | same runs | stretch row, not met |
+| relock | at most 24 cycles | 24 / 18 / 22 | loop, schematic, stored codes 4 fine steps below lock, 150 ps phase step at the wake | met |
+| relock_stretch | at most 12 cycles | 24 / 18 / 22 | same runs | stretch row, not met |
 | standby_codes | codes kept = 1 | 1 / 1 / 1 | loop, schematic, line codes before standby against after the wake | met |
 | det_jitter | at most 50 ps | 44.5 / 98.8 / 25.5 ps | loop, schematic, clk_out over the 16 locked frames, no handover | unmet at ss_hot, pending |
 | power | at most 10 mW | 3.42 mW at tt | loop at tt, schematic, analog blocks over the 16 locked frames; the logic's share is not included | met |
-| model_agreement | at most 20% | 10.5 / 9.0 / 6.3% | loop, model fitted in the same run against the schematic loop, phase error over 24 cycles after the wake | met |
+| model_agreement | at most 20% | 10.5 / 8.4 / 6.3% | loop, model fitted in the same run against the schematic loop, phase error over 24 cycles after the wake | met |
 | random_jitter | at most 8 ps | 1.88 ps at ss_hot | noise, estimate from .noise and impulse sensitivity of the schematic blocks | met (stretch of 6 ps also met) |
 | logic_bench | 0 failures | 3 | logic, Icarus, the logic around the model with the line and block delays of each corner, run of 2026-12-22 (all three in the listed miss handover_both_ways) | unmet, pending |
 | logic_calibration_failure | 1 | 1 | logic, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | logic, Icarus reset test of the whole logic | met |
 | flow rows, dcdl_area | | not measured | flow and layout not built | unmet, pending |
 
-All figures come from `signoff sim` runs of 2026-12-22, one run a bench and corner, on the tree of this release with st_retime clocked from osc. The model figures come from the model bench runs inside `make model-sweep` on that tree. The loop ran 1,457, 1,170 and 1,550 s of ngspice at tt, ss_hot and ff_cold on a loaded machine. Relock at tt takes the whole 24 cycles that the row allows: the loop has settled 11 cycles after the wake, and the lock detector then waits for its sign changes, which the code's dither between fine 39 and 40 brings only every five cycles.
+All figures come from `signoff sim` runs of 2026-12-22, one run a bench and corner, on the tree of this release with st_retime clocked from osc. The model figures come from the model bench runs inside `make model-sweep` on that tree. The loop ran 1,493, 1,231 and 1,618 s of ngspice at tt, ss_hot and ff_cold on a loaded machine, started near the code at which the model fitted in the same run locks from a cold start. Relock at tt takes the whole 24 cycles that the row allows: the loop has settled 11 cycles after the wake, and the lock detector then waits for its sign changes, which the code's dither between fine 39 and 40 brings only every five cycles.
 
 The tuning curves of the open ring near 800 MHz at tt are in `doc/line_tuning.png` (line_tuning at tt, schematic). The relock transients of the transistor loop are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of those loop runs (schematic). Each shows the held run at the stored codes, the standby, and the relock from the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the noise bench at ss_hot and redrawn by `make noise-plot`.
 

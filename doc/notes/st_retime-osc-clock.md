@@ -8,7 +8,7 @@ st_retime took its clock from rclk, the ring buffer output, which lags osc by ab
 
 st_retime now takes its clock from osc through two small inverters of its own (0.42/0.84 um, then 0.84/1.68 um), which feed its former clock buffer and the fine enable latch. This skips the ring buffer and adds about 2 fF to the fine load on osc. The benches that model st_retime as a load (line_tuning, duty, noise, model and window) carry 2 fF and 10 um of metal 1 on osc in its place, and the 9 fF less on the ring buffer output.
 
-A first cut, kept in the commit "Clock st_retime from osc and step line_steps through every code that reaches the band", connected osc straight to the clock buffer of st_retime, about 9 fF of gate and 20 um of wire on osc. line_steps met min_pulse at every corner with it (41.8, 42.5 and 43.1% at tt, ss_hot and ff_cold), but the heavier osc moved the fitted 800 MHz codes, and the loop bench then started at tt from (0, 220), where osc does not swing fully (pending row osc-swing-code0). The loop did not lock at tt, and model_error_pct was 22.0% at ss_hot (loop bench, schematic, signoff sim runs of 2026-12-22). The loop bench takes as its lock code the band code whose fine code lies farthest from both fine ends, so a small change of the osc load can move it from coarse 1 to coarse 0, while the logic's own search locked at (1, 33) in the model fitted to those blocks at tt (model bench, same day). That choice of the bench is listed as loop-lock-code-choice in signoff/pending.
+A first cut, kept in the commit "Clock st_retime from osc and step line_steps through every code that reaches the band", connected osc straight to the clock buffer of st_retime, about 9 fF of gate and 20 um of wire on osc. line_steps met min_pulse at every corner with it (41.8, 42.5 and 43.1% at tt, ss_hot and ff_cold), but the heavier osc moved the fitted 800 MHz codes, and the loop bench then started at tt from (0, 220), where osc does not swing fully (pending row osc-swing-code0). The loop did not lock at tt, and model_error_pct was 22.0% at ss_hot (loop bench, schematic, signoff sim runs of 2026-12-22). The loop bench takes as its lock code the band code whose fine code lies farthest from both fine ends, so a small change of the osc load can move it from coarse 1 to coarse 0, while the logic's own search locked at (1, 33) in the model fitted to those blocks at tt (model bench, same day). The loop bench now takes its lock code from a cold start of the model fitted in its own run, the code at which the logic's own search and tracking lock, so a change of load no longer moves its start away from the code the IP uses. With the present blocks the two rules give the same code at tt and ff_cold and (0, 49) for (0, 50) at ss_hot, where relock went from 17 to 18 cycles and model_error_pct from 9.0 to 8.4% (loop bench, schematic, signoff sim runs of 2026-12-22).
 
 line_steps now also measures coarse codes above the first six until one lies wholly below the band, so at ff_cold it steps from coarse 4 to 5 as well, which the loop can make there.
 
