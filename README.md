@@ -61,7 +61,7 @@ make loop-tt    # runs the transistor loop at tt and writes build/loop-tt/lock_t
 make test       # runs every test, then signoff run, then prints signoff/pending
 ```
 
-Both install the Python packages first. `make loop-tt` runs the loop bench at tt through `signoff sim`: it fits the model at tt from short block runs, then runs the transistor loop from stored codes four fine steps off lock, through standby and a wake with a 150 ps phase step, until lock has been held for 16 reference cycles. In the CI run of 2026-12-22 on a clean clone of the commit that added the model sweep record, the loop took 182 to 216 s for the fit and 1,252 to 1,586 s of ngspice a corner, and `.ci/run` took 42 minutes on 8 cores (174 core-minutes).
+Both install the Python packages first. `make loop-tt` runs the loop bench at tt through `signoff sim`: it fits the model at tt from short block runs, then runs the transistor loop from stored codes four fine steps off lock, through standby and a wake with a 150 ps phase step, until lock has been held for 16 reference cycles. In the CI run of 2026-12-22 on a clean clone of the commit that starts the loop near the model's own lock code, `.ci/run` took 48 minutes on 8 cores (184 core-minutes), of which the three planted faults took 12 minutes, and the loop took 159 to 192 s for the fit and 1,185 to 1,464 s of ngspice a corner.
 
 ## Layout of the project
 
