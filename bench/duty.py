@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from line_tuning import (CELL_LIBRARY, FINE_MAX, MODEL_LIBRARY, ROOT, TARGET_MHZ,  # noqa: E402
+from line_tuning import (CELL_LIBRARY, FINE_MAX, MODEL_LIBRARY, ROOT, ST_RETIME_CLOCK_LOAD, TARGET_MHZ,  # noqa: E402
                          MeasurementError, control_bits, edge_times, period_guess, ring_period)
 
 BLOCK_FILES = ["analog/coarse_line.sp", "analog/fine_stage.sp", "analog/dcdl.sp",
@@ -119,9 +119,7 @@ def deck_text(vdd):
         "cload_clk clk vss 15f",
         "ccw_clk clk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to div8 and outbuf",
         "",
-        "* st_retime clock on osc, estimated as 2 fF of its input inverter",
-        "cload_osc osc vss 2f  $ st_retime clock input",
-        "ccw_osc osc vss {10*0.2f*sw_fox_cap}  $ 10 um of metal 1 to st_retime",
+        *ST_RETIME_CLOCK_LOAD,
         "",
         "* Tap load, estimated as the detector input",
         "cload_tap tap vss 4f",

@@ -19,6 +19,13 @@ RING_FILES = ["analog/coarse_line.sp", "analog/fine_stage.sp", "analog/dcdl.sp",
               "analog/inj_mux.sp", "analog/ringbuf.sp"]
 
 COARSE_CODES = 16
+
+# st_retime clock input on osc, shared by every deck that models st_retime as a load
+ST_RETIME_CLOCK_LOAD = [
+    "* st_retime clock on osc, estimated as 2 fF of its input inverter",
+    "cload_osc osc vss 2f  $ st_retime clock input",
+    "ccw_osc osc vss {10*0.2f*sw_fox_cap}  $ 10 um of metal 1 to st_retime",
+]
 FINE_MAX = 255
 BAND_MHZ = (600.0, 800.0)
 TARGET_MHZ = 800.0
@@ -209,9 +216,7 @@ def deck_text(points, vdd, wave_names):
         "cload_clk clk vss 19f",
         "ccw_clk clk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to div8 and outbuf",
         "",
-        "* st_retime clock on osc, estimated as 2 fF of its input inverter",
-        "cload_osc osc vss 2f  $ st_retime clock input",
-        "ccw_osc osc vss {10*0.2f*sw_fox_cap}  $ 10 um of metal 1 to st_retime",
+        *ST_RETIME_CLOCK_LOAD,
         "",
         "* Tap load, estimated as the detector input",
         "cload_tap tap vss 4f",

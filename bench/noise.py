@@ -15,8 +15,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "bench"))
 
 import waveform  # noqa: E402
+from line_tuning import ST_RETIME_CLOCK_LOAD  # noqa: E402
 from waveform import WaveformError  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -495,8 +497,7 @@ def circuit_lines(vdd, bits, ref_wave, run_start=True):
         "cload_out clk_out vss 0.5p",
         "cload_rclk rclk vss 16f  $ div8 clock input",
         "ccw_rclk rclk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to div8 and outbuf",
-        "cload_osc osc vss 2f  $ st_retime clock input",
-        "ccw_osc osc vss {10*0.2f*sw_fox_cap}  $ 10 um of metal 1 to st_retime",
+        *ST_RETIME_CLOCK_LOAD,
         "",
         "* Reference path and detector",
         f"vref ref_source 0 pwl({ref_wave})",
