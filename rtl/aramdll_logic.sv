@@ -57,6 +57,13 @@ module aramdll_logic (
     localparam int RELOAD_CYCLES  = 3;
     localparam int LEARN_LIMIT    = 63;
     localparam int TRIAL_MARGIN   = 8;
+    localparam int RETRIES        = 3;
+
+    // Causes of cal_fail, read from CAUSE
+    localparam logic [1:0] CAUSE_NONE   = 2'd0;
+    localparam logic [1:0] CAUSE_SLOW   = 2'd1;
+    localparam logic [1:0] CAUSE_FAST   = 2'd2;
+    localparam logic [1:0] CAUSE_WINDOW = 2'd3;
 
     // Synchronised inputs
     logic        rst_ref_n;
@@ -93,6 +100,8 @@ module aramdll_logic (
     logic        watching;
     logic        fallback;
     logic        learn_resume;
+    logic        learn_search;
+    logic        learn_search_now;
     logic [3:0]  coarse_home;
     logic        try_up;
     logic        try_down;
@@ -122,6 +131,18 @@ module aramdll_logic (
     logic        parked;
     logic        restarting;
     logic        learn_failed;
+    logic        searched;
+    logic [2:0]  retry;
+    logic        retrying;
+    logic        retry_now;
+    logic        neighbour_now;
+    logic        window_failed;
+    logic [3:0]  search_coarse;
+    logic [7:0]  search_fine;
+    logic [3:0]  neighbour_coarse;
+    logic [7:0]  retry_fine;
+    logic        reloading;
+    logic [1:0]  cause;
     logic        lol_q;
     logic        cal_fail_q;
     logic        core_rst_n_q;
@@ -134,9 +155,11 @@ module aramdll_logic (
     logic        decide;
     logic        load;
     logic [7:0]  load_fine;
+    logic        load_walk;
     logic [7:0]  fine_running;
     logic [7:0]  fine_next;
     logic        sign_change;
+    logic        settled;
     logic        carry_up;
     logic        carry_down;
     logic        pinned;
@@ -148,13 +171,12 @@ module aramdll_logic (
     logic        sar_busy;
     logic        sar_done;
     logic        sar_fail;
+    logic        sar_fail_fast;
     logic        sar_load_enable;
     logic [3:0]  sar_coarse;
     logic [7:0]  sar_fine;
     logic        sar_k_valid;
     logic [7:0]  sar_k;
-    logic        sar_k_down_valid;
-    logic [7:0]  sar_k_down;
     logic        count_request;
     logic        count_done;
     logic [10:0] count;
@@ -208,6 +230,7 @@ module aramdll_logic (
         .lol           (lol),
         .cal_fail      (cal_fail_q),
         .ref_lost      (state == REF_LOST || lost_s),
+        .cause         (cause),
         .state         (state),
         .coarse        (coarse),
         .fine          (fine),
@@ -232,9 +255,23 @@ module aramdll_logic (
     // A trial handover of LEARN whose window times out returns to its home code.
     // Any other restart with stored codes that times out goes back to the search.
     assign trial_failed  = state == LEARN && learn != LEARN_HOME && lost_s && timeout_s && !missing_s;
+
+    // A trial handover that misses its window searches the fine code at the
+    // neighbour code, once, and settles there before K is taken
+    assign learn_search_now = trial_failed && !learn_search && (learn == LEARN_UP || learn == LEARN_DOWN);
     assign stale_restart = (state == INJECT || state == LEARN || state == TRACK)
                         && lost_s && timeout_s && !missing_s && restarting && !trial_failed
                         && !handover_failed;
+
+    // A first window after a search that times out never repeats the search.
+    // The injection is retried with the fine code moved toward fast, then the
+    // fine code is searched at the neighbouring coarse code, then cal_fail is raised.
+    assign retry_now     = stale_restart && searched && int'(retry) < RETRIES;
+    assign neighbour_now = stale_restart && searched && int'(retry) == RETRIES;
+    assign window_failed = stale_restart && searched && int'(retry) > RETRIES;
+    assign neighbour_coarse = (search_coarse != 0) ? search_coarse - 4'd1 : search_coarse + 4'd1;
+    assign retry_fine    = (int'(search_fine) >= (8 << retry)) ? 8'(int'(search_fine) - (8 << retry)) : 8'd0;
+    assign reloading     = learn_resume || retrying;
 
     // A handover whose window times out searches the fine code at the new coarse code
     assign handover_failed = state == TRACK && watching && lost_s && timeout_s && !missing_s;
@@ -258,8 +295,10 @@ module aramdll_logic (
                 else if (sar_done)
                     state_next = INJECT;
             INJECT, LEARN, TRACK:
-                if (handover_failed)
+                if (handover_failed || neighbour_now || learn_search_now)
                     state_next = SAR;
+                else if (retry_now)
+                    state_next = REF_LOST;
                 else if (stale_restart)
                     state_next = OPEN;
                 else if (lost_s)
@@ -325,6 +364,13 @@ module aramdll_logic (
             restarting   <= 1'b0;
             learn_failed <= 1'b0;
             learn_resume <= 1'b0;
+            learn_search <= 1'b0;
+            searched     <= 1'b0;
+            retry        <= '0;
+            retrying     <= 1'b0;
+            search_coarse <= 4'd8;
+            search_fine  <= 8'd128;
+            cause        <= CAUSE_NONE;
             coarse_home  <= 4'd8;
             lol_q        <= 1'b0;
             cal_fail_q   <= 1'b0;
@@ -344,13 +390,16 @@ module aramdll_logic (
                 skip <= skip - 2'd1;
 
             // Flag a loss of lock, and clear the flag on request
-            if (lock_lost || (lost_s && !trial_failed && (state == INJECT || state == LEARN || state == TRACK)))
+            if (lock_lost || (lost_s && !trial_failed && !(stale_restart && searched)
+                              && (state == INJECT || state == LEARN || state == TRACK)))
                 lol_q <= 1'b1;
             else if (clear_lol)
                 lol_q <= 1'b0;
             if (lock_q) begin
                 restarting   <= 1'b0;
                 learn_failed <= 1'b0;
+                searched     <= 1'b0;
+                retry        <= '0;
             end
             if (!ctrl_run)
                 parked <= 1'b0;
@@ -362,11 +411,20 @@ module aramdll_logic (
                 case (state_next)
                     OPEN: begin
                         calibrated <= 1'b0;
+                        searched   <= 1'b0;
+                        retry      <= '0;
+                        retrying   <= 1'b0;
+                        learn_search <= 1'b0;
                         if (state == SAR && sar_fail) begin
                             cal_fail_q <= 1'b1;
+                            cause      <= sar_fail_fast ? CAUSE_FAST : CAUSE_SLOW;
                             parked     <= 1'b1;
                         end
-                        if (stale_restart) begin
+                        if (window_failed) begin
+                            cal_fail_q <= 1'b1;
+                            cause      <= CAUSE_WINDOW;
+                            parked     <= 1'b1;
+                        end else if (stale_restart) begin
                             recalibrate <= 1'b1;
                             if (state == LEARN)
                                 learn_failed <= 1'b1;
@@ -374,17 +432,30 @@ module aramdll_logic (
                     end
                     SAR: begin
                         cal_fail_q  <= 1'b0;
+                        cause       <= CAUSE_NONE;
                         recalibrate <= 1'b0;
                         watching    <= 1'b0;
                         if (handover_failed)
                             fallback <= 1'b1;
+                        if (neighbour_now) begin
+                            retry    <= retry + 3'd1;
+                            coarse_q <= neighbour_coarse;
+                        end else if (learn_search_now)
+                            learn_search <= 1'b1;
+                        else if (!handover_failed)
+                            retry <= '0;
                     end
                     // A standby in a search leaves no code worth keeping
                     STANDBY:
                         if (state == SAR)
                             calibrated <= 1'b0;
                     REF_LOST:
-                        if (trial_failed) begin
+                        if (retry_now) begin
+                            // Reload the search's code moved toward fast, then restart
+                            retry    <= retry + 3'd1;
+                            retrying <= 1'b1;
+                            coarse_q <= search_coarse;
+                        end else if (trial_failed) begin
                             // Drop the neighbour that failed and go on with the next
                             learn_resume <= 1'b1;
                             coarse_q     <= coarse_home;
@@ -416,34 +487,40 @@ module aramdll_logic (
                             preloading <= 1'b1;
                             start_wait <= 2'd3;
                             skip_first <= 2'd2;
+                        end else if (state == SAR && learn_search) begin
+                            // Settle at the neighbour code and go on with the trial
+                            coarse_q     <= sar_coarse;
+                            learn_after  <= 1'b1;
+                            learn_resume <= 1'b1;
+                            start_wait   <= 2'd3;
+                            skip_first   <= 2'd2;
                         end else if (state == SAR) begin
-                            coarse_q    <= sar_coarse;
-                            calibrated  <= 1'b1;
+                            coarse_q      <= sar_coarse;
+                            calibrated    <= 1'b1;
+                            searched      <= 1'b1;
+                            search_coarse <= sar_coarse;
+                            search_fine   <= sar_fine;
                             learn_after <= !learn_failed && !fallback;
                             if (fallback && sar_coarse != coarse_q)
                                 relearn <= '0;
-                            // Take each direction's estimate, the other one where it is missing
-                            if (!fallback) begin
-                                if (sar_k_valid) begin
-                                    k_up_use  <= sar_k;
-                                    k_up_back <= sar_k;
-                                end else if (sar_k_down_valid) begin
-                                    k_up_use  <= sar_k_down;
-                                    k_up_back <= sar_k_down;
-                                end
-                                if (sar_k_down_valid) begin
-                                    k_down_use  <= sar_k_down;
-                                    k_down_back <= sar_k_down;
-                                end else if (sar_k_valid) begin
-                                    k_down_use  <= sar_k;
-                                    k_down_back <= sar_k;
-                                end
+                            // Take the estimate for both directions until LEARN measures them
+                            if (!fallback && sar_k_valid) begin
+                                k_up_use    <= sar_k;
+                                k_up_back   <= sar_k;
+                                k_down_use  <= sar_k;
+                                k_down_back <= sar_k;
                             end
                             start_wait  <= 2'd3;
                             skip_first  <= 2'd2;
                         end else if (learn_resume) begin
                             // Restart at the home code after a failed trial
                             learn_after <= 1'b1;
+                            start_wait  <= inj_en_q ? 2'd0 : 2'd2;
+                            skip_first  <= 2'd2;
+                        end else if (retrying) begin
+                            // Restart at the code just reloaded, as after the search
+                            retrying    <= 1'b0;
+                            learn_after <= !learn_failed && !fallback;
                             start_wait  <= inj_en_q ? 2'd0 : 2'd2;
                             skip_first  <= 2'd2;
                         end else begin
@@ -475,7 +552,7 @@ module aramdll_logic (
             if (state == LEARN && state_next == LEARN) begin
                 case (learn)
                     LEARN_HOME:
-                        if (sign_change) begin
+                        if (settled) begin
                             fine_home   <= fine_next;
                             coarse_home <= coarse_q;
                             learn       <= LEARN_TRY_UP;
@@ -491,14 +568,16 @@ module aramdll_logic (
                             learn <= LEARN_TRY_DOWN;
                     end
                     LEARN_UP:
-                        if (sign_change || int'(learn_count) >= LEARN_LIMIT) begin
-                            k_up       <= fine_home - fine_next;
-                            k_up_valid <= sign_change && int'(fine_home) - int'(fine_next) >= K_MIN
-                                       && int'(fine_home) - int'(fine_next) <= K_MAX;
-                            learn      <= LEARN_BACK_UP;
+                        if (settled || int'(learn_count) >= LEARN_LIMIT) begin
+                            k_up         <= fine_home - fine_next;
+                            k_up_valid   <= settled && coarse_q == coarse_home + 4'd1
+                                         && int'(fine_home) - int'(fine_next) >= K_MIN
+                                         && int'(fine_home) - int'(fine_next) <= K_MAX;
+                            learn_search <= 1'b0;
+                            learn        <= LEARN_BACK_UP;
                         end
                     LEARN_BACK_UP: begin
-                        coarse_q <= coarse_q - 4'd1;
+                        coarse_q <= coarse_home;
                         skip     <= 2'd2;
                         learn    <= LEARN_TRY_DOWN;
                     end
@@ -512,14 +591,16 @@ module aramdll_logic (
                             learn <= LEARN_FINISH;
                     end
                     LEARN_DOWN:
-                        if (sign_change || int'(learn_count) >= LEARN_LIMIT) begin
+                        if (settled || int'(learn_count) >= LEARN_LIMIT) begin
                             k_down       <= fine_next - fine_home;
-                            k_down_valid <= sign_change && int'(fine_next) - int'(fine_home) >= K_MIN
+                            k_down_valid <= settled && coarse_q + 4'd1 == coarse_home
+                                         && int'(fine_next) - int'(fine_home) >= K_MIN
                                          && int'(fine_next) - int'(fine_home) <= K_MAX;
+                            learn_search <= 1'b0;
                             learn        <= LEARN_BACK_DOWN;
                         end
                     LEARN_BACK_DOWN: begin
-                        coarse_q <= coarse_q + 4'd1;
+                        coarse_q <= coarse_home;
                         skip     <= 2'd2;
                         learn    <= LEARN_FINISH;
                     end
@@ -601,7 +682,7 @@ module aramdll_logic (
                     inj_en_q <= calibrated && state == state_next && int'(timer) + 1 >= STOP_CYCLES;
                 REF_LOST:
                     inj_en_q <= calibrated && state == state_next
-                             && int'(timer) + 1 >= STOP_CYCLES + (learn_resume ? RELOAD_CYCLES : 0);
+                             && int'(timer) + 1 >= STOP_CYCLES + (reloading ? RELOAD_CYCLES : 0);
                 default:
                     inj_en_q <= 1'b0;
             endcase
@@ -622,14 +703,19 @@ module aramdll_logic (
     always_comb begin
         load      = 1'b0;
         load_fine = fine_running;
+        load_walk = 1'b0;
         if (state_next == INJECT && state != INJECT) begin
-            load = 1'b1;
+            load      = 1'b1;
+            load_walk = state == SAR || retrying;
             if (state == OPEN)
                 load_fine = manual_fine;
             else if (state == SAR)
                 load_fine = sar_fine;
             else if (learn_resume)
                 load_fine = fine_home;
+        end else if (retry_now) begin
+            load      = 1'b1;
+            load_fine = retry_fine;
         end else if (trial_failed && state_next == REF_LOST) begin
             load      = 1'b1;
             load_fine = fine_home;
@@ -637,6 +723,7 @@ module aramdll_logic (
             case (learn)
                 LEARN_TRY_UP: begin
                     load      = try_up;
+                    load_walk = 1'b1;
                     load_fine = fine_home - k_up_use;
                 end
                 LEARN_BACK_UP, LEARN_BACK_DOWN: begin
@@ -645,6 +732,7 @@ module aramdll_logic (
                 end
                 LEARN_TRY_DOWN: begin
                     load      = try_down;
+                    load_walk = 1'b1;
                     load_fine = fine_home + k_down_use;
                 end
                 default: ;
@@ -658,11 +746,11 @@ module aramdll_logic (
         case (state)
             SAR:          run_level = sar_busy && !sar_done && !sar_fail;
             INJECT:       run_level = preloading || start_wait == 0;
-            REF_LOST:     run_level = learn_resume && int'(timer) < RELOAD_CYCLES;
+            REF_LOST:     run_level = reloading && int'(timer) < RELOAD_CYCLES;
             LEARN, TRACK: run_level = 1'b1;
             default:      run_level = 1'b0;
         endcase
-        if (!ctrl_run || stby_s || (lost_s && state != REF_LOST && !trial_failed))
+        if (!ctrl_run || stby_s || (lost_s && state != REF_LOST && !trial_failed && !retry_now))
             run_level = 1'b0;
     end
 
@@ -677,19 +765,19 @@ module aramdll_logic (
         .rst_n         (rst_ref_n),
         .start         (sar_start),
         .fine_only     (state != OPEN),
-        .start_coarse  (coarse_q),
+        .keep_coarse   (learn_search_now),
+        .start_coarse  (neighbour_now ? neighbour_coarse : coarse_q),
         .start_fine    (fine_running),
         .abort         (state_next != SAR),
         .busy          (sar_busy),
         .done          (sar_done),
         .fail          (sar_fail),
+        .fail_fast     (sar_fail_fast),
         .load_enable   (sar_load_enable),
         .coarse        (sar_coarse),
         .fine          (sar_fine),
         .k_valid       (sar_k_valid),
-        .k_estimate      (sar_k),
-        .k_down_valid    (sar_k_down_valid),
-        .k_down_estimate (sar_k_down),
+        .k_estimate    (sar_k),
         .count_request (count_request),
         .count_done    (count_done),
         .count         (count)
@@ -724,6 +812,7 @@ module aramdll_logic (
         .decide           (decide),
         .load             (load),
         .load_fine        (load_fine),
+        .load_walk        (load_walk),
         .frac_bits        (frac_bits),
         .carry_up_ok      (state == TRACK && int'(coarse_q) < COARSE_MAX),
         .carry_down_ok    (state == TRACK && coarse_q != 0),
@@ -734,6 +823,7 @@ module aramdll_logic (
         .fine_next        (fine_next),
         .acquire          (),
         .sign_change      (sign_change),
+        .settled          (settled),
         .carry_up         (carry_up),
         .carry_down       (carry_down),
         .pinned           (pinned)
@@ -773,7 +863,8 @@ module aramdll_logic (
     assign inj_en     = inj_en_q && !wd_lost;
     assign lock       = lock_q && !wd_lost;
     // A trial handover that times out in LEARN is not a loss of lock
-    assign lol        = lol_q || (wd_lost && state != LEARN && !learn_resume);
+    assign lol        = lol_q || (wd_lost && state != LEARN && !learn_resume && !learn_search
+                                  && !(searched && restarting && !wd_missing));
     assign cal_fail   = cal_fail_q;
 
 endmodule

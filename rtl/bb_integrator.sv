@@ -8,6 +8,7 @@ module bb_integrator (
     input  logic       decide,
     input  logic       load,
     input  logic [7:0] load_fine,
+    input  logic       load_walk,
     input  logic [1:0] frac_bits,
     input  logic       carry_up_ok,
     input  logic       carry_down_ok,
@@ -18,6 +19,7 @@ module bb_integrator (
     output logic [7:0] fine_next,
     output logic       acquire,
     output logic       sign_change,
+    output logic       settled,
     output logic       carry_up,
     output logic       carry_down,
     output logic       pinned
@@ -34,7 +36,9 @@ module bb_integrator (
     logic [ACC_WIDTH-1:0]  acc;
     logic                  have_last;
     logic                  last_early;
-    logic [1:0]            in_flight;
+    logic [6:0]            flight_new;
+    logic [6:0]            flight_old;
+    logic [1:0]            walk_shift;
 
     int                    step_size;
     int                    take_back;
@@ -49,19 +53,22 @@ module bb_integrator (
     assign fine         = acc[ACC_WIDTH-1:FRAC_WIDTH];
     assign acc_fraction = acc[FRAC_WIDTH-1:0];
     assign fine_next    = acc_next[ACC_WIDTH-1:FRAC_WIDTH];
-    assign take_back    = (int'(in_flight[0]) + int'(in_flight[1])) * WHOLE_STEP;
+    assign take_back    = int'(flight_new) + int'(flight_old);
     assign k_up_scaled   = int'(k_up) * WHOLE_STEP;
     assign k_down_scaled = int'(k_down) * WHOLE_STEP;
 
     // Choose the step for this decision
     always_comb begin
         sign_change = decide && have_last && (early != last_early);
-        step_size   = acquire ? WHOLE_STEP : (WHOLE_STEP >> frac_bits);
+        settled     = acquire && sign_change && walk_shift == 0;
+        step_size   = acquire ? (WHOLE_STEP << walk_shift) : (WHOLE_STEP >> frac_bits);
 
-        // On the first sign change take back the whole steps still in flight
-        // and land in the middle of that code. Landing on its lower end cost
-        // F = 3 up to eight decisions to leave the code.
-        if (acquire && sign_change)
+        // At a sign change of the walk take back the steps still in flight and
+        // halve the step. On the last one land in the middle of that code.
+        // Landing on its lower end cost F = 3 up to eight decisions to leave the code.
+        if (acquire && sign_change && walk_shift != 0)
+            target = last_early ? int'(acc) - take_back : int'(acc) + take_back;
+        else if (acquire && sign_change)
             target = (last_early ? int'(acc) - take_back : int'(acc) + take_back)
                    - int'(acc_fraction) + HALF_CODE;
         else
@@ -93,12 +100,16 @@ module bb_integrator (
             acquire    <= 1'b1;
             have_last  <= 1'b0;
             last_early <= 1'b0;
-            in_flight  <= '0;
+            flight_new  <= '0;
+            flight_old  <= '0;
+            walk_shift <= '0;
         end else if (load) begin
             acc        <= {load_fine, {FRAC_WIDTH{1'b0}}};
             acquire    <= 1'b1;
             have_last  <= 1'b0;
-            in_flight  <= '0;
+            flight_new  <= '0;
+            flight_old  <= '0;
+            walk_shift <= load_walk ? 2'd3 : 2'd0;
         end else if (decide) begin
             acc        <= acc_next;
             have_last  <= 1'b1;
@@ -109,14 +120,22 @@ module bb_integrator (
             if (carry_up || carry_down) begin
                 have_last <= 1'b0;
                 if (!carry_keep_steps) begin
-                    acquire   <= 1'b1;
-                    in_flight <= '0;
+                    acquire    <= 1'b1;
+                    flight_new  <= '0;
+                    flight_old  <= '0;
+                    walk_shift <= '0;
                 end
+            end else if (acquire && sign_change && walk_shift != 0) begin
+                walk_shift <= walk_shift - 2'd1;
+                flight_new  <= '0;
+                flight_old  <= '0;
             end else if (acquire && sign_change) begin
                 acquire   <= 1'b0;
-                in_flight <= '0;
+                flight_new <= '0;
+                flight_old <= '0;
             end else if (acquire) begin
-                in_flight <= {in_flight[0], acc_next != acc};
+                flight_old <= flight_new;
+                flight_new <= 7'(acc_next > acc ? int'(acc_next) - int'(acc) : int'(acc) - int'(acc_next));
             end
         end
     end

@@ -14,6 +14,7 @@ module registers (
     input  logic       lol,
     input  logic       cal_fail,
     input  logic       ref_lost,
+    input  logic [1:0] cause,
     input  logic [2:0] state,
     input  logic [3:0] coarse,
     input  logic [7:0] fine,
@@ -38,6 +39,7 @@ module registers (
     localparam logic [3:0] ADDR_FINE    = 4'd3;
     localparam logic [3:0] ADDR_K       = 4'd4;
     localparam logic [3:0] ADDR_LOCKCFG = 4'd5;
+    localparam logic [3:0] ADDR_CAUSE   = 4'd6;
 
     localparam int COARSE_MAX  = 14;
     localparam int K_MIN       = 16;
@@ -115,6 +117,7 @@ module registers (
             ADDR_FINE:    rdata = fine;
             ADDR_K:       rdata = k;
             ADDR_LOCKCFG: rdata = {lock_changes, lock_window};
+            ADDR_CAUSE:   rdata = {6'd0, cause};
             default:      rdata = 8'd0;
         endcase
     end

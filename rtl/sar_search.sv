@@ -6,19 +6,19 @@ module sar_search (
     input  logic        rst_n,
     input  logic        start,
     input  logic        fine_only,
+    input  logic        keep_coarse,
     input  logic [3:0]  start_coarse,
     input  logic [7:0]  start_fine,
     input  logic        abort,
     output logic        busy,
     output logic        done,
     output logic        fail,
+    output logic        fail_fast,
     output logic        load_enable,
     output logic [3:0]  coarse,
     output logic [7:0]  fine,
     output logic        k_valid,
     output logic [7:0]  k_estimate,
-    output logic        k_down_valid,
-    output logic [7:0]  k_down_estimate,
     output logic        count_request,
     input  logic        count_done,
     input  logic [10:0] count
@@ -26,16 +26,24 @@ module sar_search (
 
     localparam int COARSE_MAX    = 14;
     localparam int SEARCH_FINE   = 16;
-    localparam int TARGET_COUNT  = 128;
-    localparam int COUNT_CYCLES  = 16;
+    localparam int COARSE_CYCLES = 4;
+    localparam int FINE_CYCLES   = 8;
+    localparam int LAST_FINE_BIT = 5;
     localparam int LOAD_HOLD     = 3;
     localparam int SETTLE_CYCLES = 2;
     localparam int FIRST_SETTLE  = 6;
     localparam int FINISH_CYCLES = 3;
     localparam int ANSWER_LIMIT  = 32;
     localparam int MAX_REPEATS   = 2;
+    localparam int END_ZONE      = 16;
+    localparam int COARSE_MARGIN = 2;
     localparam int K_MIN         = 16;
     localparam int K_MAX         = 240;
+
+    // Place the end code one count on the fast side of the interpolated
+    // crossing. Each count of the pair is exact only to one ring period, and a
+    // first own edge that comes after the reference edge misses the window.
+    localparam int MARGIN_HALF_COUNTS = 2;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -47,13 +55,11 @@ module sar_search (
         FINISH
     } phase_t;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [1:0] {
         STAGE_COARSE,
         STAGE_END_LOW,
         STAGE_END_HIGH,
-        STAGE_FINE,
-        STAGE_DOWN_LOW,
-        STAGE_DOWN_MID
+        STAGE_FINE
     } stage_t;
 
     phase_t      phase;
@@ -65,11 +71,8 @@ module sar_search (
     logic        repeated_up;
     logic        repeated_down;
     logic        first_pass;
-    logic        fine_only_run;
+    logic        coarse_fixed;
     logic        finishing;
-    logic [3:0]  final_coarse;
-    logic [7:0]  final_fine;
-    logic [10:0] down_count;
     logic [2:0]  unloaded;
 
     logic [3:0]  coarse_result;
@@ -79,9 +82,31 @@ module sar_search (
     logic [10:0] first_count;
     logic        first_valid;
     logic [10:0] measured;
+    logic [10:0] scaled;
+    logic        long_window;
+    int          window_cycles;
     logic        fast;
     logic [3:0]  coarse_kept;
     logic [7:0]  fine_kept;
+    int          count_cycles;
+    int          target_count;
+
+    // Counts at the two ends of the fine segment still open, over FINE_CYCLES
+    logic [8:0]  fast_fine;
+    logic [10:0] fast_count;
+    logic        fast_valid;
+    logic [8:0]  slow_fine;
+    logic [10:0] slow_count;
+    logic        slow_valid;
+    logic [8:0]  fast_fine_now;
+    logic [10:0] fast_count_now;
+    logic        fast_valid_now;
+    logic [8:0]  slow_fine_now;
+    logic [10:0] slow_count_now;
+    logic        slow_valid_now;
+    logic [7:0]  end_fine;
+    logic [3:0]  previous_coarse;
+    logic [7:0]  previous_fine;
 
     // Counts kept for the first estimate of K
     logic [10:0] base_count;
@@ -89,6 +114,7 @@ module sar_search (
     logic [10:0] next_count;
     logic        next_valid;
     logic [10:0] kept_count;
+    logic        kept_valid;
     logic [10:0] rejected_count;
     logic        rejected_valid;
 
@@ -101,7 +127,6 @@ module sar_search (
     } k_phase_t;
 
     logic        k_start;
-    logic        k_for_down;
     logic [10:0] k_base_count;
     logic [10:0] k_next_count;
     logic [10:0] k_fine_count;
@@ -119,10 +144,19 @@ module sar_search (
     logic [22:0] remainder_shifted;
     int          k_value;
 
-    assign busy        = phase != IDLE;
-    assign fast        = int'(measured) >= TARGET_COUNT;
-    assign coarse_kept = fast ? trial_coarse : coarse_result;
-    assign fine_kept   = fast ? trial_fine : fine_result;
+    assign busy         = phase != IDLE;
+    // Bring every count to the scale of a fine count. A coarse trial is fast
+    // only with one count of margin, so that a near decision leaves the
+    // crossing inside the fine range of the code chosen.
+    assign count_cycles  = (stage == STAGE_COARSE) ? COARSE_CYCLES : FINE_CYCLES;
+    assign window_cycles = long_window ? 2 * count_cycles : count_cycles;
+    assign target_count  = 8 * FINE_CYCLES;
+    assign scaled        = (window_cycles == FINE_CYCLES) ? measured
+                         : (window_cycles < FINE_CYCLES) ? {measured[9:0], 1'b0}
+                         : {1'b0, measured[10:1]};
+    assign fast          = int'(scaled) >= target_count + ((stage == STAGE_COARSE) ? COARSE_MARGIN : 0);
+    assign coarse_kept  = fast ? trial_coarse : coarse_result;
+    assign fine_kept    = fast ? trial_fine : fine_result;
 
     // Pick the next trial of a stage
     function automatic logic [3:0] coarse_trial(input logic [3:0] result, input logic [2:0] index);
@@ -132,6 +166,49 @@ module sar_search (
     function automatic logic [7:0] fine_trial(input logic [7:0] result, input logic [2:0] index);
         return result | (8'd1 << index);
     endfunction
+
+    // Interpolate the crossing in sixteenths of the segment from the counts at
+    // its ends. The margin can move it below the segment, by one segment at most.
+    function automatic logic [7:0] crossing(input logic [8:0] low_fine, input logic [10:0] low_count,
+                                            input logic [8:0] high_fine, input logic [10:0] high_count);
+        int excess;
+        int slope;
+        int width;
+        int step;
+        int code;
+
+        excess = 2 * (int'(low_count) - 8 * FINE_CYCLES) - MARGIN_HALF_COUNTS;
+        slope  = int'(low_count) - int'(high_count);
+        width  = int'(high_fine) - int'(low_fine);
+        step   = -16;
+        for (int k = -15; k < 16; k++)
+            if (slope > 0 && 2 * k * slope <= 16 * excess)
+                step = k;
+        code = int'(low_fine) + step * width / 16;
+        return (code < 0) ? 8'd0 : 8'(code);
+    endfunction
+
+    // Take this decision into the segment ends
+    always_comb begin
+        fast_fine_now  = fast_fine;
+        fast_count_now = fast_count;
+        fast_valid_now = fast_valid;
+        slow_fine_now  = slow_fine;
+        slow_count_now = slow_count;
+        slow_valid_now = slow_valid;
+        if (fast) begin
+            fast_fine_now  = {1'b0, trial_fine};
+            fast_count_now = scaled;
+            fast_valid_now = 1'b1;
+        end else begin
+            slow_fine_now  = {1'b0, trial_fine};
+            slow_count_now = scaled;
+            slow_valid_now = 1'b1;
+        end
+        end_fine = (fast_valid_now && slow_valid_now)
+                 ? crossing(fast_fine_now, fast_count_now, slow_fine_now, slow_count_now)
+                 : fine_kept;
+    end
 
     // Step through the search
     always_ff @(posedge clk or negedge rst_n) begin
@@ -145,13 +222,11 @@ module sar_search (
             repeated_up    <= 1'b0;
             repeated_down  <= 1'b0;
             first_pass     <= 1'b0;
-            fine_only_run  <= 1'b0;
+            coarse_fixed   <= 1'b0;
             finishing      <= 1'b0;
-            final_coarse   <= '0;
-            final_fine     <= '0;
-            down_count     <= '0;
             unloaded       <= '0;
-            k_for_down     <= 1'b0;
+            previous_coarse <= '0;
+            previous_fine  <= '0;
             coarse_result  <= '0;
             fine_result    <= '0;
             trial_coarse   <= 4'd8;
@@ -162,11 +237,19 @@ module sar_search (
             first_count    <= '0;
             first_valid    <= 1'b0;
             measured       <= '0;
+            long_window    <= 1'b0;
+            fast_fine      <= '0;
+            fast_count     <= '0;
+            fast_valid     <= 1'b0;
+            slow_fine      <= 9'd256;
+            slow_count     <= '0;
+            slow_valid     <= 1'b0;
             base_count     <= '0;
             base_fine      <= '0;
             next_count     <= '0;
             next_valid     <= 1'b0;
             kept_count     <= '0;
+            kept_valid     <= 1'b0;
             rejected_count <= '0;
             rejected_valid <= 1'b0;
             count_request  <= 1'b0;
@@ -177,6 +260,7 @@ module sar_search (
             k_span         <= '0;
             done           <= 1'b0;
             fail           <= 1'b0;
+            fail_fast      <= 1'b0;
         end else begin
             count_request <= 1'b0;
             k_start       <= 1'b0;
@@ -204,14 +288,18 @@ module sar_search (
                         repeated_up    <= 1'b0;
                         repeated_down  <= 1'b0;
                         first_pass     <= 1'b1;
+                        coarse_fixed   <= fine_only && keep_coarse;
                         coarse_result  <= '0;
                         fine_result    <= '0;
                         trial_coarse   <= 4'd8;
                         trial_fine     <= 8'(SEARCH_FINE);
                         next_valid     <= 1'b0;
+                        kept_valid     <= 1'b0;
                         rejected_valid <= 1'b0;
-                        fine_only_run  <= fine_only;
+                        fast_valid     <= 1'b0;
+                        slow_valid     <= 1'b0;
                         finishing      <= 1'b0;
+                        fail_fast      <= 1'b0;
                         timer          <= '0;
 
                         // Search only the fine code at a given coarse code. The code
@@ -224,6 +312,8 @@ module sar_search (
                             first_pass   <= 1'b0;
                             trial_coarse <= start_coarse;
                             trial_fine   <= 8'd128;
+                            fast_fine    <= '0;
+                            slow_fine    <= 9'd256;
                         end
                     end
                 end
@@ -260,29 +350,36 @@ module sar_search (
                         count_request <= 1'b1;
                         first_step    <= 1'b0;
                         first_valid   <= 1'b0;
+                        long_window   <= 1'b0;
                         phase         <= FIRST_COUNT;
                         timer         <= '0;
                     end
                 end
 
-                // Take the second snapshot exactly COUNT_CYCLES after the first
+                // Take the second snapshot exactly window_cycles after the first.
+                // The counter holds one request at a time, and on a slow code the
+                // first answer can take longer than a short window, which is then
+                // doubled once.
                 FIRST_COUNT: begin
                     if (count_done) begin
                         first_count <= count;
                         first_valid <= 1'b1;
                     end
-                    if (int'(timer) == COUNT_CYCLES - 1) begin
+                    if (int'(timer) == window_cycles - 1) begin
                         // Stop loads while the last snapshot is answered, which
                         // leaves the running code alone
                         if (count_done || first_valid) begin
                             count_request <= 1'b1;
                             load_enable   <= 1'b0;
                             phase         <= SECOND_COUNT;
+                            timer         <= '0;
+                        end else if (!long_window) begin
+                            long_window <= 1'b1;
                         end else begin
                             measured <= '0;
                             phase    <= DECIDE;
+                            timer    <= '0;
                         end
-                        timer <= '0;
                     end
                 end
 
@@ -303,10 +400,11 @@ module sar_search (
                     case (stage)
                         STAGE_COARSE: begin
                             coarse_result <= coarse_kept;
-                            if (fast)
-                                kept_count <= measured;
-                            else begin
-                                rejected_count <= measured;
+                            if (fast) begin
+                                kept_count <= scaled;
+                                kept_valid <= 1'b1;
+                            end else begin
+                                rejected_count <= scaled;
                                 rejected_valid <= 1'b1;
                             end
 
@@ -316,15 +414,22 @@ module sar_search (
                                 trial_coarse <= coarse_trial(coarse_kept, bit_index - 3'd1);
                             end else begin
                                 // Code c + 1 is always the last trial refused
-                                next_count <= fast ? rejected_count : measured;
-                                next_valid <= fast ? rejected_valid : 1'b1;
-                                base_count <= fast ? measured : kept_count;
-                                base_fine  <= 8'(SEARCH_FINE);
+                                next_count   <= fast ? rejected_count : scaled;
+                                next_valid   <= fast ? rejected_valid : 1'b1;
+                                base_count   <= fast ? scaled : kept_count;
+                                base_fine    <= 8'(SEARCH_FINE);
                                 trial_coarse <= coarse_kept;
                                 bit_index    <= 3'd7;
 
+                                // The fast end of the fine range starts at the coarse count
+                                fast_fine  <= 9'(SEARCH_FINE);
+                                fast_count <= fast ? scaled : kept_count;
+                                fast_valid <= fast || kept_valid;
+                                slow_fine  <= 9'd256;
+                                slow_valid <= 1'b0;
+
                                 // Count the end codes once more with fine at the far end
-                                if (coarse_kept == 0) begin
+                                if (coarse_kept == 0 && !(fast || kept_valid)) begin
                                     stage      <= STAGE_END_LOW;
                                     trial_fine <= 8'd0;
                                 end else if (int'(coarse_kept) == COARSE_MAX) begin
@@ -342,8 +447,11 @@ module sar_search (
                             if (fast) begin
                                 stage      <= STAGE_FINE;
                                 trial_fine <= 8'd128;
-                                base_count <= measured;
+                                base_count <= scaled;
                                 base_fine  <= 8'd0;
+                                fast_fine  <= '0;
+                                fast_count <= scaled;
+                                fast_valid <= 1'b1;
                             end else begin
                                 phase <= IDLE;
                                 fail  <= 1'b1;
@@ -351,42 +459,60 @@ module sar_search (
                         end
 
                         STAGE_END_HIGH: begin
-                            if (!fast || int'(measured) == TARGET_COUNT) begin
+                            if (!fast || int'(scaled) == target_count) begin
                                 stage      <= STAGE_FINE;
                                 trial_fine <= 8'd128;
+                                slow_fine  <= 9'd256;
+                                slow_count <= scaled;
+                                slow_valid <= 1'b1;
                             end else begin
-                                phase <= IDLE;
-                                fail  <= 1'b1;
+                                phase     <= IDLE;
+                                fail      <= 1'b1;
+                                fail_fast <= 1'b1;
                             end
                         end
 
                         STAGE_FINE: begin
                             fine_result <= fine_kept;
+                            fast_fine   <= fast_fine_now;
+                            fast_count  <= fast_count_now;
+                            fast_valid  <= fast_valid_now;
+                            slow_fine   <= slow_fine_now;
+                            slow_count  <= slow_count_now;
+                            slow_valid  <= slow_valid_now;
                             if (first_pass && bit_index == 7) begin
-                                k_start      <= next_valid && base_count > measured && base_count > next_count;
-                                k_for_down   <= 1'b0;
+                                k_start      <= next_valid && base_count > scaled && base_count > next_count;
                                 k_base_count <= base_count;
                                 k_next_count <= next_count;
-                                k_fine_count <= measured;
+                                k_fine_count <= scaled;
                                 k_span       <= 8'(128 - int'(base_fine));
                             end
 
-                            if (bit_index > 4) begin
+                            if (int'(bit_index) > LAST_FINE_BIT) begin
                                 bit_index  <= bit_index - 3'd1;
                                 trial_fine <= fine_trial(fine_kept, bit_index - 3'd1);
-                            end else if (fine_kept == 0 && trial_coarse != 0 && int'(repeats) < MAX_REPEATS
-                                         && !repeated_up) begin
+                            end else if ((!fast_valid_now || int'(end_fine) < END_ZONE) && trial_coarse != 0
+                                         && int'(repeats) < MAX_REPEATS && !repeated_up && !coarse_fixed) begin
                                 // Repeat the fine decisions one code faster
+                                previous_coarse <= trial_coarse;
+                                previous_fine <= end_fine;
                                 repeats       <= repeats + 2'd1;
                                 repeated_down <= 1'b1;
-                                first_pass   <= 1'b0;
-                                bit_index    <= 3'd7;
-                                fine_result  <= '0;
-                                trial_coarse <= trial_coarse - 4'd1;
-                                trial_fine   <= 8'd128;
-                            end else if (int'(fine_kept) == 240 && int'(trial_coarse) < COARSE_MAX
-                                         && int'(repeats) < MAX_REPEATS && !repeated_down) begin
+                                first_pass    <= 1'b0;
+                                bit_index     <= 3'd7;
+                                fine_result   <= '0;
+                                trial_coarse  <= trial_coarse - 4'd1;
+                                trial_fine    <= 8'd128;
+                                fast_fine     <= '0;
+                                fast_valid    <= 1'b0;
+                                slow_fine     <= 9'd256;
+                                slow_valid    <= 1'b0;
+                            end else if ((!slow_valid_now || int'(end_fine) > 255 - END_ZONE)
+                                         && int'(trial_coarse) < COARSE_MAX
+                                         && int'(repeats) < MAX_REPEATS && !repeated_down && !coarse_fixed) begin
                                 // Repeat the fine decisions one code slower
+                                previous_coarse <= trial_coarse;
+                                previous_fine <= end_fine;
                                 repeats      <= repeats + 2'd1;
                                 repeated_up  <= 1'b1;
                                 first_pass   <= 1'b0;
@@ -394,39 +520,21 @@ module sar_search (
                                 fine_result  <= '0;
                                 trial_coarse <= trial_coarse + 4'd1;
                                 trial_fine   <= 8'd128;
+                                fast_fine    <= '0;
+                                fast_valid   <= 1'b0;
+                                slow_fine    <= 9'd256;
+                                slow_valid   <= 1'b0;
+                            end else if ((repeated_up && !fast_valid_now) || (repeated_down && !slow_valid_now)) begin
+                                // The crossing lies past the fine range of the repeat,
+                                // so end at the code before it
+                                finishing    <= 1'b1;
+                                trial_coarse <= previous_coarse;
+                                trial_fine   <= previous_fine;
                             end else begin
-                                // End in the middle of the last segment, after counting
-                                // the code below for the downward K
-                                final_coarse <= trial_coarse;
-                                final_fine   <= fine_kept + 8'd8;
-                                if (!fine_only_run && repeats == 0 && trial_coarse != 0 && base_fine == 8'(SEARCH_FINE)) begin
-                                    stage        <= STAGE_DOWN_LOW;
-                                    trial_coarse <= trial_coarse - 4'd1;
-                                    trial_fine   <= 8'(SEARCH_FINE);
-                                end else begin
-                                    finishing  <= 1'b1;
-                                    trial_fine <= fine_kept + 8'd8;
-                                end
+                                // End on the fast side of the crossing
+                                finishing  <= 1'b1;
+                                trial_fine <= end_fine;
                             end
-                        end
-
-                        STAGE_DOWN_LOW: begin
-                            down_count <= measured;
-                            stage      <= STAGE_DOWN_MID;
-                            trial_fine <= 8'd128;
-                        end
-
-                        // K down is K from the code below: base c - 1, next c at fine 16
-                        STAGE_DOWN_MID: begin
-                            k_start      <= down_count > measured && down_count > base_count;
-                            k_for_down   <= 1'b1;
-                            k_base_count <= down_count;
-                            k_next_count <= base_count;
-                            k_fine_count <= measured;
-                            k_span       <= 8'(128 - SEARCH_FINE);
-                            finishing    <= 1'b1;
-                            trial_coarse <= final_coarse;
-                            trial_fine   <= final_fine;
                         end
 
                         default: phase <= IDLE;
@@ -438,7 +546,7 @@ module sar_search (
         end
     end
 
-    // Estimate K in period terms, because a count is the reciprocal of the
+// Estimate K in period terms, because a count is the reciprocal of the
     // period: K = span * (n_base - n_next) * n_fine / ((n_base - n_fine) * n_next)
     assign remainder_shifted = {remainder[21:0], dividend[28]};
     assign k_value           = (quotient > 29'd1023) ? 1024 : int'(quotient) - (int'(k_span) - 112);
@@ -457,12 +565,9 @@ module sar_search (
             quotient            <= '0;
             k_valid             <= 1'b0;
             k_estimate          <= 8'd190;
-            k_down_valid        <= 1'b0;
-            k_down_estimate     <= 8'd190;
         end else if (start) begin
-            k_phase      <= K_IDLE;
-            k_valid      <= 1'b0;
-            k_down_valid <= 1'b0;
+            k_phase <= K_IDLE;
+            k_valid <= 1'b0;
         end else case (k_phase)
             K_IDLE:
                 if (k_start) begin
@@ -513,10 +618,7 @@ module sar_search (
             // Keep an estimate in the register range, less the offset of a search at fine 0
             K_FINISH: begin
                 k_phase <= K_IDLE;
-                if (k_value >= K_MIN && k_value <= K_MAX && k_for_down) begin
-                    k_down_valid    <= 1'b1;
-                    k_down_estimate <= 8'(k_value);
-                end else if (k_value >= K_MIN && k_value <= K_MAX) begin
+                if (k_value >= K_MIN && k_value <= K_MAX) begin
                     k_valid    <= 1'b1;
                     k_estimate <= 8'(k_value);
                 end

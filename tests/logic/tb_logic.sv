@@ -36,7 +36,6 @@ module tb_logic;
     localparam int  WITHHELD_CYCLES    = 1200;
     localparam real STUCK_NS           = 1000.0;
     localparam real PHASE_STEP_NS      = 0.05;
-    localparam int  SAR_COUNT_CYCLES   = 16;
     localparam int  SWEEP_DECISIONS    = 2;
     localparam int  SEARCH_DECIDE      = 5;
     localparam int  STANDBY_POINTS     = 25;
@@ -407,7 +406,7 @@ module tb_logic;
             @(posedge `LOGIC.ref_clk);
         while (`LOGIC.search.phase != SEARCH_DECIDE);
         measured = `LOGIC.search.measured;
-        expected = SAR_COUNT_CYCLES * ref_period_ns / last_period;
+        expected = `LOGIC.search.window_cycles * ref_period_ns / last_period;
     endtask
 
     task automatic case_count_start_phase;

@@ -50,6 +50,7 @@ module tb_integrator;
         .decide           (valid),
         .load             (!valid),
         .load_fine        (preset_fine),
+        .load_walk        (1'b0),
         .frac_bits        (frac_bits),
         .carry_up_ok      (1'b0),
         .carry_down_ok    (1'b0),

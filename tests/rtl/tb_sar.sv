@@ -5,7 +5,8 @@ module tb_sar;
 
     localparam real REF_PERIOD  = 10.0;
     localparam real TARGET      = REF_PERIOD / 8.0;
-    localparam int  CYCLE_LIMIT = 400;
+    localparam int  CYCLE_LIMIT  = 400;
+    localparam int  CYCLE_BUDGET = 140;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -13,13 +14,12 @@ module tb_sar;
     logic        busy;
     logic        done;
     logic        fail;
+    logic        fail_fast;
     logic        load_enable;
     logic [3:0]  coarse;
     logic [7:0]  fine;
     logic        k_valid;
     logic [7:0]  k_estimate;
-    logic        k_down_valid;
-    logic [7:0]  k_down_estimate;
     logic        count_request;
     logic        count_done = 1'b0;
     logic [10:0] count = '0;
@@ -39,7 +39,7 @@ module tb_sar;
     logic [3:0] start_coarse = 4'd0;
     logic [7:0] start_fine = 8'd0;
 
-    sar_search search (.*, .abort(1'b0));
+    sar_search search (.*, .abort(1'b0), .keep_coarse(1'b0));
 
     always #(REF_PERIOD / 2.0) clk = ~clk;
 
@@ -57,13 +57,16 @@ module tb_sar;
         end
     end
 
-    // Answer a snapshot three cycles after its request, taken two cycles after it
+    // Answer a snapshot three cycles after its request, taken two cycles after
+    // it, or later on a slow counter
+    int snapshot_delay = 2;
+
     always @(posedge clk)
         if (count_request)
             fork
                 begin
                     logic [10:0] value;
-                    repeat (2) @(posedge clk);
+                    repeat (snapshot_delay) @(posedge clk);
                     value = 11'($rtoi(edges));
                     @(negedge clk);
                     count      = value;
@@ -85,9 +88,10 @@ module tb_sar;
 
     // Run one search on a line and judge its end
     task automatic run_case(input string name, input real line_offset, input real line_step, input real line_lsb,
-                            input bit must_fail);
+                            input bit must_fail, input bit too_fast = 1'b0);
         int  cycles;
-        real error;
+        real early;
+        real early_limit;
         real true_k;
         bit  saw_done;
         bit  saw_fail;
@@ -112,45 +116,42 @@ module tb_sar;
         if (must_fail) begin
             check(saw_fail && !saw_done, $sformatf("%s: the search fails after %0d cycles at (%0d, %0d)",
                                            name, cycles, coarse, fine));
+            check(fail_fast == too_fast, $sformatf("%s: the failure is flagged as a ring too %s", name,
+                                                   too_fast ? "fast" : "slow"));
             return;
         end
 
-        // The end code must lie within 8 LSB and one count of the target
-        error = period(coarse, fine) - TARGET;
-        check(saw_done && $abs(error) <= 8.0 * lsb + TARGET / 128.0 + 1e-9,
-              $sformatf("%s: (%0d, %0d) after %0d cycles, period %.1f ps off", name, coarse, fine, cycles,
-                        error * 1000.0));
-        // Eight decisions, two counts for K down and one at an end, 28 cycles each
-        if (name != "wide fine")
-            check(cycles <= 11 * 28, $sformatf("%s: %0d cycles, within eleven counts", name, cycles));
+        // The first own edge must come early by 0 to T/4, with one LSB of
+        // rounding: a fine count of 64 periods resolves T/8 at the eighth edge,
+        // and the search keeps one count of margin.
+        // With the fine range barely a coarse step wide the search ends at the
+        // top segment of the code below, which no trial closes, so the bound
+        // is that segment.
+        early = 8.0 * (TARGET - period(coarse, fine));
+        early_limit = (name == "wide fine") ? 8.0 * 32.0 * lsb : TARGET / 4.0 + 8.0 * lsb;
+        check(saw_done && early >= -8.0 * lsb - 1e-9 && early <= early_limit + 1e-9,
+              $sformatf("%s: (%0d, %0d) after %0d cycles, first own edge %.0f ps early", name, coarse,
+                        fine, cycles, early * 1000.0));
+        // Four coarse and three fine decisions and one count at an end
+        if (name != "wide fine" && name != "slow answers")
+            check(cycles <= CYCLE_BUDGET, $sformatf("%s: %0d cycles, within %0d", name, cycles, CYCLE_BUDGET));
         repeat (2) @(posedge clk);
-        // Allow one count of error in each count step that the estimate divides
-        if (!fine_only && true_k >= 16.0 && true_k <= 240.0 && coarse != 14 && fine > 16 && fine < 240) begin
+        // Allow one count of error in each count step that the estimate divides,
+        // two for the coarse counts over half the cycles
+        if (!fine_only && true_k >= 16.0 && true_k <= 240.0 && coarse != 14 && coarse != 0
+            && fine > 16 && fine < 240) begin
             real coarse_counts;
             real fine_counts;
             real tolerance;
-            coarse_counts = 16.0 * REF_PERIOD * (1.0 / period(coarse, 16) - 1.0 / period(coarse + 1, 16));
-            fine_counts   = 16.0 * REF_PERIOD * (1.0 / period(coarse, 16) - 1.0 / period(coarse, 128));
-            tolerance     = true_k * (1.0 / coarse_counts + 1.0 / fine_counts) + 1.0;
+            coarse_counts = 8.0 * REF_PERIOD * (1.0 / period(coarse, 16) - 1.0 / period(coarse + 1, 16));
+            fine_counts   = 8.0 * REF_PERIOD * (1.0 / period(coarse, 16) - 1.0 / period(coarse, 128));
+            tolerance     = true_k * (2.0 / coarse_counts + 3.0 / fine_counts) + 1.0;
             // An estimate that could fall past the register range may be dropped
             if (k_valid || true_k + tolerance <= 240.0)
                 check(k_valid && $abs(k_estimate - true_k) <= tolerance,
                       $sformatf("%s: K estimate %0d against %.1f, within %.1f", name, k_estimate, true_k, tolerance));
             else
                 $display("PASS %s: K estimate dropped, as %.1f may pass 240", name, true_k + tolerance);
-
-            // The downward K divides the count steps of the code below
-            if (coarse > 0) begin
-                coarse_counts = 16.0 * REF_PERIOD * (1.0 / period(coarse - 1, 16) - 1.0 / period(coarse, 16));
-                fine_counts   = 16.0 * REF_PERIOD * (1.0 / period(coarse - 1, 16) - 1.0 / period(coarse - 1, 128));
-                tolerance     = true_k * (1.0 / coarse_counts + 1.0 / fine_counts) + 1.0;
-                if (k_down_valid || true_k + tolerance <= 240.0)
-                    check(k_down_valid && $abs(k_down_estimate - true_k) <= tolerance,
-                          $sformatf("%s: downward K estimate %0d against %.1f, within %.1f", name,
-                                    k_down_estimate, true_k, tolerance));
-                else
-                    $display("PASS %s: downward K estimate dropped, as %.1f may pass 240", name, true_k + tolerance);
-            end
         end
     endtask
 
@@ -175,6 +176,11 @@ module tb_sar;
         // Fine range wider than a coarse step, target near its top end
         run_case("wide fine", 0.356, 0.300, 0.00120, 1'b0);
 
+        // Answers later than a coarse count, which doubles its window
+        snapshot_delay = 4;
+        run_case("slow answers", 0.230, 0.225, 0.00132, 1'b0);
+        snapshot_delay = 2;
+
         // Fine decisions alone at a given coarse code, as after a failed handover
         fine_only    = 1'b1;
         start_coarse = 4'd4;
@@ -184,7 +190,7 @@ module tb_sar;
 
         // No code reaches the target
         run_case("too slow", 1.300, 0.225, 0.00132, 1'b1);
-        run_case("too fast", 0.100, 0.020, 0.00010, 1'b1);
+        run_case("too fast", 0.100, 0.020, 0.00010, 1'b1, 1'b1);
 
         $display("%0d checks, %0d failed", checks, failures);
         if (failures > 0)

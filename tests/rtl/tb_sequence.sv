@@ -43,6 +43,15 @@ module tb_sequence;
     localparam real LINE_OFFSET = 0.7172;
     localparam real LINE_STEP   = 0.080;
     localparam real LINE_LSB    = 0.00132;
+    localparam real TARGET      = 1.25;
+
+    // Judge an end code of the search: the first own edge early by 0 to T/4,
+    // one count of margin and one of resolution, with one LSB of rounding
+    function automatic bit on_fast_side(input int c, input int f);
+        real early;
+        early = 8.0 * (TARGET - (LINE_OFFSET + LINE_STEP * c + LINE_LSB * f));
+        return early >= -8.0 * LINE_LSB && early <= TARGET / 4.0 + 8.0 * LINE_LSB;
+    endfunction
 
     logic [7:0]  reg_rdata;
     logic        core_rst_n;
@@ -318,7 +327,7 @@ module tb_sequence;
         wait_state(INJECT, 400, inj_cycle);
         check(dut.state == INJECT && !cal_fail, $sformatf("the search ends after %0d cycles at (%0d, %0d) with K %0d",
                                                           cycle - waited, coarse, fine, dut.k_up_use));
-        check(coarse == 6 && fine >= 32 && fine <= 48, "the search lands at coarse 6 near fine 40");
+        check(on_fast_side(coarse, fine), "the search ends with the first own edge early by 0 to T/4");
         check(dut.k_up_use >= 50 && dut.k_up_use <= 72, "the first K is near 61");
         coarse_before = coarse;
         k_start       = dut.k_up_use;
@@ -326,7 +335,7 @@ module tb_sequence;
         coarse_seen   = '0;
         wait_state(TRACK, 300, waited);
         check(seen[LEARN] && dut.state == TRACK, $sformatf("LEARN ends in TRACK after %0d cycles", waited));
-        check(coarse_seen[7] == (int'(dut.fine_home) >= k_start + 8) && coarse_seen[5]
+        check(coarse_seen[coarse_before + 1] == (int'(dut.fine_home) >= k_start + 8) && coarse_seen[coarse_before - 1]
               && coarse == coarse_before,
               $sformatf("LEARN tries each neighbour in fine range from fine %0d and returns to coarse %0d",
                         dut.fine_home, coarse));
@@ -421,7 +430,7 @@ module tb_sequence;
         wait_state(TRACK, 300, waited);
         check(dut.state == TRACK && seen[INJECT] && !seen[OPEN] && !seen[LEARN] && !cal_fail,
               $sformatf("the search restarts at (%0d, %0d) and goes straight to TRACK", coarse, fine));
-        check(coarse == 6 && fine >= 32 && fine <= 48, "the search finds the line's code at coarse 6");
+        check(coarse == 6 && on_fast_side(coarse, fine), "the search finds the line's code at coarse 6");
         wait_lock(60, waited);
         check(lock && lol, "lock sets again, and lol records the lost window");
 
