@@ -51,20 +51,21 @@ class CaseResult:
 
 # Every case of the bench, with the line it runs on
 CASES = [
-    Case("cold_lock_tt_100", "cold_lock", "tt", 100.0),
-    Case("cold_lock_tt_75", "cold_lock", "tt", 75.0),
-    Case("cold_lock_ss_hot_100", "cold_lock", "ss_hot", 100.0),
-    Case("cold_lock_ss_hot_75", "cold_lock", "ss_hot", 75.0),
-    Case("cold_lock_ff_cold_100", "cold_lock", "ff_cold", 100.0),
-    Case("cold_lock_ff_cold_75", "cold_lock", "ff_cold", 75.0),
-    Case("calibration_too_slow", "calibration_failure", "tt", 100.0, line_scale=1.8),
-    Case("calibration_too_fast", "calibration_failure", "ff_cold", 75.0, line_scale=0.33),
+    *(Case(f"cold_lock_{corner}_{mhz}", "cold_lock", corner, float(mhz))
+      for corner in ("tt", "ss_hot", "ff_cold") for mhz in (100, 98, 91, 83, 75)),
+    Case("calibration_too_slow", "calibration_failure", "tt", 100.0, line_scale=1.8, plusargs=("+cause=1",)),
+    Case("calibration_too_fast", "calibration_failure", "ff_cold", 75.0, line_scale=0.33,
+         plusargs=("+cause=2",)),
+    Case("first_window_retry", "first_window", "tt", 100.0, plusargs=("+withheld=1",)),
+    Case("first_window_neighbour", "first_window", "tt", 100.0, plusargs=("+withheld=4",)),
+    Case("first_window_never", "first_window", "tt", 100.0, plusargs=("+withheld=5",)),
     Case("wake_period_error", "wake_period_error", "tt", 100.0),
     Case("count_start_phase", "count_start_phase", "tt", 100.0),
     Case("handover_both_ways", "handover", "tt", 100.0),
-    Case("reference_drop_1", "reference_drop", "tt", 100.0, plusargs=("+drop=1",)),
-    Case("reference_drop_2", "reference_drop", "tt", 100.0, plusargs=("+drop=2",)),
-    Case("reference_drop_3", "reference_drop", "tt", 100.0, plusargs=("+drop=3",)),
+    Case("handover_both_ways_ss_hot", "handover", "ss_hot", 100.0),
+    Case("handover_both_ways_ff_cold", "handover", "ff_cold", 100.0),
+    *(Case(f"reference_drop_{count}{suffix}", "reference_drop", corner, 100.0, plusargs=(f"+drop={count}",))
+      for corner, suffix in (("tt", ""), ("ss_hot", "_ss_hot"), ("ff_cold", "_ff_cold")) for count in (1, 2, 3)),
     Case("reference_stuck_low", "reference_stuck", "tt", 100.0, plusargs=("+stuck=0",)),
     Case("reference_stuck_high", "reference_stuck", "tt", 100.0, plusargs=("+stuck=1",)),
     Case("standby_sweep", "standby_sweep", "tt", 100.0),

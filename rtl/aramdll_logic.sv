@@ -269,7 +269,10 @@ module aramdll_logic (
     assign retry_now     = stale_restart && searched && int'(retry) < RETRIES;
     assign neighbour_now = stale_restart && searched && int'(retry) == RETRIES;
     assign window_failed = stale_restart && searched && int'(retry) > RETRIES;
-    assign neighbour_coarse = (search_coarse != 0) ? search_coarse - 4'd1 : search_coarse + 4'd1;
+    // The neighbour that reaches the same period lies below for a fine code in
+    // the lower half and above for one in the upper half
+    assign neighbour_coarse = ((search_fine < 8'd128 && search_coarse != 0) || int'(search_coarse) == COARSE_MAX)
+                            ? search_coarse - 4'd1 : search_coarse + 4'd1;
     assign retry_fine    = (int'(search_fine) >= (8 << retry)) ? 8'(int'(search_fine) - (8 << retry)) : 8'd0;
     assign reloading     = learn_resume || retrying;
 
@@ -765,7 +768,7 @@ module aramdll_logic (
         .rst_n         (rst_ref_n),
         .start         (sar_start),
         .fine_only     (state != OPEN),
-        .keep_coarse   (learn_search_now),
+        .keep_coarse   (learn_search_now || neighbour_now),
         .start_coarse  (neighbour_now ? neighbour_coarse : coarse_q),
         .start_fine    (fine_running),
         .abort         (state_next != SAR),

@@ -100,15 +100,15 @@ module bb_integrator (
             acquire    <= 1'b1;
             have_last  <= 1'b0;
             last_early <= 1'b0;
-            flight_new  <= '0;
-            flight_old  <= '0;
+            flight_new <= '0;
+            flight_old <= '0;
             walk_shift <= '0;
         end else if (load) begin
             acc        <= {load_fine, {FRAC_WIDTH{1'b0}}};
             acquire    <= 1'b1;
             have_last  <= 1'b0;
-            flight_new  <= '0;
-            flight_old  <= '0;
+            flight_new <= '0;
+            flight_old <= '0;
             walk_shift <= load_walk ? 2'd3 : 2'd0;
         end else if (decide) begin
             acc        <= acc_next;
@@ -121,14 +121,14 @@ module bb_integrator (
                 have_last <= 1'b0;
                 if (!carry_keep_steps) begin
                     acquire    <= 1'b1;
-                    flight_new  <= '0;
-                    flight_old  <= '0;
+                    flight_new <= '0;
+                    flight_old <= '0;
                     walk_shift <= '0;
                 end
             end else if (acquire && sign_change && walk_shift != 0) begin
                 walk_shift <= walk_shift - 2'd1;
-                flight_new  <= '0;
-                flight_old  <= '0;
+                flight_new <= '0;
+                flight_old <= '0;
             end else if (acquire && sign_change) begin
                 acquire   <= 1'b0;
                 flight_new <= '0;

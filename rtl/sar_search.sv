@@ -73,6 +73,7 @@ module sar_search (
     logic        first_pass;
     logic        coarse_fixed;
     logic        finishing;
+    logic        stepping;
     logic [2:0]  unloaded;
 
     logic [3:0]  coarse_result;
@@ -224,6 +225,7 @@ module sar_search (
             first_pass     <= 1'b0;
             coarse_fixed   <= 1'b0;
             finishing      <= 1'b0;
+            stepping       <= 1'b0;
             unloaded       <= '0;
             previous_coarse <= '0;
             previous_fine  <= '0;
@@ -299,6 +301,7 @@ module sar_search (
                         fast_valid     <= 1'b0;
                         slow_valid     <= 1'b0;
                         finishing      <= 1'b0;
+                        stepping       <= 1'b0;
                         fail_fast      <= 1'b0;
                         timer          <= '0;
 
@@ -318,14 +321,21 @@ module sar_search (
                     end
                 end
 
-                // Stop loads, change the code once st_retime has seen req low
+                // Stop loads, change the code once st_retime has seen req low. A
+                // step to a slower coarse code with a higher fine code goes through
+                // fine 0 first, because the period can grow so much at once that a
+                // pulse falls under 40% of the period.
                 UNLOAD: begin
                     load_enable <= 1'b0;
                     if (!load_enable && int'(unloaded) >= LOAD_HOLD) begin
                         coarse <= trial_coarse;
                         fine   <= trial_fine;
                         timer  <= '0;
-                        if (finishing)
+                        if (trial_coarse > coarse && trial_fine > fine) begin
+                            fine     <= '0;
+                            stepping <= 1'b1;
+                            phase    <= SETTLE;
+                        end else if (finishing)
                             phase <= FINISH;
                         else
                             phase <= SETTLE;
@@ -346,7 +356,10 @@ module sar_search (
                 // Load the code and let it run before the first snapshot
                 SETTLE: begin
                     load_enable <= 1'b1;
-                    if (int'(timer) >= (first_step ? FIRST_SETTLE : SETTLE_CYCLES)) begin
+                    if (stepping && int'(timer) >= SETTLE_CYCLES) begin
+                        stepping <= 1'b0;
+                        phase    <= UNLOAD;
+                    end else if (!stepping && int'(timer) >= (first_step ? FIRST_SETTLE : SETTLE_CYCLES)) begin
                         count_request <= 1'b1;
                         first_step    <= 1'b0;
                         first_valid   <= 1'b0;

@@ -158,6 +158,24 @@ def test_case_names_are_unique():
     assert len(set(NAMES)) == len(NAMES)
 
 
+def test_cold_lock_covers_every_corner_and_frequency():
+    cold = {(case.line, case.ref_mhz) for case in logic.CASES if case.scenario == "cold_lock"}
+    assert cold == {(corner, mhz) for corner in ("tt", "ss_hot", "ff_cold")
+                    for mhz in (75.0, 83.0, 91.0, 98.0, 100.0)}
+
+
+def test_drops_and_handovers_at_every_corner():
+    for scenario, per_corner in (("reference_drop", 3), ("handover", 1)):
+        lines = [case.line for case in logic.CASES if case.scenario == scenario]
+        assert sorted(lines) == sorted(["tt", "ss_hot", "ff_cold"] * per_corner)
+
+
+def test_first_window_cases_reach_lock_and_cal_fail():
+    withheld = sorted(int(argument.split("=")[1]) for case in logic.CASES
+                      if case.scenario == "first_window" for argument in case.plusargs)
+    assert withheld == [1, 4, 5]
+
+
 # Delay file
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])

@@ -13,6 +13,9 @@ module tb_logic;
     localparam logic [3:0] FINE    = 4'd3;
     localparam logic [3:0] K       = 4'd4;
     localparam logic [3:0] LOCKCFG = 4'd5;
+    localparam logic [3:0] CAUSE   = 4'd6;
+
+    localparam logic [7:0] CAUSE_WINDOW = 8'd3;
 
     localparam logic [7:0] CTRL_RUN       = 8'h01;
     localparam logic [7:0] CTRL_F2        = 8'h10;
@@ -21,7 +24,9 @@ module tb_logic;
 
     localparam logic [2:0] STATE_OPEN    = 3'd0;
     localparam logic [2:0] STATE_SAR     = 3'd1;
+    localparam logic [2:0] STATE_INJECT  = 3'd2;
     localparam logic [2:0] STATE_TRACK   = 3'd4;
+    localparam logic [2:0] STATE_REF_LOST = 3'd6;
     localparam logic [2:0] STATE_STANDBY = 3'd5;
 
     // Limits and lengths
@@ -42,6 +47,8 @@ module tb_logic;
     localparam real MIN_PULSE          = 0.4;
     localparam real RAMP_STEP_NS       = 0.002;
     localparam int  RAMP_CYCLES        = 4000;
+    localparam int  RETRY_LIMIT_CYCLES = 600;
+    localparam int  RESTARTS_MAX       = 8;
 
     // Pins of the IP
     logic       ref_in    = 1'b0;
@@ -298,6 +305,38 @@ module tb_logic;
         edge_check(label);
     endtask
 
+    // Keep the code of each restart outside LEARN's trials and count the
+    // retries of a first window
+    logic [11:0] restart_code [RESTARTS_MAX];
+    int          restarts = 0;
+    int          retries  = 0;
+    bit          withhold = 1'b0;
+
+    // Hold the injection enable low at its flop from the end of the search,
+    // so the restarted ring runs free and its window times out
+    always @(posedge `LOGIC.ref_clk) begin
+        if (withhold && `LOGIC.state == 3'd1 && `LOGIC.state_next == STATE_INJECT)
+            force dut.logic_core.inj_en_q = 1'b0;
+        if (`LOGIC.state != STATE_INJECT && `LOGIC.state_next == STATE_INJECT
+            && !`LOGIC.learn_search && !`LOGIC.learn_resume) begin
+            if (restarts < RESTARTS_MAX)
+                restart_code[restarts] = {`LOGIC.coarse, `LOGIC.load_fine};
+            restarts++;
+        end
+        if (`LOGIC.retry_now || `LOGIC.neighbour_now)
+            retries++;
+    end
+
+    function automatic int repeated_restarts();
+        int count;
+        count = 0;
+        for (int i = 1; i < restarts && i < RESTARTS_MAX; i++)
+            for (int j = 0; j < i; j++)
+                if (restart_code[i] == restart_code[j])
+                    count++;
+        return count;
+    endfunction
+
     // Reset the IP, release it and start the loop
     real release_time;
 
@@ -308,6 +347,8 @@ module tb_logic;
         #1.0;
         rst_n = 1'b1;
         release_time = $realtime;
+        restarts = 0;
+        retries  = 0;
         cycles(2);
         write_register(CTRL, control);
     endtask
@@ -329,11 +370,12 @@ module tb_logic;
         lock_ns = $realtime - release_time;
         if (taken < 0)
             return;
-        $display("cold: lock %.0f ns after reset release, coarse %0d fine %0d", lock_ns, coarse, fine);
-        // Hold the 4 us limit at 100 MHz, where it is stated
-        if (ref_period_ns <= 10.0)
-            check(lock_ns <= COLD_LOCK_NS, "cold.lock_time",
-                  $sformatf("lock %.0f ns after reset release", lock_ns));
+        $display("cold: lock %.0f ns after reset release, coarse %0d fine %0d, %0d restarts",
+                 lock_ns, coarse, fine, restarts);
+        check(lock_ns <= COLD_LOCK_NS, "cold.lock_time",
+              $sformatf("lock %.0f ns after reset release", lock_ns));
+        check(retries == 0, "cold.first_window",
+              $sformatf("the first window after the search was retried %0d times", retries));
         check(cal_fail === 1'b0, "cold.no_cal_fail", "cal_fail is high");
         check_held("cold", HELD_CYCLES, 1'b1);
         check(status[7:5] == STATE_TRACK, "cold.track",
@@ -341,9 +383,10 @@ module tb_logic;
     endtask
 
     // Calibration that cannot reach eight times the reference
-    task automatic case_calibration_failure;
+    task automatic case_calibration_failure(input logic [7:0] expected_cause);
         int  flagged_cycle;
         int  lock_cycles;
+        logic [7:0] cause;
 
         reset_and_start(CTRL_START);
         flagged_cycle = -1;
@@ -360,6 +403,9 @@ module tb_logic;
         check(status[2] == 1'b1, "calibration.status", "STATUS.cal_fail is low");
         check(lock_cycles == 0, "calibration.no_lock",
               $sformatf("lock high in %0d cycles", lock_cycles));
+        read_register(CAUSE, cause);
+        check(cause == expected_cause, "calibration.cause",
+              $sformatf("CAUSE reads %0d, not %0d", cause, expected_cause));
     endtask
 
     // Wake with the reference 10% slower than the stored codes
@@ -466,11 +512,14 @@ module tb_logic;
             return;
         check_held("handover.before", 16, 1'b1);
 
-        // Ramp the reference towards the nearer end of the fine range, then back.
+        // Ramp the reference towards the nearer end of the fine range that has a
+        // coarse code beyond it, then back.
         // The ramp stands in for a slow drift of the line, which the model has no
         // input for, and it may leave the 75 to 100 MHz range of the reference.
-        direction = (fine >= 8'd128) ? 1 : -1;
+        direction = (coarse == 4'd0) ? 1 : (coarse == 4'd14) ? -1 : (fine >= 8'd128) ? 1 : -1;
         for (int leg = 0; leg < 2; leg++) begin
+            int pulses_before;
+            pulses_before = short_pulses;
             start_coarse = coarse;
             handovers    = 0;
             lol_cycles   = 0;
@@ -495,9 +544,66 @@ module tb_logic;
                   $sformatf("lock low in %0d cycles", unlocked));
             edge_check($sformatf("handover.leg%0d", leg));
             check_held($sformatf("handover.leg%0d.after", leg), 32, 1'b1);
+            check(short_pulses == pulses_before, $sformatf("handover.leg%0d.no_short_pulse", leg),
+                  $sformatf("%0d clk_out pulses under 40%% of the period", short_pulses - pulses_before));
             if (lock !== 1'b1)
                 return;
             direction = -direction;
+        end
+    endtask
+
+    // First windows withheld after the search: the logic must retry with new
+    // codes and reach lock, or raise cal_fail with the window as its cause
+    task automatic case_first_window(input int withheld);
+        int         taken;
+        int         held;
+        int         lock_cycles;
+        logic [7:0] cause;
+
+        withhold = 1'b1;
+        reset_and_start(CTRL_START);
+        while (restarts == 0)
+            @(negedge ref_in);
+        withhold    = 1'b0;
+        held        = 0;
+        taken       = -1;
+        lock_cycles = 0;
+        for (int cycle = 1; cycle <= RETRY_LIMIT_CYCLES && taken < 0; cycle++) begin
+            @(negedge ref_in);
+            if (held < withheld && retries > held) begin
+                held = retries;
+                if (held >= withheld)
+                    release dut.logic_core.inj_en_q;
+            end
+            if (lock === 1'b1 || cal_fail === 1'b1)
+                taken = cycle;
+        end
+        release dut.logic_core.inj_en_q;
+        $display("first_window: %0d withheld, %0d retries, %0d restarts, %s after %0d cycles",
+                 withheld, retries, restarts, lock === 1'b1 ? "lock" : cal_fail === 1'b1 ? "cal_fail" : "nothing",
+                 taken);
+        for (int i = 0; i < restarts && i < RESTARTS_MAX; i++)
+            $display("first_window: restart %0d at (%0d, %0d)", i, restart_code[i][11:8], restart_code[i][7:0]);
+        check(taken > 0, "first_window.bounded",
+              $sformatf("neither lock nor cal_fail within %0d cycles of the search", RETRY_LIMIT_CYCLES));
+        check(repeated_restarts() == 0, "first_window.never_repeated",
+              $sformatf("%0d restarts repeat an earlier code", repeated_restarts()));
+        if (withheld <= 4) begin
+            check(lock === 1'b1 && cal_fail === 1'b0, "first_window.locked", "no lock after the retries");
+            check(retries == withheld, "first_window.retries",
+                  $sformatf("%0d retries for %0d withheld windows", retries, withheld));
+            if (lock === 1'b1)
+                check_held("first_window", HELD_CYCLES, 1'b0);
+        end else begin
+            repeat (LOCK_WINDOW) begin
+                @(negedge ref_in);
+                if (lock !== 1'b0) lock_cycles++;
+            end
+            read_register(CAUSE, cause);
+            check(cal_fail === 1'b1 && lock_cycles == 0, "first_window.cal_fail",
+                  $sformatf("cal_fail %b, lock high in %0d cycles", cal_fail, lock_cycles));
+            check(status[2] == 1'b1 && cause == CAUSE_WINDOW, "first_window.cause",
+                  $sformatf("STATUS.cal_fail %b, CAUSE %0d", status[2], cause));
         end
     endtask
 
@@ -727,17 +833,20 @@ module tb_logic;
         refused_write({prefix, ".window_0"}, LOCKCFG, 8'h20, running);
         refused_write({prefix, ".changes_0"}, LOCKCFG, 8'h08, running);
         refused_write({prefix, ".changes_9"}, LOCKCFG, 8'h98, running);
-        for (int address = 6; address < 16; address++)
+        refused_write({prefix, ".cause"}, CAUSE, 8'h00, running);
+        for (int address = 7; address < 16; address++)
             refused_write($sformatf("%s.unused_%0d", prefix, address), 4'(address), 8'hFF, running);
 
         // Read zero from unused addresses
         nonzero = 0;
-        for (int address = 6; address < 16; address++) begin
+        for (int address = 7; address < 16; address++) begin
             read_register(4'(address), value);
             if (value != 8'd0) nonzero++;
         end
         check(nonzero == 0, {prefix, ".unused_reads_zero"},
               $sformatf("%0d unused addresses read other than 0", nonzero));
+        read_register(CAUSE, value);
+        check(value == 8'd0, {prefix, ".cause_zero"}, $sformatf("CAUSE reads %0d without cal_fail", value));
     endtask
 
     task automatic case_register_refusal;
@@ -833,8 +942,15 @@ module tb_logic;
 
         if (scenario == "cold_lock")
             case_cold_lock();
-        else if (scenario == "calibration_failure")
-            case_calibration_failure();
+        else if (scenario == "calibration_failure") begin
+            if (!$value$plusargs("cause=%d", count) || count < 1 || count > 3)
+                $fatal(1, "tb_logic: +cause must be 1 to 3");
+            case_calibration_failure(8'(count));
+        end else if (scenario == "first_window") begin
+            if (!$value$plusargs("withheld=%d", count) || count < 1)
+                $fatal(1, "tb_logic: +withheld must be 1 or more");
+            case_first_window(count);
+        end
         else if (scenario == "wake_period_error")
             case_wake_period_error();
         else if (scenario == "count_start_phase")
