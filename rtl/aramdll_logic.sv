@@ -770,6 +770,7 @@ module aramdll_logic (
         .fine_only     (state != OPEN),
         .keep_coarse   (learn_search_now || neighbour_now),
         .start_coarse  (neighbour_now ? neighbour_coarse : coarse_q),
+        .running_coarse (coarse_q),
         .start_fine    (fine_running),
         .abort         (state_next != SAR),
         .busy          (sar_busy),

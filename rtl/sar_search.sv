@@ -8,6 +8,7 @@ module sar_search (
     input  logic        fine_only,
     input  logic        keep_coarse,
     input  logic [3:0]  start_coarse,
+    input  logic [3:0]  running_coarse,
     input  logic [7:0]  start_fine,
     input  logic        abort,
     output logic        busy,
@@ -308,7 +309,7 @@ module sar_search (
                         // Search only the fine code at a given coarse code. The code
                         // in use stays on the outputs until req has been low.
                         if (fine_only) begin
-                            coarse       <= start_coarse;
+                            coarse       <= running_coarse;
                             fine         <= start_fine;
                             stage        <= STAGE_FINE;
                             bit_index    <= 3'd7;

@@ -39,7 +39,7 @@ module tb_sar;
     logic [3:0] start_coarse = 4'd0;
     logic [7:0] start_fine = 8'd0;
 
-    sar_search search (.*, .abort(1'b0), .keep_coarse(1'b0));
+    sar_search search (.*, .abort(1'b0), .keep_coarse(1'b0), .running_coarse(start_coarse));
 
     always #(REF_PERIOD / 2.0) clk = ~clk;
 

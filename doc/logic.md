@@ -48,7 +48,7 @@ For coarse code c, elements below c pass (S, T = 0, 1), element c turns (1, 0), 
 
 ## Registers
 
-Registers are 8 bits wide behind a 4-bit address. A write is taken on the rising edge of ref_clk with reg_we high. A write that is out of range, that sets a reserved bit, or that goes to STATUS or an unused address is refused: it changes nothing but STATUS.refused, which the next accepted write clears.
+Registers are 8 bits wide behind a 4-bit address. A write is taken on the rising edge of ref_clk with reg_we high. A write that is out of range, that sets a reserved bit, or that goes to STATUS, CAUSE or an unused address is refused: it changes nothing but STATUS.refused, which the next accepted write clears.
 
 | Address | Name | Access | Reset | Fields |
 |---|---|---|---|---|
@@ -58,7 +58,8 @@ Registers are 8 bits wide behind a 4-bit address. A write is taken on the rising
 | 3 | FINE | rw | 128 | read: fine code in use; write: stored fine code, 0 to 255 |
 | 4 | K | rw | 190 | read: upward K in use; write: stored K for both directions, 16 to 240 |
 | 5 | LOCKCFG | rw | 0x28 | bits 3:0 lock window in decisions, 4 to 15; bits 7:4 least sign changes, 1 to 8 |
-| 6 to 15 | | | 0 | unused |
+| 6 | CAUSE | r | 0x00 | bits 1:0 cause of STATUS.cal_fail: 0 none, 1 ring too slow at the fastest code, 2 ring too fast at the slowest code, 3 no window closed by the reference after every retry; bits 7:2 read 0 |
+| 7 to 15 | | | 0 | unused |
 
 The stored codes (COARSE, FINE and K as written) take effect only at a start from OPEN with CTRL.manual set. They never move the codes of a running loop, and a read returns the codes in use. Note that a write to CTRL with run clear sends the logic back to OPEN from any state.
 
@@ -67,9 +68,9 @@ The stored codes (COARSE, FINE and K as written) take effect only at a start fro
 | Code | State | Ring | What the logic does | Leaves for |
 |---|---|---|---|---|
 | 0 | OPEN | stopped, core reset | holds core_rst_n low | SAR, or INJECT with CTRL.manual, once run is set |
-| 1 | SAR | open (inj_en low) | searches the coarse and fine code, or the fine code alone after a failed handover | INJECT when done, OPEN with cal_fail |
+| 1 | SAR | open (inj_en low) | searches the coarse and fine code, or the fine code alone after a failed handover, a failed first window or a LEARN trial that missed | INJECT when done, OPEN with cal_fail |
 | 2 | INJECT | stopped, then restarted on a reference edge | arms the window, raises run_req | LEARN after a search, TRACK otherwise |
-| 3 | LEARN | injected | trial handovers to both neighbour codes | TRACK, REF_LOST after a trial that timed out |
+| 3 | LEARN | injected | trial handovers to both neighbour codes | TRACK, SAR or REF_LOST after a trial that timed out |
 | 4 | TRACK | injected | integrates the detector, hands over past an end | STANDBY, REF_LOST, OPEN, SAR after a handover that timed out |
 | 5 | STANDBY | stopped | keeps every code, arms the window | INJECT when stby falls |
 | 6 | REF_LOST | stopped | waits for 8 cycles of reference | INJECT |
@@ -78,23 +79,29 @@ The stored codes (COARSE, FINE and K as written) take effect only at a start fro
 
 After reset the logic waits in OPEN with core_rst_n low, so div8 and st_retime hold their reset state (the legal code (8, 128)) and the ring is stopped. When you set CTRL.run, the logic releases core_rst_n and starts the search with the ring running open.
 
-The search makes 4 coarse decisions with the fine code at 16 and then 4 fine decisions on the fine segments (bits 7 to 4). Each decision loads a trial code, waits 2 cycles, counts ring periods over 16 reference cycles and keeps the trial if the count is at least 128 (the ring is at least as fast as eight times the reference). A trial code changes only while req is low: req falls when the last snapshot of a count is requested, at least 3 cycles before the change, and rises with it, so st_retime never loads half of a code. The search ends at the middle of the chosen fine segment, and lets the open ring load that code for 3 cycles before it hands over, because st_retime keeps the last loaded code through the stop.
+The search first makes 4 coarse decisions with the fine code at 16. Each loads the trial code, waits 2 cycles and counts ring periods over 4 reference cycles, and the trial is kept when the count reaches 33 (32 is eight times the reference, and the extra count keeps a near decision on the slow side, where the fine range of the code below still reaches the target). It then makes 3 fine decisions on bits 7 to 5, each counting over 8 reference cycles against 64. A trial code changes only while req is low: req falls when the last snapshot of a count is requested, at least 3 cycles before the change, and rises with it, so st_retime never loads half of a code. A step to a slower coarse code with a higher fine code is made through fine 0, because the period could otherwise grow so much at once that a pulse falls under 40% of the period.
 
-At an end code the search counts once more with the fine code at its far end: coarse 0 at fine 0, coarse 14 at fine 255. It raises cal_fail only if that count misses too, and then parks in OPEN with core_rst_n low until you clear and set CTRL.run again. If the fine code ends within 16 of an end, the search moves one coarse code that way and repeats the fine decisions, at most twice and never back the way it came.
+The count snapshot can take 4 or more reference cycles to come back on a slow code. When the first answer of a count is not back by the time the second snapshot is due, the count window is doubled once, and the count is scaled to the window before it is judged.
 
-The search also gives the first estimates of K, the coarse step in fine LSBs, for the step above the chosen code c and the step below it. K changes from one coarse step to the next, because the fine range and its LSB grow with the code, so the logic keeps an upward and a downward K. The upward K uses the counts at (c, 16), (c + 1, 16) and (c, 128), and works in period terms because a count is the reciprocal of the period:
+The fine decisions leave a segment of 32 codes, with the counts at both of its ends (the lower end of the first segment is the coarse count at fine 16, scaled to 8 cycles). The search interpolates the crossing of 64 between those two counts in sixteenths of the segment and ends one count on the fast side of it, so that the first own edge after the restart comes early by 0 to T/4 (one count of margin and one of resolution, because each count is exact to one ring period). A first edge that comes after the reference edge would miss the window. The open ring loads the end code for 3 cycles before the search hands over, because st_retime keeps the last loaded code through the stop.
+
+At an end code the search counts once more with the fine code at its far end: coarse 0 at fine 0, coarse 14 at fine 255. It raises cal_fail only if that count misses too, and then parks in OPEN with core_rst_n low until you clear and set CTRL.run again. CAUSE tells the two failures apart. If no fine trial was fast, no trial was slow, or the end code falls within 16 of a fine end, the search moves one coarse code that way and repeats the fine decisions, at most twice and never back the way it came. When a repeat finds the crossing past the fine range of the new code, the search ends at the code that it found before the repeat.
+
+The search makes no trial only for K. The first estimate of K, the coarse step in fine LSBs, comes from the counts at (c, 16), (c + 1, 16) and (c, 128) that the search makes anyway, and works in period terms because a count is the reciprocal of the period:
 
 K = 112 × (n(c, 16) − n(c + 1, 16)) × n(c, 128) / ((n(c, 16) − n(c, 128)) × n(c + 1, 16))
 
-At coarse 0 the base count is taken at fine 0, so the span is 128 and 16 is subtracted. For the downward K the search counts two more codes, (c − 1, 16) and (c − 1, 128), and uses the same formula with c − 1 as the base and c as the next code. An estimate outside 16 to 240 is dropped, and the other direction's estimate is used for it. The counts are exact to one ring period, so an estimate is only as good as one count in the smaller count step. `tb_sar` checks both estimates to that bound on straight lines.
+At coarse 0 the base count is taken at fine 0, so the span is 128 and 16 is subtracted. The coarse counts are over 4 cycles, so the estimate is good to about 10%. An estimate outside 16 to 240 is dropped. The same estimate serves both directions until LEARN measures them.
 
-The logic then stops the ring, arms the window (inj_en high) and raises run_req, and the ring restarts on the next reference edge with the divider at count 0. In LEARN the integrator first settles at the new code. The first sign change counts as settled, and the fine code after the take-back is the home code. The logic then hands over to coarse c + 1 at fine (home − upward K), lets the integrator settle, returns home, and does the same at coarse c − 1 with fine (home + downward K). Each K learned is the difference of the settled codes. A neighbour is skipped when it does not exist or when its start code would fall within 8 LSB of a fine end. A trial that does not settle within 63 decisions is dropped, and that K keeps its estimate. When LEARN skips both neighbours, the estimates stay until the first handover in TRACK relearns them.
+The logic then stops the ring, arms the window (inj_en high) and raises run_req, and the ring restarts on the next reference edge with the divider at count 0. After a search the integrator walks in steps of 8, 4, 2 and 1 LSB, halving the step at each sign change and taking back the steps still in flight. The sign change with 1 LSB steps counts as settled, and the fine code after its take-back is the home code. In LEARN the logic then hands over to coarse c + 1 at fine (home − upward K), walks there in the same way until it settles, returns home, and does the same at coarse c − 1 with fine (home + downward K). Each K learned is the difference of the settled codes. A neighbour is skipped when it does not exist or when its start code would fall within 8 LSB of a fine end. A trial that does not settle within 63 decisions is dropped, and that K keeps its estimate.
 
-A trial whose window times out is dropped without setting lol. The logic restores the home code, lets the open ring run for 3 cycles so that st_retime loads it, stops the ring, and restarts through REF_LOST before it goes on with the other neighbour.
+A trial whose window times out is not a loss of lock, and lol stays low. The first time, the logic searches the fine code at the neighbour code with the ring open (3 fine decisions, coarse kept), restarts there and settles before it takes K. If that restart times out too, the logic drops the trial, restores the home code, lets the open ring run for 3 cycles so that st_retime loads it, stops the ring, and restarts through REF_LOST before it goes on with the other neighbour.
 
-With CTRL.manual set, the logic skips the search and LEARN and starts from the stored COARSE, FINE and K. It first runs the ring open for 3 reference cycles with the stored codes requested, because st_retime loads only on a running ring, then stops the ring, raises inj_en and restarts it on a reference edge as in INJECT. The watchdog is armed only after the open run.
+A first window after a search that times out never leads to the same search again. The logic keeps the coarse code and restarts through REF_LOST with the fine code of the search moved toward fast by 8, then 16, then 32 LSB. If the window still times out, it searches the fine code at the neighbouring coarse code (below for a fine code under 128, above otherwise) and restarts there. If that window times out as well, the logic raises cal_fail with CAUSE 3 and parks in OPEN. These restarts do not set lol, because the loop has not locked yet.
 
-The search takes 10 counts (8 decisions and 2 for the downward K), or 11 at an end code, of about 28 cycles each. In `tb_sequence` (ring stub, open-ring period as a line of the code with 800 MHz at (6, 40)) it took 300 reference cycles, and lock was set 327 cycles after CTRL.run. In the logic bench around the real-number model, with the line and the block delays of each corner, lock was set 3.58, 2.74 and 3.44 µs after reset release at 100 MHz at tt, ss_hot and ff_cold, and 4.85, 4.59 and 4.56 µs at 75 MHz (logic bench run of 2026-12-22).
+With CTRL.manual set, the logic skips the search and LEARN and starts from the stored COARSE, FINE and K with whole-LSB steps. It first runs the ring open for 3 reference cycles with the stored codes requested, because st_retime loads only on a running ring, then stops the ring, raises inj_en and restarts it on a reference edge as in INJECT. The watchdog is armed only after the open run.
+
+A search takes about 120 reference cycles (4 coarse trials of about 13 cycles and 3 fine trials of about 17), about 140 at an end code, and about 47 more for a repeat. In `tb_sar` (straight lines, snapshots answered after 3 cycles) the searches took 116 to 137 cycles without a repeat. In the logic bench around the real-number model, with the line and the block delays of each corner, lock was set within 1.81 to 3.48 µs of reset release at every corner and every reference rate of 75, 83, 91, 98 and 100 MHz (logic bench run of 2026-12-22). The slowest were at 75 MHz at ss_hot and tt, where the downward trial of LEARN landed too far off and needed a search at the neighbour code, about 0.9 µs of the total..
 
 ## Tracking and lock
 
@@ -104,11 +111,11 @@ No decision counts until a frame closed by the reference has run whole at the lo
 
 Lock is set after LOCKCFG's window of decisions (8 by default) in which every window was closed by the reference, the sign changed at least LOCKCFG's least number of times (2 by default), and the fine code spanned at most 2 LSB. Lock is cleared and lol is set by 16 decisions of one sign, or by a decision that would pass an end of the fine range with no coarse code beyond it (both codes at an end). The watchdog also sets lol and clears lock, as described below. lol stays set until reset or a write of CTRL with clear_lol.
 
-When the integrator passes an end of the fine range, the coarse code moves one step that way and the fine code jumps by that direction's K. A handover made in lock keeps the 2^-F steps. A handover outside lock returns to whole-LSB steps. In both cases the decision before the jump is forgotten, the one-sign counter waits for the next sign change, and K is relearned from the fine code at that sign change.
+When the integrator passes an end of the fine range, the coarse code moves one step that way and the fine code jumps by that direction's K. A handover made in lock keeps the 2^-F steps, because whole-LSB steps would move the code faster than the tracking bandwidth allows (more than 5 LSB in 8 decisions). A handover outside lock returns to whole-LSB steps. In both cases the decision before the jump is forgotten, the one-sign counter waits for the next sign change, and K is relearned from the fine code at that sign change.
 
 Each coarse step has two values of K, one for the way up from the lower code and one for the way down from the upper code. They differ because a handover happens at a fine end and the fine LSB of the two codes differs, so the same step measured at the top of the lower code and at the bottom of the upper code gives different counts of LSBs (179 and 166 for the step from coarse 0 to 1 of the tt line in the logic bench). The logic holds both values for the two steps around the code in use and for the last step it left behind, so a return to a code finds its K again. After a search or LEARN both values of a step start from the one measured or estimated for it. The relearned K replaces only the value of the direction just crossed, which the next crossing the same way uses. A step that the logic has not visited takes the K of the step just crossed in the same direction as its guess.
 
-LEARN measures K at the home code, not at the fine end where the handover happens. The first crossing in each direction therefore lands off by the change of K between the two points, about r − 1 LSB for each fine code between home and the end, where r is the ratio of the LSBs of the two codes. A locked loop runs every code at the one period that the reference sets, so it cannot measure r. In the logic bench run of 2026-12-22 on the tt line, LEARN took K = 176 at home fine 61 of coarse 1, the first crossing down landed at fine 175 of coarse 0 where 166 continues the line, and the first crossing up landed at fine 80 of coarse 1 where 76 does. The case handover_both_ways is therefore a listed miss.
+LEARN measures K at the home code, not at the fine end where the handover happens. The first crossing in each direction therefore lands off by the change of K between the two points, about r − 1 LSB for each fine code between home and the end, where r is the ratio of the LSBs of the two codes. A locked loop runs every code at the one period that the reference sets, so it cannot measure r, and the open-ring counts resolve one ring period in 64, about 8 LSB. In the logic bench run of 2026-12-22 the first crossings landed 3 to 50 LSB off, and the handover cases at every corner are listed misses.
 
 If the window times out within the handover (before its first sign change), the jump missed by more than the window. The logic then searches the fine code at the new coarse code with the ring open, restarts as in INJECT and relearns K at the first sign change. lol is set, because injection was lost.
 
@@ -126,7 +133,7 @@ A standby during the search goes back to OPEN and a new search on wake, because 
 
 The watchdog runs on div_clk while the ring is injected (INJECT, LEARN and TRACK). It declares the reference lost when no reference edge is seen for 4 div_clk cycles, or when the injected flag is low at the falling edge of div_clk, which means that a window timed out. It then forces inj_en low, clears lock and sets lol at once, without waiting for ref_clk. The ring runs on free. In LEARN the watchdog does not set lol, because a trial that times out is not a loss of lock (see Cold start).
 
-When the reference is back, the logic enters REF_LOST, stops the ring, waits for 8 reference cycles and restarts as after standby. A restart that times out or misses its window while the reference is present (from INJECT until lock is set again) is taken as stale codes. The logic then goes back to OPEN and runs the search, even with CTRL.manual set. If that happened during LEARN, the next search goes straight to TRACK with the estimated K.
+When the reference is back, the logic enters REF_LOST, stops the ring, waits for 8 reference cycles and restarts as after standby. A restart with kept or stored codes that times out or misses its window while the reference is present (from INJECT until lock is set again) is taken as stale codes. The logic then goes back to OPEN and runs the search, even with CTRL.manual set. A restart after a search goes through the retries described under Cold start instead.
 
 During the search the watchdog is not armed, because an open ring runs at any rate.
 
@@ -158,9 +165,22 @@ The decode assumes that div_clk rises as div8 enters count 0 (div_clk = not q3, 
 | rtl-reset | `tb_reset.sv` | no unknown output after reset across a run with every input driven; prints `unknown_outputs = N` |
 | rtl-registers | `tb_registers.sv` | reset values, writes in range read back, every refused write changes nothing but STATUS.refused |
 | rtl-count | `tb_count.sv` | counts over 16 reference cycles within one period at 16 start phases and six ring periods, Gray wrap included |
-| rtl-search | `tb_sar.sv` | search end codes, both end codes, a fine-only search, both calibration failures and both K estimates |
+| rtl-search | `tb_sar.sv` | search end codes with the first own edge early by 0 to T/4, the cycles taken, both end codes, late snapshot answers, a fine-only search, both calibration failures with their cause and the K estimate |
 | rtl-sequence | `tb_sequence.sv` | every state with a ring stub, standby and wake, lost reference, stale codes, calibration failure, cold start through LEARN, a handover outside and in lock, and a handover that times out |
 | rtl-cosim | `tests/cases/cosim/smoke.sp` | the logic inside ngspice through d_cosim, with a manual start and a walk |
 | rtl-synth | yosys `read_slang` | synthesis of aramdll_logic with no latch |
 
-The benches around a ring stub hold the ring at eight times the reference once injection is on, so they check the sequence and not the loop's dynamics. The logic bench closes the loop around the real-number model.
+The benches around a ring stub hold the ring at eight times the reference once injection is on, so they check the sequence and not the loop's dynamics. The logic bench closes the loop around the real-number model, on the line and block delays of each corner.
+
+| Case | What it checks |
+|---|---|
+| cold_lock_CORNER_MHZ | lock within 4 µs of reset release at 75, 83, 91, 98 and 100 MHz on each corner line, with no retry of the first window, then 64 cycles of held lock |
+| calibration_too_slow, calibration_too_fast | cal_fail, STATUS.cal_fail and CAUSE 1 or 2, no lock |
+| first_window_retry, first_window_neighbour | the first 1 or 4 windows after the search withheld: lock within 600 cycles, no restart at a code already tried |
+| first_window_never | every window withheld: cal_fail with CAUSE 3 within 600 cycles, no restart at a code already tried |
+| handover_both_ways, _ss_hot, _ff_cold | a reference ramp that forces a handover each way in lock: lock and lol, eighth-edge spread within 50 ps, no clk_out pulse under 40% |
+| reference_drop_N, _ss_hot, _ff_cold | 1, 2 or 3 reference edges dropped in lock: lol at once, no clk_out pulse under 40%, relock |
+| reference_stuck_low, reference_stuck_high | the reference stuck for 1 µs |
+| wake_period_error, standby_sweep | a wake with stale codes, and standby entered across a reference cycle |
+| count_start_phase | search counts within one period at every start phase across a frame |
+| injection_withheld, register_refusal | no lock without injection, and refused register writes idle and in lock |
