@@ -252,12 +252,11 @@ module aramdll_logic (
     assign decision_edge = (state == LEARN || state == TRACK) && !ctrl_hold && !stby_s && !lost_s && ctrl_run;
     assign decide        = decision_edge && skip == 0 && injected_mid;
 
-    // A trial handover of LEARN whose window times out returns to its home code.
-    // Any other restart with stored codes that times out goes back to the search.
+    // A trial handover of LEARN whose window times out searches the fine code at
+    // the neighbour code, once, and settles there before K is taken. A second
+    // timeout returns to the home code. Any other restart with stored codes that
+    // times out goes back to the search.
     assign trial_failed  = state == LEARN && learn != LEARN_HOME && lost_s && timeout_s && !missing_s;
-
-    // A trial handover that misses its window searches the fine code at the
-    // neighbour code, once, and settles there before K is taken
     assign learn_search_now = trial_failed && !learn_search && (learn == LEARN_UP || learn == LEARN_DOWN);
     assign stale_restart = (state == INJECT || state == LEARN || state == TRACK)
                         && lost_s && timeout_s && !missing_s && restarting && !trial_failed
@@ -269,6 +268,7 @@ module aramdll_logic (
     assign retry_now     = stale_restart && searched && int'(retry) < RETRIES;
     assign neighbour_now = stale_restart && searched && int'(retry) == RETRIES;
     assign window_failed = stale_restart && searched && int'(retry) > RETRIES;
+
     // The neighbour that reaches the same period lies below for a fine code in
     // the lower half and above for one in the upper half
     assign neighbour_coarse = ((search_fine < 8'd128 && search_coarse != 0) || int'(search_coarse) == COARSE_MAX)

@@ -146,7 +146,8 @@ module sar_search (
     logic [22:0] remainder_shifted;
     int          k_value;
 
-    assign busy         = phase != IDLE;
+    assign busy = phase != IDLE;
+
     // Bring every count to the scale of a fine count. A coarse trial is fast
     // only with one count of margin, so that a near decision leaves the
     // crossing inside the fine range of the code chosen.
@@ -157,8 +158,8 @@ module sar_search (
                          : (window_cycles < FINE_CYCLES) ? {measured[9:0], 1'b0}
                          : {1'b0, measured[10:1]};
     assign fast          = int'(scaled) >= target_count + ((stage == STAGE_COARSE) ? COARSE_MARGIN : 0);
-    assign coarse_kept  = fast ? trial_coarse : coarse_result;
-    assign fine_kept    = fast ? trial_fine : fine_result;
+    assign coarse_kept   = fast ? trial_coarse : coarse_result;
+    assign fine_kept     = fast ? trial_fine : fine_result;
 
     // Pick the next trial of a stage
     function automatic logic [3:0] coarse_trial(input logic [3:0] result, input logic [2:0] index);
