@@ -41,10 +41,11 @@ module sar_search (
     localparam int K_MIN         = 16;
     localparam int K_MAX         = 240;
 
-    // Place the end code one count on the fast side of the interpolated
-    // crossing. Each count of the pair is exact only to one ring period, and a
-    // first own edge that comes after the reference edge misses the window.
-    localparam int MARGIN_HALF_COUNTS = 2;
+    // End at the interpolated crossing, rounded toward fast. Each count of the
+    // pair is exact only to one ring period, so the first own edge lands within
+    // T/8 either way. A margin on the fast side moved the first injection past
+    // T/8 at half the points of the model sweep without helping the window.
+    localparam int MARGIN_HALF_COUNTS = 0;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -171,7 +172,7 @@ module sar_search (
     endfunction
 
     // Interpolate the crossing in sixteenths of the segment from the counts at
-    // its ends. The margin can move it below the segment, by one segment at most.
+    // its ends. A count error can move it below the segment, by one segment at most.
     function automatic logic [7:0] crossing(input logic [8:0] low_fine, input logic [10:0] low_count,
                                             input logic [8:0] high_fine, input logic [10:0] high_count);
         int excess;

@@ -5,8 +5,9 @@ module tb_sar;
 
     localparam real REF_PERIOD  = 10.0;
     localparam real TARGET      = REF_PERIOD / 8.0;
-    localparam int  CYCLE_LIMIT  = 400;
-    localparam int  CYCLE_BUDGET = 140;
+    localparam int  CYCLE_LIMIT   = 400;
+    localparam int  CYCLE_BUDGET  = 140;
+    localparam int  REPEAT_CYCLES = 55;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -121,20 +122,23 @@ module tb_sar;
             return;
         end
 
-        // The first own edge must come early by 0 to T/4, with one LSB of
-        // rounding: a fine count of 64 periods resolves T/8 at the eighth edge,
-        // and the search keeps one count of margin.
+        // The first own edge must land within T/8 of the reference edge, with
+        // one LSB of rounding: a fine count of 64 periods resolves T/8 at the
+        // eighth edge.
         // With the fine range barely a coarse step wide the search ends at the
         // top segment of the code below, which no trial closes, so the bound
         // is that segment.
         early = 8.0 * (TARGET - period(coarse, fine));
-        early_limit = (name == "wide fine") ? 8.0 * 32.0 * lsb : TARGET / 4.0 + 8.0 * lsb;
-        check(saw_done && early >= -8.0 * lsb - 1e-9 && early <= early_limit + 1e-9,
+        early_limit = (name == "wide fine") ? 8.0 * 32.0 * lsb : TARGET / 8.0 + 8.0 * lsb;
+        check(saw_done && early >= -TARGET / 8.0 - 8.0 * lsb - 1e-9 && early <= early_limit + 1e-9,
               $sformatf("%s: (%0d, %0d) after %0d cycles, first own edge %.0f ps early", name, coarse,
                         fine, cycles, early * 1000.0));
-        // Four coarse and three fine decisions and one count at an end
-        if (name != "wide fine" && name != "slow answers")
-            check(cycles <= CYCLE_BUDGET, $sformatf("%s: %0d cycles, within %0d", name, cycles, CYCLE_BUDGET));
+        // Four coarse and three fine decisions and one count at an end, and
+        // three more fine decisions for each repeat
+        if (name != "slow answers")
+            check(cycles <= CYCLE_BUDGET + REPEAT_CYCLES * search.repeats,
+                  $sformatf("%s: %0d cycles with %0d repeats, within %0d", name, cycles, search.repeats,
+                            CYCLE_BUDGET + REPEAT_CYCLES * search.repeats));
         repeat (2) @(posedge clk);
         // Allow one count of error in each count step that the estimate divides,
         // two for the coarse counts over half the cycles

@@ -45,12 +45,12 @@ module tb_sequence;
     localparam real LINE_LSB    = 0.00132;
     localparam real TARGET      = 1.25;
 
-    // Judge an end code of the search: the first own edge early by 0 to T/4,
-    // one count of margin and one of resolution, with one LSB of rounding
+    // Judge an end code of the search: the first own edge within T/8 of the
+    // reference edge, with one LSB of rounding
     function automatic bit on_fast_side(input int c, input int f);
         real early;
         early = 8.0 * (TARGET - (LINE_OFFSET + LINE_STEP * c + LINE_LSB * f));
-        return early >= -8.0 * LINE_LSB && early <= TARGET / 4.0 + 8.0 * LINE_LSB;
+        return early >= -TARGET / 8.0 - 8.0 * LINE_LSB && early <= TARGET / 8.0 + 8.0 * LINE_LSB;
     endfunction
 
     logic [7:0]  reg_rdata;
@@ -327,7 +327,7 @@ module tb_sequence;
         wait_state(INJECT, 400, inj_cycle);
         check(dut.state == INJECT && !cal_fail, $sformatf("the search ends after %0d cycles at (%0d, %0d) with K %0d",
                                                           cycle - waited, coarse, fine, dut.k_up_use));
-        check(on_fast_side(coarse, fine), "the search ends with the first own edge early by 0 to T/4");
+        check(on_fast_side(coarse, fine), "the search ends with the first own edge within T/8");
         check(dut.k_up_use >= 50 && dut.k_up_use <= 72, "the first K is near 61");
         coarse_before = coarse;
         k_start       = dut.k_up_use;
