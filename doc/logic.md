@@ -83,7 +83,7 @@ The search first makes 4 coarse decisions with the fine code at 16. Each loads t
 
 The count snapshot can take 4 or more reference cycles to come back on a slow code. When the first answer of a count is not back by the time the second snapshot is due, the count window is doubled once, and the count is scaled to the window before it is judged.
 
-The fine decisions leave a segment of 32 codes, with the counts at both of its ends (the lower end of the first segment is the coarse count at fine 16, scaled to 8 cycles). The search interpolates the crossing of 64 between those two counts in sixteenths of the segment and ends one count on the fast side of it, so that the first own edge after the restart comes early by 0 to T/4 (one count of margin and one of resolution, because each count is exact to one ring period). A first edge that comes after the reference edge would miss the window. The open ring loads the end code for 3 cycles before the search hands over, because st_retime keeps the last loaded code through the stop.
+The fine decisions leave a segment of 32 codes, with the counts at both of its ends (the lower end of the first segment is the coarse count at fine 16, scaled to 8 cycles). The search interpolates the crossing of 64 between those two counts in sixteenths of the segment and ends there, rounded toward fast. Each count is exact to one ring period, and one count is T/8 at the eighth edge, so the first own edge after the restart lands within T/8 of the reference edge. The window takes an own edge that comes late by that much, because it opens at the ring's falling edge before the reference edge. The open ring loads the end code for 3 cycles before the search hands over, because st_retime keeps the last loaded code through the stop.
 
 At an end code the search counts once more with the fine code at its far end: coarse 0 at fine 0, coarse 14 at fine 255. It raises cal_fail only if that count misses too, and then parks in OPEN with core_rst_n low until you clear and set CTRL.run again. CAUSE tells the two failures apart. If no fine trial was fast, no trial was slow, or the end code falls within 16 of a fine end, the search moves one coarse code that way and repeats the fine decisions, at most twice and never back the way it came. When a repeat finds the crossing past the fine range of the new code, the search ends at the code that it found before the repeat.
 
@@ -165,7 +165,7 @@ The decode assumes that div_clk rises as div8 enters count 0 (div_clk = not q3, 
 | rtl-reset | `tb_reset.sv` | no unknown output after reset across a run with every input driven; prints `unknown_outputs = N` |
 | rtl-registers | `tb_registers.sv` | reset values, writes in range read back, every refused write changes nothing but STATUS.refused |
 | rtl-count | `tb_count.sv` | counts over 16 reference cycles within one period at 16 start phases and six ring periods, Gray wrap included |
-| rtl-search | `tb_sar.sv` | search end codes with the first own edge early by 0 to T/4, the cycles taken, both end codes, late snapshot answers, a fine-only search, both calibration failures with their cause and the K estimate |
+| rtl-search | `tb_sar.sv` | search end codes with the first own edge within T/8, the cycles taken, both end codes, late snapshot answers, a fine-only search, both calibration failures with their cause and the K estimate |
 | rtl-sequence | `tb_sequence.sv` | every state with a ring stub, standby and wake, lost reference, stale codes, calibration failure, cold start through LEARN, a handover outside and in lock, and a handover that times out |
 | rtl-cosim | `tests/cases/cosim/smoke.sp` | the logic inside ngspice through d_cosim, with a manual start and a walk |
 | rtl-synth | yosys `read_slang` | synthesis of aramdll_logic with no latch |

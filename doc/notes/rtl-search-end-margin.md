@@ -1,9 +1,13 @@
-# The search end code came late by one count
+# The search end code came late by one count, then early by two
 
 ## Cause
 
-The fine decisions on bits 7 to 5 leave a segment of 32 codes, 4 or so counts wide at 64 periods a count. Ending at the fast end of the segment, as first written, leaves the first own edge early by up to half a period at the eighth edge, past the 0.4 T window timeout. Interpolating between the counts at the two segment ends placed the end code close to the crossing, but each count is exact only to one ring period. In `tb_sar` (line 0.230 + 0.225 c + 0.00132 f ns) the count at (4, 96) read 64 for a period 6.7 ps too long, and the search ended there with the first own edge 54 ps late, which would keep the window from opening.
+The fine decisions on bits 7 to 5 leave a segment of 32 codes, about 4 counts wide at 64 periods a count. Ending at the fast end of the segment leaves the first own edge early by up to half a period at the eighth edge, past the 0.4 T window timeout, so the search interpolates between the counts at the two segment ends. Each count is exact only to one ring period. In `tb_sar` (line 0.230 + 0.225 c + 0.00132 f ns) the count at (4, 96) read 64 for a period 6.7 ps too long, and the search ended there with the first own edge 54 ps late.
+
+## Attempts
+
+With the end code one count on the fast side of the interpolated crossing, the first own edge was never late, but the model sweep at tt (fit of the model bench at tt, 536 starts at commit 235f44e) put the first injection at +0.035 to +0.278 T, outside T/8 at 272 starts. With half a count of margin it was -0.015 to +0.173 T, outside T/8 at 64 starts.
 
 ## Fix
 
-The end code is placed one count on the fast side of the interpolated crossing, and may fall into the segment below. The first own edge then comes early by 0 to T/4, rather than the 0 to T/8 of a count without error. In `tb_sar` the end codes came 73 to 115 ps early without a repeat, and in the logic bench no cold lock at any corner or reference rate needed a retry of its first window.
+The search ends at the interpolated crossing, rounded toward fast. The same sweep then gave -0.073 to +0.080 T and no failed start, with lock within 3.76 µs. A late first edge is taken by the window, which opens at the ring's falling edge before the reference edge.
