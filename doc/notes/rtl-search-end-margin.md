@@ -10,4 +10,4 @@ With the end code one count on the fast side of the interpolated crossing, the f
 
 ## Fix
 
-The search ends at the interpolated crossing, rounded toward fast. The same sweep then gave -0.073 to +0.080 T and no failed start, with lock within 3.76 µs. A late first edge is taken by the window, which opens at the ring's falling edge before the reference edge.
+The search ends at the interpolated crossing, rounded toward fast. A late first edge is taken by the window, which opens at the ring's falling edge before the reference edge. The model sweeps at commit 419131a put the first injection within -0.073 to +0.080 T at tt, -0.096 to +0.076 T at ss_hot and -0.062 to +0.093 T at ff_cold, with lock within 3.76, 3.69 and 3.41 µs. The one failing point, at ss_hot and 120.1 MHz outside the reference range, ends at (0, 0) with no faster code to go to.
