@@ -101,7 +101,7 @@ A first window after a search that times out never leads to the same search agai
 
 With CTRL.manual set, the logic skips the search and LEARN and starts from the stored COARSE, FINE and K with whole-LSB steps. It first runs the ring open for 3 reference cycles with the stored codes requested, because st_retime loads only on a running ring, then stops the ring, raises inj_en and restarts it on a reference edge as in INJECT. The watchdog is armed only after the open run.
 
-A search takes about 120 reference cycles (4 coarse trials of about 13 cycles and 3 fine trials of about 17), about 140 at an end code, and about 47 more for a repeat. In `tb_sar` (straight lines, snapshots answered after 3 cycles) the searches took 116 to 137 cycles without a repeat. In the logic bench around the real-number model, with the line and the block delays of each corner, lock was set within 1.81 to 3.48 µs of reset release at every corner and every reference rate of 75, 83, 91, 98 and 100 MHz (logic bench run of 2026-12-22). The slowest were at 75 MHz at ss_hot and tt, where the downward trial of LEARN landed too far off and needed a search at the neighbour code, about 0.9 µs of the total.
+A search takes about 120 reference cycles (4 coarse trials of about 13 cycles and 3 fine trials of about 17), about 140 at an end code, and about 47 more for a repeat. In `tb_sar` (straight lines, snapshots answered after 3 cycles) the searches took 116 to 137 cycles without a repeat. In the logic bench around the real-number model, with the line and the block delays of each corner, lock was set within 1.80 to 3.47 µs of reset release at every corner and every reference rate of 75, 83, 91, 98 and 100 MHz (logic bench run of 2026-12-22). The slowest were at 75 MHz at ss_hot and tt, where the downward trial of LEARN landed too far off and needed a search at the neighbour code, about 0.9 µs of the total.
 
 ## Tracking and lock
 

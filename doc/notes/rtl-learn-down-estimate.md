@@ -6,4 +6,4 @@ The search no longer counts the code below only to estimate K, so the first down
 
 ## Fix
 
-A LEARN trial whose window times out now searches the fine code at the neighbour code with the ring open (3 fine decisions, coarse kept), restarts there, walks until it settles and takes K from the settled codes. Only a second timeout drops the trial. In the logic bench this learned the downward K at tt (177 at 100 MHz) and ss_hot (175 at 75 MHz), at a cost of about 0.9 µs at 75 MHz. Cold lock stayed within 3.48 µs at every corner and reference rate.
+A LEARN trial whose window times out now searches the fine code at the neighbour code with the ring open (3 fine decisions, coarse kept), restarts there, walks until it settles and takes K from the settled codes. Only a second timeout drops the trial. In the logic bench this learned the downward K at tt (177 at 100 MHz) and ss_hot (175 at 75 MHz), at a cost of about 0.9 µs at 75 MHz. Cold lock stayed within 3.47 µs at every corner and reference rate.
