@@ -320,8 +320,11 @@ RESTART_EARLY_PS = 150.0
 RESTART_STOP_NS = 30.0
 
 
-def restart_deck(header, netlist, vdd, code, waves):
-    """Stopped ring that restarts on a reference edge, is injected once, then misses an edge."""
+def restart_deck(header, netlist, vdd, code, waves, edges_ns=RESTART_EDGES_NS, stop_ns=RESTART_STOP_NS):
+    """Stopped ring that restarts on the first reference edge and is injected by the others.
+
+    With the restart run's two edges the ring is injected once and then misses the 25 ns edge.
+    """
     coarse, fine = code
     s, t, f = line_tuning.control_bits(coarse, fine)
     bits = {f"s{i}": b for i, b in enumerate(s)}
@@ -331,9 +334,9 @@ def restart_deck(header, netlist, vdd, code, waves):
     t_nodes = " ".join(f"t{i}" for i in range(16))
     f_nodes = " ".join(f"f{i}" for i in range(30))
 
-    # Reference edges, 300 ps through 100 ohm, the 25 ns edge left out
+    # Reference edges, 300 ps through 100 ohm
     pwl = ["0 0"]
-    for edge in RESTART_EDGES_NS:
+    for edge in edges_ns:
         pwl += [f"{edge}n 0", f"{edge + 0.3}n {{vdd}}", f"{edge + 4.7}n {{vdd}}", f"{edge + 5.0}n 0"]
 
     lines = ["* Model bench, ring restart and injection"]
@@ -358,8 +361,7 @@ def restart_deck(header, netlist, vdd, code, waves):
               "xbbpd ref_buf tap early vdd vss bbpd",
               "xout clk clk_out vdd vss outbuf",
               "cload clk_out vss 0.5p", "",
-              "* Other ring buffer load, estimated as 11 fF",
-              "cload_clk clk vss 11f",
+              "* Ring buffer output wire",
               "ccw_clk clk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to div8 and outbuf",
               *line_tuning.ST_RETIME_CLOCK_LOAD,
               "ccw_tap tap vss {20*0.2f*sw_fox_cap}  $ 20 um of metal 1 to the detector", "",
@@ -385,7 +387,7 @@ def restart_deck(header, netlist, vdd, code, waves):
         lines.append(f"x{name} {name}_n vss vss vdd vdd {name} sky130_fd_sc_hd__inv_1")
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=15",
-              f"tran 2p {RESTART_STOP_NS}n 0 10p",
+              f"tran 2p {stop_ns:g}n 0 10p",
               f"wrdata {waves} v(ref_in) v(ref_buf) v(osc) v(tap) v(clk) v(clk_out) v(injected) v(sel) v(div_clk)",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -435,7 +437,6 @@ def _restart_figures(waves, vdd):
     frame = osc[:8]
     period = float(np.median(np.diff(frame[1:])))
     figures["restart_stretch_ps"] = (frame[1] - frame[0] - period) * 1e12
-    figures["inject_stretch_ps"] = (osc[9] - osc[8] - period) * 1e12
     figures["frame_period_ps"] = float(np.mean(np.diff(frame[1:]))) * 1e12
     leads = []
     for rise in frame[1:]:
@@ -457,12 +458,9 @@ def _restart_figures(waves, vdd):
         raise ModelError("restart: div_clk did not rise while the ring ran")
     figures["divider_delay_ps"] = float(np.median(delays)) * 1e12
 
-    # Injection on the second reference edge. The window opened on a tap edge
-    # and may open after the reference edge, so the clean path delay is the
-    # restart's, where the window was set before the edge.
+    # Injection on the second reference edge
     injected = osc[8:]
     figures["injected_edge_ps"] = (injected[0] - ref_buf[1]) * 1e12
-    figures["inject_delay_ps"] = figures["restart_delay_ps"]
     flag = edges("v(injected)", "rise") if np.ptp(waves["v(injected)"]) > half else np.array([])
     figures["injected"] = int(np.any((flag > ref_buf[1]) & (flag < ref_buf[1] + 3e-9)))
     if not figures["injected"]:
@@ -495,6 +493,109 @@ def measure_restart(folder, header, netlist, vdd, code, tag):
     except WaveformError as error:
         raise ModelError(f"restart: {error}") from error
     return restart_figures(waves, vdd)
+
+
+# Injection into the running ring
+
+INJECTION_EDGES_NS = (5.0, 15.0, 25.0, 35.0)
+INJECTION_SETTLED = 2
+INJECTION_RISES = 5
+INJECTION_STOP_NS = 41.0
+INJECTION_CODE_LSB = 2
+INJECTION_TRIES = 3
+
+
+def injection_figures(waves, vdd):
+    """Injection delay and stretch of a running ring, with its own tap edge at each injected edge.
+
+    The first reference edge restarts the ring and the next one is its first
+    injection, so only the edges after INJECTION_SETTLED count. The injected
+    edge is the first osc rise after ref_buf, and the own edge is the tap fall
+    nearest ref_buf.
+    """
+    try:
+        return _injection_figures(waves, vdd)
+    except WaveformError as error:
+        raise ModelError(f"injection: {error}") from error
+
+
+def _injection_figures(waves, vdd):
+    time = waves["time"]
+    half = vdd / 2
+
+    def edges(name, edge):
+        return waveform.crossings(time, waves[name], half, edge, name=name)
+
+    ref_buf = edges("v(ref_buf)", "rise")
+    osc = edges("v(osc)", "rise")
+    tap = edges("v(tap)", "fall")
+    flag = edges("v(injected)", "rise") if np.ptp(waves["v(injected)"]) > half else np.array([])
+    if ref_buf.size <= INJECTION_SETTLED:
+        raise ModelError(f"injection: {ref_buf.size} reference edges, more than {INJECTION_SETTLED} are needed")
+
+    rows = []
+    for edge in ref_buf[INJECTION_SETTLED:]:
+        frame = osc[osc > edge][:INJECTION_RISES]
+        if frame.size < INJECTION_RISES:
+            raise ModelError(f"injection: the ring made {frame.size} rises after the reference edge at "
+                             f"{edge * 1e9:.3f} ns, {INJECTION_RISES} are needed")
+        period = float(np.median(np.diff(frame[1:])))
+        if not np.any((flag > edge) & (flag < frame[1])):
+            raise ModelError(f"injection: the window was not closed by the reference edge at {edge * 1e9:.3f} ns")
+        delay = frame[0] - edge
+        if not 0 < delay < period:
+            raise ModelError(f"injection: osc rose {delay * 1e12:.0f} ps after the reference edge at "
+                             f"{edge * 1e9:.3f} ns, outside one ring period")
+        own = float(waveform.nearest_offsets(tap, [edge])[0])
+        if abs(own) > period / 2:
+            raise ModelError(f"injection: no own tap edge within half a period of the reference edge at "
+                             f"{edge * 1e9:.3f} ns")
+        rows.append((delay, frame[1] - frame[0] - period, own, period))
+    delay, stretch, own, period = (np.array(column) * 1e12 for column in zip(*rows))
+
+    # Swing of osc over the measured frames, which carries the fine load
+    inside = time > ref_buf[INJECTION_SETTLED]
+    return {"inject_delay_ps": float(np.median(delay)), "inject_stretch_ps": float(np.median(stretch)),
+            "own_offset_ps": float(np.median(own)), "own_spread_ps": float(np.ptp(own)),
+            "frame_period_ps": float(np.median(period)),
+            "osc_low_v": float(np.min(waves["v(osc)"][inside])), "osc_high_v": float(np.max(waves["v(osc)"][inside]))}
+
+
+def measure_injection(folder, header, netlist, vdd, code, tag):
+    waves = folder / f"{tag}.dat"
+    waves.unlink(missing_ok=True)
+    deck = folder / f"{tag}.sp"
+    deck.write_text(restart_deck(header, netlist, vdd, code, waves.name, INJECTION_EDGES_NS, INJECTION_STOP_NS))
+    run_ngspice(deck, folder, tag)
+    try:
+        waves = waveform.read_wrdata(waves)
+    except WaveformError as error:
+        raise ModelError(f"injection: {error}") from error
+    return injection_figures(waves, vdd)
+
+
+def fit_injection(folder, header, netlist, vdd, estimate):
+    """Injection figures at the lock code of estimate, a Fit whose injection delays are updated.
+
+    The lock code depends on the injection delay, so the run is repeated at
+    the new lock code until the code it ran at gives the lock period within
+    INJECTION_CODE_LSB fine steps.
+    """
+    code = estimate.lock_code()
+    for attempt in range(INJECTION_TRIES):
+        injection = measure_injection(folder, header, netlist, vdd, code, f"inject_{attempt}")
+        estimate.delays.update(inject_delay_ps=injection["inject_delay_ps"],
+                               inject_stretch_ps=injection["inject_stretch_ps"])
+        target = estimate.lock_period_ps()
+        off = (estimate.period_ps(*code) - target) / estimate.lsb_ps(*code)
+        say(f"injection at {code}: delay {injection['inject_delay_ps']:.1f} ps, stretch "
+            f"{injection['inject_stretch_ps']:+.1f} ps, own tap edge {injection['own_offset_ps']:+.1f} ps "
+            f"from the reference edge, osc {injection['osc_low_v']:.2f} to {injection['osc_high_v']:.2f} V, "
+            f"lock period {target:.1f} ps, {off:+.1f} LSB from this code")
+        if abs(off) <= INJECTION_CODE_LSB:
+            return code, injection
+        code = estimate.lock_code()
+    raise ModelError(f"injection: the lock code still moved after {INJECTION_TRIES} runs, last to {code}")
 
 
 # Fit
@@ -548,6 +649,11 @@ class Fit:
         return (1e12 / f_ref + d["detector_offset_ps"] + d["tap_lead_ps"] - d["inject_delay_ps"]
                 - d.get("inject_stretch_ps", 0.0)) / 8
 
+    def steady_offset_ps(self):
+        """Injected edge minus own edge at osc in lock, where the own tap edge lands on the detector threshold."""
+        d = self.delays
+        return d["inject_delay_ps"] - d["tap_lead_ps"] - d["detector_offset_ps"]
+
     def lock_code(self, f_ref=100e6):
         """(coarse, fine) at which the ring runs at 8 times f_ref.
 
@@ -583,15 +689,19 @@ class Fit:
                 return candidate, fine
         raise ModelError(f"fit: no band code gives a period of {period_ps:.1f} ps")
 
-    def coarse_step_lsb(self, coarse, f_ref=100e6):
-        """K: one coarse step at the lock code in fine LSBs of that code, within 16 to 240.
+    def coarse_step_lsb(self, coarse, fine=None, f_ref=100e6):
+        """K: one coarse step at (coarse, fine) in fine LSBs of that code, within 16 to 240.
 
         The step is the period difference to the next coarse code (the one
-        before, at coarse 15) at the same fine code.
+        before, at coarse 15) at the same fine code. Without a fine code it is
+        taken at the lock code, or at mid-range for another coarse code.
         """
-        lock_coarse, fine = self.lock_code(f_ref)
-        if coarse != lock_coarse:
-            fine = FINE_MAX // 2
+        if fine is None:
+            lock_coarse, fine = self.lock_code(f_ref)
+            if coarse != lock_coarse:
+                fine = FINE_MAX // 2
+        if not 0 <= fine <= FINE_MAX:
+            raise ModelError(f"fit: fine code {fine} is out of range")
         other = coarse + 1 if coarse + 1 < COARSE_CODES else coarse - 1
         step = abs(self.period_ps(other, fine) - self.period_ps(coarse, fine))
         return int(min(240, max(16, round(step / self.lsb_ps(coarse, fine)))))
@@ -693,7 +803,7 @@ def measure_and_fit(folder, header, netlist, vdd, corner=None):
     # when the reference edge still came before the window
     code = provisional.code_for_period((T_REF_PS - RESTART_EARLY_PS) / 8, provisional.lock_code()[0])
     restart = measure_restart(folder, header, netlist, vdd, code, "restart")
-    if not restart["injected"] or restart["injected_edge_ps"] > restart["inject_delay_ps"] + RESTART_LATE_PS:
+    if not restart["injected"] or restart["injected_edge_ps"] > restart["restart_delay_ps"] + RESTART_LATE_PS:
         target = (T_REF_PS - restart["restart_stretch_ps"] - RESTART_EARLY_PS) / 8
         say(f"restart at {code}: ninth edge {restart['injected_edge_ps']:.0f} ps after the reference edge, "
             f"injected {restart['injected']}, so again with a {target:.1f} ps period")
@@ -706,9 +816,19 @@ def measure_and_fit(folder, header, netlist, vdd, corner=None):
                          f"after the restart was {restart['restart_stretch_ps']:+.0f} ps off the others and "
                          f"its ninth edge came {restart['injected_edge_ps']:.0f} ps after the reference edge")
 
-    fit = make_fit(corner, periods, detector, restart)
+    # Injection into the running ring at the lock code, first estimated from the restart run's injection
+    estimate = Fit(corner, *fit_line(periods), {key: 0 for key in DELAY_KEYS} | detector | {
+        "tap_lead_ps": restart["tap_lead_ps"], "inject_delay_ps": restart["injected_edge_ps"],
+        "inject_stretch_ps": restart["restart_stretch_ps"]})
+    code, injection = fit_injection(folder, header, netlist, vdd, estimate)
+    skew = injection["inject_delay_ps"] - injection["own_offset_ps"] - restart["tap_lead_ps"]
+    say(f"injection at {code}: the injected edge reaches osc {skew:+.1f} ps after the own edge would have")
+
+    fit = make_fit(corner, periods, detector, restart | {key: injection[key]
+                                                         for key in ("inject_delay_ps", "inject_stretch_ps")})
     path = fit.write(folder / "aramdll_model.fit")
-    say(f"fit written to {path}, lock code {fit.lock_code()}")
+    say(f"fit written to {path}, lock code {fit.lock_code()}, steady eighth-edge offset "
+        f"{fit.steady_offset_ps():+.1f} ps")
     return fit
 
 
@@ -749,6 +869,7 @@ class Trace:
     assertions: int = 0
     end_ns: float = 0.0
     injected_starts: list = field(default_factory=list)
+    out: np.ndarray = field(default_factory=lambda: np.zeros(0))
 
     def start_injected(self, time_ns):
         """True when the ring start at time_ns waited for a reference edge with injection on."""
@@ -781,7 +902,7 @@ def read_trace(path):
         lines = path.read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise ModelError(f"cannot read the model trace {path} ({error})") from None
-    ref, tap, frames, codes, starts, stops, injected_starts = [], [], [], [], [], [], []
+    ref, tap, out, frames, codes, starts, stops, injected_starts = [], [], [], [], [], [], [], []
     flags = {name: [] for name in FLAG_NAMES}
     assertions = None
     for number, line in enumerate(lines, 1):
@@ -792,7 +913,7 @@ def read_trace(path):
             kind, values = cells[0], [float(cell) for cell in cells[1:]]
         except ValueError:
             raise ModelError(f"{path} line {number} is garbled: {line!r}") from None
-        expected = {"ref": 1, "tap": 1, "frame": 3, "code": 3, "start": 2, "stop": 1, "assertions": 1}
+        expected = {"ref": 1, "tap": 1, "out": 1, "frame": 3, "code": 3, "start": 2, "stop": 1, "assertions": 1}
         expected.update({name: 2 for name in FLAG_NAMES})
         if kind not in expected or len(values) != expected[kind] or not all(map(math.isfinite, values)):
             raise ModelError(f"{path} line {number} is garbled: {line!r}")
@@ -800,6 +921,8 @@ def read_trace(path):
             ref.append(values[0])
         elif kind == "tap":
             tap.append(values[0])
+        elif kind == "out":
+            out.append(values[0])
         elif kind == "frame":
             frames.append(values)
         elif kind == "code":
@@ -819,7 +942,7 @@ def read_trace(path):
         raise ModelError(f"{path} holds no reference edge")
     return Trace(np.array(ref), np.array(tap), np.array(frames).reshape(-1, 3), flags, codes,
                  starts, stops, assertions, end_ns=max(ref[-1], tap[-1] if tap else 0.0),
-                 injected_starts=[time for time in injected_starts if time is not None])
+                 injected_starts=[time for time in injected_starts if time is not None], out=np.array(out))
 
 
 def run_model(vvp, fit, folder, name, schedule, stop_ns, check_assertions=True, **plusargs):
@@ -886,6 +1009,35 @@ def cold_lock_time(trace, release_ns=RESET_RELEASE_NS):
     return (held - release_ns) / 1000.0
 
 
+def locked_jitter_ps(trace, frames=None):
+    """Peak-to-peak time interval error of clk_out over the locked frames in ps, or None without lock.
+
+    The frames run between the reference edges after the time from which lock
+    holds to the end, against an ideal clock of an eighth of the median
+    reference period, as the loop bench takes dj_pp_ps. frames limits them to
+    the first ones.
+    """
+    held = trace.held_from("lock")
+    if held is None:
+        return None
+    edges = trace.ref[trace.ref > held]
+    if frames is not None:
+        edges = edges[:frames + 1]
+    if edges.size < 2:
+        raise ModelError("jitter: lock holds over less than one reference cycle")
+    rises = trace.out[(trace.out >= edges[0]) & (trace.out < edges[-1])]
+    try:
+        return waveform.tie_pp(rises, float(np.median(np.diff(trace.ref))) / 8) * 1000.0
+    except WaveformError as error:
+        raise ModelError(f"jitter: {error}") from error
+
+
+def worst_jitter(values):
+    """Worst of the jitter figures over start phases, skipping runs without lock, or None."""
+    values = [value for value in values if value is not None]
+    return max(values) if values else None
+
+
 def worst_cold_lock(times):
     """Worst of the cold lock times over start phases; None (no lock) is the worst."""
     if not times:
@@ -896,8 +1048,8 @@ def worst_cold_lock(times):
 
 
 def run_cold_lock(vvp, fit, folder):
-    """Worst cold lock time in us (None without lock) and the code of the first phase's end."""
-    times, codes = [], []
+    """Worst cold lock time in us (None without lock), the code of the first phase's end and the worst jitter."""
+    times, codes, jitters = [], [], []
     for phase in range(COLD_PHASES):
         first = REF_FIRST_NS + phase * T_REF_PS / 1000 / COLD_PHASES
         trace = run_model(vvp, fit, folder, f"cold_{phase}", cold_schedule(first), COLD_STOP_NS,
@@ -905,12 +1057,15 @@ def run_cold_lock(vvp, fit, folder):
         value = cold_lock_time(trace)
         code = trace.codes[-1][1:] if trace.codes else None
         failed = trace.level_at("cal_fail", trace.end_ns)
+        jitter = locked_jitter_ps(trace)
         say(f"cold start, reference phase {phase}/{COLD_PHASES}: "
             + (f"lock after {value:.3f} us" if value is not None else "no lock held to the end")
-            + f", code {code}, cal_fail {failed}")
+            + f", code {code}, cal_fail {failed}"
+            + (f", clk_out {jitter:.1f} ps peak to peak in lock" if jitter is not None else ""))
         times.append(value)
         codes.append(code)
-    return worst_cold_lock(times), codes[0]
+        jitters.append(jitter)
+    return worst_cold_lock(times), codes[0], worst_jitter(jitters)
 
 
 # Tracking bandwidth
@@ -1074,6 +1229,7 @@ class RelockResult:
     wake_code: tuple
     schedule: list
     wake_ns: float
+    trace: Trace = None
 
 
 def phase_response(ref_edges, tap_falls, restart):
@@ -1169,7 +1325,7 @@ def model_relock(fit, folder, start=None):
                          f"see the trace in {folder}")
     say(f"relock from {start.code}: restart on edge {restart_edge} after the wake edge, "
         f"lock after {cycles} cycles, phase error " + " ".join(f"{e:.0f}" for e in errors[:12]) + " ps")
-    return RelockResult(errors, cycles, restart_edge, wake_code, schedule, wake)
+    return RelockResult(errors, cycles, restart_edge, wake_code, schedule, wake, trace)
 
 
 def compare_response(model_trace, transistor_trace, cycles=24):
@@ -1226,7 +1382,7 @@ def main():
         else:
             fit = measure_and_fit(folder, header, netlist, vdd, corner)
         vvp = build_model(folder)
-        cold, code = run_cold_lock(vvp, fit, folder)
+        cold, code, jitter = run_cold_lock(vvp, fit, folder)
         try:
             bandwidth = run_track_bandwidth(vvp, fit, folder, code)
         except NotLocked as error:
@@ -1244,6 +1400,12 @@ def main():
     print(f"cold_lock_us = {cold:.4f}")
     if bandwidth is not None:
         print(f"track_bw_ratio = {bandwidth:.5f}")
+    if jitter is None:
+        say("no model_dj_pp_ps, because no cold start held lock")
+    else:
+        say("model_dj_pp_ps is clk_out's peak-to-peak time interval error over the locked frames of the "
+            "cold starts, worst phase (model)")
+        print(f"model_dj_pp_ps = {jitter:.3f}")
     return 0
 
 

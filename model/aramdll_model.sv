@@ -325,6 +325,11 @@ module aramdll_model #(
     always @(ring_clk)
         clk_out <= #(outbuf_delay_ps / 1000.0) ring_clk;
 
+    // Trace clk_out rises for the jitter figure
+    always @(posedge clk_out)
+        if (trace != 0)
+            $fdisplay(trace, "out %.6f", now_ns());
+
     // Detector: early is the tap level at the reference edge plus the offset
     always @(posedge ref_clk) begin : detector
         real at_ns;

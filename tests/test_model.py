@@ -361,6 +361,9 @@ def test_coarse_step_lsb_on_straight_line():
     assert fit.lock_code() == (0, 149)
     assert fit.coarse_step_lsb(0) == pytest.approx(127.5, abs=1)
     assert fit.coarse_step_lsb(15) == pytest.approx(127.5, abs=1)
+    assert fit.coarse_step_lsb(0, 20) == pytest.approx(127.5, abs=1)
+    with pytest.raises(ModelError, match="out of range"):
+        fit.coarse_step_lsb(0, 256)
     assert fit.code_for_period(1350.0, 0) == (0, 149)
     assert fit.code_for_period(1350.0, 1) == (1, 21)
     assert fit.code_for_period(1100.0, 1) == (0, 43)
@@ -432,7 +435,7 @@ def test_restart_figures_known_delays():
     figures = model.restart_figures(restart_waves(), 1.8)
     assert figures["refbuf_delay_ps"] == pytest.approx(150, abs=1)
     assert figures["restart_delay_ps"] == pytest.approx(300, abs=1)
-    assert figures["inject_delay_ps"] == pytest.approx(300, abs=1)
+    assert "inject_delay_ps" not in figures
     assert figures["injected_edge_ps"] == pytest.approx(320, abs=1)
     assert figures["frame_period_ps"] == pytest.approx(1250, abs=1)
     assert figures["tap_lead_ps"] == pytest.approx(170, abs=1)
@@ -446,6 +449,74 @@ def test_restart_figures_flag_missing_injection():
     assert model.restart_figures(restart_waves(), 1.8)["injected"] == 1
     figures = model.restart_figures(restart_waves(flag=False), 1.8)
     assert figures["injected"] == 0 and "window_hold_ps" not in figures
+
+
+# Injection into the running ring on a synthetic run
+
+def injection_waves(delay=120e-12, stretch=-30e-12, own=-20e-12, lead=170e-12, flags=None):
+    """Ring restarted on the first of five edges and injected delay after each later one.
+
+    The first period after each injected edge is stretch longer than the
+    others, and the own tap edge that the reference replaces falls own after it.
+    """
+    time = np.arange(0.0, model.INJECTION_STOP_NS * NS, 2e-12)
+    ref_buf = [t * NS + 150e-12 for t in model.INJECTION_EDGES_NS]
+    period = 1.25 * NS
+    osc, taps = [], []
+    for index, edge in enumerate(ref_buf):
+        start = edge + (300e-12 if index == 0 else delay)
+        frame = [start] + [start + period + stretch + k * period for k in range(7)]
+        osc += [t for t in frame if t < (model.INJECTION_STOP_NS - 0.5) * NS]
+        taps += [t - lead for t in frame[1:]]
+        if index + 1 < len(ref_buf):
+            taps.append(ref_buf[index + 1] + own)
+    flags = range(1, len(ref_buf)) if flags is None else flags
+    flag_rises = [ref_buf[index] + delay + 100e-12 for index in flags]
+    waves = model.waveform.Waveforms("synthetic")
+    waves["time"] = time
+    waves["v(ref_buf)"] = square(time, ref_buf, [t + 5 * NS for t in ref_buf])
+    waves["v(osc)"] = square(time, osc, [t + period / 2 for t in osc])
+    waves["v(tap)"] = 1.8 - square(time, sorted(taps), [t + period / 2 for t in sorted(taps)])
+    waves["v(injected)"] = square(time, flag_rises, [t + 8 * NS for t in flag_rises])
+    return waves
+
+
+def test_injection_figures_known_delay_stretch_and_own_edge():
+    figures = model.injection_figures(injection_waves(), 1.8)
+    assert figures["inject_delay_ps"] == pytest.approx(120, abs=1)
+    assert figures["inject_stretch_ps"] == pytest.approx(-30, abs=1)
+    assert figures["own_offset_ps"] == pytest.approx(-20, abs=1)
+    assert figures["frame_period_ps"] == pytest.approx(1250, abs=1)
+    assert figures["osc_low_v"] == pytest.approx(0.0) and figures["osc_high_v"] == pytest.approx(1.8)
+    figures = model.injection_figures(injection_waves(delay=240e-12, stretch=15e-12, own=35e-12), 1.8)
+    assert figures["inject_delay_ps"] == pytest.approx(240, abs=1)
+    assert figures["inject_stretch_ps"] == pytest.approx(15, abs=1)
+    assert figures["own_offset_ps"] == pytest.approx(35, abs=1)
+
+
+def test_injection_figures_skip_the_restart_and_first_injection():
+    waves = injection_waves(flags=range(model.INJECTION_SETTLED, len(model.INJECTION_EDGES_NS)))
+    assert model.injection_figures(waves, 1.8)["inject_delay_ps"] == pytest.approx(120, abs=1)
+
+
+def test_injection_figures_refuse_a_window_left_open():
+    with pytest.raises(ModelError, match="not closed by the reference"):
+        model.injection_figures(injection_waves(flags=[1, 2]), 1.8)
+
+
+def test_injection_figures_refuse_a_missing_node():
+    waves = injection_waves()
+    del waves["v(tap)"]
+    with pytest.raises(ModelError):
+        model.injection_figures(waves, 1.8)
+
+
+def test_steady_offset_is_injection_delay_less_lead_and_threshold():
+    fit = model.Fit("test", *model.fit_line(linear_periods()),
+                    delays(inject_delay_ps=210.0, tap_lead_ps=160.0, detector_offset_ps=4.0))
+    assert fit.steady_offset_ps() == pytest.approx(46.0)
+    fit.delays.update(inject_delay_ps=160.0, tap_lead_ps=210.0)
+    assert fit.steady_offset_ps() == pytest.approx(-54.0)
 
 
 def detector_waves(threshold_ps, sign=1, cycles=12, step_ps=10.0):
@@ -484,3 +555,61 @@ def test_centred_shift_puts_next_middle_edge_on_threshold():
     new_shift = model.centred_shift(rows, cycles, step, shift, threshold=180e-12)
     assert new_shift == pytest.approx(180.0 - 37.0)
     assert model.centred_shift(rows, cycles, step, shift, threshold=250e-12) == pytest.approx(213.0)
+
+
+def test_coarse_step_lsb_follows_the_fine_code():
+    fit = model.Fit("test", *model.fit_line(linear_periods()), delays())
+    for fine in (40, 200):
+        step = fit.period_ps(2, fine) - fit.period_ps(1, fine)
+        assert fit.coarse_step_lsb(1, fine) == min(240, max(16, round(step / fit.lsb_ps(1, fine))))
+    assert fit.coarse_step_lsb(1, 40) > fit.coarse_step_lsb(1, 200)
+
+
+# Jitter of clk_out in lock
+
+def jitter_trace(tmp_path, steps_ps=(5.0, 5.0, 10.0, 10.0, 10.0), lock_ns=22.0, outs=True):
+    """Reference every 10 ns from 5 ns, lock held from lock_ns, and clk_out rising every 1.25 ns
+    after each reference edge, its k-th rise of frame n late by k steps_ps[n]."""
+    lines = ["rst_n 0.000000 1", "lock 0.000000 0"]
+    for frame in range(len(steps_ps) + 2):
+        edge = 5.0 + 10.0 * frame
+        lines.append(f"ref {edge:.6f}")
+        if outs and frame < len(steps_ps):
+            lines += [f"out {edge + 0.3 + 1.25 * k + k * steps_ps[frame] / 1000:.6f}" for k in range(8)]
+    if lock_ns is not None:
+        lines.append(f"lock {lock_ns:.6f} 1")
+    lines.sort(key=lambda line: float(line.split()[1]))
+    path = tmp_path / "jitter.trace"
+    path.write_text("\n".join(lines + ["assertions 0"]) + "\n")
+    return model.read_trace(path)
+
+
+def test_locked_jitter_known_sawtooth_and_frame_limit(tmp_path):
+    trace = jitter_trace(tmp_path)
+    assert trace.out.size == 40
+    assert model.locked_jitter_ps(trace) == pytest.approx(70.0, abs=0.1)
+    trace = jitter_trace(tmp_path, steps_ps=(10.0, 10.0, 5.0, 5.0, 5.0))
+    assert model.locked_jitter_ps(trace) == pytest.approx(35.0, abs=0.1)
+    assert model.locked_jitter_ps(trace, frames=1) == pytest.approx(35.0, abs=0.1)
+    trace = jitter_trace(tmp_path, steps_ps=(5.0, 5.0, 5.0, 5.0, 10.0))
+    assert model.locked_jitter_ps(trace, frames=1) == pytest.approx(35.0, abs=0.1)
+    assert model.locked_jitter_ps(trace) == pytest.approx(70.0, abs=0.1)
+
+
+def test_locked_jitter_without_lock_or_clock(tmp_path):
+    assert model.locked_jitter_ps(jitter_trace(tmp_path, lock_ns=None)) is None
+    with pytest.raises(ModelError, match="jitter"):
+        model.locked_jitter_ps(jitter_trace(tmp_path, outs=False))
+
+
+def test_worst_jitter_either_order_and_no_lock():
+    assert model.worst_jitter([20.0, 35.0]) == 35.0
+    assert model.worst_jitter([35.0, None, 20.0]) == 35.0
+    assert model.worst_jitter([None, None]) is None
+
+
+def test_read_trace_refuses_garbled_clock_line(tmp_path):
+    path = tmp_path / "bad.trace"
+    path.write_text("ref 5.000000\nout 5.300000 1\nassertions 0\n")
+    with pytest.raises(ModelError, match="garbled"):
+        model.read_trace(path)

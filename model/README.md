@@ -32,7 +32,7 @@ Every time below is in ps and comes from the fit, except where a rule of the des
 | detector | the tap falls `tap_lead_ps` before each own osc edge and rises half a period later; early is 1 if the tap is low at the ref_clk edge plus `detector_offset_ps`, inverted when `detector_sign` is -1, and changes `detector_delay_ps` after the edge; a stopped ring reads early |
 | buffers | ring_clk and clk_out follow osc after `ringbuf_delay_ps` and `outbuf_delay_ps` |
 
-With these delays the loop carries exactly the latency of the design: the decision at reference edge n is taken by the logic at n + 1, loads at count 4 of that frame, and is seen half at n + 2 and whole at n + 3. At lock the own tap edge lands `detector_offset_ps` after the reference edge, so the ring runs at `(T_ref + detector_offset_ps + tap_lead_ps - inject_delay_ps - inject_stretch_ps) / 8`.
+With these delays the loop carries exactly the latency of the design: the decision at reference edge n is taken by the logic at n + 1, loads at count 4 of that frame, and is seen half at n + 2 and whole at n + 3. At lock the own tap edge lands `detector_offset_ps` after the reference edge, so the ring runs at `(T_ref + detector_offset_ps + tap_lead_ps - inject_delay_ps - inject_stretch_ps) / 8`, and the injected edge reaches osc `inject_delay_ps - tap_lead_ps - detector_offset_ps` after the own edge would have. This steady offset is the sawtooth that the injection leaves on clk_out over a frame.
 
 ## Fit file
 
@@ -48,13 +48,14 @@ The model reads the file named by `+aramdll_fit=PATH` (or the `PARAMETERS` param
 
 ## Fit
 
-The model bench fits the parameters at each corner from three kinds of transistor run, with every block from `analog/` and the loads of the loop.
+The model bench fits the parameters at each corner from four kinds of transistor run, with every block from `analog/` and the loads of the loop. On the ring buffer output these are div8, outbuf and the wire to them.
 
 | Parameters | Run |
 |---|---|
 | `coarse`, `knot` | open ring (the line_tuning deck) at fine 0 of coarse codes 0 to 4, 8 and 15, at fine 255 of coarse codes 0 to 2 and 8, and at five inner fine codes of the band code that holds 1250 ps nearest the middle of its fine range; base and span are interpolated linearly between the measured coarse codes, and the span of coarse 8 holds above it |
 | `detector_sign`, `detector_offset_ps`, `detector_delay_ps` | the detector on ref_buf and the lattice return replica, with the multiplexer as load, a reference edge every 2 ns and the tap edge swept across it, first in 30 ps and then in 2 ps steps |
-| the other delays | the ring with its divider, detector and output buffer, stopped at a code whose eighth edge comes a little ahead of the reference, restarted by a reference edge with the window already set (`restart_delay_ps`, also taken as `inject_delay_ps`), injected by the next one, and run past a missing one; the run is repeated with the first period's stretch taken off the code when the reference edge came before the window |
+| the other delays | the ring with its divider, detector and output buffer, stopped at a code whose eighth edge comes a little ahead of the reference, restarted by a reference edge with the window already set (`restart_delay_ps`, `restart_stretch_ps`), injected by the next one, and run past a missing one; the run is repeated with the first period's stretch taken off the code when the reference edge came before the window |
+| `inject_delay_ps`, `inject_stretch_ps` | the same ring at the lock code, restarted on a reference edge and injected by the three after it; the delay from ref_buf to the injected osc rise and the stretch of the period after it are taken over the last two frames. The lock code depends on the injection delay, so the run is repeated at the new lock code until the code it ran at is within 2 fine steps of it |
 
 ## Assertions
 
@@ -68,15 +69,16 @@ Each assertion counts a failure, prints an error and is reported by the model be
 
 ## Running
 
-`make model-build` compiles the model with `model/tb_model.sv` into `build/model/aramdll_model.vvp`. The testbench drives the pins from a schedule file (`+schedule=PATH`, lines of a time in ns, then `rst_n V`, `stby V` or `write ADDR DATA`) and generates the reference from plusargs (`+ref_period_ps`, `+ref_first_ps`, `+modulation_ps`, `+modulation_ratio`, `+modulation_start`, `+step_ps`, `+step_after_ns`). `+aramdll_trace=PATH` writes every reference edge, tap fall, frame, code load and flag change. `+sweep_events=PATH` makes the testbench write each injected edge with the own edge that it replaced, every state change of the logic and every carry of the integrator, and a closing line at the end of the run.
+`make model-build` compiles the model with `model/tb_model.sv` into `build/model/aramdll_model.vvp`. The testbench drives the pins from a schedule file (`+schedule=PATH`, lines of a time in ns, then `rst_n V`, `stby V` or `write ADDR DATA`) and generates the reference from plusargs (`+ref_period_ps`, `+ref_first_ps`, `+modulation_ps`, `+modulation_ratio`, `+modulation_start`, `+step_ps`, `+step_after_ns`). `+aramdll_trace=PATH` writes every reference edge, tap fall, clk_out rise, frame, code load and flag change. `+sweep_events=PATH` makes the testbench write each injected edge with the own edge that it replaced, every state change of the logic and every carry of the integrator, and a closing line at the end of the run.
 
-The model bench (`bench/model.py`, `make model-tt`) runs the block benches at a corner, writes the fit, and prints two figures.
+The model bench (`bench/model.py`, `make model-tt`) runs the block benches at a corner, writes the fit, and prints three figures.
 
 | Figure | Definition |
 |---|---|
 | cold_lock_us | time from reset release to the lock that holds to the end of a 6 µs run, 100 MHz reference, CTRL.run written as soon as the reset synchroniser lets go, worst over 8 reference phases; a run with no such lock gives 6 |
 | track_bw_ratio | from a cold start, 4.5 µs after reset, the reference period is modulated by a sine of 8 fine LSB (one LSB of ring period) at 0.005 to 0.16 of the reference frequency; the tone is one LSB of ring period at the code that the cold start locked at, and the gain from reference period to the ring's own frame length, relative to its value at the slowest tone, falls 3 dB at this share of the reference frequency |
+| model_dj_pp_ps | peak-to-peak time interval error of clk_out against an eighth of the reference period, over the locked frames of each cold start (from the first reference edge after the lock that holds to the end), worst over the 8 reference phases; the loop bench takes dj_pp_ps the same way on transistors |
 
 `make -j3 model-sweep` fits the model at each corner and starts it cold across two coarse intervals and across the reference range, and writes `doc/model_sweep.md`, which describes the sweeps.
 
-For the relock case of the loop bench, `model_relock` writes the stored codes with CTRL.manual and CTRL.hold from reference cycle 3 (edges at 5 ns + n × 10 ns), raises stby before cycle 16, clears CTRL.hold during standby, lowers stby before cycle 20, and makes the reference edges after the restarting edge 150 ps late. It stops with an error when the ring does not wake at the stored code with injection on. `compare_response` gives the RMS difference of the model's and the transistors' own-edge phase errors over the first 24 reference cycles after the restart, as a share of the largest transistor phase error in them.
+For the relock case of the loop bench, `model_relock` writes the stored codes with CTRL.manual and CTRL.hold from reference cycle 3 (edges at 5 ns + n × 10 ns), raises stby before cycle 16, clears CTRL.hold during standby, lowers stby before cycle 20, and makes the reference edges after the restarting edge 150 ps late. It stops with an error when the ring does not wake at the stored code with injection on. The loop bench prints the model's clk_out jitter over as many locked frames as its own run holds (model_dj_pp_ps) beside dj_pp_ps. `compare_response` gives the RMS difference of the model's and the transistors' own-edge phase errors over the first 24 reference cycles after the restart, as a share of the largest transistor phase error in them.
