@@ -6,6 +6,7 @@ import os
 import subprocess
 import sys
 import time as clock
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +32,7 @@ PHASE_STEP = 150e-12
 START_STEPS = -4
 HELD_CYCLES = 16
 RELOCK_LIMIT = 24
+LIMITS = ROOT / "signoff" / "aramdll.limits.toml"
 
 # Release reset after the first reference edge, because the Icarus shim loses
 # the logic's outputs when an input changes before that.
@@ -66,6 +68,38 @@ CODE_NODES = ([f"s{i}" for i in range(16)] + [f"t{i}" for i in range(16)]
 def fail(message):
     print(f"loop: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def jitter_limit(path=LIMITS):
+    """The specification's det_jitter limit in s, which bounds the own-edge offset of a locked frame."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise WaveformError(f"cannot read the limits {path} ({error})") from None
+    limits = [row.get("max") for row in rows if row.get("name") == "det_jitter"]
+    if len(limits) != 1 or not isinstance(limits[0], (int, float)) or not limits[0] > 0:
+        raise WaveformError(f"{path} gives no single positive det_jitter maximum")
+    return limits[0] * 1e-12
+
+
+def lock_verdict(offsets, injected, limit):
+    """1 when the locked frames make a lock: at least HELD_CYCLES of them, each closed by the
+    reference, and each own eighth edge within limit of its reference edge; else 0 with the reason."""
+    offsets = np.asarray(offsets, dtype=float)
+    injected = np.asarray(injected, dtype=bool)
+    if offsets.shape != injected.shape:
+        raise WaveformError("lock verdict: one offset and one window flag are needed for each locked frame")
+    if offsets.size < HELD_CYCLES:
+        return 0, f"lock held {offsets.size} cycles, fewer than {HELD_CYCLES}"
+    if not injected.all():
+        return 0, f"{int(np.sum(~injected))} windows after lock were not closed by the reference"
+    if not np.all(np.isfinite(offsets)):
+        return 0, "an own eighth edge after lock has no offset"
+    worst = int(np.argmax(np.abs(offsets)))
+    if abs(offsets[worst]) > limit:
+        return 0, (f"the own eighth edge is {offsets[worst] * 1e12:+.1f} ps off the reference edge in locked "
+                   f"frame {worst}, past {limit * 1e12:.0f} ps")
+    return 1, f"own eighth edge within {abs(offsets[worst]) * 1e12:.1f} ps of the reference in every locked frame"
 
 
 def parse_arguments():
@@ -399,20 +433,15 @@ def measure(waves, log_text, vdd, settings):
         figures["relock_cycles"] = cycles
         print(f"loop: lock set {cycles} reference cycles after the wake and held for {held.size}")
 
-        # Every window closed by the reference, sampled mid-frame
+        # Every window closed by the reference, sampled mid-frame, and every own edge near it
         injected = sample(time, waves["injected"], held + T_REF / 2) > half
         frame_offsets = offsets[awake > t_lock]
         spread = float(frame_offsets.max() - frame_offsets.min()) if frame_offsets.size else float("inf")
         print(f"loop: own eighth edge spreads {spread * 1e12:.1f} ps over the locked frames")
-        if held.size < HELD_CYCLES:
-            print(f"loop: lock held {held.size} cycles, fewer than {HELD_CYCLES}")
-        elif not injected.all():
-            print(f"loop: {int(np.sum(~injected))} windows after lock were not closed by the reference")
-        elif spread > 0.1 * T_REF / 8:
-            print("loop: the own eighth edge is not bounded in the locked frames")
-        else:
-            locked = 1
+        locked, reason = lock_verdict(frame_offsets, injected, jitter_limit())
+        print(f"loop: {reason}")
         window = (held[0], held[-1])
+        figures["_held_frames"] = held.size - 1
         figures["inj_offset_ps"] = float(np.mean(frame_offsets)) * 1e12
     figures["locked"] = locked
 
@@ -534,7 +563,10 @@ def main():
             fail(f"--preset takes COARSE,FINE,K, not {arguments.preset!r}")
     else:
         lock_coarse, lock_fine = search_code(model, fitted, folder / "model")
-        k_value = fitted.coarse_step_lsb(lock_coarse)
+        try:
+            k_value = fitted.coarse_step_lsb(lock_coarse, lock_fine + START_STEPS)
+        except model.ModelError as error:
+            fail(f"no K at the start code: {error}")
     if arguments.illegal_start:
         print("loop: start from an illegal st_retime state with CTRL.run alone")
         writes = [(WRITE_CYCLE, CTRL, CTRL_RUN)]
@@ -636,10 +668,17 @@ def main():
                   + " ".join(f"{value:.0f}" for value in model_trace.errors_ps[:24]) + " ps")
             cycles = min(24, transistor_trace.size, model_trace.errors_ps.size)
             error_pct = model.compare_response(model_trace, transistor_trace, cycles=cycles)
+            model_jitter = model.locked_jitter_ps(model_trace.trace, figures.get("_held_frames"))
         except model.ModelError as error:
             fail(f"model comparison failed: {error}")
         print(f"loop: model against transistors over the first {cycles} cycles after the restart")
         print(f"model_error_pct = {error_pct:.3f}")
+        if model_jitter is None:
+            print("loop: the model did not hold lock after the relock, so it gives no model_dj_pp_ps")
+        else:
+            print(f"loop: clk_out peak to peak over the locked frames, {figures.get('dj_pp_ps', float('nan')):.1f} ps "
+                  f"on transistors and {model_jitter:.1f} ps in the model")
+            print(f"model_dj_pp_ps = {model_jitter:.3f}")
 
     # Plot
     if arguments.plot:

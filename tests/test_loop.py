@@ -183,3 +183,61 @@ def test_cold_start_without_lock_stops(tmp_path):
     model = FakeModel(FakeTrace([(100.0, 1, 38)], locked=False))
     with pytest.raises(SystemExit):
         loop.search_code(model, None, tmp_path)
+
+
+# Lock figure
+
+def test_jitter_limit_is_the_specification_row():
+    assert loop.jitter_limit() == pytest.approx(50e-12)
+
+
+def test_jitter_limit_refuses_missing_or_garbled_limits(tmp_path):
+    with pytest.raises(WaveformError, match="cannot read"):
+        loop.jitter_limit(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text('[[spec]]\nname = "det_jitter"\nmax = "fifty"\n')
+    with pytest.raises(WaveformError, match="det_jitter"):
+        loop.jitter_limit(garbled)
+    garbled.write_text("[[spec]\n")
+    with pytest.raises(WaveformError, match="cannot read"):
+        loop.jitter_limit(garbled)
+
+
+def locked_frames(count=17, value=20e-12):
+    return np.full(count, value), np.ones(count, dtype=bool)
+
+
+def test_lock_verdict_accepts_frames_within_the_limit():
+    offsets, injected = locked_frames()
+    offsets[::2] = -offsets[::2]
+    locked, reason = loop.lock_verdict(offsets, injected, 50e-12)
+    assert locked == 1 and "20.0 ps" in reason
+
+
+def test_lock_verdict_refuses_one_frame_past_the_limit_either_side():
+    for index, value in ((0, 60e-12), (16, -60e-12), (8, 51e-12)):
+        offsets, injected = locked_frames()
+        offsets[index] = value
+        locked, reason = loop.lock_verdict(offsets, injected, 50e-12)
+        assert locked == 0 and f"frame {index}" in reason
+    offsets, injected = locked_frames(value=30e-12)
+    assert loop.lock_verdict(offsets, injected, 50e-12)[0] == 1
+    assert loop.lock_verdict(offsets, injected, 25e-12)[0] == 0
+
+
+def test_lock_verdict_needs_sixteen_frames_closed_by_the_reference():
+    offsets, injected = locked_frames(count=15)
+    assert loop.lock_verdict(offsets, injected, 50e-12) == (0, "lock held 15 cycles, fewer than 16")
+    offsets, injected = locked_frames(count=16)
+    assert loop.lock_verdict(offsets, injected, 50e-12)[0] == 1
+    injected[5] = False
+    locked, reason = loop.lock_verdict(offsets, injected, 50e-12)
+    assert locked == 0 and "1 windows" in reason
+
+
+def test_lock_verdict_refuses_garbled_frames():
+    offsets, injected = locked_frames()
+    with pytest.raises(WaveformError):
+        loop.lock_verdict(offsets[:-1], injected, 50e-12)
+    offsets[3] = float("nan")
+    assert loop.lock_verdict(offsets, injected, 50e-12)[0] == 0
