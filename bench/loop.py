@@ -679,6 +679,8 @@ def main():
             print(f"loop: clk_out peak to peak over the locked frames, {figures.get('dj_pp_ps', float('nan')):.1f} ps "
                   f"on transistors and {model_jitter:.1f} ps in the model")
             print(f"model_dj_pp_ps = {model_jitter:.3f}")
+        print(f"loop: in the model the injected edge reaches osc {fitted.steady_offset_ps():+.1f} ps after "
+              "the own edge would have, in lock")
 
     # Plot
     if arguments.plot:
