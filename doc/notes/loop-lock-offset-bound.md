@@ -9,3 +9,7 @@ The bench also wrote K from the fine code of the band rule (the code farthest fr
 ## Fix
 
 `locked` is now 1 only when lock holds for at least 16 reference cycles, every window after lock is closed by the reference, and the own eighth edge (tap fall) lies within the specification's det_jitter limit (50 ps, read from the limits file) of its reference edge in every locked frame. The bench prints the worst frame or the reason for a miss. K is taken at the stored code that the ring wakes at, four fine steps from the model's cold-start lock code.
+
+## Runs
+
+The loop bench with these changes was run with `signoff sim` at tt and ss_hot on a machine shared with other simulations. Both runs set lock (the transient's stop on lock was reached), but neither finished within the bench's 60 minutes, so they gave no figures. The start codes and K were (1, 35) with K 94 at tt and (0, 47) with K 149 at ss_hot.
