@@ -1,20 +1,4 @@
-* Injection window testbench
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param vdd=1.8
-.param coarse=0
-.param fine=232
-.param tref=100n
-.param tref1=3n
-.param thigh=4n
-.include ../analog/coarse_line.sp
-.include ../analog/fine_stage.sp
-.include ../analog/dcdl.sp
-.include ../analog/inj_mux.sp
-.include ../analog/ringbuf.sp
-.include ../analog/div8.sp
-.csparam vsupply={vdd}
-.option method=trap
+* Injection window testbench body
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -48,11 +32,10 @@ xlq2 q2 vss vss vdd vdd lq2 sky130_fd_sc_hd__inv_1
 xlq3 q3 vss vss vdd vdd lq3 sky130_fd_sc_hd__inv_1
 xlinj injected vss vss vdd vdd linj sky130_fd_sc_hd__inv_1
 
-* Reference through 100 ohm, first edge at tref1
-vref ref_src 0 pulse(0 {vdd} {tref1} 300p 300p {thigh} {tref})
+* Reference through 100 ohm, its source vref written by the driver
 rref ref_src ref 100
 
-* Reset, then start the ring while ref is low
+* Reset, then request a run with injection on, so the ring waits for the first reference edge
 vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 vreq req_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0)
 vinj inj_src 0 0
@@ -186,151 +169,3 @@ xf28 f28_n vss vss vdd vdd f28 sky130_fd_sc_hd__inv_1
 vf29 f29_n 0 {vdd*(14 < floor(fine/16) ? 0 : 1)}
 xf29 f29_n vss vss vdd vdd f29 sky130_fd_sc_hd__inv_1
 
-.control
-set num_threads=1
-* Pick the lock codes of the corner from its supply
-if vsupply lt 1.75
-  compose codes values 0 73 0 120
-else
-  if vsupply gt 1.85
-    compose codes values 2 123
-  else
-    compose codes values 0 232 0 73
-  end
-end
-compose offsets values -100e-12 100e-12
-let frames = 5
-let th = 0.9
-let nc = 0
-while nc lt length(codes)/2
-  let c = codes[2*nc]
-  let fcode = codes[2*nc+1]
-  alterparam coarse = $&c
-  alterparam fine = $&fcode
-  alterparam tref = 100e-9
-  alterparam thigh = 4e-9
-  reset
-
-  * Find the ring's own eighth edge after a single reference edge
-  echo "window: code ($&c, $&fcode), ring alone after one reference edge"
-  tran 5p 18n 0 10p
-  meas tran t_ref1 when v(ref)=0.9 rise=1
-  meas tran t_own when v(tap)=0.9 fall=8 td=$&t_ref1
-  let own_s = t_own - t_ref1
-  let own_ps = own_s*1e12
-  set own_delay = "$&own_s"
-  echo "window: own eighth edge $&own_ps ps after the reference"
-  destroy all
-
-  let no = 0
-  while no lt 2
-    let offset = offsets[no]
-    let period = $own_delay - offset
-    alterparam tref = $&period
-    let high = period/2 - 300e-12
-    alterparam thigh = $&high
-    reset
-    if offset lt 0
-      set case = "early"
-    else
-      set case = "late"
-    end
-    let tend = 3e-9 + (frames + 0.5)*period
-    echo "window: code ($&c, $&fcode), ring $case, reference period $&period"
-    tran 5p $&tend 0 10p
-
-    * Check every frame
-    let k = 1
-    let dmin = 1
-    let dmax = -1
-    let inj_count = 0
-    let gmax = 0
-    let mmin = 1
-    let omin = 1
-    let omax = -1
-    while k lt frames
-      meas tran t_a when v(ref)=0.9 rise=$&k
-      let k1 = k + 1
-      meas tran t_b when v(ref)=0.9 rise=$&k1
-      meas tran t_inj when v(osc)=0.9 rise=1 td=$&t_a
-      meas tran t_own8 when v(tap)=0.9 fall=8 td=$&t_inj
-      meas tran t_up8 when v(tap)=0.9 rise=8 td=$&t_inj
-      meas tran t_gate when v(gate)=0.9 fall=1 td=$&t_up8
-      meas tran t_osc9 when v(osc)=0.9 rise=9 td=$&t_a
-      meas tran t_refdown when v(ref)=0.9 fall=1 td=$&t_b
-      let t_before = t_b
-      meas tran inj_before find v(injected) at=$&t_before
-      meas tran inj_after find v(injected) at=$&t_refdown
-      let delay = t_osc9 - t_b
-      let own = (t_own8 - t_b)*1e12
-      let gate_ps = (t_gate - t_up8)*1e12
-      let margin_ps = (t_own8 - t_gate)*1e12
-      let flag = (inj_after gt th) and (inj_before lt th)
-      let delay_ps = delay*1e12
-      echo "window: frame $&k own edge $&own ps, osc $&delay_ps ps after ref, tap to gate $&gate_ps ps, margin $&margin_ps ps, injected $&flag"
-      if delay lt dmin
-        let dmin = delay
-      end
-      if delay gt dmax
-        let dmax = delay
-      end
-      if gate_ps gt gmax
-        let gmax = gate_ps
-      end
-      if margin_ps lt mmin*1e12
-        let mmin = margin_ps*1e-12
-      end
-      let inj_count = inj_count + flag
-      if own lt omin*1e12
-        let omin = own*1e-12
-      end
-      if own gt omax*1e12
-        let omax = own*1e-12
-      end
-      let k = k + 1
-    end
-
-    * Shortest osc pulse from the first reference edge on
-    meas tran t_start when v(ref)=0.9 rise=1
-    let pmin = period
-    let n = 1
-    let nmax = 8*(frames - 1)
-    while n le nmax
-      meas tran t_r when v(osc)=0.9 rise=$&n td=$&t_start
-      meas tran t_f when v(osc)=0.9 fall=$&n td=$&t_start
-      let n1 = n + 1
-      meas tran t_r2 when v(osc)=0.9 rise=$&n1 td=$&t_start
-      if t_f - t_r lt pmin
-        let pmin = t_f - t_r
-      end
-      if t_r2 - t_f lt pmin
-        let pmin = t_r2 - t_f
-      end
-      let n = n + 1
-    end
-    let pulse_pct = 100*pmin/(period/8)
-    let delay_ps = dmax*1e12
-    let spread_ps = (dmax - dmin)*1e12
-    let margin_ps = mmin*1e12
-    let half_ps = period/16*1e12
-    let own_min_ps = omin*1e12
-    let own_max_ps = omax*1e12
-    set name = c$&c
-    set name = {$name}_f$&fcode
-    set name = {$name}_$case
-    echo {$name}_own_min_ps = $&own_min_ps
-    echo {$name}_own_max_ps = $&own_max_ps
-    echo {$name}_delay_ps = $&delay_ps
-    echo {$name}_delay_spread_ps = $&spread_ps
-    echo {$name}_min_pulse_pct = $&pulse_pct
-    echo {$name}_injected_frames = $&inj_count
-    echo {$name}_gate_delay_ps = $&gmax
-    echo {$name}_gate_margin_ps = $&margin_ps
-    echo {$name}_half_period_ps = $&half_ps
-    destroy all
-    let no = no + 1
-  end
-  let nc = nc + 1
-end
-.endc
-.end
