@@ -119,7 +119,7 @@ xmnd y d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.
 xmpa ramp a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ refills the ramp within a gate delay, so a short window leaves nothing behind
 xmpb ramp b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ same as xmpa
 xmpc ramp c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ same as xmpa
-xr ramp n1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=5  $ about 30 kohm, sets the timeout
+xr ramp n1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.5  $ about 26 kohm, sets the timeout with the ramp capacitance
 xmna n1 a n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ three-high switch, wide so the resistor sets the discharge
 xmnb n2 b n3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmna
 xmnc n3 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmna

@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import line_tuning  # noqa: E402
+import window as window_bench  # noqa: E402
 import waveform  # noqa: E402
 from waveform import WaveformError  # noqa: E402
 
@@ -652,7 +653,34 @@ def read_fit(path):
                knots, shape, delays, path)
 
 
-def make_fit(corner, periods, detector, restart):
+def measure_window(folder, header, netlist, vdd, code):
+    """Window timeout on a missing reference edge, from the window bench's runs at this corner and code."""
+    # The window decks run in a folder of their own, so the model and block files are named in full
+    header = Path(header).resolve() if header else None
+    netlist = Path(netlist).resolve() if netlist else None
+    try:
+        figures = window_bench.measure(Path(folder) / "window", header_lines(header, netlist, vdd), vdd, code,
+                                       cases=("missing",))
+    except window_bench.WindowError as error:
+        raise ModelError(f"window: {error}") from error
+    return window_figures(figures)
+
+
+def window_figures(figures):
+    """The model's window timeout from the window bench's figures, refusing a window that did not time out."""
+    missing = figures.get("missing")
+    if not missing or "timeout_ps" not in missing:
+        raise ModelError("window: the run gave no timeout")
+    if missing["injected_before"] != missing["frames_before"]:
+        raise ModelError(f"window: {missing['injected_before']} of {missing['frames_before']} frames before "
+                         "the missing edge were injected")
+    timeout = missing["timeout_ps"]
+    if not 0 < timeout < T_REF_PS / 8:
+        raise ModelError(f"window: the own edge was held {timeout:.0f} ps, not a timeout within a ring period")
+    return {"window_timeout_ps": timeout}
+
+
+def make_fit(corner, periods, detector, restart, window):
     """Combine the block figures into the model's parameters."""
     base, span, knots, shape = fit_line(periods)
     delays = dict(detector)
@@ -663,7 +691,9 @@ def make_fit(corner, periods, detector, restart):
         delays[key] = restart[key]
 
     # The window lets the own edge go this long after it would have left
-    delays["window_timeout_ps"] = restart["window_hold_ps"]
+    if "window_timeout_ps" not in window:
+        raise ModelError("fit: the window run gave no window_timeout_ps")
+    delays["window_timeout_ps"] = window["window_timeout_ps"]
     return Fit(corner, base, span, knots, shape, delays)
 
 
@@ -706,7 +736,9 @@ def measure_and_fit(folder, header, netlist, vdd, corner=None):
                          f"after the restart was {restart['restart_stretch_ps']:+.0f} ps off the others and "
                          f"its ninth edge came {restart['injected_edge_ps']:.0f} ps after the reference edge")
 
-    fit = make_fit(corner, periods, detector, restart)
+    window = measure_window(folder, header, netlist, vdd, code)
+    say(f"window at {code}: timeout {window['window_timeout_ps']:.1f} ps")
+    fit = make_fit(corner, periods, detector, restart, window)
     path = fit.write(folder / "aramdll_model.fit")
     say(f"fit written to {path}, lock code {fit.lock_code()}")
     return fit
