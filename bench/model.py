@@ -653,28 +653,31 @@ def read_fit(path):
                knots, shape, delays, path)
 
 
-def measure_window(folder, header, netlist, vdd, code):
-    """Window timeout on a missing reference edge, from the window bench's runs at this corner and code."""
-    # The window decks run in a folder of their own, so the model and block files are named in full
+def measure_window(folder, header, netlist, vdd, code, restart):
+    """Window timeout on a missing reference edge after an injected one, from a window run at this corner and code."""
+    # The window deck runs in a folder of its own, so the model and block files are named in full
     header = Path(header).resolve() if header else None
     netlist = Path(netlist).resolve() if netlist else None
     try:
-        figures = window_bench.measure(Path(folder) / "window", header_lines(header, netlist, vdd), vdd, code,
-                                       cases=("missing",))
+        period = restart["frame_period_ps"]
+        own = restart["restart_delay_ps"] + restart["restart_stretch_ps"] + 8 * period - restart["tap_lead_ps"]
+    except KeyError as error:
+        raise ModelError(f"window: the restart run gave no {error}") from None
+    try:
+        figures = window_bench.timeout_run(Path(folder) / "window", header_lines(header, netlist, vdd), vdd, code,
+                                           own, period)
     except window_bench.WindowError as error:
         raise ModelError(f"window: {error}") from error
     return window_figures(figures)
 
 
 def window_figures(figures):
-    """The model's window timeout from the window bench's figures, refusing a window that did not time out."""
-    missing = figures.get("missing")
-    if not missing or "timeout_ps" not in missing:
+    """The model's window timeout from a window run, refusing a frame not injected or a hold that is no timeout."""
+    if "timeout_ps" not in figures or "injected" not in figures:
         raise ModelError("window: the run gave no timeout")
-    if missing["injected_before"] != missing["frames_before"]:
-        raise ModelError(f"window: {missing['injected_before']} of {missing['frames_before']} frames before "
-                         "the missing edge were injected")
-    timeout = missing["timeout_ps"]
+    if not figures["injected"]:
+        raise ModelError("window: the frame before the missing edge was not injected")
+    timeout = figures["timeout_ps"]
     if not 0 < timeout < T_REF_PS / 8:
         raise ModelError(f"window: the own edge was held {timeout:.0f} ps, not a timeout within a ring period")
     return {"window_timeout_ps": timeout}
@@ -736,7 +739,7 @@ def measure_and_fit(folder, header, netlist, vdd, corner=None):
                          f"after the restart was {restart['restart_stretch_ps']:+.0f} ps off the others and "
                          f"its ninth edge came {restart['injected_edge_ps']:.0f} ps after the reference edge")
 
-    window = measure_window(folder, header, netlist, vdd, code)
+    window = measure_window(folder, header, netlist, vdd, code, restart)
     say(f"window at {code}: timeout {window['window_timeout_ps']:.1f} ps")
     fit = make_fit(corner, periods, detector, restart, window)
     path = fit.write(folder / "aramdll_model.fit")

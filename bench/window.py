@@ -306,19 +306,41 @@ def start_figures(waves, vdd):
 
 
 def inject_figures(waves, vdd):
-    """Own eighth edge after an injected reference edge, from the second edge of the inject run."""
+    """Own eighth edge after the injected second reference edge, and the hold of that frame's missing edge."""
     ref = edges(waves, "v(ref)", "rise", vdd)
     osc = edges(waves, "v(osc)", "rise", vdd)
     tap = edges(waves, "v(tap)", "fall", vdd)
     if ref.size != 2:
         raise WindowError(f"inject run: {ref.size} reference edges, 2 were driven")
+    if osc.size < 10:
+        raise WindowError(f"inject run: {osc.size} osc edges")
+    period = ring_period(osc[1:8])
+    lead = tap_lead(osc[1:8], tap, period)
     injected = osc[osc > ref[1]]
     if not injected.size or injected[0] - ref[1] > 1.5e-9:
         raise WindowError("inject run: osc did not rise within 1.5 ns of the second reference edge")
     taps = tap[tap > injected[0]]
     if taps.size < 8:
         raise WindowError("inject run: fewer than 8 tap falls after the injected edge")
-    return {"inject_ps": (injected[0] - ref[1]) * 1e12, "own_ps": (taps[7] - ref[1]) * 1e12}
+    flag = level_at(waves, "v(injected)", injected[0] + 4 * period, vdd)
+    return {"inject_ps": (injected[0] - ref[1]) * 1e12, "own_ps": (taps[7] - ref[1]) * 1e12,
+            "period_ps": period * 1e12, "lead_ps": lead * 1e12, "injected": flag,
+            "timeout_ps": held_edge(osc, tap, injected[0], lead) * 1e12}
+
+
+def timeout_run(folder, includes, vdd, code, own_ps, period_ps):
+    """Hold of the missing edge after an injected one, from one run.
+
+    own_ps is the own eighth edge after the restart edge, and the second edge
+    comes a fifth of a period before it, so the window injects it.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    second = FIRST_EDGE_NS + (own_ps - LATE_SHARE * period_ps) / 1000
+    figures = inject_figures(inject_deck(lambda tag, text: run_deck(folder, tag, text), includes, code, second),
+                             vdd)
+    if not figures["injected"]:
+        raise WindowError("inject run: the second reference edge did not set injected")
+    return figures
 
 
 def own_offsets(ref_rises, tap_falls, period):
@@ -397,6 +419,7 @@ def measure(folder, includes, vdd, code, cases=("missing", "high"), jobs=2):
     # Own edge after an injected edge, then a reference period with it a little early, as near lock
     second = FIRST_EDGE_NS + (start["own_ps"] - LATE_SHARE * start["period_ps"]) / 1000
     inject = inject_figures(inject_deck(run_for, includes, code, second), vdd)
+    start["inject_timeout_ps"] = inject["timeout_ps"]
     say(f"code {code}: injected edge {inject['inject_ps']:.0f} ps after the reference, own eighth edge "
         f"{inject['own_ps']:.0f} ps after it")
     period_ns = (inject["own_ps"] + EARLY_SHARE * start["period_ps"]) / 1000
@@ -432,6 +455,7 @@ def report(figures):
         "code_coarse": figures["code"][0], "code_fine": figures["code"][1],
         "period_ps": start["period_ps"], "restart_ps": start["restart_ps"],
         "start_timeout_share": start["start_timeout_ps"] / start["period_ps"],
+        "inject_timeout_share": start["inject_timeout_ps"] / start["period_ps"],
         "timeout_ps": gone["timeout_ps"], "timeout_share": gone["timeout_share"],
         "missing_min_pulse_share": gone["min_pulse_share"],
         "injected_before_missing": f"{gone['injected_before']}/{gone['frames_before']}",

@@ -14,10 +14,9 @@ from model import ModelError  # noqa: E402
 from test_model import linear_periods  # noqa: E402
 
 
-def window_run(timeout_ps=520.0, injected_before=2, frames_before=2):
-    return {"code": (0, 200), "start": {},
-            "missing": {"timeout_ps": timeout_ps, "timeout_share": timeout_ps / 1250,
-                        "injected_before": injected_before, "frames_before": frames_before}}
+def window_run(timeout_ps=520.0, injected=1):
+    return {"inject_ps": 350.0, "own_ps": 10000.0, "period_ps": 1250.0, "lead_ps": 300.0,
+            "injected": injected, "timeout_ps": timeout_ps}
 
 
 def restart_run():
@@ -45,14 +44,21 @@ def test_fit_without_a_window_run_fails():
         model.make_fit("tt", linear_periods(), detector_run(), restart_run(), {})
 
 
-def test_window_without_a_missing_case_fails():
+def test_window_without_a_timeout_fails():
+    run = window_run()
+    del run["timeout_ps"]
     with pytest.raises(ModelError, match="no timeout"):
-        model.window_figures({"code": (0, 200), "start": {}})
+        model.window_figures(run)
 
 
-def test_window_with_a_frame_not_injected_fails():
-    with pytest.raises(ModelError, match="1 of 2"):
-        model.window_figures(window_run(injected_before=1))
+def test_window_with_the_frame_not_injected_fails():
+    with pytest.raises(ModelError, match="not injected"):
+        model.window_figures(window_run(injected=0))
+
+
+def test_window_needs_the_restart_figures(tmp_path):
+    with pytest.raises(ModelError, match="frame_period_ps"):
+        model.measure_window(tmp_path, None, None, 1.8, (0, 200), {"restart_delay_ps": 700.0})
 
 
 @pytest.mark.parametrize("timeout_ps", [0.0, -20.0, 1250.0, 10000.0])
