@@ -184,3 +184,41 @@ def test_fine_between_flat_line_fails():
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(WindowError, match="unknown corner"):
         window.corner_header("fs_hot", tmp_path)
+
+
+# Inject run
+
+def inject_waves(hold=HOLD, flag=True):
+    time = np.arange(0, 30 * NS, 5 * PS)
+    refs = [6 * NS, 16 * NS]
+    rises = [6.7 * NS + k * PERIOD for k in range(8)]
+    injected = 16.35 * NS
+    rises += [injected + k * PERIOD for k in range(8)] + [injected + 8 * PERIOD + hold]
+    falls = [r + PERIOD / 2 for r in rises]
+    taps = [r - LEAD for r in rises[1:8]] + [r - LEAD for r in rises[9:16]] + [injected + 8 * PERIOD - LEAD]
+    return {
+        "time": time,
+        "v(ref)": square(time, refs, [r + 4 * NS for r in refs]),
+        "v(osc)": square(time, rises, falls),
+        "v(tap)": VDD - square(time, taps, [t + PERIOD / 2 for t in taps]),
+        "v(gate)": np.full(time.shape, VDD),
+        "v(injected)": square(time, [16.5 * NS] if flag else [], [26 * NS] if flag else []),
+    }
+
+
+def test_inject_figures_known_answer():
+    figures = window.inject_figures(inject_waves(), VDD)
+    assert figures["inject_ps"] == pytest.approx(350, abs=1)
+    assert figures["own_ps"] == pytest.approx(10000 - 330 + 350, abs=1)
+    assert figures["timeout_ps"] == pytest.approx(500, abs=1)
+    assert figures["injected"] == 1
+
+
+def test_inject_figures_read_a_low_flag():
+    assert window.inject_figures(inject_waves(flag=False), VDD)["injected"] == 0
+
+
+def test_inject_run_with_one_reference_edge_fails():
+    waves = start_waves()
+    with pytest.raises(WindowError, match="2 were driven"):
+        window.inject_figures(waves, VDD)
