@@ -16,7 +16,7 @@ The resistor was chosen over a weak transistor because its negative temperature 
 
 ## Figures
 
-The window bench (bench/window.py, `make window-tt` and the other corners, schematic, runs of 2026-12-23) gave these figures. T is the ring period at the code, and the timeout is the time from the own edge's free-running time at osc to the osc rise that lets it go, after a missing reference edge in a frame started by an injected edge. The frames before the missing edge came with the own tap fall up to the listed time ahead of the reference, and all were injected.
+The window bench (bench/window.py, `make window-tt` and the other corners, schematic, runs of 2026-12-22 and 2026-12-23) gave these figures. T is the ring period at the code, and the timeout is the time from the own edge's free-running time at osc to the osc rise that lets it go, after a missing reference edge in a frame started by an injected edge. The frames before the missing edge came with the own tap fall up to the listed time ahead of the reference, and all were injected.
 
 | Corner | Code | T | Timeout | Shortest osc pulse | Own edge ahead of ref |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ At every corner injected stayed low and no window opened for the two frames afte
 
 The spread between the corners comes mostly from osc, not from the timer. At the tt band code (0, 236) osc swings only between 0.49 and 1.11 V when it runs (pending row osc-swing-code0), and it sinks towards 0 V while the window holds it. The held edge then needs about 550 ps from ref_b to the osc crossing, against 330 ps from a tap fall in free running. At ff_cold and (2, 94) osc swings from rail to rail, and the two delays are equal. With a flat ramp the timeout at ff_cold is therefore about 0.25 T shorter than at tt and ss_hot, and no resistor length puts all three corners inside 0.3 to 0.5 T. The length was chosen to keep tt and ss_hot at 0.5 T or below.
 
-The time in which a late reference edge is still injected is shorter than the timeout at osc. The timer decides about 240 ps after the own tap fall at tt and about 220 ps at ff_cold, counted at the 0.9 V crossing of ref, which is above the T/8 that the search leaves for the first injected edge. The real-number model uses the timeout at osc for both the release of the held edge and the last reference edge that it injects, so it injects later reference edges than the transistors do.
+A late reference edge is injected only while the ramp has not tripped, which is earlier than the release at osc. At tt a frame whose own tap fall came 200 ps ahead of the reference was injected, and in a trial with a 5 um resistor a frame 253 ps ahead timed out (window bench, schematic). Both are above the T/8 that the search leaves for the first injected edge. The real-number model uses the timeout at osc both for the release of the held edge and for the last reference edge that it injects, so it injects later reference edges than the transistors do.
 
 ## Earlier attempts
 
