@@ -32,6 +32,10 @@ The spread between the corners comes mostly from osc, not from the timer. At the
 
 A late reference edge is injected only while the ramp has not tripped, which is earlier than the release at osc. At tt a frame whose own tap fall came 200 ps ahead of the reference was injected, and in a trial with a 5 um resistor a frame 253 ps ahead timed out (window bench, schematic). Both are above the T/8 that the search leaves for the first injected edge. The real-number model uses the timeout at osc both for the release of the held edge and for the last reference edge that it injects, so it injects later reference edges than the transistors do.
 
+## Model
+
+The model bench takes window_timeout_ps from one window run at its own corner and at the code of its restart run. The reference restarts the ring, a second edge comes a fifth of a period before the own eighth edge and is injected, and the edge after it is left out. The timeout is the hold of that frame's eighth edge, measured as in the window bench. Before this, the fit took the hold from the restart run, where the window held the edge until the run ended, so the model never timed out.
+
 ## Earlier attempts
 
 Two earlier timers did not land. The first, in the ring rework (commit "Add the sequencer, registers and watchdog, ..."), charged a ramp through a three-high stack of weak transistors, and its timeout reached osc 570, 760 and 478 ps after the own edge at tt, ss_hot and ff_cold. The second (commit "Try the final matched-point detector and injection window timeout") added a seen mark, a skip and a lockout, but released the edge through six gates after the ramp, and gave 0.64 T at tt. The present timer keeps the seen mark, the skip and the lockout, sets the delay with a poly resistor, and releases the edge one gate after the sense inverter through the reference path.
