@@ -36,6 +36,16 @@ A late reference edge is injected only while the ramp has not tripped, which is 
 
 The model bench takes window_timeout_ps from one window run at its own corner and at the code of its restart run. The reference restarts the ring, a second edge comes a fifth of a period before the own eighth edge and is injected, and the edge after it is left out. The timeout is the hold of that frame's eighth edge, measured as in the window bench. Before this, the fit took the hold from the restart run, where the window held the edge until the run ended, so the model never timed out.
 
+In the model bench runs of 2026-12-23 (schematic; tt through `signoff sim`, ss_hot and ff_cold by running bench/model.py with the corner headers that signoff writes, because the machine was loaded) the window run and the model gave these figures.
+
+| Corner | Code | Window timeout | Cold lock | Tracking bandwidth ratio |
+|---|---|---|---|---|
+| tt | (1, 35) | 404 ps | 3.89 us | 0.072 |
+| ss_hot | (0, 50) | 612 ps | 2.76 us | 0.070 |
+| ff_cold | (2, 82) | 304 ps | 3.45 us | 0.069 |
+
+At tt the model bench runs at coarse 1, where osc swings further than at (0, 236), so its timeout is shorter than the window bench's.
+
 ## Earlier attempts
 
 Two earlier timers did not land. The first, in the ring rework (commit "Add the sequencer, registers and watchdog, ..."), charged a ramp through a three-high stack of weak transistors, and its timeout reached osc 570, 760 and 478 ps after the own edge at tt, ss_hot and ff_cold. The second (commit "Try the final matched-point detector and injection window timeout") added a seen mark, a skip and a lockout, but released the edge through six gates after the ramp, and gave 0.64 T at tt. The present timer keeps the seen mark, the skip and the lockout, sets the delay with a poly resistor, and releases the edge one gate after the sense inverter through the reference path.
