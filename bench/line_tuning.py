@@ -110,6 +110,47 @@ def ring_period(time_s, volts, vdd, settle, min_periods=3):
     return period, duty
 
 
+def swing_levels(time_s, volts, threshold, settle, min_periods=3):
+    """Return (lowest high level, highest low level) over the whole periods after settle.
+
+    Each period runs from one rising crossing of threshold to the next.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    rises = edge_times(time_s, volts, threshold, rising=True)
+    rises = rises[rises >= settle]
+    if rises.size < min_periods + 1:
+        raise MeasurementError(f"only {rises.size} rising edges after {settle * 1e9:g} ns")
+    highs, lows = [], []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = volts[(time_s >= start) & (time_s < stop)]
+        if inside.size < 4:
+            raise MeasurementError("too few wave samples in a period to read its levels")
+        highs.append(float(np.max(inside)))
+        lows.append(float(np.min(inside)))
+    return min(highs), max(lows)
+
+
+def band_swing(levels, vdd, coarse_codes=BAND_COARSE):
+    """Return the worst osc levels over the band codes as a share of vdd.
+
+    levels maps (coarse, fine) to (lowest high level, highest low level) in V.
+    """
+    if not vdd > 0:
+        raise MeasurementError(f"bad supply {vdd}")
+    chosen = [(code, value) for code, value in levels.items() if code[0] in coarse_codes]
+    if not chosen:
+        raise MeasurementError("no band code has its osc levels")
+    for code, (high, low) in chosen:
+        if not (math.isfinite(high) and math.isfinite(low)) or high <= low:
+            raise MeasurementError(f"code {code} has bad osc levels {high}, {low}")
+    high_code, (high, _) = min(chosen, key=lambda item: item[1][0])
+    low_code, (_, low) = max(chosen, key=lambda item: item[1][1])
+    return {"osc_high_min_pct": 100.0 * high / vdd, "osc_high_min_coarse": high_code[0],
+            "osc_high_min_fine": high_code[1], "osc_low_max_pct": 100.0 * low / vdd,
+            "osc_low_max_coarse": low_code[0], "osc_low_max_fine": low_code[1]}
+
+
 def line_figures(periods):
     """Return the range and overlap figures of a line.
 
@@ -266,8 +307,11 @@ def _bit_map(coarse, fine):
     return bits
 
 
-def simulate(points, vdd, work, tag):
-    """Run every point in one ngspice process, return {point: (period, duty)}."""
+def simulate(points, vdd, work, tag, levels=None):
+    """Run every point in one ngspice process, return {point: (period, duty)}.
+
+    When levels is a dict, it gets the osc levels of every point from swing_levels.
+    """
     waves = [f"{tag}_{c}_{f}.txt" for c, f in points]
     for wave in waves:
         (work / wave).unlink(missing_ok=True)
@@ -294,6 +338,8 @@ def simulate(points, vdd, work, tag):
             raise MeasurementError(f"run {wave} stopped at {time_s[-1]:g} s")
         try:
             measured[point] = ring_period(time_s, volts, vdd, SETTLE_PERIODS * guess)
+            if levels is not None:
+                levels[point] = swing_levels(time_s, volts, vdd / 2, SETTLE_PERIODS * guess)
         except MeasurementError as error:
             raise MeasurementError(f"code {point}: {error}") from error
     return measured
@@ -338,13 +384,15 @@ def main():
         points = [(c, f) for c in range(COARSE_CODES) for f in (0, FINE_MAX)]
         points += [(c, f) for c in BAND_COARSE
                    for f in range(BAND_FINE_STRIDE, FINE_MAX, BAND_FINE_STRIDE)]
-        measured = simulate(points, vdd, work, "codes")
+        levels = {}
+        measured = simulate(points, vdd, work, "codes", levels)
         periods = {c: (measured[(c, 0)][0], measured[(c, FINE_MAX)][0])
                    for c in range(COARSE_CODES)}
         for c in range(COARSE_CODES):
             print(f"line_tuning: coarse {c:2d}  {1e-6 / periods[c][0]:7.1f} to "
                   f"{1e-6 / periods[c][1]:7.1f} MHz", flush=True)
         figures = line_figures(periods)
+        figures["f_code0_mhz"] = 1e-6 / periods[0][0]
 
         # Derive the figures at the target code
         coarse, fine = target_code(periods)
@@ -359,6 +407,12 @@ def main():
         figures["fine_lsb_ps"] = (periods[coarse][1] - periods[coarse][0]) * 1e12 / FINE_MAX
         figures["fine_range_steps"] = (periods[coarse][1] - periods[coarse][0]) / coarse_step
         figures.update(band_duty(measured))
+        figures.update(band_swing(levels, vdd))
+        for code in sorted(levels):
+            if code[0] in BAND_COARSE:
+                high, low = levels[code]
+                print(f"line_tuning: osc at ({code[0]}, {code[1]:3d}) swings "
+                      f"{low:.3f} to {high:.3f} V", flush=True)
 
         if args.plot:
             near = [c for c in (coarse - 1, coarse, coarse + 1) if 0 <= c < COARSE_CODES]

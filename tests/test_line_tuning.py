@@ -200,3 +200,65 @@ def test_band_duty_without_band_code_fails():
 def test_band_duty_with_bad_duty_fails():
     with pytest.raises(MeasurementError):
         line_tuning.band_duty({(0, 0): (1300 * PS, float("nan"))})
+
+
+# osc levels at the band codes
+
+def test_swing_levels_known_answer():
+    # The third period peaks at 1.4 V and the fourth bottoms at 0.35 V, the rest swing 0.2 to 1.6 V
+    time_s, volts = line_tuning.read_wave(CASES / "osc_partial_swing.txt")
+    high, low = line_tuning.swing_levels(time_s, volts, 0.9, settle=1e-9)
+    assert high == pytest.approx(1.4)
+    assert low == pytest.approx(0.35)
+
+
+def test_swing_levels_of_inverted_wave_swap():
+    time_s, volts = line_tuning.read_wave(CASES / "osc_partial_swing.txt")
+    high, low = line_tuning.swing_levels(time_s, 1.8 - volts, 0.9, settle=1e-9)
+    assert high == pytest.approx(1.45)
+    assert low == pytest.approx(0.4)
+
+
+def test_swing_levels_of_stopped_ring_fail():
+    time_s, volts = line_tuning.read_wave(CASES / "stopped_ring.txt")
+    with pytest.raises(MeasurementError):
+        line_tuning.swing_levels(time_s, volts, 0.9, settle=1e-9)
+
+
+def test_swing_levels_with_nan_fail():
+    time_s, volts = line_tuning.read_wave(CASES / "osc_partial_swing.txt")
+    volts = volts.copy()
+    volts[20] = float("nan")
+    with pytest.raises(MeasurementError):
+        line_tuning.swing_levels(time_s, volts, 0.9, settle=1e-9)
+
+
+def test_band_swing_known_answer():
+    levels = {(0, 0): (1.62, 0.18), (4, 255): (1.71, 0.09), (9, 0): (1.0, 0.8)}
+    figures = line_tuning.band_swing(levels, 1.8)
+    assert figures["osc_high_min_pct"] == pytest.approx(90.0)
+    assert figures["osc_low_max_pct"] == pytest.approx(10.0)
+    assert (figures["osc_high_min_coarse"], figures["osc_high_min_fine"]) == (0, 0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_band_swing_takes_the_worst_in_both_orders(order):
+    pairs = [((1, 64), (1.44, 0.05)), ((2, 128), (1.75, 0.54))]
+    if order:
+        pairs.reverse()
+    figures = line_tuning.band_swing(dict(pairs), 1.8)
+    assert figures["osc_high_min_pct"] == pytest.approx(80.0)
+    assert figures["osc_low_max_pct"] == pytest.approx(30.0)
+    assert (figures["osc_high_min_coarse"], figures["osc_high_min_fine"]) == (1, 64)
+    assert (figures["osc_low_max_coarse"], figures["osc_low_max_fine"]) == (2, 128)
+
+
+def test_band_swing_without_band_code_fails():
+    with pytest.raises(MeasurementError):
+        line_tuning.band_swing({(9, 0): (1.7, 0.1)}, 1.8)
+
+
+@pytest.mark.parametrize("bad", [(float("nan"), 0.1), (0.5, 0.9)])
+def test_band_swing_with_bad_levels_fails(bad):
+    with pytest.raises(MeasurementError):
+        line_tuning.band_swing({(0, 0): bad}, 1.8)
