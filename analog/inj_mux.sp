@@ -72,12 +72,12 @@ xmnc mid2 c vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.365
 
 * Output NAND2 with both inputs on equal footing
 .subckt inj_mux_out_nand2 a b y vdd vss
-xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66  $ drives osc with the full fine load
-xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66  $ same as xmpa
-xmna1 y a mid1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ stack with a on top
-xmnb1 mid1 b vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ same as xmna1
-xmnb2 y b mid2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ mirrored stack with b on top, so ring and ref see the same gate
-xmna2 mid2 a vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ same as xmnb2
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=4.20 l=0.15 ad=1.2180 as=1.2180 pd=8.98 ps=8.98  $ pulls osc up against its share of the fine loads, balances the ring duty with the NAND3
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=4.20 l=0.15 ad=1.2180 as=1.2180 pd=8.98 ps=8.98  $ same as xmpa
+xmna1 y a mid1 vss sky130_fd_pr__nfet_01v8_lvt w=2.10 l=0.15 ad=0.6090 as=0.6090 pd=4.78 ps=4.78  $ stack with a on top, takes osc to within 10% of vss at coarse 0
+xmnb1 mid1 b vss vss sky130_fd_pr__nfet_01v8_lvt w=2.10 l=0.15 ad=0.6090 as=0.6090 pd=4.78 ps=4.78  $ same as xmna1
+xmnb2 y b mid2 vss sky130_fd_pr__nfet_01v8_lvt w=2.10 l=0.15 ad=0.6090 as=0.6090 pd=4.78 ps=4.78  $ mirrored stack with b on top, so ring and ref see the same gate
+xmna2 mid2 a vss vss sky130_fd_pr__nfet_01v8_lvt w=2.10 l=0.15 ad=0.6090 as=0.6090 pd=4.78 ps=4.78  $ same as xmnb2
 .ends inj_mux_out_nand2
 
 .subckt inj_mux ring tap ref sel run out gate injected vdd vss
