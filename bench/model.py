@@ -35,7 +35,7 @@ COARSE_CODES = 16
 FINE_MAX = 255
 BAND_COARSE = range(0, 5)
 FAR_COARSE = (8, 15)
-SPAN_COARSE = (0, 1, 2, 8)
+SPAN_COARSE = (0, 1, 2, 3, 4, 8)
 SHAPE_KNOTS = (0, 32, 64, 128, 192, 224, 255)
 T_REF_PS = 10000.0
 
@@ -101,7 +101,7 @@ def signoff_files(header, netlist):
 # Open ring period
 
 def end_points():
-    """Fine 0 of the band codes and of coarse 8 and 15, and fine 255 of coarse 0 to 2 and 8."""
+    """Fine 0 of the band codes and of coarse 8 and 15, and fine 255 of coarse 0 to 4 and 8."""
     points = [(c, 0) for c in list(BAND_COARSE) + list(FAR_COARSE)]
     return points + [(c, FINE_MAX) for c in SPAN_COARSE]
 
@@ -213,8 +213,8 @@ def detector_deck(header, netlist, vdd, cycles, step_ps, shift_ps, waves):
               "xx0 x0_n vdd x0 vdd vss coarse_line_nand2",
               "xreturn r1 x0 gate ring vdd vss coarse_line_nand3",
               "xtap r1 x0 vdd tap vdd vss coarse_line_nand3",
-              "* Fine loads on osc, ring and tap at fine 128",
-              "xfine osc ring tap " + " ".join(["vss"] * 15 + ["vdd"] * 8 + ["vss"] * 7) + " vdd vss fine_stage",
+              "* Fine loads on osc, ring and tap, all off",
+              "xfine osc ring tap " + " ".join(["vss"] * 30) + " vdd vss fine_stage",
               "ccw_r1 r1 vss {8*0.2f*sw_fox_cap}  $ 8 um inside the lattice",
               "ccw_tap tap vss {20*0.2f*sw_fox_cap}  $ 20 um of metal 1 to the detector", "",
               "* Multiplexer with the window off and the ring running, as the tap and ref_buf load",
