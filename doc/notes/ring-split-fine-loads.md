@@ -39,6 +39,17 @@ The tt and ss_hot columns come from complete runs (folders build/lt2-tt and buil
 
 The duty bench (ten mismatch samples a corner, schematic, signoff sim runs of 2026-12-22, folders build/duty2-tt and build/duty2-ss_hot) now gives clk_out duty of 48.0 to 49.8% at tt and 47.7 to 50.8% at ss_hot, against 41.1 to 58.2% and 35.3 to 54.5% with the whole fine array on osc. The ring buffer was not changed: with osc swinging from rail to rail its edges are fast enough that its threshold offsets no longer move the duty by more than about 1.5 points (ringbuf minus osc, 47.9 to 49.9% at tt). Every tt sample gave a steady period.
 
+## Runs that did not finish
+
+The machine was shared with other simulations (load average about 10 on 8 cores), and several runs of this ring stopped at their benches' time limits, so their rows have no figure on this ring yet:
+
+| Bench and corner | What happened |
+|---|---|
+| line_steps at tt and ss_hot | stopped at 20 minutes; the larger overlap puts three coarse steps in the band at tt, each a transient of about 6 minutes; the first step gave a shortest pulse of 48.0% (osc) and 49.2% (rclk) at tt, and 48.5% and 46.8% at ss_hot |
+| loop at tt | stopped at 60 minutes, 13.5 minutes of block fits and the rest in the transistor loop, which started at the model's lock code (2, 73) |
+| loop at ss_hot and ff_cold | the first runs stopped in the block fits (a detector decision 12 ps on the wrong side of the threshold at ss_hot, with the fine loads at fine 128 on the model's detector tap, and no fine span measured at coarse 3 at ff_cold, where 800 MHz lies); both were mended in the model bench, and the reruns were stopped because they could not end in time |
+| model, noise | not run on this ring |
+
 ## Open points
 
 Ring itself does not reach its top rail at coarse 0: it swings to about 88% of vdd at tt, 90% at ss_hot and 76% at ff_cold at (0, 255) in the scratch runs that sized the array, because at coarse 0 the NAND3 pull-up works against the ring share and the rest of the three-gate loop is short. From coarse 1 on it reaches 96% or more. A stronger NAND3 pull-up (3.36 um) took ring to 96% at ss_hot in the same scratch runs but skewed the ring duty to 44% at (0, 255), so it would need a larger share of each segment on ring as well.
