@@ -37,7 +37,7 @@ line_tuning, schematic, signoff sim runs of 2026-12-22:
 
 The tt and ss_hot columns come from complete runs (folders build/lt2-tt and build/lt2-ss_hot). Both ff_cold runs stopped at the bench's 30-minute limit on a machine loaded by other simulations, the first with one code, (0, 128), that did not finish in nine minutes, and the second (build/lt3-ff_cold) after 43 of its 47 codes. Its ff_cold column is read from those 43 waves with the bench's own functions, without (3, 192) and (4, 64) to (4, 192), so it is not a sign-off figure. A scratch run of (0, 0), (0, 255), (0, 64) and (0, 128) in that order at ff_cold finished in two minutes, so the stall was not reproduced. The period guess that sizes each run was then cut to at least 10% above the ss_hot periods of this ring, which shortens the runs by about a fifth.
 
-The duty bench (ten mismatch samples a corner, schematic, signoff sim runs of 2026-12-22, folders build/duty2-tt and build/duty2-ss_hot) now gives clk_out duty of 48.0 to 49.8% at tt and 47.7 to 50.8% at ss_hot, against 41.1 to 58.2% and 35.3 to 54.5% with the whole fine array on osc. The ring buffer was not changed: with osc swinging from rail to rail its edges are fast enough that its threshold offsets no longer move the duty by more than about 1.5 points (ringbuf minus osc, 47.9 to 49.9% at tt). Every tt sample gave a steady period.
+The duty bench (ten mismatch samples a corner, schematic, signoff sim runs of 2026-12-22, folders build/duty2-tt and build/duty2-ss_hot) now gives clk_out duty of 48.0 to 49.8% at tt and 47.7 to 50.8% at ss_hot, and 50.4 to 52.2% in the four ff_cold samples that finished before the run was stopped (build/duty2-ff_cold), against 41.1 to 58.2% and 35.3 to 54.5% with the whole fine array on osc. The ring buffer was not changed: with osc swinging from rail to rail its edges are fast enough that its threshold offsets no longer move the duty by more than about 1.5 points (ringbuf minus osc, 47.9 to 49.9% at tt). Every tt sample gave a steady period.
 
 ## Runs that did not finish
 
