@@ -10,21 +10,19 @@ xmnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.36
 xmnc mid2 c vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmna
 .ends bbpd_ref_nand3
 
-* Load of the copy, as ref_b is loaded in the multiplexer
+* Load of the copy, as ref_b is loaded in the multiplexer, less a balance
 * Every device is a gate capacitor with its drain and source on its bulk.
-* Rebalance here whenever ring, tap or ref_b change their loads.
+* Rebalance here whenever ring, tap or ref_b change their loads, and rerun the detector bench at every corner.
 .subckt bbpd_ref_load y vdd vss
 
-* Output NAND2 gates on ref_b, less the inverter on the copy and a balance
-* The balance (3.78 um) moves the decision later, because the injected edge reaches osc
-* about 9 ps sooner after ref_b falls than the own edge after ring falls, as ring follows gate down.
-xmp vdd y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 5.04 um pull-up less xmc4 and 2.94 um of balance
-xmn_top vss y vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ stack device with ref_b on top
-xmn_bottom vss y vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ stack device with ref_b at the bottom (1.68 um) less xmc3 and 0.84 um of balance
+* Output NAND2 gates on ref_b
+* The balance leaves off the 4.20 um pull-up (less xmc4) and the bottom stack device (2.10 um, less xmc3),
+* because the injected edge reaches osc sooner after ref_b falls than the own edge after the slower ring.
+xmn_top vss y vss vss sky130_fd_pr__nfet_01v8_lvt w=2.10 l=0.15 ad=0.6090 as=0.6090 pd=4.78 ps=4.78  $ stack device with ref_b on top
 
 * Wire of ref_b, and the wire that tap carries beyond ring
 ccw_ref_b y vss {10*0.2f*sw_fox_cap}  $ 10 um of metal 1, as ref_b
-ccw_tap y vss {10*0.2f*sw_fox_cap}  $ 20 um on tap against 10 um on ring
+ccw_tap y vss {5*0.2f*sw_fox_cap}  $ 20 um on tap against 15 um on ring
 .ends bbpd_ref_load
 
 .subckt bbpd clk d early vdd vss
@@ -34,11 +32,11 @@ ccw_tap y vss {10*0.2f*sw_fox_cap}  $ 20 um on tap against 10 um on ring
 xref_copy clk vdd vdd ref_copy vdd vss bbpd_ref_nand3
 xref_load ref_copy vdd vss bbpd_ref_load
 
-* Invert the tap and the copy alike
+* Invert the tap and the copy
 xmi1 dn d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum gate, light load on the tap
-xmi2 dn d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ equal to xmc4, both inverters see a NAND3 edge
+xmi2 dn d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ weaker than xmc4, so the slow tap edge costs it time as the slow ring edge costs the output NAND2
 xmc3 r ref_copy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of xmi1
-xmc4 r ref_copy vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ copy of xmi2
+xmc4 r ref_copy vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ equal to the copy's pull-up
 
 * Match the input pair wiring
 ccw_dn dn vss {3*0.2f*sw_fox_cap}  $ 3 um, drawn equal to the r wire

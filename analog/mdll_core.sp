@@ -41,8 +41,4 @@ xout rclk clk_out vpwr vss outbuf
 * Phase detector on the line tap
 xbbpd ref_buf tap early vpwr vss bbpd
 
-* Wire loads of the detector inputs
-ccw_tap tap vss {20*0.2f*sw_fox_cap}  $ 20 um of metal 1 to the window logic and the detector
-ccw_ref_buf ref_buf vss {80*0.2f*sw_fox_cap}  $ 50 um of metal 2 to the logic, 30 um to the multiplexer and detector
-
 .ends mdll_core

@@ -37,7 +37,9 @@ xline osc ring tap gate s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14
 + f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 vdd vss dcdl
 xmux ring tap ref_buf sel run osc gate injected vdd vss inj_mux
-ccw_tap tap vss {20*0.2f*sw_fox_cap}  $ 20 um of metal 1 to the window logic and the detector
+ccw_tap tap vss {20*0.2f*sw_fox_cap}  $ 20 um of metal 1 to the window logic and the detector, as in mdll_core
+ccw_ring ring vss {5*0.2f*sw_fox_cap}  $ 5 um of metal 1 from the fine array to inj_mux, as in mdll_core
+ccw_gate gate vss {5*0.2f*sw_fox_cap}  $ 5 um of metal 1 from inj_mux to the line, as in mdll_core
 
 * Drive the code bits through kit inverters
 * Coarse elements below the code turn, the next one is past-turn, fine units and segments are thermometer coded.
@@ -175,7 +177,7 @@ xsel_inv sel_source vss vss vdd vdd sel sky130_fd_sc_hd__inv_1
 * Loads of the ring outputs and the injected flag
 xringbuf osc rclk vdd vss ringbuf
 cload_osc osc vss 2f  $ st_retime clock input
-ccw_osc osc vss {10*0.2f*sw_fox_cap}  $ 10 um of metal 1 to st_retime
+ccw_osc osc vss {15*0.2f*sw_fox_cap}  $ 15 um of metal 1 to ringbuf and st_retime, as in mdll_core
 cload_rclk rclk vss 19f  $ div8 and outbuf inputs
 ccw_rclk rclk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to div8 and outbuf
 xlogic_injected injected vss vss vdd vdd logic_injected sky130_fd_sc_hd__buf_1
@@ -250,9 +252,9 @@ alterparam tsel_fall = $&position
 
 * Bisect the reference edge for the point where early changes
 * early is high when the tap fell first, so a later reference edge keeps it high.
-let low = t_fall - delay - 210e-12
-let high = t_fall - delay - 90e-12
-while count < 7
+let low = t_fall - delay - 250e-12
+let high = t_fall - delay - 50e-12
+while count < 8
   let mid = (low + high)/2
   alterparam tref = $&mid
   reset

@@ -10,8 +10,9 @@ BBPD_TARGETS := $(BBPD_CORNERS:%=bbpd-%)
 # Run the bench at every corner, one after the other
 bbpd-corners: $(BBPD_TARGETS)
 
-# Run the bench at one corner without mismatch, then with BBPD_SAMPLES mismatch samples.
-# The configuration lists no bbpd bench, so a copy that adds it is written in the build folder.
+# Run the bench at one corner without mismatch, then with BBPD_SAMPLES mismatch samples (seeds 1 and up).
+# The sign-off configuration lists no bbpd bench, so a configuration that includes it and adds the bench
+# is written in the build folder.
 $(BBPD_TARGETS): bbpd-%:
 	@mkdir -p $(BBPD_BUILD)
 	@printf '%s\n' 'include = "signoff/aramdll.toml"' '' '[[bench]]' 'name = "bbpd"' \
