@@ -24,7 +24,7 @@ The balance was set at code (1, 40), the loop's lock code at tt, with the blocks
 | copy loaded as ref_b, xmi2 1.26 um | -35.3 ps | -56.5 ps | not run |
 | copy loaded as ref_b, xmi2 0.42 um | past +60 ps | not run | not run |
 | copy loaded as ref_b, xmi2 0.84 um | -21.9 ps | not run | not run |
-| final: balance left off, xmi2 0.84 um | +1.6 ps | -3.7 ps | FF |
+| final: balance left off, xmi2 0.84 um | +1.6 ps | -3.7 ps | +3.7 ps |
 
 The same bench on the ring before that change (fine load on osc alone, 1.26 um return NAND3) needed a lighter balance with equal inverters. There the copy loaded as ref_b gave -8.1 ps at tt, because ref_b is sharper than ring there too. With 2.94 um of the pull-up and 0.84 um of the bottom device left off and 10 um of extra wire, it gave +0.5, +6.3 and -3.0 ps at tt, ss_hot and ff_cold. The tap there fell 1.5 to 9.4 ps after ring, depending on the corner, because it carried 10 um more wire than ring. The wire entry follows the tap's extra wire for that reason. The offset also depends on the fine code, because the fine loads shape the ring edge. On the earlier ring at tt it was 2.9 ps lower at fine 128 than at fine 40.
 
