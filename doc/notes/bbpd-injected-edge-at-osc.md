@@ -28,6 +28,17 @@ The balance was set at code (1, 40), the loop's lock code at tt, with the blocks
 
 The same bench on the ring before that change (fine load on osc alone, 1.26 um return NAND3) needed a lighter balance with equal inverters. There the copy loaded as ref_b gave -8.1 ps at tt, because ref_b is sharper than ring there too. With 2.94 um of the pull-up and 0.84 um of the bottom device left off and 10 um of extra wire, it gave +0.5, +6.3 and -3.0 ps at tt, ss_hot and ff_cold. The tap there fell 1.5 to 9.4 ps after ring, depending on the corner, because it carried 10 um more wire than ring. The wire entry follows the tap's extra wire for that reason. The offset also depends on the fine code, because the fine loads shape the ring edge. On the earlier ring at tt it was 2.9 ps lower at fine 128 than at fine 40.
 
+## Mismatch
+
+With the kit's mismatch models (seeds from 1, signoff sim runs of 2026-12-23 with the blocks of the same ring, schematic) the offset spreads far wider than its nominal value. The runs were stopped at the time limit of the work, so they hold fewer than ten samples:
+
+| Corner | Nominal | Samples | Offset by sample |
+|---|---|---|---|
+| ss_hot | -3.7 ps | 1 to 8 | +3.4, -4.7, -10.2, -1.1, +5.2, -7.4, +4.0, -5.9 ps |
+| ff_cold | +3.7 ps | 1 to 4 | +7.3, +3.6, +1.1, +5.1 ps |
+
+Half of the ss_hot samples lie outside 5 ps of the own edge. The detector's input devices are near minimum size (0.42 um nmos in both inverters, 0.84 um tap pull-up), and the balance rests on their strengths, so a wider pair of inverters is the next step.
+
 ## Bench
 
 bench/bbpd.sp runs the loop's ring (dcdl, inj_mux, ringbuf) free at code (1, 40), with the wire loads of mdll_core, a logic input cell on ref_buf, early and injected, and estimated clock loads on osc and rclk. It opens the window for one ring cycle and bisects the reference edge for the point where early changes. It prints these figures:
