@@ -37,7 +37,7 @@ With the kit's mismatch models (seeds from 1, signoff sim runs of 2026-12-23 wit
 | ss_hot | -3.7 ps | 1 to 10 | +3.4, -4.7, -10.2, -1.1, +5.2, -7.4, +4.0, -5.9, -3.1, -11.6 ps (sigma 6.0 ps) |
 | ff_cold | +3.7 ps | 1 to 7 | +7.3, +3.6, +1.1, +5.1, +7.5, +2.0, +6.8 ps |
 
-Five of the ten ss_hot samples and three of the seven ff_cold samples lie more than 5 ps from the own edge. The detector's input devices are near minimum size (0.42 um nmos in both inverters, 0.84 um tap pull-up), and the balance rests on their strengths, so a wider pair of inverters is the next step.
+Five of the ten ss_hot samples and four of the seven ff_cold samples lie more than 5 ps from the own edge. The detector's input devices are near minimum size (0.42 um nmos in both inverters, 0.84 um tap pull-up), and the balance rests on their strengths, so a wider pair of inverters is the next step.
 
 ## Bench
 
