@@ -242,15 +242,24 @@ def tap_lead(osc_rises, tap_falls, period):
     return float(np.median(leads))
 
 
-def held_edge(osc_rises, tap_falls, frame_start, lead):
-    """Time the own eighth edge after frame_start is held past its own time, in s.
+def frame_taps(tap_falls, frame_start, period):
+    """Tap falls of the frame that starts at frame_start.
 
-    The held edge is the eighth tap fall after the osc rise that starts the
-    frame, its own time at osc is that fall plus lead, and it is let go at
-    the next osc rise.
+    A tap fall less than half a period after the frame start belongs to the
+    frame before: it is the own edge that an early injected edge pre-empted.
     """
     taps = np.asarray(tap_falls, dtype=float)
-    taps = taps[taps > frame_start]
+    return taps[taps > frame_start + period / 2]
+
+
+def held_edge(osc_rises, tap_falls, frame_start, lead, period):
+    """Time the own eighth edge after frame_start is held past its own time, in s.
+
+    The held edge is the eighth tap fall of the frame that the osc rise at
+    frame_start starts, its own time at osc is that fall plus lead, and it is
+    let go at the next osc rise.
+    """
+    taps = frame_taps(tap_falls, frame_start, period)
     if taps.size < 8:
         raise WindowError(f"{taps.size} tap falls after the frame start at {frame_start * 1e9:.3f} ns, 8 are needed")
     own = taps[7]
@@ -302,7 +311,7 @@ def start_figures(waves, vdd):
         raise WindowError("start run: fewer than 8 tap falls after the restart")
     return {"restart_ps": (osc[0] - ref[0]) * 1e12, "own_ps": (own_taps[7] - ref[0]) * 1e12,
             "period_ps": period * 1e12, "lead_ps": tap_lead(osc[1:8], tap, period) * 1e12,
-            "start_timeout_ps": held_edge(osc, tap, osc[0], tap_lead(osc[1:8], tap, period)) * 1e12}
+            "start_timeout_ps": held_edge(osc, tap, osc[0], tap_lead(osc[1:8], tap, period), period) * 1e12}
 
 
 def inject_figures(waves, vdd):
@@ -319,13 +328,13 @@ def inject_figures(waves, vdd):
     injected = osc[osc > ref[1]]
     if not injected.size or injected[0] - ref[1] > 1.5e-9:
         raise WindowError("inject run: osc did not rise within 1.5 ns of the second reference edge")
-    taps = tap[tap > injected[0]]
+    taps = frame_taps(tap, injected[0], period)
     if taps.size < 8:
         raise WindowError("inject run: fewer than 8 tap falls after the injected edge")
     flag = level_at(waves, "v(injected)", injected[0] + 4 * period, vdd)
     return {"inject_ps": (injected[0] - ref[1]) * 1e12, "own_ps": (taps[7] - ref[1]) * 1e12,
             "period_ps": period * 1e12, "lead_ps": lead * 1e12, "injected": flag,
-            "timeout_ps": held_edge(osc, tap, injected[0], lead) * 1e12}
+            "timeout_ps": held_edge(osc, tap, injected[0], lead, period) * 1e12}
 
 
 def timeout_run(folder, includes, vdd, code, own_ps, period_ps):
@@ -375,10 +384,10 @@ def missing_figures(waves, vdd, edges_ns, period_ps, lead_ps):
     early = own_offsets(ref[2:MISSING_EDGE], tap, period_ps * 1e-12)
     last = ref[MISSING_EDGE - 1]
     start = osc[osc > last][0]
-    timeout = held_edge(osc, tap, start, lead_ps * 1e-12)
+    timeout = held_edge(osc, tap, start, lead_ps * 1e-12, period_ps * 1e-12)
 
     # After the timeout: no window, injected low
-    held = tap[tap > start][7]
+    held = frame_taps(tap, start, period_ps * 1e-12)[7]
     gate = waves["v(gate)"][waves["time"] > held + period_ps * 1e-12]
     after_flags = [level_at(waves, "v(injected)", edge + frame / 2, vdd) for edge in ref[MISSING_EDGE:]]
     stop = waves["time"][-1]

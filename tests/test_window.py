@@ -37,27 +37,27 @@ TAP = np.array([k * PERIOD - LEAD for k in range(1, 9)] + [9 * PERIOD + HOLD - L
 
 
 def test_held_edge_gives_the_hold():
-    assert window.held_edge(OSC, TAP, OSC[0], LEAD) == pytest.approx(HOLD, abs=0.1 * PS)
+    assert window.held_edge(OSC, TAP, OSC[0], LEAD, PERIOD) == pytest.approx(HOLD, abs=0.1 * PS)
 
 
 def test_held_edge_takes_the_eighth_tap_fall():
     # One tap fall too many or too few moves the hold by a period
-    assert window.held_edge(OSC, TAP, OSC[1], LEAD) != pytest.approx(HOLD, abs=100 * PS)
-    assert window.held_edge(OSC, TAP[1:], OSC[0], LEAD) != pytest.approx(HOLD, abs=100 * PS)
+    assert window.held_edge(OSC, TAP, OSC[1], LEAD, PERIOD) != pytest.approx(HOLD, abs=100 * PS)
+    assert window.held_edge(OSC, TAP[1:], OSC[0], LEAD, PERIOD) != pytest.approx(HOLD, abs=100 * PS)
 
 
 def test_held_edge_subtracts_the_lead():
-    assert window.held_edge(OSC, TAP, OSC[0], 2 * LEAD) == pytest.approx(HOLD - LEAD, abs=0.1 * PS)
+    assert window.held_edge(OSC, TAP, OSC[0], 2 * LEAD, PERIOD) == pytest.approx(HOLD - LEAD, abs=0.1 * PS)
 
 
 def test_held_edge_without_eight_tap_falls_fails():
     with pytest.raises(WindowError, match="8 are needed"):
-        window.held_edge(OSC, TAP[:6], OSC[0], LEAD)
+        window.held_edge(OSC, TAP[:6], OSC[0], LEAD, PERIOD)
 
 
 def test_held_edge_without_a_release_fails():
     with pytest.raises(WindowError, match="never rose"):
-        window.held_edge(OSC[:8], TAP, OSC[0], LEAD)
+        window.held_edge(OSC[:8], TAP, OSC[0], LEAD, PERIOD)
 
 
 def test_tap_lead_and_period():
@@ -222,3 +222,9 @@ def test_inject_run_with_one_reference_edge_fails():
     waves = start_waves()
     with pytest.raises(WindowError, match="2 were driven"):
         window.inject_figures(waves, VDD)
+
+
+def test_held_edge_skips_the_pre_empted_own_edge():
+    # An injected edge that comes before the own edge leaves the pre-empted tap fall just after the frame start
+    taps = np.sort(np.append(TAP, OSC[0] + 10 * PS))
+    assert window.held_edge(OSC, taps, OSC[0], LEAD, PERIOD) == pytest.approx(HOLD, abs=0.1 * PS)
