@@ -468,12 +468,16 @@ def _restart_figures(waves, vdd):
     if not figures["injected"]:
         return figures
 
-    # Window hold on the missing 25 ns edge: the eighth own tap fall of the
-    # frame that the second edge started, and the osc rise that follows it
-    own_taps = tap[tap > injected[0]]
-    if own_taps.size < 8:
+    # Window hold on the missing 25 ns edge: the own tap fall that follows the
+    # eighth osc rise of the frame that the second edge started, and the osc
+    # rise that follows it. The tap falls are not counted from the injection,
+    # because the tap can miss a fall in the stretched period just after it.
+    if injected.size < 8:
         raise ModelError("restart: the ring stopped in the frame after the injection")
-    own = own_taps[7]
+    own_taps = tap[tap > injected[7]]
+    if not own_taps.size:
+        raise ModelError("restart: no own tap fall after the eighth ring edge of the injected frame")
+    own = own_taps[0]
     released = osc[osc > own]
     if released.size:
         figures["window_hold_ps"] = max(0.0, (released[0] - own) * 1e12 - figures["tap_lead_ps"])
