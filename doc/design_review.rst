@@ -136,3 +136,53 @@ The first closed loop on transistors was reviewed by reading its netlists, bench
      - det_jitter margin
      - Budget skew, dither and handover per corner, and apply the fraction inside the frame where the sum passes 40 ps.
      - ``l6-jitter-budget``.
+
+Review of logic, model and corners
+----------------------------------
+
+The loop with its sequencer, registers, watchdog and real-number model, locking at tt, ss_hot and ff_cold, was reviewed by reading the netlists, benches, logic, model and notes, with open-ring runs at ss_hot at coarse 0 and checks that drove the fitted model at every corner through cases the project's benches did not run. The last column names the test or run of this release that shows each case gone, or its row in ``signoff/pending``. Loop, line_tuning, model and logic runs are ``signoff sim`` runs of 2026-12-23 on this release's tree (schematic) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The whole fine array sits on osc behind the multiplexer's output NAND2, so osc turns back mid-ramp at coarse 0 (0.30 to 1.36 V at (0, 64) at ss_hot), and the 510 off switches hold (0, 0) at 962 MHz at ss_hot, too little margin for the drawn line.
+     - breaks det_jitter, duty, range after layout
+     - Split fine loads on osc and ring with a copy on the tap, wider return and tap NAND3, and a stronger output NAND2. Built and run in the loop, but not landed: osc came within 2.2% of each rail, (0, 0) reached 1119 MHz at ss_hot and both duty rows were met, yet an injection at coarse 0 shortened the next period by about 259 ps at ss_hot and det_jitter there rose to 256 ps (``doc/notes/ring-split-fine-loads-not-landed.md``).
+     - line_tuning now prints ``osc_high_min_pct``, ``osc_low_max_pct`` and ``f_code0_mhz`` at every corner: osc's lowest high level 60.7 / 64.8 / 58.1% and highest low level 28.0 / 31.6 / 26.6% of vdd, both at (0, 255), at tt / ss_hot / ff_cold, (0, 0) at 961 MHz at ss_hot. Open: ``osc-swing-code0``, ``aramdll:spec:duty_low``, ``aramdll:spec:duty_high``.
+   * - M2
+     - det_jitter 98.8 ps at ss_hot: sawtooth from the unmatched detector points (L1), the truncated fraction (L6) and two ring shapes (M1).
+     - breaks det_jitter
+     - The matched-point detector balanced at osc with the loop's loads was built with M1 and is not landed with it. The frame-dithered fraction is not built.
+     - Loop ``dj_pp_ps`` 44.5 / 98.9 / 25.5 ps at tt / ss_hot / ff_cold with ``inj_offset_ps`` and ``model_dj_pp_ps`` (68.2 / 136.0 / 40.3 ps) beside it. Open after three attempts: ``aramdll:spec:det_jitter``, ``l1-matched-points``, ``l6-jitter-budget``.
+   * - M3
+     - The code search lasted 303 to 319 reference cycles and ended mid-segment, so the first injection landed up to 0.24 T off and cold lock passed 4 µs below 100 MHz.
+     - breaks cold lock below 100 MHz, first injection
+     - Coarse decisions on 4-cycle counts, fine bits 7 to 5 on 8-cycle counts, no trials only for K, the end at the interpolated crossing rounded toward fast, then the bang-bang walk of 8, 4, 2 and 1 LSB (``doc/logic.md``).
+     - Logic bench cold lock at 75, 83, 91, 98 and 100 MHz on the line of each corner (15 cases, all pass). ``make model-sweep`` at every corner on this release (``doc/model_sweep.md``): at tt and ff_cold all 67 points pass; at ss_hot every point from 75 to 100 MHz locks within 2.70 µs, but the first injection lies 0.135 T off at 81 and 87 MHz, just past T/8 (``r4-first-injection``), and 120.1 MHz, outside the range, does not lock.
+   * - M4
+     - A timed-out first window sent the sequencer back to the same deterministic search, so at ss_hot with a 91 or 98 MHz reference the IP never locked and never raised cal_fail.
+     - breaks lock inside the reference range
+     - Retries with the fine code moved toward fast by 8, 16 and 32 LSB, then a search at the neighbouring coarse code, then cal_fail with its cause in the new CAUSE register.
+     - Logic bench cases first_window_retry, first_window_neighbour and first_window_never (all pass, the last with cal_fail and CAUSE 3). Model sweeps at ss_hot over 75 to 100 MHz (``doc/model_sweep.md``).
+   * - M5
+     - One missing reference edge in lock: the window waits for the next reference edge, so clk_out holds one low phase of about 10.7 ns and no flag rises.
+     - loses clock cycles silently
+     - A window timeout on transistors through a poly-resistor ramp was built with its window bench, but in the closed loop it let the ring run free with injected held high at tt, and its restart window timed out with the split fine loads at ss_hot, so it is not landed (``doc/notes/window-timeout-in-loop.md``).
+     - Open: ``window-timeout``, ``window-bench-corners``. The logic bench's reference_drop cases (1, 2 and 3 edges, every corner's line) pass with the architecture's 0.4 T timeout in the model, which the transistors do not have yet.
+   * - M6
+     - A coarse handover made in lock lost the window at every corner in the model, because the first crossing each way used the K learned at the home code.
+     - breaks lock in service and the 40% pulse invariant
+     - LEARN trials search at the neighbour when a trial misses, and a handover in lock keeps 2^-F steps; K at the fine end is not learned (``doc/notes/logic-handover-fine-end-k.md``).
+     - Open: the logic bench's handover cases at the three corners' lines are listed misses (``aramdll:spec:logic_bench``, ``m6-k-at-fine-end``); the transistor run across a handover is ``handover-transistor-run``.
+   * - M7
+     - The model's injection delay came from a restart of a stopped ring, so its steady eighth-edge offset was 72, 200 and 45 ps and it could not predict det_jitter.
+     - model fidelity
+     - The injection delay is fitted from injections into the running ring at the model's lock code, repeated until that code holds; the model prints its own jitter (``doc/notes/model-injection-delay.md``).
+     - The model bench prints ``model_dj_pp_ps``, and the loop bench prints it beside ``dj_pp_ps`` at every corner (row M2 above); ``model_error_pct`` 8.7 / 14.0 / 7.4% (row model_agreement).

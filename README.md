@@ -24,27 +24,28 @@ Every figure below comes from the schematic (no layout exists yet), from the mod
 
 | Row | Limit | Figure at tt / ss_hot / ff_cold | Source and run | Status |
 |---|---|---|---|---|
-| range_high | at least 800 MHz | 1332 / 961 / 1842 MHz | line_tuning, schematic | met |
+| range_high | at least 800 MHz | 1332 / 961 / 1842 MHz | line_tuning, schematic; this is code (0, 0), 961 MHz at ss_hot against the 1000 MHz that the plan keeps for the drawn line | met |
 | range_low | at most 600 MHz | 155 / 115 / 209 MHz | line_tuning, schematic | met |
+| osc swing (plan, no row) | within 10% of each rail | lowest high level 60.7 / 64.8 / 58.1%, highest low level 28.0 / 31.6 / 26.6% of vdd | line_tuning, schematic, worst over the band codes | not met (osc-swing-code0) |
 | coarse_overlap | at least 25% | 29.0 / 28.1 / 42.9% | line_tuning, schematic | met |
 | min_pulse | at least 40% | 41.8 / 42.5 / 43.0% | line_steps, schematic, every coarse step of the band up and back at 600 and 800 MHz | met |
 | duty_low, duty_high | 45 to 55% | 41.1 to 58.2 / 35.3 to 54.5 / 40.8 to 51.0%, two tt samples without a steady period | duty, ten mismatch samples a corner, schematic | unmet, pending |
-| cold_lock | at most 4 µs | 3.82 / 2.76 / 3.94 µs | model bench, fits of the schematic blocks | met |
-| track_bandwidth | at most 0.1 | 0.070 / 0.071 / 0.078 | model bench, fits of the schematic blocks | met |
+| cold_lock | at most 4 µs | 1.96 / 1.88 / 2.45 µs | model bench, fits of the schematic blocks | met |
+| track_bandwidth | at most 0.1 | 0.070 / 0.070 / 0.070 | model bench, fits of the schematic blocks | met |
 | lock_typical, lock | locked = 1 | 1 / 1 / 1 | loop, schematic, lock held 16 cycles with every window closed by the reference | met |
-| relock | at most 24 cycles | 24 / 18 / 22 | loop, schematic, stored codes 4 fine steps below lock, 150 ps phase step at the wake | met |
-| relock_stretch | at most 12 cycles | 24 / 18 / 22 | same runs | stretch row, not met |
+| relock | at most 24 cycles | 23 / 15 / 21 | loop, schematic, stored codes 4 fine steps below lock, 150 ps phase step at the wake | met |
+| relock_stretch | at most 12 cycles | 23 / 15 / 21 | same runs | stretch row, not met |
 | standby_codes | codes kept = 1 | 1 / 1 / 1 | loop, schematic, line codes before standby against after the wake | met |
-| det_jitter | at most 50 ps | 44.5 / 98.8 / 25.5 ps | loop, schematic, clk_out over the 16 locked frames, no handover | unmet at ss_hot, pending |
+| det_jitter | at most 50 ps | 44.5 / 98.9 / 25.5 ps; the model's own figure 68.2 / 136.0 / 40.3 ps | loop, schematic, clk_out over the 16 locked frames, no handover | unmet at ss_hot after three attempts, pending |
 | power | at most 10 mW | 3.42 mW at tt | loop at tt, schematic, analog blocks over the 16 locked frames; the logic's share is not included | met |
-| model_agreement | at most 20% | 10.5 / 8.4 / 6.3% | loop, model fitted in the same run against the schematic loop, phase error over 24 cycles after the wake | met |
+| model_agreement | at most 20% | 8.7 / 14.0 / 7.4% | loop, model fitted in the same run against the schematic loop, phase error over 24 cycles after the wake | met |
 | random_jitter | at most 8 ps | 1.88 ps at ss_hot | noise, estimate from .noise and impulse sensitivity of the schematic blocks | met (stretch of 6 ps also met) |
-| logic_bench | 0 failures | 3 | logic, Icarus, the logic around the model with the line and block delays of each corner, run of 2026-12-22 (all three in the listed miss handover_both_ways) | unmet, pending |
+| logic_bench | 0 failures | 12 | logic, Icarus, 39 cases, the logic around the model with the line and block delays of each corner, run of 2026-12-23 (all twelve in the three listed misses of the handover in lock) | unmet, pending |
 | logic_calibration_failure | 1 | 1 | logic, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | logic, Icarus reset test of the whole logic | met |
 | flow rows, dcdl_area | | not measured | flow and layout not built | unmet, pending |
 
-All figures come from `signoff sim` runs of 2026-12-22, one run a bench and corner, on the tree of this release with st_retime clocked from osc. The model figures come from the model bench runs inside `make model-sweep` on that tree. The loop ran 1,493, 1,231 and 1,618 s of ngspice at tt, ss_hot and ff_cold on a loaded machine, started near the code at which the model fitted in the same run locks from a cold start. Relock at tt takes the whole 24 cycles that the row allows: the loop has settled 11 cycles after the wake, and the lock detector then waits for its sign changes, which the code's dither between fine 39 and 40 brings only every five cycles.
+The loop, line_tuning, model and logic figures come from `signoff sim` runs of 2026-12-23 on the tree of this release (the first loop's blocks with the new search, retries and CAUSE register, and the model's injection delay fitted from the running ring); the other block benches (line_steps, duty, noise) come from the runs of 2026-12-22, on the same analog blocks. The model figures come from the model bench runs inside `make model-sweep` on this tree (`doc/model_sweep.md`). The loop ran 1,279, 1,039 and 1,487 s of ngspice at tt, ss_hot and ff_cold after 198 to 238 s of block fits, started near the code at which the model fitted in the same run locks from a cold start. The third attempt at det_jitter, the split fine loads with a matched-point detector, brought osc to full swing and met both duty rows, but gave 256 ps of det_jitter at ss_hot in the loop and is not in this release (`doc/notes/ring-split-fine-loads-not-landed.md`).
 
 The tuning curves of the open ring near 800 MHz at tt are in `doc/line_tuning.png` (line_tuning at tt, schematic). The relock transients of the transistor loop are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of those loop runs (schematic). Each shows the held run at the stored codes, the standby, and the relock from the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the noise bench at ss_hot and redrawn by `make noise-plot`.
 
@@ -102,5 +103,6 @@ Both install the Python packages first. `make loop-tt` runs the loop bench at tt
 | 3 | FINE | rw | 128 | stored fine code, 0 to 255; reads the code in use |
 | 4 | K | rw | 190 | coarse step in fine LSBs, 16 to 240 |
 | 5 | LOCKCFG | rw | 0x28 | bits 3:0 lock window in decisions (4 to 15), bits 7:4 least sign changes (1 to 8) |
+| 6 | CAUSE | r | 0x00 | bits 1:0 cause of cal_fail: 0 none, 1 ring too slow at the fastest code, 2 ring too fast at the slowest code, 3 no window closed by the reference after every retry; bits 7:2 read 0 |
 
-A write out of range, to a reserved bit, to STATUS or to an unused address is refused: it changes nothing but STATUS.refused. After reset, set CTRL.run and the logic searches the code with the ring open, learns K and tracks. With CTRL.manual it starts from the stored COARSE, FINE and K instead. `doc/logic.md` gives the states, the start-up and standby sequences and the flags.
+A write out of range, to a reserved bit, to STATUS, to CAUSE or to an unused address is refused: it changes nothing but STATUS.refused. After reset, set CTRL.run and the logic searches the code with the ring open, learns K and tracks. A first window that times out after the search is retried with the fine code moved toward fast by 8, 16 and 32 LSB, then with a search at the neighbouring coarse code, and only then does cal_fail rise, with its cause in CAUSE. With CTRL.manual it starts from the stored COARSE, FINE and K instead. `doc/logic.md` gives the states, the start-up and standby sequences and the flags.
