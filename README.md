@@ -62,7 +62,7 @@ make loop-tt    # runs the transistor loop at tt and writes build/loop-tt/lock_t
 make test       # runs every test, then signoff run, then prints signoff/pending
 ```
 
-Both install the Python packages first. `make loop-tt` runs the loop bench at tt through `signoff sim`: it fits the model at tt from short block runs, then runs the transistor loop from stored codes four fine steps off lock, through standby and a wake with a 150 ps phase step, until lock has been held for 16 reference cycles. In the CI run of 2026-12-22 on a clean clone of the commit that starts the loop near the model's own lock code, `.ci/run` took 48 minutes on 8 cores (184 core-minutes), of which the three planted faults took 12 minutes, and the loop took 159 to 192 s for the fit and 1,185 to 1,464 s of ngspice a corner.
+Both install the Python packages first. `make loop-tt` runs the loop bench at tt through `signoff sim`: it fits the model at tt from short block runs, then runs the transistor loop from stored codes four fine steps off lock, through standby and a wake with a 150 ps phase step, until lock has been held for 16 reference cycles. In the CI run of 2026-12-23 on a clean clone of this release (commit 45028ed), `.ci/run` passed in 59 minutes on 8 cores, with two more simulations of other work on the same machine, and took 216 core-minutes of user and system time, above the project's aim of about 200. signoff's spec check took 43 minutes and its three planted faults 15 minutes. The loop took 267 to 305 s for the block fits and 1,550, 1,223 and 1,682 s of ngspice at tt, ss_hot and ff_cold. The run of 2026-12-22 took 184 core-minutes, and since then the model bench, the loop bench and the model fault each make a fit of the injection into the running ring at every corner.
 
 ## Layout of the project
 
