@@ -174,13 +174,13 @@ The loop with its sequencer, registers, watchdog and real-number model, locking 
    * - M5
      - One missing reference edge in lock: the window waits for the next reference edge, so clk_out holds one low phase of about 10.7 ns and no flag rises.
      - loses clock cycles silently
-     - A window timeout on transistors through a poly-resistor ramp was built with its window bench, but in the closed loop it let the ring run free with injected held high at tt, and its restart window timed out with the split fine loads at ss_hot, so it is not landed (``doc/notes/window-timeout-in-loop.md``).
-     - Open: ``window-timeout``, ``window-bench-corners``. The logic bench's reference_drop cases (1, 2 and 3 edges, every corner's line) pass with the architecture's 0.4 T timeout in the model, which the transistors do not have yet.
+     - A window timeout on transistors through a poly-resistor ramp was built with its window bench, but in the closed loop it let the ring run free with injected held high at tt, and its restart window timed out with the split fine loads at ss_hot, so it is not landed (``doc/notes/window-timeout.md``).
+     - Open: ``window-timeout``. The logic bench's reference_drop cases (1, 2 and 3 edges, every corner's line) pass with the architecture's 0.4 T timeout in the model, which the transistors do not have yet.
    * - M6
      - A coarse handover made in lock lost the window at every corner in the model, because the first crossing each way used the K learned at the home code.
      - breaks lock in service and the 40% pulse invariant
      - LEARN trials search at the neighbour when a trial misses, and a handover in lock keeps 2^-F steps; K at the fine end is not learned (``doc/notes/logic-handover-fine-end-k.md``).
-     - Open: the logic bench's handover cases at the three corners' lines are listed misses (``aramdll:spec:logic_bench``, ``m6-k-at-fine-end``); the transistor run across a handover is ``handover-transistor-run``.
+     - Open: the logic bench's handover cases at the three corners' lines are listed misses (``aramdll:spec:logic_bench``, ``m6-k-at-fine-end``); the transistor run across a handover is part of ``case-s5-handover-jitter``.
    * - M7
      - The model's injection delay came from a restart of a stopped ring, so its steady eighth-edge offset was 72, 200 and 45 ps and it could not predict det_jitter.
      - model fidelity

@@ -45,9 +45,9 @@ Every figure below comes from the schematic (no layout exists yet), from the mod
 | logic_reset | 0 unknown outputs | 0 | logic, Icarus reset test of the whole logic | met |
 | flow rows, dcdl_area | | not measured | flow and layout not built | unmet, pending |
 
-The loop, line_tuning, model and logic figures come from `signoff sim` runs of 2026-12-23 on the tree of this release (the first loop's blocks with the new search, retries and CAUSE register, and the model's injection delay fitted from the running ring); the other block benches (line_steps, duty, noise) come from the runs of 2026-12-22, on the same analog blocks. The model figures come from the model bench runs inside `make model-sweep` on this tree (`doc/model_sweep.md`). The loop ran 1,279, 1,039 and 1,487 s of ngspice at tt, ss_hot and ff_cold after 198 to 238 s of block fits, started near the code at which the model fitted in the same run locks from a cold start. The third attempt at det_jitter, the split fine loads with a matched-point detector, brought osc to full swing and met both duty rows, but gave 256 ps of det_jitter at ss_hot in the loop and is not in this release (`doc/notes/ring-split-fine-loads-not-landed.md`).
+The loop, line_tuning, model and logic figures come from `signoff sim` runs of 2026-12-23 on the tree of this release (the first loop's blocks with the new search, retries and CAUSE register, and the model's injection delay fitted from the running ring); the other block benches (line_steps, duty, noise) come from the runs of 2026-12-22, on the same analog blocks. The clean-clone CI run of commit 45028ed gave the same figures for every row that it measured (its duty bench again gave no steady period in two tt samples). The model figures come from the model bench runs inside `make model-sweep` on this tree (`doc/model_sweep.md`). The loop ran 1,279, 1,039 and 1,487 s of ngspice at tt, ss_hot and ff_cold after 198 to 238 s of block fits, started near the code at which the model fitted in the same run locks from a cold start. The third attempt at det_jitter, the split fine loads with a matched-point detector, brought osc to full swing and met both duty rows, but gave 256 ps of det_jitter at ss_hot in the loop and is not in this release (`doc/notes/ring-split-fine-loads-not-landed.md`).
 
-The tuning curves of the open ring near 800 MHz at tt are in `doc/line_tuning.png` (line_tuning at tt, schematic). The relock transients of the transistor loop are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of those loop runs (schematic). Each shows the held run at the stored codes, the standby, and the relock from the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the noise bench at ss_hot and redrawn by `make noise-plot`.
+The tuning curves of the open ring near 800 MHz at tt are in `doc/line_tuning.png` (line_tuning at tt, schematic). The relock transients of the transistor loop are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of the loop runs of 2026-12-23 named above (schematic). Each shows the held run at the stored codes, the standby, and the relock from the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the noise bench at ss_hot and redrawn by `make noise-plot`.
 
 ## Sign-off
 

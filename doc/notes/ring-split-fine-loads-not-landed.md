@@ -33,3 +33,5 @@ At ss_hot the lock code is (0, 142), at coarse 0, where the ring is three gates 
 ## What was done
 
 The ring and the detector of this attempt are not in the design: with them det_jitter was worse at every corner and model_agreement missed at ss_hot, a row that the first loop's ring meets. This is the third recorded attempt of det_jitter. The next attempt has to keep ring at full swing at coarse 0 (a stronger NAND3 pull-up with a larger share of each segment on ring, which skewed the ring duty to 44% in the rework's scratch runs) and apply the fraction inside the frame (review L6).
+
+A bench mend was made in that tree and stays with it. The model bench's restart fit counted eight tap falls from the injected osc rise, and with the split loads the tap missed one fall in the short period after the injection, so the fit stopped at ss_hot; it now takes the first tap fall after the eighth osc rise of the injected frame (commit 13baf67). The released bench/model.py still counts tap falls, which holds on the first loop's ring, where the tap makes every fall.
