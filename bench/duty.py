@@ -94,7 +94,7 @@ def deck_text(vdd):
     else:
         lines += [f".lib {MODEL_LIBRARY} tt", f".param vdd={vdd}"]
         lines += [f".include {ROOT / name}" for name in BLOCK_FILES]
-    lines += [f".include {CELL_LIBRARY}", ".option method=trap", ""]
+    lines += [f".include {CELL_LIBRARY}", ".option method=trap klu", ""]
 
     s_nodes = " ".join(f"s{i}" for i in range(16))
     t_nodes = " ".join(f"t{i}" for i in range(16))

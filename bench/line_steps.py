@@ -173,7 +173,7 @@ def step_deck(first, second, vdd, period, wave):
     else:
         lines += [f".lib {MODEL_LIBRARY} tt", f".param vdd={vdd}"]
         lines += [f".include {ROOT / name}" for name in STEP_FILES]
-    lines += [f".include {CELL_LIBRARY}", ".option method=trap", ""]
+    lines += [f".include {CELL_LIBRARY}", ".option method=trap klu", ""]
 
     names = bit_names()
     d_nodes = [f"d{i}" for i in range(62)]

@@ -236,7 +236,7 @@ def deck_text(points, vdd, wave_names):
     else:
         lines += [f".lib {MODEL_LIBRARY} tt", f".param vdd={vdd}"]
         lines += [f".include {ROOT / name}" for name in RING_FILES]
-    lines += [f".include {CELL_LIBRARY}", ".option method=trap", ""]
+    lines += [f".include {CELL_LIBRARY}", ".option method=trap klu", ""]
 
     s_nodes = " ".join(f"s{i}" for i in range(16))
     t_nodes = " ".join(f"t{i}" for i in range(16))

@@ -195,7 +195,7 @@ def detector_deck(header, netlist, vdd, cycles, step_ps, shift_ps, waves):
                    f"{edge + 1.0:.4f}n {{vdd}}", f"{edge + 1.05:.4f}n 0"]
     lines = ["* Model bench, detector threshold"]
     lines += header_lines(header, netlist, vdd)
-    lines += [f".include {CELL_LIBRARY}", ".option method=trap", "",
+    lines += [f".include {CELL_LIBRARY}", ".option method=trap klu", "",
               "vdd vdd 0 {vdd}",
               "vss vss 0 0", "",
               "* Reference through 100 ohm into its buffer",
@@ -341,7 +341,7 @@ def restart_deck(header, netlist, vdd, code, waves, edges_ns=RESTART_EDGES_NS, s
 
     lines = ["* Model bench, ring restart and injection"]
     lines += header_lines(header, netlist, vdd)
-    lines += [f".include {CELL_LIBRARY}", ".option method=trap", "",
+    lines += [f".include {CELL_LIBRARY}", ".option method=trap klu", "",
               "* Supplies",
               "vdd vdd 0 {vdd}",
               "vss vss 0 0", "",

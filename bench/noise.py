@@ -571,7 +571,7 @@ def transient_control(stop, wave_file, vectors):
 def search_code(vdd, work):
     """Find the highest coarse code that reaches the target period, then its fine code."""
     def periods(points, tag, run_time):
-        lines = [f"* Ring code search, {tag}"] + model_lines(vdd) + [".option method=trap", ""]
+        lines = [f"* Ring code search, {tag}"] + model_lines(vdd) + [".option method=trap klu", ""]
         lines += circuit_lines(vdd, control_bits(*points[0]), reference_wave())
         lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   "option numdgt=15"]
@@ -652,7 +652,7 @@ def probe_nodes(coarse, chains):
 def first_run(vdd, coarse, fine, chains, work):
     """Run the ring at its code with one reference edge and keep every node for the snapshots."""
     nodes = probe_nodes(coarse, chains)
-    lines = ["* Noise budget, first run"] + model_lines(vdd) + [".option method=trap", ""]
+    lines = ["* Noise budget, first run"] + model_lines(vdd) + [".option method=trap klu", ""]
     lines += circuit_lines(vdd, control_bits(coarse, fine), reference_wave())
     stop = SETTLE + 5.5 * TARGET_PERIOD
     lines += transient_control(stop, "first.txt", [f"v({n})" for n in nodes])
@@ -767,7 +767,7 @@ def kick_run(vdd, coarse, fine, chains, kicks, period, ring_edge, references, ca
         kick.charge = KICK_SHARE[kick.block] * capacitance[kick.node] * vdd * getattr(kick, "sign", 1)
 
     # One current source a node, a triangle of KICK_WIDTH a kick
-    lines = ["* Noise budget, charge kicks"] + model_lines(vdd) + [".option method=trap", ""]
+    lines = ["* Noise budget, charge kicks"] + model_lines(vdd) + [".option method=trap klu", ""]
     lines += circuit_lines(vdd, control_bits(coarse, fine), reference_wave(edges, test_start))
     lines += ["", "* Charge kicks"]
     for number, node in enumerate(dict.fromkeys(k.node for k in kicks)):
