@@ -43,7 +43,7 @@ rtl-integrator: $(RTL_BUILD)/tb_integrator.vvp tests/rtl/known_misses.txt
 rtl-reset: $(RTL_BUILD)/tb_reset.vvp
 	$(VVP) -n $<
 
-# Refuse writes out of range and to unused addresses
+# Refuse writes out of range, to STATUS and CAUSE and to unused addresses
 rtl-registers: $(RTL_BUILD)/tb_registers.vvp
 	$(VVP) -n $<
 

@@ -11,6 +11,7 @@ module tb_registers;
     localparam logic [3:0] FINE    = 4'd3;
     localparam logic [3:0] K       = 4'd4;
     localparam logic [3:0] LOCKCFG = 4'd5;
+    localparam logic [3:0] CAUSE   = 4'd6;
 
     localparam int REFUSED_BIT = 4;
 
@@ -168,7 +169,9 @@ module tb_registers;
         read_all();
         check(readback[LOCKCFG] == 8'h28, "LOCKCFG resets to a window of 8 and 2 changes");
         read_all();
-        for (int address = 6; address < 16; address++)
+        check(readback[CAUSE] == 8'h00, "CAUSE resets to 0, no cause");
+        read_all();
+        for (int address = 7; address < 16; address++)
             check(readback[address] == 8'h00, $sformatf("unused address %0d reads 0", address));
 
         // Writes in range
@@ -239,7 +242,15 @@ module tb_registers;
         expect_refused(LOCKCFG, 8'h08);
         expect_refused(LOCKCFG, 8'h98);
         expect_refused(LOCKCFG, 8'hf8);
-        for (int address = 6; address < 16; address++) begin
+
+        // Refuse every write to the read-only CAUSE
+        $display("RUN  CAUSE is read-only");
+        expect_refused(CAUSE, 8'h00);
+        expect_refused(CAUSE, 8'h01);
+        expect_refused(CAUSE, 8'h03);
+        expect_refused(CAUSE, 8'hff);
+        check(readback[CAUSE] == 8'h00 && dut.cause == 2'd0, "CAUSE still reads 0 after the refused writes");
+        for (int address = 7; address < 16; address++) begin
             expect_refused(4'(address), 8'h00);
             expect_refused(4'(address), 8'hff);
         end
