@@ -38,7 +38,7 @@ module aramdll_logic (
         REF_LOST = 3'd6
     } state_t;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         LEARN_HOME,
         LEARN_TRY_UP,
         LEARN_UP,
@@ -46,6 +46,9 @@ module aramdll_logic (
         LEARN_TRY_DOWN,
         LEARN_DOWN,
         LEARN_BACK_DOWN,
+        LEARN_TRY_END,
+        LEARN_END,
+        LEARN_BACK_END,
         LEARN_FINISH
     } learn_t;
 
@@ -58,6 +61,12 @@ module aramdll_logic (
     localparam int LEARN_LIMIT    = 63;
     localparam int TRIAL_MARGIN   = 8;
     localparam int RETRIES        = 3;
+
+    // A mixed trial runs two codes in turn, one either side of the home period.
+    // Keep each within 80 home LSBs of it, because a wider pair makes the low
+    // phase before a load shorter than 40% of its cycle.
+    localparam int MIRROR_MAX     = 80;
+    localparam int SLOPE_MIN      = 16;
 
     // Causes of cal_fail, read from CAUSE
     localparam logic [1:0] CAUSE_NONE   = 2'd0;
@@ -124,6 +133,41 @@ module aramdll_logic (
     logic [7:0]  k_down;
     logic        k_up_valid;
     logic        k_down_valid;
+    logic        near_up;
+    logic        mix_on;
+    logic        mix_phase;
+    logic        mix_ramping;
+    logic        mix_rising;
+    logic        mix_end_trial;
+    logic [2:0]  mix_count;
+    logic [7:0]  mix_proxy;
+    logic [3:0]  mix_coarse;
+    logic [7:0]  mix_fine;
+    int          mix_offset;
+    logic [3:0]  mix_out_coarse;
+    logic [7:0]  mix_out_fine;
+    logic [7:0]  pair_fine;
+    logic [7:0]  end_pair;
+    logic [7:0]  k_up_end;
+    logic [7:0]  k_down_end;
+    logic        k_up_end_valid;
+    logic        k_down_end_valid;
+    int          near_pair;
+    int          pair_up;
+    int          pair_down;
+    int          end_start;
+    int          end_k;
+    logic        try_end;
+    logic        trial_over;
+    logic        extend_pending;
+    logic        extend_busy;
+    logic [4:0]  extend_step;
+    logic [15:0] extend_num;
+    logic [7:0]  extend_den;
+    logic [8:0]  extend_rem;
+    logic [15:0] extend_quot;
+    logic        extend_minus;
+    logic [8:0]  extend_shift;
     logic [1:0]  relearn;
     logic [7:0]  fine_from;
     logic        calibrated;
@@ -250,14 +294,14 @@ module aramdll_logic (
     // Count a decision only in injected operation, after the skipped ones
     // and from a frame that the reference closed
     assign decision_edge = (state == LEARN || state == TRACK) && !ctrl_hold && !stby_s && !lost_s && ctrl_run;
-    assign decide        = decision_edge && skip == 0 && injected_mid;
+    assign decide        = decision_edge && skip == 0 && injected_mid && !mix_ramping;
 
     // A trial handover of LEARN whose window times out searches the fine code at
     // the neighbour code, once, and settles there before K is taken. A second
     // timeout returns to the home code. Any other restart with stored codes that
     // times out goes back to the search.
     assign trial_failed  = state == LEARN && learn != LEARN_HOME && lost_s && timeout_s && !missing_s;
-    assign learn_search_now = trial_failed && !learn_search && (learn == LEARN_UP || learn == LEARN_DOWN);
+    assign learn_search_now = trial_failed && !learn_search && !mix_on && (learn == LEARN_UP || learn == LEARN_DOWN);
     assign stale_restart = (state == INJECT || state == LEARN || state == TRACK)
                         && lost_s && timeout_s && !missing_s && restarting && !trial_failed
                         && !handover_failed;
@@ -278,6 +322,27 @@ module aramdll_logic (
 
     // A handover whose window times out searches the fine code at the new coarse code
     assign handover_failed = state == TRACK && watching && lost_s && timeout_s && !missing_s;
+
+    // Start a mixed trial with its ramp in, around the home code's match of
+    // the neighbour code, and leave it with the ramp out from the matched point
+    task automatic mix_start(input logic end_trial, input logic [7:0] proxy);
+        mix_on        <= 1'b1;
+        mix_phase     <= 1'b0;
+        mix_ramping   <= 1'b1;
+        mix_rising    <= 1'b1;
+        mix_count     <= 3'd1;
+        mix_end_trial <= end_trial;
+        mix_proxy     <= proxy;
+    endtask
+
+    task automatic mix_leave(input logic [7:0] proxy);
+        if (mix_on) begin
+            mix_ramping <= 1'b1;
+            mix_rising  <= 1'b0;
+            mix_count   <= 3'd4;
+            mix_proxy   <= proxy;
+        end
+    endtask
 
     // Choose the next state
     always_comb begin
@@ -312,7 +377,7 @@ module aramdll_logic (
                     state_next = LEARN;
                 else if (state == INJECT && start_wait == 0)
                     state_next = TRACK;
-                else if (state == LEARN && learn == LEARN_FINISH)
+                else if (state == LEARN && learn == LEARN_FINISH && !extend_pending && !extend_busy)
                     state_next = TRACK;
             STANDBY:
                 if (!stby_s && calibrated)
@@ -359,6 +424,30 @@ module aramdll_logic (
             k_down       <= '0;
             k_up_valid   <= 1'b0;
             k_down_valid <= 1'b0;
+            near_up      <= 1'b0;
+            mix_on       <= 1'b0;
+            mix_phase    <= 1'b0;
+            mix_ramping  <= 1'b0;
+            mix_rising   <= 1'b0;
+            mix_end_trial <= 1'b0;
+            mix_count    <= '0;
+            mix_proxy    <= '0;
+            mix_coarse   <= '0;
+            mix_fine     <= '0;
+            pair_fine    <= '0;
+            end_pair     <= '0;
+            k_up_end     <= '0;
+            k_down_end   <= '0;
+            k_up_end_valid   <= 1'b0;
+            k_down_end_valid <= 1'b0;
+            extend_pending <= 1'b0;
+            extend_busy  <= 1'b0;
+            extend_step  <= '0;
+            extend_num   <= '0;
+            extend_den   <= '0;
+            extend_rem   <= '0;
+            extend_quot  <= '0;
+            extend_minus <= 1'b0;
             relearn      <= '0;
             fine_from    <= '0;
             calibrated   <= 1'b0;
@@ -464,10 +553,14 @@ module aramdll_logic (
                             coarse_q     <= coarse_home;
                             if (learn == LEARN_UP || learn == LEARN_BACK_UP || learn == LEARN_TRY_UP) begin
                                 k_up_valid <= 1'b0;
-                                learn      <= LEARN_TRY_DOWN;
+                                learn      <= learn_t'(near_up ? LEARN_TRY_END : LEARN_TRY_DOWN);
+                            end else if (learn == LEARN_END || learn == LEARN_BACK_END || learn == LEARN_TRY_END) begin
+                                k_up_end_valid   <= near_up ? 1'b0 : k_up_end_valid;
+                                k_down_end_valid <= near_up ? k_down_end_valid : 1'b0;
+                                learn            <= learn_t'(near_up ? LEARN_TRY_DOWN : LEARN_FINISH);
                             end else begin
                                 k_down_valid <= 1'b0;
-                                learn        <= LEARN_FINISH;
+                                learn        <= learn_t'(near_up ? LEARN_FINISH : LEARN_TRY_END);
                             end
                         end
                     INJECT: begin
@@ -543,72 +636,185 @@ module aramdll_logic (
                         else
                             learn <= LEARN_FINISH;
                         if (state == INJECT && !learn_resume) begin
-                            k_up_valid   <= 1'b0;
-                            k_down_valid <= 1'b0;
+                            k_up_valid       <= 1'b0;
+                            k_down_valid     <= 1'b0;
+                            k_up_end_valid   <= 1'b0;
+                            k_down_end_valid <= 1'b0;
                         end
                     end
                     default: ;
                 endcase
             end
 
-            // Learn K from trial handovers to both neighbours
+            // Learn K from trial handovers to both neighbours. Toward the nearer
+            // fine end the trials are mixed: the code runs in turn at the trial
+            // code and at a fixed code, so each frame holds four periods of each
+            // and the loop settles where the two periods straddle the home period.
             if (state == LEARN && state_next == LEARN) begin
                 case (learn)
                     LEARN_HOME:
                         if (settled) begin
                             fine_home   <= fine_next;
                             coarse_home <= coarse_q;
+                            near_up     <= coarse_q == 0 || (int'(coarse_q) != COARSE_MAX && fine_next >= 8'd128);
                             learn       <= LEARN_TRY_UP;
                         end else if (int'(learn_count) >= LEARN_LIMIT)
                             learn <= LEARN_FINISH;
                     LEARN_TRY_UP: begin
                         learn_count <= '0;
+                        pair_fine   <= 8'(pair_up);
                         if (try_up) begin
                             coarse_q <= coarse_q + 4'd1;
                             skip     <= 2'd2;
                             learn    <= LEARN_UP;
+                            if (near_up)
+                                mix_start(1'b0, 8'(pair_up));
                         end else
-                            learn <= LEARN_TRY_DOWN;
+                            learn <= learn_t'(near_up ? LEARN_TRY_END : LEARN_TRY_DOWN);
                     end
                     LEARN_UP:
-                        if (settled || int'(learn_count) >= LEARN_LIMIT) begin
-                            k_up         <= fine_home - fine_next;
+                        if (!mix_ramping && trial_over) begin
+                            k_up         <= pair_fine - fine_next;
                             k_up_valid   <= settled && coarse_q == coarse_home + 4'd1
-                                         && int'(fine_home) - int'(fine_next) >= K_MIN
-                                         && int'(fine_home) - int'(fine_next) <= K_MAX;
+                                         && int'(pair_fine) - int'(fine_next) >= K_MIN
+                                         && int'(pair_fine) - int'(fine_next) <= K_MAX;
                             learn_search <= 1'b0;
                             learn        <= LEARN_BACK_UP;
+                            mix_leave(pair_fine);
                         end
                     LEARN_BACK_UP: begin
                         coarse_q <= coarse_home;
-                        skip     <= 2'd2;
-                        learn    <= LEARN_TRY_DOWN;
+                        if (!mix_on) begin
+                            skip  <= 2'd2;
+                            learn <= learn_t'(near_up ? LEARN_TRY_END : LEARN_TRY_DOWN);
+                        end
                     end
                     LEARN_TRY_DOWN: begin
                         learn_count <= '0;
+                        pair_fine   <= 8'(pair_down);
                         if (try_down) begin
                             coarse_q <= coarse_q - 4'd1;
                             skip     <= 2'd2;
                             learn    <= LEARN_DOWN;
+                            if (!near_up)
+                                mix_start(1'b0, 8'(pair_down));
                         end else
-                            learn <= LEARN_FINISH;
+                            learn <= learn_t'(near_up ? LEARN_FINISH : LEARN_TRY_END);
                     end
                     LEARN_DOWN:
-                        if (settled || int'(learn_count) >= LEARN_LIMIT) begin
-                            k_down       <= fine_next - fine_home;
+                        if (!mix_ramping && trial_over) begin
+                            k_down       <= fine_next - pair_fine;
                             k_down_valid <= settled && coarse_q + 4'd1 == coarse_home
-                                         && int'(fine_next) - int'(fine_home) >= K_MIN
-                                         && int'(fine_next) - int'(fine_home) <= K_MAX;
+                                         && int'(fine_next) - int'(pair_fine) >= K_MIN
+                                         && int'(fine_next) - int'(pair_fine) <= K_MAX;
                             learn_search <= 1'b0;
                             learn        <= LEARN_BACK_DOWN;
+                            mix_leave(pair_fine);
                         end
                     LEARN_BACK_DOWN: begin
                         coarse_q <= coarse_home;
-                        skip     <= 2'd2;
-                        learn    <= LEARN_FINISH;
+                        if (!mix_on) begin
+                            skip  <= 2'd2;
+                            learn <= learn_t'(near_up ? LEARN_FINISH : LEARN_TRY_END);
+                        end
                     end
+
+                    // Hold the neighbour at its end facing the home code and walk
+                    // the home code, which gives K for the way back over the step
+                    LEARN_TRY_END: begin
+                        learn_count <= '0;
+                        if (try_end) begin
+                            skip       <= 2'd2;
+                            learn      <= LEARN_END;
+                            mix_coarse <= near_up ? coarse_q + 4'd1 : coarse_q - 4'd1;
+                            mix_fine   <= near_up ? 8'd0 : 8'd255;
+                            mix_start(1'b1, 8'(2 * int'(fine_home) - end_start));
+                        end else
+                            learn <= learn_t'(near_up ? LEARN_TRY_DOWN : LEARN_FINISH);
+                    end
+                    LEARN_END:
+                        if (!mix_ramping && trial_over) begin
+                            end_pair <= 8'(2 * int'(fine_home) - int'(fine_next));
+                            if (near_up) begin
+                                k_up_end       <= 8'(end_k);
+                                k_up_end_valid <= settled && end_k >= K_MIN && end_k <= K_MAX;
+                            end else begin
+                                k_down_end       <= 8'(end_k);
+                                k_down_end_valid <= settled && end_k >= K_MIN && end_k <= K_MAX;
+                            end
+                            extend_pending <= settled && end_k >= K_MIN && end_k <= K_MAX
+                                           && (near_up ? k_up_valid && near_pair != 255 : k_down_valid && near_pair != 0);
+                            learn <= LEARN_BACK_END;
+                            mix_leave(8'(2 * int'(fine_home) - int'(fine_next)));
+                        end
+                    LEARN_BACK_END:
+                        if (!mix_on) begin
+                            skip  <= 2'd2;
+                            learn <= learn_t'(near_up ? LEARN_TRY_DOWN : LEARN_FINISH);
+                        end
                     default: ;
                 endcase
+            end
+
+            // Ramp a mixed trial in and out on the home code, mirrored about the
+            // home fine code in four steps, so that no frame strays from the home
+            // period by more than a quarter of the mirror's width. The neighbour
+            // code takes its place between the ramps.
+            if (mix_on)
+                mix_phase <= !mix_phase;
+            if (mix_ramping && mix_rising) begin
+                if (mix_count == 3'd4) begin
+                    mix_ramping <= 1'b0;
+                    skip        <= 2'd2;
+                end else
+                    mix_count <= mix_count + 3'd1;
+            end else if (mix_ramping) begin
+                if (mix_count == 3'd1) begin
+                    mix_ramping <= 1'b0;
+                    mix_on      <= 1'b0;
+                    skip        <= 2'd2;
+                end else
+                    mix_count <= mix_count - 3'd1;
+            end
+            if (state_next != LEARN) begin
+                mix_on         <= 1'b0;
+                mix_ramping    <= 1'b0;
+                extend_pending <= 1'b0;
+                extend_busy    <= 1'b0;
+            end
+
+            // Carry K from the mixed trial at the near end to the end itself, on
+            // the line through its pair and the pair of the way back. A restoring
+            // division takes 16 cycles, while the far neighbour's trial runs.
+            if (extend_pending && state == LEARN) begin
+                extend_pending <= 1'b0;
+                if (pair_gap() >= SLOPE_MIN) begin
+                    extend_busy  <= 1'b1;
+                    extend_step  <= 5'd16;
+                    extend_rem   <= '0;
+                    extend_quot  <= '0;
+                    extend_num   <= 16'(near_gap() * k_gap() + pair_gap() / 2);
+                    extend_den   <= 8'(pair_gap());
+                    extend_minus <= extend_negative();
+                end
+            end else if (extend_busy && extend_step != 0) begin
+                extend_num  <= extend_num << 1;
+                extend_step <= extend_step - 5'd1;
+                if (extend_shift >= {1'b0, extend_den}) begin
+                    extend_rem  <= extend_shift - {1'b0, extend_den};
+                    extend_quot <= {extend_quot[14:0], 1'b1};
+                end else begin
+                    extend_rem  <= extend_shift;
+                    extend_quot <= {extend_quot[14:0], 1'b0};
+                end
+            end else if (extend_busy) begin
+                extend_busy <= 1'b0;
+                if (extended_k() >= K_MIN && extended_k() <= K_MAX) begin
+                    if (near_up)
+                        k_up <= 8'(extended_k());
+                    else
+                        k_down <= 8'(extended_k());
+                end
             end
 
             // Take the K learned in each direction, also as the first guess
@@ -616,11 +822,17 @@ module aramdll_logic (
             if (state == LEARN && state_next == TRACK) begin
                 if (k_up_valid) begin
                     k_up_use  <= k_up;
-                    k_up_back <= k_up;
+                    k_up_back <= k_up_end_valid ? k_up_end : k_up;
+                end else if (k_up_end_valid) begin
+                    k_up_use  <= k_up_end;
+                    k_up_back <= k_up_end;
                 end
                 if (k_down_valid) begin
                     k_down_use  <= k_down;
-                    k_down_back <= k_down;
+                    k_down_back <= k_down_end_valid ? k_down_end : k_down;
+                end else if (k_down_end_valid) begin
+                    k_down_use  <= k_down_end;
+                    k_down_back <= k_down_end;
                 end
             end
 
@@ -694,8 +906,76 @@ module aramdll_logic (
 
     // Pick the trial handovers of LEARN, skipping a neighbour that is absent
     // or whose settled code would fall outside the fine range
-    assign try_up    = int'(coarse_q) < COARSE_MAX && int'(fine_home) >= int'(k_up_use) + TRIAL_MARGIN;
-    assign try_down  = coarse_q != 0 && int'(fine_home) + int'(k_down_use) + TRIAL_MARGIN <= 255;
+    assign try_up    = int'(coarse_q) < COARSE_MAX && pair_up >= int'(k_up_use) + TRIAL_MARGIN;
+    assign try_down  = coarse_q != 0 && pair_down + int'(k_down_use) + TRIAL_MARGIN <= 255;
+
+    // The mixed trial at the near end matches the neighbour with the home code
+    // at near_pair, mirrored about the home code within MIRROR_MAX and the fine range
+    always_comb begin
+        if (near_up) begin
+            near_pair = int'(fine_home) + MIRROR_MAX;
+            if (near_pair > 255) near_pair = 255;
+            if (near_pair > 2 * int'(fine_home)) near_pair = 2 * int'(fine_home);
+        end else begin
+            near_pair = int'(fine_home) - MIRROR_MAX;
+            if (near_pair < 0) near_pair = 0;
+            if (near_pair < 2 * int'(fine_home) - 255) near_pair = 2 * int'(fine_home) - 255;
+        end
+    end
+
+    assign pair_up   = near_up ? near_pair : int'(fine_home);
+    assign pair_down = near_up ? int'(fine_home) : near_pair;
+
+    // The home code that matches the neighbour's end lies where the near trial's
+    // K puts it, and is walked there mirrored about the home code
+    always_comb begin
+        if (near_up) begin
+            end_start = 2 * int'(fine_home) - int'(k_up_valid ? k_up : k_up_use);
+            end_k     = 2 * int'(fine_home) - int'(fine_next);
+        end else begin
+            end_start = 2 * int'(fine_home) - 255 + int'(k_down_valid ? k_down : k_down_use);
+            end_k     = 255 - 2 * int'(fine_home) + int'(fine_next);
+        end
+        try_end = (near_up ? int'(coarse_q) < COARSE_MAX : coarse_q != 0)
+               && end_start >= TRIAL_MARGIN && end_start <= 255 - TRIAL_MARGIN
+               && end_start - int'(fine_home) <= MIRROR_MAX && int'(fine_home) - end_start <= MIRROR_MAX
+               && 2 * int'(fine_home) - end_start >= 0 && 2 * int'(fine_home) - end_start <= 255;
+    end
+
+    // End a trial once settled, at a fine end, or after the decision limit
+    assign trial_over = settled || pinned || int'(learn_count) >= LEARN_LIMIT;
+
+    // Line through the near trial's pair and the way back's pair, in home fine codes
+    function automatic int near_gap();
+        return near_up ? 255 - near_pair : near_pair;
+    endfunction
+
+    function automatic int k_gap();
+        int near_k;
+        near_k = int'(near_up ? k_up : k_down);
+        return int'(near_up ? k_up_end : k_down_end) > near_k ? int'(near_up ? k_up_end : k_down_end) - near_k
+                                                                : near_k - int'(near_up ? k_up_end : k_down_end);
+    endfunction
+
+    function automatic int pair_gap();
+        return int'(end_pair) > near_pair ? int'(end_pair) - near_pair : near_pair - int'(end_pair);
+    endfunction
+
+    function automatic logic extend_negative();
+        logic k_rises;
+        logic end_above;
+        k_rises   = (near_up ? k_up_end : k_down_end) > (near_up ? k_up : k_down);
+        end_above = int'(end_pair) > near_pair;
+        return !((k_rises != end_above) != near_up);
+    endfunction
+
+    function automatic int extended_k();
+        int quotient;
+        quotient = (extend_quot > 16'd255) ? 255 : int'(extend_quot);
+        return extend_minus ? int'(near_up ? k_up : k_down) - quotient : int'(near_up ? k_up : k_down) + quotient;
+    endfunction
+
+    assign extend_shift = {extend_rem[7:0], extend_num[15]};
     // A kept step lies just above or just below the new code of a carry
     assign k_kept_above = k_kept_valid && k_kept_step == coarse_q + 4'd1;
     assign k_kept_below = k_kept_valid && k_kept_step == coarse_q - 4'd2;
@@ -727,16 +1007,21 @@ module aramdll_logic (
                 LEARN_TRY_UP: begin
                     load      = try_up;
                     load_walk = 1'b1;
-                    load_fine = fine_home - k_up_use;
+                    load_fine = 8'(pair_up - int'(k_up_use));
                 end
-                LEARN_BACK_UP, LEARN_BACK_DOWN: begin
+                LEARN_BACK_UP, LEARN_BACK_DOWN, LEARN_BACK_END: begin
                     load      = 1'b1;
                     load_fine = fine_home;
                 end
                 LEARN_TRY_DOWN: begin
                     load      = try_down;
                     load_walk = 1'b1;
-                    load_fine = fine_home + k_down_use;
+                    load_fine = 8'(pair_down + int'(k_down_use));
+                end
+                LEARN_TRY_END: begin
+                    load      = try_end;
+                    load_walk = 1'b1;
+                    load_fine = 8'(end_start);
                 end
                 default: ;
             endcase
@@ -850,8 +1135,24 @@ module aramdll_logic (
     );
 
     // Drive the codes, the search's while it runs
-    assign coarse = (state == SAR) ? sar_coarse : coarse_q;
-    assign fine   = (state == SAR) ? sar_fine : fine_running;
+    // In a mixed trial the even cycles carry the neighbour's side and the odd
+    // cycles the home code's side
+    always_comb begin
+        mix_offset = (int'(mix_proxy) - int'(fine_home)) * int'(mix_count) / 4;
+        if (mix_ramping) begin
+            mix_out_coarse = coarse_home;
+            mix_out_fine   = 8'(int'(fine_home) + (mix_phase ? -mix_offset : mix_offset));
+        end else if (mix_end_trial) begin
+            mix_out_coarse = mix_phase ? coarse_q : mix_coarse;
+            mix_out_fine   = mix_phase ? fine_running : mix_fine;
+        end else begin
+            mix_out_coarse = mix_phase ? coarse_home : coarse_q;
+            mix_out_fine   = mix_phase ? 8'(2 * int'(fine_home) - int'(mix_proxy)) : fine_running;
+        end
+    end
+
+    assign coarse = (state == SAR) ? sar_coarse : mix_on ? mix_out_coarse : coarse_q;
+    assign fine   = (state == SAR) ? sar_fine : mix_on ? mix_out_fine : fine_running;
     assign req    = (state == OPEN) ? 1'b0 : (state == SAR) ? sar_load_enable : 1'b1;
 
     st_encode encoder (
