@@ -63,9 +63,9 @@ module aramdll_logic (
     localparam int RETRIES        = 3;
 
     // A mixed trial runs two codes in turn, one either side of the home period.
-    // Keep each within 80 home LSBs of it, because a wider pair makes the low
+    // Keep each within 64 home LSBs of it, because a wider pair makes the low
     // phase before a load shorter than 40% of its cycle.
-    localparam int MIRROR_MAX     = 80;
+    localparam int MIRROR_MAX     = 64;
     localparam int SLOPE_MIN      = 16;
 
     // Causes of cal_fail, read from CAUSE
@@ -129,11 +129,24 @@ module aramdll_logic (
     logic        k_kept_above;
     logic        k_kept_below;
     logic [7:0]  fine_home;
+    logic [10:0] home_x8;
+    logic [8:0]  home_twice;
+    logic        averaging;
+    logic [2:0]  average_count;
+    logic [10:0] average_sum;
+    logic [10:0] average_total;
+    logic        averaged;
+    int          pair_x8;
+    logic signed [12:0] pair_x8_q;
+    int          trial_k_x8;
+    int          trial_k;
+    int          end_x8;
     logic [7:0]  k_up;
     logic [7:0]  k_down;
     logic        k_up_valid;
     logic        k_down_valid;
     logic        near_up;
+    logic        home_near_up;
     logic        mix_on;
     logic        mix_phase;
     logic        mix_ramping;
@@ -420,6 +433,12 @@ module aramdll_logic (
             watching     <= 1'b0;
             fallback     <= 1'b0;
             fine_home    <= '0;
+            home_x8      <= '0;
+            home_twice   <= '0;
+            averaging    <= 1'b0;
+            average_count <= '0;
+            average_sum  <= '0;
+            pair_x8_q    <= '0;
             k_up         <= '0;
             k_down       <= '0;
             k_up_valid   <= 1'b0;
@@ -553,11 +572,11 @@ module aramdll_logic (
                             coarse_q     <= coarse_home;
                             if (learn == LEARN_UP || learn == LEARN_BACK_UP || learn == LEARN_TRY_UP) begin
                                 k_up_valid <= 1'b0;
-                                learn      <= learn_t'(near_up ? LEARN_TRY_END : LEARN_TRY_DOWN);
+                                learn      <= learn_t'(near_up ? LEARN_TRY_END : LEARN_FINISH);
                             end else if (learn == LEARN_END || learn == LEARN_BACK_END || learn == LEARN_TRY_END) begin
                                 k_up_end_valid   <= near_up ? 1'b0 : k_up_end_valid;
                                 k_down_end_valid <= near_up ? k_down_end_valid : 1'b0;
-                                learn            <= learn_t'(near_up ? LEARN_TRY_DOWN : LEARN_FINISH);
+                                learn            <= learn_t'(near_up ? LEARN_TRY_DOWN : LEARN_TRY_UP);
                             end else begin
                                 k_down_valid <= 1'b0;
                                 learn        <= learn_t'(near_up ? LEARN_FINISH : LEARN_TRY_END);
@@ -653,16 +672,19 @@ module aramdll_logic (
             if (state == LEARN && state_next == LEARN) begin
                 case (learn)
                     LEARN_HOME:
-                        if (settled) begin
-                            fine_home   <= fine_next;
+                        if (averaged) begin
+                            fine_home   <= 8'((int'(average_total) + 4) / 8);
+                            home_x8     <= average_total;
+                            home_twice  <= 9'((int'(average_total) + 2) / 4);
                             coarse_home <= coarse_q;
-                            near_up     <= coarse_q == 0 || (int'(coarse_q) != COARSE_MAX && fine_next >= 8'd128);
-                            learn       <= LEARN_TRY_UP;
+                            near_up     <= home_near_up;
+                            learn       <= learn_t'(home_near_up ? LEARN_TRY_UP : LEARN_TRY_DOWN);
                         end else if (int'(learn_count) >= LEARN_LIMIT)
                             learn <= LEARN_FINISH;
                     LEARN_TRY_UP: begin
                         learn_count <= '0;
                         pair_fine   <= 8'(pair_up);
+                        pair_x8_q   <= 13'(near_up ? pair_x8 : int'(home_x8));
                         if (try_up) begin
                             coarse_q <= coarse_q + 4'd1;
                             skip     <= 2'd2;
@@ -670,14 +692,13 @@ module aramdll_logic (
                             if (near_up)
                                 mix_start(1'b0, 8'(pair_up));
                         end else
-                            learn <= learn_t'(near_up ? LEARN_TRY_END : LEARN_TRY_DOWN);
+                            learn <= learn_t'(near_up ? LEARN_TRY_END : LEARN_FINISH);
                     end
                     LEARN_UP:
                         if (!mix_ramping && trial_over) begin
-                            k_up         <= pair_fine - fine_next;
-                            k_up_valid   <= settled && coarse_q == coarse_home + 4'd1
-                                         && int'(pair_fine) - int'(fine_next) >= K_MIN
-                                         && int'(pair_fine) - int'(fine_next) <= K_MAX;
+                            k_up         <= 8'(trial_k);
+                            k_up_valid   <= averaged && coarse_q == coarse_home + 4'd1
+                                         && trial_k >= K_MIN && trial_k <= K_MAX;
                             learn_search <= 1'b0;
                             learn        <= LEARN_BACK_UP;
                             mix_leave(pair_fine);
@@ -686,12 +707,13 @@ module aramdll_logic (
                         coarse_q <= coarse_home;
                         if (!mix_on) begin
                             skip  <= 2'd2;
-                            learn <= learn_t'(near_up ? LEARN_TRY_END : LEARN_TRY_DOWN);
+                            learn <= learn_t'(near_up ? LEARN_TRY_END : LEARN_FINISH);
                         end
                     end
                     LEARN_TRY_DOWN: begin
                         learn_count <= '0;
                         pair_fine   <= 8'(pair_down);
+                        pair_x8_q   <= 13'(near_up ? int'(home_x8) : pair_x8);
                         if (try_down) begin
                             coarse_q <= coarse_q - 4'd1;
                             skip     <= 2'd2;
@@ -703,10 +725,9 @@ module aramdll_logic (
                     end
                     LEARN_DOWN:
                         if (!mix_ramping && trial_over) begin
-                            k_down       <= fine_next - pair_fine;
-                            k_down_valid <= settled && coarse_q + 4'd1 == coarse_home
-                                         && int'(fine_next) - int'(pair_fine) >= K_MIN
-                                         && int'(fine_next) - int'(pair_fine) <= K_MAX;
+                            k_down       <= 8'(trial_k);
+                            k_down_valid <= averaged && coarse_q + 4'd1 == coarse_home
+                                         && trial_k >= K_MIN && trial_k <= K_MAX;
                             learn_search <= 1'b0;
                             learn        <= LEARN_BACK_DOWN;
                             mix_leave(pair_fine);
@@ -728,33 +749,48 @@ module aramdll_logic (
                             learn      <= LEARN_END;
                             mix_coarse <= near_up ? coarse_q + 4'd1 : coarse_q - 4'd1;
                             mix_fine   <= near_up ? 8'd0 : 8'd255;
-                            mix_start(1'b1, 8'(2 * int'(fine_home) - end_start));
+                            mix_start(1'b1, 8'(int'(home_twice) - end_start));
                         end else
-                            learn <= learn_t'(near_up ? LEARN_TRY_DOWN : LEARN_FINISH);
+                            learn <= learn_t'(near_up ? LEARN_TRY_DOWN : LEARN_TRY_UP);
                     end
                     LEARN_END:
                         if (!mix_ramping && trial_over) begin
-                            end_pair <= 8'(2 * int'(fine_home) - int'(fine_next));
+                            end_pair <= 8'((end_x8 + 4) / 8);
                             if (near_up) begin
                                 k_up_end       <= 8'(end_k);
-                                k_up_end_valid <= settled && end_k >= K_MIN && end_k <= K_MAX;
+                                k_up_end_valid <= averaged && end_k >= K_MIN && end_k <= K_MAX;
                             end else begin
                                 k_down_end       <= 8'(end_k);
-                                k_down_end_valid <= settled && end_k >= K_MIN && end_k <= K_MAX;
+                                k_down_end_valid <= averaged && end_k >= K_MIN && end_k <= K_MAX;
                             end
-                            extend_pending <= settled && end_k >= K_MIN && end_k <= K_MAX
+                            extend_pending <= averaged && end_k >= K_MIN && end_k <= K_MAX
                                            && (near_up ? k_up_valid && near_pair != 255 : k_down_valid && near_pair != 0);
                             learn <= LEARN_BACK_END;
-                            mix_leave(8'(2 * int'(fine_home) - int'(fine_next)));
+                            mix_leave(8'(int'(home_twice) - int'(fine_running)));
                         end
                     LEARN_BACK_END:
                         if (!mix_on) begin
                             skip  <= 2'd2;
-                            learn <= learn_t'(near_up ? LEARN_TRY_DOWN : LEARN_FINISH);
+                            learn <= learn_t'(near_up ? LEARN_TRY_DOWN : LEARN_TRY_UP);
                         end
                     default: ;
                 endcase
             end
+
+            // Average the code over eight decisions once the walk has settled,
+            // which places the home code and each trial's match to an eighth of
+            // an LSB, where the settled code alone is off by up to one LSB
+            if (state == LEARN && learn != LEARN_FINISH && decide && !averaging && settled) begin
+                averaging     <= 1'b1;
+                average_count <= '0;
+                average_sum   <= '0;
+            end else if (averaging && decide) begin
+                average_count <= average_count + 3'd1;
+                average_sum   <= average_total;
+            end
+            if (averaged || state_next != LEARN || (state == LEARN && state_next == LEARN
+                    && (learn == LEARN_TRY_UP || learn == LEARN_TRY_DOWN || learn == LEARN_TRY_END)))
+                averaging <= 1'b0;
 
             // Ramp a mixed trial in and out on the home code, mirrored about the
             // home fine code in four steps, so that no frame strays from the home
@@ -915,11 +951,11 @@ module aramdll_logic (
         if (near_up) begin
             near_pair = int'(fine_home) + MIRROR_MAX;
             if (near_pair > 255) near_pair = 255;
-            if (near_pair > 2 * int'(fine_home)) near_pair = 2 * int'(fine_home);
+            if (near_pair > int'(home_twice)) near_pair = int'(home_twice);
         end else begin
             near_pair = int'(fine_home) - MIRROR_MAX;
             if (near_pair < 0) near_pair = 0;
-            if (near_pair < 2 * int'(fine_home) - 255) near_pair = 2 * int'(fine_home) - 255;
+            if (near_pair < int'(home_twice) - 255) near_pair = int'(home_twice) - 255;
         end
     end
 
@@ -930,20 +966,34 @@ module aramdll_logic (
     // K puts it, and is walked there mirrored about the home code
     always_comb begin
         if (near_up) begin
-            end_start = 2 * int'(fine_home) - int'(k_up_valid ? k_up : k_up_use);
-            end_k     = 2 * int'(fine_home) - int'(fine_next);
+            end_start = int'(home_twice) - int'(k_up_valid ? k_up : k_up_use);
+            end_x8    = 2 * int'(home_x8) - int'(average_total);
+            end_k     = (end_x8 + 4) / 8;
         end else begin
-            end_start = 2 * int'(fine_home) - 255 + int'(k_down_valid ? k_down : k_down_use);
-            end_k     = 255 - 2 * int'(fine_home) + int'(fine_next);
+            end_start = int'(home_twice) - 255 + int'(k_down_valid ? k_down : k_down_use);
+            end_x8    = 2 * int'(home_x8) - int'(average_total);
+            end_k     = (8 * 255 - end_x8 + 4) / 8;
         end
         try_end = (near_up ? int'(coarse_q) < COARSE_MAX : coarse_q != 0)
                && end_start >= TRIAL_MARGIN && end_start <= 255 - TRIAL_MARGIN
                && end_start - int'(fine_home) <= MIRROR_MAX && int'(fine_home) - end_start <= MIRROR_MAX
-               && 2 * int'(fine_home) - end_start >= 0 && 2 * int'(fine_home) - end_start <= 255;
+               && int'(home_twice) - end_start >= 0 && int'(home_twice) - end_start <= 255;
     end
 
-    // End a trial once settled, at a fine end, or after the decision limit
-    assign trial_over = settled || pinned || int'(learn_count) >= LEARN_LIMIT;
+    // Measure toward the nearer fine end that has a coarse code beyond it
+    assign home_near_up = coarse_q == 0 || (int'(coarse_q) != COARSE_MAX && int'(average_total) + 4 >= 8 * 128);
+
+    // End a trial once its code is averaged, at a fine end, or after the decision limit
+    assign average_total = average_sum + 11'(fine_next);
+    assign averaged      = averaging && decide && average_count == 3'd7;
+    assign trial_over    = averaged || pinned || int'(learn_count) >= LEARN_LIMIT;
+
+    // Take K in eighths of an LSB: the trial's averaged code against the home
+    // code that it matches, mirrored about the averaged home code when mixed
+    assign pair_x8    = 8 * near_pair + 2 * int'(home_x8) - 8 * int'(home_twice);
+    assign trial_k_x8 = (learn == LEARN_UP) ? int'(pair_x8_q) - int'(average_total)
+                                            : int'(average_total) - int'(pair_x8_q);
+    assign trial_k    = (trial_k_x8 + 4) / 8;
 
     // Line through the near trial's pair and the way back's pair, in home fine codes
     function automatic int near_gap();
@@ -1141,13 +1191,14 @@ module aramdll_logic (
         mix_offset = (int'(mix_proxy) - int'(fine_home)) * int'(mix_count) / 4;
         if (mix_ramping) begin
             mix_out_coarse = coarse_home;
-            mix_out_fine   = 8'(int'(fine_home) + (mix_phase ? -mix_offset : mix_offset));
+            mix_out_fine   = mix_phase ? 8'(int'(home_twice) - int'(fine_home) - mix_offset)
+                                       : 8'(int'(fine_home) + mix_offset);
         end else if (mix_end_trial) begin
             mix_out_coarse = mix_phase ? coarse_q : mix_coarse;
             mix_out_fine   = mix_phase ? fine_running : mix_fine;
         end else begin
             mix_out_coarse = mix_phase ? coarse_home : coarse_q;
-            mix_out_fine   = mix_phase ? 8'(2 * int'(fine_home) - int'(mix_proxy)) : fine_running;
+            mix_out_fine   = mix_phase ? 8'(int'(home_twice) - int'(mix_proxy)) : fine_running;
         end
     end
 
