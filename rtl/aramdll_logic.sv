@@ -820,18 +820,29 @@ module aramdll_logic (
             end
 
             // Carry K from the mixed trial at the near end to the end itself, on
-            // the line through its pair and the pair of the way back. A restoring
-            // division takes 16 cycles, while the far neighbour's trial runs.
+            // the line through its pair and the pair of the way back. A serial
+            // multiply and a restoring division take 24 cycles, while the far
+            // neighbour's trial runs.
             if (extend_pending && state == LEARN) begin
                 extend_pending <= 1'b0;
                 if (pair_gap() >= SLOPE_MIN) begin
                     extend_busy  <= 1'b1;
-                    extend_step  <= 5'd16;
-                    extend_rem   <= '0;
-                    extend_quot  <= '0;
-                    extend_num   <= 16'(near_gap() * k_gap() + pair_gap() / 2);
-                    extend_den   <= 8'(pair_gap());
+                    extend_step  <= 5'd24;
+                    extend_num   <= '0;
+                    extend_quot  <= 16'(k_gap());
+                    extend_den   <= 8'(near_gap());
                     extend_minus <= extend_negative();
+                end
+            end else if (extend_busy && extend_step > 5'd16) begin
+                extend_num  <= (extend_num << 1) + (extend_quot[7] ? 16'(extend_den) : 16'd0);
+                extend_quot <= extend_quot << 1;
+                extend_step <= extend_step - 5'd1;
+                if (extend_step == 5'd17) begin
+                    extend_num  <= (extend_num << 1) + (extend_quot[7] ? 16'(extend_den) : 16'd0)
+                                 + 16'(pair_gap() / 2);
+                    extend_den  <= 8'(pair_gap());
+                    extend_quot <= '0;
+                    extend_rem  <= '0;
                 end
             end else if (extend_busy && extend_step != 0) begin
                 extend_num  <= extend_num << 1;
@@ -1184,9 +1195,8 @@ module aramdll_logic (
         .lost        (lock_lost)
     );
 
-    // Drive the codes, the search's while it runs
-    // In a mixed trial the even cycles carry the neighbour's side and the odd
-    // cycles the home code's side
+    // Drive the codes, the search's while it runs. In a mixed trial the even
+    // cycles carry the neighbour's side and the odd cycles the home code's side.
     always_comb begin
         mix_offset = (int'(mix_proxy) - int'(fine_home)) * int'(mix_count) / 4;
         if (mix_ramping) begin
