@@ -67,6 +67,7 @@ module aramdll_logic (
     // phase before a load shorter than 40% of its cycle.
     localparam int MIRROR_MAX     = 64;
     localparam int SLOPE_MIN      = 16;
+    localparam int GUESS_SLACK    = 16;
 
     // Causes of cal_fail, read from CAUSE
     localparam logic [1:0] CAUSE_NONE   = 2'd0;
@@ -171,6 +172,10 @@ module aramdll_logic (
     int          end_start;
     int          end_k;
     logic        try_end;
+    int          end_guess;
+    int          end_low;
+    int          end_high;
+    logic        strayed;
     logic        trial_over;
     logic        extend_pending;
     logic        extend_busy;
@@ -390,7 +395,7 @@ module aramdll_logic (
                     state_next = LEARN;
                 else if (state == INJECT && start_wait == 0)
                     state_next = TRACK;
-                else if (state == LEARN && learn == LEARN_FINISH && !extend_pending && !extend_busy)
+                else if (state == LEARN && learn == LEARN_FINISH)
                     state_next = TRACK;
             STANDBY:
                 if (!stby_s && calibrated)
@@ -758,12 +763,12 @@ module aramdll_logic (
                             end_pair <= 8'((end_x8 + 4) / 8);
                             if (near_up) begin
                                 k_up_end       <= 8'(end_k);
-                                k_up_end_valid <= averaged && end_k >= K_MIN && end_k <= K_MAX;
+                                k_up_end_valid <= averaged && !strayed && end_k >= K_MIN && end_k <= K_MAX;
                             end else begin
                                 k_down_end       <= 8'(end_k);
-                                k_down_end_valid <= averaged && end_k >= K_MIN && end_k <= K_MAX;
+                                k_down_end_valid <= averaged && !strayed && end_k >= K_MIN && end_k <= K_MAX;
                             end
-                            extend_pending <= averaged && end_k >= K_MIN && end_k <= K_MAX
+                            extend_pending <= averaged && !strayed && end_k >= K_MIN && end_k <= K_MAX
                                            && (near_up ? k_up_valid && near_pair != 255 : k_down_valid && near_pair != 0);
                             learn <= LEARN_BACK_END;
                             mix_leave(8'(int'(home_twice) - int'(fine_running)));
@@ -813,17 +818,20 @@ module aramdll_logic (
                     mix_count <= mix_count - 3'd1;
             end
             if (state_next != LEARN) begin
-                mix_on         <= 1'b0;
-                mix_ramping    <= 1'b0;
-                extend_pending <= 1'b0;
-                extend_busy    <= 1'b0;
+                mix_on      <= 1'b0;
+                mix_ramping <= 1'b0;
             end
 
             // Carry K from the mixed trial at the near end to the end itself, on
             // the line through its pair and the pair of the way back. A serial
             // multiply and a restoring division take 24 cycles, while the far
-            // neighbour's trial runs.
-            if (extend_pending && state == LEARN) begin
+            // neighbour's trial runs or the first decisions of TRACK are made.
+            // A handover or any other state drops it, because K then belongs
+            // to another code.
+            if (!(state_next == LEARN || state_next == TRACK) || carry_up || carry_down) begin
+                extend_pending <= 1'b0;
+                extend_busy    <= 1'b0;
+            end else if (extend_pending) begin
                 extend_pending <= 1'b0;
                 if (pair_gap() >= SLOPE_MIN) begin
                     extend_busy  <= 1'b1;
@@ -856,7 +864,7 @@ module aramdll_logic (
                 end
             end else if (extend_busy) begin
                 extend_busy <= 1'b0;
-                if (extended_k() >= K_MIN && extended_k() <= K_MAX) begin
+                if (extend_fits()) begin
                     if (near_up)
                         k_up <= 8'(extended_k());
                     else
@@ -881,6 +889,15 @@ module aramdll_logic (
                     k_down_use  <= k_down_end;
                     k_down_back <= k_down_end;
                 end
+            end
+
+            // Put the carried K in use when it comes after LEARN
+            if (extend_busy && extend_step == 0 && extend_fits() && state_next == TRACK
+                    && !carry_up && !carry_down) begin
+                if (near_up)
+                    k_up_use <= 8'(extended_k());
+                else
+                    k_down_use <= 8'(extended_k());
             end
 
             // Hand over past an end, then relearn K at the first sign change.
@@ -976,19 +993,31 @@ module aramdll_logic (
     // The home code that matches the neighbour's end lies where the near trial's
     // K puts it, and is walked there mirrored about the home code
     always_comb begin
+        end_x8 = 2 * int'(home_x8) - int'(average_total);
         if (near_up) begin
-            end_start = int'(home_twice) - int'(k_up_valid ? k_up : k_up_use);
-            end_x8    = 2 * int'(home_x8) - int'(average_total);
+            end_guess = int'(home_twice) - int'(k_up_valid ? k_up : k_up_use);
             end_k     = (end_x8 + 4) / 8;
         end else begin
-            end_start = int'(home_twice) - 255 + int'(k_down_valid ? k_down : k_down_use);
-            end_x8    = 2 * int'(home_x8) - int'(average_total);
+            end_guess = int'(home_twice) - 255 + int'(k_down_valid ? k_down : k_down_use);
             end_k     = (8 * 255 - end_x8 + 4) / 8;
         end
-        try_end = (near_up ? int'(coarse_q) < COARSE_MAX : coarse_q != 0)
-               && end_start >= TRIAL_MARGIN && end_start <= 255 - TRIAL_MARGIN
-               && end_start - int'(fine_home) <= MIRROR_MAX && int'(fine_home) - end_start <= MIRROR_MAX
-               && int'(home_twice) - end_start >= 0 && int'(home_twice) - end_start <= 255;
+
+        // Start within MIRROR_MAX of the home code with the mirror in range. A
+        // guess up to GUESS_SLACK past that is clamped, because the near trial's
+        // K is taken short of the end and leaves the guess that far off.
+        end_low  = int'(fine_home) - MIRROR_MAX;
+        end_high = int'(fine_home) + MIRROR_MAX;
+        if (end_low < TRIAL_MARGIN) end_low = TRIAL_MARGIN;
+        if (end_low < int'(home_twice) - 255) end_low = int'(home_twice) - 255;
+        if (end_high > 255 - TRIAL_MARGIN) end_high = 255 - TRIAL_MARGIN;
+        if (end_high > int'(home_twice)) end_high = int'(home_twice);
+        try_end = (near_up ? int'(coarse_q) < COARSE_MAX : coarse_q != 0) && end_low <= end_high
+               && end_guess >= end_low - GUESS_SLACK && end_guess <= end_high + GUESS_SLACK;
+        end_start = end_guess < end_low ? end_low : end_guess > end_high ? end_high : end_guess;
+
+        // Stop a walk that leaves the pair's limit, to keep every pulse at 40%
+        strayed = int'(fine_next) > int'(fine_home) + MIRROR_MAX + TRIAL_MARGIN
+               || int'(fine_next) + MIRROR_MAX + TRIAL_MARGIN < int'(fine_home);
     end
 
     // Measure toward the nearer fine end that has a coarse code beyond it
@@ -997,7 +1026,8 @@ module aramdll_logic (
     // End a trial once its code is averaged, at a fine end, or after the decision limit
     assign average_total = average_sum + 11'(fine_next);
     assign averaged      = averaging && decide && average_count == 3'd7;
-    assign trial_over    = averaged || pinned || int'(learn_count) >= LEARN_LIMIT;
+    assign trial_over    = averaged || pinned || int'(learn_count) >= LEARN_LIMIT
+                        || (learn == LEARN_END && decide && strayed);
 
     // Take K in eighths of an LSB: the trial's averaged code against the home
     // code that it matches, mirrored about the averaged home code when mixed
@@ -1037,6 +1067,10 @@ module aramdll_logic (
     endfunction
 
     assign extend_shift = {extend_rem[7:0], extend_num[15]};
+
+    function automatic logic extend_fits();
+        return extended_k() >= K_MIN && extended_k() <= K_MAX;
+    endfunction
     // A kept step lies just above or just below the new code of a carry
     assign k_kept_above = k_kept_valid && k_kept_step == coarse_q + 4'd1;
     assign k_kept_below = k_kept_valid && k_kept_step == coarse_q - 4'd2;

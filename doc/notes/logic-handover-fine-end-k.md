@@ -1,11 +1,38 @@
-# Logic bench: K at the fine end is still not learned
+# Logic bench: K at the fine end
 
-## Attempt
+## Cause
 
-The handover cases run at the tt, ss_hot and ff_cold lines. LEARN settles at both neighbours of the home code, but every code then runs at the one period that the reference sets, so K comes from the home code and not from the fine end where a crossing happens. The line of the logic bench is straight within each coarse code, with an LSB that grows from code to code (1.19 times from coarse 0 to 1 at ss_hot, 1.22 from 1 to 2 at ff_cold), so K at the end differs from K at home by (r − 1) LSB for each fine code between them. In the logic bench run of 2026-12-22 the first crossings landed 3 and 10 LSB off at tt, moved the eighth edge by about 440 ps at ss_hot (7 clk_out pulses under 40% while the 2^-F steps walked back), and at ff_cold, where coarse 1 cannot reach the home period, the way back up landed 50 LSB slow and lost the window.
+The handover cases ramp the reference at the tt, ss_hot and ff_cold lines until the fine code passes an end, then back. LEARN used to settle at both neighbours of the home code, but every code then runs at the one period that the reference sets, so K came from the home code and not from the fine end where a crossing happens. The line of the logic bench is straight within each coarse code, with an LSB that grows from code to code (1.19 times from coarse 0 to 1 at ss_hot, 1.22 from 1 to 2 at ff_cold), so K at the end differs from K at home by (r − 1) LSB for each fine code between them. In the logic bench run of 2026-12-22 (model, Icarus) the first crossings landed 3 and 10 LSB off at tt, moved the eighth edge by about 440 ps at ss_hot, and at ff_cold, where coarse 1 cannot reach the home period, the way back up landed 50 LSB slow and lost the window.
 
-Returning to whole-LSB steps after a handover in lock was tried to walk such a landing back quickly. It broke the model's tracking assertion (7 LSB in 8 locked decisions against at most 5) at ff_cold, because the digital tracking bandwidth must stay under a tenth of the reference, and it was taken out.
+A landing must be within about 1.5 LSB, because each LSB adds 17 to 28 ps to the eighth-edge error and the spread is already about 20 ps without a handover. A trial in lock is judged like any other frame, so K cannot be found there by trial and error, and it must be known before lock.
+
+## Attempts
+
+Every figure below is from the logic bench (the logic around the real-number model, Icarus, each line with its own corner's block delays), run on 2026-12-23.
+
+1. Whole-LSB steps after a handover in lock, to walk a bad landing back quickly. The model's tracking assertion fired (7 LSB in 8 locked decisions against at most 5) at ff_cold, because the digital tracking bandwidth must stay under a tenth of the reference. Taken out.
+2. Mixed trials in LEARN, switched in at once. The code alternates every reference cycle between a trial code and a fixed code, so each frame holds four periods of each and the walk settles where the two periods straddle the home period. With the fixed code on the home code mirrored about the home fine code, a trial on the neighbour finds the neighbour code that matches the home code at its fine end, a period that the loop never runs at. The first frame of a trial held four periods of the home code and four of the trial code, 969 ps early at tt, so the window timed out and the trial was dropped. tt spread 373 ps after the first crossing with lock lost on the second leg, ff_cold lost lock (run folder build/t1).
+3. The same with a ramp in and out: four cycles on the home code alone, mirrored about the home fine code, widen the pair to its full width before the neighbour code takes its place. The trials settled, and ff_cold passed. At tt the first crossing landed 1.8 LSB off (K = 164 against 165.8), a spread of 50.3 ps (build/r2), because the settled codes of the walk are off by up to one LSB and the mirror doubles the error of the home code.
+4. The settled code averaged over eight decisions of 2^-F steps, for the home code and for each trial, and K taken in eighths of an LSB. tt passed with K = 166 and 180 against 165.8 and 179.2. With the pair up to 80 home LSBs wide, cold_lock_tt_91 raised the model's pulse assertion (a 521 ps low phase in a 1304 ps cycle), because the search's K put the first trial code 57 LSB off and the pair's periods moved apart by a ratio of 1.5 (build/r3).
+5. The pair limited to 64 home LSBs either side. Every case passes but handover_both_ways_ss_hot (build/r4). The trials toward the nearer end now run first, so the division that carries K to the end overlaps the far neighbour's trial (build/r5, same results).
+6. Guesses that fall up to 16 codes outside the fine range clamped into it, so that more mixed trials run. Cold lock grew to 3573 ns at ff_cold and 75 MHz and the ss_hot case at 91 MHz got worse, so it was taken out (build/r8).
+
+## Fix
+
+LEARN first averages the home code, then runs two mixed trials toward the nearer fine end that has a coarse code beyond it, then the plain trial at the other neighbour.
+
+| Trial | Code walked | Fixed code | Gives |
+|---|---|---|---|
+| near end | neighbour | home code mirrored about the home fine code, at most 64 LSBs out | K where the neighbour matches the home code near its end |
+| neighbour's end | home code | neighbour at its end facing the home code (fine 255 below, 0 above) | K of the way back over the step |
+| far | far neighbour | none | K at the home code, as before |
+
+When the first trial could not reach the end itself, K is carried to the end on the line through its pair and the way back's pair, with a serial multiply and division of 24 cycles. The near end's K is used for the first crossing and the way back's K for the return, which the existing bookkeeping of K per direction already carries.
+
+In the logic bench run of 2026-12-23 (build/logic), the first crossing at tt landed on 166 where 165.8 continues the line and the return on 180 where 179.2 does, with spreads of 16.8, 33.1 and 19.7 ps. At ff_cold K = 119 at the bottom of coarse 2 (120.4 continues the line) and 144 for the return (144.4), with spreads of 27.3, 23.1 and 16.6 ps. Cold lock on the 15 cold_lock cases took 1.94 to 3.37 µs, against 1.80 to 3.47 µs before. Synthesis grew from 10,110 to 12,950 cells.
 
 ## Open
 
-The ratio r would have to be known to 1 or 2% for a landing within 1.5 LSB. The open-ring counts of the search resolve a period to 1/64 (about 8 LSB), and counts long enough to do better take 50 or more reference cycles each, which the 4 µs cold lock cannot spare. The three handover cases stay listed misses of the logic bench.
+At ss_hot the 100 MHz home code is (0, 68), where the loop runs near 1230 ps, and the fastest code of coarse 1 is 1522.3 ps. A frame with four periods of coarse 1 and four of (0, 0) is at least 393 ps late, so no trial at the home period, plain or mixed, reaches coarse 1. The crossing up uses the search's estimate of K = 166 and lands at (1, 90) where 73 continues the line. The case ramps the reference to 14.42 ns (69.4 MHz) before that crossing, 44% past the home period, and handover_both_ways_ss_hot stays a listed miss. The ss_hot line also leaves little margin in any ramp, because one whole LSB of coarse 1 moves the eighth edge by 28 ps: with the reference at 75, 83 and 91 MHz the ramp alone spread the eighth-edge error by up to 50.6 ps.
+
+The case runs at 100 MHz only. Run by hand at other rates (same bench, not part of it), tt passed at 75 and 91 MHz, but ff_cold failed at both: at 91 MHz the neighbour's end lay 65 home LSBs out, past the pair's limit, so the return used the near end's K and landed off.
