@@ -70,7 +70,7 @@ The stored codes (COARSE, FINE and K as written) take effect only at a start fro
 | 0 | OPEN | stopped, core reset | holds core_rst_n low | SAR, or INJECT with CTRL.manual, once run is set |
 | 1 | SAR | open (inj_en low) | searches the coarse and fine code, or the fine code alone after a failed handover, a failed first window or a LEARN trial that missed | INJECT when done, OPEN with cal_fail |
 | 2 | INJECT | stopped, then restarted on a reference edge | arms the window, raises run_req | LEARN after a search, TRACK otherwise |
-| 3 | LEARN | injected | trial handovers to both neighbour codes | TRACK, SAR or REF_LOST after a trial that timed out |
+| 3 | LEARN | injected | averages the home code, measures K at the nearer fine end and for the way back with mixed trials, then tries the other neighbour | TRACK, SAR or REF_LOST after a trial that timed out |
 | 4 | TRACK | injected | integrates the detector, hands over past an end | STANDBY, REF_LOST, OPEN, SAR after a handover that timed out |
 | 5 | STANDBY | stopped | keeps every code, arms the window | INJECT when stby falls |
 | 6 | REF_LOST | stopped | waits for 8 cycles of reference | INJECT |
@@ -93,15 +93,27 @@ K = 112 × (n(c, 16) − n(c + 1, 16)) × n(c, 128) / ((n(c, 16) − n(c, 128)) 
 
 At coarse 0 the base count is taken at fine 0, so the span is 128 and 16 is subtracted. The coarse counts are over 4 cycles, so the estimate is good to about 10%. An estimate outside 16 to 240 is dropped. The same estimate serves both directions until LEARN measures them.
 
-The logic then stops the ring, arms the window (inj_en high) and raises run_req, and the ring restarts on the next reference edge with the divider at count 0. After a search the integrator walks in steps of 8, 4, 2 and 1 LSB, halving the step at each sign change and taking back the steps still in flight. The sign change with 1 LSB steps counts as settled, and the fine code after its take-back is the home code. In LEARN the logic then hands over to coarse c + 1 at fine (home − upward K), walks there in the same way until it settles, returns home, and does the same at coarse c − 1 with fine (home + downward K). Each K learned is the difference of the settled codes. A neighbour is skipped when it does not exist or when its start code would fall within 8 LSB of a fine end. A trial that does not settle within 63 decisions is dropped, and that K keeps its estimate.
+The logic then stops the ring, arms the window (inj_en high) and raises run_req, and the ring restarts on the next reference edge with the divider at count 0. After a search the integrator walks in steps of 8, 4, 2 and 1 LSB, halving the step at each sign change and taking back the steps still in flight. The sign change with 1 LSB steps counts as settled. The logic then averages the fine code over the next 8 decisions of 2^-F steps, and that average, kept to an eighth of an LSB, is the home code. Every trial of LEARN ends the same way, because a settled code alone can be off by one LSB.
 
-A trial whose window times out is not a loss of lock, and lol stays low. The first time, the logic searches the fine code at the neighbour code with the ring open (3 fine decisions, coarse kept), restarts there and settles before it takes K. If that restart times out too, the logic drops the trial, restores the home code, lets the open ring run for 3 cycles so that st_retime loads it, stops the ring, and restarts through REF_LOST before it goes on with the other neighbour.
+K is wanted at the fine end where a handover happens, a period that the locked loop never runs at. LEARN reaches it with mixed trials. The requested code alternates every reference cycle between the trial code and a fixed code, so every frame holds four periods of each, and the walk settles where the two periods add up to twice the home period. With the fixed code on the home code, mirrored about the home fine code, the trial code settles where it matches the home code at the mirror point. A mixed trial ramps in over 4 cycles with both codes on the home code, moving apart from the home code a quarter of the way each cycle, before the neighbour code takes its place, and ramps out the same way. No frame then strays from the home period by more than a quarter of the pair's width. The pair is kept within 64 home LSBs either side of the home code, because with a wider pair the low phase before a load can fall under 40% of its cycle. Decisions during a ramp do not count.
+
+LEARN works toward the nearer fine end that has a coarse code beyond it (the upper end from coarse 0, the lower end from coarse 14). Take the lower end of coarse c as the example. LEARN runs three trials, each only when its start code lies in the fine range:
+
+| Trial | Code walked | Fixed code | K learned |
+|---|---|---|---|
+| near end | coarse c − 1 from fine p + K | coarse c at 2 × home − p, with p = max(0, home − 64) | where c − 1 matches (c, p), carried to fine 0 |
+| neighbour's end | coarse c from its guess | coarse c − 1 at fine 255 | for the way back up, from (c − 1, 255) |
+| far | coarse c + 1 from fine (home − K) | none | at the home code, for the way up |
+
+When p is above 0, the near end's K is carried to fine 0 on the straight line through the two pairs, which a serial multiply and division of 24 cycles compute while the far trial or the first decisions of TRACK run. The guess for the second trial comes from the first, and a guess up to 16 codes outside the pair's limit is clamped into it. A trial that reaches a fine end or does not finish within 63 decisions is dropped, and so is a second trial whose home code walks more than 72 LSB from the home code, and that K keeps its estimate. The upper end works the same way with the directions swapped. During a mixed trial the coarse and fine outputs, and the COARSE and FINE registers, alternate with the requested code.
+
+A trial whose window times out is not a loss of lock, and lol stays low. The first time a far trial times out, the logic searches the fine code at the neighbour code with the ring open (3 fine decisions, coarse kept), restarts there and settles before it takes K. If that restart times out too, or a mixed trial times out, the logic drops the trial, restores the home code, lets the open ring run for 3 cycles so that st_retime loads it, stops the ring, and restarts through REF_LOST before it goes on with the next trial.
 
 A first window after a search that times out never leads to the same search again. The logic keeps the coarse code and restarts through REF_LOST with the fine code of the search moved toward fast by 8, then 16, then 32 LSB. If the window still times out, it searches the fine code at the neighbouring coarse code (below for a fine code under 128, above otherwise) and restarts there. If that window times out as well, the logic raises cal_fail with CAUSE 3 and parks in OPEN. These restarts do not set lol, because the loop has not locked yet.
 
 With CTRL.manual set, the logic skips the search and LEARN and starts from the stored COARSE, FINE and K with whole-LSB steps. It first runs the ring open for 3 reference cycles with the stored codes requested, because st_retime loads only on a running ring, then stops the ring, raises inj_en and restarts it on a reference edge as in INJECT. The watchdog is armed only after the open run.
 
-A search takes about 120 reference cycles (4 coarse trials of about 13 cycles and 3 fine trials of about 17), about 140 at an end code, and about 47 more for a repeat. In `tb_sar` (straight lines, snapshots answered after 3 cycles) the searches took 116 to 137 cycles without a repeat. In the logic bench around the real-number model, with the line and the block delays of each corner, lock was set within 1.80 to 3.47 µs of reset release at every corner and every reference rate of 75, 83, 91, 98 and 100 MHz (logic bench run of 2026-12-22). The slowest were at 75 MHz at ss_hot and tt, where the downward trial of LEARN landed too far off and needed a search at the neighbour code, about 0.9 µs of the total.
+A search takes about 120 reference cycles (4 coarse trials of about 13 cycles and 3 fine trials of about 17), about 140 at an end code, and about 47 more for a repeat. In `tb_sar` (straight lines, snapshots answered after 3 cycles) the searches took 116 to 137 cycles without a repeat. LEARN takes about 25 cycles for the home code, about 35 for each mixed trial and about 27 for the far trial. In the logic bench around the real-number model, with the line and the block delays of each corner, lock was set within 1.94 to 3.57 µs of reset release at every corner and every reference rate of 75, 83, 91, 98 and 100 MHz (logic bench run of 2026-12-23, model). The slowest was at 75 MHz at ff_cold, where all three trials of LEARN ran, 125 cycles in all.
 
 ## Tracking and lock
 
@@ -113,9 +125,9 @@ Lock is set after LOCKCFG's window of decisions (8 by default) in which every wi
 
 When the integrator passes an end of the fine range, the coarse code moves one step that way and the fine code jumps by that direction's K. A handover made in lock keeps the 2^-F steps, because whole-LSB steps would move the code faster than the tracking bandwidth allows (more than 5 LSB in 8 decisions). A handover outside lock returns to whole-LSB steps. In both cases the decision before the jump is forgotten, the one-sign counter waits for the next sign change, and K is relearned from the fine code at that sign change.
 
-Each coarse step has two values of K, one for the way up from the lower code and one for the way down from the upper code. They differ because a handover happens at a fine end and the fine LSB of the two codes differs, so the same step measured at the top of the lower code and at the bottom of the upper code gives different counts of LSBs (179 and 166 for the step from coarse 0 to 1 of the tt line in the logic bench). The logic holds both values for the two steps around the code in use and for the last step it left behind, so a return to a code finds its K again. After a search or LEARN both values of a step start from the one measured or estimated for it. The relearned K replaces only the value of the direction just crossed, which the next crossing the same way uses. A step that the logic has not visited takes the K of the step just crossed in the same direction as its guess.
+Each coarse step has two values of K, one for the way up from the lower code and one for the way down from the upper code. They differ because a handover happens at a fine end and the fine LSB of the two codes differs, so the same step measured at the top of the lower code and at the bottom of the upper code gives different counts of LSBs (179 and 166 for the step from coarse 0 to 1 of the tt line in the logic bench). The logic holds both values for the two steps around the code in use and for the last step it left behind, so a return to a code finds its K again. After LEARN the step toward the nearer end takes the near end's K for the crossing and the neighbour's end K for the way back, and the far step takes its one measured or estimated value for both. The relearned K replaces only the value of the direction just crossed, which the next crossing the same way uses. A step that the logic has not visited takes the K of the step just crossed in the same direction as its guess.
 
-LEARN measures K at the home code, not at the fine end where the handover happens. The first crossing in each direction therefore lands off by the change of K between the two points, about r − 1 LSB for each fine code between home and the end, where r is the ratio of the LSBs of the two codes. A locked loop runs every code at the one period that the reference sets, so it cannot measure r, and the open-ring counts resolve one ring period in 64, about 8 LSB. In the logic bench run of 2026-12-22 the first crossings landed 3 to 50 LSB off, and the handover cases at every corner are listed misses.
+A crossing lands within about one LSB when both trials of the near end ran: in the logic bench run of 2026-12-23 (model) the tt line landed on 166 and 180 where 165.8 and 179.2 continue the line, and the ff_cold line on 119 and 144 against 120.4 and 144.4. The far step's K still comes from the home code, so a first crossing toward the far end lands off by about r − 1 LSB for each fine code between the home code and that end, where r is the ratio of the LSBs of the two codes. A neighbour that cannot match even the mirror of the home code is never measured: at 100 MHz on the ss_hot line the loop runs near 1230 ps at (0, 68), and coarse 1 starts at 1522.3 ps, so the crossing up uses the search's estimate and lands 17 LSB off.
 
 If the window times out within the handover (before its first sign change), the jump missed by more than the window. The logic then searches the fine code at the new coarse code with the ring open, restarts as in INJECT and relearns K at the first sign change. lol is set, because injection was lost.
 
@@ -163,7 +175,7 @@ The decode assumes that div_clk rises as div8 enters count 0 (div_clk = not q3, 
 |---|---|---|
 | rtl-integrator | `tb_integrator.sv` | lock from +4 and −4 LSB, target fraction swept, F from 0 to 3, against `known_misses.txt`, and the lock rules |
 | rtl-reset | `tb_reset.sv` | no unknown output after reset across a run with every input driven; prints `unknown_outputs = N` |
-| rtl-registers | `tb_registers.sv` | reset values, writes in range read back, every refused write changes nothing but STATUS.refused |
+| rtl-registers | `tb_registers.sv` | reset values (CAUSE 0 among them), writes in range read back, every refused write changes nothing but STATUS.refused, and every write to the read-only CAUSE is refused |
 | rtl-count | `tb_count.sv` | counts over 16 reference cycles within one period at 16 start phases and six ring periods, Gray wrap included |
 | rtl-search | `tb_sar.sv` | search end codes with the first own edge within T/8, the cycles taken, both end codes, late snapshot answers, a fine-only search, both calibration failures with their cause and the K estimate |
 | rtl-sequence | `tb_sequence.sv` | every state with a ring stub, standby and wake, lost reference, stale codes, calibration failure, cold start through LEARN, a handover outside and in lock, and a handover that times out |
@@ -178,7 +190,7 @@ The benches around a ring stub hold the ring at eight times the reference once i
 | calibration_too_slow, calibration_too_fast | cal_fail, STATUS.cal_fail and CAUSE 1 or 2, no lock |
 | first_window_retry, first_window_neighbour | the first 1 or 4 windows after the search withheld: lock within 600 cycles, no restart at a code already tried |
 | first_window_never | every window withheld: cal_fail with CAUSE 3 within 600 cycles, no restart at a code already tried |
-| handover_both_ways, _ss_hot, _ff_cold | a reference ramp that forces a handover each way in lock: lock and lol, eighth-edge spread within 50 ps, no clk_out pulse under 40% |
+| handover_both_ways, _ss_hot, _ff_cold | a reference ramp toward the nearer fine end with a coarse code beyond it that forces a handover each way in lock: lock and lol, eighth-edge spread within 50 ps, no clk_out pulse under 40% |
 | reference_drop_N, _ss_hot, _ff_cold | 1, 2 or 3 reference edges dropped in lock: lol at once, no clk_out pulse under 40%, relock |
 | reference_stuck_low, reference_stuck_high | the reference stuck for 1 µs |
 | wake_period_error, standby_sweep | a wake with stale codes, and standby entered across a reference cycle |

@@ -15,7 +15,8 @@ Every figure below is from the logic bench (the logic around the real-number mod
 3. The same with a ramp in and out: four cycles on the home code alone, mirrored about the home fine code, widen the pair to its full width before the neighbour code takes its place. The trials settled, and ff_cold passed. At tt the first crossing landed 1.8 LSB off (K = 164 against 165.8), a spread of 50.3 ps (build/r2), because the settled codes of the walk are off by up to one LSB and the mirror doubles the error of the home code.
 4. The settled code averaged over eight decisions of 2^-F steps, for the home code and for each trial, and K taken in eighths of an LSB. tt passed with K = 166 and 180 against 165.8 and 179.2. With the pair up to 80 home LSBs wide, cold_lock_tt_91 raised the model's pulse assertion (a 521 ps low phase in a 1304 ps cycle), because the search's K put the first trial code 57 LSB off and the pair's periods moved apart by a ratio of 1.5 (build/r3).
 5. The pair limited to 64 home LSBs either side. Every case passes but handover_both_ways_ss_hot (build/r4). The trials toward the nearer end now run first, so the division that carries K to the end overlaps the far neighbour's trial (build/r5, same results).
-6. Guesses that fall up to 16 codes outside the fine range clamped into it, so that more mixed trials run. Cold lock grew to 3573 ns at ff_cold and 75 MHz and the ss_hot case at 91 MHz got worse, so it was taken out (build/r8).
+6. Guesses of both mixed trials that fall up to 16 codes outside their range clamped into it, so that more trials run. Cold lock grew to 3573 ns at ff_cold and 75 MHz, and the ss_hot case run by hand at 91 MHz got worse (build/r8). Taken out.
+7. Only the guess of the neighbour's-end trial clamped, that trial stopped when its home code walks more than 72 LSB out, and the division that carries K to the end left to finish in TRACK, so that LEARN no longer waits 24 cycles for it when no far trial runs. The ff_cold line, run by hand at 75 MHz, now passes the handover case too, and cold lock at tt and 75 MHz fell from 3479 to 3266 ns. A first try of the last part wrote the carried K through a continuous assignment of a function without arguments, which Icarus evaluates only once, so K was never carried and ff_cold failed with 95.6 ps (build/r10). Computed in the clocked block, every case passes but handover_both_ways_ss_hot (build/r11).
 
 ## Fix
 
@@ -29,10 +30,10 @@ LEARN first averages the home code, then runs two mixed trials toward the nearer
 
 When the first trial could not reach the end itself, K is carried to the end on the line through its pair and the way back's pair, with a serial multiply and division of 24 cycles. The near end's K is used for the first crossing and the way back's K for the return, which the existing bookkeeping of K per direction already carries.
 
-In the logic bench run of 2026-12-23 (build/logic), the first crossing at tt landed on 166 where 165.8 continues the line and the return on 180 where 179.2 does, with spreads of 16.8, 33.1 and 19.7 ps. At ff_cold K = 119 at the bottom of coarse 2 (120.4 continues the line) and 144 for the return (144.4), with spreads of 27.3, 23.1 and 16.6 ps. Cold lock on the 15 cold_lock cases took 1.94 to 3.37 µs, against 1.80 to 3.47 µs before. Synthesis grew from 10,110 to 12,950 cells.
+In the logic bench run of 2026-12-23 through signoff sim (model, Icarus, build/logic), the first crossing at tt landed on 166 where 165.8 continues the line and the return on 180 where 179.2 does. The eighth-edge error spread 16.8 ps after the first crossing, 33.1 ps over the second leg and 19.7 ps after the return. At ff_cold K was 119 at the bottom of coarse 2 (120.4 continues the line) and 144 for the return (144.4), with spreads of 27.3, 23.1 and 16.6 ps. The bench counts 3 failed checks, all in handover_both_ways_ss_hot. Cold lock on the 15 cold_lock cases took 1.94 to 3.57 µs, against 1.80 to 3.47 µs before, the slowest at ff_cold and 75 MHz, where all three trials run. Synthesis of the logic grew from 10,110 to 13,296 cells (make rtl-synth).
 
 ## Open
 
 At ss_hot the 100 MHz home code is (0, 68), where the loop runs near 1230 ps, and the fastest code of coarse 1 is 1522.3 ps. A frame with four periods of coarse 1 and four of (0, 0) is at least 393 ps late, so no trial at the home period, plain or mixed, reaches coarse 1. The crossing up uses the search's estimate of K = 166 and lands at (1, 90) where 73 continues the line. The case ramps the reference to 14.42 ns (69.4 MHz) before that crossing, 44% past the home period, and handover_both_ways_ss_hot stays a listed miss. The ss_hot line also leaves little margin in any ramp, because one whole LSB of coarse 1 moves the eighth edge by 28 ps: with the reference at 75, 83 and 91 MHz the ramp alone spread the eighth-edge error by up to 50.6 ps.
 
-The case runs at 100 MHz only. Run by hand at other rates (same bench, not part of it), tt passed at 75 and 91 MHz, but ff_cold failed at both: at 91 MHz the neighbour's end lay 65 home LSBs out, past the pair's limit, so the return used the near end's K and landed off.
+The case runs at 100 MHz only. Run by hand at other rates (the case's testbench with another +ref_mhz, not part of the bench), tt passed at 75 and 91 MHz and ff_cold at 75 MHz, but ff_cold failed at 91 MHz: the matching home code for the neighbour's end lay 65 home LSBs out, past the pair's limit, so the return used the near end's K and landed off.
