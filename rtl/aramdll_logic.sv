@@ -177,6 +177,15 @@ module aramdll_logic (
     int          end_high;
     logic        strayed;
     logic        trial_over;
+    logic        end_plain;
+    logic [7:0]  near_k;
+    logic [7:0]  second_pair;
+    logic [7:0]  second_k;
+    logic        back_pending;
+    logic        extend_job;
+    logic        try_plain_end;
+    int          plain_start;
+    int          plain_k;
     logic        extend_pending;
     logic        extend_busy;
     logic [4:0]  extend_step;
@@ -464,6 +473,12 @@ module aramdll_logic (
             k_down_end   <= '0;
             k_up_end_valid   <= 1'b0;
             k_down_end_valid <= 1'b0;
+            end_plain    <= 1'b0;
+            near_k       <= '0;
+            second_pair  <= '0;
+            second_k     <= '0;
+            back_pending <= 1'b0;
+            extend_job   <= 1'b0;
             extend_pending <= 1'b0;
             extend_busy  <= 1'b0;
             extend_step  <= '0;
@@ -704,6 +719,8 @@ module aramdll_logic (
                             k_up         <= 8'(trial_k);
                             k_up_valid   <= averaged && coarse_q == coarse_home + 4'd1
                                          && trial_k >= K_MIN && trial_k <= K_MAX;
+                            if (near_up)
+                                near_k <= 8'(trial_k);
                             learn_search <= 1'b0;
                             learn        <= LEARN_BACK_UP;
                             mix_leave(pair_fine);
@@ -733,6 +750,8 @@ module aramdll_logic (
                             k_down       <= 8'(trial_k);
                             k_down_valid <= averaged && coarse_q + 4'd1 == coarse_home
                                          && trial_k >= K_MIN && trial_k <= K_MAX;
+                            if (!near_up)
+                                near_k <= 8'(trial_k);
                             learn_search <= 1'b0;
                             learn        <= LEARN_BACK_DOWN;
                             mix_leave(pair_fine);
@@ -746,21 +765,37 @@ module aramdll_logic (
                     end
 
                     // Hold the neighbour at its end facing the home code and walk
-                    // the home code, which gives K for the way back over the step
+                    // the home code, which gives K for the way back over the step.
+                    // When that end lies past the pair's limit, settle on the
+                    // neighbour at the home period instead, and take the way back
+                    // from the line through this pair and the near trial's.
                     LEARN_TRY_END: begin
                         learn_count <= '0;
+                        end_plain   <= !try_end;
                         if (try_end) begin
                             skip       <= 2'd2;
                             learn      <= LEARN_END;
                             mix_coarse <= near_up ? coarse_q + 4'd1 : coarse_q - 4'd1;
                             mix_fine   <= near_up ? 8'd0 : 8'd255;
                             mix_start(1'b1, 8'(int'(home_twice) - end_start));
+                        end else if (try_plain_end) begin
+                            coarse_q <= near_up ? coarse_q + 4'd1 : coarse_q - 4'd1;
+                            skip     <= 2'd2;
+                            learn    <= LEARN_END;
                         end else
                             learn <= learn_t'(near_up ? LEARN_TRY_DOWN : LEARN_TRY_UP);
                     end
                     LEARN_END:
-                        if (!mix_ramping && trial_over) begin
-                            end_pair <= 8'((end_x8 + 4) / 8);
+                        if (!mix_ramping && trial_over && end_plain) begin
+                            second_pair    <= fine_home;
+                            second_k       <= 8'(plain_k);
+                            extend_pending <= averaged && plain_k >= K_MIN && plain_k <= K_MAX;
+                            back_pending   <= averaged && plain_k >= K_MIN && plain_k <= K_MAX;
+                            learn          <= LEARN_BACK_END;
+                        end else if (!mix_ramping && trial_over) begin
+                            end_pair    <= 8'((end_x8 + 4) / 8);
+                            second_pair <= 8'((end_x8 + 4) / 8);
+                            second_k    <= 8'(end_k);
                             if (near_up) begin
                                 k_up_end       <= 8'(end_k);
                                 k_up_end_valid <= averaged && !strayed && end_k >= K_MIN && end_k <= K_MAX;
@@ -768,16 +803,18 @@ module aramdll_logic (
                                 k_down_end       <= 8'(end_k);
                                 k_down_end_valid <= averaged && !strayed && end_k >= K_MIN && end_k <= K_MAX;
                             end
-                            extend_pending <= averaged && !strayed && end_k >= K_MIN && end_k <= K_MAX
-                                           && (near_up ? k_up_valid && near_pair != 255 : k_down_valid && near_pair != 0);
+                            extend_pending <= averaged && !strayed && end_k >= K_MIN && end_k <= K_MAX;
+                            back_pending   <= 1'b0;
                             learn <= LEARN_BACK_END;
                             mix_leave(8'(int'(home_twice) - int'(fine_running)));
                         end
-                    LEARN_BACK_END:
+                    LEARN_BACK_END: begin
+                        coarse_q <= coarse_home;
                         if (!mix_on) begin
                             skip  <= 2'd2;
                             learn <= learn_t'(near_up ? LEARN_TRY_DOWN : LEARN_TRY_UP);
                         end
+                    end
                     default: ;
                 endcase
             end
@@ -823,23 +860,29 @@ module aramdll_logic (
             end
 
             // Carry K from the mixed trial at the near end to the end itself, on
-            // the line through its pair and the pair of the way back. A serial
-            // multiply and a restoring division take 24 cycles, while the far
-            // neighbour's trial runs or the first decisions of TRACK are made.
-            // A handover or any other state drops it, because K then belongs
-            // to another code.
+            // the line through its pair and the second pair, and after a plain
+            // second trial find on that line where the way back lands. Each job is
+            // a serial multiply and a restoring division of 24 cycles, run while
+            // the far neighbour's trial or the first decisions of TRACK go on. A
+            // handover or any other state drops them, because K then belongs to
+            // another code.
             if (!(state_next == LEARN || state_next == TRACK) || carry_up || carry_down) begin
                 extend_pending <= 1'b0;
+                back_pending   <= 1'b0;
                 extend_busy    <= 1'b0;
-            end else if (extend_pending) begin
-                extend_pending <= 1'b0;
-                if (pair_gap() >= SLOPE_MIN) begin
+            end else if (!extend_busy && (extend_pending || back_pending)) begin
+                extend_job <= !extend_pending;
+                if (extend_pending)
+                    extend_pending <= 1'b0;
+                else
+                    back_pending <= 1'b0;
+                if (job_ready(!extend_pending)) begin
                     extend_busy  <= 1'b1;
                     extend_step  <= 5'd24;
                     extend_num   <= '0;
-                    extend_quot  <= 16'(k_gap());
-                    extend_den   <= 8'(near_gap());
-                    extend_minus <= extend_negative();
+                    extend_quot  <= 16'(job_factor(!extend_pending));
+                    extend_den   <= 8'(job_multiplicand(!extend_pending));
+                    extend_minus <= job_negative(!extend_pending);
                 end
             end else if (extend_busy && extend_step > 5'd16) begin
                 extend_num  <= (extend_num << 1) + (extend_quot[7] ? 16'(extend_den) : 16'd0);
@@ -847,8 +890,8 @@ module aramdll_logic (
                 extend_step <= extend_step - 5'd1;
                 if (extend_step == 5'd17) begin
                     extend_num  <= (extend_num << 1) + (extend_quot[7] ? 16'(extend_den) : 16'd0)
-                                 + 16'(pair_gap() / 2);
-                    extend_den  <= 8'(pair_gap());
+                                 + 16'(job_divisor(extend_job) / 2);
+                    extend_den  <= 8'(job_divisor(extend_job));
                     extend_quot <= '0;
                     extend_rem  <= '0;
                 end
@@ -864,11 +907,20 @@ module aramdll_logic (
                 end
             end else if (extend_busy) begin
                 extend_busy <= 1'b0;
-                if (extend_fits()) begin
+                if (extend_fits() && !extend_job) begin
                     if (near_up)
                         k_up <= 8'(extended_k());
                     else
                         k_down <= 8'(extended_k());
+                end
+                if (extend_job) begin
+                    if (near_up) begin
+                        k_up_end       <= 8'(extended_k());
+                        k_up_end_valid <= extend_fits();
+                    end else begin
+                        k_down_end       <= 8'(extended_k());
+                        k_down_end_valid <= extend_fits();
+                    end
                 end
             end
 
@@ -891,10 +943,14 @@ module aramdll_logic (
                 end
             end
 
-            // Put the carried K in use when it comes after LEARN
+            // Put a carried K in use when it comes after LEARN
             if (extend_busy && extend_step == 0 && extend_fits() && state_next == TRACK
                     && !carry_up && !carry_down) begin
-                if (near_up)
+                if (extend_job && near_up)
+                    k_up_back <= 8'(extended_k());
+                else if (extend_job)
+                    k_down_back <= 8'(extended_k());
+                else if (near_up)
                     k_up_use <= 8'(extended_k());
                 else
                     k_down_use <= 8'(extended_k());
@@ -1023,11 +1079,22 @@ module aramdll_logic (
     // Measure toward the nearer fine end that has a coarse code beyond it
     assign home_near_up = coarse_q == 0 || (int'(coarse_q) != COARSE_MAX && int'(average_total) + 4 >= 8 * 128);
 
+    // The plain second trial starts on the neighbour from the near trial's K
+    always_comb begin
+        plain_start   = near_up ? int'(fine_home) - int'(k_up_valid ? k_up : k_up_use)
+                                : int'(fine_home) + int'(k_down_valid ? k_down : k_down_use);
+        try_plain_end = (near_up ? int'(coarse_q) < COARSE_MAX : coarse_q != 0)
+                     && (near_up ? k_up_valid : k_down_valid)
+                     && plain_start >= TRIAL_MARGIN && plain_start <= 255 - TRIAL_MARGIN;
+        plain_k       = near_up ? (int'(home_x8) - int'(average_total) + 4) / 8
+                                : (int'(average_total) - int'(home_x8) + 4) / 8;
+    end
+
     // End a trial once its code is averaged, at a fine end, or after the decision limit
     assign average_total = average_sum + 11'(fine_next);
     assign averaged      = averaging && decide && average_count == 3'd7;
     assign trial_over    = averaged || pinned || int'(learn_count) >= LEARN_LIMIT
-                        || (learn == LEARN_END && decide && strayed);
+                        || (learn == LEARN_END && !end_plain && decide && strayed);
 
     // Take K in eighths of an LSB: the trial's averaged code against the home
     // code that it matches, mirrored about the averaged home code when mixed
@@ -1036,34 +1103,72 @@ module aramdll_logic (
                                             : int'(average_total) - int'(pair_x8_q);
     assign trial_k    = (trial_k_x8 + 4) / 8;
 
-    // Line through the near trial's pair and the way back's pair, in home fine codes
-    function automatic int near_gap();
-        return near_up ? 255 - near_pair : near_pair;
-    endfunction
-
-    function automatic int k_gap();
-        int near_k;
-        near_k = int'(near_up ? k_up : k_down);
-        return int'(near_up ? k_up_end : k_down_end) > near_k ? int'(near_up ? k_up_end : k_down_end) - near_k
-                                                                : near_k - int'(near_up ? k_up_end : k_down_end);
+    // Both jobs work on the line through the near trial's pair (near_pair,
+    // near_k) and the second pair, in home fine codes. The near-end job moves K
+    // along it to the fine end. The way-back job finds the home code where the
+    // neighbour's end lands, from the neighbour codes of the two pairs.
+    function automatic int magnitude(input int value);
+        return value < 0 ? -value : value;
     endfunction
 
     function automatic int pair_gap();
-        return int'(end_pair) > near_pair ? int'(end_pair) - near_pair : near_pair - int'(end_pair);
+        return magnitude(int'(second_pair) - near_pair);
     endfunction
 
-    function automatic logic extend_negative();
-        logic k_rises;
-        logic end_above;
-        k_rises   = (near_up ? k_up_end : k_down_end) > (near_up ? k_up : k_down);
-        end_above = int'(end_pair) > near_pair;
-        return !((k_rises != end_above) != near_up);
+    function automatic int neighbour_code(input int pair, input int k);
+        return near_up ? pair - k : pair + k;
     endfunction
 
+    function automatic int neighbour_end();
+        return near_up ? 0 : 255;
+    endfunction
+
+    function automatic logic job_ready(input logic job);
+        if (!job)
+            return (near_up ? k_up_valid : k_down_valid) && near_pair != (near_up ? 255 : 0)
+                && pair_gap() >= SLOPE_MIN;
+        return pair_gap() >= SLOPE_MIN
+            && magnitude(neighbour_code(int'(second_pair), int'(second_k)) - neighbour_code(near_pair, int'(near_k)))
+               >= SLOPE_MIN;
+    endfunction
+
+    function automatic int job_multiplicand(input logic job);
+        return !job ? magnitude(int'(second_k) - int'(near_k)) : pair_gap();
+    endfunction
+
+    function automatic int job_factor(input logic job);
+        if (!job)
+            return magnitude((near_up ? 255 : 0) - near_pair);
+        return magnitude(neighbour_end() - neighbour_code(near_pair, int'(near_k)));
+    endfunction
+
+    function automatic int job_divisor(input logic job);
+        if (!job)
+            return pair_gap();
+        return magnitude(neighbour_code(int'(second_pair), int'(second_k)) - neighbour_code(near_pair, int'(near_k)));
+    endfunction
+
+    function automatic logic job_negative(input logic job);
+        int first;
+        int second;
+        int third;
+        first  = !job ? (near_up ? 255 : 0) - near_pair : neighbour_end() - neighbour_code(near_pair, int'(near_k));
+        second = !job ? int'(second_k) - int'(near_k) : int'(second_pair) - near_pair;
+        third  = !job ? int'(second_pair) - near_pair
+                      : neighbour_code(int'(second_pair), int'(second_k)) - neighbour_code(near_pair, int'(near_k));
+        return (first < 0) != (second < 0) != (third < 0);
+    endfunction
+
+    // The near-end job gives K at the end; the way-back job gives the home code
+    // where the way back lands, whose K is its distance from the neighbour's end
     function automatic int extended_k();
         int quotient;
+        int landing;
         quotient = (extend_quot > 16'd255) ? 255 : int'(extend_quot);
-        return extend_minus ? int'(near_up ? k_up : k_down) - quotient : int'(near_up ? k_up : k_down) + quotient;
+        if (!extend_job)
+            return extend_minus ? int'(near_k) - quotient : int'(near_k) + quotient;
+        landing = extend_minus ? near_pair - quotient : near_pair + quotient;
+        return near_up ? landing : 255 - landing;
     endfunction
 
     assign extend_shift = {extend_rem[7:0], extend_num[15]};
@@ -1114,9 +1219,9 @@ module aramdll_logic (
                     load_fine = 8'(pair_down + int'(k_down_use));
                 end
                 LEARN_TRY_END: begin
-                    load      = try_end;
+                    load      = try_end || try_plain_end;
                     load_walk = 1'b1;
-                    load_fine = 8'(end_start);
+                    load_fine = try_end ? 8'(end_start) : 8'(plain_start);
                 end
                 default: ;
             endcase
