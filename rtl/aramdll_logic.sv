@@ -187,6 +187,23 @@ module aramdll_logic (
     int          plain_start;
     int          plain_k;
     logic        extend_pending;
+    logic        job_sel;
+    logic signed [10:0] near_y;
+    logic signed [10:0] second_y;
+    logic signed [10:0] pair_delta;
+    logic signed [10:0] k_delta;
+    logic signed [10:0] y_delta;
+    logic signed [10:0] job_first;
+    logic signed [10:0] job_second;
+    logic signed [10:0] job_third;
+    logic signed [10:0] job_factor;
+    logic signed [10:0] job_times;
+    logic signed [10:0] job_divisor;
+    logic        job_minus;
+    logic        job_ready;
+    logic signed [10:0] extend_quotient;
+    logic signed [10:0] extended_k;
+    logic        extend_fits;
     logic        extend_busy;
     logic [4:0]  extend_step;
     logic [15:0] extend_num;
@@ -876,13 +893,13 @@ module aramdll_logic (
                     extend_pending <= 1'b0;
                 else
                     back_pending <= 1'b0;
-                if (job_ready(!extend_pending)) begin
+                if (job_ready) begin
                     extend_busy  <= 1'b1;
                     extend_step  <= 5'd24;
                     extend_num   <= '0;
-                    extend_quot  <= 16'(job_factor(!extend_pending));
-                    extend_den   <= 8'(job_multiplicand(!extend_pending));
-                    extend_minus <= job_negative(!extend_pending);
+                    extend_quot  <= 16'(job_factor);
+                    extend_den   <= 8'(job_times);
+                    extend_minus <= job_minus;
                 end
             end else if (extend_busy && extend_step > 5'd16) begin
                 extend_num  <= (extend_num << 1) + (extend_quot[7] ? 16'(extend_den) : 16'd0);
@@ -890,8 +907,8 @@ module aramdll_logic (
                 extend_step <= extend_step - 5'd1;
                 if (extend_step == 5'd17) begin
                     extend_num  <= (extend_num << 1) + (extend_quot[7] ? 16'(extend_den) : 16'd0)
-                                 + 16'(job_divisor(extend_job) / 2);
-                    extend_den  <= 8'(job_divisor(extend_job));
+                                 + 16'(job_divisor / 2);
+                    extend_den  <= 8'(job_divisor);
                     extend_quot <= '0;
                     extend_rem  <= '0;
                 end
@@ -907,19 +924,19 @@ module aramdll_logic (
                 end
             end else if (extend_busy) begin
                 extend_busy <= 1'b0;
-                if (extend_fits() && !extend_job) begin
+                if (extend_fits && !extend_job) begin
                     if (near_up)
-                        k_up <= 8'(extended_k());
+                        k_up <= 8'(extended_k);
                     else
-                        k_down <= 8'(extended_k());
+                        k_down <= 8'(extended_k);
                 end
                 if (extend_job) begin
                     if (near_up) begin
-                        k_up_end       <= 8'(extended_k());
-                        k_up_end_valid <= extend_fits();
+                        k_up_end       <= 8'(extended_k);
+                        k_up_end_valid <= extend_fits;
                     end else begin
-                        k_down_end       <= 8'(extended_k());
-                        k_down_end_valid <= extend_fits();
+                        k_down_end       <= 8'(extended_k);
+                        k_down_end_valid <= extend_fits;
                     end
                 end
             end
@@ -944,16 +961,16 @@ module aramdll_logic (
             end
 
             // Put a carried K in use when it comes after LEARN
-            if (extend_busy && extend_step == 0 && extend_fits() && state_next == TRACK
+            if (extend_busy && extend_step == 0 && extend_fits && state_next == TRACK
                     && !carry_up && !carry_down) begin
                 if (extend_job && near_up)
-                    k_up_back <= 8'(extended_k());
+                    k_up_back <= 8'(extended_k);
                 else if (extend_job)
-                    k_down_back <= 8'(extended_k());
+                    k_down_back <= 8'(extended_k);
                 else if (near_up)
-                    k_up_use <= 8'(extended_k());
+                    k_up_use <= 8'(extended_k);
                 else
-                    k_down_use <= 8'(extended_k());
+                    k_down_use <= 8'(extended_k);
             end
 
             // Hand over past an end, then relearn K at the first sign change.
@@ -1105,77 +1122,44 @@ module aramdll_logic (
 
     // Both jobs work on the line through the near trial's pair (near_pair,
     // near_k) and the second pair, in home fine codes. The near-end job moves K
-    // along it to the fine end. The way-back job finds the home code where the
-    // neighbour's end lands, from the neighbour codes of the two pairs.
-    function automatic int magnitude(input int value);
-        return value < 0 ? -value : value;
-    endfunction
+    // along it to the fine end: K_end = near_k + (end - near_pair) x dK / dpair.
+    // The way-back job finds the home code where the neighbour's end lands,
+    // from the neighbour codes y of the two pairs: near_pair + (y_end - y) x
+    // dpair / dy. Each is factor x multiplicand / divisor with its sign.
+    always_comb begin
+        job_sel     = extend_busy ? extend_job : !extend_pending;
+        near_y      = near_up ? near_pair - signed'(11'(near_k)) : near_pair + signed'(11'(near_k));
+        second_y    = near_up ? signed'(11'(second_pair)) - signed'(11'(second_k))
+                              : signed'(11'(second_pair)) + signed'(11'(second_k));
+        pair_delta  = signed'(11'(second_pair)) - near_pair;
+        k_delta     = signed'(11'(second_k)) - signed'(11'(near_k));
+        y_delta     = second_y - near_y;
+        job_first   = job_sel ? (near_up ? 11'sd0 : 11'sd255) - near_y : (near_up ? 11'sd255 : 11'sd0) - near_pair;
+        job_second  = job_sel ? pair_delta : k_delta;
+        job_third   = job_sel ? y_delta : pair_delta;
+        job_minus   = (job_first < 0) != (job_second < 0) != (job_third < 0);
+        job_factor  = job_first < 0 ? -job_first : job_first;
+        job_times   = job_second < 0 ? -job_second : job_second;
+        job_divisor = job_third < 0 ? -job_third : job_third;
+        job_ready   = job_divisor >= SLOPE_MIN
+                   && (job_sel ? (pair_delta >= SLOPE_MIN || pair_delta <= -SLOPE_MIN)
+                               : (near_up ? k_up_valid : k_down_valid) && job_first != 0);
 
-    function automatic int pair_gap();
-        return magnitude(int'(second_pair) - near_pair);
-    endfunction
-
-    function automatic int neighbour_code(input int pair, input int k);
-        return near_up ? pair - k : pair + k;
-    endfunction
-
-    function automatic int neighbour_end();
-        return near_up ? 0 : 255;
-    endfunction
-
-    function automatic logic job_ready(input logic job);
-        if (!job)
-            return (near_up ? k_up_valid : k_down_valid) && near_pair != (near_up ? 255 : 0)
-                && pair_gap() >= SLOPE_MIN;
-        return pair_gap() >= SLOPE_MIN
-            && magnitude(neighbour_code(int'(second_pair), int'(second_k)) - neighbour_code(near_pair, int'(near_k)))
-               >= SLOPE_MIN;
-    endfunction
-
-    function automatic int job_multiplicand(input logic job);
-        return !job ? magnitude(int'(second_k) - int'(near_k)) : pair_gap();
-    endfunction
-
-    function automatic int job_factor(input logic job);
-        if (!job)
-            return magnitude((near_up ? 255 : 0) - near_pair);
-        return magnitude(neighbour_end() - neighbour_code(near_pair, int'(near_k)));
-    endfunction
-
-    function automatic int job_divisor(input logic job);
-        if (!job)
-            return pair_gap();
-        return magnitude(neighbour_code(int'(second_pair), int'(second_k)) - neighbour_code(near_pair, int'(near_k)));
-    endfunction
-
-    function automatic logic job_negative(input logic job);
-        int first;
-        int second;
-        int third;
-        first  = !job ? (near_up ? 255 : 0) - near_pair : neighbour_end() - neighbour_code(near_pair, int'(near_k));
-        second = !job ? int'(second_k) - int'(near_k) : int'(second_pair) - near_pair;
-        third  = !job ? int'(second_pair) - near_pair
-                      : neighbour_code(int'(second_pair), int'(second_k)) - neighbour_code(near_pair, int'(near_k));
-        return (first < 0) != (second < 0) != (third < 0);
-    endfunction
-
-    // The near-end job gives K at the end; the way-back job gives the home code
-    // where the way back lands, whose K is its distance from the neighbour's end
-    function automatic int extended_k();
-        int quotient;
-        int landing;
-        quotient = (extend_quot > 16'd255) ? 255 : int'(extend_quot);
+        // The near-end job gives K at the end, the way-back job the home code
+        // where the way back lands, whose K is its distance from the neighbour's end
+        extend_quotient = (extend_quot > 16'd255) ? 11'sd255 : signed'(11'(extend_quot));
         if (!extend_job)
-            return extend_minus ? int'(near_k) - quotient : int'(near_k) + quotient;
-        landing = extend_minus ? near_pair - quotient : near_pair + quotient;
-        return near_up ? landing : 255 - landing;
-    endfunction
+            extended_k = extend_minus ? signed'(11'(near_k)) - extend_quotient : signed'(11'(near_k)) + extend_quotient;
+        else begin
+            extended_k = extend_minus ? near_pair - extend_quotient : near_pair + extend_quotient;
+            if (!near_up)
+                extended_k = 11'sd255 - extended_k;
+        end
+        extend_fits = extended_k >= K_MIN && extended_k <= K_MAX;
+    end
 
     assign extend_shift = {extend_rem[7:0], extend_num[15]};
 
-    function automatic logic extend_fits();
-        return extended_k() >= K_MIN && extended_k() <= K_MAX;
-    endfunction
     // A kept step lies just above or just below the new code of a carry
     assign k_kept_above = k_kept_valid && k_kept_step == coarse_q + 4'd1;
     assign k_kept_below = k_kept_valid && k_kept_step == coarse_q - 4'd2;
