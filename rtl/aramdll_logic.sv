@@ -161,7 +161,6 @@ module aramdll_logic (
     logic [3:0]  mix_out_coarse;
     logic [7:0]  mix_out_fine;
     logic [7:0]  pair_fine;
-    logic [7:0]  end_pair;
     logic [7:0]  k_up_end;
     logic [7:0]  k_down_end;
     logic        k_up_end_valid;
@@ -485,7 +484,6 @@ module aramdll_logic (
             mix_coarse   <= '0;
             mix_fine     <= '0;
             pair_fine    <= '0;
-            end_pair     <= '0;
             k_up_end     <= '0;
             k_down_end   <= '0;
             k_up_end_valid   <= 1'b0;
@@ -810,7 +808,6 @@ module aramdll_logic (
                             back_pending   <= averaged && plain_k >= K_MIN && plain_k <= K_MAX;
                             learn          <= LEARN_BACK_END;
                         end else if (!mix_ramping && trial_over) begin
-                            end_pair    <= 8'((end_x8 + 4) / 8);
                             second_pair <= 8'((end_x8 + 4) / 8);
                             second_k    <= 8'(end_k);
                             if (near_up) begin

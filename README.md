@@ -30,7 +30,7 @@ Every figure below comes from the schematic (no layout exists yet), from the mod
 | coarse_overlap | at least 25% | 29.0 / 28.1 / 42.9% | line_tuning, schematic | met |
 | min_pulse | at least 40% | 41.8 / 42.5 / 43.0% | line_steps, schematic, every coarse step of the band up and back at 600 and 800 MHz | met |
 | duty_low, duty_high | 45 to 55% | 41.1 to 58.2 / 35.3 to 54.5 / 40.8 to 51.0%, two tt samples without a steady period | duty, ten mismatch samples a corner, schematic | unmet, pending |
-| cold_lock | at most 4 µs | 2.09 / 1.97 / 2.70 µs | model bench, fits of the schematic blocks, LEARN with the mixed trials at the near fine end | met |
+| cold_lock | at most 4 µs | 2.45 / 1.97 / 2.70 µs | model bench, fits of the schematic blocks, LEARN with the mixed trials at the near fine end | met |
 | track_bandwidth | at most 0.1 | 0.070 / 0.070 / 0.070 | model bench, fits of the schematic blocks, same runs | met |
 | lock_typical, lock | locked = 1 | 1 / 1 / 1 | loop, schematic, lock held 16 cycles with every window closed by the reference | met |
 | relock | at most 24 cycles | 23 / 15 / 21 | loop, schematic, stored codes 4 fine steps below lock, 150 ps phase step at the wake | met |
@@ -45,7 +45,7 @@ Every figure below comes from the schematic (no layout exists yet), from the mod
 | logic_reset | 0 unknown outputs | 0 | logic, Icarus reset test of the whole logic | met |
 | flow rows, dcdl_area | | not measured | flow and layout not built | unmet, pending |
 
-The loop, line_tuning, model and logic figures come from `signoff sim` runs of 2026-12-23 on the tree of this release (the first loop's blocks with the new search, retries and CAUSE register, and the model's injection delay fitted from the running ring); the other block benches (line_steps, duty, noise) come from the runs of 2026-12-22, on the same analog blocks. The clean-clone CI run of commit 45028ed gave the same figures for every row that it measured (its duty bench again gave no steady period in two tt samples). The model and logic figures come from `signoff sim` runs of 2026-12-23 made again after LEARN gained its mixed trials at the near fine end, which added 0.09 to 0.25 µs to the model's cold lock. The loop bench starts from stored codes, which skip the search and LEARN, so its figures stand. The cold-lock sweeps of `make model-sweep` (`doc/model_sweep.md`) predate that change and were not run again. The loop ran 1,279, 1,039 and 1,487 s of ngspice at tt, ss_hot and ff_cold after 198 to 238 s of block fits, started near the code at which the model fitted in the same run locks from a cold start. The third attempt at det_jitter, the split fine loads with a matched-point detector, brought osc to full swing and met both duty rows, but gave 256 ps of det_jitter at ss_hot in the loop and is not in this release (`doc/notes/ring-split-fine-loads-not-landed.md`).
+The loop, line_tuning, model and logic figures come from `signoff sim` runs of 2026-12-23 on the tree of this release (the first loop's blocks with the new search, retries and CAUSE register, and the model's injection delay fitted from the running ring); the other block benches (line_steps, duty, noise) come from the runs of 2026-12-22, on the same analog blocks. The clean-clone CI run of commit 45028ed gave the same figures for every row that it measured (its duty bench again gave no steady period in two tt samples). The model and logic figures come from `signoff sim` runs of 2026-12-23 made again after LEARN gained its mixed trials at the near fine end, which added 0.09 to 0.49 µs to the model's cold lock. The loop bench starts from stored codes, which skip the search and LEARN, so its figures stand. The cold-lock sweeps of `make model-sweep` (`doc/model_sweep.md`) predate that change and were not run again. The loop ran 1,279, 1,039 and 1,487 s of ngspice at tt, ss_hot and ff_cold after 198 to 238 s of block fits, started near the code at which the model fitted in the same run locks from a cold start. The third attempt at det_jitter, the split fine loads with a matched-point detector, brought osc to full swing and met both duty rows, but gave 256 ps of det_jitter at ss_hot in the loop and is not in this release (`doc/notes/ring-split-fine-loads-not-landed.md`).
 
 The tuning curves of the open ring near 800 MHz at tt are in `doc/line_tuning.png` (line_tuning at tt, schematic). The relock transients of the transistor loop are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of the loop runs of 2026-12-23 named above (schematic). Each shows the held run at the stored codes, the standby, and the relock from the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the noise bench at ss_hot and redrawn by `make noise-plot`.
 
