@@ -97,7 +97,7 @@ The logic then stops the ring, arms the window (inj_en high) and raises run_req,
 
 K is wanted at the fine end where a handover happens, a period that the locked loop never runs at. LEARN reaches it with mixed trials. The requested code alternates every reference cycle between the trial code and a fixed code, so every frame holds four periods of each, and the walk settles where the two periods add up to twice the home period. With the fixed code on the home code, mirrored about the home fine code, the trial code settles where it matches the home code at the mirror point. A mixed trial ramps in over 4 cycles with both codes on the home code, moving apart from the home code a quarter of the way each cycle, before the neighbour code takes its place, and ramps out the same way. No frame then strays from the home period by more than a quarter of the pair's width. The pair is kept within 64 home LSBs either side of the home code, because with a wider pair the low phase before a load can fall under 40% of its cycle. Decisions during a ramp do not count.
 
-LEARN works toward the nearer fine end that has a coarse code beyond it (the upper end from coarse 0, the lower end from coarse 14). Take the lower end of coarse c as the example. LEARN runs three trials, each only when its start code lies in the fine range:
+LEARN works toward the nearer fine end that has a coarse code beyond it (the upper end from coarse 0, the lower end from coarse 14). Take the lower end of coarse c as the example. LEARN runs up to three trials, each only when its start code lies in the fine range:
 
 | Trial | Code walked | Fixed code | K learned |
 |---|---|---|---|
