@@ -70,6 +70,7 @@ module tb_sequence;
     int failures = 0;
     logic [7:0] seen = '0;
     logic [15:0] coarse_seen = '0;
+    int          mixed_cycles = 0;
     int checks = 0;
     int cycle = 0;
     int decisions = 0;
@@ -114,6 +115,16 @@ module tb_sequence;
     // Print every state change
     always @(coarse)
         coarse_seen[coarse] = 1'b1;
+
+    // Count the cycles of LEARN in which the requested code runs in turn at two
+    // coarse codes, as a mixed trial does
+    logic [3:0] coarse_last = '0;
+
+    always @(posedge ref_clk) begin
+        if (dut.state == LEARN && dut.mix_on && !dut.mix_ramping && coarse != coarse_last)
+            mixed_cycles++;
+        coarse_last <= coarse;
+    end
 
     always @(dut.state) begin
         seen[dut.state] = 1'b1;
@@ -333,12 +344,15 @@ module tb_sequence;
         k_start       = dut.k_up_use;
         dither        = 1'b1;
         coarse_seen   = '0;
+        mixed_cycles  = 0;
         wait_state(TRACK, 300, waited);
         check(seen[LEARN] && dut.state == TRACK, $sformatf("LEARN ends in TRACK after %0d cycles", waited));
         check(coarse_seen[coarse_before + 1] == (int'(dut.fine_home) >= k_start + 8) && coarse_seen[coarse_before - 1]
               && coarse == coarse_before,
               $sformatf("LEARN tries each neighbour in fine range from fine %0d and returns to coarse %0d",
                         dut.fine_home, coarse));
+        check(mixed_cycles >= 8, $sformatf("the trial toward the nearer end alternates two coarse codes for %0d cycles",
+                                           mixed_cycles));
         check(dut.k_down_use >= k_start - 4 && dut.k_down_use <= k_start + 4,
               $sformatf("LEARN keeps the downward K at %0d against %0d from the dithered settling",
                         dut.k_down_use, k_start));

@@ -179,7 +179,7 @@ The decode assumes that div_clk rises as div8 enters count 0 (div_clk = not q3, 
 | rtl-registers | `tb_registers.sv` | reset values (CAUSE 0 among them), writes in range read back, every refused write changes nothing but STATUS.refused, and every write to the read-only CAUSE is refused |
 | rtl-count | `tb_count.sv` | counts over 16 reference cycles within one period at 16 start phases and six ring periods, Gray wrap included |
 | rtl-search | `tb_sar.sv` | search end codes with the first own edge within T/8, the cycles taken, both end codes, late snapshot answers, a fine-only search, both calibration failures with their cause and the K estimate |
-| rtl-sequence | `tb_sequence.sv` | every state with a ring stub, standby and wake, lost reference, stale codes, calibration failure, cold start through LEARN, a handover outside and in lock, and a handover that times out |
+| rtl-sequence | `tb_sequence.sv` | every state with a ring stub, standby and wake, lost reference, stale codes, calibration failure, cold start through LEARN with its mixed trial, a handover outside and in lock, and a handover that times out |
 | rtl-cosim | `tests/cases/cosim/smoke.sp` | the logic inside ngspice through d_cosim, with a manual start and a walk |
 | rtl-synth | yosys `read_slang` | synthesis of aramdll_logic with no latch |
 
