@@ -177,9 +177,10 @@ module aramdll_logic (
     logic        strayed;
     logic        trial_over;
     logic        end_plain;
-    logic [7:0]  near_k;
-    logic [7:0]  second_pair;
-    logic [7:0]  second_k;
+    logic signed [12:0] near_k;
+    logic signed [12:0] near_place;
+    logic signed [12:0] second_pair;
+    logic signed [12:0] second_k;
     logic        back_pending;
     logic        extend_job;
     logic        try_plain_end;
@@ -187,30 +188,30 @@ module aramdll_logic (
     int          plain_k;
     logic        extend_pending;
     logic        job_sel;
-    logic signed [10:0] near_y;
-    logic signed [10:0] second_y;
-    logic signed [10:0] pair_delta;
-    logic signed [10:0] k_delta;
-    logic signed [10:0] y_delta;
-    logic signed [10:0] job_first;
-    logic signed [10:0] job_second;
-    logic signed [10:0] job_third;
-    logic signed [10:0] job_factor;
-    logic signed [10:0] job_times;
-    logic signed [10:0] job_divisor;
+    logic signed [13:0] near_y;
+    logic signed [13:0] second_y;
+    logic signed [13:0] pair_delta;
+    logic signed [13:0] k_delta;
+    logic signed [13:0] y_delta;
+    logic signed [13:0] job_first;
+    logic signed [13:0] job_second;
+    logic signed [13:0] job_third;
+    logic signed [13:0] job_factor;
+    logic signed [13:0] job_times;
+    logic signed [13:0] job_divisor;
     logic        job_minus;
     logic        job_ready;
-    logic signed [10:0] extend_quotient;
-    logic signed [10:0] extended_k;
+    logic signed [13:0] extend_quotient;
+    logic signed [13:0] extended_k;
     logic        extend_fits;
     logic        extend_busy;
-    logic [4:0]  extend_step;
-    logic [15:0] extend_num;
-    logic [7:0]  extend_den;
-    logic [8:0]  extend_rem;
-    logic [15:0] extend_quot;
+    logic [5:0]  extend_step;
+    logic [21:0] extend_num;
+    logic [10:0] extend_den;
+    logic [11:0] extend_rem;
+    logic [21:0] extend_quot;
     logic        extend_minus;
-    logic [8:0]  extend_shift;
+    logic [11:0] extend_shift;
     logic [1:0]  relearn;
     logic [7:0]  fine_from;
     logic        calibrated;
@@ -490,6 +491,7 @@ module aramdll_logic (
             k_down_end_valid <= 1'b0;
             end_plain    <= 1'b0;
             near_k       <= '0;
+            near_place   <= '0;
             second_pair  <= '0;
             second_k     <= '0;
             back_pending <= 1'b0;
@@ -734,8 +736,10 @@ module aramdll_logic (
                             k_up         <= 8'(trial_k);
                             k_up_valid   <= averaged && coarse_q == coarse_home + 4'd1
                                          && trial_k >= K_MIN && trial_k <= K_MAX;
-                            if (near_up)
-                                near_k <= 8'(trial_k);
+                            if (near_up) begin
+                                near_k     <= 13'(trial_k_x8);
+                                near_place <= pair_x8_q;
+                            end
                             learn_search <= 1'b0;
                             learn        <= LEARN_BACK_UP;
                             mix_leave(pair_fine);
@@ -765,8 +769,10 @@ module aramdll_logic (
                             k_down       <= 8'(trial_k);
                             k_down_valid <= averaged && coarse_q + 4'd1 == coarse_home
                                          && trial_k >= K_MIN && trial_k <= K_MAX;
-                            if (!near_up)
-                                near_k <= 8'(trial_k);
+                            if (!near_up) begin
+                                near_k     <= 13'(trial_k_x8);
+                                near_place <= pair_x8_q;
+                            end
                             learn_search <= 1'b0;
                             learn        <= LEARN_BACK_DOWN;
                             mix_leave(pair_fine);
@@ -802,14 +808,15 @@ module aramdll_logic (
                     end
                     LEARN_END:
                         if (!mix_ramping && trial_over && end_plain) begin
-                            second_pair    <= fine_home;
-                            second_k       <= 8'(plain_k);
+                            second_pair    <= 13'(home_x8);
+                            second_k       <= 13'(near_up ? int'(home_x8) - int'(average_total)
+                                                          : int'(average_total) - int'(home_x8));
                             extend_pending <= averaged && plain_k >= K_MIN && plain_k <= K_MAX;
                             back_pending   <= averaged && plain_k >= K_MIN && plain_k <= K_MAX;
                             learn          <= LEARN_BACK_END;
                         end else if (!mix_ramping && trial_over) begin
-                            second_pair <= 8'((end_x8 + 4) / 8);
-                            second_k    <= 8'(end_k);
+                            second_pair <= 13'(end_x8);
+                            second_k    <= 13'(near_up ? end_x8 : 8 * 255 - end_x8);
                             if (near_up) begin
                                 k_up_end       <= 8'(end_k);
                                 k_up_end_valid <= averaged && !strayed && end_k >= K_MIN && end_k <= K_MAX;
@@ -875,8 +882,9 @@ module aramdll_logic (
 
             // Carry K from the mixed trial at the near end to the end itself, on
             // the line through its pair and the second pair, and after a plain
-            // second trial find on that line where the way back lands. Each job is
-            // a serial multiply and a restoring division of 24 cycles, run while
+            // second trial find on that line where the way back lands, all in
+            // eighths of an LSB. Each job is a serial multiply and a restoring
+            // division of 33 cycles, run while
             // the far neighbour's trial or the first decisions of TRACK go on. A
             // handover or any other state drops them, because K then belongs to
             // another code.
@@ -892,32 +900,32 @@ module aramdll_logic (
                     back_pending <= 1'b0;
                 if (job_ready) begin
                     extend_busy  <= 1'b1;
-                    extend_step  <= 5'd24;
+                    extend_step  <= 6'd33;
                     extend_num   <= '0;
-                    extend_quot  <= 16'(job_factor);
-                    extend_den   <= 8'(job_times);
+                    extend_quot  <= 22'(job_factor);
+                    extend_den   <= 11'(job_times);
                     extend_minus <= job_minus;
                 end
-            end else if (extend_busy && extend_step > 5'd16) begin
-                extend_num  <= (extend_num << 1) + (extend_quot[7] ? 16'(extend_den) : 16'd0);
+            end else if (extend_busy && extend_step > 6'd22) begin
+                extend_num  <= (extend_num << 1) + (extend_quot[10] ? 22'(extend_den) : 22'd0);
                 extend_quot <= extend_quot << 1;
-                extend_step <= extend_step - 5'd1;
-                if (extend_step == 5'd17) begin
-                    extend_num  <= (extend_num << 1) + (extend_quot[7] ? 16'(extend_den) : 16'd0)
-                                 + 16'(job_divisor / 2);
-                    extend_den  <= 8'(job_divisor);
+                extend_step <= extend_step - 6'd1;
+                if (extend_step == 6'd23) begin
+                    extend_num  <= (extend_num << 1) + (extend_quot[10] ? 22'(extend_den) : 22'd0)
+                                 + 22'(job_divisor / 2);
+                    extend_den  <= 11'(job_divisor);
                     extend_quot <= '0;
                     extend_rem  <= '0;
                 end
             end else if (extend_busy && extend_step != 0) begin
                 extend_num  <= extend_num << 1;
-                extend_step <= extend_step - 5'd1;
+                extend_step <= extend_step - 6'd1;
                 if (extend_shift >= {1'b0, extend_den}) begin
                     extend_rem  <= extend_shift - {1'b0, extend_den};
-                    extend_quot <= {extend_quot[14:0], 1'b1};
+                    extend_quot <= {extend_quot[20:0], 1'b1};
                 end else begin
                     extend_rem  <= extend_shift;
-                    extend_quot <= {extend_quot[14:0], 1'b0};
+                    extend_quot <= {extend_quot[20:0], 1'b0};
                 end
             end else if (extend_busy) begin
                 extend_busy <= 1'b0;
@@ -1117,45 +1125,46 @@ module aramdll_logic (
                                             : int'(average_total) - int'(pair_x8_q);
     assign trial_k    = (trial_k_x8 + 4) / 8;
 
-    // Both jobs work on the line through the near trial's pair (near_pair,
-    // near_k) and the second pair, in home fine codes. The near-end job moves K
-    // along it to the fine end: K_end = near_k + (end - near_pair) x dK / dpair.
-    // The way-back job finds the home code where the neighbour's end lands,
-    // from the neighbour codes y of the two pairs: near_pair + (y_end - y) x
-    // dpair / dy. Each is factor x multiplicand / divisor with its sign.
+    // Both jobs work in eighths of an LSB on the line through the near trial's
+    // pair (near_place, near_k) and the second pair, placed on the home code.
+    // The near-end job moves K along it to the fine end: near_k + (end -
+    // near_place) x dK / dplace. The way-back job finds the home code where the
+    // neighbour's end lands, from the neighbour codes y of the two pairs:
+    // near_place + (y_end - y) x dplace / dy. Each is factor x multiplicand /
+    // divisor with its sign.
     always_comb begin
         job_sel     = extend_busy ? extend_job : !extend_pending;
-        near_y      = near_up ? near_pair - signed'(11'(near_k)) : near_pair + signed'(11'(near_k));
-        second_y    = near_up ? signed'(11'(second_pair)) - signed'(11'(second_k))
-                              : signed'(11'(second_pair)) + signed'(11'(second_k));
-        pair_delta  = signed'(11'(second_pair)) - near_pair;
-        k_delta     = signed'(11'(second_k)) - signed'(11'(near_k));
+        near_y      = near_up ? near_place - near_k : near_place + near_k;
+        second_y    = near_up ? second_pair - second_k : second_pair + second_k;
+        pair_delta  = second_pair - near_place;
+        k_delta     = second_k - near_k;
         y_delta     = second_y - near_y;
-        job_first   = job_sel ? (near_up ? 11'sd0 : 11'sd255) - near_y : (near_up ? 11'sd255 : 11'sd0) - near_pair;
+        job_first   = job_sel ? (near_up ? 14'sd0 : 14'sd2040) - near_y : (near_up ? 14'sd2040 : 14'sd0) - near_place;
         job_second  = job_sel ? pair_delta : k_delta;
         job_third   = job_sel ? y_delta : pair_delta;
         job_minus   = (job_first < 0) != (job_second < 0) != (job_third < 0);
         job_factor  = job_first < 0 ? -job_first : job_first;
         job_times   = job_second < 0 ? -job_second : job_second;
         job_divisor = job_third < 0 ? -job_third : job_third;
-        job_ready   = job_divisor >= SLOPE_MIN
-                   && (job_sel ? (pair_delta >= SLOPE_MIN || pair_delta <= -SLOPE_MIN)
-                               : (near_up ? k_up_valid : k_down_valid) && job_first != 0);
+        job_ready   = job_divisor >= 8 * SLOPE_MIN && job_factor < 2048 && job_times < 2048 && job_divisor < 2048
+                   && (job_sel ? (pair_delta >= 8 * SLOPE_MIN || pair_delta <= -8 * SLOPE_MIN)
+                               : (near_up ? k_up_valid : k_down_valid) && job_factor >= 4);
 
         // The near-end job gives K at the end, the way-back job the home code
         // where the way back lands, whose K is its distance from the neighbour's end
-        extend_quotient = (extend_quot > 16'd255) ? 11'sd255 : signed'(11'(extend_quot));
+        extend_quotient = (extend_quot > 22'd2040) ? 14'sd2040 : signed'(14'(extend_quot));
         if (!extend_job)
-            extended_k = extend_minus ? signed'(11'(near_k)) - extend_quotient : signed'(11'(near_k)) + extend_quotient;
+            extended_k = extend_minus ? near_k - extend_quotient : near_k + extend_quotient;
         else begin
-            extended_k = extend_minus ? near_pair - extend_quotient : near_pair + extend_quotient;
+            extended_k = extend_minus ? near_place - extend_quotient : near_place + extend_quotient;
             if (!near_up)
-                extended_k = 11'sd255 - extended_k;
+                extended_k = 14'sd2040 - extended_k;
         end
+        extended_k  = (extended_k + 14'sd4) >>> 3;
         extend_fits = extended_k >= K_MIN && extended_k <= K_MAX;
     end
 
-    assign extend_shift = {extend_rem[7:0], extend_num[15]};
+    assign extend_shift = {extend_rem[10:0], extend_num[21]};
 
     // A kept step lies just above or just below the new code of a carry
     assign k_kept_above = k_kept_valid && k_kept_step == coarse_q + 4'd1;
