@@ -106,7 +106,7 @@ LEARN works toward the nearer fine end that has a coarse code beyond it (the upp
 | neighbour's end, plain, when the mixed one cannot start | coarse c − 1 from fine (home + K) | none | a second pair at the home code, from which the way back is found |
 | far | coarse c + 1 from fine (home − K) | none | at the home code, for the way up |
 
-When p is above 0, the near end's K is carried to fine 0 on the straight line through the near trial's pair and the second pair. After a plain second trial, the same line gives the code of c where (c − 1, 255) lands, and so the way back's K. Each is a serial multiply and division of 24 cycles, run while the far trial or the first decisions of TRACK go on, and dropped at a handover. The guess for the mixed second trial comes from the first, and a guess up to 16 codes outside the pair's limit is clamped into it. A trial that reaches a fine end or does not finish within 63 decisions is dropped, and so is a second trial whose home code walks more than 72 LSB from the home code, and that K keeps its estimate. The upper end works the same way with the directions swapped. During a mixed trial the coarse and fine outputs, and the COARSE and FINE registers, alternate with the requested code.
+When p is above 0, the near end's K is carried to fine 0 on the straight line through the near trial's pair and the second pair. After a plain second trial, the same line gives the code of c where (c − 1, 255) lands, and so the way back's K. Each is a serial multiply and division of 33 cycles in eighths of an LSB, run while the far trial or the first decisions of TRACK go on, and dropped at a handover. The guess for the mixed second trial comes from the first, and a guess up to 16 codes outside the pair's limit is clamped into it. A trial that reaches a fine end or does not finish within 63 decisions is dropped, and so is a second trial whose home code walks more than 72 LSB from the home code, and that K keeps its estimate. The upper end works the same way with the directions swapped. During a mixed trial the coarse and fine outputs, and the COARSE and FINE registers, alternate with the requested code.
 
 A trial whose window times out is not a loss of lock, and lol stays low. The first time a far trial times out, the logic searches the fine code at the neighbour code with the ring open (3 fine decisions, coarse kept), restarts there and settles before it takes K. If that restart times out too, or a mixed trial times out, the logic drops the trial, restores the home code, lets the open ring run for 3 cycles so that st_retime loads it, stops the ring, and restarts through REF_LOST before it goes on with the next trial.
 

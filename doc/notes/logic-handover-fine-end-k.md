@@ -18,6 +18,7 @@ Every figure below is from the logic bench (the logic around the real-number mod
 6. Guesses of both mixed trials that fall up to 16 codes outside their range clamped into it, so that more trials run. Cold lock grew to 3573 ns at ff_cold and 75 MHz, and the ss_hot case run by hand at 91 MHz got worse (build/r8). Taken out.
 7. Only the guess of the neighbour's-end trial clamped, that trial stopped when its home code walks more than 72 LSB out, and the division that carries K to the end left to finish in TRACK, so that LEARN no longer waits 24 cycles for it when no far trial runs. The ff_cold line, run by hand at 75 MHz, now passes the handover case too, and cold lock at tt and 75 MHz fell from 3479 to 3266 ns. A first try of the last part wrote the carried K through a continuous assignment of a function without arguments, which Icarus evaluates only once, so K was never carried and ff_cold failed with 95.6 ps (build/r10). Computed in the clocked block, every case passes but handover_both_ways_ss_hot (build/r11).
 8. When the neighbour's end lies past the pair's limit, a plain trial settles on the neighbour at the home period instead, and a second job of the divider finds on the line through that pair and the near trial's pair where the way back lands. Run by hand, tt then passed at 83 MHz and ff_cold at 83 and 91 MHz, where the return had spread the eighth-edge error by 313, 174 and 188 ps. Cold lock grew by 0.27 to 0.35 µs in the five cold_lock cases where the plain trial runs, and synthesis grew to 14,204 cells (build/r12, build/r13).
+9. Both jobs of the divider in eighths of an LSB, with the near trial's pair kept where the mixed trial placed it on the home code, not rounded. By hand at 98 MHz the ff_cold return had landed 2 LSB off (59.8 ps), because the way back was carried 140 LSB from a base of 31. It now passes, and synthesis grew to 14,862 cells (build/r14).
 
 ## Fix
 
@@ -30,12 +31,12 @@ LEARN first averages the home code, then runs two trials toward the nearer fine 
 | neighbour's end, plain, when the mixed one cannot start | neighbour | none | a second pair at the home code |
 | far | far neighbour | none | K at the home code, as before |
 
-A serial multiply and division of 24 cycles carry the near trial's K to the fine end on the line through its pair and the second pair, and after a plain second trial a second run finds on the same line where the way back lands. They run during the far trial or the first decisions of TRACK. The near end's K is used for the first crossing and the way back's K for the return, which the existing bookkeeping of K per direction already carries.
+A serial multiply and division of 33 cycles, in eighths of an LSB, carry the near trial's K to the fine end on the line through its pair and the second pair, and after a plain second trial a second run finds on the same line where the way back lands. They run during the far trial or the first decisions of TRACK. The near end's K is used for the first crossing and the way back's K for the return, which the existing bookkeeping of K per direction already carries.
 
-In the logic bench run of 2026-12-23 through signoff sim (model, Icarus, build/logic), the first crossing at tt landed on 166 where 165.8 continues the line and the return on 180 where 179.2 does. The eighth-edge error spread 16.8 ps after the first crossing, 33.1 ps over the second leg and 19.7 ps after the return. At ff_cold K was 119 at the bottom of coarse 2 (120.4 continues the line) and 144 for the return (144.4), with spreads of 27.3, 23.1 and 16.6 ps. The bench counts 3 failed checks, all in handover_both_ways_ss_hot. Cold lock on the 15 cold_lock cases took 1.94 to 3.57 µs, against 1.80 to 3.47 µs before, the slowest at ff_cold and 75 MHz, where all three trials run. Synthesis of the logic grew from 10,110 to 14,155 cells (make rtl-synth).
+In the logic bench run of 2026-12-23 through signoff sim (model, Icarus, build/logic), the first crossing at tt landed on 166 where 165.8 continues the line and the return on 180 where 179.2 does. The eighth-edge error spread 16.8 ps after the first crossing, 33.1 ps over the second leg and 19.7 ps after the return. At ff_cold K was 119 at the bottom of coarse 2 (120.4 continues the line) and 144 for the return (144.4), with spreads of 27.3, 23.1 and 16.6 ps. The bench counts 3 failed checks, all in handover_both_ways_ss_hot. Cold lock on the 15 cold_lock cases took 1.94 to 3.57 µs, against 1.80 to 3.47 µs before, the slowest at ff_cold and 75 MHz, where all three trials run. Synthesis of the logic grew from 10,110 to 14,862 cells (make rtl-synth).
 
 ## Open
 
 At ss_hot the 100 MHz home code is (0, 68), where the loop runs near 1230 ps, and the fastest code of coarse 1 is 1522.3 ps. A frame with four periods of coarse 1 and four of (0, 0) is at least 393 ps late, so no trial at the home period, plain or mixed, reaches coarse 1. The crossing up uses the search's estimate of K = 166 and lands at (1, 90) where 73 continues the line. The case ramps the reference to 14.42 ns (69.4 MHz) before that crossing, 44% past the home period, and handover_both_ways_ss_hot stays a listed miss.
 
-The case runs at 100 MHz only. Run by hand at 75, 83, 91 and 98 MHz (the case's testbench with another +ref_mhz, not part of the bench), tt passed at every rate and ff_cold at all but 98 MHz, where the return landed 2 LSB off (59.8 ps), because the way back was carried 140 LSB from a base of 31. ss_hot passed at 75 MHz only. At 98 MHz coarse 1 is out of reach as at 100 MHz, and at 83 and 91 MHz the ramp alone spread the eighth-edge error by 51.6 and 50.5 ps before any crossing, because one whole LSB of coarse 1 moves the eighth edge by 28 ps on the ss_hot line.
+The case runs at 100 MHz only. Run by hand at 75, 83, 91 and 98 MHz (the case's testbench with another +ref_mhz, not part of the bench), tt and ff_cold passed at every rate and ss_hot at 75 MHz only. At 98 MHz coarse 1 is out of reach as at 100 MHz, and at 83 and 91 MHz the ramp alone spread the eighth-edge error by 51.6 and 50.5 ps before any crossing, because one whole LSB of coarse 1 moves the eighth edge by 28 ps on the ss_hot line.
