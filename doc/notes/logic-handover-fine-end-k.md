@@ -40,3 +40,5 @@ In the logic bench run of 2026-12-23 through signoff sim (model, Icarus, build/l
 At ss_hot the 100 MHz home code is (0, 68), where the loop runs near 1230 ps, and the fastest code of coarse 1 is 1522.3 ps. A frame with four periods of coarse 1 and four of (0, 0) is at least 393 ps late, so no trial at the home period, plain or mixed, reaches coarse 1. The crossing up uses the search's estimate of K = 166 and lands at (1, 90) where 73 continues the line. The case ramps the reference to 14.42 ns (69.4 MHz) before that crossing, 44% past the home period, and handover_both_ways_ss_hot stays a listed miss.
 
 The case runs at 100 MHz only. Run by hand at 75, 83, 91 and 98 MHz (the case's testbench with another +ref_mhz, not part of the bench), tt and ff_cold passed at every rate and ss_hot at 75 MHz only. At 98 MHz coarse 1 is out of reach as at 100 MHz, and at 83 and 91 MHz the ramp alone spread the eighth-edge error by 51.6 and 50.5 ps before any crossing, because one whole LSB of coarse 1 moves the eighth edge by 28 ps on the ss_hot line.
+
+The mirror assumes that the home code's period is straight in the fine code over the pair's width, and the line through two pairs assumes the same of both codes. The lines of the logic bench are straight within each code, so the bench cannot show the error. The design review measured an LSB that varies 2.4 times across the fine range of the transistor line, so on transistors the mirrored code and the carried K will be off by the line's curvature. No transistor run of LEARN has been made to size it.
