@@ -15,10 +15,10 @@ Every figure below is from the logic bench (the logic around the real-number mod
 3. The same with a ramp in and out: four cycles on the home code alone, mirrored about the home fine code, widen the pair to its full width before the neighbour code takes its place. The trials settled, and ff_cold passed. At tt the first crossing landed 1.8 LSB off (K = 164 against 165.8), a spread of 50.3 ps (build/r2), because the settled codes of the walk are off by up to one LSB and the mirror doubles the error of the home code.
 4. The settled code averaged over eight decisions of 2^-F steps, for the home code and for each trial, and K taken in eighths of an LSB. tt passed with K = 166 and 180 against 165.8 and 179.2. With the pair up to 80 home LSBs wide, cold_lock_tt_91 raised the model's pulse assertion (a 521 ps low phase in a 1304 ps cycle), because the search's K put the first trial code 57 LSB off and the pair's periods moved apart by a ratio of 1.5 (build/r3).
 5. The pair limited to 64 home LSBs either side. Every case passes but handover_both_ways_ss_hot (build/r4). The trials toward the nearer end now run first, so the division that carries K to the end overlaps the far neighbour's trial (build/r5, same results).
-6. Guesses of both mixed trials that fall up to 16 codes outside their range clamped into it, so that more trials run. Cold lock grew to 3573 ns at ff_cold and 75 MHz, and the ss_hot case run by hand at 91 MHz got worse (build/r8). Taken out.
-7. Only the guess of the neighbour's-end trial clamped, that trial stopped when its home code walks more than 72 LSB out, and the division that carries K to the end left to finish in TRACK, so that LEARN no longer waits 24 cycles for it when no far trial runs. The ff_cold line, run by hand at 75 MHz, now passes the handover case too, and cold lock at tt and 75 MHz fell from 3479 to 3266 ns. A first try of the last part wrote the carried K through a continuous assignment of a function without arguments, which Icarus evaluates only once, so K was never carried and ff_cold failed with 95.6 ps (build/r10). Computed in the clocked block, every case passes but handover_both_ways_ss_hot (build/r11).
-8. When the neighbour's end lies past the pair's limit, a plain trial settles on the neighbour at the home period instead, and a second job of the divider finds on the line through that pair and the near trial's pair where the way back lands. Run by hand, tt then passed at 83 MHz and ff_cold at 83 and 91 MHz, where the return had spread the eighth-edge error by 313, 174 and 188 ps. Cold lock grew by 0.27 to 0.35 µs in the five cold_lock cases where the plain trial runs, and synthesis grew to 14,204 cells (build/r12, build/r13).
-9. Both jobs of the divider in eighths of an LSB, with the near trial's pair kept where the mixed trial placed it on the home code, not rounded. By hand at 98 MHz the ff_cold return had landed 2 LSB off (59.8 ps), because the way back was carried 140 LSB from a base of 31. It now passes, and synthesis grew to 14,862 cells (build/r14).
+6. Guesses of both mixed trials that fall up to 16 codes outside their range clamped into it, so that more trials run. Cold lock grew to 3573 ns at ff_cold and 75 MHz, and the ss_hot case run at 91 MHz outside the bench got worse (build/r8). Taken out.
+7. Only the guess of the neighbour's-end trial clamped, that trial stopped when its home code walks more than 72 LSB out, and the division that carries K to the end left to finish in TRACK, so that LEARN no longer waits 24 cycles for it when no far trial runs. The ff_cold line, run at 75 MHz outside the bench, now passes the handover case too, and cold lock at tt and 75 MHz fell from 3479 to 3266 ns. A first try of the last part wrote the carried K through a continuous assignment of a function without arguments, which Icarus evaluates only once, so K was never carried and ff_cold failed with 95.6 ps (build/r10). Computed in the clocked block, every case passes but handover_both_ways_ss_hot (build/r11).
+8. When the neighbour's end lies past the pair's limit, a plain trial settles on the neighbour at the home period instead, and a second job of the divider finds on the line through that pair and the near trial's pair where the way back lands. Run outside the bench, tt then passed at 83 MHz and ff_cold at 83 and 91 MHz, where the return had spread the eighth-edge error by 313, 174 and 188 ps. Cold lock grew by 0.27 to 0.35 µs in the five cold_lock cases where the plain trial runs, and synthesis grew to 14,204 cells (build/r12, build/r13).
+9. Both jobs of the divider in eighths of an LSB, with the near trial's pair kept where the mixed trial placed it on the home code, not rounded. Outside the bench at 98 MHz the ff_cold return had landed 2 LSB off (59.8 ps), because the way back was carried 140 LSB from a base of 31. It now passes, and synthesis grew to 14,862 cells (build/r14).
 
 ## Fix
 
@@ -39,6 +39,6 @@ In the logic bench run of 2026-12-23 through signoff sim (model, Icarus, build/l
 
 At ss_hot the 100 MHz home code is (0, 68), where the loop runs near 1230 ps, and the fastest code of coarse 1 is 1522.3 ps. A frame with four periods of coarse 1 and four of (0, 0) is at least 393 ps late, so no trial at the home period, plain or mixed, reaches coarse 1. The crossing up uses the search's estimate of K = 166 and lands at (1, 90) where 73 continues the line. The case ramps the reference to 14.42 ns (69.4 MHz) before that crossing, 44% past the home period, and handover_both_ways_ss_hot stays a listed miss.
 
-The case runs at 100 MHz only. Run by hand at 75, 83, 91 and 98 MHz (the case's testbench with another +ref_mhz, not part of the bench), tt and ff_cold passed at every rate and ss_hot at 75 MHz only. At 98 MHz coarse 1 is out of reach as at 100 MHz, and at 83 and 91 MHz the ramp alone spread the eighth-edge error by 51.6 and 50.5 ps before any crossing, because one whole LSB of coarse 1 moves the eighth edge by 28 ps on the ss_hot line.
+The case runs at 100 MHz only. Run at 75, 83, 91 and 98 MHz (the case's testbench with another +ref_mhz, not part of the bench), tt and ff_cold passed at every rate and ss_hot at 75 MHz only. At 98 MHz coarse 1 is out of reach as at 100 MHz, and at 83 and 91 MHz the ramp alone spread the eighth-edge error by 51.6 and 50.5 ps before any crossing, because one whole LSB of coarse 1 moves the eighth edge by 28 ps on the ss_hot line.
 
 The mirror assumes that the home code's period is straight in the fine code over the pair's width, and the line through two pairs assumes the same of both codes. The lines of the logic bench are straight within each code, so the bench cannot show the error. The design review measured an LSB that varies 2.4 times across the fine range of the transistor line, so on transistors the mirrored code and the carried K will be off by the line's curvature. No transistor run of LEARN has been made to size it.
