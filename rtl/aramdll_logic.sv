@@ -38,7 +38,7 @@ module aramdll_logic (
         REF_LOST = 3'd6
     } state_t;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         LEARN_HOME,
         LEARN_TRY_UP,
         LEARN_UP,
@@ -46,6 +46,9 @@ module aramdll_logic (
         LEARN_TRY_DOWN,
         LEARN_DOWN,
         LEARN_BACK_DOWN,
+        LEARN_TRY_END,
+        LEARN_END,
+        LEARN_BACK_END,
         LEARN_FINISH
     } learn_t;
 
@@ -58,6 +61,13 @@ module aramdll_logic (
     localparam int LEARN_LIMIT    = 63;
     localparam int TRIAL_MARGIN   = 8;
     localparam int RETRIES        = 3;
+
+    // A mixed trial runs two codes in turn, one either side of the home period.
+    // Keep each within 64 home LSBs of it, because a wider pair makes the low
+    // phase before a load shorter than 40% of its cycle.
+    localparam int MIRROR_MAX     = 64;
+    localparam int SLOPE_MIN      = 16;
+    localparam int GUESS_SLACK    = 16;
 
     // Causes of cal_fail, read from CAUSE
     localparam logic [1:0] CAUSE_NONE   = 2'd0;
@@ -120,10 +130,88 @@ module aramdll_logic (
     logic        k_kept_above;
     logic        k_kept_below;
     logic [7:0]  fine_home;
+    logic [10:0] home_x8;
+    logic [8:0]  home_twice;
+    logic        averaging;
+    logic [2:0]  average_count;
+    logic [10:0] average_sum;
+    logic [10:0] average_total;
+    logic        averaged;
+    int          pair_x8;
+    logic signed [12:0] pair_x8_q;
+    int          trial_k_x8;
+    int          trial_k;
+    int          end_x8;
     logic [7:0]  k_up;
     logic [7:0]  k_down;
     logic        k_up_valid;
     logic        k_down_valid;
+    logic        near_up;
+    logic        home_near_up;
+    logic        mix_on;
+    logic        mix_phase;
+    logic        mix_ramping;
+    logic        mix_rising;
+    logic        mix_end_trial;
+    logic [2:0]  mix_count;
+    logic [7:0]  mix_proxy;
+    logic [3:0]  mix_coarse;
+    logic [7:0]  mix_fine;
+    int          mix_offset;
+    logic [3:0]  mix_out_coarse;
+    logic [7:0]  mix_out_fine;
+    logic [7:0]  pair_fine;
+    logic [7:0]  k_up_end;
+    logic [7:0]  k_down_end;
+    logic        k_up_end_valid;
+    logic        k_down_end_valid;
+    int          near_pair;
+    int          pair_up;
+    int          pair_down;
+    int          end_start;
+    int          end_k;
+    logic        try_end;
+    int          end_guess;
+    int          end_low;
+    int          end_high;
+    logic        strayed;
+    logic        trial_over;
+    logic        end_plain;
+    logic signed [12:0] near_k;
+    logic signed [12:0] near_place;
+    logic signed [12:0] second_pair;
+    logic signed [12:0] second_k;
+    logic        back_pending;
+    logic        extend_job;
+    logic        try_plain_end;
+    int          plain_start;
+    int          plain_k;
+    logic        extend_pending;
+    logic        job_sel;
+    logic signed [13:0] near_y;
+    logic signed [13:0] second_y;
+    logic signed [13:0] pair_delta;
+    logic signed [13:0] k_delta;
+    logic signed [13:0] y_delta;
+    logic signed [13:0] job_first;
+    logic signed [13:0] job_second;
+    logic signed [13:0] job_third;
+    logic signed [13:0] job_factor;
+    logic signed [13:0] job_times;
+    logic signed [13:0] job_divisor;
+    logic        job_minus;
+    logic        job_ready;
+    logic signed [13:0] extend_quotient;
+    logic signed [13:0] extended_k;
+    logic        extend_fits;
+    logic        extend_busy;
+    logic [5:0]  extend_step;
+    logic [21:0] extend_num;
+    logic [10:0] extend_den;
+    logic [11:0] extend_rem;
+    logic [21:0] extend_quot;
+    logic        extend_minus;
+    logic [11:0] extend_shift;
     logic [1:0]  relearn;
     logic [7:0]  fine_from;
     logic        calibrated;
@@ -250,14 +338,14 @@ module aramdll_logic (
     // Count a decision only in injected operation, after the skipped ones
     // and from a frame that the reference closed
     assign decision_edge = (state == LEARN || state == TRACK) && !ctrl_hold && !stby_s && !lost_s && ctrl_run;
-    assign decide        = decision_edge && skip == 0 && injected_mid;
+    assign decide        = decision_edge && skip == 0 && injected_mid && !mix_ramping;
 
     // A trial handover of LEARN whose window times out searches the fine code at
     // the neighbour code, once, and settles there before K is taken. A second
     // timeout returns to the home code. Any other restart with stored codes that
     // times out goes back to the search.
     assign trial_failed  = state == LEARN && learn != LEARN_HOME && lost_s && timeout_s && !missing_s;
-    assign learn_search_now = trial_failed && !learn_search && (learn == LEARN_UP || learn == LEARN_DOWN);
+    assign learn_search_now = trial_failed && !learn_search && !mix_on && (learn == LEARN_UP || learn == LEARN_DOWN);
     assign stale_restart = (state == INJECT || state == LEARN || state == TRACK)
                         && lost_s && timeout_s && !missing_s && restarting && !trial_failed
                         && !handover_failed;
@@ -278,6 +366,27 @@ module aramdll_logic (
 
     // A handover whose window times out searches the fine code at the new coarse code
     assign handover_failed = state == TRACK && watching && lost_s && timeout_s && !missing_s;
+
+    // Start a mixed trial with its ramp in, around the home code's match of
+    // the neighbour code, and leave it with the ramp out from the matched point
+    task automatic mix_start(input logic end_trial, input logic [7:0] proxy);
+        mix_on        <= 1'b1;
+        mix_phase     <= 1'b0;
+        mix_ramping   <= 1'b1;
+        mix_rising    <= 1'b1;
+        mix_count     <= 3'd1;
+        mix_end_trial <= end_trial;
+        mix_proxy     <= proxy;
+    endtask
+
+    task automatic mix_leave(input logic [7:0] proxy);
+        if (mix_on) begin
+            mix_ramping <= 1'b1;
+            mix_rising  <= 1'b0;
+            mix_count   <= 3'd4;
+            mix_proxy   <= proxy;
+        end
+    endtask
 
     // Choose the next state
     always_comb begin
@@ -355,10 +464,46 @@ module aramdll_logic (
             watching     <= 1'b0;
             fallback     <= 1'b0;
             fine_home    <= '0;
+            home_x8      <= '0;
+            home_twice   <= '0;
+            averaging    <= 1'b0;
+            average_count <= '0;
+            average_sum  <= '0;
+            pair_x8_q    <= '0;
             k_up         <= '0;
             k_down       <= '0;
             k_up_valid   <= 1'b0;
             k_down_valid <= 1'b0;
+            near_up      <= 1'b0;
+            mix_on       <= 1'b0;
+            mix_phase    <= 1'b0;
+            mix_ramping  <= 1'b0;
+            mix_rising   <= 1'b0;
+            mix_end_trial <= 1'b0;
+            mix_count    <= '0;
+            mix_proxy    <= '0;
+            mix_coarse   <= '0;
+            mix_fine     <= '0;
+            pair_fine    <= '0;
+            k_up_end     <= '0;
+            k_down_end   <= '0;
+            k_up_end_valid   <= 1'b0;
+            k_down_end_valid <= 1'b0;
+            end_plain    <= 1'b0;
+            near_k       <= '0;
+            near_place   <= '0;
+            second_pair  <= '0;
+            second_k     <= '0;
+            back_pending <= 1'b0;
+            extend_job   <= 1'b0;
+            extend_pending <= 1'b0;
+            extend_busy  <= 1'b0;
+            extend_step  <= '0;
+            extend_num   <= '0;
+            extend_den   <= '0;
+            extend_rem   <= '0;
+            extend_quot  <= '0;
+            extend_minus <= 1'b0;
             relearn      <= '0;
             fine_from    <= '0;
             calibrated   <= 1'b0;
@@ -464,10 +609,14 @@ module aramdll_logic (
                             coarse_q     <= coarse_home;
                             if (learn == LEARN_UP || learn == LEARN_BACK_UP || learn == LEARN_TRY_UP) begin
                                 k_up_valid <= 1'b0;
-                                learn      <= LEARN_TRY_DOWN;
+                                learn      <= learn_t'(near_up ? LEARN_TRY_END : LEARN_FINISH);
+                            end else if (learn == LEARN_END || learn == LEARN_BACK_END || learn == LEARN_TRY_END) begin
+                                k_up_end_valid   <= near_up ? 1'b0 : k_up_end_valid;
+                                k_down_end_valid <= near_up ? k_down_end_valid : 1'b0;
+                                learn            <= learn_t'(near_up ? LEARN_TRY_DOWN : LEARN_TRY_UP);
                             end else begin
                                 k_down_valid <= 1'b0;
-                                learn        <= LEARN_FINISH;
+                                learn        <= learn_t'(near_up ? LEARN_FINISH : LEARN_TRY_END);
                             end
                         end
                     INJECT: begin
@@ -543,72 +692,258 @@ module aramdll_logic (
                         else
                             learn <= LEARN_FINISH;
                         if (state == INJECT && !learn_resume) begin
-                            k_up_valid   <= 1'b0;
-                            k_down_valid <= 1'b0;
+                            k_up_valid       <= 1'b0;
+                            k_down_valid     <= 1'b0;
+                            k_up_end_valid   <= 1'b0;
+                            k_down_end_valid <= 1'b0;
                         end
                     end
                     default: ;
                 endcase
             end
 
-            // Learn K from trial handovers to both neighbours
+            // Learn K from trial handovers to both neighbours. Toward the nearer
+            // fine end the trials are mixed: the code runs in turn at the trial
+            // code and at a fixed code, so each frame holds four periods of each
+            // and the loop settles where the two periods straddle the home period.
             if (state == LEARN && state_next == LEARN) begin
                 case (learn)
                     LEARN_HOME:
-                        if (settled) begin
-                            fine_home   <= fine_next;
+                        if (averaged) begin
+                            fine_home   <= 8'((int'(average_total) + 4) / 8);
+                            home_x8     <= average_total;
+                            home_twice  <= 9'((int'(average_total) + 2) / 4);
                             coarse_home <= coarse_q;
-                            learn       <= LEARN_TRY_UP;
+                            near_up     <= home_near_up;
+                            learn       <= learn_t'(home_near_up ? LEARN_TRY_UP : LEARN_TRY_DOWN);
                         end else if (int'(learn_count) >= LEARN_LIMIT)
                             learn <= LEARN_FINISH;
                     LEARN_TRY_UP: begin
                         learn_count <= '0;
+                        pair_fine   <= 8'(pair_up);
+                        pair_x8_q   <= 13'(near_up ? pair_x8 : int'(home_x8));
                         if (try_up) begin
                             coarse_q <= coarse_q + 4'd1;
                             skip     <= 2'd2;
                             learn    <= LEARN_UP;
+                            if (near_up)
+                                mix_start(1'b0, 8'(pair_up));
                         end else
-                            learn <= LEARN_TRY_DOWN;
+                            learn <= learn_t'(near_up ? LEARN_TRY_END : LEARN_FINISH);
                     end
                     LEARN_UP:
-                        if (settled || int'(learn_count) >= LEARN_LIMIT) begin
-                            k_up         <= fine_home - fine_next;
-                            k_up_valid   <= settled && coarse_q == coarse_home + 4'd1
-                                         && int'(fine_home) - int'(fine_next) >= K_MIN
-                                         && int'(fine_home) - int'(fine_next) <= K_MAX;
+                        if (!mix_ramping && trial_over) begin
+                            k_up         <= 8'(trial_k);
+                            k_up_valid   <= averaged && coarse_q == coarse_home + 4'd1
+                                         && trial_k >= K_MIN && trial_k <= K_MAX;
+                            if (near_up) begin
+                                near_k     <= 13'(trial_k_x8);
+                                near_place <= pair_x8_q;
+                            end
                             learn_search <= 1'b0;
                             learn        <= LEARN_BACK_UP;
+                            mix_leave(pair_fine);
                         end
                     LEARN_BACK_UP: begin
                         coarse_q <= coarse_home;
-                        skip     <= 2'd2;
-                        learn    <= LEARN_TRY_DOWN;
+                        if (!mix_on) begin
+                            skip  <= 2'd2;
+                            learn <= learn_t'(near_up ? LEARN_TRY_END : LEARN_FINISH);
+                        end
                     end
                     LEARN_TRY_DOWN: begin
                         learn_count <= '0;
+                        pair_fine   <= 8'(pair_down);
+                        pair_x8_q   <= 13'(near_up ? int'(home_x8) : pair_x8);
                         if (try_down) begin
                             coarse_q <= coarse_q - 4'd1;
                             skip     <= 2'd2;
                             learn    <= LEARN_DOWN;
+                            if (!near_up)
+                                mix_start(1'b0, 8'(pair_down));
                         end else
-                            learn <= LEARN_FINISH;
+                            learn <= learn_t'(near_up ? LEARN_FINISH : LEARN_TRY_END);
                     end
                     LEARN_DOWN:
-                        if (settled || int'(learn_count) >= LEARN_LIMIT) begin
-                            k_down       <= fine_next - fine_home;
-                            k_down_valid <= settled && coarse_q + 4'd1 == coarse_home
-                                         && int'(fine_next) - int'(fine_home) >= K_MIN
-                                         && int'(fine_next) - int'(fine_home) <= K_MAX;
+                        if (!mix_ramping && trial_over) begin
+                            k_down       <= 8'(trial_k);
+                            k_down_valid <= averaged && coarse_q + 4'd1 == coarse_home
+                                         && trial_k >= K_MIN && trial_k <= K_MAX;
+                            if (!near_up) begin
+                                near_k     <= 13'(trial_k_x8);
+                                near_place <= pair_x8_q;
+                            end
                             learn_search <= 1'b0;
                             learn        <= LEARN_BACK_DOWN;
+                            mix_leave(pair_fine);
                         end
                     LEARN_BACK_DOWN: begin
                         coarse_q <= coarse_home;
-                        skip     <= 2'd2;
-                        learn    <= LEARN_FINISH;
+                        if (!mix_on) begin
+                            skip  <= 2'd2;
+                            learn <= learn_t'(near_up ? LEARN_FINISH : LEARN_TRY_END);
+                        end
+                    end
+
+                    // Hold the neighbour at its end facing the home code and walk
+                    // the home code, which gives K for the way back over the step.
+                    // When that end lies past the pair's limit, settle on the
+                    // neighbour at the home period instead, and take the way back
+                    // from the line through this pair and the near trial's.
+                    LEARN_TRY_END: begin
+                        learn_count <= '0;
+                        end_plain   <= !try_end;
+                        if (try_end) begin
+                            skip       <= 2'd2;
+                            learn      <= LEARN_END;
+                            mix_coarse <= near_up ? coarse_q + 4'd1 : coarse_q - 4'd1;
+                            mix_fine   <= near_up ? 8'd0 : 8'd255;
+                            mix_start(1'b1, 8'(int'(home_twice) - end_start));
+                        end else if (try_plain_end) begin
+                            coarse_q <= near_up ? coarse_q + 4'd1 : coarse_q - 4'd1;
+                            skip     <= 2'd2;
+                            learn    <= LEARN_END;
+                        end else
+                            learn <= learn_t'(near_up ? LEARN_TRY_DOWN : LEARN_TRY_UP);
+                    end
+                    LEARN_END:
+                        if (!mix_ramping && trial_over && end_plain) begin
+                            second_pair    <= 13'(home_x8);
+                            second_k       <= 13'(near_up ? int'(home_x8) - int'(average_total)
+                                                          : int'(average_total) - int'(home_x8));
+                            extend_pending <= averaged && plain_k >= K_MIN && plain_k <= K_MAX;
+                            back_pending   <= averaged && plain_k >= K_MIN && plain_k <= K_MAX;
+                            learn          <= LEARN_BACK_END;
+                        end else if (!mix_ramping && trial_over) begin
+                            second_pair <= 13'(end_x8);
+                            second_k    <= 13'(near_up ? end_x8 : 8 * 255 - end_x8);
+                            if (near_up) begin
+                                k_up_end       <= 8'(end_k);
+                                k_up_end_valid <= averaged && !strayed && end_k >= K_MIN && end_k <= K_MAX;
+                            end else begin
+                                k_down_end       <= 8'(end_k);
+                                k_down_end_valid <= averaged && !strayed && end_k >= K_MIN && end_k <= K_MAX;
+                            end
+                            extend_pending <= averaged && !strayed && end_k >= K_MIN && end_k <= K_MAX;
+                            back_pending   <= 1'b0;
+                            learn <= LEARN_BACK_END;
+                            mix_leave(8'(int'(home_twice) - int'(fine_running)));
+                        end
+                    LEARN_BACK_END: begin
+                        coarse_q <= coarse_home;
+                        if (!mix_on) begin
+                            skip  <= 2'd2;
+                            learn <= learn_t'(near_up ? LEARN_TRY_DOWN : LEARN_TRY_UP);
+                        end
                     end
                     default: ;
                 endcase
+            end
+
+            // Average the code over eight decisions once the walk has settled,
+            // which places the home code and each trial's match to an eighth of
+            // an LSB, where the settled code alone is off by up to one LSB
+            if (state == LEARN && learn != LEARN_FINISH && decide && !averaging && settled) begin
+                averaging     <= 1'b1;
+                average_count <= '0;
+                average_sum   <= '0;
+            end else if (averaging && decide) begin
+                average_count <= average_count + 3'd1;
+                average_sum   <= average_total;
+            end
+            if (averaged || state_next != LEARN || (state == LEARN && state_next == LEARN
+                    && (learn == LEARN_TRY_UP || learn == LEARN_TRY_DOWN || learn == LEARN_TRY_END)))
+                averaging <= 1'b0;
+
+            // Ramp a mixed trial in and out on the home code, mirrored about the
+            // home fine code in four steps, so that no frame strays from the home
+            // period by more than a quarter of the mirror's width. The neighbour
+            // code takes its place between the ramps.
+            if (mix_on)
+                mix_phase <= !mix_phase;
+            if (mix_ramping && mix_rising) begin
+                if (mix_count == 3'd4) begin
+                    mix_ramping <= 1'b0;
+                    skip        <= 2'd2;
+                end else
+                    mix_count <= mix_count + 3'd1;
+            end else if (mix_ramping) begin
+                if (mix_count == 3'd1) begin
+                    mix_ramping <= 1'b0;
+                    mix_on      <= 1'b0;
+                    skip        <= 2'd2;
+                end else
+                    mix_count <= mix_count - 3'd1;
+            end
+            if (state_next != LEARN) begin
+                mix_on      <= 1'b0;
+                mix_ramping <= 1'b0;
+            end
+
+            // Carry K from the mixed trial at the near end to the end itself, on
+            // the line through its pair and the second pair, and after a plain
+            // second trial find on that line where the way back lands, all in
+            // eighths of an LSB. Each job is a serial multiply and a restoring
+            // division of 33 cycles, run while
+            // the far neighbour's trial or the first decisions of TRACK go on. A
+            // handover or any other state drops them, because K then belongs to
+            // another code.
+            if (!(state_next == LEARN || state_next == TRACK) || carry_up || carry_down) begin
+                extend_pending <= 1'b0;
+                back_pending   <= 1'b0;
+                extend_busy    <= 1'b0;
+            end else if (!extend_busy && (extend_pending || back_pending)) begin
+                extend_job <= !extend_pending;
+                if (extend_pending)
+                    extend_pending <= 1'b0;
+                else
+                    back_pending <= 1'b0;
+                if (job_ready) begin
+                    extend_busy  <= 1'b1;
+                    extend_step  <= 6'd33;
+                    extend_num   <= '0;
+                    extend_quot  <= 22'(job_factor);
+                    extend_den   <= 11'(job_times);
+                    extend_minus <= job_minus;
+                end
+            end else if (extend_busy && extend_step > 6'd22) begin
+                extend_num  <= (extend_num << 1) + (extend_quot[10] ? 22'(extend_den) : 22'd0);
+                extend_quot <= extend_quot << 1;
+                extend_step <= extend_step - 6'd1;
+                if (extend_step == 6'd23) begin
+                    extend_num  <= (extend_num << 1) + (extend_quot[10] ? 22'(extend_den) : 22'd0)
+                                 + 22'(job_divisor / 2);
+                    extend_den  <= 11'(job_divisor);
+                    extend_quot <= '0;
+                    extend_rem  <= '0;
+                end
+            end else if (extend_busy && extend_step != 0) begin
+                extend_num  <= extend_num << 1;
+                extend_step <= extend_step - 6'd1;
+                if (extend_shift >= {1'b0, extend_den}) begin
+                    extend_rem  <= extend_shift - {1'b0, extend_den};
+                    extend_quot <= {extend_quot[20:0], 1'b1};
+                end else begin
+                    extend_rem  <= extend_shift;
+                    extend_quot <= {extend_quot[20:0], 1'b0};
+                end
+            end else if (extend_busy) begin
+                extend_busy <= 1'b0;
+                if (extend_fits && !extend_job) begin
+                    if (near_up)
+                        k_up <= 8'(extended_k);
+                    else
+                        k_down <= 8'(extended_k);
+                end
+                if (extend_job) begin
+                    if (near_up) begin
+                        k_up_end       <= 8'(extended_k);
+                        k_up_end_valid <= extend_fits;
+                    end else begin
+                        k_down_end       <= 8'(extended_k);
+                        k_down_end_valid <= extend_fits;
+                    end
+                end
             end
 
             // Take the K learned in each direction, also as the first guess
@@ -616,12 +951,31 @@ module aramdll_logic (
             if (state == LEARN && state_next == TRACK) begin
                 if (k_up_valid) begin
                     k_up_use  <= k_up;
-                    k_up_back <= k_up;
+                    k_up_back <= k_up_end_valid ? k_up_end : k_up;
+                end else if (k_up_end_valid) begin
+                    k_up_use  <= k_up_end;
+                    k_up_back <= k_up_end;
                 end
                 if (k_down_valid) begin
                     k_down_use  <= k_down;
-                    k_down_back <= k_down;
+                    k_down_back <= k_down_end_valid ? k_down_end : k_down;
+                end else if (k_down_end_valid) begin
+                    k_down_use  <= k_down_end;
+                    k_down_back <= k_down_end;
                 end
+            end
+
+            // Put a carried K in use when it comes after LEARN
+            if (extend_busy && extend_step == 0 && extend_fits && state_next == TRACK
+                    && !carry_up && !carry_down) begin
+                if (extend_job && near_up)
+                    k_up_back <= 8'(extended_k);
+                else if (extend_job)
+                    k_down_back <= 8'(extended_k);
+                else if (near_up)
+                    k_up_use <= 8'(extended_k);
+                else
+                    k_down_use <= 8'(extended_k);
             end
 
             // Hand over past an end, then relearn K at the first sign change.
@@ -694,8 +1048,124 @@ module aramdll_logic (
 
     // Pick the trial handovers of LEARN, skipping a neighbour that is absent
     // or whose settled code would fall outside the fine range
-    assign try_up    = int'(coarse_q) < COARSE_MAX && int'(fine_home) >= int'(k_up_use) + TRIAL_MARGIN;
-    assign try_down  = coarse_q != 0 && int'(fine_home) + int'(k_down_use) + TRIAL_MARGIN <= 255;
+    assign try_up    = int'(coarse_q) < COARSE_MAX && pair_up >= int'(k_up_use) + TRIAL_MARGIN;
+    assign try_down  = coarse_q != 0 && pair_down + int'(k_down_use) + TRIAL_MARGIN <= 255;
+
+    // The mixed trial at the near end matches the neighbour with the home code
+    // at near_pair, mirrored about the home code within MIRROR_MAX and the fine range
+    always_comb begin
+        if (near_up) begin
+            near_pair = int'(fine_home) + MIRROR_MAX;
+            if (near_pair > 255) near_pair = 255;
+            if (near_pair > int'(home_twice)) near_pair = int'(home_twice);
+        end else begin
+            near_pair = int'(fine_home) - MIRROR_MAX;
+            if (near_pair < 0) near_pair = 0;
+            if (near_pair < int'(home_twice) - 255) near_pair = int'(home_twice) - 255;
+        end
+    end
+
+    assign pair_up   = near_up ? near_pair : int'(fine_home);
+    assign pair_down = near_up ? int'(fine_home) : near_pair;
+
+    // The home code that matches the neighbour's end lies where the near trial's
+    // K puts it, and is walked there mirrored about the home code
+    always_comb begin
+        end_x8 = 2 * int'(home_x8) - int'(average_total);
+        if (near_up) begin
+            end_guess = int'(home_twice) - int'(k_up_valid ? k_up : k_up_use);
+            end_k     = (end_x8 + 4) / 8;
+        end else begin
+            end_guess = int'(home_twice) - 255 + int'(k_down_valid ? k_down : k_down_use);
+            end_k     = (8 * 255 - end_x8 + 4) / 8;
+        end
+
+        // Start within MIRROR_MAX of the home code with the mirror in range. A
+        // guess up to GUESS_SLACK past that is clamped, because the near trial's
+        // K is taken short of the end and leaves the guess that far off.
+        end_low  = int'(fine_home) - MIRROR_MAX;
+        end_high = int'(fine_home) + MIRROR_MAX;
+        if (end_low < TRIAL_MARGIN) end_low = TRIAL_MARGIN;
+        if (end_low < int'(home_twice) - 255) end_low = int'(home_twice) - 255;
+        if (end_high > 255 - TRIAL_MARGIN) end_high = 255 - TRIAL_MARGIN;
+        if (end_high > int'(home_twice)) end_high = int'(home_twice);
+        try_end = (near_up ? int'(coarse_q) < COARSE_MAX : coarse_q != 0) && end_low <= end_high
+               && end_guess >= end_low - GUESS_SLACK && end_guess <= end_high + GUESS_SLACK;
+        end_start = end_guess < end_low ? end_low : end_guess > end_high ? end_high : end_guess;
+
+        // Stop a walk that leaves the pair's limit, to keep every pulse at 40%
+        strayed = int'(fine_next) > int'(fine_home) + MIRROR_MAX + TRIAL_MARGIN
+               || int'(fine_next) + MIRROR_MAX + TRIAL_MARGIN < int'(fine_home);
+    end
+
+    // Measure toward the nearer fine end that has a coarse code beyond it
+    assign home_near_up = coarse_q == 0 || (int'(coarse_q) != COARSE_MAX && int'(average_total) + 4 >= 8 * 128);
+
+    // The plain second trial starts on the neighbour from the near trial's K
+    always_comb begin
+        plain_start   = near_up ? int'(fine_home) - int'(k_up_valid ? k_up : k_up_use)
+                                : int'(fine_home) + int'(k_down_valid ? k_down : k_down_use);
+        try_plain_end = (near_up ? int'(coarse_q) < COARSE_MAX : coarse_q != 0)
+                     && (near_up ? k_up_valid : k_down_valid)
+                     && plain_start >= TRIAL_MARGIN && plain_start <= 255 - TRIAL_MARGIN;
+        plain_k       = near_up ? (int'(home_x8) - int'(average_total) + 4) / 8
+                                : (int'(average_total) - int'(home_x8) + 4) / 8;
+    end
+
+    // End a trial once its code is averaged, at a fine end, or after the decision limit
+    assign average_total = average_sum + 11'(fine_next);
+    assign averaged      = averaging && decide && average_count == 3'd7;
+    assign trial_over    = averaged || pinned || int'(learn_count) >= LEARN_LIMIT
+                        || (learn == LEARN_END && !end_plain && decide && strayed);
+
+    // Take K in eighths of an LSB: the trial's averaged code against the home
+    // code that it matches, mirrored about the averaged home code when mixed
+    assign pair_x8    = 8 * near_pair + 2 * int'(home_x8) - 8 * int'(home_twice);
+    assign trial_k_x8 = (learn == LEARN_UP) ? int'(pair_x8_q) - int'(average_total)
+                                            : int'(average_total) - int'(pair_x8_q);
+    assign trial_k    = (trial_k_x8 + 4) / 8;
+
+    // Both jobs work in eighths of an LSB on the line through the near trial's
+    // pair (near_place, near_k) and the second pair, placed on the home code.
+    // The near-end job moves K along it to the fine end: near_k + (end -
+    // near_place) x dK / dplace. The way-back job finds the home code where the
+    // neighbour's end lands, from the neighbour codes y of the two pairs:
+    // near_place + (y_end - y) x dplace / dy. Each is factor x multiplicand /
+    // divisor with its sign.
+    always_comb begin
+        job_sel     = extend_busy ? extend_job : !extend_pending;
+        near_y      = near_up ? near_place - near_k : near_place + near_k;
+        second_y    = near_up ? second_pair - second_k : second_pair + second_k;
+        pair_delta  = second_pair - near_place;
+        k_delta     = second_k - near_k;
+        y_delta     = second_y - near_y;
+        job_first   = job_sel ? (near_up ? 14'sd0 : 14'sd2040) - near_y : (near_up ? 14'sd2040 : 14'sd0) - near_place;
+        job_second  = job_sel ? pair_delta : k_delta;
+        job_third   = job_sel ? y_delta : pair_delta;
+        job_minus   = (job_first < 0) != (job_second < 0) != (job_third < 0);
+        job_factor  = job_first < 0 ? -job_first : job_first;
+        job_times   = job_second < 0 ? -job_second : job_second;
+        job_divisor = job_third < 0 ? -job_third : job_third;
+        job_ready   = job_divisor >= 8 * SLOPE_MIN && job_factor < 2048 && job_times < 2048 && job_divisor < 2048
+                   && (job_sel ? (pair_delta >= 8 * SLOPE_MIN || pair_delta <= -8 * SLOPE_MIN)
+                               : (near_up ? k_up_valid : k_down_valid) && job_factor >= 4);
+
+        // The near-end job gives K at the end, the way-back job the home code
+        // where the way back lands, whose K is its distance from the neighbour's end
+        extend_quotient = (extend_quot > 22'd2040) ? 14'sd2040 : signed'(14'(extend_quot));
+        if (!extend_job)
+            extended_k = extend_minus ? near_k - extend_quotient : near_k + extend_quotient;
+        else begin
+            extended_k = extend_minus ? near_place - extend_quotient : near_place + extend_quotient;
+            if (!near_up)
+                extended_k = 14'sd2040 - extended_k;
+        end
+        extended_k  = (extended_k + 14'sd4) >>> 3;
+        extend_fits = extended_k >= K_MIN && extended_k <= K_MAX;
+    end
+
+    assign extend_shift = {extend_rem[10:0], extend_num[21]};
+
     // A kept step lies just above or just below the new code of a carry
     assign k_kept_above = k_kept_valid && k_kept_step == coarse_q + 4'd1;
     assign k_kept_below = k_kept_valid && k_kept_step == coarse_q - 4'd2;
@@ -727,16 +1197,21 @@ module aramdll_logic (
                 LEARN_TRY_UP: begin
                     load      = try_up;
                     load_walk = 1'b1;
-                    load_fine = fine_home - k_up_use;
+                    load_fine = 8'(pair_up - int'(k_up_use));
                 end
-                LEARN_BACK_UP, LEARN_BACK_DOWN: begin
+                LEARN_BACK_UP, LEARN_BACK_DOWN, LEARN_BACK_END: begin
                     load      = 1'b1;
                     load_fine = fine_home;
                 end
                 LEARN_TRY_DOWN: begin
                     load      = try_down;
                     load_walk = 1'b1;
-                    load_fine = fine_home + k_down_use;
+                    load_fine = 8'(pair_down + int'(k_down_use));
+                end
+                LEARN_TRY_END: begin
+                    load      = try_end || try_plain_end;
+                    load_walk = 1'b1;
+                    load_fine = try_end ? 8'(end_start) : 8'(plain_start);
                 end
                 default: ;
             endcase
@@ -849,9 +1324,25 @@ module aramdll_logic (
         .lost        (lock_lost)
     );
 
-    // Drive the codes, the search's while it runs
-    assign coarse = (state == SAR) ? sar_coarse : coarse_q;
-    assign fine   = (state == SAR) ? sar_fine : fine_running;
+    // Drive the codes, the search's while it runs. In a mixed trial the even
+    // cycles carry the neighbour's side and the odd cycles the home code's side.
+    always_comb begin
+        mix_offset = (int'(mix_proxy) - int'(fine_home)) * int'(mix_count) / 4;
+        if (mix_ramping) begin
+            mix_out_coarse = coarse_home;
+            mix_out_fine   = mix_phase ? 8'(int'(home_twice) - int'(fine_home) - mix_offset)
+                                       : 8'(int'(fine_home) + mix_offset);
+        end else if (mix_end_trial) begin
+            mix_out_coarse = mix_phase ? coarse_q : mix_coarse;
+            mix_out_fine   = mix_phase ? fine_running : mix_fine;
+        end else begin
+            mix_out_coarse = mix_phase ? coarse_home : coarse_q;
+            mix_out_fine   = mix_phase ? 8'(int'(home_twice) - int'(mix_proxy)) : fine_running;
+        end
+    end
+
+    assign coarse = (state == SAR) ? sar_coarse : mix_on ? mix_out_coarse : coarse_q;
+    assign fine   = (state == SAR) ? sar_fine : mix_on ? mix_out_fine : fine_running;
     assign req    = (state == OPEN) ? 1'b0 : (state == SAR) ? sar_load_enable : 1'b1;
 
     st_encode encoder (
