@@ -1,22 +1,49 @@
 * Bang-bang phase detector
 
+* Copy of the multiplexer's reference NAND3
+.subckt bbpd_ref_nand3 a b c y vdd vss
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ equal to inj_mux_ref_nand3
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmpa
+xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmpa
+xmna y a mid1 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ equal to inj_mux_ref_nand3
+xmnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmna
+xmnc mid2 c vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmna
+.ends bbpd_ref_nand3
+
+* Load of the copy, as ref_b is loaded in the multiplexer, less a balance
+* Every device is a gate capacitor with its drain and source on its bulk.
+* Rebalance here whenever ring, tap or ref_b change their loads, and rerun the detector bench at every corner.
+.subckt bbpd_ref_load y vdd vss
+
+* Output NAND2 gates on ref_b
+* The balance leaves off the 4.20 um pull-up (less xmc4) and the bottom stack device (2.10 um, less xmc3),
+* because the injected edge reaches osc sooner after ref_b falls than the own edge after the slower ring.
+xmn_top vss y vss vss sky130_fd_pr__nfet_01v8_lvt w=2.10 l=0.15 ad=0.6090 as=0.6090 pd=4.78 ps=4.78  $ stack device with ref_b on top
+
+* Wire of ref_b, and the wire that tap carries beyond ring
+ccw_ref_b y vss {10*0.2f*sw_fox_cap}  $ 10 um of metal 1, as ref_b
+ccw_tap y vss {5*0.2f*sw_fox_cap}  $ 20 um on tap against 15 um on ring
+.ends bbpd_ref_load
+
 .subckt bbpd clk d early vdd vss
 
-* Invert the tap
-xmi1 dn d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum gate, light and equal load on both tap edges
-xmi2 dn d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weaker than xmc4, so its slower rise matches the extra clock inverter
+* Copy the reference NAND3 with the load of ref_b
+* The copy falls as ref_b does, so the tap is compared with the injected edge at the output NAND2.
+xref_copy clk vdd vdd ref_copy vdd vss bbpd_ref_nand3
+xref_load ref_copy vdd vss bbpd_ref_load
 
-* Copy the clock for the reference side
-xmc1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06  $ light clock load, sized with xmi2 to center the offset
-xmc2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.48 l=0.15 ad=0.4292 as=0.4292 pd=3.54 ps=3.54  $ twice xmc1 for mobility
-xmc3 r clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of xmi1
-xmc4 r clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ copy of the tap inverter pull-up at full strength
+* Invert the tap and the copy
+xmi1 dn d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum gate, light load on the tap
+xmi2 dn d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ weaker than xmc4, so the slow tap edge costs it time as the slow ring edge costs the output NAND2
+xmc3 r ref_copy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of xmi1
+xmc4 r ref_copy vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ equal to the copy's pull-up
 
 * Match the input pair wiring
 ccw_dn dn vss {3*0.2f*sw_fox_cap}  $ 3 um, drawn equal to the r wire
 ccw_r r vss {3*0.2f*sw_fox_cap}  $ 3 um, drawn equal to the dn wire
 
 * Sense on the rising clock
+* The tail opens on clk, a NAND3 and an inverter ahead of both inputs, so the first input to rise wins.
 xmt tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail, twice the input pair for a fast start
 xmind xd r tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ clock side, wide for a fast decision
 xminr xr dn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tap side, matches xmind

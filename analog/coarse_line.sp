@@ -10,12 +10,12 @@ xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=
 
 * Folded return NAND3, a is the fast input
 .subckt coarse_line_nand3 a b c y vdd vss
-xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ standard Vt at minimum length, lighter than a low-Vt pmos at 0.35 um
-xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmpa
-xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmpa
-xmna y a mid1 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ low Vt, three in series against one pmos
-xmnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmna
-xmnc mid2 c vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ same as xmna
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ twice the first cut, pulls ring through its share of the fine loads
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ same as xmpa
+xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ same as xmpa
+xmna y a mid1 vss sky130_fd_pr__nfet_01v8_lvt w=6.30 l=0.15 ad=1.8270 as=1.8270 pd=13.18 ps=13.18  $ low Vt, 2.5 times the pmos, so ring is low before x0 falls after an injected edge
+xmnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8_lvt w=6.30 l=0.15 ad=1.8270 as=1.8270 pd=13.18 ps=13.18  $ same as xmna
+xmnc mid2 c vss vss sky130_fd_pr__nfet_01v8_lvt w=6.30 l=0.15 ad=1.8270 as=1.8270 pd=13.18 ps=13.18  $ same as xmna
 .ends coarse_line_nand3
 
 * One element with its dummy loads
@@ -36,6 +36,30 @@ ccw_x x vss {3*0.2f*sw_fox_cap}  $ 3 um of metal 1
 ccw_r r vss {6*0.2f*sw_fox_cap}  $ 6 um of metal 1 to the previous element
 .ends coarse_line_element
 
+* Lattice NAND2 at twice the width, for the return that drives both NAND3
+.subckt coarse_line_nand2_wide a b y vdd vss
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ r1 carries two NAND3 inputs, 10 um of gate
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ same as xmpa
+xmna y a mid vss sky130_fd_pr__nfet_01v8 w=1.30 l=0.15 ad=0.3770 as=0.3770 pd=3.18 ps=3.18  $ twice the lattice NAND2
+xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1.30 l=0.15 ad=0.3770 as=0.3770 pd=3.18 ps=3.18  $ same as xmna
+.ends coarse_line_nand2_wide
+
+* Element 1, whose return drives the NAND3 pair
+.subckt coarse_line_element1 a next x r rnext s t vdd vss
+
+* Forward, turn and return gates
+xforward a t next vdd vss coarse_line_nand2
+xturn a s x vdd vss coarse_line_nand2
+xreturn rnext x r vdd vss coarse_line_nand2_wide
+
+* Dummy gate on x
+xdummy_x x vdd dummy_x vdd vss coarse_line_nand2
+
+* Wire loads
+ccw_next next vss {6*0.2f*sw_fox_cap}  $ 6 um of metal 1 to the next element
+ccw_x x vss {3*0.2f*sw_fox_cap}  $ 3 um of metal 1
+.ends coarse_line_element1
+
 .subckt coarse_line in out tap gate s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss
 
@@ -51,7 +75,7 @@ ccw_x0 x0 vss {5*0.2f*sw_fox_cap}  $ 5 um of metal 1 to both NAND3
 ccw_r1 r1 vss {8*0.2f*sw_fox_cap}  $ 8 um of metal 1 to both NAND3
 
 * Elements 1 to 15
-xelement1 a1 a2 x1 r1 r2 s1 t1 vdd vss coarse_line_element
+xelement1 a1 a2 x1 r1 r2 s1 t1 vdd vss coarse_line_element1
 xelement2 a2 a3 x2 r2 r3 s2 t2 vdd vss coarse_line_element
 xelement3 a3 a4 x3 r3 r4 s3 t3 vdd vss coarse_line_element
 xelement4 a4 a5 x4 r4 r5 s4 t4 vdd vss coarse_line_element

@@ -1,77 +1,107 @@
-* Switched MOS capacitor fine loads
+* Split fine loads
 
-* Each load has an nmos-switched nmos capacitor and a pmos-switched pmos
-* capacitor. Each half loads one edge over more of its swing than the other,
-* and together they load both edges alike, which keeps the ring duty near 50%.
+* A fine unit is one minimum low-Vt nmos switch whose far drain floats, because a
+* full-swing node turns even this into about 2 ps of period at tt. Most of the load
+* sits on osc, which the multiplexer's wide output NAND2 drives, and a small share
+* sits on ring, so that the return NAND3 can pull ring low after an injected osc
+* rise before x0 falls and turns ring back. Each segment puts 10 units on
+* osc and 6 on ring, and 12 of the 15 single units sit on osc. A unit on osc is 1.2
+* times the ring unit, because the output NAND2 drives osc harder than the NAND3
+* drives ring. The tap carries a copy of the ring share.
 
-* One fine unit
-.subckt fine_stage_unit node f vdd vss
-
-* Invert the bit for the pmos half
-xmp_bit f_b f vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives one static gate
-xmn_bit f_b f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives one static gate
-
-* Load mostly the rising edge
-xswitch_n node f low vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ low Vt passes the node up to about 1.4 V, minimum width keeps the open drain small
-xcap_n vss low vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ half of the load, inverted above about 0.5 V
-
-* Load mostly the falling edge
-xswitch_p node f_b high vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ mirrors xswitch_n
-xcap_p vdd high vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ other half of the load, inverted below about 1.3 V
+* One unit
+.subckt fine_stage_unit node f vss
+xswitch node f open vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, its channel and far drain are the load
 .ends fine_stage_unit
 
-* Sixteen fine units as wide single-finger devices
-.subckt fine_stage_segment node f vdd vss
+* One unit on osc
+.subckt fine_stage_unit_osc node f vss
+xswitch node f open vss sky130_fd_pr__nfet_01v8_lvt w=0.50 l=0.15 ad=0.1450 as=0.1450 pd=1.58 ps=1.58  $ 1.2 times the ring unit, keeps the fine range above 1.34 coarse steps
+.ends fine_stage_unit_osc
 
-* Invert the bit for the pmos half
-xmp_bit f_b f vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives one static gate
-xmn_bit f_b f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives one static gate
+* Ten units of a segment
+.subckt fine_stage_ten node f vdd vss
+xswitch node f open vss sky130_fd_pr__nfet_01v8_lvt w=2.00 l=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58  $ narrower than ten osc units to keep the off drain small
+xcap open vdd open vss sky130_fd_pr__nfet_01v8_lvt w=2.28 l=0.15 ad=0.6612 as=0.6612 pd=5.14 ps=5.14  $ gate high like the switch channel, makes up the load of ten osc units
+.ends fine_stage_ten
 
-* Load mostly the rising edge
-xswitch_n node f low vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ low Vt passes the node up to about 1.4 V (16 units)
-xcap_n vss low vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.2 ad=3.898 as=3.898 pd=27.46 ps=27.46  $ half of the load (16 units), inverted above about 0.5 V
+* Six units of a segment
+.subckt fine_stage_six node f vdd vss
+xswitch node f open vss sky130_fd_pr__nfet_01v8_lvt w=1.00 l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58  $ narrower than six units to keep the off drain small
+xcap open vdd open vss sky130_fd_pr__nfet_01v8_lvt w=1.14 l=0.15 ad=0.3306 as=0.3306 pd=2.86 ps=2.86  $ gate high like the switch channel, makes up the load of six units
+.ends fine_stage_six
 
-* Load mostly the falling edge
-xswitch_p node f_b high vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ mirrors xswitch_n (16 units)
-xcap_p vdd high vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.2 ad=3.898 as=3.898 pd=27.46 ps=27.46  $ other half of the load (16 units), inverted below about 1.3 V
-.ends fine_stage_segment
+.subckt fine_stage osc ring tap f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 vdd vss
 
-.subckt fine_stage node f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 vdd vss
+* Units
+xunit0_ring ring f0 vss fine_stage_unit
+xunit0_tap tap f0 vss fine_stage_unit
+xunit1_osc osc f1 vss fine_stage_unit_osc
+xunit2_osc osc f2 vss fine_stage_unit_osc
+xunit3_osc osc f3 vss fine_stage_unit_osc
+xunit4_osc osc f4 vss fine_stage_unit_osc
+xunit5_ring ring f5 vss fine_stage_unit
+xunit5_tap tap f5 vss fine_stage_unit
+xunit6_osc osc f6 vss fine_stage_unit_osc
+xunit7_osc osc f7 vss fine_stage_unit_osc
+xunit8_osc osc f8 vss fine_stage_unit_osc
+xunit9_osc osc f9 vss fine_stage_unit_osc
+xunit10_ring ring f10 vss fine_stage_unit
+xunit10_tap tap f10 vss fine_stage_unit
+xunit11_osc osc f11 vss fine_stage_unit_osc
+xunit12_osc osc f12 vss fine_stage_unit_osc
+xunit13_osc osc f13 vss fine_stage_unit_osc
+xunit14_osc osc f14 vss fine_stage_unit_osc
 
-* Unit loads
-xunit0 node f0 vdd vss fine_stage_unit
-xunit1 node f1 vdd vss fine_stage_unit
-xunit2 node f2 vdd vss fine_stage_unit
-xunit3 node f3 vdd vss fine_stage_unit
-xunit4 node f4 vdd vss fine_stage_unit
-xunit5 node f5 vdd vss fine_stage_unit
-xunit6 node f6 vdd vss fine_stage_unit
-xunit7 node f7 vdd vss fine_stage_unit
-xunit8 node f8 vdd vss fine_stage_unit
-xunit9 node f9 vdd vss fine_stage_unit
-xunit10 node f10 vdd vss fine_stage_unit
-xunit11 node f11 vdd vss fine_stage_unit
-xunit12 node f12 vdd vss fine_stage_unit
-xunit13 node f13 vdd vss fine_stage_unit
-xunit14 node f14 vdd vss fine_stage_unit
+* Segments
+xsegment0_osc osc f15 vdd vss fine_stage_ten
+xsegment0_ring ring f15 vdd vss fine_stage_six
+xsegment0_tap tap f15 vdd vss fine_stage_six
+xsegment1_osc osc f16 vdd vss fine_stage_ten
+xsegment1_ring ring f16 vdd vss fine_stage_six
+xsegment1_tap tap f16 vdd vss fine_stage_six
+xsegment2_osc osc f17 vdd vss fine_stage_ten
+xsegment2_ring ring f17 vdd vss fine_stage_six
+xsegment2_tap tap f17 vdd vss fine_stage_six
+xsegment3_osc osc f18 vdd vss fine_stage_ten
+xsegment3_ring ring f18 vdd vss fine_stage_six
+xsegment3_tap tap f18 vdd vss fine_stage_six
+xsegment4_osc osc f19 vdd vss fine_stage_ten
+xsegment4_ring ring f19 vdd vss fine_stage_six
+xsegment4_tap tap f19 vdd vss fine_stage_six
+xsegment5_osc osc f20 vdd vss fine_stage_ten
+xsegment5_ring ring f20 vdd vss fine_stage_six
+xsegment5_tap tap f20 vdd vss fine_stage_six
+xsegment6_osc osc f21 vdd vss fine_stage_ten
+xsegment6_ring ring f21 vdd vss fine_stage_six
+xsegment6_tap tap f21 vdd vss fine_stage_six
+xsegment7_osc osc f22 vdd vss fine_stage_ten
+xsegment7_ring ring f22 vdd vss fine_stage_six
+xsegment7_tap tap f22 vdd vss fine_stage_six
+xsegment8_osc osc f23 vdd vss fine_stage_ten
+xsegment8_ring ring f23 vdd vss fine_stage_six
+xsegment8_tap tap f23 vdd vss fine_stage_six
+xsegment9_osc osc f24 vdd vss fine_stage_ten
+xsegment9_ring ring f24 vdd vss fine_stage_six
+xsegment9_tap tap f24 vdd vss fine_stage_six
+xsegment10_osc osc f25 vdd vss fine_stage_ten
+xsegment10_ring ring f25 vdd vss fine_stage_six
+xsegment10_tap tap f25 vdd vss fine_stage_six
+xsegment11_osc osc f26 vdd vss fine_stage_ten
+xsegment11_ring ring f26 vdd vss fine_stage_six
+xsegment11_tap tap f26 vdd vss fine_stage_six
+xsegment12_osc osc f27 vdd vss fine_stage_ten
+xsegment12_ring ring f27 vdd vss fine_stage_six
+xsegment12_tap tap f27 vdd vss fine_stage_six
+xsegment13_osc osc f28 vdd vss fine_stage_ten
+xsegment13_ring ring f28 vdd vss fine_stage_six
+xsegment13_tap tap f28 vdd vss fine_stage_six
+xsegment14_osc osc f29 vdd vss fine_stage_ten
+xsegment14_ring ring f29 vdd vss fine_stage_six
+xsegment14_tap tap f29 vdd vss fine_stage_six
 
-* Segment loads
-xsegment0 node f15 vdd vss fine_stage_segment
-xsegment1 node f16 vdd vss fine_stage_segment
-xsegment2 node f17 vdd vss fine_stage_segment
-xsegment3 node f18 vdd vss fine_stage_segment
-xsegment4 node f19 vdd vss fine_stage_segment
-xsegment5 node f20 vdd vss fine_stage_segment
-xsegment6 node f21 vdd vss fine_stage_segment
-xsegment7 node f22 vdd vss fine_stage_segment
-xsegment8 node f23 vdd vss fine_stage_segment
-xsegment9 node f24 vdd vss fine_stage_segment
-xsegment10 node f25 vdd vss fine_stage_segment
-xsegment11 node f26 vdd vss fine_stage_segment
-xsegment12 node f27 vdd vss fine_stage_segment
-xsegment13 node f28 vdd vss fine_stage_segment
-xsegment14 node f29 vdd vss fine_stage_segment
-
-* Wire load
-ccw_node node vss {40*0.2f*sw_fox_cap}  $ 40 um of metal 2 along the load array
+* Wire loads
+ccw_osc osc vss {40*0.2f*sw_fox_cap}  $ 40 um of metal 2 along the array
+ccw_ring ring vss {40*0.2f*sw_fox_cap}  $ 40 um of metal 2 along the array
+ccw_tap tap vss {15*0.2f*sw_fox_cap}  $ 15 um of metal 1, the tap copy sits by the tap NAND3
 .ends fine_stage

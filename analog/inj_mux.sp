@@ -6,6 +6,12 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum width
 .ends inj_mux_inv
 
+* Reference inverter, the first gate of the ring path release
+.subckt inj_mux_ref_inv a y vdd vss
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.30 ps=7.30  $ four times the logic inverter, so the gate driver sees a sharp ref_n
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ six times the logic inverter, ref_n falls on the reference edge
+.ends inj_mux_ref_inv
+
 * Logic NAND2, a next to the output
 .subckt inj_mux_nand2 a b y vdd vss
 xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ small control logic
@@ -37,11 +43,13 @@ xmnd mid3 d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 .ends inj_mux_nand4
 
 * Gate driver, y = not(stop or (window and (ref_n or tap)))
+* In a run the tap has fallen before the reference edge, so ref_n sits next to the output
+* and the internal node is already high when ref_n falls.
 .subckt inj_mux_gate window ref_n tap stop y vdd vss
-xmpstop p1 stop vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ three-high stack on the reopening path, tripled
+xmpstop p1 stop vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.1924 as=2.1924 pd=15.70 ps=15.70  $ static in the run, wide so the stack rises fast on the reference edge
 xmpwin y window p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ holds gate high once the latch is reset, not timed
-xmpref p2 ref_n p1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ three-high stack, as xmpstop
-xmptap y tap p2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ three-high stack, as xmpstop
+xmptap p2 tap p1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ three-high stack, kept narrow to keep the tap load
+xmpref y ref_n p2 vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.1924 as=2.1924 pd=15.70 ps=15.70  $ next to the output and wide, so gate rises soon after ref_n falls
 xmnstop y stop vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ stop only, not timed
 xmnwin y window n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ the fall closes the ring path, two-high stack
 xmnref n1 ref_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ as xmnwin
@@ -72,12 +80,12 @@ xmnc mid2 c vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.365
 
 * Output NAND2 with both inputs on equal footing
 .subckt inj_mux_out_nand2 a b y vdd vss
-xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66  $ drives osc with the full fine load
-xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66  $ same as xmpa
-xmna1 y a mid1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ stack with a on top
-xmnb1 mid1 b vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ same as xmna1
-xmnb2 y b mid2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ mirrored stack with b on top, so ring and ref see the same gate
-xmna2 mid2 a vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ same as xmnb2
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=4.20 l=0.15 ad=1.2180 as=1.2180 pd=8.98 ps=8.98  $ pulls osc up against its share of the fine loads, balances the ring duty with the NAND3
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=4.20 l=0.15 ad=1.2180 as=1.2180 pd=8.98 ps=8.98  $ same as xmpa
+xmna1 y a mid1 vss sky130_fd_pr__nfet_01v8_lvt w=2.10 l=0.15 ad=0.6090 as=0.6090 pd=4.78 ps=4.78  $ stack with a on top, takes osc to within 10% of vss at coarse 0
+xmnb1 mid1 b vss vss sky130_fd_pr__nfet_01v8_lvt w=2.10 l=0.15 ad=0.6090 as=0.6090 pd=4.78 ps=4.78  $ same as xmna1
+xmnb2 y b mid2 vss sky130_fd_pr__nfet_01v8_lvt w=2.10 l=0.15 ad=0.6090 as=0.6090 pd=4.78 ps=4.78  $ mirrored stack with b on top, so ring and ref see the same gate
+xmna2 mid2 a vss vss sky130_fd_pr__nfet_01v8_lvt w=2.10 l=0.15 ad=0.6090 as=0.6090 pd=4.78 ps=4.78  $ same as xmnb2
 .ends inj_mux_out_nand2
 
 .subckt inj_mux ring tap ref sel run out gate injected vdd vss
@@ -109,7 +117,7 @@ xflag_b injected hold_b run flag_b vdd vss inj_mux_nand3
 
 * Lattice gate, low in the window or while stopped
 * Gate rises straight from ref and tap, ahead of the latch reset, so the ring path takes over before the injected edge reaches the lattice.
-xref_inv ref ref_n vdd vss inj_mux_inv
+xref_inv ref ref_n vdd vss inj_mux_ref_inv
 xgate window ref_n tap run_b gate vdd vss inj_mux_gate
 
 * Reference path, enabled from gate

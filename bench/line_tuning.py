@@ -33,10 +33,10 @@ BAND_COARSE = range(5)
 BAND_FINE_STRIDE = 64
 RUN_DELAY = 100e-12
 
-# Generous period guess for the run length, slower than ss_hot at every code
-GUESS_BASE = 1.6e-9
-GUESS_PER_CODE = 0.5e-9
-GUESS_FINE = 0.9e-9
+# Period guess for the run length, at least 10% slower than ss_hot at every code
+GUESS_BASE = 1.1e-9
+GUESS_PER_CODE = 0.42e-9
+GUESS_FINE = 0.85e-9
 SETTLE_PERIODS = 1.5
 RUN_PERIODS = 5.5
 STEPS_PER_PERIOD = 120

@@ -442,7 +442,12 @@ def measure(waves, log_text, vdd, settings):
         print(f"loop: {reason}")
         window = (held[0], held[-1])
         figures["_held_frames"] = held.size - 1
-        figures["inj_offset_ps"] = float(np.mean(frame_offsets)) * 1e12
+
+        # Injected period at osc against the frame's other seven
+        inj_offsets = waveform.injected_offsets(osc_rise, held)
+        print("loop: injected period minus the frame's other periods at osc by locked frame (ps): "
+              + " ".join(f"{value * 1e12:.1f}" for value in inj_offsets))
+        figures["inj_offset_ps"] = float(np.mean(inj_offsets)) * 1e12
     figures["locked"] = locked
 
     # Jitter and power over the locked frames, or the last 16

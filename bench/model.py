@@ -35,7 +35,7 @@ COARSE_CODES = 16
 FINE_MAX = 255
 BAND_COARSE = range(0, 5)
 FAR_COARSE = (8, 15)
-SPAN_COARSE = (0, 1, 2, 8)
+SPAN_COARSE = (0, 1, 2, 3, 4, 8)
 SHAPE_KNOTS = (0, 32, 64, 128, 192, 224, 255)
 T_REF_PS = 10000.0
 
@@ -101,7 +101,7 @@ def signoff_files(header, netlist):
 # Open ring period
 
 def end_points():
-    """Fine 0 of the band codes and of coarse 8 and 15, and fine 255 of coarse 0 to 2 and 8."""
+    """Fine 0 of the band codes and of coarse 8 and 15, and fine 255 of coarse 0 to 4 and 8."""
     points = [(c, 0) for c in list(BAND_COARSE) + list(FAR_COARSE)]
     return points + [(c, FINE_MAX) for c in SPAN_COARSE]
 
@@ -208,11 +208,13 @@ def detector_deck(header, netlist, vdd, cycles, step_ps, shift_ps, waves):
               "* falls when r1 rises",
               f"vr1 r1_src 0 pwl({' '.join(points)})",
               "xr1_inv r1_src vss vss vdd vdd r1_n sky130_fd_sc_hd__inv_1",
-              "xr1 r1_n vdd r1 vdd vss coarse_line_nand2",
+              "xr1 r1_n vdd r1 vdd vss coarse_line_nand2_wide",
               "xx0_inv vdd vss vss vdd vdd x0_n sky130_fd_sc_hd__inv_1",
               "xx0 x0_n vdd x0 vdd vss coarse_line_nand2",
               "xreturn r1 x0 gate ring vdd vss coarse_line_nand3",
               "xtap r1 x0 vdd tap vdd vss coarse_line_nand3",
+              "* Fine loads on osc, ring and tap, all off",
+              "xfine osc ring tap " + " ".join(["vss"] * 30) + " vdd vss fine_stage",
               "ccw_r1 r1 vss {8*0.2f*sw_fox_cap}  $ 8 um inside the lattice",
               "ccw_tap tap vss {20*0.2f*sw_fox_cap}  $ 20 um of metal 1 to the detector", "",
               "* Multiplexer with the window off and the ring running, as the tap and ref_buf load",
@@ -466,12 +468,16 @@ def _restart_figures(waves, vdd):
     if not figures["injected"]:
         return figures
 
-    # Window hold on the missing 25 ns edge: the eighth own tap fall of the
-    # frame that the second edge started, and the osc rise that follows it
-    own_taps = tap[tap > injected[0]]
-    if own_taps.size < 8:
+    # Window hold on the missing 25 ns edge: the own tap fall that follows the
+    # eighth osc rise of the frame that the second edge started, and the osc
+    # rise that follows it. The tap falls are not counted from the injection,
+    # because the tap can miss a fall in the stretched period just after it.
+    if injected.size < 8:
         raise ModelError("restart: the ring stopped in the frame after the injection")
-    own = own_taps[7]
+    own_taps = tap[tap > injected[7]]
+    if not own_taps.size:
+        raise ModelError("restart: no own tap fall after the eighth ring edge of the injected frame")
+    own = own_taps[0]
     released = osc[osc > own]
     if released.size:
         figures["window_hold_ps"] = max(0.0, (released[0] - own) * 1e12 - figures["tap_lead_ps"])

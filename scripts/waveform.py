@@ -334,3 +334,40 @@ def phase_errors(ring_edges, ref_edges, per_frame=8):
         raise WaveformError(f"phase_errors: no ring edge within half a ring period "
                             f"({limit * 1e12:.0f} ps) of the reference edge at {ref[far[0]]:.9g} s")
     return offsets
+
+
+def injected_offsets(osc_rises, ref_edges, per_frame=8):
+    """For each reference edge the injected ring period minus the mean of the frame's other periods, in s.
+
+    The injected edge is the first osc rise within half a ring period after the
+    reference edge, and its frame is the per_frame periods that end with it.
+    Every one of those periods must lie within half a ring period of the ring
+    period, taken as the median reference period over per_frame.
+    """
+    osc = _edges(osc_rises, 2, "injected_offsets (osc rises)")
+    ref = _edges(ref_edges, 2, "injected_offsets (reference edges)")
+    if int(per_frame) != per_frame or per_frame < 2:
+        raise WaveformError(f"injected_offsets: per_frame must be an integer of 2 or more, not {per_frame}")
+    per_frame = int(per_frame)
+    ring_period = np.median(np.diff(ref)) / per_frame
+
+    offsets = []
+    for edge in ref:
+        # Find the injected edge
+        index = int(np.searchsorted(osc, edge))
+        if index >= osc.size or osc[index] - edge > ring_period / 2:
+            raise WaveformError(f"injected_offsets: no osc rise within half a ring period "
+                                f"({ring_period / 2 * 1e12:.0f} ps) after the reference edge at {edge:.9g} s")
+        if index < per_frame:
+            raise WaveformError(f"injected_offsets: fewer than {per_frame} osc periods before the reference "
+                                f"edge at {edge:.9g} s")
+
+        # Take the frame that ends with it
+        periods = np.diff(osc[index - per_frame:index + 1])
+        odd = np.flatnonzero(np.abs(periods - ring_period) > ring_period / 2)
+        if odd.size:
+            raise WaveformError(f"injected_offsets: a period of {periods[odd[0]] * 1e12:.0f} ps in the frame "
+                                f"before the reference edge at {edge:.9g} s, against a ring period of "
+                                f"{ring_period * 1e12:.0f} ps")
+        offsets.append(periods[-1] - np.mean(periods[:-1]))
+    return np.array(offsets)

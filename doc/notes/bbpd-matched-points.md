@@ -23,3 +23,5 @@ At tt the jitter fell from 40.6 to 28.2 ps. At ss_hot the lock code moved to (0,
 ## Status
 
 Not landed, because it fails model_error at ss_hot, a row that the first loop meets. The row det_jitter stays on signoff/pending with its best figure from the design as it stands. The matched-point detector should be taken up again once the ring swings fully at coarse 0.
+
+The detector was taken up again with the ring that splits the fine loads, and balanced at osc with the loop's loads (note: Detector balanced at osc with the loop's loads).
