@@ -9,9 +9,9 @@
 .include ../analog/inj_mux.sp
 .include ../analog/ringbuf.sp
 .include ../analog/bbpd.sp
-* Code of the ring, the loop's lock code at tt
-.param coarse=1
-.param fine=40
+* Code of the ring, replaced by the search for eight times the reference
+.param coarse=0
+.param fine=128
 
 * Window request and edge under test, set by the control section
 .param tsel_rise=100n
@@ -219,11 +219,95 @@ let tap_lag_ps = 0
 let position = 0
 let period_ps = 0
 let stop = 0
+let t_refbuf = 0
+let low_skew = 0
+let high_skew = 0
+let threshold_ps = 0
+let target = 1250e-12
+let coarse_now = 0
+let fine_now = 128
+let found = 0
+let period_a = 0
+let period_b = 0
+let fine_a = 0
+let fine_b = 0
+let guess = 0
+let step = 0
+
+* Find the code nearest eight times the loop's 100 MHz reference
+* A band code is taken when its period at fine 128 passes the target, or the one
+* before it when that lies nearer, because the loop's search settles on the band
+* code that holds the lock period nearest the middle of its fine range.
+let vsup = 0
+while found = 0
+  alterparam coarse = $&coarse_now
+  alterparam fine = 128
+  reset
+  tran 2p 6n 0 4p
+  let vsup = v(vdd)[0]
+  let half = vsup/2
+  meas tran t_fall1 when v(tap)=half fall=1 td=2.2n
+  meas tran t_fall when v(tap)=half fall=2 td=2.2n
+  let period_b = t_fall - t_fall1
+  echo "progress: code ($&coarse_now, 128) runs at $&period_b s"
+  if period_b > target
+    let found = 1
+    if coarse_now > 0
+      if target - period_a < period_b - target
+        let coarse_now = coarse_now - 1
+        let period_b = period_a
+      end
+    end
+  else
+    if coarse_now = 4
+      echo "error: coarse 4 at fine 128 is still faster than eight times the reference"
+      quit 1
+    end
+    let period_a = period_b
+    let coarse_now = coarse_now + 1
+  end
+end
+
+* Walk the fine code by secants from fine 128
+let fine_b = 128
+let fine_a = 0
+if period_b < target
+  let fine_a = 255
+end
+let count = 0
+while count < 3
+  alterparam coarse = $&coarse_now
+  alterparam fine = $&fine_a
+  reset
+  tran 2p 6n 0 4p
+  meas tran t_fall1 when v(tap)=half fall=1 td=2.2n
+  meas tran t_fall when v(tap)=half fall=2 td=2.2n
+  let period_a = t_fall - t_fall1
+  echo "progress: code ($&coarse_now, $&fine_a) runs at $&period_a s"
+  let step = (period_b - period_a)/(fine_b - fine_a)
+  let guess = fine_a + floor((target - period_a)/step + 0.5)
+  if guess < 0
+    let guess = 0
+  end
+  if guess > 255
+    let guess = 255
+  end
+  if guess = fine_a
+    let count = 3
+  end
+  let fine_b = fine_a
+  let period_b = period_a
+  let fine_a = guess
+  let count = count + 1
+end
+let fine_now = fine_a
+alterparam coarse = $&coarse_now
+alterparam fine = $&fine_now
+reset
+echo "progress: code ($&coarse_now, $&fine_now) is taken"
 
 * Run the ring free and take the edge under test after 2.2 ns
 tran 2p 6.5n 0 4p
-let vsup = v(vdd)[0]
-let half = vsup/2
 meas tran t_fall1 when v(tap)=half fall=1 td=2.2n
 meas tran t_rise when v(tap)=half rise=1 td=$&t_fall1
 meas tran t_fall when v(tap)=half fall=1 td=$&t_rise
@@ -262,17 +346,20 @@ while count < 8
   meas tran t_inj when v(osc)=half rise=1 td=$&t_rise
   meas tran t_refb when v(xmux.ref_b)=half fall=1 td=$&t_rise
   meas tran t_copy when v(xdut.ref_copy)=half fall=1 td=$&t_rise
+  meas tran t_refbuf when v(ref_buf)=half rise=1 td=$&t_rise
   let decision = v(early)[length(v(early))-1]
   if decision > half
     let high = mid
     let seen_early = 1
     let high_offset = t_inj - t_own
     let high_copy = t_copy - t_refb
+    let high_skew = t_fall - t_refbuf
   else
     let low = mid
     let seen_late = 1
     let low_offset = t_inj - t_own
     let low_copy = t_copy - t_refb
+    let low_skew = t_fall - t_refbuf
   end
   let count = count + 1
 end
@@ -286,10 +373,14 @@ if seen_late = 0
 end
 let offset_ps = 1e12*(low_offset + high_offset)/2
 let copy_lag_ps = 1e12*(low_copy + high_copy)/2
+let threshold_ps = 1e12*(low_skew + high_skew)/2
 echo "progress: early changes with the injected edge $&offset_ps ps after the own edge at osc"
 
 * Print the figures
 echo "offset_ps = $&offset_ps"
+echo "threshold_ps = $&threshold_ps"
+echo "coarse = $&coarse_now"
+echo "fine = $&fine_now"
 echo "copy_lag_ps = $&copy_lag_ps"
 echo "tap_lag_ps = $&tap_lag_ps"
 echo "period_ps = $&period_ps"

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from line_tuning import (CELL_LIBRARY, FINE_MAX, MODEL_LIBRARY, ROOT, ST_RETIME_CLOCK_LOAD, TARGET_MHZ,  # noqa: E402
+from line_tuning import (CELL_LIBRARY, FINE_MAX, MODEL_LIBRARY, ROOT, CORE_RING_LOADS, TARGET_MHZ,  # noqa: E402
                          MeasurementError, control_bits, edge_times, period_guess, ring_period)
 
 BLOCK_FILES = ["analog/coarse_line.sp", "analog/fine_stage.sp", "analog/dcdl.sp",
@@ -119,7 +119,7 @@ def deck_text(vdd):
         "cload_clk clk vss 15f",
         "ccw_clk clk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to div8 and outbuf",
         "",
-        *ST_RETIME_CLOCK_LOAD,
+        *CORE_RING_LOADS,
         "",
         "* Tap load, estimated as the detector input",
         "cload_tap tap vss 4f",

@@ -215,6 +215,8 @@ def step_deck(first, second, vdd, period, wave):
         "",
         "* Wire loads as in the core",
         "ccw_osc osc vss {15*0.2f*sw_fox_cap}  $ 15 um of metal 1 to ringbuf and st_retime",
+        "ccw_ring ring vss {5*0.2f*sw_fox_cap}  $ 5 um of metal 1 from the fine array to inj_mux",
+        "ccw_gate gate vss {5*0.2f*sw_fox_cap}  $ 5 um of metal 1 from inj_mux to the line",
         "ccw_injected injected vss {50*0.2f*sw_fox_cap}  $ 50 um of metal 2 to the logic",
     ]
     lines += [f"ccw_{name} {name} vss {{60*0.2f*sw_fox_cap}}  $ 60 um of metal 2 to the line"

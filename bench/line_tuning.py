@@ -20,11 +20,15 @@ RING_FILES = ["analog/coarse_line.sp", "analog/fine_stage.sp", "analog/dcdl.sp",
 
 COARSE_CODES = 16
 
-# st_retime clock input on osc, shared by every deck that models st_retime as a load
-ST_RETIME_CLOCK_LOAD = [
-    "* st_retime clock on osc, estimated as 2 fF of its input inverter",
+# Ring loads of the core, shared by every deck that models st_retime as a load
+# The wires are those of mdll_core, because 1 fF on ring or osc moves the period
+# by about two fine steps and the model's lock code is read from these decks.
+CORE_RING_LOADS = [
+    "* st_retime clock on osc, estimated as 2 fF of its input inverter, and the core's wires",
     "cload_osc osc vss 2f  $ st_retime clock input",
-    "ccw_osc osc vss {10*0.2f*sw_fox_cap}  $ 10 um of metal 1 to st_retime",
+    "ccw_osc osc vss {15*0.2f*sw_fox_cap}  $ 15 um of metal 1 to ringbuf and st_retime, as in mdll_core",
+    "ccw_ring_core ring vss {5*0.2f*sw_fox_cap}  $ 5 um of metal 1 from the fine array to inj_mux, as in mdll_core",
+    "ccw_gate_core gate vss {5*0.2f*sw_fox_cap}  $ 5 um of metal 1 from inj_mux to the line, as in mdll_core",
 ]
 FINE_MAX = 255
 BAND_MHZ = (600.0, 800.0)
@@ -257,7 +261,7 @@ def deck_text(points, vdd, wave_names):
         "cload_clk clk vss 19f",
         "ccw_clk clk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to div8 and outbuf",
         "",
-        *ST_RETIME_CLOCK_LOAD,
+        *CORE_RING_LOADS,
         "",
         "* Tap load, estimated as the detector input",
         "cload_tap tap vss 4f",

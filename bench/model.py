@@ -179,13 +179,16 @@ DETECTOR_PERIOD_NS = 2.0
 DETECTOR_PASSES = ((18, 30.0, 200.0), (20, 2.0, None))
 
 
-def detector_deck(header, netlist, vdd, cycles, step_ps, shift_ps, waves):
+def detector_deck(header, netlist, vdd, cycles, step_ps, shift_ps, waves, fine=0):
     """Reference every 2 ns and a tap edge that moves by step_ps a cycle around the reference edge.
 
     The tap and the ring come from the lattice's return NAND3 and its replica,
     and the multiplexer loads the tap and ref_buf as in the loop. The tap
     falls at the nominal reference edge plus shift_ps plus (n - cycles / 2) step_ps.
+    The fine loads are set to the fine code, because the tap carries a copy of
+    the ring's share and its edge, and so the threshold, follows the code.
     """
+    fine_bits = line_tuning.control_bits(0, fine)[2]
     period = DETECTOR_PERIOD_NS
     points = ["0 0"]
     for cycle in range(cycles):
@@ -213,8 +216,8 @@ def detector_deck(header, netlist, vdd, cycles, step_ps, shift_ps, waves):
               "xx0 x0_n vdd x0 vdd vss coarse_line_nand2",
               "xreturn r1 x0 gate ring vdd vss coarse_line_nand3",
               "xtap r1 x0 vdd tap vdd vss coarse_line_nand3",
-              "* Fine loads on osc, ring and tap, all off",
-              "xfine osc ring tap " + " ".join(["vss"] * 30) + " vdd vss fine_stage",
+              f"* Fine loads on osc, ring and tap at fine {fine}",
+              "xfine osc ring tap " + " ".join("vdd" if bit else "vss" for bit in fine_bits) + " vdd vss fine_stage",
               "ccw_r1 r1 vss {8*0.2f*sw_fox_cap}  $ 8 um inside the lattice",
               "ccw_tap tap vss {20*0.2f*sw_fox_cap}  $ 20 um of metal 1 to the detector", "",
               "* Multiplexer with the window off and the ring running, as the tap and ref_buf load",
@@ -289,7 +292,7 @@ def centred_shift(rows, cycles, step_ps, shift_ps, threshold):
     return (threshold - float(np.median(path))) * 1e12
 
 
-def measure_detector(folder, header, netlist, vdd):
+def measure_detector(folder, header, netlist, vdd, fine=0):
     """Detector sign, threshold (tap fall minus ref_buf rise) and clock to early, in two sweeps."""
     shift = 0.0
     delays = []
@@ -298,7 +301,7 @@ def measure_detector(folder, header, netlist, vdd):
         waves = folder / f"detector_{index}.dat"
         waves.unlink(missing_ok=True)
         deck = folder / f"detector_{index}.sp"
-        deck.write_text(detector_deck(header, netlist, vdd, cycles, step, shift, waves.name))
+        deck.write_text(detector_deck(header, netlist, vdd, cycles, step, shift, waves.name, fine))
         run_ngspice(deck, folder, f"detector sweep {index + 1}")
         try:
             rows = detector_decisions(waveform.read_wrdata(waves), vdd, cycles)
@@ -365,7 +368,7 @@ def restart_deck(header, netlist, vdd, code, waves, edges_ns=RESTART_EDGES_NS, s
               "cload clk_out vss 0.5p", "",
               "* Ring buffer output wire",
               "ccw_clk clk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to div8 and outbuf",
-              *line_tuning.ST_RETIME_CLOCK_LOAD,
+              *line_tuning.CORE_RING_LOADS,
               "ccw_tap tap vss {20*0.2f*sw_fox_cap}  $ 20 um of metal 1 to the detector", "",
               "* Logic inputs as loads",
               "xlld ld vdd vss vss vdd vdd lld sky130_fd_sc_hd__nand2_1",
@@ -799,10 +802,11 @@ def measure_and_fit(folder, header, netlist, vdd, corner=None):
     for (c, f), period in sorted(periods.items()):
         say(f"open ring ({c:2d}, {f:3d}): {period:8.1f} ps")
 
-    # Detector, then the restart near the lock code of the line alone
-    detector = measure_detector(folder, header, netlist, vdd)
-    say(f"detector: early changes with the tap {detector['detector_offset_ps']:+.1f} ps after ref_buf, "
-        f"delay {detector['detector_delay_ps']:.0f} ps, sign {detector['detector_sign']:+d}")
+    # Detector at the fine code of eight times the reference, then the restart near the lock code of the line alone
+    line_code = Fit(corner, *fit_line(periods), {key: 0 for key in DELAY_KEYS}).lock_code()
+    detector = measure_detector(folder, header, netlist, vdd, line_code[1])
+    say(f"detector: early changes with the tap {detector['detector_offset_ps']:+.1f} ps after ref_buf "
+        f"at fine {line_code[1]}, delay {detector['detector_delay_ps']:.0f} ps, sign {detector['detector_sign']:+d}")
     provisional = Fit(corner, *fit_line(periods), {key: 0 for key in DELAY_KEYS} | detector)
     # Start with the own eighth edge a little ahead of the injected one, as in
     # a locked loop, and run again with the first period's stretch taken off

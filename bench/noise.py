@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "bench"))
 
 import waveform  # noqa: E402
-from line_tuning import ST_RETIME_CLOCK_LOAD  # noqa: E402
+from line_tuning import CORE_RING_LOADS  # noqa: E402
 from waveform import WaveformError  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -497,7 +497,7 @@ def circuit_lines(vdd, bits, ref_wave, run_start=True):
         "cload_out clk_out vss 0.5p",
         "cload_rclk rclk vss 16f  $ div8 clock input",
         "ccw_rclk rclk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to div8 and outbuf",
-        *ST_RETIME_CLOCK_LOAD,
+        *CORE_RING_LOADS,
         "",
         "* Reference path and detector",
         f"vref ref_source 0 pwl({ref_wave})",
