@@ -16,13 +16,14 @@ xmnc mid2 c vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.365
 .subckt bbpd_ref_load y vdd vss
 
 * Output NAND2 gates on ref_b
-* The balance leaves off the 4.20 um pull-up (less xmc4) and the bottom stack device (2.10 um, less xmc3),
-* because the injected edge reaches osc sooner after ref_b falls than the own edge after the slower ring.
-xmn_top vss y vss vss sky130_fd_pr__nfet_01v8_lvt w=2.10 l=0.15 ad=0.6090 as=0.6090 pd=4.78 ps=4.78  $ stack device with ref_b on top
+* The balance leaves off the 4.20 um pull-up (less xmc4), the bottom stack device (2.10 um, less xmc3),
+* half of the top stack device and the tap's extra wire. In the loop the own tap edge then lands
+* 10 to 50 ps after ref_buf, which keeps it inside the lock bound at every corner, and at coarse 0
+* the later injected edge leaves ring time to fall before x0 turns it back.
+xmn_top vss y vss vss sky130_fd_pr__nfet_01v8_lvt w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68  $ half the stack device with ref_b on top
 
-* Wire of ref_b, and the wire that tap carries beyond ring
+* Wire of ref_b
 ccw_ref_b y vss {10*0.2f*sw_fox_cap}  $ 10 um of metal 1, as ref_b
-ccw_tap y vss {5*0.2f*sw_fox_cap}  $ 20 um on tap against 15 um on ring
 .ends bbpd_ref_load
 
 .subckt bbpd clk d early vdd vss
