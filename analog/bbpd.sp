@@ -12,18 +12,14 @@ xmnc mid2 c vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.365
 
 * Load of the copy, as ref_b is loaded in the multiplexer, less a balance
 * Every device is a gate capacitor with its drain and source on its bulk.
-* Rebalance here whenever ring, tap or ref_b change their loads, and rerun the detector bench at every corner.
+* Rebalance here whenever ring, tap or ref_b change their loads, and rerun the loop at every corner.
 .subckt bbpd_ref_load y vdd vss
 
-* Output NAND2 gates on ref_b
-* The balance leaves off the 4.20 um pull-up (less xmc4), the bottom stack device (2.10 um, less xmc3),
-* half of the top stack device and the tap's extra wire. In the loop the own tap edge then lands
-* 10 to 50 ps after ref_buf, which keeps it inside the lock bound at every corner, and at coarse 0
-* the later injected edge leaves ring time to fall before x0 turns it back.
-xmn_top vss y vss vss sky130_fd_pr__nfet_01v8_lvt w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68  $ half the stack device with ref_b on top
-
-* Wire of ref_b
-ccw_ref_b y vss {10*0.2f*sw_fox_cap}  $ 10 um of metal 1, as ref_b
+* Output NAND2 gates and wire on ref_b, all left off as the balance
+* With the light ring share the injected edge at coarse 0 must come late enough for ring to fall
+* before x0 turns it back, so the copy runs ahead of ref_b and the loop holds the own tap edge
+* earlier against ref_buf.
+ccw_stub y vss {1*0.2f*sw_fox_cap}  $ 1 um of metal 1 to the copy inverter
 .ends bbpd_ref_load
 
 .subckt bbpd clk d early vdd vss

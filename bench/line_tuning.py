@@ -44,6 +44,9 @@ GUESS_FINE = 0.85e-9
 SETTLE_PERIODS = 1.5
 RUN_PERIODS = 5.5
 STEPS_PER_PERIOD = 120
+# Cap the time step at the loop bench's 10 ps. The guess is an upper bound, and at ff_cold
+# a 23 ps step made the ring at (3, 128) 5.8 ps slower than with 10 ps, four fine steps.
+MAX_STEP = 10e-12
 
 
 class MeasurementError(Exception):
@@ -295,7 +298,7 @@ def deck_text(points, vdd, wave_names):
             if previous is None or previous[name] != bit:
                 lines.append(f"alter v{name} dc = {vdd * (1 - bit):g}")
         guess = period_guess(*point)
-        lines.append(f"tran 2p {RUN_PERIODS * guess:.4g} 0 {guess / STEPS_PER_PERIOD:.4g}")
+        lines.append(f"tran 2p {RUN_PERIODS * guess:.4g} 0 {min(guess / STEPS_PER_PERIOD, MAX_STEP):.4g}")
         lines.append(f"wrdata {wave} v(osc)")
         lines.append("destroy all")
         previous = bits
