@@ -120,6 +120,50 @@ The loop bench at ss_hot with the final sizes (schematic, signoff sim run, folde
 
 On transistors the bench's injected period at osc is 20 to 33 ps longer than the frame's other periods, and the own eighth edge lies 43 to 73 ps after the reference edge. Lock was set 13 cycles after the wake and held for 17, but locked is 0 because the own eighth edge was 72.6 ps off the reference edge in locked frame 7, past the bench's 50 ps bound. The loop was not run at tt or ff_cold.
 
+## Detector balance and the loop at every corner
+
+### Model and bench fixes
+
+The loop at ss_hot above locked at (0, 84) to (0, 85) while the model fitted in the same run put lock at (0, 89), so the model's relock walked four fine steps that the transistors did not, and model_error_pct was 47.6%. The open-ring decks of line_tuning and the model lacked the wires that mdll_core adds on osc, ring and gate (5 um each), which slow the ring by about four fine steps at ss_hot. Those decks now carry the core's wires. At ff_cold a second error remained: line_tuning's time step followed an upper guess of the period, 23 ps at (3, 128), which made that code 1245.4 ps against 1239.6 ps with the loop's 10 ps step and 1237.8 ps with 2 ps (scratch runs of the line_tuning deck, folder build/scratch/step). The step is now capped at 10 ps.
+
+The model's detector deck now sets the fine loads to the code nearest 1250 ps, because the tap carries a copy of the ring's share. The detector bench finds that code itself at its own corner (band code nearest 1250 ps at fine 128, then the fine code by secants) and prints threshold_ps, the tap fall minus the ref_buf rise where early changes.
+
+### Detector bench
+
+Detector bench, schematic, nominal devices, signoff sim runs at the bench's own code: (1, 193) at tt, (0, 83) at ss_hot and (3, 137) at ff_cold. Offset is the injected minus the own osc edge where early changes, threshold the own tap edge minus ref_buf there.
+
+| Copy load | Offset tt / ss_hot / ff_cold | Threshold tt / ss_hot / ff_cold | Folders |
+|---|---|---|---|
+| b0: the first balance (2.10 um top device, 10 um ref_b wire, 5 um tap wire) | -16.0 / +19.2 / -6.3 ps | 34.4 / 74.0 / 29.0 ps | build/bbpd/b0-CORNER |
+| d1: b0 less the top device and the tap wire | +6.1 / +36.9 / not run | 7.6 / 40.7 / not run | build/tree-d1/build/bbpd/CORNER |
+| d2: d1 with 5 um of ref_b wire | not run / +41.4 / not run | not run / 34.3 / not run | build/tree-d2/build/bbpd/ss_hot |
+| d3: b0 with a 1.05 um top device and no tap wire | +1.3 / +32.1 / +6.8 ps | 13.0 / 48.0 / 10.3 ps | build/tree-d3/build/bbpd/CORNER |
+
+With ten mismatch samples at ss_hot (seeds 1 to 10, d3, folder build/bbpd/d3-ss_hot-mismatch) the offset spread from +23.0 to +37.8 ps (sigma 5.6 ps) and the threshold from 46.4 to 60.6 ps (sigma 4.9 ps). Mismatch runs at tt and ff_cold were not made. The bench at the old fixed code (1, 40) gave +16.8, +22.9 and +11.4 ps for b0 (build/bbpd/CORNER).
+
+The bench does not predict the loop's threshold closely. In the loop the threshold moved by 45 to 98% of the bench's shift, and at tt the loop's search settles at coarse 2 where the bench takes coarse 1.
+
+### Loop runs
+
+Loop bench, schematic, signoff sim runs. X is the own tap edge minus ref_buf in the locked (or last) frames, and the codes are those of the limit cycle.
+
+| Run | Corner | Codes | X | locked | relock | dj_pp_ps | inj_offset_ps | model_error_pct | Folder |
+|---|---|---|---|---|---|---|---|---|---|
+| b0, model decks without core wires | tt | (2, 51) to (2, 52) | 29 to 48 ps | 1 | 19 | 17.9 | +18.5 | 16.5 | build/loop-tt |
+| b0, model decks without core wires | ff_cold | (3, 136) to (3, 137) | 8 to 21 ps | 1 | 25 | 20.1 | +1.5 | 12.3 | build/loop-ff_cold |
+| d3 | ss_hot | (0, 83) to (0, 84) | 22 to 43 ps | 1 | 23 | 25.6 | +39.7 | 10.1 | build/loop-ss_hot |
+| d1 | ss_hot | (0, 83) to (0, 84) | 22 to 43 ps | 1 | 22 | 25.6 | +39.7 | 7.2 | build/tree-d1/build/loop-ss_hot |
+| d3 | tt | (2, 50) to (2, 52) | 12 to 47 ps | 0 | | 34.3 | | 11.4 | build/loop-d3-tt |
+| d3, step not capped | ff_cold | (3, 135) to (3, 137) | -4 to 21 ps | 0 | 28 | 24.8 | +5.5 | 16.5 | build/loop-d3-ff_cold |
+
+Power was 3.41, 3.23 and 3.86 mW at tt, ss_hot and ff_cold, and the codes were kept in every run. The loop at ss_hot now locks, with 7 ps of margin to the 50 ps bound, because the own tap edge is held about 20 ps earlier and the injected edge about 20 ps later, where ring has time to fall: the period after the injected edge is 41 ps short at (0, 83) against 48 ps at (0, 84).
+
+At tt and ff_cold d3 put the threshold on the own edge of one code, (2, 51) at 29.3 ps and (3, 136) at 8.3 ps. The loop then cycles over three codes instead of two, the sign of the decision changes only once in about ten cycles, and the lock rule (two sign changes in a window of eight decisions) never sets lock at tt and sets it too late at ff_cold. The b0 threshold lay between two codes at both corners. Which case a balance gives depends on where the threshold falls against the own edges of the codes, about 17 ps apart at tt, 20 ps at ss_hot and 12 ps at ff_cold, so it also moves with the reference frequency and with mismatch (sigma about 5 ps).
+
+### Injected period against the lock bound
+
+The issue aims at an injected period within 5 ps of the others at every corner. In every loop run the own tap edge offset X and the injected-minus-own edge e at osc move against each other as the code steps, and their sum is set by the circuit: about 55 ps at tt, 70 to 85 ps at ss_hot and 15 ps at ff_cold. The sum is one reference NAND3 delay plus the output NAND2's faster response to ref_b than to ring. An injected period equal to the others therefore needs X of about 55 ps at tt and 90 ps or more at ss_hot, past the loop bench's 50 ps bound on X, so no detector balance can meet both. Note also that with a period after the injected edge that is s short, clk_out's peak-to-peak error over a frame is smallest near e = s, not near e = 0, which is why d3 at ss_hot (e about 40 ps, s about 41 to 48 ps) gave 25.6 ps against 44.0 ps for the first balance (e 13 to 26 ps).
+
 ## Open points
 
 The period after the injected edge at ss_hot is still 51.5 ps short in the model fit (about 40 ps in the scratch runs), against the aim of about 10 ps. Ring now reaches the bottom before x0 falls, so the rest comes from the osc ramp. Gate still waits for the tap, so ref_b falls about 180 ps before ring (s106L), and x0 sees the early, slow part of the osc ramp that ref_b starts alone. In k3L x0 fell 201 ps after the injected osc rise, against 231 ps in a free cycle of the same ring (v13L). A slower ref_b halved the stretch (k4) but made the injection delay follow the reference phase against the tap, and the model fit no longer converged. A ring release that does not wait for the tap, or a ref_b edge shaped like the ring edge, is the next step.
