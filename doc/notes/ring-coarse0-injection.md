@@ -141,7 +141,7 @@ Detector bench, schematic, nominal devices, signoff sim runs at the bench's own 
 
 With ten mismatch samples at ss_hot (seeds 1 to 10, d3, folder build/bbpd/d3-ss_hot-mismatch) the offset spread from +23.0 to +37.8 ps (sigma 5.6 ps) and the threshold from 46.4 to 60.6 ps (sigma 4.9 ps). Mismatch runs at tt and ff_cold were not made. The bench at the old fixed code (1, 40) gave +16.8, +22.9 and +11.4 ps for b0 (build/bbpd/CORNER).
 
-The bench does not predict the loop's threshold closely. In the loop the threshold moved by 45 to 98% of the bench's shift, and at tt the loop's search settles at coarse 2 where the bench takes coarse 1.
+The bench does not predict the loop's threshold closely. In the loop the threshold moved by 36 to 98% of the bench's shift, and at tt the loop's search settles at coarse 2 where the bench takes coarse 1.
 
 ### Loop runs
 
@@ -155,10 +155,15 @@ Loop bench, schematic, signoff sim runs. X is the own tap edge minus ref_buf in 
 | d1 | ss_hot | (0, 83) to (0, 84) | 22 to 43 ps | 1 | 22 | 25.6 | +39.7 | 7.2 | build/tree-d1/build/loop-ss_hot |
 | d3 | tt | (2, 50) to (2, 52) | 12 to 47 ps | 0 | | 34.3 | | 11.4 | build/loop-d3-tt |
 | d3, step not capped | ff_cold | (3, 135) to (3, 137) | -4 to 21 ps | 0 | 28 | 24.8 | +5.5 | 16.5 | build/loop-d3-ff_cold |
+| d4: no load on the copy but a 1 um stub, step not capped | tt | (2, 49) to (2, 50) | -4 to 12 ps | 1 | 26 | 35.5 | +47.7 | 10.8 | build/loop-d4-tt |
+| d4, step not capped | ss_hot | (0, 82) to (0, 83) | 2 to 24 ps | 1 | 16 | 36.4 | +51.2 | 5.3 | build/loop-d4-ss_hot |
+| d4 | ff_cold | (3, 134) to (3, 136) | -16 to 8 ps | 1 | 23 | 23.4 | +14.9 | 4.0 | build/loop-d4-ff_cold |
 
 Power was 3.41, 3.23 and 3.86 mW at tt, ss_hot and ff_cold, and the codes were kept in every run. The loop at ss_hot now locks, with 7 ps of margin to the 50 ps bound, because the own tap edge is held about 20 ps earlier and the injected edge about 20 ps later, where ring has time to fall: the period after the injected edge is 41 ps short at (0, 83) against 48 ps at (0, 84).
 
 At tt and ff_cold d3 put the threshold on the own edge of one code, (2, 51) at 29.3 ps and (3, 136) at 8.3 ps. The loop then cycles over three codes instead of two, the sign of the decision changes only once in about ten cycles, and the lock rule (two sign changes in a window of eight decisions) never sets lock at tt and sets it too late at ff_cold. The b0 threshold lay between two codes at both corners. Which case a balance gives depends on where the threshold falls against the own edges of the codes, about 17 ps apart at tt, 20 ps at ss_hot and 12 ps at ff_cold, so it also moves with the reference frequency and with mismatch (sigma about 5 ps).
+
+d4 takes every load but a 1 um stub off the copy. It puts the threshold between two codes at tt and ss_hot and holds the own tap edge within 24 ps of ref_buf at every corner, so the loop locks at all three. At ff_cold it still cycles over three codes, but lock was set after 23 cycles. Its injected edge is later than d3's, about 40 ps at tt and 40 to 50 ps at ss_hot against a stretch of 15 and 41 ps, so clk_out's error is larger (35.5 and 36.4 ps against 17.9 and 25.6 ps). Its relock at tt took 26 cycles because the model fitted without the step cap put lock two codes low, so the wake walked seven fine steps instead of four.
 
 ### Injected period against the lock bound
 
@@ -168,10 +173,10 @@ The issue aims at an injected period within 5 ps of the others at every corner. 
 
 The period after the injected edge at ss_hot is still 51.5 ps short in the model fit (about 40 ps in the scratch runs), against the aim of about 10 ps. Ring now reaches the bottom before x0 falls, so the rest comes from the osc ramp. Gate still waits for the tap, so ref_b falls about 180 ps before ring (s106L), and x0 sees the early, slow part of the osc ramp that ref_b starts alone. In k3L x0 fell 201 ps after the injected osc rise, against 231 ps in a free cycle of the same ring (v13L). A slower ref_b halved the stretch (k4) but made the injection delay follow the reference phase against the tap, and the model fit no longer converged. A ring release that does not wait for the tap, or a ref_b edge shaped like the ring edge, is the next step.
 
-The detector was not rebalanced for the lighter ring and tap, and the detector bench was not rerun. The model puts the injected edge 38.3 ps after the own edge at ss_hot and 68.2 ps after it at ff_cold, and the loop measured +27.2 ps at ss_hot. A heavier copy load (h2b) moved the model's figure to +19.1 ps but raised its clk_out jitter to 55.4 ps, and it would move the own eighth edge further from the reference edge, which already fails the loop's 50 ps bound. The balance must be set with the detector bench at every corner.
+The detector balance is set by the loop runs above and not by the detector bench, whose threshold moves by only 36 to 98% as much in the loop. Where the threshold falls against the own edges of the codes decides whether the loop cycles over two or three codes, and the lock rule sets lock late or never on three. That depends on the reference frequency and on mismatch as well, so a lock rule that accepts a three-code cycle, or the frame-dithered fraction that shrinks the code step, is needed before the balance can be called robust.
 
 x0 is now the weakest node at coarse 0, because it drives the 6.30 um pull-down of both NAND3 from the 0.84/0.65 um turn NAND2. It reaches 74.5% of vdd at (0, 0) at ss_hot and 61.0% at ff_cold, and ring reaches 89.6% at (0, 0) at ff_cold. On the 13 and 3 split a wide turn NAND2 (scratch run f2) took x0 to 88% and (0, 0) to 782 ps at ss_hot, but left osc 9.7% above vss at (0, 255), so it was not kept.
 
 Code (0, 0) at ss_hot fell from 1118 to 1010 MHz, which leaves 1% of margin over the 1000 MHz that the drawn line needs. The 800 MHz code is still at coarse 0 at ss_hot and has moved to (0, 246) at tt, 9 LSB from the fine end and inside the 16 LSB at which the search steps coarse. The single units (12 on osc, 3 on ring) were not matched to the segments (10 and 6) by measurement, so the step at a segment carry is unmeasured.
 
-line_steps, the duty bench, the detector bench, noise and the loop at tt and ff_cold were not run on these sizes.
+Which benches were run on the final tree, and with what result, is listed at the end of the section on the detector balance.
