@@ -158,12 +158,37 @@ Loop bench, schematic, signoff sim runs. X is the own tap edge minus ref_buf in 
 | d4: no load on the copy but a 1 um stub, step not capped | tt | (2, 49) to (2, 50) | -4 to 12 ps | 1 | 26 | 35.5 | +47.7 | 10.8 | build/loop-d4-tt |
 | d4, step not capped | ss_hot | (0, 82) to (0, 83) | 2 to 24 ps | 1 | 16 | 36.4 | +51.2 | 5.3 | build/loop-d4-ss_hot |
 | d4 | ff_cold | (3, 134) to (3, 136) | -16 to 8 ps | 1 | 23 | 23.4 | +14.9 | 4.0 | build/loop-d4-ff_cold |
+| d4 | tt | (2, 49) to (2, 50) | -4 to 12 ps | 1 | 24 | 35.5 | +47.7 | 9.2 | build/loop-d4s-tt |
+| d4 | ss_hot | (0, 82) to (0, 83) | 2 to 24 ps | 1 | 16 | 36.4 | +51.2 | 5.2 | build/loop-d4s-ss_hot |
 
 Power was 3.41, 3.23 and 3.86 mW at tt, ss_hot and ff_cold, and the codes were kept in every run. The loop at ss_hot now locks, with 7 ps of margin to the 50 ps bound, because the own tap edge is held about 20 ps earlier and the injected edge about 20 ps later, where ring has time to fall: the period after the injected edge is 41 ps short at (0, 83) against 48 ps at (0, 84).
 
 At tt and ff_cold d3 put the threshold on the own edge of one code, (2, 51) at 29.3 ps and (3, 136) at 8.3 ps. The loop then cycles over three codes instead of two, the sign of the decision changes only once in about ten cycles, and the lock rule (two sign changes in a window of eight decisions) never sets lock at tt and sets it too late at ff_cold. The b0 threshold lay between two codes at both corners. Which case a balance gives depends on where the threshold falls against the own edges of the codes, about 17 ps apart at tt, 20 ps at ss_hot and 12 ps at ff_cold, so it also moves with the reference frequency and with mismatch (sigma about 5 ps).
 
-d4 takes every load but a 1 um stub off the copy. It puts the threshold between two codes at tt and ss_hot and holds the own tap edge within 24 ps of ref_buf at every corner, so the loop locks at all three. At ff_cold it still cycles over three codes, but lock was set after 23 cycles. Its injected edge is later than d3's, about 40 ps at tt and 40 to 50 ps at ss_hot against a stretch of 15 and 41 ps, so clk_out's error is larger (35.5 and 36.4 ps against 17.9 and 25.6 ps). Its relock at tt took 26 cycles because the model fitted without the step cap put lock two codes low, so the wake walked seven fine steps instead of four.
+d4 takes every load but a 1 um stub off the copy. It puts the threshold between two codes at tt and ss_hot and holds the own tap edge within 24 ps of ref_buf at every corner, so the loop locks at all three. At ff_cold it still cycles over three codes, but lock was set after 23 cycles. Its injected edge is later than d3's, about 40 ps at tt and 40 to 50 ps at ss_hot against a stretch of 15 and 41 ps, so clk_out's error is larger (35.5 and 36.4 ps against 17.9 and 25.6 ps). Its relock at tt took 26 cycles when the model was fitted without the step cap, which put lock two codes low, so the wake walked seven fine steps instead of four. With the cap the model put lock at (2, 49) and relock took 24 cycles, exactly the limit.
+
+### Final tree
+
+The tree with d4 and the step cap was run through every bench that main meets (schematic, signoff sim runs, folders named in the table, the loop rows from the d4 runs with the step cap).
+
+| Row | tt | ss_hot | ff_cold | Folders |
+|---|---|---|---|---|
+| range_low, f_min_mhz | 196.1 MHz | 142.1 MHz | 266.5 MHz | build/lt2-CORNER |
+| range_high, f_max_mhz | 1398.0 MHz | 996.3 MHz | 1974.7 MHz | build/lt2-CORNER |
+| coarse_overlap | 43.7% | 35.6% | 50.1% | build/lt2-CORNER |
+| osc lowest high, highest low level | 99.4%, 2.3% | 99.4%, 3.9% | 99.3%, 1.6% | build/lt2-CORNER |
+| min_pulse | 46.7% | 45.3% | 48.0% | build/ls-CORNER |
+| cold_lock | 1.85 us | 2.09 us | see below | build/model2-CORNER |
+| track_bandwidth | 0.070 | 0.069 | see below | build/model2-CORNER |
+| locked | 1 | 1 | 1 | build/loop-d4s-tt, build/loop-d4s-ss_hot, build/loop-d4-ff_cold |
+| relock | 24 | 16 | 23 | same |
+| codes_kept | 1 | 1 | 1 | same |
+| det_jitter | 35.5 ps | 36.4 ps | 23.4 ps | same |
+| power | 3.41 mW | 3.23 mW | 3.86 mW | same |
+| model_agreement | 9.2% | 5.2% | 4.0% | same |
+| random_jitter | see below | 0.83 ps | see below | build/noise-CORNER |
+
+line_steps ran before the detector change, which it does not include. Code (0, 0) at ss_hot is 996 MHz with the core's wires, below the 1000 MHz that the plan keeps for the drawn line.
 
 ### Injected period against the lock bound
 
