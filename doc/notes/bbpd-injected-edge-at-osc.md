@@ -7,7 +7,7 @@ The detector clocks its latch from its own copy of the multiplexer's reference N
 | Entry | Value | Reason |
 |---|---|---|
 | ccw_stub | 1 um of metal 1 | the wire to the copy inverter |
-| balance | every NAND2 gate and the 10 um ref_b wire left off | holds the own tap edge 0 to 25 ps after ref_buf in the loop, see below |
+| balance | every NAND2 gate and the 10 um ref_b wire left off | holds the own tap edge within 24 ps of ref_buf in the loop at every corner, see below |
 
 The tap inverter pull-up (xmi2, 0.84 um) is weaker than the copy's (xmc4, 1.26 um) for the same reason. You must rebalance the list whenever ring, tap or ref_b change their loads, and rerun the detector bench at every corner (`make bbpd-tt`, `make bbpd-ss_hot`, `make bbpd-ff_cold`).
 
@@ -39,7 +39,7 @@ Five of the ten ss_hot samples and four of the seven ff_cold samples lie more th
 
 ## Balance for the light ring share
 
-With the light ring share and the 6.30 um return NAND3 pull-down, the first balance put the decision late at coarse 0 at ss_hot. In the loop at ss_hot the own tap edge sat 43 to 73 ps after ref_buf, past the loop bench's 50 ps bound, while at tt and ff_cold it sat 29 to 48 ps and 8 to 21 ps after it. Taking loads off the copy moves the decision earlier, by 21, 26 and 19 ps at tt, ss_hot and ff_cold on the detector bench for half the top device and the tap wire, but the loop moved by only 36 to 98% of that. With no load but the stub the loop holds the own tap edge within 2 to 24 ps of ref_buf at every corner. The runs, and the reason why the injected period cannot also be brought within 5 ps of the others under the lock bound, are in the note on the ring fall after an injected edge at coarse 0.
+With the light ring share and the 6.30 um return NAND3 pull-down, the first balance put the decision late at coarse 0 at ss_hot. In the loop at ss_hot the own tap edge sat 43 to 73 ps after ref_buf, past the loop bench's 50 ps bound, while at tt and ff_cold it sat 29 to 48 ps and 8 to 21 ps after it. Taking loads off the copy moves the decision earlier, by 21, 26 and 19 ps at tt, ss_hot and ff_cold on the detector bench for half the top device and the tap wire, but the loop moved by only 36 to 98% of that. With no load but the stub the loop holds the own tap edge within 24 ps of ref_buf at every corner. The runs, and the reason why the injected period cannot also be brought within 5 ps of the others under the lock bound, are in the note on the ring fall after an injected edge at coarse 0.
 
 ## Bench
 
