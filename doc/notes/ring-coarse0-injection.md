@@ -178,17 +178,18 @@ The tree with d4 and the step cap was run through every bench that main meets (s
 | coarse_overlap | 43.7% | 35.6% | 50.1% | build/lt2-CORNER |
 | osc lowest high, highest low level | 99.4%, 2.3% | 99.4%, 3.9% | 99.3%, 1.6% | build/lt2-CORNER |
 | min_pulse | 46.7% | 45.3% | 48.0% | build/ls-CORNER |
-| cold_lock | 1.85 us | 2.09 us | see below | build/model2-CORNER |
-| track_bandwidth | 0.070 | 0.069 | see below | build/model2-CORNER |
+| cold_lock | 1.85 us | 2.09 us | 1.80 us | build/model2-CORNER |
+| track_bandwidth | 0.070 | 0.069 | 0.070 | build/model2-CORNER |
 | locked | 1 | 1 | 1 | build/loop-d4s-tt, build/loop-d4s-ss_hot, build/loop-d4-ff_cold |
 | relock | 24 | 16 | 23 | same |
 | codes_kept | 1 | 1 | 1 | same |
 | det_jitter | 35.5 ps | 36.4 ps | 23.4 ps | same |
 | power | 3.41 mW | 3.23 mW | 3.86 mW | same |
 | model_agreement | 9.2% | 5.2% | 4.0% | same |
-| random_jitter | see below | 0.83 ps | see below | build/noise-CORNER |
+| random_jitter (estimate) | 0.70 ps | 0.83 ps | 0.79 ps | build/noise-CORNER |
+| duty_low, duty_high, ten mismatch samples | 52.4 to 54.8% | 53.3 to 55.8% | DUTYFF | build/duty-CORNER |
 
-line_steps ran before the detector change, which it does not include. Code (0, 0) at ss_hot is 996 MHz with the core's wires, below the 1000 MHz that the plan keeps for the drawn line.
+line_steps ran before the detector change, which it does not include. The duty of clk_out now lies above 50% at every corner, and at ss_hot two of the ten samples pass the 55% limit. Code (0, 0) at ss_hot is 996 MHz with the core's wires, below the 1000 MHz that the plan keeps for the drawn line.
 
 ### Injected period against the lock bound
 
