@@ -187,7 +187,7 @@ The tree with d4 and the step cap was run through every bench that main meets (s
 | power | 3.41 mW | 3.23 mW | 3.86 mW | same |
 | model_agreement | 9.2% | 5.2% | 4.0% | same |
 | random_jitter (estimate) | 0.70 ps | 0.83 ps | 0.79 ps | build/noise-CORNER |
-| duty_low, duty_high, ten mismatch samples | 52.4 to 54.8% | 53.3 to 55.8% | DUTYFF | build/duty-CORNER |
+| duty_low, duty_high, ten mismatch samples | 52.4 to 54.8% | 53.3 to 55.8% | 50.3 to 52.0% | build/duty-CORNER |
 
 line_steps ran before the detector change, which it does not include. The duty of clk_out now lies above 50% at every corner, and at ss_hot two of the ten samples pass the 55% limit. Code (0, 0) at ss_hot is 996 MHz with the core's wires, below the 1000 MHz that the plan keeps for the drawn line.
 
