@@ -35,7 +35,7 @@ COARSE_CODES = 16
 FINE_MAX = 255
 BAND_COARSE = range(0, 5)
 FAR_COARSE = (8, 15)
-SPAN_COARSE = (0, 1, 2, 8)
+SPAN_COARSE = (0, 1, 2, 3, 4, 8)
 SHAPE_KNOTS = (0, 32, 64, 128, 192, 224, 255)
 T_REF_PS = 10000.0
 
@@ -101,7 +101,7 @@ def signoff_files(header, netlist):
 # Open ring period
 
 def end_points():
-    """Fine 0 of the band codes and of coarse 8 and 15, and fine 255 of coarse 0 to 2 and 8."""
+    """Fine 0 of the band codes and of coarse 8 and 15, and fine 255 of coarse 0 to 4 and 8."""
     points = [(c, 0) for c in list(BAND_COARSE) + list(FAR_COARSE)]
     return points + [(c, FINE_MAX) for c in SPAN_COARSE]
 
@@ -179,13 +179,16 @@ DETECTOR_PERIOD_NS = 2.0
 DETECTOR_PASSES = ((18, 30.0, 200.0), (20, 2.0, None))
 
 
-def detector_deck(header, netlist, vdd, cycles, step_ps, shift_ps, waves):
+def detector_deck(header, netlist, vdd, cycles, step_ps, shift_ps, waves, fine=0):
     """Reference every 2 ns and a tap edge that moves by step_ps a cycle around the reference edge.
 
     The tap and the ring come from the lattice's return NAND3 and its replica,
     and the multiplexer loads the tap and ref_buf as in the loop. The tap
     falls at the nominal reference edge plus shift_ps plus (n - cycles / 2) step_ps.
+    The fine loads are set to the fine code, because the tap carries a copy of
+    the ring's share and its edge, and so the threshold, follows the code.
     """
+    fine_bits = line_tuning.control_bits(0, fine)[2]
     period = DETECTOR_PERIOD_NS
     points = ["0 0"]
     for cycle in range(cycles):
@@ -208,11 +211,13 @@ def detector_deck(header, netlist, vdd, cycles, step_ps, shift_ps, waves):
               "* falls when r1 rises",
               f"vr1 r1_src 0 pwl({' '.join(points)})",
               "xr1_inv r1_src vss vss vdd vdd r1_n sky130_fd_sc_hd__inv_1",
-              "xr1 r1_n vdd r1 vdd vss coarse_line_nand2",
+              "xr1 r1_n vdd r1 vdd vss coarse_line_nand2_wide",
               "xx0_inv vdd vss vss vdd vdd x0_n sky130_fd_sc_hd__inv_1",
               "xx0 x0_n vdd x0 vdd vss coarse_line_nand2",
               "xreturn r1 x0 gate ring vdd vss coarse_line_nand3",
               "xtap r1 x0 vdd tap vdd vss coarse_line_nand3",
+              f"* Fine loads on osc, ring and tap at fine {fine}",
+              "xfine osc ring tap " + " ".join("vdd" if bit else "vss" for bit in fine_bits) + " vdd vss fine_stage",
               "ccw_r1 r1 vss {8*0.2f*sw_fox_cap}  $ 8 um inside the lattice",
               "ccw_tap tap vss {20*0.2f*sw_fox_cap}  $ 20 um of metal 1 to the detector", "",
               "* Multiplexer with the window off and the ring running, as the tap and ref_buf load",
@@ -287,7 +292,7 @@ def centred_shift(rows, cycles, step_ps, shift_ps, threshold):
     return (threshold - float(np.median(path))) * 1e12
 
 
-def measure_detector(folder, header, netlist, vdd):
+def measure_detector(folder, header, netlist, vdd, fine=0):
     """Detector sign, threshold (tap fall minus ref_buf rise) and clock to early, in two sweeps."""
     shift = 0.0
     delays = []
@@ -296,7 +301,7 @@ def measure_detector(folder, header, netlist, vdd):
         waves = folder / f"detector_{index}.dat"
         waves.unlink(missing_ok=True)
         deck = folder / f"detector_{index}.sp"
-        deck.write_text(detector_deck(header, netlist, vdd, cycles, step, shift, waves.name))
+        deck.write_text(detector_deck(header, netlist, vdd, cycles, step, shift, waves.name, fine))
         run_ngspice(deck, folder, f"detector sweep {index + 1}")
         try:
             rows = detector_decisions(waveform.read_wrdata(waves), vdd, cycles)
@@ -363,7 +368,7 @@ def restart_deck(header, netlist, vdd, code, waves, edges_ns=RESTART_EDGES_NS, s
               "cload clk_out vss 0.5p", "",
               "* Ring buffer output wire",
               "ccw_clk clk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to div8 and outbuf",
-              *line_tuning.ST_RETIME_CLOCK_LOAD,
+              *line_tuning.CORE_RING_LOADS,
               "ccw_tap tap vss {20*0.2f*sw_fox_cap}  $ 20 um of metal 1 to the detector", "",
               "* Logic inputs as loads",
               "xlld ld vdd vss vss vdd vdd lld sky130_fd_sc_hd__nand2_1",
@@ -466,12 +471,16 @@ def _restart_figures(waves, vdd):
     if not figures["injected"]:
         return figures
 
-    # Window hold on the missing 25 ns edge: the eighth own tap fall of the
-    # frame that the second edge started, and the osc rise that follows it
-    own_taps = tap[tap > injected[0]]
-    if own_taps.size < 8:
+    # Window hold on the missing 25 ns edge: the own tap fall that follows the
+    # eighth osc rise of the frame that the second edge started, and the osc
+    # rise that follows it. The tap falls are not counted from the injection,
+    # because the tap can miss a fall in the stretched period just after it.
+    if injected.size < 8:
         raise ModelError("restart: the ring stopped in the frame after the injection")
-    own = own_taps[7]
+    own_taps = tap[tap > injected[7]]
+    if not own_taps.size:
+        raise ModelError("restart: no own tap fall after the eighth ring edge of the injected frame")
+    own = own_taps[0]
     released = osc[osc > own]
     if released.size:
         figures["window_hold_ps"] = max(0.0, (released[0] - own) * 1e12 - figures["tap_lead_ps"])
@@ -793,10 +802,11 @@ def measure_and_fit(folder, header, netlist, vdd, corner=None):
     for (c, f), period in sorted(periods.items()):
         say(f"open ring ({c:2d}, {f:3d}): {period:8.1f} ps")
 
-    # Detector, then the restart near the lock code of the line alone
-    detector = measure_detector(folder, header, netlist, vdd)
-    say(f"detector: early changes with the tap {detector['detector_offset_ps']:+.1f} ps after ref_buf, "
-        f"delay {detector['detector_delay_ps']:.0f} ps, sign {detector['detector_sign']:+d}")
+    # Detector at the fine code of eight times the reference, then the restart near the lock code of the line alone
+    line_code = Fit(corner, *fit_line(periods), {key: 0 for key in DELAY_KEYS}).lock_code()
+    detector = measure_detector(folder, header, netlist, vdd, line_code[1])
+    say(f"detector: early changes with the tap {detector['detector_offset_ps']:+.1f} ps after ref_buf "
+        f"at fine {line_code[1]}, delay {detector['detector_delay_ps']:.0f} ps, sign {detector['detector_sign']:+d}")
     provisional = Fit(corner, *fit_line(periods), {key: 0 for key in DELAY_KEYS} | detector)
     # Start with the own eighth edge a little ahead of the injected one, as in
     # a locked loop, and run again with the first period's stretch taken off
