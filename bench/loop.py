@@ -2,6 +2,7 @@
 """Closed loop bench"""
 
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -70,16 +71,21 @@ def fail(message):
     sys.exit(1)
 
 
-def jitter_limit(path=LIMITS):
-    """The specification's det_jitter limit in s, which bounds the own-edge offset of a locked frame."""
+def spec_limit(name, key, path=LIMITS):
+    """One positive limit of the specification's row name, key "min" or "max"."""
     try:
         rows = tomllib.loads(Path(path).read_text()).get("spec", [])
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise WaveformError(f"cannot read the limits {path} ({error})") from None
-    limits = [row.get("max") for row in rows if row.get("name") == "det_jitter"]
+    limits = [row.get(key) for row in rows if row.get("name") == name]
     if len(limits) != 1 or not isinstance(limits[0], (int, float)) or not limits[0] > 0:
-        raise WaveformError(f"{path} gives no single positive det_jitter maximum")
-    return limits[0] * 1e-12
+        raise WaveformError(f"{path} gives no single positive {name} {key}imum")
+    return limits[0]
+
+
+def jitter_limit(path=LIMITS):
+    """The specification's det_jitter limit in s, which bounds the own-edge offset of a locked frame."""
+    return spec_limit("det_jitter", "max", path) * 1e-12
 
 
 def lock_verdict(offsets, injected, limit):
@@ -116,6 +122,9 @@ def parse_arguments():
     parser.add_argument("--no-model", action="store_true",
                         help="skip the model and its comparison (needs --preset)")
     parser.add_argument("--cycles", type=int, help="stop after this many reference cycles, with no figures")
+    parser.add_argument("--handover", nargs="?", const="nearest", choices=("nearest", "up", "down"),
+                        help="lock a few LSB inside a fine end and ramp the reference across a coarse "
+                             "handover (the crossing nearest the bench's reference, or the one named)")
     parser.add_argument("--max-step", type=float, default=10.0, help="maximum time step in ps")
     parser.add_argument("--vvp", default=str(LOGIC_VVP), help="compiled logic")
     return parser.parse_args()
@@ -302,7 +311,8 @@ def write_deck(path, files, settings):
     # Codes of the line before standby and after wake
     measures = []
     checks = (("before", settings["check_before"]), ("after", settings["check_after"]))
-    for label, moment in checks if settings["check_after"] < settings["stop"] and not settings["short"] else ():
+    fixed = settings["short"] or settings.get("handover")
+    for label, moment in checks if settings["check_after"] < settings["stop"] and not fixed else ():
         for node in CODE_NODES:
             measures.append(f"meas tran code_{label}_{node} find v(xcore.{node}) at={moment:.12g}")
 
@@ -329,7 +339,7 @@ def write_deck(path, files, settings):
 def run_lines(settings):
     """Transient that ends HELD_CYCLES and a bit after lock is first set, or at the stop time."""
     tran = f"tran 2p {settings['stop']:.12g} 0 {settings['max_step']}p"
-    if settings["short"] or settings["illegal"]:
+    if settings["short"] or settings["illegal"] or settings.get("handover"):
         return [tran]
     held = (HELD_CYCLES + HELD_MARGIN) * T_REF
     return [f"stop when v(lock) > {settings['vdd'] / 2}",
@@ -487,6 +497,281 @@ def ring_runs(waves, vdd):
     return int(np.sum(inside) >= 8)
 
 
+# Handover in lock
+
+# The lock code sits this many LSB inside the fine end, so that the needed code
+# passes the end within the ramp but not while the loop acquires.
+HANDOVER_MARGIN = 3
+# Reference ramp: 2 ps of period a cycle at its start, as in the logic bench's
+# handover case. It is the model testbench's sine modulation with a low ratio,
+# so that the model sees exactly the same reference, and it slows by 12% over
+# 40 cycles.
+RAMP_PS = 2.0
+RAMP_RATIO = 0.002
+HANDOVER_CYCLES = 64
+HANDOVER_WRITE_CYCLE = 3
+# Frames measured before the first crossing, and the least after it
+FRAMES_BEFORE = 8
+FRAMES_AFTER = 8
+REF_RANGE_HZ = (75e6, 100e6)
+
+
+def reference_for_period(fitted, period_ps):
+    """Reference period in ps at which the fitted loop locks with this ring period."""
+    skew = 8 * fitted.lock_period_ps(1e12 / (T_REF * 1e12)) - T_REF * 1e12
+    return 8 * period_ps - skew
+
+
+def handover_plan(fitted, direction=None, margin=HANDOVER_MARGIN, limits=REF_RANGE_HZ):
+    """Lock code, reference period and K of a crossing in the fitted line.
+
+    Each band code gives one crossing up from its top end and one down from
+    its bottom end. K is the fine jump between the codes of equal period at
+    the end that is crossed. Of the crossings whose reference lies in the
+    range, the one nearest the loop bench's own reference is taken.
+    """
+    shortest, longest = 1e12 / limits[1], 1e12 / limits[0]
+    plans = []
+
+    # Band codes 0 to 4, each end with a legal code beyond it
+    for coarse in range(5):
+        for way, end, other in (("up", 255, coarse + 1), ("down", 0, coarse - 1)):
+            if direction not in (None, way) or not 0 <= other <= 14:
+                continue
+            fine = end - margin if way == "up" else end + margin
+            landing = fitted.fine_at(other, fitted.period_ps(coarse, end))
+            if landing is None:
+                continue
+            k_value = end - landing if way == "up" else landing - end
+            period = reference_for_period(fitted, fitted.period_ps(coarse, fine))
+            if not 16 <= k_value <= 240 or not shortest <= period <= longest:
+                continue
+            plans.append({"direction": way, "coarse": coarse, "fine": fine, "k": int(k_value),
+                          "period_ps": float(period), "landing": (other, int(landing))})
+    if not plans:
+        which = f"{direction} crossing" if direction else "crossing"
+        raise WaveformError(f"no {which} of the fitted line has its reference within "
+                            f"{limits[0] / 1e6:.0f} to {limits[1] / 1e6:.0f} MHz")
+    return min(plans, key=lambda plan: abs(plan["period_ps"] - T_REF * 1e12))
+
+
+def ramp_periods(cycles, period, start_cycle, ramp=RAMP_PS * 1e-12, ratio=RAMP_RATIO):
+    """Reference period of each cycle in s: steady, then the sine ramp from start_cycle on."""
+    amplitude = ramp / (2 * math.pi * ratio)
+    return np.array([period + (amplitude * math.sin(2 * math.pi * ratio * (cycle - start_cycle))
+                               if cycle >= start_cycle else 0.0) for cycle in range(cycles + 1)])
+
+
+def ramp_edges(periods):
+    """Nominal rising edge of each reference cycle at the source."""
+    return REF_DELAY + np.concatenate(([0.0], np.cumsum(periods[:-1])))
+
+
+def ramp_pwl(periods, vdd):
+    """Reference source as PWL points, high for half of each cycle."""
+    points = [(0.0, 0.0)]
+    for start, period in zip(ramp_edges(periods), periods):
+        points += [(start, 0.0), (start + EDGE, vdd), (start + period / 2 - EDGE, vdd),
+                   (start + period / 2, 0.0)]
+    return points
+
+
+def handover_writes(coarse, fine, k_value):
+    """Write cycles and (address, data) of a manual start at the lock code, tracking at once."""
+    ctrl = CTRL_RUN | CTRL_MANUAL | (F_BITS << 3)
+    writes = [(COARSE, coarse), (FINE, fine), (K_REG, k_value), (CTRL, ctrl)]
+    return [(HANDOVER_WRITE_CYCLE + index, address, data) for index, (address, data) in enumerate(writes)]
+
+
+def shortest_pulse_share(rises, falls, ref_edges):
+    """Shortest high or low clk_out pulse as a share of an eighth of the reference cycle that holds it."""
+    rises, falls = np.sort(np.asarray(rises, dtype=float)), np.sort(np.asarray(falls, dtype=float))
+    ref = np.asarray(ref_edges, dtype=float)
+    if ref.size < 2:
+        raise WaveformError("shortest pulse: two reference edges are needed")
+    edges = np.concatenate([np.stack([rises, np.ones_like(rises)], 1), np.stack([falls, np.zeros_like(falls)], 1)])
+    edges = edges[np.argsort(edges[:, 0])]
+    keep = (edges[:, 0] >= ref[0]) & (edges[:, 0] <= ref[-1])
+    edges = edges[keep]
+    if edges.shape[0] < 2:
+        raise WaveformError("shortest pulse: no whole clk_out pulse between the reference edges")
+    if np.any(edges[1:, 1] == edges[:-1, 1]):
+        raise WaveformError("shortest pulse: clk_out edges do not alternate")
+    widths = np.diff(edges[:, 0])
+    cycle = np.clip(np.searchsorted(ref, edges[:-1, 0], side="right") - 1, 0, ref.size - 2)
+    shares = widths / (np.diff(ref)[cycle] / 8)
+    return float(shares.min())
+
+
+def crossing_figures(coarse, offsets, lock, lol, injected, limit):
+    """Figures of the frames around the first coarse change made in lock.
+
+    Every argument but limit holds one value for each frame, in order. The
+    window runs from FRAMES_BEFORE frames before the first change, or from
+    the frame that set lock if later, to the last frame.
+    """
+    coarse = np.asarray(coarse, dtype=int)
+    offsets = np.asarray(offsets, dtype=float)
+    lock, lol, injected = (np.asarray(flags, dtype=bool) for flags in (lock, lol, injected))
+    if not coarse.size == offsets.size == lock.size == lol.size == injected.size:
+        raise WaveformError("crossing: one code, offset and flag set is needed for each frame")
+    changes = np.flatnonzero(np.diff(coarse)) + 1
+    figures = {"crossings": int(changes.size), "kept": 0, "within": 0}
+    if changes.size == 0:
+        figures["reason"] = f"the coarse code stayed {coarse[-1]} to the end of the run"
+        return figures
+    first = int(changes[0])
+    figures["first"] = first
+    figures["direction"] = int(np.sign(coarse[first] - coarse[first - 1]))
+    if not lock[first - 1]:
+        figures["reason"] = f"lock was not set in the frame before the coarse change in frame {first}"
+        return figures
+    start = first - 1
+    while start > 0 and lock[start - 1] and first - start < FRAMES_BEFORE:
+        start -= 1
+    window = slice(start, coarse.size)
+    figures["window"] = (start, coarse.size)
+    figures["after"] = int(coarse.size - first)
+    inside = offsets[window]
+    if np.all(np.isfinite(inside)):
+        worst = int(np.argmax(np.abs(inside)))
+        figures["worst_offset_ps"] = float(inside[worst]) * 1e12
+        figures["worst_frame"] = start + worst
+        figures["spread_ps"] = float(inside.max() - inside.min()) * 1e12
+    reasons = []
+    if figures["after"] < FRAMES_AFTER:
+        reasons.append(f"only {figures['after']} frames after the crossing, fewer than {FRAMES_AFTER}")
+    if not lock[window].all():
+        reasons.append(f"lock fell in {int(np.sum(~lock[window]))} frames")
+    if lol[window].any():
+        reasons.append(f"lol rose in frame {start + int(np.argmax(lol[window]))}")
+    if not injected[window].all():
+        reasons.append(f"{int(np.sum(~injected[window]))} windows were not closed by the reference")
+    if "worst_offset_ps" not in figures:
+        reasons.append("an own eighth edge has no offset")
+    elif abs(figures["worst_offset_ps"]) > limit * 1e12:
+        reasons.append(f"the own eighth edge is {figures['worst_offset_ps']:+.1f} ps off in frame "
+                       f"{figures['worst_frame']}, past {limit * 1e12:.0f} ps")
+    figures["kept"] = int(figures["after"] >= FRAMES_AFTER and bool(lock[window].all())
+                          and not lol[window].any() and bool(injected[window].all()))
+    figures["within"] = int("worst_offset_ps" in figures and abs(figures["worst_offset_ps"]) <= limit * 1e12)
+    figures["reason"] = "; ".join(reasons) if reasons else "lock kept and every own eighth edge within the limit"
+    return figures
+
+
+def frame_bits(time, waves, names, at, level):
+    """Binary number of the named waves at each time, first name the LSB."""
+    value = np.zeros(np.size(at), dtype=int)
+    for bit, name in enumerate(names):
+        value += (sample(time, waves[name], at) > level).astype(int) << bit
+    return value
+
+
+def measure_handover(waves, vdd, settings):
+    time = waves["time"]
+    half = vdd / 2
+    figures = {}
+
+    # Frames after the ring's injected restart
+    if not sample(time, waves["core_rst_n"], settings["t_writes"]) > half:
+        raise WaveformError("the logic never released core_rst_n: the start did not run")
+    ref = waveform.crossings(time, waves["ref_buf"], half, "rise", name="ref_buf")
+    osc_rise = waveform.crossings(time, waves["osc"], half, "rise", name="osc")
+    stops = np.flatnonzero(np.diff(osc_rise) > settings["period"] / 2)
+    if stops.size == 0:
+        raise WaveformError("the ring never stopped for the injected restart of the manual start")
+    restart = osc_rise[stops[-1] + 1]
+    periods = np.diff(ref)
+    frames = ref[:-1][(ref[:-1] > restart + settings["period"] / 2)]
+    frame_periods = periods[(ref[:-1] > restart + settings["period"] / 2)]
+    if frames.size < FRAMES_BEFORE + FRAMES_AFTER:
+        raise WaveformError(f"only {frames.size} reference frames after the injected restart")
+    print(f"loop: injected restart at {restart * 1e9:.1f} ns, {frames.size} frames after it")
+
+    # Codes, flags and own eighth edge of each frame
+    own = waveform.crossings(time, waves[OWN_EDGE[0]], half, OWN_EDGE[1], name=OWN_EDGE[0])
+    offsets = waveform.nearest_offsets(own, frames)
+    coarse = frame_bits(time, waves, [f"coarse{bit}" for bit in range(4)], frames + 1e-9, half)
+    fine = frame_bits(time, waves, [f"fine{bit}" for bit in range(8)], frames + 1e-9, half)
+    middle = frames + frame_periods / 2
+    lock = sample(time, waves["lock"], middle) > half
+    lol = sample(time, waves["lol"], middle) > half
+    injected = sample(time, waves["injected"], middle) > half
+    first_cycle = int(np.sum(ref <= frames[0])) - 1
+    for index in range(frames.size):
+        print(f"loop: frame {index:2d} (cycle {first_cycle + index:2d}) T {frame_periods[index] * 1e12:8.1f} ps "
+              f"code {coarse[index]:2d}/{fine[index]:3d} own edge {offsets[index] * 1e12:+7.1f} ps "
+              f"lock {int(lock[index])} lol {int(lol[index])} injected {int(injected[index])}")
+
+    # The crossing and the frames around it
+    crossing = crossing_figures(coarse, offsets, lock, lol, injected, jitter_limit())
+    print(f"loop: {crossing['reason']}")
+    figures["handover_crossings"] = crossing["crossings"]
+    figures["handover_lock_kept"] = crossing["kept"]
+    figures["handover_edge_within"] = crossing["within"]
+    if "window" in crossing:
+        start, stop = crossing["window"]
+        print(f"loop: coarse {coarse[crossing['first'] - 1]} to {coarse[crossing['first']]} in frame "
+              f"{crossing['first']} (cycle {first_cycle + crossing['first']}), fine {fine[crossing['first'] - 1]} "
+              f"to {fine[crossing['first']]}, window frames {start} to {stop - 1}")
+        for name in ("worst_offset_ps", "spread_ps"):
+            if name in crossing:
+                figures[f"handover_{name}"] = crossing[name]
+        rises = waveform.crossings(time, waves["clk_out"], half, "rise", name="clk_out")
+        falls = waveform.crossings(time, waves["clk_out"], half, "fall", name="clk_out")
+        bounds = np.append(frames[start:stop], frames[stop - 1] + frame_periods[stop - 1])
+        share = shortest_pulse_share(rises, falls, bounds) * 100
+        figures["handover_min_pulse_pct"] = share
+        pulse_limit = spec_limit("min_pulse", "min")
+        figures["handover_pulse_within"] = int(share >= pulse_limit)
+        print(f"loop: shortest clk_out pulse {share:.1f}% of an eighth of the reference cycle "
+              f"over the window, limit {pulse_limit:g}%")
+    figures["handover_passed"] = int(figures["handover_lock_kept"] and figures["handover_edge_within"]
+                                     and figures.get("handover_pulse_within", 0))
+    return figures
+
+
+def model_handover(model, fitted, folder, plan, periods, start_cycle, name):
+    """The same start and reference in the fitted model; returns its frames from the injected restart."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    edges_ns = ramp_edges(periods) * 1e9
+    first_period_ns = periods[0] * 1e9
+    schedule = [(0.0, "rst_n", 0), (RESET_RELEASE * 1e9, "rst_n", 1)]
+    # The model holds each write for one period, so a write may not start
+    # before the last one ends, and the schedule keeps whole ps.
+    last = -first_period_ns
+    for cycle, address, data in handover_writes(plan["coarse"], plan["fine"], plan["k"]):
+        at = max(edges_ns[cycle] - periods[cycle] * 1e9 / 2, last + first_period_ns + 0.001)
+        at = math.ceil(at * 1000) / 1000
+        schedule.append((at, "write", address, data))
+        last = at
+    ramp = {}
+    if start_cycle < periods.size:
+        ramp = {"modulation_ps": f"{RAMP_PS / (2 * math.pi * RAMP_RATIO):.6f}",
+                "modulation_ratio": f"{RAMP_RATIO:g}", "modulation_start": str(start_cycle)}
+    try:
+        vvp = model.build_model(folder)
+        trace = model.run_model(vvp, fitted, folder, name, schedule, edges_ns[-1], check_assertions=False,
+                                ref_period_ps=f"{first_period_ns * 1000:.3f}",
+                                ref_first_ps=f"{REF_DELAY * 1e12:.1f}", **ramp)
+    except model.ModelError as error:
+        fail(f"model handover run failed: {error}")
+    if not trace.starts:
+        fail(f"the model ring never started in {name}")
+    restart = trace.starts[-1]
+    ref = trace.ref[:-1]
+    frames = ref[ref > restart + first_period_ns / 2]
+    codes = [(at, coarse, fine) for at, coarse, fine in trace.codes]
+    coarse = np.array([[c for at, c, f in codes if at <= moment + 1.0][-1] for moment in frames])
+    fine = np.array([[f for at, c, f in codes if at <= moment + 1.0][-1] for moment in frames])
+    lock = np.array([trace.level_at("lock", moment + first_period_ns / 2) for moment in frames], dtype=bool)
+    lol = np.array([trace.level_at("lol", moment + first_period_ns / 2) for moment in frames], dtype=bool)
+    offsets = waveform.nearest_offsets(trace.tap * 1e-9, frames * 1e-9)
+    first_cycle = int(np.sum(trace.ref <= frames[0])) - 1
+    return {"frames": frames, "first_cycle": first_cycle, "coarse": coarse, "fine": fine, "lock": lock,
+            "lol": lol, "offsets": offsets, "assertions": trace.assertions}
+
+
 # Model
 
 def fit_model(folder, header, netlist, vdd):
@@ -513,6 +798,110 @@ def search_code(model, fitted, folder):
 
 
 # Run
+
+def simulate(deck, folder, waves_path, cycles):
+    """Run the deck in ngspice and return its log, stopping on any failure."""
+    begin = clock.time()
+    log = folder / "loop.log"
+    if waves_path.exists():
+        waves_path.unlink()
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT,
+                                cwd=folder)
+    seconds = clock.time() - begin
+    print(f"loop: ngspice took {seconds:.0f} s for {cycles} reference cycles")
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines()
+              if line.lower().startswith("error") or "timestep too small" in line.lower()]
+    if result.returncode != 0 or errors or not waves_path.exists():
+        print("\n".join(text.splitlines()[-20:]), file=sys.stderr)
+        fail(f"ngspice failed (exit {result.returncode}), log in {log}")
+    return text
+
+
+def run_handover(arguments, corner, vdd, folder, header, netlist, files):
+    # Fit the model and plan the crossing at this corner
+    begin = clock.time()
+    model, fitted = fit_model(folder / "model", header, netlist, vdd)
+    print(f"loop: model fitted in {clock.time() - begin:.0f} s")
+    try:
+        plan = handover_plan(fitted, None if arguments.handover == "nearest" else arguments.handover)
+    except WaveformError as error:
+        fail(str(error))
+    period = plan["period_ps"] * 1e-12
+    print(f"loop: handover {plan['direction']} from ({plan['coarse']}, {plan['fine']}) with a "
+          f"{plan['period_ps']:.1f} ps reference ({1e6 / plan['period_ps']:.2f} MHz), K {plan['k']} "
+          f"to land at {plan['landing']}; the fit's coarse step at the start code is "
+          f"{fitted.coarse_step_lsb(plan['coarse'], plan['fine'])} LSB")
+
+    # Start the ramp where the model, on a steady reference, has locked
+    cycles = HANDOVER_CYCLES
+    steady = model_handover(model, fitted, folder / "model", plan, ramp_periods(cycles, period, cycles + 1),
+                            cycles + 1, "handover_steady")
+    locked = np.flatnonzero(steady["lock"])
+    if locked.size == 0:
+        fail("the model does not lock at the start code on a steady reference")
+    start_cycle = steady["first_cycle"] + int(locked[0])
+    periods = ramp_periods(cycles, period, start_cycle)
+    print(f"loop: the model locks in cycle {start_cycle}, where the ramp starts; the reference reaches "
+          f"{periods[-1] * 1e12:.1f} ps in cycle {cycles}")
+
+    # The same run in the model
+    predicted = model_handover(model, fitted, folder / "model", plan, periods, start_cycle, "handover_ramp")
+    print("loop: model frames (code, own edge ps): " + " ".join(
+        f"{c}/{f}:{o * 1e12:+.0f}" for c, f, o in zip(predicted["coarse"], predicted["fine"], predicted["offsets"])))
+    in_model = crossing_figures(predicted["coarse"], predicted["offsets"], predicted["lock"], predicted["lol"],
+                                np.ones(predicted["lock"].size, dtype=bool), jitter_limit())
+    print(f"loop: in the model, {in_model['reason']}"
+          + (f", first coarse change in cycle {predicted['first_cycle'] + in_model['first']}"
+             if "first" in in_model else "")
+          + (f", own edge {in_model['worst_offset_ps']:+.1f} ps at worst and {in_model['spread_ps']:.1f} ps "
+             f"spread" if "spread_ps" in in_model else "")
+          + f", {predicted['assertions']} model assertion failures")
+
+    # Deck
+    writes = handover_writes(plan["coarse"], plan["fine"], plan["k"])
+    edges = ramp_edges(periods)
+    controls = {"rst_n": [(0.0, 0), (RESET_RELEASE, 1)], "stby": [(0.0, 0)], "reg_we": [(0.0, 0)]}
+    for bit in range(4):
+        controls[f"reg_addr{bit}"] = [(0.0, 0)]
+    for bit in range(8):
+        controls[f"reg_wdata{bit}"] = [(0.0, 0)]
+    for cycle, address, data in writes:
+        start = edges[cycle] - periods[cycle] / 2
+        controls["reg_we"] += [(start, 1), (start + periods[cycle], 0)]
+        for bit in range(4):
+            controls[f"reg_addr{bit}"].append((start, (address >> bit) & 1))
+        for bit in range(8):
+            controls[f"reg_wdata{bit}"].append((start, (data >> bit) & 1))
+    stop = float(edges[-1])
+    settings = {
+        "vdd": vdd, "header": header, "netlist": netlist, "vvp": str(Path(arguments.vvp).resolve()),
+        "illegal": False, "controls": controls, "reference": ramp_pwl(periods, vdd), "short": False,
+        "handover": True, "check_before": stop - 1e-9, "check_after": stop - 1e-9, "stop": stop,
+        "max_step": arguments.max_step, "waves": str(folder / "loop.dat"),
+        "t_writes": edges[writes[-1][0] + 1], "period": period,
+    }
+    deck = folder / "loop.sp"
+    write_deck(deck, files, settings)
+    print(f"loop: deck {deck}, {cycles} reference cycles")
+
+    # Simulate and measure
+    waves_path = Path(settings["waves"])
+    simulate(deck, folder, waves_path, cycles)
+    try:
+        figures = measure_handover(waveform.read_wrdata(waves_path), vdd, settings)
+    except WaveformError as error:
+        fail(str(error))
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+
+    # Plot
+    if arguments.plot:
+        subprocess.run([sys.executable, str(ROOT / "scripts" / "plot_lock.py"), str(waves_path), arguments.plot,
+                        "--ref", "v(ref_buf)", "--title", f"Handover in lock at {corner} (loop bench, schematic)"],
+                       check=True)
+
 
 def main():
     arguments = parse_arguments()
@@ -547,6 +936,12 @@ def main():
     if arguments.no_model and not arguments.preset and not arguments.illegal_start:
         fail("--no-model needs --preset COARSE,FINE,K")
     print(f"loop: corner {corner}, transistors: {', '.join(b for b in BLOCKS if b in transistor) or 'none'}")
+    if arguments.handover:
+        if arguments.preset or arguments.no_model or arguments.illegal_start or arguments.cycles:
+            fail("--handover takes its codes from the fit and runs whole, so it goes with none of "
+                 "--preset, --no-model, --illegal-start and --cycles")
+        run_handover(arguments, corner, vdd, folder, header, netlist, files)
+        return
 
     # Fit the model at this corner for the lock code and the comparison
     model = fitted = None
@@ -621,22 +1016,8 @@ def main():
     print(f"loop: deck {deck}, {cycles} reference cycles")
 
     # Simulate
-    begin = clock.time()
-    log = folder / "loop.log"
     waves_path = Path(settings["waves"])
-    if waves_path.exists():
-        waves_path.unlink()
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT,
-                                cwd=folder)
-    seconds = clock.time() - begin
-    print(f"loop: ngspice took {seconds:.0f} s for {cycles} reference cycles")
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines()
-              if line.lower().startswith("error") or "timestep too small" in line.lower()]
-    if result.returncode != 0 or errors or not waves_path.exists():
-        print("\n".join(text.splitlines()[-20:]), file=sys.stderr)
-        fail(f"ngspice failed (exit {result.returncode}), log in {log}")
+    text = simulate(deck, folder, waves_path, cycles)
 
     # Measure
     try:

@@ -241,3 +241,171 @@ def test_lock_verdict_refuses_garbled_frames():
         loop.lock_verdict(offsets[:-1], injected, 50e-12)
     offsets[3] = float("nan")
     assert loop.lock_verdict(offsets, injected, 50e-12)[0] == 0
+
+
+# Handover run: choice of the crossing and the reference
+
+def straight_fit(lsb_ps=600.0 / 255, delays=None):
+    """A fitted line with 300 ps coarse steps, 600 ps fine spans and no block delays."""
+    import model
+    values = {key: 0.0 for key in model.DELAY_KEYS} | {"detector_sign": 1} | (delays or {})
+    return model.Fit("tt", [750.0 + 300.0 * c for c in range(16)], [lsb_ps * 255] * 16, [0, 255], [0.0, 1.0],
+                     values)
+
+
+def test_reference_for_period_inverts_the_lock_period():
+    fit = straight_fit(delays={"tap_lead_ps": 250.0, "inject_delay_ps": 310.0, "inject_stretch_ps": 1.0})
+    for period_ps in (1250.0, 1300.0, 1600.0):
+        reference = loop.reference_for_period(fit, period_ps)
+        assert fit.lock_period_ps(1e12 / reference) == pytest.approx(period_ps)
+    assert loop.reference_for_period(straight_fit(), 1300.0) == pytest.approx(10400.0)
+
+
+def test_handover_plan_takes_the_crossing_nearest_the_bench_reference():
+    plan = loop.handover_plan(straight_fit())
+    assert (plan["direction"], plan["coarse"], plan["fine"]) == ("up", 0, 255 - loop.HANDOVER_MARGIN)
+    assert plan["period_ps"] == pytest.approx(8 * (750.0 + 252 * 600.0 / 255))
+    # (0, 255) is 1350 ps, which coarse 1 gives at fine 127.5
+    assert plan["landing"][0] == 1 and plan["landing"][1] in (127, 128)
+    assert plan["k"] == 255 - plan["landing"][1]
+
+
+def test_handover_plan_down_lands_from_the_bottom_end():
+    plan = loop.handover_plan(straight_fit(), "down")
+    assert (plan["direction"], plan["coarse"], plan["fine"]) == ("down", 2, loop.HANDOVER_MARGIN)
+    assert plan["landing"][0] == 1 and plan["k"] == plan["landing"][1]
+    assert 1e12 / 100e6 <= plan["period_ps"] <= 1e12 / 75e6
+
+
+def test_handover_plan_keeps_to_the_reference_range():
+    with pytest.raises(WaveformError):
+        loop.handover_plan(straight_fit(), limits=(99e6, 100e6))
+    # Every crossing of a line four times as fast lies above 100 MHz
+    import model
+    fast = model.Fit("tt", [190.0 + 75.0 * c for c in range(16)], [150.0] * 16, [0, 255], [0.0, 1.0],
+                     {key: 0.0 for key in model.DELAY_KEYS} | {"detector_sign": 1})
+    with pytest.raises(WaveformError):
+        loop.handover_plan(fast)
+
+
+def test_ramp_is_steady_then_grows_by_the_ramp_step():
+    periods = loop.ramp_periods(60, 10.3e-9, 20)
+    assert np.allclose(periods[:21], 10.3e-9)
+    steps = np.diff(periods[20:])
+    assert steps[0] == pytest.approx(loop.RAMP_PS * 1e-12, rel=1e-3)
+    assert np.all(steps > 0) and np.all(np.diff(steps) < 0)
+    assert steps[-1] > 0.85 * steps[0]
+
+
+def test_ramp_edges_and_source_follow_the_periods():
+    periods = loop.ramp_periods(12, 10e-9, 4)
+    edges = loop.ramp_edges(periods)
+    assert edges[0] == pytest.approx(loop.REF_DELAY)
+    assert np.allclose(np.diff(edges), periods[:-1])
+    starts = np.array(rising_starts(loop.ramp_pwl(periods, 1.8)))
+    assert np.allclose(starts, edges)
+    steady = loop.ramp_periods(12, loop.T_REF, 13)
+    assert np.allclose(rising_starts(loop.ramp_pwl(steady, 1.8)), rising_starts(loop.reference_pwl(12, 99, 1.8)))
+
+
+def test_handover_writes_start_manual_without_hold():
+    writes = loop.handover_writes(0, 252, 205)
+    assert [cycle for cycle, _, _ in writes] == list(range(loop.HANDOVER_WRITE_CYCLE, loop.HANDOVER_WRITE_CYCLE + 4))
+    assert writes[-1][1:] == (loop.CTRL, loop.CTRL_RUN | loop.CTRL_MANUAL | (loop.F_BITS << 3))
+    assert (loop.K_REG, 205) in [write[1:] for write in writes]
+
+
+# Handover run: pulses and the frames around the crossing
+
+def clock_edges(period, count, start=0.0, high=0.5):
+    rises = start + np.arange(count) * period
+    return rises, rises + high * period
+
+
+def test_shortest_pulse_of_a_clean_clock_is_half():
+    rises, falls = clock_edges(1.25e-9, 80)
+    ref = np.arange(0, 11) * 10e-9
+    assert loop.shortest_pulse_share(rises, falls, ref) == pytest.approx(0.5)
+
+
+def test_shortest_pulse_finds_one_short_high_or_low():
+    rises, falls = clock_edges(1.25e-9, 80)
+    falls[30] = rises[30] + 0.45e-9
+    ref = np.arange(0, 11) * 10e-9
+    assert loop.shortest_pulse_share(rises, falls, ref) == pytest.approx(0.36)
+    rises, falls = clock_edges(1.25e-9, 80)
+    rises[41] = falls[40] + 0.4e-9
+    assert loop.shortest_pulse_share(rises, falls, ref) == pytest.approx(0.32)
+
+
+def test_shortest_pulse_uses_the_period_of_its_own_cycle():
+    rises, falls = clock_edges(1.3e-9, 16)
+    ref = np.array([0.0, 10.4e-9, 20.8e-9])
+    assert loop.shortest_pulse_share(rises, falls, ref) == pytest.approx(0.5)
+    with pytest.raises(WaveformError):
+        loop.shortest_pulse_share(rises, rises + 0.1e-9, np.array([0.0]))
+    with pytest.raises(WaveformError):
+        loop.shortest_pulse_share(np.sort(np.concatenate([rises, rises + 0.2e-9])), falls, ref)
+
+
+def crossing_frames(count=24, at=12):
+    coarse = np.where(np.arange(count) < at, 0, 1)
+    offsets = np.full(count, 10e-12)
+    flags = np.ones(count, dtype=bool)
+    return coarse, offsets, flags.copy(), ~flags, flags.copy()
+
+
+def test_crossing_kept_in_lock_within_the_limit():
+    coarse, offsets, lock, lol, injected = crossing_frames()
+    offsets[13] = -40e-12
+    figures = loop.crossing_figures(coarse, offsets, lock, lol, injected, 50e-12)
+    assert (figures["crossings"], figures["first"], figures["direction"]) == (1, 12, 1)
+    assert figures["window"] == (12 - loop.FRAMES_BEFORE, 24)
+    assert (figures["kept"], figures["within"]) == (1, 1)
+    assert figures["worst_offset_ps"] == pytest.approx(-40.0) and figures["spread_ps"] == pytest.approx(50.0)
+
+
+def test_crossing_window_starts_at_lock_when_later():
+    coarse, offsets, lock, lol, injected = crossing_frames()
+    lock[:9] = False
+    offsets[5] = 200e-12
+    figures = loop.crossing_figures(coarse, offsets, lock, lol, injected, 50e-12)
+    assert figures["window"] == (9, 24) and figures["within"] == 1 and figures["kept"] == 1
+
+
+def test_crossing_fails_on_lock_lol_window_or_edge():
+    coarse, offsets, lock, lol, injected = crossing_frames()
+    lock[18] = False
+    assert loop.crossing_figures(coarse, offsets, lock, lol, injected, 50e-12)["kept"] == 0
+    coarse, offsets, lock, lol, injected = crossing_frames()
+    lol[20:] = True
+    figures = loop.crossing_figures(coarse, offsets, lock, lol, injected, 50e-12)
+    assert figures["kept"] == 0 and "lol rose in frame 20" in figures["reason"]
+    coarse, offsets, lock, lol, injected = crossing_frames()
+    injected[14] = False
+    assert loop.crossing_figures(coarse, offsets, lock, lol, injected, 50e-12)["kept"] == 0
+    coarse, offsets, lock, lol, injected = crossing_frames()
+    offsets[15] = 55e-12
+    figures = loop.crossing_figures(coarse, offsets, lock, lol, injected, 50e-12)
+    assert (figures["kept"], figures["within"]) == (1, 0) and "frame 15" in figures["reason"]
+
+
+def test_crossing_needs_lock_before_and_frames_after():
+    coarse, offsets, lock, lol, injected = crossing_frames()
+    lock[:12] = False
+    figures = loop.crossing_figures(coarse, offsets, lock, lol, injected, 50e-12)
+    assert figures["kept"] == 0 and "not set" in figures["reason"]
+    coarse, offsets, lock, lol, injected = crossing_frames(at=20)
+    figures = loop.crossing_figures(coarse, offsets, lock, lol, injected, 50e-12)
+    assert figures["kept"] == 0 and "only 4 frames" in figures["reason"]
+
+
+def test_crossing_counts_none_and_refuses_ragged_frames():
+    coarse, offsets, lock, lol, injected = crossing_frames(at=30)
+    figures = loop.crossing_figures(coarse, offsets, lock, lol, injected, 50e-12)
+    assert (figures["crossings"], figures["kept"]) == (0, 0) and "stayed 0" in figures["reason"]
+    with pytest.raises(WaveformError):
+        loop.crossing_figures(coarse[:-1], offsets, lock, lol, injected, 50e-12)
+    coarse, offsets, lock, lol, injected = crossing_frames()
+    coarse[18:] = 0
+    assert loop.crossing_figures(coarse, offsets, lock, lol, injected, 50e-12)["crossings"] == 2
