@@ -501,18 +501,21 @@ def ring_runs(waves, vdd):
 
 # The lock code sits this many LSB inside the fine end, so that the needed code
 # passes the end within the ramp but not while the loop acquires.
-HANDOVER_MARGIN = 3
-# Reference ramp: 2 ps of period a cycle at its start, as in the logic bench's
-# handover case. It is the model testbench's sine modulation with a low ratio,
+HANDOVER_MARGIN = 2
+# Reference ramp: at its start the needed code moves 0.15 LSB a cycle, 60% of
+# the 2^-F step, in the smaller LSB of the crossed end and the landing code, so
+# that the loop tracks it with decisions of both signs on either side. It is the model testbench's sine modulation with a low ratio,
 # so that the model sees exactly the same reference, and it slows by 12% over
 # 40 cycles.
-RAMP_PS = 2.0
+RAMP_LSB = 0.15
 RAMP_RATIO = 0.002
 HANDOVER_CYCLES = 64
 HANDOVER_WRITE_CYCLE = 3
-# Frames measured before the first crossing, and the least after it
+# Frames measured before the first crossing, and the least after it. The ramp
+# is placed so that the model crosses FRAMES_PLANNED before the end.
 FRAMES_BEFORE = 8
 FRAMES_AFTER = 8
+FRAMES_PLANNED = 16
 REF_RANGE_HZ = (75e6, 100e6)
 
 
@@ -546,8 +549,10 @@ def handover_plan(fitted, direction=None, margin=HANDOVER_MARGIN, limits=REF_RAN
             period = reference_for_period(fitted, fitted.period_ps(coarse, fine))
             if not 16 <= k_value <= 240 or not shortest <= period <= longest:
                 continue
+            lsb = min(fitted.lsb_ps(coarse, end if way == "up" else 0), fitted.lsb_ps(other, landing))
+            ramp = 8 * RAMP_LSB * lsb * (1 if way == "up" else -1)
             plans.append({"direction": way, "coarse": coarse, "fine": fine, "k": int(k_value),
-                          "period_ps": float(period), "landing": (other, int(landing))})
+                          "period_ps": float(period), "ramp_ps": float(ramp), "landing": (other, int(landing))})
     if not plans:
         which = f"{direction} crossing" if direction else "crossing"
         raise WaveformError(f"no {which} of the fitted line has its reference within "
@@ -555,8 +560,11 @@ def handover_plan(fitted, direction=None, margin=HANDOVER_MARGIN, limits=REF_RAN
     return min(plans, key=lambda plan: abs(plan["period_ps"] - T_REF * 1e12))
 
 
-def ramp_periods(cycles, period, start_cycle, ramp=RAMP_PS * 1e-12, ratio=RAMP_RATIO):
-    """Reference period of each cycle in s: steady, then the sine ramp from start_cycle on."""
+def ramp_periods(cycles, period, start_cycle, ramp, ratio=RAMP_RATIO):
+    """Reference period of each cycle in s: steady, then the sine ramp from start_cycle on.
+
+    A negative ramp shortens the period, for a crossing down.
+    """
     amplitude = ramp / (2 * math.pi * ratio)
     return np.array([period + (amplitude * math.sin(2 * math.pi * ratio * (cycle - start_cycle))
                                if cycle >= start_cycle else 0.0) for cycle in range(cycles + 1)])
@@ -677,10 +685,12 @@ def measure_handover(waves, vdd, settings):
         raise WaveformError("the logic never released core_rst_n: the start did not run")
     ref = waveform.crossings(time, waves["ref_buf"], half, "rise", name="ref_buf")
     osc_rise = waveform.crossings(time, waves["osc"], half, "rise", name="osc")
+    # The first stop ends the open run of the manual start. Later ones are
+    # frames that the window held for a reference cycle.
     stops = np.flatnonzero(np.diff(osc_rise) > settings["period"] / 2)
     if stops.size == 0:
         raise WaveformError("the ring never stopped for the injected restart of the manual start")
-    restart = osc_rise[stops[-1] + 1]
+    restart = osc_rise[stops[0] + 1]
     periods = np.diff(ref)
     frames = ref[:-1][(ref[:-1] > restart + settings["period"] / 2)]
     frame_periods = periods[(ref[:-1] > restart + settings["period"] / 2)]
@@ -747,7 +757,7 @@ def model_handover(model, fitted, folder, plan, periods, start_cycle, name):
         last = at
     ramp = {}
     if start_cycle < periods.size:
-        ramp = {"modulation_ps": f"{RAMP_PS / (2 * math.pi * RAMP_RATIO):.6f}",
+        ramp = {"modulation_ps": f"{plan['ramp_ps'] / (2 * math.pi * RAMP_RATIO):.6f}",
                 "modulation_ratio": f"{RAMP_RATIO:g}", "modulation_start": str(start_cycle)}
     try:
         vvp = model.build_model(folder)
@@ -830,24 +840,40 @@ def run_handover(arguments, corner, vdd, folder, header, netlist, files):
         fail(str(error))
     period = plan["period_ps"] * 1e-12
     print(f"loop: handover {plan['direction']} from ({plan['coarse']}, {plan['fine']}) with a "
-          f"{plan['period_ps']:.1f} ps reference ({1e6 / plan['period_ps']:.2f} MHz), K {plan['k']} "
+          f"{plan['period_ps']:.1f} ps reference ({1e6 / plan['period_ps']:.2f} MHz), a ramp of "
+          f"{plan['ramp_ps']:+.2f} ps a cycle, K {plan['k']} "
           f"to land at {plan['landing']}; the fit's coarse step at the start code is "
           f"{fitted.coarse_step_lsb(plan['coarse'], plan['fine'])} LSB")
 
     # Start the ramp where the model, on a steady reference, has locked
     cycles = HANDOVER_CYCLES
-    steady = model_handover(model, fitted, folder / "model", plan, ramp_periods(cycles, period, cycles + 1),
+    steady = model_handover(model, fitted, folder / "model", plan, ramp_periods(cycles, period, cycles + 1, 0.0),
                             cycles + 1, "handover_steady")
     locked = np.flatnonzero(steady["lock"])
     if locked.size == 0:
         fail("the model does not lock at the start code on a steady reference")
     start_cycle = steady["first_cycle"] + int(locked[0])
-    periods = ramp_periods(cycles, period, start_cycle)
-    print(f"loop: the model locks in cycle {start_cycle}, where the ramp starts; the reference reaches "
+    print(f"loop: the model locks in cycle {start_cycle} on a steady reference")
+
+    # Move the ramp earlier, down to the injected restart, until the model
+    # crosses FRAMES_PLANNED cycles before the end
+    target = cycles - FRAMES_PLANNED
+    for attempt in range(3):
+        periods = ramp_periods(cycles, period, start_cycle, plan["ramp_ps"] * 1e-12)
+        predicted = model_handover(model, fitted, folder / "model", plan, periods, start_cycle,
+                                   f"handover_ramp_{attempt}")
+        changes = np.flatnonzero(np.diff(predicted["coarse"])) + 1
+        crossing = predicted["first_cycle"] + int(changes[0]) if changes.size else cycles
+        print(f"loop: ramp from cycle {start_cycle}: the model's coarse code "
+              + (f"changes in cycle {crossing}" if changes.size else "does not change"))
+        earliest = steady["first_cycle"]
+        if crossing <= target or start_cycle == earliest:
+            break
+        start_cycle = max(earliest, start_cycle - (crossing - target))
+    print(f"loop: the ramp starts in cycle {start_cycle}, and the reference reaches "
           f"{periods[-1] * 1e12:.1f} ps in cycle {cycles}")
 
-    # The same run in the model
-    predicted = model_handover(model, fitted, folder / "model", plan, periods, start_cycle, "handover_ramp")
+    # The model's own figures of the same run
     print("loop: model frames (code, own edge ps): " + " ".join(
         f"{c}/{f}:{o * 1e12:+.0f}" for c, f, o in zip(predicted["coarse"], predicted["fine"], predicted["offsets"])))
     in_model = crossing_figures(predicted["coarse"], predicted["offsets"], predicted["lock"], predicted["lol"],
@@ -880,7 +906,7 @@ def run_handover(arguments, corner, vdd, folder, header, netlist, files):
         "illegal": False, "controls": controls, "reference": ramp_pwl(periods, vdd), "short": False,
         "handover": True, "check_before": stop - 1e-9, "check_after": stop - 1e-9, "stop": stop,
         "max_step": arguments.max_step, "waves": str(folder / "loop.dat"),
-        "t_writes": edges[writes[-1][0] + 1], "period": period,
+        "t_writes": edges[writes[-1][0] + 3], "period": period,
     }
     deck = folder / "loop.sp"
     write_deck(deck, files, settings)

@@ -1,6 +1,8 @@
 # Transistor loop across a coarse handover in lock, outside CI
 
 HANDOVER_RUN ?= build/loop-handover-tt
+# Empty for the crossing nearest the bench's reference, or up or down
+HANDOVER_DIRECTION ?=
 
 .PHONY: loop-handover-tt
 
@@ -11,7 +13,7 @@ loop-handover-tt: setup all
 	rm -rf $(HANDOVER_RUN)
 	@mkdir -p $(HANDOVER_RUN)
 	@echo "== loop-handover-tt: loop bench with --handover at tt"
-	@{ PYTHONUNBUFFERED=1 $(PYTHON) bench/loop.py --handover --keep $(HANDOVER_RUN) --plot $(HANDOVER_RUN)/handover_tt.png 2>&1; \
+	@{ PYTHONUNBUFFERED=1 $(PYTHON) bench/loop.py --handover $(HANDOVER_DIRECTION) --keep $(HANDOVER_RUN) --plot $(HANDOVER_RUN)/handover_tt.png 2>&1; \
 	   echo $$? > $(HANDOVER_RUN)/status; } | tee $(HANDOVER_RUN)/loop.out
 	@status=$$(cat $(HANDOVER_RUN)/status); [ "$$status" = 0 ] || exit $$status
 	@grep -qx 'handover_passed = 1' $(HANDOVER_RUN)/loop.out || { echo "loop-handover-tt: FAIL"; exit 1; }

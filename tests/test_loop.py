@@ -288,23 +288,31 @@ def test_handover_plan_keeps_to_the_reference_range():
         loop.handover_plan(fast)
 
 
-def test_ramp_is_steady_then_grows_by_the_ramp_step():
-    periods = loop.ramp_periods(60, 10.3e-9, 20)
-    assert np.allclose(periods[:21], 10.3e-9)
-    steps = np.diff(periods[20:])
-    assert steps[0] == pytest.approx(loop.RAMP_PS * 1e-12, rel=1e-3)
-    assert np.all(steps > 0) and np.all(np.diff(steps) < 0)
-    assert steps[-1] > 0.85 * steps[0]
+def test_handover_ramp_moves_the_needed_code_toward_the_end():
+    lsb = 600.0 / 255
+    up, down = loop.handover_plan(straight_fit(), "up"), loop.handover_plan(straight_fit(), "down")
+    assert up["ramp_ps"] == pytest.approx(8 * loop.RAMP_LSB * lsb)
+    assert down["ramp_ps"] == pytest.approx(-8 * loop.RAMP_LSB * lsb)
+
+
+def test_ramp_is_steady_then_moves_by_the_ramp_step():
+    for ramp in (2e-12, -7e-12):
+        periods = loop.ramp_periods(60, 10.3e-9, 20, ramp)
+        assert np.allclose(periods[:21], 10.3e-9)
+        steps = np.diff(periods[20:]) / ramp
+        assert steps[0] == pytest.approx(1.0, rel=1e-3)
+        assert np.all(steps > 0) and np.all(np.diff(steps) < 0)
+        assert steps[-1] > 0.85
 
 
 def test_ramp_edges_and_source_follow_the_periods():
-    periods = loop.ramp_periods(12, 10e-9, 4)
+    periods = loop.ramp_periods(12, 10e-9, 4, 2e-12)
     edges = loop.ramp_edges(periods)
     assert edges[0] == pytest.approx(loop.REF_DELAY)
     assert np.allclose(np.diff(edges), periods[:-1])
     starts = np.array(rising_starts(loop.ramp_pwl(periods, 1.8)))
     assert np.allclose(starts, edges)
-    steady = loop.ramp_periods(12, loop.T_REF, 13)
+    steady = loop.ramp_periods(12, loop.T_REF, 13, 2e-12)
     assert np.allclose(rising_starts(loop.ramp_pwl(steady, 1.8)), rising_starts(loop.reference_pwl(12, 99, 1.8)))
 
 
