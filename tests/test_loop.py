@@ -264,7 +264,7 @@ def test_reference_for_period_inverts_the_lock_period():
 def test_handover_plan_takes_the_crossing_nearest_the_bench_reference():
     plan = loop.handover_plan(straight_fit())
     assert (plan["direction"], plan["coarse"], plan["fine"]) == ("up", 0, 255 - loop.HANDOVER_MARGIN)
-    assert plan["period_ps"] == pytest.approx(8 * (750.0 + 252 * 600.0 / 255))
+    assert plan["period_ps"] == pytest.approx(8 * (750.0 + plan["fine"] * 600.0 / 255))
     # (0, 255) is 1350 ps, which coarse 1 gives at fine 127.5
     assert plan["landing"][0] == 1 and plan["landing"][1] in (127, 128)
     assert plan["k"] == 255 - plan["landing"][1]
