@@ -125,6 +125,9 @@ def parse_arguments():
     parser.add_argument("--handover", nargs="?", const="nearest", choices=("nearest", "up", "down"),
                         help="lock a few LSB inside a fine end and ramp the reference across a coarse "
                              "handover (the crossing nearest the bench's reference, or the one named)")
+    parser.add_argument("--handover-from", type=int, metavar="COARSE",
+                        help="make the handover leave this band code, even with a reference outside "
+                             "75 to 100 MHz")
     parser.add_argument("--max-step", type=float, default=10.0, help="maximum time step in ps")
     parser.add_argument("--vvp", default=str(LOGIC_VVP), help="compiled logic")
     return parser.parse_args()
@@ -525,13 +528,14 @@ def reference_for_period(fitted, period_ps):
     return 8 * period_ps - skew
 
 
-def handover_plan(fitted, direction=None, margin=HANDOVER_MARGIN, limits=REF_RANGE_HZ):
+def handover_plan(fitted, direction=None, margin=HANDOVER_MARGIN, limits=REF_RANGE_HZ, start_coarse=None):
     """Lock code, reference period and K of a crossing in the fitted line.
 
     Each band code gives one crossing up from its top end and one down from
     its bottom end. K is the fine jump between the codes of equal period at
     the end that is crossed. Of the crossings whose reference lies in the
-    range, the one nearest the loop bench's own reference is taken.
+    range, the one nearest the loop bench's own reference is taken. With
+    start_coarse the crossing leaves that code, wherever its reference lies.
     """
     shortest, longest = 1e12 / limits[1], 1e12 / limits[0]
     plans = []
@@ -539,7 +543,7 @@ def handover_plan(fitted, direction=None, margin=HANDOVER_MARGIN, limits=REF_RAN
     # Band codes 0 to 4, each end with a legal code beyond it
     for coarse in range(5):
         for way, end, other in (("up", 255, coarse + 1), ("down", 0, coarse - 1)):
-            if direction not in (None, way) or not 0 <= other <= 14:
+            if direction not in (None, way) or not 0 <= other <= 14 or start_coarse not in (None, coarse):
                 continue
             fine = end - margin if way == "up" else end + margin
             landing = fitted.fine_at(other, fitted.period_ps(coarse, end))
@@ -547,12 +551,16 @@ def handover_plan(fitted, direction=None, margin=HANDOVER_MARGIN, limits=REF_RAN
                 continue
             k_value = end - landing if way == "up" else landing - end
             period = reference_for_period(fitted, fitted.period_ps(coarse, fine))
-            if not 16 <= k_value <= 240 or not shortest <= period <= longest:
+            inside = shortest <= period <= longest
+            if not 16 <= k_value <= 240 or not (inside or start_coarse is not None):
                 continue
             lsb = min(fitted.lsb_ps(coarse, end if way == "up" else 0), fitted.lsb_ps(other, landing))
             ramp = 8 * RAMP_LSB * lsb * (1 if way == "up" else -1)
             plans.append({"direction": way, "coarse": coarse, "fine": fine, "k": int(k_value),
-                          "period_ps": float(period), "ramp_ps": float(ramp), "landing": (other, int(landing))})
+                          "period_ps": float(period), "ramp_ps": float(ramp), "landing": (other, int(landing)),
+                          "in_range": inside})
+    if not plans and start_coarse is not None:
+        raise WaveformError(f"no {direction or ''} crossing leaves coarse {start_coarse} with K in 16 to 240")
     if not plans:
         which = f"{direction} crossing" if direction else "crossing"
         raise WaveformError(f"no {which} of the fitted line has its reference within "
@@ -835,7 +843,8 @@ def run_handover(arguments, corner, vdd, folder, header, netlist, files):
     model, fitted = fit_model(folder / "model", header, netlist, vdd)
     print(f"loop: model fitted in {clock.time() - begin:.0f} s")
     try:
-        plan = handover_plan(fitted, None if arguments.handover == "nearest" else arguments.handover)
+        plan = handover_plan(fitted, None if arguments.handover == "nearest" else arguments.handover,
+                             start_coarse=arguments.handover_from)
     except WaveformError as error:
         fail(str(error))
     period = plan["period_ps"] * 1e-12
@@ -844,6 +853,9 @@ def run_handover(arguments, corner, vdd, folder, header, netlist, files):
           f"{plan['ramp_ps']:+.2f} ps a cycle, K {plan['k']} "
           f"to land at {plan['landing']}; the fit's coarse step at the start code is "
           f"{fitted.coarse_step_lsb(plan['coarse'], plan['fine'])} LSB")
+    if not plan["in_range"]:
+        print(f"loop: note that this reference lies outside {REF_RANGE_HZ[0] / 1e6:.0f} to "
+              f"{REF_RANGE_HZ[1] / 1e6:.0f} MHz, so the run stands for a drift of the line, not for service")
 
     # Start the ramp where the model, on a steady reference, has locked
     cycles = HANDOVER_CYCLES
@@ -963,7 +975,7 @@ def main():
         fail("--no-model needs --preset COARSE,FINE,K")
     print(f"loop: corner {corner}, transistors: {', '.join(b for b in BLOCKS if b in transistor) or 'none'}")
     if arguments.handover:
-        if arguments.preset or arguments.no_model or arguments.illegal_start or arguments.cycles:
+        if arguments.preset or arguments.no_model or arguments.illegal_start or arguments.cycles is not None:
             fail("--handover takes its codes from the fit and runs whole, so it goes with none of "
                  "--preset, --no-model, --illegal-start and --cycles")
         run_handover(arguments, corner, vdd, folder, header, netlist, files)

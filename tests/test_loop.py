@@ -277,6 +277,16 @@ def test_handover_plan_down_lands_from_the_bottom_end():
     assert 1e12 / 100e6 <= plan["period_ps"] <= 1e12 / 75e6
 
 
+def test_handover_plan_from_a_named_code_may_leave_the_range():
+    plan = loop.handover_plan(straight_fit(), "up", start_coarse=1)
+    assert (plan["coarse"], plan["landing"][0]) == (1, 2) and plan["in_range"]
+    plan = loop.handover_plan(straight_fit(), "up", start_coarse=3)
+    assert plan["coarse"] == 3 and not plan["in_range"] and plan["period_ps"] > 1e12 / 75e6
+    assert loop.handover_plan(straight_fit())["in_range"]
+    with pytest.raises(WaveformError):
+        loop.handover_plan(straight_fit(), "down", start_coarse=0)
+
+
 def test_handover_plan_keeps_to_the_reference_range():
     with pytest.raises(WaveformError):
         loop.handover_plan(straight_fit(), limits=(99e6, 100e6))
