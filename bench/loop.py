@@ -520,6 +520,9 @@ FRAMES_BEFORE = 8
 FRAMES_AFTER = 8
 FRAMES_PLANNED = 16
 REF_RANGE_HZ = (75e6, 100e6)
+# Injection runs at the start code that correct the fit's reference period
+CHECK_TRIES = 2
+CHECK_EDGES = 4
 
 
 def reference_for_period(fitted, period_ps):
@@ -749,6 +752,39 @@ def measure_handover(waves, vdd, settings):
     return figures
 
 
+def check_reference(model, fitted, folder, header, netlist, vdd, plan):
+    """Reference period in ps at which the start code locks in the model bench's injection run.
+
+    The running ring at the start code is injected at the planned reference,
+    and the period is corrected by how late the own tap edge comes against
+    the detector's threshold, until it lands within half an LSB of it.
+    """
+    period = plan["period_ps"]
+    code = (plan["coarse"], plan["fine"])
+    tolerance = 4 * fitted.lsb_ps(*code)
+    for attempt in range(CHECK_TRIES):
+        edges = [REF_DELAY * 1e9 + index * period / 1000 for index in range(CHECK_EDGES)]
+        tag = f"handover_check_{attempt}"
+        waves = Path(folder) / f"{tag}.dat"
+        waves.unlink(missing_ok=True)
+        deck = Path(folder) / f"{tag}.sp"
+        try:
+            deck.write_text(model.restart_deck(header, netlist, vdd, code, waves.name, edges, edges[-1] + 6.0))
+            model.run_ngspice(deck, Path(folder), tag)
+            figures = model.injection_figures(waveform.read_wrdata(waves), vdd)
+        except (model.ModelError, WaveformError) as error:
+            fail(f"injection run at the start code {code} with a {period:.1f} ps reference failed: {error}")
+        late = figures["own_offset_ps"] - fitted.delays["detector_offset_ps"]
+        print(f"loop: injection at {code} with a {period:.1f} ps reference: ring period "
+              f"{figures['frame_period_ps']:.1f} ps against {fitted.period_ps(*code):.1f} ps in the fit, own tap "
+              f"edge {late:+.1f} ps from the detector's threshold, osc {figures['osc_low_v']:.2f} to "
+              f"{figures['osc_high_v']:.2f} V")
+        if abs(late) <= tolerance:
+            return period
+        period += late
+    return period
+
+
 def model_handover(model, fitted, folder, plan, periods, start_cycle, name):
     """The same start and reference in the fitted model; returns its frames from the injected restart."""
     Path(folder).mkdir(parents=True, exist_ok=True)
@@ -857,6 +893,11 @@ def run_handover(arguments, corner, vdd, folder, header, netlist, files):
         print(f"loop: note that this reference lies outside {REF_RANGE_HZ[0] / 1e6:.0f} to "
               f"{REF_RANGE_HZ[1] / 1e6:.0f} MHz, so the run stands for a drift of the line, not for service")
 
+    # Correct the reference on transistors. The model keeps its own reference,
+    # at which it locks at the same start code, and the ramp is placed from it.
+    checked = check_reference(model, fitted, folder / "model", header, netlist, vdd, plan) * 1e-12
+    print(f"loop: the transistor reference is {(checked - period) * 1e12:+.1f} ps from the fit's")
+
     # Start the ramp where the model, on a steady reference, has locked
     cycles = HANDOVER_CYCLES
     steady = model_handover(model, fitted, folder / "model", plan, ramp_periods(cycles, period, cycles + 1, 0.0),
@@ -882,7 +923,7 @@ def run_handover(arguments, corner, vdd, folder, header, netlist, files):
         if crossing <= target or start_cycle == earliest:
             break
         start_cycle = max(earliest, start_cycle - (crossing - target))
-    print(f"loop: the ramp starts in cycle {start_cycle}, and the reference reaches "
+    print(f"loop: the ramp starts in cycle {start_cycle}, and the model's reference reaches "
           f"{periods[-1] * 1e12:.1f} ps in cycle {cycles}")
 
     # The model's own figures of the same run
@@ -898,6 +939,7 @@ def run_handover(arguments, corner, vdd, folder, header, netlist, files):
           + f", {predicted['assertions']} model assertion failures")
 
     # Deck
+    periods = periods + (checked - period)
     writes = handover_writes(plan["coarse"], plan["fine"], plan["k"])
     edges = ramp_edges(periods)
     controls = {"rst_n": [(0.0, 0), (RESET_RELEASE, 1)], "stby": [(0.0, 0)], "reg_we": [(0.0, 0)]}
@@ -918,7 +960,7 @@ def run_handover(arguments, corner, vdd, folder, header, netlist, files):
         "illegal": False, "controls": controls, "reference": ramp_pwl(periods, vdd), "short": False,
         "handover": True, "check_before": stop - 1e-9, "check_after": stop - 1e-9, "stop": stop,
         "max_step": arguments.max_step, "waves": str(folder / "loop.dat"),
-        "t_writes": edges[writes[-1][0] + 3], "period": period,
+        "t_writes": edges[writes[-1][0] + 3], "period": checked,
     }
     deck = folder / "loop.sp"
     write_deck(deck, files, settings)
