@@ -769,7 +769,8 @@ def check_reference(model, fitted, folder, header, netlist, vdd, plan):
         waves.unlink(missing_ok=True)
         deck = Path(folder) / f"{tag}.sp"
         try:
-            deck.write_text(model.restart_deck(header, netlist, vdd, code, waves.name, edges, edges[-1] + 6.0))
+            stop = edges[-1] + (model.INJECTION_RISES + 2) * fitted.period_ps(*code) / 1000
+            deck.write_text(model.restart_deck(header, netlist, vdd, code, waves.name, edges, stop))
             model.run_ngspice(deck, Path(folder), tag)
             figures = model.injection_figures(waveform.read_wrdata(waves), vdd)
         except (model.ModelError, WaveformError) as error:
