@@ -507,9 +507,9 @@ def ring_runs(waves, vdd):
 HANDOVER_MARGIN = 2
 # Reference ramp: at its start the needed code moves 0.15 LSB a cycle, 60% of
 # the 2^-F step, in the smaller LSB of the crossed end and the landing code, so
-# that the loop tracks it with decisions of both signs on either side. It is the model testbench's sine modulation with a low ratio,
-# so that the model sees exactly the same reference, and it slows by 12% over
-# 40 cycles.
+# that the loop tracks it with decisions of both signs on either side. It is
+# the model testbench's sine modulation with a low ratio, so that the model
+# sees exactly the same reference, and it slows by 12% over 40 cycles.
 RAMP_LSB = 0.15
 RAMP_RATIO = 0.002
 HANDOVER_CYCLES = 64
@@ -980,7 +980,7 @@ def run_handover(arguments, corner, vdd, folder, header, netlist, files):
     # Plot
     if arguments.plot:
         subprocess.run([sys.executable, str(ROOT / "scripts" / "plot_lock.py"), str(waves_path), arguments.plot,
-                        "--ref", "v(ref_buf)", "--title", f"Handover in lock at {corner} (loop bench, schematic)"],
+                        "--ref", "v(ref_buf)", "--title", f"Handover run at {corner} (loop bench, schematic)"],
                        check=True)
 
 
