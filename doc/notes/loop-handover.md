@@ -34,7 +34,7 @@ The normal run writes K from the fit's coarse step at the start code, which is t
 
 ## Runs at tt
 
-Every run below is the loop bench with `--handover` at tt on the schematic blocks (bench/loop.py run directly, the kit's tt models), on the logic and blocks of this release. The lock plot of each run is handover_tt.png in its folder.
+Every run below is the loop bench with `--handover` at tt on the schematic blocks (bench/loop.py run directly, the kit's tt models), on the logic and blocks of this release. The lock plot of each run is handover_tt.png in its folder. Attempts 1 to 4 ran on commits 591afd6, 91e4d4c, f906f73 and 2228ca1 of the branch; later commits change no deck or figure.
 
 | Attempt | Folder | Crossing | Reference | K | ngspice | Result |
 |---|---|---|---|---|---|---|
