@@ -24,28 +24,28 @@ Every figure below comes from the schematic (no layout exists yet), from the mod
 
 | Row | Limit | Figure at tt / ss_hot / ff_cold | Source and run | Status |
 |---|---|---|---|---|
-| range_high | at least 800 MHz | 1332 / 961 / 1842 MHz | line_tuning, schematic; this is code (0, 0), 961 MHz at ss_hot against the 1000 MHz that the plan keeps for the drawn line | met |
-| range_low | at most 600 MHz | 155 / 115 / 209 MHz | line_tuning, schematic | met |
-| osc swing (plan, no row) | within 10% of each rail | lowest high level 60.7 / 64.8 / 58.1%, highest low level 28.0 / 31.6 / 26.6% of vdd | line_tuning, schematic, worst over the band codes | not met (osc-swing-code0) |
-| coarse_overlap | at least 25% | 29.0 / 28.1 / 42.9% | line_tuning, schematic | met |
-| min_pulse | at least 40% | 41.8 / 42.5 / 43.0% | line_steps, schematic, every coarse step of the band up and back at 600 and 800 MHz | met |
-| duty_low, duty_high | 45 to 55% | 41.1 to 58.2 / 35.3 to 54.5 / 40.8 to 51.0%, two tt samples without a steady period | duty, ten mismatch samples a corner, schematic | unmet, pending |
-| cold_lock | at most 4 µs | 2.45 / 1.97 / 2.70 µs | model bench, fits of the schematic blocks, LEARN with the mixed trials at the near fine end | met |
+| range_high | at least 800 MHz | 1398 / 996 / 1975 MHz | line_tuning, schematic; this is code (0, 0), 996 MHz at ss_hot against the 1000 MHz that the plan keeps for the drawn line | met |
+| range_low | at most 600 MHz | 196 / 142 / 266 MHz | line_tuning, schematic | met |
+| osc swing (plan, no row) | within 10% of each rail | lowest high level 99.3 / 99.4 / 99.3%, highest low level 2.3 / 3.9 / 1.6% of vdd | line_tuning, schematic, worst over the band codes | met |
+| coarse_overlap | at least 25% | 43.7 / 35.6 / 50.1% | line_tuning, schematic | met |
+| min_pulse | at least 40% | 46.7 / 45.3 / 48.0% | line_steps, schematic, every coarse step of the band up and back at 600 and 800 MHz | met |
+| duty_low, duty_high | 45 to 55% | 52.4 to 54.8 / 53.3 to 55.8 / 50.3 to 52.0% | duty, ten mismatch samples a corner, schematic | duty_low met; duty_high unmet at ss_hot (two samples), pending |
+| cold_lock | at most 4 µs | 2.33 / 2.66 / 2.41 µs | model bench, fits of the schematic blocks, LEARN with the mixed trials at the near fine end | met |
 | track_bandwidth | at most 0.1 | 0.070 / 0.070 / 0.070 | model bench, fits of the schematic blocks, same runs | met |
 | lock_typical, lock | locked = 1 | 1 / 1 / 1 | loop, schematic, lock held 16 cycles with every window closed by the reference | met |
-| relock | at most 24 cycles | 23 / 15 / 21 | loop, schematic, stored codes 4 fine steps below lock, 150 ps phase step at the wake | met |
-| relock_stretch | at most 12 cycles | 23 / 15 / 21 | same runs | stretch row, not met |
+| relock | at most 24 cycles | 24 / 16 / 23 | loop, schematic, stored codes 4 fine steps below lock, 150 ps phase step at the wake | met, at the limit at tt |
+| relock_stretch | at most 12 cycles | 24 / 16 / 23 | same runs | stretch row, not met |
 | standby_codes | codes kept = 1 | 1 / 1 / 1 | loop, schematic, line codes before standby against after the wake | met |
-| det_jitter | at most 50 ps | 44.5 / 98.9 / 25.5 ps; the model's own figure 68.2 / 136.0 / 40.3 ps | loop, schematic, clk_out over the 16 locked frames, no handover | unmet at ss_hot after three attempts, pending |
-| power | at most 10 mW | 3.42 mW at tt | loop at tt, schematic, analog blocks over the 16 locked frames; the logic's share is not included | met |
-| model_agreement | at most 20% | 8.7 / 14.0 / 7.4% | loop, model fitted in the same run against the schematic loop, phase error over 24 cycles after the wake | met |
-| random_jitter | at most 8 ps | 1.88 ps at ss_hot | noise, estimate from .noise and impulse sensitivity of the schematic blocks | met (stretch of 6 ps also met) |
+| det_jitter | at most 50 ps | 35.5 / 36.4 / 23.4 ps | loop, schematic, clk_out over the 16 locked frames, no handover | met |
+| power | at most 10 mW | 3.41 mW at tt | loop at tt, schematic, analog blocks over the 16 locked frames; the logic's share is not included | met |
+| model_agreement | at most 20% | 9.2 / 5.2 / 4.0% | loop, model fitted in the same run against the schematic loop, phase error over 24 cycles after the wake | met |
+| random_jitter | at most 8 ps | 0.83 ps at ss_hot | noise, estimate from .noise and impulse sensitivity of the schematic blocks | met (stretch of 6 ps also met) |
 | logic_bench | 0 failures | 3 | logic, Icarus, 39 cases, the logic around the model with the line and block delays of each corner, run of 2026-12-23 (all three in the listed miss handover_both_ways_ss_hot, where coarse 1 cannot be measured at the 100 MHz home period) | unmet, pending |
 | logic_calibration_failure | 1 | 1 | logic, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | logic, Icarus reset test of the whole logic | met |
 | flow rows, dcdl_area | | not measured | flow and layout not built | unmet, pending |
 
-The loop, line_tuning, model and logic figures come from `signoff sim` runs of 2026-12-23 on the tree of this release (the first loop's blocks with the new search, retries and CAUSE register, and the model's injection delay fitted from the running ring); the other block benches (line_steps, duty, noise) come from the runs of 2026-12-22, on the same analog blocks. The clean-clone CI run of commit 45028ed gave the same figures for every row that it measured (its duty bench again gave no steady period in two tt samples). The model and logic figures come from `signoff sim` runs of 2026-12-23 made again after LEARN gained its mixed trials at the near fine end, which added 0.09 to 0.49 µs to the model's cold lock. The loop bench starts from stored codes, which skip the search and LEARN, so its figures stand. The cold-lock sweeps of `make model-sweep` (`doc/model_sweep.md`) predate that change and were not run again. The loop ran 1,279, 1,039 and 1,487 s of ngspice at tt, ss_hot and ff_cold after 198 to 238 s of block fits, started near the code at which the model fitted in the same run locks from a cold start. The third attempt at det_jitter, the split fine loads with a matched-point detector, brought osc to full swing and met both duty rows, but gave 256 ps of det_jitter at ss_hot in the loop and is not in this release (`doc/notes/ring-split-fine-loads-not-landed.md`).
+Every figure in the table is the value of the clean-clone CI run of commit cc5091a (2026-12-23, schematic, build/signoff/aramdll/spec/values.csv of that run), which reproduced the signoff sim runs recorded in doc/notes/ring-coarse0-injection.md (ring with the light ring share and the matched-point detector) and doc/notes/logic-handover-fine-end-k.md (LEARN at the near fine end). The cold-lock sweeps of `make model-sweep` (`doc/model_sweep.md`) and the lock plots predate this ring and logic and were not run again.
 
 The tuning curves of the open ring near 800 MHz at tt are in `doc/line_tuning.png` (line_tuning at tt, schematic). The relock transients of the transistor loop are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of the loop runs of 2026-12-23 named above (schematic). Each shows the held run at the stored codes, the standby, and the relock from the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the noise bench at ss_hot and redrawn by `make noise-plot`.
 
