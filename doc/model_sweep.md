@@ -33,30 +33,25 @@ At tt all 67 points pass.
 
 | Sweep | Points | Reference (MHz) | Worst cold lock (µs) | Largest first-injection offset (T) | Starts with a carry | Starts with cal_fail | Failing starts | Failing points |
 |---|---|---|---|---|---|---|---|---|
-| interval | 41 | 72.14 to 105.74 | 3.424 | -0.079 | 0 | 0 | 0 of 328 | 0 |
-| range | 26 | 75.00 to 100.00 | 3.717 | -0.075 | 0 | 0 | 0 of 208 | 0 |
+| interval | 41 | 72.48 to 104.89 | 3.311 | -0.108 | 0 | 0 | 0 of 328 | 0 |
+| range | 26 | 75.00 to 100.00 | 3.184 | +0.102 | 0 | 0 | 0 of 208 | 0 |
 
 Every point passes at every start phase.
 
-Run: `make model-sweep` on 2026-12-23 03:12 UTC at commit bc2d7b7-dirty, corner tt, with the model fitted from the schematic blocks by the model bench at that corner in the same run (166 s of sweep).
+Run: `make model-sweep` on 2026-12-23 15:11 UTC at commit a4cb13f, corner tt, with the model fitted from the schematic blocks by the model bench at that corner in the same run (236 s of sweep).
 
 ### ss_hot
 
-At ss_hot 4 of the 67 points fail (no lock held to the end at 1, first injection outside ±T/8 at 3).
+At ss_hot all 67 points pass.
 
 | Sweep | Points | Reference (MHz) | Worst cold lock (µs) | Largest first-injection offset (T) | Starts with a carry | Starts with cal_fail | Failing starts | Failing points |
 |---|---|---|---|---|---|---|---|---|
-| interval | 41 | 64.95 to 120.14 | no lock | -0.132 | 0 | 0 | 16 of 328 | 2 |
-| range | 26 | 75.00 to 100.00 | 2.692 | -0.135 | 0 | 0 | 16 of 208 | 2 |
+| interval | 41 | 68.14 to 109.76 | 3.564 | +0.112 | 0 | 0 | 0 of 328 | 0 |
+| range | 26 | 75.00 to 100.00 | 3.218 | +0.084 | 0 | 0 | 0 of 208 | 0 |
 
-| Point | Reference (MHz) | Coarse position | Worst cold lock (µs) | Largest first-injection offset (T) | Reasons (starts) |
-|---|---|---|---|---|---|
-| interval_00 | 120.141 | 0.00 | no lock | -0.069 | no lock held to the end (8 of 8) |
-| interval_38 | 66.291 | 1.90 | 3.499 | -0.132 | first injection outside ±T/8 (8 of 8) |
-| range_081.0MHz | 81.000 | 1.02 | 2.320 | -0.135 | first injection outside ±T/8 (8 of 8) |
-| range_087.0MHz | 87.000 | 0.80 | 2.102 | -0.135 | first injection outside ±T/8 (8 of 8) |
+Every point passes at every start phase.
 
-Run: `make model-sweep` on 2026-12-23 03:12 UTC at commit bc2d7b7-dirty, corner ss_hot, with the model fitted from the schematic blocks by the model bench at that corner in the same run (167 s of sweep).
+Run: `make model-sweep` on 2026-12-23 15:10 UTC at commit a4cb13f, corner ss_hot, with the model fitted from the schematic blocks by the model bench at that corner in the same run (235 s of sweep).
 
 ### ff_cold
 
@@ -64,9 +59,9 @@ At ff_cold all 67 points pass.
 
 | Sweep | Points | Reference (MHz) | Worst cold lock (µs) | Largest first-injection offset (T) | Starts with a carry | Starts with cal_fail | Failing starts | Failing points |
 |---|---|---|---|---|---|---|---|---|
-| interval | 41 | 75.12 to 99.80 | 2.742 | +0.072 | 0 | 0 | 0 of 328 | 0 |
-| range | 26 | 75.00 to 100.00 | 2.720 | +0.088 | 0 | 0 | 0 of 208 | 0 |
+| interval | 41 | 75.68 to 98.81 | 3.160 | +0.117 | 0 | 0 | 0 of 328 | 0 |
+| range | 26 | 75.00 to 100.00 | 3.200 | +0.100 | 0 | 0 | 0 of 208 | 0 |
 
 Every point passes at every start phase.
 
-Run: `make model-sweep` on 2026-12-23 03:13 UTC at commit bc2d7b7-dirty, corner ff_cold, with the model fitted from the schematic blocks by the model bench at that corner in the same run (185 s of sweep).
+Run: `make model-sweep` on 2026-12-23 15:12 UTC at commit a4cb13f, corner ff_cold, with the model fitted from the schematic blocks by the model bench at that corner in the same run (240 s of sweep).
