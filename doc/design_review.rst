@@ -31,7 +31,7 @@ The plan of aramdll was reviewed before design work by reviewers who had only th
      - With fine at mid-scale during the coarse decisions, 38 to 40% of targets lie out of the chosen code's fine reach. The first eighth edge lands outside the window and the loop can false-lock about 6% low.
      - breaks cold lock, false lock
      - Coarse decisions with fine at 16, fine decisions repeated at the next coarse code when fine ends within 16 of an end, lock only on windows closed by the reference.
-     - Logic bench (Icarus, logic around the model): cold lock at 75 and 100 MHz on line speeds of tt, ss_hot and ff_cold, and injection withheld never sets lock. Model bench ``cold_lock_us`` at every corner over 8 reference phases (row cold_lock). The model's sweep across two coarse intervals in 1/20 steps and across 75 to 100 MHz at each corner (``make model-sweep``, outside CI, page Model cold-lock sweeps) shows no carry at entry and no cal_fail, but the first injection passes T/8 at 8 to 15 of 67 points a corner, and at ss_hot 5 points never lock because the first window times out: ``r4-first-injection``.
+     - Logic bench (Icarus, logic around the model): cold lock at 75, 83, 91, 98 and 100 MHz on line speeds of tt, ss_hot and ff_cold, and injection withheld never sets lock. Model bench ``cold_lock_us`` at every corner over 8 reference phases (row cold_lock). The model's sweep across two coarse intervals in 1/20 steps and across 75 to 100 MHz at each corner (``make model-sweep`` at commit a4cb13f, 2026-12-23, outside CI, page Model cold-lock sweeps): all 67 points of every corner lock within 3.6 µs from all 8 start phases, with no carry at entry, no cal_fail and the first injection within T/8 (largest 0.117 T, at ff_cold).
    * - R5
      - The count crossed as Gray count and phase on two synchronisers. A reference edge just after the phase wraps reads 8 counts low and flips a decision.
      - breaks cold lock intermittently
@@ -86,12 +86,12 @@ The plan of aramdll was reviewed before design work by reviewers who had only th
      - If S, T and F may switch only while the whole line is empty, the window is one multiplexer delay, shorter than the flop and clock path at ss_hot.
      - short pulse on a coarse step
      - The window is wider than the plan assumed, because only the elements around the turn point change. A scan of coarse steps found runts only on upward steps outside 0.25 T to 0.75 T after the osc edge whose polarity follows the parity of the lower code (``doc/notes/ring-glitch-window.md``). st_retime now loads each element on the ring clock edge after which its own input is low: even elements on the falling edge inside count 4, odd elements on the rising edge that ends it. Fine bits that rise load with the even elements and fine bits that fall on the next falling edge, so no half period is cut short (``doc/notes/st_retime-switching-window.md``).
-     - line_steps bench at every corner (row min_pulse): 41.8, 42.5 and 43.0% at tt, ss_hot and ff_cold with st_retime clocked from osc (``doc/notes/st_retime-osc-clock.md``). The planted fault line-steps-st-retime-clock-phase (the st_retime clock buffer fed from the inverted input node) gives 0.8% at tt and 39.6% at ff_cold in line_steps.
+     - line_steps bench at every corner (row min_pulse): 46.7, 45.3 and 48.0% at tt, ss_hot and ff_cold with st_retime clocked from osc (CI run of commit cc5091a on a clean clone, 2026-12-23, schematic; ``doc/notes/st_retime-osc-clock.md``). In the fault stage of the same run the planted fault line-steps-st-retime-clock-phase (the st_retime clock buffer fed from the inverted input node) gives 35.9, 30.0 and 4.3%.
    * - S5
      - A handover in lock returns to whole-LSB steps with steps in flight, so the eighth-edge error swings by 2.5 LSB, about 46 ps at ss_hot, and the loop bench never makes a handover.
      - breaks det_jitter in service
      - Keep 2^-F LSB steps after a handover made in lock and budget the error in K. Include a handover in both directions in dj_pp_ps at every corner.
-     - The handover in lock of ``tests/rtl/tb_sequence.sv`` keeps 2^-F steps, lock and lol. The logic bench's handover_both_ways is a listed miss, and no transistor run makes a handover yet: ``case-s5-handover-jitter``.
+     - The handover in lock of ``tests/rtl/tb_sequence.sv`` keeps 2^-F steps, lock and lol. The logic bench's handover_both_ways passes on the tt and ff_cold lines and is a listed miss on the ss_hot line. The transistor run across a handover (``make loop-handover-tt``, outside CI, ``doc/notes/loop-handover.md``) made no crossing in lock in four attempts on the previous ring and logic, so dj_pp_ps includes no handover: ``case-s5-handover-jitter``.
 Review of the first transistor loop
 -----------------------------------
 
@@ -109,28 +109,28 @@ The first closed loop on transistors was reviewed by reading its netlists, bench
    * - L1
      - The detector compares the tap (output of the replica return NAND3) with ref_buf (input of the reference NAND3), so at lock the injected edge reaches osc one reference-NAND3 delay after the ring's own edge would have: 48, 71 and 33 ps at tt, ss_hot and ff_cold.
      - breaks det_jitter at ss_hot
-     - Clock the detector from a copy of the reference NAND3 loaded like ref_b, and zero the offset there with the loop's loads. A rework of inj_mux and bbpd that does this is kept in the project history (``doc/notes/ring-rework-not-landed.md``), but it is not in the design, because the loop with it did not lock at tt.
-     - ``l1-matched-points``. The loop bench prints ``inj_offset_ps``, the mean of the own eighth edge at the tap against the ref_buf edge over the locked frames (0.5, 1.1 and -1.7 ps at tt, ss_hot and ff_cold, schematic). The sawtooth shows in dj_pp_ps at ss_hot, 96.3 ps (``aramdll:spec:det_jitter``).
+     - Clock the detector from a copy of the reference NAND3 loaded like ref_b, and zero the offset there with the loop's loads. The detector now compares the tap with its own copy of the reference NAND3, with every load but its inverter taken off the copy so that the loop locks at every corner (``doc/notes/bbpd-injected-edge-at-osc.md``, ``doc/notes/ring-coarse0-injection.md``). The first rework of inj_mux and bbpd, which did not lock at tt, is kept in the project history (``doc/notes/ring-rework-not-landed.md``).
+     - The loop bench prints ``inj_offset_ps``, the injected period at osc minus the mean of the frame's other seven over the locked frames: 47.7, 51.2 and 14.9 ps at tt, ss_hot and ff_cold (CI run of commit cc5091a on a clean clone, 2026-12-23, schematic), against the aim of 5 ps, which the ring note shows cannot be met together with the loop's 50 ps lock bound: ``l1-matched-points``. dj_pp_ps is 35.5, 36.4 and 23.4 ps, so det_jitter is met at every corner.
    * - L2
      - mdll_core has no wire loads between blocks, and the bbpd offset was tuned with bench loads that differ from the loop's.
      - det_jitter, lock
-     - Estimated wire loads on every net between blocks in mdll_core, and a bbpd bench that loads each input as the loop does. The loop deck loads every logic input with a kit buffer. The wire loads are part of the rework that is not landed.
-     - ``l2-wire-loads`` and ``bbpd-offset-retune``.
+     - Estimated wire loads on every net between blocks in mdll_core, and a bbpd bench that loads each input as the loop does. The loop deck loads every logic input with a kit buffer. The line_tuning and model decks carry the core's wires on osc, ring and gate.
+     - The ccw_ capacitors of ``analog/mdll_core.sp`` and of each block, in every loop run of the CI run of commit cc5091a. The detector bench (``make bbpd-corners``, outside CI) finds its own code and prints ``threshold_ps``, but the balance was set by loop runs and not by that bench: ``bbpd-offset-retune``.
    * - L3
      - The lock figure accepted lock held for two reference cycles, and the CI run held it for 13, fewer than the 16 decisions that loss of lock needs.
      - lock figures weaker than they read
      - locked = 1 only with lock held for at least 16 reference cycles, every window closed by the reference, and the own eighth edge bounded in every locked frame. dj_pp_ps and power_mw are taken over those 16 frames. The transient ends 16 cycles after lock is set.
-     - Loop bench at every corner (rows lock_typical and lock): lock held for 17 reference cycles at tt, ss_hot and ff_cold, every window closed by the reference, own eighth edge within 29.8 ps (schematic).
+     - Loop bench at every corner (rows lock_typical and lock): lock held for 17 reference cycles at tt, ss_hot and ff_cold, every window closed by the reference, own eighth edge within 12.1, 23.8 and 16.0 ps of the reference in every locked frame (CI run of commit cc5091a on a clean clone, 2026-12-23, schematic).
    * - L4
      - The fine unit's nmos-switched and pmos-switched halves track differently over corners, and ring duty falls to 39.7% at ff_cold at band codes with heavy fine load.
      - breaks duty_low
      - Fine units that load both edges alike and an outbuf whose rise and fall match over corners. A transmission-gate fine unit was tried with the rework and is kept in the project history. It left the band duty at 44.0 to 51.8%, because the balance of the multiplexer's output NAND2 under the fine load sets it.
-     - line_tuning prints ``ring_duty_min_pct`` and ``ring_duty_max_pct`` at band codes, and the duty bench runs ten mismatch samples a corner (rows duty_low and duty_high). Open: ``aramdll:spec:duty_low``, ``ring-duty-band``.
+     - line_tuning prints ``ring_duty_min_pct`` and ``ring_duty_max_pct`` at band codes: 49.4 to 51.8, 49.9 to 53.9 and 49.6 to 51.1% at tt, ss_hot and ff_cold with the light ring share of row M1. The duty bench runs ten mismatch samples a corner (rows duty_low and duty_high): clk_out duty 52.4 to 54.8, 53.3 to 55.8 and 50.3 to 52.0%, so duty_low is met and duty_high is missed by two ss_hot samples (CI run of commit cc5091a on a clean clone, 2026-12-23, schematic): ``aramdll:spec:duty_high``.
    * - L5
      - The integrator counted every decision from the first reference edge, including those of a stopped ring and of a free-running ring before injection, and the bench hid the start with timing tuned at tt.
      - breaks relock, lock at other corners
      - No decision counts until a frame closed by the reference has run whole at the loaded code. The loop bench starts through the IP's own restart: it writes the stored codes through the register port, runs the loop held, enters standby and wakes, with no per-corner timing table.
-     - Decision gating in ``tests/rtl/tb_sequence.sv``. Loop bench at every corner (rows relock and lock): relock in 16, 16 and 21 reference cycles at tt, ss_hot and ff_cold (schematic), and the model agrees within 1.8, 9.8 and 10.2% (row model_agreement).
+     - Decision gating in ``tests/rtl/tb_sequence.sv``. Loop bench at every corner (rows relock and lock): relock in 24, 16 and 23 reference cycles at tt, ss_hot and ff_cold, and the model agrees within 9.2, 5.2 and 4.0% (row model_agreement; CI run of commit cc5091a on a clean clone, 2026-12-23, schematic).
    * - L6
      - The fraction of the integrator is truncated, so in lock the code toggles between two whole LSBs from frame to frame, 27 ps at the eighth edge at tt, and the LSB varies 2.4 times across the fine range.
      - det_jitter margin
@@ -140,7 +140,7 @@ The first closed loop on transistors was reviewed by reading its netlists, bench
 Review of logic, model and corners
 ----------------------------------
 
-The loop with its sequencer, registers, watchdog and real-number model, locking at tt, ss_hot and ff_cold, was reviewed by reading the netlists, benches, logic, model and notes, with open-ring runs at ss_hot at coarse 0 and checks that drove the fitted model at every corner through cases the project's benches did not run. The last column names the test or run of this release that shows each case gone, or its row in ``signoff/pending``. Loop, line_tuning, model and logic runs are ``signoff sim`` runs of 2026-12-23 on this release's tree (schematic) unless a row says otherwise.
+The loop with its sequencer, registers, watchdog and real-number model, locking at tt, ss_hot and ff_cold, was reviewed by reading the netlists, benches, logic, model and notes, with open-ring runs at ss_hot at coarse 0 and checks that drove the fitted model at every corner through cases the project's benches did not run. The last column names the test or run that shows each case gone, or its row in ``signoff/pending``. Loop, line_tuning, line_steps, duty, model and logic figures are from the CI run of commit cc5091a on a clean clone, 2026-12-23, schematic; the model sweeps are from ``make model-sweep`` at commit a4cb13f, 2026-12-23, outside CI, page Model cold-lock sweeps.
 
 .. list-table::
    :header-rows: 1
@@ -154,23 +154,23 @@ The loop with its sequencer, registers, watchdog and real-number model, locking 
    * - M1
      - The whole fine array sits on osc behind the multiplexer's output NAND2, so osc turns back mid-ramp at coarse 0 (0.30 to 1.36 V at (0, 64) at ss_hot), and the 510 off switches hold (0, 0) at 962 MHz at ss_hot, too little margin for the drawn line.
      - breaks det_jitter, duty, range after layout
-     - Split fine loads on osc and ring with a copy on the tap, wider return and tap NAND3, and a stronger output NAND2. Built and run in the loop, but not landed: osc came within 2.2% of each rail, (0, 0) reached 1119 MHz at ss_hot and both duty rows were met, yet an injection at coarse 0 shortened the next period by about 259 ps at ss_hot and det_jitter there rose to 256 ps (``doc/notes/ring-split-fine-loads-not-landed.md``).
-     - line_tuning now prints ``osc_high_min_pct``, ``osc_low_max_pct`` and ``f_code0_mhz`` at every corner: osc's lowest high level 60.7 / 64.8 / 58.1% and highest low level 28.0 / 31.6 / 26.6% of vdd, both at (0, 255), at tt / ss_hot / ff_cold, (0, 0) at 961 MHz at ss_hot. Open: ``osc-swing-code0``, ``aramdll:spec:duty_low``, ``aramdll:spec:duty_high``.
+     - Fine loads on both always-active ring nodes, with a light share on ring: each segment puts 10 units on osc and 6 on ring, 12 of the 15 single units sit on osc, an osc unit is 1.2 times the ring unit, and the tap carries a copy of ring's share. The return and tap NAND3 pull-down is 6.30 µm and the gate driver releases faster (``doc/notes/ring-coarse0-injection.md``). An even split, tried first, lost the ring's fall after an injection at coarse 0 and was not landed (``doc/notes/ring-split-fine-loads-not-landed.md``).
+     - line_tuning at every corner (CI run of commit cc5091a on a clean clone, 2026-12-23, schematic): osc's lowest high level 99.4, 99.4 and 99.3% and highest low level 2.3, 3.9 and 1.6% of vdd, both at (0, 255), at tt, ss_hot and ff_cold, so osc swings within 10% of each rail at every band code. (0, 0) at 1398, 996 and 1975 MHz and coarse_overlap 43.7, 35.6 and 50.1%. (0, 0) at ss_hot lies 4 MHz under the plan's 1000 MHz margin for the drawn line: ``ring-code0-margin``. No bench measures the ring node itself; scratch waveforms give it 89.6% of vdd high at (0, 0) at ff_cold (ring note). duty_low is met; open: ``aramdll:spec:duty_high``.
    * - M2
      - det_jitter 98.8 ps at ss_hot: sawtooth from the unmatched detector points (L1), the truncated fraction (L6) and two ring shapes (M1).
      - breaks det_jitter
-     - The matched-point detector balanced at osc with the loop's loads was built with M1 and is not landed with it. The frame-dithered fraction is not built.
-     - Loop ``dj_pp_ps`` 44.5 / 98.9 / 25.5 ps at tt / ss_hot / ff_cold with ``inj_offset_ps`` and ``model_dj_pp_ps`` (68.2 / 136.0 / 40.3 ps) beside it. Open after three attempts: ``aramdll:spec:det_jitter``, ``l1-matched-points``, ``l6-jitter-budget``.
+     - The light ring share (M1) and the detector's own copy of the reference NAND3 (L1). The frame-dithered fraction is not built.
+     - Loop ``dj_pp_ps`` 35.5 / 36.4 / 23.4 ps at tt / ss_hot / ff_cold, det_jitter met at every corner, with ``inj_offset_ps`` (47.7 / 51.2 / 14.9 ps) and ``model_dj_pp_ps`` (36.3 / 65.6 / 29.5 ps) beside it (CI run of commit cc5091a on a clean clone, 2026-12-23, schematic). Open: ``l1-matched-points`` (the injected period), ``l6-jitter-budget``.
    * - M3
      - The code search lasted 303 to 319 reference cycles and ended mid-segment, so the first injection landed up to 0.24 T off and cold lock passed 4 µs below 100 MHz.
      - breaks cold lock below 100 MHz, first injection
      - Coarse decisions on 4-cycle counts, fine bits 7 to 5 on 8-cycle counts, no trials only for K, the end at the interpolated crossing rounded toward fast, then the bang-bang walk of 8, 4, 2 and 1 LSB (``doc/logic.md``).
-     - Logic bench cold lock at 75, 83, 91, 98 and 100 MHz on the line of each corner (15 cases, all pass). ``make model-sweep`` at every corner on this release (``doc/model_sweep.md``): at tt and ff_cold all 67 points pass; at ss_hot every point from 75 to 100 MHz locks within 2.70 µs, but the first injection lies 0.135 T off at 81 and 87 MHz, just past T/8 (``r4-first-injection``), and 120.1 MHz, outside the range, does not lock.
+     - Logic bench cold lock at 75, 83, 91, 98 and 100 MHz on the line of each corner (15 cases, all pass). Model sweeps at every corner (``make model-sweep`` at commit a4cb13f, 2026-12-23, outside CI, page Model cold-lock sweeps): all 67 points a corner lock within 3.6 µs, with the first injection within T/8 (largest 0.117 T) and no carry.
    * - M4
      - A timed-out first window sent the sequencer back to the same deterministic search, so at ss_hot with a 91 or 98 MHz reference the IP never locked and never raised cal_fail.
      - breaks lock inside the reference range
      - Retries with the fine code moved toward fast by 8, 16 and 32 LSB, then a search at the neighbouring coarse code, then cal_fail with its cause in the new CAUSE register.
-     - Logic bench cases first_window_retry, first_window_neighbour and first_window_never (all pass, the last with cal_fail and CAUSE 3). Model sweeps at ss_hot over 75 to 100 MHz (``doc/model_sweep.md``).
+     - Logic bench cases first_window_retry, first_window_neighbour and first_window_never (all pass, the last with cal_fail and CAUSE 3). Model sweeps at ss_hot over 75 to 100 MHz (``make model-sweep`` at commit a4cb13f, 2026-12-23, outside CI, page Model cold-lock sweeps): every point locks, with no cal_fail.
    * - M5
      - One missing reference edge in lock: the window waits for the next reference edge, so clk_out holds one low phase of about 10.7 ns and no flag rises.
      - loses clock cycles silently
@@ -179,10 +179,10 @@ The loop with its sequencer, registers, watchdog and real-number model, locking 
    * - M6
      - A coarse handover made in lock lost the window at every corner in the model, because the first crossing each way used the K learned at the home code.
      - breaks lock in service and the 40% pulse invariant
-     - LEARN trials search at the neighbour when a trial misses, and a handover in lock keeps 2^-F steps; K at the fine end is not learned (``doc/notes/logic-handover-fine-end-k.md``).
-     - Open: the logic bench's handover cases at the three corners' lines are listed misses (``aramdll:spec:logic_bench``, ``m6-k-at-fine-end``); the transistor run across a handover is part of ``case-s5-handover-jitter``.
+     - LEARN measures K at the nearer fine end, and for the way back with mixed trials (the code alternating every cycle between the trial code and a fixed code); trials search at the neighbour when a trial misses, and a handover in lock keeps 2^-F steps (``doc/notes/logic-handover-fine-end-k.md``).
+     - Logic bench handover_both_ways passes on the tt and ff_cold lines (25 checks each); on the ss_hot line it is the listed miss handover_both_ways_ss_hot with 3 failed checks, because at the 100 MHz home code no trial can reach coarse 1 (CI run of commit cc5091a on a clean clone, 2026-12-23, schematic): ``aramdll:spec:logic_bench``, ``m6-k-at-fine-end``. The transistor run across a handover is built and made no crossing in lock: ``case-s5-handover-jitter``.
    * - M7
      - The model's injection delay came from a restart of a stopped ring, so its steady eighth-edge offset was 72, 200 and 45 ps and it could not predict det_jitter.
      - model fidelity
      - The injection delay is fitted from injections into the running ring at the model's lock code, repeated until that code holds; the model prints its own jitter (``doc/notes/model-injection-delay.md``).
-     - The model bench prints ``model_dj_pp_ps``, and the loop bench prints it beside ``dj_pp_ps`` at every corner (row M2 above); ``model_error_pct`` 8.7 / 14.0 / 7.4% (row model_agreement).
+     - The model bench prints ``model_dj_pp_ps``, and the loop bench prints it beside ``dj_pp_ps`` at every corner (row M2 above); ``model_error_pct`` 9.2 / 5.2 / 4.0% (row model_agreement; CI run of commit cc5091a on a clean clone, 2026-12-23, schematic).

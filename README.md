@@ -45,9 +45,9 @@ Every figure below comes from the schematic (no layout exists yet), from the mod
 | logic_reset | 0 unknown outputs | 0 | logic, Icarus reset test of the whole logic | met |
 | flow rows, dcdl_area | | not measured | flow and layout not built | unmet, pending |
 
-Every figure in the table is the value of the clean-clone CI run of commit cc5091a (2026-12-23, schematic, build/signoff/aramdll/spec/values.csv of that run), which reproduced the signoff sim runs recorded in doc/notes/ring-coarse0-injection.md (ring with the light ring share and the matched-point detector) and doc/notes/logic-handover-fine-end-k.md (LEARN at the near fine end). The cold-lock sweeps of `make model-sweep` (`doc/model_sweep.md`) and the lock plots predate this ring and logic and were not run again.
+Every figure in the table is the value of the clean-clone CI run of commit cc5091a (2026-12-23, schematic, build/signoff/aramdll/spec/values.csv of that run), which reproduced the signoff sim runs recorded in doc/notes/ring-coarse0-injection.md (ring with the light ring share and the matched-point detector) and doc/notes/logic-handover-fine-end-k.md (LEARN at the near fine end). The cold-lock sweeps of `make model-sweep` were run at commit a4cb13f, which differs from cc5091a only in this README (`doc/model_sweep.md`, 2026-12-23, model fitted from the schematic at each corner): all 67 points of every corner lock within 3.6 µs from 8 start phases, with the first injection within T/8.
 
-The tuning curves of the open ring near 800 MHz at tt are in `doc/line_tuning.png` (line_tuning at tt, schematic). The relock transients of the transistor loop are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of the loop runs of 2026-12-23 named above (schematic). Each shows the held run at the stored codes, the standby, and the relock from the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the noise bench at ss_hot and redrawn by `make noise-plot`.
+The tuning curves of the open ring near 800 MHz at tt are in `doc/line_tuning.png` (line_tuning at tt, schematic). The relock transients of the transistor loop are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of the loop runs of that CI run of commit cc5091a (schematic). Each shows the held run at the stored codes, the standby, and the relock from the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the noise bench at ss_hot and redrawn by `make noise-plot`.
 
 ## Sign-off
 
@@ -62,7 +62,7 @@ make loop-tt    # runs the transistor loop at tt and writes build/loop-tt/lock_t
 make test       # runs every test, then signoff run, then prints signoff/pending
 ```
 
-Both install the Python packages first. `make loop-tt` runs the loop bench at tt through `signoff sim`: it fits the model at tt from short block runs, then runs the transistor loop from stored codes four fine steps off lock, through standby and a wake with a 150 ps phase step, until lock has been held for 16 reference cycles. In the CI run of 2026-12-23 on a clean clone of this release (commit 45028ed), `.ci/run` passed in 59 minutes on 8 cores, with two more simulations of other work on the same machine, and took 216 core-minutes of user and system time, above the project's aim of about 200. signoff's spec check took 43 minutes and its three planted faults 15 minutes. The loop took 267 to 305 s for the block fits and 1,550, 1,223 and 1,682 s of ngspice at tt, ss_hot and ff_cold. The run of 2026-12-22 took 184 core-minutes, and since then the model bench, the loop bench and the model fault each make a fit of the injection into the running ring at every corner.
+Both install the Python packages first. `make loop-tt` runs the loop bench at tt through `signoff sim`: it fits the model at tt from short block runs, then runs the transistor loop from stored codes four fine steps off lock, through standby and a wake with a 150 ps phase step, until lock has been held for 16 reference cycles. In the CI run of 2026-12-23 on a clean clone of commit cc5091a, `.ci/run` passed in 41 minutes on 8 cores with an empty HOME and took 149 core-minutes of user and system time (8,825 s user and 106 s system), inside the project's aim of about 200. signoff's spec check took 30 minutes (1,819 s) and its three planted faults 10 minutes (610 s). The loop took 184 to 220 s for the block fits and 1,053, 825 and 1,156 s of ngspice for 61 reference cycles at tt, ss_hot and ff_cold. The transient decks of the block benches use ngspice's KLU solver (`doc/notes/bench-klu.md`), which brought the run down from 216 core-minutes at commit 45028ed.
 
 ## Layout of the project
 
