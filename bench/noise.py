@@ -258,11 +258,23 @@ def control_bits(coarse, fine):
     return bits
 
 
+def line_net_prefix(text):
+    """Prefix of the coarse line's nets under xline: hierarchical in the schematic, flat once extracted."""
+    _ports, body = subckt_body(text, "dcdl")
+    if any(tokens[0].lower() == "xcoarse" for tokens in body):
+        return "xline.xcoarse."
+    nets = {token.lower() for tokens in body for token in tokens[1:]}
+    if "xcoarse_a1" in nets and "xcoarse_r1" in nets:
+        return "xline.xcoarse_"
+    raise BudgetError("the dcdl netlist has neither an xcoarse instance nor the extracted nets xcoarse_a1 and xcoarse_r1")
+
+
 def ring_nodes(coarse):
     """Nodes of the ring loop at a coarse code, in the order the edge travels."""
-    line = [f"xline.xcoarse.a{i}" for i in range(1, coarse + 1)]
-    line.append(f"xline.xcoarse.x{coarse}")
-    line += [f"xline.xcoarse.r{i}" for i in range(coarse, 0, -1)]
+    prefix = line_net_prefix(netlist_text())
+    line = [f"{prefix}a{i}" for i in range(1, coarse + 1)]
+    line.append(f"{prefix}x{coarse}")
+    line += [f"{prefix}r{i}" for i in range(coarse, 0, -1)]
     return ["osc"] + line + ["ring"]
 
 
@@ -285,8 +297,8 @@ def netlist_text():
         raise BudgetError(f"cannot read the block netlist: {error}") from None
 
 
-def internal_nodes(text, name):
-    """Nets of a subcircuit's own devices and instances that are not its ports."""
+def subckt_body(text, name):
+    """Ports and the token lists of the lines of a subcircuit, continuation lines joined."""
     lines = []
     for line in text.splitlines():
         line = line.split("$")[0].rstrip()
@@ -294,17 +306,24 @@ def internal_nodes(text, name):
             lines[-1] += " " + line[1:]
         elif line.strip() and not line.lstrip().startswith("*"):
             lines.append(line.strip())
-    body, ports = None, []
+    body = None
     for line in lines:
         tokens = line.split()
         if tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1].lower() == name.lower():
-            body, ports = [], [t.lower() for t in tokens[2:] if "=" not in t]
+            body = [tokens]
         elif body is not None and tokens[0].lower() == ".ends":
             break
         elif body is not None:
             body.append(tokens)
     if body is None:
         raise BudgetError(f"no subcircuit {name} in the block netlist")
+    ports = [t.lower() for t in body[0][2:] if "=" not in t]
+    return ports, body[1:]
+
+
+def internal_nodes(text, name):
+    """Nets of a subcircuit's own devices and instances that are not its ports."""
+    ports, body = subckt_body(text, name)
     nodes = []
     for tokens in body:
         kind = tokens[0][0].lower()

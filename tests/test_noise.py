@@ -306,3 +306,17 @@ def test_budget_with_an_unmeasured_kick_fails():
              make_kick("xrefbuf.x", "refbuf", "xrefbuf.x", 1e3), make_kick("clk_out", "outbuf", "clk_out", 1e3)]
     with pytest.raises(BudgetError):
         noise.budget(kicks, FREQUENCIES)
+
+
+def test_line_nets_are_flat_in_an_extracted_line():
+    text = "\n".join([".subckt dcdl in out tap gate vdd vss",
+                      "X0 xcoarse_a1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15",
+                      "X1 xcoarse_r1 xcoarse_x1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15",
+                      ".ends"])
+    assert noise.line_net_prefix(text) == "xline.xcoarse_"
+
+
+def test_line_nets_missing_stop_the_budget():
+    text = "\n".join([".subckt dcdl in out tap gate vdd vss", "X0 out in vdd vdd p w=1 l=1", ".ends"])
+    with pytest.raises(noise.BudgetError, match="neither an xcoarse instance"):
+        noise.line_net_prefix(text)
