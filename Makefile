@@ -11,7 +11,7 @@ all: rtl
 -include mk/*.mk
 
 # Run every test, then sign-off, then print the open items
-test: setup all test-python test-rtl
+test: setup all layout test-python test-rtl
 	@status=0; \
 	$(MAKE) --no-print-directory test-r6 > build/test-r6.log 2>&1 & r6=$$!; \
 	for config in $(CONFIGS); do \
