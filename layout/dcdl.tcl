@@ -6,12 +6,16 @@ file mkdir $build
 
 # Rows and tracks (um)
 set vss_y 0.0
-set vdd_y 5.24
 set nmos_pc 1.375
-set pmos_pc 3.60
-set tracks {1.80 2.28 2.76 3.24}
+set tracks {1.80 2.28 2.76}
+set pmos_pc 3.12
+set pmos_bottom [expr {$pmos_pc + 0.32}]
+set pmos_top [expr {$pmos_bottom + 0.84}]
+set vdd_y [expr {$pmos_top + 0.48}]
+set well_bottom [expr {$pmos_bottom - 0.5}]
+set nand3_top [expr {$pmos_bottom + 2.52}]
 set tall_vss -5.74
-set tall_vdd 7.19
+set tall_vdd [expr {$nand3_top + 0.75}]
 
 set lengths [dict create]
 set nets [dict create]
@@ -91,26 +95,28 @@ proc gate_input {u bottom} {
     global nmos_pc pmos_pc
     crect li [expr {$u - 0.085}] $nmos_pc [expr {$u + 0.085}] $pmos_pc
     mcon [X $u] $pmos_pc
-    crect m1 [expr {$u - 0.145}] $bottom [expr {$u + 0.145}] [expr {$pmos_pc + 0.145}]
+    crect m1 [expr {$u - 0.115}] $bottom [expr {$u + 0.115}] [expr {$pmos_pc + 0.145}]
 }
 
 # Output: pmos drains joined over the gap, down at u = 0.5, jog left to the nmos drain
-proc output {pmos_top} {
-    crect m1 0.105 3.92 0.895 $pmos_top
-    crect m1 0.43 1.26 0.57 3.92
+proc output {top} {
+    global pmos_bottom
+    crect m1 0.105 $pmos_bottom 0.895 $top
+    crect m1 0.43 1.26 0.57 $pmos_bottom
     crect m1 -0.335 1.26 0.57 1.43
     crect m1 -0.335 1.10 -0.105 1.26
 }
 
 # Tie input a (u = 0) or b (u = 1) to the next pmos source
 proc tie {input} {
-    if {$input eq "a"} {crect m1 -0.335 3.60 -0.105 3.92}
-    if {$input eq "b"} {crect m1 1.105 3.60 1.335 3.92}
+    global pmos_pc pmos_bottom
+    if {$input eq "a"} {crect m1 -0.335 $pmos_pc -0.105 $pmos_bottom}
+    if {$input eq "b"} {crect m1 1.105 $pmos_pc 1.335 $pmos_bottom}
 }
 
 # Lattice NAND2: a next to the output, two separate diffusions per type
 proc nand2 {x mirror a b y {tied ""}} {
-    global cell_x cell_mirror nmos_pc pmos_pc
+    global cell_x cell_mirror nmos_pc pmos_pc pmos_top vdd_y
     set cell_x $x
     set cell_mirror $mirror
     foreach u {0 1.0} {
@@ -119,11 +125,11 @@ proc nand2 {x mirror a b y {tied ""}} {
     }
 
     # Rails, drains and the series node
-    crect m1 -0.335 4.76 -0.105 5.00
-    crect m1 1.105 4.76 1.335 5.00
+    crect m1 -0.335 $pmos_top -0.105 [expr {$vdd_y - 0.24}]
+    crect m1 1.105 $pmos_top 1.335 [expr {$vdd_y - 0.24}]
     crect m1 1.105 0.24 1.335 0.45
     crect m1 0.105 0.45 0.895 1.10
-    output 4.76
+    output $pmos_top
 
     # Inputs
     gate_input 0 1.58
@@ -138,7 +144,7 @@ proc nand2 {x mirror a b y {tied ""}} {
 
 # Return NAND3: three pmos in parallel, three low-Vt nmos in series with a next to y
 proc nand3 {x a b c y {tied ""}} {
-    global cell_x cell_mirror nmos_pc pmos_pc tall_vss tall_vdd
+    global cell_x cell_mirror nmos_pc pmos_pc pmos_bottom nand3_top tall_vss tall_vdd
     set cell_x $x
     set cell_mirror 0
     foreach u {0 1.0 2.0} {
@@ -149,23 +155,24 @@ proc nand3 {x a b c y {tied ""}} {
     # Sources to the rails, series nodes
     set vdd_bottom [expr {$tall_vdd - 0.24}]
     foreach u {-0.22 1.22 1.78} {
-        crect m1 [expr {$u - 0.115}] 6.44 [expr {$u + 0.115}] $vdd_bottom
+        crect m1 [expr {$u - 0.115}] $nand3_top [expr {$u + 0.115}] $vdd_bottom
     }
     crect m1 2.105 [expr {$tall_vss + 0.24}] 2.335 -5.20
     crect m1 0.105 -5.20 0.895 1.10
     crect m1 1.105 -5.20 1.895 1.10
 
     # Output, with the third pmos drain joined by li over the top
-    output 6.44
-    crect li 0.695 6.44 0.865 6.82
-    crect li 2.135 6.44 2.305 6.82
-    crect li 0.695 6.65 2.305 6.82
+    set strap [expr {$nand3_top + 0.21}]
+    output $nand3_top
+    crect li 0.695 $nand3_top 0.865 [expr {$strap + 0.17}]
+    crect li 2.135 $nand3_top 2.305 [expr {$strap + 0.17}]
+    crect li 0.695 $strap 2.305 [expr {$strap + 0.17}]
 
     # Inputs
     gate_input 0 1.58
     gate_input 1.0 1.26
     gate_input 2.0 1.26
-    if {$tied eq "c"} {crect m1 1.665 3.60 1.895 3.92}
+    if {$tied eq "c"} {crect m1 1.665 $pmos_pc 1.895 $pmos_bottom}
 
     pin $a [X 0]
     pin $b [X 1.0]
@@ -222,6 +229,7 @@ set array_x 1.5
 set riser_in [expr {$array_x + 45.0}]
 set riser_out [expr {$riser_in + 0.5}]
 set riser_tap [expr {$riser_in + 1.0}]
+set out_y 4.9
 set nand3_tap 49.0
 set nand3_out 52.0
 set boundary 54.6
@@ -238,7 +246,7 @@ set osc_vdd [expr {$osc_bottom + 2.83}]
 set ring_vdd [expr {$ring_bottom + 1.83}]
 set tap_vdd [expr {$tap_bottom + 1.83}]
 set array_end [expr {$array_x + 44.5}]
-set bit_top 6.6
+set bit_top [expr {$tall_vdd - 0.4}]
 
 # Osc units
 set bits_osc {1 2 3 4 6 7 8 9 11 12 13 14}
@@ -278,10 +286,9 @@ piece in m1 $first_unit [expr {$osc_bottom - 0.40}] [expr {$riser_in + 0.115}] [
 piece out m1 $first_ring [expr {$ring_bottom - 0.40}] [expr {$riser_out + 0.115}] [expr {$ring_bottom - 0.17}]
 piece tap m1 $first_ring [expr {$tap_bottom - 0.40}] [expr {$riser_tap + 0.115}] [expr {$tap_bottom - 0.17}]
 piece in m1 [expr {$riser_in - 0.115}] [expr {$osc_bottom - 0.40}] [expr {$riser_in + 0.115}] [lindex $tracks 1]
-piece out m1 [expr {$riser_out - 0.115}] [expr {$ring_bottom - 0.40}] [expr {$riser_out + 0.115}] [lindex $tracks 2]
+piece out m1 [expr {$riser_out - 0.115}] [expr {$ring_bottom - 0.40}] [expr {$riser_out + 0.115}] $out_y
 piece tap m1 [expr {$riser_tap - 0.115}] [expr {$tap_bottom - 0.40}] [expr {$riser_tap + 0.115}] [lindex $tracks 0]
 pin in $riser_in
-pin out $riser_out
 pin tap $riser_tap
 pin_label in m1 [expr {$first_unit + 0.1}] [expr {$osc_bottom - 0.285}]
 
@@ -300,21 +307,26 @@ rect li 0.1 [expr {$tall_vss - 0.085}] 0.4 [expr {$osc_bottom - 0.695}]
 
 # Return NAND3 pair
 nand3 $nand3_tap r1 x0 vdd tap c
-nand3 $nand3_out r1 x0 gate out
+nand3 $nand3_out r1 x0 gate ""
+
+# Ring output over the NAND3 pmos to its riser, which leaves the third track to r1
+via1 $riser_out $out_y
+via1 [expr {$nand3_out + 0.5}] $out_y
+piece out m2 $riser_out [expr {$out_y - 0.07}] [expr {$nand3_out + 0.5}] [expr {$out_y + 0.07}]
 pin_label gate m1 [expr {$nand3_out + 2.0}] 1.35
 
 # Rails of the array and NAND3 columns
 rail psub 0.0 [expr {$boundary + 0.48}] $tall_vss
 rail nsub 0.0 [expr {$boundary + 0.48}] $tall_vdd
 rect nwell 0.0 [expr {$tall_vdd - 0.49}] [expr {$boundary + 0.48}] [expr {$tall_vdd + 0.56}]
-rect nwell [expr {$nand3_tap - 0.6}] 3.42 [expr {$boundary + 0.48}] [expr {$tall_vdd + 0.56}]
+rect nwell [expr {$nand3_tap - 0.6}] $well_bottom [expr {$boundary + 0.48}] [expr {$tall_vdd + 0.56}]
 pin_label vss m1 1.0 $tall_vss
 pin_label vdd m1 1.0 $tall_vdd
 
 # Rails of the coarse row, joined to the tall rails at the boundary
 rail psub $boundary $end_x $vss_y
 rail nsub $boundary $end_x $vdd_y
-rect nwell [expr {$nand3_tap - 0.6}] 3.42 $end_x 5.70
+rect nwell [expr {$nand3_tap - 0.6}] $well_bottom $end_x [expr {$vdd_y + 0.46}]
 rect m1 $boundary $tall_vss [expr {$boundary + 0.48}] [expr {$vss_y + 0.24}]
 rect m1 $boundary [expr {$vdd_y - 0.24}] [expr {$boundary + 0.48}] $tall_vdd
 
@@ -324,12 +336,17 @@ nand2 [expr {$element0 + 2}] 0 in t0 a1
 pin_label s0 m1 [expr {$element0 + 1.0}] 1.35
 pin_label t0 m1 [expr {$element0 + 3.0}] 1.35
 
-# Element 1: the return is two lattice NAND2 in parallel, series nodes joined on m2
+# Element 1: the return is two lattice NAND2 in parallel, series nodes joined on m2 and
+# outputs joined on m2 over the pmos, so that r1 ends before r2 begins on their track
 set e $element1
 nand2 $e 0 a1 s1 x1
 nand2 [expr {$e + 2}] 0 x1 "" "" b
 nand2 [expr {$e + 4}] 1 r2 x1 r1
-nand2 [expr {$e + 6}] 1 r2 x1 r1
+nand2 [expr {$e + 6}] 1 r2 x1 ""
+set middle [expr {($pmos_bottom + $pmos_top) / 2}]
+via1 [expr {$e + 4.5}] $middle
+via1 [expr {$e + 6.5}] $middle
+piece r1 m2 [expr {$e + 4.5}] [expr {$middle - 0.07}] [expr {$e + 6.5}] [expr {$middle + 0.07}]
 nand2 [expr {$e + 8}] 0 a1 t1 a2
 via1 [expr {$e + 4.5}] 0.775
 via1 [expr {$e + 6.5}] 0.775
@@ -356,9 +373,9 @@ set e [expr {$last_element + 10.0}]
 nand2 $e 0 a16 "" "" b
 nand2 [expr {$e + 2}] 0 a16 "" "" b
 
-# Tracks: x on the lowest, the forward chain, the return chain, r1 on the top.
+# Tracks: x on the lowest, then the forward chain, then the return chain.
 # A net with one pin is a port on its gate strip and gets no track.
-set track_of [dict create in 1 out 2 tap 0 r1 3]
+set track_of [dict create in 1 tap 0 r1 2]
 dict for {net xs} $nets {
     if {[llength $xs] < 2} continue
     if {[dict exists $track_of $net]} {
@@ -375,7 +392,7 @@ dict for {net xs} $nets {
     foreach x $xs {via1 $x $y}
     piece $net m2 [lindex $xs 0] [expr {$y - 0.07}] [lindex $xs end] [expr {$y + 0.07}]
 }
-pin_label out m2 [expr {$riser_out + 0.5}] [lindex $tracks 2]
+pin_label out m2 [expr {$riser_out + 0.5}] $out_y
 pin_label tap m2 [expr {$riser_tap + 0.5}] [lindex $tracks 0]
 
 # Drawn wire lengths
