@@ -4,17 +4,27 @@ set build build/layout
 if {[info exists ::env(LAYOUT_BUILD)]} {set build $::env(LAYOUT_BUILD)}
 file mkdir $build
 
-# Rows and tracks (um)
+# Coarse row (um): one gate contact row shared by the pmos and nmos of each input
 set vss_y 0.0
-set nmos_pc 1.375
-set tracks {1.80 2.28 2.76}
-set pmos_pc 3.12
-set pmos_bottom [expr {$pmos_pc + 0.32}]
+set nmos_bottom 0.63
+set nmos_top [expr {$nmos_bottom + 0.65}]
+set gate_y [expr {$nmos_top + 0.275}]
+set pmos_bottom [expr {$gate_y + 0.32}]
 set pmos_top [expr {$pmos_bottom + 0.84}]
+set pmos_middle [expr {($pmos_bottom + $pmos_top) / 2}]
 set vdd_y [expr {$pmos_top + 0.48}]
-set well_bottom [expr {$pmos_bottom - 0.5}]
-set nand3_top [expr {$pmos_bottom + 2.52}]
-set tall_vss -5.74
+
+# Tracks on m3 over the row
+set tracks {0.95 1.60 2.25 2.90}
+
+# NAND3 columns: contacts below and above the tracks
+set nand3_gate_n 0.45
+set nand3_nmos_top [expr {$nand3_gate_n - 0.275}]
+set nand3_nmos_bottom [expr {$nand3_nmos_top - 6.30}]
+set nand3_gate_p 3.40
+set nand3_pmos_bottom [expr {$nand3_gate_p + 0.32}]
+set nand3_top [expr {$nand3_pmos_bottom + 2.52}]
+set tall_vss [expr {$nand3_nmos_bottom - 0.54}]
 set tall_vdd [expr {$nand3_top + 0.75}]
 
 set lengths [dict create]
@@ -47,14 +57,19 @@ proc mcon {x y} {
 }
 
 proc via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
 proc pin_label {name layer x y} {
-    box [format %.3fum [expr {$x - 0.05}]] [format %.3fum [expr {$y - 0.05}]] \
-        [format %.3fum [expr {$x + 0.05}]] [format %.3fum [expr {$y + 0.05}]]
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     label $name c $layer
 }
 
@@ -66,13 +81,15 @@ proc transistor {type w side x y} {
     if {![info exists device($key)]} {
         if {$side eq "top"} {set top 1; set bottom 0} else {set top 0; set bottom 1}
         set device($key) [magic::gencell_makecell sky130::$type w $w l 0.15 nf 1 \
-            guard 0 topc $top botc $bottom viagate 0]
+            guard 0 topc $top botc $bottom viagate 0 dev_sub_type ""]
     }
     box 0 0 0 0
     getcell $device($key) child 0 0 parent [format %.3fum $x] [format %.3fum $y]
 }
 
-# The pmos gate contact is below the channel, the nmos one above it
+# The pmos gate contact is below its diffusion, the nmos one above it.
+# The pmos is drawn without its own n-well, which would reach the nmos of the
+# shared gate contact; the row's well is drawn instead.
 proc pmos {w x pc} {transistor sky130_fd_pr__pfet_01v8 $w bottom $x [expr {$pc + $w / 2.0 + 0.14}]}
 proc nmos {type w x pc} {transistor $type $w top $x [expr {$pc - $w / 2.0 - 0.12}]}
 
@@ -84,105 +101,108 @@ proc X {u} {
 }
 proc crect {layer u1 y1 u2 y2} {rect $layer [X $u1] $y1 [X $u2] $y2}
 
-# Note a pin of a net on its track
-proc pin {net x} {
+# Note a pin of a net, reached on m1 at x, y
+proc pin {net x y} {
     global nets
-    dict lappend nets $net $x
+    dict lappend nets $net [list $x $y]
 }
 
-# Gate input: li from the nmos contact to the pmos contact, m1 strip above the y jog
+# NAND3 gate input: li from the nmos contact to the pmos contact, m1 strip above the y jog
 proc gate_input {u bottom} {
-    global nmos_pc pmos_pc
-    crect li [expr {$u - 0.085}] $nmos_pc [expr {$u + 0.085}] $pmos_pc
-    mcon [X $u] $pmos_pc
-    crect m1 [expr {$u - 0.115}] $bottom [expr {$u + 0.115}] [expr {$pmos_pc + 0.145}]
-}
-
-# Output: pmos drains joined over the gap, down at u = 0.5, jog left to the nmos drain
-proc output {top} {
-    global pmos_bottom
-    crect m1 0.105 $pmos_bottom 0.895 $top
-    crect m1 0.43 1.26 0.57 $pmos_bottom
-    crect m1 -0.335 1.26 0.57 1.43
-    crect m1 -0.335 1.10 -0.105 1.26
+    global nand3_gate_n nand3_gate_p
+    crect li [expr {$u - 0.085}] $nand3_gate_n [expr {$u + 0.085}] $nand3_gate_p
+    mcon [X $u] $nand3_gate_p
+    crect m1 [expr {$u - 0.115}] $bottom [expr {$u + 0.115}] [expr {$nand3_gate_p + 0.145}]
 }
 
 # Tie input a (u = 0) or b (u = 1) to the next pmos source
-proc tie {input} {
-    global pmos_pc pmos_bottom
-    if {$input eq "a"} {crect m1 -0.335 $pmos_pc -0.105 $pmos_bottom}
-    if {$input eq "b"} {crect m1 1.105 $pmos_pc 1.335 $pmos_bottom}
+proc tie {input from to} {
+    if {$input eq "a"} {crect m1 -0.335 $from -0.035 $to}
+    if {$input eq "b"} {crect m1 1.035 $from 1.335 $to}
 }
 
-# Lattice NAND2: a next to the output, two separate diffusions per type
+# Lattice NAND2, a next to the output: pmos vdd|a|y y|b|vdd, nmos mid|a|y mid|b|vss
 proc nand2 {x mirror a b y {tied ""}} {
-    global cell_x cell_mirror nmos_pc pmos_pc pmos_top vdd_y
+    global cell_x cell_mirror vss_y nmos_bottom nmos_top gate_y pmos_bottom pmos_top pmos_middle vdd_y
     set cell_x $x
     set cell_mirror $mirror
     foreach u {0 1.0} {
-        pmos 0.84 [X $u] $pmos_pc
-        nmos sky130_fd_pr__nfet_01v8 0.65 [X $u] $nmos_pc
+        pmos 0.84 [X $u] $gate_y
+        nmos sky130_fd_pr__nfet_01v8 0.65 [X $u] $gate_y
     }
 
-    # Rails, drains and the series node
+    # Sources to the rails
     crect m1 -0.335 $pmos_top -0.105 [expr {$vdd_y - 0.24}]
     crect m1 1.105 $pmos_top 1.335 [expr {$vdd_y - 0.24}]
-    crect m1 1.105 0.24 1.335 0.45
-    crect m1 0.105 0.45 0.895 1.10
-    output $pmos_top
+    crect m1 1.105 [expr {$vss_y + 0.24}] 1.335 $nmos_bottom
 
-    # Inputs
-    gate_input 0 1.58
-    gate_input 1.0 1.26
-    if {$tied ne ""} {tie $tied}
+    # Series node on li under the nmos
+    set strap [expr {$nmos_bottom - 0.37}]
+    crect li -0.305 $strap 0.865 [expr {$strap + 0.17}]
+    crect li -0.305 $strap -0.135 $nmos_bottom
+    crect li 0.695 $strap 0.865 $nmos_bottom
 
-    # Pins on the tracks
-    if {$a ne ""} {pin $a [X 0]}
-    if {$b ne ""} {pin $b [X 1.0]}
-    if {$y ne ""} {pin $y [X 0.5]}
+    # Output: pmos drains joined, down to the nmos drain between the gate contacts
+    crect m1 0.105 $pmos_bottom 0.895 $pmos_top
+    crect m1 0.285 [expr {$nmos_top - 0.3}] 0.425 $pmos_bottom
+
+    # Inputs on the shared gate contacts
+    mcon [X 0] $gate_y
+    crect m1 -0.145 [expr {$gate_y - 0.115}] 0.145 [expr {$gate_y + 0.115}]
+    mcon [X 1.0] $gate_y
+    crect m1 0.855 [expr {$gate_y - 0.115}] 1.235 [expr {$gate_y + 0.115}]
+    if {$tied ne ""} {tie $tied [expr {$gate_y - 0.115}] $pmos_bottom}
+
+    if {$a ne ""} {pin $a [X -0.14] $gate_y}
+    if {$b ne ""} {pin $b [X 1.14] $gate_y}
+    if {$y ne ""} {pin $y [X 0.5] $pmos_middle}
 }
 
 # Return NAND3: three pmos in parallel, three low-Vt nmos in series with a next to y
 proc nand3 {x a b c y {tied ""}} {
-    global cell_x cell_mirror nmos_pc pmos_pc pmos_bottom nand3_top tall_vss tall_vdd
+    global cell_x cell_mirror nand3_gate_n nand3_gate_p nand3_nmos_top nand3_nmos_bottom \
+        nand3_pmos_bottom nand3_top tall_vss tall_vdd
     set cell_x $x
     set cell_mirror 0
     foreach u {0 1.0 2.0} {
-        pmos 2.52 [X $u] $pmos_pc
-        nmos sky130_fd_pr__nfet_01v8_lvt 6.30 [X $u] $nmos_pc
+        pmos 2.52 [X $u] $nand3_gate_p
+        nmos sky130_fd_pr__nfet_01v8_lvt 6.30 [X $u] $nand3_gate_n
     }
 
     # Sources to the rails, series nodes
-    set vdd_bottom [expr {$tall_vdd - 0.24}]
     foreach u {-0.22 1.22 1.78} {
-        crect m1 [expr {$u - 0.115}] $nand3_top [expr {$u + 0.115}] $vdd_bottom
+        crect m1 [expr {$u - 0.115}] $nand3_top [expr {$u + 0.115}] [expr {$tall_vdd - 0.24}]
     }
-    crect m1 2.105 [expr {$tall_vss + 0.24}] 2.335 -5.20
-    crect m1 0.105 -5.20 0.895 1.10
-    crect m1 1.105 -5.20 1.895 1.10
+    crect m1 2.105 [expr {$tall_vss + 0.24}] 2.335 $nand3_nmos_bottom
+    crect m1 0.105 $nand3_nmos_bottom 0.895 $nand3_nmos_top
+    crect m1 1.105 $nand3_nmos_bottom 1.895 $nand3_nmos_top
 
-    # Output, with the third pmos drain joined by li over the top
+    # Output: down at u = 0.5, jog left to the nmos drain, third pmos drain joined by li
+    set jog [expr {$nand3_nmos_top + 0.16}]
+    crect m1 0.105 $nand3_pmos_bottom 0.895 $nand3_top
+    crect m1 0.43 $jog 0.57 $nand3_pmos_bottom
+    crect m1 -0.335 $jog 0.57 [expr {$jog + 0.17}]
+    crect m1 -0.335 $nand3_nmos_top -0.105 $jog
     set strap [expr {$nand3_top + 0.21}]
-    output $nand3_top
     crect li 0.695 $nand3_top 0.865 [expr {$strap + 0.17}]
     crect li 2.135 $nand3_top 2.305 [expr {$strap + 0.17}]
     crect li 0.695 $strap 2.305 [expr {$strap + 0.17}]
 
     # Inputs
-    gate_input 0 1.58
-    gate_input 1.0 1.26
-    gate_input 2.0 1.26
-    if {$tied eq "c"} {crect m1 1.665 $pmos_pc 1.895 $pmos_bottom}
+    gate_input 0 [expr {$jog + 0.32}]
+    gate_input 1.0 $jog
+    gate_input 2.0 $jog
+    if {$tied eq "c"} {crect m1 1.665 $nand3_gate_p 1.895 $nand3_pmos_bottom}
 
-    pin $a [X 0]
-    pin $b [X 1.0]
-    if {$y ne ""} {pin $y [X 0.5]}
+    pin $a [X -0.14] {}
+    pin $b [X 1.14] {}
+    if {$y ne ""} {pin $y [X 0.5] {}}
 }
 
 # Fine switch gate: contact, then a via up to the bit line on m2
 proc switch_gate {x pc} {
     mcon $x $pc
-    rect m1 [expr {$x - 0.145}] [expr {$pc - 0.115}] [expr {$x + 0.145}] [expr {$pc + 0.08}]
+    rect m1 [expr {$x - 0.145}] [expr {$pc - 0.115}] [expr {$x + 0.145}] [expr {$pc + 0.37}]
     via1 $x [expr {$pc + 0.24}]
 }
 
@@ -229,7 +249,6 @@ set array_x 1.5
 set riser_in [expr {$array_x + 45.0}]
 set riser_out [expr {$riser_in + 0.5}]
 set riser_tap [expr {$riser_in + 1.0}]
-set out_y 4.9
 set nand3_tap 49.0
 set nand3_out 52.0
 set boundary 54.6
@@ -285,11 +304,11 @@ set first_ring [expr {$array_x + 12 - 0.335}]
 piece in m1 $first_unit [expr {$osc_bottom - 0.40}] [expr {$riser_in + 0.115}] [expr {$osc_bottom - 0.17}]
 piece out m1 $first_ring [expr {$ring_bottom - 0.40}] [expr {$riser_out + 0.115}] [expr {$ring_bottom - 0.17}]
 piece tap m1 $first_ring [expr {$tap_bottom - 0.40}] [expr {$riser_tap + 0.115}] [expr {$tap_bottom - 0.17}]
-piece in m1 [expr {$riser_in - 0.115}] [expr {$osc_bottom - 0.40}] [expr {$riser_in + 0.115}] [lindex $tracks 1]
-piece out m1 [expr {$riser_out - 0.115}] [expr {$ring_bottom - 0.40}] [expr {$riser_out + 0.115}] $out_y
+piece out m1 [expr {$riser_out - 0.115}] [expr {$ring_bottom - 0.40}] [expr {$riser_out + 0.115}] [lindex $tracks 2]
 piece tap m1 [expr {$riser_tap - 0.115}] [expr {$tap_bottom - 0.40}] [expr {$riser_tap + 0.115}] [lindex $tracks 0]
-pin in $riser_in
-pin tap $riser_tap
+pin in $riser_in {}
+pin out $riser_out {}
+pin tap $riser_tap {}
 pin_label in m1 [expr {$first_unit + 0.1}] [expr {$osc_bottom - 0.285}]
 
 # Fine vdd lines, joined on m2 at the left edge
@@ -307,52 +326,43 @@ rect li 0.1 [expr {$tall_vss - 0.085}] 0.4 [expr {$osc_bottom - 0.695}]
 
 # Return NAND3 pair
 nand3 $nand3_tap r1 x0 vdd tap c
-nand3 $nand3_out r1 x0 gate ""
-
-# Ring output over the NAND3 pmos to its riser, which leaves the third track to r1
-via1 $riser_out $out_y
-via1 [expr {$nand3_out + 0.5}] $out_y
-piece out m2 $riser_out [expr {$out_y - 0.07}] [expr {$nand3_out + 0.5}] [expr {$out_y + 0.07}]
-pin_label gate m1 [expr {$nand3_out + 2.0}] 1.35
+nand3 $nand3_out r1 x0 gate out
+pin_label gate m1 [expr {$nand3_out + 2.0}] [expr {$nand3_nmos_top + 0.3}]
 
 # Rails of the array and NAND3 columns
 rail psub 0.0 [expr {$boundary + 0.48}] $tall_vss
 rail nsub 0.0 [expr {$boundary + 0.48}] $tall_vdd
 rect nwell 0.0 [expr {$tall_vdd - 0.49}] [expr {$boundary + 0.48}] [expr {$tall_vdd + 0.56}]
-rect nwell [expr {$nand3_tap - 0.6}] $well_bottom [expr {$boundary + 0.48}] [expr {$tall_vdd + 0.56}]
+rect nwell [expr {$nand3_tap - 0.6}] [expr {$nand3_pmos_bottom - 0.5}] [expr {$boundary + 1.0}] \
+    [expr {$tall_vdd + 0.56}]
 pin_label vss m1 1.0 $tall_vss
 pin_label vdd m1 1.0 $tall_vdd
 
 # Rails of the coarse row, joined to the tall rails at the boundary
 rail psub $boundary $end_x $vss_y
 rail nsub $boundary $end_x $vdd_y
-rect nwell [expr {$nand3_tap - 0.6}] $well_bottom $end_x [expr {$vdd_y + 0.46}]
+rect nwell $boundary [expr {$pmos_bottom - 0.18}] $end_x [expr {$vdd_y + 0.46}]
 rect m1 $boundary $tall_vss [expr {$boundary + 0.48}] [expr {$vss_y + 0.24}]
 rect m1 $boundary [expr {$vdd_y - 0.24}] [expr {$boundary + 0.48}] $tall_vdd
 
 # Element 0: turn and forward only
+set port_x 1.13
 nand2 $element0 0 in s0 x0
 nand2 [expr {$element0 + 2}] 0 in t0 a1
-pin_label s0 m1 [expr {$element0 + 1.0}] 1.35
-pin_label t0 m1 [expr {$element0 + 3.0}] 1.35
+pin_label s0 m1 [expr {$element0 + $port_x}] $gate_y
+pin_label t0 m1 [expr {$element0 + 2 + $port_x}] $gate_y
 
-# Element 1: the return is two lattice NAND2 in parallel, series nodes joined on m2 and
-# outputs joined on m2 over the pmos, so that r1 ends before r2 begins on their track
+# Element 1: the return is two lattice NAND2 in parallel, their series nodes joined on li
 set e $element1
 nand2 $e 0 a1 s1 x1
 nand2 [expr {$e + 2}] 0 x1 "" "" b
 nand2 [expr {$e + 4}] 1 r2 x1 r1
-nand2 [expr {$e + 6}] 1 r2 x1 ""
-set middle [expr {($pmos_bottom + $pmos_top) / 2}]
-via1 [expr {$e + 4.5}] $middle
-via1 [expr {$e + 6.5}] $middle
-piece r1 m2 [expr {$e + 4.5}] [expr {$middle - 0.07}] [expr {$e + 6.5}] [expr {$middle + 0.07}]
+nand2 [expr {$e + 6}] 1 r2 x1 r1
 nand2 [expr {$e + 8}] 0 a1 t1 a2
-via1 [expr {$e + 4.5}] 0.775
-via1 [expr {$e + 6.5}] 0.775
-rect m2 [expr {$e + 4.5}] 0.705 [expr {$e + 6.5}] 0.845
-pin_label s1 m1 [expr {$e + 1.0}] 1.35
-pin_label t1 m1 [expr {$e + 9.0}] 1.35
+set strap [expr {$nmos_bottom - 0.37}]
+rect li [expr {$e + 5.0}] $strap [expr {$e + 6.2}] [expr {$strap + 0.17}]
+pin_label s1 m1 [expr {$e + $port_x}] $gate_y
+pin_label t1 m1 [expr {$e + 8 + $port_x}] $gate_y
 
 # Elements 2 to 15: dummy r, turn, dummy x, return (mirrored), forward
 for {set i 2} {$i < 16} {incr i} {
@@ -364,8 +374,8 @@ for {set i 2} {$i < 16} {incr i} {
     nand2 [expr {$e + 4}] 0 x$i "" "" b
     nand2 [expr {$e + 6}] 1 $rnext x$i r$i $tied
     nand2 [expr {$e + 8}] 0 a$i t$i a$next
-    pin_label s$i m1 [expr {$e + 3.0}] 1.35
-    pin_label t$i m1 [expr {$e + 9.0}] 1.35
+    pin_label s$i m1 [expr {$e + 2 + $port_x}] $gate_y
+    pin_label t$i m1 [expr {$e + 8 + $port_x}] $gate_y
 }
 
 # Last forward output loaded by two dummies
@@ -373,11 +383,11 @@ set e [expr {$last_element + 10.0}]
 nand2 $e 0 a16 "" "" b
 nand2 [expr {$e + 2}] 0 a16 "" "" b
 
-# Tracks: x on the lowest, then the forward chain, then the return chain.
-# A net with one pin is a port on its gate strip and gets no track.
-set track_of [dict create in 1 tap 0 r1 2]
-dict for {net xs} $nets {
-    if {[llength $xs] < 2} continue
+# Tracks: x, the forward chain, the return chain, r1. Each pin is a via to m2 and a
+# stub up or down to a via onto its track. A net with one pin is a port and has no track.
+set track_of [dict create tap 0 in 1 out 2 r1 3]
+dict for {net pins} $nets {
+    if {[llength $pins] < 2} continue
     if {[dict exists $track_of $net]} {
         set t [dict get $track_of $net]
     } elseif {[string match x* $net]} {
@@ -388,12 +398,22 @@ dict for {net xs} $nets {
         set t 2
     }
     set y [lindex $tracks $t]
+    set xs {}
+    foreach pin $pins {
+        lassign $pin x from
+        if {$from eq ""} {set from $y}
+        via1 $x $from
+        if {abs($from - $y) > 0.2} {
+            piece $net m2 [expr {$x - 0.07}] $from [expr {$x + 0.07}] $y
+        }
+        via2 $x $y
+        lappend xs $x
+    }
     set xs [lsort -real $xs]
-    foreach x $xs {via1 $x $y}
-    piece $net m2 [lindex $xs 0] [expr {$y - 0.07}] [lindex $xs end] [expr {$y + 0.07}]
+    piece $net m3 [lindex $xs 0] [expr {$y - 0.15}] [lindex $xs end] [expr {$y + 0.15}]
 }
-pin_label out m2 [expr {$riser_out + 0.5}] $out_y
-pin_label tap m2 [expr {$riser_tap + 0.5}] [lindex $tracks 0]
+pin_label out m3 [expr {$riser_out + 0.5}] [lindex $tracks 2]
+pin_label tap m3 [expr {$riser_tap + 0.5}] [lindex $tracks 0]
 
 # Drawn wire lengths
 set report [open $build/dcdl-wires.txt w]
