@@ -14,14 +14,14 @@ set pmos_top [expr {$pmos_bottom + 0.84}]
 set pmos_middle [expr {($pmos_bottom + $pmos_top) / 2}]
 set vdd_y [expr {$pmos_top + 0.48}]
 
-# Tracks on m3 over the row
-set tracks {0.95 1.60 2.25 2.90}
+# Tracks on m3 over the row, spaced to keep the coupling between the chains low
+set tracks {0.90 1.90 2.90 3.90}
 
 # NAND3 columns: contacts below and above the tracks
 set nand3_gate_n 0.45
 set nand3_nmos_top [expr {$nand3_gate_n - 0.275}]
 set nand3_nmos_bottom [expr {$nand3_nmos_top - 6.30}]
-set nand3_gate_p 3.40
+set nand3_gate_p 4.20
 set nand3_pmos_bottom [expr {$nand3_gate_p + 0.32}]
 set nand3_top [expr {$nand3_pmos_bottom + 2.52}]
 set tall_vss [expr {$nand3_nmos_bottom - 0.54}]
@@ -304,8 +304,9 @@ set first_ring [expr {$array_x + 12 - 0.335}]
 piece in m1 $first_unit [expr {$osc_bottom - 0.40}] [expr {$riser_in + 0.115}] [expr {$osc_bottom - 0.17}]
 piece out m1 $first_ring [expr {$ring_bottom - 0.40}] [expr {$riser_out + 0.115}] [expr {$ring_bottom - 0.17}]
 piece tap m1 $first_ring [expr {$tap_bottom - 0.40}] [expr {$riser_tap + 0.115}] [expr {$tap_bottom - 0.17}]
+piece in m1 [expr {$riser_in - 0.115}] [lindex $tracks 0] [expr {$riser_in + 0.115}] [expr {$osc_bottom - 0.17}]
 piece out m1 [expr {$riser_out - 0.115}] [expr {$ring_bottom - 0.40}] [expr {$riser_out + 0.115}] [lindex $tracks 2]
-piece tap m1 [expr {$riser_tap - 0.115}] [expr {$tap_bottom - 0.40}] [expr {$riser_tap + 0.115}] [lindex $tracks 0]
+piece tap m1 [expr {$riser_tap - 0.115}] [expr {$tap_bottom - 0.40}] [expr {$riser_tap + 0.115}] [lindex $tracks 1]
 pin in $riser_in {}
 pin out $riser_out {}
 pin tap $riser_tap {}
@@ -333,7 +334,7 @@ pin_label gate m1 [expr {$nand3_out + 2.0}] [expr {$nand3_nmos_top + 0.3}]
 rail psub 0.0 [expr {$boundary + 0.48}] $tall_vss
 rail nsub 0.0 [expr {$boundary + 0.48}] $tall_vdd
 rect nwell 0.0 [expr {$tall_vdd - 0.49}] [expr {$boundary + 0.48}] [expr {$tall_vdd + 0.56}]
-rect nwell [expr {$nand3_tap - 0.6}] [expr {$nand3_pmos_bottom - 0.5}] [expr {$boundary + 1.0}] \
+rect nwell [expr {$nand3_tap - 0.6}] [expr {$pmos_bottom - 0.18}] [expr {$boundary + 1.0}] \
     [expr {$tall_vdd + 0.56}]
 pin_label vss m1 1.0 $tall_vss
 pin_label vdd m1 1.0 $tall_vdd
@@ -383,16 +384,16 @@ set e [expr {$last_element + 10.0}]
 nand2 $e 0 a16 "" "" b
 nand2 [expr {$e + 2}] 0 a16 "" "" b
 
-# Tracks: x, the forward chain, the return chain, r1. Each pin is a via to m2 and a
+# Tracks: the forward chain, x, the return chain, r1. Each pin is a via to m2 and a
 # stub up or down to a via onto its track. A net with one pin is a port and has no track.
-set track_of [dict create tap 0 in 1 out 2 r1 3]
+set track_of [dict create in 0 tap 1 out 2 r1 3]
 dict for {net pins} $nets {
     if {[llength $pins] < 2} continue
     if {[dict exists $track_of $net]} {
         set t [dict get $track_of $net]
-    } elseif {[string match x* $net]} {
-        set t 0
     } elseif {[string match a* $net]} {
+        set t 0
+    } elseif {[string match x* $net]} {
         set t 1
     } else {
         set t 2
@@ -403,8 +404,10 @@ dict for {net pins} $nets {
         lassign $pin x from
         if {$from eq ""} {set from $y}
         via1 $x $from
-        if {abs($from - $y) > 0.2} {
+        if {abs($from - $y) > 0.5} {
             piece $net m2 [expr {$x - 0.07}] $from [expr {$x + 0.07}] $y
+        } else {
+            rect m2 [expr {$x - 0.13}] $from [expr {$x + 0.13}] $y
         }
         via2 $x $y
         lappend xs $x
@@ -413,7 +416,7 @@ dict for {net pins} $nets {
     piece $net m3 [lindex $xs 0] [expr {$y - 0.15}] [lindex $xs end] [expr {$y + 0.15}]
 }
 pin_label out m3 [expr {$riser_out + 0.5}] [lindex $tracks 2]
-pin_label tap m3 [expr {$riser_tap + 0.5}] [lindex $tracks 0]
+pin_label tap m3 [expr {$riser_tap + 0.5}] [lindex $tracks 1]
 
 # Drawn wire lengths
 set report [open $build/dcdl-wires.txt w]
