@@ -407,7 +407,7 @@ dict for {net pins} $nets {
         if {abs($from - $y) > 0.5} {
             piece $net m2 [expr {$x - 0.07}] $from [expr {$x + 0.07}] $y
         } else {
-            rect m2 [expr {$x - 0.13}] $from [expr {$x + 0.13}] $y
+            piece $net m2 [expr {$x - 0.13}] $from [expr {$x + 0.13}] $y
         }
         via2 $x $y
         lappend xs $x
