@@ -75,13 +75,13 @@ proc pin_label {name layer x y} {
 
 # Place a kit transistor, one generated cell for each size
 array set device {}
-proc transistor {type w side x y} {
+proc transistor {type w side x y {options {}}} {
     global device
-    set key $type/$w/$side
+    set key $type/$w/$side/$options
     if {![info exists device($key)]} {
         if {$side eq "top"} {set top 1; set bottom 0} else {set top 0; set bottom 1}
         set device($key) [magic::gencell_makecell sky130::$type w $w l 0.15 nf 1 \
-            guard 0 topc $top botc $bottom viagate 0 dev_sub_type ""]
+            guard 0 topc $top botc $bottom viagate 0 dev_sub_type "" {*}$options]
     }
     box 0 0 0 0
     getcell $device($key) child 0 0 parent [format %.3fum $x] [format %.3fum $y]
@@ -91,7 +91,7 @@ proc transistor {type w side x y} {
 # The pmos is drawn without its own n-well, which would reach the nmos of the
 # shared gate contact; the row's well is drawn instead.
 proc pmos {w x pc} {transistor sky130_fd_pr__pfet_01v8 $w bottom $x [expr {$pc + $w / 2.0 + 0.14}]}
-proc nmos {type w x pc} {transistor $type $w top $x [expr {$pc - $w / 2.0 - 0.12}]}
+proc nmos {type w x pc {options {}}} {transistor $type $w top $x [expr {$pc - $w / 2.0 - 0.12}] $options}
 
 # Cell frame: local u runs right, or left when mirrored about u = 0.5
 proc X {u} {
@@ -206,22 +206,28 @@ proc switch_gate {x pc} {
     via1 $x [expr {$pc + 0.24}]
 }
 
-# Fine unit: one low-Vt switch, drain on the node bus, far drain left open
+# Fine unit: one low-Vt switch, drain on the node bus, far drain left open on li
 proc fine_unit {x bottom w node} {
-    nmos sky130_fd_pr__nfet_01v8_lvt $w $x [expr {$bottom + $w + 0.275}]
-    piece $node m1 [expr {$x - 0.335}] [expr {$bottom - 0.17}] [expr {$x - 0.105}] $bottom
+    nmos sky130_fd_pr__nfet_01v8_lvt $w $x [expr {$bottom + $w + 0.275}] {viasrc 0}
+    piece $node m1 [expr {$x - 0.335}] [expr {$bottom - 0.62}] [expr {$x - 0.105}] $bottom
     switch_gate $x [expr {$bottom + $w + 0.275}]
     return [expr {$bottom + $w + 0.515}]
 }
 
-# Fine segment: switch and gate-high load device, the three open diffusions joined
+# Fine segment: switch and gate-high load device. The three open diffusions have no m1 and
+# are joined on li under the devices, because their coupling to the node stays when the
+# switch is off and eats into the fine range.
 proc fine_segment {x bottom switch load node vdd_line} {
     set type sky130_fd_pr__nfet_01v8_lvt
-    nmos $type $switch $x [expr {$bottom + $switch + 0.275}]
+    nmos $type $switch $x [expr {$bottom + $switch + 0.275}] {viasrc 0}
     set load_pc [expr {$bottom + $load + 0.275}]
-    nmos $type $load [expr {$x + 1.0}] $load_pc
-    piece $node m1 [expr {$x - 0.335}] [expr {$bottom - 0.17}] [expr {$x - 0.105}] $bottom
-    rect m1 [expr {$x + 0.105}] $bottom [expr {$x + 1.335}] [expr {$bottom + $switch}]
+    nmos $type $load [expr {$x + 1.0}] $load_pc {viasrc 0 viadrn 0}
+    piece $node m1 [expr {$x - 0.335}] [expr {$bottom - 0.62}] [expr {$x - 0.105}] $bottom
+    set strap [expr {$bottom - 0.39}]
+    rect li [expr {$x + 0.135}] $strap [expr {$x + 1.305}] [expr {$strap + 0.17}]
+    foreach u {0.22 0.78 1.22} {
+        rect li [expr {$x + $u - 0.085}] $strap [expr {$x + $u + 0.085}] $bottom
+    }
     switch_gate $x [expr {$bottom + $switch + 0.275}]
     mcon [expr {$x + 1.0}] $load_pc
     rect m1 [expr {$x + 0.855}] [expr {$load_pc - 0.115}] [expr {$x + 1.145}] [expr {$vdd_line + 0.1}]
@@ -301,16 +307,16 @@ for {set k 15} {$k < 30} {incr k} {
 # Node buses and their risers to the tracks
 set first_unit [expr {$array_x - 0.335}]
 set first_ring [expr {$array_x + 12 - 0.335}]
-piece in m1 $first_unit [expr {$osc_bottom - 0.40}] [expr {$riser_in + 0.115}] [expr {$osc_bottom - 0.17}]
-piece out m1 $first_ring [expr {$ring_bottom - 0.40}] [expr {$riser_out + 0.115}] [expr {$ring_bottom - 0.17}]
-piece tap m1 $first_ring [expr {$tap_bottom - 0.40}] [expr {$riser_tap + 0.115}] [expr {$tap_bottom - 0.17}]
-piece in m1 [expr {$riser_in - 0.115}] [lindex $tracks 0] [expr {$riser_in + 0.115}] [expr {$osc_bottom - 0.17}]
-piece out m1 [expr {$riser_out - 0.115}] [expr {$ring_bottom - 0.40}] [expr {$riser_out + 0.115}] [lindex $tracks 2]
-piece tap m1 [expr {$riser_tap - 0.115}] [expr {$tap_bottom - 0.40}] [expr {$riser_tap + 0.115}] [lindex $tracks 1]
+piece in m1 $first_unit [expr {$osc_bottom - 0.85}] [expr {$riser_in + 0.115}] [expr {$osc_bottom - 0.62}]
+piece out m1 $first_ring [expr {$ring_bottom - 0.85}] [expr {$riser_out + 0.115}] [expr {$ring_bottom - 0.62}]
+piece tap m1 $first_ring [expr {$tap_bottom - 0.85}] [expr {$riser_tap + 0.115}] [expr {$tap_bottom - 0.62}]
+piece in m1 [expr {$riser_in - 0.16}] [lindex $tracks 0] [expr {$riser_in + 0.16}] [expr {$osc_bottom - 0.62}]
+piece out m1 [expr {$riser_out - 0.115}] [expr {$ring_bottom - 0.85}] [expr {$riser_out + 0.115}] [lindex $tracks 2]
+piece tap m1 [expr {$riser_tap - 0.115}] [expr {$tap_bottom - 0.85}] [expr {$riser_tap + 0.115}] [lindex $tracks 1]
 pin in $riser_in {}
 pin out $riser_out {}
 pin tap $riser_tap {}
-pin_label in m1 [expr {$first_unit + 0.1}] [expr {$osc_bottom - 0.285}]
+pin_label in m1 [expr {$first_unit + 0.1}] [expr {$osc_bottom - 0.735}]
 
 # Fine vdd lines, joined on m2 at the left edge
 foreach line [list $osc_vdd $ring_vdd $tap_vdd] {
