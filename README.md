@@ -71,9 +71,10 @@ Both install the Python packages first. `make loop-tt` runs the loop bench at tt
 | analog/ | one hand-written SPICE subcircuit a block, and `mdll_core.sp`, which wires them |
 | analog/behav/ | behavioural versions of every block with the same ports |
 | rtl/ | the logic in SystemVerilog, with `aramdll_logic` as its top, built for d_cosim by `make rtl` |
+| layout/ | the Magic script that draws the delay line dcdl from kit transistors (`make layout`, `make layout-drc`, `make layout-png`; `doc/notes/dcdl-layout.md`) |
 | model/ | the real-number model of the IP around the logic, and its user guide |
 | bench/ | block testbenches and the sign-off benches (line_tuning, line_steps, duty, noise, model, loop and logic) |
-| scripts/ | waveform measurements and the lock plot |
+| scripts/ | waveform measurements, the lock plot and the layout plot |
 | tests/ | pytest tests, Icarus benches in `tests/rtl/` and `tests/logic/`, test inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | mk/ | make targets of single benches (`make model-tt`, `make logic-bench`, `make noise-plot`, `make line_steps-corner`) and of runs outside CI: the model's cold-lock sweeps (`make -j3 model-sweep`, results in `doc/model_sweep.md`) and line_tuning at ss_hot with the line's wire loads doubled (`make line-wire-x2`, `doc/notes/dcdl-wire-margin.md`) |
 | signoff/ | the configuration, the specification's limits and the pending list |
