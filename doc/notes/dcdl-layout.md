@@ -55,7 +55,23 @@ The schematic's ccw_ capacitors estimate each wire at 0.2 fF per um of length. T
 | ring (out) | 40 um, 8 fF | 56.1 um (34 m1 bus) | 18.6 fF |
 | tap | 15 um, 3 fF | 55.3 um (34 m1 bus) | 13.7 fF |
 
-The element wires are twice the estimated length, because five 2 um NAND2 cells set the element pitch at 10 um, and their capacitance is three times the estimate. About 1.6 fF of each element node is the wiring inside the cells (0.9 fF on an output, 0.37 fF on each input pad, from dummy_x and s8), so no track length would bring a node down to 1.2 fF. The doubled-wire run of the schematic (Delay line margin with doubled wire loads) added 1.2 fF to each next and r and 0.6 fF to each x and brought coarse_overlap at ss_hot from 35.6% to 24.1%. The drawn line adds about 2.4 fF to next and r and 2.0 fF to x, so the extracted line is expected to fall under the specification's 25% at ss_hot unless the fine range grows. The fine array's buses add to osc and ring, which lowers the frequency of code (0, 0) but not the overlap.
+The element wires are twice the estimated length, because five 2 um NAND2 cells set the element pitch at 10 um, and their capacitance is three times the estimate. About 1.6 fF of each element node is the wiring inside the cells (0.9 fF on an output, 0.37 fF on each input pad, from dummy_x and s8), so no track length would bring a node down to 1.2 fF. The fine array's buses add to osc and ring, which lowers the frequency of code (0, 0) but not the overlap. The drawn fine array also adds load to the switched units, which widens the fine range, as the next section shows.
+
+## Line figures of the extracted layout
+
+To see what the drawn wires do to the line before the line_delay bench exists, line_tuning was run at ss_hot on the netlist extracted from this layout. The run used a copy of the tracked tree whose sign-off configuration gives dcdl the layout, the ccw_-free schematic copies and its port order (`signoff sim signoff/aramdll.toml line_tuning --corner ss_hot -j 1`, build/line-extracted2 for the layout of commit d60e042, build/line-extracted for commit 068f892). inj_mux and ringbuf stay schematic.
+
+The bench stopped in both runs with "code (1, 0): only 3 rising edges after 2.28 ns". Its run length comes from a period guess that is meant to be slower than ss_hot at every code (1.52 ns at code 1), and the extracted line runs at 1.57 ns there. The figures below were therefore read from the waveforms that the runs left (codes_*.txt), with the last three periods of each code and the bench's own line_figures function. The same reading of the CI waveforms at ss_hot gives the CI figures exactly (35.6% and 996.3 MHz).
+
+| Figure at ss_hot | Schematic, estimated wires (CI) | Schematic, wires doubled | Extracted, 068f892 | Extracted, d60e042 |
+|---|---|---|---|---|
+| coarse_overlap, overlap_min_pct | 35.6% | 24.1% | 24.3% | 26.9% |
+| code (0, 0) | 996.3 MHz | 885.9 MHz | 834.8 MHz | 844.4 MHz |
+| range_low, f_min_mhz | 142.1 MHz | 120.7 MHz | 107.0 MHz | 106.8 MHz |
+| coarse step, code 1 to 2 | 379 ps | 455 ps | 519 ps | 519 ps |
+| fine range at code 1 | 594 ps | 602 ps | 687 ps | 712 ps |
+
+The least overlap is between codes 1 and 2 in every case. The drawn line keeps the specification's 25% at ss_hot by 1.9 points, and code (0, 0) stays above 800 MHz. Keeping m1 off the open diffusions of the fine segments (commit d60e042) lowered the coupling of each segment to its node when off and raised the overlap from 24.3% to 26.9%. These are figures of the extracted layout, read outside the bench. The line_delay bench decides.
 
 ## Checks
 
@@ -92,7 +108,8 @@ Done: the script, `make layout`, `make layout-drc` and `make layout-png`, DRC cl
 
 Not done:
 
-- The line_overlap figure of the extracted line is not known. The line_delay bench is written elsewhere, and the element wiring above is three times the estimate, so the line may need a wider fine unit on osc, as the doubled-wire note proposes.
+- The line_overlap figure of the line_delay bench is not known; that bench is written elsewhere. The margin read from line_tuning on the extracted line is 1.9 points at ss_hot.
+- line_tuning cannot measure the extracted line as it stands, because its period guess (GUESS_BASE, GUESS_PER_CODE) is shorter than the extracted line's periods at ss_hot. The bench was not changed.
 - The element pitch could shrink if neighbouring cells shared their source diffusions, which the gate pads and via stubs of the present cell do not leave room for.
 - The ports s, t, in and gate sit on m1 inside the cell, not on its edge, and no LEF, fill or density check exists.
 - The wide return of element 1 is extracted as two 0.84 um and two 0.65 um devices in parallel, not one device of twice the width, so its simulation uses the lattice size bin.
