@@ -16,10 +16,10 @@ layout:
 	done
 	@echo "== magic layout/dcdl.tcl"
 	@rm -f $(LAYOUT_BUILD)/dcdl.gds
-	LAYOUT_BUILD=$(LAYOUT_BUILD) $(MAGIC_BATCH) layout/dcdl.tcl < /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1
-	@grep '^dcdl:' $(LAYOUT_BUILD)/magic.log
-	@if grep -Ei 'error|problems occurred|invalid command|can.t|expected' $(LAYOUT_BUILD)/magic.log; then \
-	  echo "layout: Magic reported the lines above, see $(LAYOUT_BUILD)/magic.log"; exit 1; fi
+	@LAYOUT_BUILD=$(LAYOUT_BUILD) $(MAGIC_BATCH) layout/dcdl.tcl < /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1; \
+	  status=$$?; grep '^dcdl:' $(LAYOUT_BUILD)/magic.log; \
+	  if [ $$status -ne 0 ] || grep -Ei 'error|problems occurred|invalid command|can.t|expected' $(LAYOUT_BUILD)/magic.log; then \
+	    tail -5 $(LAYOUT_BUILD)/magic.log; echo "layout: Magic failed, see $(LAYOUT_BUILD)/magic.log"; exit 1; fi
 	@grep -q '^dcdl: wrote' $(LAYOUT_BUILD)/magic.log || { echo "layout: no GDS written"; exit 1; }
 
 # Run Magic's full DRC on the drawn cell
