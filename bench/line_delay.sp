@@ -26,7 +26,7 @@ vgate gate_n 0 0
 xgate gate_n vss vss vdd vdd gate sky130_fd_sc_hd__inv_1
 ccw_gate gate vss {5*0.2f*sw_fox_cap}  $ 5 um of metal 1 from inj_mux to the line, as in mdll_core
 
-* Drive in through a kit inverter near the multiplexer's output NAND2
+* Drive in through a kit inverter of about the strength of the multiplexer's output NAND2
 * inv_4 has 4 um of pmos and 2.6 um of nmos against the NAND2's 4.2 um pmos and two 2.1 um stacks.
 vdrive drive 0 pulse({vdd} 0 50p 50p 50p {width} 1)
 xdrive drive vss vss vdd vdd in sky130_fd_sc_hd__inv_4
@@ -220,6 +220,8 @@ while coarse_now < 16
     alterparam fine = $&fine_now
     alterparam width = $&width
     reset
+
+    * Cap the step at 10 ps as the loop bench does. At tt a 5 ps cap moved the delays at (2, 255) and (15, 255) by 2.4 ps at most.
     tran 1p $&stop 0 10p
     let vsup = v(vdd)[0]
     let half = vsup/2
