@@ -168,6 +168,7 @@ vf28 f28_n 0 {floor(fine/16) > 13 ? 0 : vdd}
 xf28 f28_n vss vss vdd vdd f28 sky130_fd_sc_hd__inv_1
 vf29 f29_n 0 {floor(fine/16) > 14 ? 0 : vdd}
 xf29 f29_n vss vss vdd vdd f29 sky130_fd_sc_hd__inv_1
+
 .control
 set num_threads=1
 save v(drive) v(in) v(out) v(vdd)

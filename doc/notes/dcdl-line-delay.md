@@ -73,3 +73,11 @@ Neither was done here. The bench prints the figure as it is defined, and the row
 | 2 | input held from the edges seen so far, step capped at 10 ps, through `signoff sim` | 0.37% at pair 2, 122 s | build/ldelay-tt |
 
 The first form held the input too briefly at (0, 255), where `out` reached only 76.8% of the supply before `in` fell, so its worst level and its falling delay at that code were wrong. At tt a 5 ps step cap moved the delays at (2, 255) and (15, 255) by 2.4 ps at most against 10 ps.
+
+## Status
+
+The configuration, the bench and the schematic runs above are in place. What is still open:
+
+- No run on the extracted line, because build/layout/dcdl.gds does not exist yet.
+- line_overlap is missed on the schematic at every corner, for the reason above, and signoff/pending holds no row for it yet.
+- The bench is not yet in CI.
