@@ -79,5 +79,6 @@ The first form held the input too briefly at (0, 255), where `out` reached only 
 The configuration, the bench and the schematic runs above are in place. What is still open:
 
 - No run on the extracted line, because build/layout/dcdl.gds does not exist yet.
-- line_overlap is missed on the schematic at every corner, for the reason above, and signoff/pending holds no row for it yet.
-- The bench is not yet in CI.
+- line_overlap is missed on the schematic at every corner, for the reason above.
+
+CI runs `signoff run` on signoff/dcdl.toml with the other configurations. Until the layout exists, its drc, lvs and pex checks and both line_overlap items stand on the pending list, and `signoff run` was not run on this configuration here.
