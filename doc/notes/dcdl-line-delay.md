@@ -56,7 +56,7 @@ These runs were made with `signoff sim` on the schematic at commit 6f5e483 of br
 
 ## Why the line alone shows so little overlap
 
-Most of the fine load sits on `in` (osc in the ring): 12 of the 15 single units and 10 of the 16 units of every segment. In the ring, the multiplexer's output NAND2 charges this load, so its delay comes before the mid-rail crossing of `in` and lies outside a delay measured from `in`. From `in` to `out`, only the share on `out` and `tap` and the slower `in` edge remain. At tt and code 2, that fine range is 134.5 ps against a coarse step of 134.0 ps, so neighbouring codes barely meet, and at ss_hot they leave a gap.
+Most of the fine load sits on `in` (osc in the ring): 12 of the 15 single units and 10 of the 16 units of every segment. In the ring, the multiplexer's output NAND2 charges this load, so its delay comes before the mid-rail crossing of `in` and lies outside a delay measured from `in`. From `in` to `out`, only the share on `out` and the slower `in` edge remain. At tt and code 2, that fine range is 134.5 ps against a coarse step of 134.0 ps, so neighbouring codes barely meet, and at ss_hot they leave a gap.
 
 With the driving gate's delay counted (overlap_driven_min_pct), the least overlap is 44.0 to 57.2%, in line with coarse_overlap of the ring over the band codes (line_tuning, schematic, CI run of cc5091a), 43.7, 35.6 and 50.1% at tt, ss_hot and ff_cold. The line therefore overlaps well in the ring. The figure as defined for the line alone cannot reach 25% while the fine loads are split this way. Two ways out remain for the project to decide:
 
@@ -70,7 +70,7 @@ Neither was done here. The bench prints the figure as it is defined, and the row
 | Attempt | Change | overlap_min_pct at tt | Where |
 |---|---|---|---|
 | 1 | first form, input held 1 ns plus 0.35 ns a code, step capped at 5 ps, plain ngspice with the kit's tt models | 0.96% at pair 2, 6 min 5 s | not kept |
-| 2 | input held from the edges seen so far, step capped at 10 ps, through `signoff sim` | 0.37% at pair 2, 122 s | build/ldelay-tt |
+| 2 | input held from the edges seen so far, step capped at 10 ps, through `signoff sim` | 0.37% at pair 2, 121 s | build/ldelay-tt |
 
 The first form held the input too briefly at (0, 255), where `out` reached only 76.8% of the supply before `in` fell, so its worst level and its falling delay at that code were wrong. At tt a 5 ps step cap moved the delays at (2, 255) and (15, 255) by 2.4 ps at most against 10 ps.
 
