@@ -1,4 +1,4 @@
-* Delay line alone, in to out over the coarse codes
+* Delay line alone, driver input to out over the coarse codes
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -176,7 +176,7 @@ save v(drive) v(in) v(out) v(vdd)
 * Define every value in the constant plot before the first run
 * Vectors made after a run belong to that run's plot and vanish with it.
 let delay = vector(32)*0
-let driven = vector(32)*0
+let from_in = vector(32)*0
 let rise_last = 0
 let fall_last = 0
 let vsup = 0
@@ -203,7 +203,7 @@ let range_next = 0
 let overlap = 0
 let overlap_min_pct = 1e6
 let overlap_min_coarse = -1
-let overlap_driven_min_pct = 1e6
+let overlap_from_in_min_pct = 1e6
 
 * Run every coarse code at both fine ends
 while coarse_now < 16
@@ -239,10 +239,12 @@ while coarse_now < 16
       echo "error: out does not follow in and settle at code ($&coarse_now, $&fine_now)"
       quit 1
     end
+    * The line's delay counts from the driver's input, because most fine load sits on in and
+    * its delay lies in the driving edge
     let rise_ps = 1e12*(out_rise - in_rise)
     let fall_ps = 1e12*(out_fall - in_fall)
-    let delay[index] = (rise_ps + fall_ps)/2
-    let driven[index] = 1e12*(out_rise - drive_fall + out_fall - drive_rise)/2
+    let from_in[index] = (rise_ps + fall_ps)/2
+    let delay[index] = 1e12*(out_rise - drive_fall + out_fall - drive_rise)/2
 
     * Keep the worst levels that in and out reach
     meas tran in_high max v(in) from=in_rise to=in_fall
@@ -325,17 +327,17 @@ while coarse_now < 15
     let overlap_min_coarse = coarse_now
   end
 
-  * Same overlap with the driver's delay into the fine loads on in
-  let slow = driven[index + 1]
-  let fast = driven[index + 2]
-  let range = driven[index + 1] - driven[index]
-  let range_next = driven[index + 3] - driven[index + 2]
+  * Same overlap from in, which leaves out the fine loads on in
+  let slow = from_in[index + 1]
+  let fast = from_in[index + 2]
+  let range = from_in[index + 1] - from_in[index]
+  let range_next = from_in[index + 3] - from_in[index + 2]
   if range_next > range
     let range = range_next
   end
   let overlap = 100*(slow - fast)/range
-  if overlap < overlap_driven_min_pct
-    let overlap_driven_min_pct = overlap
+  if overlap < overlap_from_in_min_pct
+    let overlap_from_in_min_pct = overlap
   end
   let coarse_now = coarse_now + 1
 end
@@ -347,6 +349,6 @@ echo "overlap_min_pct = $&overlap_min_pct"
 echo "overlap_min_coarse = $&overlap_min_coarse"
 echo "delay_min_ps = $&delay_min_ps"
 echo "delay_max_ps = $&delay_max_ps"
-echo "overlap_driven_min_pct = $&overlap_driven_min_pct"
+echo "overlap_from_in_min_pct = $&overlap_from_in_min_pct"
 .endc
 .end
