@@ -37,10 +37,12 @@ BAND_COARSE = range(5)
 BAND_FINE_STRIDE = 64
 RUN_DELAY = 100e-12
 
-# Period guess for the run length, at least 10% slower than ss_hot at every code
-GUESS_BASE = 1.1e-9
-GUESS_PER_CODE = 0.42e-9
-GUESS_FINE = 0.85e-9
+# Period guess for the run length, at least 10% slower than the extracted line at ss_hot
+# at every code. The drawn line runs at 1.20 ns at (0, 0), 1.99 ns at (0, 255), 1.57 ns at
+# (1, 0) and 9.35 ns at (15, 255) there.
+GUESS_BASE = 1.35e-9
+GUESS_PER_CODE = 0.58e-9
+GUESS_FINE = 1.0e-9
 SETTLE_PERIODS = 1.5
 RUN_PERIODS = 5.5
 STEPS_PER_PERIOD = 120
