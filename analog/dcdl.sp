@@ -1,5 +1,4 @@
 * Delay line wiring
-* The wiring of the drawn line (layout/dcdl.tcl) comes from its extraction, so no wire load is estimated here
 
 .subckt dcdl in out tap gate s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15

@@ -176,33 +176,26 @@ def fit_line(periods):
 # Detector
 
 DETECTOR_PERIOD_NS = 2.0
-DETECTOR_PASSES = ((4, 0.0), (18, 30.0), (20, 2.0))
-DETECTOR_LOW_NS = 0.75
+DETECTOR_PASSES = ((18, 30.0, 200.0), (20, 2.0, None))
 
 
-def detector_deck(header, netlist, vdd, cycles, step_ps, shift_ps, waves, code=(0, 0)):
+def detector_deck(header, netlist, vdd, cycles, step_ps, shift_ps, waves, fine=0):
     """Reference every 2 ns and a tap edge that moves by step_ps a cycle around the reference edge.
 
-    The line is held at the code and its entry is driven from a source through a
-    kit inverter, so the tap falls through the line's own path and its replica
-    NAND3, as drawn. The tap falls at the source's rise plus that path, and the
-    source rises at the nominal reference edge plus shift_ps plus
-    (n - cycles / 2) step_ps. The multiplexer loads the tap, ring and ref_buf
-    as in the loop, and its own output drives a separate osc node.
+    The tap and the ring come from the lattice's return NAND3 and its replica,
+    and the multiplexer loads the tap and ref_buf as in the loop. The tap
+    falls at the nominal reference edge plus shift_ps plus (n - cycles / 2) step_ps.
+    The fine loads are set to the fine code, because the tap carries a copy of
+    the ring's share and its edge, and so the threshold, follows the code.
     """
-    s, t, f = line_tuning.control_bits(*code)
-    bits = {f"s{i}": b for i, b in enumerate(s)}
-    bits.update({f"t{i}": b for i, b in enumerate(t)})
-    bits.update({f"f{i}": b for i, b in enumerate(f)})
+    fine_bits = line_tuning.control_bits(0, fine)[2]
     period = DETECTOR_PERIOD_NS
     points = ["0 0"]
     for cycle in range(cycles):
         edge = 1.0 + cycle * period
         rise = edge + 0.1 + (shift_ps + (cycle - cycles // 2) * step_ps) / 1000
-        if rise < 0.1:
-            raise ModelError(f"detector: the source edge of cycle {cycle} would come before the run starts")
         points += [f"{rise - 0.05:.4f}n 0", f"{rise:.4f}n {{vdd}}",
-                   f"{rise + DETECTOR_LOW_NS:.4f}n {{vdd}}", f"{rise + DETECTOR_LOW_NS + 0.05:.4f}n 0"]
+                   f"{edge + 1.0:.4f}n {{vdd}}", f"{edge + 1.05:.4f}n 0"]
     lines = ["* Model bench, detector threshold"]
     lines += header_lines(header, netlist, vdd)
     lines += [f".include {CELL_LIBRARY}", ".option method=trap klu", "",
@@ -214,16 +207,18 @@ def detector_deck(header, netlist, vdd, cycles, step_ps, shift_ps, waves, code=(
               "xrefbuf ref_in ref_buf vdd vss refbuf",
               "ccw_ref_buf ref_buf vss {80*0.2f*sw_fox_cap}  $ 50 um to the logic and 30 um to the multiplexer and detector",
               "xlogic_clk ref_buf vss vss vdd vdd logic_clk sky130_fd_sc_hd__buf_2", "",
-              f"* Line at ({code[0]}, {code[1]}), its entry falling when the source rises",
-              f"vline line_src 0 pwl({' '.join(points)})",
-              "xline_drive line_src vss vss vdd vdd line_in sky130_fd_sc_hd__inv_4",
-              "ccw_line_in line_in vss {15*0.2f*sw_fox_cap}  $ osc's 15 um of metal 1 in mdll_core",
-              "xline line_in ring tap gate " + " ".join(f"s{i}" for i in range(16)),
-              "+ " + " ".join(f"t{i}" for i in range(16)),
-              "+ " + " ".join(f"f{i}" for i in range(30)) + " vdd vss dcdl",
-              *[f"v{name} {name} 0 {'{vdd}' if value else 0}" for name, value in bits.items()],
-              "ccw_ring_core ring vss {5*0.2f*sw_fox_cap}  $ 5 um of metal 1 from the fine array to inj_mux, as in mdll_core",
-              "ccw_gate_core gate vss {5*0.2f*sw_fox_cap}  $ 5 um of metal 1 from inj_mux to the line, as in mdll_core",
+              "* Lattice end: r1 from a lattice NAND2 through a kit inverter, x0 held high, so the tap",
+              "* falls when r1 rises",
+              f"vr1 r1_src 0 pwl({' '.join(points)})",
+              "xr1_inv r1_src vss vss vdd vdd r1_n sky130_fd_sc_hd__inv_1",
+              "xr1 r1_n vdd r1 vdd vss coarse_line_nand2_wide",
+              "xx0_inv vdd vss vss vdd vdd x0_n sky130_fd_sc_hd__inv_1",
+              "xx0 x0_n vdd x0 vdd vss coarse_line_nand2",
+              "xreturn r1 x0 gate ring vdd vss coarse_line_nand3",
+              "xtap r1 x0 vdd tap vdd vss coarse_line_nand3",
+              f"* Fine loads on osc, ring and tap at fine {fine}",
+              "xfine osc ring tap " + " ".join("vdd" if bit else "vss" for bit in fine_bits) + " vdd vss fine_stage",
+              "ccw_r1 r1 vss {8*0.2f*sw_fox_cap}  $ 8 um inside the lattice",
               "ccw_tap tap vss {20*0.2f*sw_fox_cap}  $ 20 um of metal 1 to the detector", "",
               "* Multiplexer with the window off and the ring running, as the tap and ref_buf load",
               "xsel_inv vdd vss vss vdd vdd sel sky130_fd_sc_hd__inv_1",
@@ -297,30 +292,24 @@ def centred_shift(rows, cycles, step_ps, shift_ps, threshold):
     return (threshold - float(np.median(path))) * 1e12
 
 
-def measure_detector(folder, header, netlist, vdd, code=(0, 0)):
-    """Detector sign, threshold (tap fall minus ref_buf rise) and clock to early.
-
-    A first run of equal edges finds the line's path, so that the coarse sweep
-    straddles the reference edge. The fine sweep is centred on the coarse one's threshold.
-    """
+def measure_detector(folder, header, netlist, vdd, fine=0):
+    """Detector sign, threshold (tap fall minus ref_buf rise) and clock to early, in two sweeps."""
     shift = 0.0
     delays = []
-    sign = threshold = None
-    for index, (cycles, step) in enumerate(DETECTOR_PASSES):
+    for index, (cycles, step, fixed) in enumerate(DETECTOR_PASSES):
+        shift = fixed if fixed is not None else shift
         waves = folder / f"detector_{index}.dat"
         waves.unlink(missing_ok=True)
         deck = folder / f"detector_{index}.sp"
-        deck.write_text(detector_deck(header, netlist, vdd, cycles, step, shift, waves.name, code))
+        deck.write_text(detector_deck(header, netlist, vdd, cycles, step, shift, waves.name, fine))
         run_ngspice(deck, folder, f"detector sweep {index + 1}")
         try:
             rows = detector_decisions(waveform.read_wrdata(waves), vdd, cycles)
         except WaveformError as error:
             raise ModelError(f"detector: {error}") from error
-        if step == 0:
-            shift = centred_shift(rows, cycles, step, shift, 0.0)
-            continue
         sign, threshold = detector_threshold(rows, 2.5 * step * 1e-12)
         delays += [row[2] for row in rows if row[2] is not None]
+
         shift = centred_shift(rows, cycles, step, shift, threshold)
     if not delays:
         raise ModelError("detector: early never changed")
@@ -815,9 +804,9 @@ def measure_and_fit(folder, header, netlist, vdd, corner=None):
 
     # Detector at the fine code of eight times the reference, then the restart near the lock code of the line alone
     line_code = Fit(corner, *fit_line(periods), {key: 0 for key in DELAY_KEYS}).lock_code()
-    detector = measure_detector(folder, header, netlist, vdd, line_code)
+    detector = measure_detector(folder, header, netlist, vdd, line_code[1])
     say(f"detector: early changes with the tap {detector['detector_offset_ps']:+.1f} ps after ref_buf "
-        f"at {line_code}, delay {detector['detector_delay_ps']:.0f} ps, sign {detector['detector_sign']:+d}")
+        f"at fine {line_code[1]}, delay {detector['detector_delay_ps']:.0f} ps, sign {detector['detector_sign']:+d}")
     provisional = Fit(corner, *fit_line(periods), {key: 0 for key in DELAY_KEYS} | detector)
     # Start with the own eighth edge a little ahead of the injected one, as in
     # a locked loop, and run again with the first period's stretch taken off
