@@ -90,7 +90,7 @@ proc transistor {type w side x y {options {}}} {
 # The pmos gate contact is below its diffusion, the nmos one above it.
 # The pmos is drawn without its own n-well, which would reach the nmos of the
 # shared gate contact; the row's well is drawn instead.
-proc pmos {w x pc} {transistor sky130_fd_pr__pfet_01v8 $w bottom $x [expr {$pc + $w / 2.0 + 0.14}]}
+proc pmos {w x pc {options {}}} {transistor sky130_fd_pr__pfet_01v8 $w bottom $x [expr {$pc + $w / 2.0 + 0.14}] $options}
 proc nmos {type w x pc {options {}}} {transistor $type $w top $x [expr {$pc - $w / 2.0 - 0.12}] $options}
 
 # Cell frame: local u runs right, or left when mirrored about u = 0.5
@@ -121,15 +121,18 @@ proc tie {input from to} {
     if {$input eq "b"} {crect m1 1.035 $from 1.335 $to}
 }
 
-# Lattice NAND2, a next to the output: pmos vdd|a|y y|b|vdd, nmos mid|a|y mid|b|vss
+# Lattice NAND2, a next to the output: pmos vdd|a|y y|b|vdd, nmos mid|a|y mid|b|vss.
+# Only the rail contacts get m1. The output and the series node stay on li, which
+# keeps the kit's m1 drain bars, and their coupling across each gate, off the line nodes.
 proc nand2 {x mirror a b y {tied ""}} {
     global cell_x cell_mirror vss_y nmos_bottom nmos_top gate_y pmos_bottom pmos_top pmos_middle vdd_y
     set cell_x $x
     set cell_mirror $mirror
-    foreach u {0 1.0} {
-        pmos 0.84 [X $u] $gate_y
-        nmos sky130_fd_pr__nfet_01v8 0.65 [X $u] $gate_y
-    }
+    if {$mirror} {set inner viadrn; set outer viasrc} else {set inner viasrc; set outer viadrn}
+    pmos 0.84 [X 0] $gate_y [list $inner 0]
+    pmos 0.84 [X 1.0] $gate_y [list $outer 0]
+    nmos sky130_fd_pr__nfet_01v8 0.65 [X 0] $gate_y {viasrc 0 viadrn 0}
+    nmos sky130_fd_pr__nfet_01v8 0.65 [X 1.0] $gate_y [list $outer 0]
 
     # Sources to the rails
     crect m1 -0.335 $pmos_top -0.105 [expr {$vdd_y - 0.24}]
@@ -142,9 +145,11 @@ proc nand2 {x mirror a b y {tied ""}} {
     crect li -0.305 $strap -0.135 $nmos_bottom
     crect li 0.695 $strap 0.865 $nmos_bottom
 
-    # Output: pmos drains joined, down to the nmos drain between the gate contacts
-    crect m1 0.105 $pmos_bottom 0.895 $pmos_top
-    crect m1 0.285 [expr {$nmos_top - 0.3}] 0.425 $pmos_bottom
+    # Output on li: pmos drains joined, down to the nmos drain between the gate contacts
+    crect li 0.135 [expr {$pmos_bottom - 0.02}] 0.865 [expr {$pmos_top + 0.02}]
+    crect li 0.335 $nmos_top 0.505 $pmos_bottom
+    crect li 0.135 [expr {$nmos_top - 0.3}] 0.505 [expr {$nmos_top + 0.02}]
+    if {$y ne ""} {mcon [X 0.5] $pmos_middle}
 
     # Inputs on the shared gate contacts
     mcon [X 0] $gate_y
