@@ -8,7 +8,7 @@ The line has 432 transistors, as in the schematic. The cell measures 213.4 um by
 
 From left to right the cell holds the fine array at the line entry, the return NAND3 pair, and one row of the 16 coarse elements.
 
-The coarse row runs from x = 54.6 um to the right edge, with its vss rail at y = 0 and its vdd rail at y = 3.195 um. Each lattice NAND2 is a 2 um cell of four transistors with separate diffusions: pmos vdd|a|y y|b|vdd over nmos mid|a|y mid|b|vss, so that a is next to the output. The pmos and the nmos of each input share one gate contact in the 0.6 um channel between them, which keeps the gate wiring of an input to one contact and its pad. Elements 2 to 15 are 10 um wide and hold, in order, the dummy on r, the turn gate, the dummy on x, the return gate (mirrored) and the forward gate. Element 0 has only its turn and forward gates (4 um). In element 1 the wide return NAND2 is drawn as two lattice NAND2 in parallel with their series nodes joined on li, and there is no dummy on r1. Two dummies load a16 after element 15.
+The coarse row runs from x = 54.6 um to the right edge, with its vss rail at y = 0 and its vdd rail at y = 3.195 um. Each lattice NAND2 is a 2 um cell of four transistors with separate diffusions: pmos vdd|a|y y|b|vdd over nmos mid|a|y mid|b|vss, so that a is next to the output. The pmos and the nmos of each input share one gate contact in the 0.6 um channel between them, which keeps the gate wiring of an input to one contact and its pad. Only the rail contacts carry m1: the output and the series node are joined on li. Elements 2 to 15 are 10 um wide and hold, in order, the dummy on r, the turn gate, the dummy on x, the return gate (mirrored) and the forward gate. Element 0 has only its turn and forward gates (4 um). In element 1 the wide return NAND2 is drawn as two lattice NAND2 in parallel with their series nodes joined on li, and there is no dummy on r1. Two dummies load a16 after element 15.
 
 The nets between cells run on four m3 tracks over the row, 1 um apart so that the chains couple little:
 
@@ -38,24 +38,24 @@ Every port is labelled on metal in the top cell:
 
 ## Drawn wire lengths against the estimates
 
-The schematic's ccw_ capacitors estimate each wire at 0.2 fF per um of length. The drawn lengths below are the m3 track, the m2 stubs and, for the node buses, the m1 bus and riser, as counted by the script. The capacitance is the total on the net in the netlist extracted by Magic (`signoff extract`, build/extracted/dcdl.spice, layout of commit d60e042), with its coupling to other nets counted as if to ground. It holds the wiring inside the cells as well (gate pads, drain straps, li), which the estimate leaves out.
+The schematic's ccw_ capacitors estimate each wire at 0.2 fF per um of length. The drawn lengths below are the m3 track, the m2 stubs and, for the node buses, the m1 bus and riser, as counted by the script. The capacitance is the total on the net in the netlist extracted by Magic (`signoff extract`, build/extracted/dcdl.spice, layout of commit 17be899), with its coupling to other nets counted as if to ground. It holds the wiring inside the cells as well (gate pads, drain straps, li), which the estimate leaves out.
 
 | Net | Estimate | Drawn | Extracted |
 |---|---|---|---|
-| next (a2 to a15) | 6 um, 1.2 fF | 12.1 um (9.4 m3, 2.7 m2) | 3.59 fF |
-| a1 | 6 um, 1.2 fF | 12.1 um | 3.56 fF |
-| a16 (end dummies) | none | 6.1 um | 2.55 fF |
-| x (x2 to x15) | 3 um, 0.6 fF | 4.5 um | 2.60 fF |
-| x1 | 3 um, 0.6 fF | 6.8 um | 3.38 fF |
-| x0 | 5 um, 1.0 fF | 7.0 um | 5.11 fF |
-| r (r3 to r15) | 6 um, 1.2 fF | 12.7 um | 3.72 fF |
-| r2 | 6 um, 1.2 fF | 16.0 um | 4.79 fF |
-| r1 | 8 um, 1.6 fF | 21.1 um | 7.54 fF |
-| osc (in) | 40 um, 8 fF | 75.2 um (45 m1 bus) | 20.9 fF |
+| next (a2 to a15) | 6 um, 1.2 fF | 12.1 um (9.4 m3, 2.7 m2) | 3.15 fF |
+| a1 | 6 um, 1.2 fF | 12.1 um | 3.13 fF |
+| a16 (end dummies) | none | 6.1 um | 2.14 fF |
+| x (x2 to x15) | 3 um, 0.6 fF | 4.5 um | 2.25 fF |
+| x1 | 3 um, 0.6 fF | 6.8 um | 3.02 fF |
+| x0 | 5 um, 1.0 fF | 7.0 um | 4.82 fF |
+| r (r3 to r15) | 6 um, 1.2 fF | 12.7 um | 3.30 fF |
+| r2 | 6 um, 1.2 fF | 16.0 um | 4.33 fF |
+| r1 | 8 um, 1.6 fF | 21.1 um | 6.92 fF |
+| osc (in) | 40 um, 8 fF | 75.2 um (45 m1 bus) | 20.8 fF |
 | ring (out) | 40 um, 8 fF | 56.1 um (34 m1 bus) | 18.6 fF |
 | tap | 15 um, 3 fF | 55.3 um (34 m1 bus) | 13.7 fF |
 
-The element wires are twice the estimated length, because five 2 um NAND2 cells set the element pitch at 10 um, and their capacitance is three times the estimate. About 1.6 fF of each element node is the wiring inside the cells (0.9 fF on an output, 0.37 fF on each input pad, from dummy_x and s8), so no track length would bring a node down to 1.2 fF. The fine array's buses add to osc and ring, which lowers the frequency of code (0, 0) but not the overlap. The drawn fine array also adds load to the switched units, which widens the fine range, as the next section shows.
+The element wires are twice the estimated length, because five 2 um NAND2 cells set the element pitch at 10 um, and their capacitance is between two and a half and four times the estimate. About 1.2 fF of each element node is the wiring inside the cells (an output and two input pads), so no track length would bring a node down to 1.2 fF. The fine array's buses add to osc and ring, which lowers the frequency of code (0, 0) but not the overlap. The drawn fine array also adds load to the switched units, which widens the fine range, as the next section shows.
 
 ## Line figures of the extracted layout
 
@@ -71,18 +71,20 @@ The bench stopped in both runs with "code (1, 0): only 3 rising edges after 2.28
 | coarse step, code 1 to 2 | 379 ps | 455 ps | 519 ps | 519 ps |
 | fine range at code 1 | 594 ps | 602 ps | 687 ps | 712 ps |
 
-The least overlap is between codes 1 and 2 in every case. The drawn line keeps the specification's 25% at ss_hot by 1.9 points, and code (0, 0) stays above 800 MHz. Keeping m1 off the open diffusions of the fine segments (commit d60e042) lowered the coupling of each segment to its node when off and raised the overlap from 24.3% to 26.9%. These are figures of the extracted layout, read outside the bench. The line_delay bench decides.
+At tt and ff_cold the same configuration ran the bench to its end on the layout of commit d60e042 (build/line-extracted2/signoff-tt and signoff-ff_cold): coarse_overlap 32.3% and 34.9%, code (0, 0) 1153.2 MHz and 1577.5 MHz, range_low 143.1 MHz and 188.8 MHz, coarse step 292.7 ps and 295.3 ps.
+
+The least overlap is between codes 1 and 2 in every case. The drawn line keeps the specification's 25% at ss_hot by 1.9 points, and code (0, 0) stays above 800 MHz. Keeping m1 off the open diffusions of the fine segments (commit d60e042) lowered the coupling of each segment to its node when off and raised the overlap from 24.3% to 26.9%. These are figures of the extracted layout, at ss_hot read outside the bench. The final commit 17be899 lowers every element node by a further 0.35 to 0.6 fF and was not run through line_tuning. The line_delay bench decides.
 
 ## Checks
 
-The final checks ran on commit d60e042 with a scratch configuration (build/layout/dcdl-check.toml, not committed) that includes an unchanged copy of the locked dcdl limits and lists the layout, the three schematic copies without ccw_ lines and the port order of dcdl.
+The final checks ran on commit 17be899 with a scratch configuration (build/layout/dcdl-check.toml, not committed) that includes an unchanged copy of the locked dcdl limits and lists the layout, the three schematic copies without ccw_ lines and the port order of dcdl.
 
 | Check | Result | Run |
 |---|---|---|
 | Magic drc(full) | 0 errors | `make layout-drc`, build/layout/drc.log |
 | signoff drc (KLayout deck and Magic) | pass, no violation | `signoff run build/layout/dcdl-check.toml --only drc,lvs,pex`, build/signoff/dcdl-check |
 | signoff lvs | pass, 432 devices and 68 ports match, port order as configured | same run |
-| signoff pex (c) | pass, 381.0 fF of wiring | same run, build/signoff/dcdl-check/netlists/dcdl.spice |
+| signoff pex (c) | pass, 343.4 fF of wiring | same run, build/signoff/dcdl-check/netlists/dcdl.spice |
 
 Density, antenna, LEF and the spec group were not run. The spec group of that configuration would fail, because the line_delay bench is not written yet.
 
@@ -97,10 +99,11 @@ Each attempt was checked with `make layout-drc` and the signoff run above, in th
 | 78687b3 | one gate contact shared by pmos and nmos, tracks on m3, pmos drawn without their own well | 870 Magic DRC errors: mcon enclosure of the gate pads (met1.5, fixed by a 0.06 um overlap on both sides), a 0.05 um neck where the output met the nmos drain (met1.1, fixed by overlapping them 0.3 um), gate pads under 0.083 um2 (met1.6, fixed by widening the b pad), the fine switch pad split from its via (met1.4), and one well corner at the column edge (nwell.1, fixed by extending the column well 0.5 um) | 4.03 / 2.85 / 3.95 fF |
 | 068f892 | tracks 1 um apart, x between the forward and return chains | m2 notches between close via pads (met2.2, fixed by a full-width stub) and the column well 0.37 um from the row well (nwell.2a and, at the same corner, hvi.5 in Magic, fixed by starting the column well at the row well's bottom) | 3.59 / 2.60 / 3.72 fF |
 | d60e042 | fine segments: no m1 on the open diffusions, joined on li, node bus 0.62 um below the transistors | an m1 notch between the in riser's via pad and the osc bus (met1.2), fixed by a riser as wide as the pad | 3.59 / 2.60 / 3.72 fF, osc 23.9 to 20.9 fF, coupling of osc to each open node of a segment 0.73 to 0.37 fF |
+| 17be899 | lattice NAND2 output and series node on li, the kit's m1 drain bars left off except on the rail contacts | li notches of 0.03 um where the new li met the drain contacts (li.3, 474 in Magic), fixed by overlapping the contact li | 3.15 / 2.25 / 3.30 fF |
 
 ## Planted fault
 
-`tests/faults/dcdl-st-swap.patch` exchanges the labels s0 and t0 of element 0 in the script. It was applied to a copy of the tracked tree at commit 365bb6e (build/fault-dcdl-st-swap/patched), and an unpatched copy was run beside it (build/fault-dcdl-st-swap/clean). In each copy `make layout` was followed by `signoff run build/layout/dcdl-check.toml --only drc,lvs` with the scratch configuration above. The clean copy passed DRC and LVS. The patched copy passed DRC and failed LVS: "nets wired differently in the layout ... in the schematic: xcoarse/a1, xcoarse/x0". The runs are in build/signoff/dcdl-check of each copy. The [[fault]] entry is not written.
+`tests/faults/dcdl-st-swap.patch` exchanges the labels s0 and t0 of element 0 in the script. It was applied to a copy of the tracked tree at commit bebf196 (build/fault-dcdl-st-swap/patched), and an unpatched copy was run beside it (build/fault-dcdl-st-swap/clean). In each copy `make layout` was followed by `signoff run build/layout/dcdl-check.toml --only drc,lvs` with the scratch configuration above. The clean copy passed DRC and LVS. The patched copy passed DRC and failed LVS: "nets wired differently in the layout ... in the schematic: xcoarse/a1, xcoarse/x0". The runs are in build/signoff/dcdl-check of each copy. The [[fault]] entry is not written.
 
 ## Status
 
