@@ -73,7 +73,7 @@ The bench stopped in both runs with "code (1, 0): only 3 rising edges after 2.28
 
 At tt and ff_cold the same configuration ran the bench to its end on the layout of commit d60e042 (build/line-extracted2/signoff-tt and signoff-ff_cold): coarse_overlap 32.3% and 34.9%, code (0, 0) 1153.2 MHz and 1577.5 MHz, range_low 143.1 MHz and 188.8 MHz, coarse step 292.7 ps and 295.3 ps.
 
-The least overlap is between codes 1 and 2 in every case. The drawn line keeps the specification's 25% at ss_hot by 1.9 points, and code (0, 0) stays above 800 MHz. Keeping m1 off the open diffusions of the fine segments (commit d60e042) lowered the coupling of each segment to its node when off and raised the overlap from 24.3% to 26.9%. These are figures of the extracted layout, at ss_hot read outside the bench. The final commit 17be899 lowers every element node by a further 0.35 to 0.6 fF and was not run through line_tuning. The line_delay bench decides.
+In each ss_hot run the least overlap is between codes 1 and 2. The drawn line keeps the specification's 25% at ss_hot by 1.9 points, and code (0, 0) stays above 800 MHz. Keeping m1 off the open diffusions of the fine segments (commit d60e042) lowered the coupling of each segment to its node when off and raised the overlap from 24.3% to 26.9%. These are figures of the extracted layout, at ss_hot read outside the bench. The final commit 17be899 lowers every element node by a further 0.35 to 0.6 fF and was not run through line_tuning. The line_delay bench decides.
 
 ## Checks
 
@@ -111,7 +111,7 @@ Done: the script, `make layout`, `make layout-drc` and `make layout-png`, DRC cl
 
 Not done:
 
-- The line_overlap figure of the line_delay bench is not known; that bench is written elsewhere. The margin read from line_tuning on the extracted line is 1.9 points at ss_hot.
+- The line_overlap figure of the line_delay bench is not known; that bench is written elsewhere. The margin read from line_tuning on the extracted line (commit d60e042) is 1.9 points at ss_hot.
 - line_tuning cannot measure the extracted line as it stands, because its period guess (GUESS_BASE, GUESS_PER_CODE) is shorter than the extracted line's periods at ss_hot. The bench was not changed.
 - The element pitch could shrink if neighbouring cells shared their source diffusions, which the gate pads and via stubs of the present cell do not leave room for.
 - The ports s, t, in and gate sit on m1 inside the cell, not on its edge, and no LEF, fill or density check exists.
