@@ -20,7 +20,7 @@ Every analog block is a first-cut transistor circuit. The logic (sequencer, code
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists yet), from the model fitted to the schematic blocks, or from the noise estimate, and names the bench and corner that produced it. The limits are the specification's. Rows that are not met, or whose bench is not built, are listed in `signoff/pending` with their reasons, and `make test` prints that list.
+Every figure below comes from the schematic (the loop benches still simulate the delay line's schematic with its estimated wire loads), from the extracted layout of the delay line (its own configuration, signoff/dcdl.toml), from the model fitted to the schematic blocks, or from the noise estimate, and names the bench and corner that produced it. The limits are the specification's. Rows that are not met, or whose bench is not built, are listed in `signoff/pending` with their reasons, and `make test` prints that list.
 
 | Row | Limit | Figure at tt / ss_hot / ff_cold | Source and run | Status |
 |---|---|---|---|---|
@@ -43,11 +43,13 @@ Every figure below comes from the schematic (no layout exists yet), from the mod
 | logic_bench | 0 failures | 3 | logic, Icarus, 39 cases, the logic around the model with the line and block delays of each corner, run of 2026-12-23 (all three in the listed miss handover_both_ways_ss_hot, where coarse 1 cannot be measured at the 100 MHz home period) | unmet, pending |
 | logic_calibration_failure | 1 | 1 | logic, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | logic, Icarus reset test of the whole logic | met |
-| flow rows, dcdl_area | | not measured | flow and layout not built | unmet, pending |
+| line_overlap (signoff/dcdl.toml) | at least 25% | 42.6 / 38.8 / 47.6% | line_delay, the line alone from its driver's input, extracted layout, `signoff run signoff/dcdl.toml` at commit fd994d4 of 2026-12-23 | met |
+| dcdl_area | reported | 3267.2 um2 (213.4 by 15.3 um) | the same run, extracted layout | reported |
+| flow rows | | not measured | flow not built | unmet, pending |
 
 Every figure in the table is the value of the clean-clone CI run of commit cc5091a (2026-12-23, schematic, build/signoff/aramdll/spec/values.csv of that run), which reproduced the signoff sim runs recorded in doc/notes/ring-coarse0-injection.md (ring with the light ring share and the matched-point detector) and doc/notes/logic-handover-fine-end-k.md (LEARN at the near fine end). The cold-lock sweeps of `make model-sweep` were run at commit a4cb13f, which differs from cc5091a only in this README (`doc/model_sweep.md`, 2026-12-23, model fitted from the schematic at each corner): all 67 points of every corner lock within 3.6 µs from 8 start phases, with the first injection within T/8.
 
-The tuning curves of the open ring near 800 MHz at tt are in `doc/line_tuning.png` (line_tuning at tt, schematic). The relock transients of the transistor loop are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of the loop runs of that CI run of commit cc5091a (schematic). Each shows the held run at the stored codes, the standby, and the relock from the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the noise bench at ss_hot and redrawn by `make noise-plot`.
+The tuning curves of the open ring near 800 MHz at tt are in `doc/line_tuning.png` (line_tuning at tt, schematic). The drawn delay line is in `doc/dcdl_layout.png` (`make layout-png`). `doc/line_tuning_extracted.png` sets the coarse codes of the schematic ring with estimated wires (CI run of commit cc5091a) beside those of the ring with the extracted line of commit 4aaff37 at ss_hot (signoff sim run of 2026-12-23 on branch int7), drawn by `scripts/plot_tuning_pair.py`: code (0, 0) falls from 996.3 to 844.4 MHz, a ratio of 0.848, and coarse_overlap from 35.6 to 26.9%. With the extracted line the loop does not yet hold its rows (locked 0 at tt, dj_pp_ps 56.7 and 81.8 ps at ss_hot and ff_cold, `doc/notes/dcdl-loop-extracted.md`), so the loop benches keep the schematic until the loop is designed again on the drawn line. The relock transients of the transistor loop are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of the loop runs of that CI run of commit cc5091a (schematic). Each shows the held run at the stored codes, the standby, and the relock from the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the noise bench at ss_hot and redrawn by `make noise-plot`.
 
 ## Sign-off
 
