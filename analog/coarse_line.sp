@@ -29,11 +29,6 @@ xreturn rnext x r vdd vss coarse_line_nand2
 * Dummy gates, so x and r drive two inputs like next
 xdummy_x x vdd dummy_x vdd vss coarse_line_nand2
 xdummy_r r vdd dummy_r vdd vss coarse_line_nand2
-
-* Wire loads
-ccw_next next vss {6*0.2f*sw_fox_cap}  $ 6 um of metal 1 to the next element
-ccw_x x vss {3*0.2f*sw_fox_cap}  $ 3 um of metal 1
-ccw_r r vss {6*0.2f*sw_fox_cap}  $ 6 um of metal 1 to the previous element
 .ends coarse_line_element
 
 * Lattice NAND2 at twice the width, for the return that drives both NAND3
@@ -54,10 +49,6 @@ xreturn rnext x r vdd vss coarse_line_nand2_wide
 
 * Dummy gate on x
 xdummy_x x vdd dummy_x vdd vss coarse_line_nand2
-
-* Wire loads
-ccw_next next vss {6*0.2f*sw_fox_cap}  $ 6 um of metal 1 to the next element
-ccw_x x vss {3*0.2f*sw_fox_cap}  $ 3 um of metal 1
 .ends coarse_line_element1
 
 .subckt coarse_line in out tap gate s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
@@ -66,13 +57,10 @@ ccw_x x vss {3*0.2f*sw_fox_cap}  $ 3 um of metal 1
 * Element 0 without its return gate
 xforward0 in t0 a1 vdd vss coarse_line_nand2
 xturn0 in s0 x0 vdd vss coarse_line_nand2
-ccw_a1 a1 vss {6*0.2f*sw_fox_cap}  $ 6 um of metal 1 to element 1
 
 * Fold the multiplexer gate into the last return
 xreturn0 r1 x0 gate out vdd vss coarse_line_nand3
 xtap r1 x0 vdd tap vdd vss coarse_line_nand3
-ccw_x0 x0 vss {5*0.2f*sw_fox_cap}  $ 5 um of metal 1 to both NAND3
-ccw_r1 r1 vss {8*0.2f*sw_fox_cap}  $ 8 um of metal 1 to both NAND3
 
 * Elements 1 to 15
 xelement1 a1 a2 x1 r1 r2 s1 t1 vdd vss coarse_line_element1

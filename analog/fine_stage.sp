@@ -99,9 +99,4 @@ xsegment13_tap tap f28 vdd vss fine_stage_six
 xsegment14_osc osc f29 vdd vss fine_stage_ten
 xsegment14_ring ring f29 vdd vss fine_stage_six
 xsegment14_tap tap f29 vdd vss fine_stage_six
-
-* Wire loads
-ccw_osc osc vss {40*0.2f*sw_fox_cap}  $ 40 um of metal 2 along the array
-ccw_ring ring vss {40*0.2f*sw_fox_cap}  $ 40 um of metal 2 along the array
-ccw_tap tap vss {15*0.2f*sw_fox_cap}  $ 15 um of metal 1, the tap copy sits by the tap NAND3
 .ends fine_stage

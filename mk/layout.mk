@@ -3,17 +3,13 @@
 LAYOUT_BUILD ?= build/layout
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC_BATCH = magic -dnull -noconsole -rcfile $(MAGIC_RC)
-LINE_SCHEMATIC := analog/dcdl.sp analog/coarse_line.sp analog/fine_stage.sp
 PYTHON_EXE ?= python3
 
 .PHONY: layout layout-drc layout-png
 
-# Build the GDS from the script, and the schematic copies without the estimated wire loads (ccw_)
+# Build the GDS from the script
 layout:
-	@mkdir -p $(LAYOUT_BUILD)/schematic
-	@for file in $(LINE_SCHEMATIC); do \
-	  grep -v '^ccw_' $$file > $(LAYOUT_BUILD)/schematic/$$(basename $$file); \
-	done
+	@mkdir -p $(LAYOUT_BUILD)
 	@echo "== magic layout/dcdl.tcl"
 	@rm -f $(LAYOUT_BUILD)/dcdl.gds
 	@LAYOUT_BUILD=$(LAYOUT_BUILD) $(MAGIC_BATCH) layout/dcdl.tcl < /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1; \

@@ -78,7 +78,7 @@ Both install the Python packages first. `make loop-tt` runs the loop bench at tt
 | bench/ | block testbenches and the sign-off benches (line_tuning, line_steps, duty, noise, model, loop and logic) |
 | scripts/ | waveform measurements, the lock plot and the layout plot |
 | tests/ | pytest tests, Icarus benches in `tests/rtl/` and `tests/logic/`, test inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| mk/ | make targets of single benches (`make model-tt`, `make logic-bench`, `make noise-plot`, `make line_steps-corner`) and of runs outside CI: the model's cold-lock sweeps (`make -j3 model-sweep`, results in `doc/model_sweep.md`) and line_tuning at ss_hot with the line's wire loads doubled (`make line-wire-x2`, `doc/notes/dcdl-wire-margin.md`) |
+| mk/ | make targets of single benches (`make model-tt`, `make logic-bench`, `make noise-plot`, `make line_steps-corner`) and of runs outside CI: the model's cold-lock sweeps (`make -j3 model-sweep`, results in `doc/model_sweep.md`) |
 | signoff/ | the configuration, the specification's limits and the pending list |
 | doc/ | the logic's user guide, the design review table and the design notes |
 

@@ -1,6 +1,6 @@
 # Delay line layout
 
-The delay line dcdl is drawn by `layout/dcdl.tcl`, a Magic script run in the sky130A technology. Every transistor is a single-finger device from the kit's own generators (`magic::gencell_makecell` on the `sky130::` device procedures), one generated cell for each size, and every wire is a straight rectangle drawn by the script. `make layout` writes `build/layout/dcdl.gds`, the drawn wire lengths in `build/layout/dcdl-wires.txt` and the schematic copies without the estimated wire loads in `build/layout/schematic/`. `make layout-drc` runs Magic's full DRC on the cell, and `make layout-png` redraws `doc/dcdl_layout.png` from the GDS with `scripts/plot_layout.py`. Neither the GDS nor the copies are committed.
+The delay line dcdl is drawn by `layout/dcdl.tcl`, a Magic script run in the sky130A technology. Every transistor is a single-finger device from the kit's own generators (`magic::gencell_makecell` on the `sky130::` device procedures), one generated cell for each size, and every wire is a straight rectangle drawn by the script. `make layout` writes `build/layout/dcdl.gds`, and the drawn wire lengths in `build/layout/dcdl-wires.txt`. The schematic files of coarse_line and fine_stage carry no estimated wire loads, because the extraction carries the drawn wires. `make layout-drc` runs Magic's full DRC on the cell, and `make layout-png` redraws `doc/dcdl_layout.png` from the GDS with `scripts/plot_layout.py`. The GDS is not committed.
 
 The line has 432 transistors, as in the schematic. The cell measures 213.4 um by 15.31 um, 3267 um2 (signoff figure dcdl.area_um2 = 3267.2).
 

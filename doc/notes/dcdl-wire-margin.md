@@ -2,7 +2,7 @@
 
 ## Run
 
-An extracted ring can run well below its bare schematic, so before the line is drawn, line_tuning was run at ss_hot with every estimated wire load inside the delay line doubled: the ccw_ capacitors of coarse_line and fine_stage (11 of them), on a copy of the tracked tree (`make line-wire-x2`, outside CI, folder build/line-wire-x2, signoff sim run of 2026-12-23 at commit a4cb13f, schematic). The core's wires on osc, ring and gate and the other blocks are unchanged.
+An extracted ring can run well below its bare schematic, so before the line is drawn, line_tuning was run at ss_hot with every estimated wire load inside the delay line doubled: the ccw_ capacitors of coarse_line and fine_stage (11 of them), on a copy of the tracked tree (the make target line-wire-x2 of that commit, outside CI, removed once the line lost its estimated wire loads; folder build/line-wire-x2, signoff sim run of 2026-12-23 at commit a4cb13f, schematic). The core's wires on osc, ring and gate and the other blocks are unchanged.
 
 | Figure at ss_hot | Wire loads as estimated (CI run of cc5091a) | Wire loads doubled |
 |---|---|---|
