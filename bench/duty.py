@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -12,13 +11,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from line_tuning import (CELL_LIBRARY, FINE_MAX, MODEL_LIBRARY, ROOT, CORE_RING_LOADS, TARGET_MHZ,  # noqa: E402
-                         MeasurementError, control_bits, edge_times, period_guess, ring_period)
+from line_tuning import (FINE_MAX, MAX_STEP, ROOT, START_RUN, TARGET_MHZ, MeasurementError,  # noqa: E402
+                         Session, TooFewEdges, edge_times, include_lines, read_columns, retry_stop,
+                         ring_lines, ring_period, settle_time)
 
 BLOCK_FILES = ["analog/coarse_line.sp", "analog/fine_stage.sp", "analog/dcdl.sp",
                "analog/inj_mux.sp", "analog/ringbuf.sp", "analog/outbuf.sp"]
 COARSE_CODES = 16
-RUN_DELAY = 100e-12
 SEARCH_SETTLE = 1.0
 SEARCH_PERIODS = SEARCH_SETTLE + 4.6
 SEARCH_STEPS = 80
@@ -29,7 +28,6 @@ FINAL_SETTLE = 2
 FINAL_CYCLES = 6
 FINAL_STEPS = 100
 GUESS_MARGIN = 1.15
-DONE = "@@duty-done@@"
 
 
 def cycle_duties(time_s, volts, threshold, settle, cycles):
@@ -63,54 +61,10 @@ def next_fine(low, high, target):
     return int(round(fine_low + share * (fine_high - fine_low)))
 
 
-def read_columns(path, columns):
-    """Return the time column and the voltage columns of an ngspice wrdata file."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    if data.shape[1] != columns + 1 or data.shape[0] < 10:
-        raise MeasurementError(f"{path} holds no wave of {columns} signals")
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path} holds a value that is not a number")
-    return data[:, 0], [data[:, i + 1] for i in range(columns)]
-
-
-def bit_map(coarse, fine):
-    s, t, f = control_bits(coarse, fine)
-    bits = {f"s{i}": b for i, b in enumerate(s)}
-    bits.update({f"t{i}": b for i, b in enumerate(t)})
-    bits.update({f"f{i}": b for i, b in enumerate(f)})
-    return bits
-
-
 def deck_text(vdd):
     """Return the deck of the open ring with its buffers and the pad load."""
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    lines = ["* Duty cycle of the open ring and output buffer"]
-    if header and netlist:
-        lines += [f".include {header}", f".include {netlist}"]
-    else:
-        lines += [f".lib {MODEL_LIBRARY} tt", f".param vdd={vdd}"]
-        lines += [f".include {ROOT / name}" for name in BLOCK_FILES]
-    lines += [f".include {CELL_LIBRARY}", ".option method=trap klu", ""]
-
-    s_nodes = " ".join(f"s{i}" for i in range(16))
-    t_nodes = " ".join(f"t{i}" for i in range(16))
-    f_nodes = " ".join(f"f{i}" for i in range(30))
-    lines += [
-        "* Supplies",
-        "vdd vdd 0 {vdd}",
-        "vss vss 0 0",
-        "",
-        "* Ring",
-        f"xline osc ring tap gate {s_nodes}",
-        f"+ {t_nodes}",
-        f"+ {f_nodes} vdd vss dcdl",
-        "xmux ring tap ref sel run osc gate injected vdd vss inj_mux",
-        "xbuf osc clk vdd vss ringbuf",
-        "",
+    lines = include_lines("Duty cycle of the open ring and output buffer", vdd, BLOCK_FILES)
+    lines += ring_lines(vdd, [
         "* Output buffer into the rated pad load",
         "xout clk clk_out vdd vss outbuf",
         "cpad clk_out vss 0.5p",
@@ -118,31 +72,7 @@ def deck_text(vdd):
         "* Other ring buffer load, estimated as 15 fF of the div8 clock input",
         "cload_clk clk vss 15f",
         "ccw_clk clk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to div8 and outbuf",
-        "",
-        *CORE_RING_LOADS,
-        "",
-        "* Tap load, estimated as the detector input",
-        "cload_tap tap vss 4f",
-        "ccw_tap tap vss {20*0.2f*sw_fox_cap}  $ 20 um of metal 1 to the detector",
-        "",
-        "* Start the ring on one reference edge through 100 ohm, because the window",
-        "* latch can power up set and then holds osc until a reference edge",
-        f"vref ref_source 0 pulse(0 {{vdd}} {RUN_DELAY + 100e-12:g} 300p 300p 600p 1 1)",
-        "rref ref_source ref 100",
-        "",
-        "* Hold the window request low",
-        "vsel sel_n 0 {vdd}",
-        "xsel sel_n vss vss vdd vdd sel sky130_fd_sc_hd__inv_1",
-        "",
-        "* Start the ring with run",
-        f"vrun run_n 0 pulse({{vdd}} 0 {RUN_DELAY:g} 80p 80p 1 2)",
-        "xrun run_n vss vss vdd vdd run sky130_fd_sc_hd__inv_1",
-        "",
-        "* Drive the control bits through kit inverters",
-    ]
-    for name, bit in bit_map(0, 0).items():
-        lines.append(f"v{name} {name}_n 0 {vdd * (1 - bit):g}")
-        lines.append(f"x{name} {name}_n vss vss vdd vdd {name} sky130_fd_sc_hd__inv_1")
+    ])
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -151,90 +81,53 @@ class Ring:
     """One ngspice process that holds one mismatch sample across every run."""
 
     def __init__(self, work, vdd):
-        self.work = work
         self.vdd = vdd
-        self.bits = bit_map(0, 0)
-        self.runs = 0
-        deck = work / "duty.sp"
-        deck.write_text(deck_text(vdd))
-        self.log = open(work / "duty.log", "w")
-        try:
-            self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=work, text=True,
-                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                            stderr=subprocess.STDOUT, bufsize=1)
-        except OSError as error:
-            self.log.close()
-            raise MeasurementError(f"cannot start ngspice: {error}") from error
-        self.command([])
+        self.session = Session(work, "duty", deck_text(vdd), vdd)
 
-    def command(self, lines):
-        """Send lines to ngspice and return its output up to the end marker."""
-        try:
-            self.process.stdin.write("\n".join(lines + [f"echo {DONE}"]) + "\n")
-            self.process.stdin.flush()
-        except BrokenPipeError as error:
-            raise MeasurementError("ngspice stopped") from error
-        output = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise MeasurementError(f"ngspice stopped, see {self.log.name}")
-            self.log.write(line)
-            if line.strip() == DONE:
-                break
-            output.append(line.rstrip("\n"))
-        bad = [line for line in output if line.lower().lstrip().startswith("error")
-               or "timestep too small" in line.lower() or "simulation interrupted" in line.lower()]
-        if bad:
-            raise MeasurementError(f"ngspice failed: {'; '.join(bad[:3])}, see {self.log.name}")
-        return output
+    @property
+    def runs(self):
+        return self.session.runs
 
     def run(self, coarse, fine, stop, step):
         """Simulate one code and return the time, osc, clk and clk_out columns."""
-        bits = bit_map(coarse, fine)
-        lines = [f"alter v{name} dc = {self.vdd * (1 - bit):g}"
-                 for name, bit in bits.items() if self.bits[name] != bit]
-        self.bits = bits
-        self.runs += 1
-        wave = self.work / f"run{self.runs}_{coarse}_{fine}.txt"
-        wave.unlink(missing_ok=True)
-        lines += [f"tran 2p {stop:.4g} 0 {step:.4g}", f"wrdata {wave.name} v(osc) v(clk) v(clk_out)",
-                  "destroy all"]
-        self.command(lines)
-        time_s, (osc, clk, clk_out) = read_columns(wave, 3)
-        if time_s[-1] < 0.99 * stop:
-            raise MeasurementError(f"run {wave.name} stopped at {time_s[-1]:g} s")
+        wave = f"run{self.session.runs + 1}_{coarse}_{fine}.txt"
+        time_s, (osc, clk, clk_out) = self.session.run((coarse, fine), stop, step,
+                                                       ["v(osc)", "v(clk)", "v(clk_out)"], wave)
         return time_s, osc, clk, clk_out
 
     def period(self, coarse, fine, guess=None):
         """Return the ring period of one code from a run a few guessed periods long.
 
-        A run sized from a short guess is repeated once with line_tuning's generous guess.
+        Without a guess the first run lasts line_tuning's start run. A run with too few
+        edges is repeated once, longer and sized from its own edges.
         """
-        guesses = [guess, period_guess(coarse, fine)] if guess else [period_guess(coarse, fine)]
-        for attempt, guess in enumerate(guesses, 1):
-            time_s, osc, _, _ = self.run(coarse, fine, SEARCH_PERIODS * guess,
-                                         guess / SEARCH_STEPS)
+        stop = START_RUN if guess is None else SEARCH_PERIODS * guess
+        step = MAX_STEP if guess is None else guess / SEARCH_STEPS
+        for attempt in (1, 2):
+            time_s, osc, _, _ = self.run(coarse, fine, stop, step)
             try:
-                period, _ = ring_period(time_s, osc, self.vdd, SEARCH_SETTLE * guess)
+                if guess is None:
+                    settle = settle_time(time_s, osc, self.vdd)
+                else:
+                    settle = SEARCH_SETTLE * guess
+                period, _ = ring_period(time_s, osc, self.vdd, settle)
                 break
+            except TooFewEdges as error:
+                if attempt == 2:
+                    raise MeasurementError(f"code ({coarse}, {fine}): {error} in the longer run "
+                                           f"of {stop * 1e9:.2f} ns") from error
+                stop = retry_stop(time_s, osc, self.vdd, stop)
+                guess = stop / SEARCH_PERIODS
+                step = min(step, guess / SEARCH_STEPS)
+                print(f"duty: code ({coarse}, {fine}): {error}, running {stop * 1e9:.2f} ns",
+                      flush=True)
             except MeasurementError as error:
-                if attempt == len(guesses):
-                    raise MeasurementError(f"code ({coarse}, {fine}): {error}") from error
-                print(f"duty: code ({coarse}, {fine}): {error}, running longer", flush=True)
+                raise MeasurementError(f"code ({coarse}, {fine}): {error}") from error
         print(f"duty: code ({coarse:2d}, {fine:3d})  {1e-6 / period:7.1f} MHz", flush=True)
         return period
 
     def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
-            except BrokenPipeError:
-                pass
-            self.process.wait()
-        self.log.close()
-        return self.process.returncode
+        return self.session.close()
 
 
 def find_code(ring, target):

@@ -37,21 +37,28 @@ BAND_COARSE = range(5)
 BAND_FINE_STRIDE = 64
 RUN_DELAY = 100e-12
 
-# Period guess for the run length, at least 10% slower than the extracted line at ss_hot
-# at every code. The drawn line runs at 1.20 ns at (0, 0), 1.99 ns at (0, 255), 1.57 ns at
-# (1, 0) and 9.35 ns at (15, 255) there.
-GUESS_BASE = 1.35e-9
-GUESS_PER_CODE = 0.58e-9
-GUESS_FINE = 1.0e-9
-SETTLE_PERIODS = 1.5
-RUN_PERIODS = 5.5
-STEPS_PER_PERIOD = 120
-# Cap the time step at the loop bench's 10 ps. The guess is an upper bound, and at ff_cold
-# a 23 ps step made the ring at (3, 128) 5.8 ps slower than with 10 ps, four fine steps.
+# Run length, sized from the periods already measured in the same ngspice process. A run
+# covers half a period to the first rise, one period dropped for the start and three
+# measured periods, or one period after the reference pulse and three measured periods.
+REF_QUIET = RUN_DELAY + 1.3e-9
+RUN_PERIODS = 4.5
+QUIET_PERIODS = 4.0
+MEASURED_PERIODS = 3
+RUN_MARGIN = 1.08
+START_RUN = 10e-9
+FINE_GROWTH = 1.0
+RETRY_GROWTH = 1.5
+# Cap the time step at the loop bench's 10 ps. At ff_cold a 23 ps step made the ring at
+# (3, 128) 5.8 ps slower than with 10 ps, four fine steps.
 MAX_STEP = 10e-12
+DONE = "@@line-tuning-done@@"
 
 
 class MeasurementError(Exception):
+    pass
+
+
+class TooFewEdges(MeasurementError):
     pass
 
 
@@ -94,9 +101,90 @@ def edge_times(time_s, volts, threshold, rising=True):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
-def period_guess(coarse, fine):
-    """Return an upper guess of the ring period, used to size each run."""
-    return GUESS_BASE + GUESS_PER_CODE * coarse + GUESS_FINE * fine / FINE_MAX
+def settle_time(time_s, volts, vdd):
+    """Return the rising edge that starts the measured periods.
+
+    The first period after run is dropped, and so is every edge before the reference pulse ends.
+    """
+    rises = edge_times(time_s, volts, vdd / 2, rising=True)
+    rises = rises[rises > RUN_DELAY]
+    if rises.size < 2:
+        raise TooFewEdges(f"only {rises.size} rising edges after run")
+    later = rises[(rises >= rises[1]) & (rises >= REF_QUIET)]
+    if later.size == 0:
+        raise TooFewEdges(f"no rising edge after {REF_QUIET * 1e9:g} ns")
+    return float(later[0])
+
+
+def run_stop(period):
+    """Return the run length for a ring of about this period."""
+    sized = RUN_MARGIN * period
+    return max(RUN_DELAY + RUN_PERIODS * sized, REF_QUIET + QUIET_PERIODS * sized)
+
+
+def retry_stop(time_s, volts, vdd, stop):
+    """Return a longer run length for a wave that had too few edges, sized from its own edges."""
+    rises = edge_times(time_s, volts, vdd / 2, rising=True)
+    rises = rises[rises > RUN_DELAY]
+    longer = RETRY_GROWTH * stop
+    if rises.size < 2:
+        return longer
+    return max(run_stop(float(rises[-1] - rises[-2])), longer)
+
+
+def _fine_estimate(known, fine):
+    """Period at a fine code from the (fine, period) pairs of one coarse code."""
+    known = sorted(known)
+    fines = [f for f, _ in known]
+    if fines[0] <= fine <= fines[-1]:
+        return float(np.interp(fine, fines, [p for _, p in known]))
+    if fine < fines[0]:
+        return known[0][1]
+    if len(known) == 1:
+        return known[0][1] * (1 + FINE_GROWTH * (fine - fines[0]) / FINE_MAX)
+    (f0, p0), (f1, p1) = known[-2], known[-1]
+    return p1 + max(p1 - p0, 0.0) / (f1 - f0) * (fine - f1)
+
+
+def predict_period(point, measured):
+    """Return an estimate of a code's period from the periods measured so far, or None.
+
+    measured maps (coarse, fine) to a period. A new coarse code goes on from the step
+    between the two codes below it, or from the fine range of the one code below it.
+    """
+    coarse, fine = point
+    by_coarse = {}
+    for (c, f), period in measured.items():
+        by_coarse.setdefault(c, []).append((f, period))
+    if not by_coarse:
+        return None
+    if coarse in by_coarse:
+        return _fine_estimate(by_coarse[coarse], fine)
+    lower = sorted(c for c in by_coarse if c < coarse)
+    if not lower:
+        return _fine_estimate(by_coarse[min(by_coarse)], fine)
+    top = lower[-1]
+    base = _fine_estimate(by_coarse[top], fine)
+    if len(lower) > 1:
+        below = lower[-2]
+        step = (base - _fine_estimate(by_coarse[below], fine)) / (top - below)
+    else:
+        known = sorted(by_coarse[top])
+        step = known[-1][1] - known[0][1] if len(known) > 1 else FINE_GROWTH * base
+    return base + max(step, 0.0) * (coarse - top)
+
+
+def run_order(points):
+    """Order the codes so that each run is sized from codes measured before it.
+
+    Each coarse code runs its fine ends first and its inner codes after.
+    """
+    order = []
+    for coarse in sorted({c for c, _ in points}):
+        fines = sorted({f for c, f in points if c == coarse})
+        ends = [fines[0]] + ([fines[-1]] if len(fines) > 1 else [])
+        order += [(coarse, f) for f in ends + fines[1:-1]]
+    return order
 
 
 def ring_period(time_s, volts, vdd, settle, min_periods=3):
@@ -106,7 +194,7 @@ def ring_period(time_s, volts, vdd, settle, min_periods=3):
     falls = edge_times(time_s, volts, threshold, rising=False)
     rises = rises[rises >= settle]
     if rises.size < min_periods + 1:
-        raise MeasurementError(f"only {rises.size} rising edges after {settle * 1e9:g} ns")
+        raise TooFewEdges(f"only {rises.size} rising edges after {settle * 1e9:g} ns")
     periods = np.diff(rises)
     period = (rises[-1] - rises[0]) / (rises.size - 1)
     if np.max(np.abs(periods - period)) > 0.02 * period:
@@ -129,7 +217,7 @@ def swing_levels(time_s, volts, threshold, settle, min_periods=3):
     rises = edge_times(time_s, volts, threshold, rising=True)
     rises = rises[rises >= settle]
     if rises.size < min_periods + 1:
-        raise MeasurementError(f"only {rises.size} rising edges after {settle * 1e9:g} ns")
+        raise TooFewEdges(f"only {rises.size} rising edges after {settle * 1e9:g} ns")
     highs, lows = [], []
     for start, stop in zip(rises[:-1], rises[1:]):
         inside = volts[(time_s >= start) & (time_s < stop)]
@@ -235,22 +323,42 @@ def read_wave(path):
     return data[:, 0], data[:, 1]
 
 
-def deck_text(points, vdd, wave_names):
-    """Return an ngspice deck that runs the open ring at every point."""
+def include_lines(title, vdd, block_files):
+    """Return the title and the model and block includes of a deck.
+
+    Under signoff the deck takes its header and netlists, otherwise the schematics at tt.
+    """
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    lines = ["* Line tuning, open ring"]
+    lines = [f"* {title}"]
     if header and netlist:
+        for name in (header, netlist):
+            if not Path(name).is_file():
+                raise MeasurementError(f"missing file {name}")
         lines += [f".include {header}", f".include {netlist}"]
     else:
         lines += [f".lib {MODEL_LIBRARY} tt", f".param vdd={vdd}"]
-        lines += [f".include {ROOT / name}" for name in RING_FILES]
-    lines += [f".include {CELL_LIBRARY}", ".option method=trap klu", ""]
+        lines += [f".include {ROOT / name}" for name in block_files]
+    return lines + [f".include {CELL_LIBRARY}", ".option method=trap klu", ""]
 
+
+def bit_map(coarse, fine):
+    s, t, f = control_bits(coarse, fine)
+    bits = {f"s{i}": b for i, b in enumerate(s)}
+    bits.update({f"t{i}": b for i, b in enumerate(t)})
+    bits.update({f"f{i}": b for i, b in enumerate(f)})
+    return bits
+
+
+def ring_lines(vdd, clk_lines):
+    """Return the open ring with its core loads, start sources and control bits at (0, 0).
+
+    clk_lines hold what the bench hangs on the ring buffer output clk.
+    """
     s_nodes = " ".join(f"s{i}" for i in range(16))
     t_nodes = " ".join(f"t{i}" for i in range(16))
     f_nodes = " ".join(f"f{i}" for i in range(30))
-    lines += [
+    lines = [
         "* Supplies",
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
@@ -262,9 +370,7 @@ def deck_text(points, vdd, wave_names):
         "xmux ring tap ref sel run osc gate injected vdd vss inj_mux",
         "xbuf osc clk vdd vss ringbuf",
         "",
-        "* Ring buffer load, estimated as 19 fF of div8 and outbuf inputs",
-        "cload_clk clk vss 19f",
-        "ccw_clk clk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to div8 and outbuf",
+        *clk_lines,
         "",
         *CORE_RING_LOADS,
         "",
@@ -277,7 +383,7 @@ def deck_text(points, vdd, wave_names):
         f"vref ref_source 0 pulse(0 {{vdd}} {RUN_DELAY + 100e-12:g} 300p 300p 600p 1 1)",
         "rref ref_source ref 100",
         "",
-        "* Window request held low",
+        "* Hold the window request low",
         "vsel sel_n 0 {vdd}",
         "xsel sel_n vss vss vdd vdd sel sky130_fd_sc_hd__inv_1",
         "",
@@ -285,72 +391,162 @@ def deck_text(points, vdd, wave_names):
         f"vrun run_n 0 pulse({{vdd}} 0 {RUN_DELAY:g} 80p 80p 1 2)",
         "xrun run_n vss vss vdd vdd run sky130_fd_sc_hd__inv_1",
         "",
-        "* Control bits through kit inverters",
+        "* Drive the control bits through kit inverters",
     ]
-    first_bits = _bit_map(*points[0])
-    for name, bit in first_bits.items():
+    for name, bit in bit_map(0, 0).items():
         lines.append(f"v{name} {name}_n 0 {vdd * (1 - bit):g}")
         lines.append(f"x{name} {name}_n vss vss vdd vdd {name} sky130_fd_sc_hd__inv_1")
+    return lines
 
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "save v(osc)"]
-    previous = None
-    for point, wave in zip(points, wave_names):
-        bits = _bit_map(*point)
-        for name, bit in bits.items():
-            if previous is None or previous[name] != bit:
-                lines.append(f"alter v{name} dc = {vdd * (1 - bit):g}")
-        guess = period_guess(*point)
-        lines.append(f"tran 2p {RUN_PERIODS * guess:.4g} 0 {min(guess / STEPS_PER_PERIOD, MAX_STEP):.4g}")
-        lines.append(f"wrdata {wave} v(osc)")
-        lines.append("destroy all")
-        previous = bits
-    lines += ["quit", ".endc", ".end", ""]
+
+def deck_text(vdd):
+    """Return the deck of the open ring, run code by code through ngspice's pipe."""
+    lines = include_lines("Line tuning, open ring", vdd, RING_FILES)
+    lines += ring_lines(vdd, [
+        "* Ring buffer load, estimated as 19 fF of div8 and outbuf inputs",
+        "cload_clk clk vss 19f",
+        "ccw_clk clk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to div8 and outbuf",
+    ])
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def _bit_map(coarse, fine):
-    s, t, f = control_bits(coarse, fine)
-    bits = {f"s{i}": b for i, b in enumerate(s)}
-    bits.update({f"t{i}": b for i, b in enumerate(t)})
-    bits.update({f"f{i}": b for i, b in enumerate(f)})
-    return bits
+class Session:
+    """One ngspice process in pipe mode that runs the open ring code by code."""
+
+    def __init__(self, work, name, deck, vdd):
+        self.work = work
+        self.vdd = vdd
+        self.bits = bit_map(0, 0)
+        self.runs = 0
+        (work / f"{name}.sp").write_text(deck)
+        self.log = open(work / f"{name}.log", "w")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=work, text=True,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, bufsize=1)
+        except OSError as error:
+            self.log.close()
+            raise MeasurementError(f"cannot start ngspice: {error}") from error
+        self.command([])
+
+    def command(self, lines):
+        """Send lines to ngspice and return its output up to the end marker."""
+        try:
+            self.process.stdin.write("\n".join(lines + [f"echo {DONE}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError as error:
+            raise MeasurementError(f"ngspice stopped, see {self.log.name}") from error
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise MeasurementError(f"ngspice stopped, see {self.log.name}")
+            self.log.write(line)
+            if line.strip() == DONE:
+                break
+            output.append(line.rstrip("\n"))
+        bad = [line for line in output if line.lower().lstrip().startswith("error")
+               or "timestep too small" in line.lower() or "simulation interrupted" in line.lower()]
+        if bad:
+            raise MeasurementError(f"ngspice failed: {'; '.join(bad[:3])}, see {self.log.name}")
+        return output
+
+    def run(self, point, stop, step, signals, wave_name):
+        """Simulate one code for stop seconds and return the time column and the signal columns."""
+        bits = bit_map(*point)
+        lines = [f"alter v{name} dc = {self.vdd * (1 - bit):g}"
+                 for name, bit in bits.items() if self.bits[name] != bit]
+        self.bits = bits
+        self.runs += 1
+        wave = self.work / wave_name
+        wave.unlink(missing_ok=True)
+        lines += [f"tran 2p {stop:.4g} 0 {step:.4g}", f"wrdata {wave.name} {' '.join(signals)}",
+                  "destroy all"]
+        self.command(lines)
+        data = read_columns(wave, len(signals))
+        if data[0][-1] < 0.99 * stop:
+            raise MeasurementError(f"run {wave.name} stopped at {data[0][-1]:g} s")
+        return data
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+        return self.process.returncode
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+
+def read_columns(path, columns):
+    """Return the time column and the voltage columns of an ngspice wrdata file."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != columns + 1 or data.shape[0] < 10:
+        raise MeasurementError(f"{path} holds no wave of {columns} signals")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds a value that is not a number")
+    return data[:, 0], [data[:, i + 1] for i in range(columns)]
+
+
+def measure_code(session, point, predicted, tag, levels=None):
+    """Return (period, duty, stop) of one code, run once more and longer if it had too few edges."""
+    stop = START_RUN if predicted is None else run_stop(predicted)
+    for attempt in (1, 2):
+        wave = f"{tag}_{point[0]}_{point[1]}" + ("" if attempt == 1 else "_retry") + ".txt"
+        time_s, (volts,) = session.run(point, stop, MAX_STEP, ["v(osc)"], wave)
+        try:
+            settle = settle_time(time_s, volts, session.vdd)
+            period, duty = ring_period(time_s, volts, session.vdd, settle)
+            if levels is not None:
+                levels[point] = swing_levels(time_s, volts, session.vdd / 2, settle)
+            return period, duty, stop
+        except TooFewEdges as error:
+            if attempt == 2:
+                raise MeasurementError(f"code {point}: {error} in the longer run of "
+                                       f"{stop * 1e9:.2f} ns") from error
+            longer = retry_stop(time_s, volts, session.vdd, stop)
+            print(f"line_tuning: code {point}: {error} in {stop * 1e9:.2f} ns, "
+                  f"running {longer * 1e9:.2f} ns", flush=True)
+            stop = longer
+        except MeasurementError as error:
+            raise MeasurementError(f"code {point}: {error}") from error
 
 
 def simulate(points, vdd, work, tag, levels=None):
     """Run every point in one ngspice process, return {point: (period, duty)}.
 
-    When levels is a dict, it gets the osc levels of every point from swing_levels.
+    Each run is sized from the codes measured before it. When levels is a dict, it gets the
+    osc levels of every point from swing_levels.
     """
-    waves = [f"{tag}_{c}_{f}.txt" for c, f in points]
-    for wave in waves:
-        (work / wave).unlink(missing_ok=True)
-    deck = work / f"{tag}.sp"
-    deck.write_text(deck_text(points, vdd, waves))
-    log = work / f"{tag}.log"
-    print(f"line_tuning: {len(points)} points in {deck}", flush=True)
+    order = run_order(points)
+    print(f"line_tuning: {len(order)} points in {work / tag}.sp", flush=True)
     start = time.time()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    print(f"line_tuning: ngspice took {time.time() - start:.0f} s", flush=True)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith("error") or "timestep too small" in line.lower()]
-    if result.returncode != 0 or bad:
-        raise MeasurementError(f"ngspice failed (exit {result.returncode}): "
-                               + "; ".join(bad[:3]) + f", see {log}")
-    measured = {}
-    for point, wave in zip(points, waves):
-        time_s, volts = read_wave(work / wave)
-        guess = period_guess(*point)
-        if time_s[-1] < 0.99 * RUN_PERIODS * guess:
-            raise MeasurementError(f"run {wave} stopped at {time_s[-1]:g} s")
-        try:
-            measured[point] = ring_period(time_s, volts, vdd, SETTLE_PERIODS * guess)
-            if levels is not None:
-                levels[point] = swing_levels(time_s, volts, vdd / 2, SETTLE_PERIODS * guess)
-        except MeasurementError as error:
-            raise MeasurementError(f"code {point}: {error}") from error
+    measured, simulated, retries = {}, 0.0, 0
+    with Session(work, tag, deck_text(vdd), vdd) as session:
+        for point in order:
+            predicted = predict_period(point, {p: value[0] for p, value in measured.items()})
+            runs = session.runs
+            period, duty, stop = measure_code(session, point, predicted, tag, levels)
+            measured[point] = (period, duty)
+            simulated += stop
+            retries += session.runs - runs - 1
+            guess = "" if predicted is None else f", {predicted * 1e9:.3f} ns predicted"
+            print(f"line_tuning: code ({point[0]:2d}, {point[1]:3d})  {period * 1e9:.4f} ns"
+                  f"{guess}, {stop * 1e9:.2f} ns run", flush=True)
+    print(f"line_tuning: {session.runs} runs ({retries} longer retries), {simulated * 1e9:.0f} ns "
+          f"of the last runs, ngspice took {time.time() - start:.0f} s", flush=True)
     return measured
 
 
