@@ -508,9 +508,9 @@ def measure_code(session, point, predicted, tag, levels=None):
         time_s, (volts,) = session.run(point, stop, MAX_STEP, ["v(osc)"], wave)
         try:
             settle = settle_time(time_s, volts, session.vdd)
-            period, duty = ring_period(time_s, volts, session.vdd, settle)
+            period, duty = ring_period(time_s, volts, session.vdd, settle, MEASURED_PERIODS)
             if levels is not None:
-                levels[point] = swing_levels(time_s, volts, session.vdd / 2, settle)
+                levels[point] = swing_levels(time_s, volts, session.vdd / 2, settle, MEASURED_PERIODS)
             return period, duty, stop
         except TooFewEdges as error:
             if attempt == 2:

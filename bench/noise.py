@@ -269,9 +269,8 @@ def line_net_prefix(text):
     raise BudgetError("the dcdl netlist has neither an xcoarse instance nor the extracted nets xcoarse_a1 and xcoarse_r1")
 
 
-def ring_nodes(coarse):
+def ring_nodes(coarse, prefix):
     """Nodes of the ring loop at a coarse code, in the order the edge travels."""
-    prefix = line_net_prefix(netlist_text())
     line = [f"{prefix}a{i}" for i in range(1, coarse + 1)]
     line.append(f"{prefix}x{coarse}")
     line += [f"{prefix}r{i}" for i in range(coarse, 0, -1)]
@@ -406,7 +405,7 @@ def nearest_edge(time_s, volts, vdd, at):
     return "rise" if rise <= fall else "fall"
 
 
-def plan_kicks(waves, vdd, coarse, chains, ring_kicks, edge_kicks):
+def plan_kicks(waves, vdd, ring, chains, ring_kicks, edge_kicks):
     """Place kicks over the active windows of every node, from the first run."""
     t = waves["time"]
     kicks = []
@@ -421,15 +420,14 @@ def plan_kicks(waves, vdd, coarse, chains, ring_kicks, edge_kicks):
         raise BudgetError("the ring period is not steady in the first run")
     ring_edge = float(osc_rise[-2])
     ring_start = ring_edge - period
-    nodes = ring_nodes(coarse)
     windows = {}
-    for node in nodes:
+    for node in ring:
         volts = waves[f"v({node})"]
         windows[node] = active_windows(t, volts, vdd, ring_start, ring_edge)
         if not windows[node]:
             raise BudgetError(f"ring node {node} does not switch")
-    total = sum(b - a for node in nodes for a, b in windows[node])
-    for node in nodes:
+    total = sum(b - a for node in ring for a, b in windows[node])
+    for node in ring:
         share = sum(b - a for a, b in windows[node]) / total
         centres, widths = spread(windows[node], max(4, round(ring_kicks * share)))
         for centre, width in zip(centres, widths):
@@ -456,7 +454,7 @@ def plan_kicks(waves, vdd, coarse, chains, ring_kicks, edge_kicks):
             raise BudgetError(f"{output} does not follow the {edge} edge of {reference} in the first run")
         finish = float(outputs[0])
         kicked = 0
-        for node in nodes_of_chain:
+        for node in ring_of_chain:
             volts = waves[f"v({node})"]
 
             # Take the node's last crossing before the output's, because an earlier one can be
@@ -661,16 +659,16 @@ def fine_for_target(fines, periods):
     return int(round(np.interp(TARGET_PERIOD, np.asarray(periods)[timed], np.asarray(fines)[timed])))
 
 
-def probe_nodes(coarse, chains):
-    nodes = ring_nodes(coarse) + ["ref"]
+def probe_nodes(ring, chains):
+    nodes = ring + ["ref"]
     for reference, _edge, output, _out_edge, nodes_of_chain in chains.values():
         nodes += [reference, output] + nodes_of_chain
     return list(dict.fromkeys(nodes))
 
 
-def first_run(vdd, coarse, fine, chains, work):
+def first_run(vdd, coarse, fine, ring, chains, work):
     """Run the ring at its code with one reference edge and keep every node for the snapshots."""
-    nodes = probe_nodes(coarse, chains)
+    nodes = probe_nodes(ring, chains)
     lines = ["* Noise budget, first run"] + model_lines(vdd) + [".option method=trap klu", ""]
     lines += circuit_lines(vdd, control_bits(coarse, fine), reference_wave())
     stop = SETTLE + 5.5 * TARGET_PERIOD
@@ -679,9 +677,9 @@ def first_run(vdd, coarse, fine, chains, work):
     return waveform.read_wrdata(work / "first.txt")
 
 
-def noise_run(vdd, coarse, fine, chains, kicks, waves, work):
+def noise_run(vdd, coarse, fine, ring, chains, kicks, waves, work):
     """Force every studied node to its value at each snapshot and take the noise current into one."""
-    nodes = probe_nodes(coarse, chains)
+    nodes = probe_nodes(ring, chains)
     index = {node: i for i, node in enumerate(nodes)}
     t = waves["time"]
 
@@ -1060,7 +1058,9 @@ def main():
     try:
         if not 20 <= args.ring_kicks <= 50 or args.edge_kicks < 2:
             raise BudgetError("give 20 to 50 ring kicks and at least 2 kicks a buffer node")
-        chains = chain_nodes(netlist_text())
+        text = netlist_text()
+        chains = chain_nodes(text)
+        prefix = line_net_prefix(text)
         if args.code:
             try:
                 coarse, fine = (int(value) for value in args.code.split(","))
@@ -1070,11 +1070,12 @@ def main():
         else:
             coarse, fine = search_code(vdd, work)
         log(f"ring code ({coarse}, {fine}) for {1e-6 / TARGET_PERIOD:g} MHz")
-        waves = first_run(vdd, coarse, fine, chains, work)
-        kicks, period, ring_edge, references = plan_kicks(waves, vdd, coarse, chains, args.ring_kicks,
+        ring = ring_nodes(coarse, prefix)
+        waves = first_run(vdd, coarse, fine, ring, chains, work)
+        kicks, period, ring_edge, references = plan_kicks(waves, vdd, ring, chains, args.ring_kicks,
                                                           args.edge_kicks)
         log(f"ring period {period * 1e12:.1f} ps in the first run, {len(kicks)} kicks planned")
-        capacitance, frequencies = noise_run(vdd, coarse, fine, chains, kicks, waves, work)
+        capacitance, frequencies = noise_run(vdd, coarse, fine, ring, chains, kicks, waves, work)
         for node, value in capacitance.items():
             log(f"node {node}: {value * 1e15:.1f} fF")
         kick_run(vdd, coarse, fine, chains, kicks, period, ring_edge, references, capacitance, work)

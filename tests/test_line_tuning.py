@@ -262,3 +262,112 @@ def test_band_swing_without_band_code_fails():
 def test_band_swing_with_bad_levels_fails(bad):
     with pytest.raises(MeasurementError):
         line_tuning.band_swing({(0, 0): bad}, 1.8)
+
+
+# Run length from the codes measured before
+
+def test_settle_skips_the_first_period_and_the_reference_pulse():
+    # Rises at 0.25, 1.25, 2.25 ns: the second lies before the reference pulse ends at 1.4 ns
+    time_s, volts = line_tuning.read_wave(CASES / "trapezoid_1ghz_duty40.txt")
+    assert line_tuning.settle_time(time_s, volts, 1.8) == pytest.approx(2.25e-9)
+
+
+def test_settle_of_stopped_ring_fails():
+    time_s, volts = line_tuning.read_wave(CASES / "stopped_ring.txt")
+    with pytest.raises(line_tuning.TooFewEdges):
+        line_tuning.settle_time(time_s, volts, 1.8)
+
+
+def test_run_stop_known_answer():
+    # A 4 ns ring runs 0.1 + 4.5 * 1.08 * 4 ns, a 0.5 ns ring 4 periods past the reference pulse
+    assert line_tuning.run_stop(4e-9) == pytest.approx(19.54e-9)
+    assert line_tuning.run_stop(0.5e-9) == pytest.approx(1.4e-9 + 4 * 1.08 * 0.5e-9)
+
+
+def test_predict_interpolates_inside_a_coarse_code():
+    measured = {(0, 0): 1000 * PS, (0, 255): 2000 * PS}
+    assert line_tuning.predict_period((0, 51), measured) == pytest.approx(1200 * PS)
+
+
+def test_predict_follows_the_step_of_the_two_codes_below():
+    measured = {(0, 0): 1000 * PS, (0, 255): 1800 * PS, (1, 0): 1400 * PS, (1, 255): 2200 * PS}
+    assert line_tuning.predict_period((3, 0), measured) == pytest.approx(2200 * PS)
+    assert line_tuning.predict_period((2, 255), measured) == pytest.approx(2600 * PS)
+
+
+def test_predict_from_one_code_below_takes_its_fine_range():
+    measured = {(0, 0): 1000 * PS, (0, 255): 1800 * PS}
+    assert line_tuning.predict_period((1, 0), measured) == pytest.approx(1800 * PS)
+
+
+def test_predict_past_the_slowest_fine_code_grows():
+    assert line_tuning.predict_period((2, 255), {(2, 0): 1000 * PS}) == pytest.approx(2000 * PS)
+    measured = {(2, 0): 1000 * PS, (2, 128): 1500 * PS}
+    assert line_tuning.predict_period((2, 255), measured) == pytest.approx(1996.1 * PS, rel=1e-4)
+
+
+def test_predict_without_measured_code_is_none():
+    assert line_tuning.predict_period((0, 0), {}) is None
+
+
+def test_run_order_measures_fine_ends_first():
+    points = [(1, 128), (0, 64), (1, 0), (0, 255), (0, 0), (1, 255), (0, 128)]
+    assert line_tuning.run_order(points) == [(0, 0), (0, 255), (0, 64), (0, 128),
+                                             (1, 0), (1, 255), (1, 128)]
+
+
+class FakeSession:
+    """Stands in for ngspice: a ring of a fixed period that starts 0.3 periods after run."""
+
+    def __init__(self, period, vdd=1.8):
+        self.period = period
+        self.vdd = vdd
+        self.runs = 0
+        self.stops = []
+
+    def run(self, point, stop, step, signals, wave_name):
+        self.runs += 1
+        self.stops.append(stop)
+        time_s = np.arange(0.0, stop + step / 2, step)
+        if self.period is None:
+            return time_s, [np.zeros_like(time_s)]
+        phase = (time_s - line_tuning.RUN_DELAY) / self.period - 0.3
+        volts = np.where(phase > 0, 0.5 * self.vdd * (1 + np.sin(2 * math.pi * phase)), 0.0)
+        return time_s, [volts]
+
+
+def test_code_as_predicted_runs_once():
+    session = FakeSession(1000 * PS)
+    period, duty, stop = line_tuning.measure_code(session, (0, 0), 1000 * PS, "t")
+    assert session.runs == 1
+    assert period == pytest.approx(1000 * PS, rel=1e-3)
+    assert duty == pytest.approx(50.0, abs=0.5)
+
+
+def test_code_slower_than_predicted_runs_once_more_and_longer():
+    # Predicted at half its period, the first run holds too few edges after settling
+    session = FakeSession(2000 * PS)
+    period, _, stop = line_tuning.measure_code(session, (3, 0), 1000 * PS, "t")
+    assert session.runs == 2
+    assert session.stops[1] > session.stops[0]
+    assert stop == session.stops[1]
+    assert period == pytest.approx(2000 * PS, rel=1e-3)
+
+
+def test_code_without_prediction_starts_with_the_start_run():
+    session = FakeSession(1500 * PS)
+    line_tuning.measure_code(session, (0, 0), None, "t")
+    assert session.stops == [line_tuning.START_RUN]
+
+
+def test_stopped_ring_fails_after_one_longer_run():
+    session = FakeSession(None)
+    with pytest.raises(MeasurementError):
+        line_tuning.measure_code(session, (0, 0), 1000 * PS, "t")
+    assert session.runs == 2
+    assert session.stops[1] == pytest.approx(line_tuning.RETRY_GROWTH * session.stops[0])
+
+
+def test_garbled_columns_fail():
+    with pytest.raises(MeasurementError):
+        line_tuning.read_columns(CASES / "garbled.txt", 1)

@@ -221,8 +221,8 @@ def test_chain_delays_take_the_next_output_edge():
 # Codes and nodes
 
 def test_ring_nodes_follow_the_lattice():
-    assert noise.ring_nodes(0) == ["osc", "xline.xcoarse.x0", "ring"]
-    assert noise.ring_nodes(2) == ["osc", "xline.xcoarse.a1", "xline.xcoarse.a2", "xline.xcoarse.x2",
+    assert noise.ring_nodes(0, "xline.xcoarse.") == ["osc", "xline.xcoarse.x0", "ring"]
+    assert noise.ring_nodes(2, "xline.xcoarse.") == ["osc", "xline.xcoarse.a1", "xline.xcoarse.a2", "xline.xcoarse.x2",
                                    "xline.xcoarse.r2", "xline.xcoarse.r1", "ring"]
 
 
@@ -320,3 +320,14 @@ def test_line_nets_missing_stop_the_budget():
     text = "\n".join([".subckt dcdl in out tap gate vdd vss", "X0 out in vdd vdd p w=1 l=1", ".ends"])
     with pytest.raises(noise.BudgetError, match="neither an xcoarse instance"):
         noise.line_net_prefix(text)
+
+
+def test_probe_nodes_take_the_ring_of_the_extracted_line():
+    text = "\n".join([".subckt dcdl in out tap gate vdd vss",
+                      "X0 xcoarse_a1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15",
+                      "X1 xcoarse_r1 xcoarse_x1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15",
+                      ".ends"])
+    ring = noise.ring_nodes(1, noise.line_net_prefix(text))
+    assert ring == ["osc", "xline.xcoarse_a1", "xline.xcoarse_x1", "xline.xcoarse_r1", "ring"]
+    chains = {"refbuf": ("ref", "rise", "ref_buf", "rise", ["xrefbuf.x", "ref_buf"])}
+    assert noise.probe_nodes(ring, chains) == ring + ["ref", "ref_buf", "xrefbuf.x"]
