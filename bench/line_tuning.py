@@ -159,7 +159,15 @@ def predict_period(point, measured):
     if not by_coarse:
         return None
     if coarse in by_coarse:
-        return _fine_estimate(by_coarse[coarse], fine)
+        known = by_coarse[coarse]
+        shaped = [c for c in by_coarse if len(by_coarse[c]) > 1]
+        if len(known) > 1 or not shaped:
+            return _fine_estimate(known, fine)
+        # Borrow the fine slope of the nearest code with two fine points
+        other = by_coarse[min(shaped, key=lambda c: abs(c - coarse))]
+        start, period = known[0]
+        rise = _fine_estimate(other, fine) - _fine_estimate(other, start)
+        return period + max(rise, 0.0)
     lower = sorted(c for c in by_coarse if c < coarse)
     if not lower:
         return _fine_estimate(by_coarse[min(by_coarse)], fine)

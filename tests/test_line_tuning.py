@@ -300,6 +300,12 @@ def test_predict_from_one_code_below_takes_its_fine_range():
     assert line_tuning.predict_period((1, 0), measured) == pytest.approx(1800 * PS)
 
 
+def test_predict_borrows_the_fine_slope_of_a_nearby_code():
+    measured = {(1, 0): 1400 * PS, (1, 255): 2000 * PS, (2, 0): 1800 * PS, (5, 0): 3000 * PS,
+                (5, 255): 4000 * PS}
+    assert line_tuning.predict_period((2, 255), measured) == pytest.approx(2400 * PS)
+
+
 def test_predict_past_the_slowest_fine_code_grows():
     assert line_tuning.predict_period((2, 255), {(2, 0): 1000 * PS}) == pytest.approx(2000 * PS)
     measured = {(2, 0): 1000 * PS, (2, 128): 1500 * PS}
