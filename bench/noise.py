@@ -258,6 +258,9 @@ def control_bits(coarse, fine):
     return bits
 
 
+EXTRACTED_PREFIX = "xline.xcoarse_"
+
+
 def line_net_prefix(text):
     """Prefix of the coarse line's nets under xline: hierarchical in the schematic, flat once extracted."""
     _ports, body = subckt_body(text, "dcdl")
@@ -265,7 +268,7 @@ def line_net_prefix(text):
         return "xline.xcoarse."
     nets = {token.lower() for tokens in body for token in tokens[1:]}
     if "xcoarse_a1" in nets and "xcoarse_r1" in nets:
-        return "xline.xcoarse_"
+        return EXTRACTED_PREFIX
     raise BudgetError("the dcdl netlist has neither an xcoarse instance nor the extracted nets xcoarse_a1 and xcoarse_r1")
 
 
@@ -966,8 +969,8 @@ def save_kicks(path, kicks):
     path.write_text("\n".join(lines) + "\n")
 
 
-def save_budget(path, sources, corner, code):
-    data = {"corner": corner, "code": list(code), "edge_rate": 1 / TARGET_PERIOD,
+def save_budget(path, sources, corner, code, line):
+    data = {"corner": corner, "code": list(code), "line": line, "edge_rate": 1 / TARGET_PERIOD,
             "sources": {name: {"kind": source.kind, "white": source.white,
                                "frequencies": source.frequencies.tolist(),
                                "flicker": source.flicker.tolist(), "bandwidth": source.bandwidth}
@@ -985,14 +988,15 @@ def load_budget(path):
                    for name, entry in data["sources"].items()}
         corner, edge_rate = str(data["corner"]), float(data["edge_rate"])
         code = tuple(int(value) for value in data["code"])
+        line = str(data["line"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise BudgetError(f"{path}: not a saved budget ({error})") from None
     if sorted(sources) != sorted(SOURCES):
         raise BudgetError(f"{path}: sources {sorted(sources)} are not {sorted(SOURCES)}")
-    return sources, corner, edge_rate, code
+    return sources, corner, edge_rate, code, line
 
 
-def plot(sources, edge_rate, path, corner, code):
+def plot(sources, edge_rate, path, corner, code, line):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -1013,7 +1017,7 @@ def plot(sources, edge_rate, path, corner, code):
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
     jitter = math.sqrt(sum(integrated_jitter(source, edge_rate) ** 2 for source in sources.values()))
-    axes.set_title(f"clk_out phase noise estimate, noise bench at {corner}, code {code}, schematic\n"
+    axes.set_title(f"clk_out phase noise estimate, noise bench at {corner}, code {code}, {line}\n"
                    f"{jitter * 1e12:.2f} ps rms from {BAND[0] / 1e3:g} kHz to {BAND[1] / 1e6:g} MHz",
                    fontsize=8)
     axes.grid(True, linewidth=0.3)
@@ -1040,11 +1044,11 @@ def main():
         if not args.plot:
             parser.error("--budget needs --plot")
         try:
-            sources, corner, edge_rate, code = load_budget(args.budget)
+            sources, corner, edge_rate, code, line = load_budget(args.budget)
         except BudgetError as error:
             print(f"noise: FAILED: {error}", file=sys.stderr)
             return 1
-        plot(sources, edge_rate, args.plot, corner, code)
+        plot(sources, edge_rate, args.plot, corner, code, line)
         return 0
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -1061,6 +1065,7 @@ def main():
         text = netlist_text()
         chains = chain_nodes(text)
         prefix = line_net_prefix(text)
+        line = "extracted line" if prefix == EXTRACTED_PREFIX else "schematic"
         if args.code:
             try:
                 coarse, fine = (int(value) for value in args.code.split(","))
@@ -1096,9 +1101,9 @@ def main():
             f"of the variance")
     log(f"run time {time.time() - began:.0f} s")
     save_kicks(work / "kicks.csv", kicks)
-    save_budget(work / "budget.json", sources, corner, (coarse, fine))
+    save_budget(work / "budget.json", sources, corner, (coarse, fine), line)
     if args.plot:
-        plot(sources, edge_rate, args.plot, corner, (coarse, fine))
+        plot(sources, edge_rate, args.plot, corner, (coarse, fine), line)
 
     print(f"code_coarse = {coarse}")
     print(f"code_fine = {fine}")

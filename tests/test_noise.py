@@ -240,9 +240,9 @@ def test_control_bits_of_a_code():
 def test_saved_budget_gives_the_same_jitter(tmp_path):
     sources = {name: Source(name, kind, 1e-26 * (index + 1), FREQUENCIES, 1e-30 / FREQUENCIES)
                for index, (name, kind) in enumerate(zip(noise.SOURCES, ["ring", "held", "held", "tracked", "edge"]))}
-    noise.save_budget(tmp_path / "budget.json", sources, "ss_hot", (0, 148))
-    loaded, corner, edge_rate, code = noise.load_budget(tmp_path / "budget.json")
-    assert (corner, code) == ("ss_hot", (0, 148))
+    noise.save_budget(tmp_path / "budget.json", sources, "ss_hot", (0, 148), "extracted line")
+    loaded, corner, edge_rate, code, line = noise.load_budget(tmp_path / "budget.json")
+    assert (corner, code, line) == ("ss_hot", (0, 148), "extracted line")
     for name in noise.SOURCES:
         assert noise.integrated_jitter(loaded[name], edge_rate) == \
             pytest.approx(noise.integrated_jitter(sources[name], EDGE_RATE), rel=1e-9)
