@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -558,22 +559,77 @@ def simulate(points, vdd, work, tag, levels=None):
     return measured
 
 
-def plot(measured_fine, path, corner):
+def line_source():
+    """Say whether the deck's dcdl is the extracted line or the schematic."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (netlist and os.environ.get("SIGNOFF_HEADER")):
+        return "schematic"
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {netlist}: {error}") from error
+    body = re.search(r"^\.subckt\s+dcdl\s.*?^\.ends", text, re.M | re.S | re.I)
+    if body is None:
+        raise MeasurementError(f"{netlist} has no dcdl subcircuit")
+    if re.search(r"^xcoarse\s", body.group(0), re.M | re.I):
+        return "schematic"
+    if re.search(r"\bxcoarse_a1\b", body.group(0), re.I):
+        return "extracted line"
+    raise MeasurementError(f"the dcdl of {netlist} has neither an xcoarse instance nor the net xcoarse_a1")
+
+
+CODE_LINE = re.compile(r"^line_tuning: code \(\s*(\d+),\s*(\d+)\)\s+([0-9.]+) ns")
+CORNER_LINE = re.compile(r"^line_tuning: corner (\S+),")
+SOURCE_LINE = re.compile(r"^line_tuning: dcdl is the (extracted line|schematic)$")
+
+
+def read_log(path):
+    """Return the corner, the dcdl source and {(coarse, fine): period} of a line_tuning log."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    corner, source, periods = None, None, {}
+    for line in text.splitlines():
+        for pattern in (CORNER_LINE, SOURCE_LINE):
+            match = pattern.match(line)
+            if match and pattern is CORNER_LINE:
+                corner = match.group(1)
+            elif match:
+                source = match.group(1)
+        match = CODE_LINE.match(line)
+        if match:
+            periods[(int(match.group(1)), int(match.group(2)))] = float(match.group(3)) * 1e-9
+    if corner is None or source is None or not periods:
+        raise MeasurementError(f"{path}: not a line_tuning log (corner {corner}, dcdl {source}, "
+                               f"{len(periods)} codes)")
+    return corner, source, periods
+
+
+def plot(periods, path, corner, source, coarse_codes=BAND_COARSE):
+    """Draw frequency against fine code for each coarse code; periods maps codes to seconds."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=120)
-    for coarse in sorted({c for c, _ in measured_fine}):
-        fines = sorted(f for c, f in measured_fine if c == coarse)
-        freqs = [1e-6 / measured_fine[(coarse, f)][0] for f in fines]
+    drawn = 0
+    for coarse in coarse_codes:
+        fines = sorted(f for c, f in periods if c == coarse)
+        if len(fines) < 2:
+            continue
+        freqs = [1e-6 / periods[(coarse, f)] for f in fines]
         axes.plot(fines, freqs, marker=".", label=f"coarse {coarse}")
+        drawn += 1
+    if not drawn:
+        raise MeasurementError("no coarse code has two fine codes to draw")
+    axes.axhspan(*BAND_MHZ, color="0.9")
     axes.axhline(TARGET_MHZ, color="grey", linewidth=0.8, linestyle="--")
     axes.set_xlabel("fine code")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title(f"Open ring, line_tuning at {corner}, schematic")
+    axes.set_title(f"Open ring, line_tuning at {corner}, {source}", fontsize=9)
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
     print(f"line_tuning: wrote {path}", flush=True)
@@ -582,9 +638,22 @@ def plot(measured_fine, path, corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", type=Path, help="also sweep fine codes near the target and plot")
+    parser.add_argument("--log", type=Path, help="plot the band codes of an earlier run's log instead")
     parser.add_argument("--dir", type=Path, default=ROOT / "build" / "line_tuning",
                         help="work folder when not run by signoff")
     args = parser.parse_args()
+
+    # Redraw the band codes of a logged run
+    if args.log:
+        if not args.plot:
+            parser.error("--log needs --plot")
+        try:
+            corner, source, periods = read_log(args.log)
+            plot(periods, args.plot, corner, source)
+        except MeasurementError as error:
+            print(f"line_tuning: FAILED: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -593,6 +662,9 @@ def main():
     print(f"line_tuning: corner {corner}, vdd {vdd:g} V, work in {work}", flush=True)
 
     try:
+        source = line_source()
+        print(f"line_tuning: dcdl is the {source}", flush=True)
+
         # Sweep every coarse code at both fine ends, and the band codes in fine steps
         points = [(c, f) for c in range(COARSE_CODES) for f in (0, FINE_MAX)]
         points += [(c, f) for c in BAND_COARSE
@@ -619,6 +691,14 @@ def main():
         figures["nand_delay_ps"] = coarse_step * 1e12 / 4
         figures["fine_lsb_ps"] = (periods[coarse][1] - periods[coarse][0]) * 1e12 / FINE_MAX
         figures["fine_range_steps"] = (periods[coarse][1] - periods[coarse][0]) / coarse_step
+        for c in BAND_COARSE:
+            fines = sorted(f for code, f in measured if code == c)
+            slopes = [(measured[(c, b)][0] - measured[(c, a)][0]) * 1e12 / (b - a)
+                      for a, b in zip(fines[:-1], fines[1:])]
+            print(f"line_tuning: coarse {c} fine LSB {(periods[c][1] - periods[c][0]) * 1e12 / FINE_MAX:.3f} ps, "
+                  + ", ".join(f"{a} to {b} {slope:.3f}" for a, b, slope in zip(fines[:-1], fines[1:], slopes)),
+                  flush=True)
+            figures[f"fine_lsb_c{c}_ps"] = (periods[c][1] - periods[c][0]) * 1e12 / FINE_MAX
         figures.update(band_duty(measured))
         figures.update(band_swing(levels, vdd))
         for code in sorted(levels):
@@ -631,7 +711,8 @@ def main():
             near = [c for c in (coarse - 1, coarse, coarse + 1) if 0 <= c < COARSE_CODES]
             fine_points = [(c, f) for c in near for f in range(0, 256, 16)] + \
                           [(c, FINE_MAX) for c in near]
-            plot(simulate(fine_points, vdd, work, "fine"), args.plot, corner)
+            fine = simulate(fine_points, vdd, work, "fine")
+            plot({code: value[0] for code, value in fine.items()}, args.plot, corner, source, near)
     except MeasurementError as error:
         print(f"line_tuning: FAILED: {error}", file=sys.stderr)
         return 1

@@ -377,3 +377,46 @@ def test_stopped_ring_fails_after_one_longer_run():
 def test_garbled_columns_fail():
     with pytest.raises(MeasurementError):
         line_tuning.read_columns(CASES / "garbled.txt", 1)
+
+
+# Logs and netlists
+
+def test_read_log_known_answer():
+    corner, source, periods = line_tuning.read_log(CASES / "run.log")
+    assert (corner, source) == ("ss_hot", "extracted line")
+    assert sorted(periods) == [(0, 0), (0, 128), (0, 255), (12, 255)]
+    assert periods[(0, 255)] == pytest.approx(1.9919e-9)
+    assert periods[(12, 255)] == pytest.approx(8e-9)
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "no_such.log"])
+def test_read_log_of_bad_file_fails(name):
+    with pytest.raises(MeasurementError):
+        line_tuning.read_log(CASES / name)
+
+
+def test_plot_from_log_draws(tmp_path):
+    _corner, _source, periods = line_tuning.read_log(CASES / "run.log")
+    line_tuning.plot(periods, tmp_path / "tuning.png", "ss_hot", "extracted line")
+    assert (tmp_path / "tuning.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("body, source", [
+    (["xcoarse in out tap gate vdd vss coarse_line"], "schematic"),
+    (["X0 xcoarse_a1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15"], "extracted line"),
+])
+def test_line_source_reads_the_dcdl(tmp_path, monkeypatch, body, source):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join([".subckt dcdl in out tap gate vdd vss", *body, ".ends", ""]))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(netlist))
+    assert line_tuning.line_source() == source
+
+
+def test_line_source_without_dcdl_fails(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ringbuf in out vdd vss\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(netlist))
+    with pytest.raises(MeasurementError):
+        line_tuning.line_source()
