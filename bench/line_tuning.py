@@ -39,12 +39,13 @@ BAND_FINE_STRIDE = 64
 RUN_DELAY = 100e-12
 
 # Run length, sized from the periods already measured in the same ngspice process. A run
-# covers half a period to the first rise, one period dropped for the start and three
-# measured periods, or one period after the reference pulse and three measured periods.
+# covers half a period to the first rise, one period dropped for the start and two
+# measured periods, or one period after the reference pulse and two measured periods.
+# Two periods are enough, because the ring repeats to 0.2 ps from its second period on.
 REF_QUIET = RUN_DELAY + 1.3e-9
-RUN_PERIODS = 4.5
-QUIET_PERIODS = 4.0
-MEASURED_PERIODS = 3
+RUN_PERIODS = 3.5
+QUIET_PERIODS = 3.0
+MEASURED_PERIODS = 2
 RUN_MARGIN = 1.08
 START_RUN = 10e-9
 FINE_GROWTH = 1.0

@@ -279,9 +279,9 @@ def test_settle_of_stopped_ring_fails():
 
 
 def test_run_stop_known_answer():
-    # A 4 ns ring runs 0.1 + 4.5 * 1.08 * 4 ns, a 0.5 ns ring 4 periods past the reference pulse
-    assert line_tuning.run_stop(4e-9) == pytest.approx(19.54e-9)
-    assert line_tuning.run_stop(0.5e-9) == pytest.approx(1.4e-9 + 4 * 1.08 * 0.5e-9)
+    # A 4 ns ring runs 0.1 + 3.5 * 1.08 * 4 ns, a 0.5 ns ring 3 periods past the reference pulse
+    assert line_tuning.run_stop(4e-9) == pytest.approx(15.22e-9)
+    assert line_tuning.run_stop(0.5e-9) == pytest.approx(1.4e-9 + 3 * 1.08 * 0.5e-9)
 
 
 def test_predict_interpolates_inside_a_coarse_code():
