@@ -457,7 +457,7 @@ def plan_kicks(waves, vdd, ring, chains, ring_kicks, edge_kicks):
             raise BudgetError(f"{output} does not follow the {edge} edge of {reference} in the first run")
         finish = float(outputs[0])
         kicked = 0
-        for node in ring_of_chain:
+        for node in nodes_of_chain:
             volts = waves[f"v({node})"]
 
             # Take the node's last crossing before the output's, because an earlier one can be
