@@ -11,9 +11,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from line_tuning import (FINE_MAX, MAX_STEP, ROOT, START_RUN, TARGET_MHZ, MeasurementError,  # noqa: E402
-                         Session, TooFewEdges, edge_times, include_lines, read_columns, retry_stop,
-                         ring_lines, ring_period, settle_time)
+from line_tuning import (FINE_MAX, MAX_STEP, RETRY_GROWTH, ROOT, RUN_DELAY, START_RUN,  # noqa: E402
+                         TARGET_MHZ, MeasurementError, Session, TooFewEdges, edge_times,
+                         include_lines, read_columns, ring_lines, ring_period, settle_time)
 
 BLOCK_FILES = ["analog/coarse_line.sp", "analog/fine_stage.sp", "analog/dcdl.sp",
                "analog/inj_mux.sp", "analog/ringbuf.sp", "analog/outbuf.sp"]
@@ -59,6 +59,18 @@ def next_fine(low, high, target):
         raise MeasurementError(f"fine points {low} and {high} do not bracket in order")
     share = (target - period_low) / (period_high - period_low)
     return int(round(fine_low + share * (fine_high - fine_low)))
+
+
+def retry_guess(time_s, volts, vdd, stop):
+    """Return (guess, stop) of a longer run for a wave with too few edges, from its own edges."""
+    rises = edge_times(time_s, volts, vdd / 2, rising=True)
+    rises = rises[rises > RUN_DELAY]
+    longer = RETRY_GROWTH * stop
+    if rises.size < 2:
+        return longer / SEARCH_PERIODS, longer
+    guess = GUESS_MARGIN * float(rises[-1] - rises[-2])
+    stop = max(SEARCH_PERIODS * guess, longer)
+    return stop / SEARCH_PERIODS, stop
 
 
 def deck_text(vdd):
@@ -116,8 +128,7 @@ class Ring:
                 if attempt == 2:
                     raise MeasurementError(f"code ({coarse}, {fine}): {error} in the longer run "
                                            f"of {stop * 1e9:.2f} ns") from error
-                stop = retry_stop(time_s, osc, self.vdd, stop)
-                guess = stop / SEARCH_PERIODS
+                guess, stop = retry_guess(time_s, osc, self.vdd, stop)
                 step = min(step, guess / SEARCH_STEPS)
                 print(f"duty: code ({coarse}, {fine}): {error}, running {stop * 1e9:.2f} ns",
                       flush=True)

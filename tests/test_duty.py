@@ -138,3 +138,49 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(MeasurementError):
         duty.Ring(tmp_path, 1.8)
+
+
+# Run sizing of the code search
+
+class FakeSession:
+    """Stands in for ngspice: a ring of a fixed period that starts 0.3 periods after run."""
+
+    def __init__(self, period, vdd=1.8):
+        self.period = period
+        self.vdd = vdd
+        self.runs = 0
+        self.stops = []
+
+    def run(self, point, stop, step, signals, wave_name):
+        self.runs += 1
+        self.stops.append(stop)
+        time_s = np.arange(0.0, stop + step / 2, step)
+        phase = (time_s - 100 * PS) / self.period - 0.3
+        volts = np.where(phase > 0, 0.5 * self.vdd * (1 + np.sin(2 * np.pi * phase)), 0.0)
+        return time_s, [volts, volts, volts]
+
+
+def fake_ring(period):
+    ring = duty.Ring.__new__(duty.Ring)
+    ring.vdd = 1.8
+    ring.session = FakeSession(period)
+    return ring
+
+
+def test_code_search_run_from_a_guess_known_answer():
+    ring = fake_ring(1200 * PS)
+    assert ring.period(0, 0, 1250 * PS) == pytest.approx(1200 * PS, rel=1e-3)
+    assert ring.runs == 1
+
+
+def test_code_slower_than_its_guess_runs_once_more_and_longer():
+    ring = fake_ring(2400 * PS)
+    assert ring.period(1, 255, 1200 * PS) == pytest.approx(2400 * PS, rel=1e-3)
+    assert ring.runs == 2
+    assert ring.session.stops[1] > ring.session.stops[0]
+
+
+def test_code_without_guess_starts_with_the_start_run():
+    ring = fake_ring(1500 * PS)
+    assert ring.period(0, 255) == pytest.approx(1500 * PS, rel=1e-3)
+    assert ring.session.stops[0] == pytest.approx(duty.START_RUN)
