@@ -692,14 +692,14 @@ def main():
         figures["nand_delay_ps"] = coarse_step * 1e12 / 4
         figures["fine_lsb_ps"] = (periods[coarse][1] - periods[coarse][0]) * 1e12 / FINE_MAX
         figures["fine_range_steps"] = (periods[coarse][1] - periods[coarse][0]) / coarse_step
+        # Fine LSB of each band code, over its range and between the measured fine codes
         for c in BAND_COARSE:
+            lsb = (periods[c][1] - periods[c][0]) * 1e12 / FINE_MAX
             fines = sorted(f for code, f in measured if code == c)
-            slopes = [(measured[(c, b)][0] - measured[(c, a)][0]) * 1e12 / (b - a)
+            slopes = [f"{a} to {b} {(measured[(c, b)][0] - measured[(c, a)][0]) * 1e12 / (b - a):.3f}"
                       for a, b in zip(fines[:-1], fines[1:])]
-            print(f"line_tuning: coarse {c} fine LSB {(periods[c][1] - periods[c][0]) * 1e12 / FINE_MAX:.3f} ps, "
-                  + ", ".join(f"{a} to {b} {slope:.3f}" for a, b, slope in zip(fines[:-1], fines[1:], slopes)),
-                  flush=True)
-            figures[f"fine_lsb_c{c}_ps"] = (periods[c][1] - periods[c][0]) * 1e12 / FINE_MAX
+            print(f"line_tuning: coarse {c} fine LSB {lsb:.3f} ps, " + ", ".join(slopes), flush=True)
+            figures[f"fine_lsb_c{c}_ps"] = lsb
         figures.update(band_duty(measured))
         figures.update(band_swing(levels, vdd))
         for code in sorted(levels):
