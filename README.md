@@ -20,16 +20,16 @@ Every analog block is a first-cut transistor circuit. The logic (sequencer, code
 
 ## Results
 
-Every figure below comes from the schematic (the loop benches still simulate the delay line's schematic with its estimated wire loads), from the extracted layout of the delay line (its own configuration, signoff/dcdl.toml), from the model fitted to the schematic blocks, or from the noise estimate, and names the bench and corner that produced it. The limits are the specification's. Rows that are not met, or whose bench is not built, are listed in `signoff/pending` with their reasons, and `make test` prints that list.
+Every figure below comes from the schematic (the loop benches still simulate the delay line's schematic with its estimated wire loads), from the extracted layout of the delay line (in its own configuration, signoff/dcdl.toml, and in the open-ring block benches), from the model fitted to the schematic blocks, or from the noise estimate, and names the bench and corner that produced it. The limits are the specification's. Rows that are not met, or whose bench is not built, are listed in `signoff/pending` with their reasons, and `make test` prints that list.
 
 | Row | Limit | Figure at tt / ss_hot / ff_cold | Source and run | Status |
 |---|---|---|---|---|
-| range_high | at least 800 MHz | 1398 / 996 / 1975 MHz | line_tuning, schematic; this is code (0, 0), 996 MHz at ss_hot against the 1000 MHz that the plan keeps for the drawn line | met |
-| range_low | at most 600 MHz | 196 / 142 / 266 MHz | line_tuning, schematic | met |
-| osc swing (plan, no row) | within 10% of each rail | lowest high level 99.3 / 99.4 / 99.3%, highest low level 2.3 / 3.9 / 1.6% of vdd | line_tuning, schematic, worst over the band codes | met |
-| coarse_overlap | at least 25% | 43.7 / 35.6 / 50.1% | line_tuning, schematic | met |
-| min_pulse | at least 40% | 46.7 / 45.3 / 48.0% | line_steps, schematic, every coarse step of the band up and back at 600 and 800 MHz | met |
-| duty_low, duty_high | 45 to 55% | 52.4 to 54.8 / 53.3 to 55.8 / 50.3 to 52.0% | duty, ten mismatch samples a corner, schematic | duty_low met; duty_high unmet at ss_hot (two samples), pending |
+| range_high | at least 800 MHz | 1159 / 848.5 / 1586 MHz | line_tuning, extracted layout; this is code (0, 0) | met |
+| range_low | at most 600 MHz | 149.3 / 111.4 / 197.0 MHz | line_tuning, extracted layout | met |
+| osc swing (plan, no row) | within 10% of each rail | lowest high level 99.5 / 99.4 / 99.4%, highest low level 2.4 / 4.1 / 1.6% of vdd | line_tuning, extracted layout, worst over the band codes, all at (0, 255) | met |
+| coarse_overlap | at least 25% | 35.3 / 30.0 / 37.8% | line_tuning, extracted layout | met |
+| min_pulse | at least 40% | 46.7 / 46.0 / 47.4% | line_steps, extracted layout, every coarse step of the band up and back at 600 and 800 MHz | met |
+| duty_low, duty_high | 45 to 55% | 51.9 to 54.6 / 52.3 to 56.1 / 50.5 to 52.9% | duty, ten mismatch samples a corner, extracted layout | duty_low met; duty_high unmet at ss_hot (three samples), pending |
 | cold_lock | at most 4 µs | 2.33 / 2.66 / 2.41 µs | model bench, fits of the schematic blocks, LEARN with the mixed trials at the near fine end | met |
 | track_bandwidth | at most 0.1 | 0.070 / 0.070 / 0.070 | model bench, fits of the schematic blocks, same runs | met |
 | lock_typical, lock | locked = 1 | 1 / 1 / 1 | loop, schematic, lock held 16 cycles with every window closed by the reference | met |
@@ -39,7 +39,7 @@ Every figure below comes from the schematic (the loop benches still simulate the
 | det_jitter | at most 50 ps | 35.5 / 36.4 / 23.4 ps | loop, schematic, clk_out over the 16 locked frames, no handover | met |
 | power | at most 10 mW | 3.41 mW at tt | loop at tt, schematic, analog blocks over the 16 locked frames; the logic's share is not included | met |
 | model_agreement | at most 20% | 9.2 / 5.2 / 4.0% | loop, model fitted in the same run against the schematic loop, phase error over 24 cycles after the wake | met |
-| random_jitter | at most 8 ps | 0.83 ps at ss_hot | noise, estimate from .noise and impulse sensitivity of the schematic blocks | met (stretch of 6 ps also met) |
+| random_jitter | at most 8 ps | 0.94 ps at ss_hot | noise, estimate from .noise and impulse sensitivity, extracted layout of the line with the other blocks schematic | met (stretch of 6 ps also met) |
 | logic_bench | 0 failures | 3 | logic, Icarus, 39 cases, the logic around the model with the line and block delays of each corner, run of 2026-12-23 (all three in the listed miss handover_both_ways_ss_hot, where coarse 1 cannot be measured at the 100 MHz home period) | unmet, pending |
 | logic_calibration_failure | 1 | 1 | logic, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | logic, Icarus reset test of the whole logic | met |
@@ -47,9 +47,9 @@ Every figure below comes from the schematic (the loop benches still simulate the
 | dcdl_area | reported | 3267.2 um2 (213.4 by 15.3 um) | the same run, extracted layout | reported |
 | flow rows | | not measured | flow not built | unmet, pending |
 
-Every figure in the table is the value of the clean-clone CI run of commit cc5091a (2026-12-23, schematic, build/signoff/aramdll/spec/values.csv of that run), which reproduced the signoff sim runs recorded in doc/notes/ring-coarse0-injection.md (ring with the light ring share and the matched-point detector) and doc/notes/logic-handover-fine-end-k.md (LEARN at the near fine end). The cold-lock sweeps of `make model-sweep` were run at commit a4cb13f, which differs from cc5091a only in this README (`doc/model_sweep.md`, 2026-12-23, model fitted from the schematic at each corner): all 67 points of every corner lock within 3.6 µs from 8 start phases, with the first injection within T/8.
+The rows range_high, range_low, osc swing, coarse_overlap, min_pulse, duty_low, duty_high and random_jitter come from `signoff sim` runs of 2026-12-23 on branch benches-18 with the extracted line and the other blocks as schematics: line_tuning at commit 05112b8, line_steps at commits 1252a24 (tt, ff_cold) and 05112b8 (ss_hot), duty at commits 549175a (tt), 825315f (ss_hot) and 1252a24 (ff_cold), and noise at commit 549175a (`doc/notes/line-tuning-extracted.md`, `doc/notes/duty-extracted-ss_hot.md`). Every other figure in the table is the value of the clean-clone CI run of commit cc5091a (2026-12-23, schematic, build/signoff/aramdll/spec/values.csv of that run), which reproduced the signoff sim runs recorded in doc/notes/ring-coarse0-injection.md (ring with the light ring share and the matched-point detector) and doc/notes/logic-handover-fine-end-k.md (LEARN at the near fine end). The cold-lock sweeps of `make model-sweep` were run at commit a4cb13f, which differs from cc5091a only in this README (`doc/model_sweep.md`, 2026-12-23, model fitted from the schematic at each corner): all 67 points of every corner lock within 3.6 µs from 8 start phases, with the first injection within T/8.
 
-The tuning curves of the open ring near 800 MHz at tt are in `doc/line_tuning.png` (line_tuning at tt, schematic). The drawn delay line is in `doc/dcdl_layout.png` (`make layout-png`). `doc/line_tuning_extracted.png` sets the coarse codes of the schematic ring with estimated wires (CI run of commit cc5091a) beside those of the ring with the extracted line of commit 4aaff37 at ss_hot (signoff sim run of 2026-12-23 on branch int7), drawn by `scripts/plot_tuning_pair.py`: code (0, 0) falls from 996.3 to 844.4 MHz, a ratio of 0.848, and coarse_overlap from 35.6 to 26.9%. With the extracted line the loop does not yet hold its rows (locked 0 at tt, dj_pp_ps 56.7 and 81.8 ps at ss_hot and ff_cold, `doc/notes/dcdl-loop-extracted.md`), so the loop benches keep the schematic until the loop is designed again on the drawn line. The relock transients of the transistor loop are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of the loop runs of that CI run of commit cc5091a (schematic). Each shows the held run at the stored codes, the standby, and the relock from the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the noise bench at ss_hot and redrawn by `make noise-plot`.
+The tuning curves of the band codes at tt are in `doc/line_tuning.png` (line_tuning at tt, extracted layout, run of commit 05112b8, drawn from its log by `python3 bench/line_tuning.py --log LOG --plot doc/line_tuning.png`). The drawn delay line is in `doc/dcdl_layout.png` (`make layout-png`). `doc/line_tuning_extracted.png` sets the coarse codes of the schematic ring with estimated wires (CI run of commit cc5091a) beside those of the ring with the extracted line of commit 4aaff37 at ss_hot (signoff sim run of 2026-12-23 on branch int7), drawn by `scripts/plot_tuning_pair.py`: code (0, 0) falls from 996.3 to 844.4 MHz, a ratio of 0.848, and coarse_overlap from 35.6 to 26.9%. With the extracted line the loop does not yet hold its rows (locked 0 at tt, dj_pp_ps 56.7 and 81.8 ps at ss_hot and ff_cold, `doc/notes/dcdl-loop-extracted.md`), so the loop benches keep the schematic until the loop is designed again on the drawn line. The relock transients of the transistor loop are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of the loop runs of that CI run of commit cc5091a (schematic). Each shows the held run at the stored codes, the standby, and the relock from the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the noise bench at ss_hot (extracted layout, run of commit 549175a, 0.94 ps rms) and redrawn by `make noise-plot`.
 
 ## Sign-off
 
@@ -64,7 +64,7 @@ make loop-tt    # runs the transistor loop at tt and writes build/loop-tt/lock_t
 make test       # runs every test, then signoff run, then prints signoff/pending
 ```
 
-Both install the Python packages first. `make loop-tt` runs the loop bench at tt through `signoff sim`: it fits the model at tt from short block runs, then runs the transistor loop from stored codes four fine steps off lock, through standby and a wake with a 150 ps phase step, until lock has been held for 16 reference cycles. In the CI run of 2026-12-23 on a clean clone of commit cc5091a, `.ci/run` passed in 41 minutes on 8 cores with an empty HOME and took 149 core-minutes of user and system time (8,825 s user and 106 s system), inside the project's aim of about 200. signoff's spec check took 30 minutes (1,819 s) and its three planted faults 10 minutes (610 s). The loop took 184 to 220 s for the block fits and 1,053, 825 and 1,156 s of ngspice for 61 reference cycles at tt, ss_hot and ff_cold. The transient decks of the block benches use ngspice's KLU solver (`doc/notes/bench-klu.md`), which brought the run down from 216 core-minutes at commit 45028ed.
+Both install the Python packages first. `make loop-tt` runs the loop bench at tt through `signoff sim`: it fits the model at tt from short block runs, then runs the transistor loop from stored codes four fine steps off lock, through standby and a wake with a 150 ps phase step, until lock has been held for 16 reference cycles. In the CI run of 2026-12-23 on a clean clone of commit cc5091a, `.ci/run` passed in 41 minutes on 8 cores with an empty HOME and took 149 core-minutes of user and system time (8,825 s user and 106 s system), inside the project's aim of about 200. signoff's spec check took 30 minutes (1,819 s) and its three planted faults 10 minutes (610 s). The loop took 184 to 220 s for the block fits and 1,053, 825 and 1,156 s of ngspice for 61 reference cycles at tt, ss_hot and ff_cold. On the extracted line, line_tuning sizes each open-ring run from the codes that it has already measured and took 334, 412 and 285 s of user and system time at tt, ss_hot and ff_cold (`signoff sim` runs of commit 05112b8), against 827 s a corner before. The transient decks of the block benches use ngspice's KLU solver (`doc/notes/bench-klu.md`), which brought the run down from 216 core-minutes at commit 45028ed.
 
 ## Layout of the project
 
