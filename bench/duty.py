@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from line_tuning import (FINE_MAX, MAX_STEP, RETRY_GROWTH, ROOT, RUN_DELAY, START_RUN,  # noqa: E402
                          TARGET_MHZ, MeasurementError, Session, TooFewEdges, edge_times,
-                         include_lines, read_columns, ring_lines, ring_period, settle_time)
+                         read_columns, ring_deck, ring_period, settle_time)
 
 BLOCK_FILES = ["analog/coarse_line.sp", "analog/fine_stage.sp", "analog/dcdl.sp",
                "analog/inj_mux.sp", "analog/ringbuf.sp", "analog/outbuf.sp"]
@@ -75,8 +75,7 @@ def retry_guess(time_s, volts, vdd, stop):
 
 def deck_text(vdd):
     """Return the deck of the open ring with its buffers and the pad load."""
-    lines = include_lines("Duty cycle of the open ring and output buffer", vdd, BLOCK_FILES)
-    lines += ring_lines(vdd, [
+    return ring_deck("Duty cycle of the open ring and output buffer", vdd, BLOCK_FILES, [
         "* Output buffer into the rated pad load",
         "xout clk clk_out vdd vss outbuf",
         "cpad clk_out vss 0.5p",
@@ -85,8 +84,6 @@ def deck_text(vdd):
         "cload_clk clk vss 15f",
         "ccw_clk clk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to div8 and outbuf",
     ])
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", ".endc", ".end", ""]
-    return "\n".join(lines)
 
 
 class Ring:

@@ -409,16 +409,20 @@ def ring_lines(vdd, clk_lines):
     return lines
 
 
+def ring_deck(title, vdd, block_files, clk_lines):
+    """Return a deck of the open ring for ngspice's pipe, which sends its runs one by one."""
+    lines = include_lines(title, vdd, block_files) + ring_lines(vdd, clk_lines)
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def deck_text(vdd):
-    """Return the deck of the open ring, run code by code through ngspice's pipe."""
-    lines = include_lines("Line tuning, open ring", vdd, RING_FILES)
-    lines += ring_lines(vdd, [
+    """Return the deck of the open ring with the ring buffer's other loads as capacitors."""
+    return ring_deck("Line tuning, open ring", vdd, RING_FILES, [
         "* Ring buffer load, estimated as 19 fF of div8 and outbuf inputs",
         "cload_clk clk vss 19f",
         "ccw_clk clk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to div8 and outbuf",
     ])
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", ".endc", ".end", ""]
-    return "\n".join(lines)
 
 
 class Session:

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import duty  # noqa: E402
 from line_tuning import MeasurementError  # noqa: E402
+from test_line_tuning import FakeSession  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "duty"
 PS = 1e-12
@@ -141,24 +142,6 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 
 
 # Run sizing of the code search
-
-class FakeSession:
-    """Stands in for ngspice: a ring of a fixed period that starts 0.3 periods after run."""
-
-    def __init__(self, period, vdd=1.8):
-        self.period = period
-        self.vdd = vdd
-        self.runs = 0
-        self.stops = []
-
-    def run(self, point, stop, step, signals, wave_name):
-        self.runs += 1
-        self.stops.append(stop)
-        time_s = np.arange(0.0, stop + step / 2, step)
-        phase = (time_s - 100 * PS) / self.period - 0.3
-        volts = np.where(phase > 0, 0.5 * self.vdd * (1 + np.sin(2 * np.pi * phase)), 0.0)
-        return time_s, [volts, volts, volts]
-
 
 def fake_ring(period):
     ring = duty.Ring.__new__(duty.Ring)

@@ -336,10 +336,10 @@ class FakeSession:
         self.stops.append(stop)
         time_s = np.arange(0.0, stop + step / 2, step)
         if self.period is None:
-            return time_s, [np.zeros_like(time_s)]
+            return time_s, [np.zeros_like(time_s)] * len(signals)
         phase = (time_s - line_tuning.RUN_DELAY) / self.period - 0.3
         volts = np.where(phase > 0, 0.5 * self.vdd * (1 + np.sin(2 * math.pi * phase)), 0.0)
-        return time_s, [volts]
+        return time_s, [volts] * len(signals)
 
 
 def test_code_as_predicted_runs_once():
