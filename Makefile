@@ -23,10 +23,12 @@ test: setup all layout test-python test-rtl
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
-# Start the transistor loop with an illegal retiming state, which the reset preset must clear
+# Start the transistor loop with an illegal retiming state, which the reset preset must clear.
+# Stop at cycle 10, because the check reads osc over four reference cycles after run_req,
+# which rises near 50 ns, and a run that ends early fails the check.
 test-r6: all
 	@echo "== test-r6: loop at tt from an illegal st_retime state"
-	$(PYTHON) bench/loop.py --illegal-start --keep build/test-r6 | tee build/test-r6.out
+	$(PYTHON) bench/loop.py --illegal-start --cycles 10 --keep build/test-r6 | tee build/test-r6.out
 	@grep -qx 'ring_runs = 1' build/test-r6.out || { echo "test-r6: FAIL, the ring did not run after reset"; exit 1; }
 	@echo "test-r6: PASS"
 
