@@ -41,3 +41,18 @@ User plus system time of the whole `signoff sim` command, one ngspice process at
 | ff_cold | 05112b8 | 2 | 47 (0) | 448 ns | 285 s | 4 min 45 s |
 
 The three corners now take 1,031 s together against 2,481 s, and no code needed a retry. The cost follows the number of ring periods simulated more than the simulated time, so ss_hot costs only a little more than tt.
+
+The other benches that run the open ring were run on the extracted line with the same command form, one ngspice process at a time (folders build/snap/COMMIT/build/BENCH-CORNER).
+
+| Bench | Corner | Commit | CPU | Wall | Note |
+|---|---|---|---|---|---|
+| line_steps | ss_hot | c84d0df | 201 s | 3 min 20 s | open-ring ends sized from the old guesses, 115 s of ngspice |
+| line_steps | ss_hot | 05112b8 | 165 s | 2 min 49 s | open-ring ends 66 s of ngspice |
+| line_steps | tt | 1252a24 | 228 s | 3 min 48 s | |
+| line_steps | ff_cold | 1252a24 | 305 s | 5 min 9 s | |
+| duty, ten samples | ss_hot | 825315f | 342 s | 5 min 46 s | 29 to 40 s a sample |
+| duty, ten samples | tt | 549175a | 239 s | 4 min 10 s | |
+| duty, ten samples | ff_cold | 1252a24 | 301 s | 5 min 3 s | |
+| noise | ss_hot | c84d0df | 233 s | 3 min 52 s | |
+| noise | ss_hot | 549175a | 203 s | 3 min 35 s | |
+| model, open-ring part only | tt | 1252a24 | 138 s of ngspice | | 13 fine ends and 5 shape codes; the bench then stops at its detector sweep |
