@@ -55,4 +55,4 @@ The other benches that run the open ring were run on the extracted line with the
 | duty, ten samples | ff_cold | 1252a24 | 301 s | 5 min 3 s | |
 | noise | ss_hot | c84d0df | 233 s | 3 min 52 s | |
 | noise | ss_hot | 549175a | 203 s | 3 min 35 s | |
-| model, open-ring part only | tt | 1252a24 | 138 s of ngspice | | 13 fine ends and 5 shape codes; the bench then stops at its detector sweep |
+| model, open-ring part only | tt | 1252a24 | 138 s of ngspice | | 13 fine ends and 5 shape codes; the bench then fails in its detector sweep, whose deck instantiates the schematic cell coarse_line_nand2_wide, which the extracted dcdl does not define |
