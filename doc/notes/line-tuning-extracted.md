@@ -56,3 +56,5 @@ The other benches that run the open ring were run on the extracted line with the
 | noise | ss_hot | c84d0df | 233 s | 3 min 52 s | |
 | noise | ss_hot | 549175a | 203 s | 3 min 35 s | |
 | model, open-ring part only | tt | 1252a24 | 138 s of ngspice | | 13 fine ends and 5 shape codes; the bench then fails in its detector sweep, whose deck instantiates the schematic cell coarse_line_nand2_wide, which the extracted dcdl does not define |
+
+`make test-r6` runs bench/loop.py outside signoff, so it simulates the schematics at tt. run_req rises at 50.4 ns, and the check reads osc up to four reference cycles later (90.4 ns). The run of 12 reference cycles (commit 1252a24) took 411 s of ngspice and 401 s of CPU in 6 min 52 s. With `--cycles 10` (105 ns, commit 22ff59c) it passes in 284 s of ngspice, 283 s of CPU and 4 min 45 s.
