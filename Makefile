@@ -37,11 +37,19 @@ pending:
 	@echo "== open items (signoff/pending)"
 	@grep -v '^[[:space:]]*#' signoff/pending | grep -v '^[[:space:]]*$$'
 
-# Run the transistor loop at tt and plot its lock transient
-loop-tt: setup all
-	signoff sim signoff/aramdll.toml loop --corner tt --out build/loop-tt
+# Run the transistor loop at tt and plot its lock transient.
+# signoff sim keeps the bench's output in its command log until the end, so the
+# log is followed while the run goes on.
+LOOP_TT_LOG := build/loop-tt/spec/loop/tt/command.log
+loop-tt: setup all layout
+	@rm -rf build/loop-tt; mkdir -p build/loop-tt
+	@echo "== loop-tt: signoff sim of the loop bench at tt, about half an hour"
+	@signoff sim signoff/aramdll.toml loop --corner tt --out build/loop-tt > build/loop-tt.signoff.log 2>&1 & sim=$$!; \
+	while kill -0 $$sim 2>/dev/null && [ ! -f $(LOOP_TT_LOG) ]; do sleep 1; done; \
+	[ -f $(LOOP_TT_LOG) ] && tail -n +1 --pid=$$sim -f $(LOOP_TT_LOG); \
+	wait $$sim; status=$$?; cat build/loop-tt.signoff.log; exit $$status
 	$(PYTHON) scripts/plot_lock.py build/loop-tt/spec/loop/tt/loop.dat build/loop-tt/lock_tt.png \
-	    --ref "v(ref_buf)" --title "Loop relock at tt (loop bench, schematic)"
+	    --ref "v(ref_buf)" --title "Loop relock at tt (loop bench, extracted line)"
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt

@@ -12,14 +12,18 @@ xmnc mid2 c vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.365
 
 * Load of the copy, as ref_b is loaded in the multiplexer, less a balance
 * Every device is a gate capacitor with its drain and source on its bulk.
-* Rebalance here whenever ring, tap or ref_b change their loads, and rerun the loop at every corner.
+* Rebalance here with the bbpd bench (make bbpd-corners) whenever ring, tap or ref_b change their loads.
 .subckt bbpd_ref_load y vdd vss
 
-* Output NAND2 gates and wire on ref_b, all left off as the balance
-* With the light ring share the injected edge at coarse 0 must come late enough for ring to fall
-* before x0 turns it back, so the copy runs ahead of ref_b and the loop holds the own tap edge
-* earlier against ref_buf.
-ccw_stub y vss {1*0.2f*sw_fox_cap}  $ 1 um of metal 1 to the copy inverter
+* Output NAND2 gates on ref_b, less the bottom stack device as the balance
+* With every gate of ref_b copied the injected edge reaches osc 30 ps before the own edge
+* at tt and 5 ps after it at ss_hot (bbpd bench), so about a fifth of the load is left off
+* to share that spread between the corners.
+xmp_b vdd y vdd vdd sky130_fd_pr__pfet_01v8 w=4.20 l=0.15 ad=1.2180 as=1.2180 pd=8.98 ps=8.98  $ pull-up with ref_b, as xmpb
+xmn_top vss y vss vss sky130_fd_pr__nfet_01v8_lvt w=2.10 l=0.15 ad=0.6090 as=0.6090 pd=4.78 ps=4.78  $ stack device with ref_b on top, as xmnb2
+
+* Wire of ref_b
+ccw_ref_b y vss {10*0.2f*sw_fox_cap}  $ 10 um of metal 1, as ref_b
 .ends bbpd_ref_load
 
 .subckt bbpd clk d early vdd vss

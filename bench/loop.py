@@ -31,6 +31,10 @@ REF_DELAY = 5e-9
 EDGE = 300e-12
 PHASE_STEP = 150e-12
 START_STEPS = -4
+# Relock start cases: stored fine steps off the lock code, and the reference
+# step at the wake (positive late). The model runs all four and the worst goes
+# to transistors.
+START_CASES = ((-4, PHASE_STEP), (4, PHASE_STEP), (-4, -PHASE_STEP), (4, -PHASE_STEP))
 HELD_CYCLES = 16
 RELOCK_LIMIT = 24
 LIMITS = ROOT / "signoff" / "aramdll.limits.toml"
@@ -88,9 +92,14 @@ def jitter_limit(path=LIMITS):
     return spec_limit("det_jitter", "max", path) * 1e-12
 
 
-def lock_verdict(offsets, injected, limit):
-    """1 when the locked frames make a lock: at least HELD_CYCLES of them, each closed by the
-    reference, and each own eighth edge within limit of its reference edge; else 0 with the reason."""
+def lock_verdict(offsets, injected, jitter, limit):
+    """1 when the locked frames make a lock, else 0, with the reason.
+
+    A lock needs at least HELD_CYCLES locked frames, each closed by the
+    reference, the own eighth edge spread over them and clk_out's peak-to-peak
+    TIE (jitter, in s, or None) both within limit. The own edge's mean offset
+    at the detector is set by the design's balance and is not bounded.
+    """
     offsets = np.asarray(offsets, dtype=float)
     injected = np.asarray(injected, dtype=bool)
     if offsets.shape != injected.shape:
@@ -101,11 +110,33 @@ def lock_verdict(offsets, injected, limit):
         return 0, f"{int(np.sum(~injected))} windows after lock were not closed by the reference"
     if not np.all(np.isfinite(offsets)):
         return 0, "an own eighth edge after lock has no offset"
-    worst = int(np.argmax(np.abs(offsets)))
-    if abs(offsets[worst]) > limit:
-        return 0, (f"the own eighth edge is {offsets[worst] * 1e12:+.1f} ps off the reference edge in locked "
-                   f"frame {worst}, past {limit * 1e12:.0f} ps")
-    return 1, f"own eighth edge within {abs(offsets[worst]) * 1e12:.1f} ps of the reference in every locked frame"
+    spread = float(offsets.max() - offsets.min())
+    if spread > limit:
+        return 0, (f"the own eighth edge spreads {spread * 1e12:.1f} ps over the locked frames, "
+                   f"past {limit * 1e12:.0f} ps")
+    if jitter is None or not math.isfinite(jitter):
+        return 0, "clk_out gives no peak-to-peak figure over the locked frames"
+    if jitter > limit:
+        return 0, f"clk_out moves {jitter * 1e12:.1f} ps peak to peak over the locked frames, past {limit * 1e12:.0f} ps"
+    return 1, (f"own eighth edge spread {spread * 1e12:.1f} ps and clk_out {jitter * 1e12:.1f} ps peak to peak "
+               f"over the locked frames")
+
+
+def worst_case(results):
+    """Index of the worst relock among (label, cycles) results; no lock (None) is the worst, ties go to the first."""
+    if not results:
+        raise WaveformError("worst case: no relock case")
+    keys = [math.inf if cycles is None else cycles for _, cycles in results]
+    return int(np.argmax(keys))
+
+
+def limit_cycle(values, longest=32):
+    """Shortest period in frames with which the sequence repeats exactly over its length, or None."""
+    values = np.asarray(values)
+    for period in range(1, min(longest, values.size // 2) + 1):
+        if np.array_equal(values[period:], values[:-period]):
+            return period
+    return None
 
 
 def parse_arguments():
@@ -174,24 +205,24 @@ def ref_edge_time(cycle):
     return REF_DELAY + cycle * T_REF
 
 
-def reference_pwl(cycles, step_cycle, vdd):
-    """Reference source as PWL points, every edge from step_cycle on PHASE_STEP late."""
+def reference_pwl(cycles, step_cycle, vdd, step=PHASE_STEP):
+    """Reference source as PWL points, every edge from step_cycle on step late (early when negative)."""
     points = [(0.0, 0.0)]
     for cycle in range(cycles + 1):
-        start = ref_edge_time(cycle) + (PHASE_STEP if cycle >= step_cycle else 0.0)
+        start = ref_edge_time(cycle) + (step if cycle >= step_cycle else 0.0)
         points += [(start, 0.0), (start + EDGE, vdd),
                    (start + T_REF / 2 - EDGE, vdd), (start + T_REF / 2, 0.0)]
     return points
 
 
-def register_writes(lock_code, k_value):
-    """Write cycles and (address, data) of the start from stored codes.
+def register_writes(lock_code, k_value, steps=START_STEPS):
+    """Write cycles and (address, data) of the start from stored codes steps off the lock code.
 
     The loop runs held at the stored codes, so that st_retime holds them
     through standby, and hold is released while the ring is stopped.
     """
     coarse, fine = lock_code
-    start_fine = fine + START_STEPS
+    start_fine = fine + steps
     if not 0 <= start_fine <= 255:
         fail(f"start code fine {start_fine} is outside 0..255")
     ctrl = CTRL_RUN | CTRL_MANUAL | (F_BITS << 3)
@@ -437,24 +468,43 @@ def measure(waves, log_text, vdd, settings):
     # Lock held to the end of the run
     t_lock = waveform.held_from(time, waves["lock"], half, t_end, name="lock")
     locked = 0
-    window = None
+    held = None
     if t_lock is None or t_lock < t_wake:
         print("loop: lock is not held to the end of the run")
+        window = (awake[max(0, awake.size - 17)], awake[-1])
     else:
         held = awake[awake > t_lock]
         cycles = relock_cycles(ref, t_wake, t_lock)
         figures["relock_cycles"] = cycles
         print(f"loop: lock set {cycles} reference cycles after the wake and held for {held.size}")
-
-        # Every window closed by the reference, sampled mid-frame, and every own edge near it
-        injected = sample(time, waves["injected"], held + T_REF / 2) > half
-        frame_offsets = offsets[awake > t_lock]
-        spread = float(frame_offsets.max() - frame_offsets.min()) if frame_offsets.size else float("inf")
-        print(f"loop: own eighth edge spreads {spread * 1e12:.1f} ps over the locked frames")
-        locked, reason = lock_verdict(frame_offsets, injected, jitter_limit())
-        print(f"loop: {reason}")
         window = (held[0], held[-1])
         figures["_held_frames"] = held.size - 1
+
+    # Jitter and power over the locked frames, or the last 16
+    t_start, t_stop = window
+    jitter = None
+    try:
+        out_rise = waveform.crossings(time, waves["clk_out"], half, "rise", name="clk_out")
+        out_rise = out_rise[(out_rise >= t_start) & (out_rise < t_stop)]
+        jitter = waveform.tie_pp(out_rise, T_REF / 8)
+        figures["dj_pp_ps"] = jitter * 1e12
+    except WaveformError as error:
+        print(f"loop: no jitter figure ({error})")
+    figures["power_mw"] = waveform.average_power(time, waves["ip"], vdd, t_start, t_stop) * 1e3
+
+    if held is not None:
+        # Every window closed by the reference, sampled mid-frame, the own edge's spread and clk_out
+        injected = sample(time, waves["injected"], held + T_REF / 2) > half
+        frame_offsets = offsets[awake > t_lock]
+        if frame_offsets.size:
+            print(f"loop: own eighth edge over the locked frames: mean {np.mean(frame_offsets) * 1e12:+.1f} ps "
+                  f"from the reference edge at the detector (set by the balance, not bounded), spread "
+                  f"{np.ptp(frame_offsets) * 1e12:.1f} ps")
+            period = limit_cycle(fine[awake > t_lock])
+            print("loop: fine code over the locked frames " + ("repeats every " + str(period) + " frames"
+                                                               if period else "shows no repeat"))
+        locked, reason = lock_verdict(frame_offsets, injected, jitter, jitter_limit())
+        print(f"loop: {reason}")
 
         # Injected period at osc against the frame's other seven
         inj_offsets = waveform.injected_offsets(osc_rise, held)
@@ -462,18 +512,6 @@ def measure(waves, log_text, vdd, settings):
               + " ".join(f"{value * 1e12:.1f}" for value in inj_offsets))
         figures["inj_offset_ps"] = float(np.mean(inj_offsets)) * 1e12
     figures["locked"] = locked
-
-    # Jitter and power over the locked frames, or the last 16
-    if window is None:
-        window = (awake[max(0, awake.size - 17)], awake[-1])
-    t_start, t_stop = window
-    try:
-        out_rise = waveform.crossings(time, waves["clk_out"], half, "rise", name="clk_out")
-        out_rise = out_rise[(out_rise >= t_start) & (out_rise < t_stop)]
-        figures["dj_pp_ps"] = waveform.tie_pp(out_rise, T_REF / 8) * 1e12
-    except WaveformError as error:
-        print(f"loop: no jitter figure ({error})")
-    figures["power_mw"] = waveform.average_power(time, waves["ip"], vdd, t_start, t_stop) * 1e3
 
     # Codes across standby
     codes = read_codes(log_text, vdd)
@@ -854,7 +892,65 @@ def search_code(model, fitted, folder):
         fail("the model did not lock from a cold start, so it gives no lock code")
     coarse, fine = trace.codes[-1][1:]
     print(f"loop: the model's cold start locks at ({coarse}, {fine})")
+    held = trace.held_from("lock")
+    edges = trace.ref[trace.ref > held]
+    fines = [[f for at, c, f in trace.codes if at <= edge + 1.0][-1] for edge in edges[:-1]]
+    period = limit_cycle(fines[-64:])
+    print(f"loop: in the model's lock the fine code " + (f"repeats every {period} frames" if period
+                                                          else "shows no repeat within 32 frames")
+          + ", last frames " + " ".join(str(f) for f in fines[-24:]))
     return int(coarse), int(fine)
+
+
+def check_lock_code(model, fitted, folder, header, netlist, vdd, code):
+    """Lock code on transistors: the model's code moved by the own tap edge's distance from the detector's threshold.
+
+    The ring at the code is injected by the bench's reference in the model
+    bench's injection deck, and the fine code is moved by that distance in
+    eighth-edge LSBs of the fit, until it is within one LSB.
+    """
+    for attempt in range(CHECK_TRIES + 1):
+        edges = [REF_DELAY * 1e9 + index * T_REF * 1e9 for index in range(CHECK_EDGES)]
+        tag = f"lock_check_{attempt}"
+        waves = Path(folder) / f"{tag}.dat"
+        waves.unlink(missing_ok=True)
+        deck = Path(folder) / f"{tag}.sp"
+        try:
+            stop = edges[-1] + (model.INJECTION_RISES + 2) * fitted.period_ps(*code) / 1000
+            deck.write_text(model.restart_deck(header, netlist, vdd, code, waves.name, edges, stop))
+            model.run_ngspice(deck, Path(folder), tag)
+            figures = model.injection_figures(waveform.read_wrdata(waves), vdd)
+        except (model.ModelError, WaveformError) as error:
+            fail(f"injection run at the lock code {code} failed: {error}")
+        late = figures["own_offset_ps"] - fitted.delays["detector_offset_ps"]
+        moved = int(round(-late / (8 * fitted.lsb_ps(*code))))
+        print(f"loop: injection at {code}: own tap edge {late:+.1f} ps from the detector's threshold, "
+              f"{moved:+d} fine steps to lock")
+        if moved == 0 or attempt == CHECK_TRIES:
+            return code
+        code = (code[0], min(255 - 8, max(8, code[1] + moved)))
+    return code
+
+
+def relock_cases(model, fitted, folder, lock_code):
+    """Run the four relock start cases in the model; return the worst one's steps, phase step and K."""
+    results, settings = [], []
+    for steps, phase_step in START_CASES:
+        coarse, fine = lock_code[0], lock_code[1] + steps
+        try:
+            k_value = fitted.coarse_step_lsb(coarse, fine)
+            trace = model.model_relock(fitted, folder, {"coarse": coarse, "fine": fine, "k": k_value,
+                                                        "phase_step_ps": phase_step * 1e12})
+        except model.ModelError as error:
+            fail(f"model relock from fine {steps:+d} with the reference {phase_step * 1e12:+.0f} ps failed: {error}")
+        label = f"fine {steps:+d}, reference {abs(phase_step) * 1e12:.0f} ps {'late' if phase_step > 0 else 'early'}"
+        print(f"loop: model relock from {label}: "
+              + (f"lock after {trace.relock_cycles} cycles" if trace.relock_cycles is not None else "no lock"))
+        results.append((label, trace.relock_cycles))
+        settings.append((steps, phase_step, k_value))
+    worst = worst_case(results)
+    print(f"loop: the worst case in the model is {results[worst][0]}, run on transistors")
+    return settings[worst]
 
 
 # Run
@@ -985,11 +1081,12 @@ def run_handover(arguments, corner, vdd, folder, header, netlist, files):
     # Plot
     if arguments.plot:
         subprocess.run([sys.executable, str(ROOT / "scripts" / "plot_lock.py"), str(waves_path), arguments.plot,
-                        "--ref", "v(ref_buf)", "--title", f"Handover run at {corner} (loop bench, schematic)"],
+                        "--ref", "v(ref_buf)", "--title", f"Handover run at {corner} (loop bench, extracted line)"],
                        check=True)
 
 
 def main():
+    sys.stdout.reconfigure(line_buffering=True)
     arguments = parse_arguments()
     signoff = "SIGNOFF_DIR" in os.environ
 
@@ -1044,17 +1141,25 @@ def main():
             fail(f"--preset takes COARSE,FINE,K, not {arguments.preset!r}")
     else:
         lock_coarse, lock_fine = search_code(model, fitted, folder / "model")
-        try:
-            k_value = fitted.coarse_step_lsb(lock_coarse, lock_fine + START_STEPS)
-        except model.ModelError as error:
-            fail(f"no K at the start code: {error}")
+    steps, phase_step = START_STEPS, PHASE_STEP
+    model_code = (lock_coarse, lock_fine)
+    if fitted is not None:
+        steps, phase_step, case_k = relock_cases(model, fitted, folder / "model", (lock_coarse, lock_fine))
+        k_value = k_value if arguments.preset else case_k
+        if not arguments.preset:
+            lock_coarse, lock_fine = check_lock_code(model, fitted, folder / "model", header, netlist, vdd,
+                                                     (lock_coarse, lock_fine))
+    elif not arguments.illegal_start:
+        print(f"loop: no model, so the transistor run takes the start {START_STEPS:+d} fine steps with the "
+              f"reference {PHASE_STEP * 1e12:.0f} ps late, not the worst of the four cases")
     if arguments.illegal_start:
         print("loop: start from an illegal st_retime state with CTRL.run alone")
         writes = [(WRITE_CYCLE, CTRL, CTRL_RUN)]
     else:
         print(f"loop: lock code ({lock_coarse}, {lock_fine}), K {k_value}, "
-              f"stored code fine {lock_fine + START_STEPS}")
-        writes = register_writes((lock_coarse, lock_fine), k_value)
+              f"stored code fine {lock_fine + steps}, reference {abs(phase_step) * 1e12:.0f} ps "
+              f"{'late' if phase_step > 0 else 'early'} after the wake")
+        writes = register_writes((lock_coarse, lock_fine), k_value, steps)
 
     # Sequence
     t_write = {cycle: ref_edge_time(cycle) - T_REF / 2 for cycle, _, _ in writes}
@@ -1089,7 +1194,7 @@ def main():
     settings = {
         "vdd": vdd, "header": header, "netlist": netlist, "vvp": str(Path(arguments.vvp).resolve()),
         "illegal": arguments.illegal_start, "controls": controls,
-        "reference": reference_pwl(cycles, wake_edge + 1, vdd),
+        "reference": reference_pwl(cycles, wake_edge + 1, vdd, phase_step),
         "t_stby": t_stby, "t_wake": t_wake, "wake_edge": wake_edge, "short": short,
         "check_before": t_stby - 1e-9, "check_after": ref_edge_time(wake_edge) + 8e-9,
         "stop": ref_edge_time(cycles), "max_step": arguments.max_step,
@@ -1128,8 +1233,8 @@ def main():
     if fitted is not None:
         try:
             model_trace = model.model_relock(fitted, folder / "model", {
-                "coarse": lock_coarse, "fine": lock_fine + START_STEPS, "k": k_value,
-                "phase_step_ps": PHASE_STEP * 1e12})
+                "coarse": model_code[0], "fine": model_code[1] + steps, "k": k_value,
+                "phase_step_ps": phase_step * 1e12})
             transistor_trace = figures["_offsets"] * 1e12
             print(f"loop: model relock after {model_trace.relock_cycles} cycles, phase error "
                   + " ".join(f"{value:.0f}" for value in model_trace.errors_ps[:24]) + " ps")
@@ -1152,7 +1257,7 @@ def main():
     # Plot
     if arguments.plot:
         subprocess.run([sys.executable, str(ROOT / "scripts" / "plot_lock.py"), str(waves_path), arguments.plot,
-                        "--ref", "v(ref_buf)", "--title", f"Loop lock at {corner} (loop bench, schematic)"],
+                        "--ref", "v(ref_buf)", "--title", f"Loop lock at {corner} (loop bench, extracted line)"],
                        check=True)
 
 

@@ -176,87 +176,101 @@ def fit_line(periods):
 # Detector
 
 DETECTOR_PERIOD_NS = 2.0
-DETECTOR_PASSES = ((18, 30.0, 200.0), (20, 2.0, None))
+# The ring runs free at the lock code and the reference comes every two ring
+# periods and a step, so that the tap fall walks across the reference edge.
+# Coarse sweep over a whole ring period, then a fine sweep centred on the threshold.
+DETECTOR_PASSES = ((18, None), (20, 5.0))
+# First reference edge, which starts the ring
+DETECTOR_FIRST_NS = 1.0
+DETECTOR_EDGE_PS = 300.0
 
 
-def detector_deck(header, netlist, vdd, cycles, step_ps, shift_ps, waves, fine=0):
-    """Reference every 2 ns and a tap edge that moves by step_ps a cycle around the reference edge.
+def detector_deck(header, netlist, vdd, edges_ns, waves, code=(0, 0)):
+    """The free-running ring at code, with reference edges at edges_ns.
 
-    The tap and the ring come from the lattice's return NAND3 and its replica,
-    and the multiplexer loads the tap and ref_buf as in the loop. The tap
-    falls at the nominal reference edge plus shift_ps plus (n - cycles / 2) step_ps.
-    The fine loads are set to the fine code, because the tap carries a copy of
-    the ring's share and its edge, and so the threshold, follows the code.
+    The first edge starts the ring. The window is never requested, so the
+    multiplexer, ring buffer and core wires load the tap, ring and ref_buf as
+    in the loop while the reference never enters the ring.
     """
-    fine_bits = line_tuning.control_bits(0, fine)[2]
-    period = DETECTOR_PERIOD_NS
+    s, t, f = line_tuning.control_bits(*code)
+    bits = {f"s{i}": b for i, b in enumerate(s)}
+    bits.update({f"t{i}": b for i, b in enumerate(t)})
+    bits.update({f"f{i}": b for i, b in enumerate(f)})
     points = ["0 0"]
-    for cycle in range(cycles):
-        edge = 1.0 + cycle * period
-        rise = edge + 0.1 + (shift_ps + (cycle - cycles // 2) * step_ps) / 1000
-        points += [f"{rise - 0.05:.4f}n 0", f"{rise:.4f}n {{vdd}}",
-                   f"{edge + 1.0:.4f}n {{vdd}}", f"{edge + 1.05:.4f}n 0"]
+    for edge, following in zip(edges_ns, list(edges_ns[1:]) + [edges_ns[-1] + 2.0]):
+        high = (following - edge) / 2
+        points += [f"{edge:.4f}n 0", f"{edge + DETECTOR_EDGE_PS / 1000:.4f}n {{vdd}}",
+                   f"{edge + high:.4f}n {{vdd}}", f"{edge + high + DETECTOR_EDGE_PS / 1000:.4f}n 0"]
+    stop = edges_ns[-1] + 2.0
     lines = ["* Model bench, detector threshold"]
     lines += header_lines(header, netlist, vdd)
     lines += [f".include {CELL_LIBRARY}", ".option method=trap klu", "",
               "vdd vdd 0 {vdd}",
               "vss vss 0 0", "",
               "* Reference through 100 ohm into its buffer",
-              f"vref ref_src 0 pulse(0 {{vdd}} 1n 300p 300p {period / 2 - 0.3:g}n {period:g}n)",
+              f"vref ref_src 0 pwl({' '.join(points)})",
               "rref ref_src ref_in 100",
               "xrefbuf ref_in ref_buf vdd vss refbuf",
               "ccw_ref_buf ref_buf vss {80*0.2f*sw_fox_cap}  $ 50 um to the logic and 30 um to the multiplexer and detector",
               "xlogic_clk ref_buf vss vss vdd vdd logic_clk sky130_fd_sc_hd__buf_2", "",
-              "* Lattice end: r1 from a lattice NAND2 through a kit inverter, x0 held high, so the tap",
-              "* falls when r1 rises",
-              f"vr1 r1_src 0 pwl({' '.join(points)})",
-              "xr1_inv r1_src vss vss vdd vdd r1_n sky130_fd_sc_hd__inv_1",
-              "xr1 r1_n vdd r1 vdd vss coarse_line_nand2_wide",
-              "xx0_inv vdd vss vss vdd vdd x0_n sky130_fd_sc_hd__inv_1",
-              "xx0 x0_n vdd x0 vdd vss coarse_line_nand2",
-              "xreturn r1 x0 gate ring vdd vss coarse_line_nand3",
-              "xtap r1 x0 vdd tap vdd vss coarse_line_nand3",
-              f"* Fine loads on osc, ring and tap at fine {fine}",
-              "xfine osc ring tap " + " ".join("vdd" if bit else "vss" for bit in fine_bits) + " vdd vss fine_stage",
-              "ccw_r1 r1 vss {8*0.2f*sw_fox_cap}  $ 8 um inside the lattice",
-              "ccw_tap tap vss {20*0.2f*sw_fox_cap}  $ 20 um of metal 1 to the detector", "",
-              "* Multiplexer with the window off and the ring running, as the tap and ref_buf load",
+              "* Ring at the code, running with the window never requested",
+              "xline osc ring tap gate " + " ".join(f"s{i}" for i in range(16)),
+              "+ " + " ".join(f"t{i}" for i in range(16)),
+              "+ " + " ".join(f"f{i}" for i in range(30)) + " vdd vss dcdl",
               "xsel_inv vdd vss vss vdd vdd sel sky130_fd_sc_hd__inv_1",
               "xrun_inv vss vss vss vdd vdd run sky130_fd_sc_hd__inv_1",
               "xmux ring tap ref_buf sel run osc gate injected vdd vss inj_mux",
               "xlinj injected vss vss vdd vdd linj sky130_fd_sc_hd__inv_1",
-              "xlosc osc vss vss vdd vdd losc sky130_fd_sc_hd__inv_4", "",
+              "xbuf osc clk vdd vss ringbuf",
+              "ccw_clk clk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to div8 and outbuf",
+              "xlclk clk vss vss vdd vdd lclk sky130_fd_sc_hd__inv_4",
+              *line_tuning.CORE_RING_LOADS,
+              "ccw_tap tap vss {20*0.2f*sw_fox_cap}  $ 20 um of metal 1 to the detector", "",
               "* Detector with one logic input on early",
               "xdut ref_buf tap early vdd vss bbpd",
               "xlogic_early early vss vss vdd vdd early_n sky130_fd_sc_hd__inv_1",
               "ccw_early early vss {50*0.2f*sw_fox_cap}  $ 50 um of metal 2 to the logic", "",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=15",
-              f"tran 4p {1.0 + cycles * period:g}n 0 4p",
+              f"* Code {tuple(code)} through kit inverters"]
+    for name, bit in bits.items():
+        lines.append(f"v{name} {name}_n 0 {vdd * (1 - bit):g}")
+        lines.append(f"x{name} {name}_n vss vss vdd vdd {name} sky130_fd_sc_hd__inv_1")
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=15",
+              f"tran 4p {stop:g}n 0 4p",
               f"wrdata {waves} v(ref_buf) v(tap) v(early)",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def detector_decisions(waves, vdd, cycles):
-    """(skew of tap fall minus ref_buf rise, early after that edge, clock to early) for each cycle, in s."""
+def detector_edges(cycles, period_ns, offset_ns):
+    """Reference edges in ns: the starting edge, then cycles more from offset_ns after it, period_ns apart."""
+    return [DETECTOR_FIRST_NS] + [DETECTOR_FIRST_NS + offset_ns + index * period_ns for index in range(cycles)]
+
+
+def detector_decisions(waves, vdd, cycles, period_ns=DETECTOR_PERIOD_NS, skip=0):
+    """(skew of tap fall minus ref_buf rise, early after that edge, clock to early) for each cycle, in s.
+
+    The nearest tap fall within a quarter of the reference period counts, and
+    the first skip reference edges give no row.
+    """
     time = waves["time"]
     half = vdd / 2
-    ref = waveform.crossings(time, waves["v(ref_buf)"], half, "rise", name="ref_buf")
+    ref = waveform.crossings(time, waves["v(ref_buf)"], half, "rise", name="ref_buf")[skip:]
     taps = waveform.crossings(time, waves["v(tap)"], half, "fall", name="tap")
     early = waves["v(early)"]
     rows = []
     for edge in ref:
-        if edge + DETECTOR_PERIOD_NS * 0.9e-9 > time[-1]:
+        if edge + period_ns * 0.9e-9 > time[-1]:
             break
-        near = taps[np.abs(taps - edge) < 0.45 * DETECTOR_PERIOD_NS * 1e-9]
-        if near.size != 1:
-            raise ModelError(f"detector: {near.size} tap falls near the reference edge at {edge * 1e9:.3f} ns")
-        settled = edge + 0.85 * DETECTOR_PERIOD_NS * 1e-9
+        near = taps[np.abs(taps - edge) < 0.45 * period_ns * 1e-9]
+        if near.size == 0:
+            raise ModelError(f"detector: no tap fall near the reference edge at {edge * 1e9:.3f} ns")
+        nearest = near[np.argmin(np.abs(near - edge))]
+        settled = edge + 0.85 * period_ns * 1e-9
         decision = int(np.interp(settled, time, early) > half)
         inside = (time > edge) & (time < settled)
         change = np.flatnonzero(np.diff((early[inside] > half).astype(int)))
         delay = time[inside][change[-1]] - edge if change.size else None
-        rows.append((near[0] - edge, decision, delay))
+        rows.append((nearest - edge, decision, delay))
     if len(rows) < cycles - 1:
         raise ModelError(f"detector: only {len(rows)} decisions")
     return rows
@@ -282,35 +296,63 @@ def detector_threshold(rows, resolution):
     return sign, threshold
 
 
-def centred_shift(rows, cycles, step_ps, shift_ps, threshold):
-    """Shift in ps that puts the middle tap edge of the next sweep on the threshold.
+def tap_falls(waves, vdd, after_ns):
+    """Tap fall times in s after a time, with the slope and intercept of a straight fit to them."""
+    falls = waveform.crossings(waves["time"], waves["v(tap)"], vdd / 2, "fall", name="tap")
+    falls = falls[falls > after_ns * 1e-9]
+    if falls.size < 8:
+        raise ModelError(f"detector: the ring made {falls.size} tap falls, so it did not run")
+    index = np.arange(falls.size)
+    period, start = np.polyfit(index, falls, 1)
+    return falls, float(period), float(start)
 
-    The measured skew of cycle n is a fixed path delay plus the programmed
-    shift_ps + (n - cycles / 2) step_ps, so the path delay is their median difference.
+
+def measure_detector(folder, header, netlist, vdd, code=(0, 0), period_ps=1250.0):
+    """Detector sign, threshold (tap fall minus ref_buf rise) and clock to early, from the ring at code.
+
+    period_ps is the fit's open-ring period at code, which sets the coarse
+    sweep; the fine sweep takes the period of the tap falls of the first run.
+    Only tap falls within 0.3 of a ring period of the reference edge count,
+    because farther off the tap's rise decides.
     """
-    path = [row[0] - (shift_ps + (index - cycles // 2) * step_ps) * 1e-12 for index, row in enumerate(rows)]
-    return (threshold - float(np.median(path))) * 1e12
-
-
-def measure_detector(folder, header, netlist, vdd, fine=0):
-    """Detector sign, threshold (tap fall minus ref_buf rise) and clock to early, in two sweeps."""
-    shift = 0.0
     delays = []
-    for index, (cycles, step, fixed) in enumerate(DETECTOR_PASSES):
-        shift = fixed if fixed is not None else shift
-        waves = folder / f"detector_{index}.dat"
-        waves.unlink(missing_ok=True)
+    ring_ns = period_ps / 1000
+    cycles, _ = DETECTOR_PASSES[0]
+    step_ns = ring_ns / 16
+    edges = detector_edges(cycles, 2 * ring_ns + step_ns, 2.0)
+    sign = threshold = None
+    for index, (cycles, fine_step) in enumerate(DETECTOR_PASSES):
+        waves_path = folder / f"detector_{index}.dat"
+        waves_path.unlink(missing_ok=True)
         deck = folder / f"detector_{index}.sp"
-        deck.write_text(detector_deck(header, netlist, vdd, cycles, step, shift, waves.name, fine))
+        deck.write_text(detector_deck(header, netlist, vdd, edges, waves_path.name, code))
         run_ngspice(deck, folder, f"detector sweep {index + 1}")
         try:
-            rows = detector_decisions(waveform.read_wrdata(waves), vdd, cycles)
+            waves = waveform.read_wrdata(waves_path)
+            rows = detector_decisions(waves, vdd, cycles, edges[2] - edges[1], skip=1)
+            falls, ring_s, first_s = tap_falls(waves, vdd, DETECTOR_FIRST_NS + 1.5)
+            ref = waveform.crossings(waves["time"], waves["v(ref_buf)"], vdd / 2, "rise", name="ref_buf")
         except WaveformError as error:
             raise ModelError(f"detector: {error}") from error
-        sign, threshold = detector_threshold(rows, 2.5 * step * 1e-12)
+        rows = [row for row in rows if abs(row[0]) < 0.3 * ring_s]
+        resolution = 2.5 * (step_ns if index == 0 else fine_step / 1000) * 1e-9
+        sign, threshold = detector_threshold(rows, resolution)
         delays += [row[2] for row in rows if row[2] is not None]
+        say(f"detector sweep {index + 1} at {tuple(code)}: ring period {ring_s * 1e12:.1f} ps, threshold "
+            f"{threshold * 1e12:+.1f} ps from {len(rows)} decisions")
+        if index + 1 == len(DETECTOR_PASSES):
+            break
 
-        shift = centred_shift(rows, cycles, step, shift, threshold)
+        # Centre the next sweep's middle edge on this threshold
+        next_cycles, next_step = DETECTOR_PASSES[index + 1]
+        buffer_s = float(np.median(ref[1:len(edges)] - np.array(edges[1:len(ref)]) * 1e-9))
+        period_ns = 2 * ring_s * 1e9 + next_step / 1000
+        middle = next_cycles // 2
+        lead = DETECTOR_FIRST_NS + 2.0 + middle * period_ns
+        target = (threshold + buffer_s) * 1e9
+        count = math.ceil((lead + target - first_s * 1e9) / (ring_s * 1e9))
+        offset = first_s * 1e9 + count * ring_s * 1e9 - target - DETECTOR_FIRST_NS - middle * period_ns
+        edges = detector_edges(next_cycles, period_ns, offset)
     if not delays:
         raise ModelError("detector: early never changed")
     return {"detector_sign": sign, "detector_offset_ps": threshold * 1e12,
@@ -803,10 +845,11 @@ def measure_and_fit(folder, header, netlist, vdd, corner=None):
         say(f"open ring ({c:2d}, {f:3d}): {period:8.1f} ps")
 
     # Detector at the fine code of eight times the reference, then the restart near the lock code of the line alone
-    line_code = Fit(corner, *fit_line(periods), {key: 0 for key in DELAY_KEYS}).lock_code()
-    detector = measure_detector(folder, header, netlist, vdd, line_code[1])
+    line_fit = Fit(corner, *fit_line(periods), {key: 0 for key in DELAY_KEYS})
+    line_code = line_fit.lock_code()
+    detector = measure_detector(folder, header, netlist, vdd, line_code, line_fit.period_ps(*line_code))
     say(f"detector: early changes with the tap {detector['detector_offset_ps']:+.1f} ps after ref_buf "
-        f"at fine {line_code[1]}, delay {detector['detector_delay_ps']:.0f} ps, sign {detector['detector_sign']:+d}")
+        f"at {line_code}, delay {detector['detector_delay_ps']:.0f} ps, sign {detector['detector_sign']:+d}")
     provisional = Fit(corner, *fit_line(periods), {key: 0 for key in DELAY_KEYS} | detector)
     # Start with the own eighth edge a little ahead of the injected one, as in
     # a locked loop, and run again with the first period's stretch taken off

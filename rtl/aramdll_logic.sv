@@ -676,10 +676,11 @@ module aramdll_logic (
                             start_wait  <= inj_en_q ? 2'd0 : 2'd2;
                             skip_first  <= 2'd2;
                         end else begin
-                            // Wake with the codes kept in st_retime, so the first
-                            // frame already runs whole at them
+                            // Wake with the codes kept in st_retime. The restart
+                            // frame's decision carries the whole phase step of the
+                            // standby, so it is skipped as after a search.
                             start_wait <= inj_en_q ? 2'd0 : 2'd2;
-                            skip_first <= 2'd1;
+                            skip_first <= 2'd2;
                         end
                     end
                     LEARN, TRACK: begin

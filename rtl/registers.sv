@@ -82,8 +82,8 @@ module registers (
             manual_coarse <= 4'd8;
             manual_fine   <= 8'd128;
             manual_k      <= 8'd190;
-            lock_window   <= 4'd8;
-            lock_changes  <= 4'd2;
+            lock_window   <= 4'd6;
+            lock_changes  <= 4'd1;
             refused       <= 1'b0;
         end else begin
             clear_lol <= 1'b0;

@@ -149,6 +149,10 @@ class FakeTrace:
     def __init__(self, codes, locked):
         self.codes = codes
         self.locked = locked
+        self.ref = 5.0 + 10.0 * np.arange(600)
+
+    def held_from(self, name):
+        return 2000.0 if self.locked else None
 
 
 class FakeModel:
@@ -207,40 +211,95 @@ def locked_frames(count=17, value=20e-12):
     return np.full(count, value), np.ones(count, dtype=bool)
 
 
-def test_lock_verdict_accepts_frames_within_the_limit():
+def test_lock_verdict_accepts_spread_and_jitter_within_the_limit():
     offsets, injected = locked_frames()
     offsets[::2] = -offsets[::2]
-    locked, reason = loop.lock_verdict(offsets, injected, 50e-12)
-    assert locked == 1 and "20.0 ps" in reason
+    locked, reason = loop.lock_verdict(offsets, injected, 30e-12, 50e-12)
+    assert locked == 1 and "spread 40.0 ps" in reason and "30.0 ps" in reason
 
 
-def test_lock_verdict_refuses_one_frame_past_the_limit_either_side():
-    for index, value in ((0, 60e-12), (16, -60e-12), (8, 51e-12)):
+def test_lock_verdict_does_not_bound_the_mean_offset():
+    offsets, injected = locked_frames(value=80e-12)
+    offsets[3] = 95e-12
+    assert loop.lock_verdict(offsets, injected, 20e-12, 50e-12)[0] == 1
+    offsets = -offsets
+    assert loop.lock_verdict(offsets, injected, 20e-12, 50e-12)[0] == 1
+
+
+def test_lock_verdict_refuses_a_spread_past_the_limit_either_way():
+    for index, value in ((0, 71e-12), (16, -31e-12), (8, 70.5e-12)):
         offsets, injected = locked_frames()
         offsets[index] = value
-        locked, reason = loop.lock_verdict(offsets, injected, 50e-12)
-        assert locked == 0 and f"frame {index}" in reason
-    offsets, injected = locked_frames(value=30e-12)
-    assert loop.lock_verdict(offsets, injected, 50e-12)[0] == 1
-    assert loop.lock_verdict(offsets, injected, 25e-12)[0] == 0
+        locked, reason = loop.lock_verdict(offsets, injected, 20e-12, 50e-12)
+        assert locked == 0 and "spreads" in reason
+    offsets, injected = locked_frames()
+    offsets[4] = 69e-12
+    assert loop.lock_verdict(offsets, injected, 20e-12, 50e-12)[0] == 1
+    assert loop.lock_verdict(offsets, injected, 20e-12, 25e-12)[0] == 0
+
+
+def test_lock_verdict_refuses_jitter_past_the_limit_or_missing():
+    offsets, injected = locked_frames()
+    locked, reason = loop.lock_verdict(offsets, injected, 51e-12, 50e-12)
+    assert locked == 0 and "51.0 ps peak to peak" in reason
+    assert loop.lock_verdict(offsets, injected, 49e-12, 50e-12)[0] == 1
+    assert loop.lock_verdict(offsets, injected, None, 50e-12)[0] == 0
+    assert loop.lock_verdict(offsets, injected, float("nan"), 50e-12)[0] == 0
 
 
 def test_lock_verdict_needs_sixteen_frames_closed_by_the_reference():
     offsets, injected = locked_frames(count=15)
-    assert loop.lock_verdict(offsets, injected, 50e-12) == (0, "lock held 15 cycles, fewer than 16")
+    assert loop.lock_verdict(offsets, injected, 20e-12, 50e-12) == (0, "lock held 15 cycles, fewer than 16")
     offsets, injected = locked_frames(count=16)
-    assert loop.lock_verdict(offsets, injected, 50e-12)[0] == 1
+    assert loop.lock_verdict(offsets, injected, 20e-12, 50e-12)[0] == 1
     injected[5] = False
-    locked, reason = loop.lock_verdict(offsets, injected, 50e-12)
+    locked, reason = loop.lock_verdict(offsets, injected, 20e-12, 50e-12)
     assert locked == 0 and "1 windows" in reason
 
 
 def test_lock_verdict_refuses_garbled_frames():
     offsets, injected = locked_frames()
     with pytest.raises(WaveformError):
-        loop.lock_verdict(offsets[:-1], injected, 50e-12)
+        loop.lock_verdict(offsets[:-1], injected, 20e-12, 50e-12)
     offsets[3] = float("nan")
-    assert loop.lock_verdict(offsets, injected, 50e-12)[0] == 0
+    assert loop.lock_verdict(offsets, injected, 20e-12, 50e-12)[0] == 0
+
+
+# Relock cases and the limit cycle
+
+def test_worst_case_takes_the_longest_relock_in_either_order():
+    results = [("a", 19), ("b", 27), ("c", 22)]
+    assert loop.worst_case(results) == 1
+    assert loop.worst_case(list(reversed(results))) == 1
+    assert loop.worst_case([("a", 19), ("b", None), ("c", 30)]) == 1
+    assert loop.worst_case([("a", 20), ("b", 20)]) == 0
+    with pytest.raises(WaveformError):
+        loop.worst_case([])
+
+
+def test_start_cases_cover_both_sides_and_both_steps():
+    assert sorted(loop.START_CASES) == sorted([(-4, 150e-12), (4, 150e-12), (-4, -150e-12), (4, -150e-12)])
+
+
+def test_limit_cycle_known_periods():
+    assert loop.limit_cycle([5, 5, 6, 6, 6, 5] * 6) == 6
+    assert loop.limit_cycle([3, 4] * 10) == 2
+    assert loop.limit_cycle(list(range(20))) is None
+    assert loop.limit_cycle([7] * 9) == 1
+    assert loop.limit_cycle([]) is None
+
+
+def test_reference_steps_early_when_negative():
+    late = np.array(rising_starts(loop.reference_pwl(6, 3, 1.8, 150e-12)))
+    early = np.array(rising_starts(loop.reference_pwl(6, 3, 1.8, -150e-12)))
+    assert np.allclose(late[3:] - early[3:], 300e-12)
+    assert np.allclose(late[:3], early[:3])
+
+
+def test_writes_store_codes_four_steps_above_lock():
+    writes = loop.register_writes((2, 100), 70, 4)
+    assert {address: data for _, address, data in writes if address != loop.CTRL}[loop.FINE] == 104
+
 
 
 # Handover run: choice of the crossing and the reference

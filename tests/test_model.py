@@ -549,12 +549,23 @@ def test_detector_decisions_known_threshold_and_delay():
     assert sign == -1 and threshold * 1e12 == pytest.approx(-15.0, abs=0.5)
 
 
-def test_centred_shift_puts_next_middle_edge_on_threshold():
-    cycles, step, shift, path = 18, 30.0, 200.0, 37e-12
-    rows = [(path + (shift + (n - cycles // 2) * step) * 1e-12, 0, None) for n in range(cycles)]
-    new_shift = model.centred_shift(rows, cycles, step, shift, threshold=180e-12)
-    assert new_shift == pytest.approx(180.0 - 37.0)
-    assert model.centred_shift(rows, cycles, step, shift, threshold=250e-12) == pytest.approx(213.0)
+def test_detector_edges_start_then_follow_the_offset():
+    edges = model.detector_edges(3, 2.5, 2.2)
+    assert edges == pytest.approx([model.DETECTOR_FIRST_NS, model.DETECTOR_FIRST_NS + 2.2,
+                                   model.DETECTOR_FIRST_NS + 4.7, model.DETECTOR_FIRST_NS + 7.2])
+
+
+def test_tap_falls_give_the_ring_period():
+    time = np.arange(0.0, 40 * NS, 1e-12)
+    falls = [3 * NS + 1.25 * NS * k for k in range(28)]
+    waves = model.waveform.Waveforms("synthetic")
+    waves["time"] = time
+    waves["v(tap)"] = 1.8 - square(time, falls, [f + 0.6 * NS for f in falls])
+    found, period, first = model.tap_falls(waves, 1.8, 2.5)
+    assert period == pytest.approx(1.25e-9, rel=1e-3)
+    assert first == pytest.approx(3e-9, abs=2e-12)
+    with pytest.raises(model.ModelError, match="did not run"):
+        model.tap_falls(waves, 1.8, 33.0)
 
 
 def test_coarse_step_lsb_follows_the_fine_code():

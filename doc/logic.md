@@ -57,7 +57,7 @@ Registers are 8 bits wide behind a 4-bit address. A write is taken on the rising
 | 2 | COARSE | rw | 8 | read: coarse code in use; write: stored coarse code, 0 to 14 |
 | 3 | FINE | rw | 128 | read: fine code in use; write: stored fine code, 0 to 255 |
 | 4 | K | rw | 190 | read: upward K in use; write: stored K for both directions, 16 to 240 |
-| 5 | LOCKCFG | rw | 0x28 | bits 3:0 lock window in decisions, 4 to 15; bits 7:4 least sign changes, 1 to 8 |
+| 5 | LOCKCFG | rw | 0x16 | bits 3:0 lock window in decisions, 4 to 15; bits 7:4 least sign changes, 1 to 8 |
 | 6 | CAUSE | r | 0x00 | bits 1:0 cause of STATUS.cal_fail: 0 none, 1 ring too slow at the fastest code, 2 ring too fast at the slowest code, 3 no window closed by the reference after every retry; bits 7:2 read 0 |
 | 7 to 15 | | | 0 | unused |
 
@@ -120,9 +120,9 @@ A search takes about 120 reference cycles (4 coarse trials of about 13 cycles an
 
 After a wake, a manual start or a handover outside lock, the integrator makes whole-LSB steps until the first sign change, which takes back the steps still in flight and lands in the middle of that code. After a search and in the trials of LEARN it walks in steps of 8, 4, 2 and 1 LSB first, and the sign change with 1 LSB steps does the same. From then on it steps 2^-F LSB a decision (F from CTRL, 2 by default). The decision taken by the detector at reference edge n is used at edge n + 1 and loads at count 4 of that frame, so it acts half at n + 2 and whole at n + 3.
 
-No decision counts until a frame closed by the reference has run whole at the loaded code. After a start with a new code, the decisions at the first two edges after the ring starts are skipped, because the code loads only at count 4 of the first frame. After a wake the codes are already in st_retime, so only the decision from the stopped ring is skipped. After a handover the two decisions in flight are skipped. A decision also counts only when the injected flag was high at the falling reference edge before it.
+No decision counts until a frame closed by the reference has run whole at the loaded code. After a start with a new code, the decisions at the first two edges after the ring starts are skipped, because the code loads only at count 4 of the first frame. After a wake the codes are already in st_retime, but the restart frame runs from the restarting edge to the first edge after the standby, so its decision carries the whole phase drift of the standby and is skipped with the one from the stopped ring. After a handover the two decisions in flight are skipped. A decision also counts only when the injected flag was high at the falling reference edge before it.
 
-Lock is set after LOCKCFG's window of decisions (8 by default) in which every window was closed by the reference, the sign changed at least LOCKCFG's least number of times (2 by default), and the fine code spanned at most 2 LSB. Lock is cleared and lol is set by 16 decisions of one sign, or by a decision that would pass an end of the fine range with no coarse code beyond it (both codes at an end). The watchdog also sets lol and clears lock, as described below. lol stays set until reset or a write of CTRL with clear_lol.
+Lock is set after LOCKCFG's window of decisions (6 by default) in which every window was closed by the reference, the sign changed at least LOCKCFG's least number of times (1 by default), and the fine code spanned at most 2 LSB. The default is sized from the limit cycle that the 2^-F steps make in lock, 8 to 12 decisions on the transistor loop with two sign changes each, so every window of 6 decisions in it holds a sign change and lock sets within 6 decisions of the code settling. Lock is cleared and lol is set by 16 decisions of one sign, or by a decision that would pass an end of the fine range with no coarse code beyond it (both codes at an end). The watchdog also sets lol and clears lock, as described below. lol stays set until reset or a write of CTRL with clear_lol.
 
 When the integrator passes an end of the fine range, the coarse code moves one step that way and the fine code jumps by that direction's K. A handover made in lock keeps the 2^-F steps, because whole-LSB steps would move the code faster than the tracking bandwidth allows (more than 5 LSB in 8 decisions). A handover outside lock returns to whole-LSB steps. In both cases the decision before the jump is forgotten, the one-sign counter waits for the next sign change, and K is relearned from the fine code at that sign change.
 

@@ -53,7 +53,7 @@ The model bench fits the parameters at each corner from four kinds of transistor
 | Parameters | Run |
 |---|---|
 | `coarse`, `knot` | open ring (the line_tuning deck) at fine 0 of coarse codes 0 to 4, 8 and 15, at fine 255 of coarse codes 0 to 2 and 8, and at five inner fine codes of the band code that holds 1250 ps nearest the middle of its fine range; base and span are interpolated linearly between the measured coarse codes, and the span of coarse 8 holds above it |
-| `detector_sign`, `detector_offset_ps`, `detector_delay_ps` | the detector on ref_buf and the lattice return replica, with the multiplexer as load, a reference edge every 2 ns and the tap edge swept across it, first in 30 ps and then in 2 ps steps |
+| `detector_sign`, `detector_offset_ps`, `detector_delay_ps` | the detector on ref_buf and the tap of the whole line (the extracted layout under signoff) at the fine code of eight times the reference, with the multiplexer, ring buffer and core wires as loads and the line entry driven through a copy of the multiplexer's output NAND2; a reference edge every 2 ns, a short probe of the path from the entry to the tap, and the tap edge swept across the reference edge, first in 30 ps and then in 2 ps steps |
 | the other delays | the ring with its divider, detector and output buffer, stopped at a code whose eighth edge comes a little ahead of the reference, restarted by a reference edge with the window already set (`restart_delay_ps`, `restart_stretch_ps`), injected by the next one, and run past a missing one; the run is repeated with the first period's stretch taken off the code when the reference edge came before the window |
 | `inject_delay_ps`, `inject_stretch_ps` | the same ring at the lock code, restarted on a reference edge and injected by the three after it; the delay from ref_buf to the injected osc rise and the stretch of the period after it are taken over the last two frames. The lock code depends on the injection delay, so the run is repeated at the new lock code until the code it ran at is within 2 fine steps of it |
 
