@@ -180,6 +180,8 @@ DETECTOR_PERIOD_NS = 2.0
 # periods and a step, so that the tap fall walks across the reference edge.
 # Coarse sweep over a whole ring period, then a fine sweep centred on the threshold.
 DETECTOR_PASSES = ((18, None), (20, 5.0))
+# Fine sweeps that may be moved when early does not change over one
+DETECTOR_MOVES = 2
 # First reference edge, which starts the ring
 DETECTOR_FIRST_NS = 1.0
 DETECTOR_EDGE_PS = 300.0
@@ -321,7 +323,12 @@ def measure_detector(folder, header, netlist, vdd, code=(0, 0), period_ps=1250.0
     step_ns = ring_ns / 16
     edges = detector_edges(cycles, 2 * ring_ns + step_ns, 2.0)
     sign = threshold = None
-    for index, (cycles, fine_step) in enumerate(DETECTOR_PASSES):
+    passes = list(DETECTOR_PASSES)
+    moves = 0
+    index = -1
+    while index + 1 < len(passes):
+        index += 1
+        cycles, fine_step = passes[index]
         waves_path = folder / f"detector_{index}.dat"
         waves_path.unlink(missing_ok=True)
         deck = folder / f"detector_{index}.sp"
@@ -336,15 +343,27 @@ def measure_detector(folder, header, netlist, vdd, code=(0, 0), period_ps=1250.0
             raise ModelError(f"detector: {error}") from error
         rows = [row for row in rows if abs(row[0]) < 0.3 * ring_s]
         resolution = 2.5 * (step_ns if index == 0 else fine_step / 1000) * 1e-9
-        sign, threshold = detector_threshold(rows, resolution)
+        decisions = {row[1] for row in rows}
         delays += [row[2] for row in rows if row[2] is not None]
-        say(f"detector sweep {index + 1} at {tuple(code)}: ring period {ring_s * 1e12:.1f} ps, threshold "
-            f"{threshold * 1e12:+.1f} ps from {len(rows)} decisions")
-        if index + 1 == len(DETECTOR_PASSES):
+        if index > 0 and len(decisions) == 1 and moves < DETECTOR_MOVES:
+            # Move a fine sweep that missed the threshold by its own span toward it and run it again
+            skews = [row[0] for row in rows]
+            below = (decisions == {1}) == (sign > 0)
+            threshold = (max(skews) if below else min(skews)) + (1 if below else -1) * 0.4 * (max(skews) - min(skews))
+            say(f"detector sweep {index + 1} at {tuple(code)}: early is {decisions.pop()} from "
+                f"{min(skews) * 1e12:+.0f} to {max(skews) * 1e12:+.0f} ps, so it runs again centred on "
+                f"{threshold * 1e12:+.0f} ps")
+            moves += 1
+            passes.insert(index + 1, passes[index])
+        else:
+            sign, threshold = detector_threshold(rows, resolution)
+            say(f"detector sweep {index + 1} at {tuple(code)}: ring period {ring_s * 1e12:.1f} ps, threshold "
+                f"{threshold * 1e12:+.1f} ps from {len(rows)} decisions")
+        if index + 1 == len(passes):
             break
 
         # Centre the next sweep's middle edge on this threshold
-        next_cycles, next_step = DETECTOR_PASSES[index + 1]
+        next_cycles, next_step = passes[index + 1]
         buffer_s = float(np.median(ref[1:len(edges)] - np.array(edges[1:len(ref)]) * 1e-9))
         period_ns = 2 * ring_s * 1e9 + next_step / 1000
         middle = next_cycles // 2

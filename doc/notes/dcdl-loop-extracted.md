@@ -25,4 +25,4 @@ At tt the relock walks from four fine steps off one step a cycle and lock is set
 
 ## Fix
 
-Not made yet. The loop must be designed again from the extracted line: the detector balance set where the tap of the drawn line crosses its threshold, the relock step from the extracted fine LSB, and the model's fits from the same line. Until then signoff/aramdll.toml simulates the schematic with its estimated wire loads, and the drawn line is judged in signoff/dcdl.toml alone (pending row layout-dcdl-loop).
+The loop was designed again on the extracted line on branch loop-18: the detector fitted on the running ring, the restart frame's decision skipped on a wake, the lock window sized from the limit cycle on transistors, the locked figure taken from the own edge's spread and clk_out, and the detector copy loaded from the bbpd bench. The runs and attempts are in `doc/notes/loop-extracted-line.md`.
