@@ -43,7 +43,7 @@ pending:
 LOOP_TT_LOG := build/loop-tt/spec/loop/tt/command.log
 loop-tt: setup all layout
 	@rm -rf build/loop-tt; mkdir -p build/loop-tt
-	@echo "== loop-tt: signoff sim of the loop bench at tt, about half an hour"
+	@echo "== loop-tt: signoff sim of the loop bench at tt, about 40 minutes"
 	@signoff sim signoff/aramdll.toml loop --corner tt --out build/loop-tt > build/loop-tt.signoff.log 2>&1 & sim=$$!; \
 	while kill -0 $$sim 2>/dev/null && [ ! -f $(LOOP_TT_LOG) ]; do sleep 1; done; \
 	[ -f $(LOOP_TT_LOG) ] && tail -n +1 --pid=$$sim -f $(LOOP_TT_LOG); \

@@ -486,3 +486,62 @@ def test_crossing_counts_none_and_refuses_ragged_frames():
     coarse, offsets, lock, lol, injected = crossing_frames()
     coarse[18:] = 0
     assert loop.crossing_figures(coarse, offsets, lock, lol, injected, 50e-12)["crossings"] == 2
+
+
+# Lock code on transistors
+
+class FakeFit:
+    delays = {"detector_offset_ps": 10.0}
+
+    def period_ps(self, coarse, fine):
+        return 1000.0 + 2.5 * fine
+
+    def lsb_ps(self, coarse, fine):
+        return 2.5
+
+
+class FakeInjection:
+    """Injection runs whose own tap edge lies 20 ps (one eighth-edge LSB) per fine step from lock at fine 60."""
+
+    INJECTION_RISES = 5
+    ModelError = RuntimeError
+
+    def __init__(self, lock_fine=60, per_step=20.0, fail=False):
+        self.lock_fine, self.per_step, self.fail, self.codes = lock_fine, per_step, fail, []
+
+    def restart_deck(self, header, netlist, vdd, code, waves, edges, stop):
+        self.codes.append(code)
+        return "* deck\n"
+
+    def run_ngspice(self, deck, folder, tag):
+        if self.fail:
+            raise self.ModelError("ngspice failed")
+
+    def injection_figures(self, waves, vdd):
+        fine = self.codes[-1][1]
+        return {"own_offset_ps": 10.0 + (fine - self.lock_fine) * self.per_step}
+
+
+def test_lock_code_check_moves_toward_lock_from_either_side(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.waveform, "read_wrdata", lambda path: {})
+    fake = FakeInjection()
+    assert loop.check_lock_code(fake, FakeFit(), tmp_path, None, None, 1.8, (1, 55)) == (1, 60)
+    assert fake.codes == [(1, 55), (1, 60)]
+    fake = FakeInjection()
+    assert loop.check_lock_code(fake, FakeFit(), tmp_path, None, None, 1.8, (1, 63)) == (1, 60)
+    fake = FakeInjection()
+    assert loop.check_lock_code(fake, FakeFit(), tmp_path, None, None, 1.8, (1, 60)) == (1, 60)
+    assert fake.codes == [(1, 60)]
+
+
+def test_lock_code_check_stops_after_its_runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.waveform, "read_wrdata", lambda path: {})
+    fake = FakeInjection(per_step=5.0)
+    code = loop.check_lock_code(fake, FakeFit(), tmp_path, None, None, 1.8, (1, 40))
+    assert len(fake.codes) == loop.CHECK_TRIES + 1 and code[1] > 40
+
+
+def test_lock_code_check_failed_run_stops(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.waveform, "read_wrdata", lambda path: {})
+    with pytest.raises(SystemExit):
+        loop.check_lock_code(FakeInjection(fail=True), FakeFit(), tmp_path, None, None, 1.8, (1, 40))
