@@ -186,3 +186,33 @@ The loop with its sequencer, registers, watchdog and real-number model, locking 
      - model fidelity
      - The injection delay is fitted from injections into the running ring at the model's lock code, repeated until that code holds; the model prints its own jitter (``doc/notes/model-injection-delay.md``).
      - The model bench prints ``model_dj_pp_ps``, and the loop bench prints it beside ``dj_pp_ps`` at every corner (row M2 above); ``model_error_pct`` 9.2 / 5.2 / 4.0% (row model_agreement; CI run of commit cc5091a on a clean clone, 2026-12-23, schematic).
+
+Review of the loop on the drawn line
+------------------------------------
+
+The loop with the extracted delay line was reviewed by reading the loop and model benches, the logic and the loop runs on the drawn line. The rows below are the findings mended on branch loop-18; the last column names the runs (``signoff sim``, 2026-12-24, extracted line with the other blocks schematic, ``doc/notes/loop-extracted-line.md``) or the row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - A wake counted the restart frame's decision, which carries the whole phase step with either sign, so the integrator took it for the first sign change and dropped to 2^-F steps; relock from four steps above with a late reference, or below with an early one, took 26 to 30 cycles in the model.
+     - breaks relock in half its start cases
+     - A wake skips the restart frame's decision with the one from the stopped ring. The loop bench runs the four start cases in the model at its own corner, prints each and runs the worst on transistors.
+     - Model relock of the four cases 14, 17, 14 and 17 cycles at tt, ss_hot and ff_cold; the worst on transistors relocks in 19, 16 and 17 cycles.
+   * - N6
+     - The lock window of 8 decisions with 2 sign changes did not fit the limit cycle in lock, which lasts 10 to 14 frames on the transistor loop with the extracted line, so lock set up to 10 cycles after the code had settled.
+     - relock at the limit
+     - LOCKCFG resets to a window of 6 decisions with one sign change (0x16), which a window of a limit cycle up to 12 decisions always holds, with the span bound of 2 LSB kept.
+     - relock_cycles 19, 16 and 17 at tt, ss_hot and ff_cold, extracted line.
+   * - N7
+     - The locked figure bounded the own eighth edge's offset at the detector, which the detector balance sets, and so blocked the balance of L1.
+     - det_jitter margin, blocks L1
+     - locked needs lock held 16 frames, every window closed by the reference, and the own edge's spread over the locked frames and dj_pp_ps within the det_jitter limit; the mean offset is printed and not bounded. The detector copy then carries ref_b's load from the bbpd bench.
+     - Own-edge spread 31.3 ps, 23.1 and 13.7 ps with means of +49.4 ps, +79.1 and +30.5 ps, dj_pp_ps 35.2 ps, 43.7 and 24.3 ps, inj_offset_ps 0.0 ps, 20.4 and -3.9 ps; ±5 ps is open (``l1-matched-points``).

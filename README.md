@@ -20,7 +20,7 @@ Every analog block is a first-cut transistor circuit. The logic (sequencer, code
 
 ## Results
 
-Every figure below comes from the schematic (the loop benches still simulate the delay line's schematic with its estimated wire loads), from the extracted layout of the delay line (its own configuration, signoff/dcdl.toml), from the model fitted to the schematic blocks, or from the noise estimate, and names the bench and corner that produced it. The limits are the specification's. Rows that are not met, or whose bench is not built, are listed in `signoff/pending` with their reasons, and `make test` prints that list.
+Every figure below names the bench and corner that produced it and whether it comes from the schematic, from the extracted layout of the delay line with every other block as schematic, from the model fitted to those blocks, or from the noise estimate. The limits are the specification's. Rows that are not met, or whose bench is not built, are listed in `signoff/pending` with their reasons, and `make test` prints that list.
 
 | Row | Limit | Figure at tt / ss_hot / ff_cold | Source and run | Status |
 |---|---|---|---|---|
@@ -30,15 +30,15 @@ Every figure below comes from the schematic (the loop benches still simulate the
 | coarse_overlap | at least 25% | 43.7 / 35.6 / 50.1% | line_tuning, schematic | met |
 | min_pulse | at least 40% | 46.7 / 45.3 / 48.0% | line_steps, schematic, every coarse step of the band up and back at 600 and 800 MHz | met |
 | duty_low, duty_high | 45 to 55% | 52.4 to 54.8 / 53.3 to 55.8 / 50.3 to 52.0% | duty, ten mismatch samples a corner, schematic | duty_low met; duty_high unmet at ss_hot (two samples), pending |
-| cold_lock | at most 4 µs | 2.33 / 2.66 / 2.41 µs | model bench, fits of the schematic blocks, LEARN with the mixed trials at the near fine end | met |
-| track_bandwidth | at most 0.1 | 0.070 / 0.070 / 0.070 | model bench, fits of the schematic blocks, same runs | met |
-| lock_typical, lock | locked = 1 | 1 / 1 / 1 | loop, schematic, lock held 16 cycles with every window closed by the reference | met |
-| relock | at most 24 cycles | 24 / 16 / 23 | loop, schematic, stored codes 4 fine steps below lock, 150 ps phase step at the wake | met, at the limit at tt |
-| relock_stretch | at most 12 cycles | 24 / 16 / 23 | same runs | stretch row, not met |
-| standby_codes | codes kept = 1 | 1 / 1 / 1 | loop, schematic, line codes before standby against after the wake | met |
-| det_jitter | at most 50 ps | 35.5 / 36.4 / 23.4 ps | loop, schematic, clk_out over the 16 locked frames, no handover | met |
-| power | at most 10 mW | 3.41 mW at tt | loop at tt, schematic, analog blocks over the 16 locked frames; the logic's share is not included | met |
-| model_agreement | at most 20% | 9.2 / 5.2 / 4.0% | loop, model fitted in the same run against the schematic loop, phase error over 24 cycles after the wake | met |
+| cold_lock | at most 4 µs | 2.10 / 1.93 / 2.34 µs | model bench, fitted to the extracted line and the schematic blocks, `signoff sim` runs of 2026-12-24 on branch loop-18, files of commit a9e26e9 | met |
+| track_bandwidth | at most 0.1 | 0.072 / 0.070 / 0.075 | model bench, same runs | met |
+| lock_typical, lock | locked = 1 | 1 / 1 / 1 | loop, extracted line, lock held 16 cycles with every window closed by the reference, the own eighth edge's spread (31.3 ps / 23.1 / 13.7 ps) and dj_pp_ps within 50 ps; `signoff sim` runs of 2026-12-24 on branch loop-18 (tt at commit a9e26e9, ss_hot and ff_cold at commit 9cb624b without its lock-code check on transistors) | LOCK_STATUS |
+| relock | at most 24 cycles | 19 / 16 / 17 | loop, extracted line, same runs; the worst of the four start cases in the model (four fine steps below or above lock, reference 150 ps late or early) on transistors, four steps above with a late reference at every corner | RELOCK_STATUS |
+| relock_stretch | at most 12 cycles | 19 / 16 / 17 | same runs | stretch row, not met |
+| standby_codes | codes kept = 1 | 1 / 1 / 1 | loop, extracted line, same runs, line codes before standby against after the wake | met |
+| det_jitter | at most 50 ps | 35.2 ps / 43.7 / 24.3 ps | loop, extracted line, same runs, clk_out over the locked frames, no handover; inj_offset_ps 0.0 ps / 20.4 / -3.9 ps | met; past 40 ps at ss_hot, so the fraction inside the frame is needed (pending l6-jitter-budget) |
+| power | at most 10 mW | 3.51 mW at tt | loop at tt, extracted line, same run, analog blocks over the locked frames; the logic's share is not included | met |
+| model_agreement | at most 20% | 34.7% / 27.3 / 13.0% | loop, extracted line, model fitted in the same run, phase error over 24 cycles after the wake | unmet at ss_hot, pending |
 | random_jitter | at most 8 ps | 0.83 ps at ss_hot | noise, estimate from .noise and impulse sensitivity of the schematic blocks | met (stretch of 6 ps also met) |
 | logic_bench | 0 failures | 3 | logic, Icarus, 39 cases, the logic around the model with the line and block delays of each corner, run of 2026-12-23 (all three in the listed miss handover_both_ways_ss_hot, where coarse 1 cannot be measured at the 100 MHz home period) | unmet, pending |
 | logic_calibration_failure | 1 | 1 | logic, Icarus | met |
@@ -47,9 +47,9 @@ Every figure below comes from the schematic (the loop benches still simulate the
 | dcdl_area | reported | 3267.2 um2 (213.4 by 15.3 um) | the same run, extracted layout | reported |
 | flow rows | | not measured | flow not built | unmet, pending |
 
-Every figure in the table is the value of the clean-clone CI run of commit cc5091a (2026-12-23, schematic, build/signoff/aramdll/spec/values.csv of that run), which reproduced the signoff sim runs recorded in doc/notes/ring-coarse0-injection.md (ring with the light ring share and the matched-point detector) and doc/notes/logic-handover-fine-end-k.md (LEARN at the near fine end). The cold-lock sweeps of `make model-sweep` were run at commit a4cb13f, which differs from cc5091a only in this README (`doc/model_sweep.md`, 2026-12-23, model fitted from the schematic at each corner): all 67 points of every corner lock within 3.6 µs from 8 start phases, with the first injection within T/8.
+The rows of the loop and model benches (cold_lock to model_agreement) come from the `signoff sim` runs named in them, on the extracted line, recorded with every attempt in doc/notes/loop-extracted-line.md. The other figures are the values of the clean-clone CI run of commit cc5091a (2026-12-23, schematic, build/signoff/aramdll/spec/values.csv of that run), which reproduced the signoff sim runs recorded in doc/notes/ring-coarse0-injection.md (ring with the light ring share and the matched-point detector) and doc/notes/logic-handover-fine-end-k.md (LEARN at the near fine end). The cold-lock sweeps of `make model-sweep` were run at commit a4cb13f, which differs from cc5091a only in this README (`doc/model_sweep.md`, 2026-12-23, model fitted from the schematic at each corner): all 67 points of every corner lock within 3.6 µs from 8 start phases, with the first injection within T/8.
 
-The tuning curves of the open ring near 800 MHz at tt are in `doc/line_tuning.png` (line_tuning at tt, schematic). The drawn delay line is in `doc/dcdl_layout.png` (`make layout-png`). `doc/line_tuning_extracted.png` sets the coarse codes of the schematic ring with estimated wires (CI run of commit cc5091a) beside those of the ring with the extracted line of commit 4aaff37 at ss_hot (signoff sim run of 2026-12-23 on branch int7), drawn by `scripts/plot_tuning_pair.py`: code (0, 0) falls from 996.3 to 844.4 MHz, a ratio of 0.848, and coarse_overlap from 35.6 to 26.9%. With the extracted line the loop does not yet hold its rows (locked 0 at tt, dj_pp_ps 56.7 and 81.8 ps at ss_hot and ff_cold, `doc/notes/dcdl-loop-extracted.md`), so the loop benches keep the schematic until the loop is designed again on the drawn line. The relock transients of the transistor loop are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of the loop runs of that CI run of commit cc5091a (schematic). Each shows the held run at the stored codes, the standby, and the relock from the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the noise bench at ss_hot and redrawn by `make noise-plot`.
+The tuning curves of the open ring near 800 MHz at tt are in `doc/line_tuning.png` (line_tuning at tt, schematic). The drawn delay line is in `doc/dcdl_layout.png` (`make layout-png`). `doc/line_tuning_extracted.png` sets the coarse codes of the schematic ring with estimated wires (CI run of commit cc5091a) beside those of the ring with the extracted line of commit 4aaff37 at ss_hot (signoff sim run of 2026-12-23 on branch int7), drawn by `scripts/plot_tuning_pair.py`: code (0, 0) falls from 996.3 to 844.4 MHz, a ratio of 0.848, and coarse_overlap from 35.6 to 26.9%. The relock transients of the transistor loop on the extracted line are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of the loop runs that the table cites (`signoff sim`, 2026-12-24, branch loop-18). Each shows the held run at the stored codes, the standby, and the relock from the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the noise bench at ss_hot and redrawn by `make noise-plot`.
 
 ## Sign-off
 
@@ -64,7 +64,7 @@ make loop-tt    # runs the transistor loop at tt and writes build/loop-tt/lock_t
 make test       # runs every test, then signoff run, then prints signoff/pending
 ```
 
-Both install the Python packages first. `make loop-tt` runs the loop bench at tt through `signoff sim`: it fits the model at tt from short block runs, then runs the transistor loop from stored codes four fine steps off lock, through standby and a wake with a 150 ps phase step, until lock has been held for 16 reference cycles. In the CI run of 2026-12-23 on a clean clone of commit cc5091a, `.ci/run` passed in 41 minutes on 8 cores with an empty HOME and took 149 core-minutes of user and system time (8,825 s user and 106 s system), inside the project's aim of about 200. signoff's spec check took 30 minutes (1,819 s) and its three planted faults 10 minutes (610 s). The loop took 184 to 220 s for the block fits and 1,053, 825 and 1,156 s of ngspice for 61 reference cycles at tt, ss_hot and ff_cold. The transient decks of the block benches use ngspice's KLU solver (`doc/notes/bench-klu.md`), which brought the run down from 216 core-minutes at commit 45028ed.
+Both install the Python packages first. `make loop-tt` draws the delay line and runs the loop bench at tt through `signoff sim`, and prints the bench's progress lines as they come: it fits the model at tt from short block runs, runs the four relock start cases in the model, checks the lock code on transistors, then runs the worst case on transistors from stored codes four fine steps off lock, through standby and a wake with a 150 ps phase step, until lock has been held for 16 reference cycles. On the extracted line this takes about 40 minutes (38 minutes at tt on branch loop-18 with other runs sharing the host). In the CI run of 2026-12-23 on a clean clone of commit cc5091a, `.ci/run` passed in 41 minutes on 8 cores with an empty HOME and took 149 core-minutes of user and system time (8,825 s user and 106 s system), inside the project's aim of about 200. signoff's spec check took 30 minutes (1,819 s) and its three planted faults 10 minutes (610 s). The loop took 184 to 220 s for the block fits and 1,053, 825 and 1,156 s of ngspice for 61 reference cycles at tt, ss_hot and ff_cold on the schematic line; on the extracted line the fits take 349 to 463 s and the transistor runs 1,737 s, 1,427 and 1,750 s (doc/notes/loop-extracted-line.md), so the CI time is open (pending two-run-form). The transient decks of the block benches use ngspice's KLU solver (`doc/notes/bench-klu.md`), which brought the run down from 216 core-minutes at commit 45028ed.
 
 ## Layout of the project
 

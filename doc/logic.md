@@ -122,7 +122,7 @@ After a wake, a manual start or a handover outside lock, the integrator makes wh
 
 No decision counts until a frame closed by the reference has run whole at the loaded code. After a start with a new code, the decisions at the first two edges after the ring starts are skipped, because the code loads only at count 4 of the first frame. After a wake the codes are already in st_retime, but the restart frame runs from the restarting edge to the first edge after the standby, so its decision carries the whole phase drift of the standby and is skipped with the one from the stopped ring. After a handover the two decisions in flight are skipped. A decision also counts only when the injected flag was high at the falling reference edge before it.
 
-Lock is set after LOCKCFG's window of decisions (6 by default) in which every window was closed by the reference, the sign changed at least LOCKCFG's least number of times (1 by default), and the fine code spanned at most 2 LSB. The default is sized from the limit cycle that the 2^-F steps make in lock, 8 to 12 decisions on the transistor loop with two sign changes each, so every window of 6 decisions in it holds a sign change and lock sets within 6 decisions of the code settling. Lock is cleared and lol is set by 16 decisions of one sign, or by a decision that would pass an end of the fine range with no coarse code beyond it (both codes at an end). The watchdog also sets lol and clears lock, as described below. lol stays set until reset or a write of CTRL with clear_lol.
+Lock is set after LOCKCFG's window of decisions (6 by default) in which every window was closed by the reference, the sign changed at least LOCKCFG's least number of times (1 by default), and the fine code spanned at most 2 LSB. The default is sized from the limit cycle that the 2^-F steps make in lock, 10 to 14 decisions on the transistor loop with the extracted line, with two sign changes each, so a window of 6 decisions holds a sign change over most of the cycle and lock sets within one limit cycle of the code settling. Lock is cleared and lol is set by 16 decisions of one sign, or by a decision that would pass an end of the fine range with no coarse code beyond it (both codes at an end). The watchdog also sets lol and clears lock, as described below. lol stays set until reset or a write of CTRL with clear_lol.
 
 When the integrator passes an end of the fine range, the coarse code moves one step that way and the fine code jumps by that direction's K. A handover made in lock keeps the 2^-F steps, because whole-LSB steps would move the code faster than the tracking bandwidth allows (more than 5 LSB in 8 decisions). A handover outside lock returns to whole-LSB steps. In both cases the decision before the jump is forgotten, the one-sign counter waits for the next sign change, and K is relearned from the fine code at that sign change.
 
