@@ -35,8 +35,9 @@ module lock_detect (
     logic [3:0]       decisions_next;
     logic [3:0]       injected_run_next;
     logic [4:0]       one_sign_run_next;
-    logic [7:0]       fine_max;
-    logic [7:0]       fine_min;
+    logic [4:0]       near_codes;
+    logic             span_ok;
+    logic signed [8:0] offset [DEPTH-1];
     int               change_count;
     logic             set_lock;
     logic             one_sign_loss;
@@ -46,12 +47,15 @@ module lock_detect (
     // so a period-8 cycle (++++----) shows exactly 2 changes in every window of 8.
     assign changes_next = {changes[DEPTH-2:0], change_now};
 
+    for (genvar i = 0; i < DEPTH - 1; i++)
+        assign offset[i] = {1'b0, fine_history[i]} - {1'b0, fine};
+
     // Update the histories with this decision
     always_comb begin
         change_now        = have_last && (early != last_early);
-        decisions_next    = (decisions < window) ? decisions + 4'd1 : decisions;
+        decisions_next    = (decisions < DEPTH) ? decisions + 4'd1 : decisions;
         injected_run_next = !injected ? 4'd0
-                          : (injected_run < window) ? injected_run + 4'd1 : injected_run;
+                          : (injected_run < DEPTH) ? injected_run + 4'd1 : injected_run;
 
         // A handover restarts the one-sign run, which then waits for a sign change
         if (pause || (paused && !change_now))
@@ -66,16 +70,25 @@ module lock_detect (
             if (i < int'(window))
                 change_count += int'(changes_next[i]);
 
-        fine_max = fine;
-        fine_min = fine;
+        // Compare every code of the window with the current one, in parallel.
+        // A span of at most 2 LSB leaves every code within 2 of the current one,
+        // and no codes 3 or 4 apart.
+        near_codes = 5'b00100;
+        span_ok    = 1'b1;
         for (int i = 0; i < DEPTH - 1; i++)
             if (i < int'(window) - 1) begin
-                if (fine_history[i] > fine_max) fine_max = fine_history[i];
-                if (fine_history[i] < fine_min) fine_min = fine_history[i];
+                if (offset[i] > 9'sd2 || offset[i] < -9'sd2)
+                    span_ok = 1'b0;
+                for (int j = 0; j < 5; j++)
+                    if (offset[i] == 9'(j - MAX_SPAN))
+                        near_codes[j] = 1'b1;
             end
+        if ((near_codes[0] && near_codes[3]) || (near_codes[0] && near_codes[4]) || (near_codes[1] && near_codes[4]))
+            span_ok = 1'b0;
 
-        set_lock      = decisions_next == window && injected_run_next == window
-                     && change_count >= int'(min_changes) && (fine_max - fine_min) <= MAX_SPAN;
+        // Counters saturate at the history depth, so a new window takes effect at once
+        set_lock      = decisions_next >= window && injected_run_next >= window
+                     && change_count >= int'(min_changes) && span_ok;
         one_sign_loss = one_sign_run_next >= ONE_SIGN_MAX;
         clear_lock    = !injected || one_sign_loss || pinned;
     end

@@ -54,7 +54,8 @@ module sar_search (
         FIRST_COUNT,
         SECOND_COUNT,
         DECIDE,
-        FINISH
+        FINISH,
+        CROSS
     } phase_t;
 
     typedef enum logic [1:0] {
@@ -108,6 +109,25 @@ module sar_search (
     logic [10:0] slow_count_now;
     logic        slow_valid_now;
     logic [7:0]  end_fine;
+
+    // Serial interpolation of the crossing, one add a cycle
+    logic               cross_wanted;
+    logic               cross_ready;
+    logic [3:0]         cross_count;
+    logic [7:0]         cross_code;
+    logic [8:0]         cross_low;
+    logic signed [19:0] cross_excess;
+    logic signed [19:0] cross_slope;
+    logic signed [19:0] cross_product;
+    logic signed [19:0] cross_trial;
+    logic signed [5:0]  cross_step;
+    logic signed [5:0]  cross_step_trial;
+    logic signed [9:0]  cross_width;
+    logic [4:0]         cross_step_size;
+    logic [8:0]         cross_width_size;
+    logic [13:0]        cross_size;
+    logic               cross_minus;
+    logic [2:0]         cross_bit;
     logic [3:0]  previous_coarse;
     logic [7:0]  previous_fine;
 
@@ -171,27 +191,6 @@ module sar_search (
         return result | (8'd1 << index);
     endfunction
 
-    // Interpolate the crossing in sixteenths of the segment from the counts at
-    // its ends. A count error can move it below the segment, by one segment at most.
-    function automatic logic [7:0] crossing(input logic [8:0] low_fine, input logic [10:0] low_count,
-                                            input logic [8:0] high_fine, input logic [10:0] high_count);
-        int excess;
-        int slope;
-        int width;
-        int step;
-        int code;
-
-        excess = 2 * (int'(low_count) - 8 * FINE_CYCLES) - MARGIN_HALF_COUNTS;
-        slope  = int'(low_count) - int'(high_count);
-        width  = int'(high_fine) - int'(low_fine);
-        step   = -16;
-        for (int k = -15; k < 16; k++)
-            if (slope > 0 && 2 * k * slope <= 16 * excess)
-                step = k;
-        code = int'(low_fine) + step * width / 16;
-        return (code < 0) ? 8'd0 : 8'(code);
-    endfunction
-
     // Take this decision into the segment ends
     always_comb begin
         fast_fine_now  = fast_fine;
@@ -209,10 +208,19 @@ module sar_search (
             slow_count_now = scaled;
             slow_valid_now = 1'b1;
         end
-        end_fine = (fast_valid_now && slow_valid_now)
-                 ? crossing(fast_fine_now, fast_count_now, slow_fine_now, slow_count_now)
-                 : fine_kept;
+        cross_wanted = stage == STAGE_FINE && int'(bit_index) <= LAST_FINE_BIT
+                    && fast_valid_now && slow_valid_now;
+        end_fine     = cross_wanted ? cross_code : fine_kept;
     end
+
+    // Interpolate the crossing in sixteenths of the segment from the counts at
+    // its ends: the largest step k in -15..15 with 2 k slope <= 16 excess is
+    // found bit by bit, then multiplied by the segment width.
+    // A count error can move it below the segment, by one segment at most.
+    assign cross_trial      = cross_product + (cross_slope <<< cross_bit);
+    assign cross_step_trial = cross_step + (6'sd1 <<< cross_bit);
+    assign cross_step_size  = 5'(cross_step < 0 ? -cross_step : cross_step);
+    assign cross_width_size = 9'(cross_width < 0 ? -cross_width : cross_width);
 
     // Step through the search
     always_ff @(posedge clk or negedge rst_n) begin
@@ -257,6 +265,18 @@ module sar_search (
             kept_valid     <= 1'b0;
             rejected_count <= '0;
             rejected_valid <= 1'b0;
+            cross_ready    <= 1'b0;
+            cross_count    <= '0;
+            cross_code     <= '0;
+            cross_low      <= '0;
+            cross_excess   <= '0;
+            cross_slope    <= '0;
+            cross_product  <= '0;
+            cross_step     <= '0;
+            cross_width    <= '0;
+            cross_size     <= '0;
+            cross_minus    <= 1'b0;
+            cross_bit      <= '0;
             count_request  <= 1'b0;
             k_start        <= 1'b0;
             k_base_count   <= '0;
@@ -409,10 +429,45 @@ module sar_search (
                     end
                 end
 
+                // Work out the crossing before the last fine decision
+                CROSS: begin
+                    cross_count <= cross_count + 4'd1;
+                    if (cross_count < 4'd5) begin
+                        if (cross_slope > 0 && cross_trial <= (cross_excess <<< 3)) begin
+                            cross_product <= cross_trial;
+                            cross_step    <= cross_step_trial;
+                        end
+                        cross_bit <= cross_bit - 3'd1;
+                    end else if (cross_count == 4'd5) begin
+                        cross_size  <= 14'(cross_step_size * cross_width_size);
+                        cross_minus <= (cross_step < 0) != (cross_width < 0);
+                    end else begin
+                        if (!cross_minus)
+                            cross_code <= 8'(cross_low + 9'(cross_size >> 4));
+                        else if (cross_size >> 4 > 14'(cross_low))
+                            cross_code <= '0;
+                        else
+                            cross_code <= 8'(cross_low - 9'(cross_size >> 4));
+                        cross_ready <= 1'b1;
+                        phase       <= DECIDE;
+                    end
+                end
+
                 // Judge the trial and choose the next one
-                DECIDE: begin
-                    phase <= UNLOAD;
-                    timer <= '0;
+                DECIDE: if (cross_wanted && !cross_ready) begin
+                    phase         <= CROSS;
+                    cross_count   <= '0;
+                    cross_bit     <= 3'd4;
+                    cross_low     <= fast_fine_now;
+                    cross_excess  <= 20'(2 * (int'(fast_count_now) - 8 * FINE_CYCLES) - MARGIN_HALF_COUNTS);
+                    cross_slope   <= 20'(int'(fast_count_now) - int'(slow_count_now));
+                    cross_product <= -(20'(int'(fast_count_now) - int'(slow_count_now)) <<< 4);
+                    cross_step    <= -6'sd16;
+                    cross_width   <= 10'(int'(slow_fine_now) - int'(fast_fine_now));
+                end else begin
+                    phase       <= UNLOAD;
+                    timer       <= '0;
+                    cross_ready <= 1'b0;
                     case (stage)
                         STAGE_COARSE: begin
                             coarse_result <= coarse_kept;

@@ -6,7 +6,7 @@ module tb_sar;
     localparam real REF_PERIOD  = 10.0;
     localparam real TARGET      = REF_PERIOD / 8.0;
     localparam int  CYCLE_LIMIT   = 400;
-    localparam int  CYCLE_BUDGET  = 140;
+    localparam int  CYCLE_BUDGET  = 150;
     localparam int  REPEAT_CYCLES = 55;
 
     logic        clk = 1'b0;
