@@ -21,6 +21,9 @@ RING_STUB = ROOT / "tests" / "rtl" / "ring_stub.sv"
 
 COARSE_CODES = 16
 
+# A window that never times out, as the transistor window is fitted today
+NO_TIMEOUT_PS = 1.0e6
+
 CHECK_LINE = re.compile(r"^check (PASS|FAIL) ([A-Za-z0-9_.\[\]-]+)(?:: (.+))?$")
 DONE_LINE = re.compile(r"^done checks (\d+) failed (\d+)$")
 FLAG_LINE = re.compile(r"^flag cal_fail ([01])$")
@@ -40,6 +43,7 @@ class Case:
     ref_mhz: float
     line_scale: float = 1.0
     plusargs: tuple = ()
+    delays: tuple = ()
 
 
 @dataclass
@@ -66,6 +70,13 @@ CASES = [
     Case("handover_both_ways_ff_cold", "handover", "ff_cold", 100.0),
     *(Case(f"reference_drop_{count}{suffix}", "reference_drop", corner, 100.0, plusargs=(f"+drop={count}",))
       for corner, suffix in (("tt", ""), ("ss_hot", "_ss_hot"), ("ff_cold", "_ff_cold")) for count in (1, 2, 3)),
+    *(Case(f"reference_drop_{count}_no_timeout", "reference_drop", "tt", 100.0, plusargs=(f"+drop={count}",),
+           delays=(("window_timeout_ps", NO_TIMEOUT_PS),))
+      for count in (1, 2, 3)),
+    Case("lockcfg_track_smaller", "lockcfg_track", "tt", 100.0, plusargs=("+lockcfg=20",)),
+    Case("lockcfg_track_larger", "lockcfg_track", "tt", 100.0, plusargs=("+lockcfg=44",)),
+    Case("relock_fast_side", "relock_side", "tt", 100.0, plusargs=("+side=1",)),
+    Case("relock_slow_side", "relock_side", "tt", 100.0, plusargs=("+side=-1",)),
     Case("reference_stuck_low", "reference_stuck", "tt", 100.0, plusargs=("+stuck=0",)),
     Case("reference_stuck_high", "reference_stuck", "tt", 100.0, plusargs=("+stuck=1",)),
     Case("standby_sweep", "standby_sweep", "tt", 100.0),
@@ -248,7 +259,9 @@ def write_fit(case, path):
     base = [periods[coarse][0] for coarse in range(COARSE_CODES)]
     span = [periods[coarse][1] - periods[coarse][0] for coarse in range(COARSE_CODES)]
     try:
-        fit = model.Fit(case.line, base, span, [0, 255], [0.0, 1.0], read_delays(delays_file(case.line)))
+        delays = read_delays(delays_file(case.line))
+        delays.update(dict(case.delays))
+        fit = model.Fit(case.line, base, span, [0, 255], [0.0, 1.0], delays)
         return fit.write(path)
     except model.ModelError as error:
         raise LogicBenchError(f"case {case.name}: {error}") from error

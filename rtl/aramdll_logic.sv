@@ -298,6 +298,44 @@ module aramdll_logic (
 
     assign lost_s = missing_s || timeout_s;
 
+    // Count div_clk edges in Gray code and read the count once a reference cycle.
+    // In TRACK every frame is closed by a reference edge, so each cycle must see
+    // exactly one edge. None means a stopped ring, two a ring that runs past
+    // eight cycles in a reference cycle: both set lol at once.
+    logic [1:0] div_tag;
+    logic [1:0] div_seen;
+    logic [1:0] div_last;
+    logic [1:0] frame_watch;
+    logic       frame_fault;
+
+    always_ff @(posedge div_clk or negedge rst_ref_n)
+        if (!rst_ref_n)
+            div_tag <= '0;
+        else
+            div_tag <= {div_tag[0], ~div_tag[1]};
+
+    synchronizer #(.WIDTH(2)) div_sync (
+        .clk   (ref_clk),
+        .rst_n (rst_ref_n),
+        .d     (div_tag),
+        .q     (div_seen)
+    );
+
+    assign frame_fault = frame_watch == 2'd3
+                      && (div_seen == div_last || div_seen == {~div_last[1], ~div_last[0]});
+
+    always_ff @(posedge ref_clk or negedge rst_ref_n)
+        if (!rst_ref_n) begin
+            div_last    <= '0;
+            frame_watch <= '0;
+        end else begin
+            div_last <= div_seen;
+            if (state != TRACK || !decision_edge || skip != 0)
+                frame_watch <= '0;
+            else if (frame_watch != 2'd3)
+                frame_watch <= frame_watch + 2'd1;
+        end
+
     // Sample injected mid-frame on the falling reference edge, because the
     // flag is cleared when the next window opens, shortly before the next
     // rising edge.
@@ -538,7 +576,7 @@ module aramdll_logic (
                 skip <= skip - 2'd1;
 
             // Flag a loss of lock, and clear the flag on request
-            if (lock_lost || (lost_s && !trial_failed && !(stale_restart && searched)
+            if (lock_lost || frame_fault || (lost_s && !trial_failed && !(stale_restart && searched)
                               && (state == INJECT || state == LEARN || state == TRACK)))
                 lol_q <= 1'b1;
             else if (clear_lol)

@@ -166,8 +166,24 @@ def test_cold_lock_covers_every_corner_and_frequency():
 
 def test_drops_and_handovers_at_every_corner():
     for scenario, per_corner in (("reference_drop", 3), ("handover", 1)):
-        lines = [case.line for case in logic.CASES if case.scenario == scenario]
+        lines = [case.line for case in logic.CASES if case.scenario == scenario and not case.delays]
         assert sorted(lines) == sorted(["tt", "ss_hot", "ff_cold"] * per_corner)
+
+
+def test_drops_with_and_without_the_window_timeout():
+    timed = sorted(case.plusargs for case in logic.CASES
+                   if case.scenario == "reference_drop" and case.line == "tt" and not case.delays)
+    fitted = sorted(case.plusargs for case in logic.CASES
+                    if case.scenario == "reference_drop" and dict(case.delays).get("window_timeout_ps", 0) > 1e5)
+    assert timed == fitted == [("+drop=1",), ("+drop=2",), ("+drop=3",)]
+
+
+def test_lockcfg_written_both_ways_and_relock_from_both_sides():
+    windows = sorted(int(case.plusargs[0].split("=")[1]) & 15 for case in logic.CASES
+                     if case.scenario == "lockcfg_track")
+    sides = sorted(case.plusargs for case in logic.CASES if case.scenario == "relock_side")
+    assert windows[0] < 8 < windows[1]
+    assert sides == [("+side=-1",), ("+side=1",)]
 
 
 def test_first_window_cases_reach_lock_and_cal_fail():

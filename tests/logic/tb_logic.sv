@@ -49,6 +49,9 @@ module tb_logic;
     localparam int  RAMP_CYCLES        = 4000;
     localparam int  RETRY_LIMIT_CYCLES = 600;
     localparam int  RESTARTS_MAX       = 8;
+    localparam real LOCKCFG_STEP       = 0.012;
+    localparam int  LOCKCFG_CYCLES     = 96;
+    localparam real RELOCK_STEP        = 0.0067;
 
     // Pins of the IP
     logic       ref_in    = 1'b0;
@@ -682,6 +685,75 @@ module tb_logic;
         outage_checks("stuck", 1.5 * ref_period_ns + STUCK_NS);
     endtask
 
+    // A new lock window written in TRACK, then a reference step that costs lock
+    // without leaving TRACK: lock must set again at the new window
+    task automatic case_lockcfg_track(input logic [7:0] config_value);
+        int         taken;
+        int         lost_cycle;
+        logic [7:0] value;
+
+        cold_lock("lockcfg", taken);
+        if (taken < 0)
+            return;
+        check_held("lockcfg.before", 16, 1'b1);
+        write_register(LOCKCFG, config_value);
+        read_register(LOCKCFG, value);
+        check(value == config_value, "lockcfg.reads_back",
+              $sformatf("wrote %02h, read %02h", config_value, value));
+
+        // Step the reference by about six fine steps of the line
+        ref_period_ns = (1.0 + LOCKCFG_STEP) * ref_period_ns;
+        lost_cycle = -1;
+        for (int cycle = 1; cycle <= LOCKCFG_CYCLES && lost_cycle < 0; cycle++) begin
+            @(negedge ref_in);
+            if (lock !== 1'b1)
+                lost_cycle = cycle;
+        end
+        check(lost_cycle > 0, "lockcfg.lock_lost",
+              $sformatf("lock held through the %.1f%% step", 100.0 * LOCKCFG_STEP));
+        check(status[7:5] == STATE_TRACK, "lockcfg.track",
+              $sformatf("state %0d after the step", status[7:5]));
+        wait_for_lock(LOCKCFG_CYCLES, taken);
+        check(taken > 0, "lockcfg.relock",
+              $sformatf("no lock within %0d cycles of losing it with window %0d", LOCKCFG_CYCLES,
+                        config_value[3:0]));
+        if (taken < 0)
+            return;
+        $display("lockcfg: window %0d, lock lost %0d cycles after the step and set again %0d cycles later",
+                 config_value[3:0], lost_cycle, taken);
+        check(lol === 1'b1, "lockcfg.lol_set", "lol low after lock was lost");
+        write_register(CTRL, CTRL_START | CTRL_CLEAR_LOL);
+        check_held("lockcfg.after", 32, 1'b1);
+    endtask
+
+    // Relock after standby with the stored codes four fine steps on either side
+    task automatic case_relock_side(input int side);
+        int taken;
+        int pulses_before;
+
+        cold_lock("relock", taken);
+        if (taken < 0)
+            return;
+        check_held("relock.before", 16, 1'b1);
+        stby = 1'b1;
+        cycles(20);
+        ref_period_ns = (1.0 + side * RELOCK_STEP) * ref_period_ns;
+        cycles(10);
+        pulses_before = short_pulses;
+        @(posedge ref_in);
+        stby = 1'b0;
+        wait_for_lock(RELOCK_CYCLES, taken);
+        check(taken > 0, "relock.cycles",
+              $sformatf("no lock within %0d cycles of wake with the reference %s", RELOCK_CYCLES,
+                        side > 0 ? "slower" : "faster"));
+        check(short_pulses == pulses_before, "relock.no_short_pulse",
+              $sformatf("%0d clk_out pulses under 40%% of the period", short_pulses - pulses_before));
+        if (taken < 0)
+            return;
+        $display("relock: %0d cycles from wake", taken);
+        check_held("relock.after", 32, 1'b1);
+    endtask
+
     // Standby entered across a reference cycle
     task automatic case_standby_sweep;
         int   taken;
@@ -971,6 +1043,15 @@ module tb_logic;
             case_injection_withheld();
         else if (scenario == "register_refusal")
             case_register_refusal();
+        else if (scenario == "lockcfg_track") begin
+            if (!$value$plusargs("lockcfg=%d", count) || count < 0 || count > 255)
+                $fatal(1, "tb_logic: +lockcfg must be 0 to 255");
+            case_lockcfg_track(8'(count));
+        end else if (scenario == "relock_side") begin
+            if (!$value$plusargs("side=%d", count) || (count != 1 && count != -1))
+                $fatal(1, "tb_logic: +side must be 1 or -1");
+            case_relock_side(count);
+        end
         else if (scenario == "measure_selftest")
             case_measure_selftest();
         else
