@@ -53,6 +53,7 @@ module aramdll_logic (
     } learn_t;
 
     localparam int COARSE_MAX     = 14;
+    localparam int FINE_FLOOR     = 8;
     localparam int K_MIN          = 16;
     localparam int K_MAX          = 240;
     localparam int STOP_CYCLES    = 2;
@@ -78,6 +79,7 @@ module aramdll_logic (
     // Synchronised inputs
     logic        rst_ref_n;
     logic        stby_s;
+    logic [7:0]  fine_pick;
     logic        missing_s;
     logic        timeout_s;
     logic        lost_s;
@@ -1334,6 +1336,7 @@ module aramdll_logic (
         .carry_up_ok      (state == TRACK && int'(coarse_q) < COARSE_MAX),
         .carry_down_ok    (state == TRACK && coarse_q != 0),
         .carry_keep_steps (lock_q),
+        .fine_floor       (coarse_q == 0 ? 8'(FINE_FLOOR) : 8'd0),
         .k_up             (k_up_use),
         .k_down           (k_down_use),
         .fine             (fine_running),
@@ -1380,7 +1383,10 @@ module aramdll_logic (
     end
 
     assign coarse = (state == SAR) ? sar_coarse : mix_on ? mix_out_coarse : coarse_q;
-    assign fine   = (state == SAR) ? sar_fine : mix_on ? mix_out_fine : fine_running;
+    assign fine_pick = (state == SAR) ? sar_fine : mix_on ? mix_out_fine : fine_running;
+
+    // Keep the ring at or below its fastest period, whatever code a step aims at
+    assign fine = (coarse == 0 && int'(fine_pick) < FINE_FLOOR) ? 8'(FINE_FLOOR) : fine_pick;
     assign req    = (state == OPEN) ? 1'b0 : (state == SAR) ? sar_load_enable : 1'b1;
 
     st_encode encoder (

@@ -13,6 +13,7 @@ module bb_integrator (
     input  logic       carry_up_ok,
     input  logic       carry_down_ok,
     input  logic       carry_keep_steps,
+    input  logic [7:0] fine_floor,
     input  logic [7:0] k_up,
     input  logic [7:0] k_down,
     output logic [7:0] fine,
@@ -75,7 +76,7 @@ module bb_integrator (
             target = early ? int'(acc) + step_size : int'(acc) - step_size;
 
         past_top    = target > ACC_MAX;
-        past_bottom = target < 0;
+        past_bottom = target < int'(fine_floor) * WHOLE_STEP;
         carry_up    = decide && past_top && carry_up_ok;
         carry_down  = decide && past_bottom && carry_down_ok;
         pinned      = decide && ((past_top && !carry_up_ok) || (past_bottom && !carry_down_ok));
@@ -86,7 +87,7 @@ module bb_integrator (
         else if (carry_down)
             acc_next = ACC_WIDTH'(target + k_down_scaled);
         else if (past_bottom)
-            acc_next = '0;
+            acc_next = {fine_floor, {FRAC_WIDTH{1'b0}}};
         else if (past_top)
             acc_next = ACC_WIDTH'(ACC_MAX);
         else

@@ -48,6 +48,9 @@ module registers (
     localparam int CHANGES_MIN = 1;
     localparam int CHANGES_MAX = 8;
 
+    // Fastest code: coarse 0 runs only from this fine code up
+    localparam int FINE_FLOOR  = 8;
+
     logic       refused;
     logic       accept;
     logic [1:0] reserved_bits;
@@ -62,8 +65,8 @@ module registers (
     always_comb begin
         case (addr)
             ADDR_CTRL:    accept = reserved_bits == 2'b00;
-            ADDR_COARSE:  accept = int'(wdata) <= COARSE_MAX;
-            ADDR_FINE:    accept = 1'b1;
+            ADDR_COARSE:  accept = int'(wdata) <= COARSE_MAX && (wdata != 0 || int'(manual_fine) >= FINE_FLOOR);
+            ADDR_FINE:    accept = manual_coarse != 0 || int'(wdata) >= FINE_FLOOR;
             ADDR_K:       accept = int'(wdata) >= K_MIN && int'(wdata) <= K_MAX;
             ADDR_LOCKCFG: accept = int'(window_field) >= WINDOW_MIN
                                 && int'(changes_field) >= CHANGES_MIN && int'(changes_field) <= CHANGES_MAX;

@@ -40,6 +40,7 @@ module sar_search (
     localparam int COARSE_MARGIN = 2;
     localparam int K_MIN         = 16;
     localparam int K_MAX         = 240;
+    localparam int FINE_FLOOR    = 8;
 
     // End at the interpolated crossing, rounded toward fast. Each count of the
     // pair is exact only to one ring period, so the first own edge lands within
@@ -502,7 +503,7 @@ module sar_search (
                                 // Count the end codes once more with fine at the far end
                                 if (coarse_kept == 0 && !(fast || kept_valid)) begin
                                     stage      <= STAGE_END_LOW;
-                                    trial_fine <= 8'd0;
+                                    trial_fine <= 8'(FINE_FLOOR);
                                 end else if (int'(coarse_kept) == COARSE_MAX) begin
                                     stage      <= STAGE_END_HIGH;
                                     trial_fine <= 8'd255;
@@ -519,8 +520,8 @@ module sar_search (
                                 stage      <= STAGE_FINE;
                                 trial_fine <= 8'd128;
                                 base_count <= scaled;
-                                base_fine  <= 8'd0;
-                                fast_fine  <= '0;
+                                base_fine  <= 8'(FINE_FLOOR);
+                                fast_fine  <= 9'(FINE_FLOOR);
                                 fast_count <= scaled;
                                 fast_valid <= 1'b1;
                             end else begin

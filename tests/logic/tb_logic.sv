@@ -931,6 +931,14 @@ module tb_logic;
         rst_n = 1'b1;
         cycles(4);
         refusals("idle", 1'b0);
+
+        // Refuse manual codes faster than (0, 8), from either register
+        accepted_write("idle.coarse_0", COARSE, 8'd0);
+        refused_write("idle.fine_7_at_coarse_0", FINE, 8'd7, 1'b0);
+        accepted_write("idle.fine_8_at_coarse_0", FINE, 8'd8);
+        accepted_write("idle.coarse_1", COARSE, 8'd1);
+        accepted_write("idle.fine_0_at_coarse_1", FINE, 8'd0);
+        refused_write("idle.coarse_0_at_fine_0", COARSE, 8'd0, 1'b0);
         accepted_write("idle.coarse_14", COARSE, 8'd14);
         accepted_write("idle.fine_255", FINE, 8'd255);
         accepted_write("idle.k_16", K, 8'd16);

@@ -55,6 +55,7 @@ module tb_integrator;
         .carry_up_ok      (1'b0),
         .carry_down_ok    (1'b0),
         .carry_keep_steps (1'b0),
+        .fine_floor       (8'd0),
         .k_up             (8'd190),
         .k_down           (8'd190),
         .fine             (fine),
