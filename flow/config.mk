@@ -1,0 +1,29 @@
+# aramdll logic on sky130hd
+ARAMDLL_ROOT ?= $(abspath $(dir $(firstword $(MAKEFILE_LIST)))/..)
+
+export DESIGN_NAME     = aramdll_logic
+export DESIGN_NICKNAME = aramdll_logic
+export PLATFORM        = sky130hd
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(addprefix $(ARAMDLL_ROOT)/,$(shell cat $(ARAMDLL_ROOT)/rtl/sources.f))
+export SDC_FILE      = $(ARAMDLL_ROOT)/flow/aramdll_logic.sdc
+
+# Keep Yosys's own adders, because ABC on sky130hd turns them into ripple chains
+export SYNTH_ARGS = -noabc
+
+# Repair at both library corners
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export CORNERS        = slow fast
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.05
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.55
+export OR_SEED          = 7
+
+# Repair only the worst endpoints and skip the last pass, because the
+# reference domain does not close yet and a full repair costs most of the run
+export TNS_END_PERCENT  = 5
+export SKIP_LAST_GASP   = 1

@@ -102,10 +102,10 @@ Both install the Python packages first. `make loop-tt` runs the loop bench at tt
 |---|---|---|---|---|
 | 0 | CTRL | rw | 0x10 | bit 0 run, bit 1 manual (start from the stored codes), bit 2 hold, bits 4:3 F, bit 5 clear_lol, bits 7:6 reserved |
 | 1 | STATUS | r | 0x00 | bit 0 lock, bit 1 lol, bit 2 cal_fail, bit 3 ref_lost, bit 4 refused, bits 7:5 state |
-| 2 | COARSE | rw | 8 | stored coarse code, 0 to 14; reads the code in use |
-| 3 | FINE | rw | 128 | stored fine code, 0 to 255; reads the code in use |
+| 2 | COARSE | rw | 8 | stored coarse code, 0 to 14, and 0 only with a stored fine code of 8 or more; reads the code in use |
+| 3 | FINE | rw | 128 | stored fine code, 0 to 255, and 8 or more with a stored coarse code of 0; reads the code in use |
 | 4 | K | rw | 190 | coarse step in fine LSBs, 16 to 240 |
-| 5 | LOCKCFG | rw | 0x28 | bits 3:0 lock window in decisions (4 to 15), bits 7:4 least sign changes (1 to 8) |
+| 5 | LOCKCFG | rw | 0x28 | bits 3:0 lock window in decisions (4 to 15), bits 7:4 least sign changes (1 to 8); a write takes effect within one window |
 | 6 | CAUSE | r | 0x00 | bits 1:0 cause of cal_fail: 0 none, 1 ring too slow at the fastest code, 2 ring too fast at the slowest code, 3 no window closed by the reference after every retry; bits 7:2 read 0 |
 
-A write out of range, to a reserved bit, to STATUS, to CAUSE or to an unused address is refused: it changes nothing but STATUS.refused. After reset, set CTRL.run and the logic searches the code with the ring open, learns K and tracks. A first window that times out after the search is retried with the fine code moved toward fast by 8, 16 and 32 LSB, then with a search at the neighbouring coarse code, and only then does cal_fail rise, with its cause in CAUSE. With CTRL.manual it starts from the stored COARSE, FINE and K instead. `doc/logic.md` gives the states, the start-up and standby sequences and the flags.
+The fastest code that the search, the loop and a manual write can reach is (0, 8), so the ring never runs faster than its period there. A write out of range, one that would make the stored code faster than (0, 8), to a reserved bit, to STATUS, to CAUSE or to an unused address is refused: it changes nothing but STATUS.refused. After reset, set CTRL.run and the logic searches the code with the ring open, learns K and tracks. A first window that times out after the search is retried with the fine code moved toward fast by 8, 16 and 32 LSB, then with a search at the neighbouring coarse code, and only then does cal_fail rise, with its cause in CAUSE. With CTRL.manual it starts from the stored COARSE, FINE and K instead. `doc/logic.md` gives the states, the start-up and standby sequences and the flags.

@@ -48,14 +48,14 @@ For coarse code c, elements below c pass (S, T = 0, 1), element c turns (1, 0), 
 
 ## Registers
 
-Registers are 8 bits wide behind a 4-bit address. A write is taken on the rising edge of ref_clk with reg_we high. A write that is out of range, that sets a reserved bit, or that goes to STATUS, CAUSE or an unused address is refused: it changes nothing but STATUS.refused, which the next accepted write clears.
+Registers are 8 bits wide behind a 4-bit address. A write is taken on the rising edge of ref_clk with reg_we high. A write that is out of range, that would make the stored code faster than (0, 8), that sets a reserved bit, or that goes to STATUS, CAUSE or an unused address is refused: it changes nothing but STATUS.refused, which the next accepted write clears. Because the two halves of the stored code are written one at a time, write FINE first when you move the stored code to coarse 0.
 
 | Address | Name | Access | Reset | Fields |
 |---|---|---|---|---|
 | 0 | CTRL | rw | 0x10 | bit 0 run, bit 1 manual, bit 2 hold, bits 4:3 F, bit 5 clear_lol (write 1, reads 0), bits 7:6 reserved (must be 0) |
 | 1 | STATUS | r | 0x00 | bit 0 lock, bit 1 lol, bit 2 cal_fail, bit 3 ref_lost, bit 4 refused, bits 7:5 state |
-| 2 | COARSE | rw | 8 | read: coarse code in use; write: stored coarse code, 0 to 14 |
-| 3 | FINE | rw | 128 | read: fine code in use; write: stored fine code, 0 to 255 |
+| 2 | COARSE | rw | 8 | read: coarse code in use; write: stored coarse code, 0 to 14, and 0 only while the stored fine code is 8 or more |
+| 3 | FINE | rw | 128 | read: fine code in use; write: stored fine code, 0 to 255, and 8 or more while the stored coarse code is 0 |
 | 4 | K | rw | 190 | read: upward K in use; write: stored K for both directions, 16 to 240 |
 | 5 | LOCKCFG | rw | 0x28 | bits 3:0 lock window in decisions, 4 to 15; bits 7:4 least sign changes, 1 to 8 |
 | 6 | CAUSE | r | 0x00 | bits 1:0 cause of STATUS.cal_fail: 0 none, 1 ring too slow at the fastest code, 2 ring too fast at the slowest code, 3 no window closed by the reference after every retry; bits 7:2 read 0 |
@@ -83,15 +83,15 @@ The search first makes 4 coarse decisions with the fine code at 16. Each loads t
 
 The count snapshot can take 4 or more reference cycles to come back on a slow code. When the first answer of a count is not back by the time the second snapshot is due, the count window is doubled once, and the count is scaled to the window before it is judged.
 
-The fine decisions leave a segment of 32 codes, with the counts at both of its ends (the lower end of the first segment is the coarse count at fine 16, scaled to 8 cycles). The search interpolates the crossing of 64 between those two counts in sixteenths of the segment and ends there, rounded toward fast. Each count is exact to one ring period, and one count is T/8 at the eighth edge, so the first own edge after the restart lands within T/8 of the reference edge. The window takes an own edge that comes late by that much, because it opens at the ring's falling edge before the reference edge. The open ring loads the end code for 3 cycles before the search hands over, because st_retime keeps the last loaded code through the stop.
+The fine decisions leave a segment of 32 codes, with the counts at both of its ends (the lower end of the first segment is the coarse count at fine 16, scaled to 8 cycles). The search interpolates the crossing of 64 between those two counts in sixteenths of the segment and ends there, rounded toward fast. The interpolation runs over 7 reference cycles before the last fine decision, one add or compare a cycle: 5 cycles find the step bit by bit, one multiplies it by the segment width and one adds it to the segment's end. Each count is exact to one ring period, and one count is T/8 at the eighth edge, so the first own edge after the restart lands within T/8 of the reference edge. The window takes an own edge that comes late by that much, because it opens at the ring's falling edge before the reference edge. The open ring loads the end code for 3 cycles before the search hands over, because st_retime keeps the last loaded code through the stop.
 
-At an end code the search counts once more with the fine code at its far end: coarse 0 at fine 0, coarse 14 at fine 255. It raises cal_fail only if that count misses too, and then parks in OPEN with core_rst_n low until you clear and set CTRL.run again. CAUSE tells the two failures apart. If no fine trial was fast, no trial was slow, or the end code falls within 16 of a fine end, the search moves one coarse code that way and repeats the fine decisions, at most twice and never back the way it came. When a repeat finds the crossing past the fine range of the new code, the search ends at the code that it found before the repeat.
+At an end code the search counts once more with the fine code at its far end: coarse 0 at fine 8, the fastest code allowed, and coarse 14 at fine 255. It raises cal_fail only if that count misses too, and then parks in OPEN with core_rst_n low until you clear and set CTRL.run again. CAUSE tells the two failures apart. If no fine trial was fast, no trial was slow, or the end code falls within 16 of a fine end, the search moves one coarse code that way and repeats the fine decisions, at most twice and never back the way it came. When a repeat finds the crossing past the fine range of the new code, the search ends at the code that it found before the repeat.
 
 The search makes no trial only for K. The first estimate of K, the coarse step in fine LSBs, comes from the counts at (c, 16), (c + 1, 16) and (c, 128) that the search makes anyway, and works in period terms because a count is the reciprocal of the period:
 
 K = 112 × (n(c, 16) − n(c + 1, 16)) × n(c, 128) / ((n(c, 16) − n(c, 128)) × n(c + 1, 16))
 
-At coarse 0 the base count is taken at fine 0, so the span is 128 and 16 is subtracted. The coarse counts are over 4 cycles, so the estimate is good to about 10%. An estimate outside 16 to 240 is dropped. The same estimate serves both directions until LEARN measures them.
+At coarse 0 the base count is taken at fine 8, so the span is 120 and 8 is subtracted. The coarse counts are over 4 cycles, so the estimate is good to about 10%. An estimate outside 16 to 240 is dropped. The same estimate serves both directions until LEARN measures them.
 
 The logic then stops the ring, arms the window (inj_en high) and raises run_req, and the ring restarts on the next reference edge with the divider at count 0. After a search the integrator walks in steps of 8, 4, 2 and 1 LSB, halving the step at each sign change and taking back the steps still in flight. The sign change with 1 LSB steps counts as settled. The logic then averages the fine code over the next 8 decisions of 2^-F steps, and that average, kept to an eighth of an LSB, is the home code. Every trial of LEARN ends the same way, because a settled code alone can be off by one LSB.
 
@@ -114,7 +114,7 @@ A first window after a search that times out never leads to the same search agai
 
 With CTRL.manual set, the logic skips the search and LEARN and starts from the stored COARSE, FINE and K with whole-LSB steps. It first runs the ring open for 3 reference cycles with the stored codes requested, because st_retime loads only on a running ring, then stops the ring, raises inj_en and restarts it on a reference edge as in INJECT. The watchdog is armed only after the open run.
 
-A search takes about 120 reference cycles (4 coarse trials of about 13 cycles and 3 fine trials of about 17), about 140 at an end code, and about 47 more for a repeat. In `tb_sar` (straight lines, snapshots answered after 3 cycles) the searches took 116 to 137 cycles without a repeat. LEARN takes about 25 cycles for the home code, about 35 for each mixed trial and about 27 for the far trial. In the logic bench around the real-number model, with the line and the block delays of each corner, lock was set within 1.94 to 3.57 µs of reset release at every corner and every reference rate of 75, 83, 91, 98 and 100 MHz (logic bench run of 2026-12-23, model). The slowest was at 75 MHz at ff_cold, where all three trials of LEARN ran, 125 cycles in all.
+A search takes about 120 reference cycles (4 coarse trials of about 13 cycles and 3 fine trials of about 17), about 140 at an end code, and about 47 more for a repeat. In `tb_sar` (straight lines, snapshots answered after 3 cycles) the searches took 120 to 141 cycles without a repeat (run of 2026-12-23, branch logic-18). LEARN takes about 25 cycles for the home code, about 35 for each mixed trial and about 27 for the far trial. In the logic bench around the real-number model, with the line and the block delays of each corner, lock was set within 1.94 to 3.57 µs of reset release at every corner and every reference rate of 75, 83, 91, 98 and 100 MHz (logic bench run of 2026-12-23, model). The slowest was at 75 MHz at ff_cold, where all three trials of LEARN ran, 125 cycles in all.
 
 ## Tracking and lock
 
@@ -122,7 +122,7 @@ After a wake, a manual start or a handover outside lock, the integrator makes wh
 
 No decision counts until a frame closed by the reference has run whole at the loaded code. After a start with a new code, the decisions at the first two edges after the ring starts are skipped, because the code loads only at count 4 of the first frame. After a wake the codes are already in st_retime, so only the decision from the stopped ring is skipped. After a handover the two decisions in flight are skipped. A decision also counts only when the injected flag was high at the falling reference edge before it.
 
-Lock is set after LOCKCFG's window of decisions (8 by default) in which every window was closed by the reference, the sign changed at least LOCKCFG's least number of times (2 by default), and the fine code spanned at most 2 LSB. Lock is cleared and lol is set by 16 decisions of one sign, or by a decision that would pass an end of the fine range with no coarse code beyond it (both codes at an end). The watchdog also sets lol and clears lock, as described below. lol stays set until reset or a write of CTRL with clear_lol.
+Lock is set after LOCKCFG's window of decisions (8 by default) in which every window was closed by the reference, the sign changed at least LOCKCFG's least number of times (2 by default), and the fine code spanned at most 2 LSB. The span is checked by comparing every code of the window with the current one at once, not by a chain of compares. The counts of decisions and of injected frames saturate at the history depth of 15 and are compared with at least the window, so a LOCKCFG write takes effect within one window whatever the counts held. In the logic bench a write of window 4 or 12 in TRACK, followed by a reference step of 1.2% that cost lock, set lock again 15 and 19 cycles after it was lost (cases lockcfg_track_smaller and lockcfg_track_larger, run of 2026-12-23, branch logic-18, model). Lock is cleared and lol is set by 16 decisions of one sign, or by a decision that would pass an end of the fine range with no coarse code beyond it (both codes at an end). The watchdog also sets lol and clears lock, as described below. lol stays set until reset or a write of CTRL with clear_lol.
 
 When the integrator passes an end of the fine range, the coarse code moves one step that way and the fine code jumps by that direction's K. A handover made in lock keeps the 2^-F steps, because whole-LSB steps would move the code faster than the tracking bandwidth allows (more than 5 LSB in 8 decisions). A handover outside lock returns to whole-LSB steps. In both cases the decision before the jump is forgotten, the one-sign counter waits for the next sign change, and K is relearned from the fine code at that sign change.
 
@@ -132,7 +132,13 @@ A crossing lands within about one LSB when both trials of the near end ran: in t
 
 If the window times out within the handover (before its first sign change), the jump missed by more than the window. The logic then searches the fine code at the new coarse code with the ring open, restarts as in INJECT and relearns K at the first sign change. lol is set, because injection was lost.
 
+In TRACK every frame is closed by a reference edge, so each reference cycle must see exactly one div_clk edge. A div_clk edge count in Gray code crosses into the reference domain through two flops, and a cycle that sees none (a stopped ring) or two (a ring running past eight cycles in a reference cycle) sets lol at once. A reference edge that is missing while the window waits for it cannot be seen this way, because the reference, the ring and div_clk then stop together (`doc/notes/logic-missing-edge-fitted-window.md`); the window's timeout flags that case.
+
 CTRL.hold freezes the integrator and lock detection.
+
+## Code limit
+
+The fastest code that the logic sends to st_retime is (0, 8). The search counts its end code at coarse 0 with fine 8, the integrator holds the fine code at 8 or more at coarse 0, the code outputs are raised to fine 8 at coarse 0 whatever a step aims at, and a manual code faster than (0, 8) is refused. The ring's fastest period is then that of (0, 8) at each corner: 548.6 ps on the ff_cold line and 1053.3 ps on the ss_hot line of the logic bench (schematic). The flow constrains ring_clk from that period and div_clk from eight times it at each library corner. The floor is kept low because 800 MHz lies at coarse 0 on the extracted ss_hot line.
 
 ## Standby and wake
 
