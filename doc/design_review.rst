@@ -186,3 +186,23 @@ The loop with its sequencer, registers, watchdog and real-number model, locking 
      - model fidelity
      - The injection delay is fitted from injections into the running ring at the model's lock code, repeated until that code holds; the model prints its own jitter (``doc/notes/model-injection-delay.md``).
      - The model bench prints ``model_dj_pp_ps``, and the loop bench prints it beside ``dj_pp_ps`` at every corner (row M2 above); ``model_error_pct`` 9.2 / 5.2 / 4.0% (row model_agreement; CI run of commit cc5091a on a clean clone, 2026-12-23, schematic).
+   * - N2
+     - The logic could not close at 100 MHz on sky130hd: the largest and smallest of the 15-entry fine history were found by a serial chain (86 stages from integrator.acc to lock), and the search's and LEARN's arithmetic ran in one cycle.
+     - blocks flow_slack_slow
+     - Lock detection compares every code of the window with the current one at once. The search interpolates its crossing over 7 cycles, one add or compare a cycle. LEARN's arithmetic is not split yet.
+     - Quick check at ss_100C_1v60 (yosys, OpenROAD placement and repair, 2026-12-23, branch logic-18): worst slack from −46.5 to −24.0 ns, 12,854 to 11,528 cells. Flow bench: slack_slow_ns −15.23 (``doc/notes/logic-timing-flow.md``). Open: ``aramdll:spec:flow_slack_slow``.
+   * - N3
+     - ring_clk had no clock in the plan, the reference's falling-edge flops were timed at 50% duty, and div_clk at 5 ns missed the fastest codes.
+     - blocks the flow rows, risks the count crossing (R5)
+     - The fastest code is (0, 8): the search, the integrator and the code outputs stay at or above it, and a manual code faster than it is refused. The flow constrains ring_clk from the period at (0, 8) on each corner's line and div_clk from eight times it, bounds the phase-to-snapshot crossing by half that period plus div8's delay measured by the flow bench at the corner, and times the reference at 40 and 60% duty.
+     - Logic bench register_refusal (writes faster than (0, 8) refused from either register). Flow bench at both libraries and both duties: the ring-rate paths miss at the fastest period (−0.57 and −0.39 ns at the fast library), so the flops must move into div8 or be clocked by one of its stages. Open: ``aramdll:spec:flow_slack_fast``.
+   * - N4
+     - A smaller lock window written to LOCKCFG after as many decisions as the old window left lock unable to set.
+     - lock flag wrong in service
+     - The counts of decisions and injected frames saturate at the history depth and are compared with at least the window.
+     - Logic bench lockcfg_track_smaller and lockcfg_track_larger (window 4 and 12 written in TRACK, lock lost by a 1.2% reference step): lock set again 15 and 19 cycles after it was lost; the smaller case fails on the logic of commit c84d0df (run of 2026-12-23, branch logic-18, model).
+   * - N8
+     - One missing reference edge in TRACK stalls the ring for a reference period with no lol, where the window does not time out.
+     - loses clock cycles silently
+     - A TRACK cycle that sees no div_clk edge or two sets lol at once. A drop that the window waits out stops the reference, the ring and div_clk together, so no clock of the logic sees it, and only the window's timeout can flag it.
+     - Logic bench reference_drop_N at every corner's line pass with the 0.4 T timeout. reference_drop_1_no_timeout, _2_ and _3_ are listed misses (lol low, ``doc/notes/logic-missing-edge-fitted-window.md``). Open: ``window-timeout``, ``aramdll:spec:logic_bench``.

@@ -40,12 +40,15 @@ Every figure below comes from the schematic (the loop benches still simulate the
 | power | at most 10 mW | 3.41 mW at tt | loop at tt, schematic, analog blocks over the 16 locked frames; the logic's share is not included | met |
 | model_agreement | at most 20% | 9.2 / 5.2 / 4.0% | loop, model fitted in the same run against the schematic loop, phase error over 24 cycles after the wake | met |
 | random_jitter | at most 8 ps | 0.83 ps at ss_hot | noise, estimate from .noise and impulse sensitivity of the schematic blocks | met (stretch of 6 ps also met) |
-| logic_bench | 0 failures | 3 | logic, Icarus, 39 cases, the logic around the model with the line and block delays of each corner, run of 2026-12-23 (all three in the listed miss handover_both_ways_ss_hot, where coarse 1 cannot be measured at the 100 MHz home period) | unmet, pending |
+| logic_bench | 0 failures | 11 | logic, Icarus, 46 cases, the logic around the model with the line and block delays of each corner, run of 2026-12-23 on branch logic-18 (2 in the listed miss handover_both_ways_ss_hot, and 3 in each of the listed misses reference_drop_N_no_timeout, where a window without a timeout hides the drop from every clock of the logic) | unmet, pending |
 | logic_calibration_failure | 1 | 1 | logic, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | logic, Icarus reset test of the whole logic | met |
 | line_overlap (signoff/dcdl.toml) | at least 25% | 42.6 / 38.8 / 47.6% | line_delay, the line alone from its driver's input, extracted layout, `signoff run signoff/dcdl.toml` at commit fd994d4 of 2026-12-23 | met |
 | dcdl_area | reported | 3267.2 um2 (213.4 by 15.3 um) | the same run, extracted layout | reported |
-| flow rows | | not measured | flow not built | unmet, pending |
+| flow_slack_slow | at least 0 ns | −15.23 ns | flow, routed logic at ss_100C_1v60, 60% reference duty, 5% derate, run of 2026-12-23 on branch logic-18 (RTL of commit 2cdbd87) | unmet, pending |
+| flow_slack_fast | at least 0 ns | −2.02 ns | flow, same run at ff_n40C_1v95 | unmet, pending |
+| flow_violations | 0 | 0 | flow, same run: routing, antenna and design-rule violations | met |
+| flow_derate | at least 5% | 5% | flow, same run | met |
 
 Every figure in the table is the value of the clean-clone CI run of commit cc5091a (2026-12-23, schematic, build/signoff/aramdll/spec/values.csv of that run), which reproduced the signoff sim runs recorded in doc/notes/ring-coarse0-injection.md (ring with the light ring share and the matched-point detector) and doc/notes/logic-handover-fine-end-k.md (LEARN at the near fine end). The cold-lock sweeps of `make model-sweep` were run at commit a4cb13f, which differs from cc5091a only in this README (`doc/model_sweep.md`, 2026-12-23, model fitted from the schematic at each corner): all 67 points of every corner lock within 3.6 µs from 8 start phases, with the first injection within T/8.
 

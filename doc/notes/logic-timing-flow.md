@@ -1,0 +1,38 @@
+# Timing of the logic on sky130hd
+
+The logic does not close at the slow library yet, and the ring-rate flops do not close at either library at the fastest ring period. This note records the figures and what was changed.
+
+## Quick check
+
+The quick check maps the logic with yosys (read_slang, synth, abc to ss_100C_1v60), places it with OpenROAD, repairs the design and times it with the reference at 100 MHz and 50% duty and a 5% derate. It was run outside the flow on 2026-12-23 (branch logic-18).
+
+| RTL | Cells | Worst slack of the reference domain | Worst endpoints |
+|---|---|---|---|
+| commit c84d0df | 12,854 | −46.5 ns | detector.lock (86 stages from integrator.acc), then the search's registers at −35 to −39 ns |
+| commit 03b139e | 11,528 | −24.0 ns | k_up_end_valid, k_down_end_valid, extend_pending, k_up_valid, k_down_valid (LEARN) |
+
+Two chains were cut. Lock detection compares every code of the window with the current one at once instead of running a serial minimum and maximum over the 15-entry history, and the search interpolates its crossing over 7 cycles, one add or compare a cycle, instead of 31 multiplies and a divide in one cycle. Neither changes a decision: the logic bench and tests/rtl gave the same results, and the search takes 5 to 9 cycles more at its end.
+
+What remains is LEARN. Its trial codes, the pair and mirror arithmetic, the averaging and the K bookkeeping are combinational from the registers of the sequencer, and many of them start at flops on the falling reference edge (the standby and watchdog synchronisers and the injected sample), which leave 4 ns at 40% duty. The paths are 20 to 27 ns long. They must be split over several cycles, one operation a cycle, as the search's were; this was not done.
+
+## Flow
+
+The flow bench (`make flow`, flow/flow.py) ran the stock flow on 3 cores and timed the routed logic at each library with its own fastest ring period and div8 delay, at 40% and 60% reference duty (build/flow, 2026-12-23, branch logic-18, RTL of commit 2cdbd87, before the code floor and the frame check).
+
+| Figure | Slow (ss_100C_1v60) | Fast (ff_n40C_1v95) |
+|---|---|---|
+| ring period at (0, 8) | 1.053 ns | 0.549 ns |
+| div8 delay to q, measured | 0.252 to 0.467 ns | 0.149 to 0.259 ns |
+| div8 delay to div_clk, measured | 0.354 ns | 0.226 ns |
+| setup slack, 40% / 60% duty | −13.32 / −15.23 ns | −0.58 / −2.02 ns |
+| hold slack | 0.215 ns | 0.094 ns |
+
+Routing, antenna and design-rule violations were 0, and the derate 5%.
+
+At the fast library the worst paths after LEARN's are the ring-rate ones. The request tag is taken on the rising ring edge and the phase bank on the falling one, so the tag's compare has half a ring period (−0.57 ns), and the phase tag reaches the snapshot bank's enable in half a period plus div8's delay (−0.39 ns). div8's q also arrives up to 0.467 ns after the rising edge at the slow corner, which leaves less than the flop's setup in half of a 1.053 ns period. The ring-rate flops must move into div8 on transistors, or the phase must be captured by a stage that div8 itself clocks. A version with the request synchroniser on the falling edge and a registered capture enable was tried: it shortens both paths, but it moves each snapshot by up to one ring period, and tb_sequence's check of the first K (50 to 72) then read 94, so it was not kept.
+
+## Gate level
+
+The flow bench runs tests/rtl/tb_gate.sv on the routed netlist in Icarus with the flow's cell delays (SDF from OpenSTA). Icarus cannot annotate the interconnect delays of the flat netlist, so they are left out, and it does not run the cells' timing checks. With the slow and the fast library's delays the search's counts were within 0.51 and 0.79 of the ring period count at 497 reference phases, 50 ps apart, across a frame of the first trial code (24.8 ns). With the typical delays the loop locked in 221 cycles, but the model saw two faults at 2106.7 and 2114.1 ns: a code loaded while it changed (S ffff, T 0002) and the coarse step (0, 84) to (1, 121) with a 460 ps pulse in a 1154 ps cycle. The code outputs settle later than the zero-delay RTL assumes at a load in LEARN. Not mended yet.
+
+The logic's power at typical, from the switching of 64 locked cycles of that run, is 15.9 mW, ten times the plan's 1.5 mW.
