@@ -171,7 +171,7 @@ The decode assumes that div_clk rises as div8 enters count 0 (div_clk = not q3, 
 | run_req | falling edge of ref_clk | so a restart waits for the next rising edge with the window armed |
 | inj_en | rising edge of ref_clk | at least one cycle before run_req rises, and forced low at once by the watchdog |
 | s, t, f, req | rising edge of ref_clk | in injected operation the code changes at count 0, four ring periods before the load at count 4 |
-| q capture | falling edge of ring_clk | q must settle within half a ring period |
+| q capture | falling edge of ring_clk | q must settle within half a ring period, which at the fastest code (0, 8) leaves too little after div8's measured delay at both libraries (`doc/notes/logic-timing-flow.md`) |
 | div_clk snapshot | rising edge of div_clk | the capture flag, set on the falling ring edge, must reach it before the next div_clk edge |
 
 ## Tests
@@ -189,6 +189,10 @@ The decode assumes that div_clk rises as div8 enters count 0 (div_clk = not q3, 
 | rtl-cosim | `tests/cases/cosim/smoke.sp` | the logic inside ngspice through d_cosim, with a manual start and a walk |
 | rtl-synth | yosys `read_slang` | synthesis of aramdll_logic with no latch |
 
+## Flow and gate level
+
+`make flow` runs `flow/flow.py`, which is also the command bench `flow`. It measures div8's delay to q and div_clk at ss_hot and ff_cold with ngspice (`flow/div8_delay.sp`), runs the stock OpenROAD flow on sky130hd (`flow/config.mk`, `flow/aramdll_logic.sdc`) with both libraries and a 5% derate, and times the routed netlist with OpenSTA at each library with that corner's fastest ring period and div8 delay, at 40% and 60% reference duty. It then runs `tests/rtl/tb_gate.sv` on the routed netlist in Icarus with the cell delays of each library: the search's counts at reference phases 50 ps apart across a frame, at the slow and fast delays, and a lock from reset at typical, whose switching over 64 locked cycles gives the power. It prints slack_slow_ns and slack_fast_ns (worst of setup and hold), violations (routing, antenna and design-rule counts together), derate_pct, power_mw and gate_failures. A missing or unreadable report fails the bench. `--reports-only` times and reports a flow already run in the work folder while you work on the reports. The figures and what they show are in `doc/notes/logic-timing-flow.md`.
+
 The benches around a ring stub hold the ring at eight times the reference once injection is on, so they check the sequence and not the loop's dynamics. The logic bench closes the loop around the real-number model, on the line and block delays of each corner.
 
 | Case | What it checks |
@@ -198,7 +202,10 @@ The benches around a ring stub hold the ring at eight times the reference once i
 | first_window_retry, first_window_neighbour | the first 1 or 4 windows after the search withheld: lock within 600 cycles, no restart at a code already tried |
 | first_window_never | every window withheld: cal_fail with CAUSE 3 within 600 cycles, no restart at a code already tried |
 | handover_both_ways, _ss_hot, _ff_cold | a reference ramp toward the nearer fine end with a coarse code beyond it that forces a handover each way in lock: lock and lol, eighth-edge spread within 50 ps, no clk_out pulse under 40% |
-| reference_drop_N, _ss_hot, _ff_cold | 1, 2 or 3 reference edges dropped in lock: lol at once, no clk_out pulse under 40%, relock |
+| reference_drop_N, _ss_hot, _ff_cold | 1, 2 or 3 reference edges dropped in lock with the architecture's 0.4 T window timeout: lol at once, no clk_out pulse under 40%, relock |
+| reference_drop_N_no_timeout | the same on the tt line with a window that never times out, as the transistor window is today (listed misses) |
+| lockcfg_track_smaller, lockcfg_track_larger | LOCKCFG written in TRACK to window 4 and to window 12, then a 1.2% reference step that costs lock: lol set, lock set again within 96 cycles and held |
+| relock_fast_side, relock_slow_side | standby, the reference moved by 0.67% either way (about four fine steps), wake: lock within 24 cycles, no clk_out pulse under 40% |
 | reference_stuck_low, reference_stuck_high | the reference stuck for 1 µs |
 | wake_period_error, standby_sweep | a wake with stale codes, and standby entered across a reference cycle |
 | count_start_phase | search counts within one period at every start phase across a frame |
