@@ -190,12 +190,12 @@ The loop with its sequencer, registers, watchdog and real-number model, locking 
      - The logic could not close at 100 MHz on sky130hd: the largest and smallest of the 15-entry fine history were found by a serial chain (86 stages from integrator.acc to lock), and the search's and LEARN's arithmetic ran in one cycle.
      - blocks flow_slack_slow
      - Lock detection compares every code of the window with the current one at once. The search interpolates its crossing over 7 cycles, one add or compare a cycle. LEARN's arithmetic is not split yet.
-     - Quick check at ss_100C_1v60 (yosys, OpenROAD placement and repair, 2026-12-23, branch logic-18): worst slack from −46.5 to −24.0 ns, 12,854 to 11,528 cells. Flow bench: slack_slow_ns −15.23 (``doc/notes/logic-timing-flow.md``). Open: ``aramdll:spec:flow_slack_slow``.
+     - Quick check at ss_100C_1v60 (yosys, OpenROAD placement and repair, 2026-12-23, branch logic-18): worst slack from −46.5 to −24.0 ns, 12,854 to 11,528 cells. Flow bench: slack_slow_ns −15.29 (run of 2026-12-24, ``doc/notes/logic-timing-flow.md``). Open: ``aramdll:spec:flow_slack_slow``.
    * - N3
      - ring_clk had no clock in the plan, the reference's falling-edge flops were timed at 50% duty, and div_clk at 5 ns missed the fastest codes.
      - blocks the flow rows, risks the count crossing (R5)
      - The fastest code is (0, 8): the search, the integrator and the code outputs stay at or above it, and a manual code faster than it is refused. The flow constrains ring_clk from the period at (0, 8) on each corner's line and div_clk from eight times it, bounds the phase-to-snapshot crossing by half that period plus div8's delay measured by the flow bench at the corner, and times the reference at 40 and 60% duty.
-     - Logic bench register_refusal (writes faster than (0, 8) refused from either register). Flow bench at both libraries and both duties: the ring-rate paths miss at the fastest period (−0.57 and −0.39 ns at the fast library), so the flops must move into div8 or be clocked by one of its stages. Open: ``aramdll:spec:flow_slack_fast``.
+     - Logic bench register_refusal (writes faster than (0, 8) refused from either register). Flow bench at both libraries and both duties: the ring-rate paths miss at the fastest period (−0.57 and −0.39 ns at the fast library in the run of 2026-12-23), so the flops must move into div8 or be clocked by one of its stages. Open: ``aramdll:spec:flow_slack_fast``.
    * - N4
      - A smaller lock window written to LOCKCFG after as many decisions as the old window left lock unable to set.
      - lock flag wrong in service

@@ -45,8 +45,8 @@ Every figure below comes from the schematic (the loop benches still simulate the
 | logic_reset | 0 unknown outputs | 0 | logic, Icarus reset test of the whole logic | met |
 | line_overlap (signoff/dcdl.toml) | at least 25% | 42.6 / 38.8 / 47.6% | line_delay, the line alone from its driver's input, extracted layout, `signoff run signoff/dcdl.toml` at commit fd994d4 of 2026-12-23 | met |
 | dcdl_area | reported | 3267.2 um2 (213.4 by 15.3 um) | the same run, extracted layout | reported |
-| flow_slack_slow | at least 0 ns | −15.23 ns | flow, routed logic at ss_100C_1v60, 60% reference duty, 5% derate, run of 2026-12-23 on branch logic-18 (RTL of commit 2cdbd87) | unmet, pending |
-| flow_slack_fast | at least 0 ns | −2.02 ns | flow, same run at ff_n40C_1v95 | unmet, pending |
+| flow_slack_slow | at least 0 ns | −15.29 ns | flow, routed logic at ss_100C_1v60, 60% reference duty, 5% derate, run of 2026-12-24 on branch logic-18 (RTL of commit 03b139e) | unmet, pending |
+| flow_slack_fast | at least 0 ns | −2.20 ns | flow, same run at ff_n40C_1v95 | unmet, pending |
 | flow_violations | 0 | 0 | flow, same run: routing, antenna and design-rule violations | met |
 | flow_derate | at least 5% | 5% | flow, same run | met |
 

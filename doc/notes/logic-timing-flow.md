@@ -31,8 +31,10 @@ Routing, antenna and design-rule violations were 0, and the derate 5%.
 
 At the fast library the worst paths after LEARN's are the ring-rate ones. The request tag is taken on the rising ring edge and the phase bank on the falling one, so the tag's compare has half a ring period (−0.57 ns), and the phase tag reaches the snapshot bank's enable in half a period plus div8's delay (−0.39 ns). div8's q also arrives up to 0.467 ns after the rising edge at the slow corner, which leaves less than the flop's setup in half of a 1.053 ns period. The ring-rate flops must move into div8 on transistors, or the phase must be captured by a stage that div8 itself clocks. A version with the request synchroniser on the falling edge and a registered capture enable was tried: it shortens both paths, but it moves each snapshot by up to one ring period, and tb_sequence's check of the first K (50 to 72) then read 94, so it was not kept.
 
+A second run with the RTL of commit 03b139e (build/flow2, 2026-12-24, 13,524 cells after the flow's synthesis) gave −14.51 and −15.29 ns at the slow library, −0.56 and −2.20 ns at the fast one, hold 0.333 and 0.158 ns, and no violation. It took 29.4 minutes and 68.4 core-minutes on 3 cores (user and system time), 14 minutes of it in detailed routing on 3 threads. Repairing only the worst 5% of endpoints did not shorten it.
+
 ## Gate level
 
-The flow bench runs tests/rtl/tb_gate.sv on the routed netlist in Icarus with the flow's cell delays (SDF from OpenSTA). Icarus cannot annotate the interconnect delays of the flat netlist, so they are left out, and it does not run the cells' timing checks. With the slow and the fast library's delays the search's counts were within 0.51 and 0.79 of the ring period count at 497 reference phases, 50 ps apart, across a frame of the first trial code (24.8 ns). With the typical delays the loop locked in 221 cycles, but the model saw two faults at 2106.7 and 2114.1 ns: a code loaded while it changed (S ffff, T 0002) and the coarse step (0, 84) to (1, 121) with a 460 ps pulse in a 1154 ps cycle. The code outputs settle later than the zero-delay RTL assumes at a load in LEARN. Not mended yet.
+The flow bench runs tests/rtl/tb_gate.sv on the routed netlist in Icarus with the flow's cell delays (SDF from OpenSTA, with the netlist's names made plain because Icarus's SDF reader cannot take escaped names). Icarus cannot annotate the interconnect delays of the flat netlist, so they are left out, and it does not run the cells' timing checks. In the second run, with the slow and the fast library's delays, the search's counts were within 0.51 and 0.79 of the ring period count at 497 reference phases, 50 ps apart, across a frame of the first trial code (24.8 ns), and with the typical delays the loop locked in 221 cycles with no assertion of the model. In the first run, on the logic of commit 2cdbd87, the typical lock run locked too, but the model saw a code loaded while it changed (S ffff, T 0002) and the coarse step (0, 84) to (1, 121) with a 460 ps pulse in a 1154 ps cycle, both in LEARN. Why the second netlist does not show it was not looked into.
 
-The logic's power at typical, from the switching of 64 locked cycles of that run, is 15.9 mW, ten times the plan's 1.5 mW.
+The logic's power at typical, from the switching of 64 locked cycles of that run, is 15.6 mW (15.9 mW in the first run), ten times the plan's 1.5 mW. It was not checked further.
