@@ -187,10 +187,10 @@ The loop with its sequencer, registers, watchdog and real-number model, locking 
      - The injection delay is fitted from injections into the running ring at the model's lock code, repeated until that code holds; the model prints its own jitter (``doc/notes/model-injection-delay.md``).
      - The model bench prints ``model_dj_pp_ps``, and the loop bench prints it beside ``dj_pp_ps`` at every corner (row M2 above); ``model_error_pct`` 9.2 / 5.2 / 4.0% (row model_agreement; CI run of commit cc5091a on a clean clone, 2026-12-23, schematic).
 
-Review of the loop on the drawn line
-------------------------------------
+Review of the drawn line and the logic before the flow
+-----------------------------------------------------
 
-The loop with the extracted delay line was reviewed by reading the loop and model benches, the logic and the loop runs on the drawn line. The rows below are the findings mended on branch loop-18; the last column names the runs (``signoff sim``, 2026-12-24, extracted line with the other blocks schematic, ``doc/notes/loop-extracted-line.md``) or the row in ``signoff/pending``.
+The release with the drawn delay line in its own configuration was reviewed by reading the netlists, benches, logic, model and notes, with the model's relock run from both sides, the logic mapped to the kit's slow standard-cell library and placed in OpenROAD, and the loop waveforms read at every corner. The last column names the runs that show each case gone or the row in ``signoff/pending``. Loop runs are ``signoff sim`` runs of 2026-12-24 on the extracted line with the other blocks schematic (``doc/notes/loop-extracted-line.md``); logic and flow runs are named in their rows.
 
 .. list-table::
    :header-rows: 1
@@ -206,6 +206,26 @@ The loop with the extracted delay line was reviewed by reading the loop and mode
      - breaks relock in half its start cases
      - A wake skips the restart frame's decision with the one from the stopped ring. The loop bench runs the four start cases in the model at its own corner, prints each and runs the worst on transistors.
      - Model relock of the four cases 14, 17, 14 and 17 cycles at tt, ss_hot and ff_cold; the worst on transistors relocks in 19, 16 and 17 cycles.
+   * - N2
+     - The logic could not close at 100 MHz on sky130hd: the largest and smallest of the 15-entry fine history were found by a serial chain (86 stages from integrator.acc to lock), and the search's and LEARN's arithmetic ran in one cycle.
+     - blocks flow_slack_slow
+     - Lock detection compares every code of the window with the current one at once. The search interpolates its crossing over 7 cycles, one add or compare a cycle. LEARN's arithmetic is not split yet.
+     - Quick check at ss_100C_1v60 (yosys, OpenROAD placement and repair, 2026-12-23, branch logic-18): worst slack from −46.5 to −24.0 ns, 12,854 to 11,528 cells. Flow bench: slack_slow_ns −15.29 (run of 2026-12-24, ``doc/notes/logic-timing-flow.md``). Open: ``aramdll:spec:flow_slack_slow``.
+   * - N3
+     - ring_clk had no clock in the plan, the reference's falling-edge flops were timed at 50% duty, and div_clk at 5 ns missed the fastest codes.
+     - blocks the flow rows, risks the count crossing (R5)
+     - The fastest code is (0, 8): the search, the integrator and the code outputs stay at or above it, and a manual code faster than it is refused. The flow constrains ring_clk from the period at (0, 8) on each corner's line and div_clk from eight times it, bounds the phase-to-snapshot crossing by half that period plus div8's delay measured by the flow bench at the corner, and times the reference at 40 and 60% duty.
+     - Logic bench register_refusal (writes faster than (0, 8) refused from either register). Flow bench at both libraries and both duties: the ring-rate paths miss at the fastest period (−0.57 and −0.39 ns at the fast library in the run of 2026-12-23), so the flops must move into div8 or be clocked by one of its stages. Open: ``aramdll:spec:flow_slack_fast``.
+   * - N4
+     - A smaller lock window written to LOCKCFG after as many decisions as the old window left lock unable to set.
+     - lock flag wrong in service
+     - The counts of decisions and injected frames saturate at the history depth and are compared with at least the window.
+     - Logic bench lockcfg_track_smaller and lockcfg_track_larger (window 4 and 12 written in TRACK, lock lost by a 1.2% reference step): lock set again 15 and 19 cycles after it was lost; the smaller case fails on the logic of commit c84d0df (run of 2026-12-23, branch logic-18, model).
+   * - N5
+     - CI could not fit a 2-core machine: 223 to 273 core-minutes on 8 cores before the flow, the gate-level run and the extracted line were added.
+     - a landing fails on a smaller machine
+     - line_tuning sizes each open-ring run from the codes measured before it in the same ngspice process (``doc/notes/line-tuning-extracted.md``), the loop bench runs the four relock cases in the model and only the worst on transistors, and test-r6 stops after ten reference cycles. The two-run form of the loop is not built.
+     - N5_RUN
    * - N6
      - The lock window of 8 decisions with 2 sign changes did not fit the limit cycle in lock, which lasts 10 to 14 frames on the transistor loop with the extracted line, so lock set up to 10 cycles after the code had settled.
      - relock at the limit
@@ -216,3 +236,8 @@ The loop with the extracted delay line was reviewed by reading the loop and mode
      - det_jitter margin, blocks L1
      - locked needs lock held 16 frames, every window closed by the reference, and the own edge's spread over the locked frames and dj_pp_ps within the det_jitter limit; the mean offset is printed and not bounded. The detector copy then carries ref_b's load from the bbpd bench.
      - Own-edge spread 31.3 ps, 23.1 and 13.7 ps with means of +49.4 ps, +79.1 and +30.5 ps, dj_pp_ps 35.2 ps, 43.7 and 24.3 ps, inj_offset_ps 0.0 ps, 20.4 and -3.9 ps; ±5 ps is open (``l1-matched-points``).
+   * - N8
+     - One missing reference edge in TRACK stalls the ring for a reference period with no lol, where the window does not time out.
+     - loses clock cycles silently
+     - A TRACK cycle that sees no div_clk edge or two sets lol at once. A drop that the window waits out stops the reference, the ring and div_clk together, so no clock of the logic sees it, and only the window's timeout can flag it.
+     - Logic bench reference_drop_N at every corner's line pass with the 0.4 T timeout. reference_drop_1_no_timeout, _2_ and _3_ are listed misses (lol low, ``doc/notes/logic-missing-edge-fitted-window.md``). Open: ``window-timeout``, ``aramdll:spec:logic_bench``.

@@ -40,12 +40,15 @@ Every figure below names the bench and corner that produced it and whether it co
 | power | at most 10 mW | 3.51 mW at tt | loop at tt, extracted line, same run, analog blocks over the locked frames; the logic's share is not included | met |
 | model_agreement | at most 20% | 34.7% / 27.3 / 13.0% | loop, extracted line, model fitted in the same run, phase error over 24 cycles after the wake | unmet at tt and ss_hot, pending |
 | random_jitter | at most 8 ps | 0.94 ps at ss_hot | noise, estimate from .noise and impulse sensitivity, extracted layout of the line with the other blocks schematic | met (stretch of 6 ps also met) |
-| logic_bench | 0 failures | 3 | logic, Icarus, 39 cases, the logic around the model with the line and block delays of each corner, run of 2026-12-23 (all three in the listed miss handover_both_ways_ss_hot, where coarse 1 cannot be measured at the 100 MHz home period) | unmet, pending |
+| logic_bench | 0 failures | 11 | logic, Icarus, 46 cases, the logic around the model with the line and block delays of each corner, run of 2026-12-23 on branch logic-18 (2 in the listed miss handover_both_ways_ss_hot, and 3 in each of the listed misses reference_drop_N_no_timeout, where a window without a timeout hides the drop from every clock of the logic) | unmet, pending |
 | logic_calibration_failure | 1 | 1 | logic, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | logic, Icarus reset test of the whole logic | met |
 | line_overlap (signoff/dcdl.toml) | at least 25% | 42.6 / 38.8 / 47.6% | line_delay, the line alone from its driver's input, extracted layout, `signoff run signoff/dcdl.toml` at commit fd994d4 of 2026-12-23 | met |
 | dcdl_area | reported | 3267.2 um2 (213.4 by 15.3 um) | the same run, extracted layout | reported |
-| flow rows | | not measured | flow not built | unmet, pending |
+| flow_slack_slow | at least 0 ns | −15.29 ns | flow, routed logic at ss_100C_1v60, 60% reference duty, 5% derate, run of 2026-12-24 on branch logic-18 (RTL of commit 03b139e) | unmet, pending |
+| flow_slack_fast | at least 0 ns | −2.20 ns | flow, same run at ff_n40C_1v95 | unmet, pending |
+| flow_violations | 0 | 0 | flow, same run: routing, antenna and design-rule violations | met |
+| flow_derate | at least 5% | 5% | flow, same run | met |
 
 The rows range_high, range_low, osc swing, coarse_overlap, min_pulse, duty_low, duty_high and random_jitter come from `signoff sim` runs of 2026-12-23 on branch benches-18 with the extracted line and the other blocks as schematics: line_tuning at commit 05112b8, line_steps at commits 1252a24 (tt, ff_cold) and 05112b8 (ss_hot), duty at commits 549175a (tt), 825315f (ss_hot) and 1252a24 (ff_cold), and noise at commit 549175a (`doc/notes/line-tuning-extracted.md`, `doc/notes/duty-extracted-ss_hot.md`). The rows of the loop and model benches (cold_lock to model_agreement) come from the `signoff sim` runs named in them, on the extracted line, recorded with every attempt in `doc/notes/loop-extracted-line.md`. The cold-lock sweeps of `make model-sweep` were run at commit a4cb13f (`doc/model_sweep.md`, 2026-12-23, model fitted from the schematic line with its estimated wires at each corner): all 67 points of every corner lock within 3.6 µs from 8 start phases, with the first injection within T/8. They have not been run on the extracted line.
 
@@ -102,10 +105,10 @@ Both install the Python packages first. `make loop-tt` draws the delay line and 
 |---|---|---|---|---|
 | 0 | CTRL | rw | 0x10 | bit 0 run, bit 1 manual (start from the stored codes), bit 2 hold, bits 4:3 F, bit 5 clear_lol, bits 7:6 reserved |
 | 1 | STATUS | r | 0x00 | bit 0 lock, bit 1 lol, bit 2 cal_fail, bit 3 ref_lost, bit 4 refused, bits 7:5 state |
-| 2 | COARSE | rw | 8 | stored coarse code, 0 to 14; reads the code in use |
-| 3 | FINE | rw | 128 | stored fine code, 0 to 255; reads the code in use |
+| 2 | COARSE | rw | 8 | stored coarse code, 0 to 14, and 0 only with a stored fine code of 8 or more; reads the code in use |
+| 3 | FINE | rw | 128 | stored fine code, 0 to 255, and 8 or more with a stored coarse code of 0; reads the code in use |
 | 4 | K | rw | 190 | coarse step in fine LSBs, 16 to 240 |
-| 5 | LOCKCFG | rw | 0x16 | bits 3:0 lock window in decisions (4 to 15), bits 7:4 least sign changes (1 to 8) |
+| 5 | LOCKCFG | rw | 0x16 | bits 3:0 lock window in decisions (4 to 15), bits 7:4 least sign changes (1 to 8); a write takes effect within one window |
 | 6 | CAUSE | r | 0x00 | bits 1:0 cause of cal_fail: 0 none, 1 ring too slow at the fastest code, 2 ring too fast at the slowest code, 3 no window closed by the reference after every retry; bits 7:2 read 0 |
 
-A write out of range, to a reserved bit, to STATUS, to CAUSE or to an unused address is refused: it changes nothing but STATUS.refused. After reset, set CTRL.run and the logic searches the code with the ring open, learns K and tracks. A first window that times out after the search is retried with the fine code moved toward fast by 8, 16 and 32 LSB, then with a search at the neighbouring coarse code, and only then does cal_fail rise, with its cause in CAUSE. With CTRL.manual it starts from the stored COARSE, FINE and K instead. `doc/logic.md` gives the states, the start-up and standby sequences and the flags.
+The fastest code that the search, the loop and a manual write can reach is (0, 8), so the ring never runs faster than its period there. A write out of range, one that would make the stored code faster than (0, 8), to a reserved bit, to STATUS, to CAUSE or to an unused address is refused: it changes nothing but STATUS.refused. After reset, set CTRL.run and the logic searches the code with the ring open, learns K and tracks. A first window that times out after the search is retried with the fine code moved toward fast by 8, 16 and 32 LSB, then with a search at the neighbouring coarse code, and only then does cal_fail rise, with its cause in CAUSE. With CTRL.manual it starts from the stored COARSE, FINE and K instead. `doc/logic.md` gives the states, the start-up and standby sequences and the flags.
