@@ -167,7 +167,7 @@ module tb_registers;
         read_all();
         check(readback[K] == 8'd190, "K reads 190");
         read_all();
-        check(readback[LOCKCFG] == 8'h28, "LOCKCFG resets to a window of 8 and 2 changes");
+        check(readback[LOCKCFG] == 8'h16, "LOCKCFG resets to a window of 6 and 1 change");
         read_all();
         check(readback[CAUSE] == 8'h00, "CAUSE resets to 0, no cause");
         read_all();

@@ -258,7 +258,10 @@ module tb_sequence;
         check(decisions == 0, $sformatf("the decision from the stopped ring does not count (%0d)", decisions));
         @(posedge ref_clk);
         #1;
-        check(decisions == 1, $sformatf("the first frame at the kept codes counts (%0d)", decisions));
+        check(decisions == 0, $sformatf("the restart frame's decision does not count (%0d)", decisions));
+        @(posedge ref_clk);
+        #1;
+        check(decisions == 1, $sformatf("the first whole frame at the kept codes counts (%0d)", decisions));
         wait_lock(40, waited);
         check(lock, $sformatf("lock sets again %0d edges after stby fell", cycle - stby_cycle));
 

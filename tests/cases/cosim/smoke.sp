@@ -117,8 +117,9 @@ let flags = 1*(v(a_lock) gt 0.9) + 2*(v(a_lol) gt 0.9) + 4*(v(a_cal_fail) gt 0.9
 * pack lock, lol and cal_fail as 1, 2 and 4. CTRL reads 0x13 until 75 ns, then
 * STATUS reads 0x81 in TRACK with lock.
 * The ring runs open from 80 ns to load the stored codes, restarts injected at
-* 150 ns, decisions count from 180 ns, early falls at 215 ns, and the first sign
-* change at 220 ns takes back the two steps in flight.
+* 150 ns, decisions count from 180 ns, early falls at 215 ns, the first sign
+* change at 220 ns takes back the two steps in flight, and lock sets at the end
+* of the first window of six decisions that holds it.
 let failures = 0
 let times = vector(6)
 let times[0] = 75n
@@ -153,14 +154,14 @@ let want_flags[0] = 0
 let want_flags[1] = 0
 let want_flags[2] = 0
 let want_flags[3] = 0
-let want_flags[4] = 0
+let want_flags[4] = 1
 let want_flags[5] = 1
 let want_rdata = vector(6)
 let want_rdata[0] = 19
 let want_rdata[1] = 64
 let want_rdata[2] = 128
 let want_rdata[3] = 128
-let want_rdata[4] = 128
+let want_rdata[4] = 129
 let want_rdata[5] = 129
 let index = 0
 while index lt 6
