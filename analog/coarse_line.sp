@@ -11,7 +11,7 @@ xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=
 * Folded return NAND3, a is the fast input
 .subckt coarse_line_nand3 a b c y vdd vss
 xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ twice the first cut, pulls ring through its share of the fine loads
-xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ same as xmpa
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14  $ x0 input, 1.5 times xmpa, because at coarse 0 it alone pulls ring up, which took four times the fall at ss_hot
 xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ same as xmpa
 xmna y a mid1 vss sky130_fd_pr__nfet_01v8_lvt w=6.30 l=0.15 ad=1.8270 as=1.8270 pd=13.18 ps=13.18  $ low Vt, 2.5 times the pmos, so ring is low before x0 falls after an injected edge
 xmnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8_lvt w=6.30 l=0.15 ad=1.8270 as=1.8270 pd=13.18 ps=13.18  $ same as xmna

@@ -23,7 +23,8 @@ set nand3_nmos_top [expr {$nand3_gate_n - 0.275}]
 set nand3_nmos_bottom [expr {$nand3_nmos_top - 6.30}]
 set nand3_gate_p 4.20
 set nand3_pmos_bottom [expr {$nand3_gate_p + 0.32}]
-set nand3_top [expr {$nand3_pmos_bottom + 2.52}]
+set nand3_pmos_widths {2.52 3.78 2.52}
+set nand3_top [expr {$nand3_pmos_bottom + [tcl::mathfunc::max {*}$nand3_pmos_widths]}]
 set tall_vss [expr {$nand3_nmos_bottom - 0.54}]
 set tall_vdd [expr {$nand3_top + 0.75}]
 
@@ -163,20 +164,22 @@ proc nand2 {x mirror a b y {tied ""}} {
     if {$y ne ""} {pin $y [X 0.5] $pmos_middle}
 }
 
-# Return NAND3: three pmos in parallel, three low-Vt nmos in series with a next to y
+# Return NAND3: three pmos in parallel, three low-Vt nmos in series with a next to y.
+# The pmos of input b (x0) is wider than the others, so each pmos top is its own.
 proc nand3 {x a b c y {tied ""}} {
     global cell_x cell_mirror nand3_gate_n nand3_gate_p nand3_nmos_top nand3_nmos_bottom \
-        nand3_pmos_bottom nand3_top tall_vss tall_vdd
+        nand3_pmos_bottom nand3_pmos_widths nand3_top tall_vss tall_vdd
     set cell_x $x
     set cell_mirror 0
-    foreach u {0 1.0 2.0} {
-        pmos 2.52 [X $u] $nand3_gate_p
+    foreach u {0 1.0 2.0} w $nand3_pmos_widths {
+        pmos $w [X $u] $nand3_gate_p
         nmos sky130_fd_pr__nfet_01v8_lvt 6.30 [X $u] $nand3_gate_n
     }
+    set width_c [lindex $nand3_pmos_widths 2]
 
     # Sources to the rails, series nodes
-    foreach u {-0.22 1.22 1.78} {
-        crect m1 [expr {$u - 0.115}] $nand3_top [expr {$u + 0.115}] [expr {$tall_vdd - 0.24}]
+    foreach u {-0.22 1.22 1.78} w $nand3_pmos_widths {
+        crect m1 [expr {$u - 0.115}] [expr {$nand3_pmos_bottom + $w}] [expr {$u + 0.115}] [expr {$tall_vdd - 0.24}]
     }
     crect m1 2.105 [expr {$tall_vss + 0.24}] 2.335 $nand3_nmos_bottom
     crect m1 0.105 $nand3_nmos_bottom 0.895 $nand3_nmos_top
@@ -190,7 +193,7 @@ proc nand3 {x a b c y {tied ""}} {
     crect m1 -0.335 $nand3_nmos_top -0.105 $jog
     set strap [expr {$nand3_top + 0.21}]
     crect li 0.695 $nand3_top 0.865 [expr {$strap + 0.17}]
-    crect li 2.135 $nand3_top 2.305 [expr {$strap + 0.17}]
+    crect li 2.135 [expr {$nand3_pmos_bottom + $width_c}] 2.305 [expr {$strap + 0.17}]
     crect li 0.695 $strap 2.305 [expr {$strap + 0.17}]
 
     # Inputs
