@@ -2,7 +2,7 @@
 
 The delay line dcdl is drawn by `layout/dcdl.tcl`, a Magic script run in the sky130A technology. Every transistor is a single-finger device from the kit's own generators (`magic::gencell_makecell` on the `sky130::` device procedures), one generated cell for each size, and every wire is a straight rectangle drawn by the script. `make layout` writes `build/layout/dcdl.gds`, and the drawn wire lengths in `build/layout/dcdl-wires.txt`. The schematic files of coarse_line and fine_stage carry no estimated wire loads, because the extraction carries the drawn wires. `make layout-drc` runs Magic's full DRC on the cell, and `make layout-png` redraws `doc/dcdl_layout.png` from the GDS with `scripts/plot_layout.py`. The GDS is not committed.
 
-The line has 432 transistors, as in the schematic. The cell measures 213.4 um by 15.31 um, 3267 um2 (signoff figure dcdl.area_um2 = 3267.2).
+The line has 432 transistors, as in the schematic. The cell measures 213.4 um by 16.57 um, 3536 um2 (signoff figure dcdl.area_um2 = 3536.0, `signoff run signoff/dcdl.toml` of 2026-12-24 at commit ae3f812). Before the x0-input pmos of the NAND3 pair was widened it measured 213.4 um by 15.31 um, 3267.2 um2.
 
 ## Floorplan
 
@@ -21,7 +21,7 @@ The nets between cells run on four m3 tracks over the row, 1 um apart so that th
 
 Each pin is a via from its m1 pad to m2 and an m2 stub up or down to a via on its track. The vias of two nets on one track are at least 0.64 um apart.
 
-The NAND3 pair stands in a column at x = 49 um (tap) and 52 um (out), 3 um pitch, with its low-Vt nmos 6.3 um tall between y = -6.125 and 0.175 um and its pmos above the tracks. The column and the fine array share rails at y = -6.665 um (vss) and 7.79 um (vdd), which are joined to the row rails by m1 straps at x = 54.6 um.
+The NAND3 pair stands in a column at x = 49 um (tap) and 52 um (out), 3 um pitch, with its low-Vt nmos 6.3 um tall between y = -6.125 and 0.175 um and its pmos above the tracks. The pmos of input b (x0) is 3.78 um tall and the other two are 2.52 um, so each pmos has its own source strap to the rail, and the strap that joins the three drains runs above the tallest. The column and the fine array share rails at y = -6.665 um (vss) and 9.05 um (vdd), which are joined to the row rails by m1 straps at x = 54.6 um. The wide pmos sets the height of the whole cell, because the vdd rail runs over the fine array as well.
 
 The fine array sits at the left edge, next to where the multiplexer would drive osc. It is 45 um long and has three rows: osc on top (12 units of 0.5 um and the 15 segments of ten units), then ring and tap (the three units of 0.42 um and the 15 segments of six units). Each row has its node bus on m1 below the transistors and a vdd line on m1 above, for the gates of the load devices. The bit lines f0 to f29 run on m2 from the switch gates to the top edge of the array. The open diffusions of a segment carry no m1 and are joined on li under the transistors, because their coupling to the node bus stays when the switch is off and takes away from the fine range. The node buses rise on m1 at x = 46.5 (in), 47.0 (out) and 47.5 um (tap) to their tracks.
 
@@ -33,7 +33,7 @@ Every port is labelled on metal in the top cell:
 | out, tap | m3 | their tracks at x = 47.5 and 48.0 um |
 | gate | m1 | c input strip of the out NAND3, x = 54.0 um, y = 0.48 um |
 | s0 to s15, t0 to t15 | m1 | b gate pad of each turn and forward gate, y = 1.555 um |
-| f0 to f29 | m2 | top end of each bit line, y = 7.29 um |
+| f0 to f29 | m2 | top end of each bit line, y = 8.55 um |
 | vdd, vss | m1 | rails of the array, x = 1 um |
 
 ## Drawn wire lengths against the estimates
@@ -86,7 +86,9 @@ The final checks ran on commit 17be899 with a scratch configuration (build/layou
 | signoff lvs | pass, 432 devices and 68 ports match, port order as configured | same run |
 | signoff pex (c) | pass, 343.4 fF of wiring | same run, build/signoff/dcdl-check/netlists/dcdl.spice |
 
-Density, antenna, LEF and the spec group were not run. The spec group of that configuration would fail, because the line_delay bench is not written yet.
+Density, antenna, LEF and the spec group were not run.
+
+After the x0-input pmos of the NAND3 pair was widened to 3.78 um (commit ae3f812), `make layout-drc` gave 0 errors and `signoff run signoff/dcdl.toml -j 2 --out build/signoff/dcdl-duty` (2026-12-24, 3 min 21 s wall, 5 min 16 s of CPU) passed every check: DRC with no violation, LVS with 432 devices and 68 ports matching in the configured order, extraction with 348.5 fF of wiring, line_overlap 42.5, 38.8 and 47.6% at tt, ss_hot and ff_cold, and the planted fault dcdl-st-swap caught by LVS (a1 and x0 wired differently). The spec group of that configuration would fail, because the line_delay bench is not written yet.
 
 ## Attempts
 
