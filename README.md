@@ -29,7 +29,7 @@ Every figure below comes from the schematic (the loop benches still simulate the
 | osc swing (plan, no row) | within 10% of each rail | lowest high level 99.5 / 99.4 / 99.4%, highest low level 2.4 / 4.1 / 1.6% of vdd | line_tuning, extracted layout, worst over the band codes, all at (0, 255) | met |
 | coarse_overlap | at least 25% | 35.3 / 30.0 / 37.8% | line_tuning, extracted layout | met |
 | min_pulse | at least 40% | 46.7 / 46.0 / 47.4% | line_steps, extracted layout, every coarse step of the band up and back at 600 and 800 MHz | met |
-| duty_low, duty_high | 45 to 55% | 51.9 to 54.6 / 52.3 to 56.1 / 50.5 to 52.9% | duty, ten mismatch samples a corner, extracted layout | duty_low met; duty_high unmet at ss_hot (three samples), pending |
+| duty_low, duty_high | 45 to 55% | 47.3 to 50.4 / 49.0 to 52.8 / 50.5 to 52.9% | duty, ten mismatch samples a corner, extracted layout, `signoff sim` at commit ae3f812 of 2026-12-24 (`doc/notes/duty-extracted-ss_hot.md`) | met |
 | cold_lock | at most 4 µs | 2.33 / 2.66 / 2.41 µs | model bench, fits of the schematic blocks, LEARN with the mixed trials at the near fine end | met |
 | track_bandwidth | at most 0.1 | 0.070 / 0.070 / 0.070 | model bench, fits of the schematic blocks, same runs | met |
 | lock_typical, lock | locked = 1 | 1 / 1 / 1 | loop, schematic, lock held 16 cycles with every window closed by the reference | met |
@@ -44,7 +44,7 @@ Every figure below comes from the schematic (the loop benches still simulate the
 | logic_calibration_failure | 1 | 1 | logic, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | logic, Icarus reset test of the whole logic | met |
 | line_overlap (signoff/dcdl.toml) | at least 25% | 42.6 / 38.8 / 47.6% | line_delay, the line alone from its driver's input, extracted layout, `signoff run signoff/dcdl.toml` at commit fd994d4 of 2026-12-23 | met |
-| dcdl_area | reported | 3267.2 um2 (213.4 by 15.3 um) | the same run, extracted layout | reported |
+| dcdl_area | reported | 3536.0 um2 (213.4 by 16.6 um) | `signoff run signoff/dcdl.toml` at commit ae3f812 of 2026-12-24, extracted layout | reported |
 | flow rows | | not measured | flow not built | unmet, pending |
 
 The rows range_high, range_low, osc swing, coarse_overlap, min_pulse, duty_low, duty_high and random_jitter come from `signoff sim` runs of 2026-12-23 on branch benches-18 with the extracted line and the other blocks as schematics: line_tuning at commit 05112b8, line_steps at commits 1252a24 (tt, ff_cold) and 05112b8 (ss_hot), duty at commits 549175a (tt), 825315f (ss_hot) and 1252a24 (ff_cold), and noise at commit 549175a (`doc/notes/line-tuning-extracted.md`, `doc/notes/duty-extracted-ss_hot.md`). Every other figure in the table is the value of the clean-clone CI run of commit cc5091a (2026-12-23, schematic, build/signoff/aramdll/spec/values.csv of that run), which reproduced the signoff sim runs recorded in doc/notes/ring-coarse0-injection.md (ring with the light ring share and the matched-point detector) and doc/notes/logic-handover-fine-end-k.md (LEARN at the near fine end). The cold-lock sweeps of `make model-sweep` were run at commit a4cb13f, which differs from cc5091a only in this README (`doc/model_sweep.md`, 2026-12-23, model fitted from the schematic at each corner): all 67 points of every corner lock within 3.6 µs from 8 start phases, with the first injection within T/8.

@@ -25,4 +25,33 @@ The high half is 155 ps longer, which makes 56.2% at osc and 54.2% at clk_out. N
 
 Try 1 centres the duty but leaves tap, which carries fine loads, at 88% of vdd, so the tap NAND3 must follow. Try 2 keeps the pair matched and every tuning node full swing. These tries change the extracted netlist by hand in build/scratch/duty and only show the size of the effect. The mend must be made in the line's schematic and layout (the element 0 NAND3 pair of analog/coarse_line.sp and layout/dcdl.tcl), and then run in duty, line_tuning and the loop at every corner, because a faster ring rise also moves the injection timing and the detector balance.
 
-Not mended yet. duty_high stays on signoff/pending.
+## Fix
+
+The mend is attempt 4 of duty_high. The x0-input pmos (xmpb) of the return NAND3 is 3.78 um instead of 2.52 um, in the schematic (analog/coarse_line.sp) and in the drawn line (layout/dcdl.tcl), commit ae3f812. Both NAND3 of element 0 use the one subcircuit, so out and tap stay equal. In the drawing the wider pmos raises the column's vdd rail, and the cell grows from 15.31 to 16.57 um in height (3267.2 to 3536.0 um2).
+
+The width was picked from a sweep in the scratch deck above (copy of the extracted netlist of commit 825315f, only the two x0-input pmos changed with their drain and source areas, (0, 20) at ss_hot without mismatch, about 15 s of one core a run):
+
+| x0-input pmos | Period at (0, 20) | osc duty | clk_out duty | x0 swing | tap swing |
+|---|---|---|---|---|---|
+| 2.52 um | 1247.9 ps | 56.2% | 54.2% | 0.07 to 1.31 V | 0.00 to 1.66 V |
+| 3.15 um | 1215.5 ps | 54.5% | 52.2% | 0.10 to 1.30 V | 0.00 to 1.68 V |
+| 3.78 um | 1191.7 ps | 53.3% | 50.8% | 0.14 to 1.29 V | 0.00 to 1.70 V |
+| 4.41 um | 1179.7 ps | 52.4% | 49.9% | 0.18 to 1.29 V | 0.00 to 1.70 V |
+
+3.78 um puts clk_out near 50% at ss_hot, where duty_high was missed, and leaves room at the faster corners, whose duty falls with the same change. A wider pmos gains less than a point and loads x0 more, so its low level rises further. In the 4.41 um run the injected flag of inj_mux powered up low instead of high, so that row is not quite like the others.
+
+## Runs on the drawn line
+
+Every run below used the product files of commit ae3f812 (the next commit changes only documents), on 2026-12-24, with the line extracted from the layout and inj_mux, ringbuf and outbuf as schematics. CPU is user time of the whole command.
+
+| Run | Corner | Result | Folder | Wall, CPU |
+|---|---|---|---|---|
+| `make layout-drc` | | Magic drc(full) 0 errors | build/layout/drc.log | 3 s |
+| `signoff run signoff/dcdl.toml -j 2` | tt, ss_hot, ff_cold | pass: DRC, LVS (432 devices, 68 ports), extraction 348.5 fF, line_overlap 42.5, 38.8 and 47.6%, dcdl-st-swap caught by LVS, area 3536.0 um2 | build/signoff/dcdl-duty | 3 min 21 s, 5 min 16 s |
+| duty, ten samples | ss_hot | clk_out 49.00 to 52.83% at (0, 32 to 42), osc 52.3 to 53.7% | build/duty-ss_hot | 2 min 17 s, 4 min 28 s |
+| duty, ten samples | tt | clk_out 47.28 to 50.38% at (0, 168 to 180), osc 47.6 to 48.6% | build/duty-tt | 2 min 3 s, 3 min 49 s |
+| duty, ten samples | ff_cold | clk_out 50.50 to 52.94% at (1, 211 to 230), osc 49.4 to 51.1% | build/duty-ff_cold | 2 min 23 s, 4 min 31 s |
+
+duty_high and duty_low are met at every corner with ten samples. At ss_hot the worst sample is 2.2 points inside the limit, against 1.1 points over it before. At tt the ring now runs below 50% at osc, and clk_out is 2.3 points above duty_low. At ff_cold the 800 MHz code lies at coarse 1, and the duty is the same as before the change (50.5 to 52.9%).
+
+The faster rise of ring also moves the loop's injection timing and the detector balance, which were set on the line before this change. The loop has not been run on this line.
