@@ -51,7 +51,15 @@ Every run below used the product files of commit ae3f812 (the next commit change
 | duty, ten samples | ss_hot | clk_out 49.00 to 52.83% at (0, 32 to 42), osc 52.3 to 53.7% | build/duty-ss_hot | 2 min 17 s, 4 min 28 s |
 | duty, ten samples | tt | clk_out 47.28 to 50.38% at (0, 168 to 180), osc 47.6 to 48.6% | build/duty-tt | 2 min 3 s, 3 min 49 s |
 | duty, ten samples | ff_cold | clk_out 50.50 to 52.94% at (1, 211 to 230), osc 49.4 to 51.1% | build/duty-ff_cold | 2 min 23 s, 4 min 31 s |
+| line_tuning | ss_hot | range_high 883.0 MHz at (0, 0), range_low 111.3 MHz, coarse_overlap 30.0%, osc 99.4% high and 3.3% low at worst | build/line_tuning-ss_hot | 8 min 9 s, 8 min 4 s |
+| line_tuning | tt | range_high 1204.9 MHz, range_low 149.2 MHz, coarse_overlap 35.3%, osc 99.4% and 1.6% | build/line_tuning-tt | 6 min 24 s, 6 min 13 s |
+| line_tuning | ff_cold | range_high 1657.2 MHz, range_low 196.9 MHz, coarse_overlap 37.8%, osc 99.2% and 0.8% | build/line_tuning-ff_cold | 4 min 36 s, 4 min 35 s |
+| line_steps | ss_hot | min_pulse 47.4% (osc, 600 MHz step (0, 171) to (1, 48) and back) | build/line_steps-ss_hot | 3 min 10 s, 3 min 5 s |
+| line_steps | tt | min_pulse 47.6% (osc, 800 MHz step (0, 172) to (1, 47) and back) | build/line_steps-tt | 3 min 52 s, 3 min 49 s |
+| line_steps | ff_cold | min_pulse 47.2% (rclk, 800 MHz step (1, 223) to (2, 64) and back) | build/line_steps-ff_cold | 4 min 34 s, 4 min 31 s |
 
 duty_high and duty_low are met at every corner with ten samples. At ss_hot the worst sample is 2.2 points inside the limit, against 1.1 points over it before. At tt the ring now runs below 50% at osc, and clk_out is 2.3 points above duty_low. At ff_cold the 800 MHz code lies at coarse 1, and the duty is the same as before the change (50.5 to 52.9%).
+
+The line rows hold with the wider pmos. Against the runs of the line before the change (commit 05112b8), range_high rises from 1159.0, 848.5 and 1585.6 MHz to 1204.9, 883.0 and 1657.2 MHz at tt, ss_hot and ff_cold, because coarse 0 runs faster, while coarse_overlap (35.3, 30.0 and 37.8%) and range_low move by less than 0.2 MHz. The 800 MHz code moves from (0, 152) to (0, 178) at tt and from (0, 22) to (0, 39) at ss_hot. The ring duty at osc over the band codes is 47.2 to 53.6%, 50.5 to 54.2% and 50.1 to 52.1%, against 50.1 to 53.6%, 53.8 to 55.1% and 50.1 to 51.6% before. min_pulse moves from 46.7, 46.0 and 47.4% to 47.6, 47.4 and 47.2%.
 
 The faster rise of ring also moves the loop's injection timing and the detector balance, which were set on the line before this change. The loop has not been run on this line.
