@@ -42,7 +42,7 @@ The width was picked from a sweep in the scratch deck above (copy of the extract
 
 ## Runs on the drawn line
 
-Every run below used the product files of commit ae3f812 (the next commit changes only documents), on 2026-12-24, with the line extracted from the layout and inj_mux, ringbuf and outbuf as schematics. CPU is user time of the whole command.
+Every run below used the product files of commit ae3f812 (the later commits change only documents), on 2026-12-24, with the line extracted from the layout and inj_mux, ringbuf and outbuf as schematics. CPU is user time of the whole command.
 
 | Run | Corner | Result | Folder | Wall, CPU |
 |---|---|---|---|---|
