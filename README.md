@@ -29,7 +29,7 @@ Every figure below names the bench and corner that produced it and whether it co
 | osc swing (plan, no row) | within 10% of each rail | lowest high level 99.5 / 99.4 / 99.4%, highest low level 2.4 / 4.1 / 1.6% of vdd | line_tuning, extracted layout, worst over the band codes, all at (0, 255) | met |
 | coarse_overlap | at least 25% | 35.3 / 30.0 / 37.8% | line_tuning, extracted layout | met |
 | min_pulse | at least 40% | 46.7 / 46.0 / 47.4% | line_steps, extracted layout, every coarse step of the band up and back at 600 and 800 MHz | met |
-| duty_low, duty_high | 45 to 55% | 51.9 to 54.6 / 52.3 to 56.1 / 50.5 to 52.9% | duty, ten mismatch samples a corner, extracted layout | duty_low met; duty_high unmet at ss_hot (three samples), pending |
+| duty_low, duty_high | 45 to 55% | 47.3 to 50.4 / 49.0 to 52.8 / 50.5 to 52.9% | duty, ten mismatch samples a corner, extracted layout, `signoff sim` at commit ae3f812 of 2026-12-24 (`doc/notes/duty-extracted-ss_hot.md`) | met |
 | cold_lock | at most 4 µs | 2.10 / 1.93 / 2.34 µs | model bench, fitted to the extracted line and the schematic blocks, `signoff sim` runs of 2026-12-24 on branch loop-18, files of commit a9e26e9 | met |
 | track_bandwidth | at most 0.1 | 0.072 / 0.070 / 0.075 | model bench, same runs | met |
 | lock_typical, lock | locked = 1 | 1 / 1 / 1 | loop, extracted line, lock held 16 cycles with every window closed by the reference, the own eighth edge's spread (31.3 ps / 23.1 / 13.7 ps) and dj_pp_ps within 50 ps; `signoff sim` runs of 2026-12-24 on branch loop-18 (tt at commit a9e26e9, ss_hot and ff_cold at commit 9cb624b without its lock-code check on transistors) | met |
@@ -44,7 +44,7 @@ Every figure below names the bench and corner that produced it and whether it co
 | logic_calibration_failure | 1 | 1 | logic, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | logic, Icarus reset test of the whole logic | met |
 | line_overlap (signoff/dcdl.toml) | at least 25% | 42.6 / 38.8 / 47.6% | line_delay, the line alone from its driver's input, extracted layout, `signoff run signoff/dcdl.toml` at commit fd994d4 of 2026-12-23 | met |
-| dcdl_area | reported | 3267.2 um2 (213.4 by 15.3 um) | the same run, extracted layout | reported |
+| dcdl_area | reported | 3536.0 um2 (213.4 by 16.6 um) | `signoff run signoff/dcdl.toml` at commit ae3f812 of 2026-12-24, extracted layout | reported |
 | flow_slack_slow | at least 0 ns | −15.29 ns | flow, routed logic at ss_100C_1v60, 60% reference duty, 5% derate, run of 2026-12-24 on branch logic-18 (RTL of commit 03b139e) | unmet, pending |
 | flow_slack_fast | at least 0 ns | −2.20 ns | flow, same run at ff_n40C_1v95 | unmet, pending |
 | flow_violations | 0 | 0 | flow, same run: routing, antenna and design-rule violations | met |
