@@ -225,7 +225,7 @@ The release with the drawn delay line in its own configuration was reviewed by r
      - CI could not fit a 2-core machine: 223 to 273 core-minutes on 8 cores before the flow, the gate-level run and the extracted line were added.
      - a landing fails on a smaller machine
      - line_tuning sizes each open-ring run from the codes measured before it in the same ngspice process (``doc/notes/line-tuning-extracted.md``), the loop bench runs the four relock cases in the model and only the worst on transistors, and test-r6 stops after ten reference cycles. The two-run form of the loop is not built.
-     - N5_RUN
+     - User plus system time of ``.ci/run`` on a clean clone, given in the README with its run. Open: ``ci-time``, ``two-run-form``, ``flow-cpu-time``.
    * - N6
      - The lock window of 8 decisions with 2 sign changes did not fit the limit cycle in lock, which lasts 10 to 14 frames on the transistor loop with the extracted line, so lock set up to 10 cycles after the code had settled.
      - relock at the limit

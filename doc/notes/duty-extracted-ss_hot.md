@@ -62,4 +62,16 @@ duty_high and duty_low are met at every corner with ten samples. At ss_hot the w
 
 The line rows hold with the wider pmos. Against the runs of the line before the change (commit 05112b8), range_high rises from 1159.0, 848.5 and 1585.6 MHz to 1204.9, 883.0 and 1657.2 MHz at tt, ss_hot and ff_cold, because coarse 0 runs faster, while coarse_overlap (35.3, 30.0 and 37.8%) and range_low move by less than 0.2 MHz. The 800 MHz code moves from (0, 152) to (0, 178) at tt and from (0, 22) to (0, 39) at ss_hot. The ring duty at osc over the band codes is 47.2 to 53.6%, 50.5 to 54.2% and 50.1 to 52.1%, against 50.1 to 53.6%, 53.8 to 55.1% and 50.1 to 51.6% before. min_pulse moves from 46.7, 46.0 and 47.4% to 47.6, 47.4 and 47.2%.
 
-The faster rise of ring also moves the loop's injection timing and the detector balance, which were set on the line before this change. The loop bench was started at tt and ss_hot on this line (`signoff sim signoff/aramdll.toml loop --corner CORNER -j 1`, build/loop-tt and build/loop-ss_hot, 1 min 34 s and 2 min 2 s). Both runs stopped in the model fit, at the first detector sweep, because its deck instantiates the lattice cell coarse_line_nand2_wide, which the flat extracted line does not define. The loop bench cannot run on the extracted line at this commit for that reason alone, so the loop rows of this line are not known.
+The faster rise of ring also moves the loop's injection timing and the detector balance, which were set on the line before this change. The loop bench with the detector fit on the running ring was run on this line at every corner (`signoff sim signoff/aramdll.toml loop --corner CORNER -j 1`, 2026-12-24, branch dl-18, which is the loop's branch at commit 90bba09 with this change merged, folders build/loop-CORNER of /work/wt-dl):
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 |
+| relock_cycles | 17 | 17 | 19 | 24 at most |
+| dj_pp_ps | 25.8 ps | 44.5 ps | 20.0 ps | 50 ps at most |
+| own eighth edge spread over the locked frames | 19.4 ps | 20.0 ps | 17.0 ps | |
+| inj_offset_ps | 3.2 ps | 13.4 ps | -0.5 ps | |
+| model_error_pct | 30.9% | 11.1% | 23.6% | 20% at most |
+| ngspice time of the transistor run | 1,555 s | 1,443 s | 1,707 s | |
+
+Every loop row held before this change holds with it, and model_agreement, which the loop on the extracted line misses, moves from tt and ss_hot to tt and ff_cold.
