@@ -125,7 +125,7 @@ The first closed loop on transistors was reviewed by reading its netlists, bench
      - The fine unit's nmos-switched and pmos-switched halves track differently over corners, and ring duty falls to 39.7% at ff_cold at band codes with heavy fine load.
      - breaks duty_low
      - Fine units that load both edges alike and an outbuf whose rise and fall match over corners. A transmission-gate fine unit was tried with the rework and is kept in the project history. It left the band duty at 44.0 to 51.8%, because the balance of the multiplexer's output NAND2 under the fine load sets it.
-     - line_tuning prints ``ring_duty_min_pct`` and ``ring_duty_max_pct`` at band codes: 49.4 to 51.8, 49.9 to 53.9 and 49.6 to 51.1% at tt, ss_hot and ff_cold with the light ring share of row M1. The duty bench runs ten mismatch samples a corner (rows duty_low and duty_high): clk_out duty 52.4 to 54.8, 53.3 to 55.8 and 50.3 to 52.0%, so duty_low is met and duty_high is missed by two ss_hot samples (CI run of commit cc5091a on a clean clone, 2026-12-23, schematic): ``aramdll:spec:duty_high``.
+     - line_tuning prints ``ring_duty_min_pct`` and ``ring_duty_max_pct`` at band codes: 47.2 to 53.6, 50.5 to 54.2 and 50.1 to 52.1% at tt, ss_hot and ff_cold on the extracted line with the wider x0 pmos of element 0 (``doc/notes/duty-extracted-ss_hot.md``). The duty bench runs ten mismatch samples a corner (rows duty_low and duty_high): clk_out duty 47.3 to 50.4, 49.0 to 52.8 and 50.5 to 52.9%, so both rows are met (CI run of commit de66b0f on a clean clone, 2026-12-24, extracted line).
    * - L5
      - The integrator counted every decision from the first reference edge, including those of a stopped ring and of a free-running ring before injection, and the bench hid the start with timing tuned at tt.
      - breaks relock, lock at other corners
@@ -205,7 +205,7 @@ The release with the drawn delay line in its own configuration was reviewed by r
      - A wake counted the restart frame's decision, which carries the whole phase step with either sign, so the integrator took it for the first sign change and dropped to 2^-F steps; relock from four steps above with a late reference, or below with an early one, took 26 to 30 cycles in the model.
      - breaks relock in half its start cases
      - A wake skips the restart frame's decision with the one from the stopped ring. The loop bench runs the four start cases in the model at its own corner, prints each and runs the worst on transistors.
-     - Model relock of the four cases 14, 17, 14 and 17 cycles at tt, ss_hot and ff_cold; the worst on transistors relocks in 19, 16 and 17 cycles.
+     - Model relock of the four cases 14, 17, 14 and 17 cycles at every corner; the worst on transistors relocks in 17, 17 and 19 cycles at tt, ss_hot and ff_cold (CI run of commit de66b0f on a clean clone, 2026-12-24, extracted line).
    * - N2
      - The logic could not close at 100 MHz on sky130hd: the largest and smallest of the 15-entry fine history were found by a serial chain (86 stages from integrator.acc to lock), and the search's and LEARN's arithmetic ran in one cycle.
      - blocks flow_slack_slow
@@ -230,12 +230,12 @@ The release with the drawn delay line in its own configuration was reviewed by r
      - The lock window of 8 decisions with 2 sign changes did not fit the limit cycle in lock, which lasts 10 to 14 frames on the transistor loop with the extracted line, so lock set up to 10 cycles after the code had settled.
      - relock at the limit
      - LOCKCFG resets to a window of 6 decisions with one sign change (0x16), which a window of a limit cycle up to 12 decisions always holds, with the span bound of 2 LSB kept.
-     - relock_cycles 19, 16 and 17 at tt, ss_hot and ff_cold, extracted line.
+     - relock_cycles 17, 17 and 19 at tt, ss_hot and ff_cold, extracted line (CI run of commit de66b0f on a clean clone, 2026-12-24).
    * - N7
      - The locked figure bounded the own eighth edge's offset at the detector, which the detector balance sets, and so blocked the balance of L1.
      - det_jitter margin, blocks L1
      - locked needs lock held 16 frames, every window closed by the reference, and the own edge's spread over the locked frames and dj_pp_ps within the det_jitter limit; the mean offset is printed and not bounded. The detector copy then carries ref_b's load from the bbpd bench.
-     - Own-edge spread 31.3 ps, 23.1 and 13.7 ps with means of +49.4 ps, +79.1 and +30.5 ps, dj_pp_ps 35.2 ps, 43.7 and 24.3 ps, inj_offset_ps 0.0 ps, 20.4 and -3.9 ps; ±5 ps is open (``l1-matched-points``).
+     - Own-edge spread 19.4, 20.0 and 17.0 ps with means of +46.2, +67.8 and +26.7 ps, dj_pp_ps 25.8, 44.5 and 20.0 ps, inj_offset_ps 3.2, 13.4 and -0.5 ps at tt, ss_hot and ff_cold (CI run of commit de66b0f on a clean clone, 2026-12-24, extracted line); ±5 ps is open at ss_hot (``l1-matched-points``).
    * - N8
      - One missing reference edge in TRACK stalls the ring for a reference period with no lol, where the window does not time out.
      - loses clock cycles silently

@@ -24,35 +24,35 @@ Every figure below names the bench and corner that produced it and whether it co
 
 | Row | Limit | Figure at tt / ss_hot / ff_cold | Source and run | Status |
 |---|---|---|---|---|
-| range_high | at least 800 MHz | 1159 / 848.5 / 1586 MHz | line_tuning, extracted layout; this is code (0, 0) | met |
-| range_low | at most 600 MHz | 149.3 / 111.4 / 197.0 MHz | line_tuning, extracted layout | met |
-| osc swing (plan, no row) | within 10% of each rail | lowest high level 99.5 / 99.4 / 99.4%, highest low level 2.4 / 4.1 / 1.6% of vdd | line_tuning, extracted layout, worst over the band codes, all at (0, 255) | met |
+| range_high | at least 800 MHz | 1205 / 883.0 / 1657 MHz | line_tuning, extracted layout; this is code (0, 0) | met |
+| range_low | at most 600 MHz | 149.2 / 111.3 / 196.9 MHz | line_tuning, extracted layout | met |
+| osc swing (plan, no row) | within 10% of each rail | lowest high level 99.4 / 99.4 / 99.2%, highest low level 1.6 / 3.3 / 0.8% of vdd | line_tuning, extracted layout, worst over the band codes, all at (0, 255) | met |
 | coarse_overlap | at least 25% | 35.3 / 30.0 / 37.8% | line_tuning, extracted layout | met |
-| min_pulse | at least 40% | 46.7 / 46.0 / 47.4% | line_steps, extracted layout, every coarse step of the band up and back at 600 and 800 MHz | met |
-| duty_low, duty_high | 45 to 55% | 47.3 to 50.4 / 49.0 to 52.8 / 50.5 to 52.9% | duty, ten mismatch samples a corner, extracted layout, `signoff sim` at commit ae3f812 of 2026-12-24 (`doc/notes/duty-extracted-ss_hot.md`) | met |
-| cold_lock | at most 4 µs | 2.10 / 1.93 / 2.34 µs | model bench, fitted to the extracted line and the schematic blocks, `signoff sim` runs of 2026-12-24 on branch loop-18, files of commit a9e26e9 | met |
-| track_bandwidth | at most 0.1 | 0.072 / 0.070 / 0.075 | model bench, same runs | met |
-| lock_typical, lock | locked = 1 | 1 / 1 / 1 | loop, extracted line, lock held 16 cycles with every window closed by the reference, the own eighth edge's spread (31.3 ps / 23.1 / 13.7 ps) and dj_pp_ps within 50 ps; `signoff sim` runs of 2026-12-24 on branch loop-18 (tt at commit a9e26e9, ss_hot and ff_cold at commit 9cb624b without its lock-code check on transistors) | met |
-| relock | at most 24 cycles | 19 / 16 / 17 | loop, extracted line, same runs; the worst of the four start cases in the model (four fine steps below or above lock, reference 150 ps late or early) on transistors, four steps above with a late reference at every corner | met |
-| relock_stretch | at most 12 cycles | 19 / 16 / 17 | same runs | stretch row, not met |
-| standby_codes | codes kept = 1 | 1 / 1 / 1 | loop, extracted line, same runs, line codes before standby against after the wake | met |
-| det_jitter | at most 50 ps | 35.2 ps / 43.7 / 24.3 ps | loop, extracted line, same runs, clk_out over the locked frames, no handover; inj_offset_ps 0.0 ps / 20.4 / -3.9 ps | met; past 40 ps at ss_hot, so the fraction inside the frame is needed (pending l6-jitter-budget) |
-| power | at most 10 mW | 3.51 mW at tt | loop at tt, extracted line, same run, analog blocks over the locked frames; the logic's share is not included | met |
-| model_agreement | at most 20% | 34.7% / 27.3 / 13.0% | loop, extracted line, model fitted in the same run, phase error over 24 cycles after the wake | unmet at tt and ss_hot, pending |
-| random_jitter | at most 8 ps | 0.94 ps at ss_hot | noise, estimate from .noise and impulse sensitivity, extracted layout of the line with the other blocks schematic | met (stretch of 6 ps also met) |
-| logic_bench | 0 failures | 11 | logic, Icarus, 46 cases, the logic around the model with the line and block delays of each corner, run of 2026-12-23 on branch logic-18 (2 in the listed miss handover_both_ways_ss_hot, and 3 in each of the listed misses reference_drop_N_no_timeout, where a window without a timeout hides the drop from every clock of the logic) | unmet, pending |
+| min_pulse | at least 40% | 47.6 / 47.4 / 47.2% | line_steps, extracted layout, every coarse step of the band up and back at 600 and 800 MHz | met |
+| duty_low, duty_high | 45 to 55% | 47.3 to 50.4 / 49.0 to 52.8 / 50.5 to 52.9% | duty, ten mismatch samples a corner, extracted layout | met |
+| cold_lock | at most 4 µs | 2.37 / 2.01 / 2.35 µs | model bench, fitted to the extracted line and the schematic blocks | met |
+| track_bandwidth | at most 0.1 | 0.070 / 0.072 / 0.074 | model bench, same runs | met |
+| lock_typical, lock | locked = 1 | 1 / 1 / 1 | loop, extracted line, lock held 16 cycles with every window closed by the reference, the own eighth edge's spread (19.4 / 20.0 / 17.0 ps) and dj_pp_ps within 50 ps | met |
+| relock | at most 24 cycles | 17 / 17 / 19 | loop, extracted line; the worst of the four start cases in the model (four fine steps below or above lock, reference 150 ps late or early) on transistors, four steps above with a late reference at every corner | met |
+| relock_stretch | at most 12 cycles | 17 / 17 / 19 | same runs | stretch row, not met |
+| standby_codes | codes kept = 1 | 1 / 1 / 1 | loop, extracted line, line codes before standby against after the wake | met |
+| det_jitter | at most 50 ps | 25.8 / 44.5 / 20.0 ps | loop, extracted line, clk_out over the locked frames, no handover; inj_offset_ps 3.2 / 13.4 / -0.5 ps | met; past 40 ps at ss_hot, so the fraction inside the frame is needed (pending l6-jitter-budget) |
+| power | at most 10 mW | 3.51 mW at tt | loop at tt, extracted line, analog blocks over the locked frames; the logic's share is not included (the flow bench gives the logic 16.0 mW, pending logic-power) | met for the analog blocks |
+| model_agreement | at most 20% | 30.9 / 11.1 / 28.5% | loop, extracted line, model fitted in the same run, phase error over 24 cycles after the wake | unmet at tt and ff_cold, pending |
+| random_jitter | at most 8 ps | 0.905 ps at ss_hot | noise, estimate from .noise and impulse sensitivity, extracted line with the other blocks schematic | met (stretch of 6 ps also met) |
+| logic_bench | 0 failures | 11 | logic, Icarus, 46 cases, the logic around the model with the line and block delays of each corner (2 in the listed miss handover_both_ways_ss_hot, and 3 in each of the listed misses reference_drop_N_no_timeout, where a window without a timeout hides the drop from every clock of the logic) | unmet, pending |
 | logic_calibration_failure | 1 | 1 | logic, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | logic, Icarus reset test of the whole logic | met |
-| line_overlap (signoff/dcdl.toml) | at least 25% | 42.6 / 38.8 / 47.6% | line_delay, the line alone from its driver's input, extracted layout, `signoff run signoff/dcdl.toml` at commit fd994d4 of 2026-12-23 | met |
-| dcdl_area | reported | 3536.0 um2 (213.4 by 16.6 um) | `signoff run signoff/dcdl.toml` at commit ae3f812 of 2026-12-24, extracted layout | reported |
-| flow_slack_slow | at least 0 ns | −15.29 ns | flow, routed logic at ss_100C_1v60, 60% reference duty, 5% derate, run of 2026-12-24 on branch logic-18 (RTL of commit 03b139e) | unmet, pending |
-| flow_slack_fast | at least 0 ns | −2.20 ns | flow, same run at ff_n40C_1v95 | unmet, pending |
+| line_overlap (signoff/dcdl.toml) | at least 25% | 42.5 / 38.8 / 47.6% | line_delay, the line alone from its driver's input, extracted layout | met |
+| dcdl_area | reported | 3536.0 um2 (213.4 by 16.6 um) | `signoff run` of both configurations, drawn layout | reported |
+| flow_slack_slow | at least 0 ns | −16.85 ns | flow, routed logic at ss_100C_1v60 with a 5% derate, worst of 40 and 60% reference duty | unmet, pending |
+| flow_slack_fast | at least 0 ns | −2.52 ns | flow, same run at ff_n40C_1v95 | unmet, pending |
 | flow_violations | 0 | 0 | flow, same run: routing, antenna and design-rule violations | met |
 | flow_derate | at least 5% | 5% | flow, same run | met |
 
-The rows range_high, range_low, osc swing, coarse_overlap, min_pulse, duty_low, duty_high and random_jitter come from `signoff sim` runs of 2026-12-23 on branch benches-18 with the extracted line and the other blocks as schematics: line_tuning at commit 05112b8, line_steps at commits 1252a24 (tt, ff_cold) and 05112b8 (ss_hot), duty at commits 549175a (tt), 825315f (ss_hot) and 1252a24 (ff_cold), and noise at commit 549175a (`doc/notes/line-tuning-extracted.md`, `doc/notes/duty-extracted-ss_hot.md`). The rows of the loop and model benches (cold_lock to model_agreement) come from the `signoff sim` runs named in them, on the extracted line, recorded with every attempt in `doc/notes/loop-extracted-line.md`. The cold-lock sweeps of `make model-sweep` were run at commit a4cb13f (`doc/model_sweep.md`, 2026-12-23, model fitted from the schematic line with its estimated wires at each corner): all 67 points of every corner lock within 3.6 µs from 8 start phases, with the first injection within T/8. They have not been run on the extracted line.
+Every figure in the table is the value of the clean-clone CI run of commit de66b0f (2026-12-24, build/signoff/aramdll and build/signoff/dcdl of that run), with the delay line extracted from its layout and every other block as schematic. That run reproduced the loop figures of the `signoff sim` runs recorded in `doc/notes/duty-extracted-ss_hot.md` at tt and ss_hot (model_error_pct at ff_cold came out 28.5% against 23.6% there, with the logic of the flow's branch merged). The cold-lock sweeps of `make model-sweep` were run at commit a4cb13f (`doc/model_sweep.md`, 2026-12-23, model fitted from the schematic line with its estimated wires at each corner): all 67 points of every corner lock within 3.6 µs from 8 start phases, with the first injection within T/8. They have not been run on the extracted line.
 
-The tuning curves of the band codes at tt are in `doc/line_tuning.png` (line_tuning at tt, extracted layout, run of commit 05112b8, drawn from its log by `python3 bench/line_tuning.py --log LOG --plot doc/line_tuning.png`). The drawn delay line is in `doc/dcdl_layout.png` (`make layout-png`). `doc/line_tuning_extracted.png` sets the coarse codes of the schematic ring with estimated wires (CI run of commit cc5091a) beside those of the ring with the extracted line of commit 4aaff37 at ss_hot (signoff sim run of 2026-12-23), drawn by `scripts/plot_tuning_pair.py`: code (0, 0) falls from 996.3 to 844.4 MHz, a ratio of 0.848, and coarse_overlap from 35.6 to 26.9%. The relock transients of the transistor loop on the extracted line are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of the loop runs that the table cites (`signoff sim`, 2026-12-24, branch loop-18). Each shows the held run at the stored codes, the standby, and the relock from the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the noise bench at ss_hot (extracted layout, run of commit 549175a, 0.94 ps rms) and redrawn by `make noise-plot`.
+The tuning curves of the band codes at tt are in `doc/line_tuning.png` (line_tuning at tt, extracted layout, CI run of commit de66b0f, drawn from its log by `python3 bench/line_tuning.py --log LOG --plot doc/line_tuning.png`). The drawn delay line is in `doc/dcdl_layout.png` (`make layout-png`). `doc/line_tuning_extracted.png` sets the coarse codes of the schematic ring with estimated wires (CI run of commit cc5091a) beside those of the ring with the extracted line of commit 4aaff37 at ss_hot (signoff sim run of 2026-12-23), drawn by `scripts/plot_tuning_pair.py`: code (0, 0) falls from 996.3 to 844.4 MHz, a ratio of 0.848, and coarse_overlap from 35.6 to 26.9%. The relock transients of the transistor loop on the extracted line are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of the loop runs of that CI run (extracted line). Each shows the held run at the stored codes, the standby, and the relock from the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the budget of the noise bench at ss_hot in that CI run (extracted layout, 0.905 ps rms) and redrawn by `make noise-plot`.
 
 ## Sign-off
 
@@ -60,14 +60,16 @@ The project needs the `signoff` command, which is installed on the development m
 
 ## Getting started
 
-The tools are ngspice 45 with d_cosim, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, `signoff`, and Python 3 with the packages in `requirements.txt`. On a fresh machine, two commands are enough:
+The tools are ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic, Netgen, KLayout, the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, `signoff`, and Python 3 with the packages in `requirements.txt`. On a fresh machine, two commands are enough:
 
 ```
 make loop-tt    # runs the transistor loop at tt and writes build/loop-tt/lock_tt.png
 make test       # runs every test, then signoff run, then prints signoff/pending
 ```
 
-Both install the Python packages first. `make loop-tt` draws the delay line and runs the loop bench at tt through `signoff sim`, and prints the bench's progress lines as they come: it fits the model at tt from short block runs, runs the four relock start cases in the model, checks the lock code on transistors, then runs the worst case on transistors from stored codes four fine steps off lock, through standby and a wake with a 150 ps phase step, until lock has been held for 16 reference cycles. On the extracted line this takes about 40 minutes (38 minutes at tt on branch loop-18 with other runs sharing the host). In the CI run of 2026-12-23 on a clean clone of commit cc5091a, `.ci/run` passed in 41 minutes on 8 cores with an empty HOME and took 149 core-minutes of user and system time (8,825 s user and 106 s system), inside the project's aim of about 200. signoff's spec check took 30 minutes (1,819 s) and its three planted faults 10 minutes (610 s). The loop took 184 to 220 s for the block fits and 1,053, 825 and 1,156 s of ngspice for 61 reference cycles at tt, ss_hot and ff_cold on the schematic line; on the extracted line the fits take 349 to 463 s and the transistor runs 1,737 s, 1,427 and 1,750 s (doc/notes/loop-extracted-line.md), so the CI time is open (pending two-run-form). On the extracted line, line_tuning sizes each open-ring run from the codes that it has already measured and took 334, 412 and 285 s of user and system time at tt, ss_hot and ff_cold (`signoff sim` runs of commit 05112b8), against 827 s a corner before. The transient decks of the block benches use ngspice's KLU solver (`doc/notes/bench-klu.md`), which brought the run down from 216 core-minutes at commit 45028ed.
+Both install the Python packages first. `make loop-tt` draws the delay line and runs the loop bench at tt through `signoff sim`, and prints the bench's progress lines as they come: it fits the model at tt from short block runs, runs the four relock start cases in the model, checks the lock code on transistors, then runs the worst case on transistors from stored codes four fine steps off lock, through standby and a wake with a 150 ps phase step, until lock has been held for 16 reference cycles. On the extracted line this takes about 40 minutes.
+
+In the CI run of 2026-12-24 on a clean clone of commit de66b0f, `.ci/run` passed in 65 minutes on 8 cores with an empty HOME and took 331 core-minutes of user and system time (19,513 s user and 363 s system), about twice the project's aim of 160 core-minutes, so it would not pass on a 2-core machine (pending ci-time). signoff's spec check took 51 minutes (3,065 s), its three planted faults 11 minutes (670 s) and the drawn line's own configuration 2 minutes. The loop on the extracted line took 1,735, 1,631 and 1,888 s of ngspice at tt, ss_hot and ff_cold after its block fits, the flow 27.6 minutes of wall time on 8 cores, and line_tuning, which sizes each open-ring run from the codes that it has already measured, 334, 412 and 285 s at tt, ss_hot and ff_cold in its own runs (`doc/notes/line-tuning-extracted.md`) against 827 s a corner before. The transient decks of the block benches use ngspice's KLU solver (`doc/notes/bench-klu.md`).
 
 ## Layout of the project
 
@@ -79,6 +81,7 @@ Both install the Python packages first. `make loop-tt` draws the delay line and 
 | layout/ | the Magic script that draws the delay line dcdl from kit transistors (`make layout`, `make layout-drc`, `make layout-png`; `doc/notes/dcdl-layout.md`) |
 | model/ | the real-number model of the IP around the logic, and its user guide |
 | bench/ | block testbenches and the sign-off benches (line_tuning, line_steps, duty, noise, model, loop and logic) |
+| flow/ | the OpenROAD flow of the logic on sky130hd: its configuration, constraints and the script of the flow bench (`make flow`, `doc/notes/logic-timing-flow.md`) |
 | scripts/ | waveform measurements, the lock plot and the layout plot |
 | tests/ | pytest tests, Icarus benches in `tests/rtl/` and `tests/logic/`, test inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | mk/ | make targets of single benches (`make model-tt`, `make logic-bench`, `make noise-plot`, `make line_steps-corner`) and of runs outside CI: the model's cold-lock sweeps (`make -j3 model-sweep`, results in `doc/model_sweep.md`) |

@@ -38,3 +38,7 @@ A second run with the RTL of commit 03b139e (build/flow2, 2026-12-24, 13,524 cel
 The flow bench runs tests/rtl/tb_gate.sv on the routed netlist in Icarus with the flow's cell delays (SDF from OpenSTA, with the netlist's names made plain because Icarus's SDF reader cannot take escaped names). Icarus cannot annotate the interconnect delays of the flat netlist, so they are left out, and it does not run the cells' timing checks. In the second run, with the slow and the fast library's delays, the search's counts were within 0.51 and 0.79 of the ring period count at 497 reference phases, 50 ps apart, across a frame of the first trial code (24.8 ns), and with the typical delays the loop locked in 221 cycles with no assertion of the model. In the first run, on the logic of commit 2cdbd87, the typical lock run locked too, but the model saw a code loaded while it changed (S ffff, T 0002) and the coarse step (0, 84) to (1, 121) with a 460 ps pulse in a 1154 ps cycle, both in LEARN. Why the second netlist does not show it was not looked into.
 
 The logic's power at typical, from the switching of 64 locked cycles of that run, is 15.6 mW (15.9 mW in the first run), ten times the plan's 1.5 mW. It was not checked further.
+
+## Clean-clone CI run
+
+In the clean-clone CI run of commit de66b0f (2026-12-24) the flow bench ran on 8 cores in 27.6 minutes of wall time and gave −16.85 ns at the slow library and −2.52 ns at the fast one (worst of both duties), no violation, and 16.0 mW of logic power at typical. The count sweeps at the slow and fast delays stayed within 0.79 of a period at every one of the 497 phases, but the typical lock run failed one assertion of the model, so the bench printed gate_failures = 1. LEARN's trial step from (0, 81) to (1, 121) at 1853.7 ns gave a 456 ps pulse in a 1151 ps cycle, just under the 40% invariant. The netlist routed on 3 cores in build/flow2 passed the same run, so the result depends on where the router puts LEARN's trial loads, and the cause is not found yet (pending rtl-gate-level).
