@@ -806,19 +806,11 @@ def check_reference(model, fitted, folder, header, netlist, vdd, plan):
     code = (plan["coarse"], plan["fine"])
     tolerance = 4 * fitted.lsb_ps(*code)
     for attempt in range(CHECK_TRIES):
-        edges = [REF_DELAY * 1e9 + index * period / 1000 for index in range(CHECK_EDGES)]
-        tag = f"handover_check_{attempt}"
-        waves = Path(folder) / f"{tag}.dat"
-        waves.unlink(missing_ok=True)
-        deck = Path(folder) / f"{tag}.sp"
         try:
-            stop = edges[-1] + (model.INJECTION_RISES + 2) * fitted.period_ps(*code) / 1000
-            deck.write_text(model.restart_deck(header, netlist, vdd, code, waves.name, edges, stop))
-            model.run_ngspice(deck, Path(folder), tag)
-            figures = model.injection_figures(waveform.read_wrdata(waves), vdd)
+            late, figures = injection_lateness(model, fitted, folder, header, netlist, vdd, code, period / 1000,
+                                               f"handover_check_{attempt}")
         except (model.ModelError, WaveformError) as error:
             fail(f"injection run at the start code {code} with a {period:.1f} ps reference failed: {error}")
-        late = figures["own_offset_ps"] - fitted.delays["detector_offset_ps"]
         print(f"loop: injection at {code} with a {period:.1f} ps reference: ring period "
               f"{figures['frame_period_ps']:.1f} ps against {fitted.period_ps(*code):.1f} ps in the fit, own tap "
               f"edge {late:+.1f} ps from the detector's threshold, osc {figures['osc_low_v']:.2f} to "
@@ -826,6 +818,8 @@ def check_reference(model, fitted, folder, header, netlist, vdd, plan):
         if abs(late) <= tolerance:
             return period
         period += late
+    print(f"loop: the start code check did not settle after {CHECK_TRIES} runs, so the reference keeps "
+          f"{period:.1f} ps")
     return period
 
 
@@ -902,6 +896,19 @@ def search_code(model, fitted, folder):
     return int(coarse), int(fine)
 
 
+def injection_lateness(model, fitted, folder, header, netlist, vdd, code, period_ns, tag):
+    """Inject the running ring at a code and return its own tap edge's distance from the detector's threshold."""
+    edges = [REF_DELAY * 1e9 + index * period_ns for index in range(CHECK_EDGES)]
+    waves = Path(folder) / f"{tag}.dat"
+    waves.unlink(missing_ok=True)
+    deck = Path(folder) / f"{tag}.sp"
+    stop = edges[-1] + (model.INJECTION_RISES + 2) * fitted.period_ps(*code) / 1000
+    deck.write_text(model.restart_deck(header, netlist, vdd, code, waves.name, edges, stop))
+    model.run_ngspice(deck, Path(folder), tag)
+    figures = model.injection_figures(waveform.read_wrdata(waves), vdd)
+    return figures["own_offset_ps"] - fitted.delays["detector_offset_ps"], figures
+
+
 def check_lock_code(model, fitted, folder, header, netlist, vdd, code):
     """Lock code on transistors: the model's code moved by the own tap edge's distance from the detector's threshold.
 
@@ -910,23 +917,19 @@ def check_lock_code(model, fitted, folder, header, netlist, vdd, code):
     eighth-edge LSBs of the fit, until it is within one LSB.
     """
     for attempt in range(CHECK_TRIES + 1):
-        edges = [REF_DELAY * 1e9 + index * T_REF * 1e9 for index in range(CHECK_EDGES)]
-        tag = f"lock_check_{attempt}"
-        waves = Path(folder) / f"{tag}.dat"
-        waves.unlink(missing_ok=True)
-        deck = Path(folder) / f"{tag}.sp"
         try:
-            stop = edges[-1] + (model.INJECTION_RISES + 2) * fitted.period_ps(*code) / 1000
-            deck.write_text(model.restart_deck(header, netlist, vdd, code, waves.name, edges, stop))
-            model.run_ngspice(deck, Path(folder), tag)
-            figures = model.injection_figures(waveform.read_wrdata(waves), vdd)
+            late, _ = injection_lateness(model, fitted, folder, header, netlist, vdd, code, T_REF * 1e9,
+                                         f"lock_check_{attempt}")
         except (model.ModelError, WaveformError) as error:
             fail(f"injection run at the lock code {code} failed: {error}")
-        late = figures["own_offset_ps"] - fitted.delays["detector_offset_ps"]
         moved = int(round(-late / (8 * fitted.lsb_ps(*code))))
         print(f"loop: injection at {code}: own tap edge {late:+.1f} ps from the detector's threshold, "
               f"{moved:+d} fine steps to lock")
-        if moved == 0 or attempt == CHECK_TRIES:
+        if moved == 0:
+            return code
+        if attempt == CHECK_TRIES:
+            print(f"loop: the lock code check did not settle after {CHECK_TRIES + 1} runs, "
+                  f"so the run starts from {code}, {moved:+d} fine steps from where the last run put lock")
             return code
         code = (code[0], min(255 - 8, max(8, code[1] + moved)))
     return code
