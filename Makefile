@@ -2,8 +2,9 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOOP_CORNERS := tt ss_hot ff_cold
 
-.PHONY: all test test-python test-r6 pending loop-tt setup clean
+.PHONY: all test test-python test-r6 pending setup clean $(addprefix loop-,$(LOOP_CORNERS)) $(addprefix loop-one-,$(LOOP_CORNERS))
 
 all: rtl
 
@@ -39,19 +40,28 @@ pending:
 	@echo "== open items (signoff/pending)"
 	@grep -v '^[[:space:]]*#' signoff/pending | grep -v '^[[:space:]]*$$'
 
-# Run the transistor loop at tt and plot its lock transient.
+# Run the loop bench at one corner and plot its transient: make loop-tt gives
+# the two-run form that CI runs, and make loop-one-tt the whole relock on
+# transistors (also loop-ss_hot, loop-one-ff_cold and so on).
 # signoff sim keeps the bench's output in its command log until the end, so the
 # log is followed while the run goes on.
-LOOP_TT_LOG := build/loop-tt/spec/loop/tt/command.log
-loop-tt: setup all layout
-	@rm -rf build/loop-tt; mkdir -p build/loop-tt
-	@echo "== loop-tt: signoff sim of the loop bench at tt, about 40 minutes"
-	@signoff sim signoff/aramdll.toml loop --corner tt --out build/loop-tt > build/loop-tt.signoff.log 2>&1 & sim=$$!; \
-	while kill -0 $$sim 2>/dev/null && [ ! -f $(LOOP_TT_LOG) ]; do sleep 1; done; \
-	[ -f $(LOOP_TT_LOG) ] && tail -n +1 --pid=$$sim -f $(LOOP_TT_LOG); \
-	wait $$sim; status=$$?; cat build/loop-tt.signoff.log; exit $$status
-	$(PYTHON) scripts/plot_lock.py build/loop-tt/spec/loop/tt/loop.dat build/loop-tt/lock_tt.png \
-	    --ref "v(ref_buf)" --title "Loop relock at tt (loop bench, extracted line)"
+# $(1): run folder, $(2): environment of the bench, $(3): corner, $(4): minutes, $(5): plot title
+define loop_run
+	@rm -rf $(1); mkdir -p $(1)
+	@echo "== $(notdir $(1)): signoff sim of the loop bench at $(3), about $(4) minutes"
+	@$(2) signoff sim signoff/aramdll.toml loop --corner $(3) --out $(1) > $(1).signoff.log 2>&1 & sim=$$!; \
+	while kill -0 $$sim 2>/dev/null && [ ! -f $(1)/spec/loop/$(3)/command.log ]; do sleep 1; done; \
+	[ -f $(1)/spec/loop/$(3)/command.log ] && tail -n +1 --pid=$$sim -f $(1)/spec/loop/$(3)/command.log; \
+	wait $$sim; status=$$?; cat $(1).signoff.log; exit $$status
+	$(PYTHON) scripts/plot_lock.py $(1)/spec/loop/$(3)/loop.dat $(1)/lock_$(3).png \
+	    --ref "v(ref_buf)" --title "$(5)"
+endef
+
+$(addprefix loop-,$(LOOP_CORNERS)): loop-%: setup all layout
+	$(call loop_run,build/loop-$*,,$*,25,Loop at $*: transistor run of the two-run form (loop bench, extracted line))
+
+$(addprefix loop-one-,$(LOOP_CORNERS)): loop-one-%: setup all layout
+	$(call loop_run,build/loop-one-$*,ARAMDLL_LOOP_ONE_RUN=1,$*,45,Loop relock at $* (loop bench, one run, extracted line))
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt

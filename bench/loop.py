@@ -62,6 +62,16 @@ WAKE_LATENCY = 2
 HELD_MARGIN = 1.3
 LAST_CYCLE = WAKE_CYCLE + WAKE_LATENCY + RELOCK_LIMIT + HELD_CYCLES + 1
 
+# Two-run form. The model's settling run gives lock, relock and jitter, and
+# the transistor run wakes the ring for ten reference cycles. Standby starts
+# after the logic's first start has loaded the stored codes into st_retime,
+# which ends near 107 ns, because codes_kept compares them across standby.
+SHORT_STBY_CYCLE = 12
+SHORT_RELEASE_CYCLE = 14
+SHORT_WAKE_CYCLE = 16
+TRANSISTOR_CYCLES = 10
+RING_EDGES = 8
+
 # Nodes
 OWN_EDGE = ("tap", "fall")
 REF_EDGE = ("ref_buf", "rise")
@@ -153,6 +163,9 @@ def parse_arguments():
     parser.add_argument("--no-model", action="store_true",
                         help="skip the model and its comparison (needs --preset)")
     parser.add_argument("--cycles", type=int, help="stop after this many reference cycles, with no figures")
+    parser.add_argument("--one-run", action="store_true",
+                        help="settle the whole relock on transistors instead of the two-run form "
+                             "(also with ARAMDLL_LOOP_ONE_RUN=1 in the environment)")
     parser.add_argument("--handover", nargs="?", const="nearest", choices=("nearest", "up", "down"),
                         help="lock a few LSB inside a fine end and ramp the reference across a coarse "
                              "handover (the crossing nearest the bench's reference, or the one named)")
@@ -215,7 +228,7 @@ def reference_pwl(cycles, step_cycle, vdd, step=PHASE_STEP):
     return points
 
 
-def register_writes(lock_code, k_value, steps=START_STEPS):
+def register_writes(lock_code, k_value, steps=START_STEPS, release_cycle=RELEASE_CYCLE):
     """Write cycles and (address, data) of the start from stored codes steps off the lock code.
 
     The loop runs held at the stored codes, so that st_retime holds them
@@ -228,7 +241,7 @@ def register_writes(lock_code, k_value, steps=START_STEPS):
     ctrl = CTRL_RUN | CTRL_MANUAL | (F_BITS << 3)
     writes = [(COARSE, coarse), (FINE, start_fine), (K_REG, k_value), (CTRL, ctrl | CTRL_HOLD)]
     sequence = [(WRITE_CYCLE + index, address, data) for index, (address, data) in enumerate(writes)]
-    return sequence + [(RELEASE_CYCLE, CTRL, ctrl)]
+    return sequence + [(release_cycle, CTRL, ctrl)]
 
 
 def bit_pwl(levels, vdd):
@@ -373,7 +386,7 @@ def write_deck(path, files, settings):
 def run_lines(settings):
     """Transient that ends HELD_CYCLES and a bit after lock is first set, or at the stop time."""
     tran = f"tran 2p {settings['stop']:.12g} 0 {settings['max_step']}p"
-    if settings["short"] or settings["illegal"] or settings.get("handover"):
+    if settings["short"] or settings["illegal"] or settings.get("handover") or settings.get("two_run"):
         return [tran]
     held = (HELD_CYCLES + HELD_MARGIN) * T_REF
     return [f"stop when v(lock) > {settings['vdd'] / 2}",
@@ -426,10 +439,10 @@ def relock_cycles(ref_edges, t_wake, t_lock):
     return int(np.sum(after < t_lock))
 
 
-def measure(waves, log_text, vdd, settings):
+def wake_frames(waves, vdd, settings):
+    """Reference edges, osc rises, and each frame's own-edge offset and code after the wake."""
     time = waves["time"]
     half = vdd / 2
-    figures = {}
 
     # Check that the logic ran
     if not sample(time, waves["core_rst_n"], settings["t_stby"]) > half:
@@ -464,6 +477,18 @@ def measure(waves, log_text, vdd, settings):
     for bit in range(4):
         coarse += (sample(time, waves[f"coarse{bit}"], awake + 1e-9) > half).astype(int) << bit
     print("loop: code by cycle after wake: " + " ".join(f"{c}/{f}" for c, f in zip(coarse, fine)))
+    return {"ref": ref, "osc_rise": osc_rise, "restart": restarts[0], "awake": awake, "offsets": offsets,
+            "coarse": coarse, "fine": fine}
+
+
+def measure(waves, log_text, vdd, settings):
+    time = waves["time"]
+    half = vdd / 2
+    figures = {}
+    frames = wake_frames(waves, vdd, settings)
+    ref, osc_rise, awake, offsets = frames["ref"], frames["osc_rise"], frames["awake"], frames["offsets"]
+    fine = frames["fine"]
+    t_wake, t_end = settings["t_wake"], float(time[-1])
 
     # Lock held to the end of the run
     t_lock = waveform.held_from(time, waves["lock"], half, t_end, name="lock")
@@ -513,15 +538,126 @@ def measure(waves, log_text, vdd, settings):
         figures["inj_offset_ps"] = float(np.mean(inj_offsets)) * 1e12
     figures["locked"] = locked
 
-    # Codes across standby
+    figures["codes_kept"] = codes_kept(log_text, vdd)
+    figures["_offsets"] = offsets
+    figures["_t_lock"] = t_lock
+    return figures
+
+
+def codes_kept(log_text, vdd):
+    """1 when every line code after the wake equals the code before standby."""
     codes = read_codes(log_text, vdd)
     changed = [node for node, a, b in zip(CODE_NODES, codes["before"], codes["after"]) if a != b]
     if changed:
         print(f"loop: codes changed across standby: {', '.join(changed)}")
-    figures["codes_kept"] = int(not changed)
-    figures["_offsets"] = offsets
-    figures["_t_lock"] = t_lock
+    return int(not changed)
+
+
+def frame_counts(osc_rises, ref_edges, period=T_REF):
+    """osc rises in each reference frame, counted from a sixteenth of the period after one edge to the next.
+
+    The injected edge reaches osc within a few hundred ps of its reference
+    edge, so each frame of a right count holds seven own rises and the next
+    injected one.
+    """
+    osc = np.asarray(osc_rises, dtype=float)
+    ref = np.asarray(ref_edges, dtype=float)
+    if ref.size < 2:
+        raise WaveformError("frame count: fewer than two reference edges")
+    bounds = ref + period / 16
+    return [int(np.sum((osc >= start) & (osc < stop))) for start, stop in zip(bounds[:-1], bounds[1:])]
+
+
+def correction_verdict(start_fine, lock_fine, fines, offsets):
+    """1 when the fine code corrects with the right sign, else 0, with the reason.
+
+    The first fine step and the net move go from the start toward the lock
+    code, and the own edge's error at the end is below its largest after the
+    restart frame. The lock code is the bench's estimate, so the run may end
+    past it.
+    """
+    fines = [int(value) for value in fines]
+    errors = np.abs(np.asarray(offsets, dtype=float))
+    if start_fine == lock_fine:
+        raise WaveformError("correction: the run starts at the lock code, so no correction has a sign")
+    if not fines or len(fines) != errors.size or errors.size < 3:
+        raise WaveformError("correction: at least three frames, each with a code and an offset, are needed")
+    toward = 1 if lock_fine > start_fine else -1
+    moves = [b - a for a, b in zip([start_fine] + fines[:-1], fines) if b != a]
+    if not moves:
+        return 0, f"the fine code stays at {start_fine}"
+    if moves[0] * toward < 0:
+        return 0, f"the first fine step goes from {start_fine} away from the lock code {lock_fine}"
+    if (fines[-1] - start_fine) * toward <= 0:
+        return 0, f"the fine code ends at {fines[-1]}, not past {start_fine} toward the lock code {lock_fine}"
+    if not errors[-1] < errors[1:].max():
+        return 0, f"the own edge's error ends at {errors[-1] * 1e12:.0f} ps, its largest after the restart frame"
+    return 1, (f"the fine code moves from {start_fine} to {fines[-1]} toward the lock code {lock_fine}, and the own "
+               f"edge's error falls from {errors[1:].max() * 1e12:.0f} to {errors[-1] * 1e12:.0f} ps")
+
+
+def measure_short(waves, log_text, vdd, settings):
+    """Figures of the two-run form's transistor run: count, correction, codes, power and the injected period."""
+    time = waves["time"]
+    half = vdd / 2
+    figures = {}
+    frames = wake_frames(waves, vdd, settings)
+    awake = frames["awake"]
+    if awake.size < TRANSISTOR_CYCLES - 1:
+        raise WaveformError(f"{awake.size} frames after the restart, {TRANSISTOR_CYCLES - 1} are needed")
+
+    # Eight ring edges a frame from the restart on
+    restart_edge = frames["ref"][frames["ref"] < frames["restart"]][-1]
+    counted = np.concatenate(([restart_edge], awake))
+    counts = frame_counts(frames["osc_rise"], counted)
+    print("loop: osc rises by frame after the restart: " + " ".join(str(count) for count in counts))
+    figures["count_ok"] = int(all(count == RING_EDGES for count in counts))
+
+    # Fine code toward the lock code
+    figures["correction_ok"], reason = correction_verdict(settings["start_fine"], settings["lock_fine"],
+                                                          frames["fine"], frames["offsets"])
+    print(f"loop: transistor run: {reason}")
+
+    # Power and the injected period over the frames after the restart
+    figures["power_mw"] = waveform.average_power(time, waves["ip"], vdd, awake[0], awake[-1]) * 1e3
+    osc_rise = frames["osc_rise"]
+    inj_offsets = waveform.injected_offsets(osc_rise, awake)
+    print("loop: injected period minus the frame's other periods at osc by frame after the restart (ps): "
+          + " ".join(f"{value * 1e12:.1f}" for value in inj_offsets))
+    figures["inj_offset_ps"] = float(np.mean(inj_offsets)) * 1e12
+    try:
+        out_rise = waveform.crossings(time, waves["clk_out"], half, "rise", name="clk_out")
+        out_rise = out_rise[(out_rise >= awake[0]) & (out_rise < awake[-1])]
+        print(f"loop: clk_out {waveform.tie_pp(out_rise, T_REF / 8) * 1e12:.1f} ps peak to peak over the "
+              "transistor run's frames, while the code still corrects")
+    except WaveformError as error:
+        print(f"loop: no clk_out figure over the transistor run ({error})")
+    figures["codes_kept"] = codes_kept(log_text, vdd)
+    figures["_offsets"] = frames["offsets"]
     return figures
+
+
+def model_settling(model, trace, wake_ns):
+    """Lock verdict, jitter in ps and reason of the model's settling run, judged as the one run judges transistors."""
+    held = trace.held_from("lock")
+    if held is None or held < wake_ns:
+        return 0, "lock is not held to the end of the model's run", None
+    edges = trace.ref[trace.ref > held][:HELD_CYCLES + 1]
+    if edges.size < 2:
+        return 0, "the model's lock holds over less than one reference cycle", None
+    offsets = waveform.nearest_offsets(trace.tap * 1e-9, edges * 1e-9)
+
+    # A frame belongs to the reference edge nearest its own edge
+    own, by_reference = trace.frames[:, 1], trace.frames[:, 2]
+    half = T_REF * 1e9 / 2
+    injected = np.array([bool(np.any((np.abs(own - edge) < half) & (by_reference > 0))) for edge in edges])
+    try:
+        jitter_ps = model.locked_jitter_ps(trace, HELD_CYCLES)
+    except model.ModelError as error:
+        return 0, f"the model gives no clk_out figure over its locked frames ({error})", None
+    locked, reason = lock_verdict(offsets, injected, None if jitter_ps is None else jitter_ps * 1e-12,
+                                  jitter_limit())
+    return locked, reason, jitter_ps
 
 
 def ring_runs(waves, vdd):
@@ -914,15 +1050,22 @@ def check_lock_code(model, fitted, folder, header, netlist, vdd, code):
 
     The ring at the code is injected by the bench's reference in the model
     bench's injection deck, and the fine code is moved by that distance in
-    eighth-edge LSBs of the fit, until it is within one LSB.
+    eighth-edge LSBs of the fit, until it is within one LSB. From the second
+    run on, the step comes from the slope between the two runs nearest lock
+    on either side, or the last two, when it is positive.
     """
+    points = []
     for attempt in range(CHECK_TRIES + 1):
         try:
             late, _ = injection_lateness(model, fitted, folder, header, netlist, vdd, code, T_REF * 1e9,
                                          f"lock_check_{attempt}")
         except (model.ModelError, WaveformError) as error:
             fail(f"injection run at the lock code {code} failed: {error}")
+        points.append((code[1], late))
         moved = int(round(-late / (8 * fitted.lsb_ps(*code))))
+        slope = measured_slope(points)
+        if slope is not None and abs(late) > 8 * fitted.lsb_ps(*code) / 2:
+            moved = int(round(-late / slope))
         print(f"loop: injection at {code}: own tap edge {late:+.1f} ps from the detector's threshold, "
               f"{moved:+d} fine steps to lock")
         if moved == 0:
@@ -935,8 +1078,24 @@ def check_lock_code(model, fitted, folder, header, netlist, vdd, code):
     return code
 
 
+def measured_slope(points):
+    """Own-edge lateness per fine step from the runs nearest lock on either side, else the last two, or None."""
+    if len(points) < 2:
+        return None
+    early = [point for point in points if point[1] < 0]
+    late = [point for point in points if point[1] >= 0]
+    if early and late:
+        (fine_a, late_a), (fine_b, late_b) = max(early, key=lambda p: p[1]), min(late, key=lambda p: p[1])
+    else:
+        (fine_a, late_a), (fine_b, late_b) = points[-2], points[-1]
+    if fine_a == fine_b:
+        return None
+    slope = (late_b - late_a) / (fine_b - fine_a)
+    return slope if slope > 0 else None
+
+
 def relock_cases(model, fitted, folder, lock_code):
-    """Run the four relock start cases in the model; return the worst one's steps, phase step and K."""
+    """Run the four relock start cases in the model; return the worst one's steps, phase step, K and run."""
     results, settings = [], []
     for steps, phase_step in START_CASES:
         coarse, fine = lock_code[0], lock_code[1] + steps
@@ -950,7 +1109,7 @@ def relock_cases(model, fitted, folder, lock_code):
         print(f"loop: model relock from {label}: "
               + (f"lock after {trace.relock_cycles} cycles" if trace.relock_cycles is not None else "no lock"))
         results.append((label, trace.relock_cycles))
-        settings.append((steps, phase_step, k_value))
+        settings.append((steps, phase_step, k_value, trace))
     worst = worst_case(results)
     print(f"loop: the worst case in the model is {results[worst][0]}, run on transistors")
     return settings[worst]
@@ -1145,9 +1304,9 @@ def main():
     else:
         lock_coarse, lock_fine = search_code(model, fitted, folder / "model")
     steps, phase_step = START_STEPS, PHASE_STEP
-    model_code = (lock_coarse, lock_fine)
+    settling = None
     if fitted is not None:
-        steps, phase_step, case_k = relock_cases(model, fitted, folder / "model", (lock_coarse, lock_fine))
+        steps, phase_step, case_k, settling = relock_cases(model, fitted, folder / "model", (lock_coarse, lock_fine))
         k_value = k_value if arguments.preset else case_k
         if not arguments.preset:
             lock_coarse, lock_fine = check_lock_code(model, fitted, folder / "model", header, netlist, vdd,
@@ -1155,6 +1314,16 @@ def main():
     elif not arguments.illegal_start:
         print(f"loop: no model, so the transistor run takes the start {START_STEPS:+d} fine steps with the "
               f"reference {PHASE_STEP * 1e12:.0f} ps late, not the worst of the four cases")
+
+    # The two-run form unless the whole relock is asked for on transistors
+    one_run = arguments.one_run or os.environ.get("ARAMDLL_LOOP_ONE_RUN") == "1"
+    two_run = settling is not None and not arguments.preset and not one_run and arguments.cycles is None
+    if two_run:
+        print(f"loop: two-run form: the model's settling run of that case gives lock, relock and jitter, and "
+              f"{TRANSISTOR_CYCLES} reference cycles after the wake on transistors give the count and the "
+              "correction's sign")
+    stby_cycle, release_cycle, wake_cycle = ((SHORT_STBY_CYCLE, SHORT_RELEASE_CYCLE, SHORT_WAKE_CYCLE) if two_run
+                                             else (STBY_CYCLE, RELEASE_CYCLE, WAKE_CYCLE))
     if arguments.illegal_start:
         print("loop: start from an illegal st_retime state with CTRL.run alone")
         writes = [(WRITE_CYCLE, CTRL, CTRL_RUN)]
@@ -1162,14 +1331,14 @@ def main():
         print(f"loop: lock code ({lock_coarse}, {lock_fine}), K {k_value}, "
               f"stored code fine {lock_fine + steps}, reference {abs(phase_step) * 1e12:.0f} ps "
               f"{'late' if phase_step > 0 else 'early'} after the wake")
-        writes = register_writes((lock_coarse, lock_fine), k_value, steps)
+        writes = register_writes((lock_coarse, lock_fine), k_value, steps, release_cycle)
 
     # Sequence
     t_write = {cycle: ref_edge_time(cycle) - T_REF / 2 for cycle, _, _ in writes}
-    t_stby = ref_edge_time(STBY_CYCLE) - T_REF / 2
-    t_wake = ref_edge_time(WAKE_CYCLE) - T_REF / 2
-    wake_edge = WAKE_CYCLE + WAKE_LATENCY
-    cycles = LAST_CYCLE
+    t_stby = ref_edge_time(stby_cycle) - T_REF / 2
+    t_wake = ref_edge_time(wake_cycle) - T_REF / 2
+    wake_edge = wake_cycle + WAKE_LATENCY
+    cycles = wake_edge + TRANSISTOR_CYCLES + 1 if two_run else LAST_CYCLE
     if arguments.illegal_start:
         cycles = WRITE_CYCLE + len(writes) + 8
     short = arguments.cycles is not None and arguments.cycles < cycles
@@ -1201,8 +1370,10 @@ def main():
         "t_stby": t_stby, "t_wake": t_wake, "wake_edge": wake_edge, "short": short,
         "check_before": t_stby - 1e-9, "check_after": ref_edge_time(wake_edge) + 8e-9,
         "stop": ref_edge_time(cycles), "max_step": arguments.max_step,
-        "waves": str(folder / "loop.dat"),
+        "waves": str(folder / "loop.dat"), "two_run": two_run,
     }
+    if two_run:
+        settings["start_fine"], settings["lock_fine"] = lock_fine + steps, lock_fine
     if arguments.illegal_start:
         settings["check_before"] = settings["check_after"] = settings["stop"] - 1e-9
     deck = folder / "loop.sp"
@@ -1222,11 +1393,29 @@ def main():
         if short:
             print("loop: run stopped early by --cycles, so no figures")
             return
-        figures = measure(waves, text, vdd, settings)
+        figures = measure_short(waves, text, vdd, settings) if two_run else measure(waves, text, vdd, settings)
     except WaveformError as error:
         fail(str(error))
 
-    for name in ("locked", "relock_cycles", "codes_kept", "dj_pp_ps", "power_mw", "inj_offset_ps"):
+    # Lock, relock and jitter of the two-run form from the model's settling run
+    if two_run:
+        settled, reason, model_jitter = model_settling(model, settling.trace, settling.wake_ns)
+        print(f"loop: model settling run: relock "
+              + (f"after {settling.relock_cycles} cycles" if settling.relock_cycles is not None else "not reached")
+              + f", {reason}")
+        print(f"loop: transistor run: {'eight' if figures['count_ok'] else 'not eight'} osc rises in every frame, "
+              f"correction {'of the right sign' if figures['correction_ok'] else 'missing or of the wrong sign'}")
+        figures["locked"] = int(settled and figures["count_ok"] and figures["correction_ok"])
+        if settling.relock_cycles is not None:
+            figures["relock_cycles"] = settling.relock_cycles
+        if model_jitter is not None:
+            figures["dj_pp_ps"] = model_jitter
+        print("loop: locked, relock_cycles and dj_pp_ps come from the model's settling run (locked also needs "
+              "the transistor run's count and correction), and codes_kept, power_mw and inj_offset_ps from "
+              "the transistor run")
+
+    for name in ("locked", "relock_cycles", "codes_kept", "dj_pp_ps", "power_mw", "inj_offset_ps",
+                 "count_ok", "correction_ok"):
         if name in figures:
             value = figures[name]
             print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
@@ -1235,22 +1424,24 @@ def main():
     # Compare with the model on the same start
     if fitted is not None:
         try:
-            model_trace = model.model_relock(fitted, folder / "model", {
-                "coarse": model_code[0], "fine": model_code[1] + steps, "k": k_value,
-                "phase_step_ps": phase_step * 1e12})
+            model_trace = settling
+            if arguments.preset:
+                model_trace = model.model_relock(fitted, folder / "model", {
+                    "coarse": lock_coarse, "fine": lock_fine + steps, "k": k_value,
+                    "phase_step_ps": phase_step * 1e12})
             transistor_trace = figures["_offsets"] * 1e12
             print(f"loop: model relock after {model_trace.relock_cycles} cycles, phase error "
                   + " ".join(f"{value:.0f}" for value in model_trace.errors_ps[:24]) + " ps")
-            cycles = min(24, transistor_trace.size, model_trace.errors_ps.size)
+            cycles = min(TRANSISTOR_CYCLES if two_run else 24, transistor_trace.size, model_trace.errors_ps.size)
             error_pct = model.compare_response(model_trace, transistor_trace, cycles=cycles)
-            model_jitter = model.locked_jitter_ps(model_trace.trace, figures.get("_held_frames"))
+            model_jitter = None if two_run else model.locked_jitter_ps(model_trace.trace, figures.get("_held_frames"))
         except model.ModelError as error:
             fail(f"model comparison failed: {error}")
         print(f"loop: model against transistors over the first {cycles} cycles after the restart")
         print(f"model_error_pct = {error_pct:.3f}")
-        if model_jitter is None:
+        if not two_run and model_jitter is None:
             print("loop: the model did not hold lock after the relock, so it gives no model_dj_pp_ps")
-        else:
+        elif not two_run:
             print(f"loop: clk_out peak to peak over the locked frames, {figures.get('dj_pp_ps', float('nan')):.1f} ps "
                   f"on transistors and {model_jitter:.1f} ps in the model")
             print(f"model_dj_pp_ps = {model_jitter:.3f}")

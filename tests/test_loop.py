@@ -1,6 +1,7 @@
 """Tests of the loop bench's stimulus and measurements."""
 
 import sys
+from types import SimpleNamespace
 from pathlib import Path
 
 import numpy as np
@@ -545,3 +546,114 @@ def test_lock_code_check_failed_run_stops(tmp_path, monkeypatch):
     monkeypatch.setattr(loop.waveform, "read_wrdata", lambda path: {})
     with pytest.raises(SystemExit):
         loop.check_lock_code(FakeInjection(fail=True), FakeFit(), tmp_path, None, None, 1.8, (1, 40))
+
+
+def test_lock_code_check_takes_the_measured_slope(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.waveform, "read_wrdata", lambda path: {})
+    # 40 ps a fine step against the fit's 20: the LSB step overshoots, the slope lands
+    fake = FakeInjection(per_step=40.0)
+    assert loop.check_lock_code(fake, FakeFit(), tmp_path, None, None, 1.8, (1, 57)) == (1, 60)
+    assert fake.codes == [(1, 57), (1, 63), (1, 60)]
+
+
+def test_measured_slope_prefers_the_bracket_and_refuses_a_wrong_sign():
+    assert loop.measured_slope([(40, -90.0)]) is None
+    assert loop.measured_slope([(40, -90.0), (50, 60.0), (47, -60.0)]) == pytest.approx(40.0)
+    assert loop.measured_slope([(50, 60.0), (47, -60.0), (40, -90.0)]) == pytest.approx(40.0)
+    assert loop.measured_slope([(40, -90.0), (45, -40.0)]) == pytest.approx(10.0)
+    assert loop.measured_slope([(40, -40.0), (45, -90.0)]) is None
+    assert loop.measured_slope([(40, -40.0), (40, -90.0)]) is None
+
+
+# Two-run form: the transistor run's count and correction
+
+def ring_frames(per_frame, frames, offset=300e-12):
+    """osc rises of frames of per_frame periods, each frame's first rise offset after its reference edge."""
+    ref = loop.REF_DELAY + np.arange(frames + 1) * loop.T_REF
+    rises = [edge + offset + index * loop.T_REF / per_frame for edge in ref[:-1] for index in range(per_frame)]
+    return np.array(rises + [ref[-1] + offset]), ref
+
+
+def test_frame_counts_give_eight_a_frame():
+    rises, ref = ring_frames(8, 5)
+    assert loop.frame_counts(rises, ref) == [8] * 5
+
+
+def test_frame_counts_see_a_missing_or_extra_edge():
+    rises, ref = ring_frames(8, 5)
+    assert loop.frame_counts(np.delete(rises, 20), ref) == [8, 8, 7, 8, 8]
+    rises, ref = ring_frames(9, 3)
+    assert loop.frame_counts(rises, ref) == [9, 9, 9]
+
+
+def test_frame_counts_need_two_edges():
+    with pytest.raises(WaveformError):
+        loop.frame_counts([1e-9, 2e-9], [5e-9])
+
+
+def falling_errors(count, first=100e-12):
+    return [first * (1 - index / count) for index in range(count)]
+
+
+def test_correction_toward_lock_from_either_side():
+    offsets = [-55e-12, 87e-12, 100e-12, 98e-12, 85e-12, 71e-12, 55e-12, 38e-12, -48e-12, -1e-12]
+    assert loop.correction_verdict(52, 48, [52, 52, 51, 50, 49, 48, 47, 46, 48, 48], offsets)[0] == 1
+    assert loop.correction_verdict(44, 48, [44, 45, 46, 47, 48, 49, 48], [-x for x in falling_errors(7)])[0] == 1
+
+
+def test_correction_may_end_past_the_estimated_lock_code():
+    offsets = [-67e-12, 79e-12, 96e-12, 92e-12, 80e-12, 69e-12, 58e-12, 46e-12, 32e-12, 23e-12]
+    assert loop.correction_verdict(70, 66, [70, 70, 69, 68, 67, 66, 65, 64, 63, 62], offsets)[0] == 1
+
+
+def test_correction_refuses_a_wrong_first_step_no_move_or_a_growing_error():
+    errors = falling_errors(4)
+    assert loop.correction_verdict(51, 47, [51, 52, 50, 48], errors)[0] == 0
+    assert loop.correction_verdict(43, 47, [42, 44, 46], errors[:3])[0] == 0
+    assert loop.correction_verdict(51, 47, [51, 51, 51], errors[:3])[0] == 0
+    assert loop.correction_verdict(51, 47, [50, 49, 51, 53], errors)[0] == 0
+    assert loop.correction_verdict(51, 47, [50, 49, 48, 47], errors[::-1])[0] == 0
+
+
+def test_correction_needs_a_start_off_lock_and_frames():
+    with pytest.raises(WaveformError):
+        loop.correction_verdict(47, 47, [47, 48, 48], falling_errors(3))
+    with pytest.raises(WaveformError):
+        loop.correction_verdict(51, 47, [], [])
+    with pytest.raises(WaveformError):
+        loop.correction_verdict(51, 47, [50, 49, 48], falling_errors(4))
+
+
+# Two-run form: the model's settling run
+
+class FakeSettlingModel:
+    class ModelError(Exception):
+        pass
+
+    def __init__(self, jitter_ps):
+        self.jitter_ps = jitter_ps
+
+    def locked_jitter_ps(self, trace, frames=None):
+        return self.jitter_ps
+
+
+def settling_trace(lock_ns, frames=40, own_ps=20.0, by_reference=1):
+    ref = 5.0 + np.arange(frames) * 10.0
+    flags = {"lock": [(lock_ns, 1)]}
+    trace = SimpleNamespace(ref=ref, tap=ref + own_ps / 1000.0,
+                            frames=np.array([[edge - 9.7, edge + own_ps / 1000.0, by_reference] for edge in ref]),
+                            held_from=lambda name: flags[name][-1][0] if flags[name][-1][1] == 1 else None)
+    return trace
+
+
+def test_model_settling_takes_a_held_lock():
+    locked, reason, jitter = loop.model_settling(FakeSettlingModel(12.0), settling_trace(150.0), 60.0)
+    assert (locked, jitter) == (1, 12.0)
+
+
+def test_model_settling_refuses_lock_before_wake_jitter_or_open_windows():
+    assert loop.model_settling(FakeSettlingModel(12.0), settling_trace(50.0), 60.0)[0] == 0
+    assert loop.model_settling(FakeSettlingModel(60.0), settling_trace(150.0), 60.0)[0] == 0
+    assert loop.model_settling(FakeSettlingModel(None), settling_trace(150.0), 60.0)[0] == 0
+    assert loop.model_settling(FakeSettlingModel(12.0), settling_trace(150.0, by_reference=0), 60.0)[0] == 0
+    assert loop.model_settling(FakeSettlingModel(12.0), settling_trace(300.0), 60.0)[0] == 0
