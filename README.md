@@ -63,11 +63,11 @@ The project needs the `signoff` command, which is installed on the development m
 The tools are ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic, Netgen, KLayout, the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, `signoff`, and Python 3 with the packages in `requirements.txt`. On a fresh machine, two commands are enough:
 
 ```
-make loop-tt    # runs the transistor loop at tt and writes build/loop-tt/lock_tt.png
+make loop-tt    # runs the loop bench at tt and writes build/loop-tt/lock_tt.png
 make test       # runs every test, then signoff run, then prints signoff/pending
 ```
 
-Both install the Python packages first. `make loop-tt` draws the delay line and runs the loop bench at tt through `signoff sim`, and prints the bench's progress lines as they come: it fits the model at tt from short block runs, runs the four relock start cases in the model, checks the lock code on transistors, then runs the worst case on transistors from stored codes four fine steps off lock, through standby and a wake with a 150 ps phase step, until lock has been held for 16 reference cycles. On the extracted line this takes about 40 minutes.
+Both install the Python packages first. `make loop-tt` draws the delay line and runs the loop bench at tt through `signoff sim`, and prints the bench's progress lines as they come. It fits the model at tt from short block runs, runs the four relock start cases in the model, checks the lock code on transistors, and then makes the specification's two-run form of the worst case. The model's relock is the settling run, which gives lock, relock and jitter. The transistor run starts from the stored codes four fine steps off lock, goes through standby and a wake with a 150 ps phase step, and runs ten reference cycles, in which the ring must make eight rising edges a frame and the fine code must move toward lock. On the extracted line this takes about 25 minutes. `make loop-one-tt` runs the whole relock on transistors instead, until lock has been held for 16 reference cycles, in about 45 minutes (also `loop-ss_hot`, `loop-one-ff_cold` and so on).
 
 In the CI run of 2026-12-24 on a clean clone of commit de66b0f, `.ci/run` passed in 65 minutes on 8 cores with an empty HOME and took 331 core-minutes of user and system time (19,513 s user and 363 s system), about twice the project's aim of 160 core-minutes, so it would not pass on a 2-core machine (pending ci-time). signoff's spec check took 51 minutes (3,065 s), its three planted faults 11 minutes (670 s) and the drawn line's own configuration 2 minutes. The loop on the extracted line took 1,735, 1,631 and 1,888 s of ngspice at tt, ss_hot and ff_cold after its block fits, the flow 27.6 minutes of wall time on 8 cores, and line_tuning, which sizes each open-ring run from the codes that it has already measured, 334, 412 and 285 s at tt, ss_hot and ff_cold in its own runs (`doc/notes/line-tuning-extracted.md`) against 827 s a corner before. The transient decks of the block benches use ngspice's KLU solver (`doc/notes/bench-klu.md`).
 

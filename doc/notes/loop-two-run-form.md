@@ -1,0 +1,37 @@
+# Loop: the two-run form
+
+## Cause
+
+In the clean-clone CI run of commit de66b0f (2026-12-24, 8 cores) the loop bench settled the whole relock on transistors at each corner. Its transistor run took 1,735, 1,631 and 1,888 s of ngspice at tt, ss_hot and ff_cold, and with the three injection runs of the lock-code check before it 1,920, 1,772 and 2,055 s. The run at ff_cold passed 30 minutes, and those at tt and ss_hot came within one to three minutes of it. With the model fit, each corner of the bench took 39 to 41 minutes, so the three corners took about 123 of the CI's 331 core-minutes, against 160 for the whole CI.
+
+## Fix
+
+The loop bench now uses the specification's two-run form at every corner. The corners are run in the same form so that each row's figure comes from the same kind of run at every corner, and because the CI cannot hold its budget with two one-run corners. Note that at tt and ss_hot the one run took less than 30 minutes of ngspice in that CI run. The one run is kept outside CI as `make loop-one-tt`, `make loop-one-ss_hot` and `make loop-one-ff_cold` (ARAMDLL_LOOP_ONE_RUN=1 or --one-run).
+
+- The settling run is the model's relock of the worst of the four start cases, which the bench already ran. Its fit is the bench's own, made from block runs at its corner. It gives relock_cycles, dj_pp_ps (clk_out over the first 16 frames after lock) and the lock verdict with the one run's rule: 16 frames closed by the reference, with the own edge's spread and clk_out's peak-to-peak within the det_jitter limit.
+- The transistor run starts from the stored codes of that case, four fine steps off the lock code that the injection runs found, through standby and a wake with the reference 150 ps late, and stops ten reference cycles after the wake edge. It gives the count (eight osc rises in every frame after the restart), the correction's sign, codes_kept, power_mw and inj_offset_ps, and model_error_pct compares the model with it over those ten cycles.
+- locked is 1 when the settling run holds lock and the transistor run counts right and corrects with the right sign.
+
+Standby must come after the logic's first start has loaded the stored codes into st_retime. A first version put standby two cycles after the last write, before the ring had run at the stored codes, and codes_kept read 0 at tt (signoff sim, 2026-12-24). Standby now starts in cycle 12, after the ring has run at the stored codes from about 107 ns.
+
+The correction's first rule asked the fine code to end nearer the lock code than it started. At ff_cold the transistor loop ran from fine 70 to 62 past the estimated lock code 66 with its own edge still 23 ps late, so the estimate was four steps high and the rule failed a correction of the right sign. The rule now asks that the first step and the net move go toward the lock code and that the own edge's error falls below its largest after the restart frame.
+
+## Runs
+
+`signoff sim` of the loop bench at each corner on main (2026-12-24, commit 45ec66c, extracted line with the other blocks schematic), three corners and two other benches sharing the machine. ff_cold was judged again from its waveforms and log with the present correction rule.
+
+| Figure | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| relock_cycles | 17 | 17 | 16 | model settling run |
+| dj_pp_ps | 16.8 | 42.9 | 24.0 ps | model settling run |
+| own-edge spread, locked frames | 19.2 | 26.3 | 14.3 ps | model settling run |
+| osc rises a frame | 8 in all 10 | 8 in all 10 | 8 in all 10 | transistors |
+| fine code over ten cycles | 52 to 48 | 41 to 39 | 70 to 62 | transistors |
+| codes_kept | 1 | 1 | 1 | transistors |
+| power_mw | 3.53 | 3.26 | 3.88 mW | transistors |
+| inj_offset_ps | 2.7 | 0.5 | −27.4 ps | transistors, frames still correcting |
+| model_error_pct, ten cycles | 23.0 | 15.2 | 28.7% | both |
+| ngspice, transistor run | 936 | 882 | 991 s | 29 reference cycles |
+| bench wall time | 1,483 | 1,440 | 1,556 s | |
+
+The transistor run's frames are still correcting, so its inj_offset_ps is not a figure in lock. The detector balance (l1-matched-points) is judged from the one run. The one run's transistor figures at ss_hot, which the two-run form no longer makes in CI, were dj_pp_ps 44.5 ps and relock 17 cycles (CI run of de66b0f).
