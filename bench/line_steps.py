@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import line_tuning  # noqa: E402
-from line_tuning import MeasurementError, control_bits, edge_times  # noqa: E402
+from line_tuning import MeasurementError, control_bits, edge_times, read_columns  # noqa: E402
 
 MODEL_LIBRARY = line_tuning.MODEL_LIBRARY
 CELL_LIBRARY = line_tuning.CELL_LIBRARY
@@ -299,17 +299,6 @@ def run_ngspice(deck_path, log_path):
     if result.returncode != 0 or bad:
         raise StepError(f"ngspice failed (exit {result.returncode}): "
                         + "; ".join(bad[:3]) + f", see {log_path}")
-
-
-def read_columns(path, count):
-    """Return time and count value columns of a wrdata file with one scale."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise StepError(f"cannot read {path}: {error}") from error
-    if data.shape[1] != count + 1 or data.shape[0] < 10:
-        raise StepError(f"{path} holds {data.shape[1]} columns, expected {count + 1}")
-    return data[:, 0], [data[:, i + 1] for i in range(count)]
 
 
 def run_step(first, second, vdd, period, work, tag):

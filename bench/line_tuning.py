@@ -35,6 +35,8 @@ FINE_MAX = 255
 BAND_MHZ = (600.0, 800.0)
 TARGET_MHZ = 800.0
 BAND_COARSE = range(5)
+# Nodes that carry fine loads (tap a copy of ring's share), whose swing is read at the band codes
+SWING_NODES = ("osc", "ring", "tap")
 BAND_FINE_STRIDE = 64
 RUN_DELAY = 100e-12
 
@@ -238,8 +240,8 @@ def swing_levels(time_s, volts, threshold, settle, min_periods=3):
     return min(highs), max(lows)
 
 
-def band_swing(levels, vdd, coarse_codes=BAND_COARSE):
-    """Return the worst osc levels over the band codes as a share of vdd.
+def band_swing(levels, vdd, coarse_codes=BAND_COARSE, node="osc"):
+    """Return the worst levels of a node over the band codes as a share of vdd.
 
     levels maps (coarse, fine) to (lowest high level, highest low level) in V.
     """
@@ -247,15 +249,15 @@ def band_swing(levels, vdd, coarse_codes=BAND_COARSE):
         raise MeasurementError(f"bad supply {vdd}")
     chosen = [(code, value) for code, value in levels.items() if code[0] in coarse_codes]
     if not chosen:
-        raise MeasurementError("no band code has its osc levels")
+        raise MeasurementError(f"no band code has its {node} levels")
     for code, (high, low) in chosen:
         if not (math.isfinite(high) and math.isfinite(low)) or high <= low:
-            raise MeasurementError(f"code {code} has bad osc levels {high}, {low}")
+            raise MeasurementError(f"code {code} has bad {node} levels {high}, {low}")
     high_code, (high, _) = min(chosen, key=lambda item: item[1][0])
     low_code, (_, low) = max(chosen, key=lambda item: item[1][1])
-    return {"osc_high_min_pct": 100.0 * high / vdd, "osc_high_min_coarse": high_code[0],
-            "osc_high_min_fine": high_code[1], "osc_low_max_pct": 100.0 * low / vdd,
-            "osc_low_max_coarse": low_code[0], "osc_low_max_fine": low_code[1]}
+    return {f"{node}_high_min_pct": 100.0 * high / vdd, f"{node}_high_min_coarse": high_code[0],
+            f"{node}_high_min_fine": high_code[1], f"{node}_low_max_pct": 100.0 * low / vdd,
+            f"{node}_low_max_coarse": low_code[0], f"{node}_low_max_fine": low_code[1]}
 
 
 def line_figures(periods):
@@ -515,16 +517,23 @@ def read_columns(path, columns):
 
 
 def measure_code(session, point, predicted, tag, levels=None):
-    """Return (period, duty, stop) of one code, run once more and longer if it had too few edges."""
+    """Return (period, duty, stop) of one code, run once more and longer if it had too few edges.
+
+    levels maps node names to dicts that get the point's levels of that node.
+    """
     stop = START_RUN if predicted is None else run_stop(predicted)
+    nodes = ["osc"] + [node for node in (levels or {}) if node != "osc"]
     for attempt in (1, 2):
         wave = f"{tag}_{point[0]}_{point[1]}" + ("" if attempt == 1 else "_retry") + ".txt"
-        time_s, (volts,) = session.run(point, stop, MAX_STEP, ["v(osc)"], wave)
+        time_s, columns = session.run(point, stop, MAX_STEP, [f"v({node})" for node in nodes], wave)
+        volts = columns[0]
         try:
             settle = settle_time(time_s, volts, session.vdd)
             period, duty = ring_period(time_s, volts, session.vdd, settle, MEASURED_PERIODS)
-            if levels is not None:
-                levels[point] = swing_levels(time_s, volts, session.vdd / 2, settle, MEASURED_PERIODS)
+            for node, node_volts in zip(nodes, columns):
+                if node in (levels or {}):
+                    levels[node][point] = swing_levels(time_s, node_volts, session.vdd / 2, settle,
+                                                       MEASURED_PERIODS)
             return period, duty, stop
         except TooFewEdges as error:
             if attempt == 2:
@@ -541,8 +550,8 @@ def measure_code(session, point, predicted, tag, levels=None):
 def simulate(points, vdd, work, tag, levels=None):
     """Run every point in one ngspice process, return {point: (period, duty)}.
 
-    Each run is sized from the codes measured before it. When levels is a dict, it gets the
-    osc levels of every point from swing_levels.
+    Each run is sized from the codes measured before it. When levels maps node names to
+    dicts, each gets that node's levels of every point from swing_levels.
     """
     order = run_order(points)
     print(f"line_tuning: {len(order)} points in {work / tag}.sp", flush=True)
@@ -674,7 +683,7 @@ def main():
         points = [(c, f) for c in range(COARSE_CODES) for f in (0, FINE_MAX)]
         points += [(c, f) for c in BAND_COARSE
                    for f in range(BAND_FINE_STRIDE, FINE_MAX, BAND_FINE_STRIDE)]
-        levels = {}
+        levels = {node: {} for node in SWING_NODES}
         measured = simulate(points, vdd, work, "codes", levels)
         periods = {c: (measured[(c, 0)][0], measured[(c, FINE_MAX)][0])
                    for c in range(COARSE_CODES)}
@@ -705,12 +714,13 @@ def main():
             print(f"line_tuning: coarse {c} fine LSB {lsb:.3f} ps, " + ", ".join(slopes), flush=True)
             figures[f"fine_lsb_c{c}_ps"] = lsb
         figures.update(band_duty(measured))
-        figures.update(band_swing(levels, vdd))
-        for code in sorted(levels):
-            if code[0] in BAND_COARSE:
-                high, low = levels[code]
-                print(f"line_tuning: osc at ({code[0]}, {code[1]:3d}) swings "
-                      f"{low:.3f} to {high:.3f} V", flush=True)
+        for node in SWING_NODES:
+            figures.update(band_swing(levels[node], vdd, node=node))
+            for code in sorted(levels[node]):
+                if code[0] in BAND_COARSE:
+                    high, low = levels[node][code]
+                    print(f"line_tuning: {node} at ({code[0]}, {code[1]:3d}) swings "
+                          f"{low:.3f} to {high:.3f} V", flush=True)
 
         if args.plot:
             near = [c for c in (coarse - 1, coarse, coarse + 1) if 0 <= c < COARSE_CODES]

@@ -74,17 +74,17 @@ def test_unsteady_period_before_the_steps_fails():
 
 
 def test_garbled_wave_fails():
-    with pytest.raises(StepError):
+    with pytest.raises(MeasurementError):
         wave("garbled.txt")
 
 
 def test_missing_wave_fails():
-    with pytest.raises(StepError):
+    with pytest.raises(MeasurementError):
         wave("no_such_wave.txt")
 
 
 def test_wrong_column_count_fails():
-    with pytest.raises(StepError):
+    with pytest.raises(MeasurementError):
         line_steps.read_columns(CASES / "clean_1ghz.txt", 2)
 
 

@@ -253,6 +253,13 @@ def test_band_swing_takes_the_worst_in_both_orders(order):
     assert (figures["osc_low_max_coarse"], figures["osc_low_max_fine"]) == (2, 128)
 
 
+def test_band_swing_names_the_figures_by_node():
+    figures = line_tuning.band_swing({(0, 0): (1.62, 0.18)}, 1.8, node="ring")
+    assert figures["ring_high_min_pct"] == pytest.approx(90.0)
+    assert figures["ring_low_max_pct"] == pytest.approx(10.0)
+    assert not any(name.startswith("osc_") for name in figures)
+
+
 def test_band_swing_without_band_code_fails():
     with pytest.raises(MeasurementError):
         line_tuning.band_swing({(9, 0): (1.7, 0.1)}, 1.8)
@@ -348,6 +355,32 @@ def test_code_as_predicted_runs_once():
     assert session.runs == 1
     assert period == pytest.approx(1000 * PS, rel=1e-3)
     assert duty == pytest.approx(50.0, abs=0.5)
+
+
+class ScaledSession(FakeSession):
+    """A ring whose ring node swings to 0.8 of vdd and whose tap node swings fully."""
+
+    def run(self, point, stop, step, signals, wave_name):
+        self.signals = signals
+        time_s, columns = super().run(point, stop, step, signals, wave_name)
+        scale = {"v(osc)": 1.0, "v(ring)": 0.8, "v(tap)": 1.0}
+        return time_s, [volts * scale[name] for volts, name in zip(columns, signals)]
+
+
+def test_code_reads_the_levels_of_every_asked_node():
+    session = ScaledSession(1000 * PS)
+    levels = {"osc": {}, "ring": {}, "tap": {}}
+    line_tuning.measure_code(session, (0, 0), 1000 * PS, "t", levels)
+    assert session.signals == ["v(osc)", "v(ring)", "v(tap)"]
+    assert levels["osc"][(0, 0)][0] == pytest.approx(1.8, abs=0.01)
+    assert levels["ring"][(0, 0)][0] == pytest.approx(1.44, abs=0.01)
+    assert levels["tap"][(0, 0)][1] == pytest.approx(0.0, abs=0.01)
+
+
+def test_code_without_levels_reads_osc_alone():
+    session = ScaledSession(1000 * PS)
+    line_tuning.measure_code(session, (0, 0), 1000 * PS, "t")
+    assert session.signals == ["v(osc)"]
 
 
 def test_code_slower_than_predicted_runs_once_more_and_longer():
