@@ -553,19 +553,23 @@ def codes_kept(log_text, vdd):
     return int(not changed)
 
 
-def frame_counts(osc_rises, ref_edges, period=T_REF):
-    """osc rises in each reference frame, counted from a sixteenth of the period after one edge to the next.
+def frame_counts(rises, ref_edges, period=T_REF):
+    """Rises of a ring clock in each reference frame, or raise WaveformError.
 
-    The injected edge reaches osc within a few hundred ps of its reference
-    edge, so each frame of a right count holds seven own rises and the next
-    injected one.
+    The frames are placed by the clock's own injected edge: its median delay
+    after the reference edges, less half a ring period, starts each frame, so
+    a frame of a right count holds the injected rise and seven own rises.
     """
-    osc = np.asarray(osc_rises, dtype=float)
+    rises = np.asarray(rises, dtype=float)
     ref = np.asarray(ref_edges, dtype=float)
     if ref.size < 2:
         raise WaveformError("frame count: fewer than two reference edges")
-    bounds = ref + period / 16
-    return [int(np.sum((osc >= start) & (osc < stop))) for start, stop in zip(bounds[:-1], bounds[1:])]
+    after = np.searchsorted(rises, ref)
+    if np.any(after >= rises.size):
+        raise WaveformError("frame count: a reference edge has no clock rise after it")
+    lead = float(np.median(rises[after] - ref))
+    bounds = ref + lead - period / 16
+    return [int(np.sum((rises >= start) & (rises < stop))) for start, stop in zip(bounds[:-1], bounds[1:])]
 
 
 def correction_verdict(start_fine, lock_fine, fines, offsets):
@@ -606,12 +610,14 @@ def measure_short(waves, log_text, vdd, settings):
     if awake.size < TRANSISTOR_CYCLES - 1:
         raise WaveformError(f"{awake.size} frames after the restart, {TRANSISTOR_CYCLES - 1} are needed")
 
-    # Eight ring edges a frame from the restart on
+    # Eight ring edges a frame from the restart on, at osc and at clk_out
     restart_edge = frames["ref"][frames["ref"] < frames["restart"]][-1]
     counted = np.concatenate(([restart_edge], awake))
-    counts = frame_counts(frames["osc_rise"], counted)
-    print("loop: osc rises by frame after the restart: " + " ".join(str(count) for count in counts))
-    figures["count_ok"] = int(all(count == RING_EDGES for count in counts))
+    out_rise = waveform.crossings(time, waves["clk_out"], half, "rise", name="clk_out")
+    counts = {"osc": frame_counts(frames["osc_rise"], counted), "clk_out": frame_counts(out_rise, counted)}
+    for name, values in counts.items():
+        print(f"loop: {name} rises by frame after the restart: " + " ".join(str(count) for count in values))
+    figures["count_ok"] = int(all(count == RING_EDGES for values in counts.values() for count in values))
 
     # Fine code toward the lock code
     figures["correction_ok"], reason = correction_verdict(settings["start_fine"], settings["lock_fine"],
@@ -626,7 +632,6 @@ def measure_short(waves, log_text, vdd, settings):
           + " ".join(f"{value * 1e12:.1f}" for value in inj_offsets))
     figures["inj_offset_ps"] = float(np.mean(inj_offsets)) * 1e12
     try:
-        out_rise = waveform.crossings(time, waves["clk_out"], half, "rise", name="clk_out")
         out_rise = out_rise[(out_rise >= awake[0]) & (out_rise < awake[-1])]
         print(f"loop: clk_out {waveform.tie_pp(out_rise, T_REF / 8) * 1e12:.1f} ps peak to peak over the "
               "transistor run's frames, while the code still corrects")
@@ -1403,7 +1408,7 @@ def main():
         print(f"loop: model settling run: relock "
               + (f"after {settling.relock_cycles} cycles" if settling.relock_cycles is not None else "not reached")
               + f", {reason}")
-        print(f"loop: transistor run: {'eight' if figures['count_ok'] else 'not eight'} osc rises in every frame, "
+        print(f"loop: transistor run: {'eight' if figures['count_ok'] else 'not eight'} osc and clk_out rises in every frame, "
               f"correction {'of the right sign' if figures['correction_ok'] else 'missing or of the wrong sign'}")
         figures["locked"] = int(settled and figures["count_ok"] and figures["correction_ok"])
         if settling.relock_cycles is not None:

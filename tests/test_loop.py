@@ -586,9 +586,18 @@ def test_frame_counts_see_a_missing_or_extra_edge():
     assert loop.frame_counts(rises, ref) == [9, 9, 9]
 
 
-def test_frame_counts_need_two_edges():
+def test_frame_counts_place_the_frames_by_the_clock_delay():
+    # clk_out a whole ring period late against osc still counts eight
+    for offset in (100e-12, 900e-12, 1200e-12):
+        rises, ref = ring_frames(8, 4, offset)
+        assert loop.frame_counts(rises, ref) == [8] * 4
+
+
+def test_frame_counts_need_two_edges_and_a_rise_after_each():
     with pytest.raises(WaveformError):
         loop.frame_counts([1e-9, 2e-9], [5e-9])
+    with pytest.raises(WaveformError):
+        loop.frame_counts([1e-9, 2e-9], [0.5e-9, 5e-9])
 
 
 def falling_errors(count, first=100e-12):

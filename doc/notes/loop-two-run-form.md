@@ -9,7 +9,7 @@ In the clean-clone CI run of commit de66b0f (2026-12-24, 8 cores) the loop bench
 The loop bench now uses the specification's two-run form at every corner. The corners are run in the same form so that each row's figure comes from the same kind of run at every corner, and because the CI cannot hold its budget with two one-run corners. Note that at tt and ss_hot the one run took less than 30 minutes of ngspice in that CI run. The one run is kept outside CI as `make loop-one-tt`, `make loop-one-ss_hot` and `make loop-one-ff_cold` (ARAMDLL_LOOP_ONE_RUN=1 or --one-run).
 
 - The settling run is the model's relock of the worst of the four start cases, which the bench already ran. Its fit is the bench's own, made from block runs at its corner. It gives relock_cycles, dj_pp_ps (clk_out over the first 16 frames after lock) and the lock verdict with the one run's rule: 16 frames closed by the reference, with the own edge's spread and clk_out's peak-to-peak within the det_jitter limit.
-- The transistor run starts from the stored codes of that case, four fine steps off the lock code that the injection runs found, through standby and a wake with the reference 150 ps late, and stops ten reference cycles after the wake edge. It gives the count (eight osc rises in every frame after the restart), the correction's sign, codes_kept, power_mw and inj_offset_ps, and model_error_pct compares the model with it over those ten cycles.
+- The transistor run starts from the stored codes of that case, four fine steps off the lock code that the injection runs found, through standby and a wake with the reference 150 ps late, and stops ten reference cycles after the wake edge. It gives the count (eight rises of osc and of clk_out in every frame after the restart, each frame placed by that clock's own injected edge), the correction's sign, codes_kept, power_mw and inj_offset_ps, and model_error_pct compares the model with it over those ten cycles.
 - locked is 1 when the settling run holds lock and the transistor run counts right and corrects with the right sign.
 
 Standby must come after the logic's first start has loaded the stored codes into st_retime. A first version put standby two cycles after the last write, before the ring had run at the stored codes, and codes_kept read 0 at tt (signoff sim, 2026-12-24). Standby now starts in cycle 12, after the ring has run at the stored codes from about 107 ns.
@@ -18,14 +18,14 @@ The correction's first rule asked the fine code to end nearer the lock code than
 
 ## Runs
 
-`signoff sim` of the loop bench at each corner on main (2026-12-24, commit 45ec66c, extracted line with the other blocks schematic), three corners and two other benches sharing the machine. ff_cold was judged again from its waveforms and log with the present correction rule.
+`signoff sim` of the loop bench at each corner on main (2026-12-24, commit 45ec66c, extracted line with the other blocks schematic), three corners and two other benches sharing the machine. Every corner was judged again from its waveforms and log with the present correction rule and the count at clk_out, which the runs did not yet make.
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
 | relock_cycles | 17 | 17 | 16 | model settling run |
 | dj_pp_ps | 16.8 | 42.9 | 24.0 ps | model settling run |
 | own-edge spread, locked frames | 19.2 | 26.3 | 14.3 ps | model settling run |
-| osc rises a frame | 8 in all 10 | 8 in all 10 | 8 in all 10 | transistors |
+| osc and clk_out rises a frame | 8 in all 10 | 8 in all 10 | 8 in all 10 | transistors |
 | fine code over ten cycles | 52 to 48 | 41 to 39 | 70 to 62 | transistors |
 | codes_kept | 1 | 1 | 1 | transistors |
 | power_mw | 3.53 | 3.26 | 3.88 mW | transistors |
