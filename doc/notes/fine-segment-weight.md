@@ -1,0 +1,16 @@
+# Fine stage: segment weight on the drawn line
+
+## Cause
+
+The fine code's low four bits switch single units and its high four bits switch segments that must each weigh sixteen units. On the extracted line a segment weighed about 21 units, because the wires of its switch, its load device and their joined open diffusions add to its switched load and a single unit has almost none. Each step from 16k+15 to 16k+16 was therefore about five units long. Open-ring periods at coarse 1 at tt (extracted line, other blocks schematic, line_tuning's deck, 2026-12-24):
+
+| Step of the fine code | 30 to 31 | 31 to 32 | 32 to 33 | 46 to 47 | 47 to 48 | 48 to 49 |
+|---|---|---|---|---|---|---|
+| Period step, before | 1.79 | 10.67 | 2.03 | 1.76 | 10.69 | 2.03 ps |
+| Period step, after | 2.32 | 2.40 | 2.69 | 2.30 | 2.48 | 2.68 ps |
+
+At the eighth edge a segment boundary moved the own edge by 81 to 85 ps at tt against about 16 ps for any other step. The transistor relock at tt in the loop bench crossed fine 48 with a jump of 86 ps in the own edge (own edge +38 ps, then −48 ps), and the model, whose fine line is fitted at a few codes, spreads that step over the segment and starts its first frames after the wake up to 139 ps late against 74 to 86 ps on transistors. A lock code at a boundary would make a limit cycle of about 80 ps.
+
+## Fix
+
+The single units are widened by 1.3, from 0.50 to 0.65 um on osc and from 0.42 to 0.55 um on ring and tap, in the schematic and the layout script. The segments are kept, so the whole fine range stays about the same, and every step is now about one unit. The wider units add their off-state load to the line, which moves the period at (1, 30) from 1202 to 1216 ps at tt. The schematic alone, which has no wires, now has segments lighter than sixteen units (about 13), so only the extracted line is uniform. DRC, LVS and the line's own rows are run by signoff/dcdl.toml, and the range, the overlap and the swing by line_tuning at every corner.
