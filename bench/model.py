@@ -37,6 +37,11 @@ BAND_COARSE = range(0, 5)
 FAR_COARSE = (8, 15)
 SPAN_COARSE = (0, 1, 2, 3, 4, 8)
 SHAPE_KNOTS = (0, 32, 64, 128, 192, 224, 255)
+# A fine code is 16 segments of 15 units each. The segment knots above sit
+# on whole segments, and these points add 15 units to three of them, so that
+# the fit can step the shape at every segment boundary.
+UNIT_POINTS = (47, 143, 239)
+UNITS = 16
 T_REF_PS = 10000.0
 
 
@@ -106,9 +111,9 @@ def end_points():
     return points + [(c, FINE_MAX) for c in SPAN_COARSE]
 
 
-def shape_points(coarse):
-    """The inner fine knots at one coarse code."""
-    return [(coarse, f) for f in SHAPE_KNOTS[1:-1]]
+def shape_points(coarse, segments=False):
+    """The inner fine knots at one coarse code, with the unit points when segments is set."""
+    return [(coarse, f) for f in SHAPE_KNOTS[1:-1] + (UNIT_POINTS if segments else ())]
 
 
 def measure_ring(folder, header, netlist, vdd, points, tag):
@@ -136,13 +141,14 @@ def shape_coarse(periods, lock_period_ps):
     return best[1]
 
 
-def fit_line(periods):
+def fit_line(periods, shape_at=None):
     """Fit period = base[c] + span[c] * shape(fine) to open-ring periods in ps.
 
     Base and span are interpolated linearly in the coarse code between the
     measured codes, because every lattice element is the same, and the span
     of the last measured code holds above it. The shape is the share of the
-    span at each fine knot, taken at one coarse code.
+    span at each fine knot, taken at one coarse code: shape_at when it has
+    every knot, else the lowest that has.
     """
     for point, value in periods.items():
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
@@ -165,12 +171,41 @@ def fit_line(periods):
     shaped = [c for c in ends if all((c, f) in periods for f in SHAPE_KNOTS)]
     if not shaped:
         raise ModelError(f"open ring: no coarse code has every fine knot {SHAPE_KNOTS}")
-    c = shaped[0]
+    c = shape_at if shape_at in shaped else shaped[0]
     span = periods[(c, FINE_MAX)] - periods[(c, 0)]
     shape = [(periods[(c, f)] - periods[(c, 0)]) / span for f in SHAPE_KNOTS]
     if np.any(np.diff(shape) <= 0):
         raise ModelError(f"open ring: the period at coarse {c} does not grow with the fine code")
-    return [float(b) for b in bases], [float(s) for s in spans], list(SHAPE_KNOTS), shape
+    knots = list(SHAPE_KNOTS)
+    if all((c, f) in periods for f in UNIT_POINTS):
+        knots, shape = segment_shape(shape, [(periods[(c, f)] - periods[(c, 0)]) / span for f in UNIT_POINTS])
+        if np.any(np.diff(shape) <= 0):
+            raise ModelError(f"open ring: at coarse {c} a segment adds less than 15 units, "
+                             "so the period does not grow at a segment boundary")
+    return [float(b) for b in bases], [float(s) for s in spans], knots, [float(v) for v in shape]
+
+
+def segment_shape(knot_shares, unit_shares):
+    """Knots at both ends of every segment, from the segment knots and the unit points.
+
+    The share of whole segments is interpolated between the segment knots,
+    the share of one unit between the unit points, and fine 255 is the last
+    segment with its 15 units.
+    """
+    segments = [f // UNITS for f in SHAPE_KNOTS[:-1]]
+    unit_segments = [f // UNITS for f in UNIT_POINTS]
+    unit = [(share - float(np.interp(k, segments, knot_shares[:-1]))) / (UNITS - 1)
+            for k, share in zip(unit_segments, unit_shares)]
+    last = FINE_MAX // UNITS
+    whole = segments + [last]
+    whole_shares = list(knot_shares[:-1]) + [knot_shares[-1] - (UNITS - 1) * float(np.interp(last, unit_segments, unit))]
+    knots, shape = [], []
+    for k in range(last + 1):
+        low = float(np.interp(k, whole, whole_shares))
+        knots += [k * UNITS, k * UNITS + UNITS - 1]
+        shape += [low, low + (UNITS - 1) * float(np.interp(k, unit_segments, unit))]
+    shape[0], shape[-1] = 0.0, 1.0
+    return knots, shape
 
 
 # Detector
@@ -178,8 +213,11 @@ def fit_line(periods):
 DETECTOR_PERIOD_NS = 2.0
 # The ring runs free at the lock code and the reference comes every two ring
 # periods and a step, so that the tap fall walks across the reference edge.
-# Coarse sweep over a whole ring period, then a fine sweep centred on the threshold.
-DETECTOR_PASSES = ((18, None), (20, 5.0))
+# Coarse sweep in eighths over more than a ring period, then sweeps in 20 and
+# 5 ps steps, each centred on the threshold of the one before.
+DETECTOR_PASSES = ((10, None), (9, 20.0), (10, 5.0))
+DETECTOR_COARSE_STEPS = 8
+DETECTOR_MAX_STEP_PS = 10
 # Fine sweeps that may be moved when early does not change over one
 DETECTOR_MOVES = 2
 # First reference edge, which starts the ring
@@ -237,7 +275,7 @@ def detector_deck(header, netlist, vdd, edges_ns, waves, code=(0, 0)):
         lines.append(f"v{name} {name}_n 0 {vdd * (1 - bit):g}")
         lines.append(f"x{name} {name}_n vss vss vdd vdd {name} sky130_fd_sc_hd__inv_1")
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=15",
-              f"tran 4p {stop:g}n 0 4p",
+              f"tran 4p {stop:g}n 0 {DETECTOR_MAX_STEP_PS}p",
               f"wrdata {waves} v(ref_buf) v(tap) v(early)",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -320,7 +358,7 @@ def measure_detector(folder, header, netlist, vdd, code=(0, 0), period_ps=1250.0
     delays = []
     ring_ns = period_ps / 1000
     cycles, _ = DETECTOR_PASSES[0]
-    step_ns = ring_ns / 16
+    step_ns = ring_ns / DETECTOR_COARSE_STEPS
     edges = detector_edges(cycles, 2 * ring_ns + step_ns, 2.0)
     sign = threshold = None
     passes = list(DETECTOR_PASSES)
@@ -573,6 +611,8 @@ INJECTION_RISES = 5
 INJECTION_STOP_NS = 41.0
 INJECTION_CODE_LSB = 2
 INJECTION_TRIES = 3
+# Delays that the fit takes from the injection run at the lock code rather than from the restart run
+INJECTION_KEYS = ("inject_delay_ps", "inject_stretch_ps", "tap_lead_ps", "restart_delay_ps", "restart_stretch_ps")
 
 
 def injection_figures(waves, vdd):
@@ -620,13 +660,39 @@ def _injection_figures(waves, vdd):
         if abs(own) > period / 2:
             raise ModelError(f"injection: no own tap edge within half a period of the reference edge at "
                              f"{edge * 1e9:.3f} ns")
-        rows.append((delay, frame[1] - frame[0] - period, own, period))
-    delay, stretch, own, period = (np.array(column) * 1e12 for column in zip(*rows))
+        leads = [rise - tap[(tap < rise) & (tap > rise - period / 2)][-1] for rise in frame[1:]
+                 if np.any((tap < rise) & (tap > rise - period / 2))]
+        if len(leads) < INJECTION_RISES - 2:
+            raise ModelError(f"injection: no tap fall precedes most ring edges after the reference edge at "
+                             f"{edge * 1e9:.3f} ns")
+        rows.append((delay, frame[1] - frame[0] - period, own, period, float(np.median(leads))))
+    delay, stretch, own, period, lead = (np.array(column) * 1e12 for column in zip(*rows))
+
+    # Lead of the own eighth edge's tap fall over the osc rise that the
+    # frame's periods put it at, so that the model's own tap edge lands where
+    # it was measured; it differs from the other edges' lead because the
+    # window opens in the frame's last period
+    own_leads = []
+    for index in range(INJECTION_SETTLED, ref_buf.size - 1):
+        row = rows[index - INJECTION_SETTLED]
+        own_leads.append(row[0] + row[1] + 8 * row[3] - (ref_buf[index + 1] - ref_buf[index])
+                         - rows[index + 1 - INJECTION_SETTLED][2])
+    if not own_leads:
+        raise ModelError("injection: no settled frame is followed by a reference edge")
+
+    # Restart frame, which the first reference edge starts
+    restart = osc[(osc > ref_buf[0]) & (osc < ref_buf[1])]
+    if restart.size < 8:
+        raise ModelError(f"injection: the ring made {restart.size} rises after the restarting edge, 8 are needed")
+    restart_period = float(np.median(np.diff(restart[1:8])))
 
     # Swing of osc over the measured frames, which carries the fine load
     inside = time > ref_buf[INJECTION_SETTLED]
     return {"inject_delay_ps": float(np.median(delay)), "inject_stretch_ps": float(np.median(stretch)),
+            "restart_delay_ps": float(restart[0] - ref_buf[0]) * 1e12,
+            "restart_stretch_ps": float(restart[1] - restart[0] - restart_period) * 1e12,
             "own_offset_ps": float(np.median(own)), "own_spread_ps": float(np.ptp(own)),
+            "tap_lead_ps": float(np.median(own_leads)) * 1e12, "edge_lead_ps": float(np.median(lead)),
             "frame_period_ps": float(np.median(period)),
             "osc_low_v": float(np.min(waves["v(osc)"][inside])), "osc_high_v": float(np.max(waves["v(osc)"][inside]))}
 
@@ -644,27 +710,42 @@ def measure_injection(folder, header, netlist, vdd, code, tag):
     return injection_figures(waves, vdd)
 
 
-def fit_injection(folder, header, netlist, vdd, estimate):
+def fit_injection(folder, header, netlist, vdd, estimate, coarse=None, first=0):
     """Injection figures at the lock code of estimate, a Fit whose injection delays are updated.
 
-    The lock code depends on the injection delay, so the run is repeated at
-    the new lock code until the code it ran at gives the lock period within
-    INJECTION_CODE_LSB fine steps.
+    With coarse given, the lock code is taken at that coarse code. The lock
+    code depends on the injection delay, so the run is repeated at the new
+    lock code until the code it ran at gives the lock period within
+    INJECTION_CODE_LSB fine steps. first numbers the runs on from earlier ones.
     """
-    code = estimate.lock_code()
-    for attempt in range(INJECTION_TRIES):
+
+    def lock_code():
+        if coarse is None:
+            return estimate.lock_code()
+        return estimate.code_for_period(estimate.lock_period_ps(), coarse)
+
+    base, span = list(estimate.base_ps), list(estimate.span_ps)
+    code = lock_code()
+    for attempt in range(first, first + INJECTION_TRIES):
         injection = measure_injection(folder, header, netlist, vdd, code, f"inject_{attempt}")
-        estimate.delays.update(inject_delay_ps=injection["inject_delay_ps"],
-                               inject_stretch_ps=injection["inject_stretch_ps"])
+        estimate.delays.update({key: injection[key] for key in INJECTION_KEYS})
+
+        # Scale the open-ring line to the period of the ring with the loop's loads
+        estimate.base_ps, estimate.span_ps = base, span
+        scale = injection["frame_period_ps"] / estimate.period_ps(*code)
+        estimate.base_ps, estimate.span_ps = [b * scale for b in base], [w * scale for w in span]
+        injection["line_scale"] = scale
         target = estimate.lock_period_ps()
         off = (estimate.period_ps(*code) - target) / estimate.lsb_ps(*code)
         say(f"injection at {code}: delay {injection['inject_delay_ps']:.1f} ps, stretch "
-            f"{injection['inject_stretch_ps']:+.1f} ps, own tap edge {injection['own_offset_ps']:+.1f} ps "
+            f"{injection['inject_stretch_ps']:+.1f} ps, tap lead {injection['tap_lead_ps']:.1f} ps, restart delay "
+            f"{injection['restart_delay_ps']:.1f} ps and stretch {injection['restart_stretch_ps']:+.1f} ps, own tap edge {injection['own_offset_ps']:+.1f} ps "
             f"from the reference edge, osc {injection['osc_low_v']:.2f} to {injection['osc_high_v']:.2f} V, "
+            f"ring period {injection['frame_period_ps']:.1f} ps, {scale:.4f} of the open ring's, "
             f"lock period {target:.1f} ps, {off:+.1f} LSB from this code")
         if abs(off) <= INJECTION_CODE_LSB:
             return code, injection
-        code = estimate.lock_code()
+        code = lock_code()
     raise ModelError(f"injection: the lock code still moved after {INJECTION_TRIES} runs, last to {code}")
 
 
@@ -832,9 +913,43 @@ def read_fit(path):
                knots, shape, delays, path)
 
 
-def make_fit(corner, periods, detector, restart):
-    """Combine the block figures into the model's parameters."""
-    base, span, knots, shape = fit_line(periods)
+def restart_delays(restart):
+    """The model's delays that the restart run gives."""
+    delays = {}
+    for key in ("refbuf_delay_ps", "restart_delay_ps", "tap_lead_ps", "ringbuf_delay_ps",
+                "divider_delay_ps", "outbuf_delay_ps", "restart_stretch_ps"):
+        if key not in restart:
+            raise ModelError(f"fit: the restart run gave no {key}")
+        delays[key] = restart[key]
+    delays["window_timeout_ps"] = restart["window_hold_ps"]
+    return delays
+
+
+def search_coarse(folder, estimate):
+    """Coarse code at which the logic's search settles in a cold start of the model with estimate.
+
+    The detector is taken as ideal (threshold at the reference edge, no
+    delay), because the coarse code that the search picks depends on the
+    lock period and not on when early settles.
+    """
+    path = estimate.write(Path(folder) / "aramdll_model_search.fit")
+    vvp = build_model(folder)
+    trace = run_model(vvp, estimate, folder, "search", cold_schedule(), COLD_STOP_NS)
+    estimate.path = None
+    if not trace.codes or cold_lock_time(trace) is None:
+        coarse = estimate.lock_code()[0]
+        say(f"search: the model with the restart run's delays ({path.name}) did not lock, "
+            f"so the fit takes coarse {coarse} of the lock code")
+        return coarse
+    code = trace.codes[-1][1:]
+    say(f"search: the model with the restart run's delays locks at {code}, so the ring is fitted at coarse {code[0]}")
+    return code[0]
+
+
+def make_fit(corner, periods, detector, restart, shape_at=None, scale=1.0):
+    """Combine the block figures into the model's parameters, the line scaled by scale."""
+    base, span, knots, shape = fit_line(periods, shape_at)
+    base, span = [b * scale for b in base], [w * scale for w in span]
     delays = dict(detector)
     for key in ("refbuf_delay_ps", "restart_delay_ps", "inject_delay_ps", "tap_lead_ps",
                 "ringbuf_delay_ps", "divider_delay_ps", "outbuf_delay_ps") + STRETCH_KEYS:
@@ -847,8 +962,12 @@ def make_fit(corner, periods, detector, restart):
     return Fit(corner, base, span, knots, shape, delays)
 
 
-def measure_and_fit(folder, header, netlist, vdd, corner=None):
-    """Run the block benches in folder and write the model's fit there."""
+def measure_and_fit(folder, header, netlist, vdd, corner=None, segments=False):
+    """Run the block benches in folder and write the model's fit there.
+
+    With segments set, the fine shape also steps at every segment boundary
+    as the unit points measure it.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
@@ -858,28 +977,23 @@ def measure_and_fit(folder, header, netlist, vdd, corner=None):
 
     # Open ring: fine ends, then the fine shape where the lock period lies
     periods = measure_ring(folder, header, netlist, vdd, end_points(), "ends")
-    periods.update(measure_ring(folder, header, netlist, vdd,
-                                shape_points(shape_coarse(periods, T_REF_PS / 8)), "shape"))
+    shaped = shape_coarse(periods, T_REF_PS / 8)
+    periods.update(measure_ring(folder, header, netlist, vdd, shape_points(shaped, segments), "shape"))
     for (c, f), period in sorted(periods.items()):
         say(f"open ring ({c:2d}, {f:3d}): {period:8.1f} ps")
 
-    # Detector at the fine code of eight times the reference, then the restart near the lock code of the line alone
+    # Restart near the lock code of the line alone. Start with the own eighth
+    # edge a little ahead of the injected one, as in a locked loop, and run
+    # again with the first period's stretch taken off when the reference edge
+    # still came before the window
     line_fit = Fit(corner, *fit_line(periods), {key: 0 for key in DELAY_KEYS})
-    line_code = line_fit.lock_code()
-    detector = measure_detector(folder, header, netlist, vdd, line_code, line_fit.period_ps(*line_code))
-    say(f"detector: early changes with the tap {detector['detector_offset_ps']:+.1f} ps after ref_buf "
-        f"at {line_code}, delay {detector['detector_delay_ps']:.0f} ps, sign {detector['detector_sign']:+d}")
-    provisional = Fit(corner, *fit_line(periods), {key: 0 for key in DELAY_KEYS} | detector)
-    # Start with the own eighth edge a little ahead of the injected one, as in
-    # a locked loop, and run again with the first period's stretch taken off
-    # when the reference edge still came before the window
-    code = provisional.code_for_period((T_REF_PS - RESTART_EARLY_PS) / 8, provisional.lock_code()[0])
+    code = line_fit.code_for_period((T_REF_PS - RESTART_EARLY_PS) / 8, line_fit.lock_code()[0])
     restart = measure_restart(folder, header, netlist, vdd, code, "restart")
     if not restart["injected"] or restart["injected_edge_ps"] > restart["restart_delay_ps"] + RESTART_LATE_PS:
         target = (T_REF_PS - restart["restart_stretch_ps"] - RESTART_EARLY_PS) / 8
         say(f"restart at {code}: ninth edge {restart['injected_edge_ps']:.0f} ps after the reference edge, "
             f"injected {restart['injected']}, so again with a {target:.1f} ps period")
-        code = provisional.code_for_period(target, code[0])
+        code = line_fit.code_for_period(target, code[0])
         restart = measure_restart(folder, header, netlist, vdd, code, "restart_fast")
     for key, value in restart.items():
         say(f"restart at {code}: {key} {value:.1f}")
@@ -888,16 +1002,31 @@ def measure_and_fit(folder, header, netlist, vdd, corner=None):
                          f"after the restart was {restart['restart_stretch_ps']:+.0f} ps off the others and "
                          f"its ninth edge came {restart['injected_edge_ps']:.0f} ps after the reference edge")
 
-    # Injection into the running ring at the lock code, first estimated from the restart run's injection
-    estimate = Fit(corner, *fit_line(periods), {key: 0 for key in DELAY_KEYS} | detector | {
-        "tap_lead_ps": restart["tap_lead_ps"], "inject_delay_ps": restart["injected_edge_ps"],
+    # Coarse code of the search, from a cold start of the model with the restart run's delays
+    estimate = Fit(corner, *fit_line(periods), {key: 0 for key in DELAY_KEYS} | restart_delays(restart) | {
+        "detector_sign": 1, "inject_delay_ps": restart["injected_edge_ps"],
         "inject_stretch_ps": restart["restart_stretch_ps"]})
-    code, injection = fit_injection(folder, header, netlist, vdd, estimate)
-    skew = injection["inject_delay_ps"] - injection["own_offset_ps"] - restart["tap_lead_ps"]
+    coarse = search_coarse(folder, estimate)
+    if coarse != shaped:
+        periods.update(measure_ring(folder, header, netlist, vdd, shape_points(coarse, segments), f"shape_{coarse}"))
+        for point in shape_points(coarse, segments):
+            say(f"open ring ({coarse:2d}, {point[1]:3d}): {periods[point]:8.1f} ps")
+        estimate.base_ps, estimate.span_ps, estimate.knots, estimate.shape = fit_line(periods, coarse)
+
+    # Detector at the lock code of that coarse code, then the injection into
+    # the running ring at the lock code that the detector's threshold gives
+    code = estimate.code_for_period(estimate.lock_period_ps(), coarse)
+    detector = measure_detector(folder, header, netlist, vdd, code, estimate.period_ps(*code))
+    say(f"detector: early changes with the tap {detector['detector_offset_ps']:+.1f} ps after ref_buf "
+        f"at {code}, delay {detector['detector_delay_ps']:.0f} ps, sign {detector['detector_sign']:+d}")
+    estimate.delays.update(detector)
+    code, injection = fit_injection(folder, header, netlist, vdd, estimate, coarse)
+    skew = injection["inject_delay_ps"] - injection["own_offset_ps"] - injection["tap_lead_ps"]
     say(f"injection at {code}: the injected edge reaches osc {skew:+.1f} ps after the own edge would have")
 
     fit = make_fit(corner, periods, detector, restart | {key: injection[key]
-                                                         for key in ("inject_delay_ps", "inject_stretch_ps")})
+                                                         for key in INJECTION_KEYS},
+                   coarse, injection["line_scale"])
     path = fit.write(folder / "aramdll_model.fit")
     say(f"fit written to {path}, lock code {fit.lock_code()}, steady eighth-edge offset "
         f"{fit.steady_offset_ps():+.1f} ps")
@@ -1429,6 +1558,8 @@ def main():
     parser.add_argument("--dir", type=Path, default=ROOT / "build" / "model" / "tt",
                         help="work folder when not run by signoff")
     parser.add_argument("--fit", type=Path, help="take this fit instead of measuring the blocks")
+    parser.add_argument("--segments", action="store_true",
+                        help="measure the unit points and step the fine shape at every segment boundary")
     arguments = parser.parse_args()
 
     signoff = "SIGNOFF_DIR" in os.environ
@@ -1452,7 +1583,7 @@ def main():
         if arguments.fit:
             fit = read_fit(arguments.fit)
         else:
-            fit = measure_and_fit(folder, header, netlist, vdd, corner)
+            fit = measure_and_fit(folder, header, netlist, vdd, corner, arguments.segments)
         vvp = build_model(folder)
         cold, code, jitter = run_cold_lock(vvp, fit, folder)
         try:

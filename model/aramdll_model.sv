@@ -20,7 +20,7 @@ module aramdll_model #(
 );
 
     localparam int  COARSE_CODES = 16;
-    localparam int  MAX_KNOTS    = 16;
+    localparam int  MAX_KNOTS    = 40;
     localparam int  HISTORY      = 4;
     localparam real NEVER        = 1.0e30;
 

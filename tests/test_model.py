@@ -77,6 +77,48 @@ def test_fit_line_refuses_fine_that_speeds_up():
         model.fit_line(periods)
 
 
+def segment_periods(segment=40.0, unit=2.0, coarse_span=0.95):
+    """Open-ring periods whose fine segment weighs segment and each unit unit, in ps."""
+    def fine_ps(fine):
+        return segment * (fine // 16) + unit * (fine % 16)
+
+    periods = {}
+    for coarse in range(16):
+        for fine in (0, 255):
+            periods[(coarse, fine)] = 800.0 + 350.0 * coarse + fine_ps(fine) * coarse_span ** coarse
+    for fine in model.SHAPE_KNOTS[1:-1] + model.UNIT_POINTS:
+        periods[(SHAPE_COARSE, fine)] = 800.0 + 350.0 * SHAPE_COARSE + fine_ps(fine) * coarse_span
+    return periods, fine_ps
+
+
+def test_fit_line_steps_the_shape_at_every_segment():
+    periods, fine_ps = segment_periods()
+    fit = model.Fit("test", *model.fit_line(periods), delays())
+    assert len(fit.knots) == 32
+    for fine in (15, 16, 47, 48, 100, 143, 144, 200, 239, 240, 254):
+        assert fit.period_ps(SHAPE_COARSE, fine) == pytest.approx(1150.0 + fine_ps(fine) * 0.95, abs=1e-6)
+    # One fine step over a segment boundary is the segment less 15 units
+    assert fit.lsb_ps(SHAPE_COARSE, 47) == pytest.approx((40.0 - 15 * 2.0) * 0.95, abs=1e-6)
+    assert fit.lsb_ps(SHAPE_COARSE, 50) == pytest.approx(2.0 * 0.95, abs=1e-6)
+
+
+def test_fit_line_takes_the_shape_at_the_given_coarse_code():
+    periods, fine_ps = segment_periods()
+    for fine in model.SHAPE_KNOTS[1:-1] + model.UNIT_POINTS:
+        periods[(3, fine)] = 800.0 + 350.0 * 3 + fine_ps(fine) * 1.2 * 0.95 ** 3
+    periods[(3, 255)] = 800.0 + 350.0 * 3 + fine_ps(255) * 1.2 * 0.95 ** 3
+    lower = model.Fit("test", *model.fit_line(periods), delays())
+    upper = model.Fit("test", *model.fit_line(periods, shape_at=3), delays())
+    assert upper.period_ps(3, 47) == pytest.approx(periods[(3, 47)], abs=1e-6)
+    assert lower.period_ps(SHAPE_COARSE, 47) == pytest.approx(periods[(SHAPE_COARSE, 47)], abs=1e-6)
+
+
+def test_fit_line_refuses_a_segment_lighter_than_its_units():
+    periods, _ = segment_periods(segment=20.0, unit=2.0)
+    with pytest.raises(ModelError, match="segment adds less than 15 units"):
+        model.fit_line(periods)
+
+
 def test_fit_line_refuses_not_a_number():
     periods = linear_periods()
     periods[(2, 0)] = float("nan")
@@ -486,9 +528,16 @@ def test_injection_figures_known_delay_stretch_and_own_edge():
     assert figures["inject_delay_ps"] == pytest.approx(120, abs=1)
     assert figures["inject_stretch_ps"] == pytest.approx(-30, abs=1)
     assert figures["own_offset_ps"] == pytest.approx(-20, abs=1)
+    # The own edge's lead puts the own tap fall where it was measured: 120 - 30 + 8 x 1250 - 10000 + 20
+    assert figures["tap_lead_ps"] == pytest.approx(110, abs=1)
+    assert figures["edge_lead_ps"] == pytest.approx(170, abs=1)
+    assert figures["restart_delay_ps"] == pytest.approx(300, abs=1)
+    assert figures["restart_stretch_ps"] == pytest.approx(-30, abs=1)
     assert figures["frame_period_ps"] == pytest.approx(1250, abs=1)
     assert figures["osc_low_v"] == pytest.approx(0.0) and figures["osc_high_v"] == pytest.approx(1.8)
-    figures = model.injection_figures(injection_waves(delay=240e-12, stretch=15e-12, own=35e-12), 1.8)
+    figures = model.injection_figures(injection_waves(delay=240e-12, stretch=15e-12, own=35e-12, lead=260e-12), 1.8)
+    assert figures["tap_lead_ps"] == pytest.approx(240 + 15 - 35, abs=1)
+    assert figures["edge_lead_ps"] == pytest.approx(260, abs=1)
     assert figures["inject_delay_ps"] == pytest.approx(240, abs=1)
     assert figures["inject_stretch_ps"] == pytest.approx(15, abs=1)
     assert figures["own_offset_ps"] == pytest.approx(35, abs=1)
