@@ -34,8 +34,10 @@ LOGIC_SOURCES = ROOT / "rtl" / "sources.f"
 COARSE_CODES = 16
 FINE_MAX = 255
 BAND_COARSE = range(0, 5)
-FAR_COARSE = (8, 15)
-SPAN_COARSE = (0, 1, 2, 3, 4, 8)
+# Every lattice element is the same, so coarse 3 is interpolated and the codes
+# above 8, which only a search passes through, are extrapolated
+END_COARSE = (0, 1, 2, 4, 8)
+SPAN_COARSE = (0, 1, 2, 4)
 SHAPE_KNOTS = (0, 32, 64, 128, 192, 224, 255)
 # A fine code is 16 segments of 15 units each. The segment knots above sit
 # on whole segments, and these points add 15 units to three of them, so that
@@ -106,9 +108,8 @@ def signoff_files(header, netlist):
 # Open ring period
 
 def end_points():
-    """Fine 0 of the band codes and of coarse 8 and 15, and fine 255 of coarse 0 to 4 and 8."""
-    points = [(c, 0) for c in list(BAND_COARSE) + list(FAR_COARSE)]
-    return points + [(c, FINE_MAX) for c in SPAN_COARSE]
+    """Fine 0 of coarse 0, 1, 2, 4 and 8, and fine 255 of coarse 0, 1, 2 and 4."""
+    return [(c, 0) for c in END_COARSE] + [(c, FINE_MAX) for c in SPAN_COARSE]
 
 
 def shape_points(coarse, segments=False):
@@ -145,8 +146,9 @@ def fit_line(periods, shape_at=None):
     """Fit period = base[c] + span[c] * shape(fine) to open-ring periods in ps.
 
     Base and span are interpolated linearly in the coarse code between the
-    measured codes, because every lattice element is the same, and the span
-    of the last measured code holds above it. The shape is the share of the
+    measured codes, because every lattice element is the same. Above the
+    last measured code the base grows by the step between the last two, and
+    the span of the last code with both fine ends holds. The shape is the share of the
     span at each fine knot, taken at one coarse code: shape_at when it has
     every knot, else the lowest that has.
     """
@@ -155,14 +157,17 @@ def fit_line(periods, shape_at=None):
             raise ModelError(f"open ring: period {value!r} at code {point} is not a positive number")
     starts = sorted(c for c in range(COARSE_CODES) if (c, 0) in periods)
     ends = sorted(c for c in starts if (c, FINE_MAX) in periods)
-    if not starts or starts[0] != 0 or starts[-1] != COARSE_CODES - 1 or not ends or ends[0] != 0:
-        raise ModelError(f"open ring: coarse 0 needs both fine ends and coarse {COARSE_CODES - 1} "
-                         f"fine 0, measured at {sorted(periods)}")
+    if len(starts) < 2 or starts[0] != 0 or not ends or ends[0] != 0:
+        raise ModelError(f"open ring: coarse 0 needs both fine ends and another coarse code fine 0, "
+                         f"measured at {sorted(periods)}")
     measured_span = [periods[(c, FINE_MAX)] - periods[(c, 0)] for c in ends]
     if min(measured_span) <= 0:
         code = ends[int(np.argmin(measured_span))]
         raise ModelError(f"open ring: coarse {code} is not slower at fine {FINE_MAX} than at fine 0")
     bases = np.interp(range(COARSE_CODES), starts, [periods[(c, 0)] for c in starts])
+    last, before = starts[-1], starts[-2]
+    step = (periods[(last, 0)] - periods[(before, 0)]) / (last - before)
+    bases[last + 1:] = periods[(last, 0)] + step * np.arange(1, COARSE_CODES - last)
     spans = np.interp(range(COARSE_CODES), ends, measured_span)
     if np.any(np.diff(bases) <= 0):
         raise ModelError("open ring: the period does not grow with the coarse code")
@@ -211,13 +216,15 @@ def segment_shape(knot_shares, unit_shares):
 # Detector
 
 DETECTOR_PERIOD_NS = 2.0
-# The ring runs free at the lock code and the reference comes every two ring
-# periods and a step, so that the tap fall walks across the reference edge.
+# The ring runs free at the lock code and the reference comes every
+# DETECTOR_RING_PERIODS ring periods and a step, so that the tap fall walks
+# across the reference edge.
 # Coarse sweep in eighths over more than a ring period, then sweeps in 20 and
 # 5 ps steps, each centred on the threshold of the one before.
 DETECTOR_PASSES = ((10, None), (9, 20.0), (10, 5.0))
 DETECTOR_COARSE_STEPS = 8
 DETECTOR_MAX_STEP_PS = 10
+DETECTOR_RING_PERIODS = 2
 # Fine sweeps that may be moved when early does not change over one
 DETECTOR_MOVES = 2
 # First reference edge, which starts the ring
@@ -359,7 +366,7 @@ def measure_detector(folder, header, netlist, vdd, code=(0, 0), period_ps=1250.0
     ring_ns = period_ps / 1000
     cycles, _ = DETECTOR_PASSES[0]
     step_ns = ring_ns / DETECTOR_COARSE_STEPS
-    edges = detector_edges(cycles, 2 * ring_ns + step_ns, 2.0)
+    edges = detector_edges(cycles, DETECTOR_RING_PERIODS * ring_ns + step_ns, 2.0)
     sign = threshold = None
     passes = list(DETECTOR_PASSES)
     moves = 0
@@ -403,7 +410,7 @@ def measure_detector(folder, header, netlist, vdd, code=(0, 0), period_ps=1250.0
         # Centre the next sweep's middle edge on this threshold
         next_cycles, next_step = passes[index + 1]
         buffer_s = float(np.median(ref[1:len(edges)] - np.array(edges[1:len(ref)]) * 1e-9))
-        period_ns = 2 * ring_s * 1e9 + next_step / 1000
+        period_ns = DETECTOR_RING_PERIODS * ring_s * 1e9 + next_step / 1000
         middle = next_cycles // 2
         lead = DETECTOR_FIRST_NS + 2.0 + middle * period_ns
         target = (threshold + buffer_s) * 1e9

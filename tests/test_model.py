@@ -53,10 +53,17 @@ def test_fit_period_matches_measured_points():
         assert fit.period_ps(*point) == pytest.approx(periods[point], rel=1e-9)
 
 
-def test_fit_line_refuses_missing_far_code():
-    periods = linear_periods()
-    del periods[(15, 0)]
-    with pytest.raises(ModelError, match="15"):
+def test_fit_line_extends_the_ladder_above_the_last_code():
+    periods = {point: value for point, value in linear_periods().items() if point[0] <= 8}
+    base, span, _, _ = model.fit_line(periods)
+    assert base[15] == pytest.approx(700 + 15 * 300, abs=1e-9)
+    assert span[15] == pytest.approx(500 + 8 * 20)
+
+
+def test_fit_line_refuses_a_single_coarse_code():
+    periods = {point: value for point, value in linear_periods().items() if point[0] <= 1}
+    del periods[(1, 0)]
+    with pytest.raises(ModelError, match="another coarse code"):
         model.fit_line(periods)
 
 
