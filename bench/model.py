@@ -677,8 +677,7 @@ def _injection_figures(waves, vdd):
 
     # Lead of the own eighth edge's tap fall over the osc rise that the
     # frame's periods put it at, so that the model's own tap edge lands where
-    # it was measured; it differs from the other edges' lead because the
-    # window opens in the frame's last period
+    # it was measured. It is 7 to 14 ps longer than the other edges' lead.
     own_leads = []
     for index in range(INJECTION_SETTLED, ref_buf.size - 1):
         row = rows[index - INJECTION_SETTLED]

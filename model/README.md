@@ -44,18 +44,25 @@ The model reads the file named by `+aramdll_fit=PATH` (or the `PARAMETERS` param
 | `detector_sign 1` | 1 when early means a fast ring, -1 when the detector is inverted |
 | `restart_stretch_ps -12.0`, `inject_stretch_ps -145.0` | optional, 0 when absent; may be negative |
 | `coarse C BASE SPAN` | period at fine 0 and its growth up to fine 255, for each of the 16 coarse codes |
-| `knot F SHARE` | share of the span at fine code F, rising from `knot 0 0` to `knot 255 1` |
+| `knot F SHARE` | share of the span at fine code F, rising from `knot 0 0` to `knot 255 1`, at most 40 knots |
 
 ## Fit
 
-The model bench fits the parameters at each corner from four kinds of transistor run, with every block from `analog/` and the loads of the loop. On the ring buffer output these are div8, outbuf and the wire to them.
+The model bench fits the parameters at each corner from transistor runs, with every block from `analog/` and the loads of the loop. On the ring buffer output these are div8, outbuf and the wire to them. The runs follow one another, because each is placed from the figures of the runs before it.
 
-| Parameters | Run |
+| Run | Parameters |
 |---|---|
-| `coarse`, `knot` | open ring (the line_tuning deck) at fine 0 of coarse codes 0 to 4, 8 and 15, at fine 255 of coarse codes 0 to 2 and 8, and at five inner fine codes of the band code that holds 1250 ps nearest the middle of its fine range; base and span are interpolated linearly between the measured coarse codes, and the span of coarse 8 holds above it |
-| `detector_sign`, `detector_offset_ps`, `detector_delay_ps` | the detector on ref_buf and the tap of the whole line (the extracted layout under signoff) at the fine code of eight times the reference, with the multiplexer, ring buffer and core wires as loads and the line entry driven through a copy of the multiplexer's output NAND2; a reference edge every 2 ns, a short probe of the path from the entry to the tap, and the tap edge swept across the reference edge, first in 30 ps and then in 2 ps steps |
-| the other delays | the ring with its divider, detector and output buffer, stopped at a code whose eighth edge comes a little ahead of the reference, restarted by a reference edge with the window already set (`restart_delay_ps`, `restart_stretch_ps`), injected by the next one, and run past a missing one; the run is repeated with the first period's stretch taken off the code when the reference edge came before the window |
-| `inject_delay_ps`, `inject_stretch_ps` | the same ring at the lock code, restarted on a reference edge and injected by the three after it; the delay from ref_buf to the injected osc rise and the stretch of the period after it are taken over the last two frames. The lock code depends on the injection delay, so the run is repeated at the new lock code until the code it ran at is within 2 fine steps of it |
+| open ring (the line_tuning deck) at fine 0 of coarse codes 0, 1, 2, 4 and 8 and at fine 255 of coarse codes 0, 1, 2 and 4 | `coarse`; base and span are interpolated linearly between the measured coarse codes, above coarse 8 the base grows by the step from coarse 4 to 8, and the span of coarse 4 holds above it |
+| open ring at fine 32, 64, 128, 192 and 224 of the band code that holds 1250 ps nearest the middle of its fine range | `knot`, until the search's code is known |
+| the ring with its divider, detector and output buffer, stopped at a code whose eighth edge comes a little ahead of the reference, restarted by a reference edge, injected by the next one and run past a missing one; run again with the first period's stretch taken off the code when the reference edge came before the window | `refbuf_delay_ps`, `ringbuf_delay_ps`, `divider_delay_ps`, `outbuf_delay_ps`, `window_timeout_ps` |
+| the model with these delays and an ideal detector, started cold | the coarse code at which the logic's search settles |
+| open ring at the same five fine codes of that coarse code, when it is another one | `knot` |
+| the detector on ref_buf and the tap of the ring running free at the lock code of that coarse code, with the multiplexer, ring buffer and core wires as loads, and a reference edge every two ring periods and a step, so that the tap fall walks across the reference edge in eighths of a period, then in 20 ps and then in 5 ps steps, each sweep centred on the threshold of the one before | `detector_sign`, `detector_offset_ps`, `detector_delay_ps` |
+| the ring of the restart run at the lock code of that coarse code, restarted on a reference edge and injected by the three after it, repeated at the new lock code until the code it ran at is within 2 fine steps of it | `restart_delay_ps`, `restart_stretch_ps` from the restart frame, and `inject_delay_ps`, `inject_stretch_ps` and `tap_lead_ps` from the settled frames; `coarse` is scaled by the ring's period over the open ring's at that code |
+
+The detector, the injection and the restart frame are taken at the search's coarse code, because the injection delay, the tap lead and the detector's threshold all change with the coarse code. At tt the search settles at coarse 1 while the open ring's lock period lies nearest the middle of coarse 0, and at coarse 1 the injected edge reaches osc about 80 ps sooner and the detector's threshold lies about 25 ps later. `tap_lead_ps` is the lead of the own eighth edge's tap fall over the osc rise that the frame's periods put it at, so that the model's own tap edge lands where the injection run measured it. It is 7 to 14 ps longer than the lead of the frame's other edges.
+
+With `--segments`, the bench also measures fine 47, 143 and 239 and steps the shape at every segment boundary, as the note Model: a fine segment weighs about 20 units describes. The loop bench and CI do not use it.
 
 ## Assertions
 
