@@ -14,3 +14,17 @@ At the eighth edge a segment boundary moved the own edge by 81 to 85 ps at tt ag
 ## Fix
 
 The single units are widened by 1.3, from 0.50 to 0.65 um on osc and from 0.42 to 0.55 um on ring and tap, in the schematic and the layout script. The segments are kept, so the whole fine range stays about the same, and every step is now about one unit. The wider units add their off-state load to the line, which moves the period at (1, 30) from 1202 to 1216 ps at tt. The schematic alone, which has no wires, now has segments lighter than sixteen units (about 13), so only the extracted line is uniform. DRC, LVS and the line's own rows are run by signoff/dcdl.toml, and the range, the overlap and the swing by line_tuning at every corner.
+
+## Loop after the fix
+
+`signoff sim` of the loop bench (two-run form) at each corner on main after the fix, with the model bench's fit at the search's coarse code (2026-12-24, commit c610353, extracted line, other blocks schematic):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| model_error_pct over 10 cycles | 18.1 | 43.3 | 15.5% |
+| relock_cycles, model | 18 | 18 | 17 |
+| dj_pp_ps, model | 24.8 | 49.3 | 13.3 ps |
+| fine code over the transistor run | 49 to 45 | 37 to 29 | 66 to 62 |
+| own edge's error, largest to last | 112 to 1 | 275 to 172 | 91 to 6 ps |
+
+At ss_hot a step within a segment is now 3.0 ps of period at coarse 0 against about 2.3 ps before, so the start four fine steps above lock is 30% further off in frequency. In the transistor run the own edge then came so late that for six frames the injected edge waited for the ring, although the injected flag was set in every frame (osc rose 306 to 512 ps after the reference edge against 306 to 360 ps before the fix), so the phase was not cleared and the error grew from 169 to 275 ps before the code had gone far enough to pull it back. The model's settling run shows no such frames, which is why model_error_pct at ss_hot rose from 15.2% to 43.3%. A one run at ss_hot (`make loop-one-ss_hot`) gives the transistor relock from this start.
