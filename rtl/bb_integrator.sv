@@ -41,57 +41,109 @@ module bb_integrator (
     logic [6:0]            flight_old;
     logic [1:0]            walk_shift;
 
-    int                    step_size;
-    int                    take_back;
-    int                    target;
-    int                    k_up_scaled;
-    int                    k_down_scaled;
+    // Candidate targets are formed from registers alone, so that the late
+    // decision and detector inputs only select among them at the end.
+    typedef logic signed [13:0] wide_t;
+
+    wide_t                 step_size;
+    wide_t                 take_back;
+    wide_t                 k_up_scaled;
+    wide_t                 k_down_scaled;
+    wide_t                 floor_scaled;
+    wide_t                 base;
+    wide_t                 back;
+    wide_t                 target_up;
+    wide_t                 target_down;
+    wide_t                 target_back;
+    logic                  use_back;
+    logic [FRAC_WIDTH-1:0] acc_fraction;
+    logic [ACC_WIDTH-1:0]  acc_next;
+    logic [ACC_WIDTH-1:0]  next_up;
+    logic [ACC_WIDTH-1:0]  next_down;
+    logic [ACC_WIDTH-1:0]  next_back;
+    logic [ACC_WIDTH-1:0]  next_up_idle;
+    logic [ACC_WIDTH-1:0]  next_down_idle;
+    logic [6:0]            flight_up;
+    logic [6:0]            flight_down;
+    logic                  top_up, top_down, top_back;
+    logic                  bottom_up, bottom_down, bottom_back;
     logic                  past_top;
     logic                  past_bottom;
-    logic [ACC_WIDTH-1:0]  acc_next;
-    logic [FRAC_WIDTH-1:0] acc_fraction;
 
     assign fine         = acc[ACC_WIDTH-1:FRAC_WIDTH];
     assign acc_fraction = acc[FRAC_WIDTH-1:0];
     assign fine_next    = acc_next[ACC_WIDTH-1:FRAC_WIDTH];
-    assign take_back    = int'(flight_new) + int'(flight_old);
-    assign k_up_scaled   = int'(k_up) * WHOLE_STEP;
-    assign k_down_scaled = int'(k_down) * WHOLE_STEP;
+    assign take_back    = wide_t'(flight_new) + wide_t'(flight_old);
+    assign k_up_scaled   = wide_t'(k_up) * WHOLE_STEP;
+    assign k_down_scaled = wide_t'(k_down) * WHOLE_STEP;
+    assign floor_scaled  = wide_t'(fine_floor) * WHOLE_STEP;
+
+    // Saturate a target, or hand over past an end when a decision counts
+    function automatic logic [ACC_WIDTH-1:0] settle(input wide_t target, input logic counts);
+        if (counts && target > ACC_MAX && carry_up_ok)
+            return ACC_WIDTH'(target - k_up_scaled);
+        else if (counts && target < floor_scaled && carry_down_ok)
+            return ACC_WIDTH'(target + k_down_scaled);
+        else if (target < floor_scaled)
+            return {fine_floor, {FRAC_WIDTH{1'b0}}};
+        else if (target > ACC_MAX)
+            return ACC_WIDTH'(ACC_MAX);
+        else
+            return ACC_WIDTH'(target);
+    endfunction
+
+    function automatic logic [6:0] distance(input logic [ACC_WIDTH-1:0] to);
+        return 7'(to > acc ? int'(to) - int'(acc) : int'(acc) - int'(to));
+    endfunction
+
+    // Form every target the decision can choose
+    always_comb begin
+        base        = wide_t'(acc);
+        step_size   = acquire ? wide_t'(WHOLE_STEP << walk_shift) : wide_t'(WHOLE_STEP >> frac_bits);
+        target_up   = base + step_size;
+        target_down = base - step_size;
+
+        // At a sign change of the walk take back the steps still in flight and
+        // halve the step. On the last one land in the middle of that code.
+        // Landing on its lower end cost F = 3 up to eight decisions to leave the code.
+        back        = last_early ? base - take_back : base + take_back;
+        target_back = (walk_shift != 0) ? back : back - wide_t'(acc_fraction) + HALF_CODE;
+
+        top_up      = target_up > ACC_MAX;
+        top_down    = target_down > ACC_MAX;
+        top_back    = target_back > ACC_MAX;
+        bottom_up   = target_up < floor_scaled;
+        bottom_down = target_down < floor_scaled;
+        bottom_back = target_back < floor_scaled;
+
+        next_up        = settle(target_up, 1'b1);
+        next_down      = settle(target_down, 1'b1);
+        next_back      = settle(target_back, 1'b1);
+        next_up_idle   = settle(target_up, 1'b0);
+        next_down_idle = settle(target_down, 1'b0);
+        flight_up      = distance(next_up);
+        flight_down    = distance(next_down);
+    end
 
     // Choose the step for this decision
     always_comb begin
         sign_change = decide && have_last && (early != last_early);
         settled     = acquire && sign_change && walk_shift == 0;
-        step_size   = acquire ? (WHOLE_STEP << walk_shift) : (WHOLE_STEP >> frac_bits);
+        use_back    = acquire && sign_change;
 
-        // At a sign change of the walk take back the steps still in flight and
-        // halve the step. On the last one land in the middle of that code.
-        // Landing on its lower end cost F = 3 up to eight decisions to leave the code.
-        if (acquire && sign_change && walk_shift != 0)
-            target = last_early ? int'(acc) - take_back : int'(acc) + take_back;
-        else if (acquire && sign_change)
-            target = (last_early ? int'(acc) - take_back : int'(acc) + take_back)
-                   - int'(acc_fraction) + HALF_CODE;
-        else
-            target = early ? int'(acc) + step_size : int'(acc) - step_size;
-
-        past_top    = target > ACC_MAX;
-        past_bottom = target < int'(fine_floor) * WHOLE_STEP;
+        past_top    = use_back ? top_back : early ? top_up : top_down;
+        past_bottom = use_back ? bottom_back : early ? bottom_up : bottom_down;
         carry_up    = decide && past_top && carry_up_ok;
         carry_down  = decide && past_bottom && carry_down_ok;
         pinned      = decide && ((past_top && !carry_up_ok) || (past_bottom && !carry_down_ok));
 
         // Hand over to the next coarse code past an end, otherwise saturate
-        if (carry_up)
-            acc_next = ACC_WIDTH'(target - k_up_scaled);
-        else if (carry_down)
-            acc_next = ACC_WIDTH'(target + k_down_scaled);
-        else if (past_bottom)
-            acc_next = {fine_floor, {FRAC_WIDTH{1'b0}}};
-        else if (past_top)
-            acc_next = ACC_WIDTH'(ACC_MAX);
+        if (!decide)
+            acc_next = early ? next_up_idle : next_down_idle;
+        else if (use_back)
+            acc_next = next_back;
         else
-            acc_next = ACC_WIDTH'(target);
+            acc_next = early ? next_up : next_down;
     end
 
     // Load a start code, then integrate the decisions that count
@@ -136,7 +188,7 @@ module bb_integrator (
                 flight_old <= '0;
             end else if (acquire) begin
                 flight_old <= flight_new;
-                flight_new <= 7'(acc_next > acc ? int'(acc_next) - int'(acc) : int'(acc) - int'(acc_next));
+                flight_new <= early ? flight_up : flight_down;
             end
         end
     end

@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+"""Quick timing check of the aramdll logic"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL_LIBS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+SLOW_LIB = CELL_LIBS / "sky130_fd_sc_hd__ss_100C_1v60.lib"
+DESIGN = "aramdll_logic"
+
+
+def run(command, log_path):
+    with open(log_path, "w") as handle:
+        result = subprocess.run(command, cwd=log_path.parent, stdout=handle, stderr=subprocess.STDOUT, text=True)
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        sys.exit(f"quick: FAIL: {command[0]} exited with {result.returncode}, see {log_path}")
+    return text
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", type=Path, default=ROOT / "build" / "quick")
+    parser.add_argument("--duty", type=int, default=40, help="reference duty in percent")
+    parser.add_argument("--paths", type=int, default=40, help="registers to list")
+    parser.add_argument("--show-above", type=float, default=1.0, help="list registers with less slack, in ns")
+    args = parser.parse_args()
+    work = args.dir.resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    sources = [str(ROOT / name) for name in (ROOT / "rtl" / "sources.f").read_text().split()]
+
+    # Map to the slow library
+    netlist = work / f"{DESIGN}.v"
+    print(f"quick: mapping {len(sources)} files to {SLOW_LIB.name}", flush=True)
+    script = "; ".join([
+        f"read_slang {' '.join(sources)}",
+        f"synth -top {DESIGN} -flatten",
+        f"dfflibmap -liberty {SLOW_LIB}",
+        f"abc -D 10000 -liberty {SLOW_LIB}",
+        "opt_clean -purge",
+        "setundef -zero",
+        "hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO",
+        f"tee -o {work / 'stat.txt'} stat -liberty {SLOW_LIB}",
+        f"write_verilog -noattr -noexpr {netlist}"])
+    run(["yosys", "-q", "-l", str(work / "yosys.log"), "-p", script], work / "yosys.stdout")
+    cells = re.findall(r"^\s+(\d+)\s+\S+\s+cells$", (work / "stat.txt").read_text(), re.M)
+    if not cells:
+        sys.exit(f"quick: FAIL: no cell count in {work / 'stat.txt'}")
+    print(f"quick: {cells[-1]} cells", flush=True)
+
+    # Place roughly and buffer, then time with the flow's constraints at the
+    # slow corner. Without buffering the reset and enable trees dominate.
+    platform = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hd"
+    tcl = work / "place.tcl"
+    tcl.write_text("\n".join([
+        f"read_lef {platform / 'lef' / 'sky130_fd_sc_hd.tlef'}",
+        f"read_lef {platform / 'lef' / 'sky130_fd_sc_hd_merged.lef'}",
+        f"read_liberty {SLOW_LIB}",
+        f"read_verilog {netlist}",
+        f"link_design {DESIGN}",
+        f"read_sdc {ROOT / 'flow' / 'aramdll_logic.sdc'}",
+        f"source {platform / 'setRC.tcl'}",
+        "initialize_floorplan -utilization 40 -aspect_ratio 1 -core_space 2 -site unithd",
+        f"source {platform / 'make_tracks.tcl'}",
+        "place_pins -hor_layers met3 -ver_layers met2",
+        "global_placement -skip_io -density 0.55",
+        "estimate_parasitics -placement",
+        "repair_design",
+        "estimate_parasitics -placement",
+        "puts \"setup_ns [sta::worst_slack_cmd max]\"",
+        "puts \"hold_ns [sta::worst_slack_cmd min]\"",
+        f"report_checks -path_delay max -group_path_count {args.paths} -format end",
+        "report_checks -path_delay max -group_path_count 1 -format full -fields {fanout net}",
+        "proc flop_net {pin} {",
+        "    if {[catch {get_cells -of_objects $pin} cells] || [llength $cells] != 1} { return [get_full_name $pin] }",
+        "    set cell [lindex $cells 0]",
+        "    foreach name {Q Q_N} {",
+        "        set out [get_pins -quiet [get_full_name $cell]/$name]",
+        "        if {$out ne \"\"} { return [get_full_name [get_nets -of_objects $out]] }",
+        "    }",
+        "    return [get_full_name $pin]",
+        "}",
+        "foreach path [find_timing_paths -path_delay max -group_path_count 3000 -endpoint_path_count 1 -sort_by_slack] {",
+        "    set start [get_property $path startpoint]",
+        "    set end [get_property $path endpoint]",
+        "    puts \"worst [format %.3f [get_property $path slack]] [flop_net $start] -> [flop_net $end]\"",
+        "}",
+        "exit", ""]))
+    env = dict(os.environ, ARAMDLL_REF_DUTY=str(args.duty))
+    with open(work / "place.log", "w") as handle:
+        result = subprocess.run(["openroad", "-no_splash", "-threads", "1", "-exit", str(tcl)], cwd=work, env=env,
+                                stdout=handle, stderr=subprocess.STDOUT, text=True)
+    text = (work / "place.log").read_text(errors="replace")
+    if result.returncode != 0:
+        sys.exit(f"quick: FAIL: openroad exited with {result.returncode}, see {work / 'place.log'}")
+    for kind in ("setup", "hold"):
+        match = re.search(rf"^{kind}_ns (\S+)$", text, re.M)
+        if not match:
+            sys.exit(f"quick: FAIL: no {kind} slack in {work / 'place.log'}")
+        print(f"quick: worst {kind} slack {float(match.group(1)) * 1e9:.3f} ns at {args.duty}% duty", flush=True)
+    # List the worst path into each register, bits together
+    worst = {}
+    for line in re.findall(r"^worst (.+)$", text, re.M):
+        slack, start, _, end = line.split()
+        name = re.sub(r"\[\d+\]$", "", end)
+        if name not in worst or float(slack) < worst[name][0]:
+            worst[name] = (float(slack), start)
+    for name, (slack, start) in sorted(worst.items(), key=lambda item: item[1][0])[:args.paths]:
+        if slack < args.show_above:
+            print(f"quick: {slack:8.3f} ns  {start} -> {name}", flush=True)
+    print(f"quick: paths in {work / 'place.log'}", flush=True)
+
+
+if __name__ == "__main__":
+    main()
