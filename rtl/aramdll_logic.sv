@@ -63,6 +63,12 @@ module aramdll_logic (
     localparam int TRIAL_MARGIN   = 8;
     localparam int RETRIES        = 3;
 
+    // Trial whose result is taken in the cycle after it ends
+    localparam logic [1:0] FINISH_NONE = 2'd0;
+    localparam logic [1:0] FINISH_UP   = 2'd1;
+    localparam logic [1:0] FINISH_DOWN = 2'd2;
+    localparam logic [1:0] FINISH_END  = 2'd3;
+
     // A mixed trial runs two codes in turn, one either side of the home period.
     // Keep each within 64 home LSBs of it, because a wider pair makes the low
     // phase before a load shorter than 40% of its cycle.
@@ -141,9 +147,6 @@ module aramdll_logic (
     logic        averaged;
     int          pair_x8;
     logic signed [12:0] pair_x8_q;
-    int          trial_k_x8;
-    int          trial_k;
-    int          end_x8;
     logic [7:0]  k_up;
     logic [7:0]  k_down;
     logic        k_up_valid;
@@ -171,7 +174,6 @@ module aramdll_logic (
     int          pair_up;
     int          pair_down;
     int          end_start;
-    int          end_k;
     logic        try_end;
     int          end_guess;
     int          end_low;
@@ -187,7 +189,6 @@ module aramdll_logic (
     logic        extend_job;
     logic        try_plain_end;
     int          plain_start;
-    int          plain_k;
     logic        extend_pending;
     logic        job_sel;
     logic signed [13:0] near_y;
@@ -202,6 +203,15 @@ module aramdll_logic (
     logic signed [13:0] job_times;
     logic signed [13:0] job_divisor;
     logic        job_minus;
+    logic [1:0]  finish;
+    logic        finish_ok;
+    logic        finish_plain;
+    logic [10:0] trial_total;
+    int          finish_k_x8;
+    int          finish_k;
+    int          finish_end_x8;
+    int          finish_end_k;
+    int          finish_plain_k;
     logic        job_ready;
     logic signed [13:0] extend_quotient;
     logic signed [13:0] extended_k;
@@ -510,6 +520,10 @@ module aramdll_logic (
             average_count <= '0;
             average_sum  <= '0;
             pair_x8_q    <= '0;
+            finish       <= FINISH_NONE;
+            finish_ok    <= 1'b0;
+            finish_plain <= 1'b0;
+            trial_total  <= '0;
             k_up         <= '0;
             k_down       <= '0;
             k_up_valid   <= 1'b0;
@@ -591,6 +605,50 @@ module aramdll_logic (
             end
             if (!ctrl_run)
                 parked <= 1'b0;
+
+            // Take a trial's K in the cycle after it ends, from its registered
+            // total, so that the arithmetic does not follow the last decision
+            trial_total <= average_total;
+            finish      <= FINISH_NONE;
+            case (finish)
+                FINISH_UP: begin
+                    k_up       <= 8'(finish_k);
+                    k_up_valid <= finish_ok && finish_k >= K_MIN && finish_k <= K_MAX;
+                    if (near_up) begin
+                        near_k     <= 13'(finish_k_x8);
+                        near_place <= pair_x8_q;
+                    end
+                end
+                FINISH_DOWN: begin
+                    k_down       <= 8'(finish_k);
+                    k_down_valid <= finish_ok && finish_k >= K_MIN && finish_k <= K_MAX;
+                    if (!near_up) begin
+                        near_k     <= 13'(finish_k_x8);
+                        near_place <= pair_x8_q;
+                    end
+                end
+                FINISH_END:
+                    if (finish_plain) begin
+                        second_pair    <= 13'(home_x8);
+                        second_k       <= 13'(near_up ? int'(home_x8) - int'(trial_total)
+                                                      : int'(trial_total) - int'(home_x8));
+                        extend_pending <= finish_ok && finish_plain_k >= K_MIN && finish_plain_k <= K_MAX;
+                        back_pending   <= finish_ok && finish_plain_k >= K_MIN && finish_plain_k <= K_MAX;
+                    end else begin
+                        second_pair <= 13'(finish_end_x8);
+                        second_k    <= 13'(near_up ? finish_end_x8 : 8 * 255 - finish_end_x8);
+                        if (near_up) begin
+                            k_up_end       <= 8'(finish_end_k);
+                            k_up_end_valid <= finish_ok && finish_end_k >= K_MIN && finish_end_k <= K_MAX;
+                        end else begin
+                            k_down_end       <= 8'(finish_end_k);
+                            k_down_end_valid <= finish_ok && finish_end_k >= K_MIN && finish_end_k <= K_MAX;
+                        end
+                        extend_pending <= finish_ok && finish_end_k >= K_MIN && finish_end_k <= K_MAX;
+                        back_pending   <= 1'b0;
+                    end
+                default: ;
+            endcase
 
             // Enter the next state
             if (state_next != state) begin
@@ -774,13 +832,8 @@ module aramdll_logic (
                     end
                     LEARN_UP:
                         if (!mix_ramping && trial_over) begin
-                            k_up         <= 8'(trial_k);
-                            k_up_valid   <= averaged && coarse_q == coarse_home + 4'd1
-                                         && trial_k >= K_MIN && trial_k <= K_MAX;
-                            if (near_up) begin
-                                near_k     <= 13'(trial_k_x8);
-                                near_place <= pair_x8_q;
-                            end
+                            finish       <= FINISH_UP;
+                            finish_ok    <= averaged && coarse_q == coarse_home + 4'd1;
                             learn_search <= 1'b0;
                             learn        <= LEARN_BACK_UP;
                             mix_leave(pair_fine);
@@ -807,13 +860,8 @@ module aramdll_logic (
                     end
                     LEARN_DOWN:
                         if (!mix_ramping && trial_over) begin
-                            k_down       <= 8'(trial_k);
-                            k_down_valid <= averaged && coarse_q + 4'd1 == coarse_home
-                                         && trial_k >= K_MIN && trial_k <= K_MAX;
-                            if (!near_up) begin
-                                near_k     <= 13'(trial_k_x8);
-                                near_place <= pair_x8_q;
-                            end
+                            finish       <= FINISH_DOWN;
+                            finish_ok    <= averaged && coarse_q + 4'd1 == coarse_home;
                             learn_search <= 1'b0;
                             learn        <= LEARN_BACK_DOWN;
                             mix_leave(pair_fine);
@@ -849,25 +897,15 @@ module aramdll_logic (
                     end
                     LEARN_END:
                         if (!mix_ramping && trial_over && end_plain) begin
-                            second_pair    <= 13'(home_x8);
-                            second_k       <= 13'(near_up ? int'(home_x8) - int'(average_total)
-                                                          : int'(average_total) - int'(home_x8));
-                            extend_pending <= averaged && plain_k >= K_MIN && plain_k <= K_MAX;
-                            back_pending   <= averaged && plain_k >= K_MIN && plain_k <= K_MAX;
-                            learn          <= LEARN_BACK_END;
+                            finish       <= FINISH_END;
+                            finish_ok    <= averaged;
+                            finish_plain <= 1'b1;
+                            learn        <= LEARN_BACK_END;
                         end else if (!mix_ramping && trial_over) begin
-                            second_pair <= 13'(end_x8);
-                            second_k    <= 13'(near_up ? end_x8 : 8 * 255 - end_x8);
-                            if (near_up) begin
-                                k_up_end       <= 8'(end_k);
-                                k_up_end_valid <= averaged && !strayed && end_k >= K_MIN && end_k <= K_MAX;
-                            end else begin
-                                k_down_end       <= 8'(end_k);
-                                k_down_end_valid <= averaged && !strayed && end_k >= K_MIN && end_k <= K_MAX;
-                            end
-                            extend_pending <= averaged && !strayed && end_k >= K_MIN && end_k <= K_MAX;
-                            back_pending   <= 1'b0;
-                            learn <= LEARN_BACK_END;
+                            finish       <= FINISH_END;
+                            finish_ok    <= averaged && !strayed;
+                            finish_plain <= 1'b0;
+                            learn        <= LEARN_BACK_END;
                             mix_leave(8'(int'(home_twice) - int'(fine_running)));
                         end
                     LEARN_BACK_END: begin
@@ -1112,14 +1150,10 @@ module aramdll_logic (
     // The home code that matches the neighbour's end lies where the near trial's
     // K puts it, and is walked there mirrored about the home code
     always_comb begin
-        end_x8 = 2 * int'(home_x8) - int'(average_total);
-        if (near_up) begin
+        if (near_up)
             end_guess = int'(home_twice) - int'(k_up_valid ? k_up : k_up_use);
-            end_k     = (end_x8 + 4) / 8;
-        end else begin
+        else
             end_guess = int'(home_twice) - 255 + int'(k_down_valid ? k_down : k_down_use);
-            end_k     = (8 * 255 - end_x8 + 4) / 8;
-        end
 
         // Start within MIRROR_MAX of the home code with the mirror in range. A
         // guess up to GUESS_SLACK past that is clamped, because the near trial's
@@ -1149,8 +1183,6 @@ module aramdll_logic (
         try_plain_end = (near_up ? int'(coarse_q) < COARSE_MAX : coarse_q != 0)
                      && (near_up ? k_up_valid : k_down_valid)
                      && plain_start >= TRIAL_MARGIN && plain_start <= 255 - TRIAL_MARGIN;
-        plain_k       = near_up ? (int'(home_x8) - int'(average_total) + 4) / 8
-                                : (int'(average_total) - int'(home_x8) + 4) / 8;
     end
 
     // End a trial once its code is averaged, at a fine end, or after the decision limit
@@ -1161,10 +1193,17 @@ module aramdll_logic (
 
     // Take K in eighths of an LSB: the trial's averaged code against the home
     // code that it matches, mirrored about the averaged home code when mixed
-    assign pair_x8    = 8 * near_pair + 2 * int'(home_x8) - 8 * int'(home_twice);
-    assign trial_k_x8 = (learn == LEARN_UP) ? int'(pair_x8_q) - int'(average_total)
-                                            : int'(average_total) - int'(pair_x8_q);
-    assign trial_k    = (trial_k_x8 + 4) / 8;
+    assign pair_x8     = 8 * near_pair + 2 * int'(home_x8) - 8 * int'(home_twice);
+    assign finish_k_x8 = (finish == FINISH_UP) ? int'(pair_x8_q) - int'(trial_total)
+                                               : int'(trial_total) - int'(pair_x8_q);
+    assign finish_k    = (finish_k_x8 + 4) / 8;
+
+    // The home code that matches the neighbour's end, and the plain second
+    // trial's K at the home code
+    assign finish_end_x8  = 2 * int'(home_x8) - int'(trial_total);
+    assign finish_end_k   = near_up ? (finish_end_x8 + 4) / 8 : (8 * 255 - finish_end_x8 + 4) / 8;
+    assign finish_plain_k = near_up ? (int'(home_x8) - int'(trial_total) + 4) / 8
+                                    : (int'(trial_total) - int'(home_x8) + 4) / 8;
 
     // Both jobs work in eighths of an LSB on the line through the near trial's
     // pair (near_place, near_k) and the second pair, placed on the home code.
