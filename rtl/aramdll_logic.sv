@@ -213,6 +213,12 @@ module aramdll_logic (
     int          finish_end_k;
     int          finish_plain_k;
     logic        job_ready;
+    logic        extend_prep;
+    logic        job_minus_q;
+    logic        job_ready_q;
+    logic [10:0] job_factor_q;
+    logic [10:0] job_times_q;
+    logic [10:0] job_divisor_q;
     logic signed [13:0] extend_quotient;
     logic signed [13:0] extended_k;
     logic        extend_fits;
@@ -552,6 +558,12 @@ module aramdll_logic (
             extend_job   <= 1'b0;
             extend_pending <= 1'b0;
             extend_busy  <= 1'b0;
+            extend_prep  <= 1'b0;
+            job_minus_q  <= 1'b0;
+            job_ready_q  <= 1'b0;
+            job_factor_q <= '0;
+            job_times_q  <= '0;
+            job_divisor_q <= '0;
             extend_step  <= '0;
             extend_num   <= '0;
             extend_den   <= '0;
@@ -962,8 +974,8 @@ module aramdll_logic (
             // Carry K from the mixed trial at the near end to the end itself, on
             // the line through its pair and the second pair, and after a plain
             // second trial find on that line where the way back lands, all in
-            // eighths of an LSB. Each job is a serial multiply and a restoring
-            // division of 33 cycles, run while
+            // eighths of an LSB. Each job takes its operands in one cycle, then
+            // runs a serial multiply and a restoring division of 33 cycles, while
             // the far neighbour's trial or the first decisions of TRACK go on. A
             // handover or any other state drops them, because K then belongs to
             // another code.
@@ -971,19 +983,28 @@ module aramdll_logic (
                 extend_pending <= 1'b0;
                 back_pending   <= 1'b0;
                 extend_busy    <= 1'b0;
-            end else if (!extend_busy && (extend_pending || back_pending)) begin
-                extend_job <= !extend_pending;
+                extend_prep    <= 1'b0;
+            end else if (!extend_busy && !extend_prep && (extend_pending || back_pending)) begin
+                extend_prep   <= 1'b1;
+                job_minus_q   <= job_minus;
+                job_ready_q   <= job_ready;
+                job_factor_q  <= 11'(job_factor);
+                job_times_q   <= 11'(job_times);
+                job_divisor_q <= 11'(job_divisor);
+            end else if (!extend_busy && extend_prep) begin
+                extend_prep <= 1'b0;
+                extend_job  <= !extend_pending;
                 if (extend_pending)
                     extend_pending <= 1'b0;
                 else
                     back_pending <= 1'b0;
-                if (job_ready) begin
+                if (job_ready_q) begin
                     extend_busy  <= 1'b1;
                     extend_step  <= 6'd33;
                     extend_num   <= '0;
-                    extend_quot  <= 22'(job_factor);
-                    extend_den   <= 11'(job_times);
-                    extend_minus <= job_minus;
+                    extend_quot  <= 22'(job_factor_q);
+                    extend_den   <= job_times_q;
+                    extend_minus <= job_minus_q;
                 end
             end else if (extend_busy && extend_step > 6'd22) begin
                 extend_num  <= (extend_num << 1) + (extend_quot[10] ? 22'(extend_den) : 22'd0);
@@ -991,8 +1012,8 @@ module aramdll_logic (
                 extend_step <= extend_step - 6'd1;
                 if (extend_step == 6'd23) begin
                     extend_num  <= (extend_num << 1) + (extend_quot[10] ? 22'(extend_den) : 22'd0)
-                                 + 22'(job_divisor / 2);
-                    extend_den  <= 11'(job_divisor);
+                                 + 22'(job_divisor_q[10:1]);
+                    extend_den  <= job_divisor_q;
                     extend_quot <= '0;
                     extend_rem  <= '0;
                 end
@@ -1213,7 +1234,7 @@ module aramdll_logic (
     // near_place + (y_end - y) x dplace / dy. Each is factor x multiplicand /
     // divisor with its sign.
     always_comb begin
-        job_sel     = extend_busy ? extend_job : !extend_pending;
+        job_sel     = !extend_pending;
         near_y      = near_up ? near_place - near_k : near_place + near_k;
         second_y    = near_up ? second_pair - second_k : second_pair + second_k;
         pair_delta  = second_pair - near_place;
