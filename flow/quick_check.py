@@ -28,6 +28,7 @@ def main():
     parser.add_argument("--dir", type=Path, default=ROOT / "build" / "quick")
     parser.add_argument("--duty", type=int, default=40, help="reference duty in percent")
     parser.add_argument("--paths", type=int, default=40, help="registers to list")
+    parser.add_argument("--to", action="append", default=[], help="register to report the worst path into")
     parser.add_argument("--show-above", type=float, default=1.0, help="list registers with less slack, in ns")
     args = parser.parse_args()
     work = args.dir.resolve()
@@ -90,6 +91,8 @@ def main():
         "    set end [get_property $path endpoint]",
         "    puts \"worst [format %.3f [get_property $path slack]] [flop_net $start] -> [flop_net $end]\"",
         "}",
+        *[f"report_checks -path_delay max -fields {{net}} -to [get_pins [get_full_name [get_cells -of_objects "
+          f"[get_pins -of_objects [get_nets {{{name}}}] -filter \"direction == output\"]]]/D]" for name in args.to],
         "exit", ""]))
     env = dict(os.environ, ARAMDLL_REF_DUTY=str(args.duty))
     with open(work / "place.log", "w") as handle:

@@ -38,7 +38,7 @@ module bb_integrator (
     logic                  have_last;
     logic                  last_early;
     logic [6:0]            flight_new;
-    logic [6:0]            flight_old;
+    logic [7:0]            flight_sum;
     logic [1:0]            walk_shift;
 
     // Candidate targets are formed from registers alone, so that the late
@@ -52,11 +52,11 @@ module bb_integrator (
     wide_t                 floor_scaled;
     wide_t                 base;
     wide_t                 back;
+    wide_t                 centre;
     wide_t                 target_up;
     wide_t                 target_down;
     wide_t                 target_back;
     logic                  use_back;
-    logic [FRAC_WIDTH-1:0] acc_fraction;
     logic [ACC_WIDTH-1:0]  acc_next;
     logic [ACC_WIDTH-1:0]  next_up;
     logic [ACC_WIDTH-1:0]  next_down;
@@ -65,15 +65,17 @@ module bb_integrator (
     logic [ACC_WIDTH-1:0]  next_down_idle;
     logic [6:0]            flight_up;
     logic [6:0]            flight_down;
+    logic [7:0]            sum_up;
+    logic [7:0]            sum_down;
     logic                  top_up, top_down, top_back;
     logic                  bottom_up, bottom_down, bottom_back;
     logic                  past_top;
     logic                  past_bottom;
 
     assign fine         = acc[ACC_WIDTH-1:FRAC_WIDTH];
-    assign acc_fraction = acc[FRAC_WIDTH-1:0];
     assign fine_next    = acc_next[ACC_WIDTH-1:FRAC_WIDTH];
-    assign take_back    = wide_t'(flight_new) + wide_t'(flight_old);
+    assign take_back    = wide_t'(flight_sum);
+    assign centre       = wide_t'({fine, FRAC_WIDTH'(HALF_CODE)});
     assign k_up_scaled   = wide_t'(k_up) * WHOLE_STEP;
     assign k_down_scaled = wide_t'(k_down) * WHOLE_STEP;
     assign floor_scaled  = wide_t'(fine_floor) * WHOLE_STEP;
@@ -106,8 +108,8 @@ module bb_integrator (
         // At a sign change of the walk take back the steps still in flight and
         // halve the step. On the last one land in the middle of that code.
         // Landing on its lower end cost F = 3 up to eight decisions to leave the code.
-        back        = last_early ? base - take_back : base + take_back;
-        target_back = (walk_shift != 0) ? back : back - wide_t'(acc_fraction) + HALF_CODE;
+        back        = (walk_shift != 0) ? base : centre;
+        target_back = last_early ? back - take_back : back + take_back;
 
         top_up      = target_up > ACC_MAX;
         top_down    = target_down > ACC_MAX;
@@ -123,6 +125,8 @@ module bb_integrator (
         next_down_idle = settle(target_down, 1'b0);
         flight_up      = distance(next_up);
         flight_down    = distance(next_down);
+        sum_up         = 8'(flight_up) + 8'(flight_new);
+        sum_down       = 8'(flight_down) + 8'(flight_new);
     end
 
     // Choose the step for this decision
@@ -154,14 +158,14 @@ module bb_integrator (
             have_last  <= 1'b0;
             last_early <= 1'b0;
             flight_new <= '0;
-            flight_old <= '0;
+            flight_sum <= '0;
             walk_shift <= '0;
         end else if (load) begin
             acc        <= {load_fine, {FRAC_WIDTH{1'b0}}};
             acquire    <= 1'b1;
             have_last  <= 1'b0;
             flight_new <= '0;
-            flight_old <= '0;
+            flight_sum <= '0;
             walk_shift <= load_walk ? 2'd3 : 2'd0;
         end else if (decide) begin
             acc        <= acc_next;
@@ -175,20 +179,20 @@ module bb_integrator (
                 if (!carry_keep_steps) begin
                     acquire    <= 1'b1;
                     flight_new <= '0;
-                    flight_old <= '0;
+                    flight_sum <= '0;
                     walk_shift <= '0;
                 end
             end else if (acquire && sign_change && walk_shift != 0) begin
                 walk_shift <= walk_shift - 2'd1;
                 flight_new <= '0;
-                flight_old <= '0;
+                flight_sum <= '0;
             end else if (acquire && sign_change) begin
                 acquire   <= 1'b0;
                 flight_new <= '0;
-                flight_old <= '0;
+                flight_sum <= '0;
             end else if (acquire) begin
-                flight_old <= flight_new;
                 flight_new <= early ? flight_up : flight_down;
+                flight_sum <= early ? sum_up : sum_down;
             end
         end
     end
