@@ -138,8 +138,11 @@ module aramdll_logic (
     logic        k_kept_above;
     logic        k_kept_below;
     logic [7:0]  fine_home;
+    logic [7:0]  fine_home_v;
     logic [10:0] home_x8;
+    logic [10:0] home_x8_v;
     logic [8:0]  home_twice;
+    logic [8:0]  home_twice_v;
     logic        averaging;
     logic [2:0]  average_count;
     logic [10:0] average_sum;
@@ -152,6 +155,9 @@ module aramdll_logic (
     logic        k_up_valid;
     logic        k_down_valid;
     logic        near_up;
+    logic        near_up_v;
+    logic        home_fresh;
+    logic        home_up_next;
     logic        home_near_up;
     logic        mix_on;
     logic        mix_phase;
@@ -526,6 +532,7 @@ module aramdll_logic (
             average_count <= '0;
             average_sum  <= '0;
             pair_x8_q    <= '0;
+            home_fresh   <= 1'b0;
             finish       <= FINISH_NONE;
             finish_ok    <= 1'b0;
             finish_plain <= 1'b0;
@@ -626,7 +633,7 @@ module aramdll_logic (
                 FINISH_UP: begin
                     k_up       <= 8'(finish_k);
                     k_up_valid <= finish_ok && finish_k >= K_MIN && finish_k <= K_MAX;
-                    if (near_up) begin
+                    if (near_up_v) begin
                         near_k     <= 13'(finish_k_x8);
                         near_place <= pair_x8_q;
                     end
@@ -634,22 +641,22 @@ module aramdll_logic (
                 FINISH_DOWN: begin
                     k_down       <= 8'(finish_k);
                     k_down_valid <= finish_ok && finish_k >= K_MIN && finish_k <= K_MAX;
-                    if (!near_up) begin
+                    if (!near_up_v) begin
                         near_k     <= 13'(finish_k_x8);
                         near_place <= pair_x8_q;
                     end
                 end
                 FINISH_END:
                     if (finish_plain) begin
-                        second_pair    <= 13'(home_x8);
-                        second_k       <= 13'(near_up ? int'(home_x8) - int'(trial_total)
-                                                      : int'(trial_total) - int'(home_x8));
+                        second_pair    <= 13'(home_x8_v);
+                        second_k       <= 13'(near_up_v ? int'(home_x8_v) - int'(trial_total)
+                                                      : int'(trial_total) - int'(home_x8_v));
                         extend_pending <= finish_ok && finish_plain_k >= K_MIN && finish_plain_k <= K_MAX;
                         back_pending   <= finish_ok && finish_plain_k >= K_MIN && finish_plain_k <= K_MAX;
                     end else begin
                         second_pair <= 13'(finish_end_x8);
-                        second_k    <= 13'(near_up ? finish_end_x8 : 8 * 255 - finish_end_x8);
-                        if (near_up) begin
+                        second_k    <= 13'(near_up_v ? finish_end_x8 : 8 * 255 - finish_end_x8);
+                        if (near_up_v) begin
                             k_up_end       <= 8'(finish_end_k);
                             k_up_end_valid <= finish_ok && finish_end_k >= K_MIN && finish_end_k <= K_MAX;
                         end else begin
@@ -661,6 +668,16 @@ module aramdll_logic (
                     end
                 default: ;
             endcase
+
+            // Place the home code in the cycle after its average ends, from the
+            // registered total. That cycle reads the new values through the _v copies.
+            home_fresh <= 1'b0;
+            if (home_fresh) begin
+                fine_home  <= fine_home_v;
+                home_x8    <= home_x8_v;
+                home_twice <= home_twice_v;
+                near_up    <= near_up_v;
+            end
 
             // Enter the next state
             if (state_next != state) begin
@@ -719,14 +736,14 @@ module aramdll_logic (
                             coarse_q     <= coarse_home;
                             if (learn == LEARN_UP || learn == LEARN_BACK_UP || learn == LEARN_TRY_UP) begin
                                 k_up_valid <= 1'b0;
-                                learn      <= learn_t'(near_up ? LEARN_TRY_END : LEARN_FINISH);
+                                learn      <= learn_t'(near_up_v ? LEARN_TRY_END : LEARN_FINISH);
                             end else if (learn == LEARN_END || learn == LEARN_BACK_END || learn == LEARN_TRY_END) begin
-                                k_up_end_valid   <= near_up ? 1'b0 : k_up_end_valid;
-                                k_down_end_valid <= near_up ? k_down_end_valid : 1'b0;
-                                learn            <= learn_t'(near_up ? LEARN_TRY_DOWN : LEARN_TRY_UP);
+                                k_up_end_valid   <= near_up_v ? 1'b0 : k_up_end_valid;
+                                k_down_end_valid <= near_up_v ? k_down_end_valid : 1'b0;
+                                learn            <= learn_t'(near_up_v ? LEARN_TRY_DOWN : LEARN_TRY_UP);
                             end else begin
                                 k_down_valid <= 1'b0;
-                                learn        <= learn_t'(near_up ? LEARN_FINISH : LEARN_TRY_END);
+                                learn        <= learn_t'(near_up_v ? LEARN_FINISH : LEARN_TRY_END);
                             end
                         end
                     INJECT: begin
@@ -821,26 +838,23 @@ module aramdll_logic (
                 case (learn)
                     LEARN_HOME:
                         if (averaged) begin
-                            fine_home   <= 8'((int'(average_total) + 4) / 8);
-                            home_x8     <= average_total;
-                            home_twice  <= 9'((int'(average_total) + 2) / 4);
                             coarse_home <= coarse_q;
-                            near_up     <= home_near_up;
+                            home_fresh  <= 1'b1;
                             learn       <= learn_t'(home_near_up ? LEARN_TRY_UP : LEARN_TRY_DOWN);
                         end else if (int'(learn_count) >= LEARN_LIMIT)
                             learn <= LEARN_FINISH;
                     LEARN_TRY_UP: begin
                         learn_count <= '0;
                         pair_fine   <= 8'(pair_up);
-                        pair_x8_q   <= 13'(near_up ? pair_x8 : int'(home_x8));
+                        pair_x8_q   <= 13'(near_up_v ? pair_x8 : int'(home_x8_v));
                         if (try_up) begin
                             coarse_q <= coarse_q + 4'd1;
                             skip     <= 2'd2;
                             learn    <= LEARN_UP;
-                            if (near_up)
+                            if (near_up_v)
                                 mix_start(1'b0, 8'(pair_up));
                         end else
-                            learn <= learn_t'(near_up ? LEARN_TRY_END : LEARN_FINISH);
+                            learn <= learn_t'(near_up_v ? LEARN_TRY_END : LEARN_FINISH);
                     end
                     LEARN_UP:
                         if (!mix_ramping && trial_over) begin
@@ -854,21 +868,21 @@ module aramdll_logic (
                         coarse_q <= coarse_home;
                         if (!mix_on) begin
                             skip  <= 2'd2;
-                            learn <= learn_t'(near_up ? LEARN_TRY_END : LEARN_FINISH);
+                            learn <= learn_t'(near_up_v ? LEARN_TRY_END : LEARN_FINISH);
                         end
                     end
                     LEARN_TRY_DOWN: begin
                         learn_count <= '0;
                         pair_fine   <= 8'(pair_down);
-                        pair_x8_q   <= 13'(near_up ? int'(home_x8) : pair_x8);
+                        pair_x8_q   <= 13'(near_up_v ? int'(home_x8_v) : pair_x8);
                         if (try_down) begin
                             coarse_q <= coarse_q - 4'd1;
                             skip     <= 2'd2;
                             learn    <= LEARN_DOWN;
-                            if (!near_up)
+                            if (!near_up_v)
                                 mix_start(1'b0, 8'(pair_down));
                         end else
-                            learn <= learn_t'(near_up ? LEARN_FINISH : LEARN_TRY_END);
+                            learn <= learn_t'(near_up_v ? LEARN_FINISH : LEARN_TRY_END);
                     end
                     LEARN_DOWN:
                         if (!mix_ramping && trial_over) begin
@@ -882,7 +896,7 @@ module aramdll_logic (
                         coarse_q <= coarse_home;
                         if (!mix_on) begin
                             skip  <= 2'd2;
-                            learn <= learn_t'(near_up ? LEARN_FINISH : LEARN_TRY_END);
+                            learn <= learn_t'(near_up_v ? LEARN_FINISH : LEARN_TRY_END);
                         end
                     end
 
@@ -897,15 +911,15 @@ module aramdll_logic (
                         if (try_end) begin
                             skip       <= 2'd2;
                             learn      <= LEARN_END;
-                            mix_coarse <= near_up ? coarse_q + 4'd1 : coarse_q - 4'd1;
-                            mix_fine   <= near_up ? 8'd0 : 8'd255;
-                            mix_start(1'b1, 8'(int'(home_twice) - end_start));
+                            mix_coarse <= near_up_v ? coarse_q + 4'd1 : coarse_q - 4'd1;
+                            mix_fine   <= near_up_v ? 8'd0 : 8'd255;
+                            mix_start(1'b1, 8'(int'(home_twice_v) - end_start));
                         end else if (try_plain_end) begin
-                            coarse_q <= near_up ? coarse_q + 4'd1 : coarse_q - 4'd1;
+                            coarse_q <= near_up_v ? coarse_q + 4'd1 : coarse_q - 4'd1;
                             skip     <= 2'd2;
                             learn    <= LEARN_END;
                         end else
-                            learn <= learn_t'(near_up ? LEARN_TRY_DOWN : LEARN_TRY_UP);
+                            learn <= learn_t'(near_up_v ? LEARN_TRY_DOWN : LEARN_TRY_UP);
                     end
                     LEARN_END:
                         if (!mix_ramping && trial_over && end_plain) begin
@@ -918,13 +932,13 @@ module aramdll_logic (
                             finish_ok    <= averaged && !strayed;
                             finish_plain <= 1'b0;
                             learn        <= LEARN_BACK_END;
-                            mix_leave(8'(int'(home_twice) - int'(fine_running)));
+                            mix_leave(8'(int'(home_twice_v) - int'(fine_running)));
                         end
                     LEARN_BACK_END: begin
                         coarse_q <= coarse_home;
                         if (!mix_on) begin
                             skip  <= 2'd2;
-                            learn <= learn_t'(near_up ? LEARN_TRY_DOWN : LEARN_TRY_UP);
+                            learn <= learn_t'(near_up_v ? LEARN_TRY_DOWN : LEARN_TRY_UP);
                         end
                     end
                     default: ;
@@ -1030,13 +1044,13 @@ module aramdll_logic (
             end else if (extend_busy) begin
                 extend_busy <= 1'b0;
                 if (extend_fits && !extend_job) begin
-                    if (near_up)
+                    if (near_up_v)
                         k_up <= 8'(extended_k);
                     else
                         k_down <= 8'(extended_k);
                 end
                 if (extend_job) begin
-                    if (near_up) begin
+                    if (near_up_v) begin
                         k_up_end       <= 8'(extended_k);
                         k_up_end_valid <= extend_fits;
                     end else begin
@@ -1068,11 +1082,11 @@ module aramdll_logic (
             // Put a carried K in use when it comes after LEARN
             if (extend_busy && extend_step == 0 && extend_fits && state_next == TRACK
                     && !carry_up && !carry_down) begin
-                if (extend_job && near_up)
+                if (extend_job && near_up_v)
                     k_up_back <= 8'(extended_k);
                 else if (extend_job)
                     k_down_back <= 8'(extended_k);
-                else if (near_up)
+                else if (near_up_v)
                     k_up_use <= 8'(extended_k);
                 else
                     k_down_use <= 8'(extended_k);
@@ -1154,55 +1168,62 @@ module aramdll_logic (
     // The mixed trial at the near end matches the neighbour with the home code
     // at near_pair, mirrored about the home code within MIRROR_MAX and the fine range
     always_comb begin
-        if (near_up) begin
-            near_pair = int'(fine_home) + MIRROR_MAX;
+        if (near_up_v) begin
+            near_pair = int'(fine_home_v) + MIRROR_MAX;
             if (near_pair > 255) near_pair = 255;
-            if (near_pair > int'(home_twice)) near_pair = int'(home_twice);
+            if (near_pair > int'(home_twice_v)) near_pair = int'(home_twice_v);
         end else begin
-            near_pair = int'(fine_home) - MIRROR_MAX;
+            near_pair = int'(fine_home_v) - MIRROR_MAX;
             if (near_pair < 0) near_pair = 0;
-            if (near_pair < int'(home_twice) - 255) near_pair = int'(home_twice) - 255;
+            if (near_pair < int'(home_twice_v) - 255) near_pair = int'(home_twice_v) - 255;
         end
     end
 
-    assign pair_up   = near_up ? near_pair : int'(fine_home);
-    assign pair_down = near_up ? int'(fine_home) : near_pair;
+    assign pair_up   = near_up_v ? near_pair : int'(fine_home_v);
+    assign pair_down = near_up_v ? int'(fine_home_v) : near_pair;
 
     // The home code that matches the neighbour's end lies where the near trial's
     // K puts it, and is walked there mirrored about the home code
     always_comb begin
-        if (near_up)
-            end_guess = int'(home_twice) - int'(k_up_valid ? k_up : k_up_use);
+        if (near_up_v)
+            end_guess = int'(home_twice_v) - int'(k_up_valid ? k_up : k_up_use);
         else
-            end_guess = int'(home_twice) - 255 + int'(k_down_valid ? k_down : k_down_use);
+            end_guess = int'(home_twice_v) - 255 + int'(k_down_valid ? k_down : k_down_use);
 
         // Start within MIRROR_MAX of the home code with the mirror in range. A
         // guess up to GUESS_SLACK past that is clamped, because the near trial's
         // K is taken short of the end and leaves the guess that far off.
-        end_low  = int'(fine_home) - MIRROR_MAX;
-        end_high = int'(fine_home) + MIRROR_MAX;
+        end_low  = int'(fine_home_v) - MIRROR_MAX;
+        end_high = int'(fine_home_v) + MIRROR_MAX;
         if (end_low < TRIAL_MARGIN) end_low = TRIAL_MARGIN;
-        if (end_low < int'(home_twice) - 255) end_low = int'(home_twice) - 255;
+        if (end_low < int'(home_twice_v) - 255) end_low = int'(home_twice_v) - 255;
         if (end_high > 255 - TRIAL_MARGIN) end_high = 255 - TRIAL_MARGIN;
-        if (end_high > int'(home_twice)) end_high = int'(home_twice);
-        try_end = (near_up ? int'(coarse_q) < COARSE_MAX : coarse_q != 0) && end_low <= end_high
+        if (end_high > int'(home_twice_v)) end_high = int'(home_twice_v);
+        try_end = (near_up_v ? int'(coarse_q) < COARSE_MAX : coarse_q != 0) && end_low <= end_high
                && end_guess >= end_low - GUESS_SLACK && end_guess <= end_high + GUESS_SLACK;
         end_start = end_guess < end_low ? end_low : end_guess > end_high ? end_high : end_guess;
 
         // Stop a walk that leaves the pair's limit, to keep every pulse at 40%
-        strayed = int'(fine_next) > int'(fine_home) + MIRROR_MAX + TRIAL_MARGIN
-               || int'(fine_next) + MIRROR_MAX + TRIAL_MARGIN < int'(fine_home);
+        strayed = int'(fine_next) > int'(fine_home_v) + MIRROR_MAX + TRIAL_MARGIN
+               || int'(fine_next) + MIRROR_MAX + TRIAL_MARGIN < int'(fine_home_v);
     end
+
+    // The home code as the registers hold it from the cycle after its average
+    assign fine_home_v  = home_fresh ? 8'((int'(trial_total) + 4) / 8) : fine_home;
+    assign home_x8_v    = home_fresh ? trial_total : home_x8;
+    assign home_twice_v = home_fresh ? 9'((int'(trial_total) + 2) / 4) : home_twice;
+    assign near_up_v    = home_fresh ? home_up_next : near_up;
+    assign home_up_next = learn == LEARN_TRY_UP;
 
     // Measure toward the nearer fine end that has a coarse code beyond it
     assign home_near_up = coarse_q == 0 || (int'(coarse_q) != COARSE_MAX && int'(average_total) + 4 >= 8 * 128);
 
     // The plain second trial starts on the neighbour from the near trial's K
     always_comb begin
-        plain_start   = near_up ? int'(fine_home) - int'(k_up_valid ? k_up : k_up_use)
-                                : int'(fine_home) + int'(k_down_valid ? k_down : k_down_use);
-        try_plain_end = (near_up ? int'(coarse_q) < COARSE_MAX : coarse_q != 0)
-                     && (near_up ? k_up_valid : k_down_valid)
+        plain_start   = near_up_v ? int'(fine_home_v) - int'(k_up_valid ? k_up : k_up_use)
+                                : int'(fine_home_v) + int'(k_down_valid ? k_down : k_down_use);
+        try_plain_end = (near_up_v ? int'(coarse_q) < COARSE_MAX : coarse_q != 0)
+                     && (near_up_v ? k_up_valid : k_down_valid)
                      && plain_start >= TRIAL_MARGIN && plain_start <= 255 - TRIAL_MARGIN;
     end
 
@@ -1214,17 +1235,17 @@ module aramdll_logic (
 
     // Take K in eighths of an LSB: the trial's averaged code against the home
     // code that it matches, mirrored about the averaged home code when mixed
-    assign pair_x8     = 8 * near_pair + 2 * int'(home_x8) - 8 * int'(home_twice);
+    assign pair_x8     = 8 * near_pair + 2 * int'(home_x8_v) - 8 * int'(home_twice_v);
     assign finish_k_x8 = (finish == FINISH_UP) ? int'(pair_x8_q) - int'(trial_total)
                                                : int'(trial_total) - int'(pair_x8_q);
     assign finish_k    = (finish_k_x8 + 4) / 8;
 
     // The home code that matches the neighbour's end, and the plain second
     // trial's K at the home code
-    assign finish_end_x8  = 2 * int'(home_x8) - int'(trial_total);
-    assign finish_end_k   = near_up ? (finish_end_x8 + 4) / 8 : (8 * 255 - finish_end_x8 + 4) / 8;
-    assign finish_plain_k = near_up ? (int'(home_x8) - int'(trial_total) + 4) / 8
-                                    : (int'(trial_total) - int'(home_x8) + 4) / 8;
+    assign finish_end_x8  = 2 * int'(home_x8_v) - int'(trial_total);
+    assign finish_end_k   = near_up_v ? (finish_end_x8 + 4) / 8 : (8 * 255 - finish_end_x8 + 4) / 8;
+    assign finish_plain_k = near_up_v ? (int'(home_x8_v) - int'(trial_total) + 4) / 8
+                                    : (int'(trial_total) - int'(home_x8_v) + 4) / 8;
 
     // Both jobs work in eighths of an LSB on the line through the near trial's
     // pair (near_place, near_k) and the second pair, placed on the home code.
@@ -1235,12 +1256,12 @@ module aramdll_logic (
     // divisor with its sign.
     always_comb begin
         job_sel     = !extend_pending;
-        near_y      = near_up ? near_place - near_k : near_place + near_k;
-        second_y    = near_up ? second_pair - second_k : second_pair + second_k;
+        near_y      = near_up_v ? near_place - near_k : near_place + near_k;
+        second_y    = near_up_v ? second_pair - second_k : second_pair + second_k;
         pair_delta  = second_pair - near_place;
         k_delta     = second_k - near_k;
         y_delta     = second_y - near_y;
-        job_first   = job_sel ? (near_up ? 14'sd0 : 14'sd2040) - near_y : (near_up ? 14'sd2040 : 14'sd0) - near_place;
+        job_first   = job_sel ? (near_up_v ? 14'sd0 : 14'sd2040) - near_y : (near_up_v ? 14'sd2040 : 14'sd0) - near_place;
         job_second  = job_sel ? pair_delta : k_delta;
         job_third   = job_sel ? y_delta : pair_delta;
         job_minus   = (job_first < 0) != (job_second < 0) != (job_third < 0);
@@ -1249,7 +1270,7 @@ module aramdll_logic (
         job_divisor = job_third < 0 ? -job_third : job_third;
         job_ready   = job_divisor >= 8 * SLOPE_MIN && job_factor < 2048 && job_times < 2048 && job_divisor < 2048
                    && (job_sel ? (pair_delta >= 8 * SLOPE_MIN || pair_delta <= -8 * SLOPE_MIN)
-                               : (near_up ? k_up_valid : k_down_valid) && job_factor >= 4);
+                               : (near_up_v ? k_up_valid : k_down_valid) && job_factor >= 4);
 
         // The near-end job gives K at the end, the way-back job the home code
         // where the way back lands, whose K is its distance from the neighbour's end
@@ -1258,7 +1279,7 @@ module aramdll_logic (
             extended_k = extend_minus ? near_k - extend_quotient : near_k + extend_quotient;
         else begin
             extended_k = extend_minus ? near_place - extend_quotient : near_place + extend_quotient;
-            if (!near_up)
+            if (!near_up_v)
                 extended_k = 14'sd2040 - extended_k;
         end
         extended_k  = (extended_k + 14'sd4) >>> 3;
@@ -1286,13 +1307,13 @@ module aramdll_logic (
             else if (state == SAR)
                 load_fine = sar_fine;
             else if (learn_resume)
-                load_fine = fine_home;
+                load_fine = fine_home_v;
         end else if (retry_now) begin
             load      = 1'b1;
             load_fine = retry_fine;
         end else if (trial_failed && state_next == REF_LOST) begin
             load      = 1'b1;
-            load_fine = fine_home;
+            load_fine = fine_home_v;
         end else if (state == LEARN && state_next == LEARN) begin
             case (learn)
                 LEARN_TRY_UP: begin
@@ -1302,7 +1323,7 @@ module aramdll_logic (
                 end
                 LEARN_BACK_UP, LEARN_BACK_DOWN, LEARN_BACK_END: begin
                     load      = 1'b1;
-                    load_fine = fine_home;
+                    load_fine = fine_home_v;
                 end
                 LEARN_TRY_DOWN: begin
                     load      = try_down;
@@ -1429,17 +1450,17 @@ module aramdll_logic (
     // Drive the codes, the search's while it runs. In a mixed trial the even
     // cycles carry the neighbour's side and the odd cycles the home code's side.
     always_comb begin
-        mix_offset = (int'(mix_proxy) - int'(fine_home)) * int'(mix_count) / 4;
+        mix_offset = (int'(mix_proxy) - int'(fine_home_v)) * int'(mix_count) / 4;
         if (mix_ramping) begin
             mix_out_coarse = coarse_home;
-            mix_out_fine   = mix_phase ? 8'(int'(home_twice) - int'(fine_home) - mix_offset)
-                                       : 8'(int'(fine_home) + mix_offset);
+            mix_out_fine   = mix_phase ? 8'(int'(home_twice_v) - int'(fine_home_v) - mix_offset)
+                                       : 8'(int'(fine_home_v) + mix_offset);
         end else if (mix_end_trial) begin
             mix_out_coarse = mix_phase ? coarse_q : mix_coarse;
             mix_out_fine   = mix_phase ? fine_running : mix_fine;
         end else begin
             mix_out_coarse = mix_phase ? coarse_home : coarse_q;
-            mix_out_fine   = mix_phase ? 8'(int'(home_twice) - int'(mix_proxy)) : fine_running;
+            mix_out_fine   = mix_phase ? 8'(int'(home_twice_v) - int'(mix_proxy)) : fine_running;
         end
     end
 
