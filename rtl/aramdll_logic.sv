@@ -633,7 +633,7 @@ module aramdll_logic (
                 FINISH_UP: begin
                     k_up       <= 8'(finish_k);
                     k_up_valid <= finish_ok && finish_k >= K_MIN && finish_k <= K_MAX;
-                    if (near_up_v) begin
+                    if (near_up) begin
                         near_k     <= 13'(finish_k_x8);
                         near_place <= pair_x8_q;
                     end
@@ -641,22 +641,22 @@ module aramdll_logic (
                 FINISH_DOWN: begin
                     k_down       <= 8'(finish_k);
                     k_down_valid <= finish_ok && finish_k >= K_MIN && finish_k <= K_MAX;
-                    if (!near_up_v) begin
+                    if (!near_up) begin
                         near_k     <= 13'(finish_k_x8);
                         near_place <= pair_x8_q;
                     end
                 end
                 FINISH_END:
                     if (finish_plain) begin
-                        second_pair    <= 13'(home_x8_v);
-                        second_k       <= 13'(near_up_v ? int'(home_x8_v) - int'(trial_total)
-                                                      : int'(trial_total) - int'(home_x8_v));
+                        second_pair    <= 13'(home_x8);
+                        second_k       <= 13'(near_up ? int'(home_x8) - int'(trial_total)
+                                                      : int'(trial_total) - int'(home_x8));
                         extend_pending <= finish_ok && finish_plain_k >= K_MIN && finish_plain_k <= K_MAX;
                         back_pending   <= finish_ok && finish_plain_k >= K_MIN && finish_plain_k <= K_MAX;
                     end else begin
                         second_pair <= 13'(finish_end_x8);
-                        second_k    <= 13'(near_up_v ? finish_end_x8 : 8 * 255 - finish_end_x8);
-                        if (near_up_v) begin
+                        second_k    <= 13'(near_up ? finish_end_x8 : 8 * 255 - finish_end_x8);
+                        if (near_up) begin
                             k_up_end       <= 8'(finish_end_k);
                             k_up_end_valid <= finish_ok && finish_end_k >= K_MIN && finish_end_k <= K_MAX;
                         end else begin
@@ -896,7 +896,7 @@ module aramdll_logic (
                         coarse_q <= coarse_home;
                         if (!mix_on) begin
                             skip  <= 2'd2;
-                            learn <= learn_t'(near_up_v ? LEARN_FINISH : LEARN_TRY_END);
+                            learn <= learn_t'(near_up ? LEARN_FINISH : LEARN_TRY_END);
                         end
                     end
 
@@ -911,15 +911,15 @@ module aramdll_logic (
                         if (try_end) begin
                             skip       <= 2'd2;
                             learn      <= LEARN_END;
-                            mix_coarse <= near_up_v ? coarse_q + 4'd1 : coarse_q - 4'd1;
-                            mix_fine   <= near_up_v ? 8'd0 : 8'd255;
-                            mix_start(1'b1, 8'(int'(home_twice_v) - end_start));
+                            mix_coarse <= near_up ? coarse_q + 4'd1 : coarse_q - 4'd1;
+                            mix_fine   <= near_up ? 8'd0 : 8'd255;
+                            mix_start(1'b1, 8'(int'(home_twice) - end_start));
                         end else if (try_plain_end) begin
-                            coarse_q <= near_up_v ? coarse_q + 4'd1 : coarse_q - 4'd1;
+                            coarse_q <= near_up ? coarse_q + 4'd1 : coarse_q - 4'd1;
                             skip     <= 2'd2;
                             learn    <= LEARN_END;
                         end else
-                            learn <= learn_t'(near_up_v ? LEARN_TRY_DOWN : LEARN_TRY_UP);
+                            learn <= learn_t'(near_up ? LEARN_TRY_DOWN : LEARN_TRY_UP);
                     end
                     LEARN_END:
                         if (!mix_ramping && trial_over && end_plain) begin
@@ -932,13 +932,13 @@ module aramdll_logic (
                             finish_ok    <= averaged && !strayed;
                             finish_plain <= 1'b0;
                             learn        <= LEARN_BACK_END;
-                            mix_leave(8'(int'(home_twice_v) - int'(fine_running)));
+                            mix_leave(8'(int'(home_twice) - int'(fine_running)));
                         end
                     LEARN_BACK_END: begin
                         coarse_q <= coarse_home;
                         if (!mix_on) begin
                             skip  <= 2'd2;
-                            learn <= learn_t'(near_up_v ? LEARN_TRY_DOWN : LEARN_TRY_UP);
+                            learn <= learn_t'(near_up ? LEARN_TRY_DOWN : LEARN_TRY_UP);
                         end
                     end
                     default: ;
@@ -1044,13 +1044,13 @@ module aramdll_logic (
             end else if (extend_busy) begin
                 extend_busy <= 1'b0;
                 if (extend_fits && !extend_job) begin
-                    if (near_up_v)
+                    if (near_up)
                         k_up <= 8'(extended_k);
                     else
                         k_down <= 8'(extended_k);
                 end
                 if (extend_job) begin
-                    if (near_up_v) begin
+                    if (near_up) begin
                         k_up_end       <= 8'(extended_k);
                         k_up_end_valid <= extend_fits;
                     end else begin
@@ -1082,11 +1082,11 @@ module aramdll_logic (
             // Put a carried K in use when it comes after LEARN
             if (extend_busy && extend_step == 0 && extend_fits && state_next == TRACK
                     && !carry_up && !carry_down) begin
-                if (extend_job && near_up_v)
+                if (extend_job && near_up)
                     k_up_back <= 8'(extended_k);
                 else if (extend_job)
                     k_down_back <= 8'(extended_k);
-                else if (near_up_v)
+                else if (near_up)
                     k_up_use <= 8'(extended_k);
                 else
                     k_down_use <= 8'(extended_k);
@@ -1185,27 +1185,27 @@ module aramdll_logic (
     // The home code that matches the neighbour's end lies where the near trial's
     // K puts it, and is walked there mirrored about the home code
     always_comb begin
-        if (near_up_v)
-            end_guess = int'(home_twice_v) - int'(k_up_valid ? k_up : k_up_use);
+        if (near_up)
+            end_guess = int'(home_twice) - int'(k_up_valid ? k_up : k_up_use);
         else
-            end_guess = int'(home_twice_v) - 255 + int'(k_down_valid ? k_down : k_down_use);
+            end_guess = int'(home_twice) - 255 + int'(k_down_valid ? k_down : k_down_use);
 
         // Start within MIRROR_MAX of the home code with the mirror in range. A
         // guess up to GUESS_SLACK past that is clamped, because the near trial's
         // K is taken short of the end and leaves the guess that far off.
-        end_low  = int'(fine_home_v) - MIRROR_MAX;
-        end_high = int'(fine_home_v) + MIRROR_MAX;
+        end_low  = int'(fine_home) - MIRROR_MAX;
+        end_high = int'(fine_home) + MIRROR_MAX;
         if (end_low < TRIAL_MARGIN) end_low = TRIAL_MARGIN;
-        if (end_low < int'(home_twice_v) - 255) end_low = int'(home_twice_v) - 255;
+        if (end_low < int'(home_twice) - 255) end_low = int'(home_twice) - 255;
         if (end_high > 255 - TRIAL_MARGIN) end_high = 255 - TRIAL_MARGIN;
-        if (end_high > int'(home_twice_v)) end_high = int'(home_twice_v);
-        try_end = (near_up_v ? int'(coarse_q) < COARSE_MAX : coarse_q != 0) && end_low <= end_high
+        if (end_high > int'(home_twice)) end_high = int'(home_twice);
+        try_end = (near_up ? int'(coarse_q) < COARSE_MAX : coarse_q != 0) && end_low <= end_high
                && end_guess >= end_low - GUESS_SLACK && end_guess <= end_high + GUESS_SLACK;
         end_start = end_guess < end_low ? end_low : end_guess > end_high ? end_high : end_guess;
 
         // Stop a walk that leaves the pair's limit, to keep every pulse at 40%
-        strayed = int'(fine_next) > int'(fine_home_v) + MIRROR_MAX + TRIAL_MARGIN
-               || int'(fine_next) + MIRROR_MAX + TRIAL_MARGIN < int'(fine_home_v);
+        strayed = int'(fine_next) > int'(fine_home) + MIRROR_MAX + TRIAL_MARGIN
+               || int'(fine_next) + MIRROR_MAX + TRIAL_MARGIN < int'(fine_home);
     end
 
     // The home code as the registers hold it from the cycle after its average
@@ -1220,10 +1220,10 @@ module aramdll_logic (
 
     // The plain second trial starts on the neighbour from the near trial's K
     always_comb begin
-        plain_start   = near_up_v ? int'(fine_home_v) - int'(k_up_valid ? k_up : k_up_use)
-                                : int'(fine_home_v) + int'(k_down_valid ? k_down : k_down_use);
-        try_plain_end = (near_up_v ? int'(coarse_q) < COARSE_MAX : coarse_q != 0)
-                     && (near_up_v ? k_up_valid : k_down_valid)
+        plain_start   = near_up ? int'(fine_home) - int'(k_up_valid ? k_up : k_up_use)
+                                : int'(fine_home) + int'(k_down_valid ? k_down : k_down_use);
+        try_plain_end = (near_up ? int'(coarse_q) < COARSE_MAX : coarse_q != 0)
+                     && (near_up ? k_up_valid : k_down_valid)
                      && plain_start >= TRIAL_MARGIN && plain_start <= 255 - TRIAL_MARGIN;
     end
 
@@ -1242,10 +1242,10 @@ module aramdll_logic (
 
     // The home code that matches the neighbour's end, and the plain second
     // trial's K at the home code
-    assign finish_end_x8  = 2 * int'(home_x8_v) - int'(trial_total);
-    assign finish_end_k   = near_up_v ? (finish_end_x8 + 4) / 8 : (8 * 255 - finish_end_x8 + 4) / 8;
-    assign finish_plain_k = near_up_v ? (int'(home_x8_v) - int'(trial_total) + 4) / 8
-                                    : (int'(trial_total) - int'(home_x8_v) + 4) / 8;
+    assign finish_end_x8  = 2 * int'(home_x8) - int'(trial_total);
+    assign finish_end_k   = near_up ? (finish_end_x8 + 4) / 8 : (8 * 255 - finish_end_x8 + 4) / 8;
+    assign finish_plain_k = near_up ? (int'(home_x8) - int'(trial_total) + 4) / 8
+                                    : (int'(trial_total) - int'(home_x8) + 4) / 8;
 
     // Both jobs work in eighths of an LSB on the line through the near trial's
     // pair (near_place, near_k) and the second pair, placed on the home code.
@@ -1256,12 +1256,12 @@ module aramdll_logic (
     // divisor with its sign.
     always_comb begin
         job_sel     = !extend_pending;
-        near_y      = near_up_v ? near_place - near_k : near_place + near_k;
-        second_y    = near_up_v ? second_pair - second_k : second_pair + second_k;
+        near_y      = near_up ? near_place - near_k : near_place + near_k;
+        second_y    = near_up ? second_pair - second_k : second_pair + second_k;
         pair_delta  = second_pair - near_place;
         k_delta     = second_k - near_k;
         y_delta     = second_y - near_y;
-        job_first   = job_sel ? (near_up_v ? 14'sd0 : 14'sd2040) - near_y : (near_up_v ? 14'sd2040 : 14'sd0) - near_place;
+        job_first   = job_sel ? (near_up ? 14'sd0 : 14'sd2040) - near_y : (near_up ? 14'sd2040 : 14'sd0) - near_place;
         job_second  = job_sel ? pair_delta : k_delta;
         job_third   = job_sel ? y_delta : pair_delta;
         job_minus   = (job_first < 0) != (job_second < 0) != (job_third < 0);
@@ -1270,7 +1270,7 @@ module aramdll_logic (
         job_divisor = job_third < 0 ? -job_third : job_third;
         job_ready   = job_divisor >= 8 * SLOPE_MIN && job_factor < 2048 && job_times < 2048 && job_divisor < 2048
                    && (job_sel ? (pair_delta >= 8 * SLOPE_MIN || pair_delta <= -8 * SLOPE_MIN)
-                               : (near_up_v ? k_up_valid : k_down_valid) && job_factor >= 4);
+                               : (near_up ? k_up_valid : k_down_valid) && job_factor >= 4);
 
         // The near-end job gives K at the end, the way-back job the home code
         // where the way back lands, whose K is its distance from the neighbour's end
@@ -1279,7 +1279,7 @@ module aramdll_logic (
             extended_k = extend_minus ? near_k - extend_quotient : near_k + extend_quotient;
         else begin
             extended_k = extend_minus ? near_place - extend_quotient : near_place + extend_quotient;
-            if (!near_up_v)
+            if (!near_up)
                 extended_k = 14'sd2040 - extended_k;
         end
         extended_k  = (extended_k + 14'sd4) >>> 3;
@@ -1307,7 +1307,7 @@ module aramdll_logic (
             else if (state == SAR)
                 load_fine = sar_fine;
             else if (learn_resume)
-                load_fine = fine_home_v;
+                load_fine = fine_home;
         end else if (retry_now) begin
             load      = 1'b1;
             load_fine = retry_fine;
@@ -1323,7 +1323,7 @@ module aramdll_logic (
                 end
                 LEARN_BACK_UP, LEARN_BACK_DOWN, LEARN_BACK_END: begin
                     load      = 1'b1;
-                    load_fine = fine_home_v;
+                    load_fine = fine_home;
                 end
                 LEARN_TRY_DOWN: begin
                     load      = try_down;
@@ -1450,17 +1450,17 @@ module aramdll_logic (
     // Drive the codes, the search's while it runs. In a mixed trial the even
     // cycles carry the neighbour's side and the odd cycles the home code's side.
     always_comb begin
-        mix_offset = (int'(mix_proxy) - int'(fine_home_v)) * int'(mix_count) / 4;
+        mix_offset = (int'(mix_proxy) - int'(fine_home)) * int'(mix_count) / 4;
         if (mix_ramping) begin
             mix_out_coarse = coarse_home;
-            mix_out_fine   = mix_phase ? 8'(int'(home_twice_v) - int'(fine_home_v) - mix_offset)
-                                       : 8'(int'(fine_home_v) + mix_offset);
+            mix_out_fine   = mix_phase ? 8'(int'(home_twice) - int'(fine_home) - mix_offset)
+                                       : 8'(int'(fine_home) + mix_offset);
         end else if (mix_end_trial) begin
             mix_out_coarse = mix_phase ? coarse_q : mix_coarse;
             mix_out_fine   = mix_phase ? fine_running : mix_fine;
         end else begin
             mix_out_coarse = mix_phase ? coarse_home : coarse_q;
-            mix_out_fine   = mix_phase ? 8'(int'(home_twice_v) - int'(mix_proxy)) : fine_running;
+            mix_out_fine   = mix_phase ? 8'(int'(home_twice) - int'(mix_proxy)) : fine_running;
         end
     end
 
