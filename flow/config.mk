@@ -19,9 +19,17 @@ export CORNERS        = slow fast
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.55
+# Leave room for the buffers that repair adds. At 40% and 0.55 detailed
+# routing began with 7,500 violations and took 42 core-minutes to clear them.
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.45
 export OR_SEED          = 7
+
+# Place for wire length and routability only. Timing-driven placement repaired
+# a virtual netlist at every step and took 18 core-minutes, and the repair
+# after placement, after the clock tree and after global routing still runs
+# at both corners.
+export GPL_TIMING_DRIVEN = 0
 
 # Repair only the worst endpoints and skip the last pass, because the
 # reference domain does not close yet and a full repair costs most of the run
