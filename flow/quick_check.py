@@ -12,15 +12,56 @@ ROOT = Path(__file__).resolve().parent.parent
 CELL_LIBS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 SLOW_LIB = CELL_LIBS / "sky130_fd_sc_hd__ss_100C_1v60.lib"
 DESIGN = "aramdll_logic"
+WORST_LINE = re.compile(r"^worst (-?\d+\.\d+) (\S+) -> (\S+)$")
 
 
-def run(command, log_path):
+class QuickError(Exception):
+    pass
+
+
+def run(command, log_path, env=None):
     with open(log_path, "w") as handle:
-        result = subprocess.run(command, cwd=log_path.parent, stdout=handle, stderr=subprocess.STDOUT, text=True)
+        result = subprocess.run(command, cwd=log_path.parent, env=env, stdout=handle, stderr=subprocess.STDOUT, text=True)
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
-        sys.exit(f"quick: FAIL: {command[0]} exited with {result.returncode}, see {log_path}")
+        raise QuickError(f"{command[0]} exited with {result.returncode}, see {log_path}")
     return text
+
+
+def read_cells(text):
+    """Return the cell count of a yosys stat report."""
+    cells = re.findall(r"^\s+(\d+)\s+\S+\s+cells$", text, re.M)
+    if not cells:
+        raise QuickError("no cell count in the statistics")
+    return int(cells[-1])
+
+
+def read_slack(text, kind):
+    """Return the worst setup or hold slack printed by the timing script, in ns."""
+    match = re.search(rf"^{kind}_ns (\S+)$", text, re.M)
+    if not match:
+        raise QuickError(f"no {kind} slack in the timing log")
+    try:
+        return float(match.group(1)) * 1e9
+    except ValueError as error:
+        raise QuickError(f"unreadable {kind} slack {match.group(1)!r}") from error
+
+
+def worst_by_register(text):
+    """Return the worst slack into each register, its bits together, with the
+    path's start, worst first."""
+    worst = {}
+    lines = [line for line in text.splitlines() if line.startswith("worst ")]
+    if not lines:
+        raise QuickError("no path lines in the timing log")
+    for line in lines:
+        match = WORST_LINE.match(line)
+        if not match:
+            raise QuickError(f"unreadable path line {line!r}")
+        slack, start, end = float(match.group(1)), match.group(2), re.sub(r"\[\d+\]$", "", match.group(3))
+        if end not in worst or slack < worst[end][0]:
+            worst[end] = (slack, start)
+    return sorted(((slack, start, end) for end, (slack, start) in worst.items()))
 
 
 def main():
@@ -49,10 +90,7 @@ def main():
         f"tee -o {work / 'stat.txt'} stat -liberty {SLOW_LIB}",
         f"write_verilog -noattr -noexpr {netlist}"])
     run(["yosys", "-q", "-l", str(work / "yosys.log"), "-p", script], work / "yosys.stdout")
-    cells = re.findall(r"^\s+(\d+)\s+\S+\s+cells$", (work / "stat.txt").read_text(), re.M)
-    if not cells:
-        sys.exit(f"quick: FAIL: no cell count in {work / 'stat.txt'}")
-    print(f"quick: {cells[-1]} cells", flush=True)
+    print(f"quick: {read_cells((work / 'stat.txt').read_text())} cells", flush=True)
 
     # Place roughly and buffer, then time with the flow's constraints at the
     # slow corner. Without buffering the reset and enable trees dominate.
@@ -95,29 +133,20 @@ def main():
           f"[get_pins -of_objects [get_nets {{{name}}}] -filter \"direction == output\"]]]/D]" for name in args.to],
         "exit", ""]))
     env = dict(os.environ, ARAMDLL_REF_DUTY=str(args.duty))
-    with open(work / "place.log", "w") as handle:
-        result = subprocess.run(["openroad", "-no_splash", "-threads", "1", "-exit", str(tcl)], cwd=work, env=env,
-                                stdout=handle, stderr=subprocess.STDOUT, text=True)
-    text = (work / "place.log").read_text(errors="replace")
-    if result.returncode != 0:
-        sys.exit(f"quick: FAIL: openroad exited with {result.returncode}, see {work / 'place.log'}")
+    text = run(["openroad", "-no_splash", "-threads", "1", "-exit", str(tcl)], work / "place.log", env)
     for kind in ("setup", "hold"):
-        match = re.search(rf"^{kind}_ns (\S+)$", text, re.M)
-        if not match:
-            sys.exit(f"quick: FAIL: no {kind} slack in {work / 'place.log'}")
-        print(f"quick: worst {kind} slack {float(match.group(1)) * 1e9:.3f} ns at {args.duty}% duty", flush=True)
-    # List the worst path into each register, bits together
-    worst = {}
-    for line in re.findall(r"^worst (.+)$", text, re.M):
-        slack, start, _, end = line.split()
-        name = re.sub(r"\[\d+\]$", "", end)
-        if name not in worst or float(slack) < worst[name][0]:
-            worst[name] = (float(slack), start)
-    for name, (slack, start) in sorted(worst.items(), key=lambda item: item[1][0])[:args.paths]:
+        print(f"quick: worst {kind} slack {read_slack(text, kind):.3f} ns at {args.duty}% duty", flush=True)
+
+    # List the worst path into each register
+    for slack, start, end in worst_by_register(text)[:args.paths]:
         if slack < args.show_above:
-            print(f"quick: {slack:8.3f} ns  {start} -> {name}", flush=True)
+            print(f"quick: {slack:8.3f} ns  {start} -> {end}", flush=True)
     print(f"quick: paths in {work / 'place.log'}", flush=True)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except QuickError as error:
+        print(f"quick: FAIL: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

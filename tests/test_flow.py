@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "flow"))
 import flow  # noqa: E402
+import quick_check  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "flow"
 LOGS = Path("logs") / "sky130hd" / flow.DESIGN / "base"
@@ -105,3 +106,34 @@ def test_plain_sdf_fails_without_cells(tmp_path):
     sdf.write_text("(DELAYFILE\n (SDFVERSION \"3.0\")\n)\n")
     with pytest.raises(flow.FlowError, match="no cell delays"):
         flow.plain_sdf(sdf, tmp_path)
+
+
+# Quick timing check
+
+def test_quick_check_takes_the_worst_bit_of_each_register():
+    print("flow test: worst path into each register, in both orders", flush=True)
+    lines = ["worst -2.500 stby_s -> k_up[3]", "worst -7.250 lost_sync.q[0] -> k_up[0]", "worst 1.000 a -> b"]
+    for text in ("\n".join(lines), "\n".join(reversed(lines))):
+        assert quick_check.worst_by_register(text) == [(-7.25, "lost_sync.q[0]", "k_up"), (1.0, "a", "b")]
+
+
+def test_quick_check_reads_slack_in_ns():
+    print("flow test: slack read in ns from seconds", flush=True)
+    text = "setup_ns -1.25e-08\nhold_ns 3.4e-10\n"
+    assert quick_check.read_slack(text, "setup") == pytest.approx(-12.5)
+    assert quick_check.read_slack(text, "hold") == pytest.approx(0.34)
+    assert quick_check.read_cells("   10294        - wires\n    11329 8.87E+04 cells\n") == 11329
+
+
+def test_quick_check_fails_on_missing_or_garbled_lines():
+    print("flow test: quick check input that must fail", flush=True)
+    with pytest.raises(quick_check.QuickError, match="no setup slack"):
+        quick_check.read_slack("hold_ns 1e-9\n", "setup")
+    with pytest.raises(quick_check.QuickError, match="unreadable setup"):
+        quick_check.read_slack("setup_ns NaNx\n", "setup")
+    with pytest.raises(quick_check.QuickError, match="no path lines"):
+        quick_check.worst_by_register("setup_ns 1e-9\n")
+    with pytest.raises(quick_check.QuickError, match="unreadable path line"):
+        quick_check.worst_by_register("worst -1.0 a b\n")
+    with pytest.raises(quick_check.QuickError, match="no cell count"):
+        quick_check.read_cells("wires only\n")
