@@ -168,7 +168,9 @@ module aramdll_logic (
     logic [7:0]  mix_proxy;
     logic [3:0]  mix_coarse;
     logic [7:0]  mix_fine;
-    int          mix_offset;
+    logic [7:0]  ramp_home_q;
+    logic [7:0]  ramp_mirror_q;
+    logic [7:0]  mix_mirror_q;
     logic [3:0]  mix_out_coarse;
     logic [7:0]  mix_out_fine;
     logic [7:0]  pair_fine;
@@ -431,22 +433,40 @@ module aramdll_logic (
 
     // Start a mixed trial with its ramp in, around the home code's match of
     // the neighbour code, and leave it with the ramp out from the matched point
+    // The ramp's two codes and the mirror of the proxy are registered with
+    // every change of the proxy or the ramp count, so that the code outputs
+    // come from registers through a few multiplexers and settle well before
+    // st_retime loads them.
+    function automatic logic [7:0] ramp_side(input logic [7:0] proxy, input logic [2:0] count, input logic mirror);
+        int offset;
+        offset = (int'(proxy) - int'(fine_home_v)) * int'(count) / 4;
+        return mirror ? 8'(int'(home_twice_v) - int'(fine_home_v) - offset) : 8'(int'(fine_home_v) + offset);
+    endfunction
+
+    task automatic mix_ramp_at(input logic [7:0] proxy, input logic [2:0] count);
+        mix_count     <= count;
+        ramp_home_q   <= ramp_side(proxy, count, 1'b0);
+        ramp_mirror_q <= ramp_side(proxy, count, 1'b1);
+    endtask
+
     task automatic mix_start(input logic end_trial, input logic [7:0] proxy);
         mix_on        <= 1'b1;
         mix_phase     <= 1'b0;
         mix_ramping   <= 1'b1;
         mix_rising    <= 1'b1;
-        mix_count     <= 3'd1;
         mix_end_trial <= end_trial;
         mix_proxy     <= proxy;
+        mix_mirror_q  <= 8'(int'(home_twice_v) - int'(proxy));
+        mix_ramp_at(proxy, 3'd1);
     endtask
 
     task automatic mix_leave(input logic [7:0] proxy);
         if (mix_on) begin
-            mix_ramping <= 1'b1;
-            mix_rising  <= 1'b0;
-            mix_count   <= 3'd4;
-            mix_proxy   <= proxy;
+            mix_ramping  <= 1'b1;
+            mix_rising   <= 1'b0;
+            mix_proxy    <= proxy;
+            mix_mirror_q <= 8'(int'(home_twice_v) - int'(proxy));
+            mix_ramp_at(proxy, 3'd4);
         end
     endtask
 
@@ -549,6 +569,9 @@ module aramdll_logic (
             mix_end_trial <= 1'b0;
             mix_count    <= '0;
             mix_proxy    <= '0;
+            ramp_home_q  <= '0;
+            ramp_mirror_q <= '0;
+            mix_mirror_q <= '0;
             mix_coarse   <= '0;
             mix_fine     <= '0;
             pair_fine    <= '0;
@@ -971,14 +994,14 @@ module aramdll_logic (
                     mix_ramping <= 1'b0;
                     skip        <= 2'd2;
                 end else
-                    mix_count <= mix_count + 3'd1;
+                    mix_ramp_at(mix_proxy, mix_count + 3'd1);
             end else if (mix_ramping) begin
                 if (mix_count == 3'd1) begin
                     mix_ramping <= 1'b0;
                     mix_on      <= 1'b0;
                     skip        <= 2'd2;
                 end else
-                    mix_count <= mix_count - 3'd1;
+                    mix_ramp_at(mix_proxy, mix_count - 3'd1);
             end
             if (state_next != LEARN) begin
                 mix_on      <= 1'b0;
@@ -1450,17 +1473,15 @@ module aramdll_logic (
     // Drive the codes, the search's while it runs. In a mixed trial the even
     // cycles carry the neighbour's side and the odd cycles the home code's side.
     always_comb begin
-        mix_offset = (int'(mix_proxy) - int'(fine_home)) * int'(mix_count) / 4;
         if (mix_ramping) begin
             mix_out_coarse = coarse_home;
-            mix_out_fine   = mix_phase ? 8'(int'(home_twice) - int'(fine_home) - mix_offset)
-                                       : 8'(int'(fine_home) + mix_offset);
+            mix_out_fine   = mix_phase ? ramp_mirror_q : ramp_home_q;
         end else if (mix_end_trial) begin
             mix_out_coarse = mix_phase ? coarse_q : mix_coarse;
             mix_out_fine   = mix_phase ? fine_running : mix_fine;
         end else begin
             mix_out_coarse = mix_phase ? coarse_home : coarse_q;
-            mix_out_fine   = mix_phase ? 8'(int'(home_twice) - int'(mix_proxy)) : fine_running;
+            mix_out_fine   = mix_phase ? mix_mirror_q : fine_running;
         end
     end
 
