@@ -196,6 +196,14 @@ module aramdll_logic (
     logic        back_pending;
     logic        extend_job;
     logic        try_plain_end;
+    logic        try_end_q;
+    logic        try_plain_end_q;
+    logic [7:0]  end_start_q;
+    logic [7:0]  plain_start_q;
+    logic [7:0]  end_proxy_q;
+    logic [7:0]  end_mirror_q;
+    logic [7:0]  end_ramp_home_q;
+    logic [7:0]  end_ramp_mirror_q;
     int          plain_start;
     logic        extend_pending;
     logic        job_sel;
@@ -449,15 +457,23 @@ module aramdll_logic (
         ramp_mirror_q <= ramp_side(proxy, count, 1'b1);
     endtask
 
-    task automatic mix_start(input logic end_trial, input logic [7:0] proxy);
+    task automatic mix_start(input logic end_trial, input logic [7:0] proxy, input logic [7:0] mirror,
+                             input logic [7:0] ramp_home, input logic [7:0] ramp_mirror);
         mix_on        <= 1'b1;
         mix_phase     <= 1'b0;
         mix_ramping   <= 1'b1;
         mix_rising    <= 1'b1;
         mix_end_trial <= end_trial;
         mix_proxy     <= proxy;
-        mix_mirror_q  <= 8'(int'(home_twice_v) - int'(proxy));
-        mix_ramp_at(proxy, 3'd1);
+        mix_mirror_q  <= mirror;
+        mix_count     <= 3'd1;
+        ramp_home_q   <= ramp_home;
+        ramp_mirror_q <= ramp_mirror;
+    endtask
+
+    task automatic mix_start_near(input logic [7:0] proxy);
+        mix_start(1'b0, proxy, 8'(int'(home_twice_v) - int'(proxy)),
+                  ramp_side(proxy, 3'd1, 1'b0), ramp_side(proxy, 3'd1, 1'b1));
     endtask
 
     task automatic mix_leave(input logic [7:0] proxy);
@@ -557,6 +573,14 @@ module aramdll_logic (
             finish_ok    <= 1'b0;
             finish_plain <= 1'b0;
             trial_total  <= '0;
+            try_end_q    <= 1'b0;
+            try_plain_end_q <= 1'b0;
+            end_start_q  <= '0;
+            plain_start_q <= '0;
+            end_proxy_q  <= '0;
+            end_mirror_q <= '0;
+            end_ramp_home_q <= '0;
+            end_ramp_mirror_q <= '0;
             k_up         <= '0;
             k_down       <= '0;
             k_up_valid   <= 1'b0;
@@ -651,6 +675,17 @@ module aramdll_logic (
             // Take a trial's K in the cycle after it ends, from its registered
             // total, so that the arithmetic does not follow the last decision
             trial_total <= average_total;
+
+            // Prepare the second trial's start a cycle ahead. Its inputs, the near
+            // trial's K and the home code, stand still for at least a cycle before it.
+            try_end_q         <= try_end;
+            try_plain_end_q   <= try_plain_end;
+            end_start_q       <= 8'(end_start);
+            plain_start_q     <= 8'(plain_start);
+            end_proxy_q       <= 8'(int'(home_twice_v) - end_start);
+            end_mirror_q      <= 8'(end_start);
+            end_ramp_home_q   <= ramp_side(8'(int'(home_twice_v) - end_start), 3'd1, 1'b0);
+            end_ramp_mirror_q <= ramp_side(8'(int'(home_twice_v) - end_start), 3'd1, 1'b1);
             finish      <= FINISH_NONE;
             case (finish)
                 FINISH_UP: begin
@@ -875,7 +910,7 @@ module aramdll_logic (
                             skip     <= 2'd2;
                             learn    <= LEARN_UP;
                             if (near_up_v)
-                                mix_start(1'b0, 8'(pair_up));
+                                mix_start_near(8'(pair_up));
                         end else
                             learn <= learn_t'(near_up_v ? LEARN_TRY_END : LEARN_FINISH);
                     end
@@ -903,7 +938,7 @@ module aramdll_logic (
                             skip     <= 2'd2;
                             learn    <= LEARN_DOWN;
                             if (!near_up_v)
-                                mix_start(1'b0, 8'(pair_down));
+                                mix_start_near(8'(pair_down));
                         end else
                             learn <= learn_t'(near_up_v ? LEARN_FINISH : LEARN_TRY_END);
                     end
@@ -930,14 +965,14 @@ module aramdll_logic (
                     // from the line through this pair and the near trial's.
                     LEARN_TRY_END: begin
                         learn_count <= '0;
-                        end_plain   <= !try_end;
-                        if (try_end) begin
+                        end_plain   <= !try_end_q;
+                        if (try_end_q) begin
                             skip       <= 2'd2;
                             learn      <= LEARN_END;
                             mix_coarse <= near_up ? coarse_q + 4'd1 : coarse_q - 4'd1;
                             mix_fine   <= near_up ? 8'd0 : 8'd255;
-                            mix_start(1'b1, 8'(int'(home_twice) - end_start));
-                        end else if (try_plain_end) begin
+                            mix_start(1'b1, end_proxy_q, end_mirror_q, end_ramp_home_q, end_ramp_mirror_q);
+                        end else if (try_plain_end_q) begin
                             coarse_q <= near_up ? coarse_q + 4'd1 : coarse_q - 4'd1;
                             skip     <= 2'd2;
                             learn    <= LEARN_END;
@@ -1208,21 +1243,21 @@ module aramdll_logic (
     // The home code that matches the neighbour's end lies where the near trial's
     // K puts it, and is walked there mirrored about the home code
     always_comb begin
-        if (near_up)
-            end_guess = int'(home_twice) - int'(k_up_valid ? k_up : k_up_use);
+        if (near_up_v)
+            end_guess = int'(home_twice_v) - int'(k_up_valid ? k_up : k_up_use);
         else
-            end_guess = int'(home_twice) - 255 + int'(k_down_valid ? k_down : k_down_use);
+            end_guess = int'(home_twice_v) - 255 + int'(k_down_valid ? k_down : k_down_use);
 
         // Start within MIRROR_MAX of the home code with the mirror in range. A
         // guess up to GUESS_SLACK past that is clamped, because the near trial's
         // K is taken short of the end and leaves the guess that far off.
-        end_low  = int'(fine_home) - MIRROR_MAX;
-        end_high = int'(fine_home) + MIRROR_MAX;
+        end_low  = int'(fine_home_v) - MIRROR_MAX;
+        end_high = int'(fine_home_v) + MIRROR_MAX;
         if (end_low < TRIAL_MARGIN) end_low = TRIAL_MARGIN;
-        if (end_low < int'(home_twice) - 255) end_low = int'(home_twice) - 255;
+        if (end_low < int'(home_twice_v) - 255) end_low = int'(home_twice_v) - 255;
         if (end_high > 255 - TRIAL_MARGIN) end_high = 255 - TRIAL_MARGIN;
-        if (end_high > int'(home_twice)) end_high = int'(home_twice);
-        try_end = (near_up ? int'(coarse_q) < COARSE_MAX : coarse_q != 0) && end_low <= end_high
+        if (end_high > int'(home_twice_v)) end_high = int'(home_twice_v);
+        try_end = (near_up_v ? int'(coarse_q) < COARSE_MAX : coarse_q != 0) && end_low <= end_high
                && end_guess >= end_low - GUESS_SLACK && end_guess <= end_high + GUESS_SLACK;
         end_start = end_guess < end_low ? end_low : end_guess > end_high ? end_high : end_guess;
 
@@ -1243,10 +1278,10 @@ module aramdll_logic (
 
     // The plain second trial starts on the neighbour from the near trial's K
     always_comb begin
-        plain_start   = near_up ? int'(fine_home) - int'(k_up_valid ? k_up : k_up_use)
-                                : int'(fine_home) + int'(k_down_valid ? k_down : k_down_use);
-        try_plain_end = (near_up ? int'(coarse_q) < COARSE_MAX : coarse_q != 0)
-                     && (near_up ? k_up_valid : k_down_valid)
+        plain_start   = near_up_v ? int'(fine_home_v) - int'(k_up_valid ? k_up : k_up_use)
+                                : int'(fine_home_v) + int'(k_down_valid ? k_down : k_down_use);
+        try_plain_end = (near_up_v ? int'(coarse_q) < COARSE_MAX : coarse_q != 0)
+                     && (near_up_v ? k_up_valid : k_down_valid)
                      && plain_start >= TRIAL_MARGIN && plain_start <= 255 - TRIAL_MARGIN;
     end
 
@@ -1354,9 +1389,9 @@ module aramdll_logic (
                     load_fine = 8'(pair_down + int'(k_down_use));
                 end
                 LEARN_TRY_END: begin
-                    load      = try_end || try_plain_end;
+                    load      = try_end_q || try_plain_end_q;
                     load_walk = 1'b1;
-                    load_fine = try_end ? 8'(end_start) : 8'(plain_start);
+                    load_fine = try_end_q ? end_start_q : plain_start_q;
                 end
                 default: ;
             endcase
