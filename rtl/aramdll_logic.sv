@@ -201,9 +201,6 @@ module aramdll_logic (
     logic [7:0]  end_start_q;
     logic [7:0]  plain_start_q;
     logic [7:0]  end_proxy_q;
-    logic [7:0]  end_mirror_q;
-    logic [7:0]  end_ramp_home_q;
-    logic [7:0]  end_ramp_mirror_q;
     int          plain_start;
     logic        extend_pending;
     logic        job_sel;
@@ -578,9 +575,6 @@ module aramdll_logic (
             end_start_q  <= '0;
             plain_start_q <= '0;
             end_proxy_q  <= '0;
-            end_mirror_q <= '0;
-            end_ramp_home_q <= '0;
-            end_ramp_mirror_q <= '0;
             k_up         <= '0;
             k_down       <= '0;
             k_up_valid   <= 1'b0;
@@ -683,9 +677,6 @@ module aramdll_logic (
             end_start_q       <= 8'(end_start);
             plain_start_q     <= 8'(plain_start);
             end_proxy_q       <= 8'(int'(home_twice_v) - end_start);
-            end_mirror_q      <= 8'(end_start);
-            end_ramp_home_q   <= ramp_side(8'(int'(home_twice_v) - end_start), 3'd1, 1'b0);
-            end_ramp_mirror_q <= ramp_side(8'(int'(home_twice_v) - end_start), 3'd1, 1'b1);
             finish      <= FINISH_NONE;
             case (finish)
                 FINISH_UP: begin
@@ -971,7 +962,8 @@ module aramdll_logic (
                             learn      <= LEARN_END;
                             mix_coarse <= near_up ? coarse_q + 4'd1 : coarse_q - 4'd1;
                             mix_fine   <= near_up ? 8'd0 : 8'd255;
-                            mix_start(1'b1, end_proxy_q, end_mirror_q, end_ramp_home_q, end_ramp_mirror_q);
+                            mix_start(1'b1, end_proxy_q, end_start_q, ramp_side(end_proxy_q, 3'd1, 1'b0),
+                                      ramp_side(end_proxy_q, 3'd1, 1'b1));
                         end else if (try_plain_end_q) begin
                             coarse_q <= near_up ? coarse_q + 4'd1 : coarse_q - 4'd1;
                             skip     <= 2'd2;
@@ -1267,9 +1259,9 @@ module aramdll_logic (
     end
 
     // The home code as the registers hold it from the cycle after its average
-    assign fine_home_v  = home_fresh ? 8'((int'(trial_total) + 4) / 8) : fine_home;
+    assign fine_home_v  = home_fresh ? 8'((12'(trial_total) + 12'd4) >> 3) : fine_home;
     assign home_x8_v    = home_fresh ? trial_total : home_x8;
-    assign home_twice_v = home_fresh ? 9'((int'(trial_total) + 2) / 4) : home_twice;
+    assign home_twice_v = home_fresh ? 9'((12'(trial_total) + 12'd2) >> 2) : home_twice;
     assign near_up_v    = home_fresh ? home_up_next : near_up;
     assign home_up_next = learn == LEARN_TRY_UP;
 
