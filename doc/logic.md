@@ -106,7 +106,7 @@ LEARN works toward the nearer fine end that has a coarse code beyond it (the upp
 | neighbour's end, plain, when the mixed one cannot start | coarse c − 1 from fine (home + K) | none | a second pair at the home code, from which the way back is found |
 | far | coarse c + 1 from fine (home − K) | none | at the home code, for the way up |
 
-When p is above 0, the near end's K is carried to fine 0 on the straight line through the near trial's pair and the second pair. After a plain second trial, the same line gives the code of c where (c − 1, 255) lands, and so the way back's K. Each is a serial multiply and division of 33 cycles in eighths of an LSB, run while the far trial or the first decisions of TRACK go on, and dropped at a handover. The guess for the mixed second trial comes from the first, and a guess up to 16 codes outside the pair's limit is clamped into it. A trial that reaches a fine end or does not finish within 63 decisions is dropped, and so is a second trial whose home code walks more than 72 LSB from the home code, and that K keeps its estimate. The upper end works the same way with the directions swapped. During a mixed trial the coarse and fine outputs, and the COARSE and FINE registers, alternate with the requested code.
+When p is above 0, the near end's K is carried to fine 0 on the straight line through the near trial's pair and the second pair. After a plain second trial, the same line gives the code of c where (c − 1, 255) lands, and so the way back's K. Each takes its operands in one cycle and then runs a serial multiply and division of 33 cycles in eighths of an LSB, while the far trial or the first decisions of TRACK go on, and is dropped at a handover. The guess for the mixed second trial comes from the first, and a guess up to 16 codes outside the pair's limit is clamped into it. A trial that reaches a fine end or does not finish within 63 decisions is dropped, and so is a second trial whose home code walks more than 72 LSB from the home code, and that K keeps its estimate. The upper end works the same way with the directions swapped. During a mixed trial the coarse and fine outputs, and the COARSE and FINE registers, alternate with the requested code. The ramp codes and the mirrored code are held in registers that are loaded with every change of the ramp, so the code outputs come from registers through a few multiplexers and settle long before st_retime loads them at count 4.
 
 A trial whose window times out is not a loss of lock, and lol stays low. The first time a far trial times out, the logic searches the fine code at the neighbour code with the ring open (3 fine decisions, coarse kept), restarts there and settles before it takes K. If that restart times out too, or a mixed trial times out, the logic drops the trial, restores the home code, lets the open ring run for 3 cycles so that st_retime loads it, stops the ring, and restarts through REF_LOST before it goes on with the next trial.
 
@@ -192,6 +192,8 @@ The decode assumes that div_clk rises as div8 enters count 0 (div_clk = not q3, 
 ## Flow and gate level
 
 `make flow` runs `flow/flow.py`, which is also the command bench `flow`. It measures div8's delay to q and div_clk at ss_hot and ff_cold with ngspice (`flow/div8_delay.sp`), runs the stock OpenROAD flow on sky130hd (`flow/config.mk`, `flow/aramdll_logic.sdc`) with both libraries and a 5% derate, and times the routed netlist with OpenSTA at each library with that corner's fastest ring period and div8 delay, at 40% and 60% reference duty. It then runs `tests/rtl/tb_gate.sv` on the routed netlist in Icarus with the cell delays of each library: the search's counts at reference phases 50 ps apart across a frame, at the slow and fast delays, and a lock from reset at typical, whose switching over 64 locked cycles gives the power. It prints slack_slow_ns and slack_fast_ns (worst of setup and hold), violations (routing, antenna and design-rule counts together), derate_pct, power_mw and gate_failures. A missing or unreadable report fails the bench. `--reports-only` times and reports a flow already run in the work folder while you work on the reports. The figures and what they show are in `doc/notes/logic-timing-flow.md`.
+
+Set NUM_CORES to run the flow on fewer workers than the machine has, because the bench takes nproc by default. Before you run the flow, `make flow-quick` (`flow/quick_check.py`) maps the logic with yosys and abc to ss_100C_1v60, places it roughly with OpenROAD, buffers it without timing repair and times it with the flow's constraints. It takes under a minute and lists the worst path into each register, so the reference domain can be brought under about 9 ns there first. Its slack is a few nanoseconds worse than the routed flow's, because it repairs no timing.
 
 The benches around a ring stub hold the ring at eight times the reference once injection is on, so they check the sequence and not the loop's dynamics. The logic bench closes the loop around the real-number model, on the line and block delays of each corner.
 
