@@ -171,6 +171,8 @@ module aramdll_logic (
     logic [7:0]  ramp_home_q;
     logic [7:0]  ramp_mirror_q;
     logic [7:0]  mix_mirror_q;
+    logic [7:0]  near_ramp_home;
+    logic [7:0]  near_ramp_mirror;
     logic [3:0]  mix_out_coarse;
     logic [7:0]  mix_out_fine;
     logic [7:0]  pair_fine;
@@ -442,16 +444,34 @@ module aramdll_logic (
     // every change of the proxy or the ramp count, so that the code outputs
     // come from registers through a few multiplexers and settle well before
     // st_retime loads them.
-    function automatic logic [7:0] ramp_side(input logic [7:0] proxy, input logic [2:0] count, input logic mirror);
-        int offset;
-        offset = (int'(proxy) - int'(fine_home_v)) * int'(count) / 4;
-        return mirror ? 8'(int'(home_twice_v) - int'(fine_home_v) - offset) : 8'(int'(fine_home_v) + offset);
+    // The offset is count/4 of the way from the home code to the proxy,
+    // truncated toward zero
+    function automatic logic signed [9:0] ramp_offset(input logic [7:0] proxy, input logic [2:0] count,
+                                                      input logic [7:0] home);
+        logic signed [9:0]  delta;
+        logic signed [11:0] scaled;
+        delta  = signed'({2'b00, proxy}) - signed'({2'b00, home});
+        scaled = {{2{delta[9]}}, delta};
+        case (count)
+            3'd2:    scaled = scaled <<< 1;
+            3'd3:    scaled = scaled + (scaled <<< 1);
+            3'd4:    scaled = scaled <<< 2;
+            default: ;
+        endcase
+        if (scaled[11])
+            scaled = scaled + 12'sd3;
+        return scaled[11:2];
+    endfunction
+
+    function automatic logic [7:0] ramp_side(input logic signed [9:0] offset, input logic mirror,
+                                             input logic [7:0] home, input logic [8:0] twice);
+        return mirror ? 8'(10'(twice) - 10'(home) - offset) : 8'(10'(home) + offset);
     endfunction
 
     task automatic mix_ramp_at(input logic [7:0] proxy, input logic [2:0] count);
         mix_count     <= count;
-        ramp_home_q   <= ramp_side(proxy, count, 1'b0);
-        ramp_mirror_q <= ramp_side(proxy, count, 1'b1);
+        ramp_home_q   <= ramp_side(ramp_offset(proxy, count, fine_home_v), 1'b0, fine_home_v, home_twice_v);
+        ramp_mirror_q <= ramp_side(ramp_offset(proxy, count, fine_home_v), 1'b1, fine_home_v, home_twice_v);
     endtask
 
     task automatic mix_start(input logic end_trial, input logic [7:0] proxy, input logic [7:0] mirror,
@@ -468,9 +488,9 @@ module aramdll_logic (
         ramp_mirror_q <= ramp_mirror;
     endtask
 
-    task automatic mix_start_near(input logic [7:0] proxy);
-        mix_start(1'b0, proxy, 8'(int'(home_twice_v) - int'(proxy)),
-                  ramp_side(proxy, 3'd1, 1'b0), ramp_side(proxy, 3'd1, 1'b1));
+    // The near trial's proxy is near_pair whichever way it goes
+    task automatic mix_start_near();
+        mix_start(1'b0, 8'(near_pair), 8'(int'(home_twice_v) - near_pair), near_ramp_home, near_ramp_mirror);
     endtask
 
     task automatic mix_leave(input logic [7:0] proxy);
@@ -479,7 +499,11 @@ module aramdll_logic (
             mix_rising   <= 1'b0;
             mix_proxy    <= proxy;
             mix_mirror_q <= 8'(int'(home_twice_v) - int'(proxy));
-            mix_ramp_at(proxy, 3'd4);
+            mix_count    <= 3'd4;
+
+            // At the full count the ramp sits on the proxy and its mirror
+            ramp_home_q   <= proxy;
+            ramp_mirror_q <= 8'(int'(home_twice_v) - int'(proxy));
         end
     endtask
 
@@ -901,7 +925,7 @@ module aramdll_logic (
                             skip     <= 2'd2;
                             learn    <= LEARN_UP;
                             if (near_up_v)
-                                mix_start_near(8'(pair_up));
+                                mix_start_near();
                         end else
                             learn <= learn_t'(near_up_v ? LEARN_TRY_END : LEARN_FINISH);
                     end
@@ -929,7 +953,7 @@ module aramdll_logic (
                             skip     <= 2'd2;
                             learn    <= LEARN_DOWN;
                             if (!near_up_v)
-                                mix_start_near(8'(pair_down));
+                                mix_start_near();
                         end else
                             learn <= learn_t'(near_up_v ? LEARN_FINISH : LEARN_TRY_END);
                     end
@@ -962,8 +986,8 @@ module aramdll_logic (
                             learn      <= LEARN_END;
                             mix_coarse <= near_up ? coarse_q + 4'd1 : coarse_q - 4'd1;
                             mix_fine   <= near_up ? 8'd0 : 8'd255;
-                            mix_start(1'b1, end_proxy_q, end_start_q, ramp_side(end_proxy_q, 3'd1, 1'b0),
-                                      ramp_side(end_proxy_q, 3'd1, 1'b1));
+                            mix_start(1'b1, end_proxy_q, end_start_q, ramp_side(ramp_offset(end_proxy_q, 3'd1, fine_home_v), 1'b0, fine_home_v, home_twice_v),
+                                      ramp_side(ramp_offset(end_proxy_q, 3'd1, fine_home_v), 1'b1, fine_home_v, home_twice_v));
                         end else if (try_plain_end_q) begin
                             coarse_q <= near_up ? coarse_q + 4'd1 : coarse_q - 4'd1;
                             skip     <= 2'd2;
@@ -1016,20 +1040,15 @@ module aramdll_logic (
             // code takes its place between the ramps.
             if (mix_on)
                 mix_phase <= !mix_phase;
-            if (mix_ramping && mix_rising) begin
-                if (mix_count == 3'd4) begin
-                    mix_ramping <= 1'b0;
-                    skip        <= 2'd2;
-                end else
-                    mix_ramp_at(mix_proxy, mix_count + 3'd1);
-            end else if (mix_ramping) begin
-                if (mix_count == 3'd1) begin
-                    mix_ramping <= 1'b0;
-                    mix_on      <= 1'b0;
-                    skip        <= 2'd2;
-                end else
-                    mix_ramp_at(mix_proxy, mix_count - 3'd1);
-            end
+            if (mix_ramping && mix_rising && mix_count == 3'd4) begin
+                mix_ramping <= 1'b0;
+                skip        <= 2'd2;
+            end else if (mix_ramping && !mix_rising && mix_count == 3'd1) begin
+                mix_ramping <= 1'b0;
+                mix_on      <= 1'b0;
+                skip        <= 2'd2;
+            end else if (mix_ramping)
+                mix_ramp_at(mix_proxy, mix_rising ? mix_count + 3'd1 : mix_count - 3'd1);
             if (state_next != LEARN) begin
                 mix_on      <= 1'b0;
                 mix_ramping <= 1'b0;
@@ -1228,6 +1247,9 @@ module aramdll_logic (
             if (near_pair < int'(home_twice_v) - 255) near_pair = int'(home_twice_v) - 255;
         end
     end
+
+    assign near_ramp_home   = ramp_side(ramp_offset(8'(near_pair), 3'd1, fine_home_v), 1'b0, fine_home_v, home_twice_v);
+    assign near_ramp_mirror = ramp_side(ramp_offset(8'(near_pair), 3'd1, fine_home_v), 1'b1, fine_home_v, home_twice_v);
 
     assign pair_up   = near_up_v ? near_pair : int'(fine_home_v);
     assign pair_down = near_up_v ? int'(fine_home_v) : near_pair;
