@@ -31,6 +31,14 @@ export OR_SEED          = 7
 # at both corners.
 export GPL_TIMING_DRIVEN = 0
 
+# Fix slew and load with a margin, because detailed routing's wires come out
+# longer than the estimates and left 72 pins up to 6% over their limits
+export SLEW_MARGIN = 20
+export CAP_MARGIN  = 20
+
+# Spread the global routes, see the file
+export FASTROUTE_TCL = $(ARAMDLL_ROOT)/flow/fastroute.tcl
+
 # Repair only the worst endpoints and skip the last pass, because the
 # reference domain does not close yet and a full repair costs most of the run
 export TNS_END_PERCENT  = 5
