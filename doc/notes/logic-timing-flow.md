@@ -4,41 +4,58 @@ The logic does not close at the slow library yet, and the ring-rate flops do not
 
 ## Quick check
 
-The quick check maps the logic with yosys (read_slang, synth, abc to ss_100C_1v60), places it with OpenROAD, repairs the design and times it with the reference at 100 MHz and 50% duty and a 5% derate. It was run outside the flow on 2026-12-23 (branch logic-18).
+`make flow-quick` (`flow/quick_check.py`) maps the logic with yosys (read_slang, synth, abc to ss_100C_1v60), places it with OpenROAD, buffers it with repair_design and times it with the flow's SDC and a 5% derate. It repairs no timing, so its slack is a few nanoseconds worse than the routed flow's. The runs below were made on 2026-12-24 on branch logic-19.
 
-| RTL | Cells | Worst slack of the reference domain | Worst endpoints |
-|---|---|---|---|
-| commit c84d0df | 12,854 | −46.5 ns | detector.lock (86 stages from integrator.acc), then the search's registers at −35 to −39 ns |
-| commit 03b139e | 11,528 | −24.0 ns | k_up_end_valid, k_down_end_valid, extend_pending, k_up_valid, k_down_valid (LEARN) |
+| RTL | Cells | Flops | Worst slack, 40% / 60% duty | Worst endpoints |
+|---|---|---|---|---|
+| commit 8b8a62f | 11,329 | 1,183 | −21.32 / −23.32 ns | k_up_end_valid, k_down_end_valid, extend_pending, k_up_valid from stby_s, then extend_num from near_up (−16.8 ns) and the code outputs f from fine_home (−12.7 ns) |
+| commit 22ed684 | 11,965 | 1,287 | −11.86 / −13.86 ns | ramp_home_q, mix_proxy, mix_rising, k_down_back and learn from lost_sync.q (the falling-edge watchdog synchroniser), then the integrator from trial_total (−10.4 ns) |
 
-Two chains were cut. Lock detection compares every code of the window with the current one at once instead of running a serial minimum and maximum over the 15-entry history, and the search interpolates its crossing over 7 cycles, one add or compare a cycle, instead of 31 multiplies and a divide in one cycle. Neither changes a decision: the logic bench and tests/rtl gave the same results, and the search takes 5 to 9 cycles more at its end.
+An earlier check on branch logic-18 had cut the lock span and the search's crossing (−46.5 to −24.0 ns). On this branch the rest was split without changing a decision. Every change was checked against the logic bench and tests/rtl of commit 8b8a62f: every case log of the logic bench is identical apart from its paths, and tests/rtl passes.
 
-What remains is LEARN. Its trial codes, the pair and mirror arithmetic, the averaging and the K bookkeeping are combinational from the registers of the sequencer, and many of them start at flops on the falling reference edge (the standby and watchdog synchronisers and the injected sample), which leave 4 ns at 40% duty. The paths are 20 to 27 ns long. They must be split over several cycles, one operation a cycle, as the search's were; this was not done.
+- The integrator forms its candidate targets (a step up, a step down and the take-back of a walk) from registers and lets the decision and the detector only select among them. The steps in flight are kept as a registered sum, and a walk lands on the middle of a code in one add.
+- LEARN takes a trial's K, its pair and its validity in the cycle after the trial ends, from a registered copy of the average's total. The home code is placed the same way, and the cycle after its average reads it through bypass copies, so the first trial still starts in that cycle.
+- The carry jobs latch their operands one cycle before the serial multiply starts, so each job takes 34 cycles.
+- The second trial's start code, proxy and validity are prepared a cycle ahead. Their inputs stand still for at least a cycle before the trial starts.
+- The mixed trial's ramp codes and the mirrored code are registered with every change of the proxy or the ramp count, so the code outputs come from registers through a few multiplexers.
+
+What remains are paths from the falling-edge synchronisers of standby and the watchdog (stby_s, missing_s, timeout_s). They enter the sequencer through state_next and the decision, and from there the integrator's select, the average and the trial's end, which leave 6 ns at 40% duty and 4 ns at 60%. Moving the second stage of these synchronisers to the rising edge would delay standby and a lost reference by half a cycle and change the decisions that tb_sequence and the logic bench check, so it was not done. The integrator's load in the first trial cycle after the home average (trial_total to the fine code through near_pair) is about 20 ns deep as well.
 
 ## Flow
 
-The flow bench (`make flow`, flow/flow.py) ran the stock flow on 3 cores and timed the routed logic at each library with its own fastest ring period and div8 delay, at 40% and 60% reference duty (build/flow, 2026-12-23, branch logic-18, RTL of commit 2cdbd87, before the code floor and the frame check).
+The flow bench (`signoff sim signoff/aramdll.toml flow`, flow/flow.py) runs the stock flow and times the routed logic at each library with its own fastest ring period and div8 delay, at 40% and 60% reference duty. NUM_CORES sets its workers.
 
-| Figure | Slow (ss_100C_1v60) | Fast (ff_n40C_1v95) |
+| Figure | Clean-clone CI run, commit de66b0f, 8 cores | Branch logic-19, commit 22ed684, 3 cores |
 |---|---|---|
-| ring period at (0, 8) | 1.053 ns | 0.549 ns |
-| div8 delay to q, measured | 0.252 to 0.467 ns | 0.149 to 0.259 ns |
-| div8 delay to div_clk, measured | 0.354 ns | 0.226 ns |
-| setup slack, 40% / 60% duty | −13.32 / −15.23 ns | −0.58 / −2.02 ns |
-| hold slack | 0.215 ns | 0.094 ns |
+| cells after synthesis | 13,585 | 14,841 (1,287 flops, 1,365 half adders) |
+| setup slack at ss_100C_1v60, 40% / 60% duty | −16.85 ns (worst of both) | −9.56 / −9.56 ns |
+| setup slack at ff_n40C_1v95, 40% / 60% duty | −2.52 ns (worst of both) | −0.68 / −0.68 ns |
+| hold slack, slow / fast | | 0.498 / 0.104 ns |
+| routing, antenna, design-rule violations | 0, 0, 0 | 0, 0, 72 |
+| logic power at typical | 16.0 mW | 15.5 mW |
+| stock flow, wall time and core-minutes | 27.6 min, 86 | 24.6 min, 58.7 |
 
-Routing, antenna and design-rule violations were 0, and the derate 5%.
+The run of branch logic-19 was made on 2026-12-24 with the flow settings of commit 437e397: 30% utilisation, a placement density of 0.45 and no timing-driven placement. Global placement then took 56 s of CPU against 1,093 s, and the whole stock flow 3,321 s of user and 199 s of system time, 2,229 s of it in detailed routing, which began with 8,000 violations and cleared them in six iterations. The routed wires left 64 pins up to 6% over their slew limit and 8 over their load limit, so the violations figure failed. The worst path at the slow library is lock_detect's count of sign changes within LOCKCFG's window, a chain of 15 conditional adds from lock_window to lock (21.7 ns), which the quick check, without timing repair, had ranked below the synchroniser paths. At the fast library only the ring-rate paths are left.
 
-At the fast library the worst paths after LEARN's are the ring-rate ones. The request tag is taken on the rising ring edge and the phase bank on the falling one, so the tag's compare has half a ring period (−0.57 ns), and the phase tag reaches the snapshot bank's enable in half a period plus div8's delay (−0.39 ns). div8's q also arrives up to 0.467 ns after the rising edge at the slow corner, which leaves less than the flop's setup in half of a 1.053 ns period. The ring-rate flops must move into div8 on transistors, or the phase must be captured by a stage that div8 itself clocks. A version with the request synchroniser on the falling edge and a registered capture enable was tried: it shortens both paths, but it moves each snapshot by up to one ring period, and tb_sequence's check of the first K (50 to 72) then read 94, so it was not kept.
+FLOW_RUN2
 
-A second run with the RTL of commit 03b139e (build/flow2, 2026-12-24, 13,524 cells after the flow's synthesis) gave −14.51 and −15.29 ns at the slow library, −0.56 and −2.20 ns at the fast one, hold 0.333 and 0.158 ns, and no violation. It took 29.4 minutes and 68.4 core-minutes on 3 cores (user and system time), 14 minutes of it in detailed routing on 3 threads. Repairing only the worst 5% of endpoints did not shorten it.
+## Ring-rate paths
+
+At the fast library the ring-rate paths miss at the fastest ring period (0.549 ns at ff_n40C_1v95, 1.053 ns at ss_100C_1v60). The request tag is taken on the rising ring edge and the phase bank on the falling one, so the tag's compare into the phase bank's enable has half a ring period (0.274 ns at the fast library, −0.57 ns in the clean-clone CI run of commit de66b0f), and the phase tag reaches the snapshot bank's enable in half a period plus div8's delay to div_clk (0.148 ns at the least at ff_cold, −0.39 ns). div8's q arrives up to 0.467 ns after the rising edge at ss_hot, which leaves less than the flop's setup in half of a 1.053 ns period.
+
+A falling-edge request synchroniser with a registered capture enable was tried on branch logic-18. It shortens both paths, but it moves each snapshot by up to one ring period, and tb_sequence's check of the first K (50 to 72) then read 94, so it was not kept. A rising-edge copy of the phase tag, which was not tried, would still leave the enable's own half period to the falling-edge bank, and the tag's path to div_clk stays half a period plus div8's delay, so neither path can close in the logic while the snapshot keeps its place. div8 would have to provide the capture on transistors:
+
+| From div8 | Timing it must meet |
+|---|---|
+| a 4-bit phase latched on the first falling ring edge after the request tag (2 bits, retimed into the ring domain by two ring-clock stages) changes, with the captured tag | tag compare and latch enable within half a ring period, 0.274 ns at ff_cold and 0.527 ns at ss_hot at (0, 8) |
+| the 8-bit Gray count of div_clk edges latched with that phase on the next div_clk rise, with the tag passed on | phase flag to the count bank's enable within half a period plus the q-to-div_clk delay, 0.148 ns at ff_cold |
+
+The logic would then read the bank and the tag through its two ref_clk flops as it does now. This is not built (pending div8-margins).
 
 ## Gate level
 
-The flow bench runs tests/rtl/tb_gate.sv on the routed netlist in Icarus with the flow's cell delays (SDF from OpenSTA, with the netlist's names made plain because Icarus's SDF reader cannot take escaped names). Icarus cannot annotate the interconnect delays of the flat netlist, so they are left out, and it does not run the cells' timing checks. In the second run, with the slow and the fast library's delays, the search's counts were within 0.51 and 0.79 of the ring period count at 497 reference phases, 50 ps apart, across a frame of the first trial code (24.8 ns), and with the typical delays the loop locked in 221 cycles with no assertion of the model. In the first run, on the logic of commit 2cdbd87, the typical lock run locked too, but the model saw a code loaded while it changed (S ffff, T 0002) and the coarse step (0, 84) to (1, 121) with a 460 ps pulse in a 1154 ps cycle, both in LEARN. Why the second netlist does not show it was not looked into.
+The flow bench runs tests/rtl/tb_gate.sv on the routed netlist in Icarus with the flow's cell delays (SDF from OpenSTA, with the netlist's names made plain because Icarus's SDF reader cannot take escaped names). Icarus cannot annotate the interconnect delays of the flat netlist, so they are left out, and it does not run the cells' timing checks.
 
-The logic's power at typical, from the switching of 64 locked cycles of that run, is 15.6 mW (15.9 mW in the first run), ten times the plan's 1.5 mW. It was not checked further.
+In the clean-clone CI run of commit de66b0f the count sweeps at the slow and fast delays stayed within 0.79 of a period at every one of the 497 reference phases, 50 ps apart across a frame of the first trial code (24.8 ns), but the typical lock run failed one assertion of the model: LEARN's trial step from (0, 81) to (1, 121) at 1853.7 ns gave a 456 ps pulse in a 1151 ps cycle. The likely cause and its fix are in `doc/notes/rtl-gate-level-code-settling.md`. In the run of branch logic-19 (commit 22ed684) the typical lock run locked 318 cycles after the start at (1, 61) with no assertion, and the sweep at the fast delays stayed within 0.79 of a period at all 497 phases. That run was stopped before the sweep at the slow delays ended.
 
-## Clean-clone CI run
-
-In the clean-clone CI run of commit de66b0f (2026-12-24) the flow bench ran on 8 cores in 27.6 minutes of wall time and gave −16.85 ns at the slow library and −2.52 ns at the fast one (worst of both duties), no violation, and 16.0 mW of logic power at typical. The count sweeps at the slow and fast delays stayed within 0.79 of a period at every one of the 497 phases, but the typical lock run failed one assertion of the model, so the bench printed gate_failures = 1. LEARN's trial step from (0, 81) to (1, 121) at 1853.7 ns gave a 456 ps pulse in a 1151 ps cycle, just under the 40% invariant. The netlist routed on 3 cores in build/flow2 passed the same run, so the result depends on where the router puts LEARN's trial loads, and the cause is not found yet (pending rtl-gate-level).
+The logic's power at typical, from the switching of 64 locked cycles of the lock run, was 15.5 mW in that run (OpenSTA on the run's own netlist, parasitics and switching, with the flow's power script), against 16.0 mW before and the plan's 1.5 mW. Of it, 5.9 mW is the flops' own power and 7.2 mW the clock tree, because all 1,287 flops are clocked every reference cycle, and only 2.4 mW is combinational. The search's 507 register bits and most of LEARN's 530 stand still in TRACK, so gating their clock is the step left. It was not built.
