@@ -38,6 +38,7 @@ module lock_detect (
     logic [4:0]       near_codes;
     logic             span_ok;
     logic signed [8:0] offset [DEPTH-1];
+    logic [DEPTH-1:0] window_changes;
     int               change_count;
     logic             set_lock;
     logic             one_sign_loss;
@@ -65,10 +66,11 @@ module lock_detect (
         else
             one_sign_run_next = (one_sign_run < ONE_SIGN_MAX) ? one_sign_run + 5'd1 : one_sign_run;
 
-        change_count = 0;
+        // Mask the window first, so the count is a sum of bits and not a chain
+        // of conditional adds
         for (int i = 0; i < DEPTH; i++)
-            if (i < int'(window))
-                change_count += int'(changes_next[i]);
+            window_changes[i] = changes_next[i] && i < int'(window);
+        change_count = $countones(window_changes);
 
         // Compare every code of the window with the current one, in parallel.
         // A span of at most 2 LSB leaves every code within 2 of the current one,
