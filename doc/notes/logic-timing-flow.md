@@ -10,6 +10,7 @@ The logic does not close at the slow library yet, and the ring-rate flops do not
 |---|---|---|---|---|
 | commit 8b8a62f | 11,329 | 1,183 | −21.32 / −23.32 ns | k_up_end_valid, k_down_end_valid, extend_pending, k_up_valid from stby_s, then extend_num from near_up (−16.8 ns) and the code outputs f from fine_home (−12.7 ns) |
 | commit 22ed684 | 11,965 | 1,287 | −11.86 / −13.86 ns | ramp_home_q, mix_proxy, mix_rising, k_down_back and learn from lost_sync.q (the falling-edge watchdog synchroniser), then the integrator from trial_total (−10.4 ns) |
+| commit 9243644 | 11,957 | 1,287 | −11.79 / −12.59 ns | mix_proxy, mix_count, the ramp registers and the integrator from trial_total (the first trial's start in the cycle after the home average), then learn from stby_s (−10.6 ns) |
 
 An earlier check on branch logic-18 had cut the lock span and the search's crossing (−46.5 to −24.0 ns). On this branch the rest was split without changing a decision. Every change was checked against the logic bench and tests/rtl of commit 8b8a62f: every case log of the logic bench is identical apart from its paths, and tests/rtl passes.
 
@@ -18,6 +19,7 @@ An earlier check on branch logic-18 had cut the lock span and the search's cross
 - The carry jobs latch their operands one cycle before the serial multiply starts, so each job takes 34 cycles.
 - The second trial's start code, proxy and validity are prepared a cycle ahead. Their inputs stand still for at least a cycle before the trial starts.
 - The mixed trial's ramp codes and the mirrored code are registered with every change of the proxy or the ramp count, so the code outputs come from registers through a few multiplexers.
+- Lock detection counts the sign changes within LOCKCFG's window as a sum of masked bits, where a chain of 15 conditional adds was the routed flow's worst path.
 
 What remains are paths from the falling-edge synchronisers of standby and the watchdog (stby_s, missing_s, timeout_s). They enter the sequencer through state_next and the decision, and from there the integrator's select, the average and the trial's end, which leave 6 ns at 40% duty and 4 ns at 60%. Moving the second stage of these synchronisers to the rising edge would delay standby and a lost reference by half a cycle and change the decisions that tb_sequence and the logic bench check, so it was not done. The integrator's load in the first trial cycle after the home average (trial_total to the fine code through near_pair) is about 20 ns deep as well.
 
