@@ -27,23 +27,23 @@ What remains are paths from the falling-edge synchronisers of standby and the wa
 
 The flow bench (`signoff sim signoff/aramdll.toml flow`, flow/flow.py) runs the stock flow and times the routed logic at each library with its own fastest ring period and div8 delay, at 40% and 60% reference duty. NUM_CORES sets its workers.
 
-| Figure | Clean-clone CI run, commit de66b0f, 8 cores | Branch logic-19, commit 22ed684, 3 cores | Same RTL, flow of commit ccfec6d, 3 cores |
+| Figure | Clean-clone CI run, commit de66b0f, 8 cores | Branch logic-19, commit 22ed684, 3 cores | RTL of 22ed684, flow settings of commit ccfec6d, 3 cores |
 |---|---|---|---|
 | cells after synthesis | 13,585 | 14,841 (1,287 flops, 1,365 half adders) | 14,841 |
 | setup slack at ss_100C_1v60, 40% / 60% duty | −16.85 ns (worst of both) | −9.56 / −9.56 ns | −9.80 / −9.80 ns |
 | setup slack at ff_n40C_1v95, 40% / 60% duty | −2.52 ns (worst of both) | −0.68 / −0.68 ns | −0.70 / −0.70 ns |
 | hold slack, slow / fast | | 0.498 / 0.104 ns | 0.328 / 0.092 ns |
 | routing, antenna, design-rule violations | 0, 0, 0 | 0, 0, 72 | 0, 0, 0 |
-| logic power at typical | 16.0 mW | 15.5 mW  16.0 mW |
+| logic power at typical | 16.0 mW | 15.5 mW | 16.0 mW |
 | stock flow, wall time and core-minutes | 27.6 min, 86 | 24.6 min, 58.7 | 24.0 min, 55.0 |
 
-The run of branch logic-19 was made on 2026-12-24 with the flow settings of commit 437e397: 30% utilisation, a placement density of 0.45 and no timing-driven placement. Global placement then took 56 s of CPU against 1,093 s, and the whole stock flow 3,321 s of user and 199 s of system time, 2,229 s of it in detailed routing, which began with 8,000 violations and cleared them in six iterations. The routed wires left 64 pins up to 6% over their slew limit and 8 over their load limit, so the violations figure failed. The worst path at the slow library is lock_detect's count of sign changes within LOCKCFG's window, a chain of 15 conditional adds from lock_window to lock (21.7 ns), which the quick check, without timing repair, had ranked below the synchroniser paths. At the fast library only the ring-rate paths are left.
+The run of branch logic-19 was made on 2026-12-24 with the flow settings of commit 437e397: 30% utilisation, a placement density of 0.45 and no timing-driven placement. Global placement then took 56 s of CPU against 1,093 s, and the whole stock flow 3,321 s of user and 199 s of system time, 2,235 s of it in detailed routing, which began with 8,000 violations and cleared them in six iterations. The routed wires left 64 pins up to 6% over their slew limit and 8 over their load limit, so the violations figure failed. The worst path at the slow library is lock_detect's count of sign changes within LOCKCFG's window, a chain of 15 conditional adds from lock_window to lock (21.7 ns), which the quick check, without timing repair, had ranked below the synchroniser paths. At the fast library only the ring-rate paths are left.
 
 The second run, on 2026-12-24 with the flow settings of commit ccfec6d, repairs slew and load with a 20% margin and reserves 40% of every routing layer in global routing against the platform's 20% (flow/fastroute.tcl). Detailed routing then began with 5,700 violations and took 1,724 s of CPU against 2,235 s, and no design-rule violation was left. Its worst path at the slow library is the same sign-change count, which commit 9243644 replaced by a sum of masked bits after the run, so the next worst paths there are end_proxy_q and the paths from the falling-edge synchronisers (−7.6 ns and less). The flow has not been run on that commit. Both runs are still more than twice the aim of 25 core-minutes, and detailed routing is two thirds of it.
 
 ## Ring-rate paths
 
-At the fast library the ring-rate paths miss at the fastest ring period (0.549 ns at ff_n40C_1v95, 1.053 ns at ss_100C_1v60). The request tag is taken on the rising ring edge and the phase bank on the falling one, so the tag's compare into the phase bank's enable has half a ring period (0.274 ns at the fast library, −0.57 ns in the clean-clone CI run of commit de66b0f), and the phase tag reaches the snapshot bank's enable in half a period plus div8's delay to div_clk (0.148 ns at the least at ff_cold, −0.39 ns). div8's q arrives up to 0.467 ns after the rising edge at ss_hot, which leaves less than the flop's setup in half of a 1.053 ns period.
+At the fast library the ring-rate paths miss at the fastest ring period (0.549 ns at ff_n40C_1v95, 1.053 ns at ss_100C_1v60). The request tag is taken on the rising ring edge and the phase bank on the falling one, so the tag's compare into the phase bank's enable has half a ring period (0.274 ns at the fast library, −0.57 ns in the clean-clone CI run of commit de66b0f and −0.56 ns on this branch), and the phase tag reaches the snapshot bank's enable in half a period plus div8's delay to div_clk (0.148 ns at the least at ff_cold, −0.39 ns in that run and −0.70 ns on this branch). div8's q arrives up to 0.467 ns after the rising edge at ss_hot, which leaves less than the flop's setup in half of a 1.053 ns period.
 
 A falling-edge request synchroniser with a registered capture enable was tried on branch logic-18. It shortens both paths, but it moves each snapshot by up to one ring period, and tb_sequence's check of the first K (50 to 72) then read 94, so it was not kept. A rising-edge copy of the phase tag, which was not tried, would still leave the enable's own half period to the falling-edge bank, and the tag's path to div_clk stays half a period plus div8's delay, so neither path can close in the logic while the snapshot keeps its place. div8 would have to provide the capture on transistors:
 
@@ -62,4 +62,4 @@ In the clean-clone CI run of commit de66b0f the count sweeps at the slow and fas
 
 In the second run, on the same RTL with the flow settings of commit ccfec6d, the typical lock run again locked 318 cycles after the start with no assertion, and the sweep at the fast delays stayed within 0.79 of a period, but the sweep at the slow delays was 3.75 periods off at the phase 0.90 ns, so the bench printed gate_failures = 1. At the slow library the ring-rate paths miss by 2.6 ns into the snapshot bank (snap_gray) and by 2.1 ns into the falling-edge phase bank in both runs of this branch, as in the CI run of de66b0f (−1.67 and −2.05 ns), where the sweep passed. Whether a count goes wrong therefore depends on where the router puts those paths, and it will not be settled until the ring-rate capture moves into div8.
 
-The logic's power at typical, from the switching of 64 locked cycles of the lock run, was 15.5 mW in that run (OpenSTA on the run's own netlist, parasitics and switching, with the flow's power script) and 16.0 mW in the second, against 16.0 mW before and the plan's 1.5 mW. Of it, 5.9 mW is the flops' own power and 7.2 mW the clock tree, because all 1,287 flops are clocked every reference cycle, and only 2.4 mW is combinational. The search's 507 register bits and most of LEARN's 530 stand still in TRACK, so gating their clock is the step left. It was not built.
+The logic's power at typical, from the switching of 64 locked cycles of the lock run, was 15.5 mW in that run (OpenSTA on the run's own netlist, parasitics and switching, with the flow's power script) and 16.0 mW in the second, against 16.0 mW before and the plan's 1.5 mW. In the first run 5.9 mW of it is the flops' own power and 7.2 mW the clock tree, because all 1,287 flops are clocked every reference cycle, and only 2.4 mW is combinational. The search's 507 register bits and most of the top's 530, which are LEARN's, stand still in TRACK, so gating their clock is the step left. It was not built.
