@@ -62,4 +62,4 @@ In the clean-clone CI run of commit de66b0f the count sweeps at the slow and fas
 
 In the second run, on the same RTL with the flow settings of commit ccfec6d, the typical lock run again locked 318 cycles after the start with no assertion, and the sweep at the fast delays stayed within 0.79 of a period, but the sweep at the slow delays was 3.75 periods off at the phase 0.90 ns, so the bench printed gate_failures = 1. At the slow library the ring-rate paths miss by 2.6 ns into the snapshot bank (snap_gray) and by 2.1 ns into the falling-edge phase bank in both runs of this branch, as in the CI run of de66b0f (−1.67 and −2.05 ns), where the sweep passed. Whether a count goes wrong therefore depends on where the router puts those paths, and it will not be settled until the ring-rate capture moves into div8.
 
-The logic's power at typical, from the switching of 64 locked cycles of the lock run, was 15.5 mW in that run (OpenSTA on the run's own netlist, parasitics and switching, with the flow's power script) and 16.0 mW in the second, against 16.0 mW before and the plan's 1.5 mW. In the first run 5.9 mW of it is the flops' own power and 7.2 mW the clock tree, because all 1,287 flops are clocked every reference cycle, and only 2.4 mW is combinational. The search's 507 register bits and most of the top's 530, which are LEARN's, stand still in TRACK, so gating their clock is the step left. It was not built.
+The logic's power at typical, from the switching of 64 locked cycles of the lock run, was 15.5 mW in that run (OpenSTA on the run's own netlist, parasitics and switching, with the flow's power script) and 16.0 mW in the second, against 16.0 mW before and the plan's 1.5 mW. In the first run 5.9 mW of it is the flops' own power and 7.2 mW the clock tree, because all 1,287 flops are clocked every reference cycle, and only 2.4 mW is combinational. The search's 507 register bits and much of the top's 530, mostly LEARN's, stand still in TRACK, so gating their clock is the step left. It was not built.
