@@ -63,6 +63,12 @@ module aramdll_logic (
     localparam int TRIAL_MARGIN   = 8;
     localparam int RETRIES        = 3;
 
+    // Trial whose result is taken in the cycle after it ends
+    localparam logic [1:0] FINISH_NONE = 2'd0;
+    localparam logic [1:0] FINISH_UP   = 2'd1;
+    localparam logic [1:0] FINISH_DOWN = 2'd2;
+    localparam logic [1:0] FINISH_END  = 2'd3;
+
     // A mixed trial runs two codes in turn, one either side of the home period.
     // Keep each within 64 home LSBs of it, because a wider pair makes the low
     // phase before a load shorter than 40% of its cycle.
@@ -132,8 +138,11 @@ module aramdll_logic (
     logic        k_kept_above;
     logic        k_kept_below;
     logic [7:0]  fine_home;
+    logic [7:0]  fine_home_v;
     logic [10:0] home_x8;
+    logic [10:0] home_x8_v;
     logic [8:0]  home_twice;
+    logic [8:0]  home_twice_v;
     logic        averaging;
     logic [2:0]  average_count;
     logic [10:0] average_sum;
@@ -141,14 +150,14 @@ module aramdll_logic (
     logic        averaged;
     int          pair_x8;
     logic signed [12:0] pair_x8_q;
-    int          trial_k_x8;
-    int          trial_k;
-    int          end_x8;
     logic [7:0]  k_up;
     logic [7:0]  k_down;
     logic        k_up_valid;
     logic        k_down_valid;
     logic        near_up;
+    logic        near_up_v;
+    logic        home_fresh;
+    logic        home_up_next;
     logic        home_near_up;
     logic        mix_on;
     logic        mix_phase;
@@ -159,7 +168,11 @@ module aramdll_logic (
     logic [7:0]  mix_proxy;
     logic [3:0]  mix_coarse;
     logic [7:0]  mix_fine;
-    int          mix_offset;
+    logic [7:0]  ramp_home_q;
+    logic [7:0]  ramp_mirror_q;
+    logic [7:0]  mix_mirror_q;
+    logic [7:0]  near_ramp_home;
+    logic [7:0]  near_ramp_mirror;
     logic [3:0]  mix_out_coarse;
     logic [7:0]  mix_out_fine;
     logic [7:0]  pair_fine;
@@ -171,7 +184,6 @@ module aramdll_logic (
     int          pair_up;
     int          pair_down;
     int          end_start;
-    int          end_k;
     logic        try_end;
     int          end_guess;
     int          end_low;
@@ -186,8 +198,12 @@ module aramdll_logic (
     logic        back_pending;
     logic        extend_job;
     logic        try_plain_end;
+    logic        try_end_q;
+    logic        try_plain_end_q;
+    logic [7:0]  end_start_q;
+    logic [7:0]  plain_start_q;
+    logic [7:0]  end_proxy_q;
     int          plain_start;
-    int          plain_k;
     logic        extend_pending;
     logic        job_sel;
     logic signed [13:0] near_y;
@@ -202,7 +218,22 @@ module aramdll_logic (
     logic signed [13:0] job_times;
     logic signed [13:0] job_divisor;
     logic        job_minus;
+    logic [1:0]  finish;
+    logic        finish_ok;
+    logic        finish_plain;
+    logic [10:0] trial_total;
+    int          finish_k_x8;
+    int          finish_k;
+    int          finish_end_x8;
+    int          finish_end_k;
+    int          finish_plain_k;
     logic        job_ready;
+    logic        extend_prep;
+    logic        job_minus_q;
+    logic        job_ready_q;
+    logic [10:0] job_factor_q;
+    logic [10:0] job_times_q;
+    logic [10:0] job_divisor_q;
     logic signed [13:0] extend_quotient;
     logic signed [13:0] extended_k;
     logic        extend_fits;
@@ -409,22 +440,70 @@ module aramdll_logic (
 
     // Start a mixed trial with its ramp in, around the home code's match of
     // the neighbour code, and leave it with the ramp out from the matched point
-    task automatic mix_start(input logic end_trial, input logic [7:0] proxy);
+    // The ramp's two codes and the mirror of the proxy are registered with
+    // every change of the proxy or the ramp count, so that the code outputs
+    // come from registers through a few multiplexers and settle well before
+    // st_retime loads them.
+    // The offset is count/4 of the way from the home code to the proxy,
+    // truncated toward zero
+    function automatic logic signed [9:0] ramp_offset(input logic [7:0] proxy, input logic [2:0] count,
+                                                      input logic [7:0] home);
+        logic signed [9:0]  delta;
+        logic signed [11:0] scaled;
+        delta  = signed'({2'b00, proxy}) - signed'({2'b00, home});
+        scaled = {{2{delta[9]}}, delta};
+        case (count)
+            3'd2:    scaled = scaled <<< 1;
+            3'd3:    scaled = scaled + (scaled <<< 1);
+            3'd4:    scaled = scaled <<< 2;
+            default: ;
+        endcase
+        if (scaled[11])
+            scaled = scaled + 12'sd3;
+        return scaled[11:2];
+    endfunction
+
+    function automatic logic [7:0] ramp_side(input logic signed [9:0] offset, input logic mirror,
+                                             input logic [7:0] home, input logic [8:0] twice);
+        return mirror ? 8'(10'(twice) - 10'(home) - offset) : 8'(10'(home) + offset);
+    endfunction
+
+    task automatic mix_ramp_at(input logic [7:0] proxy, input logic [2:0] count);
+        mix_count     <= count;
+        ramp_home_q   <= ramp_side(ramp_offset(proxy, count, fine_home_v), 1'b0, fine_home_v, home_twice_v);
+        ramp_mirror_q <= ramp_side(ramp_offset(proxy, count, fine_home_v), 1'b1, fine_home_v, home_twice_v);
+    endtask
+
+    task automatic mix_start(input logic end_trial, input logic [7:0] proxy, input logic [7:0] mirror,
+                             input logic [7:0] ramp_home, input logic [7:0] ramp_mirror);
         mix_on        <= 1'b1;
         mix_phase     <= 1'b0;
         mix_ramping   <= 1'b1;
         mix_rising    <= 1'b1;
-        mix_count     <= 3'd1;
         mix_end_trial <= end_trial;
         mix_proxy     <= proxy;
+        mix_mirror_q  <= mirror;
+        mix_count     <= 3'd1;
+        ramp_home_q   <= ramp_home;
+        ramp_mirror_q <= ramp_mirror;
+    endtask
+
+    // The near trial's proxy is near_pair whichever way it goes
+    task automatic mix_start_near();
+        mix_start(1'b0, 8'(near_pair), 8'(int'(home_twice_v) - near_pair), near_ramp_home, near_ramp_mirror);
     endtask
 
     task automatic mix_leave(input logic [7:0] proxy);
         if (mix_on) begin
-            mix_ramping <= 1'b1;
-            mix_rising  <= 1'b0;
-            mix_count   <= 3'd4;
-            mix_proxy   <= proxy;
+            mix_ramping  <= 1'b1;
+            mix_rising   <= 1'b0;
+            mix_proxy    <= proxy;
+            mix_mirror_q <= 8'(int'(home_twice_v) - int'(proxy));
+            mix_count    <= 3'd4;
+
+            // At the full count the ramp sits on the proxy and its mirror
+            ramp_home_q   <= proxy;
+            ramp_mirror_q <= 8'(int'(home_twice_v) - int'(proxy));
         end
     endtask
 
@@ -510,6 +589,16 @@ module aramdll_logic (
             average_count <= '0;
             average_sum  <= '0;
             pair_x8_q    <= '0;
+            home_fresh   <= 1'b0;
+            finish       <= FINISH_NONE;
+            finish_ok    <= 1'b0;
+            finish_plain <= 1'b0;
+            trial_total  <= '0;
+            try_end_q    <= 1'b0;
+            try_plain_end_q <= 1'b0;
+            end_start_q  <= '0;
+            plain_start_q <= '0;
+            end_proxy_q  <= '0;
             k_up         <= '0;
             k_down       <= '0;
             k_up_valid   <= 1'b0;
@@ -522,6 +611,9 @@ module aramdll_logic (
             mix_end_trial <= 1'b0;
             mix_count    <= '0;
             mix_proxy    <= '0;
+            ramp_home_q  <= '0;
+            ramp_mirror_q <= '0;
+            mix_mirror_q <= '0;
             mix_coarse   <= '0;
             mix_fine     <= '0;
             pair_fine    <= '0;
@@ -538,6 +630,12 @@ module aramdll_logic (
             extend_job   <= 1'b0;
             extend_pending <= 1'b0;
             extend_busy  <= 1'b0;
+            extend_prep  <= 1'b0;
+            job_minus_q  <= 1'b0;
+            job_ready_q  <= 1'b0;
+            job_factor_q <= '0;
+            job_times_q  <= '0;
+            job_divisor_q <= '0;
             extend_step  <= '0;
             extend_num   <= '0;
             extend_den   <= '0;
@@ -591,6 +689,68 @@ module aramdll_logic (
             end
             if (!ctrl_run)
                 parked <= 1'b0;
+
+            // Take a trial's K in the cycle after it ends, from its registered
+            // total, so that the arithmetic does not follow the last decision
+            trial_total <= average_total;
+
+            // Prepare the second trial's start a cycle ahead. Its inputs, the near
+            // trial's K and the home code, stand still for at least a cycle before it.
+            try_end_q         <= try_end;
+            try_plain_end_q   <= try_plain_end;
+            end_start_q       <= 8'(end_start);
+            plain_start_q     <= 8'(plain_start);
+            end_proxy_q       <= 8'(int'(home_twice_v) - end_start);
+            finish      <= FINISH_NONE;
+            case (finish)
+                FINISH_UP: begin
+                    k_up       <= 8'(finish_k);
+                    k_up_valid <= finish_ok && finish_k >= K_MIN && finish_k <= K_MAX;
+                    if (near_up) begin
+                        near_k     <= 13'(finish_k_x8);
+                        near_place <= pair_x8_q;
+                    end
+                end
+                FINISH_DOWN: begin
+                    k_down       <= 8'(finish_k);
+                    k_down_valid <= finish_ok && finish_k >= K_MIN && finish_k <= K_MAX;
+                    if (!near_up) begin
+                        near_k     <= 13'(finish_k_x8);
+                        near_place <= pair_x8_q;
+                    end
+                end
+                FINISH_END:
+                    if (finish_plain) begin
+                        second_pair    <= 13'(home_x8);
+                        second_k       <= 13'(near_up ? int'(home_x8) - int'(trial_total)
+                                                      : int'(trial_total) - int'(home_x8));
+                        extend_pending <= finish_ok && finish_plain_k >= K_MIN && finish_plain_k <= K_MAX;
+                        back_pending   <= finish_ok && finish_plain_k >= K_MIN && finish_plain_k <= K_MAX;
+                    end else begin
+                        second_pair <= 13'(finish_end_x8);
+                        second_k    <= 13'(near_up ? finish_end_x8 : 8 * 255 - finish_end_x8);
+                        if (near_up) begin
+                            k_up_end       <= 8'(finish_end_k);
+                            k_up_end_valid <= finish_ok && finish_end_k >= K_MIN && finish_end_k <= K_MAX;
+                        end else begin
+                            k_down_end       <= 8'(finish_end_k);
+                            k_down_end_valid <= finish_ok && finish_end_k >= K_MIN && finish_end_k <= K_MAX;
+                        end
+                        extend_pending <= finish_ok && finish_end_k >= K_MIN && finish_end_k <= K_MAX;
+                        back_pending   <= 1'b0;
+                    end
+                default: ;
+            endcase
+
+            // Place the home code in the cycle after its average ends, from the
+            // registered total. That cycle reads the new values through the _v copies.
+            home_fresh <= 1'b0;
+            if (home_fresh) begin
+                fine_home  <= fine_home_v;
+                home_x8    <= home_x8_v;
+                home_twice <= home_twice_v;
+                near_up    <= near_up_v;
+            end
 
             // Enter the next state
             if (state_next != state) begin
@@ -649,14 +809,14 @@ module aramdll_logic (
                             coarse_q     <= coarse_home;
                             if (learn == LEARN_UP || learn == LEARN_BACK_UP || learn == LEARN_TRY_UP) begin
                                 k_up_valid <= 1'b0;
-                                learn      <= learn_t'(near_up ? LEARN_TRY_END : LEARN_FINISH);
+                                learn      <= learn_t'(near_up_v ? LEARN_TRY_END : LEARN_FINISH);
                             end else if (learn == LEARN_END || learn == LEARN_BACK_END || learn == LEARN_TRY_END) begin
-                                k_up_end_valid   <= near_up ? 1'b0 : k_up_end_valid;
-                                k_down_end_valid <= near_up ? k_down_end_valid : 1'b0;
-                                learn            <= learn_t'(near_up ? LEARN_TRY_DOWN : LEARN_TRY_UP);
+                                k_up_end_valid   <= near_up_v ? 1'b0 : k_up_end_valid;
+                                k_down_end_valid <= near_up_v ? k_down_end_valid : 1'b0;
+                                learn            <= learn_t'(near_up_v ? LEARN_TRY_DOWN : LEARN_TRY_UP);
                             end else begin
                                 k_down_valid <= 1'b0;
-                                learn        <= learn_t'(near_up ? LEARN_FINISH : LEARN_TRY_END);
+                                learn        <= learn_t'(near_up_v ? LEARN_FINISH : LEARN_TRY_END);
                             end
                         end
                     INJECT: begin
@@ -751,36 +911,28 @@ module aramdll_logic (
                 case (learn)
                     LEARN_HOME:
                         if (averaged) begin
-                            fine_home   <= 8'((int'(average_total) + 4) / 8);
-                            home_x8     <= average_total;
-                            home_twice  <= 9'((int'(average_total) + 2) / 4);
                             coarse_home <= coarse_q;
-                            near_up     <= home_near_up;
+                            home_fresh  <= 1'b1;
                             learn       <= learn_t'(home_near_up ? LEARN_TRY_UP : LEARN_TRY_DOWN);
                         end else if (int'(learn_count) >= LEARN_LIMIT)
                             learn <= LEARN_FINISH;
                     LEARN_TRY_UP: begin
                         learn_count <= '0;
                         pair_fine   <= 8'(pair_up);
-                        pair_x8_q   <= 13'(near_up ? pair_x8 : int'(home_x8));
+                        pair_x8_q   <= 13'(near_up_v ? pair_x8 : int'(home_x8_v));
                         if (try_up) begin
                             coarse_q <= coarse_q + 4'd1;
                             skip     <= 2'd2;
                             learn    <= LEARN_UP;
-                            if (near_up)
-                                mix_start(1'b0, 8'(pair_up));
+                            if (near_up_v)
+                                mix_start_near();
                         end else
-                            learn <= learn_t'(near_up ? LEARN_TRY_END : LEARN_FINISH);
+                            learn <= learn_t'(near_up_v ? LEARN_TRY_END : LEARN_FINISH);
                     end
                     LEARN_UP:
                         if (!mix_ramping && trial_over) begin
-                            k_up         <= 8'(trial_k);
-                            k_up_valid   <= averaged && coarse_q == coarse_home + 4'd1
-                                         && trial_k >= K_MIN && trial_k <= K_MAX;
-                            if (near_up) begin
-                                near_k     <= 13'(trial_k_x8);
-                                near_place <= pair_x8_q;
-                            end
+                            finish       <= FINISH_UP;
+                            finish_ok    <= averaged && coarse_q == coarse_home + 4'd1;
                             learn_search <= 1'b0;
                             learn        <= LEARN_BACK_UP;
                             mix_leave(pair_fine);
@@ -789,31 +941,26 @@ module aramdll_logic (
                         coarse_q <= coarse_home;
                         if (!mix_on) begin
                             skip  <= 2'd2;
-                            learn <= learn_t'(near_up ? LEARN_TRY_END : LEARN_FINISH);
+                            learn <= learn_t'(near_up_v ? LEARN_TRY_END : LEARN_FINISH);
                         end
                     end
                     LEARN_TRY_DOWN: begin
                         learn_count <= '0;
                         pair_fine   <= 8'(pair_down);
-                        pair_x8_q   <= 13'(near_up ? int'(home_x8) : pair_x8);
+                        pair_x8_q   <= 13'(near_up_v ? int'(home_x8_v) : pair_x8);
                         if (try_down) begin
                             coarse_q <= coarse_q - 4'd1;
                             skip     <= 2'd2;
                             learn    <= LEARN_DOWN;
-                            if (!near_up)
-                                mix_start(1'b0, 8'(pair_down));
+                            if (!near_up_v)
+                                mix_start_near();
                         end else
-                            learn <= learn_t'(near_up ? LEARN_FINISH : LEARN_TRY_END);
+                            learn <= learn_t'(near_up_v ? LEARN_FINISH : LEARN_TRY_END);
                     end
                     LEARN_DOWN:
                         if (!mix_ramping && trial_over) begin
-                            k_down       <= 8'(trial_k);
-                            k_down_valid <= averaged && coarse_q + 4'd1 == coarse_home
-                                         && trial_k >= K_MIN && trial_k <= K_MAX;
-                            if (!near_up) begin
-                                near_k     <= 13'(trial_k_x8);
-                                near_place <= pair_x8_q;
-                            end
+                            finish       <= FINISH_DOWN;
+                            finish_ok    <= averaged && coarse_q + 4'd1 == coarse_home;
                             learn_search <= 1'b0;
                             learn        <= LEARN_BACK_DOWN;
                             mix_leave(pair_fine);
@@ -833,14 +980,15 @@ module aramdll_logic (
                     // from the line through this pair and the near trial's.
                     LEARN_TRY_END: begin
                         learn_count <= '0;
-                        end_plain   <= !try_end;
-                        if (try_end) begin
+                        end_plain   <= !try_end_q;
+                        if (try_end_q) begin
                             skip       <= 2'd2;
                             learn      <= LEARN_END;
                             mix_coarse <= near_up ? coarse_q + 4'd1 : coarse_q - 4'd1;
                             mix_fine   <= near_up ? 8'd0 : 8'd255;
-                            mix_start(1'b1, 8'(int'(home_twice) - end_start));
-                        end else if (try_plain_end) begin
+                            mix_start(1'b1, end_proxy_q, end_start_q, ramp_side(ramp_offset(end_proxy_q, 3'd1, fine_home_v), 1'b0, fine_home_v, home_twice_v),
+                                      ramp_side(ramp_offset(end_proxy_q, 3'd1, fine_home_v), 1'b1, fine_home_v, home_twice_v));
+                        end else if (try_plain_end_q) begin
                             coarse_q <= near_up ? coarse_q + 4'd1 : coarse_q - 4'd1;
                             skip     <= 2'd2;
                             learn    <= LEARN_END;
@@ -849,25 +997,15 @@ module aramdll_logic (
                     end
                     LEARN_END:
                         if (!mix_ramping && trial_over && end_plain) begin
-                            second_pair    <= 13'(home_x8);
-                            second_k       <= 13'(near_up ? int'(home_x8) - int'(average_total)
-                                                          : int'(average_total) - int'(home_x8));
-                            extend_pending <= averaged && plain_k >= K_MIN && plain_k <= K_MAX;
-                            back_pending   <= averaged && plain_k >= K_MIN && plain_k <= K_MAX;
-                            learn          <= LEARN_BACK_END;
+                            finish       <= FINISH_END;
+                            finish_ok    <= averaged;
+                            finish_plain <= 1'b1;
+                            learn        <= LEARN_BACK_END;
                         end else if (!mix_ramping && trial_over) begin
-                            second_pair <= 13'(end_x8);
-                            second_k    <= 13'(near_up ? end_x8 : 8 * 255 - end_x8);
-                            if (near_up) begin
-                                k_up_end       <= 8'(end_k);
-                                k_up_end_valid <= averaged && !strayed && end_k >= K_MIN && end_k <= K_MAX;
-                            end else begin
-                                k_down_end       <= 8'(end_k);
-                                k_down_end_valid <= averaged && !strayed && end_k >= K_MIN && end_k <= K_MAX;
-                            end
-                            extend_pending <= averaged && !strayed && end_k >= K_MIN && end_k <= K_MAX;
-                            back_pending   <= 1'b0;
-                            learn <= LEARN_BACK_END;
+                            finish       <= FINISH_END;
+                            finish_ok    <= averaged && !strayed;
+                            finish_plain <= 1'b0;
+                            learn        <= LEARN_BACK_END;
                             mix_leave(8'(int'(home_twice) - int'(fine_running)));
                         end
                     LEARN_BACK_END: begin
@@ -902,20 +1040,15 @@ module aramdll_logic (
             // code takes its place between the ramps.
             if (mix_on)
                 mix_phase <= !mix_phase;
-            if (mix_ramping && mix_rising) begin
-                if (mix_count == 3'd4) begin
-                    mix_ramping <= 1'b0;
-                    skip        <= 2'd2;
-                end else
-                    mix_count <= mix_count + 3'd1;
-            end else if (mix_ramping) begin
-                if (mix_count == 3'd1) begin
-                    mix_ramping <= 1'b0;
-                    mix_on      <= 1'b0;
-                    skip        <= 2'd2;
-                end else
-                    mix_count <= mix_count - 3'd1;
-            end
+            if (mix_ramping && mix_rising && mix_count == 3'd4) begin
+                mix_ramping <= 1'b0;
+                skip        <= 2'd2;
+            end else if (mix_ramping && !mix_rising && mix_count == 3'd1) begin
+                mix_ramping <= 1'b0;
+                mix_on      <= 1'b0;
+                skip        <= 2'd2;
+            end else if (mix_ramping)
+                mix_ramp_at(mix_proxy, mix_rising ? mix_count + 3'd1 : mix_count - 3'd1);
             if (state_next != LEARN) begin
                 mix_on      <= 1'b0;
                 mix_ramping <= 1'b0;
@@ -924,8 +1057,8 @@ module aramdll_logic (
             // Carry K from the mixed trial at the near end to the end itself, on
             // the line through its pair and the second pair, and after a plain
             // second trial find on that line where the way back lands, all in
-            // eighths of an LSB. Each job is a serial multiply and a restoring
-            // division of 33 cycles, run while
+            // eighths of an LSB. Each job takes its operands in one cycle, then
+            // runs a serial multiply and a restoring division of 33 cycles, while
             // the far neighbour's trial or the first decisions of TRACK go on. A
             // handover or any other state drops them, because K then belongs to
             // another code.
@@ -933,19 +1066,28 @@ module aramdll_logic (
                 extend_pending <= 1'b0;
                 back_pending   <= 1'b0;
                 extend_busy    <= 1'b0;
-            end else if (!extend_busy && (extend_pending || back_pending)) begin
-                extend_job <= !extend_pending;
+                extend_prep    <= 1'b0;
+            end else if (!extend_busy && !extend_prep && (extend_pending || back_pending)) begin
+                extend_prep   <= 1'b1;
+                job_minus_q   <= job_minus;
+                job_ready_q   <= job_ready;
+                job_factor_q  <= 11'(job_factor);
+                job_times_q   <= 11'(job_times);
+                job_divisor_q <= 11'(job_divisor);
+            end else if (!extend_busy && extend_prep) begin
+                extend_prep <= 1'b0;
+                extend_job  <= !extend_pending;
                 if (extend_pending)
                     extend_pending <= 1'b0;
                 else
                     back_pending <= 1'b0;
-                if (job_ready) begin
+                if (job_ready_q) begin
                     extend_busy  <= 1'b1;
                     extend_step  <= 6'd33;
                     extend_num   <= '0;
-                    extend_quot  <= 22'(job_factor);
-                    extend_den   <= 11'(job_times);
-                    extend_minus <= job_minus;
+                    extend_quot  <= 22'(job_factor_q);
+                    extend_den   <= job_times_q;
+                    extend_minus <= job_minus_q;
                 end
             end else if (extend_busy && extend_step > 6'd22) begin
                 extend_num  <= (extend_num << 1) + (extend_quot[10] ? 22'(extend_den) : 22'd0);
@@ -953,8 +1095,8 @@ module aramdll_logic (
                 extend_step <= extend_step - 6'd1;
                 if (extend_step == 6'd23) begin
                     extend_num  <= (extend_num << 1) + (extend_quot[10] ? 22'(extend_den) : 22'd0)
-                                 + 22'(job_divisor / 2);
-                    extend_den  <= 11'(job_divisor);
+                                 + 22'(job_divisor_q[10:1]);
+                    extend_den  <= job_divisor_q;
                     extend_quot <= '0;
                     extend_rem  <= '0;
                 end
@@ -1095,42 +1237,41 @@ module aramdll_logic (
     // The mixed trial at the near end matches the neighbour with the home code
     // at near_pair, mirrored about the home code within MIRROR_MAX and the fine range
     always_comb begin
-        if (near_up) begin
-            near_pair = int'(fine_home) + MIRROR_MAX;
+        if (near_up_v) begin
+            near_pair = int'(fine_home_v) + MIRROR_MAX;
             if (near_pair > 255) near_pair = 255;
-            if (near_pair > int'(home_twice)) near_pair = int'(home_twice);
+            if (near_pair > int'(home_twice_v)) near_pair = int'(home_twice_v);
         end else begin
-            near_pair = int'(fine_home) - MIRROR_MAX;
+            near_pair = int'(fine_home_v) - MIRROR_MAX;
             if (near_pair < 0) near_pair = 0;
-            if (near_pair < int'(home_twice) - 255) near_pair = int'(home_twice) - 255;
+            if (near_pair < int'(home_twice_v) - 255) near_pair = int'(home_twice_v) - 255;
         end
     end
 
-    assign pair_up   = near_up ? near_pair : int'(fine_home);
-    assign pair_down = near_up ? int'(fine_home) : near_pair;
+    assign near_ramp_home   = ramp_side(ramp_offset(8'(near_pair), 3'd1, fine_home_v), 1'b0, fine_home_v, home_twice_v);
+    assign near_ramp_mirror = ramp_side(ramp_offset(8'(near_pair), 3'd1, fine_home_v), 1'b1, fine_home_v, home_twice_v);
+
+    assign pair_up   = near_up_v ? near_pair : int'(fine_home_v);
+    assign pair_down = near_up_v ? int'(fine_home_v) : near_pair;
 
     // The home code that matches the neighbour's end lies where the near trial's
     // K puts it, and is walked there mirrored about the home code
     always_comb begin
-        end_x8 = 2 * int'(home_x8) - int'(average_total);
-        if (near_up) begin
-            end_guess = int'(home_twice) - int'(k_up_valid ? k_up : k_up_use);
-            end_k     = (end_x8 + 4) / 8;
-        end else begin
-            end_guess = int'(home_twice) - 255 + int'(k_down_valid ? k_down : k_down_use);
-            end_k     = (8 * 255 - end_x8 + 4) / 8;
-        end
+        if (near_up_v)
+            end_guess = int'(home_twice_v) - int'(k_up_valid ? k_up : k_up_use);
+        else
+            end_guess = int'(home_twice_v) - 255 + int'(k_down_valid ? k_down : k_down_use);
 
         // Start within MIRROR_MAX of the home code with the mirror in range. A
         // guess up to GUESS_SLACK past that is clamped, because the near trial's
         // K is taken short of the end and leaves the guess that far off.
-        end_low  = int'(fine_home) - MIRROR_MAX;
-        end_high = int'(fine_home) + MIRROR_MAX;
+        end_low  = int'(fine_home_v) - MIRROR_MAX;
+        end_high = int'(fine_home_v) + MIRROR_MAX;
         if (end_low < TRIAL_MARGIN) end_low = TRIAL_MARGIN;
-        if (end_low < int'(home_twice) - 255) end_low = int'(home_twice) - 255;
+        if (end_low < int'(home_twice_v) - 255) end_low = int'(home_twice_v) - 255;
         if (end_high > 255 - TRIAL_MARGIN) end_high = 255 - TRIAL_MARGIN;
-        if (end_high > int'(home_twice)) end_high = int'(home_twice);
-        try_end = (near_up ? int'(coarse_q) < COARSE_MAX : coarse_q != 0) && end_low <= end_high
+        if (end_high > int'(home_twice_v)) end_high = int'(home_twice_v);
+        try_end = (near_up_v ? int'(coarse_q) < COARSE_MAX : coarse_q != 0) && end_low <= end_high
                && end_guess >= end_low - GUESS_SLACK && end_guess <= end_high + GUESS_SLACK;
         end_start = end_guess < end_low ? end_low : end_guess > end_high ? end_high : end_guess;
 
@@ -1139,18 +1280,23 @@ module aramdll_logic (
                || int'(fine_next) + MIRROR_MAX + TRIAL_MARGIN < int'(fine_home);
     end
 
+    // The home code as the registers hold it from the cycle after its average
+    assign fine_home_v  = home_fresh ? 8'((12'(trial_total) + 12'd4) >> 3) : fine_home;
+    assign home_x8_v    = home_fresh ? trial_total : home_x8;
+    assign home_twice_v = home_fresh ? 9'((12'(trial_total) + 12'd2) >> 2) : home_twice;
+    assign near_up_v    = home_fresh ? home_up_next : near_up;
+    assign home_up_next = learn == LEARN_TRY_UP;
+
     // Measure toward the nearer fine end that has a coarse code beyond it
     assign home_near_up = coarse_q == 0 || (int'(coarse_q) != COARSE_MAX && int'(average_total) + 4 >= 8 * 128);
 
     // The plain second trial starts on the neighbour from the near trial's K
     always_comb begin
-        plain_start   = near_up ? int'(fine_home) - int'(k_up_valid ? k_up : k_up_use)
-                                : int'(fine_home) + int'(k_down_valid ? k_down : k_down_use);
-        try_plain_end = (near_up ? int'(coarse_q) < COARSE_MAX : coarse_q != 0)
-                     && (near_up ? k_up_valid : k_down_valid)
+        plain_start   = near_up_v ? int'(fine_home_v) - int'(k_up_valid ? k_up : k_up_use)
+                                : int'(fine_home_v) + int'(k_down_valid ? k_down : k_down_use);
+        try_plain_end = (near_up_v ? int'(coarse_q) < COARSE_MAX : coarse_q != 0)
+                     && (near_up_v ? k_up_valid : k_down_valid)
                      && plain_start >= TRIAL_MARGIN && plain_start <= 255 - TRIAL_MARGIN;
-        plain_k       = near_up ? (int'(home_x8) - int'(average_total) + 4) / 8
-                                : (int'(average_total) - int'(home_x8) + 4) / 8;
     end
 
     // End a trial once its code is averaged, at a fine end, or after the decision limit
@@ -1161,10 +1307,17 @@ module aramdll_logic (
 
     // Take K in eighths of an LSB: the trial's averaged code against the home
     // code that it matches, mirrored about the averaged home code when mixed
-    assign pair_x8    = 8 * near_pair + 2 * int'(home_x8) - 8 * int'(home_twice);
-    assign trial_k_x8 = (learn == LEARN_UP) ? int'(pair_x8_q) - int'(average_total)
-                                            : int'(average_total) - int'(pair_x8_q);
-    assign trial_k    = (trial_k_x8 + 4) / 8;
+    assign pair_x8     = 8 * near_pair + 2 * int'(home_x8_v) - 8 * int'(home_twice_v);
+    assign finish_k_x8 = (finish == FINISH_UP) ? int'(pair_x8_q) - int'(trial_total)
+                                               : int'(trial_total) - int'(pair_x8_q);
+    assign finish_k    = (finish_k_x8 + 4) / 8;
+
+    // The home code that matches the neighbour's end, and the plain second
+    // trial's K at the home code
+    assign finish_end_x8  = 2 * int'(home_x8) - int'(trial_total);
+    assign finish_end_k   = near_up ? (finish_end_x8 + 4) / 8 : (8 * 255 - finish_end_x8 + 4) / 8;
+    assign finish_plain_k = near_up ? (int'(home_x8) - int'(trial_total) + 4) / 8
+                                    : (int'(trial_total) - int'(home_x8) + 4) / 8;
 
     // Both jobs work in eighths of an LSB on the line through the near trial's
     // pair (near_place, near_k) and the second pair, placed on the home code.
@@ -1174,7 +1327,7 @@ module aramdll_logic (
     // near_place + (y_end - y) x dplace / dy. Each is factor x multiplicand /
     // divisor with its sign.
     always_comb begin
-        job_sel     = extend_busy ? extend_job : !extend_pending;
+        job_sel     = !extend_pending;
         near_y      = near_up ? near_place - near_k : near_place + near_k;
         second_y    = near_up ? second_pair - second_k : second_pair + second_k;
         pair_delta  = second_pair - near_place;
@@ -1232,7 +1385,7 @@ module aramdll_logic (
             load_fine = retry_fine;
         end else if (trial_failed && state_next == REF_LOST) begin
             load      = 1'b1;
-            load_fine = fine_home;
+            load_fine = fine_home_v;
         end else if (state == LEARN && state_next == LEARN) begin
             case (learn)
                 LEARN_TRY_UP: begin
@@ -1250,9 +1403,9 @@ module aramdll_logic (
                     load_fine = 8'(pair_down + int'(k_down_use));
                 end
                 LEARN_TRY_END: begin
-                    load      = try_end || try_plain_end;
+                    load      = try_end_q || try_plain_end_q;
                     load_walk = 1'b1;
-                    load_fine = try_end ? 8'(end_start) : 8'(plain_start);
+                    load_fine = try_end_q ? end_start_q : plain_start_q;
                 end
                 default: ;
             endcase
@@ -1369,17 +1522,15 @@ module aramdll_logic (
     // Drive the codes, the search's while it runs. In a mixed trial the even
     // cycles carry the neighbour's side and the odd cycles the home code's side.
     always_comb begin
-        mix_offset = (int'(mix_proxy) - int'(fine_home)) * int'(mix_count) / 4;
         if (mix_ramping) begin
             mix_out_coarse = coarse_home;
-            mix_out_fine   = mix_phase ? 8'(int'(home_twice) - int'(fine_home) - mix_offset)
-                                       : 8'(int'(fine_home) + mix_offset);
+            mix_out_fine   = mix_phase ? ramp_mirror_q : ramp_home_q;
         end else if (mix_end_trial) begin
             mix_out_coarse = mix_phase ? coarse_q : mix_coarse;
             mix_out_fine   = mix_phase ? fine_running : mix_fine;
         end else begin
             mix_out_coarse = mix_phase ? coarse_home : coarse_q;
-            mix_out_fine   = mix_phase ? 8'(int'(home_twice) - int'(mix_proxy)) : fine_running;
+            mix_out_fine   = mix_phase ? mix_mirror_q : fine_running;
         end
     end
 
