@@ -66,7 +66,7 @@ The plan of aramdll was reviewed before design work by reviewers who had only th
      - The loop as first planned had 3,000 to 4,100 devices and would take 30 to 40 minutes a corner.
      - breaks lock rows by time-out
      - 16 elements, 62 gated flops, wide fine segments, at most 2,500 devices, and the two-run form where a corner would take over 25 minutes.
-     - Timing of two reference cycles at tt and ff_cold in ``doc/notes/loop-cpu-time.md``. The loop bench of this release ran 1,592, 1,441 and 1,791 s of ngspice at tt, ss_hot and ff_cold in one run each (61 reference cycles at most, signoff sim on a loaded machine), so every corner runs the whole loop in one run; the two-run form stays listed as ``two-run-form``.
+     - Timing of two reference cycles at tt and ff_cold in the note "Loop: CPU time of the transistor loop". The loop bench of this release ran 1,592, 1,441 and 1,791 s of ngspice at tt, ss_hot and ff_cold in one run each (61 reference cycles at most, signoff sim on a loaded machine), so every corner runs the whole loop in one run; the two-run form stays listed as ``two-run-form``.
    * - S1
      - Lock at 1.71 V, wake from standby at 1.89 V. The stored codes put the eighth edge 0.64 T early, past the 0.4 T timeout, so REF_LOST restarts with the same codes for ever.
      - breaks relock after a supply change
@@ -85,13 +85,13 @@ The plan of aramdll was reviewed before design work by reviewers who had only th
    * - S4
      - If S, T and F may switch only while the whole line is empty, the window is one multiplexer delay, shorter than the flop and clock path at ss_hot.
      - short pulse on a coarse step
-     - The window is wider than the plan assumed, because only the elements around the turn point change. A scan of coarse steps found runts only on upward steps outside 0.25 T to 0.75 T after the osc edge whose polarity follows the parity of the lower code (``doc/notes/ring-glitch-window.md``). st_retime now loads each element on the ring clock edge after which its own input is low: even elements on the falling edge inside count 4, odd elements on the rising edge that ends it. Fine bits that rise load with the even elements and fine bits that fall on the next falling edge, so no half period is cut short (``doc/notes/st_retime-switching-window.md``).
-     - line_steps bench at every corner (row min_pulse): 46.7, 45.3 and 48.0% at tt, ss_hot and ff_cold with st_retime clocked from osc (CI run of commit cc5091a on a clean clone, 2026-12-23, schematic; ``doc/notes/st_retime-osc-clock.md``). In the fault stage of the same run the planted fault line-steps-st-retime-clock-phase (the st_retime clock buffer fed from the inverted input node) gives 35.9, 30.0 and 4.3%.
+     - The window is wider than the plan assumed, because only the elements around the turn point change. A scan of coarse steps found runts only on upward steps outside 0.25 T to 0.75 T after the osc edge whose polarity follows the parity of the lower code (note "Runt pulses on an upward coarse step"). st_retime now loads each element on the ring clock edge after which its own input is low: even elements on the falling edge inside count 4, odd elements on the rising edge that ends it. Fine bits that rise load with the even elements and fine bits that fall on the next falling edge, so no half period is cut short (note "st_retime: coarse steps loaded on one ring edge").
+     - line_steps bench at every corner (row min_pulse): 46.7, 45.3 and 48.0% at tt, ss_hot and ff_cold with st_retime clocked from osc (CI run of commit cc5091a on a clean clone, 2026-12-23, schematic; the note "st_retime clocked from osc"). In the fault stage of the same run the planted fault line-steps-st-retime-clock-phase (the st_retime clock buffer fed from the inverted input node) gives 35.9, 30.0 and 4.3%.
    * - S5
      - A handover in lock returns to whole-LSB steps with steps in flight, so the eighth-edge error swings by 2.5 LSB, about 46 ps at ss_hot, and the loop bench never makes a handover.
      - breaks det_jitter in service
      - Keep 2^-F LSB steps after a handover made in lock and budget the error in K. Include a handover in both directions in dj_pp_ps at every corner.
-     - The handover in lock of ``tests/rtl/tb_sequence.sv`` keeps 2^-F steps, lock and lol. The logic bench's handover_both_ways passes on the tt and ff_cold lines and is a listed miss on the ss_hot line. The transistor run across a handover (``make loop-handover-tt``, outside CI, ``doc/notes/loop-handover.md``) made no crossing in lock in four attempts on the previous ring and logic, so dj_pp_ps includes no handover: ``case-s5-handover-jitter``.
+     - The handover in lock of ``tests/rtl/tb_sequence.sv`` keeps 2^-F steps, lock and lol. The logic bench's handover_both_ways passes on the tt and ff_cold lines and is a listed miss on the ss_hot line. The transistor run across a handover (``make loop-handover-tt``, outside CI, the note "Loop: a coarse handover in lock on transistors") made no crossing in lock in four attempts on the previous ring and logic, so dj_pp_ps includes no handover: ``case-s5-handover-jitter``.
 Review of the first transistor loop
 -----------------------------------
 
@@ -109,7 +109,7 @@ The first closed loop on transistors was reviewed by reading its netlists, bench
    * - L1
      - The detector compares the tap (output of the replica return NAND3) with ref_buf (input of the reference NAND3), so at lock the injected edge reaches osc one reference-NAND3 delay after the ring's own edge would have: 48, 71 and 33 ps at tt, ss_hot and ff_cold.
      - breaks det_jitter at ss_hot
-     - Clock the detector from a copy of the reference NAND3 loaded like ref_b, and zero the offset there with the loop's loads. The detector now compares the tap with its own copy of the reference NAND3, with every load but its inverter taken off the copy so that the loop locks at every corner (``doc/notes/bbpd-injected-edge-at-osc.md``, ``doc/notes/ring-coarse0-injection.md``). The first rework of inj_mux and bbpd, which did not lock at tt, is kept in the project history (``doc/notes/ring-rework-not-landed.md``).
+     - Clock the detector from a copy of the reference NAND3 loaded like ref_b, and zero the offset there with the loop's loads. The detector now compares the tap with its own copy of the reference NAND3, with every load but its inverter taken off the copy so that the loop locks at every corner (note "Detector balanced at osc with the loop's loads", the note "Ring fall after an injected edge at coarse 0"). The first rework of inj_mux and bbpd, which did not lock at tt, is kept in the project history (note "The reworked injection path did not lock at tt").
      - The loop bench prints ``inj_offset_ps``, the injected period at osc minus the mean of the frame's other seven over the locked frames: 47.7, 51.2 and 14.9 ps at tt, ss_hot and ff_cold (CI run of commit cc5091a on a clean clone, 2026-12-23, schematic), against the aim of 5 ps, which the ring note shows cannot be met together with the loop's 50 ps lock bound: ``l1-matched-points``. dj_pp_ps is 35.5, 36.4 and 23.4 ps, so det_jitter is met at every corner.
    * - L2
      - mdll_core has no wire loads between blocks, and the bbpd offset was tuned with bench loads that differ from the loop's.
@@ -125,7 +125,7 @@ The first closed loop on transistors was reviewed by reading its netlists, bench
      - The fine unit's nmos-switched and pmos-switched halves track differently over corners, and ring duty falls to 39.7% at ff_cold at band codes with heavy fine load.
      - breaks duty_low
      - Fine units that load both edges alike and an outbuf whose rise and fall match over corners. A transmission-gate fine unit was tried with the rework and is kept in the project history. It left the band duty at 44.0 to 51.8%, because the balance of the multiplexer's output NAND2 under the fine load sets it.
-     - line_tuning prints ``ring_duty_min_pct`` and ``ring_duty_max_pct`` at band codes: 47.2 to 53.6, 50.5 to 54.2 and 50.1 to 52.1% at tt, ss_hot and ff_cold on the extracted line with the wider x0 pmos of element 0 (``doc/notes/duty-extracted-ss_hot.md``). The duty bench runs ten mismatch samples a corner (rows duty_low and duty_high): clk_out duty 47.3 to 50.4, 49.0 to 52.8 and 50.5 to 52.9%, so both rows are met (CI run of commit de66b0f on a clean clone, 2026-12-24, extracted line).
+     - line_tuning prints ``ring_duty_min_pct`` and ``ring_duty_max_pct`` at band codes: 47.2 to 53.6, 50.5 to 54.2 and 50.1 to 52.1% at tt, ss_hot and ff_cold on the extracted line with the wider x0 pmos of element 0 (note "Duty of clk_out at ss_hot on the extracted line"). The duty bench runs ten mismatch samples a corner (rows duty_low and duty_high): clk_out duty 47.3 to 50.4, 49.0 to 52.8 and 50.5 to 52.9%, so both rows are met (CI run of commit de66b0f on a clean clone, 2026-12-24, extracted line).
    * - L5
      - The integrator counted every decision from the first reference edge, including those of a stopped ring and of a free-running ring before injection, and the bench hid the start with timing tuned at tt.
      - breaks relock, lock at other corners
@@ -154,7 +154,7 @@ The loop with its sequencer, registers, watchdog and real-number model, locking 
    * - M1
      - The whole fine array sits on osc behind the multiplexer's output NAND2, so osc turns back mid-ramp at coarse 0 (0.30 to 1.36 V at (0, 64) at ss_hot), and the 510 off switches hold (0, 0) at 962 MHz at ss_hot, too little margin for the drawn line.
      - breaks det_jitter, duty, range after layout
-     - Fine loads on both always-active ring nodes, with a light share on ring: each segment puts 10 units on osc and 6 on ring, 12 of the 15 single units sit on osc, an osc unit is 1.2 times the ring unit, and the tap carries a copy of ring's share. The return and tap NAND3 pull-down is 6.30 µm and the gate driver releases faster (``doc/notes/ring-coarse0-injection.md``). An even split, tried first, lost the ring's fall after an injection at coarse 0 and was not landed (``doc/notes/ring-split-fine-loads-not-landed.md``).
+     - Fine loads on both always-active ring nodes, with a light share on ring: each segment puts 10 units on osc and 6 on ring, 12 of the 15 single units sit on osc, an osc unit is 1.2 times the ring unit, and the tap carries a copy of ring's share. The return and tap NAND3 pull-down is 6.30 µm and the gate driver releases faster (note "Ring fall after an injected edge at coarse 0"). An even split, tried first, lost the ring's fall after an injection at coarse 0 and was not landed (note "Split fine loads and matched-point detector, not landed").
      - line_tuning at every corner (CI run of commit cc5091a on a clean clone, 2026-12-23, schematic): osc's lowest high level 99.4, 99.4 and 99.3% and highest low level 2.3, 3.9 and 1.6% of vdd, both at (0, 255), at tt, ss_hot and ff_cold, so osc swings within 10% of each rail at every band code. (0, 0) at 1398, 996 and 1975 MHz and coarse_overlap 43.7, 35.6 and 50.1%. (0, 0) at ss_hot lies 4 MHz under the plan's 1000 MHz margin for the drawn line: ``ring-code0-margin``. No bench measures the ring node itself; scratch waveforms give it 89.6% of vdd high at (0, 0) at ff_cold (ring note). duty_low is met; open: ``aramdll:spec:duty_high``.
    * - M2
      - det_jitter 98.8 ps at ss_hot: sawtooth from the unmatched detector points (L1), the truncated fraction (L6) and two ring shapes (M1).
@@ -174,23 +174,23 @@ The loop with its sequencer, registers, watchdog and real-number model, locking 
    * - M5
      - One missing reference edge in lock: the window waits for the next reference edge, so clk_out holds one low phase of about 10.7 ns and no flag rises.
      - loses clock cycles silently
-     - A window timeout on transistors through a poly-resistor ramp was built with its window bench, but in the closed loop it let the ring run free with injected held high at tt, and its restart window timed out with the split fine loads at ss_hot, so it is not landed (``doc/notes/window-timeout.md``).
+     - A window timeout on transistors through a poly-resistor ramp was built with its window bench, but in the closed loop it let the ring run free with injected held high at tt, and its restart window timed out with the split fine loads at ss_hot, so it is not landed (note "Injection window timeout on transistors").
      - Open: ``window-timeout``. The logic bench's reference_drop cases (1, 2 and 3 edges, every corner's line) pass with the architecture's 0.4 T timeout in the model, which the transistors do not have yet.
    * - M6
      - A coarse handover made in lock lost the window at every corner in the model, because the first crossing each way used the K learned at the home code.
      - breaks lock in service and the 40% pulse invariant
-     - LEARN measures K at the nearer fine end, and for the way back with mixed trials (the code alternating every cycle between the trial code and a fixed code); trials search at the neighbour when a trial misses, and a handover in lock keeps 2^-F steps (``doc/notes/logic-handover-fine-end-k.md``).
+     - LEARN measures K at the nearer fine end, and for the way back with mixed trials (the code alternating every cycle between the trial code and a fixed code); trials search at the neighbour when a trial misses, and a handover in lock keeps 2^-F steps (note "Logic bench: K at the fine end").
      - Logic bench handover_both_ways passes on the tt and ff_cold lines (25 checks each); on the ss_hot line it is the listed miss handover_both_ways_ss_hot with 3 failed checks, because at the 100 MHz home code no trial can reach coarse 1 (CI run of commit cc5091a on a clean clone, 2026-12-23, schematic): ``aramdll:spec:logic_bench``, ``m6-k-at-fine-end``. The transistor run across a handover is built and made no crossing in lock: ``case-s5-handover-jitter``.
    * - M7
      - The model's injection delay came from a restart of a stopped ring, so its steady eighth-edge offset was 72, 200 and 45 ps and it could not predict det_jitter.
      - model fidelity
-     - The injection delay is fitted from injections into the running ring at the model's lock code, repeated until that code holds; the model prints its own jitter (``doc/notes/model-injection-delay.md``).
+     - The injection delay is fitted from injections into the running ring at the model's lock code, repeated until that code holds; the model prints its own jitter (note "Model: injection delay taken from a restart").
      - The model bench prints ``model_dj_pp_ps``, and the loop bench prints it beside ``dj_pp_ps`` at every corner (row M2 above); ``model_error_pct`` 9.2 / 5.2 / 4.0% (row model_agreement; CI run of commit cc5091a on a clean clone, 2026-12-23, schematic).
 
 Review of the drawn line and the logic before the flow
 -----------------------------------------------------
 
-The release with the drawn delay line in its own configuration was reviewed by reading the netlists, benches, logic, model and notes, with the model's relock run from both sides, the logic mapped to the kit's slow standard-cell library and placed in OpenROAD, and the loop waveforms read at every corner. The last column names the runs that show each case gone or the row in ``signoff/pending``. Loop runs are ``signoff sim`` runs of 2026-12-24 on the extracted line with the other blocks schematic (``doc/notes/loop-extracted-line.md``); logic and flow runs are named in their rows.
+The release with the drawn delay line in its own configuration was reviewed by reading the netlists, benches, logic, model and notes, with the model's relock run from both sides, the logic mapped to the kit's slow standard-cell library and placed in OpenROAD, and the loop waveforms read at every corner. The last column names the runs that show each case gone or the row in ``signoff/pending``. Loop runs are ``signoff sim`` runs of 2026-12-24 on the extracted line with the other blocks schematic (note "The loop on the extracted line"); logic and flow runs are named in their rows.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +210,7 @@ The release with the drawn delay line in its own configuration was reviewed by r
      - The logic could not close at 100 MHz on sky130hd: the largest and smallest of the 15-entry fine history were found by a serial chain (86 stages from integrator.acc to lock), and the search's and LEARN's arithmetic ran in one cycle.
      - blocks flow_slack_slow
      - Lock detection compares every code of the window with the current one at once. The search interpolates its crossing over 7 cycles, one add or compare a cycle. LEARN's arithmetic is not split yet.
-     - Quick check at ss_100C_1v60 (yosys, OpenROAD placement and repair, 2026-12-23, branch logic-18): worst slack from −46.5 to −24.0 ns, 12,854 to 11,528 cells. Flow bench: slack_slow_ns −15.29 (run of 2026-12-24, ``doc/notes/logic-timing-flow.md``). Open: ``aramdll:spec:flow_slack_slow``.
+     - Quick check at ss_100C_1v60 (yosys, OpenROAD placement and repair, 2026-12-23, branch logic-18): worst slack from −46.5 to −24.0 ns, 12,854 to 11,528 cells. Flow bench: slack_slow_ns −15.29 (run of 2026-12-24, the note "Timing of the logic on sky130hd"). Open: ``aramdll:spec:flow_slack_slow``.
    * - N3
      - ring_clk had no clock in the plan, the reference's falling-edge flops were timed at 50% duty, and div_clk at 5 ns missed the fastest codes.
      - blocks the flow rows, risks the count crossing (R5)
@@ -224,7 +224,7 @@ The release with the drawn delay line in its own configuration was reviewed by r
    * - N5
      - CI could not fit a 2-core machine: 223 to 273 core-minutes on 8 cores before the flow, the gate-level run and the extracted line were added.
      - a landing fails on a smaller machine
-     - line_tuning sizes each open-ring run from the codes measured before it in the same ngspice process (``doc/notes/line-tuning-extracted.md``), the loop bench runs the four relock cases in the model and only the worst on transistors, and test-r6 stops after ten reference cycles. The two-run form of the loop is not built.
+     - line_tuning sizes each open-ring run from the codes measured before it in the same ngspice process (note "Line tuning on the extracted line"), the loop bench runs the four relock cases in the model and only the worst on transistors, and test-r6 stops after ten reference cycles. The two-run form of the loop is not built.
      - User plus system time of ``.ci/run`` on a clean clone, given in the README with its run. Open: ``ci-time``, ``two-run-form``, ``flow-cpu-time``.
    * - N6
      - The lock window of 8 decisions with 2 sign changes did not fit the limit cycle in lock, which lasts 10 to 14 frames on the transistor loop with the extracted line, so lock set up to 10 cycles after the code had settled.
@@ -240,4 +240,4 @@ The release with the drawn delay line in its own configuration was reviewed by r
      - One missing reference edge in TRACK stalls the ring for a reference period with no lol, where the window does not time out.
      - loses clock cycles silently
      - A TRACK cycle that sees no div_clk edge or two sets lol at once. A drop that the window waits out stops the reference, the ring and div_clk together, so no clock of the logic sees it, and only the window's timeout can flag it.
-     - Logic bench reference_drop_N at every corner's line pass with the 0.4 T timeout. reference_drop_1_no_timeout, _2_ and _3_ are listed misses (lol low, ``doc/notes/logic-missing-edge-fitted-window.md``). Open: ``window-timeout``, ``aramdll:spec:logic_bench``.
+     - Logic bench reference_drop_N at every corner's line pass with the 0.4 T timeout. reference_drop_1_no_timeout, _2_ and _3_ are listed misses (lol low, the note "A missing reference edge with a window that does not time out"). Open: ``window-timeout``, ``aramdll:spec:logic_bench``.

@@ -50,7 +50,7 @@ Every figure below names the bench and corner that produced it and whether it co
 | flow_violations | 0 | 0 | flow, same run: routing, antenna and design-rule violations | met |
 | flow_derate | at least 5% | 5% | flow, same run | met |
 
-Every figure in the table is the value of the clean-clone CI run of commit de66b0f (2026-12-24, build/signoff/aramdll and build/signoff/dcdl of that run), with the delay line extracted from its layout and every other block as schematic. That run reproduced the loop figures of the `signoff sim` runs recorded in `doc/notes/duty-extracted-ss_hot.md` at tt and ss_hot (model_error_pct at ff_cold came out 28.5% against 23.6% there, with the logic of the flow's branch merged). The cold-lock sweeps of `make model-sweep` were run at commit a4cb13f (`doc/model_sweep.md`, 2026-12-23, model fitted from the schematic line with its estimated wires at each corner): all 67 points of every corner lock within 3.6 µs from 8 start phases, with the first injection within T/8. They have not been run on the extracted line.
+Every figure in the table is the value of the clean-clone CI run of commit de66b0f (2026-12-24, build/signoff/aramdll and build/signoff/dcdl of that run), with the delay line extracted from its layout and every other block as schematic. That run reproduced the loop figures of the `signoff sim` runs recorded in the note "Duty of clk_out at ss_hot on the extracted line" at tt and ss_hot (model_error_pct at ff_cold came out 28.5% against 23.6% there, with the logic of the flow's branch merged). The cold-lock sweeps of `make model-sweep` were run at commit a4cb13f (`doc/model_sweep.md`, 2026-12-23, model fitted from the schematic line with its estimated wires at each corner): all 67 points of every corner lock within 3.6 µs from 8 start phases, with the first injection within T/8. They have not been run on the extracted line.
 
 The tuning curves of the band codes at tt are in `doc/line_tuning.png` (line_tuning at tt, extracted layout, CI run of commit de66b0f, drawn from its log by `python3 bench/line_tuning.py --log LOG --plot doc/line_tuning.png`). The drawn delay line is in `doc/dcdl_layout.png` (`make layout-png`). `doc/line_tuning_extracted.png` sets the coarse codes of the schematic ring with estimated wires (CI run of commit cc5091a) beside those of the ring with the extracted line of commit 4aaff37 at ss_hot (signoff sim run of 2026-12-23), drawn by `scripts/plot_tuning_pair.py`: code (0, 0) falls from 996.3 to 844.4 MHz, a ratio of 0.848, and coarse_overlap from 35.6 to 26.9%. The relock transients of the transistor loop on the extracted line are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of the loop runs of that CI run (extracted line). Each shows the held run at the stored codes, the standby, and the relock from the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the budget of the noise bench at ss_hot in that CI run (extracted layout, 0.905 ps rms) and redrawn by `make noise-plot`.
 
@@ -69,7 +69,7 @@ make test       # runs every test, then signoff run, then prints signoff/pending
 
 Both install the Python packages first. `make loop-tt` draws the delay line and runs the loop bench at tt through `signoff sim`, and prints the bench's progress lines as they come. It fits the model at tt from short block runs, runs the four relock start cases in the model, checks the lock code on transistors, and then makes the specification's two-run form of the worst case. The model's relock is the settling run, which gives lock, relock and jitter. The transistor run starts from the stored codes four fine steps off lock, goes through standby and a wake with a 150 ps phase step, and runs ten reference cycles, in which the ring must make eight rising edges a frame and the fine code must move toward lock. On the extracted line this takes about 25 minutes. `make loop-one-tt` runs the whole relock on transistors instead, until lock has been held for 16 reference cycles, in about 45 minutes (also `loop-ss_hot`, `loop-one-ff_cold` and so on).
 
-In the CI run of 2026-12-24 on a clean clone of commit de66b0f, `.ci/run` passed in 65 minutes on 8 cores with an empty HOME and took 331 core-minutes of user and system time (19,513 s user and 363 s system), about twice the project's aim of 160 core-minutes, so it would not pass on a 2-core machine (pending ci-time). signoff's spec check took 51 minutes (3,065 s), its three planted faults 11 minutes (670 s) and the drawn line's own configuration 2 minutes. The loop on the extracted line took 1,735, 1,631 and 1,888 s of ngspice at tt, ss_hot and ff_cold after its block fits, the flow 27.6 minutes of wall time on 8 cores, and line_tuning, which sizes each open-ring run from the codes that it has already measured, 334, 412 and 285 s at tt, ss_hot and ff_cold in its own runs (`doc/notes/line-tuning-extracted.md`) against 827 s a corner before. The transient decks of the block benches use ngspice's KLU solver (`doc/notes/bench-klu.md`).
+In the CI run of 2026-12-24 on a clean clone of commit de66b0f, `.ci/run` passed in 65 minutes on 8 cores with an empty HOME and took 331 core-minutes of user and system time (19,513 s user and 363 s system), about twice the project's aim of 160 core-minutes, so it would not pass on a 2-core machine (pending ci-time). signoff's spec check took 51 minutes (3,065 s), its three planted faults 11 minutes (670 s) and the drawn line's own configuration 2 minutes. The loop on the extracted line took 1,735, 1,631 and 1,888 s of ngspice at tt, ss_hot and ff_cold after its block fits, the flow 27.6 minutes of wall time on 8 cores, and line_tuning, which sizes each open-ring run from the codes that it has already measured, 334, 412 and 285 s at tt, ss_hot and ff_cold in its own runs (note "Line tuning on the extracted line") against 827 s a corner before. The transient decks of the block benches use ngspice's KLU solver (note "Block benches on KLU").
 
 ## Layout of the project
 
@@ -78,10 +78,10 @@ In the CI run of 2026-12-24 on a clean clone of commit de66b0f, `.ci/run` passed
 | analog/ | one hand-written SPICE subcircuit a block, and `mdll_core.sp`, which wires them |
 | analog/behav/ | behavioural versions of every block with the same ports |
 | rtl/ | the logic in SystemVerilog, with `aramdll_logic` as its top, built for d_cosim by `make rtl` |
-| layout/ | the Magic script that draws the delay line dcdl from kit transistors (`make layout`, `make layout-drc`, `make layout-png`; `doc/notes/dcdl-layout.md`) |
+| layout/ | the Magic script that draws the delay line dcdl from kit transistors (`make layout`, `make layout-drc`, `make layout-png`; the note "Delay line layout") |
 | model/ | the real-number model of the IP around the logic, and its user guide |
 | bench/ | block testbenches and the sign-off benches (line_tuning, line_steps, duty, noise, model, loop and logic) |
-| flow/ | the OpenROAD flow of the logic on sky130hd: its configuration, constraints and the script of the flow bench (`make flow`, `doc/notes/logic-timing-flow.md`) |
+| flow/ | the OpenROAD flow of the logic on sky130hd: its configuration, constraints and the script of the flow bench (`make flow`, the note "Timing of the logic on sky130hd") |
 | scripts/ | waveform measurements, the lock plot and the layout plot |
 | tests/ | pytest tests, Icarus benches in `tests/rtl/` and `tests/logic/`, test inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | mk/ | make targets of single benches (`make model-tt`, `make logic-bench`, `make noise-plot`, `make line_steps-corner`) and of runs outside CI: the model's cold-lock sweeps (`make -j3 model-sweep`, results in `doc/model_sweep.md`) |

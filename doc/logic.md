@@ -132,7 +132,7 @@ A crossing lands within about one LSB when both trials of the near end ran: in t
 
 If the window times out within the handover (before its first sign change), the jump missed by more than the window. The logic then searches the fine code at the new coarse code with the ring open, restarts as in INJECT and relearns K at the first sign change. lol is set, because injection was lost.
 
-In TRACK every frame is closed by a reference edge, so each reference cycle must see exactly one div_clk edge. A div_clk edge count in Gray code crosses into the reference domain through two flops, and a cycle that sees none (a stopped ring) or two (a ring running past eight cycles in a reference cycle) sets lol at once. A reference edge that is missing while the window waits for it cannot be seen this way, because the reference, the ring and div_clk then stop together (`doc/notes/logic-missing-edge-fitted-window.md`); the window's timeout flags that case.
+In TRACK every frame is closed by a reference edge, so each reference cycle must see exactly one div_clk edge. A div_clk edge count in Gray code crosses into the reference domain through two flops, and a cycle that sees none (a stopped ring) or two (a ring running past eight cycles in a reference cycle) sets lol at once. A reference edge that is missing while the window waits for it cannot be seen this way, because the reference, the ring and div_clk then stop together (note "A missing reference edge with a window that does not time out"); the window's timeout flags that case.
 
 CTRL.hold freezes the integrator and lock detection.
 
@@ -171,7 +171,7 @@ The decode assumes that div_clk rises as div8 enters count 0 (div_clk = not q3, 
 | run_req | falling edge of ref_clk | so a restart waits for the next rising edge with the window armed |
 | inj_en | rising edge of ref_clk | at least one cycle before run_req rises, and forced low at once by the watchdog |
 | s, t, f, req | rising edge of ref_clk | in injected operation the code changes at count 0, four ring periods before the load at count 4 |
-| q capture | falling edge of ring_clk | q must settle within half a ring period, which at the fastest code (0, 8) leaves too little after div8's measured delay at both libraries (`doc/notes/logic-timing-flow.md`) |
+| q capture | falling edge of ring_clk | q must settle within half a ring period, which at the fastest code (0, 8) leaves too little after div8's measured delay at both libraries (note "Timing of the logic on sky130hd") |
 | div_clk snapshot | rising edge of div_clk | the capture flag, set on the falling ring edge, must reach it before the next div_clk edge |
 
 ## Tests
@@ -191,7 +191,7 @@ The decode assumes that div_clk rises as div8 enters count 0 (div_clk = not q3, 
 
 ## Flow and gate level
 
-`make flow` runs `flow/flow.py`, which is also the command bench `flow`. It measures div8's delay to q and div_clk at ss_hot and ff_cold with ngspice (`flow/div8_delay.sp`), runs the stock OpenROAD flow on sky130hd (`flow/config.mk`, `flow/aramdll_logic.sdc`) with both libraries and a 5% derate, and times the routed netlist with OpenSTA at each library with that corner's fastest ring period and div8 delay, at 40% and 60% reference duty. It then runs `tests/rtl/tb_gate.sv` on the routed netlist in Icarus with the cell delays of each library: the search's counts at reference phases 50 ps apart across a frame, at the slow and fast delays, and a lock from reset at typical, whose switching over 64 locked cycles gives the power. It prints slack_slow_ns and slack_fast_ns (worst of setup and hold), violations (routing, antenna and design-rule counts together), derate_pct, power_mw and gate_failures. A missing or unreadable report fails the bench. `--reports-only` times and reports a flow already run in the work folder while you work on the reports. The figures and what they show are in `doc/notes/logic-timing-flow.md`.
+`make flow` runs `flow/flow.py`, which is also the command bench `flow`. It measures div8's delay to q and div_clk at ss_hot and ff_cold with ngspice (`flow/div8_delay.sp`), runs the stock OpenROAD flow on sky130hd (`flow/config.mk`, `flow/aramdll_logic.sdc`) with both libraries and a 5% derate, and times the routed netlist with OpenSTA at each library with that corner's fastest ring period and div8 delay, at 40% and 60% reference duty. It then runs `tests/rtl/tb_gate.sv` on the routed netlist in Icarus with the cell delays of each library: the search's counts at reference phases 50 ps apart across a frame, at the slow and fast delays, and a lock from reset at typical, whose switching over 64 locked cycles gives the power. It prints slack_slow_ns and slack_fast_ns (worst of setup and hold), violations (routing, antenna and design-rule counts together), derate_pct, power_mw and gate_failures. A missing or unreadable report fails the bench. `--reports-only` times and reports a flow already run in the work folder while you work on the reports. The figures and what they show are in the note "Timing of the logic on sky130hd".
 
 Set NUM_CORES to run the flow on fewer workers than the machine has, because the bench takes nproc by default. Before you run the flow, `make flow-quick` (`flow/quick_check.py`) maps the logic with yosys and abc to ss_100C_1v60, places it roughly with OpenROAD, buffers it without timing repair and times it with the flow's constraints. It takes under a minute and lists the worst path into each register, so the reference domain can be brought under about 9 ns there first. Its slack is a few nanoseconds worse than the routed flow's, because it repairs no timing.
 

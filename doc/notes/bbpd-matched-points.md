@@ -18,7 +18,7 @@ The detector got its own copy of the multiplexer's reference NAND3 (1.26 um devi
 | loop, model_error_pct | 13.7 | 25.4 | not run |
 | loop, power_mw | 3.48 | | |
 
-At tt the jitter fell from 40.6 to 28.2 ps. At ss_hot the lock code moved to (0, 57), where the ring ran two shapes in alternate frames, so the eighth edge swung by about 128 ps and the model's error rose past its limit. This is the low osc swing at coarse 0 (pending row osc-swing-code0), not the detector. The first attempt at this row was the ring rework (ring-rework-not-landed.md), which did not lock at tt.
+At tt the jitter fell from 40.6 to 28.2 ps. At ss_hot the lock code moved to (0, 57), where the ring ran two shapes in alternate frames, so the eighth edge swung by about 128 ps and the model's error rose past its limit. This is the low osc swing at coarse 0 (pending row osc-swing-code0), not the detector. The first attempt at this row was the ring rework (note "The reworked injection path did not lock at tt"), which did not lock at tt.
 
 ## Status
 

@@ -6,4 +6,4 @@ A self-biased inverter with long devices (w 0.42 um, l 4 um, equal widths) was u
 
 ## Fix
 
-The fixed level was removed. Both latch inputs are now driven rail to rail, by the tap inverter on one side and by the clock copy on the other (see bbpd-aperture-offset.md). This also removes the static current of the bias inverter.
+The fixed level was removed. Both latch inputs are now driven rail to rail, by the tap inverter on one side and by the clock copy on the other (see the note "bbpd: sense amplifier aperture against a fixed reference level"). This also removes the static current of the bias inverter.

@@ -25,4 +25,4 @@ At tt the relock walks from four fine steps off one step a cycle and lock is set
 
 ## Fix
 
-The loop was designed again on the extracted line on branch loop-18: the detector fitted on the running ring, the restart frame's decision skipped on a wake, the lock window sized from the limit cycle on transistors, the locked figure taken from the own edge's spread and clk_out, and the detector copy loaded from the bbpd bench. The runs and attempts are in `doc/notes/loop-extracted-line.md`.
+The loop was designed again on the extracted line on branch loop-18: the detector fitted on the running ring, the restart frame's decision skipped on a wake, the lock window sized from the limit cycle on transistors, the locked figure taken from the own edge's spread and clk_out, and the detector copy loaded from the bbpd bench. The runs and attempts are in the note "The loop on the extracted line".

@@ -1,6 +1,6 @@
 # Ring buffer sizes for the duty rows
 
-The duty bench (ten mismatch samples a corner, untrimmed, schematic) gives clk_out duty down to 40.4% and up to 58.1% with the present ring buffer (see duty-ringbuf-mismatch.md). Three ring buffers were tried against it, each with signoff sim runs of 2026-12-22 and the rest of the design as it stands. None is in the design, and the netlists of these tries were not kept, so only their sizes are given here.
+The duty bench (ten mismatch samples a corner, untrimmed, schematic) gives clk_out duty down to 40.4% and up to 58.1% with the present ring buffer (see the note "Duty bench: ring buffer mismatch"). Three ring buffers were tried against it, each with signoff sim runs of 2026-12-22 and the rest of the design as it stands. None is in the design, and the netlists of these tries were not kept, so only their sizes are given here.
 
 | Try | Input inverter (pmos / nmos, um) | Output inverter (pmos / nmos, um) | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 ## Cause
 
-The duty bench prints the duty at osc (`ring_duty_pct`), at the ring buffer output (`ringbuf_duty_pct`) and at clk_out. With ten mismatch samples a corner (signoff sim, schematic, with the inj_mux and fine stage of the ring rework in doc/notes/ring-rework-not-landed.md) the ring buffer moved the duty by far more than the ring or the outbuf did:
+The duty bench prints the duty at osc (`ring_duty_pct`), at the ring buffer output (`ringbuf_duty_pct`) and at clk_out. With ten mismatch samples a corner (signoff sim, schematic, with the inj_mux and fine stage of the ring rework in the note "The reworked injection path did not lock at tt") the ring buffer moved the duty by far more than the ring or the outbuf did:
 
 | Corner | osc (%) | ring buffer shift (points) | clk_out (%) |
 |---|---|---|---|

@@ -58,7 +58,7 @@ The logic would then read the bank and the tag through its two ref_clk flops as 
 
 The flow bench runs tests/rtl/tb_gate.sv on the routed netlist in Icarus with the flow's cell delays (SDF from OpenSTA, with the netlist's names made plain because Icarus's SDF reader cannot take escaped names). Icarus cannot annotate the interconnect delays of the flat netlist, so they are left out, and it does not run the cells' timing checks.
 
-In the clean-clone CI run of commit de66b0f the count sweeps at the slow and fast delays stayed within 0.79 of a period at every one of the 497 reference phases, 50 ps apart across a frame of the first trial code (24.8 ns), but the typical lock run failed one assertion of the model: LEARN's trial step from (0, 81) to (1, 121) at 1853.7 ns gave a 456 ps pulse in a 1151 ps cycle. The likely cause and its fix are in `doc/notes/rtl-gate-level-code-settling.md`. In the run of branch logic-19 (commit 22ed684) the typical lock run locked 318 cycles after the start at (1, 61) with no assertion, and the sweep at the fast delays stayed within 0.79 of a period at all 497 phases. That run was stopped before the sweep at the slow delays ended.
+In the clean-clone CI run of commit de66b0f the count sweeps at the slow and fast delays stayed within 0.79 of a period at every one of the 497 reference phases, 50 ps apart across a frame of the first trial code (24.8 ns), but the typical lock run failed one assertion of the model: LEARN's trial step from (0, 81) to (1, 121) at 1853.7 ns gave a 456 ps pulse in a 1151 ps cycle. The likely cause and its fix are in the note "A mixed trial's code outputs settled after st_retime's load". In the run of branch logic-19 (commit 22ed684) the typical lock run locked 318 cycles after the start at (1, 61) with no assertion, and the sweep at the fast delays stayed within 0.79 of a period at all 497 phases. That run was stopped before the sweep at the slow delays ended.
 
 In the second run, on the same RTL with the flow settings of commit ccfec6d, the typical lock run again locked 318 cycles after the start with no assertion, and the sweep at the fast delays stayed within 0.79 of a period, but the sweep at the slow delays was 3.75 periods off at the phase 0.90 ns, so the bench printed gate_failures = 1. At the slow library the ring-rate paths miss by 2.6 ns into the snapshot bank (snap_gray) and by 2.1 ns into the falling-edge phase bank in both runs of this branch, as in the CI run of de66b0f (−1.67 and −2.05 ns), where the sweep passed. Whether a count goes wrong therefore depends on where the router puts those paths, and it will not be settled until the ring-rate capture moves into div8.
 

@@ -26,7 +26,7 @@ Each run is the loop bench through signoff with the ring running from about 23 n
 | ff_cold | 5 ps | 313 s | 413 s | 50 s | 33 min |
 | ff_cold | 10 ps | 162 s | 299 s | 69 s | 46 min |
 
-A whole run of 40 reference cycles at tt with a 10 ps step took 1,440 s (24 minutes). The first injected edge comes in the third or fourth cycle, lock took 14 to 19 decisions in the behavioural loop and 31 in the transistor loop at tt (doc/notes/loop-lock-code.md), and lock must then hold for at least 16 cycles, so the transistor run at tt is 48 cycles long.
+A whole run of 40 reference cycles at tt with a 10 ps step took 1,440 s (24 minutes). The first injected edge comes in the third or fourth cycle, lock took 14 to 19 decisions in the behavioural loop and 31 in the transistor loop at tt (note "Loop lock code at tt"), and lock must then hold for at least 16 cycles, so the transistor run at tt is 48 cycles long.
 
 A 10 ps step still gives at least 125 time points in each 1.25 ns ring period and roughly halves the run time against 5 ps at tt. The jitter figure at 10 ps has not yet been compared with one at 5 ps.
 

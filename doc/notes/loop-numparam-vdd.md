@@ -2,7 +2,7 @@
 
 ## Cause
 
-The first loop deck failed at the operating point with a singular matrix at `xcore.{vdd}`. In mdll_core the st_retime instance line has 130 nodes, and its supply node vdd came 129th. The deck sets `.param vdd`, as every bench and signoff header does, and ngspice 45 rewrote that node as `{vdd}`, an undriven net (the same trap as in st_retime-long-instance-line.md). A subcircuit definition with vdd as its 101st port is not rewritten when the instance line names the net otherwise.
+The first loop deck failed at the operating point with a singular matrix at `xcore.{vdd}`. In mdll_core the st_retime instance line has 130 nodes, and its supply node vdd came 129th. The deck sets `.param vdd`, as every bench and signoff header does, and ngspice 45 rewrote that node as `{vdd}`, an undriven net (the same trap as in the note "st_retime: supply node renamed on a long instance line"). A subcircuit definition with vdd as its 101st port is not rewritten when the instance line names the net otherwise.
 
 ## Fix
 

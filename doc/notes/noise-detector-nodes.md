@@ -2,7 +2,7 @@
 
 ## Cause
 
-The first version of bench/noise.py named the inner nodes that it kicked in the detector and the buffers (xbbpd.dn, xbbpd.clkb, xbbpd.r and the like). When the detector of the ring rework gained its copy of the reference NAND3 (ring-rework-not-landed.md), clkb went away, and the first run stopped with "no such vector xbbpd.clkb". The other blocks were being resized on the same day, so any fixed list of inner nodes would break again.
+The first version of bench/noise.py named the inner nodes that it kicked in the detector and the buffers (xbbpd.dn, xbbpd.clkb, xbbpd.r and the like). When the detector of the ring rework gained its copy of the reference NAND3 (note "The reworked injection path did not lock at tt"), clkb went away, and the first run stopped with "no such vector xbbpd.clkb". The other blocks were being resized on the same day, so any fixed list of inner nodes would break again.
 
 ## Fix
 

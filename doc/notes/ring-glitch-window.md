@@ -30,4 +30,4 @@ A fine step from 127 to 128 and back at code 0 (15 unit bits and one segment bit
 
 ## Loading in st_retime
 
-st_retime now loads the bits of even elements on the falling ring clock edge and those of odd elements on the rising edge, so each element changes while its own input is low, whatever the parity of the step (st_retime-switching-window.md). A fine step of one unit is harmless at any position, but the fine jump of a coarse step switches about twelve segments at once, and those must not come on while osc is crossing (st_retime-fine-turn-on.md).
+st_retime now loads the bits of even elements on the falling ring clock edge and those of odd elements on the rising edge, so each element changes while its own input is low, whatever the parity of the step (note "st_retime: coarse steps loaded on one ring edge"). A fine step of one unit is harmless at any position, but the fine jump of a coarse step switches about twelve segments at once, and those must not come on while osc is crossing (note "st_retime: fine units switched on during an osc edge").

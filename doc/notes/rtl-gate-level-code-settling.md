@@ -10,4 +10,4 @@ st_retime loads the code at count 4 of a frame, about half a reference period af
 
 The ramp's two codes and the mirrored code are now registers, loaded with every change of the proxy or the ramp count, so the coarse and fine outputs come from registers through a few multiplexers, the floor clamp and the encoder. The logic bench and tests/rtl give the same results as before.
 
-In both flow runs of branch logic-19 (commit 22ed684, 2026-12-24, 3 cores, with the flow settings of commits 437e397 and ccfec6d) the typical lock run locked 318 cycles after the start at (1, 61) with no assertion of the model. Two passing netlists do not prove the cause, because a netlist routed on 3 cores passed before the fix as well, so the row stays open (rtl-gate-level). The second run's count sweep at the slow delays failed for another reason, the ring-rate paths (`doc/notes/logic-timing-flow.md`).
+In both flow runs of branch logic-19 (commit 22ed684, 2026-12-24, 3 cores, with the flow settings of commits 437e397 and ccfec6d) the typical lock run locked 318 cycles after the start at (1, 61) with no assertion of the model. Two passing netlists do not prove the cause, because a netlist routed on 3 cores passed before the fix as well, so the row stays open (rtl-gate-level). The second run's count sweep at the slow delays failed for another reason, the ring-rate paths (note "Timing of the logic on sky130hd").

@@ -8,4 +8,4 @@ A fine unit that is switched off only changes the rate of the next edge, but a u
 
 ## Fix
 
-The set pulse now comes from its own driver on the even clock gate, and the ring clock inside st_retime takes one stage fewer to the even and fine gates, so the even bits and the rising fine bits land while osc is still low. With the inj_mux of the ring rework, whose stronger output stage also shortens the ring buffer delay, the bits landed 530 to 550 ps after the osc falling edge at tt, and line_steps found no runt in the band at tt and ss_hot. The rework is not landed (ring-rework-not-landed.md), and with the first-loop inj_mux the hazard is back: line_steps gives a 3.7% pulse on osc at tt on the step from (0, 238) to (1, 45) at 800 MHz. st_retime is now clocked from osc, which moves the load edge earlier by about a ring buffer delay, and line_steps finds no runt at any corner (st_retime-osc-clock.md).
+The set pulse now comes from its own driver on the even clock gate, and the ring clock inside st_retime takes one stage fewer to the even and fine gates, so the even bits and the rising fine bits land while osc is still low. With the inj_mux of the ring rework, whose stronger output stage also shortens the ring buffer delay, the bits landed 530 to 550 ps after the osc falling edge at tt, and line_steps found no runt in the band at tt and ss_hot. The rework is not landed (note "The reworked injection path did not lock at tt"), and with the first-loop inj_mux the hazard is back: line_steps gives a 3.7% pulse on osc at tt on the step from (0, 238) to (1, 45) at 800 MHz. st_retime is now clocked from osc, which moves the load edge earlier by about a ring buffer delay, and line_steps finds no runt at any corner (note "st_retime clocked from osc").

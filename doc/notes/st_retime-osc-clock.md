@@ -2,7 +2,7 @@
 
 ## Cause
 
-st_retime took its clock from rclk, the ring buffer output, which lags osc by about 250 ps at tt. With the first-loop inj_mux the code bits landed so late that, at 800 MHz, fine units switched on during the next osc edge, and line_steps gave a 3.7% pulse on osc at tt (st_retime-fine-turn-on.md).
+st_retime took its clock from rclk, the ring buffer output, which lags osc by about 250 ps at tt. With the first-loop inj_mux the code bits landed so late that, at 800 MHz, fine units switched on during the next osc edge, and line_steps gave a 3.7% pulse on osc at tt (note "st_retime: fine units switched on during an osc edge").
 
 ## Fix
 

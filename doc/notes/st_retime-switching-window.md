@@ -27,7 +27,7 @@ A fine bit that rises is set early through two series devices on its slave node,
 
 The even and fine enables are latched while the clock is high and the odd enable while it is low. The fine enable is taken from the odd one through a latch clocked by clk itself, one stage ahead of the odd latch, to avoid a race at the falling edge. st_retime now holds 954 devices (860 before).
 
-The results of line_steps with the present st_retime and the inj_mux and fine stage of the ring rework (ring-rework-not-landed.md) are in the table below. Each figure is the shorter of the shortest pulses on osc and on the ring buffer output (schematic, signoff sim runs of 2026-12-22 on the working tree of that time). The rework is not landed, and with the first-loop inj_mux and fine stage the row is not met (see Limit).
+The results of line_steps with the present st_retime and the inj_mux and fine stage of the ring rework (note "The reworked injection path did not lock at tt") are in the table below. Each figure is the shorter of the shortest pulses on osc and on the ring buffer output (schematic, signoff sim runs of 2026-12-22 on the working tree of that time). The rework is not landed, and with the first-loop inj_mux and fine stage the row is not met (see Limit).
 
 | Corner | Steps, up and back | Shortest pulse |
 |---|---|---|
@@ -37,4 +37,4 @@ The results of line_steps with the present st_retime and the inj_mux and fine st
 
 ## Limit
 
-The bits land about one clock buffer delay plus one flop delay after their clock edge. With the clock taken from rclk that was 530 to 550 ps after the osc edge at tt with the inj_mux of the ring rework, and later with the first-loop inj_mux, which gave a 3.7% pulse on osc at tt at 800 MHz. A fine load switched on while osc crosses pulls it back through the threshold (st_retime-fine-turn-on.md). st_retime is now clocked from osc, a ring buffer delay earlier, and line_steps meets the row at every corner (st_retime-osc-clock.md). The margin must be checked again whenever the multiplexer, the fine stage or the clock path of st_retime changes.
+The bits land about one clock buffer delay plus one flop delay after their clock edge. With the clock taken from rclk that was 530 to 550 ps after the osc edge at tt with the inj_mux of the ring rework, and later with the first-loop inj_mux, which gave a 3.7% pulse on osc at tt at 800 MHz. A fine load switched on while osc crosses pulls it back through the threshold (note "st_retime: fine units switched on during an osc edge"). st_retime is now clocked from osc, a ring buffer delay earlier, and line_steps meets the row at every corner (note "st_retime clocked from osc"). The margin must be checked again whenever the multiplexer, the fine stage or the clock path of st_retime changes.
