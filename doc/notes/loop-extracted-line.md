@@ -4,6 +4,7 @@
 
 Every bench that includes dcdl simulates the drawn line as extracted, with every other block as schematic. The loop was designed again on that line:
 
+- Since these runs the model bench fits the detector, the injection and the restart frame at the coarse code where the logic's search settles, in three shorter detector passes (the notes "Model fit: ngspice time" and "Model: relock agreement with the transistor loop"); the rest of this item describes the fit of these runs.
 - The model bench fits the detector on the running ring at the fine code of eight times the reference, because the extracted line is one flat subcircuit and the lattice-end cells of the old detector deck are gone. The ring runs free with the window never requested, so the multiplexer, ring buffer, detector and core wires load tap, ring and ref_buf as in the loop. The reference comes every two ring periods and a step, so the tap fall walks across the reference edge: first by a sixteenth of the ring period over more than one period, then in 5 ps steps centred on the first threshold. Only tap falls within 0.3 of a ring period of the reference edge count, because farther off the tap's rise decides. A driven line entry was tried first and dropped: at coarse 0 the tap rose only to 0.92 V before the entry fell again, so early stayed high over the whole sweep at tt and ss_hot.
 - A wake now skips the restart frame's decision as well as the one from the stopped ring (skip_first 2 in the sequencer), because that frame runs from the restarting edge to the first edge after the standby and carries the whole phase drift of the standby with either sign (review N1).
 - The loop bench runs the four start cases of the relock row in the model at its own corner (four fine steps below and above the lock code, the reference 150 ps late and early after the wake), prints each, and runs the worst on transistors. relock_cycles is that case's figure.
