@@ -1,10 +1,7 @@
 * Split fine loads
 
-* A fine unit is one narrow low-Vt nmos switch whose far drain floats, because a
-* full-swing node turns even this into about 2 ps of period at tt. The single units
-* are 1.3 times a sixteenth of a segment's devices, because the drawn segment's
-* wires add about 30% to its switched load, and each step of the fine code must
-* stay one unit across a segment boundary. Most of the load
+* A fine unit is one minimum low-Vt nmos switch whose far drain floats, because a
+* full-swing node turns even this into about 2 ps of period at tt. Most of the load
 * sits on osc, which the multiplexer's wide output NAND2 drives, and a small share
 * sits on ring, so that the return NAND3 can pull ring low after an injected osc
 * rise before x0 falls and turns ring back. Each segment puts 10 units on
@@ -14,12 +11,12 @@
 
 * One unit
 .subckt fine_stage_unit node f vss
-xswitch node f open vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68  $ a sixteenth of a drawn segment with its wires, so every fine step is one unit
+xswitch node f open vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, its channel and far drain are the load
 .ends fine_stage_unit
 
 * One unit on osc
 .subckt fine_stage_unit_osc node f vss
-xswitch node f open vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ 1.2 times the ring unit, keeps the fine range above 1.34 coarse steps
+xswitch node f open vss sky130_fd_pr__nfet_01v8_lvt w=0.50 l=0.15 ad=0.1450 as=0.1450 pd=1.58 ps=1.58  $ 1.2 times the ring unit, keeps the fine range above 1.34 coarse steps
 .ends fine_stage_unit_osc
 
 * Ten units of a segment

@@ -286,7 +286,7 @@ set bits_osc {1 2 3 4 6 7 8 9 11 12 13 14}
 set column 0
 foreach k $bits_osc {
     set x [expr {$array_x + $column}]
-    set low [fine_unit $x $osc_bottom 0.65 in]
+    set low [fine_unit $x $osc_bottom 0.50 in]
     rect m2 [expr {$x - 0.07}] $low [expr {$x + 0.07}] $bit_top
     pin_label f$k m2 $x [expr {$bit_top - 0.1}]
     incr column
@@ -295,8 +295,8 @@ foreach k $bits_osc {
 # Ring and tap units
 foreach k {0 5 10} {
     set x [expr {$array_x + $column}]
-    fine_unit $x $ring_bottom 0.55 out
-    set low [fine_unit $x $tap_bottom 0.55 tap]
+    fine_unit $x $ring_bottom 0.42 out
+    set low [fine_unit $x $tap_bottom 0.42 tap]
     rect m2 [expr {$x - 0.07}] $low [expr {$x + 0.07}] $bit_top
     pin_label f$k m2 $x [expr {$bit_top - 0.1}]
     incr column

@@ -24,8 +24,8 @@ Two differences remain in every attempt. The transistor loop's first step after 
 
 Three attempts (the CI run's fit and the two above) miss the limit at tt and ff_cold. The best figures over 24 cycles are 24.5% at tt (attempt 1), 5.5% at ss_hot and 24.8% at ff_cold (attempt 2). Not mended yet. The segment step of the fine stage is the largest part of what is left, and it must be mended in the fine stage (the note Model: a fine segment weighs about 20 units).
 
-## After the fine stage's fix
+## With uniform fine steps
 
-With the fine stage's single units widened so that every fine step is one unit (the note "Fine stage: segment weight on the drawn line"), the loop bench's two-run form gave model_error_pct 18.1, 43.3 and 15.5% over 10 cycles at tt, ss_hot and ff_cold (signoff sim, 2026-12-24, commit c610353). This is the fourth attempt, and it meets the limit at tt and ff_cold.
+With the fine stage's single units widened so that every fine step was one unit (the note "Fine stage: segment weight on the drawn line"), the loop bench's two-run form gave model_error_pct 18.1, 43.3 and 15.5% over 10 cycles at tt, ss_hot and ff_cold (signoff sim, 2026-12-24, commit c610353). This fourth attempt met the limit at tt and ff_cold, but the line's larger step inside a segment pushed det_jitter on transistors at ss_hot to 57.2 ps, so the line was taken back and these figures do not stand.
 
 At ss_hot the transistor run starts with its own edge 169 ps after the reference edge, and there the injected edge waits for the ring: osc rises 306 to 512 ps after the reference edge while the own tap edge lies 169 to 275 ps after it, so the phase grows for six frames. The model clears the whole phase in every frame that the reference closes. A model in which the injected edge never comes before the own edge was tried on the fits of those runs and gave 248, 1609 and 177% (model relock from the same start against the same transistor responses), because on transistors the injection still clears a late own edge until the own osc edge is about 90 ps past the injected one (at tt the own osc edge came up to 66 ps late with the injected edge steady at 231 to 244 ps). The limit is soft: past it the injected edge follows the own edge less about 30 to 50 ps. The model needs that limit fitted from an injection run with the ring slower than lock; it was not built, and the change was not kept.
