@@ -66,7 +66,7 @@ The plan of aramdll was reviewed before design work by reviewers who had only th
      - The loop as first planned had 3,000 to 4,100 devices and would take 30 to 40 minutes a corner.
      - breaks lock rows by time-out
      - 16 elements, 62 gated flops, wide fine segments, at most 2,500 devices, and the two-run form where a corner would take over 25 minutes.
-     - Timing of two reference cycles at tt and ff_cold in the note "Loop: CPU time of the transistor loop". The loop bench of this release ran 1,592, 1,441 and 1,791 s of ngspice at tt, ss_hot and ff_cold in one run each (61 reference cycles at most, signoff sim on a loaded machine), so every corner runs the whole loop in one run; the two-run form stays listed as ``two-run-form``.
+     - Timing of two reference cycles at tt and ff_cold in the note "Loop: CPU time of the transistor loop". In the clean-clone CI run of commit de66b0f the one run took 1,735, 1,631 and 1,888 s of ngspice at tt, ss_hot and ff_cold, so the loop bench now uses the two-run form at every corner, whose transistor run took 991, 931 and 1,061 s (CI run of commit 5a8680b); ``loop-two-run-everywhere``.
    * - S1
      - Lock at 1.71 V, wake from standby at 1.89 V. The stored codes put the eighth edge 0.64 T early, past the 0.4 T timeout, so REF_LOST restarts with the same codes for ever.
      - breaks relock after a supply change
@@ -205,17 +205,17 @@ The release with the drawn delay line in its own configuration was reviewed by r
      - A wake counted the restart frame's decision, which carries the whole phase step with either sign, so the integrator took it for the first sign change and dropped to 2^-F steps; relock from four steps above with a late reference, or below with an early one, took 26 to 30 cycles in the model.
      - breaks relock in half its start cases
      - A wake skips the restart frame's decision with the one from the stopped ring. The loop bench runs the four start cases in the model at its own corner, prints each and runs the worst on transistors.
-     - Model relock of the four cases 14, 17, 14 and 17 cycles at every corner; the worst on transistors relocks in 17, 17 and 19 cycles at tt, ss_hot and ff_cold (CI run of commit de66b0f on a clean clone, 2026-12-24, extracted line).
+     - Model relock of the four cases at every corner, worst four steps above with a late reference; relock_cycles from the model's settling run 18, 16 and 17 at tt, ss_hot and ff_cold, with the transistor run counting eight rises a frame and correcting toward lock (clean-clone CI run of commit 5a8680b, two-run form, extracted line). The one run on transistors relocked in 17, 17 and 19 cycles (CI run of commit de66b0f).
    * - N2
      - The logic could not close at 100 MHz on sky130hd: the largest and smallest of the 15-entry fine history were found by a serial chain (86 stages from integrator.acc to lock), and the search's and LEARN's arithmetic ran in one cycle.
      - blocks flow_slack_slow
-     - Lock detection compares every code of the window with the current one at once. The search interpolates its crossing over 7 cycles, one add or compare a cycle. LEARN's arithmetic is not split yet.
-     - Quick check at ss_100C_1v60 (yosys, OpenROAD placement and repair, 2026-12-23, branch logic-18): worst slack from −46.5 to −24.0 ns, 12,854 to 11,528 cells. Flow bench: slack_slow_ns −15.29 (run of 2026-12-24, the note "Timing of the logic on sky130hd"). Open: ``aramdll:spec:flow_slack_slow``.
+     - Lock detection compares every code of the window with the current one at once and counts its sign changes as a sum of masked bits. The search interpolates its crossing over 7 cycles. LEARN takes a trial's K, the home code and the carry jobs' operands from registers a cycle after their sums, its ramp and mirror codes are registers, and the integrator forms every next code from registers so that the decision only selects one. LEARN's remaining chains, from the home average into the first trial and from the falling-edge standby and watchdog synchronisers, are not split yet.
+     - Quick check at ss_100C_1v60 (``make flow-quick``, 2026-12-24): worst slack from −21.3 / −23.3 ns (main at 8b8a62f) to −11.8 / −12.6 ns at 40 / 60% duty. Flow bench slack_slow_ns −9.27 (clean-clone CI run of commit 5a8680b, 2026-12-24). Open: ``aramdll:spec:flow_slack_slow``.
    * - N3
      - ring_clk had no clock in the plan, the reference's falling-edge flops were timed at 50% duty, and div_clk at 5 ns missed the fastest codes.
      - blocks the flow rows, risks the count crossing (R5)
      - The fastest code is (0, 8): the search, the integrator and the code outputs stay at or above it, and a manual code faster than it is refused. The flow constrains ring_clk from the period at (0, 8) on each corner's line and div_clk from eight times it, bounds the phase-to-snapshot crossing by half that period plus div8's delay measured by the flow bench at the corner, and times the reference at 40 and 60% duty.
-     - Logic bench register_refusal (writes faster than (0, 8) refused from either register). Flow bench at both libraries and both duties: the ring-rate paths miss at the fastest period (−0.57 and −0.39 ns at the fast library in the run of 2026-12-23), so the flops must move into div8 or be clocked by one of its stages. Open: ``aramdll:spec:flow_slack_fast``.
+     - Logic bench register_refusal (writes faster than (0, 8) refused from either register). Flow bench at both libraries and both duties: slack_fast_ns −0.70, all of it the ring-rate paths at the fastest period, which cannot meet half a ring period in the logic without moving the snapshots, so div8 must latch the phase and the count on transistors (clean-clone CI run of commit 5a8680b). Open: ``aramdll:spec:flow_slack_fast``, ``div8-margins``.
    * - N4
      - A smaller lock window written to LOCKCFG after as many decisions as the old window left lock unable to set.
      - lock flag wrong in service
@@ -224,18 +224,18 @@ The release with the drawn delay line in its own configuration was reviewed by r
    * - N5
      - CI could not fit a 2-core machine: 223 to 273 core-minutes on 8 cores before the flow, the gate-level run and the extracted line were added.
      - a landing fails on a smaller machine
-     - line_tuning sizes each open-ring run from the codes measured before it in the same ngspice process (note "Line tuning on the extracted line"), the loop bench runs the four relock cases in the model and only the worst on transistors, and test-r6 stops after ten reference cycles. The two-run form of the loop is not built.
-     - User plus system time of ``.ci/run`` on a clean clone, given in the README with its run. Open: ``ci-time``, ``two-run-form``, ``flow-cpu-time``.
+     - line_tuning sizes each open-ring run from the codes measured before it in the same ngspice process, the model bench's fit takes about 200 s a corner instead of 550 (the note "Model fit: ngspice time"), and the loop bench uses the specification's two-run form at every corner: the model's settling run of the worst start case and ten reference cycles after the wake on transistors (the note "Loop: the two-run form"). The flow places for wire length only.
+     - Clean-clone CI run of commit 5a8680b (2026-12-24, 8 cores): 42 minutes of wall time and 243 core-minutes, against 65 minutes and 331 core-minutes for commit de66b0f. Open: ``ci-time``, ``flow-cpu-time``, ``loop-two-run-everywhere``.
    * - N6
      - The lock window of 8 decisions with 2 sign changes did not fit the limit cycle in lock, which lasts 10 to 14 frames on the transistor loop with the extracted line, so lock set up to 10 cycles after the code had settled.
      - relock at the limit
      - LOCKCFG resets to a window of 6 decisions with one sign change (0x16), which a window of a limit cycle up to 12 decisions always holds, with the span bound of 2 LSB kept.
-     - relock_cycles 17, 17 and 19 at tt, ss_hot and ff_cold, extracted line (CI run of commit de66b0f on a clean clone, 2026-12-24).
+     - relock_cycles 18, 16 and 17 (model settling run, CI run of commit 5a8680b) and 17, 17 and 19 on transistors in the one run (CI run of commit de66b0f), extracted line.
    * - N7
      - The locked figure bounded the own eighth edge's offset at the detector, which the detector balance sets, and so blocked the balance of L1.
      - det_jitter margin, blocks L1
      - locked needs lock held 16 frames, every window closed by the reference, and the own edge's spread over the locked frames and dj_pp_ps within the det_jitter limit; the mean offset is printed and not bounded. The detector copy then carries ref_b's load from the bbpd bench.
-     - Own-edge spread 19.4, 20.0 and 17.0 ps with means of +46.2, +67.8 and +26.7 ps, dj_pp_ps 25.8, 44.5 and 20.0 ps, inj_offset_ps 3.2, 13.4 and -0.5 ps at tt, ss_hot and ff_cold (CI run of commit de66b0f on a clean clone, 2026-12-24, extracted line); ±5 ps is open at ss_hot (``l1-matched-points``).
+     - One run on transistors: own-edge spread 19.4, 20.0 and 17.0 ps with means of +46.2, +67.8 and +26.7 ps, dj_pp_ps 25.8, 44.5 and 20.0 ps, inj_offset_ps 3.2, 13.4 and -0.5 ps at tt, ss_hot and ff_cold (CI run of commit de66b0f on a clean clone, extracted line). Two-run form: the model's settling run holds lock with dj_pp_ps 32.1, 37.1 and 17.4 ps (CI run of commit 5a8680b). ±5 ps is open at ss_hot (``l1-matched-points``).
    * - N8
      - One missing reference edge in TRACK stalls the ring for a reference period with no lol, where the window does not time out.
      - loses clock cycles silently
