@@ -65,4 +65,4 @@ dj_pp_ps of round 2 is 35.2, 43.7 and 24.3 ps at tt, ss_hot and ff_cold, past th
 
 ## Run time
 
-Each loop corner took the model fit (349 to 463 s) and the transistor run (1,427 to 2,008 s of ngspice for 61 reference cycles on a loaded host), and the run stops 17.3 cycles after lock is set. The transistor runs at tt and ff_cold passed 30 minutes in round 1 and came within 63 and 50 s of it in round 2, so the specification's two-run form is needed there, and the three corners take about 100 core-minutes against the aim of about 50 (pending two-run-form).
+Each loop corner took the model fit (349 to 463 s) and the transistor run (1,427 to 2,008 s of ngspice for 61 reference cycles on a loaded host), and the run stops 17.3 cycles after lock is set. The transistor runs at tt and ff_cold passed 30 minutes in round 1 and came within 63 and 50 s of it in round 2, so the specification's two-run form is needed there, and the three corners take about 100 core-minutes against the aim of about 50 (pending two-run-form at the time; the bench now uses the two-run form, note "Loop: the two-run form").
