@@ -36,7 +36,7 @@ Every figure below names the bench and corner that produced it and whether it co
 | relock | at most 24 cycles | 18 / 16 / 17 | loop, model's settling run of the worst of the four start cases (four fine steps below or above lock, reference 150 ps late or early), four steps above with a late reference at every corner; the one run on transistors gave 17 / 17 / 19 in the CI run of commit de66b0f | met |
 | relock_stretch | at most 12 cycles | 18 / 16 / 17 | same runs | stretch row, not met |
 | standby_codes | codes kept = 1 | 1 / 1 / 1 | loop, transistor run of the two-run form (extracted line), line codes before standby against after the wake | met |
-| det_jitter | at most 50 ps | 32.1 / 37.1 / 17.4 ps | loop, model's settling run, clk_out over 16 locked frames, no handover; the one run on transistors gave 25.8 / 44.5 / 20.0 ps in the CI run of commit de66b0f | met; the model's figure can pass a transistor miss (pending loop-two-run-everywhere), and 44.5 ps at ss_hot on transistors is past 40 ps (pending l6-jitter-budget) |
+| det_jitter | at most 50 ps | 32.1 / 37.1 / 17.4 ps | loop, model's settling run, clk_out over 16 locked frames, no handover; the one run on transistors gave 25.8 / 44.5 / 20.0 ps in the CI run of commit de66b0f and again on commit 5581753 (`make loop-one-CORNER` runs of 2026-12-24) | met; the model's figure can pass a transistor miss (pending loop-two-run-everywhere), and 44.5 ps at ss_hot on transistors is past 40 ps (pending l6-jitter-budget) |
 | power | at most 10 mW | 3.53 mW at tt | loop at tt, transistor run (extracted line), analog blocks over the ten frames after the wake; the logic's share is not included (the flow bench gives the logic 14.9 mW, pending logic-power) | met for the analog blocks |
 | model_agreement | at most 20% | 41.5 / 5.1 / 28.1% | loop, model fitted in the same run against the transistor run, phase error over the ten cycles after the wake | unmet at tt and ff_cold, pending |
 | random_jitter | at most 8 ps | 0.905 ps at ss_hot | noise, estimate from .noise and impulse sensitivity, extracted line with the other blocks schematic | met (stretch of 6 ps also met) |

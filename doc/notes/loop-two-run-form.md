@@ -41,3 +41,5 @@ The transistor run's frames are still correcting, so its inj_offset_ps is not a 
 In the clean-clone CI run of commit 5a8680b (2026-12-24, 8 cores), with the model bench's fit at the search's coarse code and the logic of that commit, the bench gave at tt, ss_hot and ff_cold: locked 1, 1 and 1, relock_cycles 18, 16 and 17 and dj_pp_ps 32.1, 37.1 and 17.4 ps from the model's settling run, eight osc and clk_out rises in all ten frames, the fine code from 52 to 48, 41 to 39 and 69 to 64, codes_kept 1, power_mw 3.53 at tt, and model_error_pct 41.5, 5.1 and 28.1%. Its transistor runs took 991, 931 and 1,061 s of ngspice and the bench 1,347, 1,291 and 1,346 s, against 2,470, 2,358 and 2,448 s for the one run in the CI run of commit de66b0f.
 
 Note that the settling run's dj_pp_ps is the model's. In the one run of the CI run of commit de66b0f the transistors gave 25.8, 44.5 and 20.0 ps where the model of that run gave 16.8, 42.9 and 24.0 ps, and with the taken-back fine units of the note "Fine stage: segment weight on the drawn line" the model gave 49.3 ps at ss_hot and the one run 57.2 ps. A change to the line or the injection must therefore be checked with `make loop-one-ss_hot` as well.
+
+The one run on commit 5581753 (`signoff sim` with ARAMDLL_LOOP_ONE_RUN=1 at each corner, 2026-12-24, three runs sharing the machine) gave locked 1, 1 and 1, relock_cycles 18, 17 and 19, dj_pp_ps 25.8, 44.5 and 20.0 ps, own-edge spread 19.4, 20.0 and 17.0 ps, inj_offset_ps 3.2, 13.4 and -0.5 ps and model_error_pct over 24 cycles 27.9, 5.5 and 24.7% at tt, ss_hot and ff_cold, with 1,549, 1,434 and 1,682 s of ngspice. So at ss_hot the transistors' 44.5 ps is 7.4 ps above the settling run's 37.1 ps, and at tt 6.3 ps below it.
