@@ -626,8 +626,7 @@ def measure_short(waves, log_text, vdd, settings):
 
     # Power and the injected period over the frames after the restart
     figures["power_mw"] = waveform.average_power(time, waves["ip"], vdd, awake[0], awake[-1]) * 1e3
-    osc_rise = frames["osc_rise"]
-    inj_offsets = waveform.injected_offsets(osc_rise, awake)
+    inj_offsets = waveform.injected_offsets(frames["osc_rise"], awake)
     print("loop: injected period minus the frame's other periods at osc by frame after the restart (ps): "
           + " ".join(f"{value * 1e12:.1f}" for value in inj_offsets))
     figures["inj_offset_ps"] = float(np.mean(inj_offsets)) * 1e12
