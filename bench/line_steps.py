@@ -22,7 +22,6 @@ STEP_FILES = line_tuning.RING_FILES + ["analog/div8.sp", "analog/st_retime.sp", 
 
 TARGETS_MHZ = (800.0, 600.0)
 FINE_MAX = line_tuning.FINE_MAX
-SEARCH_CODES = 6
 
 # Run plan in ring periods from the start. The divider leaves count 7 on the first
 # edge, the code toggle is released mid-frame, and the code steps up in frame 1
@@ -355,31 +354,28 @@ def main():
     print(f"line_steps: corner {corner}, vdd {vdd:g} V, work in {work}", flush=True)
 
     try:
-        # Measure the fine ends of the low coarse codes on the open ring, and go on
-        # upward until a code lies wholly below the band
-        points = [(c, f) for c in range(SEARCH_CODES) for f in (0, FINE_MAX)]
-        measured = line_tuning.simulate(points, vdd, work, "ends")
-        ends = {c: (measured[(c, 0)][0], measured[(c, FINE_MAX)][0]) for c in range(SEARCH_CODES)}
+        # Measure the fine ends of the coarse codes on the open ring from code 0 until a
+        # code lies wholly below the band, then refine the step codes once in the same run
         band_slow = max(1e-6 / target for target in targets)
-        while codes_to_add(ends, band_slow):
-            code = max(ends) + 1
-            if code >= line_tuning.COARSE_CODES:
-                raise StepError(f"coarse {code - 1} still reaches the band and is the last code")
-            more = line_tuning.simulate([(code, 0), (code, FINE_MAX)], vdd, work, f"ends{code}")
-            ends[code] = (more[(code, 0)][0], more[(code, FINE_MAX)][0])
-        for c in sorted(ends):
-            print(f"line_steps: coarse {c}  {1e-6 / ends[c][0]:7.1f} to "
-                  f"{1e-6 / ends[c][1]:7.1f} MHz", flush=True)
+        print(f"line_steps: open ring in {work / 'ends'}.sp", flush=True)
+        start = time.time()
+        with line_tuning.Session(work, "ends", line_tuning.deck_text(vdd), vdd) as session:
+            sweep = line_tuning.Sweep(session, "ends")
+            ends = line_tuning.band_ends(sweep, [0], band_slow)
+            for c in sorted(ends):
+                print(f"line_steps: coarse {c}  {1e-6 / ends[c][0]:7.1f} to "
+                      f"{1e-6 / ends[c][1]:7.1f} MHz", flush=True)
+            if codes_to_add(ends, band_slow):
+                raise StepError(f"coarse {max(ends)} still reaches the band and is the last code")
 
-        # Pick the pairs and their fine codes, then refine the codes once
-        plan = step_plan(ends, [1e-6 / target for target in targets])
-        curves = {c: {0: ends[c][0], FINE_MAX: ends[c][1]} for c in ends}
-        guesses = sorted({(c, fine_for_period(curves[c].items(), p)) for lower, p in plan
-                          for c in (lower, lower + 1)} - {(c, f) for c in ends for f in (0, FINE_MAX)})
-        if guesses:
-            refined = line_tuning.simulate(guesses, vdd, work, "guess")
-            for (c, fine), (p, _) in refined.items():
+            # Pick the pairs and their fine codes, then refine the codes once
+            plan = step_plan(ends, [1e-6 / target for target in targets])
+            curves = {c: {0: ends[c][0], FINE_MAX: ends[c][1]} for c in ends}
+            guesses = sorted({(c, fine_for_period(curves[c].items(), p)) for lower, p in plan
+                              for c in (lower, lower + 1)})
+            for (c, fine), (p, _) in sweep.measure(guesses).items():
                 curves[c][fine] = p
+        sweep.summary(time.time() - start)
 
         figures = {}
         shortest = []

@@ -260,10 +260,11 @@ def band_swing(levels, vdd, coarse_codes=BAND_COARSE, node="osc"):
             f"{node}_low_max_coarse": low_code[0], f"{node}_low_max_fine": low_code[1]}
 
 
-def line_figures(periods):
+def line_figures(periods, others=()):
     """Return the range and overlap figures of a line.
 
-    periods maps coarse code to (period at fine 0, period at fine 255) in seconds.
+    periods maps coarse code to (period at fine 0, period at fine 255) in seconds, and
+    others holds the periods of further codes measured for the range alone.
     """
     codes = sorted(periods)
     if codes != list(range(len(codes))) or len(codes) < 2:
@@ -273,7 +274,10 @@ def line_figures(periods):
         if not (math.isfinite(fast) and math.isfinite(slow)) or fast <= 0 or slow <= fast:
             raise MeasurementError(f"coarse code {code} has a bad fine range {fast}, {slow}")
 
-    all_periods = [p for code in codes for p in periods[code]]
+    for period in others:
+        if not math.isfinite(period) or period <= 0:
+            raise MeasurementError(f"bad period {period} of a code outside the coarse ends")
+    all_periods = [p for code in codes for p in periods[code]] + list(others)
     figures = {"f_min_mhz": 1e-6 / max(all_periods), "f_max_mhz": 1e-6 / min(all_periods)}
 
     # Pick the pairs that touch the band
@@ -547,30 +551,72 @@ def measure_code(session, point, predicted, tag, levels=None):
             raise MeasurementError(f"code {point}: {error}") from error
 
 
+class Sweep:
+    """Codes measured call after call in one session, each run sized from every code before it.
+
+    When levels maps node names to dicts, each gets that node's levels of every point
+    from swing_levels.
+    """
+
+    def __init__(self, session, tag, levels=None):
+        self.session = session
+        self.tag = tag
+        self.levels = levels
+        self.measured = {}
+        self.simulated = 0.0
+        self.retries = 0
+
+    def measure(self, points):
+        """Run the points not measured yet and return {point: (period, duty)} of every point."""
+        for point in run_order([p for p in points if p not in self.measured]):
+            predicted = predict_period(point, {p: value[0] for p, value in self.measured.items()})
+            runs = self.session.runs
+            period, duty, stop = measure_code(self.session, point, predicted, self.tag, self.levels)
+            self.measured[point] = (period, duty)
+            self.simulated += stop
+            self.retries += self.session.runs - runs - 1
+            guess = "" if predicted is None else f", {predicted * 1e9:.3f} ns predicted"
+            print(f"line_tuning: code ({point[0]:2d}, {point[1]:3d})  {period * 1e9:.4f} ns"
+                  f"{guess}, {stop * 1e9:.2f} ns run", flush=True)
+        return {point: self.measured[point] for point in points}
+
+    def ends(self, coarse):
+        """Return (period at fine 0, period at fine 255) of a coarse code, measuring what is missing."""
+        measured = self.measure([(coarse, 0), (coarse, FINE_MAX)])
+        return measured[(coarse, 0)][0], measured[(coarse, FINE_MAX)][0]
+
+    def summary(self, seconds):
+        print(f"line_tuning: {self.session.runs} runs ({self.retries} longer retries), "
+              f"{self.simulated * 1e9:.0f} ns of the last runs, ngspice took {seconds:.0f} s",
+              flush=True)
+
+
 def simulate(points, vdd, work, tag, levels=None):
     """Run every point in one ngspice process, return {point: (period, duty)}.
 
     Each run is sized from the codes measured before it. When levels maps node names to
     dicts, each gets that node's levels of every point from swing_levels.
     """
-    order = run_order(points)
-    print(f"line_tuning: {len(order)} points in {work / tag}.sp", flush=True)
+    print(f"line_tuning: {len(run_order(points))} points in {work / tag}.sp", flush=True)
     start = time.time()
-    measured, simulated, retries = {}, 0.0, 0
     with Session(work, tag, deck_text(vdd), vdd) as session:
-        for point in order:
-            predicted = predict_period(point, {p: value[0] for p, value in measured.items()})
-            runs = session.runs
-            period, duty, stop = measure_code(session, point, predicted, tag, levels)
-            measured[point] = (period, duty)
-            simulated += stop
-            retries += session.runs - runs - 1
-            guess = "" if predicted is None else f", {predicted * 1e9:.3f} ns predicted"
-            print(f"line_tuning: code ({point[0]:2d}, {point[1]:3d})  {period * 1e9:.4f} ns"
-                  f"{guess}, {stop * 1e9:.2f} ns run", flush=True)
-    print(f"line_tuning: {session.runs} runs ({retries} longer retries), {simulated * 1e9:.0f} ns "
-          f"of the last runs, ngspice took {time.time() - start:.0f} s", flush=True)
+        sweep = Sweep(session, tag, levels)
+        measured = sweep.measure(points)
+    sweep.summary(time.time() - start)
     return measured
+
+
+def band_ends(sweep, first_codes, band_slow=1e-6 / BAND_MHZ[0]):
+    """Return {coarse: (fast, slow)} from coarse 0 up to the first code wholly below the band.
+
+    Every code of first_codes is measured, and the codes above them as long as the
+    highest one measured still reaches band_slow at fine 0, up to the last code.
+    """
+    ends = {coarse: sweep.ends(coarse) for coarse in range(max(first_codes) + 1)}
+    while ends[max(ends)][0] <= band_slow and max(ends) + 1 < COARSE_CODES:
+        coarse = max(ends) + 1
+        ends[coarse] = sweep.ends(coarse)
+    return ends
 
 
 def line_source():
@@ -655,7 +701,11 @@ def main():
     parser.add_argument("--log", type=Path, help="plot the band codes of an earlier run's log instead")
     parser.add_argument("--dir", type=Path, default=ROOT / "build" / "line_tuning",
                         help="work folder when not run by signoff")
+    parser.add_argument("--sweep", action="store_true",
+                        help="measure both fine ends of every coarse code "
+                             "(also with ARAMDLL_LINE_SWEEP=1 in the environment)")
     args = parser.parse_args()
+    sweep_all = args.sweep or os.environ.get("ARAMDLL_LINE_SWEEP") == "1"
 
     # Redraw the band codes of a logged run
     if args.log:
@@ -679,18 +729,28 @@ def main():
         source = line_source()
         print(f"line_tuning: dcdl is the {source}", flush=True)
 
-        # Sweep every coarse code at both fine ends, and the band codes in fine steps
-        points = [(c, f) for c in range(COARSE_CODES) for f in (0, FINE_MAX)]
-        points += [(c, f) for c in BAND_COARSE
-                   for f in range(BAND_FINE_STRIDE, FINE_MAX, BAND_FINE_STRIDE)]
+        # Measure the band codes in fine steps, the coarse ends up to the first code wholly
+        # below the band, and the slowest code; the sweep adds every other coarse end
         levels = {node: {} for node in SWING_NODES}
-        measured = simulate(points, vdd, work, "codes", levels)
-        periods = {c: (measured[(c, 0)][0], measured[(c, FINE_MAX)][0])
-                   for c in range(COARSE_CODES)}
-        for c in range(COARSE_CODES):
+        print(f"line_tuning: {'every coarse code' if sweep_all else 'band codes'} "
+              f"in {work / 'codes'}.sp", flush=True)
+        start = time.time()
+        with Session(work, "codes", deck_text(vdd), vdd) as session:
+            sweep = Sweep(session, "codes", levels)
+            sweep.measure([(c, f) for c in BAND_COARSE
+                           for f in list(range(0, FINE_MAX, BAND_FINE_STRIDE)) + [FINE_MAX]])
+            periods = band_ends(sweep, BAND_COARSE)
+            if sweep_all:
+                periods.update({c: sweep.ends(c) for c in range(COARSE_CODES)})
+            slowest = (COARSE_CODES - 1, FINE_MAX)
+            slowest_period = sweep.measure([slowest])[slowest][0]
+        sweep.summary(time.time() - start)
+        measured = sweep.measured
+        for c in sorted(periods):
             print(f"line_tuning: coarse {c:2d}  {1e-6 / periods[c][0]:7.1f} to "
                   f"{1e-6 / periods[c][1]:7.1f} MHz", flush=True)
-        figures = line_figures(periods)
+        print(f"line_tuning: slowest code {slowest}  {1e-6 / slowest_period:7.1f} MHz", flush=True)
+        figures = line_figures(periods, [slowest_period])
         figures["f_code0_mhz"] = 1e-6 / periods[0][0]
 
         # Derive the figures at the target code
