@@ -11,15 +11,19 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from line_tuning import (FINE_MAX, MAX_STEP, RETRY_GROWTH, ROOT, RUN_DELAY, START_RUN,  # noqa: E402
+from line_tuning import (FINE_MAX, MAX_STEP, RETRY_GROWTH, ROOT, RUN_DELAY,  # noqa: E402
                          TARGET_MHZ, MeasurementError, Session, TooFewEdges, edge_times,
                          read_columns, ring_deck, ring_period, settle_time)
 
 BLOCK_FILES = ["analog/coarse_line.sp", "analog/fine_stage.sp", "analog/dcdl.sp",
                "analog/inj_mux.sp", "analog/ringbuf.sp", "analog/outbuf.sp"]
 COARSE_CODES = 16
+# A search run measures two periods after one guessed period of settling, because the
+# ring repeats to 0.2 ps from its second period on
 SEARCH_SETTLE = 1.0
-SEARCH_PERIODS = SEARCH_SETTLE + 4.6
+SEARCH_MEASURED = 2
+SEARCH_PERIODS = SEARCH_SETTLE + 3.6
+FIRST_RUN = 8e-9
 SEARCH_STEPS = 80
 NEXT_COARSE_SLOWER = 1.6
 SECANT_STEPS = 4
@@ -107,10 +111,10 @@ class Ring:
     def period(self, coarse, fine, guess=None):
         """Return the ring period of one code from a run a few guessed periods long.
 
-        Without a guess the first run lasts line_tuning's start run. A run with too few
-        edges is repeated once, longer and sized from its own edges.
+        Without a guess the run lasts FIRST_RUN. A run with too few edges is repeated
+        once, longer and sized from its own edges.
         """
-        stop = START_RUN if guess is None else SEARCH_PERIODS * guess
+        stop = FIRST_RUN if guess is None else SEARCH_PERIODS * guess
         step = MAX_STEP if guess is None else guess / SEARCH_STEPS
         for attempt in (1, 2):
             time_s, osc, _, _ = self.run(coarse, fine, stop, step)
@@ -119,7 +123,7 @@ class Ring:
                     settle = settle_time(time_s, osc, self.vdd)
                 else:
                     settle = SEARCH_SETTLE * guess
-                period, _ = ring_period(time_s, osc, self.vdd, settle)
+                period, _ = ring_period(time_s, osc, self.vdd, settle, SEARCH_MEASURED)
                 break
             except TooFewEdges as error:
                 if attempt == 2:
@@ -134,12 +138,40 @@ class Ring:
         print(f"duty: code ({coarse:2d}, {fine:3d})  {1e-6 / period:7.1f} MHz", flush=True)
         return period
 
+    def measure(self, coarse, fine, target):
+        """Return (period, {node: duty of each cycle}) of the measured cycles of one code.
+
+        The run settles for two periods near target and then holds the measured cycles of
+        osc, clk and clk_out, so a search run of this shape can serve as the final run.
+        """
+        guess = GUESS_MARGIN * target
+        stop = (FINAL_SETTLE + FINAL_CYCLES + 1.5) * guess
+        time_s, osc, clk, clk_out = self.run(coarse, fine, stop, target / FINAL_STEPS)
+        settle = FINAL_SETTLE * guess
+        try:
+            period, ring_duties = cycle_duties(time_s, osc, self.vdd / 2, settle, FINAL_CYCLES)
+            duties = {"osc": ring_duties}
+            for name, wave in (("clk", clk), ("clk_out", clk_out)):
+                wave_period, duties[name] = cycle_duties(time_s, wave, self.vdd / 2, settle,
+                                                         FINAL_CYCLES)
+                if abs(wave_period - period) > 0.01 * period:
+                    raise MeasurementError(f"{name} does not follow the ring")
+        except MeasurementError as error:
+            raise MeasurementError(f"code ({coarse}, {fine}): {error}") from error
+        print(f"duty: code ({coarse:2d}, {fine:3d})  {1e-6 / period:7.1f} MHz, "
+              f"{FINAL_CYCLES} cycles measured", flush=True)
+        return period, duties
+
     def close(self):
         return self.session.close()
 
 
 def find_code(ring, target):
-    """Return the lowest coarse code that reaches target, with the fine code nearest it."""
+    """Return (coarse, fine, measured cycles) of the code nearest target.
+
+    The coarse code is the lowest that reaches target. The measured cycles are those of
+    Ring.measure at that code.
+    """
     # Size each run from a code already measured. The next coarse code is slower
     # than the last by less than NEXT_COARSE_SLOWER.
     slow = None
@@ -153,20 +185,29 @@ def find_code(ring, target):
     if fast > target:
         raise MeasurementError(f"coarse code {coarse} starts below {1e-6 / target:g} MHz")
 
-    # Close in on the fine code by regula falsi
+    # Close in on the fine code by regula falsi. The first guess from the fine ends is
+    # rarely close, so it runs short, and every later one runs as the final run.
     low, high = (0, fast), (FINE_MAX, slow)
-    best = min(low, high, key=lambda point: abs(point[1] - target))
-    for _ in range(SECANT_STEPS):
+    best, cycles = min(low, high, key=lambda point: abs(point[1] - target)), None
+    for step in range(SECANT_STEPS):
         if abs(best[1] - target) <= PERIOD_TOLERANCE * target or high[0] - low[0] < 2:
             break
         fine = min(max(next_fine(low, high, target), low[0] + 1), high[0] - 1)
-        point = (fine, ring.period(coarse, fine, GUESS_MARGIN * high[1]))
+        if step == 0:
+            chord = low[1] + (fine - low[0]) * (high[1] - low[1]) / (high[0] - low[0])
+            point, kept = (fine, ring.period(coarse, fine, GUESS_MARGIN * chord)), None
+        else:
+            kept = ring.measure(coarse, fine, target)
+            point = (fine, kept[0])
         if point[1] < target:
             low = point
         else:
             high = point
-        best = min(best, point, key=lambda item: abs(item[1] - target))
-    return coarse, best[0]
+        if abs(point[1] - target) < abs(best[1] - target):
+            best, cycles = point, kept
+    if cycles is None:
+        cycles = ring.measure(coarse, best[0], target)
+    return coarse, best[0], cycles
 
 
 def main():
@@ -188,21 +229,8 @@ def main():
     try:
         ring = Ring(work, vdd)
 
-        # Find the 800 MHz code of this sample
-        target = 1e-6 / TARGET_MHZ
-        coarse, fine = find_code(ring, target)
-
-        # Measure every output at that code
-        guess = GUESS_MARGIN * target
-        stop = (FINAL_SETTLE + FINAL_CYCLES + 1.5) * guess
-        time_s, osc, clk, clk_out = ring.run(coarse, fine, stop, target / FINAL_STEPS)
-        settle = FINAL_SETTLE * guess
-        period, ring_duties = cycle_duties(time_s, osc, vdd / 2, settle, FINAL_CYCLES)
-        duties = {"osc": ring_duties}
-        for name, wave in (("clk", clk), ("clk_out", clk_out)):
-            wave_period, duties[name] = cycle_duties(time_s, wave, vdd / 2, settle, FINAL_CYCLES)
-            if abs(wave_period - period) > 0.01 * period:
-                raise MeasurementError(f"{name} does not follow the ring")
+        # Find the 800 MHz code of this sample and measure every output there
+        coarse, fine, (period, duties) = find_code(ring, 1e-6 / TARGET_MHZ)
     except MeasurementError as error:
         print(f"duty: FAILED: {error}", file=sys.stderr)
         return 1

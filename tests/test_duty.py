@@ -35,13 +35,25 @@ def square(highs_ps, period_ps=1000.0, edge_ps=50.0, step_ps=5.0, vdd=1.8):
 class FakeRing:
     """Period of a line with 400 ps coarse steps and a 600 ps fine range."""
 
-    def __init__(self, base_ps=900.0):
+    def __init__(self, base_ps=900.0, bow_ps=0.0):
         self.base_ps = base_ps
+        self.bow_ps = bow_ps
         self.calls = []
+        self.measured = []
+
+    def _period(self, coarse, fine):
+        share = fine / 255
+        return (self.base_ps + 400.0 * coarse + 600.0 * share
+                + self.bow_ps * 4 * share * (1 - share)) * PS
 
     def period(self, coarse, fine, guess=None):
         self.calls.append((coarse, fine))
-        return (self.base_ps + 400.0 * coarse + 600.0 * fine / 255) * PS
+        return self._period(coarse, fine)
+
+    def measure(self, coarse, fine, target):
+        self.calls.append((coarse, fine))
+        self.measured.append((coarse, fine))
+        return self._period(coarse, fine), {"osc": [50.0], "clk": [50.0], "clk_out": [50.0]}
 
 
 # Duty of each cycle
@@ -118,14 +130,30 @@ def test_next_fine_refuses_swapped_points():
 def test_find_code_known_answer():
     # Coarse 0 spans 900 to 1500 ps, so 1250 ps is fine 149 of coarse 0.
     ring = FakeRing()
-    assert duty.find_code(ring, 1250 * PS) == (0, 149)
+    coarse, fine, (period, _) = duty.find_code(ring, 1250 * PS)
+    assert (coarse, fine) == (0, 149)
+    assert period == pytest.approx(1250.6 * PS, abs=0.1 * PS)
     assert ring.calls[:2] == [(0, 255), (0, 0)]
+    # The first guess is close, so its short run is followed by one final run
+    assert ring.calls == [(0, 255), (0, 0), (0, 149), (0, 149)]
+    assert ring.measured == [(0, 149)]
+
+
+def test_find_code_keeps_a_final_shaped_search_run():
+    # A bowed fine curve puts the first guess 2% off, and the second guess runs as
+    # the final run and is kept
+    ring = FakeRing(bow_ps=100.0)
+    coarse, fine, (period, _) = duty.find_code(ring, 1250 * PS)
+    assert ring.calls[:3] == [(0, 255), (0, 0), (0, 149)]
+    assert abs(period - 1250 * PS) <= duty.PERIOD_TOLERANCE * 1250 * PS
+    assert ring.measured[-1] == (coarse, fine)
+    assert len(ring.measured) == len(ring.calls) - 3
 
 
 def test_find_code_takes_the_lowest_coarse_code():
     # Coarse 1 spans 1000 to 1600 ps and coarse 2 spans 1400 to 2000 ps.
     ring = FakeRing(base_ps=600.0)
-    assert duty.find_code(ring, 1450 * PS) == (1, 191)
+    assert duty.find_code(ring, 1450 * PS)[:2] == (1, 191)
 
 
 def test_find_code_without_reach_fails():
@@ -166,4 +194,18 @@ def test_code_slower_than_its_guess_runs_once_more_and_longer():
 def test_code_without_guess_starts_with_the_start_run():
     ring = fake_ring(1500 * PS)
     assert ring.period(0, 255) == pytest.approx(1500 * PS, rel=1e-3)
-    assert ring.session.stops[0] == pytest.approx(duty.START_RUN)
+    assert ring.session.stops[0] == pytest.approx(duty.FIRST_RUN)
+
+
+def test_measured_cycles_of_a_code_known_answer():
+    ring = fake_ring(1250 * PS)
+    period, duties = ring.measure(0, 128, 1250 * PS)
+    assert period == pytest.approx(1250 * PS, rel=1e-3)
+    assert len(duties["clk_out"]) == duty.FINAL_CYCLES
+    assert np.mean(duties["osc"]) == pytest.approx(50.0, abs=0.5)
+    assert ring.runs == 1
+
+
+def test_measured_cycles_of_a_stopped_ring_fail():
+    with pytest.raises(MeasurementError):
+        fake_ring(None).measure(0, 128, 1250 * PS)
