@@ -207,3 +207,11 @@ def test_deck_toggles_only_the_bits_that_change():
     assert ".ic v(xst.xbit1.s)=0" in deck
     assert ".ic v(xst.xbit0.s)=1.8" in deck
     assert ".ic v(xst.en_even_l)=1.8 v(xst.en_odd_l)=1.8 v(xst.en_fine_l)=0" in deck
+
+
+def test_codes_past_the_first_below_the_band_add_no_step():
+    # Code 3 is the first to start below 600 MHz, so codes 4 and 5 change nothing
+    ladder = ends([830, 1190, 1550, 1910, 2270, 2630], [600] * 6)
+    short = {code: ladder[code] for code in range(4)}
+    assert not line_steps.codes_to_add(short, BAND[1])
+    assert line_steps.step_plan(short, BAND) == line_steps.step_plan(ladder, BAND)

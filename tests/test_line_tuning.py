@@ -135,6 +135,20 @@ def test_bad_fine_range_fails(bad):
         line_tuning.line_figures(periods)
 
 
+def test_slowest_code_sets_the_low_end_of_the_range():
+    periods = ladder([1000, 1400, 1800], [600, 600, 600])
+    figures = line_tuning.line_figures(periods, [6000 * PS])
+    assert figures["f_min_mhz"] == pytest.approx(1e6 / 6000)
+    assert figures["f_max_mhz"] == pytest.approx(1000.0)
+    assert figures["overlap_min_pct"] == pytest.approx(100 / 3)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), 0.0, -1e-9])
+def test_bad_slowest_period_fails(bad):
+    with pytest.raises(MeasurementError):
+        line_tuning.line_figures(ladder([1000, 1400], [600, 600]), [bad])
+
+
 # Target code and control bits
 
 def test_target_code_known_answer():
@@ -405,6 +419,66 @@ def test_stopped_ring_fails_after_one_longer_run():
         line_tuning.measure_code(session, (0, 0), 1000 * PS, "t")
     assert session.runs == 2
     assert session.stops[1] == pytest.approx(line_tuning.RETRY_GROWTH * session.stops[0])
+
+
+class LadderSession(FakeSession):
+    """A ring whose period follows a ladder of coarse codes, each with a straight fine range."""
+
+    def __init__(self, fast_ps, range_ps):
+        super().__init__(None)
+        self.fast_ps, self.range_ps = fast_ps, range_ps
+        self.points = []
+
+    def run(self, point, stop, step, signals, wave_name):
+        coarse, fine = point
+        self.points.append(point)
+        self.period = (self.fast_ps[coarse] + self.range_ps[coarse] * fine / 255) * PS
+        return super().run(point, stop, step, signals, wave_name)
+
+
+# Codes 0 to 15 from 830 ps in steps of 360 ps, each with a 600 ps fine range
+LADDER = ([830 + 360 * code for code in range(16)], [600] * 16)
+
+
+def test_sweep_runs_each_code_once_across_calls():
+    session = LadderSession(*LADDER)
+    sweep = line_tuning.Sweep(session, "t")
+    first = sweep.measure([(0, 0), (0, 255)])
+    again = sweep.measure([(0, 255), (1, 0)])
+    assert session.points == [(0, 0), (0, 255), (1, 0)]
+    assert again[(0, 255)] == first[(0, 255)]
+    assert again[(1, 0)][0] == pytest.approx(1190 * PS, rel=1e-3)
+
+
+def test_band_ends_stop_at_the_first_code_below_the_band():
+    # Code 2 starts at 1550 ps, inside the band, and code 3 at 1910 ps, below 600 MHz
+    session = LadderSession(*LADDER)
+    ends = line_tuning.band_ends(line_tuning.Sweep(session, "t"), [0])
+    assert sorted(ends) == [0, 1, 2, 3]
+    assert ends[3][0] == pytest.approx(1910 * PS, rel=1e-3)
+    assert sorted({c for c, _ in session.points}) == [0, 1, 2, 3]
+
+
+def test_band_ends_measure_every_first_code():
+    session = LadderSession(*LADDER)
+    ends = line_tuning.band_ends(line_tuning.Sweep(session, "t"), range(5))
+    assert sorted(ends) == [0, 1, 2, 3, 4]
+
+
+def test_band_ends_stop_at_the_last_code():
+    session = LadderSession([100 + 50 * code for code in range(16)], [100] * 16)
+    ends = line_tuning.band_ends(line_tuning.Sweep(session, "t"), [0])
+    assert sorted(ends) == list(range(16))
+
+
+def test_slowest_code_is_sized_from_the_codes_below():
+    # The ladder's steps go on to code 15, so its run holds the measured periods at once
+    session = LadderSession(*LADDER)
+    sweep = line_tuning.Sweep(session, "t")
+    line_tuning.band_ends(sweep, range(5))
+    period = sweep.measure([(15, 255)])[(15, 255)][0]
+    assert period == pytest.approx((830 + 360 * 15 + 600) * PS, rel=1e-3)
+    assert sweep.retries == 0
 
 
 def test_garbled_columns_fail():
