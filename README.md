@@ -84,7 +84,7 @@ In the CI run of 2026-12-24 on a clean clone of commit 5a8680b, `.ci/run` passed
 | flow/ | the OpenROAD flow of the logic on sky130hd: its configuration, constraints and the script of the flow bench (`make flow`, the note "Timing of the logic on sky130hd") |
 | scripts/ | waveform measurements, the lock plot and the layout plot |
 | tests/ | pytest tests, Icarus benches in `tests/rtl/` and `tests/logic/`, test inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| mk/ | make targets of single benches (`make model-tt`, `make logic-bench`, `make noise-plot`, `make line_steps-corner`) and of runs outside CI: the model's cold-lock sweeps (`make -j3 model-sweep`, results in `doc/model_sweep.md`) |
+| mk/ | make targets of single benches (`make model-tt`, `make logic-bench`, `make noise-plot`, `make line_steps-corner`) and of runs outside CI: the model's cold-lock sweeps (`make -j3 model-sweep`, results in `doc/model_sweep.md`) and the open ring over the whole code space (`make line-sweep-tt`, also at ss_hot and ff_cold), whose ends of coarse 5 to 14 CI no longer measures |
 | signoff/ | the configuration, the specification's limits and the pending list |
 | doc/ | the logic's user guide, the design review table and the design notes |
 
