@@ -42,19 +42,27 @@ xmnc mid2 c mid3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xmnd mid3 d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ same as xmna
 .ends inj_mux_nand4
 
-* Gate driver, y = not(stop or (window and (ref_n or tap)))
-* In a run the tap has fallen before the reference edge, so ref_n sits next to the output
-* and the internal node is already high when ref_n falls.
-.subckt inj_mux_gate window ref_n tap stop y vdd vss
+* Gate driver, y = not(stop or (window and ref_n))
+.subckt inj_mux_gate window ref_n stop y vdd vss
 xmpstop p1 stop vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.1924 as=2.1924 pd=15.70 ps=15.70  $ static in the run, wide so the stack rises fast on the reference edge
 xmpwin y window p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ holds gate high once the latch is reset, not timed
-xmptap p2 tap p1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ three-high stack, kept narrow to keep the tap load
-xmpref y ref_n p2 vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.1924 as=2.1924 pd=15.70 ps=15.70  $ next to the output and wide, so gate rises soon after ref_n falls
+xmpref y ref_n p1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ narrow, so osc still rises through the reference NAND3 before the ring path opens
 xmnstop y stop vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ stop only, not timed
-xmnwin y window n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ the fall closes the ring path, two-high stack
+xmnwin y window n1 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ wide, so gate is low by the reference edge even when a slow ring opens the window late
+xmnref n1 ref_n vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ as xmnwin
+.ends inj_mux_gate
+
+* Release driver, y = not(stop or (window and (ref_n or tap)))
+.subckt inj_mux_release window ref_n tap stop y vdd vss
+xmpstop p1 stop vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.1924 as=2.1924 pd=15.70 ps=15.70  $ static in the run, wide so the stack rises soon after the tap falls
+xmpwin y window p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ holds release high once the latch is reset, not timed
+xmptap p2 tap p1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ three-high stack, kept narrow to keep the tap load
+xmpref y ref_n p2 vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.1924 as=2.1924 pd=15.70 ps=15.70  $ next to the output and wide, as xmpstop
+xmnstop y stop vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ stop only, not timed
+xmnwin y window n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ two-high stack
 xmnref n1 ref_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ as xmnwin
 xmntap n1 tap vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10  $ as xmnwin
-.ends inj_mux_gate
+.ends inj_mux_release
 
 * Window set, y = not(armed and (tap or (stop and free)))
 .subckt inj_mux_set tap armed stop free y vdd vss
@@ -115,14 +123,16 @@ xflag_set ref tap_b window run flag_set_b vdd vss inj_mux_nand4
 xflag flag_set_b flag_b injected vdd vss inj_mux_nand2
 xflag_b injected hold_b run flag_b vdd vss inj_mux_nand3
 
-* Lattice gate, low in the window or while stopped
-* Gate rises straight from ref and tap, ahead of the latch reset, so the ring path takes over before the injected edge reaches the lattice.
+* Lattice gate, low in the window until the reference edge, or while stopped
+* Gate does not wait for the tap. A late own edge then leaves the return NAND3 at
+* its own time, and the ring node is low before the injected rise comes back round.
 xref_inv ref ref_n vdd vss inj_mux_ref_inv
-xgate window ref_n tap run_b gate vdd vss inj_mux_gate
+xgate window ref_n run_b gate vdd vss inj_mux_gate
 
-* Reference path, enabled from gate
-* The enable follows gate through one inverter, so the ring path is back before the reference path shuts and osc stays high.
-xref_en gate ref_en vdd vss inj_mux_inv
+* Reference path, shut once gate is high and the own edge is in
+* The enable waits for the tap as well, so the ring path holds osc high before the reference path lets go.
+xrelease window ref_n tap run_b release vdd vss inj_mux_release
+xref_en gate release ref_en vdd vss inj_mux_nand2
 xref ref ref_en run ref_b vdd vss inj_mux_ref_nand3
 
 * Second-level NAND

@@ -45,8 +45,8 @@ xw wt w vdd vss inj_mux_behav_drive rout={inj_mux_rlogic} tdelay={inj_mux_tlatch
 bht ht vss v = v(lrun)*(1 - (1 - v(lw))*(1 - v(lh)*v(lring)))
 xh ht h vdd vss inj_mux_behav_drive rout={inj_mux_rlogic} tdelay={inj_mux_tlatch}
 
-* Gate to the last return NAND of the line
-bgt gt vss v = v(lrun)*(1 - v(lw))
+* Gate to the last return NAND of the line, low in the window until the reference edge
+bgt gt vss v = v(lrun)*(1 - v(lw)*(1 - v(lref)))
 xgate gt gate vdd vss inj_mux_behav_drive rout={inj_mux_rlogic} tdelay={inj_mux_tnand}
 
 * Reference path
