@@ -241,3 +241,21 @@ The release with the drawn delay line in its own configuration was reviewed by r
      - loses clock cycles silently
      - A TRACK cycle that sees no div_clk edge or two sets lol at once. A drop that the window waits out stops the reference, the ring and div_clk together, so no clock of the logic sees it, and only the window's timeout can flag it.
      - Logic bench reference_drop_N at every corner's line pass with the 0.4 T timeout. reference_drop_1_no_timeout, _2_ and _3_ are listed misses (lol low, the note "A missing reference edge with a window that does not time out"). Open: ``window-timeout``, ``aramdll:spec:logic_bench``.
+
+Faults found at the crossings of the ranges
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - At ss and -40 °C a late own edge waited for gate, cut the injected high phase, and alternating frames held a false lock.
+     - breaks det_jitter
+     - Gate rises on the reference alone.
+     - Rows lock_slow_cold and det_jitter_slow_cold.

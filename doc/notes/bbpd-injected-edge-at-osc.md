@@ -13,7 +13,7 @@ The tap inverter pull-up (xmi2, 0.84 um) is weaker than the copy's (xmc4, 1.26 u
 
 ## Cause of the balance
 
-The output NAND2 does not pass its two inputs alike. The own edge comes from ring, which carries its share of the fine loads and falls slowly, while ref_b falls sharply from the reference NAND3. Once the reference is high and the tap has fallen, gate rises and ring follows the injected edge down, which helps the injected edge up the osc ramp. With the copy loaded exactly as ref_b and equal inverters, the injected edge reached osc 35.3 ps ahead of the own edge at tt and 56.5 ps ahead at ss_hot, although ref_b fell within 10 ps of where ring would have. The correction grows with the slow corner as a delay does, so it is made of sizes (the weaker tap inverter and the lighter copy) and not of a fixed time.
+The output NAND2 does not pass its two inputs alike. The own edge comes from ring, which carries its share of the fine loads and falls slowly, while ref_b falls sharply from the reference NAND3. Once the reference is high, gate rises and ring follows the injected edge down, which helps the injected edge up the osc ramp. With the copy loaded exactly as ref_b and equal inverters, the injected edge reached osc 35.3 ps ahead of the own edge at tt and 56.5 ps ahead at ss_hot, although ref_b fell within 10 ps of where ring would have. The correction grows with the slow corner as a delay does, so it is made of sizes (the weaker tap inverter and the lighter copy) and not of a fixed time.
 
 The first balance (the full top stack device and 5 um of wire for the tap's extra length) was set at code (1, 40), the loop's lock code at tt at the time, with the blocks of the ring that splits the fine loads between osc and ring and puts a copy of ring's share on tap (detector bench, schematic, signoff sim runs of 2026-12-23):
 

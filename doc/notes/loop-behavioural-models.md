@@ -35,7 +35,7 @@ The `*_swing` parameters set the steepness of the input threshold, and the `*_ci
 
 ## Behaviour
 
-The multiplexer holds a window latch that sel sets and that is reset once ref is high and tap is low, reset-dominant, and cleared while run is low. While the window is set, `gate` is low and osc follows ref. A hold latch keeps the reference path open until the ring path has fallen, so osc has no glitch when the window closes. `injected` is set when the reference closes a window and cleared while the ring is stopped.
+The multiplexer holds a window latch that sel sets and that is reset once ref is high and tap is low, reset-dominant, and cleared while run is low. While the window is set and ref is low, `gate` is low, so osc waits for ref. A hold latch keeps the reference path open until the ring path has fallen, so osc has no glitch when the window closes. `injected` is set when the reference closes a window and cleared while the ring is stopped.
 
 The divider holds count 7 while run is low, so the first ring edge after a start is count 0. sel is high in the low phase of count 7 when inj_en is high, ld is high in count 4, and run rises at once with run_req and falls only on a falling clock edge. The retiming flops load on the rising clock edge that ends count 4, through a latch that holds the enable while the clock is high, as the transistor block does. Reset presets them to coarse 8 and fine 128.
 

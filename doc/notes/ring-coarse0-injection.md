@@ -12,7 +12,7 @@ The ring now carries a small share of the fine loads and osc the rest, the retur
 | single units | 12 on osc (f1 to f4, f6 to f9, f11 to f14), 3 on ring and tap (f0, f5, f10) | same direction as the segments |
 | osc unit | 0.50 um switch, 1.2 times the ring unit | with the load moved to osc at the ring unit size the fine range fell short of 1.34 coarse steps at ss_hot |
 | return NAND3 and tap NAND3 pull-down | 6.30 um low-Vt, from 2.52 um | pulls ring low about 75 ps after gate rises at ss_hot |
-| gate driver | ref_n pmos next to the output, 7.56 um, stop pmos 7.56 um, tap pmos kept at 2.52 um | the internal node is high before the reference edge, and the tap load is unchanged |
+| gate driver | ref_n pmos next to the output, 7.56 um, stop pmos 7.56 um, tap pmos kept at 2.52 um | the internal node is high before the reference edge, and the tap load is unchanged (gate no longer waits for the tap, note "Window: a late own edge passed the injection at ss and -40 °C") |
 | ref_n inverter | 3.36/2.52 um, from the 0.84/0.42 um logic inverter | gate no longer waits on a slow ref_n |
 
 The reference NAND3 and the detector are unchanged.
@@ -197,7 +197,7 @@ The issue aims at an injected period within 5 ps of the others at every corner. 
 
 ## Open points
 
-The period after the injected edge at ss_hot is still 51.5 ps short in the model fit (about 40 ps in the scratch runs), against the aim of about 10 ps. Ring now reaches the bottom before x0 falls, so the rest comes from the osc ramp. Gate still waits for the tap, so ref_b falls about 180 ps before ring (s106L), and x0 sees the early, slow part of the osc ramp that ref_b starts alone. In k3L x0 fell 201 ps after the injected osc rise, against 231 ps in a free cycle of the same ring (v13L). A slower ref_b halved the stretch (k4) but made the injection delay follow the reference phase against the tap, and the model fit no longer converged. A ring release that does not wait for the tap, or a ref_b edge shaped like the ring edge, is the next step.
+The period after the injected edge at ss_hot is still 51.5 ps short in the model fit (about 40 ps in the scratch runs), against the aim of about 10 ps. Ring now reaches the bottom before x0 falls, so the rest comes from the osc ramp. Gate still waits for the tap, so ref_b falls about 180 ps before ring (s106L), and x0 sees the early, slow part of the osc ramp that ref_b starts alone. In k3L x0 fell 201 ps after the injected osc rise, against 231 ps in a free cycle of the same ring (v13L). A slower ref_b halved the stretch (k4) but made the injection delay follow the reference phase against the tap, and the model fit no longer converged. A ring release that does not wait for the tap, or a ref_b edge shaped like the ring edge, is the next step. The first of these is now built, for the fault of the note "Window: a late own edge passed the injection at ss and -40 °C".
 
 The detector balance is set by the loop runs above and not by the detector bench, whose threshold moves by only 36 to 98% as much in the loop. Where the threshold falls against the own edges of the codes decides whether the loop cycles over two or three codes, and the lock rule sets lock late or never on three. That depends on the reference frequency and on mismatch as well, so a lock rule that accepts a three-code cycle, or the frame-dithered fraction that shrinks the code step, is needed before the balance can be called robust.
 

@@ -6,4 +6,4 @@ When gate was driven from the window latch alone, the ring path came back 380 ps
 
 ## Fix
 
-gate now rises straight from ref and tap through one complex gate, gate = run and (not W or (ref and not tap)). It rises ahead of the latch reset, and the latch then holds it high. The reference path is enabled from the inverse of gate, so it shuts one gate after the ring path is back and osc stays high. In the same case gate now rises 155 ps after the tap fall, ring falls 76 ps later and ref_b rises 89 ps after that.
+gate now rises straight from ref and tap through one complex gate, gate = run and (not W or (ref and not tap)). It rises ahead of the latch reset, and the latch then holds it high. The reference path is enabled from the inverse of gate, so it shuts one gate after the ring path is back and osc stays high. In the same case gate rose 155 ps after the tap fall, ring fell 76 ps later and ref_b rose 89 ps after that. Gate has since stopped waiting for the tap, and the tap now holds only the reference path (note "Window: a late own edge passed the injection at ss and -40 °C").
