@@ -258,4 +258,4 @@ Faults found at the crossings of the ranges
      - At ss and -40 °C a late own edge waited for gate, cut the injected high phase, and alternating frames held a false lock.
      - breaks det_jitter
      - Gate rises on the reference alone.
-     - Rows lock_slow_cold and det_jitter_slow_cold.
+     - Open: ``aramdll:spec:lock_slow_cold``, ``aramdll:spec:det_jitter_slow_cold``.
