@@ -70,7 +70,7 @@ make test       # runs every test, then signoff run, then prints signoff/pending
 
 Both install the Python packages first. `make loop-tt` draws the delay line and runs the loop bench at tt through `signoff sim`, and prints the bench's progress lines as they come. It fits the model at tt from short block runs, runs the four relock start cases in the model, checks the lock code on transistors, and then makes the specification's two-run form of the worst case. The model's relock is the settling run, which gives lock, relock and jitter. The transistor run starts from the stored codes four fine steps off lock, goes through standby and a wake with a 150 ps phase step, and runs ten reference cycles, in which the ring must make eight rising edges a frame and the fine code must move toward lock. On the extracted line this takes about 25 minutes. `make loop-one-tt` runs the whole relock on transistors instead, until lock has been held for 16 reference cycles, in about 45 minutes (also `loop-ss_hot`, `loop-one-ff_cold` and so on).
 
-In the CI run of 2026-12-25 on a clean clone of commit 682fc03, `.ci/run` passed in 103 minutes on 8 cores with an empty HOME and took 464 core-minutes (27,469 s user and 386 s system), so it would not pass in 120 minutes on a 2-core machine (pending ci-time). signoff's spec check took 80 minutes (4,791 s) and its three planted faults 17 minutes (996 s). The bench loop_one, the whole relock on transistors at ss and -40 °C, took a model fit and 2,612 s of ngspice for 61 reference cycles, and the loop bench's transistor runs 1,599 to 1,771 s a corner. In the CI run of 2026-12-24 on a clean clone of commit 5a8680b, `.ci/run` passed in 42 minutes on 8 cores with an empty HOME and took 243 core-minutes of user and system time (14,289 s user and 308 s system), against 331 core-minutes for commit de66b0f. That is still half as much again as the project's aim of 160 core-minutes, so it would not pass in 120 minutes on a 2-core machine (pending ci-time). signoff's spec check took 32 minutes (1,919 s), its three planted faults 8 minutes (454 s) and the drawn line's own configuration 2 minutes. The loop bench took 1,347, 1,291 and 1,346 s at tt, ss_hot and ff_cold, of which 243 to 271 s were its block fits and 931 to 1,061 s the transistor run of the two-run form, the flow 21 minutes of wall time on 8 cores (73 core-minutes in its stock steps), the model bench 256 to 287 s a corner, and line_tuning 439 to 634 s. The transient decks of the block benches use ngspice's KLU solver (note "Block benches on KLU").
+In the CI run of 2026-12-25 on a clean clone of commit 682fc03, `.ci/run` passed in 103 minutes on 8 cores with an empty HOME and took 464 core-minutes (27,469 s user and 386 s system), so it would not pass in 120 minutes on a 2-core machine (pending ci-time). signoff's spec check took 80 minutes (4,791 s) and its three planted faults 17 minutes (996 s). The bench loop_one, the whole relock on transistors at ss and -40 °C, took a model fit and 2,612 s of ngspice for 61 reference cycles, and the loop bench's transistor runs 1,599 to 1,771 s a corner. In the CI run of 2026-12-24 on a clean clone of commit 5a8680b, `.ci/run` passed in 42 minutes on 8 cores with an empty HOME and took 243 core-minutes of user and system time (14,289 s user and 308 s system), against 331 core-minutes for commit de66b0f. signoff's spec check took 32 minutes (1,919 s), its three planted faults 8 minutes (454 s) and the drawn line's own configuration 2 minutes. The loop bench took 1,347, 1,291 and 1,346 s at tt, ss_hot and ff_cold, of which 243 to 271 s were its block fits and 931 to 1,061 s the transistor run of the two-run form, the flow 21 minutes of wall time on 8 cores (73 core-minutes in its stock steps), the model bench 256 to 287 s a corner, and line_tuning 439 to 634 s. The transient decks of the block benches use ngspice's KLU solver (note "Block benches on KLU").
 
 ## Layout of the project
 
