@@ -3,7 +3,7 @@
 * Stage delays and drive
 .param ringbuf_tstage = 30p
 .param ringbuf_rfirst = 2k
-.param ringbuf_rlast = 400  $ output inverter of 8.4/4.62 um
+.param ringbuf_rlast = 1k
 .param ringbuf_cin = 3f
 .param ringbuf_swing = 20
 
