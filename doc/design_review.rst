@@ -259,3 +259,8 @@ Faults found at the crossings of the ranges
      - breaks det_jitter
      - Gate rises on the reference alone.
      - Open: ``aramdll:spec:lock_slow_cold``, ``aramdll:spec:det_jitter_slow_cold``.
+   * - X2
+     - At ss and -40 °C the ring buffer's slow output rise and input mismatch took clk_out to 43.9% in ten samples.
+     - breaks duty_low
+     - Low-Vt input nmos, output nmos 1.89 um.
+     - duty_low_slow_cold 45.61% (CI run of commit 227727e).

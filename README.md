@@ -24,23 +24,24 @@ Every figure below names the bench and corner that produced it and whether it co
 
 | Row | Limit | Figure at tt / ss_hot / ff_cold | Source and run | Status |
 |---|---|---|---|---|
-| range_high | at least 800 MHz | 1205 / 883.0 / 1657 MHz | line_tuning, extracted layout; this is code (0, 0) | met |
+| range_high | at least 800 MHz | 1205 / 883.2 / 1658 MHz | line_tuning, extracted layout; this is code (0, 0) | met |
 | range_low | at most 600 MHz | 149.2 / 111.3 / 196.9 MHz | line_tuning, extracted layout | met |
-| osc, ring and tap swing (plan, no row) | within 10% of each rail | lowest high level 99.4 / 99.4 / 99.2% at osc, 97.3 / 97.9 / 95.9% at ring, 98.6 / 99.0 / 97.6% at tap; highest low level 1.6 / 3.3 / 0.8% at osc, 0.3 / 0.3 / 0.7% at ring, 0.0 / 0.0 / 0.6% at tap, of vdd | line_tuning, extracted layout, worst over the band codes | met |
+| osc, ring and tap swing (plan, no row) | within 10% of each rail | lowest high level 99.4 / 99.4 / 99.2% at osc, 97.2 / 97.9 / 95.9% at ring, 98.6 / 99.0 / 97.7% at tap; highest low level 1.6 / 3.3 / 0.8% at osc, 0.3 / 0.3 / 0.7% at ring, 0.0 / 0.0 / 0.6% at tap, of vdd | line_tuning, extracted layout, worst over the band codes | met |
 | coarse_overlap | at least 25% | 35.3 / 30.0 / 37.8% | line_tuning, extracted layout | met |
-| min_pulse | at least 40% | 47.6 / 47.4 / 47.2% | line_steps, extracted layout, every coarse step of the band up and back at 600 and 800 MHz | met |
-| duty_low, duty_high | 45 to 55% | 47.3 to 50.1 / 48.9 to 52.2 / 49.8 to 52.9% | duty, ten mismatch samples a corner, extracted layout | met |
-| cold_lock | at most 4 µs | 2.42 / 1.96 / 2.35 µs | model bench, fitted to the extracted line and the schematic blocks at the search's coarse code | met |
-| track_bandwidth | at most 0.1 | 0.072 / 0.068 / 0.070 | model bench, same runs | met |
+| min_pulse | at least 40% | 46.6 / 47.2 / 46.3% | line_steps, extracted layout, every coarse step of the band up and back at 600 and 800 MHz | met |
+| duty_low, duty_high | 45 to 55% | 49.5 to 51.3 / 51.2 to 53.4 / 52.1 to 54.2% | duty, ten mismatch samples a corner, extracted layout | met |
+| duty_low_slow_cold, duty_high_slow_cold (rows of `signoff/aramdll.toml`) | 45 to 55% | 45.6 to 48.0% at ss_hot with -40 °C | duty, ten mismatch samples, slow transistors at 1.71 V and -40 °C with resistors and capacitors high, extracted layout | met |
+| cold_lock | at most 4 µs | 2.40 / 2.00 / 2.34 µs | model bench, fitted to the extracted line and the schematic blocks at the search's coarse code | met |
+| track_bandwidth | at most 0.1 | 0.070 / 0.070 / 0.069 | model bench, same runs | met |
 | lock_typical, lock | locked = 1 | 1 / 1 / 1 | loop, two-run form: the model's settling run holds lock 16 cycles with every window closed by the reference and the own eighth edge's spread (18.5 / 26.3 / 14.3 ps) and dj_pp_ps within 50 ps, and the transistor run (extracted line) makes eight osc and clk_out rises in every frame and moves the fine code toward lock | met |
-| relock | at most 24 cycles | 18 / 16 / 18 | loop, model's settling run of the worst of the four start cases (four fine steps below or above lock, reference 150 ps late or early), four steps above with a late reference at every corner; the one run on transistors gave 17 / 17 / 19 in the CI run of commit de66b0f | met |
-| relock_stretch | at most 12 cycles | 18 / 16 / 18 | same runs | stretch row, not met |
+| relock | at most 24 cycles | 17 / 16 / 18 | loop, model's settling run of the worst of the four start cases (four fine steps below or above lock, reference 150 ps late or early), four steps above with a late reference at every corner; the one run on transistors gave 17 / 17 / 19 in the CI run of commit de66b0f | met |
+| relock_stretch | at most 12 cycles | 17 / 16 / 18 | same runs | stretch row, not met |
 | standby_codes | codes kept = 1 | 1 / 1 / 1 | loop, transistor run of the two-run form (extracted line), line codes before standby against after the wake | met |
-| det_jitter | at most 50 ps | 29.9 / 35.8 / 17.2 ps | loop, model's settling run, clk_out over 16 locked frames, no handover; the one run on transistors gave 25.8 / 44.5 / 20.0 ps in the CI run of commit de66b0f and again on commit 5581753 (`make loop-one-CORNER` runs of 2026-12-24) | met; the model's figure can pass a transistor miss (pending loop-two-run-everywhere), and 44.5 ps at ss_hot on transistors is past 40 ps (pending l6-jitter-budget) |
-| lock_slow_cold, det_jitter_slow_cold (rows of `signoff/aramdll.toml`) | locked = 1, at most 50 ps | locked 0, 132.6 ps at ss_hot with -40 °C | loop_one, the whole relock on transistors (extracted line) from four fine steps slow with the reference 150 ps late, slow transistors at 1.71 V and -40 °C with resistors and capacitors high | unmet, pending: lock is held but the own eighth edge alternates by 63.6 ps frame by frame |
+| det_jitter | at most 50 ps | 29.2 / 34.4 / 16.7 ps | loop, model's settling run, clk_out over 16 locked frames, no handover; the one run on transistors gave 25.8 / 44.5 / 20.0 ps in the CI run of commit de66b0f and again on commit 5581753 (`make loop-one-CORNER` runs of 2026-12-24) | met; the model's figure can pass a transistor miss (pending loop-two-run-everywhere), and 44.5 ps at ss_hot on transistors is past 40 ps (pending l6-jitter-budget) |
+| lock_slow_cold, det_jitter_slow_cold (rows of `signoff/aramdll.toml`) | locked = 1, at most 50 ps | locked 0, 128.9 ps at ss_hot with -40 °C | loop_one, the whole relock on transistors (extracted line) from four fine steps slow with the reference 150 ps late, slow transistors at 1.71 V and -40 °C with resistors and capacitors high | unmet, pending: lock is held but the own eighth edge alternates by 61.5 ps frame by frame |
 | power | at most 10 mW | 3.54 mW at tt | loop at tt, transistor run (extracted line), analog blocks over the ten frames after the wake; the logic's share is not included (the flow bench gives the logic 14.9 mW, pending logic-power) | met for the analog blocks |
-| model_agreement | at most 20% | 41.1 / 13.5 / 32.3% | loop, model fitted in the same run against the transistor run, phase error over the ten cycles after the wake | unmet at tt and ff_cold, pending |
-| random_jitter | at most 8 ps | 0.900 ps at ss_hot | noise, estimate from .noise and impulse sensitivity, extracted line with the other blocks schematic | met (stretch of 6 ps also met) |
+| model_agreement | at most 20% | 26.4 / 13.7 / 27.0% | loop, model fitted in the same run against the transistor run, phase error over the ten cycles after the wake | unmet at tt and ff_cold, pending |
+| random_jitter | at most 8 ps | 0.888 ps at ss_hot | noise, estimate from .noise and impulse sensitivity, extracted line with the other blocks schematic | met (stretch of 6 ps also met) |
 | logic_bench | 0 failures | 11 | logic, Icarus, 46 cases, the logic around the model with the line and block delays of each corner (2 in the listed miss handover_both_ways_ss_hot, and 3 in each of the listed misses reference_drop_N_no_timeout, where a window without a timeout hides the drop from every clock of the logic) | unmet, pending |
 | logic_calibration_failure | 1 | 1 | logic, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | logic, Icarus reset test of the whole logic | met |
@@ -51,9 +52,9 @@ Every figure below names the bench and corner that produced it and whether it co
 | flow_violations | 0 | 0 | flow, same run: routing, antenna and design-rule violations | met |
 | flow_derate | at least 5% | 5% | flow, same run | met |
 
-Every figure in the table is the value of the clean-clone CI run of commit a4f97e4 (2026-12-25, build/signoff/aramdll and build/signoff/dcdl of that run), with the delay line extracted from its layout and every other block as schematic, unless its row names the CI run of commit de66b0f, whose loop bench still settled the whole relock on transistors. The loop bench now uses the specification's two-run form at every corner (the note "Loop: the two-run form"), so lock, relock and det_jitter come from the model's settling run, and the count, the correction, standby_codes, power and model_agreement from ten reference cycles on transistors. The cold-lock sweeps of `make model-sweep` were run at commit a4cb13f (`doc/model_sweep.md`, 2026-12-23, model fitted from the schematic line with its estimated wires at each corner): all 67 points of every corner lock within 3.6 µs from 8 start phases, with the first injection within T/8. They have not been run on the extracted line.
+Every figure in the table is the value of the clean-clone CI run of commit 227727e (2026-12-25, build/signoff/aramdll and build/signoff/dcdl of that run), with the delay line extracted from its layout and every other block as schematic, unless its row names the CI run of commit de66b0f, whose loop bench still settled the whole relock on transistors. The loop bench now uses the specification's two-run form at every corner (the note "Loop: the two-run form"), so lock, relock and det_jitter come from the model's settling run, and the count, the correction, standby_codes, power and model_agreement from ten reference cycles on transistors. The cold-lock sweeps of `make model-sweep` were run at commit a4cb13f (`doc/model_sweep.md`, 2026-12-23, model fitted from the schematic line with its estimated wires at each corner): all 67 points of every corner lock within 3.6 µs from 8 start phases, with the first injection within T/8. They have not been run on the extracted line.
 
-The tuning curves of the band codes at tt are in `doc/line_tuning.png` (line_tuning at tt, extracted layout, CI run of commit de66b0f, whose line is the present one, drawn from its log by `python3 bench/line_tuning.py --log LOG --plot doc/line_tuning.png`). The drawn delay line is in `doc/dcdl_layout.png` (`make layout-png`). `doc/line_tuning_extracted.png` sets the coarse codes of the schematic ring with estimated wires (CI run of commit cc5091a) beside those of the ring with the extracted line of commit 4aaff37 at ss_hot (signoff sim run of 2026-12-23), drawn by `scripts/plot_tuning_pair.py`: code (0, 0) falls from 996.3 to 844.4 MHz, a ratio of 0.848, and coarse_overlap from 35.6 to 26.9%. The transistor runs of the loop's two-run form on the extracted line are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of the loop runs of the CI run of commit a4f97e4. Each shows the first start at the stored codes, the standby, and the ten reference cycles after the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the budget of the noise bench at ss_hot in the CI run of commit de66b0f (extracted layout, 0.905 ps rms, against 0.900 ps in the CI run of commit a4f97e4) and redrawn by `make noise-plot`.
+The tuning curves of the band codes at tt are in `doc/line_tuning.png` (line_tuning at tt, extracted layout, CI run of commit de66b0f, whose line is the present one, drawn from its log by `python3 bench/line_tuning.py --log LOG --plot doc/line_tuning.png`). The drawn delay line is in `doc/dcdl_layout.png` (`make layout-png`). `doc/line_tuning_extracted.png` sets the coarse codes of the schematic ring with estimated wires (CI run of commit cc5091a) beside those of the ring with the extracted line of commit 4aaff37 at ss_hot (signoff sim run of 2026-12-23), drawn by `scripts/plot_tuning_pair.py`: code (0, 0) falls from 996.3 to 844.4 MHz, a ratio of 0.848, and coarse_overlap from 35.6 to 26.9%. The transistor runs of the loop's two-run form on the extracted line are in `doc/lock_tt.png`, `doc/lock_ss_hot.png` and `doc/lock_ff_cold.png`, drawn by `scripts/plot_lock.py` from the waveforms of the loop runs of the CI run of commit 227727e. Each shows the first start at the stored codes, the standby, and the ten reference cycles after the wake. The phase noise of clk_out by source at ss_hot is in `doc/phase_noise.png`, drawn by `bench/noise.py` from the budget of the noise bench at ss_hot in the CI run of commit de66b0f (extracted layout, 0.905 ps rms, against 0.888 ps in the CI run of commit 227727e) and redrawn by `make noise-plot`.
 
 ## Sign-off
 
@@ -70,7 +71,7 @@ make test       # runs every test, then signoff run, then prints signoff/pending
 
 Both install the Python packages first. `make loop-tt` draws the delay line and runs the loop bench at tt through `signoff sim`, and prints the bench's progress lines as they come. It fits the model at tt from short block runs, runs the four relock start cases in the model, checks the lock code on transistors, and then makes the specification's two-run form of the worst case. The model's relock is the settling run, which gives lock, relock and jitter. The transistor run starts from the stored codes four fine steps off lock, goes through standby and a wake with a 150 ps phase step, and runs ten reference cycles, in which the ring must make eight rising edges a frame and the fine code must move toward lock. On the extracted line this takes about 25 minutes. `make loop-one-tt` runs the whole relock on transistors instead, until lock has been held for 16 reference cycles, in about 45 minutes (also `loop-ss_hot`, `loop-one-ff_cold` and so on).
 
-In the CI run of 2026-12-25 on a clean clone of commit 682fc03, `.ci/run` passed in 103 minutes on 8 cores with an empty HOME and took 464 core-minutes (27,469 s user and 386 s system), so it would not pass in 120 minutes on a 2-core machine (pending ci-time). signoff's spec check took 80 minutes (4,791 s) and its three planted faults 17 minutes (996 s). The bench loop_one, the whole relock on transistors at ss and -40 °C, took a model fit and 2,612 s of ngspice for 61 reference cycles, and the loop bench's transistor runs 1,599 to 1,771 s a corner. In the CI run of 2026-12-24 on a clean clone of commit 5a8680b, `.ci/run` passed in 42 minutes on 8 cores with an empty HOME and took 243 core-minutes of user and system time (14,289 s user and 308 s system), against 331 core-minutes for commit de66b0f. signoff's spec check took 32 minutes (1,919 s), its three planted faults 8 minutes (454 s) and the drawn line's own configuration 2 minutes. The loop bench took 1,347, 1,291 and 1,346 s at tt, ss_hot and ff_cold, of which 243 to 271 s were its block fits and 931 to 1,061 s the transistor run of the two-run form, the flow 21 minutes of wall time on 8 cores (73 core-minutes in its stock steps), the model bench 256 to 287 s a corner, and line_tuning 439 to 634 s. The transient decks of the block benches use ngspice's KLU solver (note "Block benches on KLU").
+In the CI run of 2026-12-25 on a clean clone of commit 227727e, `.ci/run` passed in 77 minutes on 8 cores with an empty HOME and took 353 core-minutes (20,801 s user and 362 s system), so it would not pass in 120 minutes on a 2-core machine (pending ci-time); another loop run of 2,192 s of ngspice shared the machine during its first 20 minutes. signoff's spec check took 65 minutes (3,893 s) and its three planted faults 9 minutes (536 s). The bench loop_one, the whole relock on transistors at ss and -40 °C, took a model fit of 531 s and 2,042 s of ngspice for 61 reference cycles, and the loop bench's transistor runs 1,295 to 1,444 s a corner. In the CI run of 2026-12-24 on a clean clone of commit 5a8680b, `.ci/run` passed in 42 minutes on 8 cores with an empty HOME and took 243 core-minutes of user and system time (14,289 s user and 308 s system), against 331 core-minutes for commit de66b0f. signoff's spec check took 32 minutes (1,919 s), its three planted faults 8 minutes (454 s) and the drawn line's own configuration 2 minutes. The loop bench took 1,347, 1,291 and 1,346 s at tt, ss_hot and ff_cold, of which 243 to 271 s were its block fits and 931 to 1,061 s the transistor run of the two-run form, the flow 21 minutes of wall time on 8 cores (73 core-minutes in its stock steps), the model bench 256 to 287 s a corner, and line_tuning 439 to 634 s. The transient decks of the block benches use ngspice's KLU solver (note "Block benches on KLU").
 
 ## Layout of the project
 

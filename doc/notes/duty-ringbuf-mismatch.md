@@ -15,4 +15,4 @@ The ring buffer input is a minimum inverter (0.42 um nmos, 0.84 um pmos) on osc,
 
 ## Status
 
-This is not mended, because the ring buffer belongs to another block. A scratch run of the duty bench at ss_hot with the ring buffer widened four times at its input (0.84 um pmos, 0.42 um nmos to 3.36 um and 1.68 um) and twice at its output (3.36 um and 1.68 um to 6.72 um and 3.36 um), with the headers of samples 1, 4 and 5, gave a ring buffer shift of +1.8 to +2.1 points and clk_out at 51.4 to 52.0%. These are different mismatch draws from the ones above, because the netlist changed, and three samples are not a sign-off. A larger input also adds load to osc, so line_tuning and the window bench must be rerun after such a change.
+The input inverter keeps this size, because its gate is on osc and sets the lock codes, but its nmos is now a low-Vt device, and the output nmos is 1.89 um (note "Duty: the ring buffer with slow transistors at -40 °C"). Earlier, a scratch run of the duty bench at ss_hot with the ring buffer widened four times at its input (0.84 um pmos, 0.42 um nmos to 3.36 um and 1.68 um) and twice at its output (3.36 um and 1.68 um to 6.72 um and 3.36 um), with the headers of samples 1, 4 and 5, gave a ring buffer shift of +1.8 to +2.1 points and clk_out at 51.4 to 52.0%. These are different mismatch draws from the ones above, because the netlist changed, and three samples are not a sign-off. A larger input also adds load to osc, so line_tuning and the window bench must be rerun after such a change.
