@@ -23,7 +23,7 @@ Two limits bound any change to the ring buffer. Its input gate is on osc, and th
 
 1. Both inverters twice as wide (1.68/0.84 and 6.72/3.36 um). With ten samples clk_out was 47.31 to 48.82% at ss with -40 °C, 49.15 to 50.43% at tt, 52.04 to 53.48% at ss_hot and 51.11 to 53.12% at ff_cold, the spread halved (signoff sim, 2026-12-25). But the wider input adds about 2 fF to osc, which slowed the ring by 3.4 to 7.6 ps at a fixed code, and the model fit's injection search in the loop bench did not settle at tt ((1, 47) ran 2.6 steps fast and (1, 50) 3.3 steps slow) nor at ff_cold (signoff sim loop runs, 2026-12-25). Left out.
 2. The output inverter at 8.4/4.62 um, the input kept at 0.84/0.42 um (commit 6cc2e5c), chosen from nominal runs of the deck above over output sizes from 4.2/1.26 to 8.4/4.62 um. With ten samples clk_out was 46.45 to 50.89% at ss with -40 °C, 48.14 to 51.69% at tt, 47.89 to 52.85% at ss_hot and 50.33 to 53.71% at ff_cold, but the input inverter now drove a gate 1.8 times as large, and the buffer's delay from an osc fall to an rclk fall grew from 215 to 272 ps at tt. In the clean-clone CI run of that commit (2026-12-25) the loop bench failed at tt: after the open preload's run_req fell, osc rose 14 more times instead of 4, the watchdog raised lol, inj_en stayed low, and after the wake the ring started open a reference cycle early ("the ring restarted on reference cycle 17"). Left out.
-3. Kept: the input nmos low-Vt at the same 0.42 um, and the output nmos 1.89 um instead of 1.68 um. The low-Vt nmos pulls mid down earlier on osc's slow rise, which makes up for the output's slow rise at every corner, and the ring buffer's spread over the samples halves (a sigma of 0.48 against 1.03 points at ss with -40 °C), although the kit gives the low-Vt nmos a larger threshold mismatch coefficient (5.456 against 3.356 mV um); its larger gate overdrive, which makes its current less sensitive to a threshold offset, is the likely reason, but the mismatch terms were not separated in runs. The wider output nmos brings the duty down by 0.6 to 0.8 point and makes rclk fall a little sooner, so neither the osc load nor the stop timing moves:
+3. Kept: the input nmos low-Vt at the same 0.42 um, and the output nmos 1.89 um instead of 1.68 um. The low-Vt nmos pulls mid down earlier on osc's slow rise, which makes up for the output's slow rise at every corner, and the ring buffer's spread over the samples halves (a sigma of 0.48 against 1.03 points at ss with -40 °C), although the kit gives the low-Vt nmos a larger threshold mismatch coefficient (5.456 against 3.356 mV um); its larger gate overdrive, which makes its current less sensitive to a threshold offset, is the likely reason, but the mismatch terms were not separated in runs. The wider output nmos brings the duty down by 0.5 to 1.0 point and makes rclk fall a little sooner, so neither the osc load nor the stop timing moves:
 
 | | ss, -40 °C | ss_hot | tt | ff_cold |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ Two limits bound any change to the ring buffer. Its input gate is on osc, and th
 
    With ten samples (signoff sim, 2026-12-25, lowest duty_min_pct to highest duty_max_pct) clk_out is 45.61 to 48.00% at ss with -40 °C, 49.53 to 51.25% at tt, 51.22 to 53.38% at ss_hot and 52.08 to 54.17% at ff_cold, and 47.61 to 49.37% at tt with -40 °C, which the tt run of `signoff sim` also makes for the new rows. The least room is 0.61 point at ss with -40 °C and 0.83 point at ff_cold. The outbuf now adds more of the spread than the ring buffer (a sigma of 0.83 points at clk_out against 0.48 at rclk at ss with -40 °C).
 
-   The loop bench on this ring (signoff sim runs of 2026-12-25, two-run form, extracted line) found the same lock codes as before at tt and ff_cold, (1, 48) and (2, 64), and (0, 37) at ss_hot; osc rose 4, 6 and 3 times after the preload's run_req fell at tt, ss_hot and ff_cold, and the loop's rows held: locked 1, 1 and 1, relock 17, 16 and 18 cycles, dj_pp_ps 29.2, 34.4 and 16.7 ps and model_error_pct 26.4, 13.7 and 27.0%.
+   The loop bench on this ring (signoff sim runs of 2026-12-25, two-run form, extracted line) found the same lock codes as before at tt and ff_cold, (1, 48) and (2, 64), and (0, 37) at ss_hot; osc rose 4, 6 and 3 times after the preload's run_req fell at tt, ss_hot and ff_cold, and the loop's rows held with the figures that the CI run below gives.
 
 ## Fix
 
@@ -56,4 +56,8 @@ The clean-clone CI run of commit 227727e (2026-12-25, 8 cores, empty HOME) passe
 | inj_offset_ps | 8.1 ps (7.2 ps) | -4.6 ps (-5.9 ps) | -2.0 ps (6.0 ps) |
 
 The whole relock at ss with -40 °C (loop_one) set lock 17 cycles after the wake at the lock code (0, 31) and held it, with the own edge alternating between 40 and 101 ps: locked 0, spread 61.5 ps and dj_pp_ps 128.9 ps, against 63.6 and 132.6 ps. random_jitter at ss_hot is 0.888 ps (0.900 ps). The line rows, the osc, ring and tap swings and power (3.54 mW at tt) move by at most one in the last digit that the README prints.
+
+## Left open
+
+The fix works around two faults that it does not mend: the fine segment steps on which the lock codes at tt and ff_cold sit (fine-segment-weight), which ruled out a wider input inverter, and div8's stop, which lets the ring run on for a few cycles after run_req falls and ruled out a slower rclk fall. The room left on the duty rows is 0.61 point at ss with -40 °C and 0.83 point at ff_cold, and no duty run has been made on the ring buffer with a wider input once those faults are mended.
 
