@@ -57,6 +57,7 @@ xm2 rst rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 
 * Start run at once, stop it at the falling edge after the retimed request
 * clk is a term of run, so run falls one gate after the ring clock falls and the ring stops with osc low.
+* An edge already in the line can still raise clk and with it run, so the last pulses before a stop can be short.
 xm3 idle run_req vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ parallel pull-down, minimum
 xm4 idle run_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ parallel pull-down, minimum
 xm5 idle clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ parallel pull-down, minimum

@@ -55,8 +55,8 @@ The plan of aramdll was reviewed before design work by reviewers who had only th
    * - R9
      - Standby entry cut the ring at an arbitrary point and gave a 28 to 36% pulse on clk_out.
      - short pulse on clk_out
-     - run is retimed in div8, so the ring stops only after a whole pulse with osc low.
-     - div8 retimes run (``bench/div8.sp``). The logic bench's standby_sweep (25 stby edges across a reference cycle, model) and the loop bench's ``codes_kept`` on transistors (row standby_codes).
+     - run is retimed in div8, so the ring stops with osc low. An edge already in the line can raise run once more, so the last pulses before a stop can still be short.
+     - div8 retimes run (``bench/div8.sp``). The logic bench's standby_sweep (25 stby edges across a reference cycle) runs on the model, which stops after a whole pulse; no transistor run with the stby edge swept has been made (``standby-stop-pulse``). The loop bench's ``codes_kept`` on transistors (row standby_codes).
    * - R10
      - At ss_hot the 800 MHz point lies in coarse code 0, which the search never measures, so it raises cal_fail.
      - breaks cold lock at ss_hot

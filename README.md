@@ -96,7 +96,7 @@ In the CI run of 2026-12-25 on a clean clone of commit 227727e, `.ci/run` passed
 |---|---|---|
 | ref_in | input | reference, 75 to 100 MHz, 1.8 V CMOS |
 | rst_n | input | reset, active low, release synchronised to the reference |
-| stby | input | standby, synchronised to the reference; the ring stops after a whole pulse and every code is kept |
+| stby | input | standby, synchronised to the reference; div8 stops the ring with osc low and every code is kept, and the last clk_out pulses before the stop can be shorter than half a period |
 | reg_we, reg_addr[3:0], reg_wdata[7:0] | input | register write port, sampled on the reference |
 | reg_rdata[7:0] | output | register read data |
 | clk_out | output | output clock, rated load 0.5 pF |

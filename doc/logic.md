@@ -142,7 +142,7 @@ The fastest code that the logic sends to st_retime is (0, 8). The search counts 
 
 ## Standby and wake
 
-When stby rises, the decision at the next rising edge still counts, because stby is not yet synchronised. From the edge after it the logic counts no decision, clears lock and enters STANDBY. The codes that standby keeps are therefore those after that one decision, and they are the codes in st_retime. run_req falls on the falling reference edge, and div8 stops the ring after a whole pulse with osc low. Every code is kept in the logic and in st_retime. Two cycles later the logic raises inj_en, so the window is armed while the ring waits.
+When stby rises, the decision at the next rising edge still counts, because stby is not yet synchronised. From the edge after it the logic counts no decision, clears lock and enters STANDBY. The codes that standby keeps are therefore those after that one decision, and they are the codes in st_retime. run_req falls on the falling reference edge, and div8 stops the ring with osc low. The last clk_out pulses before the stop can be shorter than half a period, because an edge already in the line can raise div8's run once more after it has fallen. Every code is kept in the logic and in st_retime. Two cycles later the logic raises inj_en, so the window is armed while the ring waits.
 
 When stby falls, the logic enters INJECT and raises run_req on the following falling edge, and the ring starts on the next rising reference edge. stby passes a two-flop synchroniser whose second flop takes the falling edge. The wake restarts with whole-LSB steps, and lock must be earned again. In `tb_sequence` (ring stub, detector dithering two high and two low) run_req rose 2 edges and lock was set 13 edges after stby fell.
 

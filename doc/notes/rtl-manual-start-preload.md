@@ -6,4 +6,4 @@ With CTRL.manual the logic went from OPEN straight to INJECT, with the ring stop
 
 ## Fix
 
-A manual start now runs the ring open for 3 reference cycles with the stored codes requested and inj_en low, and the watchdog disarmed. The ring then stops after a whole pulse with the codes held, inj_en rises, and the ring restarts on a reference edge as after standby. `tests/rtl/tb_sequence.sv` checks the open run and the order of inj_en and run_req, and `tests/cases/cosim/smoke.sp` the timing through d_cosim.
+A manual start now runs the ring open for 3 reference cycles with the stored codes requested and inj_en low, and the watchdog disarmed. div8 then stops the ring with osc low and the codes held (the last clk_out pulses before the stop can be shorter than half a period), inj_en rises, and the ring restarts on a reference edge as after standby. `tests/rtl/tb_sequence.sv` checks the open run and the order of inj_en and run_req, and `tests/cases/cosim/smoke.sp` the timing through d_cosim.
