@@ -72,6 +72,12 @@ SHORT_WAKE_CYCLE = 16
 TRANSISTOR_CYCLES = 10
 RING_EDGES = 8
 
+# Manual start from stored codes four fine steps slow, with no hold and no
+# standby, and the reference late from a cycle after the injected restart
+MANUAL_STEPS = 4
+MANUAL_STEP_CYCLE = 20
+MANUAL_CYCLES = MANUAL_STEP_CYCLE + RELOCK_LIMIT + HELD_CYCLES + 1
+
 # Nodes
 OWN_EDGE = ("tap", "fall")
 REF_EDGE = ("ref_buf", "rise")
@@ -172,6 +178,10 @@ def parse_arguments():
     parser.add_argument("--handover-from", type=int, metavar="COARSE",
                         help="make the handover leave this band code, even with a reference outside "
                              "75 to 100 MHz")
+    parser.add_argument("--manual-start", action="store_true",
+                        help="start with CTRL.manual from stored codes four fine steps slow, with the reference "
+                             f"{PHASE_STEP * 1e12:.0f} ps late from cycle {MANUAL_STEP_CYCLE}, and settle the "
+                             "whole lock on transistors")
     parser.add_argument("--max-step", type=float, default=10.0, help="maximum time step in ps")
     parser.add_argument("--vvp", default=str(LOGIC_VVP), help="compiled logic")
     return parser.parse_args()
@@ -443,6 +453,7 @@ def wake_frames(waves, vdd, settings):
     """Reference edges, osc rises, and each frame's own-edge offset and code after the wake."""
     time = waves["time"]
     half = vdd / 2
+    start = settings.get("start_label", "wake")
 
     # Check that the logic ran
     if not sample(time, waves["core_rst_n"], settings["t_stby"]) > half:
@@ -452,23 +463,23 @@ def wake_frames(waves, vdd, settings):
     t_wake, t_end = settings["t_wake"], float(time[-1])
     awake = ref[(ref > t_wake) & (ref < t_end)]
     if awake.size < 4:
-        raise WaveformError("fewer than four reference edges after the wake")
+        raise WaveformError(f"fewer than four reference edges after the {start}")
 
-    # Check that the ring restarted on the edge before the phase step
+    # Check that the ring restarted on the first reference edge after run_req rose
     osc_rise = waveform.crossings(time, waves["osc"], half, "rise", name="osc")
     restarts = osc_rise[osc_rise > t_wake]
     if restarts.size == 0:
-        raise WaveformError("the ring did not restart after the wake")
+        raise WaveformError(f"the ring did not restart after the {start}")
     restart_cycle = int(np.floor((restarts[0] - REF_DELAY) / T_REF))
     if restart_cycle != settings["wake_edge"]:
         raise WaveformError(f"the ring restarted on reference cycle {restart_cycle}, not on cycle "
-                            f"{settings['wake_edge']} before the phase step")
+                            f"{settings['wake_edge']}, the first reference edge after run_req rose")
     awake = awake[awake > restarts[0] + T_REF / 2]
 
     # Own eighth edge against the reference edge, frame by frame
     own = waveform.crossings(time, waves[OWN_EDGE[0]], half, OWN_EDGE[1], name=OWN_EDGE[0])
     offsets = waveform.nearest_offsets(own, awake)
-    print("loop: own eighth edge minus reference edge by cycle after wake (ps): "
+    print(f"loop: own eighth edge minus reference edge by cycle after the {start} (ps): "
           + " ".join(f"{value * 1e12:.0f}" for value in offsets))
     fine = np.zeros(awake.size, dtype=int)
     for bit in range(8):
@@ -476,7 +487,7 @@ def wake_frames(waves, vdd, settings):
     coarse = np.zeros(awake.size, dtype=int)
     for bit in range(4):
         coarse += (sample(time, waves[f"coarse{bit}"], awake + 1e-9) > half).astype(int) << bit
-    print("loop: code by cycle after wake: " + " ".join(f"{c}/{f}" for c, f in zip(coarse, fine)))
+    print(f"loop: code by cycle after the {start}: " + " ".join(f"{c}/{f}" for c, f in zip(coarse, fine)))
     return {"ref": ref, "osc_rise": osc_rise, "restart": restarts[0], "awake": awake, "offsets": offsets,
             "coarse": coarse, "fine": fine}
 
@@ -501,7 +512,8 @@ def measure(waves, log_text, vdd, settings):
         held = awake[awake > t_lock]
         cycles = relock_cycles(ref, t_wake, t_lock)
         figures["relock_cycles"] = cycles
-        print(f"loop: lock set {cycles} reference cycles after the wake and held for {held.size}")
+        print(f"loop: lock set {cycles} reference cycles after the {settings.get('start_label', 'wake')} "
+              f"and held for {held.size}")
         window = (held[0], held[-1])
         figures["_held_frames"] = held.size - 1
 
@@ -538,7 +550,8 @@ def measure(waves, log_text, vdd, settings):
         figures["inj_offset_ps"] = float(np.mean(inj_offsets)) * 1e12
     figures["locked"] = locked
 
-    figures["codes_kept"] = codes_kept(log_text, vdd)
+    if not settings.get("manual"):
+        figures["codes_kept"] = codes_kept(log_text, vdd)
     figures["_offsets"] = offsets
     figures["_t_lock"] = t_lock
     return figures
@@ -778,11 +791,11 @@ def ramp_pwl(periods, vdd):
     return points
 
 
-def handover_writes(coarse, fine, k_value):
-    """Write cycles and (address, data) of a manual start at the lock code, tracking at once."""
+def manual_writes(coarse, fine, k_value, first_cycle=HANDOVER_WRITE_CYCLE):
+    """Write cycles and (address, data) of a manual start from stored codes with no hold, tracking at once."""
     ctrl = CTRL_RUN | CTRL_MANUAL | (F_BITS << 3)
     writes = [(COARSE, coarse), (FINE, fine), (K_REG, k_value), (CTRL, ctrl)]
-    return [(HANDOVER_WRITE_CYCLE + index, address, data) for index, (address, data) in enumerate(writes)]
+    return [(first_cycle + index, address, data) for index, (address, data) in enumerate(writes)]
 
 
 def shortest_pulse_share(rises, falls, ref_edges):
@@ -1141,6 +1154,98 @@ def simulate(deck, folder, waves_path, cycles):
     return text
 
 
+def restart_edge(waves, vdd, after):
+    """Time of inj_en's rise after a moment, and the cycle of the reference edge that restarts the ring.
+
+    A start with injection raises inj_en while the ring is stopped, then
+    run_req on a falling reference edge, and the ring restarts on the rising
+    edge after it.
+    """
+    time, half = waves["time"], vdd / 2
+    inj_rise = waveform.crossings(time, waves["inj_en"], half, "rise", name="inj_en")
+    inj_rise = inj_rise[inj_rise > after]
+    if inj_rise.size == 0:
+        raise WaveformError("inj_en never rose after the start's register writes")
+    run_rise = waveform.crossings(time, waves["run_req"], half, "rise", name="run_req")
+    run_rise = run_rise[run_rise > inj_rise[0]]
+    if run_rise.size == 0:
+        raise WaveformError("run_req never rose after inj_en")
+    return float(inj_rise[0]), int(math.ceil((run_rise[0] - REF_DELAY) / T_REF))
+
+
+def run_manual_start(arguments, corner, vdd, folder, header, netlist, files):
+    # Lock code at this corner, checked on transistors
+    begin = clock.time()
+    model, fitted = fit_model(folder / "model", header, netlist, vdd)
+    print(f"loop: model fitted in {clock.time() - begin:.0f} s")
+    code = search_code(model, fitted, folder / "model")
+    lock_coarse, lock_fine = check_lock_code(model, fitted, folder / "model", header, netlist, vdd, code)
+    start_fine = lock_fine + MANUAL_STEPS
+    if not 0 <= start_fine <= 255:
+        fail(f"start code fine {start_fine} is outside 0..255")
+    k_value = fitted.coarse_step_lsb(lock_coarse, start_fine)
+    print(f"loop: manual start from ({lock_coarse}, {start_fine}), {MANUAL_STEPS} fine steps slow of the lock "
+          f"code ({lock_coarse}, {lock_fine}), K {k_value}, with no hold and no standby, and the reference "
+          f"{PHASE_STEP * 1e12:.0f} ps late from cycle {MANUAL_STEP_CYCLE} on")
+
+    # Deck
+    writes = manual_writes(lock_coarse, start_fine, k_value, WRITE_CYCLE)
+    controls = {"rst_n": [(0.0, 0), (RESET_RELEASE, 1)], "stby": [(0.0, 0)], "reg_we": [(0.0, 0)]}
+    for bit in range(4):
+        controls[f"reg_addr{bit}"] = [(0.0, 0)]
+    for bit in range(8):
+        controls[f"reg_wdata{bit}"] = [(0.0, 0)]
+    for cycle, address, data in writes:
+        start = ref_edge_time(cycle) - T_REF / 2
+        controls["reg_we"] += [(start, 1), (start + T_REF, 0)]
+        for bit in range(4):
+            controls[f"reg_addr{bit}"].append((start, (address >> bit) & 1))
+        for bit in range(8):
+            controls[f"reg_wdata{bit}"].append((start, (data >> bit) & 1))
+    cycles = MANUAL_CYCLES
+    stop = ref_edge_time(cycles)
+    t_written = ref_edge_time(writes[-1][0])
+    settings = {
+        "vdd": vdd, "header": header, "netlist": netlist, "vvp": str(Path(arguments.vvp).resolve()),
+        "illegal": False, "controls": controls, "short": False, "manual": True, "start_label": "restart",
+        "reference": reference_pwl(cycles, MANUAL_STEP_CYCLE, vdd, PHASE_STEP),
+        "check_before": stop, "check_after": stop, "stop": stop, "max_step": arguments.max_step,
+        "waves": str(folder / "loop.dat"),
+    }
+    deck = folder / "loop.sp"
+    write_deck(deck, files, settings)
+    print(f"loop: deck {deck}, at most {cycles} reference cycles")
+
+    # Simulate and measure from the injected restart
+    waves_path = Path(settings["waves"])
+    text = simulate(deck, folder, waves_path, cycles)
+    try:
+        waves = waveform.read_wrdata(waves_path)
+        t_inject, restart_cycle = restart_edge(waves, vdd, t_written)
+        if restart_cycle >= MANUAL_STEP_CYCLE:
+            raise WaveformError(f"the ring restarted on reference cycle {restart_cycle}, after the reference "
+                                f"step in cycle {MANUAL_STEP_CYCLE}")
+        print(f"loop: inj_en rose at {t_inject * 1e9:.2f} ns and the ring restarted on reference cycle "
+              f"{restart_cycle}")
+        settings.update({"t_stby": t_inject, "t_wake": t_inject, "wake_edge": restart_cycle})
+        figures = measure(waves, text, vdd, settings)
+    except WaveformError as error:
+        fail(str(error))
+    if "relock_cycles" not in figures:
+        figures.pop("dj_pp_ps", None)
+        print("loop: no lock held to the end, so no jitter figure after lock")
+    for name in ("locked", "dj_pp_ps", "inj_offset_ps"):
+        if name in figures:
+            value = figures[name]
+            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+
+    # Plot
+    if arguments.plot:
+        subprocess.run([sys.executable, str(ROOT / "scripts" / "plot_lock.py"), str(waves_path), arguments.plot,
+                        "--ref", "v(ref_buf)", "--title", f"Manual start at {corner} (loop bench, extracted line)"],
+                       check=True)
+
+
 def run_handover(arguments, corner, vdd, folder, header, netlist, files):
     # Fit the model and plan the crossing at this corner
     begin = clock.time()
@@ -1208,7 +1313,7 @@ def run_handover(arguments, corner, vdd, folder, header, netlist, files):
 
     # Deck
     periods = periods + (checked - period)
-    writes = handover_writes(plan["coarse"], plan["fine"], plan["k"])
+    writes = manual_writes(plan["coarse"], plan["fine"], plan["k"])
     edges = ramp_edges(periods)
     controls = {"rst_n": [(0.0, 0), (RESET_RELEASE, 1)], "stby": [(0.0, 0)], "reg_we": [(0.0, 0)]}
     for bit in range(4):
@@ -1285,11 +1390,19 @@ def main():
     if arguments.no_model and not arguments.preset and not arguments.illegal_start:
         fail("--no-model needs --preset COARSE,FINE,K")
     print(f"loop: corner {corner}, transistors: {', '.join(b for b in BLOCKS if b in transistor) or 'none'}")
+    if arguments.handover and arguments.manual_start:
+        fail("--handover and --manual-start are two runs of their own")
     if arguments.handover:
         if arguments.preset or arguments.no_model or arguments.illegal_start or arguments.cycles is not None:
             fail("--handover takes its codes from the fit and runs whole, so it goes with none of "
                  "--preset, --no-model, --illegal-start and --cycles")
         run_handover(arguments, corner, vdd, folder, header, netlist, files)
+        return
+    if arguments.manual_start:
+        if arguments.preset or arguments.no_model or arguments.illegal_start or arguments.cycles is not None:
+            fail("--manual-start takes its codes from the fit and runs whole, so it goes with none of "
+                 "--preset, --no-model, --illegal-start and --cycles")
+        run_manual_start(arguments, corner, vdd, folder, header, netlist, files)
         return
 
     # Fit the model at this corner for the lock code and the comparison

@@ -387,10 +387,52 @@ def test_ramp_edges_and_source_follow_the_periods():
 
 
 def test_handover_writes_start_manual_without_hold():
-    writes = loop.handover_writes(0, 252, 205)
+    writes = loop.manual_writes(0, 252, 205)
     assert [cycle for cycle, _, _ in writes] == list(range(loop.HANDOVER_WRITE_CYCLE, loop.HANDOVER_WRITE_CYCLE + 4))
     assert writes[-1][1:] == (loop.CTRL, loop.CTRL_RUN | loop.CTRL_MANUAL | (loop.F_BITS << 3))
     assert (loop.K_REG, 205) in [write[1:] for write in writes]
+
+
+def test_manual_start_writes_from_the_given_cycle():
+    writes = loop.manual_writes(1, 52, 180, loop.WRITE_CYCLE)
+    assert [cycle for cycle, _, _ in writes] == list(range(loop.WRITE_CYCLE, loop.WRITE_CYCLE + 4))
+    assert [write[1:] for write in writes[:3]] == [(loop.COARSE, 1), (loop.FINE, 52), (loop.K_REG, 180)]
+    assert not writes[-1][2] & loop.CTRL_HOLD
+
+
+# Restart of a start with injection
+
+def start_waves(inj_rise, run_rise, vdd=1.8, stop=200e-9):
+    time = np.arange(0.0, stop, 0.1e-9)
+    return {"time": time, "inj_en": np.where(time >= inj_rise, vdd, 0.0),
+            "run_req": np.where(time >= run_rise, vdd, 0.0)}
+
+
+def test_restart_is_the_rising_edge_after_run_req():
+    # run_req rises on the falling edge of cycle 10, so the ring restarts in cycle 11
+    falling = loop.REF_DELAY + 10.5 * loop.T_REF
+    waves = start_waves(falling - 20e-9, falling + 0.3e-9)
+    t_inject, cycle = loop.restart_edge(waves, 1.8, 60e-9)
+    assert t_inject == pytest.approx(falling - 20e-9, abs=0.2e-9)
+    assert cycle == 11
+    later = start_waves(falling + 10e-9, falling + 30.3e-9)
+    assert loop.restart_edge(later, 1.8, 60e-9)[1] == 14
+
+
+def test_restart_takes_run_req_after_inj_en_only():
+    falling = loop.REF_DELAY + 12.5 * loop.T_REF
+    waves = start_waves(falling - 5e-9, falling + 0.3e-9)
+    waves["run_req"] = np.where((waves["time"] > 40e-9) & (waves["time"] < 50e-9), 1.8, waves["run_req"])
+    assert loop.restart_edge(waves, 1.8, 30e-9)[1] == 13
+
+
+def test_restart_without_inj_en_or_run_req_fails():
+    waves = start_waves(50e-9, 80.3e-9)
+    with pytest.raises(WaveformError):
+        loop.restart_edge(waves, 1.8, 60e-9)
+    waves = start_waves(100e-9, 90e-9)
+    with pytest.raises(WaveformError):
+        loop.restart_edge(waves, 1.8, 60e-9)
 
 
 # Handover run: pulses and the frames around the crossing
