@@ -242,8 +242,8 @@ The release with the drawn delay line in its own configuration was reviewed by r
      - A TRACK cycle that sees no div_clk edge or two sets lol at once. A drop that the window waits out stops the reference, the ring and div_clk together, so no clock of the logic sees it, and only the window's timeout can flag it.
      - Logic bench reference_drop_N at every corner's line pass with the 0.4 T timeout. reference_drop_1_no_timeout, _2_ and _3_ are listed misses (lol low, the note "A missing reference edge with a window that does not time out"). Open: ``window-timeout``, ``aramdll:spec:logic_bench``.
 
-Faults found at the crossings of the ranges
--------------------------------------------
+Faults found at the crossings of the ranges and in later runs
+--------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -264,3 +264,8 @@ Faults found at the crossings of the ranges
      - breaks duty_low
      - Low-Vt input nmos, output nmos 1.89 um.
      - duty_low_slow_cold 45.61% (CI run of commit 227727e).
+   * - X3
+     - At ss_hot x0 stays below the rail at coarse 0, and the first period after each injection is 55 ps short (61.7 ps after a manual start).
+     - breaks det_jitter
+     - None kept, three attempts recorded.
+     - loop_manual. Open: ``aramdll:spec:det_jitter_manual_start``.

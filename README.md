@@ -37,8 +37,9 @@ Every figure below names the bench and corner that produced it and whether it co
 | relock | at most 24 cycles | 17 / 16 / 18 | loop, model's settling run of the worst of the four start cases (four fine steps below or above lock, reference 150 ps late or early), four steps above with a late reference at every corner; the one run on transistors gave 17 / 17 / 19 in the CI run of commit de66b0f | met |
 | relock_stretch | at most 12 cycles | 17 / 16 / 18 | same runs | stretch row, not met |
 | standby_codes | codes kept = 1 | 1 / 1 / 1 | loop, transistor run of the two-run form (extracted line), line codes before standby against after the wake | met |
-| det_jitter | at most 50 ps | 29.2 / 34.4 / 16.7 ps | loop, model's settling run, clk_out over 16 locked frames, no handover; the one run on transistors gave 25.8 / 44.5 / 20.0 ps in the CI run of commit de66b0f and again on commit 5581753 (`make loop-one-CORNER` runs of 2026-12-24) | met; the model's figure can pass a transistor miss (pending loop-two-run-everywhere), and 44.5 ps at ss_hot on transistors is past 40 ps (pending l6-jitter-budget) |
+| det_jitter | at most 50 ps | 29.2 / 34.4 / 16.7 ps | loop, model's settling run, clk_out over 16 locked frames, no handover; the one run on transistors gave 25.8 / 44.5 / 20.0 ps in the CI run of commit de66b0f and again on commit 5581753 (`make loop-one-CORNER` runs of 2026-12-24) | met; the model's figure can pass a transistor miss (pending loop-two-run-everywhere), 44.5 ps at ss_hot on transistors is past 40 ps (pending l6-jitter-budget), and a manual start on transistors at ss_hot misses (row det_jitter_manual_start) |
 | lock_slow_cold, det_jitter_slow_cold (rows of `signoff/aramdll.toml`) | locked = 1, at most 50 ps | locked 0, 128.9 ps at ss_hot with -40 °C | loop_one, the whole relock on transistors (extracted line) from four fine steps slow with the reference 150 ps late, slow transistors at 1.71 V and -40 °C with resistors and capacitors high | unmet, pending: lock is held but the own eighth edge alternates by 61.5 ps frame by frame |
+| det_jitter_manual_start (row of `signoff/aramdll.toml`) | at most 50 ps | 61.7 ps at ss_hot | loop_manual, a manual start on transistors (extracted line) from four fine steps slow of the lock code checked on transistors, reference 150 ps late from cycle 20, clk_out over the frames after lock; signoff sim run of 2026-12-25 on the circuit of commit 0900e5c | unmet, pending: the first osc period after each injected edge is about 55 ps short at coarse 0 (note "Injection: a short first period after the injected edge at coarse 0") |
 | power | at most 10 mW | 3.54 mW at tt | loop at tt, transistor run (extracted line), analog blocks over the ten frames after the wake; the logic's share is not included (the flow bench gives the logic 14.9 mW, pending logic-power) | met for the analog blocks |
 | model_agreement | at most 20% | 26.4 / 13.7 / 27.0% | loop, model fitted in the same run against the transistor run, phase error over the ten cycles after the wake | unmet at tt and ff_cold, pending |
 | random_jitter | at most 8 ps | 0.888 ps at ss_hot | noise, estimate from .noise and impulse sensitivity, extracted line with the other blocks schematic | met (stretch of 6 ps also met) |
@@ -69,9 +70,9 @@ make loop-tt    # runs the loop bench at tt and writes build/loop-tt/lock_tt.png
 make test       # runs every test, then signoff run, then prints signoff/pending
 ```
 
-Both install the Python packages first. `make loop-tt` draws the delay line and runs the loop bench at tt through `signoff sim`, and prints the bench's progress lines as they come. It fits the model at tt from short block runs, runs the four relock start cases in the model, checks the lock code on transistors, and then makes the specification's two-run form of the worst case. The model's relock is the settling run, which gives lock, relock and jitter. The transistor run starts from the stored codes four fine steps off lock, goes through standby and a wake with a 150 ps phase step, and runs ten reference cycles, in which the ring must make eight rising edges a frame and the fine code must move toward lock. On the extracted line this takes about 25 minutes. `make loop-one-tt` runs the whole relock on transistors instead, until lock has been held for 16 reference cycles, in about 45 minutes (also `loop-ss_hot`, `loop-one-ff_cold` and so on).
+Both install the Python packages first. `make loop-tt` draws the delay line and runs the loop bench at tt through `signoff sim`, and prints the bench's progress lines as they come. It fits the model at tt from short block runs, runs the four relock start cases in the model, checks the lock code on transistors, and then makes the specification's two-run form of the worst case. The model's relock is the settling run, which gives lock, relock and jitter. The transistor run starts from the stored codes four fine steps off lock, goes through standby and a wake with a 150 ps phase step, and runs ten reference cycles, in which the ring must make eight rising edges a frame and the fine code must move toward lock. On the extracted line this takes about 25 minutes. `make loop-one-tt` runs the whole relock on transistors instead, until lock has been held for 16 reference cycles, in about 45 minutes (also `loop-ss_hot`, `loop-one-ff_cold` and so on). The bench loop_manual (`bench/loop.py --manual-start`, run by `signoff sim signoff/aramdll.toml loop_manual --corner ss_hot`) writes the stored codes four fine steps slow of the lock code with CTRL.manual and no hold, and settles the whole start on transistors with the reference 150 ps late from cycle 20, in about 50 minutes.
 
-In the CI run of 2026-12-25 on a clean clone of commit 227727e, `.ci/run` passed in 77 minutes on 8 cores with an empty HOME and took 353 core-minutes (20,801 s user and 362 s system), so it would not pass in 120 minutes on a 2-core machine (pending ci-time); another loop run of 2,192 s of ngspice shared the machine during its first 20 minutes. signoff's spec check took 65 minutes (3,893 s) and its three planted faults 9 minutes (536 s). The bench loop_one, the whole relock on transistors at ss and -40 °C, took a model fit of 531 s and 2,042 s of ngspice for 61 reference cycles, and the loop bench's transistor runs 1,295 to 1,444 s a corner. In the CI run of 2026-12-24 on a clean clone of commit 5a8680b, `.ci/run` passed in 42 minutes on 8 cores with an empty HOME and took 243 core-minutes of user and system time (14,289 s user and 308 s system), against 331 core-minutes for commit de66b0f. signoff's spec check took 32 minutes (1,919 s), its three planted faults 8 minutes (454 s) and the drawn line's own configuration 2 minutes. The loop bench took 1,347, 1,291 and 1,346 s at tt, ss_hot and ff_cold, of which 243 to 271 s were its block fits and 931 to 1,061 s the transistor run of the two-run form, the flow 21 minutes of wall time on 8 cores (73 core-minutes in its stock steps), the model bench 256 to 287 s a corner, and line_tuning 439 to 634 s. The transient decks of the block benches use ngspice's KLU solver (note "Block benches on KLU").
+In the CI run of 2026-12-25 on a clean clone of commit 227727e, `.ci/run` passed in 77 minutes on 8 cores with an empty HOME and took 353 core-minutes (20,801 s user and 362 s system), so it would not pass in 120 minutes on a 2-core machine (pending ci-time); another loop run of 2,192 s of ngspice shared the machine during its first 20 minutes. signoff's spec check took 65 minutes (3,893 s) and its three planted faults 9 minutes (536 s). The bench loop_one, the whole relock on transistors at ss and -40 °C, took a model fit of 531 s and 2,042 s of ngspice for 61 reference cycles, and the loop bench's transistor runs 1,295 to 1,444 s a corner. The CI run of 2026-12-25 on a clean clone of commit 0900e5c (same circuit, with up to ten other simulations on the machine) passed in 101 minutes and took 386 core-minutes (22,781 s user and 408 s system). In the CI run of 2026-12-24 on a clean clone of commit 5a8680b, `.ci/run` passed in 42 minutes on 8 cores with an empty HOME and took 243 core-minutes of user and system time (14,289 s user and 308 s system), against 331 core-minutes for commit de66b0f. signoff's spec check took 32 minutes (1,919 s), its three planted faults 8 minutes (454 s) and the drawn line's own configuration 2 minutes. The loop bench took 1,347, 1,291 and 1,346 s at tt, ss_hot and ff_cold, of which 243 to 271 s were its block fits and 931 to 1,061 s the transistor run of the two-run form, the flow 21 minutes of wall time on 8 cores (73 core-minutes in its stock steps), the model bench 256 to 287 s a corner, and line_tuning 439 to 634 s. The transient decks of the block benches use ngspice's KLU solver (note "Block benches on KLU").
 
 ## Layout of the project
 

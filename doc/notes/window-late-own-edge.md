@@ -42,5 +42,5 @@ The kept circuit, in the clean-clone CI run of commit a4f97e4 (2026-12-25, extra
 
 ## Open point
 
-At ss the injected period still shortens by about 0.4 ps for each ps that the own edge comes late, at 105 °C and at -40 °C, while gate now rises at a fixed time. So the shortening comes from the ring's own state at the injection and not from gate. A frame whose own edge is one fine step later pulls the next one early, and the detector's decisions and the fine code alternate with it. Both rows at ss and -40 °C stay pending (aramdll:spec:lock_slow_cold, aramdll:spec:det_jitter_slow_cold).
+At ss the injected period still shortens by about 0.4 ps for each ps that the own edge comes late, at 105 °C and at -40 °C, while gate now rises at a fixed time. So the shortening comes from the ring's own state at the injection and not from gate: x0 at coarse 0 never reaches the rail, so a late own edge leaves it lower at the injected edge (note "Injection: a short first period after the injected edge at coarse 0"). A frame whose own edge is one fine step later pulls the next one early, and the detector's decisions and the fine code alternate with it. Both rows at ss and -40 °C stay pending (aramdll:spec:lock_slow_cold, aramdll:spec:det_jitter_slow_cold).
 The model's injection rule was not changed: it already replaces an early and a late own edge alike, and its delays and stretch are fitted from the injection runs of this circuit at each corner. It does not carry the shortening above.
