@@ -1,5 +1,13 @@
 #!/usr/bin/env python3
-"""Ring and output buffer duty cycle at the 800 MHz code."""
+"""Ring and output buffer duty cycle at the loop's lock code for a 100 MHz reference.
+
+The code is the one that the logic's search ends on: the coarse search keeps
+the slowest coarse code whose fine code 16 still counts 33 ring periods in four
+reference cycles, and the fine code is the one nearest an eighth of the
+reference period, with the search's move to the next coarse code when that
+fine code lies within 16 of the top. A run with mismatch also measures the
+same code without mismatch and prints that nominal duty beside the sample's.
+"""
 
 import argparse
 import os
@@ -18,6 +26,19 @@ from line_tuning import (FINE_MAX, MAX_STEP, RETRY_GROWTH, ROOT, RUN_DELAY,  # n
 BLOCK_FILES = ["analog/coarse_line.sp", "analog/fine_stage.sp", "analog/dcdl.sp",
                "analog/inj_mux.sp", "analog/ringbuf.sp", "analog/outbuf.sp"]
 COARSE_CODES = 16
+# The logic's coarse search: a trial at fine SEARCH_FINE is kept when it counts
+# SEARCH_COUNT ring periods over SEARCH_WINDOW reference cycles (doc/logic.md, Cold start)
+REF_EDGES = 8
+SEARCH_FINE = 16
+SEARCH_COUNT = 33
+SEARCH_WINDOW = 4
+# The search moves one coarse code up, at most twice, when the fine code ends
+# within FINE_END_MARGIN of the top
+FINE_END_MARGIN = 16
+SEARCH_REPEATS = 2
+# The mismatch switch of the kit's models in the header of a sample
+MISMATCH_ON = ".param MC_MM_SWITCH=1"
+MISMATCH_OFF = ".param MC_MM_SWITCH=0"
 # A search run measures two periods after one guessed period of settling, because the
 # ring repeats to 0.2 ps from its second period on
 SEARCH_SETTLE = 1.0
@@ -77,7 +98,7 @@ def retry_guess(time_s, volts, vdd, stop):
     return stop / SEARCH_PERIODS, stop
 
 
-def deck_text(vdd):
+def deck_text(vdd, header=None):
     """Return the deck of the open ring with its buffers and the pad load."""
     return ring_deck("Duty cycle of the open ring and output buffer", vdd, BLOCK_FILES, [
         "* Output buffer into the rated pad load",
@@ -87,15 +108,32 @@ def deck_text(vdd):
         "* Other ring buffer load, estimated as 15 fF of the div8 clock input",
         "cload_clk clk vss 15f",
         "ccw_clk clk vss {60*0.2f*sw_fox_cap}  $ 60 um of metal 2 to div8 and outbuf",
-    ])
+    ], header)
+
+
+def nominal_header(header, work):
+    """Write a copy of a sample's header with the mismatch switched off and return its path."""
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read the header {header} ({error})") from None
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.strip() == MISMATCH_ON]
+    if len(found) != 1:
+        raise MeasurementError(f"the header {header} holds {len(found)} lines '{MISMATCH_ON}', "
+                               "so the nominal run cannot switch the mismatch off")
+    lines[found[0]] = MISMATCH_OFF
+    path = work / "header_nominal.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 class Ring:
     """One ngspice process that holds one mismatch sample across every run."""
 
-    def __init__(self, work, vdd):
+    def __init__(self, work, vdd, name="duty", header=None):
         self.vdd = vdd
-        self.session = Session(work, "duty", deck_text(vdd), vdd)
+        self.session = Session(work, name, deck_text(vdd, header), vdd)
 
     @property
     def runs(self):
@@ -166,28 +204,37 @@ class Ring:
         return self.session.close()
 
 
-def find_code(ring, target):
-    """Return (coarse, fine, measured cycles) of the code nearest target.
+def search_coarse(ring, target):
+    """Return (coarse code of the logic's search, {coarse: period at SEARCH_FINE}).
 
-    The coarse code is the lowest that reaches target. The measured cycles are those of
-    Ring.measure at that code.
+    A trial is kept while its period at SEARCH_FINE is at most SEARCH_WINDOW
+    reference cycles over SEARCH_COUNT, and the periods grow with the coarse
+    code, so the search keeps the slowest such code, or coarse 0 if none is.
     """
-    # Size each run from a code already measured. The next coarse code is slower
+    limit = SEARCH_WINDOW * REF_EDGES * target / SEARCH_COUNT
+    periods, guess, coarse = {}, None, 0
+    # Size each run from the code below. The next coarse code is slower
     # than the last by less than NEXT_COARSE_SLOWER.
-    slow = None
-    for coarse in range(COARSE_CODES):
-        slow = ring.period(coarse, FINE_MAX, slow and NEXT_COARSE_SLOWER * slow)
-        if slow >= target:
+    for code in range(COARSE_CODES):
+        periods[code] = ring.period(code, SEARCH_FINE, guess)
+        if periods[code] > limit:
             break
+        coarse, guess = code, NEXT_COARSE_SLOWER * periods[code]
     else:
-        raise MeasurementError(f"no coarse code is as slow as {1e-6 / target:g} MHz")
-    fast = ring.period(coarse, 0, GUESS_MARGIN * slow)
-    if fast > target:
-        raise MeasurementError(f"coarse code {coarse} starts below {1e-6 / target:g} MHz")
+        raise MeasurementError(f"every coarse code counts {SEARCH_COUNT} periods at fine {SEARCH_FINE}, "
+                               f"so the search would end past the line")
+    print(f"duty: the coarse search keeps coarse {coarse}, whose fine {SEARCH_FINE} runs at "
+          f"{1e-6 / periods[coarse]:.1f} MHz against {1e-6 / limit:.1f} MHz", flush=True)
+    return coarse, periods
 
-    # Close in on the fine code by regula falsi. The first guess from the fine ends is
-    # rarely close, so it runs short, and every later one runs as the final run.
-    low, high = (0, fast), (FINE_MAX, slow)
+
+def fine_crossing(ring, coarse, low, high, target):
+    """Return (fine, measured cycles) of the code of coarse nearest target between two fine points.
+
+    low and high are (fine, period) points on either side of target. The fine
+    code is found by regula falsi. The first guess from the points is rarely
+    close, so it runs short, and every later one runs as the final run.
+    """
     best, cycles = min(low, high, key=lambda point: abs(point[1] - target)), None
     for step in range(SECANT_STEPS):
         if abs(best[1] - target) <= PERIOD_TOLERANCE * target or high[0] - low[0] < 2:
@@ -207,7 +254,68 @@ def find_code(ring, target):
             best, cycles = point, kept
     if cycles is None:
         cycles = ring.measure(coarse, best[0], target)
-    return coarse, best[0], cycles
+    return best[0], cycles
+
+
+def fine_points(ring, coarse, known, target):
+    """Return the fine points (low, high) of coarse that bracket target, or None past its range.
+
+    known holds the period at SEARCH_FINE when it was measured. None means that
+    the whole fine range is slower than target.
+    """
+    start = known if known is not None else ring.period(coarse, SEARCH_FINE, GUESS_MARGIN * target)
+    if start >= target:
+        fast = ring.period(coarse, 0, GUESS_MARGIN * start)
+        return None if fast > target else ((0, fast), (SEARCH_FINE, start))
+    return (SEARCH_FINE, start), (FINE_MAX, ring.period(coarse, FINE_MAX, NEXT_COARSE_SLOWER * start))
+
+
+def find_code(ring, target):
+    """Return (coarse, fine, measured cycles) of the code that the logic's search ends on.
+
+    The coarse code is search_coarse's, the fine code the one nearest target.
+    When that fine code lies within FINE_END_MARGIN of the top, or the whole
+    fine range is faster than target, the search moves one coarse code up, at
+    most SEARCH_REPEATS times, and ends at the code found before a move whose
+    code cannot reach target. A move down cannot happen: the kept code runs
+    faster than target at SEARCH_FINE, and coarse 0 has no code below.
+    """
+    coarse, periods = search_coarse(ring, target)
+    points = fine_points(ring, coarse, periods.get(coarse), target)
+    if points is None:
+        raise MeasurementError(f"coarse code {coarse} starts below {1e-6 / target:g} MHz")
+    found = None
+    for repeat in range(SEARCH_REPEATS + 1):
+        low, high = points
+        if high[1] >= target:
+            found = (coarse,) + fine_crossing(ring, coarse, low, high, target)
+            if found[1] <= FINE_MAX - FINE_END_MARGIN:
+                return found
+        if repeat == SEARCH_REPEATS or coarse + 1 == COARSE_CODES:
+            break
+        points = fine_points(ring, coarse + 1, periods.get(coarse + 1), target)
+        if points is None:
+            break
+        coarse += 1
+        print(f"duty: the fine code lies within {FINE_END_MARGIN} of the top, "
+              f"so the search moves to coarse {coarse}", flush=True)
+    if found is None:
+        raise MeasurementError(f"no code of coarse {coarse} or below is as slow as {1e-6 / target:g} MHz")
+    print(f"duty: the search ends at ({found[0]}, {found[1]}), whose coarse code it found before the move",
+          flush=True)
+    return found
+
+
+def nominal_duties(work, vdd, coarse, fine, target):
+    """Return the measured cycles of code (coarse, fine) without mismatch, or None without a header."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        return None
+    ring = Ring(work, vdd, "duty_nominal", nominal_header(header, work))
+    try:
+        return ring.measure(coarse, fine, target)
+    finally:
+        ring.close()
 
 
 def main():
@@ -225,28 +333,41 @@ def main():
           flush=True)
 
     start = time.time()
+    target = 1e-6 / TARGET_MHZ
     ring = None
     try:
         ring = Ring(work, vdd)
 
-        # Find the 800 MHz code of this sample and measure every output there
-        coarse, fine, (period, duties) = find_code(ring, 1e-6 / TARGET_MHZ)
+        # Find this sample's lock code and measure every output there, then
+        # the same code without mismatch
+        coarse, fine, (period, duties) = find_code(ring, target)
+        ring.close()
+        runs = ring.runs
+        nominal = nominal_duties(work, vdd, coarse, fine, target) if seed else None
     except MeasurementError as error:
         print(f"duty: FAILED: {error}", file=sys.stderr)
         return 1
     finally:
         if ring is not None:
             ring.close()
-    print(f"duty: {ring.runs} runs in {time.time() - start:.0f} s", flush=True)
+    print(f"duty: {runs + (nominal is not None)} runs in {time.time() - start:.0f} s", flush=True)
+    if nominal is None:
+        print("duty: no mismatch in this run, so its duty is the nominal one", flush=True)
+        nominal = (period, duties)
 
     figures = {
-        "code_800_coarse": coarse,
-        "code_800_fine": fine,
+        "lock_coarse": coarse,
+        "lock_fine": fine,
         "freq_mhz": 1e-6 / period,
         "ring_duty_pct": float(np.mean(duties["osc"])),
         "ringbuf_duty_pct": float(np.mean(duties["clk"])),
+        "duty_mean_pct": float(np.mean(duties["clk_out"])),
         "duty_min_pct": float(np.min(duties["clk_out"])),
         "duty_max_pct": float(np.max(duties["clk_out"])),
+        "nominal_freq_mhz": 1e-6 / nominal[0],
+        "nominal_ring_duty_pct": float(np.mean(nominal[1]["osc"])),
+        "nominal_ringbuf_duty_pct": float(np.mean(nominal[1]["clk"])),
+        "nominal_duty_pct": float(np.mean(nominal[1]["clk_out"])),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

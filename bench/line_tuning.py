@@ -339,12 +339,13 @@ def read_wave(path):
     return data[:, 0], data[:, 1]
 
 
-def include_lines(title, vdd, block_files):
+def include_lines(title, vdd, block_files, header=None):
     """Return the title and the model and block includes of a deck.
 
-    Under signoff the deck takes its header and netlists, otherwise the schematics at tt.
+    Under signoff the deck takes its header, or the one given, and its netlists,
+    otherwise the schematics at tt.
     """
-    header = os.environ.get("SIGNOFF_HEADER")
+    header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     lines = [f"* {title}"]
     if header and netlist:
@@ -415,9 +416,9 @@ def ring_lines(vdd, clk_lines):
     return lines
 
 
-def ring_deck(title, vdd, block_files, clk_lines):
+def ring_deck(title, vdd, block_files, clk_lines, header=None):
     """Return a deck of the open ring for ngspice's pipe, which sends its runs one by one."""
-    lines = include_lines(title, vdd, block_files) + ring_lines(vdd, clk_lines)
+    lines = include_lines(title, vdd, block_files, header) + ring_lines(vdd, clk_lines)
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", ".endc", ".end", ""]
     return "\n".join(lines)
 

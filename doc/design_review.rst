@@ -269,3 +269,8 @@ Faults found at the crossings of the ranges and in later runs
      - breaks det_jitter
      - None kept, three attempts recorded.
      - loop_manual. Open: ``aramdll:spec:det_jitter_manual_start``.
+   * - X4
+     - At ff and 105 °C clk_out ran 54.2% nominal at the lock code, which no duty row measured.
+     - breaks duty_high
+     - Low-Vt nmos in outbuf's first two stages, output nmos 36 um.
+     - duty_high_fast_hot 54.17% (signoff sim of 2026-12-26).

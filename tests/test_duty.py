@@ -33,17 +33,19 @@ def square(highs_ps, period_ps=1000.0, edge_ps=50.0, step_ps=5.0, vdd=1.8):
 
 
 class FakeRing:
-    """Period of a line with 400 ps coarse steps and a 600 ps fine range."""
+    """Period of a line with 400 ps coarse steps and a 600 ps fine range, unless told."""
 
-    def __init__(self, base_ps=900.0, bow_ps=0.0):
+    def __init__(self, base_ps=900.0, bow_ps=0.0, step_ps=400.0, span_ps=600.0):
         self.base_ps = base_ps
         self.bow_ps = bow_ps
+        self.step_ps = step_ps
+        self.span_ps = span_ps
         self.calls = []
         self.measured = []
 
     def _period(self, coarse, fine):
         share = fine / 255
-        return (self.base_ps + 400.0 * coarse + 600.0 * share
+        return (self.base_ps + self.step_ps * coarse + self.span_ps * share
                 + self.bow_ps * 4 * share * (1 - share)) * PS
 
     def period(self, coarse, fine, guess=None):
@@ -128,32 +130,49 @@ def test_next_fine_refuses_swapped_points():
 
 
 def test_find_code_known_answer():
-    # Coarse 0 spans 900 to 1500 ps, so 1250 ps is fine 149 of coarse 0.
+    # The search keeps coarse 0, because (1, 16) at 1337.6 ps is slower than
+    # 4 x 8 x 1250 / 33 = 1212.1 ps, and 1250 ps is fine 149 of coarse 0
     ring = FakeRing()
     coarse, fine, (period, _) = duty.find_code(ring, 1250 * PS)
     assert (coarse, fine) == (0, 149)
     assert period == pytest.approx(1250.6 * PS, abs=0.1 * PS)
-    assert ring.calls[:2] == [(0, 255), (0, 0)]
     # The first guess is close, so its short run is followed by one final run
-    assert ring.calls == [(0, 255), (0, 0), (0, 149), (0, 149)]
+    assert ring.calls == [(0, 16), (1, 16), (0, 255), (0, 149), (0, 149)]
     assert ring.measured == [(0, 149)]
 
 
 def test_find_code_keeps_a_final_shaped_search_run():
-    # A bowed fine curve puts the first guess 2% off, and the second guess runs as
-    # the final run and is kept
+    # A bowed fine curve puts the first guess off, and a later guess runs as the
+    # final run and is kept
     ring = FakeRing(bow_ps=100.0)
     coarse, fine, (period, _) = duty.find_code(ring, 1250 * PS)
-    assert ring.calls[:3] == [(0, 255), (0, 0), (0, 149)]
+    assert ring.calls[:3] == [(0, 16), (1, 16), (0, 255)]
     assert abs(period - 1250 * PS) <= duty.PERIOD_TOLERANCE * 1250 * PS
     assert ring.measured[-1] == (coarse, fine)
-    assert len(ring.measured) == len(ring.calls) - 3
+    assert len(ring.measured) == len(ring.calls) - 4
 
 
-def test_find_code_takes_the_lowest_coarse_code():
-    # Coarse 1 spans 1000 to 1600 ps and coarse 2 spans 1400 to 2000 ps.
-    ring = FakeRing(base_ps=600.0)
-    assert duty.find_code(ring, 1450 * PS)[:2] == (1, 191)
+def test_find_code_takes_the_search_coarse_code_not_the_lowest():
+    # Coarse 0 reaches 1250 ps at fine 234, but (1, 16) at 1137.6 ps counts 33
+    # periods, so the search keeps coarse 1, where 1250 ps is fine 64
+    ring = FakeRing(base_ps=700.0)
+    assert duty.find_code(ring, 1250 * PS)[:2] == (1, 64)
+
+
+def test_find_code_moves_up_from_the_top_of_the_fine_range():
+    # Coarse 0 reaches 1250 ps only at fine 248, within 16 of the top, so the
+    # search moves to coarse 1, where (1, 16) is 1222.6 ps and 1250 ps is fine 35
+    ring = FakeRing(step_ps=300.0, span_ps=360.0)
+    assert duty.find_code(ring, 1250 * PS)[:2] == (1, 35)
+
+
+def test_find_code_keeps_the_code_before_a_move_that_cannot_reach():
+    # Coarse 1 starts at 1300 ps, so the move from fine 248 of coarse 0 finds no
+    # crossing and the search ends where it was
+    ring = FakeRing(span_ps=360.0)
+    coarse, fine, _ = duty.find_code(ring, 1250 * PS)
+    assert (coarse, fine) == (0, 248)
+    assert (1, 0) in ring.calls
 
 
 def test_find_code_without_reach_fails():
@@ -161,6 +180,22 @@ def test_find_code_without_reach_fails():
         duty.find_code(FakeRing(base_ps=-7000.0), 1250 * PS)
     with pytest.raises(MeasurementError):
         duty.find_code(FakeRing(base_ps=1300.0), 1250 * PS)
+
+
+# Header of the nominal run
+
+def test_nominal_header_switches_the_mismatch_off(tmp_path):
+    path = duty.nominal_header(CASES / "header_sample.spice", tmp_path)
+    lines = path.read_text().splitlines()
+    assert duty.MISMATCH_OFF in lines
+    assert duty.MISMATCH_ON not in lines
+    assert len(lines) == len((CASES / "header_sample.spice").read_text().splitlines())
+
+
+@pytest.mark.parametrize("name", ["header_no_mismatch.spice", "no_such_header.spice"])
+def test_header_without_one_mismatch_switch_fails(tmp_path, name):
+    with pytest.raises(MeasurementError):
+        duty.nominal_header(CASES / name, tmp_path)
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):

@@ -29,8 +29,9 @@ Every figure below names the bench and corner that produced it and whether it co
 | osc, ring and tap swing (plan, no row) | within 10% of each rail | lowest high level 99.4 / 99.4 / 99.2% at osc, 97.2 / 97.9 / 95.9% at ring, 98.6 / 99.0 / 97.7% at tap; highest low level 1.6 / 3.3 / 0.8% at osc, 0.3 / 0.3 / 0.7% at ring, 0.0 / 0.0 / 0.6% at tap, of vdd | line_tuning, extracted layout, worst over the band codes | met |
 | coarse_overlap | at least 25% | 35.3 / 30.0 / 37.8% | line_tuning, extracted layout | met |
 | min_pulse | at least 40% | 46.6 / 47.2 / 46.3% | line_steps, extracted layout, every coarse step of the band up and back at 600 and 800 MHz | met |
-| duty_low, duty_high | 45 to 55% | 49.5 to 51.3 / 51.2 to 53.4 / 52.1 to 54.2% | duty, ten mismatch samples a corner, extracted layout | met |
-| duty_low_slow_cold, duty_high_slow_cold (rows of `signoff/aramdll.toml`) | 45 to 55% | 45.6 to 48.0% at ss_hot with -40 °C | duty, ten mismatch samples, slow transistors at 1.71 V and -40 °C with resistors and capacitors high, extracted layout | met |
+| duty_low, duty_high | 45 to 55% | 51.6 to 53.4 / 50.8 to 52.7 / 52.0 to 53.7%, without mismatch 52.4 to 52.6 / 51.3 to 51.5 / 52.6 to 52.8% | duty, ten mismatch samples a corner at the loop's lock code for a 100 MHz reference, each code measured again without mismatch, extracted layout; signoff sim of 2026-12-26 | met |
+| duty_low_slow_cold, duty_high_slow_cold (rows of `signoff/aramdll.toml`) | 45 to 55% | 45.6 to 47.8% at ss_hot with -40 °C, without mismatch 46.4 to 46.6% | duty, ten mismatch samples at the lock code, slow transistors at 1.71 V and -40 °C with resistors and capacitors high, extracted layout; same run | met |
+| duty_low_fast_hot, duty_high_fast_hot (rows of `signoff/aramdll.toml`) | 45 to 55% | 52.3 to 54.0% at 1.89 V and 52.5 to 54.2% at 1.71 V, ff_cold with 105 °C, without mismatch 53.3 to 53.5% | duty, ten mismatch samples at the lock code at each supply, fast transistors at 105 °C with resistors and capacitors low, extracted layout; same run | met |
 | cold_lock | at most 4 µs | 2.40 / 2.00 / 2.34 µs | model bench, fitted to the extracted line and the schematic blocks at the search's coarse code | met |
 | track_bandwidth | at most 0.1 | 0.070 / 0.070 / 0.069 | model bench, same runs | met |
 | lock_typical, lock | locked = 1 | 1 / 1 / 1 | loop, two-run form: the model's settling run holds lock 16 cycles with every window closed by the reference and the own eighth edge's spread (18.5 / 26.3 / 14.3 ps) and dj_pp_ps within 50 ps, and the transistor run (extracted line) makes eight osc and clk_out rises in every frame and moves the fine code toward lock | met |
