@@ -73,7 +73,7 @@ make test       # runs every test, then signoff run, then prints signoff/pending
 
 Both install the Python packages first. `make loop-tt` draws the delay line and runs the loop bench at tt through `signoff sim`, and prints the bench's progress lines as they come. It fits the model at tt from short block runs, runs the four relock start cases in the model, checks the lock code on transistors, and then makes the specification's two-run form of the worst case. The model's relock is the settling run, which gives lock, relock and jitter. The transistor run starts from the stored codes four fine steps off lock, goes through standby and a wake with a 150 ps phase step, and runs ten reference cycles, in which the ring must make eight rising edges a frame and the fine code must move toward lock. On the extracted line this takes about 25 minutes. `make loop-one-tt` runs the whole relock on transistors instead, until lock has been held for 16 reference cycles, in about 45 minutes (also `loop-ss_hot`, `loop-one-ff_cold` and so on). The bench loop_manual (`bench/loop.py --manual-start`, run by `signoff sim signoff/aramdll.toml loop_manual --corner ss_hot`) writes the stored codes four fine steps slow of the lock code with CTRL.manual and no hold, and settles the whole start on transistors with the reference 150 ps late from cycle 20, in about 50 minutes.
 
-In the CI run of 2026-12-25 on a clean clone of commit 227727e, `.ci/run` passed in 77 minutes on 8 cores with an empty HOME and took 353 core-minutes (20,801 s user and 362 s system), so it would not pass in 120 minutes on a 2-core machine (pending ci-time); another loop run of 2,192 s of ngspice shared the machine during its first 20 minutes. signoff's spec check took 65 minutes (3,893 s) and its three planted faults 9 minutes (536 s). The bench loop_one, the whole relock on transistors at ss and -40 °C, took a model fit of 531 s and 2,042 s of ngspice for 61 reference cycles, and the loop bench's transistor runs 1,295 to 1,444 s a corner. The CI run of 2026-12-25 on a clean clone of commit 0900e5c (same circuit, with up to ten other simulations on the machine) passed in 101 minutes and took 386 core-minutes (22,781 s user and 408 s system). In the CI run of 2026-12-24 on a clean clone of commit 5a8680b, `.ci/run` passed in 42 minutes on 8 cores with an empty HOME and took 243 core-minutes of user and system time (14,289 s user and 308 s system), against 331 core-minutes for commit de66b0f. signoff's spec check took 32 minutes (1,919 s), its three planted faults 8 minutes (454 s) and the drawn line's own configuration 2 minutes. The loop bench took 1,347, 1,291 and 1,346 s at tt, ss_hot and ff_cold, of which 243 to 271 s were its block fits and 931 to 1,061 s the transistor run of the two-run form, the flow 21 minutes of wall time on 8 cores (73 core-minutes in its stock steps), the model bench 256 to 287 s a corner, and line_tuning 439 to 634 s. The transient decks of the block benches use ngspice's KLU solver (note "Block benches on KLU").
+In the CI run of 2026-12-26 on a clean clone of commit ed1d619, `.ci/run` passed in 98 minutes on 8 cores with an empty HOME on an otherwise idle machine and took 485 core-minutes (28,585 s user and 491 s system), signoff's spec check 78 minutes (4,674 s) and its three planted faults 877 s; the duty bench now runs 60 mismatch samples, each with a second run of its code without mismatch. In the CI run of 2026-12-25 on a clean clone of commit 227727e, `.ci/run` passed in 77 minutes on 8 cores with an empty HOME and took 353 core-minutes (20,801 s user and 362 s system), so it would not pass in 120 minutes on a 2-core machine (pending ci-time); another loop run of 2,192 s of ngspice shared the machine during its first 20 minutes. signoff's spec check took 65 minutes (3,893 s) and its three planted faults 9 minutes (536 s). The bench loop_one, the whole relock on transistors at ss and -40 °C, took a model fit of 531 s and 2,042 s of ngspice for 61 reference cycles, and the loop bench's transistor runs 1,295 to 1,444 s a corner. The CI run of 2026-12-25 on a clean clone of commit 0900e5c (same circuit, with up to ten other simulations on the machine) passed in 101 minutes and took 386 core-minutes (22,781 s user and 408 s system). In the CI run of 2026-12-24 on a clean clone of commit 5a8680b, `.ci/run` passed in 42 minutes on 8 cores with an empty HOME and took 243 core-minutes of user and system time (14,289 s user and 308 s system), against 331 core-minutes for commit de66b0f. signoff's spec check took 32 minutes (1,919 s), its three planted faults 8 minutes (454 s) and the drawn line's own configuration 2 minutes. The loop bench took 1,347, 1,291 and 1,346 s at tt, ss_hot and ff_cold, of which 243 to 271 s were its block fits and 931 to 1,061 s the transistor run of the two-run form, the flow 21 minutes of wall time on 8 cores (73 core-minutes in its stock steps), the model bench 256 to 287 s a corner, and line_tuning 439 to 634 s. The transient decks of the block benches use ngspice's KLU solver (note "Block benches on KLU").
 
 ## Layout of the project
 

@@ -67,6 +67,8 @@ signoff sim of the duty bench on the fixed circuit (2026-12-26, every duty row, 
 
 The nominal figure is measured at each sample's lock code, so it moves a little from sample to sample.
 
+The clean-clone CI run of commit ed1d619 (2026-12-26, 8 cores, empty HOME) gave the same figures on every duty row and on the loop rows below.
+
 signoff sim runs of the loop benches on the fixed circuit (2026-12-26, extracted line), against the clean-clone CI run of commit efaa0d7 and, for loop_manual, the signoff sim run of 2026-12-25 on the circuit of commit 0900e5c: the loop bench at tt, ss_hot and ff_cold gave relock 17, 16 and 18 cycles (17, 16, 18), dj_pp_ps 29.2, 34.4 and 16.6 ps (29.2, 34.4, 16.7), model_error_pct 26.6, 13.7 and 27.3% (26.4, 13.7, 27.0) and power 3.58, 3.31 and 3.95 mW; loop_one at ss with -40 °C locked 0 with dj_pp_ps 129.1 ps (128.9 ps), and loop_manual at ss_hot 61.6 ps (61.7 ps).
 
 ## Left open
